@@ -1,0 +1,38 @@
+CORNER ?= tt
+BLOCK ?= ring
+PYTHON ?= python3
+VENV := .venv
+CONFIG := signoff/lugsail.toml
+
+.PHONY: all test loop loop-split slice blocks signoff pending clean
+
+all: test
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
+
+loop: $(VENV)/ready
+	signoff sim benches/whole.toml loop --corner $(CORNER) | tee doc/runs/loop-whole-$(CORNER).txt
+
+loop-split: $(VENV)/ready
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+slice: $(VENV)/ready
+	signoff sim benches/slice.toml loop --corner $(CORNER) | tee doc/runs/slice-$(CORNER).txt
+
+blocks: $(VENV)/ready
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+signoff: $(VENV)/ready
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,164 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names")
+    rows = lines[1:]
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: ragged rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _check_wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a sample is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    return t, v
+
+
+def crossings(t, v, level, edge):
+    """Times at which v crosses level, linearly interpolated; edge is 'rise' or 'fall'."""
+    t, v = _check_wave(t, v)
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def frequency(edges, skip=0):
+    """Mean frequency from a train of same-sense edge times, leaving out the first skip edges."""
+    edges = np.asarray(edges, dtype=float)[skip:]
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edges must rise strictly")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_offsets(reference, feedback):
+    """Offset of the nearest feedback edge from each reference edge (positive: feedback late).
+
+    A reference edge with no feedback edge within half the mean reference period is an error,
+    because the loop is then not counting right."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("too few edges")
+    half = 0.5 * np.mean(np.diff(reference))
+    offsets = []
+    for ref in reference:
+        k = int(np.searchsorted(feedback, ref))
+        candidates = feedback[max(k - 1, 0):k + 1]
+        nearest = candidates[np.argmin(np.abs(candidates - ref))]
+        if abs(nearest - ref) >= half:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {ref:.4e} s")
+        offsets.append(nearest - ref)
+    return np.array(offsets)
+
+
+def static_phase_error(offsets, cycles=16):
+    """Magnitude of the mean offset over the last cycles, so an early feedback counts as much as a late one."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < cycles:
+        raise MeasureError(f"fewer than {cycles} offsets")
+    return abs(float(np.mean(offsets[-cycles:])))
+
+
+def counts_agree(reference, feedback, start, stop):
+    """True when reference and feedback show the same number of edges in [start, stop)."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    inside = lambda edges: int(np.count_nonzero((edges >= start) & (edges < stop)))
+    return inside(reference) == inside(feedback) and inside(reference) > 0
+
+
+def locked(reference, feedback, cycles=16, peak_to_peak=2e-12):
+    """Lock over the last cycles reference edges: equal counts and a phase error that moves less than peak_to_peak."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles + 1} reference edges")
+    period = np.mean(np.diff(reference[-cycles - 1:]))
+    start = reference[-cycles - 1] + 0.5 * period
+    stop = reference[-1] + 0.5 * period
+    if not counts_agree(reference, feedback, start, stop):
+        return False
+    try:
+        offsets = phase_offsets(reference[-cycles:], feedback)
+    except MeasureError:
+        return False
+    return float(np.ptp(offsets)) < peak_to_peak
+
+
+def edges_between(edges, marks):
+    """Number of edges between each pair of successive marks."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2:
+        raise MeasureError("fewer than two marks")
+    return np.diff(np.searchsorted(edges, marks))
+
+
+def average_power(t, current, vdd, start, stop):
+    """Power drawn from a supply whose source current is current (ngspice sign: negative when it delivers)."""
+    t, current = _check_wave(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("averaging window outside the wave")
+    inside = (t >= start) & (t <= stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    ii = np.interp(tt, t, current)
+    return -vdd * float(np.trapezoid(ii, tt)) / (stop - start)
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.shape != y.shape or np.ptp(x) == 0:
+        raise MeasureError("slope needs two distinct points")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def overlap_pct(spans):
+    """Least overlap of adjacent bands as a percentage of the slower band's span.
+
+    spans is a list of (low, high) frequencies, one per band in rising band order."""
+    if len(spans) < 2:
+        raise MeasureError("fewer than two bands")
+    worst = None
+    for (low0, high0), (low1, high1) in zip(spans, spans[1:]):
+        if not (high0 > low0 and high1 > low1):
+            raise MeasureError("a band's span is not positive")
+        share = 100.0 * (high0 - low1) / (high0 - low0)
+        worst = share if worst is None else min(worst, share)
+    return worst

@@ -1,0 +1,94 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import read_table
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|Unable to find definition|Unable to open input file|"
+    r"^Undefined parameter|^Too (few|many) parameters for subcircuit|singular matrix|could not find",
+    re.M,
+)
+_END = re.compile(r"^lugsail_end_time\s*=?\s*(\S+)", re.M)
+
+
+def environment():
+    """Paths the sign-off tool hands a command bench; a missing one means the bench can't run."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    values = {name: os.environ.get(name, "") for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise SimulationError("not set: " + " ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise SimulationError(f"{name} names no file: {values[name]}")
+    return values
+
+
+def corner_value(name):
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    if value is None or value == "":
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def includes():
+    values = environment()
+    return f'.include "{values["SIGNOFF_HEADER"]}"\n.include "{values["SIGNOFF_NETLIST"]}"\n'
+
+
+def transient(tstop, tmax, steps, vectors, data="wave.txt", uic=True):
+    """Control block of a transient capped at steps accepted points, writing vectors to data."""
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"stop after {int(steps)}",
+        f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}" + (" uic" if uic else ""),
+        "let lugsail_last = length(time) - 1",
+        "let lugsail_end = time[lugsail_last]",
+        'echo "lugsail_end_time = $&lugsail_end"',
+        f"wrdata {data} " + " ".join(vectors),
+        ".endc",
+    ])
+
+
+def run_deck(text, folder, name, tstop=None):
+    """Write and run one deck; raise when ngspice fails or a transient stopped short of tstop."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text if text.endswith("\n") else text + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {result.returncode}")
+    found = _ERROR.search(output)
+    if found:
+        raise SimulationError(f"{deck}: {found.group(0).strip()}")
+    if tstop is not None:
+        ends = _END.findall(output)
+        if not ends:
+            raise SimulationError(f"{deck}: no end time printed, the analysis did not finish")
+        end = float(ends[-1])
+        if end < tstop * (1 - 1e-6):
+            raise SimulationError(f"{deck}: stopped at {end:.4g} s of {tstop:.4g} s (step cap reached)")
+    return output
+
+
+def run_transient(body, folder, name, tstop, tmax, steps, vectors, uic=True):
+    """Run a transient deck made of a title, the tool's includes, body and a capped control block; return its columns."""
+    data = f"{name}.txt"
+    text = "\n".join([f"* {name}", includes(), body, transient(tstop, tmax, steps, vectors, data, uic), ".end"])
+    run_deck(text, folder, name, tstop)
+    return read_table(Path(folder) / data)

@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from lugsail import measure
+from lugsail.measure import MeasureError
+
+
+def square(frequency, stop, delay=0.0, duty=0.5, edge=5e-12, points=2000):
+    """A trapezoid clock from 0 to 0.7 V sampled finely around every edge."""
+    period = 1.0 / frequency
+    t = np.linspace(0.0, stop, int(stop * frequency * points) + 1)
+    phase = np.mod(t - delay, period)
+    high = duty * period
+    v = np.clip(phase / edge, 0, 1) * 0.7
+    v = np.where(phase > high, np.clip(1 - (phase - high) / edge, 0, 1) * 0.7, v)
+    return t, v
+
+
+def test_crossings_of_a_ramp():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_rise_and_fall_are_not_swapped():
+    t, v = square(1e9, 5e-9, delay=0.1e-9, duty=0.3)
+    rises = measure.crossings(t, v, 0.35, "rise")
+    falls = measure.crossings(t, v, 0.35, "fall")
+    assert rises[0] == pytest.approx(0.1e-9 + 2.5e-12, abs=0.3e-12)
+    assert falls[0] == pytest.approx(0.1e-9 + 0.3e-9 + 2.5e-12, abs=0.3e-12)
+
+
+def test_bad_edge_and_garbled_wave_fail():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 1], [0, 1, 0], 0.5, "rise")
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, np.nan], 0.5, "rise")
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5, "rise")
+
+
+def test_frequency_of_a_known_clock():
+    t, v = square(4e9, 10e-9)
+    rises = measure.crossings(t, v, 0.35, "rise")
+    assert measure.frequency(rises, skip=2) == pytest.approx(4e9, rel=1e-4)
+    assert measure.frequency(rises[::2]) == pytest.approx(2e9, rel=1e-4)
+
+
+def test_frequency_needs_two_edges():
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9])
+    with pytest.raises(MeasureError):
+        measure.frequency([2e-9, 1e-9])
+
+
+def test_offsets_have_the_sign_of_the_feedback_delay():
+    reference = np.arange(20) * 4e-9
+    assert measure.phase_offsets(reference, reference + 40e-12) == pytest.approx(np.full(20, 40e-12))
+    assert measure.phase_offsets(reference, reference - 40e-12) == pytest.approx(np.full(20, -40e-12))
+
+
+def test_offsets_fail_without_a_near_feedback_edge():
+    reference = np.arange(10) * 4e-9
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, reference[:3])
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, np.array([]))
+
+
+def test_static_phase_error_counts_early_and_late_alike():
+    late = np.full(20, 40e-12)
+    assert measure.static_phase_error(late) == pytest.approx(40e-12)
+    assert measure.static_phase_error(-late) == pytest.approx(40e-12)
+    assert measure.static_phase_error(np.r_[np.full(4, 1e-9), np.full(16, 3e-12)]) == pytest.approx(3e-12)
+    with pytest.raises(MeasureError):
+        measure.static_phase_error(late[:10])
+
+
+def test_lock_decision():
+    reference = np.arange(40) * 4e-9
+    steady = reference + 3e-12 + 0.5e-12 * np.sin(np.arange(40))
+    assert measure.locked(reference, steady)
+    moving = reference + np.linspace(0, 30e-12, 40)
+    assert not measure.locked(reference, moving)
+    fast = np.arange(41) * 4e-9 * 40 / 41
+    assert not measure.locked(reference, fast)
+    with pytest.raises(MeasureError):
+        measure.locked(reference[:10], steady[:10])
+
+
+def test_lock_needs_every_feedback_edge():
+    reference = np.arange(40) * 4e-9
+    missing = np.delete(reference + 3e-12, 30)
+    assert not measure.locked(reference, missing)
+
+
+def test_edges_between_marks():
+    t, v = square(4e9, 20e-9)
+    rises = measure.crossings(t, v, 0.35, "rise")
+    marks = np.arange(1, 5) * 4e-9 + 0.1e-9
+    assert list(measure.edges_between(rises, marks)) == [16, 16, 16]
+    with pytest.raises(MeasureError):
+        measure.edges_between(rises, marks[:1])
+
+
+def test_power_of_a_known_current():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, -1e-3, -3e-3)
+    assert measure.average_power(t, current, 0.7, 0.0, 5e-9) == pytest.approx(0.7e-3, rel=5e-3)
+    assert measure.average_power(t, current, 0.7, 5e-9, 10e-9) == pytest.approx(2.1e-3, rel=5e-3)
+    assert measure.average_power(t, -current, 0.7, 0.0, 10e-9) == pytest.approx(-1.4e-3, rel=1e-2)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, current, 0.7, 0.0, 20e-9)
+
+
+def test_slope():
+    assert measure.slope([0.25, 0.27], [3.9e9, 3.93e9]) == pytest.approx(1.5e9)
+    assert measure.slope([0.27, 0.25], [3.93e9, 3.9e9]) == pytest.approx(1.5e9)
+    assert measure.slope([0.25, 0.27], [3.93e9, 3.9e9]) == pytest.approx(-1.5e9)
+    with pytest.raises(MeasureError):
+        measure.slope([0.3, 0.3], [1, 2])
+
+
+def test_overlap_takes_the_worst_pair_in_either_order():
+    spans = [(3.0, 3.3), (3.15, 3.45), (3.40, 3.70)]
+    assert measure.overlap_pct(spans) == pytest.approx(100 * 0.05 / 0.3)
+    spans = [(3.0, 3.3), (3.25, 3.55), (3.40, 3.70)]
+    assert measure.overlap_pct(spans) == pytest.approx(100 * 0.05 / 0.3)
+    assert measure.overlap_pct([(3.0, 3.3), (3.4, 3.7)]) < 0
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([(3.0, 3.3)])
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([(3.0, 2.9), (3.1, 3.3)])
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
+    table = measure.read_table(good)
+    assert list(table) == ["time", "v(a)"]
+    assert table["v(a)"] == pytest.approx([0.1, 0.2, 0.3])
+    for name, text in {"ragged": "time v(a)\n0 0.1\n1 \n2 0.3\n", "words": "time v(a)\n0 x\n1 0.2\n2 0.3\n",
+                       "short": "time v(a)\n0 0.1\n", "nan": "time v(a)\n0 nan\n1 0.2\n2 0.3\n"}.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            measure.read_table(path)
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "missing.txt")

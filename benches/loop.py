@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import decks, measure, spice  # noqa: E402
+from lugsail import decks, measure, netlist, spice  # noqa: E402
 from lugsail.decks import REFERENCE_PERIOD  # noqa: E402
 
 TARGET = 4.0e9
@@ -15,44 +15,44 @@ N = 16
 SHIFT = 100e-12
 LEAD = 50e-12
 TUNING_VOLTS = (0.25, 0.30, 0.35, 0.40, 0.45)
-SEGMENT = 2.0e-9
+SEGMENT = 1.2e-9
+RING_STEP = 2e-12
 SETTLING_CYCLES = 100
 SHORT_CYCLES = 10
-RELEASE = "vrelease release 0 pwl(0 0 100p 0 120p {vdd})"
+RELEASE = decks.step("release", "release", 110e-12)
+# the true single-phase dividers have no operating point while they run, and stacked gates none at
+# ff without a shunt; every transistor run starts with enables and resets low and 1e11 ohm on each node
+START = ".option rshunt=1e11"
+RELEASED = {"ring_en": "release", "div_en": "release", "rstb": "release"}
+
+
+def pump_enable(time):
+    """The pump stays off through the first pair of edges, which sets the detector's state after power-up."""
+    return decks.step("pump", "pump", time)
+
 STANDIN = decks.ROOT / "benches" / "standin" / "vcodiv.sp"
 
 
 def tuning_curve(folder, vdd):
     """Transistor ring with its real loads at the preset band, ctrl stepped through the window."""
-    points = []
-    for index, volts in enumerate(TUNING_VOLTS):
-        points += [(index * SEGMENT, volts), ((index + 1) * SEGMENT - 10e-12, volts)]
-    pwl = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
     stop = len(TUNING_VOLTS) * SEGMENT
     body = "\n".join([
         decks.include_core(),
         f"vdd vdd 0 {vdd}",
-        f"vctrl ctrl_source 0 pwl({pwl})",
+        decks.staircase("ctrl", "ctrl_source", [index * SEGMENT for index in range(len(TUNING_VOLTS))], TUNING_VOLTS),
         "rctrl ctrl_source ctrl 100",
         RELEASE,
-        decks.core(nets={"ctrl": "ctrl", "pump_en": "lo", "ref": "lo", "dclk": "lo", "rstb": "lo", "ring_en": "release"}),
+        START,
+        decks.core(nets={"ctrl": "ctrl", "pump_en": "lo", "ref": "lo", "dclk": "lo", "rstb": "lo",
+                         "ring_en": "release", "div_en": "release"}),
     ])
-    wave = spice.run_transient(body, folder, "tuning", stop, 1e-12, 400000, ["v(xcore.p0)"], uic=False)
+    wave = spice.run_transient(body, folder, "tuning", stop, RING_STEP, 400000, ["v(xcore.p0)"], uic=False)
     rises = measure.crossings(wave["time"], wave["v(xcore.p0)"], vdd / 2, "rise")
     frequencies = []
     for index in range(len(TUNING_VOLTS)):
-        start, end = index * SEGMENT + 0.8e-9, (index + 1) * SEGMENT
+        start, end = index * SEGMENT + 0.5e-9, (index + 1) * SEGMENT
         frequencies.append(measure.frequency(rises[(rises > start) & (rises < end)]))
     return np.array(TUNING_VOLTS), np.array(frequencies)
-
-
-def fit(volts, frequencies, v0=0.35):
-    k2, k1, f0 = np.polyfit(volts - v0, frequencies, 2)
-    roots = np.roots([k2, k1, f0 - TARGET]).real
-    inside = [root + v0 for root in roots if 0.0 <= root + v0 <= 0.7]
-    if not inside:
-        raise measure.MeasureError("the preset band does not reach 4.0 GHz between the rails")
-    return f0, k1, k2, min(inside, key=lambda v: abs(v - v0))
 
 
 def settling_run(folder, vdd, f0, k1, k2, v_start):
@@ -60,16 +60,18 @@ def settling_run(folder, vdd, f0, k1, k2, v_start):
     period = REFERENCE_PERIOD
     first_fb = period / 4
     stop = (SETTLING_CYCLES + 1) * period
-    falls = [first_fb + k * period - SHIFT for k in range(SETTLING_CYCLES + 1)]
+    first_ref = first_fb - SHIFT
     body = "\n".join([
         f'.include "{STANDIN}"',
         f"vdd vdd 0 {vdd}",
-        decks.reference_pwl(falls, vdd, stop),
+        START,
+        decks.reference(first_ref),
+        pump_enable(first_fb + period / 8),
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
-        "xcp up upb dn dnb hi lo ibias ctrl held vdd 0 cp",
+        "xcp up upb dn dnb pump lo ibias ctrl held vdd 0 cp",
         "xlpf ctrl held lo lo vmid 0 lpf",
-        f"xosc ctrl fb vdd 0 vcodiv f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0=0.35 n={N}",
+        f"xosc ctrl fb vdd 0 vcodiv f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0=0.35 n={N} theta0=1.5707963",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
         f".ic v(ctrl)={v_start:.5f} v(held)={v_start:.5f} v(xosc.x)=0 v(xosc.y)=1",
@@ -85,35 +87,86 @@ def transistor_runs(folder, vdd, v_start, cycles, lead):
         decks.include_core(),
         f"vdd vdd 0 {vdd}",
         RELEASE,
+        START,
         f".ic v(ctrl)={v_start:.5f} v(xcore.held)={v_start:.5f}",
     ])
-    released = {"ring_en": "release", "rstb": "release"}
+    released = RELEASED
     free = spice.run_transient(
         start + "\n" + decks.core(nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **released}),
-        folder, "free", 3.5 * REFERENCE_PERIOD, 1e-12, 400000, ["v(fb)"], uic=False)
+        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)"], uic=False)
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
-    if fb.size < 2:
-        raise measure.MeasureError("the free-running loop gave fewer than two feedback edges")
+    if fb.size < 1:
+        raise measure.MeasureError("the free-running loop gave no feedback edge")
     first = fb[0]
     stop = first + (cycles + 0.6) * REFERENCE_PERIOD
-    falls = [first + k * REFERENCE_PERIOD - lead for k in range(cycles + 1)]
-    body = start + "\n" + decks.reference_pwl(falls, vdd, stop) + "\n" + decks.core(nets={"dclk": "ref", **released})
+    body = "\n".join([start, decks.reference(first - lead), pump_enable(first + REFERENCE_PERIOD / 8),
+                      decks.core(nets={"dclk": "ref", "pump_en": "pump", **released})])
     name = "whole" if cycles > SHORT_CYCLES else "short"
-    return spice.run_transient(body, folder, name, stop, 1e-12, 400 * cycles * 1000,
+    return spice.run_transient(body, folder, name, stop, RING_STEP, 4000 * cycles,
                                ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "i(vdd)"], uic=False)
+
+
+def core_devices():
+    text = Path(spice.environment()["SIGNOFF_NETLIST"]).read_text()
+    text += (decks.ROOT / "analog" / "pll_core.sp").read_text()
+    return netlist.device_count(netlist.subcircuits(text), "pll_core")
+
+
+def cpu_slice(folder, vdd):
+    """CPU rate of the whole transistor loop over a 20 ns slice."""
+    stop = 20e-9
+    body = "\n".join([
+        decks.include_core(),
+        f"vdd vdd 0 {vdd}",
+        RELEASE,
+        START,
+        ".ic v(ctrl)=0.35 v(xcore.held)=0.35",
+        decks.reference(2e-9),
+        decks.core(nets={"dclk": "ref", **RELEASED}),
+    ])
+    spice.run_transient(body, folder, "slice", stop, RING_STEP, 2000000, ["v(fb)"], uic=False)
+    steps, seconds = netlist.run_statistics((Path(folder) / "slice.log").read_text())
+    print(f"slice_devices = {core_devices()}")
+    print(f"slice_steps = {steps}")
+    print(f"slice_cpu_s = {seconds:.1f}")
+    print(f"slice_minutes_per_ns = {seconds / 60 / 20:.3f}")
+    print(f"slice_mean_step_ps = {stop / steps * 1e12:.3f}")
+
+
+def whole(folder, vdd, v4):
+    wave = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT)
+    ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
+    tap = measure.crossings(wave["time"], wave["v(tap)"], vdd / 2, "rise")
+    offsets = measure.phase_offsets(ref, fb)
+    counts = measure.edges_between(tap, ref[-17:])
+    print(f"whole_count_min = {int(counts.min())}")
+    print(f"spe_ps = {measure.static_phase_error(offsets) * 1e12:.3f}")
+    print(f"power_mw = {measure.average_power(wave['time'], wave['i(vdd)'], vdd, ref[-17], ref[-1]) * 1e3:.3f}")
+    print(f"locked = {int(measure.locked(ref, fb) and bool(np.all(counts == N)))}")
+    steps, seconds = netlist.run_statistics((Path(folder) / "whole.log").read_text())
+    print(f"whole_steps = {steps}")
+    print(f"whole_cpu_s = {seconds:.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop from the 100 ps shift")
+    parser.add_argument("--slice", action="store_true", help="the CPU rate of the whole loop over 20 ns")
     arguments = parser.parse_args()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
+    if arguments.slice:
+        cpu_slice(folder, vdd)
+        return
 
     volts, frequencies = tuning_curve(folder, vdd)
-    f0, k1, k2, v4 = fit(volts, frequencies)
+    f0, k1, k2, v4 = measure.tuning_fit(volts, frequencies, TARGET)
     print(f"tuning_ghz_at_0v35 = {f0 / 1e9:.4f}")
     print(f"ctrl_4ghz_v = {v4:.4f}")
+    if arguments.whole:
+        whole(folder, vdd, v4)
+        return
 
     wave = settling_run(folder, vdd, f0, k1, k2, v4)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
@@ -134,7 +187,7 @@ def main():
     count_right = bool(np.all(counts == N))
     offsets = measure.phase_offsets(ref, fb)
     ctrl = np.interp(ref, short["time"], short["v(ctrl)"])
-    toward = abs(offsets[-1]) < abs(offsets[0]) and np.sign(ctrl[-1] - ctrl[0]) == np.sign(offsets[0])
+    toward = measure.correction_right(offsets, ctrl)
     power = measure.average_power(short["time"], short["i(vdd)"], vdd, ref[-5], ref[-1])
     print(f"short_count = {int(counts.min())}")
     print(f"short_count_max = {int(counts.max())}")

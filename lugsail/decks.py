@@ -5,7 +5,7 @@ REFERENCE_PERIOD = 4e-9
 EDGE = 20e-12
 NSEL = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 TRIM_MIDDLE = 16
-PRESET_BAND = 8
+PRESET_BAND = 11
 
 
 def level(bit):
@@ -20,19 +20,33 @@ def static(node, bit):
     return f"v_{node} {node} 0 {level(bit)}"
 
 
-def reference_pwl(falls, vdd, stop, name="vref", node="ref", impedance=1e3):
-    """A reference clock with real edges through a source impedance, falling (mid-swing) at the given times.
+def reference(first_fall, name="vref", node="ref", impedance=1e3):
+    """The reference clock through a source impedance, falling (mid-swing) at first_fall and every period after.
 
-    It rises half a period after each fall and stays high before the first."""
-    points = [(0.0, vdd)]
-    half = EDGE / 2
-    for fall in falls:
-        points += [(fall - half, vdd), (fall + half, 0.0)]
-        rise = fall + REFERENCE_PERIOD / 2
-        if rise + half < stop:
-            points += [(rise - half, 0.0), (rise + half, vdd)]
-    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return f"{name} {node}_source 0 pwl({text})\nr{name} {node}_source {node} {impedance:g}"
+    A tanh of a sine gives edges of about 20 ps and sets no breakpoints, whose corners stopped long runs
+    with a time step too small. The 1 fF is the wire the source drives, without which the source
+    resistance and one gate make a node of under a femtosecond."""
+    sharp = REFERENCE_PERIOD / (3.14159265 * EDGE)
+    start = first_fall - REFERENCE_PERIOD / 2
+    return "\n".join([
+        f"b{name} {node}_source 0 v={{vdd*0.5*(1+tanh({sharp:.4g}*sin(6.283185307*(time-{start:.6e})/{REFERENCE_PERIOD:.6e})))}}",
+        f"r{name} {node}_source {node} {impedance:g}",
+        f"c{name} {node} 0 1f",
+    ])
+
+
+def step(name, node, time, edge=EDGE):
+    """A logic line that rises from 0 to vdd at time with a tanh edge, which sets no breakpoint."""
+    return f"b{name} {node} 0 v={{vdd*0.5*(1+tanh((time-{time:.6e})/{edge / 2:.4e}))}}"
+
+
+def staircase(name, node, times, values, edge=EDGE):
+    """A source that steps to values[i] at times[i] with tanh edges (times[0] is the start)."""
+    terms = [f"{values[0]:g}"]
+    for time, before, after in zip(times[1:], values, values[1:]):
+        if after != before:
+            terms.append(f"{after - before:g}*0.5*(1+tanh((time-{time:.6e})/{edge / 2:.4e}))")
+    return f"b{name} {node} 0 v={{" + " + ".join(terms) + "}"
 
 
 def core(name="xcore", band=PRESET_BAND, n=16, trims=None, nets=None):

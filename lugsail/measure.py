@@ -162,3 +162,29 @@ def overlap_pct(spans):
         share = 100.0 * (high0 - low1) / (high0 - low0)
         worst = share if worst is None else min(worst, share)
     return worst
+
+
+def tuning_fit(volts, frequencies, target, v0=0.35, low=0.0, high=0.7):
+    """Quadratic fit of frequency against control voltage about v0, and the voltage nearest v0 that gives target."""
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.size < 3 or volts.shape != frequencies.shape:
+        raise MeasureError("a tuning fit needs three points or more")
+    k2, k1, f0 = np.polyfit(volts - v0, frequencies, 2)
+    roots = np.roots([k2, k1, f0 - target]) if k2 != 0 else np.array([(target - f0) / k1])
+    inside = [root.real + v0 for root in np.atleast_1d(roots) if abs(root.imag) < 1e-12 and low <= root.real + v0 <= high]
+    if not inside:
+        raise MeasureError(f"no control voltage between {low} and {high} V gives {target:.4g} Hz")
+    return float(f0), float(k1), float(k2), min(inside, key=lambda v: abs(v - v0))
+
+
+def correction_right(offsets, ctrl):
+    """True when a late feedback (positive offset) raised the control voltage, an early one lowered it,
+    and the offset shrank over the run."""
+    offsets = np.asarray(offsets, dtype=float)
+    ctrl = np.asarray(ctrl, dtype=float)
+    if offsets.size < 2 or offsets.shape != ctrl.shape:
+        raise MeasureError("offsets and control samples must be equal and two or more")
+    if offsets[0] == 0:
+        raise MeasureError("a run that starts with no offset shows no correction")
+    return bool(abs(offsets[-1]) < abs(offsets[0]) and np.sign(ctrl[-1] - ctrl[0]) == np.sign(offsets[0]))

@@ -57,6 +57,7 @@ def transient(tstop, tmax, steps, vectors, data="wave.txt", uic=True):
         "let lugsail_end = time[lugsail_last]",
         'echo "lugsail_end_time = $&lugsail_end"',
         f"wrdata {data} " + " ".join(vectors),
+        "rusage all",
         ".endc",
     ])
 

@@ -150,3 +150,30 @@ def test_read_table(tmp_path):
             measure.read_table(path)
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "missing.txt")
+
+
+def test_tuning_fit_finds_the_voltage_for_the_target():
+    volts = np.array([0.25, 0.30, 0.35, 0.40, 0.45])
+    frequencies = 4.0e9 + 1.5e9 * (volts - 0.33) - 2e9 * (volts - 0.33) ** 2
+    f0, k1, k2, v = measure.tuning_fit(volts, frequencies, 4.0e9)
+    assert v == pytest.approx(0.33, abs=1e-6)
+    assert k2 == pytest.approx(-2e9, rel=1e-6)
+    _, _, _, v = measure.tuning_fit(volts, frequencies, 4.075e9)
+    assert v == pytest.approx(0.33 + 0.05387, abs=1e-4)
+    with pytest.raises(MeasureError):
+        measure.tuning_fit(volts, frequencies, 8e9)
+    with pytest.raises(MeasureError):
+        measure.tuning_fit(volts[:2], frequencies[:2], 4e9)
+
+
+def test_correction_sign():
+    late = np.array([50e-12, 40e-12, 30e-12])
+    assert measure.correction_right(late, np.array([0.35, 0.351, 0.352]))
+    assert not measure.correction_right(late, np.array([0.35, 0.349, 0.348]))
+    assert measure.correction_right(-late, np.array([0.35, 0.349, 0.348]))
+    assert not measure.correction_right(-late, np.array([0.35, 0.351, 0.352]))
+    assert not measure.correction_right(late[::-1], np.array([0.35, 0.351, 0.352]))
+    with pytest.raises(MeasureError):
+        measure.correction_right(np.zeros(3), np.zeros(3))
+    with pytest.raises(MeasureError):
+        measure.correction_right(late, np.zeros(2))

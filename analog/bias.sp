@@ -1,0 +1,40 @@
+.subckt bias en ibias vmid vlo vhi vdd vss
+* enable inverter, 1 fin
+Nen_inv_p en_b en vdd vdd pmos_lvt l=20n nfin=1
+Nen_inv_n en_b en vss vss nmos_lvt l=20n nfin=1
+
+* divider switch, 16 fins: its 0.4 kohm is taken out of the top resistor
+Ndivider_on top en_b vdd vdd pmos_lvt l=20n nfin=16
+rdivider_hi top vhi {19.6k*rscale}
+rdivider_mid_hi vhi vmid {8k*rscale}
+rdivider_mid_lo vmid vlo {8k*rscale}
+rdivider_lo vlo vss {20k*rscale}
+
+* current set by one resistor, 13 uA at vmid
+rset set vss {26.5k*rscale}
+
+* reference and output, 2 x 2 fins at 40 nm: 13 uA each, separate devices
+Nref_1 set gate vdd vdd pmos_lvt l=40n nfin=2
+Nref_2 set gate vdd vdd pmos_lvt l=40n nfin=2
+Nout_1 ibias gate vdd vdd pmos_lvt l=40n nfin=2
+Nout_2 ibias gate vdd vdd pmos_lvt l=40n nfin=2
+
+* amplifier, 2 fins at 40 nm: holds set at vmid
+Npair_set mirror set tail vss nmos_lvt l=40n nfin=2
+Npair_mid gate vmid tail vss nmos_lvt l=40n nfin=2
+Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=1
+Nload_gate gate mirror vdd vdd pmos_lvt l=40n nfin=1
+* tail from vmid, 1 fin at 40 nm: a few uA, off with the divider
+Ntail tail vmid vss vss nmos_lvt l=40n nfin=1
+cgate gate vdd {1p*cscale}
+* holds the mirror off when disabled, 1 fin
+Ngate_off gate en vdd vdd pmos_lvt l=20n nfin=1
+
+* wire load
+cw_en_b en_b vss {cwire}
+cw_top top vss {cwire}
+cw_set set vss {cwire}
+cw_gate gate vss {cwire}
+cw_mirror mirror vss {cwire}
+cw_tail tail vss {cwire}
+.ends

@@ -1,0 +1,112 @@
+.subckt cp up upb dn dnb en hold ibias out held vdd vss
+* enable and hold inverters, 1 fin: static logic
+Nen_inv_p en_b en vdd vdd pmos_lvt l=20n nfin=1
+Nen_inv_n en_b en vss vss nmos_lvt l=20n nfin=1
+Nhold_inv_p hold_b hold vdd vdd pmos_lvt l=20n nfin=1
+Nhold_inv_n hold_b hold vss vss nmos_lvt l=20n nfin=1
+
+* bias diode, 2 x 2 fins at 40 nm: 13 uA in, 1:4 to the sink
+Nbias_1 ibias ibias vss vss nmos_lvt l=40n nfin=2
+Nbias_2 ibias ibias vss vss nmos_lvt l=40n nfin=2
+* pulls the bias line low when disabled, 1 fin
+Nbias_off ibias en_b vss vss nmos_lvt l=20n nfin=1
+
+* sink, 8 x 2 fins at 40 nm: 50 uA, separate devices for matching
+Nsink_1 sink ibias vss vss nmos_lvt l=40n nfin=2
+Nsink_2 sink ibias vss vss nmos_lvt l=40n nfin=2
+Nsink_3 sink ibias vss vss nmos_lvt l=40n nfin=2
+Nsink_4 sink ibias vss vss nmos_lvt l=40n nfin=2
+Nsink_5 sink ibias vss vss nmos_lvt l=40n nfin=2
+Nsink_6 sink ibias vss vss nmos_lvt l=40n nfin=2
+Nsink_7 sink ibias vss vss nmos_lvt l=40n nfin=2
+Nsink_8 sink ibias vss vss nmos_lvt l=40n nfin=2
+
+* source, 8 x 2 fins at 40 nm: 50 uA with 0.2 V left at ss
+Nsource_1 source vbp vdd vdd pmos_lvt l=40n nfin=2
+Nsource_2 source vbp vdd vdd pmos_lvt l=40n nfin=2
+Nsource_3 source vbp vdd vdd pmos_lvt l=40n nfin=2
+Nsource_4 source vbp vdd vdd pmos_lvt l=40n nfin=2
+Nsource_5 source vbp vdd vdd pmos_lvt l=40n nfin=2
+Nsource_6 source vbp vdd vdd pmos_lvt l=40n nfin=2
+Nsource_7 source vbp vdd vdd pmos_lvt l=40n nfin=2
+Nsource_8 source vbp vdd vdd pmos_lvt l=40n nfin=2
+
+* steering gates, 2 fins: hold sends both currents to out
+Nup_on_p1 up_on up vdd_stack_up vdd pmos_lvt l=20n nfin=2
+Nup_on_p2 vdd_stack_up hold vdd vdd pmos_lvt l=20n nfin=2
+Nup_on_n1 up_on up vss vss nmos_lvt l=20n nfin=2
+Nup_on_n2 up_on hold vss vss nmos_lvt l=20n nfin=2
+Nup_off_p1 up_off upb vdd vdd pmos_lvt l=20n nfin=2
+Nup_off_p2 up_off hold_b vdd vdd pmos_lvt l=20n nfin=2
+Nup_off_n1 up_off upb up_off_stack vss nmos_lvt l=20n nfin=2
+Nup_off_n2 up_off_stack hold_b vss vss nmos_lvt l=20n nfin=2
+Ndn_on_p1 dn_on dnb vdd vdd pmos_lvt l=20n nfin=2
+Ndn_on_p2 dn_on hold_b vdd vdd pmos_lvt l=20n nfin=2
+Ndn_on_n1 dn_on dnb dn_on_stack vss nmos_lvt l=20n nfin=2
+Ndn_on_n2 dn_on_stack hold_b vss vss nmos_lvt l=20n nfin=2
+Ndn_off_p1 dn_off dn vdd_stack_dn vdd pmos_lvt l=20n nfin=2
+Ndn_off_p2 vdd_stack_dn hold vdd vdd pmos_lvt l=20n nfin=2
+Ndn_off_n1 dn_off dn vss vss nmos_lvt l=20n nfin=2
+Ndn_off_n2 dn_off hold vss vss nmos_lvt l=20n nfin=2
+
+* steering switches, 16 and 8 fins: 50 mV drop at 50 uA with 0.45 V of drive
+Nswitch_up_out out up_on source vdd pmos_lvt l=20n nfin=16
+Nswitch_up_dummy dummy up_off source vdd pmos_lvt l=20n nfin=16
+Nswitch_dn_out out dn_on sink vss nmos_lvt l=20n nfin=8
+Nswitch_dn_dummy dummy dn_off sink vss nmos_lvt l=20n nfin=8
+
+* dummy capacitance, 4 pf: a 500 ps pulse moves the dummy 6 mv
+cdummy dummy vss {4p*cscale}
+
+* amplifier tail select, 1 fin
+Ntail_a_pass tail_a_gate hold_b ibias vss nmos_lvt l=20n nfin=1
+Ntail_a_off tail_a_gate hold vss vss nmos_lvt l=20n nfin=1
+Ntail_b_pass tail_b_gate hold ibias vss nmos_lvt l=20n nfin=1
+Ntail_b_off tail_b_gate hold_b vss vss nmos_lvt l=20n nfin=1
+
+* amplifier tails at 40 nm: two stacked fins for about 1.5 uA in use, so a single pulse barely moves the source
+Ntail_a tail_a tail_a_gate tail_a_stack vss nmos_lvt l=40n nfin=1
+Ntail_a_stack tail_a_stack tail_a_gate vss vss nmos_lvt l=40n nfin=1
+* four fins for 13 uA in standby, to slew the keeper
+Ntail_b tail_b tail_b_gate vss vss nmos_lvt l=40n nfin=4
+
+* normal pair, 2 fins at 40 nm: dummy follows out
+Npair_a_dummy mirror dummy tail_a vss nmos_lvt l=40n nfin=2
+Npair_a_out vbp out tail_a vss nmos_lvt l=40n nfin=2
+* keeper pair, 4 fins at 40 nm: carries the standby tail at a 0.25 V input
+Npair_b_out mirror out tail_b vss nmos_lvt l=40n nfin=4
+Npair_b_held vbp held tail_b vss nmos_lvt l=40n nfin=4
+
+* amplifier load, 1 fin at 40 nm
+Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=1
+Nload_out vbp mirror vdd vdd pmos_lvt l=40n nfin=1
+
+* compensation: zero at 8 mhz, below the 16 mhz crossing in use
+rzero vbp zero {20k*rscale}
+czero zero vdd {1p*cscale}
+* holds the source off when disabled, 1 fin
+Nsource_off vbp en vdd vdd pmos_lvt l=20n nfin=1
+
+* wire load
+cw_en_b en_b vss {cwire}
+cw_hold_b hold_b vss {cwire}
+cw_sink sink vss {cwire}
+cw_source source vss {cwire}
+cw_vdd_stack_up vdd_stack_up vss {cwire}
+cw_vdd_stack_dn vdd_stack_dn vss {cwire}
+cw_up_on up_on vss {cwire}
+cw_up_off up_off vss {cwire}
+cw_dn_on dn_on vss {cwire}
+cw_dn_off dn_off vss {cwire}
+cw_up_off_stack up_off_stack vss {cwire}
+cw_dn_on_stack dn_on_stack vss {cwire}
+cw_dummy dummy vss {cwire}
+cw_tail_a_gate tail_a_gate vss {cwire}
+cw_tail_b_gate tail_b_gate vss {cwire}
+cw_tail_a tail_a vss {cwire}
+cw_tail_b tail_b vss {cwire}
+cw_tail_a_stack tail_a_stack vss {cwire}
+cw_mirror mirror vss {cwire}
+cw_vbp vbp vss {cwire}
+cw_zero zero vss {cwire}
+.ends

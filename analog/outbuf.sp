@@ -1,0 +1,98 @@
+.subckt outbuf in trim0 trim1 trim2 trim3 trim4 out vdd vss
+
+* input inverter, 2 fins a side as the ring load was sized for
+Nna0 n1 in vss vss nmos_lvt l=20n nfin=1
+Nna1 n1 in vss vss nmos_lvt l=20n nfin=1
+Npa0 n1 in vdd vdd pmos_lvt l=20n nfin=1
+Npa1 n1 in vdd vdd pmos_lvt l=20n nfin=1
+
+* trim driver, 6 single fins a side average the threshold spread
+Nnb0 n2 n1 vss vss nmos_lvt l=20n nfin=1
+Nnb1 n2 n1 vss vss nmos_lvt l=20n nfin=1
+Nnb2 n2 n1 vss vss nmos_lvt l=20n nfin=1
+Nnb3 n2 n1 vss vss nmos_lvt l=20n nfin=1
+Nnb4 n2 n1 vss vss nmos_lvt l=20n nfin=1
+Nnb5 n2 n1 vss vss nmos_lvt l=20n nfin=1
+Npb0 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
+Npb1 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
+Npb2 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
+Npb3 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
+Npb4 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
+Npb5 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
+
+* trim bank on n2
+* a high bit loads n2 through an nmos, which stops passing a threshold below vdd and so
+* slows the rising edge more, and a low bit loads it through a pmos, which slows the falling edge.
+* Each cap is its binary weight less the 0.15 fF wire estimate of its node.
+Nsw0 low0 trim0 n2 vss nmos_lvt l=20n nfin=1
+Nps0 high0 trim0 n2 vdd pmos_lvt l=20n nfin=1
+clow0 low0 vss {0.15f*cscale}
+chigh0 high0 vss {0.15f*cscale}
+Nsw1 low1 trim1 n2 vss nmos_lvt l=20n nfin=2
+Nps1 high1 trim1 n2 vdd pmos_lvt l=20n nfin=2
+clow1 low1 vss {0.45f*cscale}
+chigh1 high1 vss {0.45f*cscale}
+Nsw2 low2 trim2 n2 vss nmos_lvt l=20n nfin=4
+Nps2 high2 trim2 n2 vdd pmos_lvt l=20n nfin=4
+clow2 low2 vss {1.05f*cscale}
+chigh2 high2 vss {1.05f*cscale}
+Nsw3 low3 trim3 n2 vss nmos_lvt l=20n nfin=8
+Nps3 high3 trim3 n2 vdd pmos_lvt l=20n nfin=8
+clow3 low3 vss {2.25f*cscale}
+chigh3 high3 vss {2.25f*cscale}
+Nsw4 low4 trim4 n2 vss nmos_lvt l=20n nfin=16
+Nps4 high4 trim4 n2 vdd pmos_lvt l=20n nfin=16
+clow4 low4 vss {4.65f*cscale}
+chigh4 high4 vss {4.65f*cscale}
+
+* second inverter, 8 single fins a side against the slow edges of n2
+Nnc0 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc1 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc2 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc3 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc4 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc5 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc6 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc7 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Npc0 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc1 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc2 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc3 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc4 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc5 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc6 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc7 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+
+* output inverter, 2-fin devices for the 20 fF load
+* one nmos fewer than pmos centres the duty at code 16
+Nnd0 out n3 vss vss nmos_lvt l=20n nfin=2
+Nnd1 out n3 vss vss nmos_lvt l=20n nfin=2
+Nnd2 out n3 vss vss nmos_lvt l=20n nfin=2
+Nnd3 out n3 vss vss nmos_lvt l=20n nfin=2
+Nnd4 out n3 vss vss nmos_lvt l=20n nfin=2
+Nnd5 out n3 vss vss nmos_lvt l=20n nfin=2
+Nnd6 out n3 vss vss nmos_lvt l=20n nfin=2
+Npd0 out n3 vdd vdd pmos_lvt l=20n nfin=2
+Npd1 out n3 vdd vdd pmos_lvt l=20n nfin=2
+Npd2 out n3 vdd vdd pmos_lvt l=20n nfin=2
+Npd3 out n3 vdd vdd pmos_lvt l=20n nfin=2
+Npd4 out n3 vdd vdd pmos_lvt l=20n nfin=2
+Npd5 out n3 vdd vdd pmos_lvt l=20n nfin=2
+Npd6 out n3 vdd vdd pmos_lvt l=20n nfin=2
+Npd7 out n3 vdd vdd pmos_lvt l=20n nfin=2
+
+* wire load
+cw_n1 n1 vss {cwire}
+cw_n2 n2 vss {cwire}
+cw_n3 n3 vss {cwire}
+cw_low0 low0 vss {cwire}
+cw_low1 low1 vss {cwire}
+cw_low2 low2 vss {cwire}
+cw_low3 low3 vss {cwire}
+cw_low4 low4 vss {cwire}
+cw_high0 high0 vss {cwire}
+cw_high1 high1 vss {cwire}
+cw_high2 high2 vss {cwire}
+cw_high3 high3 vss {cwire}
+cw_high4 high4 vss {cwire}
+.ends

@@ -1,0 +1,31 @@
+# Architecture
+
+## Loop
+
+The reference (250 MHz) and the divided oscillator output meet in a three-state phase-frequency detector that acts on falling edges. UP is asserted while the reference edge leads. UP and DN steer a 50 uA pump into the filter, a series R (8.5 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. A higher control voltage gives a higher frequency. The oscillator is a four-stage pseudo-differential ring with cross-coupled latches whose eight nodes are the eight phases. A tap buffer on p0 drives a divide-by-2 and a divide-by-6, 7 or 8 counter, so N is 12, 14 or 16 for 3.0, 3.5 or 4.0 GHz.
+
+The pump current is set by an ideal resistor of the same kind as the filter's, so the product Ip·R does not follow the passive spread. The loop gain is set by the band plan. Sixteen bands, each spanning 7 to 9 % of its frequency over the control window of 0.25 to 0.45 V, overlap by about half. The oscillator gain referred to the divider output, Kv/N, is then near 95 MHz/V, and it is held between 65 and 130 MHz/V at both window ends of every band in use.
+
+## Standby
+
+Standby opens the hold switch in series with C1, disables the pump and stops the ring, while the band and trim codes are kept. The pump's replica amplifier then drives the pump output, on the control side of the hold switch, to the voltage held on C1, so the open switch sees almost no voltage and C1 loses only junction and gate leakage. Leaving standby is a short re-acquisition rather than a new calibration.
+
+## Blocks
+
+| Block | Ports | Function |
+|---|---|---|
+| pfd | ref fb up upb dn dnb wide vdd vss | three-state detector on falling edges, reset delay 30 to 60 ps, `wide` high for one reference cycle after a pulse longer than about 100 ps |
+| cp | up upb dn dnb en hold ibias out held vdd vss | current-steering pump, replica amplifier holding the dummy node at `out`, keeper in standby |
+| lpf | ctrl held hold preset vmid vss | R and C1 with the hold switch, C2, preset switch to `vmid` |
+| ring | ctrl band0..band3 en p0..p7 tap vdd vss | four stages, crossed return, 4-bit band bank, `en` low holds stage 1 at P low and N high, identical tap buffers on all phases |
+| div2 | clk en q qb vdd vss | true single-phase clock divide-by-2 |
+| div678 | clk nsel0 nsel1 rstb fb vdd vss | divide by 6, 7 or 8 for nsel = 00, 01, 10 |
+| bias | en ibias vmid vlo vhi vdd vss | pump bias from one resistor, preset voltage and window ends |
+| outbuf | in trim0..trim4 out vdd vss | phase output buffer into 20 fF, duty trimmed by switched loads, code 16 the middle |
+| dutydet | in0..in7 ctrl vlo vhi sel0..sel3 chop clk dec vdd vss | selected output averaged against half the supply, or ctrl against a window end, into a chopped clocked comparator |
+
+`analog/pll_core.sp` joins the blocks. Each block is a hand-written subcircuit with the reason for each size beside the device, a wire capacitance `{cwire}` on every local net, and every ideal resistor and capacitor scaled by `{rscale}` or `{cscale}`. Positions whose matching sets a figure (ring stages, output buffers, comparator input pair, pump mirrors) are built of separate parallel devices, because the threshold mismatch of 12 mV sigma applies to each device whatever its size.
+
+## Logic
+
+The logic, clocked from the reference, presets the control node, searches the band with 256-cycle counts, closes the loop, waits for lock, checks the control voltage against the window and trims the eight duty cycles in turn. It is not written yet.

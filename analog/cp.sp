@@ -21,15 +21,15 @@ Nsink_6 sink ibias vss vss nmos_lvt l=40n nfin=2
 Nsink_7 sink ibias vss vss nmos_lvt l=40n nfin=2
 Nsink_8 sink ibias vss vss nmos_lvt l=40n nfin=2
 
-* source, 8 x 2 fins at 40 nm: 50 uA with 0.2 V left at ss
-Nsource_1 source vbp vdd vdd pmos_lvt l=40n nfin=2
-Nsource_2 source vbp vdd vdd pmos_lvt l=40n nfin=2
-Nsource_3 source vbp vdd vdd pmos_lvt l=40n nfin=2
-Nsource_4 source vbp vdd vdd pmos_lvt l=40n nfin=2
-Nsource_5 source vbp vdd vdd pmos_lvt l=40n nfin=2
-Nsource_6 source vbp vdd vdd pmos_lvt l=40n nfin=2
-Nsource_7 source vbp vdd vdd pmos_lvt l=40n nfin=2
-Nsource_8 source vbp vdd vdd pmos_lvt l=40n nfin=2
+* source, 8 x 4 fins at 40 nm: 40 uA at ss with out at 0.45 V and the amplifier output above 0.3 V
+Nsource_1 source vbp vdd vdd pmos_lvt l=40n nfin=4
+Nsource_2 source vbp vdd vdd pmos_lvt l=40n nfin=4
+Nsource_3 source vbp vdd vdd pmos_lvt l=40n nfin=4
+Nsource_4 source vbp vdd vdd pmos_lvt l=40n nfin=4
+Nsource_5 source vbp vdd vdd pmos_lvt l=40n nfin=4
+Nsource_6 source vbp vdd vdd pmos_lvt l=40n nfin=4
+Nsource_7 source vbp vdd vdd pmos_lvt l=40n nfin=4
+Nsource_8 source vbp vdd vdd pmos_lvt l=40n nfin=4
 
 * steering gates, 2 fins: hold sends both currents to out
 Nup_on_p1 up_on up vdd_stack_up vdd pmos_lvt l=20n nfin=2
@@ -49,9 +49,9 @@ Ndn_off_p2 vdd_stack_dn hold vdd vdd pmos_lvt l=20n nfin=2
 Ndn_off_n1 dn_off dn vss vss nmos_lvt l=20n nfin=2
 Ndn_off_n2 dn_off hold vss vss nmos_lvt l=20n nfin=2
 
-* steering switches, 16 and 8 fins: 50 mV drop at 50 uA with 0.45 V of drive
-Nswitch_up_out out up_on source vdd pmos_lvt l=20n nfin=16
-Nswitch_up_dummy dummy up_off source vdd pmos_lvt l=20n nfin=16
+* steering switches, 24 and 8 fins: about 50 mV drop at 50 uA with 0.45 V of drive
+Nswitch_up_out out up_on source vdd pmos_lvt l=20n nfin=24
+Nswitch_up_dummy dummy up_off source vdd pmos_lvt l=20n nfin=24
 Nswitch_dn_out out dn_on sink vss nmos_lvt l=20n nfin=8
 Nswitch_dn_dummy dummy dn_off sink vss nmos_lvt l=20n nfin=8
 

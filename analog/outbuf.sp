@@ -6,7 +6,7 @@ Nna1 n1 in vss vss nmos_lvt l=20n nfin=1
 Npa0 n1 in vdd vdd pmos_lvt l=20n nfin=1
 Npa1 n1 in vdd vdd pmos_lvt l=20n nfin=1
 
-* trim driver, 6 single fins a side average the threshold spread
+* trim driver, six single fins a side against threshold spread
 Nnb0 n2 n1 vss vss nmos_lvt l=20n nfin=1
 Nnb1 n2 n1 vss vss nmos_lvt l=20n nfin=1
 Nnb2 n2 n1 vss vss nmos_lvt l=20n nfin=1
@@ -21,31 +21,57 @@ Npb4 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
 Npb5 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
 
 * trim bank on n2
-* a high bit loads n2 through an nmos, which stops passing a threshold below vdd and so
-* slows the rising edge more, and a low bit loads it through a pmos, which slows the falling edge.
-* Each cap is its binary weight less the 0.15 fF wire estimate of its node.
+* A high bit loads n2 through nmos switches, which stop passing a threshold below vdd and so
+* slow the rising edge more. A low bit loads it through pmos switches, which slow the falling edge.
+* Each cap is its binary weight of 0.3 fF less the 0.15 fF wire estimate of its node.
+* bit 0, 1 fin a side
 Nsw0 low0 trim0 n2 vss nmos_lvt l=20n nfin=1
 Nps0 high0 trim0 n2 vdd pmos_lvt l=20n nfin=1
 clow0 low0 vss {0.15f*cscale}
 chigh0 high0 vss {0.15f*cscale}
+* bit 1, 2 fins a side
 Nsw1 low1 trim1 n2 vss nmos_lvt l=20n nfin=2
 Nps1 high1 trim1 n2 vdd pmos_lvt l=20n nfin=2
 clow1 low1 vss {0.45f*cscale}
 chigh1 high1 vss {0.45f*cscale}
+* bit 2, 4 fins a side
 Nsw2 low2 trim2 n2 vss nmos_lvt l=20n nfin=4
 Nps2 high2 trim2 n2 vdd pmos_lvt l=20n nfin=4
 clow2 low2 vss {1.05f*cscale}
 chigh2 high2 vss {1.05f*cscale}
-Nsw3 low3 trim3 n2 vss nmos_lvt l=20n nfin=8
-Nps3 high3 trim3 n2 vdd pmos_lvt l=20n nfin=8
+* bit 3, 8 fins a side as 2 devices to average the threshold that sets the cap charge
+Nsw3a low3 trim3 n2 vss nmos_lvt l=20n nfin=4
+Nsw3b low3 trim3 n2 vss nmos_lvt l=20n nfin=4
+Nps3a high3 trim3 n2 vdd pmos_lvt l=20n nfin=4
+Nps3b high3 trim3 n2 vdd pmos_lvt l=20n nfin=4
 clow3 low3 vss {2.25f*cscale}
 chigh3 high3 vss {2.25f*cscale}
-Nsw4 low4 trim4 n2 vss nmos_lvt l=20n nfin=16
-Nps4 high4 trim4 n2 vdd pmos_lvt l=20n nfin=16
+* bit 4, 16 fins a side as 4 devices to average the threshold that sets the cap charge
+Nsw4a low4 trim4 n2 vss nmos_lvt l=20n nfin=4
+Nsw4b low4 trim4 n2 vss nmos_lvt l=20n nfin=4
+Nsw4c low4 trim4 n2 vss nmos_lvt l=20n nfin=4
+Nsw4d low4 trim4 n2 vss nmos_lvt l=20n nfin=4
+Nps4a high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
+Nps4b high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
+Nps4c high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
+Nps4d high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
 clow4 low4 vss {4.65f*cscale}
 chigh4 high4 vss {4.65f*cscale}
 
-* second inverter, 8 single fins a side against the slow edges of n2
+* bleeders give a parked cap a dc path, which the operating point needs
+rlow0 low0 n2 {100meg*rscale}
+rhigh0 high0 n2 {100meg*rscale}
+rlow1 low1 n2 {100meg*rscale}
+rhigh1 high1 n2 {100meg*rscale}
+rlow2 low2 n2 {100meg*rscale}
+rhigh2 high2 n2 {100meg*rscale}
+rlow3 low3 n2 {100meg*rscale}
+rhigh3 high3 n2 {100meg*rscale}
+rlow4 low4 n2 {100meg*rscale}
+rhigh4 high4 n2 {100meg*rscale}
+
+* second inverter, many single fins against the slow edges of n2
+* one pmos fewer than nmos puts 50 % duty at code 16
 Nnc0 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nnc1 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nnc2 n3 n2 vss vss nmos_lvt l=20n nfin=1
@@ -54,6 +80,10 @@ Nnc4 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nnc5 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nnc6 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nnc7 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc8 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc9 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc10 n3 n2 vss vss nmos_lvt l=20n nfin=1
+Nnc11 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Npc0 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc1 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc2 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
@@ -62,9 +92,12 @@ Npc4 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc5 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc6 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc7 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc8 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc9 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc10 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 
 * output inverter, 2-fin devices for the 20 fF load
-* one nmos fewer than pmos centres the duty at code 16
+* one nmos fewer than pmos balances the output edges
 Nnd0 out n3 vss vss nmos_lvt l=20n nfin=2
 Nnd1 out n3 vss vss nmos_lvt l=20n nfin=2
 Nnd2 out n3 vss vss nmos_lvt l=20n nfin=2

@@ -129,7 +129,7 @@ Nfb_p1n fb_p1 fb_n vss vss nmos_lvt l=20n nfin=1
 Nfb_p2p fb_p2 fb_p1 vdd vdd pmos_lvt l=20n nfin=1
 Nfb_p2n fb_p2 fb_p1 vss vss nmos_lvt l=20n nfin=1
 
-* pulse width detector, 1 fin at 40 nm: about 100 ps
+* pulse width detector, 1 fin at 40 nm: about 90 ps at tt
 Nany_gp1 any up_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gp2 any dn_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gn1 any up_qb any_g_stack1 vss nmos_lvt l=20n nfin=1
@@ -154,14 +154,10 @@ Nany_i9p any_d9 any_d8 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i9n any_d9 any_d8 vss vss nmos_lvt l=40n nfin=1
 Nany_i10p any_d10 any_d9 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i10n any_d10 any_d9 vss vss nmos_lvt l=40n nfin=1
-Nany_i11p any_d11 any_d10 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i11n any_d11 any_d10 vss vss nmos_lvt l=40n nfin=1
-Nany_i12p any_d12 any_d11 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i12n any_d12 any_d11 vss vss nmos_lvt l=40n nfin=1
 Nlong_gp1 long_b any vdd vdd pmos_lvt l=20n nfin=1
-Nlong_gp2 long_b any_d12 vdd vdd pmos_lvt l=20n nfin=1
+Nlong_gp2 long_b any_d10 vdd vdd pmos_lvt l=20n nfin=1
 Nlong_gn1 long_b any long_g_stack1 vss nmos_lvt l=20n nfin=1
-Nlong_gn2 long_g_stack1 any_d12 vss vss nmos_lvt l=20n nfin=1
+Nlong_gn2 long_g_stack1 any_d10 vss vss nmos_lvt l=20n nfin=1
 
 * wide latch, set wins over the clear pulse
 Nclear_gatep1 clear_b clear vdd vdd pmos_lvt l=20n nfin=1
@@ -242,8 +238,6 @@ cw_any_d7 any_d7 vss {cwire}
 cw_any_d8 any_d8 vss {cwire}
 cw_any_d9 any_d9 vss {cwire}
 cw_any_d10 any_d10 vss {cwire}
-cw_any_d11 any_d11 vss {cwire}
-cw_any_d12 any_d12 vss {cwire}
 cw_long_g_stack1 long_g_stack1 vss {cwire}
 cw_long_b long_b vss {cwire}
 cw_clear_gate_stack1 clear_gate_stack1 vss {cwire}

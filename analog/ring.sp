@@ -1,8 +1,8 @@
 .subckt ring ctrl band0 band1 band2 band3 en p0 p1 p2 p3 p4 p5 p6 p7 tap vdd vss
 
 * tail
-rtail tail vss {3.2k*rscale}
-Nctrl tail ctrl vss vss nmos_lvt l=40n nfin=5 $ 5 fins: gain rising with ctrl
+rtail tail vss {2.8k*rscale}
+Nctrl tail ctrl vss vss nmos_lvt l=50n nfin=5 $ 5 fins: gain rising with ctrl
 Nlift tail ctrl vdd vdd pmos_lvt l=60n nfin=3 $ 3 fins at 60 nm: gain falling with ctrl
 
 * enable
@@ -278,70 +278,70 @@ Nhold7_n p7 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
 Nhold7_p p7 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
 
 * band varactors
-Nvar0_n0 nbank0 p0 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar0_p0 pbank0 p0 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar0_n1 nbank1 p0 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar0_p1 pbank1 p0 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar0_n2 nbank2 p0 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar0_p2 pbank2 p0 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar0_n3 nbank3 p0 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar0_p3 pbank3 p0 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar1_n0 nbank0 p1 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar1_p0 pbank0 p1 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar1_n1 nbank1 p1 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar1_p1 pbank1 p1 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar1_n2 nbank2 p1 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar1_p2 pbank2 p1 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar1_n3 nbank3 p1 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar1_p3 pbank3 p1 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar2_n0 nbank0 p2 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar2_p0 pbank0 p2 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar2_n1 nbank1 p2 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar2_p1 pbank1 p2 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar2_n2 nbank2 p2 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar2_p2 pbank2 p2 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar2_n3 nbank3 p2 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar2_p3 pbank3 p2 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar3_n0 nbank0 p3 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar3_p0 pbank0 p3 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar3_n1 nbank1 p3 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar3_p1 pbank1 p3 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar3_n2 nbank2 p3 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar3_p2 pbank2 p3 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar3_n3 nbank3 p3 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar3_p3 pbank3 p3 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar4_n0 nbank0 p4 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar4_p0 pbank0 p4 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar4_n1 nbank1 p4 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar4_p1 pbank1 p4 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar4_n2 nbank2 p4 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar4_p2 pbank2 p4 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar4_n3 nbank3 p4 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar4_p3 pbank3 p4 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar5_n0 nbank0 p5 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar5_p0 pbank0 p5 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar5_n1 nbank1 p5 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar5_p1 pbank1 p5 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar5_n2 nbank2 p5 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar5_p2 pbank2 p5 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar5_n3 nbank3 p5 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar5_p3 pbank3 p5 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar6_n0 nbank0 p6 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar6_p0 pbank0 p6 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar6_n1 nbank1 p6 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar6_p1 pbank1 p6 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar6_n2 nbank2 p6 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar6_p2 pbank2 p6 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar6_n3 nbank3 p6 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar6_p3 pbank3 p6 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar7_n0 nbank0 p7 nbank0 vss nmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar7_p0 pbank0 p7 pbank0 vdd pmos_lvt l=72n nfin=3 $ 3 fins: band bit 0
-Nvar7_n1 nbank1 p7 nbank1 vss nmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar7_p1 pbank1 p7 pbank1 vdd pmos_lvt l=72n nfin=6 $ 6 fins: band bit 1
-Nvar7_n2 nbank2 p7 nbank2 vss nmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar7_p2 pbank2 p7 pbank2 vdd pmos_lvt l=72n nfin=12 $ 12 fins: band bit 2
-Nvar7_n3 nbank3 p7 nbank3 vss nmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
-Nvar7_p3 pbank3 p7 pbank3 vdd pmos_lvt l=72n nfin=24 $ 24 fins: band bit 3
+Nvar0_n0 nbank0 p0 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar0_p0 pbank0 p0 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar0_n1 nbank1 p0 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar0_p1 pbank1 p0 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar0_n2 nbank2 p0 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar0_p2 pbank2 p0 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar0_n3 nbank3 p0 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar0_p3 pbank3 p0 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar1_n0 nbank0 p1 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar1_p0 pbank0 p1 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar1_n1 nbank1 p1 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar1_p1 pbank1 p1 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar1_n2 nbank2 p1 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar1_p2 pbank2 p1 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar1_n3 nbank3 p1 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar1_p3 pbank3 p1 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar2_n0 nbank0 p2 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar2_p0 pbank0 p2 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar2_n1 nbank1 p2 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar2_p1 pbank1 p2 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar2_n2 nbank2 p2 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar2_p2 pbank2 p2 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar2_n3 nbank3 p2 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar2_p3 pbank3 p2 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar3_n0 nbank0 p3 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar3_p0 pbank0 p3 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar3_n1 nbank1 p3 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar3_p1 pbank1 p3 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar3_n2 nbank2 p3 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar3_p2 pbank2 p3 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar3_n3 nbank3 p3 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar3_p3 pbank3 p3 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar4_n0 nbank0 p4 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar4_p0 pbank0 p4 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar4_n1 nbank1 p4 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar4_p1 pbank1 p4 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar4_n2 nbank2 p4 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar4_p2 pbank2 p4 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar4_n3 nbank3 p4 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar4_p3 pbank3 p4 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar5_n0 nbank0 p5 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar5_p0 pbank0 p5 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar5_n1 nbank1 p5 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar5_p1 pbank1 p5 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar5_n2 nbank2 p5 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar5_p2 pbank2 p5 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar5_n3 nbank3 p5 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar5_p3 pbank3 p5 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar6_n0 nbank0 p6 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar6_p0 pbank0 p6 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar6_n1 nbank1 p6 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar6_p1 pbank1 p6 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar6_n2 nbank2 p6 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar6_p2 pbank2 p6 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar6_n3 nbank3 p6 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar6_p3 pbank3 p6 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar7_n0 nbank0 p7 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar7_p0 pbank0 p7 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
+Nvar7_n1 nbank1 p7 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar7_p1 pbank1 p7 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
+Nvar7_n2 nbank2 p7 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar7_p2 pbank2 p7 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
+Nvar7_n3 nbank3 p7 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar7_p3 pbank3 p7 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
 
 * fixed varactors
 Nfix0_n vss p0 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band

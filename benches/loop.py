@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -20,15 +21,20 @@ RING_STEP = 2e-12
 SETTLING_CYCLES = 100
 SHORT_CYCLES = 10
 RELEASE = decks.step("release", "release", 110e-12)
-# the true single-phase dividers have no operating point while they run, and stacked gates none at
-# ff without a shunt; every transistor run starts with enables and resets low and 1e11 ohm on each node
+# the true single-phase dividers and the held ring give ngspice no operating point, and stacked gates
+# none at ff without a shunt; every transistor run starts from the held ring state without one, with
+# enables and resets low and 1e11 ohm on each node
 START = ".option rshunt=1e11"
+HELD = ".ic " + " ".join(f"v(xcore.p{phase})={{{'vdd' if phase >= 4 else 0}}}" for phase in range(8))
 RELEASED = {"ring_en": "release", "div_en": "release", "rstb": "release"}
 
 
-def pump_enable(time):
-    """The pump stays off through the first pair of edges, which sets the detector's state after power-up."""
-    return decks.step("pump", "pump", time)
+def detector_idle(prefix):
+    """Both detector flip-flops cleared at the start, because an operating point may leave one set and
+    pair the first feedback edge with the second reference edge."""
+    nodes = {"up_q": 0, "dn_q": 0, "up_qb": "{vdd}", "dn_qb": "{vdd}"}
+    return ".ic " + " ".join(f"v({prefix}.{node})={value}" for node, value in nodes.items())
+
 
 STANDIN = decks.ROOT / "benches" / "standin" / "vcodiv.sp"
 
@@ -43,10 +49,11 @@ def tuning_curve(folder, vdd):
         "rctrl ctrl_source ctrl 100",
         RELEASE,
         START,
+        HELD,
         decks.core(nets={"ctrl": "ctrl", "pump_en": "lo", "ref": "lo", "dclk": "lo", "rstb": "lo",
                          "ring_en": "release", "div_en": "release"}),
     ])
-    wave = spice.run_transient(body, folder, "tuning", stop, RING_STEP, 400000, ["v(xcore.p0)"], uic=False)
+    wave = spice.run_transient(body, folder, "tuning", stop, RING_STEP, 400000, ["v(xcore.p0)"])
     rises = measure.crossings(wave["time"], wave["v(xcore.p0)"], vdd / 2, "rise")
     frequencies = []
     for index in range(len(TUNING_VOLTS)):
@@ -66,18 +73,51 @@ def settling_run(folder, vdd, f0, k1, k2, v_start):
         f"vdd vdd 0 {vdd}",
         START,
         decks.reference(first_ref),
-        pump_enable(first_fb + period / 8),
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
-        "xcp up upb dn dnb pump lo ibias ctrl held vdd 0 cp",
+        "xcp up upb dn dnb hi lo ibias ctrl held vdd 0 cp",
         "xlpf ctrl held lo lo vmid 0 lpf",
         f"xosc ctrl fb vdd 0 vcodiv f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0=0.35 n={N} theta0=1.5707963",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
         f".ic v(ctrl)={v_start:.5f} v(held)={v_start:.5f} v(xosc.x)=0 v(xosc.y)=1",
+        detector_idle("xpfd"),
     ])
     wave = spice.run_transient(body, folder, "settling", stop, 5e-12, 2000000, ["v(ref)", "v(fb)", "v(ctrl)"], uic=False)
     return wave
+
+
+def pump_state(folder, vdd, v_start):
+    """Operating point of bias, pump and filter with the pump idle and ctrl at v_start, as initial
+    conditions for the whole-loop runs, which start without one and whose pump bias takes longer
+    to start from zero than the runs last."""
+    body = "\n".join([
+        f"vdd vdd 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        "vlo lo 0 0",
+        START,
+        "xbias hi ibias vmid vlo vhi vdd 0 bias",
+        "xcp lo hi lo hi hi lo ibias ctrl held vdd 0 cp",
+        "xlpf ctrl held lo lo vmid 0 lpf",
+        f"vctrl ctrl 0 {v_start:.5f}",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+    ])
+    log = spice.run_deck("\n".join(["* pump state", spice.includes(), body, ".end"]), folder, "pump_state")
+    values = {}
+    for name, value in re.findall(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name in ("vdd", "hi", "lo", "ctrl", "held") or "#" in name:
+            continue
+        if name.startswith(("xbias.", "xcp.")) or name in ("ibias", "vmid", "vlo", "vhi"):
+            values[name] = float(value)
+    if "ibias" not in values or not any(name.startswith("xcp.") for name in values):
+        raise spice.SimulationError("the pump operating point printed no pump nodes")
+    return ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items()))
 
 
 def transistor_runs(folder, vdd, v_start, cycles, lead):
@@ -88,22 +128,27 @@ def transistor_runs(folder, vdd, v_start, cycles, lead):
         f"vdd vdd 0 {vdd}",
         RELEASE,
         START,
-        f".ic v(ctrl)={v_start:.5f} v(xcore.held)={v_start:.5f}",
+        HELD,
+        detector_idle("xcore.xpfd"),
+        pump_state(folder, vdd, v_start),
+        f".ic v(ctrl)={v_start:.5f} v(xcore.held)={v_start:.5f} v(xcore.xlpf.series)={v_start:.5f}",
     ])
     released = RELEASED
     free = spice.run_transient(
         start + "\n" + decks.core(nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **released}),
-        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)"], uic=False)
+        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(xcore.ibias)", "v(ctrl)"])
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
+    fb = fb[fb > 0.5e-9]
     if fb.size < 1:
-        raise measure.MeasureError("the free-running loop gave no feedback edge")
+        raise measure.MeasureError("the free-running loop gave no feedback edge after the release")
     first = fb[0]
     stop = first + (cycles + 0.6) * REFERENCE_PERIOD
-    body = "\n".join([start, decks.reference(first - lead), pump_enable(first + REFERENCE_PERIOD / 8),
-                      decks.core(nets={"dclk": "ref", "pump_en": "pump", **released})])
+    if first - lead > REFERENCE_PERIOD:
+        raise measure.MeasureError("the first feedback edge comes later than one reference period")
+    body = "\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", **released})])
     name = "whole" if cycles > SHORT_CYCLES else "short"
     return spice.run_transient(body, folder, name, stop, RING_STEP, 4000 * cycles,
-                               ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "i(vdd)"], uic=False)
+                               ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "i(vdd)"])
 
 
 def core_devices():
@@ -120,11 +165,12 @@ def cpu_slice(folder, vdd):
         f"vdd vdd 0 {vdd}",
         RELEASE,
         START,
+        HELD,
         ".ic v(ctrl)=0.35 v(xcore.held)=0.35",
         decks.reference(2e-9),
         decks.core(nets={"dclk": "ref", **RELEASED}),
     ])
-    spice.run_transient(body, folder, "slice", stop, RING_STEP, 2000000, ["v(fb)"], uic=False)
+    spice.run_transient(body, folder, "slice", stop, RING_STEP, 2000000, ["v(fb)"])
     steps, seconds = netlist.run_statistics((Path(folder) / "slice.log").read_text())
     print(f"slice_devices = {core_devices()}")
     print(f"slice_steps = {steps}")

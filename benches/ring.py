@@ -14,7 +14,7 @@ TARGETS = ((3.0e9, 12), (3.5e9, 14), (4.0e9, 16))
 GRAY = [code ^ (code >> 1) for code in range(16)]
 RELEASE = 0.2e-9
 SETTLE = 0.12e-9
-SETTLE_PER_BIT = 0.04e-9
+SETTLE_PER_BIT = 0.05e-9
 SETTLE_JUMP = 0.12e-9
 MEASURE_BANDS = 0.15e-9
 MEASURE_SLOPES = 0.25e-9
@@ -72,15 +72,16 @@ def loads():
 def settling(before, after):
     """Time the ring needs after a band or control step before its period is steady to 0.1 %.
 
-    The tail node (3.2 kOhm against the sources of eighty stage devices) sets the slowest part,
-    and a higher band bit moves more varactor charge, so it needs longer."""
+    A band step kicks the phases through the varactors, and the ring takes a few periods to space
+    them evenly again, longer for a higher bit and longer again when several bits change at once.
+    A control step settles with the tail node (3.2 kOhm against the sources of eighty stage devices)."""
     if before is None:
         return RELEASE + 2 * SETTLE
     (band0, volts0), (band1, volts1) = before, after
     time = SETTLE
     changed = band0 ^ band1
     if changed:
-        time += SETTLE_PER_BIT * changed.bit_length()
+        time += SETTLE_PER_BIT * (changed.bit_length() + 2 * (bin(changed).count("1") - 1))
     if abs(volts1 - volts0) > 0.05:
         time += SETTLE_JUMP
     return time

@@ -24,14 +24,14 @@ def reference(first_fall, name="vref", node="ref", impedance=1e3):
     """The reference clock through a source impedance, falling (mid-swing) at first_fall and every period after.
 
     A tanh of a sine gives edges of about 20 ps and sets no breakpoints, whose corners stopped long runs
-    with a time step too small. The 1 fF is the wire the source drives, without which the source
-    resistance and one gate make a node of under a femtosecond."""
+    with a time step too small. The 10 fF is the wire and pad the source drives, without which the source
+    resistance and one gate make a node of under a femtosecond; 10 fF keeps the node slower than the step."""
     sharp = REFERENCE_PERIOD / (3.14159265 * EDGE)
     start = first_fall - REFERENCE_PERIOD / 2
     return "\n".join([
         f"b{name} {node}_source 0 v={{vdd*0.5*(1+tanh({sharp:.4g}*sin(6.283185307*(time-{start:.6e})/{REFERENCE_PERIOD:.6e})))}}",
         f"r{name} {node}_source {node} {impedance:g}",
-        f"c{name} {node} 0 1f",
+        f"c{name} {node} 0 10f",
     ])
 
 

@@ -13,7 +13,7 @@ class SimulationError(RuntimeError):
 _ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|Unable to find definition|Unable to open input file|"
-    r"^Undefined parameter|^Too (few|many) parameters for subcircuit|singular matrix|could not find",
+    r"^Undefined parameter|^Too (few|many) parameters for subcircuit|could not find",
     re.M,
 )
 _END = re.compile(r"^lugsail_end_time\s*=?\s*(\S+)", re.M)

@@ -71,15 +71,23 @@ Ntail_a_stack tail_a_stack tail_a_gate vss vss nmos_lvt l=40n nfin=1
 Ntail_b tail_b tail_b_gate vss vss nmos_lvt l=40n nfin=4
 
 * normal pair, 2 fins at 40 nm: dummy follows out
-Npair_a_dummy mirror dummy tail_a vss nmos_lvt l=40n nfin=2
-Npair_a_out vbp out tail_a vss nmos_lvt l=40n nfin=2
+Npair_a_dummy pair_a_mirror dummy tail_a vss nmos_lvt l=40n nfin=2
+Npair_a_out pair_a_vbp out tail_a vss nmos_lvt l=40n nfin=2
 * keeper pair, 4 fins at 40 nm: carries the standby tail at a 0.25 V input
-Npair_b_out mirror out tail_b vss nmos_lvt l=40n nfin=4
-Npair_b_held vbp held tail_b vss nmos_lvt l=40n nfin=4
+Npair_b_out pair_b_mirror out tail_b vss nmos_lvt l=40n nfin=4
+Npair_b_held pair_b_vbp held tail_b vss nmos_lvt l=40n nfin=4
 
-* amplifier load, 1 fin at 40 nm
-Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=1
-Nload_out vbp mirror vdd vdd pmos_lvt l=40n nfin=1
+* The idle pair must be cut from the load by its drains. With its tail off and its gates
+* above the load, it conducts from vbp through its tail node into the mirror and the keeper loses its gain.
+Npair_a_mirror_on pair_a_mirror hold_b mirror vss nmos_lvt l=20n nfin=2
+Npair_a_vbp_on pair_a_vbp hold_b vbp vss nmos_lvt l=20n nfin=2
+* 4 fins: 30 mV at the 13 uA standby tail
+Npair_b_mirror_on pair_b_mirror hold mirror vss nmos_lvt l=20n nfin=4
+Npair_b_vbp_on pair_b_vbp hold vbp vss nmos_lvt l=20n nfin=4
+
+* amplifier load, 4 fins at 40 nm: keeps the keeper pair out of triode at 13 uA
+Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=4
+Nload_out vbp mirror vdd vdd pmos_lvt l=40n nfin=4
 
 * compensation: zero at 8 mhz, below the 16 mhz crossing in use
 rzero vbp zero {20k*rscale}
@@ -106,6 +114,10 @@ cw_tail_b_gate tail_b_gate vss {cwire}
 cw_tail_a tail_a vss {cwire}
 cw_tail_b tail_b vss {cwire}
 cw_tail_a_stack tail_a_stack vss {cwire}
+cw_pair_a_mirror pair_a_mirror vss {cwire}
+cw_pair_a_vbp pair_a_vbp vss {cwire}
+cw_pair_b_mirror pair_b_mirror vss {cwire}
+cw_pair_b_vbp pair_b_vbp vss {cwire}
 cw_mirror mirror vss {cwire}
 cw_vbp vbp vss {cwire}
 cw_zero zero vss {cwire}

@@ -94,7 +94,7 @@ Npcm1 plus chopbar inm vdd pmos_lvt l=20n nfin=2
 * strongarm tail, 4 fins
 Ntail tail clk vss vss nmos_lvt l=20n nfin=4
 
-* input pair, eight single-fin devices a side for a 6 mV offset
+* input pair, eight single-fin devices a side, about 6 mV of offset sigma
 Nip0 drainp inp tail vss nmos_lvt l=20n nfin=1
 Nip1 drainp inp tail vss nmos_lvt l=20n nfin=1
 Nip2 drainp inp tail vss nmos_lvt l=20n nfin=1

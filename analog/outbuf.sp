@@ -21,42 +21,54 @@ Npb4 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
 Npb5 n2 n1 vdd vdd pmos_lvt l=20n nfin=1
 
 * trim bank on n2
-* A high bit loads n2 through nmos switches, which stop passing a threshold below vdd and so
-* slow the rising edge more. A low bit loads it through pmos switches, which slow the falling edge.
-* Each cap is its binary weight of 0.3 fF less the 0.15 fF wire estimate of its node.
+* A high bit hangs nmos-switched caps on n2, which charge only to a threshold below vdd and so
+* slow the rising edge. A low bit hangs pmos-switched caps, which slow the falling edge.
+* The pmos caps are twice the nmos caps to balance the branches at tt, each less 0.1 fF of wire.
+* The switch gates are fed through 10 kOhm onto a local cap so that they hold still while n2 swings,
+* because without it the step followed the impedance of the trim driver.
 * bit 0, 1 fin a side
-Nsw0 low0 trim0 n2 vss nmos_lvt l=20n nfin=1
-Nps0 high0 trim0 n2 vdd pmos_lvt l=20n nfin=1
-clow0 low0 vss {0.15f*cscale}
-chigh0 high0 vss {0.15f*cscale}
+rgate0 trim0 gate0 {10k*rscale}
+cgate0 gate0 vss {1.25f*cscale}
+Nsw0 low0 gate0 n2 vss nmos_lvt l=20n nfin=1
+Nps0 high0 gate0 n2 vdd pmos_lvt l=20n nfin=1
+clow0 low0 vss {0.25f*cscale}
+chigh0 high0 vss {0.6f*cscale}
 * bit 1, 2 fins a side
-Nsw1 low1 trim1 n2 vss nmos_lvt l=20n nfin=2
-Nps1 high1 trim1 n2 vdd pmos_lvt l=20n nfin=2
-clow1 low1 vss {0.45f*cscale}
-chigh1 high1 vss {0.45f*cscale}
+rgate1 trim1 gate1 {10k*rscale}
+cgate1 gate1 vss {2.5f*cscale}
+Nsw1 low1 gate1 n2 vss nmos_lvt l=20n nfin=2
+Nps1 high1 gate1 n2 vdd pmos_lvt l=20n nfin=2
+clow1 low1 vss {0.6f*cscale}
+chigh1 high1 vss {1.3f*cscale}
 * bit 2, 4 fins a side
-Nsw2 low2 trim2 n2 vss nmos_lvt l=20n nfin=4
-Nps2 high2 trim2 n2 vdd pmos_lvt l=20n nfin=4
-clow2 low2 vss {1.05f*cscale}
-chigh2 high2 vss {1.05f*cscale}
-* bit 3, 8 fins a side as 2 devices to average the threshold that sets the cap charge
-Nsw3a low3 trim3 n2 vss nmos_lvt l=20n nfin=4
-Nsw3b low3 trim3 n2 vss nmos_lvt l=20n nfin=4
-Nps3a high3 trim3 n2 vdd pmos_lvt l=20n nfin=4
-Nps3b high3 trim3 n2 vdd pmos_lvt l=20n nfin=4
-clow3 low3 vss {2.25f*cscale}
-chigh3 high3 vss {2.25f*cscale}
-* bit 4, 16 fins a side as 4 devices to average the threshold that sets the cap charge
-Nsw4a low4 trim4 n2 vss nmos_lvt l=20n nfin=4
-Nsw4b low4 trim4 n2 vss nmos_lvt l=20n nfin=4
-Nsw4c low4 trim4 n2 vss nmos_lvt l=20n nfin=4
-Nsw4d low4 trim4 n2 vss nmos_lvt l=20n nfin=4
-Nps4a high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
-Nps4b high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
-Nps4c high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
-Nps4d high4 trim4 n2 vdd pmos_lvt l=20n nfin=4
-clow4 low4 vss {4.65f*cscale}
-chigh4 high4 vss {4.65f*cscale}
+rgate2 trim2 gate2 {10k*rscale}
+cgate2 gate2 vss {5f*cscale}
+Nsw2 low2 gate2 n2 vss nmos_lvt l=20n nfin=4
+Nps2 high2 gate2 n2 vdd pmos_lvt l=20n nfin=4
+clow2 low2 vss {1.3f*cscale}
+chigh2 high2 vss {2.7f*cscale}
+* bit 3, 8 fins a side in 2 devices, whose threshold sets the charge of the cap
+rgate3 trim3 gate3 {10k*rscale}
+cgate3 gate3 vss {10f*cscale}
+Nsw3a low3 gate3 n2 vss nmos_lvt l=20n nfin=4
+Nsw3b low3 gate3 n2 vss nmos_lvt l=20n nfin=4
+Nps3a high3 gate3 n2 vdd pmos_lvt l=20n nfin=4
+Nps3b high3 gate3 n2 vdd pmos_lvt l=20n nfin=4
+clow3 low3 vss {2.7f*cscale}
+chigh3 high3 vss {5.5f*cscale}
+* bit 4, 16 fins a side in 4 devices, whose threshold sets the charge of the cap
+rgate4 trim4 gate4 {10k*rscale}
+cgate4 gate4 vss {20f*cscale}
+Nsw4a low4 gate4 n2 vss nmos_lvt l=20n nfin=4
+Nsw4b low4 gate4 n2 vss nmos_lvt l=20n nfin=4
+Nsw4c low4 gate4 n2 vss nmos_lvt l=20n nfin=4
+Nsw4d low4 gate4 n2 vss nmos_lvt l=20n nfin=4
+Nps4a high4 gate4 n2 vdd pmos_lvt l=20n nfin=4
+Nps4b high4 gate4 n2 vdd pmos_lvt l=20n nfin=4
+Nps4c high4 gate4 n2 vdd pmos_lvt l=20n nfin=4
+Nps4d high4 gate4 n2 vdd pmos_lvt l=20n nfin=4
+clow4 low4 vss {5.5f*cscale}
+chigh4 high4 vss {11.1f*cscale}
 
 * bleeders give a parked cap a dc path, which the operating point needs
 rlow0 low0 n2 {100meg*rscale}
@@ -70,8 +82,7 @@ rhigh3 high3 n2 {100meg*rscale}
 rlow4 low4 n2 {100meg*rscale}
 rhigh4 high4 n2 {100meg*rscale}
 
-* second inverter, many single fins against the slow edges of n2
-* one pmos fewer than nmos puts 50 % duty at code 16
+* second inverter, twelve single fins a side against the slow edges of n2
 Nnc0 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nnc1 n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nnc2 n3 n2 vss vss nmos_lvt l=20n nfin=1
@@ -95,9 +106,9 @@ Npc7 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc8 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc9 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Npc10 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
+Npc11 n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 
-* output inverter, 2-fin devices for the 20 fF load
-* one nmos fewer than pmos balances the output edges
+* output inverter, eight 2-fin devices a side for the 20 fF load
 Nnd0 out n3 vss vss nmos_lvt l=20n nfin=2
 Nnd1 out n3 vss vss nmos_lvt l=20n nfin=2
 Nnd2 out n3 vss vss nmos_lvt l=20n nfin=2
@@ -105,6 +116,7 @@ Nnd3 out n3 vss vss nmos_lvt l=20n nfin=2
 Nnd4 out n3 vss vss nmos_lvt l=20n nfin=2
 Nnd5 out n3 vss vss nmos_lvt l=20n nfin=2
 Nnd6 out n3 vss vss nmos_lvt l=20n nfin=2
+Nnd7 out n3 vss vss nmos_lvt l=20n nfin=2
 Npd0 out n3 vdd vdd pmos_lvt l=20n nfin=2
 Npd1 out n3 vdd vdd pmos_lvt l=20n nfin=2
 Npd2 out n3 vdd vdd pmos_lvt l=20n nfin=2
@@ -118,6 +130,11 @@ Npd7 out n3 vdd vdd pmos_lvt l=20n nfin=2
 cw_n1 n1 vss {cwire}
 cw_n2 n2 vss {cwire}
 cw_n3 n3 vss {cwire}
+cw_gate0 gate0 vss {cwire}
+cw_gate1 gate1 vss {cwire}
+cw_gate2 gate2 vss {cwire}
+cw_gate3 gate3 vss {cwire}
+cw_gate4 gate4 vss {cwire}
 cw_low0 low0 vss {cwire}
 cw_low1 low1 vss {cwire}
 cw_low2 low2 vss {cwire}

@@ -71,11 +71,14 @@ Ndn_gqbn1 dn_qb dn_c dn_gqb_stack1 vss nmos_lvt l=20n nfin=2
 Ndn_gqbn2 dn_gqb_stack1 dn_q dn_gqb_stack2 vss nmos_lvt l=20n nfin=2
 Ndn_gqbn3 dn_gqb_stack2 reset_b vss vss nmos_lvt l=20n nfin=2
 
-* reset gate, 2 fins: with the flip-flop delays it sets the 40 ps overlap
+* reset gate, 2 fins: with the flip-flop delays it sets the overlap
 Nreset_gp1 reset_b up_q vdd vdd pmos_lvt l=20n nfin=2
 Nreset_gp2 reset_b dn_q vdd vdd pmos_lvt l=20n nfin=2
 Nreset_gn1 reset_b up_q reset_g_stack1 vss nmos_lvt l=20n nfin=2
 Nreset_gn2 reset_g_stack1 dn_q vss vss nmos_lvt l=20n nfin=2
+* reset trim load, 2 fins: centres the overlap in 30 to 60 ps from ff to ss
+Nreset_trimp reset_trim reset_b vdd vdd pmos_lvt l=20n nfin=2
+Nreset_trimn reset_trim reset_b vss vss nmos_lvt l=20n nfin=2
 
 * up outputs, 2 fins: steering gates of the pump
 Nup_o1p up_i up_q vdd vdd pmos_lvt l=20n nfin=2
@@ -129,7 +132,7 @@ Nfb_p1n fb_p1 fb_n vss vss nmos_lvt l=20n nfin=1
 Nfb_p2p fb_p2 fb_p1 vdd vdd pmos_lvt l=20n nfin=1
 Nfb_p2n fb_p2 fb_p1 vss vss nmos_lvt l=20n nfin=1
 
-* pulse width detector, 1 fin at 40 nm: about 90 ps at tt
+* pulse width detector, 1 fin at 40 nm: 60 to 130 ps over the corners
 Nany_gp1 any up_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gp2 any dn_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gn1 any up_qb any_g_stack1 vss nmos_lvt l=20n nfin=1
@@ -150,14 +153,10 @@ Nany_i7p any_d7 any_d6 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i7n any_d7 any_d6 vss vss nmos_lvt l=40n nfin=1
 Nany_i8p any_d8 any_d7 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i8n any_d8 any_d7 vss vss nmos_lvt l=40n nfin=1
-Nany_i9p any_d9 any_d8 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i9n any_d9 any_d8 vss vss nmos_lvt l=40n nfin=1
-Nany_i10p any_d10 any_d9 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i10n any_d10 any_d9 vss vss nmos_lvt l=40n nfin=1
 Nlong_gp1 long_b any vdd vdd pmos_lvt l=20n nfin=1
-Nlong_gp2 long_b any_d10 vdd vdd pmos_lvt l=20n nfin=1
+Nlong_gp2 long_b any_d8 vdd vdd pmos_lvt l=20n nfin=1
 Nlong_gn1 long_b any long_g_stack1 vss nmos_lvt l=20n nfin=1
-Nlong_gn2 long_g_stack1 any_d10 vss vss nmos_lvt l=20n nfin=1
+Nlong_gn2 long_g_stack1 any_d8 vss vss nmos_lvt l=20n nfin=1
 
 * wide latch, set wins over the clear pulse
 Nclear_gatep1 clear_b clear vdd vdd pmos_lvt l=20n nfin=1
@@ -212,6 +211,7 @@ cw_dn_q dn_q vss {cwire}
 cw_dn_qb dn_qb vss {cwire}
 cw_reset_g_stack1 reset_g_stack1 vss {cwire}
 cw_reset_b reset_b vss {cwire}
+cw_reset_trim reset_trim vss {cwire}
 cw_up_i up_i vss {cwire}
 cw_up_t up_t vss {cwire}
 cw_dn_i dn_i vss {cwire}
@@ -236,8 +236,6 @@ cw_any_d5 any_d5 vss {cwire}
 cw_any_d6 any_d6 vss {cwire}
 cw_any_d7 any_d7 vss {cwire}
 cw_any_d8 any_d8 vss {cwire}
-cw_any_d9 any_d9 vss {cwire}
-cw_any_d10 any_d10 vss {cwire}
 cw_long_g_stack1 long_g_stack1 vss {cwire}
 cw_long_b long_b vss {cwire}
 cw_clear_gate_stack1 clear_gate_stack1 vss {cwire}

@@ -1,73 +1,75 @@
 .subckt ring ctrl band0 band1 band2 band3 en p0 p1 p2 p3 p4 p5 p6 p7 tap vdd vss
 
 * tail
+* the lift pmos injects a current that falls as ctrl rises, which holds the gain flat across the window
 rtail tail vss {2.8k*rscale}
-Nctrl tail ctrl vss vss nmos_lvt l=50n nfin=5 $ 5 fins: gain rising with ctrl
-Nlift tail ctrl vdd vdd pmos_lvt l=60n nfin=3 $ 3 fins at 60 nm: gain falling with ctrl
+Nctrl tail ctrl vss vss nmos_lvt l=50n nfin=5 $ 5 fins at 50 nm: Kvco near 0.4 f per volt
+Nlift tail ctrl vdd vdd pmos_lvt l=60n nfin=3 $ 3 fins at 60 nm: offsets the rising gain of nctrl
 
 * enable
 Nen_n en_b en vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static logic
 Nen_p en_b en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static logic
 
 * band lines
-Nbank_n0 pbank0 band0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbank_p0 pbank0 band0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_n0 nbank0 pbank0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_p0 nbank0 pbank0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbank_n1 pbank1 band1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbank_p1 pbank1 band1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_n1 nbank1 pbank1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_p1 nbank1 pbank1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbank_n2 pbank2 band2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbank_p2 pbank2 band2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_n2 nbank2 pbank2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_p2 nbank2 pbank2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbank_n3 pbank3 band3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbank_p3 pbank3 band3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_n3 nbank3 pbank3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
-Nbuf_p3 nbank3 pbank3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor wells of eight nodes
+* a high band bit drives the channels of its varactors to the far rail, which turns them off
+Nbank_n0 pbank0 band0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbank_p0 pbank0 band0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_n0 nbank0 pbank0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_p0 nbank0 pbank0 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbank_n1 pbank1 band1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbank_p1 pbank1 band1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_n1 nbank1 pbank1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_p1 nbank1 pbank1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbank_n2 pbank2 band2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbank_p2 pbank2 band2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_n2 nbank2 pbank2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_p2 nbank2 pbank2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbank_n3 pbank3 band3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbank_p3 pbank3 band3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_n3 nbank3 pbank3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
+Nbuf_p3 nbank3 pbank3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
 
 * stage 1
-Nstage0_n0 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n1 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n2 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n3 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n4 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n5 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n6 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n7 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n8 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_n9 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p0 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p1 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p2 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p3 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p4 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p5 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p6 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p7 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p8 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage0_p9 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n0 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n1 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n2 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n3 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n4 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n5 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n6 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n7 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n8 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_n9 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p0 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p1 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p2 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p3 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p4 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p5 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p6 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p7 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p8 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage4_p9 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
+Nstage0_n0 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n1 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n2 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n3 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n4 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n5 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n6 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n7 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n8 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n9 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p0 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p1 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p2 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p3 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p4 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p5 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p6 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p7 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p8 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p9 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n0 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n1 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n2 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n3 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n4 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n5 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n6 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n7 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n8 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n9 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p0 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p1 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p2 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p3 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p4 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p5 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p6 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p7 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p8 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p9 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch0_n0 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n1 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n2 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
@@ -86,46 +88,46 @@ Nlatch4_p2 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite 
 Nlatch4_p3 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 
 * stage 2
-Nstage5_n0 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n1 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n2 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n3 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n4 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n5 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n6 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n7 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n8 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_n9 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p0 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p1 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p2 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p3 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p4 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p5 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p6 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p7 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p8 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage5_p9 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n0 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n1 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n2 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n3 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n4 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n5 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n6 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n7 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n8 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_n9 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p0 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p1 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p2 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p3 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p4 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p5 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p6 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p7 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p8 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage1_p9 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
+Nstage5_n0 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n1 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n2 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n3 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n4 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n5 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n6 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n7 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n8 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n9 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p0 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p1 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p2 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p3 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p4 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p5 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p6 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p7 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p8 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p9 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n0 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n1 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n2 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n3 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n4 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n5 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n6 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n7 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n8 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n9 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p0 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p1 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p2 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p3 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p4 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p5 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p6 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p7 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p8 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p9 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch5_n0 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n1 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n2 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
@@ -144,46 +146,46 @@ Nlatch1_p2 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite 
 Nlatch1_p3 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 
 * stage 3
-Nstage2_n0 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n1 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n2 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n3 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n4 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n5 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n6 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n7 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n8 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_n9 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p0 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p1 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p2 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p3 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p4 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p5 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p6 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p7 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p8 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage2_p9 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n0 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n1 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n2 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n3 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n4 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n5 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n6 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n7 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n8 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_n9 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p0 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p1 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p2 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p3 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p4 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p5 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p6 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p7 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p8 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage6_p9 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
+Nstage2_n0 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n1 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n2 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n3 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n4 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n5 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n6 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n7 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n8 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n9 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p0 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p1 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p2 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p3 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p4 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p5 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p6 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p7 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p8 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p9 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n0 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n1 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n2 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n3 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n4 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n5 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n6 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n7 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n8 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n9 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p0 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p1 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p2 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p3 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p4 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p5 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p6 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p7 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p8 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p9 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch2_n0 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n1 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n2 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
@@ -202,46 +204,46 @@ Nlatch6_p2 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite 
 Nlatch6_p3 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 
 * stage 4
-Nstage7_n0 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n1 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n2 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n3 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n4 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n5 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n6 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n7 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n8 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_n9 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p0 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p1 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p2 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p3 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p4 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p5 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p6 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p7 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p8 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage7_p9 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n0 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n1 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n2 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n3 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n4 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n5 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n6 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n7 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n8 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_n9 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p0 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p1 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p2 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p3 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p4 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p5 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p6 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p7 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p8 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
-Nstage3_p9 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: spacing under mismatch
+Nstage7_n0 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n1 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n2 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n3 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n4 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n5 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n6 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n7 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n8 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n9 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p0 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p1 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p2 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p3 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p4 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p5 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p6 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p7 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p8 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p9 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n0 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n1 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n2 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n3 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n4 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n5 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n6 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n7 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n8 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n9 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p0 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p1 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p2 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p3 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p4 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p5 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p6 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p7 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p8 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p9 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch7_n0 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n1 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n2 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3

@@ -24,7 +24,7 @@ First review
      - The whole transistor loop needs 400 to 800 ns of simulated time at 1 to 2 ps steps, 38 to 56 minutes a corner, and a loop that never settles never ends.
      - blocks the 30-minute aim of CI
      - Every run is capped by an accepted-step count and fails when the cap is reached. The CPU rate is measured on a 20 ns slice, and the loop bench uses the two-run split.
-     - ``make slice`` (recorded in the README); loop bench in CI; ``make loop`` for the whole transistor loop.
+     - ``make slice`` (``doc/runs/slice-tt.txt``); loop bench in CI with the split; ``make loop`` for the whole transistor loop, not yet run.
    * - DR-3
      - A transient trim search with a 22 ns averaging filter takes 23 to 35 CPU minutes per seed and corner.
      - blocks duty_cycle in CI
@@ -92,7 +92,7 @@ Second review
      - Calibrated at -40 C and warmed to 125 C without standby, the ring drifts further than the 2 % left between the nearest band and the window end, and nothing steps the band while the loop is locked, so the control node leaves the window and lock can be lost.
      - risks lock over temperature
      - The ring's drift over the full temperature range must fit inside the control window, compensating the starving bias where needed, and the model gets a case that calibrates at one temperature end and stays locked to the other, in both directions.
-     - open, listed in ``signoff/pending``; the ring's drift is printed by the ring bench at each corner, and the model cases are later work.
+     - open, listed in ``signoff/pending`` (``temperature-drift``); the drift budget and the model cases are later work.
    * - R2-2
      - ``spe_ps`` as a signed mean lets a loop that settles with the feedback 40 ps early pass a row that has only a maximum.
      - false pass of static_phase_error

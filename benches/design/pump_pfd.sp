@@ -38,7 +38,7 @@ cwide wide 0 1f
 
 * the second falling reference edge is at 5 ns, the flag is read at 7 ns and must clear after 9 ns
 .control
-set phases = ( 0 -110p -10p 10p 110p -50p 50p -200p 200p )
+set phases = ( 0 10p -10p 20p 50p -50p 100p -100p 110p 200p -200p )
 foreach p $phases
   alterparam phase = $p
   reset

@@ -57,7 +57,7 @@ foreach volts 0.25 0.27 0.35 0.43 0.45
   let half = v(vdd)[0] / 2
   meas tran first when v(p0)=$&half rise=3
   meas tran last when v(p0)=$&half rise=7
-  meas tran ring_current avg i(vring) from=first to=last
+  meas tran ring_current avg i(vring) from=1n to=2n
   let ghz = 4 / (last - first) / 1e9
   let ring_mw = -ring_current * v(vdd)[0] * 1e3
   echo "ctrl $volts"

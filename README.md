@@ -18,7 +18,21 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| closed loop locks at N = 16, tt (`locked`) | 0 (not met) | 1 | loop bench, tt: the settling run locked, the short transistor run counted 16 but showed no correction | schematic, with the behavioural oscillator and dividers in the settling run |
+| static phase error, tt (`spe_ps`) | 1.23 ps | 15 ps | loop bench, tt: settling run | schematic (detector, pump, filter, bias) |
+| supply power at 4 GHz, tt (`power_mw`) | 0.783 mW | 20 mW | loop bench, tt: short transistor run | schematic |
+| oscillator periods per feedback period, tt | 16 | 16 | loop bench, tt: short transistor run | schematic |
+| tuning at the preset band 11, tt | 4.10 GHz at 0.35 V, 4.0 GHz at 0.295 V | | loop bench, tt: tuning run | schematic |
+| lowest band at 0.25 V (`fmin_ghz`) | 2.448 (tt), 1.965 (ss), 2.853 (ff) GHz | 3.0 GHz at most | ring bench | schematic |
+| highest band at 0.45 V (`fmax_ghz`) | 5.497 (tt), 4.136 (ss), 7.070 (ff) GHz | 4.0 GHz at least | ring bench | schematic |
+| least band overlap (`overlap_pct`) | 24.1 (tt), 23.2 (ss), 19.7 (ff) % | 10 % at least | ring bench | schematic |
+| Kv/N at both window ends, bands in use | 91 to 102 (tt), 82 to 92 (ss), 103 to 121 (ff) MHz/V | 65 to 130 MHz/V | ring bench | schematic |
+| restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
+| CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
+
+The ring figures come from `signoff sim signoff/lugsail.toml ring` at each corner, run once before the final CI run. The rows not met are in `signoff/pending`.
 
 Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -28,7 +42,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Commands
 
-Run the closed loop on transistors (about LOOP_MINUTES CPU minutes at tt):
+Run the closed loop on transistors (about three CPU hours a corner):
 
     make loop CORNER=tt
 
@@ -46,7 +60,9 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 
-LOOP_SECTION
+## How the loop is verified
+
+The whole transistor loop (1369 devices) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the preset band at the same corner. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right and corrects with the right sign. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
 
 ## Layout
 

@@ -18,3 +18,28 @@ The detector must raise wide after a 150 ps UP or DN pulse and stay low after a 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | Twelve 40 nm inverters in the width delay | tt passes, ss misses a 163 ps pulse |
+| 2 | Ten inverters | ss still misses a 143 ps pulse and sets wide only from 183 ps |
+| 3 | Eight inverters | see the results below |
+
+## Reset overlap (pump_pfd.sp, schematic)
+
+The overlap of UP and DN at zero phase difference must lie between 30 and 60 ps at every corner.
+
+| Attempt | Change | ff | tt | ss |
+|---|---|---|---|---|
+| 1 | Two inverters after the reset gate | | 51 ps | |
+| 2 | Reset gate alone, 2 fins | 30.0 ps | 40.0 ps | 53.3 ps |
+| 3 | Reset gate of 1 fin | 38.6 ps | | 66.0 ps |
+| 4 | 2-fin gate with a 2-fin 40 nm inverter load | 33.5 ps | | 58.3 ps |
+| 5 | 2-fin gate with a 2-fin 20 nm inverter load | 34.2 ps | | 57.1 ps |
+
+## Keeper error at held = 0.45 V on ss (pump_droop.sp, schematic)
+
+The keeper must hold out within a few mV of held, so that the open hold switch leaks little.
+
+| Attempt | Change | Keeper error | Leakage at held |
+|---|---|---|---|
+| 1 | 16-fin source | 23 mV | 1.9 nA |
+| 2 | 32-fin source, 24-fin PMOS steering switches | 125 mV | 70 nA |
+| 3 | Drain switches on each amplifier pair | 35 mV | 3.5 nA |
+| 4 | Amplifier loads of 4 fins | 0.8 mV | 42 pA |

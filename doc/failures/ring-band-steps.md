@@ -10,4 +10,4 @@ The off state of a varactor (gate on the phase, source and drain at the far rail
 
 ## Fix
 
-The band varactors were lengthened to 72 nm with half the fins, and the fixed varactors to 80 nm, which roughly halves the off capacitance for the same on capacitance. The needed range fell to 2.3:1 and the fast-end step at ff to 8.7 %. The least overlap is now 25 % at ff and 30 % at tt and ss (exploration runs, stand-in loads). A geometric bank would need a non-binary code, which the 4-bit port does not have.
+The band varactors were lengthened to 72 nm with half the fins, and the fixed varactors to 80 nm, which roughly halves the off capacitance for the same on capacitance. The needed range fell to 2.3:1 and the fast-end step at ff to 8.7 %, which gave a least overlap of 25 % at ff and 30 % at tt and ss (exploration runs, stand-in loads). The ring as it stands gives 19.7 % at ff, because its gain was lowered afterwards to keep Kv/N under 130 MHz/V (see the attempts record of the ring). A geometric bank would need a non-binary code, which the 4-bit port does not have.

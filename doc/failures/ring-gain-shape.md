@@ -10,4 +10,4 @@ At 0.25 V the control nmos is below threshold and its conductance rises slowly, 
 
 ## Fix
 
-A pmos from vdd to the tail, also gated by ctrl, injects a current that falls as ctrl rises. Its slope is largest at 0.25 V and small at 0.45 V, the opposite of the nmos. With 5 nmos fins at 40 nm and 3 pmos fins at 60 nm the relative slope is 0.42 to 0.44 /V at tt across the whole window in bands 0, 8 and 15. The pmos draws a few microamperes from the supply.
+A pmos from vdd to the tail, also gated by ctrl, injects a current that falls as ctrl rises. Its slope is largest at 0.25 V and small at 0.45 V, the opposite of the nmos. With 5 nmos fins at 40 nm and 3 pmos fins at 60 nm the relative slope was 0.42 to 0.44 /V at tt across the whole window in bands 0, 8 and 15 (exploration). The ring as it stands has the control nmos at 50 nm and a 2.8 kOhm tail, and the ring bench gives 91 to 102 MHz/V at tt, 82 to 92 at ss and 103 to 121 at ff in the bands in use.

@@ -1,3 +1,7 @@
 # Short transistor run showed no correction
 
-In the short run at tt the whole loop on transistors started with the feedback 41 ps late and 0.075 % slow. Over ten reference cycles the offset grew by 3 ps a cycle, exactly the frequency error, and the control node rose by 0.1 mV where the pump should have added about 0.24 mV a cycle and a proportional step of several picoseconds a cycle. The pump path therefore did not act in the whole-core deck, although the same detector, pump, filter and bias locked the behavioural loop. The cause is not found yet. The pump starts from initial conditions taken from its own operating point in this deck, because the whole core has none, and the next run to make is the first two cycles with the detector outputs and the pump's source and sink nodes saved.
+In the short run at tt the whole loop on transistors started with the feedback 41 ps late and 0.075 % slow. Over ten reference cycles the offset grew by 3 ps a cycle, exactly the frequency error, and the control node rose by 0.1 mV where the pump should have added about 0.24 mV a cycle and a proportional step of several picoseconds a cycle.
+
+A 9 ns rerun of the same deck with the detector outputs and the bias saved showed the cause. The detector pulses are right (UP and DN rise 49 and 86 ps after the reference edge and fall together 78 ps later), but the bias line ibias, started at 0.34 V from the operating point of bias, pump and filter, falls to 0.23 V within 50 ps and to 0.07 V after 9 ns, so neither pump mirror conducts. The whole core has no operating point in ngspice and starts from initial conditions, and the bias block, which has no start-up path, falls from them into its state of no current. The same detector, pump, filter and bias locked the behavioural loop, which starts from an operating point.
+
+The fix to make is a start-up path in the bias block, which a product bias needs anyway, rather than a bench that sets more initial conditions.

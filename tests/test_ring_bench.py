@@ -58,3 +58,24 @@ def test_band_in_use_takes_the_band_nearest_the_window_middle():
     assert ring.band_in_use(list(reversed(spans)), 3.05e9) == 2
     with pytest.raises(MeasureError):
         ring.band_in_use(spans, 4.0e9)
+
+
+def test_settling_grows_with_the_band_step():
+    first = ring.settling(None, (0, 0.25))
+    assert first == pytest.approx(ring.RELEASE + 2 * ring.SETTLE)
+    control = ring.settling((3, 0.25), (3, 0.27))
+    low_bit = ring.settling((2, 0.25), (3, 0.25))
+    high_bit = ring.settling((3, 0.25), (11, 0.25))
+    many_bits = ring.settling((0, 0.25), (15, 0.25))
+    assert control == pytest.approx(ring.SETTLE)
+    assert control < low_bit < high_bit < many_bits
+    assert ring.settling((3, 0.25), (3, 0.45)) > control
+
+
+def test_schedule_places_segments_end_to_end():
+    points = [(0, 0.25), (1, 0.25), (1, 0.45)]
+    segments, stop = ring.schedule(points, 0.3e-9)
+    assert [segment[2:] for segment in segments] == points
+    for (start, settle, *_), (next_start, *_) in zip(segments, segments[1:]):
+        assert next_start == pytest.approx(start + settle + 0.3e-9)
+    assert stop == pytest.approx(segments[-1][0] + segments[-1][1] + 0.3e-9)

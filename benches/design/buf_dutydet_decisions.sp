@@ -155,6 +155,7 @@ cdec5 dec5 0 0.5f
 .control
 stop after 100000
 run
-echo "end $&time[length(time)-1] of 18500p"
+let lastt = time[length(time)-1]
+echo "end $&lastt of 18500p"
 .endc
 .end

@@ -284,7 +284,8 @@ xbuffer31 in31 trim31_0 trim31_1 trim31_2 trim31_3 trim31_4 out31 vbuffers 0 out
 cload31 out31 0 20f
 
 .csparam vsupply={vdd}
-.option method=trap
+* shunt every node with 1e11 ohm, because the operating point of 32 buffers fails at ff and -40 c without it
+.option method=trap rshunt=1e11
 
 .control
 set periods = ( 250p 333.333p )

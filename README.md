@@ -21,8 +21,8 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | closed loop locks at N = 16, tt (`locked`) | 0 (not met) | 1 | loop bench, tt: the settling run locked, the short transistor run counted 16 but showed no correction | schematic, with the behavioural oscillator and dividers in the settling run |
-| static phase error, tt (`spe_ps`) | 1.23 ps | 15 ps | loop bench, tt: settling run | schematic (detector, pump, filter, bias) |
-| supply power at 4 GHz, tt (`power_mw`) | 0.783 mW | 20 mW | loop bench, tt: short transistor run | schematic |
+| static phase error, tt (`spe_ps`) | 1.00 ps | 15 ps | loop bench, tt: settling run | schematic (detector, pump, filter, bias) |
+| supply power at 4 GHz, tt (`power_mw`) | 0.866 mW | 20 mW | loop bench, tt: short transistor run | schematic |
 | oscillator periods per feedback period, tt | 16 | 16 | loop bench, tt: short transistor run | schematic |
 | tuning at the preset band 11, tt | 4.10 GHz at 0.35 V, 4.0 GHz at 0.295 V | | loop bench, tt: tuning run | schematic |
 | lowest band at 0.25 V (`fmin_ghz`) | 2.448 (tt), 1.965 (ss), 2.853 (ff) GHz | 3.0 GHz at most | ring bench | schematic |
@@ -34,7 +34,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 The ring figures come from `signoff sim signoff/lugsail.toml ring` at each corner, run once before the final CI run. The rows not met are in `signoff/pending`.
 
-Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The loop figures are those of the last whole `.ci/run` on a clean clone (37 minutes of wall time). Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 

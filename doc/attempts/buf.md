@@ -24,3 +24,7 @@ The final design is attempt 3, which misses the budget. The pmos switches of bit
 | 5 | Attempt 2 with second inverter 12 a side and output inverter 8 a side | 51.4, 47.6, 51.3 % | 57.1 to 44.8 % at tt, 52.3 to 39.7 % at ss, 54.3 to 48.1 % at ff | same |
 
 Attempt 5 is the final design. The pmos branch loses strength at ss while the nmos branch gains, so the untrimmed duty at ss sits about 4 % below tt. The next step is two nmos-switched banks, one on n2 and one on n3 driven from the inverted bits, so both branches use the same device type and follow the corners together.
+
+## Final figures that miss
+
+benches/design/buf_outbuf_duty.sp on the final design gives a largest step of 0.72 % at ss and 4 GHz (limit 0.6 %), and at ff and 4 GHz a curve that is not monotonic, with a range of only -2.6 to +5.7 % around 50 %. The ff run at 3 GHz was stopped before it finished and is not reported.

@@ -3,8 +3,10 @@ BLOCK ?= ring
 PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/lugsail.toml
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
-.PHONY: all test loop loop-split slice blocks signoff pending clean
+.PHONY: all test loop loop-split loop-pump-off slice blocks signoff pending clean
 
 all: test
 
@@ -21,6 +23,11 @@ loop: $(VENV)/ready
 
 loop-split: $(VENV)/ready
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the rows miss here by design, so the target passes only on a printed locked = 0
+loop-pump-off: $(VENV)/ready
+	signoff sim benches/pumpoff.toml loop --corner $(CORNER) | tee doc/runs/loop-pump-off-$(CORNER).txt || true
+	grep -q 'locked=0$$' doc/runs/loop-pump-off-$(CORNER).txt
 
 slice: $(VENV)/ready
 	signoff sim benches/slice.toml loop --corner $(CORNER) | tee doc/runs/slice-$(CORNER).txt

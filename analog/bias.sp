@@ -24,11 +24,20 @@ Npair_set mirror set tail vss nmos_lvt l=40n nfin=2
 Npair_mid gate vmid tail vss nmos_lvt l=40n nfin=2
 Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=1
 Nload_gate gate mirror vdd vdd pmos_lvt l=40n nfin=1
-* tail from vmid, 1 fin at 40 nm: a few uA, off with the divider
-Ntail tail vmid vss vss nmos_lvt l=40n nfin=1
-cgate gate vdd {1p*cscale}
+* tail from vmid, 2 fins at 40 nm: settles the gate within 20 ns at ss, off with the divider
+Ntail tail vmid vss vss nmos_lvt l=40n nfin=2
+cgate gate vdd {0.25p*cscale} $ dominant pole, far below the set node's
 * holds the mirror off when disabled, 1 fin
 Ngate_off gate en vdd vdd pmos_lvt l=20n nfin=1
+
+* start-up
+* set has a state with no current in which the amplifier slews the gate with its small tail for
+* over 100 ns. kick rises while set is below about 0.27 v and pulls the gate down until the current flows.
+Nkick_sense kick set vss vss nmos_lvt l=20n nfin=2 $ 2 fins: trips near 0.27 v, 80 mv under vmid
+Nkick_load_1 kick set kick_stack vdd pmos_lvt l=40n nfin=1 $ stacked weak load: 1.2 ua once started
+Nkick_load_2 kick_stack set vdd vdd pmos_lvt l=40n nfin=1 $ stacked weak load: 1.2 ua once started
+Nkick gate kick kick_en vss nmos_lvt l=20n nfin=2 $ 2 fins: gate down by 0.3 v in a few ns
+Nkick_en kick_en en vss vss nmos_lvt l=20n nfin=2 $ off when disabled, against ngate_off
 
 * wire load
 cw_en_b en_b vss {cwire}
@@ -37,4 +46,7 @@ cw_set set vss {cwire}
 cw_gate gate vss {cwire}
 cw_mirror mirror vss {cwire}
 cw_tail tail vss {cwire}
+cw_kick kick vss {cwire}
+cw_kick_stack kick_stack vss {cwire}
+cw_kick_en kick_en vss {cwire}
 .ends

@@ -20,11 +20,19 @@ SEGMENT = 1.2e-9
 RING_STEP = 2e-12
 SETTLING_CYCLES = 100
 SHORT_CYCLES = 10
+# the bias line of the short run must stay within 10 % of the pump's operating point once the bias has started
+BIAS_START = 2e-9
+BIAS_RANGE = 0.1
+# the static phase error limit, and the pump current and filter capacitance the short run's charge is held to
+SPE_LIMIT = 15e-12
+PUMP_CURRENT = 50e-6
+FILTER_CAPACITANCE = 10.5e-12
+HELD_SAMPLE = 0.4e-9
 RELEASE = decks.step("release", "release", 110e-12)
 # the true single-phase dividers and the held ring give ngspice no operating point, and stacked gates
 # none at ff without a shunt; every transistor run starts from the held ring state without one, with
 # enables and resets low and 1e11 ohm on each node
-START = ".option rshunt=1e11"
+START = decks.SHUNT
 HELD = ".ic " + " ".join(f"v(xcore.p{phase})={{{'vdd' if phase >= 4 else 0}}}" for phase in range(8))
 RELEASED = {"ring_en": "release", "div_en": "release", "rstb": "release"}
 
@@ -117,12 +125,13 @@ def pump_state(folder, vdd, v_start):
             values[name] = float(value)
     if "ibias" not in values or not any(name.startswith("xcp.") for name in values):
         raise spice.SimulationError("the pump operating point printed no pump nodes")
-    return ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items()))
+    return ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items())), values["ibias"]
 
 
-def transistor_runs(folder, vdd, v_start, cycles, lead):
+def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi"):
     """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
     and the reference leading the feedback by lead."""
+    pump_ic, ibias = pump_state(folder, vdd, v_start)
     start = "\n".join([
         decks.include_core(),
         f"vdd vdd 0 {vdd}",
@@ -130,7 +139,7 @@ def transistor_runs(folder, vdd, v_start, cycles, lead):
         START,
         HELD,
         detector_idle("xcore.xpfd"),
-        pump_state(folder, vdd, v_start),
+        pump_ic,
         f".ic v(ctrl)={v_start:.5f} v(xcore.held)={v_start:.5f} v(xcore.xlpf.series)={v_start:.5f}",
     ])
     released = RELEASED
@@ -145,10 +154,11 @@ def transistor_runs(folder, vdd, v_start, cycles, lead):
     stop = first + (cycles + 0.6) * REFERENCE_PERIOD
     if first - lead > REFERENCE_PERIOD:
         raise measure.MeasureError("the first feedback edge comes later than one reference period")
-    body = "\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", **released})])
+    body = "\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": pump, **released})])
     name = "whole" if cycles > SHORT_CYCLES else "short"
-    return spice.run_transient(body, folder, name, stop, RING_STEP, 4000 * cycles,
-                               ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "i(vdd)"])
+    wave = spice.run_transient(body, folder, name, stop, RING_STEP, 4000 * cycles,
+                               ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "v(xcore.held)", "v(xcore.ibias)", "i(vdd)"])
+    return wave, ibias
 
 
 def core_devices():
@@ -180,16 +190,19 @@ def cpu_slice(folder, vdd):
 
 
 def whole(folder, vdd, v4):
-    wave = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT)
+    wave, _ = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
     tap = measure.crossings(wave["time"], wave["v(tap)"], vdd / 2, "rise")
     offsets = measure.phase_offsets(ref, fb)
     counts = measure.edges_between(tap, fb[-17:])
+    locked = measure.locked(ref, fb, SPE_LIMIT) and bool(np.all(counts == N))
     print(f"whole_count_min = {int(counts.min())}")
-    print(f"spe_ps = {measure.static_phase_error(offsets) * 1e12:.3f}")
-    print(f"power_mw = {measure.average_power(wave['time'], wave['i(vdd)'], vdd, ref[-17], ref[-1]) * 1e3:.3f}")
-    print(f"locked = {int(measure.locked(ref, fb) and bool(np.all(counts == N)))}")
+    print(f"whole_offset_ps = {measure.static_phase_error(offsets) * 1e12:.3f}")
+    if locked:
+        print(f"spe_ps = {measure.static_phase_error(offsets) * 1e12:.3f}")
+        print(f"power_mw = {measure.average_power(wave['time'], wave['i(vdd)'], vdd, ref[-17], ref[-1]) * 1e3:.3f}")
+    print(f"locked = {int(locked)}")
     steps, seconds = netlist.run_statistics((Path(folder) / "whole.log").read_text())
     print(f"whole_steps = {steps}")
     print(f"whole_cpu_s = {seconds:.1f}")
@@ -199,6 +212,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop from the 100 ps shift")
     parser.add_argument("--slice", action="store_true", help="the CPU rate of the whole loop over 20 ns")
+    parser.add_argument("--pump-off", action="store_true", help="the short run with the pump disabled, which must not lock")
     arguments = parser.parse_args()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
@@ -217,15 +231,17 @@ def main():
     wave = settling_run(folder, vdd, f0, k1, k2, v4)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
-    settled = measure.locked(ref, fb)
+    settled = measure.locked(ref, fb, SPE_LIMIT)
     offsets = measure.phase_offsets(ref[1:], fb)
     spe = measure.static_phase_error(offsets)
     v_lock = float(np.interp(ref[-1], wave["time"], wave["v(ctrl)"]))
     print(f"settling_locked = {int(settled)}")
-    print(f"spe_ps = {spe * 1e12:.3f}")
+    print(f"settling_offset_ps = {spe * 1e12:.3f}")
+    if settled:
+        print(f"spe_ps = {spe * 1e12:.3f}")
     print(f"ctrl_lock_v = {v_lock:.4f}")
 
-    short = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD)
+    short, ibias = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, "lo" if arguments.pump_off else "hi")
     ref = measure.crossings(short["time"], short["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(short["time"], short["v(fb)"], vdd / 2, "fall")
     tap = measure.crossings(short["time"], short["v(tap)"], vdd / 2, "rise")
@@ -234,14 +250,27 @@ def main():
     offsets = measure.phase_offsets(ref, fb)
     ctrl = np.interp(ref, short["time"], short["v(ctrl)"])
     toward = measure.correction_right(offsets, ctrl)
+    held = np.interp(ref - HELD_SAMPLE, short["time"], short["v(xcore.held)"])
+    capacitance = FILTER_CAPACITANCE * spice.corner_value("cscale")
+    charged = measure.charge_right(offsets, held, PUMP_CURRENT, capacitance)
     power = measure.average_power(short["time"], short["i(vdd)"], vdd, ref[-5], ref[-1])
+    live = short["time"] > BIAS_START
+    bias_low, bias_high = float(short["v(xcore.ibias)"][live].min()), float(short["v(xcore.ibias)"][live].max())
+    bias_right = measure.within(bias_low, bias_high, ibias, BIAS_RANGE)
     print(f"short_count = {int(counts.min())}")
     print(f"short_count_max = {int(counts.max())}")
     print(f"short_offset_first_ps = {offsets[0] * 1e12:.2f}")
     print(f"short_offset_last_ps = {offsets[-1] * 1e12:.2f}")
     print(f"short_correction_right = {int(toward)}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"locked = {int(settled and count_right and toward)}")
+    print(f"short_ibias_min_v = {bias_low:.4f}")
+    print(f"short_ibias_max_v = {bias_high:.4f}")
+    print(f"short_ibias_right = {int(bias_right)}")
+    print(f"short_held_moved_mv = {(held[-1] - held[0]) * 1e3:.3f}")
+    print(f"short_held_expected_mv = {PUMP_CURRENT * np.sum(offsets[:-1]) / capacitance * 1e3:.3f}")
+    print(f"short_charge_right = {int(charged)}")
+    if count_right and toward and bias_right and charged:
+        print(f"power_mw = {power * 1e3:.3f}")
+    print(f"locked = {int(settled and count_right and toward and bias_right and charged)}")
 
 
 if __name__ == "__main__":

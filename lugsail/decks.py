@@ -7,6 +7,9 @@ NSEL = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 TRIM_MIDDLE = 16
 PRESET_BAND = 11
 
+# stacked gates give ngspice no operating point at ff without a shunt
+SHUNT = ".option rshunt=1e11"
+
 
 def level(bit):
     return "{vdd}" if bit else "0"
@@ -77,6 +80,8 @@ def core(name="xcore", band=PRESET_BAND, n=16, trims=None, nets=None):
             connect.append(port)
     lines.append("vhi hi 0 {vdd}")
     lines.append("vlo lo 0 0")
+    # a run with uic takes an unlisted node as 0 V, so a capacitor to the supply would jump with it
+    lines.append(f".ic v({nets.get('vdd', 'vdd')})={{vdd}} v(hi)={{vdd}} v(lo)=0")
     lines.append(f"{name} " + " ".join(connect) + " pll_core")
     lines += [f"cload{phase} out{phase} 0 20f" for phase in range(8)]
     return "\n".join(lines)

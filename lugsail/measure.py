@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 
@@ -103,8 +105,10 @@ def counts_agree(reference, feedback, start, stop):
     return inside(reference) == inside(feedback) and inside(reference) > 0
 
 
-def locked(reference, feedback, cycles=16, peak_to_peak=2e-12):
-    """Lock over the last cycles reference edges: equal counts and a phase error that moves less than peak_to_peak."""
+def locked(reference, feedback, offset_limit, cycles=16, peak_to_peak=2e-12):
+    """Lock over the last cycles reference edges: equal counts, a mean offset within offset_limit and a phase
+    error that moves less than peak_to_peak. A loop left open keeps its start offset steady, so steadiness
+    alone does not show lock."""
     reference = np.asarray(reference, dtype=float)
     if reference.size < cycles + 1:
         raise MeasureError(f"fewer than {cycles + 1} reference edges")
@@ -117,7 +121,7 @@ def locked(reference, feedback, cycles=16, peak_to_peak=2e-12):
         offsets = phase_offsets(reference[-cycles:], feedback)
     except MeasureError:
         return False
-    return float(np.ptp(offsets)) < peak_to_peak
+    return float(np.ptp(offsets)) < peak_to_peak and abs(float(np.mean(offsets))) <= offset_limit
 
 
 def edges_between(edges, marks):
@@ -188,3 +192,63 @@ def correction_right(offsets, ctrl):
     if offsets[0] == 0:
         raise MeasureError("a run that starts with no offset shows no correction")
     return bool(abs(offsets[-1]) < abs(offsets[0]) and np.sign(ctrl[-1] - ctrl[0]) == np.sign(offsets[0]))
+
+
+def printed_value(log, name):
+    """The one value ngspice printed as 'name = value' in log."""
+    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", re.M | re.I)
+    found = pattern.findall(log)
+    if len(found) != 1:
+        raise MeasureError(f"{name} printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{name} = {found[0]} is not a number") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def settle_time(t, inside, begin):
+    """Time from begin to the last entry of inside, which must then hold to the end of the wave."""
+    t = np.asarray(t, dtype=float)
+    inside = np.asarray(inside, dtype=bool)
+    if t.ndim != 1 or t.shape != inside.shape or t.size < 2:
+        raise MeasureError("time and flags must be equal one-dimensional arrays of two points or more")
+    if not t[0] <= begin < t[-1]:
+        raise MeasureError("begin lies outside the wave")
+    if not inside[-1]:
+        raise MeasureError("not settled at the end of the wave")
+    outside = np.nonzero(~inside)[0]
+    settled = t[0] if outside.size == 0 else t[outside[-1] + 1]
+    return max(settled - begin, 0.0)
+
+
+def within(low, high, centre, share):
+    """True when both low and high lie within share of centre."""
+    if not (np.isfinite(low) and np.isfinite(high) and np.isfinite(centre)) or centre == 0 or share <= 0:
+        raise MeasureError("a range check needs finite values, a centre other than zero and a positive share")
+    if low > high:
+        raise MeasureError("low lies above high")
+    return bool(abs(low - centre) <= share * abs(centre) and abs(high - centre) <= share * abs(centre))
+
+
+def charge_right(offsets, held, current, capacitance, share=0.5):
+    """True when the filter voltage moved by at least share of what the pump current should have put on
+    capacitance over the pulses before the last sample, and in the same direction.
+
+    held[k] is sampled after the pulse of offsets[k - 1] and before that of offsets[k], so a dead pump, or a
+    ring that drifts toward the reference on its own, leaves held short of the expected step."""
+    offsets = np.asarray(offsets, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if offsets.size < 2 or offsets.shape != held.shape:
+        raise MeasureError("offsets and filter samples must be equal and two or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(held))):
+        raise MeasureError("an offset or a filter sample is not finite")
+    if current <= 0 or capacitance <= 0 or not 0 < share <= 1:
+        raise MeasureError("current and capacitance must be positive and share within (0, 1]")
+    expected = current * float(np.sum(offsets[:-1])) / capacitance
+    if expected == 0:
+        raise MeasureError("the offsets add to no charge")
+    moved = float(held[-1] - held[0])
+    return bool(moved / expected >= share)

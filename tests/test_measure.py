@@ -82,19 +82,29 @@ def test_static_phase_error_counts_early_and_late_alike():
 def test_lock_decision():
     reference = np.arange(40) * 4e-9
     steady = reference + 3e-12 + 0.5e-12 * np.sin(np.arange(40))
-    assert measure.locked(reference, steady)
+    assert measure.locked(reference, steady, 15e-12)
     moving = reference + np.linspace(0, 30e-12, 40)
-    assert not measure.locked(reference, moving)
+    assert not measure.locked(reference, moving, 15e-12)
     fast = np.arange(41) * 4e-9 * 40 / 41
-    assert not measure.locked(reference, fast)
+    assert not measure.locked(reference, fast, 15e-12)
     with pytest.raises(MeasureError):
-        measure.locked(reference[:10], steady[:10])
+        measure.locked(reference[:10], steady[:10], 15e-12)
+
+
+def test_an_open_loop_with_a_steady_offset_is_not_locked():
+    reference = np.arange(40) * 4e-9
+    assert not measure.locked(reference, reference + 100e-12, 15e-12)
+    assert not measure.locked(reference, reference - 100e-12, 15e-12)
+    assert measure.locked(reference, reference + 14.5e-12, 15e-12)
+    assert not measure.locked(reference, reference + 15.5e-12, 15e-12)
+    assert measure.locked(reference, reference - 14.5e-12, 15e-12)
+    assert not measure.locked(reference, reference - 15.5e-12, 15e-12)
 
 
 def test_lock_needs_every_feedback_edge():
     reference = np.arange(40) * 4e-9
     missing = np.delete(reference + 3e-12, 30)
-    assert not measure.locked(reference, missing)
+    assert not measure.locked(reference, missing, 15e-12)
 
 
 def test_edges_between_marks():
@@ -177,3 +187,89 @@ def test_correction_sign():
         measure.correction_right(np.zeros(3), np.zeros(3))
     with pytest.raises(MeasureError):
         measure.correction_right(late, np.zeros(2))
+
+
+LOG = """Note: No compatibility mode selected!
+v(xbias.set) = 3.4831819949e-01
+v(ibias) = 3.3986055562e-01
+"""
+
+
+def test_printed_value_reads_the_named_line():
+    assert measure.printed_value(LOG, "v(xbias.set)") == pytest.approx(0.34831819949)
+    assert measure.printed_value(LOG, "v(ibias)") == pytest.approx(0.33986055562)
+
+
+def test_printed_value_missing_repeated_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.printed_value(LOG, "v(vmid)")
+    with pytest.raises(MeasureError):
+        measure.printed_value(LOG + "v(ibias) = 0.3\n", "v(ibias)")
+    with pytest.raises(MeasureError):
+        measure.printed_value("v(ibias) = 3.39e-01x\n", "v(ibias)")
+    with pytest.raises(MeasureError):
+        measure.printed_value("v(ibias) = nan\n", "v(ibias)")
+
+
+def test_settle_time_counts_from_begin_to_the_last_entry():
+    t = np.arange(0.0, 10.0, 1.0)
+    inside = np.array([0, 0, 1, 0, 0, 1, 1, 1, 1, 1], dtype=bool)
+    assert measure.settle_time(t, inside, 1.0) == pytest.approx(4.0)
+    assert measure.settle_time(t, inside, 3.0) == pytest.approx(2.0)
+    assert measure.settle_time(t, np.ones(10, dtype=bool), 2.0) == pytest.approx(0.0)
+
+
+def test_settle_time_of_a_wave_that_leaves_at_the_end_fails():
+    t = np.arange(0.0, 10.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.array([1] * 9 + [0], dtype=bool), 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.ones(10, dtype=bool), 12.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.ones(9, dtype=bool), 0.0)
+
+
+def test_within_straddles_its_share():
+    assert measure.within(0.33, 0.35, 0.34, 0.1)
+    assert not measure.within(0.30, 0.35, 0.34, 0.1)
+    assert not measure.within(0.33, 0.38, 0.34, 0.1)
+    assert measure.within(0.307, 0.373, 0.34, 0.1)
+    assert not measure.within(0.07, 0.34, 0.34, 0.1)
+
+
+def test_within_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.within(0.35, 0.33, 0.34, 0.1)
+    with pytest.raises(MeasureError):
+        measure.within(np.nan, 0.33, 0.34, 0.1)
+    with pytest.raises(MeasureError):
+        measure.within(0.33, 0.35, 0.0, 0.1)
+
+
+def test_charge_of_a_live_pump():
+    offsets = np.array([50e-12, 40e-12, 30e-12, 20e-12])
+    step = 50e-6 * 120e-12 / 10.5e-12
+    held = 0.35 + np.array([0.0, 0.3, 0.6, 1.0]) * step
+    assert measure.charge_right(offsets, held, 50e-6, 10.5e-12)
+    assert measure.charge_right(offsets, 0.35 + np.array([0.0, 0.1, 0.3, 0.55]) * step, 50e-6, 10.5e-12)
+    assert not measure.charge_right(offsets, 0.35 + np.array([0.0, 0.1, 0.3, 0.45]) * step, 50e-6, 10.5e-12)
+    assert measure.charge_right(-offsets, 0.35 - np.array([0.0, 0.3, 0.6, 1.0]) * step, 50e-6, 10.5e-12)
+
+
+def test_a_dead_pump_or_a_wrong_sign_moves_no_expected_charge():
+    offsets = np.array([50e-12, 40e-12, 30e-12, 20e-12])
+    step = 50e-6 * 120e-12 / 10.5e-12
+    assert not measure.charge_right(offsets, np.full(4, 0.35), 50e-6, 10.5e-12)
+    assert not measure.charge_right(offsets, 0.35 - np.array([0.0, 0.3, 0.6, 1.0]) * step, 50e-6, 10.5e-12)
+    assert not measure.charge_right(offsets, 0.35 + np.array([0.0, 0.3, 0.6, 1.0]) * step, 150e-6, 10.5e-12)
+
+
+def test_charge_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.charge_right(np.array([1e-12, 1e-12]), np.zeros(3), 50e-6, 10.5e-12)
+    with pytest.raises(MeasureError):
+        measure.charge_right(np.array([1e-12, np.nan]), np.zeros(2), 50e-6, 10.5e-12)
+    with pytest.raises(MeasureError):
+        measure.charge_right(np.array([0.0, 1e-12]), np.zeros(2), 50e-6, 10.5e-12)
+    with pytest.raises(MeasureError):
+        measure.charge_right(np.array([1e-12, 1e-12]), np.zeros(2), -50e-6, 10.5e-12)

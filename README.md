@@ -20,11 +20,12 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| closed loop locks at N = 16, tt (`locked`) | 0 (not met) | 1 | loop bench, tt: the settling run locked, the short transistor run counted 16 but showed no correction | schematic, with the behavioural oscillator and dividers in the settling run |
-| static phase error, tt (`spe_ps`) | 1.00 ps | 15 ps | loop bench, tt: settling run | schematic (detector, pump, filter, bias) |
-| supply power at 4 GHz, tt (`power_mw`) | 0.866 mW | 20 mW | loop bench, tt: short transistor run | schematic |
+| closed loop locks at N = 16, tt (`locked`) | 1 (0 with the pump disabled, `make loop-pump-off`) | 1 | loop bench, tt: the settling run locked within 15 ps, and the short transistor run counted 16, corrected the offset from 43.4 to 13.5 ps, and moved the filter capacitor by 1.25 mV against the 1.40 mV the pump's charge should give | schematic, with the behavioural oscillator and dividers in the settling run |
+| static phase error, tt (`spe_ps`) | 0.999 ps | 15 ps | loop bench, tt: settling run | schematic (detector, pump, filter, bias) |
+| supply power at 4 GHz, tt (`power_mw`) | 0.924 mW | 20 mW | loop bench, tt: short transistor run | schematic |
 | oscillator periods per feedback period, tt | 16 | 16 | loop bench, tt: short transistor run | schematic |
 | tuning at the preset band 11, tt | 4.10 GHz at 0.35 V, 4.0 GHz at 0.295 V | | loop bench, tt: tuning run | schematic |
+| bias start within 5 % (`start_ns`), worst of supply ramp, enable and no current | 3.24 (tt), 8.48 (ss), 1.21 (ff) ns | 20 ns | bias bench | schematic |
 | lowest band at 0.25 V (`fmin_ghz`) | 2.448 (tt), 1.965 (ss), 2.853 (ff) GHz | 3.0 GHz at most | ring bench | schematic |
 | highest band at 0.45 V (`fmax_ghz`) | 5.497 (tt), 4.136 (ss), 7.070 (ff) GHz | 4.0 GHz at least | ring bench | schematic |
 | least band overlap (`overlap_pct`) | 24.1 (tt), 23.2 (ss), 19.7 (ff) % | 10 % at least | ring bench | schematic |
@@ -32,9 +33,8 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
 
-The ring figures come from `signoff sim signoff/lugsail.toml ring` at each corner, run once before the final CI run. The rows not met are in `signoff/pending`.
-
-The loop figures are those of the last whole `.ci/run` on a clean clone (37 minutes of wall time). Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The ring figures come from `signoff sim signoff/lugsail.toml ring` at each corner, and the bias figures from `signoff sim signoff/lugsail.toml bias` at each corner, run before the final CI run. The loop figures come from `signoff sim signoff/lugsail.toml loop --corner tt` (21.5 minutes), run before the final CI run with the lock decision of that time. The rows not met are in `signoff/pending`.
+ Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -55,14 +55,15 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | Target | Runs |
 |---|---|
 | `make loop-split CORNER=tt` | the loop bench as CI runs it: settling run and short transistor run |
-| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner |
+| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `loop`) |
+| `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 
 ## How the loop is verified
 
-The whole transistor loop (1369 devices) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the preset band at the same corner. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right and corrects with the right sign. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
+The whole transistor loop (1369 devices) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the preset band at the same corner. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts, a mean offset within 15 ps and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right, shrinks the offset with a control voltage moving the right way, moves the filter capacitor by at least half the charge the nominal 50 uA pump should have delivered over its pulses, and keeps the bias line within 10 % of its operating point. `spe_ps` is printed only for a settled loop, and `power_mw` only from a short run whose count, correction, charge and bias are right. The whole-core runs start without an operating point, from initial conditions on the supply, the logic levels, the held ring and the operating point of bias, pump and filter. `make loop-pump-off` runs the same bench with the pump disabled in the short run, the case the decision must refuse. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
 
 ## Layout
 

@@ -6,5 +6,8 @@ The row needs `locked = 1` from the loop bench at tt: the settling run locks, an
 |---|---|---|
 | 1 | Pump enabled after the first pair of edges, the detector left to power up in whatever state the operating point gave | settling run: the control node fell from 0.35 V to 0.08 V and the offset grew past half a period, because the detector paired the first feedback edge with the second reference edge and the pump's source needed about 150 ns to start after its enable |
 | 2 | Detector flip-flops cleared by initial conditions, pump enabled from the operating point, pump bias taken from an operating point of bias, pump and filter for the whole-loop runs | settling run locked, static phase error 1.23 ps; short run: 16 oscillator periods in every feedback period, but the offset grew from 41 ps to 70 ps over ten cycles while the control node rose by only 0.1 mV, so no correction was shown and `locked` was 0 |
+| 3 | Start-up path in the bias, and initial conditions on the supply and logic nodes of every whole-core run | settling run locked, static phase error 0.999 ps; short run: 16 periods in every feedback period, offset from 43.4 ps to 13.5 ps over ten cycles, bias line between 0.321 and 0.348 V, `locked` = 1 (`signoff sim signoff/lugsail.toml loop --corner tt`, 21.5 minutes) |
 
 The feedback count of attempt 2 was first taken between reference edges, which gives 15 when the two clocks slip by a fraction of an oscillator period. It is now taken between feedback edges, which is the divide ratio itself.
+
+Attempt 3 met the row. The same run then gained the stronger decision that the later runs use: the settling run counts as locked only with its mean offset within 15 ps, the short run's filter node must move by at least half of what the pump's nominal 50 uA should have put on C1 and C2 over its pulses, and the bias line must stay within 10 % of the pump's operating point. The power is printed only when the short run's count, correction, charge and bias are right.

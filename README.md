@@ -33,7 +33,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
 
-The ring figures come from `signoff sim signoff/lugsail.toml ring` at each corner, and the bias figures from `signoff sim signoff/lugsail.toml bias` at each corner, run before the final CI run. The loop figures come from `signoff sim signoff/lugsail.toml loop --corner tt` (21.5 minutes), run before the final CI run with the lock decision of that time. The rows not met are in `signoff/pending`.
+The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off

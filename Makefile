@@ -6,7 +6,7 @@ CONFIG := signoff/lugsail.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all test loop loop-split loop-pump-off slice blocks signoff pending clean
+.PHONY: all test loop loop-split loop-pump-off bias-no-start slice blocks signoff pending clean
 
 all: test
 
@@ -28,6 +28,15 @@ loop-split: $(VENV)/ready
 loop-pump-off: $(VENV)/ready
 	signoff sim benches/pumpoff.toml loop --corner $(CORNER) | tee doc/runs/loop-pump-off-$(CORNER).txt || true
 	grep -q 'locked=0$$' doc/runs/loop-pump-off-$(CORNER).txt
+
+# a copy with the bias start-up path removed, which must miss bias_start
+bias-no-start: $(VENV)/ready
+	rm -rf build/bias-no-start && mkdir -p build/bias-no-start
+	git archive HEAD | tar -x -C build/bias-no-start
+	patch -d build/bias-no-start -p1 < tests/cases/bias-no-start.patch
+	ln -s $(CURDIR)/$(VENV) build/bias-no-start/$(VENV)
+	cd build/bias-no-start && signoff sim $(CONFIG) bias --corner $(CORNER) | tee $(CURDIR)/doc/runs/bias-no-start-$(CORNER).txt || true
+	grep -Eq '^row bias_start, (missed|not measured)' doc/runs/bias-no-start-$(CORNER).txt
 
 slice: $(VENV)/ready
 	signoff sim benches/slice.toml loop --corner $(CORNER) | tee doc/runs/slice-$(CORNER).txt

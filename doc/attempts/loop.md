@@ -10,4 +10,4 @@ The row needs `locked = 1` from the loop bench at tt: the settling run locks, an
 
 The feedback count of attempt 2 was first taken between reference edges, which gives 15 when the two clocks slip by a fraction of an oscillator period. It is now taken between feedback edges, which is the divide ratio itself.
 
-Attempt 3 met the row. The same run then gained the stronger decision that the later runs use: the settling run counts as locked only with its mean offset within 15 ps, the short run's filter node must move by at least half of what the pump's nominal 50 uA should have put on C1 and C2 over its pulses, and the bias line must stay within 10 % of the pump's operating point. The power is printed only when the short run's count, correction, charge and bias are right.
+Attempt 3 met the row. The bench was then given a stronger decision and run again at tt (`doc/runs/loop-split-tt.txt`, 21.0 minutes), which gave the same figures and `locked` = 1 with the filter moved by 1.253 mV against 1.399 mV expected. In that decision the settling run counts as locked only with its mean offset within 15 ps, the short run's filter node must move by at least half of what the pump's nominal 50 uA should have put on C1 and C2 over its pulses, and the bias line must stay within 10 % of the pump's operating point. The power is printed only when the short run's count, correction, charge and bias are right.

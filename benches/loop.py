@@ -20,6 +20,9 @@ SEGMENT = 1.2e-9
 RING_STEP = 2e-12
 SETTLING_CYCLES = 100
 SHORT_CYCLES = 10
+LOCK_CYCLES = 16
+# feedback edges this early come from the dividers' release, not from a count
+FIRST_EDGE = 0.5e-9
 # the bias line of the short run must stay within 10 % of the pump's operating point once the bias has started
 BIAS_START = 2e-9
 BIAS_RANGE = 0.1
@@ -128,9 +131,12 @@ def pump_state(folder, vdd, v_start):
     return ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items())), values["ibias"]
 
 
-def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi"):
+def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=False):
     """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
-    and the reference leading the feedback by lead."""
+    and the reference leading the feedback by lead.
+
+    With free_run the same start is also run with the pump disabled, side by side with the loop, and the
+    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run."""
     pump_ic, ibias = pump_state(folder, vdd, v_start)
     start = "\n".join([
         decks.include_core(),
@@ -147,18 +153,74 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi"):
         start + "\n" + decks.core(nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **released}),
         folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(xcore.ibias)", "v(ctrl)"])
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
-    fb = fb[fb > 0.5e-9]
+    fb = fb[fb > FIRST_EDGE]
     if fb.size < 1:
         raise measure.MeasureError("the free-running loop gave no feedback edge after the release")
     first = fb[0]
     stop = first + (cycles + 0.6) * REFERENCE_PERIOD
     if first - lead > REFERENCE_PERIOD:
         raise measure.MeasureError("the first feedback edge comes later than one reference period")
-    body = "\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": pump, **released})])
     name = "whole" if cycles > SHORT_CYCLES else "short"
-    wave = spice.run_transient(body, folder, name, stop, RING_STEP, 4000 * cycles,
-                               ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "v(xcore.held)", "v(xcore.ibias)", "i(vdd)"])
-    return wave, ibias
+    vectors = ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "v(xcore.held)", "v(xcore.ibias)", "i(vdd)"]
+    runs = [{"body": "\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": pump, **released})]),
+             "folder": folder, "name": name, "tstop": stop, "tmax": RING_STEP, "steps": 4000 * cycles, "vectors": vectors}]
+    if not free_run:
+        return spice.run_transient(**runs[0]), ibias
+    if pump == "lo":
+        wave = spice.run_transient(**runs[0])
+        return wave, ibias, wave
+    runs.append(dict(runs[0], name=name + "_free",
+                     body="\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": "lo", **released})])))
+    wave, free = spice.run_transients(runs)
+    return wave, ibias, free
+
+
+def bias_right(wave, ibias):
+    """Range of the bias line once the bias has started, and whether it stays within BIAS_RANGE of ibias."""
+    live = wave["time"] > BIAS_START
+    low, high = float(wave["v(xcore.ibias)"][live].min()), float(wave["v(xcore.ibias)"][live].max())
+    return low, high, measure.within(low, high, ibias, BIAS_RANGE)
+
+
+def short_decision(short, free, ibias, vdd, capacitance):
+    """Figures of the short transistor run and whether its count, correction, charge and bias are right
+    and its last offset is below that of the pump-off free run from the same start."""
+    ref = measure.crossings(short["time"], short["v(ref)"], vdd / 2, "fall")
+    fb = measure.crossings(short["time"], short["v(fb)"], vdd / 2, "fall")
+    fb = fb[fb > FIRST_EDGE]
+    tap = measure.crossings(short["time"], short["v(tap)"], vdd / 2, "rise")
+    counts = measure.edges_between(tap, fb[fb > ref[0]])
+    count_right = bool(counts.size > 0 and np.all(counts == N))
+    offsets = measure.phase_offsets(ref, fb)
+    ctrl = np.interp(ref, short["time"], short["v(ctrl)"])
+    toward = measure.correction_right(offsets, ctrl)
+    held = np.interp(ref - HELD_SAMPLE, short["time"], short["v(xcore.held)"])
+    charged = measure.charge_right(offsets, held, PUMP_CURRENT, capacitance)
+    free_ref = measure.crossings(free["time"], free["v(ref)"], vdd / 2, "fall")
+    free_fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
+    free_offsets = measure.phase_offsets(free_ref, free_fb[free_fb > FIRST_EDGE])
+    beaten = measure.below_free_run(ref, offsets, free_ref, free_offsets)
+    bias_low, bias_high, bias_ok = bias_right(short, ibias)
+    right = count_right and toward and charged and bias_ok and beaten
+    figures = {
+        "short_count": int(counts.min()),
+        "short_count_max": int(counts.max()),
+        "short_offset_first_ps": f"{offsets[0] * 1e12:.2f}",
+        "short_offset_last_ps": f"{offsets[-1] * 1e12:.2f}",
+        "short_correction_right": int(toward),
+        "short_free_offset_last_ps": f"{free_offsets[-1] * 1e12:.2f}",
+        "short_below_free_run": int(beaten),
+        "short_ibias_min_v": f"{bias_low:.4f}",
+        "short_ibias_max_v": f"{bias_high:.4f}",
+        "short_ibias_right": int(bias_ok),
+        "short_held_moved_mv": f"{(held[-1] - held[0]) * 1e3:.3f}",
+        "short_held_expected_mv": f"{PUMP_CURRENT * np.sum(offsets[:-1]) / capacitance * 1e3:.3f}",
+        "short_charge_right": int(charged),
+    }
+    if right:
+        power = measure.average_power(short["time"], short["i(vdd)"], vdd, ref[-5], ref[-1])
+        figures["power_mw"] = f"{power * 1e3:.3f}"
+    return figures, right
 
 
 def core_devices():
@@ -190,22 +252,26 @@ def cpu_slice(folder, vdd):
 
 
 def whole(folder, vdd, v4):
-    wave, _ = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT)
+    wave, ibias = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
+    fb = fb[fb > FIRST_EDGE]
     tap = measure.crossings(wave["time"], wave["v(tap)"], vdd / 2, "rise")
-    offsets = measure.phase_offsets(ref, fb)
-    counts = measure.edges_between(tap, fb[-17:])
-    locked = measure.locked(ref, fb, SPE_LIMIT) and bool(np.all(counts == N))
+    counts = measure.edges_between(tap, fb[-LOCK_CYCLES - 1:])
+    bias_low, bias_high, bias_ok = bias_right(wave, ibias)
+    locked = measure.locked(ref, fb, SPE_LIMIT, LOCK_CYCLES) and bool(np.all(counts == N)) and bias_ok
     print(f"whole_count_min = {int(counts.min())}")
-    print(f"whole_offset_ps = {measure.static_phase_error(offsets) * 1e12:.3f}")
+    print(f"whole_ibias_min_v = {bias_low:.4f}")
+    print(f"whole_ibias_max_v = {bias_high:.4f}")
     if locked:
-        print(f"spe_ps = {measure.static_phase_error(offsets) * 1e12:.3f}")
-        print(f"power_mw = {measure.average_power(wave['time'], wave['i(vdd)'], vdd, ref[-17], ref[-1]) * 1e3:.3f}")
+        offsets = measure.phase_offsets(ref[-LOCK_CYCLES:], fb)
+        print(f"spe_ps = {measure.static_phase_error(offsets, LOCK_CYCLES) * 1e12:.3f}")
+        power = measure.average_power(wave["time"], wave["i(vdd)"], vdd, ref[-LOCK_CYCLES - 1], ref[-1])
+        print(f"power_mw = {power * 1e3:.3f}")
     print(f"locked = {int(locked)}")
     steps, seconds = netlist.run_statistics((Path(folder) / "whole.log").read_text())
     print(f"whole_steps = {steps}")
-    print(f"whole_cpu_s = {seconds:.1f}")
+    print(f"whole_analysis_s = {seconds:.1f}")
 
 
 def main():
@@ -214,6 +280,7 @@ def main():
     parser.add_argument("--slice", action="store_true", help="the CPU rate of the whole loop over 20 ns")
     parser.add_argument("--pump-off", action="store_true", help="the short run with the pump disabled, which must not lock")
     arguments = parser.parse_args()
+    spice.refuse_mismatch("loop")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     if arguments.slice:
@@ -231,51 +298,28 @@ def main():
     wave = settling_run(folder, vdd, f0, k1, k2, v4)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
-    settled = measure.locked(ref, fb, SPE_LIMIT)
-    offsets = measure.phase_offsets(ref[1:], fb)
-    spe = measure.static_phase_error(offsets)
+    settled = measure.locked(ref, fb, SPE_LIMIT, LOCK_CYCLES)
     v_lock = float(np.interp(ref[-1], wave["time"], wave["v(ctrl)"]))
     print(f"settling_locked = {int(settled)}")
-    print(f"settling_offset_ps = {spe * 1e12:.3f}")
     if settled:
-        print(f"spe_ps = {spe * 1e12:.3f}")
+        offsets = measure.phase_offsets(ref[-LOCK_CYCLES:], fb)
+        print(f"spe_ps = {measure.static_phase_error(offsets, LOCK_CYCLES) * 1e12:.3f}")
     print(f"ctrl_lock_v = {v_lock:.4f}")
 
-    short, ibias = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, "lo" if arguments.pump_off else "hi")
-    ref = measure.crossings(short["time"], short["v(ref)"], vdd / 2, "fall")
-    fb = measure.crossings(short["time"], short["v(fb)"], vdd / 2, "fall")
-    tap = measure.crossings(short["time"], short["v(tap)"], vdd / 2, "rise")
-    counts = measure.edges_between(tap, fb[fb > ref[0]])
-    count_right = bool(np.all(counts == N))
-    offsets = measure.phase_offsets(ref, fb)
-    ctrl = np.interp(ref, short["time"], short["v(ctrl)"])
-    toward = measure.correction_right(offsets, ctrl)
-    held = np.interp(ref - HELD_SAMPLE, short["time"], short["v(xcore.held)"])
+    pump = "lo" if arguments.pump_off else "hi"
+    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, pump, free_run=True)
     capacitance = FILTER_CAPACITANCE * spice.corner_value("cscale")
-    charged = measure.charge_right(offsets, held, PUMP_CURRENT, capacitance)
-    power = measure.average_power(short["time"], short["i(vdd)"], vdd, ref[-5], ref[-1])
-    live = short["time"] > BIAS_START
-    bias_low, bias_high = float(short["v(xcore.ibias)"][live].min()), float(short["v(xcore.ibias)"][live].max())
-    bias_right = measure.within(bias_low, bias_high, ibias, BIAS_RANGE)
-    print(f"short_count = {int(counts.min())}")
-    print(f"short_count_max = {int(counts.max())}")
-    print(f"short_offset_first_ps = {offsets[0] * 1e12:.2f}")
-    print(f"short_offset_last_ps = {offsets[-1] * 1e12:.2f}")
-    print(f"short_correction_right = {int(toward)}")
-    print(f"short_ibias_min_v = {bias_low:.4f}")
-    print(f"short_ibias_max_v = {bias_high:.4f}")
-    print(f"short_ibias_right = {int(bias_right)}")
-    print(f"short_held_moved_mv = {(held[-1] - held[0]) * 1e3:.3f}")
-    print(f"short_held_expected_mv = {PUMP_CURRENT * np.sum(offsets[:-1]) / capacitance * 1e3:.3f}")
-    print(f"short_charge_right = {int(charged)}")
-    if count_right and toward and bias_right and charged:
-        print(f"power_mw = {power * 1e3:.3f}")
-    print(f"locked = {int(settled and count_right and toward and bias_right and charged)}")
+    figures, right = short_decision(short, free, ibias, vdd, capacitance)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"locked = {int(settled and right)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

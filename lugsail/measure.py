@@ -57,36 +57,43 @@ def crossings(t, v, level, edge):
     return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
 
 
+def edge_train(edges, name="edges"):
+    """A train of edge times as an array, refused when a time is not finite or the times do not rise."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name}: a time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} must rise strictly")
+    return edges
+
+
 def frequency(edges, skip=0):
     """Mean frequency from a train of same-sense edge times, leaving out the first skip edges."""
-    edges = np.asarray(edges, dtype=float)[skip:]
+    edges = edge_train(edges)[skip:]
     if edges.size < 2:
         raise MeasureError("fewer than two edges")
-    periods = np.diff(edges)
-    if np.any(periods <= 0):
-        raise MeasureError("edges must rise strictly")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def phase_offsets(reference, feedback):
-    """Offset of the nearest feedback edge from each reference edge (positive: feedback late).
+    """Offset of the feedback edge from each reference edge (positive: feedback late).
 
-    A reference edge with no feedback edge within half the mean reference period is an error,
-    because the loop is then not counting right."""
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
+    Each reference edge owns the time from halfway after the edge before it to halfway before the
+    edge after it (half the mean period at either end). That span must hold exactly one feedback edge,
+    so a missing feedback edge, or two within one reference period, is an error and not an offset."""
+    reference = edge_train(reference, "reference")
+    feedback = edge_train(feedback, "feedback")
     if reference.size < 2 or feedback.size < 1:
         raise MeasureError("too few edges")
     half = 0.5 * np.mean(np.diff(reference))
-    offsets = []
-    for ref in reference:
-        k = int(np.searchsorted(feedback, ref))
-        candidates = feedback[max(k - 1, 0):k + 1]
-        nearest = candidates[np.argmin(np.abs(candidates - ref))]
-        if abs(nearest - ref) >= half:
-            raise MeasureError(f"no feedback edge within half a period of the reference edge at {ref:.4e} s")
-        offsets.append(nearest - ref)
-    return np.array(offsets)
+    bounds = np.concatenate(([reference[0] - half], 0.5 * (reference[1:] + reference[:-1]), [reference[-1] + half]))
+    slots = np.searchsorted(feedback, bounds)
+    for ref, first, last in zip(reference, slots[:-1], slots[1:]):
+        if last - first != 1:
+            raise MeasureError(f"{last - first} feedback edges in the period of the reference edge at {ref:.4e} s")
+    return feedback[slots[:-1]] - reference
 
 
 def static_phase_error(offsets, cycles=16):
@@ -99,8 +106,8 @@ def static_phase_error(offsets, cycles=16):
 
 def counts_agree(reference, feedback, start, stop):
     """True when reference and feedback show the same number of edges in [start, stop)."""
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
+    reference = edge_train(reference, "reference")
+    feedback = edge_train(feedback, "feedback")
     inside = lambda edges: int(np.count_nonzero((edges >= start) & (edges < stop)))
     return inside(reference) == inside(feedback) and inside(reference) > 0
 
@@ -109,7 +116,8 @@ def locked(reference, feedback, offset_limit, cycles=16, peak_to_peak=2e-12):
     """Lock over the last cycles reference edges: equal counts, a mean offset within offset_limit and a phase
     error that moves less than peak_to_peak. A loop left open keeps its start offset steady, so steadiness
     alone does not show lock."""
-    reference = np.asarray(reference, dtype=float)
+    reference = edge_train(reference, "reference")
+    feedback = edge_train(feedback, "feedback")
     if reference.size < cycles + 1:
         raise MeasureError(f"fewer than {cycles + 1} reference edges")
     period = np.mean(np.diff(reference[-cycles - 1:]))
@@ -126,8 +134,8 @@ def locked(reference, feedback, offset_limit, cycles=16, peak_to_peak=2e-12):
 
 def edges_between(edges, marks):
     """Number of edges between each pair of successive marks."""
-    edges = np.asarray(edges, dtype=float)
-    marks = np.asarray(marks, dtype=float)
+    edges = edge_train(edges)
+    marks = edge_train(marks, "marks")
     if marks.size < 2:
         raise MeasureError("fewer than two marks")
     return np.diff(np.searchsorted(edges, marks))
@@ -156,16 +164,37 @@ def slope(x, y):
 def overlap_pct(spans):
     """Least overlap of adjacent bands as a percentage of the slower band's span.
 
-    spans is a list of (low, high) frequencies, one per band in rising band order."""
+    spans is a list of (low, high) frequencies, one per band in band order. The bank must rise with the
+    band code, because the band search assumes it, so a band below the one before it is an error."""
     if len(spans) < 2:
         raise MeasureError("fewer than two bands")
-    worst = None
-    for (low0, high0), (low1, high1) in zip(spans, spans[1:]):
-        if not (high0 > low0 and high1 > low1):
-            raise MeasureError("a band's span is not positive")
-        share = 100.0 * (high0 - low1) / (high0 - low0)
-        worst = share if worst is None else min(worst, share)
-    return worst
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[1] != 2 or not np.all(np.isfinite(spans)):
+        raise MeasureError("spans must be finite (low, high) pairs")
+    if np.any(spans[:, 1] <= spans[:, 0]):
+        raise MeasureError("a band's span is not positive")
+    for band in range(1, len(spans)):
+        if spans[band, 0] <= spans[band - 1, 0] or spans[band, 1] <= spans[band - 1, 1]:
+            raise MeasureError(f"band {band} does not lie above band {band - 1}")
+    slower, faster = spans[:-1], spans[1:]
+    shares = 100.0 * (slower[:, 1] - faster[:, 0]) / (slower[:, 1] - slower[:, 0])
+    return float(shares.min())
+
+
+def kv_n(f_low, f_low_step, f_high_step, f_high, window, step, n):
+    """Oscillator gain referred to the divider output (Hz/V) at both ends of the control window.
+
+    Each end's gain is the frequency difference over step inside the window: f_low at window[0] and
+    f_low_step at window[0] + step, f_high_step at window[1] - step and f_high at window[1]."""
+    low, high = window
+    values = np.array([f_low, f_low_step, f_high_step, f_high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("frequencies must be finite and positive")
+    if not (step > 0 and low + step <= high - step):
+        raise MeasureError("step must be positive and leave both slopes inside the window")
+    if n <= 0:
+        raise MeasureError("the divide ratio must be positive")
+    return (f_low_step - f_low) / step / n, (f_high - f_high_step) / step / n
 
 
 def tuning_fit(volts, frequencies, target, v0=0.35, low=0.0, high=0.7):
@@ -252,3 +281,20 @@ def charge_right(offsets, held, current, capacitance, share=0.5):
         raise MeasureError("the offsets add to no charge")
     moved = float(held[-1] - held[0])
     return bool(moved / expected >= share)
+
+
+def below_free_run(reference, offsets, free_reference, free_offsets, tolerance=1e-12):
+    """True when the loop's last offset is smaller in size than that of a pump-off free run from the same
+    start over the same reference edges, so a ring drifting toward the reference on its own is not
+    taken for a correction."""
+    reference = edge_train(reference, "reference")
+    free_reference = edge_train(free_reference, "free-run reference")
+    offsets = np.asarray(offsets, dtype=float)
+    free_offsets = np.asarray(free_offsets, dtype=float)
+    if not (reference.size == offsets.size == free_reference.size == free_offsets.size) or reference.size < 2:
+        raise MeasureError("the loop and the free run must give an offset at each of the same two or more reference edges")
+    if np.max(np.abs(reference - free_reference)) > tolerance:
+        raise MeasureError("the loop and the free run do not share their reference edges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(free_offsets))):
+        raise MeasureError("an offset is not finite")
+    return bool(abs(offsets[-1]) < abs(free_offsets[-1]))

@@ -1,6 +1,8 @@
 import os
 import re
+import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .measure import read_table
@@ -30,6 +32,23 @@ def environment():
         if not Path(values[name]).is_file():
             raise SimulationError(f"{name} names no file: {values[name]}")
     return values
+
+
+def refuse_mismatch(bench):
+    """Fail a bench that has no mismatch case when one is asked for (make blocks MISMATCH=1)."""
+    value = os.environ.get("MISMATCH", "").strip()
+    if value not in ("", "0"):
+        raise SimulationError(f"MISMATCH={value}: the {bench} bench has no mismatch case yet")
+
+
+def cpu_minutes():
+    """CPU minutes of the bench script and of every ngspice run it has waited for.
+
+    ngspice 45 as built here prints elapsed time, not CPU time, under rusage, so the runs are
+    taken from the operating system's account of finished child processes instead of their logs."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
 
 
 def corner_value(name):
@@ -93,3 +112,13 @@ def run_transient(body, folder, name, tstop, tmax, steps, vectors, uic=True):
     text = "\n".join([f"* {name}", includes(), body, transient(tstop, tmax, steps, vectors, data, uic), ".end"])
     run_deck(text, folder, name, tstop)
     return read_table(Path(folder) / data)
+
+
+def run_transients(runs, workers=2):
+    """Run transients side by side, at most workers ngspice processes at once; each run is a dict of
+    run_transient's arguments. Every run ends before the first error is raised."""
+    if not 1 <= workers <= 2:
+        raise SimulationError("at most two ngspice runs may share a bench")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_transient, **run) for run in runs]
+    return [future.result() for future in futures]

@@ -1,5 +1,6 @@
 CORNER ?= tt
 BLOCK ?= ring
+MISMATCH ?= 0
 PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/lugsail.toml
@@ -27,7 +28,7 @@ loop-split: $(VENV)/ready
 # the rows miss here by design, so the target passes only on a printed locked = 0
 loop-pump-off: $(VENV)/ready
 	signoff sim benches/pumpoff.toml loop --corner $(CORNER) | tee doc/runs/loop-pump-off-$(CORNER).txt || true
-	grep -q 'locked=0$$' doc/runs/loop-pump-off-$(CORNER).txt
+	grep -Eq '(: |, )locked=0(,|$$)' doc/runs/loop-pump-off-$(CORNER).txt
 
 # a copy with the bias start-up path removed, which must miss bias_start
 bias-no-start: $(VENV)/ready
@@ -41,8 +42,9 @@ bias-no-start: $(VENV)/ready
 slice: $(VENV)/ready
 	signoff sim benches/slice.toml loop --corner $(CORNER) | tee doc/runs/slice-$(CORNER).txt
 
+# a bench without a mismatch case fails on MISMATCH=1
 blocks: $(VENV)/ready
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+	MISMATCH=$(MISMATCH) signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 signoff: $(VENV)/ready
 	signoff run $(CONFIG)

@@ -61,6 +61,7 @@ def case(folder, name, supply, enable, initial, uic=True):
 
 
 def main():
+    spice.refuse_mismatch("bias")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     final = operating_point(folder)
@@ -98,3 +99,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"bias bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

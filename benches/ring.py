@@ -175,6 +175,7 @@ def band_in_use(spans, target):
 
 
 def main():
+    spice.refuse_mismatch("ring")
     vdd = spice.corner_value("vdd")
     low, high = WINDOW
     points = [(band, low) for band in GRAY] + [(band, high) for band in reversed(GRAY)]
@@ -208,11 +209,10 @@ def main():
     print(f"fmax_ghz = {spans[15][1] / 1e9:.4f}")
     print(f"overlap_pct = {measure.overlap_pct(spans):.2f}")
     for band, dividers in used.items():
-        at_low = (local[(band, round(low + SLOPE_STEP, 3))] - local[(band, low)]) / SLOPE_STEP
-        at_high = (local[(band, high)] - local[(band, round(high - SLOPE_STEP, 3))]) / SLOPE_STEP
+        ends = [local[(band, round(volts, 3))] for volts in (low, low + SLOPE_STEP, high - SLOPE_STEP, high)]
         for n in dividers:
-            for slope in (at_low, at_high):
-                print(f"kv_n_mhz_per_v = {slope / n / 1e6:.2f}")
+            for gain in measure.kv_n(*ends, WINDOW, SLOPE_STEP, n):
+                print(f"kv_n_mhz_per_v = {gain / 1e6:.2f}")
     print(f"restart = {1 if differential else 0}")
     print(f"restart_ns = {delay * 1e9 if delay is not None else RESTART_LIMIT * 1e9:.3f}")
 
@@ -223,3 +223,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"ring bench: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

@@ -146,6 +146,53 @@ def test_overlap_takes_the_worst_pair_in_either_order():
         measure.overlap_pct([(3.0, 2.9), (3.1, 3.3)])
 
 
+def test_overlap_divides_by_the_slower_band_span():
+    assert measure.overlap_pct([(3.0, 3.4), (3.3, 3.5)]) == pytest.approx(25.0)
+    assert measure.overlap_pct([(3.0, 3.2), (3.1, 3.5)]) == pytest.approx(50.0)
+    assert measure.overlap_pct([(3.0, 3.4), (3.3, 3.5), (3.4, 3.9)]) == pytest.approx(25.0)
+    assert measure.overlap_pct([(3.0, 3.2), (3.1, 3.5), (3.45, 3.6)]) == pytest.approx(100 * 0.05 / 0.4)
+
+
+def test_overlap_refuses_bands_out_of_order():
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([(3.3, 3.5), (3.0, 3.4)])
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([(3.0, 3.4), (3.0, 3.5)])
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([(3.0, 3.5), (3.1, 3.4)])
+    with pytest.raises(MeasureError):
+        measure.overlap_pct([(3.0, 3.4), (3.3, np.nan)])
+
+
+def test_kv_n_of_a_known_tuning_curve():
+    def tune(volts):
+        return 4.0e9 + 2.0e9 * (volts - 0.25) - 2.5e9 * (volts - 0.25) ** 2
+    ends = [tune(volts) for volts in (0.25, 0.27, 0.43, 0.45)]
+    at_low, at_high = measure.kv_n(*ends, (0.25, 0.45), 0.02, 16)
+    assert at_low == pytest.approx((2.0e9 - 2.5e9 * 0.02) / 16)
+    assert at_high == pytest.approx((2.0e9 - 2.5e9 * 0.38) / 16)
+    assert at_low > at_high
+    at_low_12, _ = measure.kv_n(*ends, (0.25, 0.45), 0.02, 12)
+    assert at_low_12 == pytest.approx(at_low * 16 / 12)
+
+
+def test_kv_n_keeps_the_sign_of_a_falling_curve():
+    at_low, at_high = measure.kv_n(4.0e9, 3.97e9, 3.8e9, 3.79e9, (0.25, 0.45), 0.02, 16)
+    assert at_low == pytest.approx(-1.5e9 / 16)
+    assert at_high == pytest.approx(-0.5e9 / 16)
+
+
+def test_kv_n_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.kv_n(4.0e9, np.nan, 4.2e9, 4.3e9, (0.25, 0.45), 0.02, 16)
+    with pytest.raises(MeasureError):
+        measure.kv_n(4.0e9, 4.1e9, 4.2e9, 4.3e9, (0.25, 0.45), 0.0, 16)
+    with pytest.raises(MeasureError):
+        measure.kv_n(4.0e9, 4.1e9, 4.2e9, 4.3e9, (0.25, 0.45), 0.15, 16)
+    with pytest.raises(MeasureError):
+        measure.kv_n(4.0e9, 4.1e9, 4.2e9, 4.3e9, (0.25, 0.45), 0.02, 0)
+
+
 def test_read_table(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("time v(a)\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
@@ -273,3 +320,157 @@ def test_charge_garbled_fails():
         measure.charge_right(np.array([0.0, 1e-12]), np.zeros(2), 50e-6, 10.5e-12)
     with pytest.raises(MeasureError):
         measure.charge_right(np.array([1e-12, 1e-12]), np.zeros(2), -50e-6, 10.5e-12)
+
+
+def test_offsets_refuse_an_extra_feedback_edge():
+    reference = np.arange(10) * 4e-9
+    feedback = reference + 5e-12
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, np.sort(np.r_[feedback, 17e-9]))
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, np.sort(np.r_[feedback, 4e-9 + 1.9e-9]))
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, np.arange(20) * 2e-9 + 5e-12)
+    assert measure.phase_offsets(reference, np.r_[-3e-9, feedback, 38.5e-9]) == pytest.approx(np.full(10, 5e-12))
+
+
+def test_offsets_pair_each_edge_with_its_own_period():
+    reference = np.arange(10) * 4e-9
+    assert measure.phase_offsets(reference, reference + 1.9e-9) == pytest.approx(np.full(10, 1.9e-9))
+    assert measure.phase_offsets(reference, reference - 1.9e-9) == pytest.approx(np.full(10, -1.9e-9))
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, reference + 2.1e-9)
+
+
+def test_nan_or_unsorted_edges_fail():
+    reference = np.arange(20) * 4e-9
+    feedback = reference + 3e-12
+    garbled = feedback.copy()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, garbled)
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(garbled, feedback)
+    with pytest.raises(MeasureError):
+        measure.locked(reference, garbled, 15e-12)
+    with pytest.raises(MeasureError):
+        measure.counts_agree(reference, garbled, 0.0, 80e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(garbled)
+    swapped = feedback.copy()
+    swapped[[3, 4]] = swapped[[4, 3]]
+    with pytest.raises(MeasureError):
+        measure.phase_offsets(reference, swapped)
+    with pytest.raises(MeasureError):
+        measure.edges_between(swapped, reference[:4])
+
+
+def test_edges_between_refuses_unsorted_marks():
+    edges = np.arange(64) * 0.25e-9
+    marks = np.array([0.1e-9, 4.1e-9, 8.1e-9])
+    assert list(measure.edges_between(edges, marks)) == [16, 16]
+    with pytest.raises(MeasureError):
+        measure.edges_between(edges, marks[::-1])
+    with pytest.raises(MeasureError):
+        measure.edges_between(edges, np.array([0.1e-9, 8.1e-9, 4.1e-9]))
+    with pytest.raises(MeasureError):
+        measure.edges_between(edges, np.array([0.1e-9, np.nan]))
+
+
+def test_lock_straddles_the_peak_to_peak_limit():
+    reference = np.arange(40) * 4e-9
+    wobble = np.where(np.arange(40) % 2 == 0, 0.0, 1.0)
+    assert measure.locked(reference, reference + 5e-12 + 1.9e-12 * wobble, 15e-12)
+    assert not measure.locked(reference, reference + 5e-12 + 2.1e-12 * wobble, 15e-12)
+    assert measure.locked(reference, reference - 5e-12 - 1.9e-12 * wobble, 15e-12)
+    assert not measure.locked(reference, reference - 5e-12 - 2.1e-12 * wobble, 15e-12)
+
+
+def test_lock_looks_at_the_last_16_cycles_only():
+    reference = np.arange(40) * 4e-9
+    for index, expected in ((23, True), (24, False), (39, False)):
+        feedback = reference + 3e-12
+        feedback[index] += 5e-12
+        assert measure.locked(reference, feedback, 15e-12) is expected, index
+    early = reference + 3e-12
+    early[:24] += 100e-12
+    assert measure.locked(reference, early, 15e-12)
+
+
+def test_lock_refuses_an_extra_feedback_edge_in_the_window():
+    reference = np.arange(40) * 4e-9
+    feedback = reference + 3e-12
+    assert not measure.locked(reference, np.sort(np.r_[feedback, 130e-9]), 15e-12)
+    assert measure.locked(reference, np.sort(np.r_[feedback, 90e-9]), 15e-12)
+
+
+def test_static_phase_error_window_straddles_16_cycles():
+    offsets = np.full(20, 3e-12)
+    offsets[3] = 1e-9
+    assert measure.static_phase_error(offsets) == pytest.approx(3e-12)
+    offsets[4] = 1e-9
+    assert measure.static_phase_error(offsets) == pytest.approx(3e-12 + (1e-9 - 3e-12) / 16)
+    assert measure.static_phase_error(np.full(16, -7e-12)) == pytest.approx(7e-12)
+    with pytest.raises(MeasureError):
+        measure.static_phase_error(np.full(15, 3e-12))
+
+
+def test_tuning_fit_coefficients():
+    volts = np.array([0.25, 0.30, 0.35, 0.40, 0.45])
+    frequencies = 4.1e9 + 1.5e9 * (volts - 0.35) - 2e9 * (volts - 0.35) ** 2
+    f0, k1, k2, _ = measure.tuning_fit(volts, frequencies, 4.0e9)
+    assert f0 == pytest.approx(4.1e9, rel=1e-9)
+    assert k1 == pytest.approx(1.5e9, rel=1e-6)
+    assert k2 == pytest.approx(-2e9, rel=1e-6)
+    f0, k1, k2, _ = measure.tuning_fit(volts[::-1], frequencies[::-1], 4.0e9)
+    assert (f0, k1, k2) == pytest.approx((4.1e9, 1.5e9, -2e9), rel=1e-6)
+
+
+def test_tuning_fit_takes_the_root_nearer_the_middle():
+    volts = np.array([0.20, 0.30, 0.35, 0.40, 0.55])
+    frequencies = 4.1e9 + 1e9 * (volts - 0.35) - 10e9 * (volts - 0.35) ** 2
+    lower = 0.35 + (1 - np.sqrt(5)) / 20
+    upper = 0.35 + (1 + np.sqrt(5)) / 20
+    assert measure.tuning_fit(volts, frequencies, 4.0e9)[3] == pytest.approx(lower, abs=1e-6)
+    assert measure.tuning_fit(volts, frequencies, 4.0e9, low=0.3)[3] == pytest.approx(upper, abs=1e-6)
+    assert measure.tuning_fit(volts, frequencies, 4.0e9, high=0.5)[3] == pytest.approx(lower, abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.tuning_fit(volts, frequencies, 4.0e9, low=0.3, high=0.5)
+
+
+def test_tuning_fit_of_a_straight_line():
+    volts = np.array([0.25, 0.35, 0.45])
+    _, k1, k2, v = measure.tuning_fit(volts, 4.0e9 + 1.5e9 * (volts - 0.35), 3.85e9)
+    assert k1 == pytest.approx(1.5e9, rel=1e-6)
+    assert abs(k2) < 1e-3 * 1.5e9
+    assert v == pytest.approx(0.25, abs=1e-6)
+
+
+def test_below_free_run_compares_the_last_offsets_in_size():
+    reference = np.arange(11) * 4e-9
+    shrinking = np.linspace(43e-12, 13.5e-12, 11)
+    drifting = np.linspace(41e-12, 70e-12, 11)
+    assert measure.below_free_run(reference, shrinking, reference, drifting)
+    assert not measure.below_free_run(reference, drifting, reference, shrinking)
+    assert not measure.below_free_run(reference, shrinking, reference, shrinking)
+    assert measure.below_free_run(reference, -shrinking, reference, drifting)
+    assert not measure.below_free_run(reference, np.r_[shrinking[:-1], 20e-12], reference, np.r_[drifting[:-1], -15e-12])
+
+
+def test_a_ring_drifting_toward_the_reference_is_no_correction():
+    reference = np.arange(11) * 4e-9
+    on_its_own = np.linspace(43e-12, 12e-12, 11)
+    dead_pump = np.linspace(43e-12, 12.5e-12, 11)
+    assert not measure.below_free_run(reference, dead_pump, reference, on_its_own)
+    assert measure.correction_right(dead_pump, np.linspace(0.35, 0.3502, 11))
+
+
+def test_below_free_run_garbled_fails():
+    reference = np.arange(11) * 4e-9
+    offsets = np.full(11, 5e-12)
+    with pytest.raises(MeasureError):
+        measure.below_free_run(reference, offsets, reference + 2e-12, offsets)
+    with pytest.raises(MeasureError):
+        measure.below_free_run(reference, offsets, reference[:10], offsets[:10])
+    with pytest.raises(MeasureError):
+        measure.below_free_run(reference, np.r_[offsets[:-1], np.nan], reference, offsets)

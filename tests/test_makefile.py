@@ -1,0 +1,56 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+pytestmark = pytest.mark.skipif(shutil.which("make") is None, reason="make is not installed")
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the Makefile with a stand-in signoff that prints what it is given."""
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    shutil.copy(ROOT / "requirements.txt", tmp_path / "requirements.txt")
+    (tmp_path / ".venv").mkdir()
+    (tmp_path / ".venv" / "ready").touch()
+    os.utime(tmp_path / "requirements.txt", (1, 1))
+    (tmp_path / "doc" / "runs").mkdir(parents=True)
+    (tmp_path / "bin").mkdir()
+    return tmp_path
+
+
+def make(project, target, printed, status, *settings):
+    signoff = project / "bin" / "signoff"
+    signoff.write_text(f"#!/bin/bash\necho \"MISMATCH=$MISMATCH\"\nprintf '%s\\n' {printed!r}\nexit {status}\n")
+    signoff.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{project / 'bin'}:{os.environ['PATH']}")
+    environment.pop("MISMATCH", None)
+    return subprocess.run(["make", "--no-print-directory", target, *settings], cwd=project, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_a_failed_bench_fails_the_piped_targets(project):
+    for target in ("slice", "loop"):
+        assert make(project, target, "loop tt: slice_steps=1", 1).returncode != 0, target
+        assert make(project, target, "loop tt: slice_steps=1", 0).returncode == 0, target
+
+
+def test_pump_off_passes_only_on_a_printed_locked_0(project):
+    assert make(project, "loop-pump-off", "loop tt: short_count=16, locked=0, cpu_minutes=21.30", 1).returncode == 0
+    assert make(project, "loop-pump-off", "loop tt: short_count=16, locked=0", 1).returncode == 0
+    assert make(project, "loop-pump-off", "loop tt: short_count=16, locked=1, cpu_minutes=21.30", 0).returncode != 0
+    assert make(project, "loop-pump-off", "loop tt: short_count=16, settling_locked=0, cpu_minutes=2.00", 1).returncode != 0
+    assert make(project, "loop-pump-off", "loop bench failed: the log has no end time", 1).returncode != 0
+
+
+def test_blocks_hands_mismatch_to_the_bench(project):
+    done = make(project, "blocks", "ring tt: restart=1", 0, "MISMATCH=1")
+    assert "MISMATCH=1" in done.stdout
+    done = make(project, "blocks", "ring tt: restart=1", 0)
+    assert "MISMATCH=0" in done.stdout
+    assert make(project, "blocks", "ring bench: MISMATCH=1: the ring bench has no mismatch case yet", 1,
+                "MISMATCH=1").returncode != 0

@@ -1,0 +1,31 @@
+import subprocess
+import sys
+
+import pytest
+
+from lugsail import spice
+
+SPIN = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.5:\n    pass\n"
+
+
+def test_mismatch_is_refused_by_a_bench_without_a_case(monkeypatch):
+    monkeypatch.delenv("MISMATCH", raising=False)
+    spice.refuse_mismatch("ring")
+    monkeypatch.setenv("MISMATCH", "0")
+    spice.refuse_mismatch("ring")
+    for value in ("1", "yes", "2"):
+        monkeypatch.setenv("MISMATCH", value)
+        with pytest.raises(spice.SimulationError, match="ring"):
+            spice.refuse_mismatch("ring")
+
+
+def test_cpu_minutes_count_finished_children():
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", SPIN], check=True)
+    grown = spice.cpu_minutes() - before
+    assert 0.45 / 60 < grown < 1.0 / 60
+
+
+def test_at_most_two_runs_side_by_side():
+    with pytest.raises(spice.SimulationError):
+        spice.run_transients([], workers=3)

@@ -1,0 +1,110 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parent.parent / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+VDD = 0.7
+PERIOD = 4e-9
+RAMP = 1e-12
+IBIAS = 0.34
+CAPACITANCE = 10.5e-12
+
+
+def toggles(t, edges, first):
+    """A logic wave that starts at first and toggles at each edge with a 2 ps linear ramp."""
+    v = np.full(t.size, VDD if first else 0.0)
+    sign = -1.0 if first else 1.0
+    for edge in edges:
+        v += sign * VDD * np.clip((t - edge + RAMP) / (2 * RAMP), 0, 1)
+        sign = -sign
+    return v
+
+
+def run(offsets, pumped=True, ratio=16, bias=IBIAS):
+    """A short run of eleven reference cycles whose feedback falls offsets[k] after the k-th reference fall."""
+    offsets = np.asarray(offsets, dtype=float)
+    ref = 4e-9 + PERIOD * np.arange(offsets.size)
+    fb = ref + offsets
+    stop = ref[-1] + 0.6 * PERIOD
+    marks = np.r_[fb[0] - PERIOD, fb, fb[-1] + PERIOD]
+    tap = np.concatenate([start + (np.arange(ratio) + 0.5) * (end - start) / ratio for start, end in zip(marks, marks[1:])])
+    tap = tap[tap < stop - 5e-12]
+    ref_edges = np.sort(np.r_[ref, ref - PERIOD / 2])
+    fb_edges = np.sort(np.r_[3e-12, fb - PERIOD / 2, fb])
+    tap_edges = np.sort(np.r_[tap, tap + 0.5 * PERIOD / ratio])
+    every = np.r_[ref_edges, fb_edges, tap_edges]
+    t = np.unique(np.r_[np.arange(0, stop, 10e-12), every, every - RAMP, every + RAMP, stop])
+    t = t[(t >= 0) & (t <= stop)]
+    steps = 50e-6 * offsets / CAPACITANCE if pumped else np.zeros(offsets.size)
+    held = 0.30 + sum(step * np.clip((t - edge - 0.1e-9) / 20e-12, 0, 1) for step, edge in zip(steps, ref))
+    ibias = np.where(t > 1e-9, bias, IBIAS)
+    return {
+        "time": t,
+        "v(ref)": toggles(t, ref_edges[ref_edges < stop], False),
+        "v(fb)": toggles(t, fb_edges[fb_edges < stop], True),
+        "v(tap)": toggles(t, tap_edges[tap_edges < stop], False),
+        "v(ctrl)": held + 0.002 * np.sign(offsets[0]) * (held != 0.30),
+        "v(xcore.held)": held,
+        "v(xcore.ibias)": ibias,
+        "i(vdd)": np.full(t.size, -1.3e-3),
+    }
+
+
+SHRINKING = np.linspace(43e-12, 13.5e-12, 11)
+DRIFTING = np.linspace(41e-12, 70e-12, 11)
+
+
+def decide(short, free):
+    return loop.short_decision(short, free, IBIAS, VDD, CAPACITANCE)
+
+
+def test_a_live_pump_corrects_and_gives_power():
+    figures, right = decide(run(SHRINKING), run(DRIFTING, pumped=False))
+    assert right
+    assert figures["short_count"] == figures["short_count_max"] == 16
+    assert float(figures["short_offset_first_ps"]) == pytest.approx(43.0, abs=0.01)
+    assert float(figures["short_offset_last_ps"]) == pytest.approx(13.5, abs=0.01)
+    assert float(figures["short_free_offset_last_ps"]) == pytest.approx(70.0, abs=0.01)
+    assert float(figures["power_mw"]) == pytest.approx(0.91, abs=0.001)
+
+
+def test_the_pump_off_run_is_its_own_free_run_and_fails():
+    drift = run(DRIFTING, pumped=False)
+    figures, right = decide(drift, drift)
+    assert not right
+    assert figures["short_below_free_run"] == 0
+    assert "power_mw" not in figures
+
+
+def test_a_dead_pump_on_a_ring_drifting_toward_the_reference_fails():
+    toward = np.linspace(43e-12, 12e-12, 11)
+    figures, right = decide(run(toward, pumped=False), run(toward, pumped=False))
+    assert not right
+    assert figures["short_charge_right"] == 0
+    assert figures["short_below_free_run"] == 0
+
+
+def test_a_correction_no_better_than_the_free_run_fails():
+    figures, right = decide(run(SHRINKING), run(np.linspace(41e-12, 10e-12, 11), pumped=False))
+    assert not right
+    assert figures["short_charge_right"] == 1
+    assert figures["short_below_free_run"] == 0
+    assert "power_mw" not in figures
+
+
+def test_a_collapsed_bias_withholds_power():
+    figures, right = decide(run(SHRINKING, bias=0.07), run(DRIFTING, pumped=False))
+    assert not right
+    assert figures["short_ibias_right"] == 0
+    assert "power_mw" not in figures
+
+
+def test_a_wrong_count_fails():
+    figures, right = decide(run(SHRINKING, ratio=15), run(DRIFTING, pumped=False))
+    assert not right
+    assert figures["short_count"] == 15

@@ -97,7 +97,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError) as error:
+        spice.print_cpu_minutes()
         print(f"bias bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    finally:
-        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+    spice.print_cpu_minutes()

@@ -288,6 +288,8 @@ def main():
         return
 
     volts, frequencies = tuning_curve(folder, vdd)
+    for volt, frequency in zip(volts, frequencies):
+        print(f"tuning_run_ghz_0v{round(volt * 100):02d} = {frequency / 1e9:.4f}")
     f0, k1, k2, v4 = measure.tuning_fit(volts, frequencies, TARGET)
     print(f"tuning_ghz_at_0v35 = {f0 / 1e9:.4f}")
     print(f"ctrl_4ghz_v = {v4:.4f}")
@@ -319,7 +321,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
+        spice.print_cpu_minutes()
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    finally:
-        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+    spice.print_cpu_minutes()

@@ -103,3 +103,73 @@ Second review
      - risks phase_margin
      - Kv/N is held at 65 MHz/V or more at both window ends; bandwidth and margin are to be reported at both window ends for every N and corner.
      - row ``kv_n_window`` on the ring bench; margin at both ends is later work (model).
+
+Review of the first loop
+------------------------
+
+After the first loop closed at tt, its netlists, benches and sign-off configuration were read again, once for the circuits and once for how figures are measured and judged. The bias and pump were also run alone at tt, from a supply ramp and from the loop bench's initial conditions. Where a repair is still being built, the entry says so, and the item stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-1
+     - The short whole-transistor run started with ``uic`` and no initial condition on the supply, so the 1 pF capacitors to vdd in ``bias`` and ``cp`` jumped with it. The bias gate went to 1.03 V and the mirror current fell from 13.2 uA to 34 nA within 50 ps, and the only pull-down needed about 150 ns to recover, against a 42 ns run.
+     - blocks lock_typical
+     - Every whole-core run gives the supply and logic nodes their initial conditions, and the bias has a start-up path that brings its current up within 20 ns from any state.
+     - bias bench from a supply ramp, an enable and no current at tt, ss and ff (row ``bias_start``), and ``make bias-no-start``, which must miss the row; the short run prints the bias line's range and refuses lock outside 10 % of its operating point. The crossings are not run yet.
+   * - RV-2
+     - The settling run counted as settled when the phase error was steady, whatever its size, so an open loop holding the 100 ps shift passed. The short run accepted any control movement of the right sign, so a dead pump on a slightly fast ring passed.
+     - false pass of lock and lock_typical
+     - Settled only with equal counts, a mean offset within 15 ps and less than 2 ps peak to peak over the last 16 reference cycles. The short run's last offset must be smaller than that of a pump-off free run from the same start, run beside it over the same reference edges, the filter must move by at least half the charge of the nominal pump, and the bias line must stay in range. ``spe_ps`` is printed only for a settled loop, and a reference period with two feedback edges is an error.
+     - ``make loop-pump-off``, which must print ``locked = 0``; lock thresholds, window, free-run comparison and extra feedback edges in ``tests/test_measure.py``; the short-run decision on synthetic runs (live pump, pump off, dead pump on a drifting ring) in ``tests/test_loop_bench.py``; loop bench at tt.
+   * - RV-3
+     - ``power_mw`` was averaged in the short run in which the bias had collapsed, and was shown as met.
+     - false pass of power
+     - Power is printed only from a short run whose count, correction, charge, bias and free-run comparison are right, and from the whole run only when it locks with the bias in range. The logic's share is added once the logic exists.
+     - ``tests/test_loop_bench.py`` (a collapsed bias withholds the figure); loop bench at tt. The logic's share is later work.
+   * - RV-4
+     - ``div678`` is a Johnson counter without self-correction. Divide-by-8 has a second loop in which fb falls three times in 8 clocks, and divide-by-6 one in which fb toggles every clock, so a standby or a runt edge can leave the loop locked at a wrong ratio.
+     - blocks lock and relock
+     - Self-correcting feedback for divide-by-6 and divide-by-8, and ``rstb`` held low while the ring is stopped.
+     - The repair and a divider bench that starts the count from each of the 16 states for every ratio are being built, and stand in the pending list until then.
+   * - RV-5
+     - ``pump_en`` low parks the source gate at vdd and pulls the bias line low, so on enable the source lags the sink by about 250 ns, and the keeper dies with it.
+     - risks lock and relock
+     - ``pump_en`` steers both currents into the dummy branch with bias, amplifier and keeper running, standby never uses it, and the logic waits for the bias before the pump acts.
+     - The repair in ``cp`` and the pump bench's enable case at ss are being built; the model's relock case is later work.
+   * - RV-6
+     - The preset hangs C1 and C2 on ``vmid`` (about 14 kOhm), which falls to about 44 mV on a discharged filter and takes 1.5 us (2.1 us at ss) to settle to 1 mV, longer than a 256-cycle count.
+     - risks lock and the band search
+     - A preset source of low impedance that the bias does not depend on, or a sequencer wait that covers the settling at ss.
+     - The repair is being built; the preset settling run at ss in the pump bench and the band-search case in the model are later work.
+   * - RV-7
+     - At 0.25 V on ``ctrl`` or ``held`` the replica pair's tail keeps about 10 mV and the keeper about a quarter of its current, so pump mismatch and droop may reach their limits.
+     - risks static_phase_error and relock
+     - Measure matching and droop at 0.25 V at ss and at the slow and cold crossing, and use complementary input pairs if either misses.
+     - later work (pump bench across the window at every corner, hold bench at both window ends)
+   * - RV-8
+     - ``make loop`` and ``make slice`` piped into ``tee`` under ``/bin/sh``, so a failed bench exited 0.
+     - false pass of recorded runs
+     - The Makefile runs recipes under bash with ``pipefail``, and the pump-off check accepts only a printed ``locked=0``, not ``settling_locked=0``.
+     - ``tests/test_makefile.py`` runs every piped target and ``make blocks`` on a stand-in sign-off command that fails, and each must fail.
+   * - RV-9
+     - The pending list said the benches ran at tt only, while the ring ran at all three corners and the loop bench ran at ss and ff with no figure stated. Missing block benches and the MISMATCH switch of ``make blocks`` were not listed.
+     - pending list untrue
+     - Each pending reason states what the bench gave at tt, ss and ff and names the run. Every missing block bench is listed, and ``make blocks MISMATCH=1`` passes the switch to the bench, which fails plainly while it has no mismatch case.
+     - the pending list and the recorded runs; ``tests/test_spice.py`` (a bench without a mismatch case refuses one)
+   * - RV-10
+     - Unit tests missed a division by the faster band's span and bands out of order in ``overlap_pct``, the lock thresholds and window, the static phase error window, the tuning fit's coefficients and root choice, unsorted marks and a NaN edge, and the Kv/N arithmetic sat untested in the ring bench.
+     - false pass of several rows
+     - Known-answer tests straddling each threshold, spans of unequal size in both orders, and the Kv/N arithmetic moved into the measurements.
+     - ``tests/test_measure.py``
+   * - RV-11
+     - The highest band reaches 4.136 GHz at ss, a margin of 3.4 %, before doubled wire loads and the slow and cold crossing.
+     - risks range_high
+     - Measure both, and widen the bank until 4.0 GHz holds with margin at every crossing and at doubled wire loads.
+     - later work (ring bench at the crossings and in the wire-load run)

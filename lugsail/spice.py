@@ -51,6 +51,10 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
 
 
+def print_cpu_minutes():
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+
+
 def corner_value(name):
     value = os.environ.get("SIGNOFF_" + name.upper())
     if value is None or value == "":

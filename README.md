@@ -66,7 +66,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 
 The whole transistor loop (1369 devices when the slice was run, before the bias's start-up path added five) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the preset band at the same corner. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts, a mean offset within 15 ps and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right, shrinks the offset with a control voltage moving the right way, moves the filter capacitor by at least half the charge the nominal 50 uA pump should have delivered over its pulses, and keeps the bias line within 10 % of its operating point. `spe_ps` is printed only for a settled loop, and `power_mw` only from a short run whose count, correction, charge and bias are right. The whole-core runs start without an operating point, from initial conditions on the supply, the logic levels, the held ring and the operating point of bias, pump and filter. `make loop-pump-off` runs the same bench with the pump disabled in the short run, the case the decision must refuse. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
 
-The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. At tt this decision gave `locked` = 1, with the short run's offset at 13.53 ps against 70.01 ps in the free run, in 22.5 minutes of wall time and 31.4 CPU minutes (`doc/runs/loop-split-tt.txt`, schematic). Every bench prints `cpu_minutes`, the CPU time of the script and of its ngspice runs, and `make blocks MISMATCH=1` passes the switch to the bench, which fails while it has no mismatch case (`doc/runs/mismatch-tt.txt`).
+The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. At tt this decision gave `locked` = 1, with the short run's offset at 13.53 ps against 70.01 ps in the free run, in 22.5 minutes of wall time and 31.4 CPU minutes (`doc/runs/loop-split-tt.txt`, schematic). With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gave `locked` = 0 (`doc/runs/loop-pump-off-tt.txt`). Every bench prints `cpu_minutes`, the CPU time of the script and of its ngspice runs, and `make blocks MISMATCH=1` passes the switch to the bench, which fails while it has no mismatch case (`doc/runs/mismatch-tt.txt`).
 
 ## Layout
 

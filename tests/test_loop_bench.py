@@ -108,3 +108,28 @@ def test_a_wrong_count_fails():
     figures, right = decide(run(SHRINKING, ratio=15), run(DRIFTING, pumped=False))
     assert not right
     assert figures["short_count"] == 15
+
+
+def whole_output(monkeypatch, tmp_path, capsys, wave):
+    monkeypatch.setattr(loop, "transistor_runs", lambda *arguments: (wave, IBIAS))
+    (tmp_path / "whole.log").write_text("Accepted timepoints = 1000\nTransient analysis time = 12.5\n")
+    loop.whole(tmp_path, VDD, 0.3)
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    return {name: float(value) for name, value in lines}
+
+
+def test_the_whole_run_locks_and_gives_its_figures(monkeypatch, tmp_path, capsys):
+    printed = whole_output(monkeypatch, tmp_path, capsys, run(np.full(20, 3e-12)))
+    assert printed["locked"] == 1
+    assert printed["spe_ps"] == pytest.approx(3.0, abs=0.01)
+    assert printed["power_mw"] == pytest.approx(0.91, abs=0.001)
+    assert printed["whole_count_min"] == 16
+
+
+def test_the_whole_run_with_a_collapsed_bias_or_a_standing_offset_does_not_lock(monkeypatch, tmp_path, capsys):
+    printed = whole_output(monkeypatch, tmp_path, capsys, run(np.full(20, 3e-12), bias=0.07))
+    assert printed["locked"] == 0
+    assert "power_mw" not in printed and "spe_ps" not in printed
+    printed = whole_output(monkeypatch, tmp_path, capsys, run(np.full(20, 100e-12)))
+    assert printed["locked"] == 0
+    assert "spe_ps" not in printed

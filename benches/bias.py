@@ -61,6 +61,7 @@ def case(folder, name, supply, enable, initial, uic=True):
 
 
 def main():
+    spice.refuse_mismatch("bias")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     final = operating_point(folder)
@@ -96,5 +97,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError) as error:
+        spice.print_cpu_minutes()
         print(f"bias bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    spice.print_cpu_minutes()

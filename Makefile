@@ -52,3 +52,11 @@ pending:
 
 clean:
 	rm -rf build $(VENV)
+
+# jitter estimate at tt, N = 16, which also draws doc/plots/phase-noise.png
+.PHONY: budget
+budget: $(VENV)/ready
+	{ echo "$$ signoff sim benches/budget.toml budget --corner tt" && date -u && \
+	  signoff sim benches/budget.toml budget --corner tt && \
+	  echo "printed by benches/budget.py:" && cat build/signoff/budget.sim.budget/spec/budget/tt/command.log; } \
+	  | tee doc/runs/budget-tt.txt

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -66,7 +67,7 @@ def plot(result, path):
     import matplotlib.pyplot as plt
 
     f = result["frequency"]
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=72)
     total = sum(result["densities"].values())
     for name, density in result["densities"].items():
         axes.semilogx(f, 10 * np.log10(density / 2), lw=1.2,
@@ -79,21 +80,27 @@ def plot(result, path):
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title("Estimate at tt, N = 16, from .noise and impulse sensitivity\n"
                    "(drawn by benches/budget.py, rms jitter over the shaded 1 to 125 MHz)", fontsize=9)
-    axes.grid(True, which="both", lw=0.3)
+    axes.grid(True, lw=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=72)
     plt.close(figure)
 
 
 def main():
     started = time.process_time()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--kick-charge", type=float, default=jitter.KICK_CHARGE)
+    parser.add_argument("--no-plot", action="store_true")
+    options = parser.parse_args()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     params, tuning_minutes = parameters(folder)
-    result = jitter.estimate(folder / "jitter", params, N)
-    plot(result, PLOT)
+    result = jitter.estimate(folder / "jitter", params, N, options.kick_charge)
+    if not options.no_plot:
+        plot(result, PLOT)
 
+    print(f"kick_fc = {options.kick_charge * 1e15:.3f}")
     print(f"ring_band = {result['band']}")
     print(f"ring_ctrl_v = {result['ctrl']:.4f}")
     print(f"ring_ghz = {result['ring_ghz']:.4f}")

@@ -402,7 +402,7 @@ def _crossings(wave, vdd):
     return result
 
 
-def estimate(folder, params, n=16):
+def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
     """Random jitter estimate of the locked loop at N = n, integrated from 1 to 125 MHz.
 
     Sensitivity from charge kicks into p0 in a transient read against an unkicked run, device noise from
@@ -419,7 +419,9 @@ def estimate(folder, params, n=16):
     period = 1 / target
     step = period / STEPS_PER_CYCLE
     kicks = kick_times(period)
-    charge = KICK_CHARGE
+    charge = float(kick_charge)
+    if not 0 < charge < 5e-15:
+        raise JitterError(f"a kick of {charge:g} C is not small")
     kicked_stop = kicks[-1] + (KICK_SPACING + 0.1) * period
     reference_stop = KICK_START + REFERENCE_CYCLES * period
     vectors = ["v(xring.tail)"] + [f"v({node})" for node in PHASES]

@@ -106,6 +106,17 @@ def main():
     print(f"ring_ghz = {result['ring_ghz']:.4f}")
     print(f"kvco_mhz_per_v = {result['kvco_hz_per_v'] / 1e6:.1f}")
     print(f"pump_sink_ua = {result['pump_sink_ua']:.2f}")
+    print(f"loop_bw_mhz = {result['bandwidth_hz'] / 1e6:.2f}")
+    x, sensitivity = result["sensitivity"]
+    print(f"isf_mean_rad_per_fc = {np.mean(sensitivity) * 1e-15:.4f}")
+    print(f"isf_rms_rad_per_fc = {np.sqrt(np.mean(sensitivity ** 2)) * 1e-15:.4f}")
+    measured, predicted = result["steady_shift_hz"]
+    print(f"steady_shift_mhz = {measured / 1e6:.3f}")
+    print(f"steady_shift_predicted_mhz = {predicted / 1e6:.3f}")
+    free = result["free_running"]["ring"] + result["free_running"]["ring_tail"]
+    for offset in (1e6, 10e6):
+        density = np.interp(np.log(offset), np.log(result["frequency"]), free)
+        print(f"ring_free_dbc_at_{offset / 1e6:g}mhz = {10 * np.log10(density / 2):.1f}")
     print(f"jitter_ps = {result['jitter_ps']:.3f}")
     for name, value in result["by_source_ps"].items():
         print(f"{name}_ps = {value:.3f}")

@@ -35,6 +35,9 @@ STEPS_PER_CYCLE = 200
 # the first half cycle after a kick carries the decaying amplitude error, so offsets are read after it
 POST_KICK = 0.6
 PRE_KICK_LIMIT = 0.05e-12
+# a steady current into p0 moves the frequency by mean(h) I / 2 pi, which checks the sensitivity's mean
+DC_CURRENT = 2e-6
+DC_TOLERANCE = 0.25
 REFERENCE_CYCLES = 6
 BIAS_POINTS = 16
 PHASES = [f"p{phase}" for phase in range(8)]
@@ -263,6 +266,15 @@ def phase_shifts(kicked, reference_last, period, kicks, post=POST_KICK, pre_limi
     return -2 * np.pi * np.diff(offsets) / period
 
 
+def check_mean(sensitivity, current, shift, tolerance=DC_TOLERANCE):
+    """Frequency shift that a steady current gives by the sensitivity's mean; raise when the measured shift differs."""
+    predicted = float(np.mean(sensitivity)) * current / (2 * np.pi)
+    if predicted == 0 or not math.isfinite(shift) or abs(shift / predicted - 1) > tolerance:
+        raise JitterError(f"{current * 1e6:g} uA into p0 moves the ring {shift / 1e6:.3f} MHz, "
+                          f"where the sensitivity's mean gives {predicted / 1e6:.3f} MHz")
+    return predicted
+
+
 # decks
 
 def _band_lines(band):
@@ -459,12 +471,17 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
         body, control = _filter_deck(ctrl)
         log = spice.run_deck(_deck("filter_noise", body, control), folder, "filter_noise")
         seconds.append(run_seconds(log))
-        return wave, rises, ring_period, x, pump
+        body = ring_bench(band, ctrl) + f"\nidc 0 p0 dc {DC_CURRENT:g}"
+        steady, used = _transient(folder, "isf_steady", body, reference_stop, step, ["v(p0)"])
+        seconds.append(used)
+        steady_rises = measure.crossings(steady["time"], steady["v(p0)"], vdd / 2, "rise")
+        shift = measure.frequency(steady_rises[steady_rises > KICK_START - 3 * period]) - 1 / ring_period
+        return wave, rises, ring_period, x, pump, shift
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         kicked_future = pool.submit(kicked_run)
         reference_future = pool.submit(reference_and_noise)
-        reference, rises, ring_period, x_bias, pump = reference_future.result()
+        reference, rises, ring_period, x_bias, pump, steady_shift = reference_future.result()
         kicked = kicked_future.result()
 
     if abs(1 / ring_period - target) > FREQUENCY_TOLERANCE * target:
@@ -483,6 +500,7 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
     shifts = phase_shifts(_crossings(kicked, vdd), last, ring_period, kicks)
     x_kicks = np.mod((kicks + KICK_WIDTH / 2 - rises[-1]) / ring_period, 1.0)
     sensitivity = shifts / charge
+    predicted = check_mean(sensitivity, DC_CURRENT, steady_shift)
 
     # ring device noise at the bias points
     ring_f = None
@@ -532,6 +550,10 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
         * divider_timing_noise(GRID, values["tref"]),
     }
     by_source = {name: jitter_seconds(GRID, density, target) * 1e12 for name, density in densities.items()}
+    response = np.abs(paths["reference"]) / n
+    below = np.nonzero(response < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise JitterError("the closed loop does not fall 3 dB within the grid")
     total = math.sqrt(sum(value ** 2 for value in by_source.values()))
     own = time.process_time() - started
     return {
@@ -542,6 +564,8 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
         "densities": densities,
         "free_running": {"ring": ring_free, "ring_tail": tail_free},
         "sensitivity": (x_kicks, sensitivity),
+        "bandwidth_hz": float(GRID[below[0]]),
+        "steady_shift_hz": (steady_shift, predicted),
         "band": band,
         "ctrl": ctrl,
         "kvco_hz_per_v": kv,

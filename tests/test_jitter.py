@@ -254,3 +254,13 @@ def test_noise_table_without_its_column_fails(tmp_path):
 def test_log_without_run_time_fails():
     with pytest.raises(jitter.JitterError):
         jitter.run_seconds("Note: Simulation executed from .control section\n")
+
+
+def test_steady_current_check():
+    # mean 1e13 rad/C and 2 uA give 2e7 / 2 pi Hz
+    sensitivity = np.array([3e13, -1e13])
+    predicted = jitter.check_mean(sensitivity, 2e-6, 3.1e6)
+    assert predicted == pytest.approx(2e7 / (2 * math.pi))
+    for shift in (-3.18e6, 6.37e6, float("nan")):
+        with pytest.raises(jitter.JitterError):
+            jitter.check_mean(sensitivity, 2e-6, shift)

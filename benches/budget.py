@@ -17,8 +17,8 @@ N = 16
 # the preset band of the loop bench at tt
 BAND = 11
 WINDOW = (0.25, 0.45)
-TUNING_STOP = 2.0e-9
-TUNING_FROM = 0.8e-9
+TUNING_STOP = 1.4e-9
+TUNING_FROM = 0.45e-9
 TUNING_STEP = 2e-12
 
 # the loop's nominal values from the architecture, scaled as the corner scales the passives

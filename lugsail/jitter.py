@@ -28,7 +28,7 @@ DIVIDER_EDGE_JITTER = 0.5e-12
 KICKS = 32
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 4e-12
-KICK_START = 1.5e-9
+KICK_START = 0.75e-9
 KICK_SPACING = 1.5
 RELEASE = 0.2e-9
 STEPS_PER_CYCLE = 200
@@ -448,7 +448,7 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
         wave, used = _transient(folder, "isf_reference", ring_bench(band, ctrl), reference_stop, step, vectors)
         seconds.append(used)
         rises = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
-        rises = rises[rises > KICK_START - 3 * period]
+        rises = rises[rises > RELEASE + period]
         if rises.size < 4:
             raise JitterError("the reference run has fewer than four p0 rises after start-up")
         ring_period = float(np.mean(np.diff(rises)))
@@ -475,7 +475,7 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
         steady, used = _transient(folder, "isf_steady", body, reference_stop, step, ["v(p0)"])
         seconds.append(used)
         steady_rises = measure.crossings(steady["time"], steady["v(p0)"], vdd / 2, "rise")
-        shift = measure.frequency(steady_rises[steady_rises > KICK_START - 3 * period]) - 1 / ring_period
+        shift = measure.frequency(steady_rises[steady_rises > RELEASE + period]) - 1 / ring_period
         return wave, rises, ring_period, x, pump, shift
 
     with ThreadPoolExecutor(max_workers=2) as pool:

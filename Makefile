@@ -53,10 +53,16 @@ pending:
 clean:
 	rm -rf build $(VENV)
 
-# jitter estimate at tt, N = 16, which also draws doc/plots/phase-noise.png
-.PHONY: budget
+# jitter estimate at tt, N = 16, which also draws doc/plots/phase-noise.png, and the same with half-size kicks
+.PHONY: budget budget-linearity
 budget: $(VENV)/ready
 	{ echo "$$ signoff sim benches/budget.toml budget --corner tt" && date -u && \
 	  signoff sim benches/budget.toml budget --corner tt && \
 	  echo "printed by benches/budget.py:" && cat build/signoff/budget.sim.budget/spec/budget/tt/command.log; } \
 	  | tee doc/runs/budget-tt.txt
+
+budget-linearity: $(VENV)/ready
+	{ echo "$$ signoff sim benches/budget.toml linearity --corner tt" && date -u && \
+	  signoff sim benches/budget.toml linearity --corner tt && \
+	  echo "printed by benches/budget.py:" && cat build/signoff/budget.sim.linearity/spec/linearity/tt/command.log; } \
+	  | tee doc/runs/budget-linearity-tt.txt

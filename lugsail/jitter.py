@@ -8,7 +8,6 @@ import numpy as np
 
 from . import measure, spice
 
-BOLTZMANN = 1.380649e-23
 LOOP_KEYS = ("vdd", "temperature", "tref", "vlo", "vhi", "r", "c1", "c2", "ip_up", "ip_dn", "pfd_reset")
 BAND = re.compile(r"^f_(lo|hi)_(\d+)$")
 BAND_COUNT = 16

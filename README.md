@@ -32,6 +32,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | Kv/N at both window ends, bands in use | 91 to 102 (tt), 82 to 92 (ss), 103 to 121 (ff) MHz/V | 65 to 130 MHz/V | ring bench | schematic |
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tt (`jitter_ps`) | 2.30 ps, of which the ring and its tail 2.15 ps | 4.0 ps | `make budget` (`doc/runs/budget-tt.txt`, `doc/budget.md`) | estimate from schematic .noise and impulse sensitivity, with an assumed reference and budgeted dividers |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -59,6 +60,8 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
+| `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |
+| `make budget-linearity` | the same estimate with kicks of half the charge |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 

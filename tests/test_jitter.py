@@ -264,3 +264,12 @@ def test_steady_current_check():
     for shift in (-3.18e6, 6.37e6, float("nan")):
         with pytest.raises(jitter.JitterError):
             jitter.check_mean(sensitivity, 2e-6, shift)
+
+
+def test_kick_source_carries_its_charge():
+    line = jitter.kick_source([1e-9, 2e-9], 0.5e-15)
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert line.startswith("ikick 0 p0 ")
+    assert np.trapezoid(currents, times) == pytest.approx(2 * 0.5e-15, rel=1e-6)

@@ -53,8 +53,8 @@ pending:
 clean:
 	rm -rf build $(VENV)
 
-# jitter estimate at tt, N = 16, which also draws doc/plots/phase-noise.png, and the same with half-size kicks
-.PHONY: budget budget-linearity
+# jitter estimate at tt, N = 16, which also draws doc/plots/phase-noise.png, and the same with half-size kicks or kicks into p3
+.PHONY: budget budget-linearity budget-symmetry
 budget: $(VENV)/ready
 	{ echo "$$ signoff sim benches/budget.toml budget --corner tt" && date -u && \
 	  signoff sim benches/budget.toml budget --corner tt && \
@@ -66,3 +66,9 @@ budget-linearity: $(VENV)/ready
 	  signoff sim benches/budget.toml linearity --corner tt && \
 	  echo "printed by benches/budget.py:" && cat build/signoff/budget.sim.linearity/spec/linearity/tt/command.log; } \
 	  | tee doc/runs/budget-linearity-tt.txt
+
+budget-symmetry: $(VENV)/ready
+	{ echo "$$ signoff sim benches/budget.toml symmetry --corner tt" && date -u && \
+	  signoff sim benches/budget.toml symmetry --corner tt && \
+	  echo "printed by benches/budget.py:" && cat build/signoff/budget.sim.symmetry/spec/symmetry/tt/command.log; } \
+	  | tee doc/runs/budget-symmetry-tt.txt

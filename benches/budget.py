@@ -92,15 +92,17 @@ def main():
     started = time.process_time()
     parser = argparse.ArgumentParser()
     parser.add_argument("--kick-charge", type=float, default=jitter.KICK_CHARGE)
+    parser.add_argument("--kick-node", default="p0")
     parser.add_argument("--no-plot", action="store_true")
     options = parser.parse_args()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     params, tuning_minutes = parameters(folder)
-    result = jitter.estimate(folder / "jitter", params, N, options.kick_charge)
+    result = jitter.estimate(folder / "jitter", params, N, options.kick_charge, options.kick_node)
     if not options.no_plot:
         plot(result, PLOT)
 
     print(f"kick_fc = {options.kick_charge * 1e15:.3f}")
+    print(f"kick_node = {jitter.PHASES.index(options.kick_node)}")
     print(f"ring_band = {result['band']}")
     print(f"ring_ctrl_v = {result['ctrl']:.4f}")
     print(f"ring_ghz = {result['ring_ghz']:.4f}")

@@ -280,7 +280,7 @@ def _band_lines(band):
     return [f"rband{bit} {'hi' if (band >> bit) & 1 else 'lo'} band{bit} 1k" for bit in range(4)]
 
 
-def ring_bench(band, ctrl, kicks=None, charge=None):
+def ring_bench(band, ctrl, kicks=None, charge=None, node="p0"):
     """Ring at band and ctrl with its loads: eight output buffers at the middle code into 20 fF and the divide-by-2."""
     lines = ["vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
              f"ben en_source 0 v={{vdd*0.5*(1+tanh((time-{RELEASE:.4e})/6e-12))}}",
@@ -293,7 +293,7 @@ def ring_bench(band, ctrl, kicks=None, charge=None):
         lines.append(f"cout{phase} out{phase} 0 20f")
     lines.append("xdiv2 tap hi half halfb vdd 0 div2")
     if kicks is not None:
-        lines.append(kick_source(kicks, charge))
+        lines.append(kick_source(kicks, charge, node=node))
     # the held state of en low, since the divide-by-2 has no operating point
     lines.append(".ic " + " ".join(f"v(p{phase})={{{'vdd' if phase >= 4 else 0}}}" for phase in range(8)))
     lines.append(".option method=trap")
@@ -413,7 +413,7 @@ def _crossings(wave, vdd):
     return result
 
 
-def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
+def estimate(folder, params, n=16, kick_charge=KICK_CHARGE, kick_node="p0"):
     """Random jitter estimate of the locked loop at N = n, integrated from 1 to 125 MHz.
 
     Sensitivity from charge kicks into p0 in a transient read against an unkicked run, device noise from
@@ -431,6 +431,8 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
     step = period / STEPS_PER_CYCLE
     kicks = kick_times(period)
     charge = float(kick_charge)
+    if kick_node not in PHASES:
+        raise JitterError(f"kicks go into a phase node, not {kick_node!r}")
     if not 0 < charge < 5e-15:
         raise JitterError(f"a kick of {charge:g} C is not small")
     kicked_stop = kicks[-1] + (KICK_SPACING + 0.1) * period
@@ -439,7 +441,7 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
     seconds = []
 
     def kicked_run():
-        wave, used = _transient(folder, "isf_kicked", ring_bench(band, ctrl, kicks, charge), kicked_stop, step, vectors)
+        wave, used = _transient(folder, "isf_kicked", ring_bench(band, ctrl, kicks, charge, kick_node), kicked_stop, step, vectors)
         seconds.append(used)
         return wave
 
@@ -497,7 +499,9 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE):
     reference_edges = _crossings(reference, vdd)
     last = {key: edges[-1] for key, edges in reference_edges.items()}
     shifts = phase_shifts(_crossings(kicked, vdd), last, ring_period, kicks)
-    x_kicks = np.mod((kicks + KICK_WIDTH / 2 - rises[-1]) / ring_period, 1.0)
+    # phase k lags p0 by k eighths of the cycle, so its sensitivity is moved back onto p0's
+    lag = PHASES.index(kick_node) / 8
+    x_kicks = np.mod((kicks + KICK_WIDTH / 2 - rises[-1]) / ring_period - lag, 1.0)
     sensitivity = shifts / charge
     predicted = check_mean(sensitivity, DC_CURRENT, steady_shift)
 

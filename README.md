@@ -62,6 +62,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |
+| `make budget-symmetry` | the same estimate with the kicks into p3 |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 

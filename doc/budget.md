@@ -58,7 +58,7 @@ Sixteen bias points are taken from one cycle of the reference run. At each, a .n
 
     S(f) = [mean(h s(f))]^2 + mean(h^2 w^2) - [mean(h w)]^2
 
-where h is the sensitivity in rad/C and s the noise current density at each point of the cycle, and w is s at 1 GHz, the white level that the harmonics of the cycle fold down. The first term carries flicker through the mean of the sensitivity. The eight nodes are taken as equal, each with the sensitivity of p0 moved by its eighth of the cycle, and uncorrelated, so the ring's free-running phase density is 8 S(f) / (2 pi f)^2.
+where h is the sensitivity in rad/C and s the noise current density at each point of the cycle, and w is s at 1 GHz, the white level that the harmonics of the cycle fold down. The first term carries flicker through the mean of the sensitivity. The eight nodes are taken as equal, each with the sensitivity of p0 moved by its eighth of the cycle, and uncorrelated, so the ring's free-running phase density is 8 S(f) / (2 pi f)^2. Kicks into p3 in place of p0 give a sensitivity 11 % larger in rms (0.0514 against 0.0461 rad/fC) and a ring share of 2.19 ps against 2.15 ps (`doc/runs/budget-symmetry-tt.txt`), so the assumption moves the result by about 2 %. p0 alone carries the divider, while the other phases carry its copy as a dummy load.
 
 The tail devices (control nmos, lift pmos and the 2.8 kOhm tail resistor) modulate every stage together, so their noise is read separately, as the noise current into the held tail referred to ctrl through the gain from ctrl to that current, and it enters through Kvco as Kvco^2 S_v / f^2.
 
@@ -89,4 +89,4 @@ The supply is ideal, so supply noise is not included. The output buffers' own no
 
 ## Running it
 
-`make budget` runs `signoff sim benches/budget.toml budget --corner tt` and records the command, the date and the printed figures in `doc/runs/budget-tt.txt`. The bench writes its decks under `build/signoff/budget.sim.budget/`. It uses at most two ngspice processes at once, and the kicked transient takes most of its time. The linearity bench of the same file (`linearity`) repeats the estimate with kicks of 0.25 fC and draws no plot.
+`make budget` runs `signoff sim benches/budget.toml budget --corner tt` and records the command, the date and the printed figures in `doc/runs/budget-tt.txt`. The bench writes its decks under `build/signoff/budget.sim.budget/`. It uses at most two ngspice processes at once, and the kicked transient takes most of its time. `make budget-linearity` repeats the estimate with kicks of 0.25 fC and `make budget-symmetry` with the kicks into p3. Neither draws the plot.

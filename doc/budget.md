@@ -1,6 +1,6 @@
 # Jitter budget
 
-The random jitter of the locked loop is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the estimate combines the ring's impulse sensitivity, measured with charge kicks in a transient, with device noise from .noise at frozen bias points of the cycle, and adds the pump, filter, divider and reference through the loop's transfer functions. It is made at tt, N = 16 and 4.0 GHz by `estimate()` in `lugsail/jitter.py`. The model bench calls it at tt for its `jitter_ps`, and `make budget` runs it through `benches/budget.py`, which also draws `doc/plots/phase-noise.png`. Every figure below is an estimate from schematic simulations and stated assumptions, never a measured random jitter.
+The random jitter of the locked loop is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the estimate combines the ring's impulse sensitivity, measured with charge kicks in a transient, with device noise from .noise at frozen bias points of the cycle, and adds the pump, filter, divider and reference through the loop's transfer functions. It is made at tt, N = 16 and 4.0 GHz by `estimate()` in `lugsail/jitter.py`. The model bench calls it at tt for its `jitter_ps`, and `make budget` runs it through `benches/budget.py`, which also draws `doc/plots/phase-noise.png`. Every jitter and phase noise figure below is an estimate from schematic simulations and stated assumptions, never a measured random jitter.
 
 ## Result
 
@@ -40,7 +40,7 @@ The total meets the specification's 4.0 ps, but the ring takes 2.15 ps against i
 | R, C1, C2 | 8.5 kOhm, 10 pF, 0.5 pF | nominal, times rscale and cscale |
 | reset overlap | 45 ps | nominal, middle of the 30 to 60 ps range |
 
-The kicked ring runs at 3.991 GHz.
+Kvco is the band's mean slope over the window, as the model's linear band reads it. The ring runs at 3.991 GHz in the reference run.
 
 ## Method
 
@@ -85,8 +85,8 @@ The output phase density is integrated from 1 to 125 MHz and divided by 2 pi tim
 
 ## What the estimate leaves out
 
-The supply is ideal, so supply noise is not included. The output buffers' own noise, which adds to each phase output but not to the loop, is not included, and neither is the detector's. The tap buffer is inside the budgeted divider figure. The stage devices' noise into the tail is left out of the tail term, because the tail is held in the node runs. The sensitivity is measured on p0 alone and the other seven nodes are assumed to match it. The detector's sampling and the folding of noise above half the reference frequency are not modelled.
+The supply is ideal, so supply noise is not included. The output buffers' own noise, which adds to each phase output but not to the loop, is not included, and neither is the detector's. The tap buffer is inside the budgeted divider figure. The stage devices' noise into the tail is left out of the tail term, because the tail is held in the node runs. The sensitivity is measured on p0 and the other seven nodes are assumed to match it, which p3 confirms to about 2 % in the result. The detector's sampling and the folding of noise above half the reference frequency are not modelled.
 
 ## Running it
 
-`make budget` runs `signoff sim benches/budget.toml budget --corner tt` and records the command, the date and the printed figures in `doc/runs/budget-tt.txt`. The bench writes its decks under `build/signoff/budget.sim.budget/`. It uses at most two ngspice processes at once, and the kicked transient takes most of its time. `make budget-linearity` repeats the estimate with kicks of 0.25 fC and `make budget-symmetry` with the kicks into p3. Neither draws the plot.
+`make budget` runs `signoff sim benches/budget.toml budget --corner tt` and records the command, the date and the printed figures in `doc/runs/budget-tt.txt`. The bench writes its decks under `build/signoff/budget.sim.budget/`. It uses at most two ngspice processes at once, and the kicked transient takes most of its time. `cpu_minutes` adds the time each ngspice log reports (one thread a run) to the script's own CPU time, so it grows when the machine is loaded. `make budget-linearity` repeats the estimate with kicks of 0.25 fC and `make budget-symmetry` with the kicks into p3. Neither draws the plot.

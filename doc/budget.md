@@ -25,7 +25,7 @@ Against the architecture's budget:
 | detector, pump, filter, bias | 0.81 ps | 1.0 ps |
 | total | 2.30 ps | 1.9 ps, row 4.0 ps |
 
-The total meets the specification's 4.0 ps, but the ring takes 2.15 ps against its 1.5 ps share and the total is over the 1.9 ps budget. The free-running ring (stages and tail) is at -82.2 dBc/Hz at 1 MHz and -102.4 dBc/Hz at 10 MHz, falling 20 dB a decade, so folded white noise dominates over the whole band and flicker adds little. This noise sets the output near the loop bandwidth (11.2 MHz with these parameters), where the loop no longer suppresses it. A wider loop or a quieter ring would lower it. The run took 7.0 CPU minutes.
+The total meets the specification's 4.0 ps, but the ring takes 2.15 ps against its 1.5 ps share and the total is over the 1.9 ps budget. The free-running ring (stages and tail) is at -82.2 dBc/Hz at 1 MHz and -102.4 dBc/Hz at 10 MHz, falling 20 dB a decade, so folded white noise dominates over the whole band and flicker adds little. This noise sets the output near the loop bandwidth (11.2 MHz with these parameters), where the loop no longer suppresses it. A wider loop or a quieter ring would lower it. The run took 6.5 CPU minutes.
 
 ## Loop parameters
 

@@ -1,0 +1,95 @@
+module feedback_count (
+  input  logic       clock,
+  input  logic       reset_n,
+  input  logic       fb,
+  input  logic       fb_reset_n,
+  input  logic       start,
+  input  logic [8:0] length,
+  output logic       done,
+  output logic [9:0] count
+);
+
+  localparam logic [4:0] ANSWER_LIMIT = 5'd16;
+
+  typedef enum logic [1:0] {IDLE, OPEN, ANSWER} state_t;
+  state_t     state;
+  logic       gate;
+  logic [8:0] cycles;
+  logic [4:0] waited;
+  logic       toggle_sync, toggle_seen;
+
+  // feedback domain, clocked on the falling edge the detector uses
+  logic       gate_first, gate_second, gate_third;
+  logic [9:0] fb_count;
+  logic       fb_toggle;
+
+  always_ff @(negedge fb or negedge fb_reset_n)
+    if (!fb_reset_n) begin
+      gate_first <= 1'b0;
+      gate_second <= 1'b0;
+      gate_third <= 1'b0;
+      fb_count <= '0;
+      fb_toggle <= 1'b0;
+    end else begin
+      gate_first <= gate;
+      gate_second <= gate_first;
+      gate_third <= gate_second;
+      if (gate_second && !gate_third)
+        fb_count <= 10'd1;
+      else if (gate_second && fb_count != 10'h3ff)
+        fb_count <= fb_count + 10'd1;
+      if (!gate_second && gate_third)
+        fb_toggle <= ~fb_toggle;
+    end
+
+  // reference domain
+
+  sync2 toggle_synchronizer (.clock(clock), .reset_n(reset_n), .d(fb_toggle), .q(toggle_sync));
+
+  // fb_count is held still from the answer toggle until the next window opens, so it is
+  // read without a synchronizer
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      state <= IDLE;
+      gate <= 1'b0;
+      cycles <= '0;
+      waited <= '0;
+      toggle_seen <= 1'b0;
+      done <= 1'b0;
+      count <= '0;
+    end else begin
+      done <= 1'b0;
+      case (state)
+        IDLE:
+          if (start) begin
+            gate <= 1'b1;
+            cycles <= length - 9'd1;
+            toggle_seen <= toggle_sync;
+            state <= OPEN;
+          end
+        OPEN:
+          if (cycles == 9'd0) begin
+            gate <= 1'b0;
+            waited <= '0;
+            state <= ANSWER;
+          end else
+            cycles <= cycles - 9'd1;
+        ANSWER:
+          if (toggle_sync != toggle_seen) begin
+            toggle_seen <= toggle_sync;
+            count <= fb_count;
+            done <= 1'b1;
+            state <= IDLE;
+          end else if (waited == ANSWER_LIMIT) begin
+            // a missing answer means the feedback is stopped or far too slow
+            count <= '0;
+            done <= 1'b1;
+            state <= IDLE;
+          end else
+            waited <= waited + 5'd1;
+        default:
+          state <= IDLE;
+      endcase
+    end
+
+endmodule

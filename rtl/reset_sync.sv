@@ -1,0 +1,18 @@
+module reset_sync (
+  input  logic clock,
+  input  logic reset_n,
+  output logic sync_reset_n
+);
+
+  logic first;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      first <= 1'b0;
+      sync_reset_n <= 1'b0;
+    end else begin
+      first <= 1'b1;
+      sync_reset_n <= first;
+    end
+
+endmodule

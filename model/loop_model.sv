@@ -1,0 +1,279 @@
+`timescale 1ps/1fs
+module loop_model (
+  input  logic       up,
+  input  logic       dn,
+  input  logic       bias_en,
+  input  logic       pump_en,
+  input  logic       ring_en,
+  input  logic       div_en,
+  input  logic       hold,
+  input  logic       preset,
+  input  logic       rstb,
+  input  logic [3:0] band,
+  input  logic [1:0] nsel,
+  output logic       fb
+);
+
+  // the pump is stepped finely while it drives the filter, and the oscillator coarsely otherwise
+  localparam real PULSE_STEP = 2e-12;
+  localparam real FREE_STEP = 500e-12;
+
+  real vdd, tref, vlo, vhi, vmid, r, c1, c2;
+  real ip_up, ip_dn, ip_up_lo, ip_dn_lo, ip_up_hi, ip_dn_hi, ctrl_min, ctrl_max;
+  real div_delay, drift_per_c, droop_lo, droop_hi, preset_time, bias_time, measured_at;
+  real f_lo [0:15];
+  real f_hi [0:15];
+
+  // state
+  real held, ctrl, phase, last_time, temperature, leak, scale;
+  real bias_ready_at;
+  logic bias_ready;
+  logic applied_up, applied_dn, applied_pump, applied_hold, applied_preset, applied_running;
+  logic [3:0] applied_band;
+  int applied_ratio;
+  real next_edge_phase;
+  logic next_edge_falls;
+  real edge_due;
+  logic edge_value;
+  event edge_scheduled;
+  int pump_before_bias;
+
+  initial begin
+    vdd = model_params::get("vdd");
+    tref = model_params::get("tref");
+    vlo = model_params::get("vlo");
+    vhi = model_params::get("vhi");
+    vmid = model_params::get("vmid");
+    r = model_params::get("r");
+    c1 = model_params::get("c1");
+    c2 = model_params::get("c2");
+    ip_up = model_params::get("ip_up");
+    ip_dn = model_params::get("ip_dn");
+    ip_up_lo = model_params::get("ip_up_lo");
+    ip_dn_lo = model_params::get("ip_dn_lo");
+    ip_up_hi = model_params::get("ip_up_hi");
+    ip_dn_hi = model_params::get("ip_dn_hi");
+    ctrl_min = model_params::get("ctrl_min");
+    ctrl_max = model_params::get("ctrl_max");
+    div_delay = model_params::get("div_delay");
+    drift_per_c = model_params::get("drift_per_c");
+    droop_lo = model_params::get("droop_lo");
+    droop_hi = model_params::get("droop_hi");
+    preset_time = model_params::get("preset_time");
+    bias_time = model_params::get("bias_time");
+    measured_at = model_params::get("temperature");
+    for (int b = 0; b < 16; b++) begin
+      f_lo[b] = model_params::get($sformatf("f_lo_%0d", b));
+      f_hi[b] = model_params::get($sformatf("f_hi_%0d", b));
+    end
+    temperature = measured_at;
+    leak = 0.0;
+    scale = 1.0;
+    held = 0.0;
+    ctrl = 0.0;
+    phase = 0.0;
+    last_time = 0.0;
+    bias_ready = 1'b0;
+    bias_ready_at = 0.0;
+    pump_before_bias = 0;
+    fb = 1'b1;
+    applied_up = 1'b0;
+    applied_dn = 1'b0;
+    applied_pump = 1'b0;
+    applied_hold = 1'b0;
+    applied_preset = 1'b0;
+    applied_running = 1'b0;
+    applied_band = 4'd0;
+    applied_ratio = 16;
+    next_edge_phase = 8.0;
+    next_edge_falls = 1'b1;
+  end
+
+  function automatic real now();
+    return $realtime * 1e-12;
+  endfunction
+
+  function automatic real clip(real value, real low, real high);
+    return value < low ? low : value > high ? high : value;
+  endfunction
+
+  // pump currents against ctrl, with the compliance ends falling to zero at the rails
+  function automatic real window_current(real at_lo, real at_mid, real at_hi, real v);
+    if (v <= vlo) return at_lo;
+    if (v >= vhi) return at_hi;
+    if (v <= vmid) return at_lo + (at_mid - at_lo) * (v - vlo) / (vmid - vlo);
+    return at_mid + (at_hi - at_mid) * (v - vmid) / (vhi - vmid);
+  endfunction
+
+  function automatic real source_current(real v);
+    real current;
+    current = window_current(ip_up_lo, ip_up, ip_up_hi, v);
+    if (v > ctrl_max) current = current * clip((vdd - v) / (vdd - ctrl_max), 0.0, 1.0);
+    return current;
+  endfunction
+
+  function automatic real sink_current(real v);
+    real current;
+    current = window_current(ip_dn_lo, ip_dn, ip_dn_hi, v);
+    if (v < ctrl_min) current = current * clip(v / ctrl_min, 0.0, 1.0);
+    return current;
+  endfunction
+
+  function automatic real frequency_at(real v);
+    real ratio;
+    ratio = (clip(v, 0.0, vdd) - vlo) / (vhi - vlo);
+    return (f_lo[applied_band] + (f_hi[applied_band] - f_lo[applied_band]) * ratio)
+           * (1.0 + drift_per_c * (temperature - measured_at)) * scale;
+  endfunction
+
+  function automatic real droop_at(real v);
+    return droop_lo + (droop_hi - droop_lo) * (v - vlo) / (vhi - vlo);
+  endfunction
+
+  // brings the filter and the oscillator phase from last_time to the present, with the
+  // inputs applied since last_time
+  task automatic advance();
+    real span, current, total, tau, share, mean, difference, settled, decay, integral, slope;
+    span = now() - last_time;
+    if (span <= 0.0) return;
+    last_time = now();
+
+    if (applied_preset) begin
+      decay = $exp(-span * $ln(vmid / 1e-3) / preset_time);
+      integral = vmid * span + (ctrl - vmid) * (preset_time / $ln(vmid / 1e-3)) * (1.0 - decay);
+      ctrl = vmid + (ctrl - vmid) * decay;
+      held = vmid + (held - vmid) * decay;
+    end else if (applied_hold) begin
+      // the keeper drives ctrl to the held voltage, which droops with leakage
+      held = held + droop_at(held) * span;
+      ctrl = held;
+      integral = ctrl * span;
+    end else begin
+      current = leak;
+      if (applied_pump && bias_ready) begin
+        if (applied_up && !applied_dn) current = current + source_current(ctrl);
+        if (applied_dn && !applied_up) current = current - sink_current(ctrl);
+        if (applied_up && applied_dn) current = current + source_current(ctrl) - sink_current(ctrl);
+      end
+      total = c1 + c2;
+      tau = r * c1 * c2 / total;
+      share = c1 / total;
+      mean = (c1 * held + c2 * ctrl) / total;
+      difference = ctrl - held;
+      settled = current * r * share;
+      decay = $exp(-span / tau);
+      integral = mean * span + current * span * span / (2.0 * total)
+                 + share * (settled * span + (difference - settled) * tau * (1.0 - decay));
+      mean = mean + current * span / total;
+      difference = settled + (difference - settled) * decay;
+      ctrl = mean + share * difference;
+      held = mean - (c2 / total) * difference;
+    end
+    ctrl = clip(ctrl, 0.0, vdd);
+    held = clip(held, 0.0, vdd);
+
+    if (applied_running) begin
+      slope = (frequency_at(vhi) - frequency_at(vlo)) / (vhi - vlo);
+      phase = phase + frequency_at(0.0) * span + slope * integral;
+      if (phase < 0.0) phase = 0.0;
+    end
+  endtask
+
+  task automatic apply();
+    advance();
+    applied_up = up;
+    applied_dn = dn;
+    applied_pump = pump_en;
+    applied_hold = hold;
+    applied_preset = preset;
+    applied_band = band;
+    applied_ratio = (nsel == 2'b00) ? 12 : (nsel == 2'b01) ? 14 : 16;
+    if (!(ring_en && div_en && rstb)) begin
+      applied_running = 1'b0;
+      phase = 0.0;
+      next_edge_phase = applied_ratio / 2.0;
+      next_edge_falls = fb;
+    end else
+      applied_running = 1'b1;
+  endtask
+
+  always @(up or dn or pump_en or hold or preset or band or nsel or ring_en or div_en or rstb)
+    apply();
+
+  // bias start
+  always @(posedge bias_en) begin
+    bias_ready_at = now() + bias_time;
+    #(bias_time * 1e12);
+    if (bias_en) begin
+      apply();
+      bias_ready = 1'b1;
+    end
+  end
+
+  always @(negedge bias_en) begin
+    apply();
+    bias_ready = 1'b0;
+  end
+
+  always @(posedge pump_en)
+    if (!bias_ready) pump_before_bias++;
+
+  // fine steps while the pump drives the filter
+  initial forever begin
+    wait (up !== dn && pump_en && bias_ready && !hold && !preset);
+    while (up !== dn && pump_en && !hold && !preset) begin
+      #(PULSE_STEP * 1e12);
+      advance();
+    end
+  end
+
+  // divider edges: fb falls every N oscillator periods and rises halfway
+  initial forever begin
+    real step, frequency, overshoot;
+    wait (ring_en && div_en && rstb);
+    advance();
+    frequency = frequency_at(ctrl);
+    step = FREE_STEP;
+    if (frequency > 0.0 && (next_edge_phase - phase) / frequency < step)
+      step = (next_edge_phase - phase) / frequency;
+    if (step < 1e-15) step = 1e-15;
+    #(step * 1e12);
+    advance();
+    if (applied_running && phase >= next_edge_phase - 1e-9) begin
+      frequency = frequency_at(ctrl);
+      overshoot = (phase - next_edge_phase) / frequency;
+      edge_due = now() - overshoot + div_delay;
+      edge_value = !next_edge_falls;
+      -> edge_scheduled;
+      next_edge_phase = next_edge_phase + applied_ratio / 2.0;
+      next_edge_falls = !next_edge_falls;
+    end
+  end
+
+  initial forever begin
+    @(edge_scheduled);
+    if (edge_due > now()) #((edge_due - now()) * 1e12);
+    fb = edge_value;
+  end
+
+  // bench controls
+  task automatic set_temperature(real value);
+    advance();
+    temperature = value;
+  endtask
+
+  task automatic set_leak(real value);
+    advance();
+    leak = value;
+  endtask
+
+  task automatic set_scale(real value);
+    advance();
+    scale = value;
+  endtask
+
+  function automatic real control_voltage();
+    return ctrl;
+  endfunction
+
+endmodule

@@ -52,3 +52,8 @@ pending:
 
 clean:
 	rm -rf build $(VENV)
+
+# logic around the real-number model, in Verilator and Icarus
+.PHONY: model
+model: $(VENV)/ready
+	$(VENV)/bin/python benches/logic.py

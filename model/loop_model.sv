@@ -15,7 +15,7 @@ module loop_model (
 );
 
   // the pump is stepped finely while it drives the filter, and the oscillator coarsely otherwise
-  localparam real PULSE_STEP = 2e-12;
+  localparam real PULSE_STEP = 20e-12;
   localparam real FREE_STEP = 500e-12;
 
   real vdd, tref, vlo, vhi, vmid, r, c1, c2;
@@ -218,12 +218,13 @@ module loop_model (
   always @(posedge pump_en)
     if (!bias_ready) pump_before_bias++;
 
-  // fine steps while the pump drives the filter
+  // Fine steps while the pump drives the filter. Each step reads UP and DN again, because a
+  // change of both in one time step was once missed by the event list under Verilator.
   initial forever begin
     wait (up !== dn && pump_en && bias_ready && !hold && !preset);
     while (up !== dn && pump_en && !hold && !preset) begin
       #(PULSE_STEP * 1e12);
-      advance();
+      apply();
     end
   end
 

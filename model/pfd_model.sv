@@ -30,21 +30,21 @@ module pfd_model (
   always @(negedge ref_clock) begin
     #(delay * 1e12);
     if (!up && !dn) active_since = now();
-    up = 1'b1;
+    up <= 1'b1;
   end
 
   always @(negedge fb) begin
     #(delay * 1e12);
     if (!up && !dn) active_since = now();
-    dn = 1'b1;
+    dn <= 1'b1;
   end
 
   // reset once both are set
   always @(posedge up or posedge dn)
     if (up && dn) begin
       #(reset_delay * 1e12);
-      up = 1'b0;
-      dn = 1'b0;
+      up <= 1'b0;
+      dn <= 1'b0;
     end
 
   // wide

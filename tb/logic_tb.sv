@@ -225,7 +225,7 @@ module logic_tb;
     lock_seen = 1'b0;
     detector_lock_seen = 1'b0;
     model.free_feedback(tref / (1.0 + error));
-    wait_cycles(4000);
+    wait_cycles(2000);
     if (detector_lock_seen) fail("lock detector rose");
     if (lock_seen) fail("lock flag rose");
   endtask

@@ -1,0 +1,97 @@
+"""Compiles and runs the logic around the real-number model in Icarus and Verilator."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = [ROOT / "model" / name for name in
+         ("model_params.sv", "pfd_model.sv", "loop_model.sv", "duty_model.sv", "pll_model.sv")]
+BENCH = ROOT / "tb" / "logic_tb.sv"
+RESET_BENCH = ROOT / "tb" / "reset_tb.sv"
+
+# the model's delays are computed at run time, so Verilator cannot prove them non-zero
+VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
+                   "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
+
+VERDICT = re.compile(r"^case (\S+): (pass|fail)$", re.MULTILINE)
+RELOCK = re.compile(r"^relock_s = (\S+)$", re.MULTILINE)
+
+
+def rtl():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise RuntimeError("no rtl/*.sv")
+    return files
+
+
+def require(tool):
+    path = shutil.which(tool)
+    if path is None:
+        raise RuntimeError(f"{tool} is not installed")
+    return path
+
+
+def build(command, folder, log):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (Path(folder) / log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{command[0]} failed, see {Path(folder) / log}")
+
+
+def compile_icarus(folder, reset_test=False):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if reset_test:
+        target, sources = folder / "reset.vvp", [*rtl(), RESET_BENCH]
+    else:
+        target, sources = folder / "logic_tb.vvp", [*MODEL, *rtl(), BENCH]
+    build([require("iverilog"), "-g2012", "-o", str(target), *map(str, sources)], folder,
+          target.stem + "_iverilog.log")
+    return [require("vvp"), "-n", str(target)]
+
+
+def compile_verilator(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    build([require("verilator"), *VERILATOR_FLAGS, "--Mdir", str(folder / "obj_dir"),
+           "--top-module", "logic_tb", "-o", "logic_tb", *map(str, [*MODEL, *rtl(), BENCH])],
+          folder, "verilator.log")
+    return [str(folder / "obj_dir" / "logic_tb")]
+
+
+def run(simulator, params, plusargs, folder, log):
+    """Runs one case and returns the exit code and the printed text."""
+    command = [*simulator, f"+params={Path(params).resolve()}", *plusargs]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (Path(folder) / log).write_text(text)
+    return result.returncode, text
+
+
+def verdict(text, case):
+    """pass or fail as the bench printed it for case; anything else is an error."""
+    found = VERDICT.findall(text)
+    if len(found) != 1 or found[0][0] != case:
+        raise RuntimeError(f"no verdict for case {case}")
+    return found[0][1]
+
+
+def relock(params, folder, preset_vmid=False):
+    """Seconds from leaving standby to the lock flag, after a 1 ms standby with a 20 C drift."""
+    params = Path(params)
+    if not params.is_file():
+        raise RuntimeError(f"no parameter file {params}")
+    folder = Path(folder)
+    simulator = compile_icarus(folder)
+    case = "relock_preset" if preset_vmid else "relock"
+    code, text = run(simulator, params, [f"+case={case}"], folder, f"{case}.log")
+    if code != 0:
+        raise RuntimeError(f"relock run failed (exit {code}), see {folder / (case + '.log')}")
+    if verdict(text, case) != "pass":
+        raise RuntimeError(f"relock run did not lock, see {folder / (case + '.log')}")
+    found = RELOCK.findall(text)
+    if len(found) != 1:
+        raise RuntimeError("relock run printed no relock_s")
+    return float(found[0])

@@ -17,6 +17,7 @@ LIST = [
     ("startup_12", ["+case=startup", "+ratio=12"]),
     ("startup_14", ["+case=startup", "+ratio=14"]),
     ("startup_16", ["+case=startup", "+ratio=16"]),
+    ("preset_ss", ["+case=startup", "+ratio=16", f"+override={CASES / 'preset_ss.params'}"]),
     ("band_06", ["+case=band_06"]),
     ("band_09", ["+case=band_09"]),
     ("below_band0", ["+case=below_band0"]),
@@ -34,6 +35,7 @@ LIST = [
 
 def case_name(plusargs):
     return next(arg.split("=", 1)[1] for arg in plusargs if arg.startswith("+case="))
+
 
 
 def main():

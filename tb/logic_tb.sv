@@ -31,6 +31,7 @@ module logic_tb;
   bit preset_checked = 1'b0;
   bit lock_seen = 1'b0;
   bit detector_lock_seen = 1'b0;
+  bit zero_count = 1'b0;
   longint cycles;
 
   // reference
@@ -214,9 +215,23 @@ module logic_tb;
     $display("band %0d ctrl %.4f V failure %0d", band, model.ctrl, status[1]);
   endtask
   always @(posedge clock) begin
+    if (dut.count_done && !dut.searching && dut.count == 10'd0) zero_count = 1'b1;
     if (dut.lock) lock_seen = 1'b1;
     if (dut.locked) detector_lock_seen = 1'b1;
   end
+
+  // lock windows whose count matched, and the longest run of them
+  int windows, equal_windows, equal_run, longest_run;
+  always @(posedge clock)
+    if (dut.count_done && !dut.searching) begin
+      windows++;
+      if (dut.count == 10'd16) begin
+        equal_windows++;
+        equal_run++;
+        if (equal_run > longest_run) longest_run = equal_run;
+      end else
+        equal_run = 0;
+    end
 
   // the feedback is replaced by a free clock once the loop closes
   task automatic frequency_error(real error);
@@ -225,9 +240,14 @@ module logic_tb;
     lock_seen = 1'b0;
     detector_lock_seen = 1'b0;
     model.free_feedback(tref / (1.0 + error));
+    windows = 0;
+    equal_windows = 0;
+    equal_run = 0;
+    longest_run = 0;
     wait_cycles(2000);
     if (detector_lock_seen) fail("lock detector rose");
     if (lock_seen) fail("lock flag rose");
+    $display("equal counts in %0d of %0d windows, %0d in a row at most", equal_windows, windows, longest_run);
   endtask
 
   // a leak on the filter that the pump must cancel with a 500 ps pulse every cycle
@@ -235,9 +255,14 @@ module logic_tb;
     model.loop.set_leak(-model_params::get("ip_up") * 500e-12 / tref);
     start(16);
     wait (dut.state == STATE_CLOSE);
+    windows = 0;
+    equal_windows = 0;
+    equal_run = 0;
+    longest_run = 0;
     wait_cycles(6000);
     if (detector_lock_seen) fail("lock detector rose");
     if (lock_seen) fail("lock flag rose");
+    $display("equal counts in %0d of %0d windows, %0d in a row at most", equal_windows, windows, longest_run);
     $display("state %0d ctrl %.4f V", dut.state, model.ctrl);
   endtask
 
@@ -248,6 +273,7 @@ module logic_tb;
     wait_settled(40000, settled);
     if (!settled || !dut.lock) fail("no lock before the feedback stops");
     model.stop_feedback();
+    zero_count = 1'b0;
     fell = -1;
     for (int cycle = 0; cycle < 200; cycle++) begin
       @(posedge clock);
@@ -255,6 +281,7 @@ module logic_tb;
       if (fell >= 0 && dut.lock) fail("lock flag rose again");
     end
     if (fell < 0) fail("lock flag stayed high for 200 cycles");
+    if (!zero_count) fail("no lock window read zero after the feedback stopped");
     $display("lock fell %0d cycles after the feedback stopped", fell);
   endtask
 

@@ -37,7 +37,6 @@ def case_name(plusargs):
     return next(arg.split("=", 1)[1] for arg in plusargs if arg.startswith("+case="))
 
 
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -41,7 +41,7 @@ def build(command, folder, log):
 
 
 def compile_icarus(folder, reset_test=False):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if reset_test:
         target, sources = folder / "reset.vvp", [*rtl(), RESET_BENCH]
@@ -53,7 +53,7 @@ def compile_icarus(folder, reset_test=False):
 
 
 def compile_verilator(folder):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     build([require("verilator"), *VERILATOR_FLAGS, "--Mdir", str(folder / "obj_dir"),
            "--top-module", "logic_tb", "-o", "logic_tb", *map(str, [*MODEL, *rtl(), BENCH])],
@@ -83,7 +83,7 @@ def relock(params, folder, preset_vmid=False):
     params = Path(params)
     if not params.is_file():
         raise RuntimeError(f"no parameter file {params}")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     simulator = compile_icarus(folder)
     case = "relock_preset" if preset_vmid else "relock"
     code, text = run(simulator, params, [f"+case={case}"], folder, f"{case}.log")

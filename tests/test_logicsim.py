@@ -13,6 +13,11 @@ def test_relock_at_nominal(tmp_path):
     assert 0.24e-6 < seconds < 1.0e-6
 
 
+def test_relock_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert 0.24e-6 < logicsim.relock(NOMINAL, Path("run")) < 1.0e-6
+
+
 def test_relock_refuses_a_missing_key(tmp_path):
     lines = [line for line in NOMINAL.read_text().splitlines() if not line.startswith("c1 ")]
     params = tmp_path / "short.params"

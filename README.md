@@ -32,6 +32,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | Kv/N at both window ends, bands in use | 91 to 102 (tt), 82 to 92 (ss), 103 to 121 (ff) MHz/V | 65 to 130 MHz/V | ring bench | schematic |
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
+| logic bench (`failures`, `cases`, `unknown_outputs`) | 0 failures in 32 cases, 0 unknown outputs | 0, at least 7, 0 | `signoff sim` of the logic bench, cases listed in `doc/logic.md` | model |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -59,6 +60,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
+| `make model` | the logic around the real-number model in Verilator and Icarus, with the reset test (`doc/logic.md`) |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 
@@ -73,5 +75,8 @@ The whole transistor loop (1369 devices when the slice was run, before the bias'
 | `analog/` | one subcircuit a block, and `pll_core.sp`, the analog top that the benches include |
 | `benches/` | command benches for `signoff`, the behavioural stand-in of oscillator and dividers, and the designers' block decks under `design/` |
 | `lugsail/` | deck writing, the ngspice runner and the measurements, with their tests in `tests/` |
+| `rtl/` | the control logic, one module a file, top `lugsail_logic` |
+| `model/` | the real-number model of the analog blocks in SystemVerilog |
+| `tb/` | the self-checking logic bench and the reset test |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, failures met on the way, attempts at missed limits, recorded runs |

@@ -1,0 +1,174 @@
+# Logic
+
+The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `lugsail_logic` as its top. It runs on the rising edge of the 250 MHz reference. The reset input is asserted asynchronously and released through two flip-flops on the reference. A second clock domain, the falling edge of the feedback, holds only the counter that measures the oscillator. At enable the logic starts the bias, presets the control node, searches the band, closes the loop, waits for lock, checks the settled control voltage against the window and trims the eight duty cycles one after another. The band and trim codes survive standby, and leaving standby is a re-acquisition without a new search.
+
+Yosys (`read_slang`, `synth -top lugsail_logic`) reads and synthesises `rtl/` without error, into 337 flip-flops and 1955 generic cells. The OpenROAD flow has not been run on it yet.
+
+| Module | Function |
+|---|---|
+| `lugsail_logic` | top, port names as in `pll_core` |
+| `sequencer` | start-up, window check and band step, standby |
+| `band_search` | binary search on 256-cycle counts, then the nearer neighbour |
+| `feedback_count` | feedback-clocked counter and its handshake with the reference domain |
+| `lock_detect` | lock and loss of lock from 16-cycle counts and `wide` |
+| `duty_compare` | one decision of the duty detector, with settling wait and chop |
+| `duty_trim` | binary search of each phase's trim code in both chop states |
+| `registers` | bus registers |
+| `reset_sync`, `sync2` | reset release and two-stage synchronizers |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `ref` | in | 1 | reference clock, 250 MHz, clocks every register outside the counter |
+| `reset_n` | in | 1 | reset, low asserted, released synchronously |
+| `addr` | in | 5 | register address |
+| `wdata` | in | 16 | write data |
+| `write` | in | 1 | writes `wdata` to `addr` on the next reference edge |
+| `rdata` | out | 16 | read data, one cycle after `addr` |
+| `fb` | in | 1 | divider output, counted on its falling edge |
+| `wide` | in | 1 | detector flag for a pulse longer than about 100 ps, synchronized |
+| `dec` | in | 1 | duty detector decision, synchronized |
+| `bias_en` | out | 1 | bias enable |
+| `pump_en` | out | 1 | pump enable, high from closing the loop on, and never used for standby |
+| `ring_en` | out | 1 | ring enable, low in standby |
+| `div_en` | out | 1 | divide-by-2 enable, follows `ring_en` |
+| `hold` | out | 1 | opens the hold switch and runs the keeper (standby) |
+| `preset` | out | 1 | connects ctrl to vmid |
+| `rstb` | out | 1 | divider reset, low while the ring is stopped and for two cycles after it starts |
+| `band0` to `band3` | out | 4 | band code, higher is faster |
+| `nsel0`, `nsel1` | out | 2 | divider ratio, 00, 01 and 10 for N = 12, 14 and 16 |
+| `trimP_0` to `trimP_4` | out | 5 each | trim code of output P (0 to 7), code 16 is the middle and a higher code lowers the duty |
+| `sel0` to `sel3` | out | 4 | duty detector select, phase `sel2..sel0` with `sel3` low, ctrl against vlo (`sel0` low) or vhi (`sel0` high) with `sel3` high |
+| `chop` | out | 1 | chopper state, changed only while `dclk` is low |
+| `dclk` | out | 1 | comparator clock, one reference cycle high for each decision |
+
+## Registers
+
+Writes take effect on the reference edge that samples `write`. Reads of unused addresses return zero, and writes to them or to the read-only registers are ignored.
+
+| Address | Name | Access | Bits | Reset | Function |
+|---|---|---|---|---|---|
+| 0 | control | read and write | 0 | 0 | enable; low returns every output to off |
+| | | | 1 | 0 | standby, taken in the running state |
+| | | | 2 | 0 | band override: skip the search and the band steps, use `band_set` |
+| | | | 3 | 0 | trim override: skip the trim, use `trim_set` |
+| | | | 4 | 0 | preset on wake: preset ctrl to vmid when leaving standby |
+| 1 | ratio | read and write | 4:0 | 16 | N; a write of any value other than 12, 14 or 16 is ignored |
+| 2 | band_set | read and write | 3:0 | 8 | band under override |
+| 3 | bias_wait | read and write | 7:0 | 8 | cycles from `bias_en` to the preset |
+| 4 | preset_wait | read and write | 11:0 | 640 | cycles of preset before the first count |
+| 5 | compare_wait | read and write | 7:0 | 32 | cycles between a select or trim change and the comparator clock |
+| 6 | lock_timeout | read and write | 11:0 | 2048 | cycles to wait for lock before the window check |
+| 8 to 15 | trim_set | read and write | 4:0 | 16 | trim code of output 0 to 7 under override |
+| 16 | status | read | 0 | 0 | lock |
+| | | | 1 | 0 | calibration failure |
+| | | | 2 | 0 | ctrl inside the window at the last check |
+| | | | 7:4 | 0 | sequencer state (table below) |
+| 17 | band | read | 3:0 | 8 | band code in use |
+| 24 to 31 | trim | read | 4:0 | 16 | trim code in use for output 0 to 7 |
+
+The lock bit is the lock detector's flag gated by the last window check, so it is never high while ctrl is known to be outside the window, in standby or after a failed calibration.
+
+## Sequence
+
+| State | Code | `bias_en` `pump_en` `ring_en` `preset` `hold` | Leaves when |
+|---|---|---|---|
+| off | 0 | 0 0 0 0 0 | enable is set |
+| bias | 1 | 1 0 0 0 0 | `bias_wait` has passed |
+| preset | 2 | 1 0 1 1 0 | `preset_wait` has passed |
+| search | 3 | 1 0 1 1 0 | the band search ends |
+| close | 4 | 1 1 1 0 0 | lock, or `lock_timeout` has passed |
+| window | 5 | 1 1 1 0 0 | four decisions are in |
+| step | 6 | 1 1 1 0 0 | next cycle, to trim, run, close (after a band step) or fail |
+| trim | 7 | 1 1 1 0 0 | the trim ends |
+| run | 8 | 1 1 1 0 0 | standby is set |
+| standby | 9 | 1 1 0 0 1 | standby is cleared |
+| wake | 10 | 1 1 1 0 1 | three cycles, or `preset_wait` more with preset on wake |
+| fail | 11 | 1 1 1 0 0 | enable is cleared |
+
+`div_en` follows `ring_en`, and `rstb` rises two cycles after `ring_en`. Clearing enable returns to off from any state. With the band override the preset goes straight to close.
+
+The pump is enabled only on closing the loop, after the bias wait and the preset, and it stays enabled in standby, where `hold` parks it and runs the keeper. During the preset and the search the ring and the dividers run with ctrl held at vmid, so the counts measure each band at the middle of the window.
+
+## Waits
+
+| Wait | Setting | Default | Covers |
+|---|---|---|---|
+| bias | `bias_wait` | 8 cycles (32 ns) | bias start of 8.48 ns at ss, the worst of a supply ramp, an enable and a start from no current (bias bench, schematic) |
+| preset | `preset_wait` | 640 cycles (2.56 us) | ctrl within 1 mV of vmid from a discharged filter, 2.1 us at ss and 1.5 us at tt (design review, review of the first loop) |
+| band change to count | fixed | 16 cycles (64 ns) | band step settled within 0.52 ns (ring bench at tt), two feedback edges of gate synchronization |
+| comparator | `compare_wait` | 32 cycles (128 ns) | the two averaging sections of the duty detector, 6 ns and 8 ns from their nominal R and C |
+| lock | `lock_timeout` | 2048 cycles (8.2 us) | the loop settles in about 0.4 us at 10 MHz bandwidth (architecture), so the window check runs after a lock that never comes |
+| wake | fixed | 3 cycles | `rstb` rises two cycles after the ring starts, and the hold switch closes once the divider runs |
+
+The preset and bias waits are registers, so a circuit that settles faster can be used with shorter waits. The defaults must cover the slow corner.
+
+## Band search
+
+The counter measures the feedback over a window of 256 reference cycles (1.024 us, 0.39 % a count). The target count is 256 for every N, because the feedback runs at the reference frequency when the oscillator is at N times the reference. The search tries each band bit from the top and keeps it while the count is 256 or less, which leaves the fastest band that is not faster than the target. It then measures that band and the next one up again and keeps the one whose count is nearer 256, the lower one on a tie. A band change is followed by 16 cycles of settling before its count.
+
+After the loop has closed and locked, the window check compares ctrl with vlo and with vhi through the duty detector, each in both chop states. Ctrl is below the window only when both decisions against vlo read low, and above it only when both against vhi read high, so the comparator offset cannot raise a false step. Below the window the band steps down, above it up, and the loop is left closed to lock again before the next check. The check runs after every close and every standby. When the band would have to step below band 0 or above band 15, or after 15 steps, the calibration failure flag is set, the lock bit stays low and the sequencer stops in the fail state.
+
+## Feedback counter
+
+The reference domain raises a gate for the length of the window. The feedback domain synchronizes the gate on the falling edge of `fb`, counts the falling edges while its copy is high, and holds the count once the copy falls. Its copy of the gate comes back to the reference domain through two flip-flops as the answer: the count is read when the echo has risen and fallen again. A window opens only when the echo of the previous one has dropped, because an answer left over from a window cut short by a stopped ring would otherwise be read as the next (see the failure note on the count handshake). A window whose echo does not rise, or does not fall within 16 cycles of the gate closing, reads zero. This keeps a stopped feedback from repeating its last count and limits the counter to feedback above about 60 MHz.
+
+## Lock detection
+
+The lock detector runs back-to-back 16-cycle windows while the loop is closed. Lock is set when the last three counts equal 16 and the synchronized `wide` has been low for 48 cycles running. It is cleared by a count other than 16, including a window that reads zero, and by `wide` high in two successive cycles. A single `wide` restarts the 48 cycles without clearing the flag. The detector restarts after every band step and in standby.
+
+Equal counts alone do not mean lock. With a 0.5 % frequency error 76 of 83 counts were equal, 16 in a row, and with a standing 500 ps phase error every count was equal (logic bench, model). `wide` rejects both.
+
+## Duty trim
+
+Each output is trimmed in turn, 0 to 7. For one output the detector is set to that phase and a binary search of the 5-bit code runs with `chop` low, keeping each bit while the decision reads high (duty above half, since a higher code lowers the duty). A second search runs with `chop` high. The chopper moves the comparator's offset to the other side of the crossing, so the two results lie either side of it, and the code kept is (first + second + 2) / 2, limited to 31. Each decision waits `compare_wait` after the code changes. The result lies within one code of the crossing whatever the offset, as long as both searches stay inside the code range.
+
+The trim of all eight outputs took 3203 cycles (12.8 us) in the `startup_16` case.
+
+## Standby
+
+Setting standby in the running state raises `hold` and stops the ring and the divide-by-2 in the same cycle, with `rstb` low and `pump_en` high. The lock bit and the window flag are cleared, and the codes are kept. Clearing standby restarts the ring, releases `rstb` two cycles later, closes the hold switch on the third cycle and waits for lock. The window check then runs as after the first close and steps the band if the drift asks for it, and the trim is not repeated. With preset on wake, ctrl is preset to vmid for `preset_wait` before the hold switch closes.
+
+## Clock domains
+
+The registers of `feedback_count` that are clocked by the falling edge of `fb` form the only second domain. During the search `fb` reaches about 460 MHz (band 15 at N = 12). The gate enters that domain through two flip-flops and its echo leaves through two. The 10-bit count crosses without a synchronizer, because it is held still from the echo's fall until the next gate, so that path needs a timing exception in the flow. `wide` and `dec` are asynchronous and pass two flip-flops each.
+
+## Model
+
+The real-number model under `model/` is event-driven SystemVerilog that runs in Verilator (`--binary --timing`) and Icarus (`-g2012`). It reads every parameter at time 0 from the file named by `+params`, and a case file named by `+override` can replace some of them. A missing, unknown, repeated or non-numeric entry stops the simulation with an error.
+
+| Module | Models |
+|---|---|
+| `pfd_model` | three-state detector on falling edges with `pfd_delay`, reset after `pfd_reset`, `wide` set by a pulse over 100 ps and cleared 70 ps after the falling reference edge unless a long pulse is still on |
+| `loop_model` | pump currents interpolated over the window and falling to zero beyond the compliance limits, R with C1 and C2 solved exactly between events, hold with keeper and droop, preset to vmid with `preset_time`, bias ready after `bias_time`, oscillator per band with drift against temperature, dividers with `div_delay` |
+| `duty_model` | duty of each output against its trim code, the two averaging sections, and the chopped comparator with its offset |
+| `pll_model` | joins them with the ports of `pll_core` and lets the bench replace or stop the feedback |
+
+The pump is stepped in 20 ps while it drives the filter, and the oscillator in steps of up to 500 ps, with the phase integrated exactly over each step. `tests/cases/nominal.params` holds the typical values: the band frequencies of the ring bench at tt, the architecture's pump and filter, the detector's reset overlap, the bias start and the preset settling at tt, and the output buffer's duty and trim step at tt and 4 GHz. The detector and divider delays, the drift against temperature and the droop in it are estimates and are marked so.
+
+## Bench
+
+`make model` and the bench `logic` of `signoff/lugsail.toml` run `benches/logic.py`. It compiles `tb/logic_tb.sv` with the model and `rtl/` in Verilator and in Icarus, runs every case in both, runs the reset test in Icarus, and prints `failures`, `cases`, `unknown_outputs` and `cpu_minutes`. A case that fails stays in the list and is printed as a miss. A missing simulator, a failed compile or a case with no verdict fails the bench. Every case is bounded by cycle counts, and the bench uses two processes at a time.
+
+These checks run in every case: `rstb` low while the ring is stopped, `pump_en` and `hold` high in standby, no lock with `hold` or the failure flag set, ctrl within 1 mV of vmid at the first count of the search, and the pump never enabled before the bias is ready.
+
+| Case | Checks | Result at tt, Icarus and Verilator |
+|---|---|---|
+| `startup_12`, `startup_14`, `startup_16` | lock, no failure, band nearest the target at vmid, ctrl in the window, every trim code within one code of the crossing | band 4, 8 and 10, ctrl 0.369, 0.331 and 0.409 V |
+| `preset_ss` | start-up at N = 16 with the preset settling and bias start of ss | pass |
+| `band_06`, `band_09` | target 0.6 and 0.9 of a band step above band 10, band 11 chosen | ctrl 0.304 and 0.338 V |
+| `below_band0`, `above_band15` | target 3 % beyond the end band, failure flag set and lock never high | ctrl 0.188 and 0.521 V at the fail state |
+| `frequency_05`, `frequency_1` | feedback replaced by a clock 0.5 % and 1 % fast once the loop closes, lock never high over 2000 cycles | 76 of 83 and 70 of 83 counts equal, no lock |
+| `phase_500ps` | a leak that the pump cancels with a 500 ps pulse each cycle, lock never high | every count equal, no lock |
+| `stopped_feedback` | lock falls within 200 cycles of the feedback stopping and stays low, and a window reads zero | lock fell after 4 cycles |
+| `standby` | standby entered with the ring stopped and the filter held, codes unchanged, lock again without a search | lock 172 cycles (0.688 us) after leaving |
+| `relock` | 1 ms standby with droop and a 20 C drift toward the nearer window end, lock again | 0.704 us (Icarus), 0.700 us (Verilator) |
+| `duty_offset` | comparator offset 15.5 mV and duties from 46.8 to 54.5 %, every code within one code of the crossing | codes 20 11 24 17 13 27 8 21 |
+| `registers` | every writable register read back, an invalid N ignored, `nsel` for each N, overrides reaching the outputs, status not writable | pass |
+
+The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds reset for four cycles, releases it and counts the output bits still unknown eight cycles later. All 75 output bits were known. A copy with the reset of one flip-flop removed gave one unknown output.
+
+`lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters it returned 0.704 us, and 3.39 us with the preset to vmid on wake, which is mostly the 2.56 us preset wait.
+
+`tests/cases/lock-without-wide.patch` is a deliberate test bug that drops `wide` from the lock detector. On a copy with it applied, `frequency_05`, `frequency_1` and `phase_500ps` miss in Icarus and `stopped_feedback` still passes, its lock falling after 34 cycles on the zero count alone.

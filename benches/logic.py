@@ -29,6 +29,7 @@ LIST = [
     ("standby", ["+case=standby"]),
     ("relock", ["+case=relock"]),
     ("duty_offset", ["+case=duty_offset", f"+override={CASES / 'duty_offset.params'}"]),
+    ("restart", ["+case=restart"]),
     ("registers", ["+case=registers"]),
 ]
 

@@ -2,6 +2,7 @@ module band_search (
   input  logic       clock,
   input  logic       reset_n,
   input  logic       start,
+  input  logic       abort,
   input  logic       count_done,
   input  logic [9:0] count,
   output logic       count_start,
@@ -37,6 +38,10 @@ module band_search (
       settle <= '0;
       lower_count <= '0;
       band <= 4'd8;
+      count_start <= 1'b0;
+      done <= 1'b0;
+    end else if (abort) begin
+      state <= IDLE;
       count_start <= 1'b0;
       done <= 1'b0;
     end else begin

@@ -2,6 +2,7 @@ module duty_compare (
   input  logic       clock,
   input  logic       reset_n,
   input  logic       start,
+  input  logic       abort,
   input  logic [3:0] select,
   input  logic       chop_request,
   input  logic [7:0] wait_cycles,
@@ -28,6 +29,10 @@ module duty_compare (
       dclk <= 1'b0;
       done <= 1'b0;
       decision <= 1'b0;
+    end else if (abort) begin
+      state <= IDLE;
+      dclk <= 1'b0;
+      done <= 1'b0;
     end else begin
       done <= 1'b0;
       case (state)

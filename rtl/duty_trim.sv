@@ -2,6 +2,7 @@ module duty_trim (
   input  logic        clock,
   input  logic        reset_n,
   input  logic        start,
+  input  logic        abort,
   input  logic        compare_done,
   input  logic        decision,
   output logic        compare_start,
@@ -42,6 +43,11 @@ module duty_trim (
       chop_request <= 1'b0;
       compare_start <= 1'b0;
       codes <= {8{MIDDLE}};
+      done <= 1'b0;
+    end else if (abort) begin
+      state <= IDLE;
+      chop_request <= 1'b0;
+      compare_start <= 1'b0;
       done <= 1'b0;
     end else begin
       compare_start <= 1'b0;

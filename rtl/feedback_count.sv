@@ -4,6 +4,7 @@ module feedback_count (
   input  logic       fb,
   input  logic       fb_reset_n,
   input  logic       start,
+  input  logic       abort,
   input  logic [8:0] length,
   output logic       done,
   output logic [9:0] count
@@ -54,6 +55,10 @@ module feedback_count (
       echoed <= 1'b0;
       done <= 1'b0;
       count <= '0;
+    end else if (abort) begin
+      state <= IDLE;
+      gate <= 1'b0;
+      done <= 1'b0;
     end else begin
       done <= 1'b0;
       case (state)

@@ -85,7 +85,7 @@ module lugsail_logic (
   logic        search_start, search_done, searching;
   logic [3:0]  search_band, band;
   logic        locked, lock_enable, lock, cal_fail, in_window;
-  logic        trim_start, trim_done, trimming;
+  logic        trim_start, trim_done, trimming, checking;
   logic        compare_start, compare_done, decision;
   logic        window_compare_start, trim_compare_start;
   logic [3:0]  window_select, trim_select, compare_select, sel;
@@ -111,17 +111,19 @@ module lugsail_logic (
     .band(band), .trim(trim)
   );
 
-  // feedback counts, shared by the band search and the lock detector
+  // feedback counts, shared by the band search and the lock detector, and each part is
+  // returned to idle outside the states that use it so that a restart finds it ready
   assign count_start = searching ? search_count_start : lock_count_start;
 
   feedback_count counter (
     .clock(clock), .reset_n(sync_reset_n), .fb(fb), .fb_reset_n(fb_reset_n),
-    .start(count_start), .length(searching ? 9'd256 : 9'd16),
+    .start(count_start), .abort(!searching && !lock_enable),
+    .length(searching ? 9'd256 : 9'd16),
     .done(count_done), .count(count)
   );
 
   band_search search (
-    .clock(clock), .reset_n(sync_reset_n), .start(search_start),
+    .clock(clock), .reset_n(sync_reset_n), .start(search_start), .abort(!searching),
     .count_done(count_done && searching), .count(count),
     .count_start(search_count_start), .band(search_band), .done(search_done)
   );
@@ -138,13 +140,13 @@ module lugsail_logic (
 
   duty_compare comparator (
     .clock(clock), .reset_n(sync_reset_n), .start(compare_start),
-    .select(compare_select), .chop_request(trimming ? trim_chop : window_chop),
+    .abort(!trimming && !checking), .select(compare_select), .chop_request(trimming ? trim_chop : window_chop),
     .wait_cycles((trimming || window_settle) ? compare_wait : 8'd0), .dec(dec_sync),
     .sel(sel), .chop(chop), .dclk(dclk), .done(compare_done), .decision(decision)
   );
 
   duty_trim trimmer (
-    .clock(clock), .reset_n(sync_reset_n), .start(trim_start),
+    .clock(clock), .reset_n(sync_reset_n), .start(trim_start), .abort(!trimming),
     .compare_done(compare_done && trimming), .decision(decision),
     .compare_start(trim_compare_start), .select(trim_select), .chop_request(trim_chop),
     .codes(trim_codes), .done(trim_done)
@@ -161,7 +163,8 @@ module lugsail_logic (
     .bias_en(bias_en), .pump_en(pump_en), .ring_en(ring_en), .div_en(div_en),
     .hold(hold), .preset(preset), .rstb(rstb),
     .search_start(search_start), .searching(searching),
-    .trim_start(trim_start), .trimming(trimming), .lock_enable(lock_enable),
+    .trim_start(trim_start), .trimming(trimming), .checking(checking),
+    .lock_enable(lock_enable),
     .compare_start(window_compare_start), .compare_select(window_select),
     .compare_chop(window_chop), .compare_settle(window_settle),
     .band(band), .cal_fail(cal_fail), .in_window(in_window), .lock(lock),

@@ -28,6 +28,7 @@ module sequencer (
   output logic        searching,
   output logic        trim_start,
   output logic        trimming,
+  output logic        checking,
   output logic        lock_enable,
   output logic        compare_start,
   output logic [3:0]  compare_select,
@@ -63,6 +64,7 @@ module sequencer (
   assign state_code = state;
   assign searching = (state == SEARCH);
   assign trimming = (state == TRIM);
+  assign checking = (state == WINDOW);
   assign band = band_override ? band_set : (state == SEARCH) ? search_band : band_code;
   assign lock_enable = !relock && ((state == CLOSE) || (state == WINDOW) || (state == STEP)
                                    || (state == TRIM) || (state == RUN));

@@ -7,6 +7,7 @@ module logic_tb;
   localparam int REGISTER_BAND = 17;
   localparam int STATE_SEARCH = 3;
   localparam int STATE_CLOSE = 4;
+  localparam int STATE_TRIM = 7;
   localparam int STATE_RUN = 8;
   localparam int STATE_STANDBY = 9;
   localparam int STATE_FAIL = 11;
@@ -118,6 +119,22 @@ module logic_tb;
   task automatic wait_cycles(int count);
     repeat (count) @(posedge clock);
   endtask
+
+  task automatic wait_state(int state, int limit);
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge clock);
+      if (dut.state == state) return;
+    end
+    fail($sformatf("state %0d not reached within %0d cycles", state, limit));
+  endtask
+
+  // every case ends within a fixed number of cycles
+  always @(posedge clock)
+    if (cycles > 320000) begin
+      fail("cycle limit reached");
+      $display("case %s: fail", case_name);
+      $finish;
+    end
 
   // waits for RUN or FAIL, at most limit cycles
   task automatic wait_settled(int limit, output bit settled);
@@ -236,7 +253,7 @@ module logic_tb;
   // the feedback is replaced by a free clock once the loop closes
   task automatic frequency_error(real error);
     start(16);
-    wait (dut.state == STATE_CLOSE);
+    wait_state(STATE_CLOSE, 20000);
     lock_seen = 1'b0;
     detector_lock_seen = 1'b0;
     model.free_feedback(tref / (1.0 + error));
@@ -254,7 +271,7 @@ module logic_tb;
   task automatic phase_error();
     model.loop.set_leak(-model_params::get("ip_up") * 500e-12 / tref);
     start(16);
-    wait (dut.state == STATE_CLOSE);
+    wait_state(STATE_CLOSE, 20000);
     windows = 0;
     equal_windows = 0;
     equal_run = 0;
@@ -316,6 +333,25 @@ module logic_tb;
     if (relock_cycles < 0) fail("no lock within 5000 cycles of leaving standby");
     if (band != band_before || trim != trim_before) fail("codes changed on leaving standby");
     $display("relock after %0d cycles (%.3f us)", relock_cycles, relock_cycles * tref * 1e6);
+  endtask
+
+  // enable cleared in the middle of the search and of the trim, then a start at another N
+  task automatic restart();
+    bit settled;
+    start(16);
+    wait_state(STATE_SEARCH, 20000);
+    wait_cycles(700);
+    write_register(REGISTER_CONTROL, 0);
+    wait_cycles(10);
+    start(14);
+    wait_state(STATE_TRIM, 20000);
+    wait_cycles(500);
+    write_register(REGISTER_CONTROL, 0);
+    wait_cycles(10);
+    start(12);
+    wait_settled(40000, settled);
+    if (!settled) fail("no lock or failure within 40000 cycles of the last start");
+    check_locked(12, nearest_band(3e9, 1.0));
   endtask
 
   task automatic duty_offset();
@@ -421,6 +457,7 @@ module logic_tb;
     else if (case_name == "stopped_feedback") stopped_feedback();
     else if (case_name == "standby") standby_case(2000);
     else if (case_name == "duty_offset") duty_offset();
+    else if (case_name == "restart") restart();
     else if (case_name == "registers") register_case();
     else if (case_name == "relock") relock_case(1'b0);
     else if (case_name == "relock_preset") relock_case(1'b1);

@@ -87,7 +87,7 @@ The lock bit is the lock detector's flag gated by the last window check, so it i
 | wake | 10 | 1 1 1 0 1 | three cycles, or `preset_wait` more with preset on wake |
 | fail | 11 | 1 1 1 0 0 | enable is cleared |
 
-`div_en` follows `ring_en`, and `rstb` rises two cycles after `ring_en`. Clearing enable returns to off from any state. With the band override the preset goes straight to close.
+`div_en` follows `ring_en`, and `rstb` rises two cycles after `ring_en`. Clearing enable returns to off from any state. The band search, the counter, the comparator control and the trim are held idle outside the states that use them, so a start after an interrupted one begins afresh. With the band override the preset goes straight to close.
 
 The pump is enabled only on closing the loop, after the bias wait and the preset, and it stays enabled in standby, where `hold` parks it and runs the keeper. During the preset and the search the ring and the dividers run with ctrl held at vmid, so the counts measure each band at the middle of the window.
 
@@ -149,7 +149,7 @@ The pump is stepped in 20 ps while it drives the filter, and the oscillator in s
 
 ## Bench
 
-`make model` and the bench `logic` of `signoff/lugsail.toml` run `benches/logic.py`. It compiles `tb/logic_tb.sv` with the model and `rtl/` in Verilator and in Icarus, runs every case in both, runs the reset test in Icarus, and prints `failures`, `cases`, `unknown_outputs` and `cpu_minutes`. A case that fails stays in the list and is printed as a miss. A missing simulator, a failed compile or a case with no verdict fails the bench. Every case is bounded by cycle counts, and the bench uses two processes at a time.
+`make model` and the bench `logic` of `signoff/lugsail.toml` run `benches/logic.py`. It compiles `tb/logic_tb.sv` with the model and `rtl/` in Verilator and in Icarus, runs every case in both, runs the reset test in Icarus, and prints `failures`, `cases`, `unknown_outputs` and `cpu_minutes`. A case that fails stays in the list and is printed as a miss. A missing simulator, a failed compile or a case with no verdict fails the bench. Every wait in a case is bounded by a cycle count, and every case ends with a fail at 320000 cycles. The bench runs two simulations at a time.
 
 These checks run in every case: `rstb` low while the ring is stopped, `pump_en` and `hold` high in standby, no lock with `hold` or the failure flag set, ctrl within 1 mV of vmid at the first count of the search, and the pump never enabled before the bias is ready.
 
@@ -165,6 +165,7 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 | `standby` | standby entered with the ring stopped and the filter held, codes unchanged, lock again without a search | lock 172 cycles (0.688 us) after leaving |
 | `relock` | 1 ms standby with droop and a 20 C drift toward the nearer window end, lock again | 0.704 us (Icarus), 0.700 us (Verilator) |
 | `duty_offset` | comparator offset 15.5 mV and duties from 46.8 to 54.5 %, every code within one code of the crossing | codes 20 11 24 17 13 27 8 21 |
+| `restart` | enable cleared during the search and during the trim, then a start at N = 12 that must lock as in `startup_12` | band 4, ctrl 0.369 V |
 | `registers` | every writable register read back, an invalid N ignored, `nsel` for each N, overrides reaching the outputs, status not writable | pass |
 
 The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds reset for four cycles, releases it and counts the output bits still unknown eight cycles later. All 75 output bits were known. A copy with the reset of one flip-flop removed gave one unknown output.

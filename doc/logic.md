@@ -2,7 +2,7 @@
 
 The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `lugsail_logic` as its top. It runs on the rising edge of the 250 MHz reference. The reset input is asserted asynchronously and released through two flip-flops on the reference. A second clock domain, the falling edge of the feedback, holds only the counter that measures the oscillator. At enable the logic starts the bias, presets the control node, searches the band, closes the loop, waits for lock, checks the settled control voltage against the window and trims the eight duty cycles one after another. The band and trim codes survive standby, and leaving standby is a re-acquisition without a new search.
 
-Yosys (`read_slang`, `synth -top lugsail_logic`) reads and synthesises `rtl/` without error, into 337 flip-flops and 1955 generic cells. The OpenROAD flow has not been run on it yet.
+Yosys (`read_slang`, `synth -top lugsail_logic`) reads and synthesises `rtl/` without error, into 337 flip-flops and 1951 generic cells. The OpenROAD flow has not been run on it yet.
 
 | Module | Function |
 |---|---|
@@ -151,6 +151,8 @@ The pump is stepped in 20 ps while it drives the filter, and the oscillator in s
 
 `make model` and the bench `logic` of `signoff/lugsail.toml` run `benches/logic.py`. It compiles `tb/logic_tb.sv` with the model and `rtl/` in Verilator and in Icarus, runs every case in both, runs the reset test in Icarus, and prints `failures`, `cases`, `unknown_outputs` and `cpu_minutes`. A case that fails stays in the list and is printed as a miss. A missing simulator, a failed compile or a case with no verdict fails the bench. Every wait in a case is bounded by a cycle count, and every case ends with a fail at 320000 cycles. The bench runs two simulations at a time.
 
+The last run, `signoff sim signoff/lugsail.toml logic`, is recorded in `doc/runs/logic.txt`: no failure in 34 cases (17 in each simulator), no unknown output, 2.36 CPU minutes. Its figures below come from the model and the logic, not from transistors.
+
 These checks run in every case: `rstb` low while the ring is stopped, `pump_en` and `hold` high in standby, no lock with `hold` or the failure flag set, ctrl within 1 mV of vmid at the first count of the search, and the pump never enabled before the bias is ready.
 
 | Case | Checks | Result at tt, Icarus and Verilator |
@@ -160,7 +162,7 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 | `band_06`, `band_09` | target 0.6 and 0.9 of a band step above band 10, band 11 chosen | ctrl 0.304 and 0.338 V |
 | `below_band0`, `above_band15` | target 3 % beyond the end band, failure flag set and lock never high | ctrl 0.188 and 0.521 V at the fail state |
 | `frequency_05`, `frequency_1` | feedback replaced by a clock 0.5 % and 1 % fast once the loop closes, lock never high over 2000 cycles | 76 of 83 and 70 of 83 counts equal, no lock |
-| `phase_500ps` | a leak that the pump cancels with a 500 ps pulse each cycle, lock never high | every count equal, no lock |
+| `phase_500ps` | a leak that the pump cancels with a 500 ps pulse each cycle, lock never high | 250 of 250 counts equal, no lock |
 | `stopped_feedback` | lock falls within 200 cycles of the feedback stopping and stays low, and a window reads zero | lock fell after 4 cycles |
 | `standby` | standby entered with the ring stopped and the filter held, codes unchanged, lock again without a search | lock 172 cycles (0.688 us) after leaving |
 | `relock` | 1 ms standby with droop and a 20 C drift toward the nearer window end, lock again | 0.704 us (Icarus), 0.700 us (Verilator) |
@@ -172,4 +174,4 @@ The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds 
 
 `lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters it returned 0.704 us, and 3.39 us with the preset to vmid on wake, which is mostly the 2.56 us preset wait.
 
-`tests/cases/lock-without-wide.patch` is a deliberate test bug that drops `wide` from the lock detector. On a copy with it applied, `frequency_05`, `frequency_1` and `phase_500ps` miss in Icarus and `stopped_feedback` still passes, its lock falling after 34 cycles on the zero count alone.
+`tests/cases/lock-without-wide.patch` is a deliberate test bug that drops `wide` from the lock detector, and the configuration lists it as a fault that `logic_bench` must catch. The bench on a copy with it applied (before the restart case was added) printed `failures = 6`: `frequency_05`, `frequency_1` and `phase_500ps` in both simulators. `stopped_feedback` still passed there, its lock falling after 34 cycles on the zero count alone. The fault has not been run through `signoff run`.

@@ -18,6 +18,8 @@ Yosys (`read_slang`, `synth -top lugsail_logic`) reads and synthesises `rtl/` wi
 
 ## Ports
 
+`ref` is a keyword of SystemVerilog, so the top declares that port as the escaped identifier `\ref` (with its closing space), which keeps the name of `pll_core`.
+
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | `ref` | in | 1 | reference clock, 250 MHz, clocks every register outside the counter |
@@ -84,7 +86,7 @@ The lock bit is the lock detector's flag gated by the last window check, so it i
 | trim | 7 | 1 1 1 0 0 | the trim ends |
 | run | 8 | 1 1 1 0 0 | standby is set |
 | standby | 9 | 1 1 0 0 1 | standby is cleared |
-| wake | 10 | 1 1 1 0 1 | three cycles, or `preset_wait` more with preset on wake |
+| wake | 10 | 1 1 1 0 1 | four cycles, or `preset_wait` more with preset on wake |
 | fail | 11 | 1 1 1 0 0 | enable is cleared |
 
 `div_en` follows `ring_en`, and `rstb` rises two cycles after `ring_en`. Clearing enable returns to off from any state. The band search, the counter, the comparator control and the trim are held idle outside the states that use them, so a start after an interrupted one begins afresh. With the band override the preset goes straight to close.
@@ -97,10 +99,10 @@ The pump is enabled only on closing the loop, after the bias wait and the preset
 |---|---|---|---|
 | bias | `bias_wait` | 8 cycles (32 ns) | bias start of 8.48 ns at ss, the worst of a supply ramp, an enable and a start from no current (bias bench, schematic) |
 | preset | `preset_wait` | 640 cycles (2.56 us) | ctrl within 1 mV of vmid from a discharged filter, 2.1 us at ss and 1.5 us at tt (design review, review of the first loop) |
-| band change to count | fixed | 16 cycles (64 ns) | band step settled within 0.52 ns (ring bench at tt), two feedback edges of gate synchronization |
+| band change to count | fixed | 16 cycles (64 ns) | band step settled within 0.52 ns (ring bench at tt), with margin for the divider |
 | comparator | `compare_wait` | 32 cycles (128 ns) | the two averaging sections of the duty detector, 6 ns and 8 ns from their nominal R and C |
-| lock | `lock_timeout` | 2048 cycles (8.2 us) | the loop settles in about 0.4 us at 10 MHz bandwidth (architecture), so the window check runs after a lock that never comes |
-| wake | fixed | 3 cycles | `rstb` rises two cycles after the ring starts, and the hold switch closes once the divider runs |
+| lock | `lock_timeout` | 2048 cycles (8.2 us) | many times the 0.4 us that the loop needs to settle at 10 MHz bandwidth (architecture); the window check runs when it ends without lock |
+| wake | fixed | 4 cycles | `rstb` rises two cycles after the ring starts, and the hold switch closes two cycles later, once the divider runs |
 
 The preset and bias waits are registers, so a circuit that settles faster can be used with shorter waits. The defaults must cover the slow corner.
 
@@ -128,7 +130,7 @@ The trim of all eight outputs took 3203 cycles (12.8 us) in the `startup_16` cas
 
 ## Standby
 
-Setting standby in the running state raises `hold` and stops the ring and the divide-by-2 in the same cycle, with `rstb` low and `pump_en` high. The lock bit and the window flag are cleared, and the codes are kept. Clearing standby restarts the ring, releases `rstb` two cycles later, closes the hold switch on the third cycle and waits for lock. The window check then runs as after the first close and steps the band if the drift asks for it, and the trim is not repeated. With preset on wake, ctrl is preset to vmid for `preset_wait` before the hold switch closes.
+Setting standby in the running state raises `hold` and stops the ring and the divide-by-2 in the same cycle, with `rstb` low and `pump_en` high. The lock bit and the window flag are cleared, and the codes are kept. Clearing standby restarts the ring, releases `rstb` two cycles later, closes the hold switch two cycles after that and waits for lock. The window check then runs as after the first close and steps the band if the drift asks for it, and the trim is not repeated. With preset on wake, ctrl is preset to vmid for `preset_wait` before the hold switch closes.
 
 ## Clock domains
 

@@ -28,6 +28,7 @@ LIST = [
     ("stopped_feedback", ["+case=stopped_feedback"]),
     ("standby", ["+case=standby"]),
     ("relock", ["+case=relock"]),
+    ("standby_step", ["+case=standby_step"]),
     ("duty_offset", ["+case=duty_offset", f"+override={CASES / 'duty_offset.params'}"]),
     ("restart", ["+case=restart"]),
     ("registers", ["+case=registers"]),

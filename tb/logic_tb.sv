@@ -398,21 +398,23 @@ module logic_tb;
     if (value[1:0] != 2'b00) fail("status is writable");
   endtask
 
-  // relock after a drifted standby, as the model bench measures it
-  task automatic relock_case(bit preset_on_wake);
+  // relock after a drifted standby, as the model bench measures it; with a drift large enough to
+  // push ctrl out of the window, the band must step once and the search must not run
+  task automatic relock_case(bit preset_on_wake, real magnitude, bit expect_step);
     bit settled;
-    real start_temperature, step, drift;
+    real start_temperature, drift;
     longint left;
+    logic [3:0] band_before;
     start(16);
     wait_settled(40000, settled);
     if (!settled || !dut.lock) begin
-      $display("relock: no lock before standby");
-      errors++;
+      fail("no lock before standby");
       return;
     end
+    band_before = band;
     start_temperature = model.loop.temperature;
-    // move toward the nearer window end, through the sign of the drift
-    drift = (model.ctrl > vmid) == (model_params::get("drift_per_c") < 0.0) ? 20.0 : -20.0;
+    // toward the nearer window end, through the sign of the drift
+    drift = (model.ctrl > vmid) == (model_params::get("drift_per_c") < 0.0) ? magnitude : -magnitude;
     write_register(REGISTER_CONTROL, preset_on_wake ? 5'b10011 : 5'b00011);
     for (int part = 1; part <= 100; part++) begin
       wait_cycles(2500);
@@ -422,14 +424,18 @@ module logic_tb;
     left = cycles;
     for (int cycle = 0; cycle < 20000; cycle++) begin
       @(posedge clock);
+      if (dut.state == STATE_SEARCH) fail("band search after standby");
       if (dut.lock) begin
         $display("relock_s = %.6e", (cycles - left) * tref);
         $display("relock_band = %0d", band);
+        if (expect_step && band != band_before + 4'd1 && band != band_before - 4'd1)
+          fail($sformatf("band %0d after standby, expected one step from %0d", band, band_before));
+        if (!expect_step && band != band_before)
+          fail($sformatf("band %0d after standby, expected %0d", band, band_before));
         return;
       end
     end
-    $display("relock: no lock within 20000 cycles");
-    errors++;
+    fail("no lock within 20000 cycles of leaving standby");
   endtask
 
   initial begin
@@ -459,8 +465,9 @@ module logic_tb;
     else if (case_name == "duty_offset") duty_offset();
     else if (case_name == "restart") restart();
     else if (case_name == "registers") register_case();
-    else if (case_name == "relock") relock_case(1'b0);
-    else if (case_name == "relock_preset") relock_case(1'b1);
+    else if (case_name == "relock") relock_case(1'b0, 20.0, 1'b0);
+    else if (case_name == "relock_preset") relock_case(1'b1, 20.0, 1'b0);
+    else if (case_name == "standby_step") relock_case(1'b0, 80.0, 1'b1);
     else $fatal(1, "unknown case %s", case_name);
 
     if (model.loop.pump_before_bias != 0) fail("pump enabled before the bias wait ended");

@@ -168,6 +168,7 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 | `stopped_feedback` | lock falls within 200 cycles of the feedback stopping and stays low, and a window reads zero | lock fell after 4 cycles |
 | `standby` | standby entered with the ring stopped and the filter held, codes unchanged, lock again without a search | lock 172 cycles (0.688 us) after leaving |
 | `relock` | 1 ms standby with droop and a 20 C drift toward the nearer window end, lock again | 0.704 us (Icarus), 0.700 us (Verilator) |
+| `standby_step` | as `relock` with an 80 C drift, which moves ctrl out of the window, so one band step and no search | band 10 to 11, lock 1.21 us after leaving |
 | `duty_offset` | comparator offset 15.5 mV and duties from 46.8 to 54.5 %, every code within one code of the crossing | codes 20 11 24 17 13 27 8 21 |
 | `restart` | enable cleared during the search and during the trim, then a start at N = 12 that must lock as in `startup_12` | band 4, ctrl 0.369 V |
 | `registers` | every writable register read back, an invalid N ignored, `nsel` for each N, overrides reaching the outputs, status not writable | pass |

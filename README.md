@@ -32,7 +32,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | Kv/N at both window ends, bands in use | 91 to 102 (tt), 82 to 92 (ss), 103 to 121 (ff) MHz/V | 65 to 130 MHz/V | ring bench | schematic |
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
-| logic bench (`failures`, `cases`, `unknown_outputs`) | 0 failures in 34 cases, 0 unknown outputs | 0, at least 7, 0 | `signoff sim` of the logic bench (`doc/runs/logic.txt`), cases listed in `doc/logic.md` | model |
+| logic bench (`failures`, `cases`, `unknown_outputs`) | 0 failures in 36 cases, 0 unknown outputs | 0, at least 7, 0 | `signoff sim` of the logic bench (`doc/runs/logic.txt`), cases listed in `doc/logic.md` | model |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.

@@ -49,3 +49,20 @@ def test_verdict_reads_only_its_own_case():
         logicsim.verdict("cycles = 12\n", "standby")
     with pytest.raises(RuntimeError):
         logicsim.verdict("case standby: pass\ncase standby: pass\n", "standby")
+
+
+def test_bench_fails_without_its_simulators(tmp_path):
+    import os
+    import subprocess
+    import sys
+    bench = Path(__file__).resolve().parent.parent / "benches" / "logic.py"
+    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(bench)], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not installed" in result.stderr
+    assert "failures = " not in result.stdout
+
+
+def test_a_failed_compile_raises(tmp_path):
+    with pytest.raises(RuntimeError):
+        logicsim.build(["false"], tmp_path, "false.log")

@@ -26,7 +26,7 @@ module logic_tb;
   logic [3:0]  sel;
   logic        chop, dclk;
 
-  real tref, vdd, vlo, vhi, vmid;
+  real tref, vlo, vhi, vmid;
   string case_name;
   int errors;
   bit preset_checked = 1'b0;
@@ -38,7 +38,6 @@ module logic_tb;
   // reference
   initial begin
     tref = model_params::get("tref");
-    vdd = model_params::get("vdd");
     vlo = model_params::get("vlo");
     vhi = model_params::get("vhi");
     vmid = model_params::get("vmid");
@@ -306,7 +305,6 @@ module logic_tb;
     bit settled;
     logic [3:0] band_before;
     logic [39:0] trim_before;
-    longint left;
     int relock_cycles;
     start(16);
     wait_settled(40000, settled);
@@ -320,7 +318,6 @@ module logic_tb;
     wait_cycles(hold_cycles);
     if (band != band_before || trim != trim_before) fail("codes changed in standby");
     write_register(REGISTER_CONTROL, 1);
-    left = cycles;
     relock_cycles = -1;
     for (int cycle = 0; cycle < 5000; cycle++) begin
       @(posedge clock);

@@ -10,6 +10,7 @@ MODEL = [ROOT / "model" / name for name in
          ("model_params.sv", "pfd_model.sv", "loop_model.sv", "duty_model.sv", "pll_model.sv")]
 BENCH = ROOT / "tb" / "logic_tb.sv"
 RESET_BENCH = ROOT / "tb" / "reset_tb.sv"
+TRIM_BENCH = ROOT / "tb" / "trim_tb.sv"
 
 # the model's delays are computed at run time, so Verilator cannot prove them non-zero
 VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
@@ -17,6 +18,7 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
 
 VERDICT = re.compile(r"^case (\S+): (pass|fail)$", re.MULTILINE)
 RELOCK = re.compile(r"^relock_s = (\S+)$", re.MULTILINE)
+CODE = re.compile(r"^code_([0-7]) = (\d+)$", re.MULTILINE)
 
 
 def rtl():
@@ -95,3 +97,36 @@ def relock(params, folder, preset_vmid=False):
     if len(found) != 1:
         raise RuntimeError("relock run printed no relock_s")
     return float(found[0])
+
+
+def trim(decisions, folder):
+    """Trim codes of the eight outputs that the logic's search finds from comparator decisions.
+
+    decisions maps (phase, code, chop) to the comparator's decision, true when it reads the duty as
+    above half, for phase 0 to 7, code 0 to 31 and chop 0 or 1. The search runs in Icarus on
+    rtl/duty_trim.sv and rtl/duty_compare.sv.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for phase in range(8):
+        for code in range(32):
+            for chop in range(2):
+                if (phase, code, chop) not in decisions:
+                    raise RuntimeError(f"no decision for phase {phase} code {code} chop {chop}")
+                value = decisions[(phase, code, chop)]
+                if value not in (True, False):
+                    raise RuntimeError(f"decision for phase {phase} code {code} chop {chop} is not a boolean")
+                lines.append(f"{phase} {code} {chop} {int(value)}")
+    table = folder / "decisions.txt"
+    table.write_text("\n".join(lines) + "\n")
+    target = folder / "trim.vvp"
+    build([require("iverilog"), "-g2012", "-o", str(target), *map(str, [*rtl(), TRIM_BENCH])], folder,
+          "trim_iverilog.log")
+    result = subprocess.run([require("vvp"), "-n", str(target), f"+decisions={table}"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "trim.log").write_text(result.stdout + result.stderr)
+    codes = dict((int(phase), int(code)) for phase, code in CODE.findall(result.stdout))
+    if result.returncode != 0 or sorted(codes) != list(range(8)):
+        raise RuntimeError(f"trim run failed, see {folder / 'trim.log'}")
+    return [codes[phase] for phase in range(8)]

@@ -66,3 +66,32 @@ def test_bench_fails_without_its_simulators(tmp_path):
 def test_a_failed_compile_raises(tmp_path):
     with pytest.raises(RuntimeError):
         logicsim.build(["false"], tmp_path, "false.log")
+
+
+def decisions_for(duties, offset, step=-0.004, vdd=0.7):
+    table = {}
+    for phase, duty in enumerate(duties):
+        for code in range(32):
+            for chop in range(2):
+                plus = (duty + step * (code - 16)) * vdd
+                table[(phase, code, chop)] = plus - vdd / 2 + (-offset if chop else offset) > 0
+    return table
+
+
+def test_trim_cancels_the_comparator_offset(tmp_path):
+    duties = [0.514, 0.478, 0.531, 0.502, 0.489, 0.545, 0.468, 0.520]
+    for offset in (0.015, -0.015):
+        codes = logicsim.trim(decisions_for(duties, offset), tmp_path / str(offset))
+        for duty, code in zip(duties, codes):
+            assert abs(code - (16 + (duty - 0.5) / 0.004)) < 1.0
+
+
+def test_trim_refuses_a_missing_or_garbled_decision(tmp_path):
+    table = decisions_for([0.5] * 8, 0.0)
+    del table[(3, 17, 1)]
+    with pytest.raises(RuntimeError):
+        logicsim.trim(table, tmp_path / "missing")
+    table = decisions_for([0.5] * 8, 0.0)
+    table[(0, 0, 0)] = 2
+    with pytest.raises(RuntimeError):
+        logicsim.trim(table, tmp_path / "garbled")

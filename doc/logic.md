@@ -177,4 +177,6 @@ The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds 
 
 `lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters it returned 0.704 us, and 3.39 us with the preset to vmid on wake, which is mostly the 2.56 us preset wait.
 
+`trim(decisions, folder)` in the same file runs the trim of `rtl/` in Icarus on a table of comparator decisions for every phase, code and chop state, as measured on transistors, and returns the eight codes (`tb/trim_tb.sv`). With duties from 46.8 to 54.5 %, a step of -0.4 % a code and an offset of 15 mV of either sign, every code came within one code of its crossing (`tests/test_logicsim.py`).
+
 `tests/cases/lock-without-wide.patch` is a deliberate test bug that drops `wide` from the lock detector, and the configuration lists it as a fault that `logic_bench` must catch. The bench on a copy with it applied (before the restart case was added) printed `failures = 6`: `frequency_05`, `frequency_1` and `phase_500ps` in both simulators. `stopped_feedback` still passed there, its lock falling after 34 cycles on the zero count alone. The fault has not been run through `signoff run`.

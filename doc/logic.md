@@ -153,7 +153,7 @@ The pump is stepped in 20 ps while it drives the filter, and the oscillator in s
 
 `make model` and the bench `logic` of `signoff/lugsail.toml` run `benches/logic.py`. It compiles `tb/logic_tb.sv` with the model and `rtl/` in Verilator and in Icarus, runs every case in both, runs the reset test in Icarus, and prints `failures`, `cases`, `unknown_outputs` and `cpu_minutes`. A case that fails stays in the list and is printed as a miss. A missing simulator, a failed compile or a case with no verdict fails the bench. Every wait in a case is bounded by a cycle count, and every case ends with a fail at 320000 cycles. The bench runs two simulations at a time.
 
-The last run, `signoff sim signoff/lugsail.toml logic`, is recorded in `doc/runs/logic.txt`: no failure in 36 cases (18 in each simulator), no unknown output, 2.56 CPU minutes. Its figures below come from the model and the logic, not from transistors.
+The last run, `signoff sim signoff/lugsail.toml logic`, is recorded in `doc/runs/logic.txt`: no failure in 36 cases (18 in each simulator), no unknown output, 2.67 CPU minutes. Its figures below come from the model and the logic, not from transistors.
 
 These checks run in every case: `rstb` low while the ring is stopped, `pump_en` and `hold` high in standby, no lock with `hold` or the failure flag set, ctrl within 1 mV of vmid at the first count of the search, and the pump never enabled before the bias is ready.
 

@@ -74,3 +74,8 @@ budget-symmetry: $(VENV)/ready
 	  signoff sim benches/budget.toml symmetry --corner tt && \
 	  echo "printed by benches/budget.py:" && cat build/signoff/budget.sim.symmetry/spec/symmetry/tt/command.log; } \
 	  | tee doc/runs/budget-symmetry-tt.txt
+
+# logic around the real-number model, in Verilator and Icarus
+.PHONY: model
+model: $(VENV)/ready
+	$(VENV)/bin/python benches/logic.py

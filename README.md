@@ -33,6 +33,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tt (`jitter_ps`) | 2.30 ps, of which the ring and its tail 2.15 ps | 4.0 ps | `make budget` (`doc/runs/budget-tt.txt`, `doc/budget.md`) | estimate from schematic .noise and impulse sensitivity, with an assumed reference and budgeted dividers |
+| logic bench (`failures`, `cases`, `unknown_outputs`) | 0 failures in 36 cases, 0 unknown outputs | 0, at least 7, 0 | `signoff sim` of the logic bench (`doc/runs/logic.txt`), cases listed in `doc/logic.md` | model |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -63,6 +64,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |
 | `make budget-symmetry` | the same estimate with the kicks into p3 |
+| `make model` | the logic around the real-number model in Verilator and Icarus, with the reset test (`doc/logic.md`) |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 
@@ -79,5 +81,8 @@ The short run is also judged against a free run with the pump disabled, started 
 | `analog/` | one subcircuit a block, and `pll_core.sp`, the analog top that the benches include |
 | `benches/` | command benches for `signoff`, the behavioural stand-in of oscillator and dividers, and the designers' block decks under `design/` |
 | `lugsail/` | deck writing, the ngspice runner and the measurements, with their tests in `tests/` |
+| `rtl/` | the control logic, one module a file, top `lugsail_logic` |
+| `model/` | the real-number model of the analog blocks in SystemVerilog |
+| `tb/` | the self-checking logic bench and the reset test |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, failures met on the way, attempts at missed limits, recorded runs |

@@ -52,3 +52,13 @@ pending:
 
 clean:
 	rm -rf build $(VENV)
+
+# a copy whose div678 has lost its self-correction, which must miss div678_starts
+.PHONY: div678-plain
+div678-plain: $(VENV)/ready
+	rm -rf build/div678-plain && mkdir -p build/div678-plain
+	git archive HEAD | tar -x -C build/div678-plain
+	patch -d build/div678-plain -p1 < tests/cases/div678-plain.patch
+	ln -s $(CURDIR)/$(VENV) build/div678-plain/$(VENV)
+	cd build/div678-plain && signoff sim $(CONFIG) div678 --corner $(CORNER) | tee $(CURDIR)/doc/runs/div678-plain-$(CORNER).txt || true
+	grep -Eq '^row div678_starts, (missed|not measured)' doc/runs/div678-plain-$(CORNER).txt

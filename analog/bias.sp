@@ -6,11 +6,11 @@ Nen_inv_n en_b en vss vss nmos_lvt l=20n nfin=1
 * divider switch, 16 fins: its 0.4 kohm is taken out of the top resistor
 Ndivider_on top en_b vdd vdd pmos_lvt l=20n nfin=16
 rdivider_hi top vhi {19.6k*rscale}
-rdivider_mid_hi vhi vmid {8k*rscale}
-rdivider_mid_lo vmid vlo {8k*rscale}
+rdivider_mid_hi vhi mid {8k*rscale}
+rdivider_mid_lo mid vlo {8k*rscale}
 rdivider_lo vlo vss {20k*rscale}
 
-* current set by one resistor, 13 uA at vmid
+* current set by one resistor, 13 uA at mid
 rset set vss {26.5k*rscale}
 
 * reference and output, 2 x 2 fins at 40 nm: 13 uA each, separate devices
@@ -19,21 +19,31 @@ Nref_2 set gate vdd vdd pmos_lvt l=40n nfin=2
 Nout_1 ibias gate vdd vdd pmos_lvt l=40n nfin=2
 Nout_2 ibias gate vdd vdd pmos_lvt l=40n nfin=2
 
-* amplifier, 2 fins at 40 nm: holds set at vmid
+* amplifier, 2 fins at 40 nm: holds set at mid
 Npair_set mirror set tail vss nmos_lvt l=40n nfin=2
-Npair_mid gate vmid tail vss nmos_lvt l=40n nfin=2
+Npair_mid gate mid tail vss nmos_lvt l=40n nfin=2
 Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=1
 Nload_gate gate mirror vdd vdd pmos_lvt l=40n nfin=1
-* tail from vmid, 2 fins at 40 nm: settles the gate within 20 ns at ss, off with the divider
-Ntail tail vmid vss vss nmos_lvt l=40n nfin=2
+* tail from mid, 2 fins at 40 nm: settles the gate within 20 ns at ss, off with the divider
+Ntail tail mid vss vss nmos_lvt l=40n nfin=2
 cgate gate vdd {0.25p*cscale} $ dominant pole, far below the set node's
 * holds the mirror off when disabled, 1 fin
 Ngate_off gate en vdd vdd pmos_lvt l=20n nfin=1
 
+* preset buffer
+* The preset hangs the discharged filter on vmid. A follower drives it, so the divider node that sets the
+* current never sees that load. Off with the divider, like the amplifier.
+Nbuf_tail buf_tail mid vss vss nmos_lvt l=40n nfin=16 $ 16 fins: 28 to 60 ua over the corners, slews 10.5 pf by 0.35 v in about 100 ns
+Nbuf_in buf_mirror mid buf_tail vss nmos_lvt l=40n nfin=16 $ 16 fins: weak inversion keeps the tail out of triode
+Nbuf_out vmid vmid buf_tail vss nmos_lvt l=40n nfin=16 $ 16 fins: matches the input
+Nbuf_load_mirror buf_mirror buf_mirror vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: drain near 0.35 v, as the output
+Nbuf_load_out vmid buf_mirror vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: matches the mirror
+cbuf vmid vss {0.25p*cscale} $ dominant pole while the preset switch is open
+
 * start-up
 * set has a state with no current in which the amplifier slews the gate with its small tail for
 * over 100 ns. kick rises while set is below about 0.27 v and pulls the gate down until the current flows.
-Nkick_sense kick set vss vss nmos_lvt l=20n nfin=2 $ 2 fins: trips near 0.27 v, 80 mv under vmid
+Nkick_sense kick set vss vss nmos_lvt l=20n nfin=2 $ 2 fins: trips near 0.27 v, 80 mv under mid
 Nkick_load_1 kick set kick_stack vdd pmos_lvt l=40n nfin=1 $ stacked weak load: 1.2 ua once started
 Nkick_load_2 kick_stack set vdd vdd pmos_lvt l=40n nfin=1 $ stacked weak load: 1.2 ua once started
 Nkick gate kick kick_en vss nmos_lvt l=20n nfin=2 $ 2 fins: gate down by 0.3 v in a few ns
@@ -44,9 +54,12 @@ cw_en_b en_b vss {cwire}
 cw_top top vss {cwire}
 cw_set set vss {cwire}
 cw_gate gate vss {cwire}
+cw_mid mid vss {cwire}
 cw_mirror mirror vss {cwire}
 cw_tail tail vss {cwire}
 cw_kick kick vss {cwire}
 cw_kick_stack kick_stack vss {cwire}
 cw_kick_en kick_en vss {cwire}
+cw_buf_tail buf_tail vss {cwire}
+cw_buf_mirror buf_mirror vss {cwire}
 .ends

@@ -1,5 +1,6 @@
 .subckt cp up upb dn dnb en hold ibias out held vdd vss
 * enable and hold inverters, 1 fin: static logic
+* en only steers the currents, so bias, replica amplifier and keeper stay live while it is low
 Nen_inv_p en_b en vdd vdd pmos_lvt l=20n nfin=1
 Nen_inv_n en_b en vss vss nmos_lvt l=20n nfin=1
 Nhold_inv_p hold_b hold vdd vdd pmos_lvt l=20n nfin=1
@@ -8,8 +9,6 @@ Nhold_inv_n hold_b hold vss vss nmos_lvt l=20n nfin=1
 * bias diode, 2 x 2 fins at 40 nm: 13 uA in, 1:4 to the sink
 Nbias_1 ibias ibias vss vss nmos_lvt l=40n nfin=2
 Nbias_2 ibias ibias vss vss nmos_lvt l=40n nfin=2
-* pulls the bias line low when disabled, 1 fin
-Nbias_off ibias en_b vss vss nmos_lvt l=20n nfin=1
 
 * sink, 8 x 2 fins at 40 nm: 50 uA, separate devices for matching
 Nsink_1 sink ibias vss vss nmos_lvt l=40n nfin=2
@@ -31,23 +30,31 @@ Nsource_6 source vbp vdd vdd pmos_lvt l=40n nfin=4
 Nsource_7 source vbp vdd vdd pmos_lvt l=40n nfin=4
 Nsource_8 source vbp vdd vdd pmos_lvt l=40n nfin=4
 
-* steering gates, 2 fins: hold sends both currents to out
+* steering gates, 2 fins: hold sends both currents to out, en low sends both to the dummy
 Nup_on_p1 up_on up vdd_stack_up vdd pmos_lvt l=20n nfin=2
 Nup_on_p2 vdd_stack_up hold vdd vdd pmos_lvt l=20n nfin=2
-Nup_on_n1 up_on up vss vss nmos_lvt l=20n nfin=2
+Nup_on_p3 up_on en vdd_stack_up vdd pmos_lvt l=20n nfin=2
+Nup_on_n1 up_on up up_on_stack vss nmos_lvt l=20n nfin=2
 Nup_on_n2 up_on hold vss vss nmos_lvt l=20n nfin=2
-Nup_off_p1 up_off upb vdd vdd pmos_lvt l=20n nfin=2
+Nup_on_n3 up_on_stack en vss vss nmos_lvt l=20n nfin=2
+Nup_off_p1 up_off upb up_off_pstack vdd pmos_lvt l=20n nfin=2
 Nup_off_p2 up_off hold_b vdd vdd pmos_lvt l=20n nfin=2
+Nup_off_p3 up_off_pstack en_b vdd vdd pmos_lvt l=20n nfin=2
 Nup_off_n1 up_off upb up_off_stack vss nmos_lvt l=20n nfin=2
 Nup_off_n2 up_off_stack hold_b vss vss nmos_lvt l=20n nfin=2
-Ndn_on_p1 dn_on dnb vdd vdd pmos_lvt l=20n nfin=2
+Nup_off_n3 up_off en_b up_off_stack vss nmos_lvt l=20n nfin=2
+Ndn_on_p1 dn_on dnb dn_on_pstack vdd pmos_lvt l=20n nfin=2
 Ndn_on_p2 dn_on hold_b vdd vdd pmos_lvt l=20n nfin=2
+Ndn_on_p3 dn_on_pstack en_b vdd vdd pmos_lvt l=20n nfin=2
 Ndn_on_n1 dn_on dnb dn_on_stack vss nmos_lvt l=20n nfin=2
 Ndn_on_n2 dn_on_stack hold_b vss vss nmos_lvt l=20n nfin=2
+Ndn_on_n3 dn_on en_b dn_on_stack vss nmos_lvt l=20n nfin=2
 Ndn_off_p1 dn_off dn vdd_stack_dn vdd pmos_lvt l=20n nfin=2
 Ndn_off_p2 vdd_stack_dn hold vdd vdd pmos_lvt l=20n nfin=2
-Ndn_off_n1 dn_off dn vss vss nmos_lvt l=20n nfin=2
+Ndn_off_p3 dn_off en vdd_stack_dn vdd pmos_lvt l=20n nfin=2
+Ndn_off_n1 dn_off dn dn_off_stack vss nmos_lvt l=20n nfin=2
 Ndn_off_n2 dn_off hold vss vss nmos_lvt l=20n nfin=2
+Ndn_off_n3 dn_off_stack en vss vss nmos_lvt l=20n nfin=2
 
 * steering switches, 24 and 8 fins: about 50 mV drop at 50 uA with 0.45 V of drive
 Nswitch_up_out out up_on source vdd pmos_lvt l=20n nfin=24
@@ -92,8 +99,6 @@ Nload_out vbp mirror vdd vdd pmos_lvt l=40n nfin=4
 * compensation: zero at 8 mhz, below the 16 mhz crossing in use
 rzero vbp zero {20k*rscale}
 czero zero vdd {1p*cscale}
-* holds the source off when disabled, 1 fin
-Nsource_off vbp en vdd vdd pmos_lvt l=20n nfin=1
 
 * wire load
 cw_en_b en_b vss {cwire}
@@ -108,6 +113,10 @@ cw_dn_on dn_on vss {cwire}
 cw_dn_off dn_off vss {cwire}
 cw_up_off_stack up_off_stack vss {cwire}
 cw_dn_on_stack dn_on_stack vss {cwire}
+cw_up_on_stack up_on_stack vss {cwire}
+cw_dn_off_stack dn_off_stack vss {cwire}
+cw_up_off_pstack up_off_pstack vss {cwire}
+cw_dn_on_pstack dn_on_pstack vss {cwire}
 cw_dummy dummy vss {cwire}
 cw_tail_a_gate tail_a_gate vss {cwire}
 cw_tail_b_gate tail_b_gate vss {cwire}

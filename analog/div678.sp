@@ -71,14 +71,38 @@ Nnsa six nsel0 vss vss nmos_lvt l=40n nfin=1 $ 1 fin: static select
 Nnsb six nsel1 vss vss nmos_lvt l=40n nfin=1 $ 1 fin: static select
 
 * johnson feedback
+* next = !(correct | (fb | six) & (q3 | nsel1)), so divide by 8 takes !fb, 7 takes !(q3 & fb) and 6 takes !q3
 Nnfa next fb feedback_down vss nmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
 Nnfb next six feedback_down vss nmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
 Nnfc feedback_down q3 vss vss nmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
 Nnfd feedback_down nsel1 vss vss nmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
-Npfa feedback_up4 fb vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
+Nnfe next correct vss vss nmos_lvt l=40n nfin=1 $ 1 fin: only acts outside the counting cycle
+Npfe feedback_top correct vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: third device in the pull-up stack
+Npfa feedback_up4 fb feedback_top vdd pmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
 Npfb next six feedback_up4 vdd pmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
-Npfc feedback_up3 q3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
+Npfc feedback_up3 q3 feedback_top vdd pmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
 Npfd next nsel1 feedback_up3 vdd pmos_lvt l=40n nfin=1 $ 1 fin: one gate in the loop
+
+* self-correction
+* correct = q3 & !q2 at divide by 8 and q2 & !q1 at divide by 6, low at divide by 7. Neither term is
+* high in a counting state whose next bit is 1, and each one breaks the ratio's second loop.
+Nnsel1_inv_n nsel1_b nsel1 vss vss nmos_lvt l=40n nfin=1 $ 1 fin: static select
+Npsel1_inv_p nsel1_b nsel1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin: static select
+Nnsix_inv_n six_b six vss vss nmos_lvt l=40n nfin=1 $ 1 fin: static select
+Npsix_inv_p six_b six vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin: static select
+* one fin throughout: off the counting path
+Nnca correct nsel1_b correct_down vss nmos_lvt l=40n nfin=1
+Nncb correct qbar3 correct_down vss nmos_lvt l=40n nfin=1
+Nncc correct q2 correct_down vss nmos_lvt l=40n nfin=1
+Nncd correct_down six_b vss vss nmos_lvt l=40n nfin=1
+Nnce correct_down qbar2 vss vss nmos_lvt l=40n nfin=1
+Nncf correct_down q1 vss vss nmos_lvt l=40n nfin=1
+Npca correct_up8a nsel1_b vdd vdd pmos_lvt l=40n nfin=1
+Npcb correct_up8b qbar3 correct_up8a vdd pmos_lvt l=40n nfin=1
+Npcc correct q2 correct_up8b vdd pmos_lvt l=40n nfin=1
+Npcd correct_up6a six_b vdd vdd pmos_lvt l=40n nfin=1
+Npce correct_up6b qbar2 correct_up6a vdd pmos_lvt l=40n nfin=1
+Npcf correct q1 correct_up6b vdd pmos_lvt l=40n nfin=1
 
 cw_latch_up1 latch_up1 vss {cwire}
 cw_next next vss {cwire}
@@ -117,4 +141,13 @@ cw_six six vss {cwire}
 cw_feedback_down feedback_down vss {cwire}
 cw_feedback_up4 feedback_up4 vss {cwire}
 cw_feedback_up3 feedback_up3 vss {cwire}
+cw_feedback_top feedback_top vss {cwire}
+cw_nsel1_b nsel1_b vss {cwire}
+cw_six_b six_b vss {cwire}
+cw_correct correct vss {cwire}
+cw_correct_down correct_down vss {cwire}
+cw_correct_up8a correct_up8a vss {cwire}
+cw_correct_up8b correct_up8b vss {cwire}
+cw_correct_up6a correct_up6a vss {cwire}
+cw_correct_up6b correct_up6b vss {cwire}
 .ends

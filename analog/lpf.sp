@@ -7,6 +7,9 @@ c2 ctrl vss {0.5p*cscale}
 
 * preset switch, 16 fins: about 2 kohm with 0.35 v of drive
 Npreset ctrl preset vmid vss nmos_lvt l=20n nfin=16
+* preset path to c1, 8 fins: bypasses r, and the hold switch, whose gate drive is only v(held) and so
+* near zero on a discharged filter. Its gate leaks c1 in standby, 1 pa a fin at ss, so it is kept small.
+Nbypass ctrl preset held vss nmos_lvt l=20n nfin=8
 
 * wire load
 cw_series series vss {cwire}

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lugsail import decks, measure, netlist, spice  # noqa: E402
+
+RATIOS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
+TAP_PERIOD = 250e-12
+RELEASE = 0.3e-9
+CYCLES = 4
+# at 3 ps some chains stopped with a time step too small, and at ff a few do at 2 ps; those run again at 1 ps
+TMAX = 2e-12
+RETRY_TMAX = 1e-12
+STATE_BITS = ("q1", "q2", "q3", "fb")
+
+
+def clock():
+    """The 4 GHz tap clock, low at the start, with tanh edges of about 20 ps that set no breakpoints."""
+    sharp = TAP_PERIOD / (3.14159265 * decks.EDGE)
+    start = TAP_PERIOD / 4
+    return f"bclock clock 0 v={{vdd*0.5*(1+tanh({sharp:.4g}*sin(6.283185307*(time-{start:.6e})/{TAP_PERIOD:.6e})))}}"
+
+
+def state_levels(state):
+    """Bits of a start state in the order q1, q2, q3, fb (q1 is the first flip-flop, fb the last)."""
+    if not 0 <= state < 16:
+        raise measure.MeasureError(f"no state {state} in a 4-bit counter")
+    return decks.bits(state, 4)
+
+
+def copy(state, vdd):
+    """One divider chain: tap buffer from a 1 kohm source, div2, div678 from the given state, detector input."""
+    k = f"s{state}"
+    lines = [
+        f"rclock_{k} clock tapin_{k} 1k",
+        # the source resistance and one gate alone make a node of under a femtosecond, which stopped runs
+        f"cclock_{k} tapin_{k} 0 5f",
+        f"Ntap_n_{k} tap_{k} tapin_{k} 0 0 nmos_lvt l=20n nfin=2",
+        f"Ntap_p_{k} tap_{k} tapin_{k} vdd vdd pmos_lvt l=20n nfin=2",
+        f"xdiv2_{k} tap_{k} en half_{k} halfb_{k} vdd 0 div2",
+        f"xdiv678_{k} half_{k} nsel0 nsel1 hi fb_{k} vdd 0 div678",
+        f"Nload_n_{k} pd_{k} fb_{k} 0 0 nmos_lvt l=20n nfin=2",
+        f"Nload_p_{k} pd_{k} fb_{k} vdd vdd pmos_lvt l=20n nfin=2",
+    ]
+    # the state sits on the flip-flops' dynamic qbar nodes, which float while the clock is low, and the
+    # run starts from initial conditions because that floating node gives no operating point; precharge
+    # starts high, as the low clock holds it, so the output stage cannot disturb qbar in the first steps
+    values = [f"v(tap_{k})={vdd:g}"]
+    values += [f"v(xdiv678_{k}.precharge{stage})={vdd:g}" for stage in range(1, 5)]
+    for bit, level in zip(STATE_BITS, state_levels(state)):
+        qbar = {"q1": "qbar1", "q2": "qbar2", "q3": "qbar3", "fb": "qbar4"}[bit]
+        node = f"fb_{k}" if bit == "fb" else f"xdiv678_{k}.{bit}"
+        values.append(f"v({node})={vdd * level:g}")
+        values.append(f"v(xdiv678_{k}.{qbar})={vdd * (1 - level):g}")
+    lines.append(".ic " + " ".join(values))
+    return lines
+
+
+def stop_time(ratio):
+    """Release, CYCLES output cycles and two clocks of margin."""
+    return RELEASE + (CYCLES * ratio + 2) * 2 * TAP_PERIOD
+
+
+def run(folder, ratio, state, vdd, tmax=TMAX):
+    """One chain from one state. Chains run one to a deck, because a deck of sixteen took twice their
+    summed time per step."""
+    nsel0, nsel1 = RATIOS[ratio]
+    body = [
+        decks.SHUNT,
+        ".option method=trap",
+        "vdd vdd 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        f".ic v(vdd)={vdd:g} v(hi)={vdd:g} v(en)=0",
+        f"vnsel0 nsel0 0 {decks.level(nsel0)}",
+        f"vnsel1 nsel1 0 {decks.level(nsel1)}",
+        clock(),
+        # div2 starts stopped, which holds the clock of div678 low; a source resistance on this static
+        # line stopped runs with a time step too small at the node
+        decks.step("enable", "en", RELEASE),
+        *copy(state, vdd),
+    ]
+    stop = stop_time(ratio)
+    name = f"div678_{ratio}_{state}" + ("" if tmax == TMAX else "_fine")
+    wave = spice.run_transient("\n".join(body), folder, name, stop, tmax, 4 * stop / tmax,
+                               [f"v(half_s{state})", f"v(fb_s{state})"])
+    return wave, name
+
+
+def run_or_retry(folder, ratio, state, vdd, logs):
+    """run, and once more at the finer step when the first stops with a time step too small."""
+    first = Path(folder) / f"div678_{ratio}_{state}.log"
+    try:
+        wave, name = run(folder, ratio, state, vdd)
+    except spice.SimulationError:
+        if not first.is_file() or "Timestep too small" not in first.read_text():
+            raise
+        logs.append(first)
+        wave, name = run(folder, ratio, state, vdd, RETRY_TMAX)
+    logs.append(folder / f"{name}.log")
+    return wave
+
+
+def right_within(clock_rises, fb_falls, ratio, deadline, intervals=2):
+    """True when the last intervals between feedback falling edges each hold exactly ratio clock rises,
+    and the last fall comes after deadline, so the count is still running. A chain that stops or counts
+    wrong is not right."""
+    clock_rises = np.sort(np.asarray(clock_rises, dtype=float))
+    fb_falls = np.asarray(fb_falls, dtype=float)
+    if np.any(np.diff(fb_falls) <= 0):
+        raise measure.MeasureError("feedback edges must rise strictly")
+    if ratio not in RATIOS:
+        raise measure.MeasureError(f"no ratio {ratio}")
+    if fb_falls.size < intervals + 1 or fb_falls[-1] <= deadline:
+        return False
+    counts = measure.edges_between(clock_rises, fb_falls[-intervals - 1:])
+    return bool(np.all(counts == ratio))
+
+
+def cpu_seconds(logs):
+    """ngspice CPU seconds summed over the logs of the runs."""
+    total = 0.0
+    for log in logs:
+        text = Path(log).read_text()
+        found = [line.split("=")[1] for line in text.splitlines() if line.startswith("Total analysis time")]
+        if not found:
+            raise measure.MeasureError(f"{log}: no analysis time")
+        total += float(found[-1])
+    return total
+
+
+def main():
+    started = time.process_time()
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    vdd = spice.corner_value("vdd")
+    wrong = []
+    logs = []
+    for ratio in RATIOS:
+        deadline = RELEASE + (CYCLES - 1) * ratio * 2 * TAP_PERIOD
+        for state in range(16):
+            wave = run_or_retry(folder, ratio, state, vdd, logs)
+            rises = measure.crossings(wave["time"], wave[f"v(half_s{state})"], vdd / 2, "rise")
+            falls = measure.crossings(wave["time"], wave[f"v(fb_s{state})"], vdd / 2, "fall")
+            if not right_within(rises, falls, ratio, deadline):
+                wrong.append((state, ratio))
+    for state, ratio in wrong:
+        bits = " ".join(str(bit) for bit in state_levels(state))
+        print(f"wrong start: q1 q2 q3 fb = {bits}, divide by {ratio}", file=sys.stderr)
+    print(f"wrong_starts = {len(wrong)}")
+    print(f"cpu_minutes = {(cpu_seconds(logs) + time.process_time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
+        print(f"div678 bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lugsail import decks, measure, spice  # noqa: E402
+
+WINDOW = (0.25, 0.45)
+MIDDLE = 0.35
+LEVELS = np.round(np.arange(0.05, 0.651, 0.05), 3)
+COMPLIANCE_SHARE = 0.10
+MATCH_SHARE = 0.05
+WIDTH = 0.5e-9
+SPACING = 2e-9
+# the pulse current is read in the middle of each 500 ps pulse, clear of the switching edges
+READ = (0.15e-9, 0.45e-9)
+TMAX = 2e-12
+ENABLE = 1e-9
+ENABLE_PULSES = 12
+PRESET = 1e-9
+PRESET_STOP = 1.5e-6
+PRESET_TOLERANCE = 1e-3
+PRESET_STEP = 0.2e-9
+C1 = 10e-12
+
+
+def logic_source(name, node, transitions, vdd, start_high=True, impedance=1e3):
+    """A detector input through a source impedance, stepping at each (time, level) with tanh edges."""
+    times = [0.0] + [at for at, _ in transitions]
+    values = [vdd if start_high else 0.0] + [vdd * level for _, level in transitions]
+    return "\n".join([
+        decks.staircase(name, f"{node}_source", times, values),
+        f"r{name} {node}_source {node} {impedance:g}",
+        f"c{name} {node} 0 10f",
+    ])
+
+
+def pulses(events):
+    """Reference and feedback edges for a list of (kind, time) pulses, kind 'up' or 'dn'.
+
+    The detector acts on falling edges, so an UP pulse is the reference falling WIDTH ahead of
+    the feedback, and a DN pulse the other way round. Both inputs rise again half a spacing later."""
+    ref, fb = [], []
+    for kind, at in events:
+        if kind not in ("up", "dn"):
+            raise measure.MeasureError(f"no pulse kind {kind!r}")
+        first, second = (ref, fb) if kind == "up" else (fb, ref)
+        first.append((at, 0))
+        second.append((at + WIDTH, 0))
+        ref.append((at + SPACING / 2, 1))
+        fb.append((at + SPACING / 2, 1))
+    ref.sort()
+    fb.sort()
+    return ref, fb
+
+
+def mean_between(t, value, start, stop):
+    """Mean of a sampled wave over [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the wave")
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(tt, t, value), tt)) / (stop - start)
+
+
+def pulse_currents(t, current, events):
+    """Current of each pulse, positive for both kinds: the source current into out for UP and the
+    sink current out of it for DN. current is that of the forcing source at out (positive into out
+    from the pump). A pulse of the wrong sign means swapped steering and fails."""
+    values = []
+    for kind, at in events:
+        value = mean_between(t, current, at + READ[0], at + READ[1])
+        value = value if kind == "up" else -value
+        if value <= 0:
+            raise measure.MeasureError(f"{kind} pulse at {at:.4g} s gave {value:.3g} A, of the wrong sign")
+        values.append(value)
+    return values
+
+
+def mismatch_pct(up, dn):
+    """Largest |UP - DN| against their mean, in percent, over matched lists."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.size == 0 or up.shape != dn.shape or np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError("mismatch needs equal lists of positive currents")
+    return float(np.max(np.abs(up - dn) / (0.5 * (up + dn)))) * 100
+
+
+def compliance(levels, up, dn, middle=MIDDLE, share=COMPLIANCE_SHARE):
+    """Range of out around middle in which both currents stay within share of their value at middle.
+
+    Each end is interpolated between the last level inside and the first outside; a sweep that ends
+    inside gives its own end, so the range is never stated wider than was run."""
+    levels = np.asarray(levels, dtype=float)
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if levels.size < 3 or levels.shape != up.shape or levels.shape != dn.shape or np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("compliance needs rising levels and a current for each")
+    hits = np.nonzero(np.isclose(levels, middle))[0]
+    if hits.size != 1:
+        raise measure.MeasureError(f"the sweep has no level at {middle} V")
+    centre = hits[0]
+    error = np.maximum(np.abs(up / up[centre] - 1), np.abs(dn / dn[centre] - 1))
+
+    def edge(direction):
+        index = centre
+        while 0 <= index + direction < levels.size and error[index + direction] <= share:
+            index += direction
+        outside = index + direction
+        if not 0 <= outside < levels.size:
+            return float(levels[index])
+        fraction = (share - error[index]) / (error[outside] - error[index])
+        return float(levels[index] + fraction * (levels[outside] - levels[index]))
+
+    return edge(-1), edge(1)
+
+
+def enable_time(starts, up, dn, enable, share=MATCH_SHARE):
+    """Time from enable to the start of the first UP and DN pair after which every pair matches within
+    share of its mean. None when the last pair still misses."""
+    starts = np.asarray(starts, dtype=float)
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if starts.size == 0 or starts.shape != up.shape or starts.shape != dn.shape or np.any(np.diff(starts) <= 0):
+        raise measure.MeasureError("enable needs rising pair starts and a current pair for each")
+    if np.any(starts < enable):
+        raise measure.MeasureError("a pair starts before the enable")
+    matched = np.abs(up - dn) <= share * 0.5 * (up + dn)
+    if not matched[-1]:
+        return None
+    misses = np.nonzero(~matched)[0]
+    first = 0 if misses.size == 0 else misses[-1] + 1
+    return float(starts[first] - enable)
+
+
+def cpu_seconds(logs):
+    """ngspice CPU seconds summed over the logs of the runs."""
+    total = 0.0
+    for log in logs:
+        found = [line.split("=")[1] for line in Path(log).read_text().splitlines()
+                 if line.startswith("Total analysis time")]
+        if not found:
+            raise measure.MeasureError(f"{log}: no analysis time")
+        total += float(found[-1])
+    return total
+
+
+def pump(out="out", en="hi", hold="lo", preset="lo", held="held"):
+    """Bias, detector, pump and filter as they are joined in the core."""
+    return [
+        "xbias hi ibias vmid vlo vhi vdd 0 bias",
+        "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
+        f"xcp up upb dn dnb {en} {hold} ibias {out} {held} vdd 0 cp",
+        f"xlpf {out} {held} {hold} {preset} vmid 0 lpf",
+    ]
+
+
+def ring_load(ctrl="out"):
+    """The ring's load on ctrl: its tail resistor and the two tail devices that ctrl drives, as in
+    analog/ring.sp. The stages are left out, because the whole stopped ring made each step of the preset
+    run 90 ms and stopped it with a time step too small, and no stage device has a terminal on ctrl."""
+    return [
+        "rring_tail ring_tail 0 {2.8k*rscale}",
+        f"Nring_ctrl ring_tail {ctrl} 0 0 nmos_lvt l=50n nfin=5",
+        f"Nring_lift ring_tail {ctrl} vdd vdd pmos_lvt l=60n nfin=3",
+        "cring_tail ring_tail 0 {cwire}",
+    ]
+
+
+def supplies(vdd, method="trap"):
+    return [decks.SHUNT, f".option method={method}", "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0"]
+
+
+def detector_idle():
+    nodes = {"up_q": 0, "dn_q": 0, "up_qb": "{vdd}", "dn_qb": "{vdd}"}
+    return ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in nodes.items())
+
+
+def pulse_run(folder, name, vdd, level, events, stop, extra=(), method="trap"):
+    ref, fb = pulses(events)
+    body = supplies(vdd, method) + [
+        logic_source("ref", "ref", ref, vdd),
+        logic_source("fb", "fb", fb, vdd),
+        *pump(en="en"),
+        f"vout out 0 {level:.4f}",
+        detector_idle(),
+        *extra,
+    ]
+    return spice.run_transient("\n".join(body), folder, name, stop, TMAX, 4 * stop / TMAX,
+                               ["i(vout)", "v(ref)", "v(fb)"], uic=False)
+
+
+def sweep(folder, vdd):
+    """UP and DN pulse currents with out held at each level."""
+    events = [("up", 1e-9), ("dn", 1e-9 + SPACING)]
+    stop = events[-1][1] + 0.8 * SPACING
+    up, dn = [], []
+    for index, level in enumerate(LEVELS):
+        wave = pulse_run(folder, f"pump_level_{index}", vdd, level, events, stop, ["ven en 0 {vdd}"])
+        first, second = pulse_currents(wave["time"], wave["i(vout)"], events)
+        up.append(first)
+        dn.append(second)
+    return np.array(up), np.array(dn)
+
+
+def enable_case(folder, vdd):
+    """The pump enabled at ENABLE with out at the middle of the window, then UP and DN pulses in turn.
+
+    Gear integration, because with trap the run at ff stopped at the third pulse with a time step too
+    small at the reference input."""
+    events = [("up" if index % 2 == 0 else "dn", ENABLE + 0.5e-9 + index * SPACING) for index in range(ENABLE_PULSES)]
+    stop = events[-1][1] + 0.8 * SPACING
+    wave = pulse_run(folder, "pump_enable", vdd, MIDDLE, events, stop, [decks.step("en", "en", ENABLE)], "gear")
+    currents = pulse_currents(wave["time"], wave["i(vout)"], events)
+    starts = [at for kind, at in events if kind == "up"]
+    return enable_time(starts, currents[0::2], currents[1::2], ENABLE)
+
+
+def held_point(folder, vdd, level):
+    """Standby at a held voltage: hold high, pump enabled, ring stopped. The source on held stands in
+    for C1, so its current is the leakage that C1 would lose (positive charges it)."""
+    body = supplies(vdd) + [
+        "vref ref 0 {vdd}",
+        "vfb fb 0 {vdd}",
+        *pump(hold="hi"),
+        *ring_load(),
+        f"vheld held 0 {level:.4f}",
+        ".control",
+        "op",
+        "print v(out) v(held) i(vheld)",
+        "rusage all",
+        ".endc",
+    ]
+    name = f"pump_held_{round(level * 1000)}"
+    log = spice.run_deck("\n".join([f"* {name}", spice.includes(), *body, ".end"]), folder, name)
+    out = measure.printed_value(log, "v(out)")
+    held = measure.printed_value(log, "v(held)")
+    leakage = measure.printed_value(log, "i(vheld)")
+    return held - out, leakage, name
+
+
+def preset_case(folder, vdd):
+    """Preset asserted at PRESET on a discharged filter, pump disabled, ring stopped on ctrl.
+
+    Gear integration, because with trap the run stopped about 20 ns after the preset with a time step
+    too small."""
+    body = supplies(vdd, "gear") + [
+        "vref ref 0 {vdd}",
+        "vfb fb 0 {vdd}",
+        *pump(en="lo", preset="preset"),
+        *ring_load(),
+        decks.step("preset", "preset", PRESET),
+        ".ic v(out)=0 v(held)=0 v(xlpf.series)=0",
+    ]
+    steps = 4 * PRESET_STOP / PRESET_STEP
+    return spice.run_transient("\n".join(body), folder, "pump_preset", PRESET_STOP, PRESET_STEP, steps,
+                               ["v(out)", "v(held)", "v(vmid)", "v(xbias.mid)", "v(ibias)"], uic=False)
+
+
+def preset_time(wave, begin, tolerance=PRESET_TOLERANCE):
+    """Time from begin until out and held both stay within tolerance of the final preset voltage."""
+    target = wave["v(vmid)"][-1]
+    inside = (np.abs(wave["v(out)"] - target) <= tolerance) & (np.abs(wave["v(held)"] - target) <= tolerance)
+    return measure.settle_time(wave["time"], inside, begin)
+
+
+def main():
+    started = time.process_time()
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    vdd = spice.corner_value("vdd")
+    cscale = spice.corner_value("cscale")
+
+    up, dn = sweep(folder, vdd)
+    inside = (LEVELS >= WINDOW[0] - 1e-9) & (LEVELS <= WINDOW[1] + 1e-9)
+    for level, source, sink in zip(LEVELS, up, dn):
+        if np.any(np.isclose(level, (WINDOW[0], MIDDLE, WINDOW[1]))):
+            print(f"up_ua_{round(level * 100):02d} = {source * 1e6:.3f}")
+            print(f"dn_ua_{round(level * 100):02d} = {sink * 1e6:.3f}")
+    low, high = compliance(LEVELS, up, dn)
+    print(f"mismatch_pct = {mismatch_pct(up[inside], dn[inside]):.3f}")
+    print(f"compliance_lo_v = {low:.4f}")
+    print(f"compliance_hi_v = {high:.4f}")
+
+    errors = []
+    droops = {}
+    for end, level in zip(("lo", "hi"), WINDOW):
+        error, leakage, _ = held_point(folder, vdd, level)
+        errors.append(error)
+        droops[end] = leakage / (C1 * cscale)
+    print(f"keeper_mv = {max(abs(error) for error in errors) * 1e3:.3f}")
+    print(f"droop_lo_v_per_s = {droops['lo']:.4g}")
+    print(f"droop_hi_v_per_s = {droops['hi']:.4g}")
+
+    enable = enable_case(folder, vdd)
+    if enable is None:
+        print("pump bench: UP and DN still differ by more than 5 % at the last pulse after the enable", file=sys.stderr)
+    else:
+        print(f"enable_ns = {enable * 1e9:.3f}")
+
+    wave = preset_case(folder, vdd)
+    live = wave["time"] >= PRESET
+    ibias = wave["v(ibias)"]
+    print(f"preset_offset_mv = {(wave['v(vmid)'][-1] - wave['v(xbias.mid)'][-1]) * 1e3:.3f}")
+    print(f"preset_ibias_dip_mv = {(ibias[0] - ibias[live].min()) * 1e3:.3f}")
+    try:
+        print(f"preset_ns = {preset_time(wave, PRESET) * 1e9:.1f}")
+    except measure.MeasureError as error:
+        print(f"pump bench: preset not settled: {error}", file=sys.stderr)
+
+    logs = sorted(folder.glob("pump_*.log"))
+    print(f"cpu_minutes = {(cpu_seconds(logs) + time.process_time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lugsail.measure import MeasureError
+
+spec = importlib.util.spec_from_file_location("div678_bench", Path(__file__).resolve().parent.parent / "benches" / "div678.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PERIOD = 0.5e-9
+CLOCK = np.arange(1, 60) * PERIOD
+
+
+def falls_every(counts, start=0.25e-9):
+    """Feedback falls placed between clock rises, with the given numbers of rises between them."""
+    times = [start + PERIOD / 2]
+    for count in counts:
+        times.append(times[-1] + count * PERIOD)
+    return np.array(times)
+
+
+def test_a_steady_count_is_right():
+    falls = falls_every([8, 8, 8, 8])
+    assert bench.right_within(CLOCK, falls, 8, deadline=15e-9)
+
+
+def test_the_wrong_ratio_is_not_right():
+    falls = falls_every([8, 8, 8, 8])
+    assert not bench.right_within(CLOCK, falls, 7, deadline=20e-9)
+    assert not bench.right_within(CLOCK, falls_every([4, 4, 4, 4, 4, 4, 4]), 8, deadline=20e-9)
+
+
+def test_the_second_loop_of_a_johnson_counter_is_not_right():
+    # divide by 8 without correction: three falls in eight clocks, in gaps of 3, 2 and 3
+    falls = falls_every([3, 2, 3, 3, 2, 3, 3, 2, 3, 3])
+    assert not bench.right_within(CLOCK, falls, 8, deadline=20e-9)
+    # divide by 6 without correction: fb toggles every clock
+    assert not bench.right_within(CLOCK, falls_every([2] * 20), 6, deadline=20e-9)
+
+
+def test_a_late_wrong_interval_is_caught_in_either_position():
+    assert not bench.right_within(CLOCK, falls_every([8, 8, 8, 7]), 8, deadline=10e-9)
+    assert not bench.right_within(CLOCK, falls_every([8, 8, 7, 8]), 8, deadline=10e-9)
+    assert bench.right_within(CLOCK, falls_every([3, 2, 8, 8]), 8, deadline=10e-9)
+
+
+def test_a_stopped_count_is_not_right():
+    falls = falls_every([8, 8])
+    assert not bench.right_within(CLOCK, falls, 8, deadline=falls[-1] + PERIOD)
+    assert not bench.right_within(CLOCK, np.array([]), 8, deadline=1e-9)
+
+
+def test_garbled_feedback_edges_fail():
+    with pytest.raises(MeasureError):
+        bench.right_within(CLOCK, falls_every([8, 8, 8])[::-1], 8, deadline=1e-9)
+    with pytest.raises(MeasureError):
+        bench.right_within(CLOCK, falls_every([8, 8, 8]), 9, deadline=1e-9)
+
+
+def test_state_bits_run_from_the_first_flip_flop():
+    assert bench.state_levels(1) == [1, 0, 0, 0]
+    assert bench.state_levels(8) == [0, 0, 0, 1]
+    with pytest.raises(MeasureError):
+        bench.state_levels(16)
+
+
+def test_start_state_sets_qbar_opposite_to_q():
+    lines = "\n".join(bench.copy(9, 0.7)) + "\n"
+    assert "v(xdiv678_s9.q1)=0.7" in lines and "v(xdiv678_s9.qbar1)=0" in lines
+    assert "v(xdiv678_s9.q2)=0 " in lines and "v(xdiv678_s9.qbar2)=0.7" in lines
+    assert "v(fb_s9)=0.7" in lines and "v(xdiv678_s9.qbar4)=0\n" in lines
+
+
+def test_cpu_seconds_add_and_a_log_without_them_fails(tmp_path):
+    first = tmp_path / "a.log"
+    second = tmp_path / "b.log"
+    first.write_text("Total analysis time (seconds) = 12.5\n")
+    second.write_text("Total analysis time (seconds) = 7.5\n")
+    assert bench.cpu_seconds([first, second]) == pytest.approx(20.0)
+    second.write_text("Transient analysis time = 7.5\n")
+    with pytest.raises(MeasureError):
+        bench.cpu_seconds([first, second])
+    with pytest.raises(OSError):
+        bench.cpu_seconds([tmp_path / "missing.log"])
+
+
+def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(folder, ratio, state, vdd, tmax=bench.TMAX):
+        calls.append(tmax)
+        if tmax == bench.TMAX:
+            (tmp_path / "div678_8_3.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
+            raise bench.spice.SimulationError("deck: ngspice exited 1")
+        return {"time": None}, "fine"
+
+    monkeypatch.setattr(bench, "run", fake)
+    logs = []
+    bench.run_or_retry(tmp_path, 8, 3, 0.7, logs)
+    assert calls == [bench.TMAX, bench.RETRY_TMAX]
+    assert [log.name for log in logs] == ["div678_8_3.log", "fine.log"]
+
+    def broken(folder, ratio, state, vdd, tmax=bench.TMAX):
+        (tmp_path / "div678_8_3.log").write_text("Error: unknown subckt\n")
+        raise bench.spice.SimulationError("deck: ngspice exited 1")
+
+    monkeypatch.setattr(bench, "run", broken)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_or_retry(tmp_path, 8, 3, 0.7, [])

@@ -34,7 +34,7 @@ Ngate_off gate en vdd vdd pmos_lvt l=20n nfin=1
 * The preset hangs the discharged filter on vmid. A follower drives it, so the divider node that sets the
 * current never sees that load. Off with the divider, like the amplifier.
 Nbuf_tail buf_tail mid vss vss nmos_lvt l=40n nfin=16 $ 16 fins: 28 to 60 ua over the corners, slews 10.5 pf by 0.35 v in about 100 ns
-Nbuf_in buf_mirror mid buf_tail vss nmos_lvt l=40n nfin=16 $ 16 fins: weak inversion keeps the tail out of triode
+Nbuf_in buf_mirror mid buf_tail vss nmos_lvt l=40n nfin=16 $ 16 fins: weak inversion, which leaves the tail node near 60 mv
 Nbuf_out vmid vmid buf_tail vss nmos_lvt l=40n nfin=16 $ 16 fins: matches the input
 Nbuf_load_mirror buf_mirror buf_mirror vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: drain near 0.35 v, as the output
 Nbuf_load_out vmid buf_mirror vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: matches the mirror

@@ -39,6 +39,8 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | held droop at 0.25 and 0.45 V (`droop_lo_v_per_s`, `droop_hi_v_per_s`) | -0.54 and -2.08 (tt), -0.26 and -5.10 (ss), -0.84 and -3.20 (ff) V/s | | pump bench, operating point | schematic |
 | pump_en rising to matched UP and DN pulses (`enable_ns`) | 0.5 at tt, ss and ff, the first pulse pair | 4 ns | pump bench | schematic |
 | preset from a discharged filter to 1 mV of vmid (`preset_ns`) | 294.9 (tt), 516.7 (ss), 150.8 (ff) ns | 1000 ns | pump bench | schematic |
+| loop bench at tt after the divider, pump enable and preset repairs | locked = 1, spe_ps 2.032, power_mw 0.951, short run 43.4 to 14.6 ps | | loop bench, tt (`doc/runs/loop-split-tt-repairs.txt`) | schematic, with the behavioural oscillator and dividers in the settling run |
+| bias start after the preset follower was added (`start_ns`) | 3.232 ns (tt) | 20 ns | bias bench, tt (`doc/runs/bias-tt-repairs.txt`) | schematic |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.

@@ -92,6 +92,14 @@ def mismatch_pct(up, dn):
     return float(np.max(np.abs(up - dn) / (0.5 * (up + dn)))) * 100
 
 
+def worst_magnitude(values):
+    """The largest magnitude among values, whatever their signs."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a worst magnitude needs finite values")
+    return float(np.max(np.abs(values)))
+
+
 def compliance(levels, up, dn, middle=MIDDLE, share=COMPLIANCE_SHARE):
     """Range of out around middle in which both currents stay within share of their value at middle.
 
@@ -293,7 +301,7 @@ def main():
         error, leakage, _ = held_point(folder, vdd, level)
         errors.append(error)
         droops[end] = leakage / (C1 * cscale)
-    print(f"keeper_mv = {max(abs(error) for error in errors) * 1e3:.3f}")
+    print(f"keeper_mv = {worst_magnitude(errors) * 1e3:.3f}")
     print(f"droop_lo_v_per_s = {droops['lo']:.4g}")
     print(f"droop_hi_v_per_s = {droops['hi']:.4g}")
 

@@ -123,3 +123,13 @@ def test_cpu_seconds_fail_on_a_log_without_them(tmp_path):
     log.write_text("nothing\n")
     with pytest.raises(MeasureError):
         bench.cpu_seconds([log])
+
+
+def test_worst_magnitude_in_either_order_and_sign():
+    assert bench.worst_magnitude([1.3e-3, -1.8e-3]) == pytest.approx(1.8e-3)
+    assert bench.worst_magnitude([-1.8e-3, 1.3e-3]) == pytest.approx(1.8e-3)
+    assert bench.worst_magnitude([0.2e-3, 1.3e-3]) == pytest.approx(1.3e-3)
+    with pytest.raises(MeasureError):
+        bench.worst_magnitude([])
+    with pytest.raises(MeasureError):
+        bench.worst_magnitude([float("nan"), 1e-3])

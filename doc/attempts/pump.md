@@ -43,3 +43,13 @@ The keeper must hold out within a few mV of held, so that the open hold switch l
 | 2 | 32-fin source, 24-fin PMOS steering switches | 125 mV | 70 nA |
 | 3 | Drain switches on each amplifier pair | 35 mV | 3.5 nA |
 | 4 | Amplifier loads of 4 fins | 0.8 mV | 42 pA |
+
+## Preset path to C1 against standby leakage (pump bench, schematic)
+
+The preset must settle well inside the 1000 ns row, and a switch on held adds gate leakage to C1 in standby. The figures are the preset settling and the leakage at held = 0.45 V.
+
+| Attempt | Change | Preset, tt | Preset, ss | Leakage at 0.45 V, ss |
+|---|---|---|---|---|
+| 1 | Follower on vmid, 32-fin NMOS from ctrl to series across R only | did not finish (time step too small with trap) | | |
+| 2 | 32-fin NMOS from ctrl straight to held, gear integration | 254.9 ns | | 87 pA |
+| 3 | The same switch with 8 fins | 294.9 ns | 516.7 ns | 61 pA (54 pA without the switch) |

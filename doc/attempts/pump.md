@@ -50,6 +50,6 @@ The preset must settle well inside the 1000 ns row, and a switch on held adds ga
 
 | Attempt | Change | Preset, tt | Preset, ss | Leakage at 0.45 V, ss |
 |---|---|---|---|---|
-| 1 | Follower on vmid, 32-fin NMOS from ctrl to series across R only | did not finish (time step too small with trap) | | |
+| 1 | Follower on vmid, 32-fin NMOS from ctrl to series across R only | stopped after 20 ns with trap, held then at 50 mV, because the hold switch barely conducts near 0 V | | |
 | 2 | 32-fin NMOS from ctrl straight to held, gear integration | 254.9 ns | | 87 pA |
 | 3 | The same switch with 8 fins | 294.9 ns | 516.7 ns | 61 pA (54 pA without the switch) |

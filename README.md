@@ -32,14 +32,14 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | Kv/N at both window ends, bands in use | 91 to 102 (tt), 82 to 92 (ss), 103 to 121 (ff) MHz/V | 65 to 130 MHz/V | ring bench | schematic |
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
-| div678 starts that do not count right within 4 output cycles, 16 states at each of 6, 7, 8 (`wrong_starts`) | 0 (tt), 0 (ss); ff not finished | 0 | div678 bench (`doc/runs/div678.txt`) | schematic |
+| div678 starts that do not count right within 4 output cycles, 16 states at each of 6, 7, 8 (`wrong_starts`) | 0 (tt), 0 (ss), 0 (ff); 12 at tt with the correction removed (`make div678-plain`, `doc/runs/div678-plain-tt.txt`) | 0 | div678 bench (`doc/runs/div678.txt`) | schematic |
 | UP and DN pulse mismatch over 0.25 to 0.45 V (`mismatch_pct`) | 1.48 (tt), 0.47 (ss), 4.16 (ff) % | 5 % | pump bench (`doc/runs/pump.txt`) | schematic |
 | compliance, both currents within 10 % of their value at 0.35 V | 0.188 to 0.603 (tt), 0.195 to 0.554 (ss), 0.201 to 0.643 (ff) V | | pump bench | schematic |
 | keeper error in standby, worse window end (`keeper_mv`) | 1.32 (tt), 1.84 (ss), 1.25 (ff) mV | | pump bench, operating point | schematic |
 | held droop at 0.25 and 0.45 V (`droop_lo_v_per_s`, `droop_hi_v_per_s`) | -0.54 and -2.08 (tt), -0.26 and -5.10 (ss), -0.84 and -3.20 (ff) V/s | | pump bench, operating point | schematic |
 | pump_en rising to matched UP and DN pulses (`enable_ns`) | 0.5 at tt, ss and ff, the first pulse pair | 4 ns | pump bench | schematic |
 | preset from a discharged filter to 1 mV of vmid (`preset_ns`) | 294.9 (tt), 516.7 (ss), 150.8 (ff) ns | 1000 ns | pump bench | schematic |
-| loop bench at tt after the divider, pump enable and preset repairs | locked = 1, spe_ps 2.032, power_mw 0.951, short run 43.4 to 14.6 ps | | loop bench, tt (`doc/runs/loop-split-tt-repairs.txt`) | schematic, with the behavioural oscillator and dividers in the settling run |
+| loop bench at tt after the divider, pump enable and preset repairs | locked = 1, spe_ps 2.032, power_mw 0.951, short run 43.4 to 14.6 ps; 0 with the pump disabled, the bias line now staying at 0.34 V (`doc/runs/loop-pump-off-tt.txt`) | | loop bench, tt (`doc/runs/loop-split-tt-repairs.txt`) | schematic, with the behavioural oscillator and dividers in the settling run |
 | bias start after the preset follower was added (`start_ns`) | 3.232 ns (tt) | 20 ns | bias bench, tt (`doc/runs/bias-tt-repairs.txt`) | schematic |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.

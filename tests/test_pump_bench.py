@@ -133,3 +133,9 @@ def test_worst_magnitude_in_either_order_and_sign():
         bench.worst_magnitude([])
     with pytest.raises(MeasureError):
         bench.worst_magnitude([float("nan"), 1e-3])
+
+
+def test_the_sweep_holds_the_window_ends_and_the_middle():
+    for level in (bench.WINDOW[0], bench.MIDDLE, bench.WINDOW[1]):
+        assert np.count_nonzero(np.isclose(bench.LEVELS, level)) == 1
+    assert bench.LEVELS[0] < bench.WINDOW[0] and bench.LEVELS[-1] > bench.WINDOW[1]

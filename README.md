@@ -34,6 +34,15 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tt (`jitter_ps`) | 2.30 ps, of which the ring and its tail 2.15 ps | 4.0 ps | `make budget` (`doc/runs/budget-tt.txt`, `doc/budget.md`) | estimate from schematic .noise and impulse sensitivity, with an assumed reference and budgeted dividers |
 | logic bench (`failures`, `cases`, `unknown_outputs`) | 0 failures in 36 cases, 0 unknown outputs | 0, at least 7, 0 | `signoff sim` of the logic bench (`doc/runs/logic.txt`), cases listed in `doc/logic.md` | model |
+| div678 starts that do not count right within 4 output cycles, 16 states at each of 6, 7, 8 (`wrong_starts`) | 0 (tt), 0 (ss), 0 (ff); 12 at tt with the correction removed (`make div678-plain`, `doc/runs/div678-plain-tt.txt`) | 0 | div678 bench (`doc/runs/div678.txt`) | schematic |
+| UP and DN pulse mismatch over 0.25 to 0.45 V (`mismatch_pct`) | 1.48 (tt), 0.47 (ss), 4.16 (ff) % | 5 % | pump bench (`doc/runs/pump.txt`) | schematic |
+| compliance, both currents within 10 % of their value at 0.35 V | 0.188 to 0.603 (tt), 0.195 to 0.554 (ss), 0.201 to 0.643 (ff) V | | pump bench | schematic |
+| keeper error in standby, worse window end (`keeper_mv`) | 1.32 (tt), 1.84 (ss), 1.25 (ff) mV | | pump bench, operating point | schematic |
+| held droop at 0.25 and 0.45 V (`droop_lo_v_per_s`, `droop_hi_v_per_s`) | -0.54 and -2.08 (tt), -0.26 and -5.10 (ss), -0.84 and -3.20 (ff) V/s | | pump bench, operating point | schematic |
+| pump_en rising to matched UP and DN pulses (`enable_ns`) | 0.5 at tt, ss and ff, the first pulse pair | 4 ns | pump bench | schematic |
+| preset from a discharged filter to 1 mV of vmid (`preset_ns`) | 294.9 (tt), 516.7 (ss), 150.8 (ff) ns | 1000 ns | pump bench | schematic |
+| loop bench at tt after the divider, pump enable and preset repairs | locked = 1, spe_ps 2.032, power_mw 0.951, short run 43.4 to 14.6 ps; 0 with the pump disabled, the bias line now staying at 0.34 V (`doc/runs/loop-pump-off-tt.txt`) | | loop bench, tt (`doc/runs/loop-split-tt-repairs.txt`) | schematic, with the behavioural oscillator and dividers in the settling run |
+| bias start after the preset follower was added (`start_ns`) | 3.232 ns (tt) | 20 ns | bias bench, tt (`doc/runs/bias-tt-repairs.txt`) | schematic |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -60,6 +69,8 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `loop`) |
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
+| `make blocks BLOCK=div678 CORNER=tt` | the divider from all 16 states at each ratio; `BLOCK=pump` gives the pump's currents, compliance, keeper, droop, enable and preset |
+| `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |

@@ -134,6 +134,7 @@ def cpu_seconds(logs):
 
 
 def main():
+    spice.refuse_mismatch("div678")
     started = time.process_time()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")

@@ -279,6 +279,7 @@ def preset_time(wave, begin, tolerance=PRESET_TOLERANCE):
 
 
 def main():
+    spice.refuse_mismatch("pump")
     started = time.process_time()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")

@@ -8,7 +8,9 @@ The pump current is set by an ideal resistor of the same kind as the filter's, s
 
 ## Standby
 
-Standby opens the hold switch in series with C1, disables the pump and stops the ring, while the band and trim codes are kept. The pump's replica amplifier then drives the pump output, on the control side of the hold switch, to the voltage held on C1, so the open switch sees almost no voltage and C1 loses only junction and gate leakage. Leaving standby is a short re-acquisition rather than a new calibration.
+Standby opens the hold switch in series with C1 and stops the ring, while the band and trim codes are kept. It does not use the pump enable. The pump's replica amplifier then drives the pump output, on the control side of the hold switch, to the voltage held on C1, so the open switch sees almost no voltage and C1 loses only junction and gate leakage. Leaving standby is a short re-acquisition rather than a new calibration. The divider reset is held low while the ring is stopped.
+
+The pump enable only steers. With `en` low both currents flow into the dummy branch, and the bias, the replica amplifier and the keeper keep running, so the first pulses after the loop closes are balanced. The preset connects ctrl to vmid and, through a second switch, C1 directly, because the hold switch has little gate drive on a discharged filter. A follower of its own drives vmid, so the bias divider that sets the window ends is not loaded by the filter. The divide-by-6 and divide-by-8 counts correct themselves from any state within a few cycles.
 
 ## Blocks
 
@@ -16,11 +18,11 @@ Standby opens the hold switch in series with C1, disables the pump and stops the
 |---|---|---|
 | pfd | ref fb up upb dn dnb wide vdd vss | three-state detector on falling edges, reset delay 30 to 60 ps, `wide` high for one reference cycle after a pulse longer than about 100 ps |
 | cp | up upb dn dnb en hold ibias out held vdd vss | current-steering pump, replica amplifier holding the dummy node at `out`, keeper in standby |
-| lpf | ctrl held hold preset vmid vss | R and C1 with the hold switch, C2, preset switch to `vmid` |
+| lpf | ctrl held hold preset vmid vss | R and C1 with the hold switch, C2, preset switches from `vmid` to ctrl and to C1 |
 | ring | ctrl band0..band3 en p0..p7 tap vdd vss | four stages, crossed return, 4-bit band bank, `en` low holds stage 1 at P low and N high, identical tap buffers on all phases |
 | div2 | clk en q qb vdd vss | true single-phase clock divide-by-2 |
-| div678 | clk nsel0 nsel1 rstb fb vdd vss | divide by 6, 7 or 8 for nsel = 00, 01, 10 |
-| bias | en ibias vmid vlo vhi vdd vss | pump bias from one resistor, preset voltage and window ends |
+| div678 | clk nsel0 nsel1 rstb fb vdd vss | divide by 6, 7 or 8 for nsel = 00, 01, 10, self-correcting at 6 and 8 |
+| bias | en ibias vmid vlo vhi vdd vss | pump bias from one resistor with a start-up path, window ends, and the preset voltage through a follower |
 | outbuf | in trim0..trim4 out vdd vss | phase output buffer into 20 fF, duty trimmed by switched loads, code 16 the middle |
 | dutydet | in0..in7 ctrl vlo vhi sel0..sel3 chop clk dec vdd vss | selected output averaged against half the supply, or ctrl against a window end, into a chopped clocked comparator |
 
@@ -28,4 +30,4 @@ Standby opens the hold switch in series with C1, disables the pump and stops the
 
 ## Logic
 
-The logic, clocked from the reference, presets the control node, searches the band with 256-cycle counts, closes the loop, waits for lock, checks the control voltage against the window and trims the eight duty cycles in turn. It is not written yet.
+The logic, clocked from the reference, presets the control node, searches the band with 256-cycle counts, closes the loop, waits for lock, checks the control voltage against the window and trims the eight duty cycles in turn. It is described in the logic reference (Logic).

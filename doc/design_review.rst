@@ -49,7 +49,7 @@ First review
      - Short counts and a one-sided binary search can leave the loop at 0.18 or 0.52 V, outside the control window, and band 0 is never measured.
      - risks lock, static_phase_error, relock
      - 256-cycle windows, comparison of the two neighbouring bands, a failure flag when neither end band brackets the target, and a band step whenever the settled control voltage leaves the window.
-     - later work (logic cases at 0.6 and 0.9 of a band step, below band 0 and above band 15)
+     - logic bench cases at 0.6 and 0.9 of a band step above band 10, below band 0 and above band 15 (failure flag, no lock), and the window check's band step after a standby with 80 C of drift.
    * - DR-8
      - With the pump off the control node floats, and an off switch leaks 1 to 10 nA at 125 C, so C1 droops 0.1 to 0.3 V/ms.
      - blocks relock, and a false pass of the model
@@ -59,7 +59,7 @@ First review
      - Three equal 16-cycle counts accept a 1 % frequency error about half the time and a restart 180 to 570 ps out of phase every time; a stopped feedback keeps its last count.
      - risks relock and the logic rows
      - Lock also needs ``wide`` low for 48 cycles; the feedback domain answers each window with a toggle, and a missing toggle counts as zero.
-     - ``wide`` output of ``pfd``; logic cases are later work.
+     - ``wide`` output of ``pfd``; logic bench cases with 0.5 % and 1 % frequency error and a standing 500 ps phase error (no lock) and a stopped feedback (lock falls).
    * - DR-10
      - The crossed return allows a static state with P equal to N where the stage gain is too low to oscillate, so power-up can stick.
      - risks lock, relock
@@ -132,27 +132,27 @@ After the first loop closed at tt, its netlists, benches and sign-off configurat
      - ``power_mw`` was averaged in the short run in which the bias had collapsed, and was shown as met.
      - false pass of power
      - Power is printed only from a short run whose count, correction, charge, bias and free-run comparison are right, and from the whole run only when it locks with the bias in range. The logic's share is added once the logic exists.
-     - ``tests/test_loop_bench.py`` (a collapsed bias withholds the figure); loop bench at tt. The logic's share is later work.
+     - ``tests/test_loop_bench.py`` (a collapsed bias withholds the figure); loop bench at tt. The logic's share waits for the flow's power figure and is not added yet.
    * - RV-4
      - ``div678`` is a Johnson counter without self-correction. Divide-by-8 has a second loop in which fb falls three times in 8 clocks, and divide-by-6 one in which fb toggles every clock, so a standby or a runt edge can leave the loop locked at a wrong ratio.
      - blocks lock and relock
      - Self-correcting feedback for divide-by-6 and divide-by-8, and ``rstb`` held low while the ring is stopped.
-     - The repair and a divider bench that starts the count from each of the 16 states for every ratio are being built, and stand in the pending list until then.
+     - div678 bench from each of the 16 states at ratios 6, 7 and 8 at tt, ss and ff (row ``div678_starts``), and ``make div678-plain``, which must miss the row on a copy without the correction; ``rstb`` low while the ring is stopped in the logic bench's standby cases.
    * - RV-5
      - ``pump_en`` low parks the source gate at vdd and pulls the bias line low, so on enable the source lags the sink by about 250 ns, and the keeper dies with it.
      - risks lock and relock
      - ``pump_en`` steers both currents into the dummy branch with bias, amplifier and keeper running, standby never uses it, and the logic waits for the bias before the pump acts.
-     - The repair in ``cp`` and the pump bench's enable case at ss are being built; the model's relock case is later work.
+     - pump bench enable case at tt, ss and ff (row ``pump_enable``); ``make loop-pump-off`` keeps the bias line at its operating point with the pump disabled; the logic raises ``pump_en`` only after the bias wait (logic bench); the model bench's relock case.
    * - RV-6
      - The preset hangs C1 and C2 on ``vmid`` (about 14 kOhm), which falls to about 44 mV on a discharged filter and takes 1.5 us (2.1 us at ss) to settle to 1 mV, longer than a 256-cycle count.
      - risks lock and the band search
      - A preset source of low impedance that the bias does not depend on, or a sequencer wait that covers the settling at ss.
-     - The repair is being built; the preset settling run at ss in the pump bench and the band-search case in the model are later work.
+     - A follower drives ``vmid`` and a second preset switch reaches C1. Pump bench preset case at tt, ss and ff (row ``preset_settling``, 517 ns at ss); the logic's default preset wait of 2.56 us and its ss preset case in the logic bench.
    * - RV-7
      - At 0.25 V on ``ctrl`` or ``held`` the replica pair's tail keeps about 10 mV and the keeper about a quarter of its current, so pump mismatch and droop may reach their limits.
      - risks static_phase_error and relock
      - Measure matching and droop at 0.25 V at ss and at the slow and cold crossing, and use complementary input pairs if either misses.
-     - later work (pump bench across the window at every corner, hold bench at both window ends)
+     - pump bench across 0.25 to 0.45 V at tt, ss and ff (row ``pump_matching``; 0.47 % at ss, 4.16 % at ff), keeper error and droop at both window ends from the held operating point. Complementary pairs were not needed. The slow and cold crossing is not run yet.
    * - RV-8
      - ``make loop`` and ``make slice`` piped into ``tee`` under ``/bin/sh``, so a failed bench exited 0.
      - false pass of recorded runs

@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+from lugsail import blocks
+from lugsail.measure import MeasureError
+
+LPF = """.subckt lpf ctrl held hold preset vmid vss
+rzero ctrl series {8.5k*rscale}
+Nhold series hold held held pmos_lvt l=20n nfin=240
+c1 held vss {10p*cscale}
+c2 ctrl vss {0.5p*cscale}
+.ends
+"""
+
+
+def square(period, high, start, stop, step=1e-13, vdd=0.7):
+    t = np.arange(start, stop, step)
+    v = np.where(np.mod(t, period) < high, vdd, 0.0)
+    return t, v
+
+
+def test_filter_values_take_the_corner_scales():
+    r, c1, c2 = blocks.filter_values(LPF, 1.2, 0.8)
+    assert r == pytest.approx(10.2e3)
+    assert c1 == pytest.approx(8e-12)
+    assert c2 == pytest.approx(0.4e-12)
+
+
+@pytest.mark.parametrize("text", [LPF.replace("{10p*cscale}", "10p"), LPF.replace("c2 ctrl", "c3 ctrl"),
+                                  LPF.replace("{8.5k*rscale}", "{8.5k*wscale}"),
+                                  LPF.replace(".ends", "c1 held vss {1p*cscale}\n.ends")])
+def test_filter_values_refuse_a_garbled_netlist(text):
+    with pytest.raises(MeasureError):
+        blocks.filter_values(text, 1.0, 1.0)
+
+
+def test_duty_cycle_of_a_known_wave():
+    t, v = square(250e-12, 100e-12, 0.0, 3e-9)
+    assert blocks.duty_cycle(t, v, 0.35, 0.0) == pytest.approx(0.4, abs=2e-3)
+    t, v = square(250e-12, 150e-12, 0.0, 3e-9)
+    assert blocks.duty_cycle(t, v, 0.35, 0.0) == pytest.approx(0.6, abs=2e-3)
+
+
+def test_duty_cycle_needs_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        blocks.duty_cycle(t, np.zeros_like(t), 0.35, 0.0)
+
+
+def test_edge_delay_of_a_known_divider():
+    clock = np.arange(0, 20e-9, 250e-12)
+    events = clock[8::16] + 60e-12
+    assert blocks.edge_delay(clock, events, 250e-12) == pytest.approx(60e-12)
+    with pytest.raises(MeasureError):
+        blocks.edge_delay(clock, clock[8::16] + 240e-12, 250e-12)
+    with pytest.raises(MeasureError):
+        blocks.edge_delay(clock, np.array([-1e-9]), 250e-12)
+
+
+def pulses(up_first, widths, period=4e-9, cycles=3, step=1e-13, vdd=0.7):
+    """UP and DN trains with rises at up_first and up_first + skew, both falling at the given widths."""
+    t = np.arange(0, cycles * period, step)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    (up_rise, up_width), (dn_rise, dn_width) = widths
+    for k in range(cycles):
+        base = k * period + up_first
+        up[(t >= base + up_rise) & (t < base + up_rise + up_width)] = vdd
+        dn[(t >= base + dn_rise) & (t < base + dn_rise + dn_width)] = vdd
+    return t, up, dn
+
+
+def test_detector_delays_of_known_pulses():
+    t, up, dn = pulses(1e-9, ((20e-12, 45e-12), (20e-12, 45e-12)))
+    reference = np.arange(3) * 4e-9 + 1e-9
+    pairs = blocks.pulse_pairs(t, up, dn, 0.35)
+    delay, overlap = blocks.detector_delays(reference, pairs)
+    assert delay == pytest.approx(20e-12, abs=0.2e-12)
+    assert overlap == pytest.approx(45e-12, abs=0.2e-12)
+
+
+def test_detector_overlap_with_unequal_pulses_in_both_orders():
+    t, up, dn = pulses(1e-9, ((20e-12, 145e-12), (120e-12, 45e-12)))
+    overlap = blocks.detector_delays([1e-9], blocks.pulse_pairs(t, up, dn, 0.35))[1]
+    assert overlap == pytest.approx(45e-12, abs=0.2e-12)
+    t, up, dn = pulses(1e-9, ((120e-12, 45e-12), (20e-12, 145e-12)))
+    overlap = blocks.detector_delays([0.9e-9], blocks.pulse_pairs(t, up, dn, 0.35))[1]
+    assert overlap == pytest.approx(45e-12, abs=0.2e-12)
+
+
+def test_detector_refuses_pulses_that_do_not_overlap():
+    t, up, dn = pulses(1e-9, ((20e-12, 30e-12), (120e-12, 30e-12)))
+    with pytest.raises(MeasureError):
+        blocks.detector_delays([1e-9], blocks.pulse_pairs(t, up, dn, 0.35))
+
+
+def test_pump_current_less_idle():
+    t = np.linspace(0, 4e-9, 4001)
+    current = np.where((t > 1e-9) & (t < 1.5e-9), -50e-6, 2e-6)
+    assert -blocks.pump_current(t, current, 1e-9, 1.5e-9, 2e-6) == pytest.approx(52e-6)
+    with pytest.raises(MeasureError):
+        blocks.pump_current(t, current, 1e-9, 1.0001e-9, 0.0)
+
+
+def test_compliance_of_a_known_sweep():
+    volts = np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6])
+    up = np.array([50, 50, 50, 50, 50, 30]) * 1e-6
+    dn = np.array([30, 50, 50, 50, 50, 50]) * 1e-6
+    low, high = blocks.compliance(volts, up, dn, 0.35)
+    assert low == pytest.approx(0.2 - 0.1 * 0.1 / 0.4)
+    assert high == pytest.approx(0.5 + 0.1 * 0.1 / 0.4)
+    # the worse of the two currents sets each end, whichever it is
+    low, high = blocks.compliance(volts, dn, up, 0.35)
+    assert (low, high) == pytest.approx((0.2 - 0.1 * 0.1 / 0.4, 0.5 + 0.1 * 0.1 / 0.4))
+
+
+def test_compliance_refuses_garbled_sweeps():
+    volts = np.array([0.1, 0.2, 0.3])
+    with pytest.raises(MeasureError):
+        blocks.compliance(volts[::-1], np.ones(3), np.ones(3), 0.2)
+    with pytest.raises(MeasureError):
+        blocks.compliance(volts, np.ones(3), np.ones(2), 0.2)
+    with pytest.raises(MeasureError):
+        blocks.compliance(volts, np.ones(3), np.ones(3), 0.5)
+
+
+def test_drift_per_degree():
+    assert blocks.drift_per_degree(4.0e9, 3.96e9, 125, 105) == pytest.approx(5e-4)
+    assert blocks.drift_per_degree(3.96e9, 4.0e9, 105, 125) == pytest.approx(0.04 / 3.96 / 20)
+    with pytest.raises(MeasureError):
+        blocks.drift_per_degree(4e9, 4e9, 25, 25)
+
+
+def test_trip_points_of_a_known_ramp():
+    plus = np.concatenate([np.linspace(0.24, 0.26, 41), np.linspace(0.26, 0.24, 41)])
+    decisions = np.concatenate([plus[:41] > 0.2520, plus[41:] > 0.2480])
+    up, down = blocks.trip_points(np.arange(plus.size), decisions, plus)
+    assert up == pytest.approx(0.25225, abs=1e-6)
+    assert down == pytest.approx(0.24825, abs=1e-6)
+
+
+def test_trip_points_refuse_a_stuck_or_inverted_decision():
+    plus = np.linspace(0.24, 0.26, 20)
+    with pytest.raises(MeasureError):
+        blocks.trip_points(np.arange(20), np.zeros(20, dtype=bool), plus)
+    with pytest.raises(MeasureError):
+        blocks.trip_points(np.arange(20), plus < 0.25, plus)

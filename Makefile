@@ -7,6 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all test loop loop-split loop-pump-off bias-no-start slice blocks signoff pending clean
+.PHONY: loop-preset-offset
 
 all: test
 
@@ -37,6 +38,11 @@ bias-no-start: $(VENV)/ready
 	ln -s $(CURDIR)/$(VENV) build/bias-no-start/$(VENV)
 	cd build/bias-no-start && signoff sim $(CONFIG) bias --corner $(CORNER) | tee $(CURDIR)/doc/runs/bias-no-start-$(CORNER).txt || true
 	grep -Eq '^row bias_start, (missed|not measured)' doc/runs/bias-no-start-$(CORNER).txt
+
+# settling runs with and without a 5 mV preset error against the model; agreement_pct must barely move
+loop-preset-offset: $(VENV)/ready
+	signoff sim benches/presetoffset.toml loop --corner $(CORNER) | tee doc/runs/loop-preset-offset-$(CORNER).txt || true
+	grep -Eq 'offset_agreement_shift_pct=-?[0-4]\.[0-9]+(,|$$)' doc/runs/loop-preset-offset-$(CORNER).txt
 
 slice: $(VENV)/ready
 	signoff sim benches/slice.toml loop --corner $(CORNER) | tee doc/runs/slice-$(CORNER).txt

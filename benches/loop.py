@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import decks, measure, netlist, spice  # noqa: E402
+from lugsail import blocks, decks, loopmodel, measure, netlist, spice  # noqa: E402
 from lugsail.decks import REFERENCE_PERIOD  # noqa: E402
 
 TARGET = 4.0e9
@@ -35,6 +35,8 @@ RELEASE = decks.step("release", "release", 110e-12)
 START = decks.SHUNT
 HELD = ".ic " + " ".join(f"v(xcore.p{phase})={{{'vdd' if phase >= 4 else 0}}}" for phase in range(8))
 RELEASED = {"ring_en": "release", "div_en": "release", "rstb": "release"}
+# the deliberate error of the preset in the agreement case, which the model must not see
+PRESET_OFFSET = 5e-3
 
 
 def detector_idle(prefix):
@@ -208,11 +210,58 @@ def whole(folder, vdd, v4):
     print(f"whole_cpu_s = {seconds:.1f}")
 
 
+def model_agreement(folder, vdd, wave, f0, k1, k2, v_preset, name="agreement"):
+    """Largest difference of the settling run's phase error and the model's, as a share of the step.
+
+    The model takes the pump currents, detector delays and filter of this corner, and the gain of the
+    fitted tuning curve at the preset. It starts at the frequency the settling run shows over its first
+    feedback period, so an error of the preset voltage reaches both alike. The same model started at
+    the preset voltage itself is returned beside it."""
+    ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
+    offsets = measure.phase_offsets(ref, fb)
+    if abs(offsets[0] - SHIFT) > SHIFT / 2 or fb[0] > ref[0] + REFERENCE_PERIOD / 2:
+        raise measure.MeasureError(f"the settling run starts {offsets[0] * 1e12:.1f} ps out, not near the {SHIFT * 1e12:.0f} ps step")
+    first_period = fb[1] - fb[0]
+
+    text = Path(spice.environment()["SIGNOFF_NETLIST"]).read_text()
+    r, c1, c2 = blocks.filter_values(text, spice.corner_value("rscale"), spice.corner_value("cscale"))
+    _, up, dn = blocks.pump_sweep(folder, [v_preset])
+    reference, pairs = blocks.detector_run(folder, "detector", 0.0)
+    delay, reset = blocks.detector_delays(reference, pairs[1:])
+    x = v_preset - 0.35
+    f_preset = (f0 + k1 * x + k2 * x * x) / N
+    loop = loopmodel.Loop(kv=(k1 + 2 * k2 * x) / N, ip=0.5 * (up[0] + dn[0]), r=r, c1=c1, c2=c2)
+    pump = loopmodel.Pump(up=up[0], dn=dn[0], delay=delay, reset=reset)
+
+    v_start = loopmodel.start_voltage(loop, pump, offsets[0], first_period, v_preset, f_preset)
+    f_start = f_preset + loop.kv * (v_start - v_preset)
+    modelled = loopmodel.step_response(loop, pump, offsets[0], offsets.size, v_start, f_start)
+    from_preset = loopmodel.step_response(loop, pump, offsets[0], offsets.size, v_preset, f_preset)
+    with open(Path(folder) / f"{name}.csv", "w") as table:
+        table.write("cycle,settling_run_ps,model_ps,model_from_preset_ps\n")
+        for cycle, row in enumerate(zip(offsets, modelled, from_preset)):
+            table.write(f"{cycle}," + ",".join(f"{value * 1e12:.4f}" for value in row) + "\n")
+    print(f"{name}_start_mv = {(v_start - v_preset) * 1e3:.3f}")
+    return loopmodel.agreement_pct(offsets, modelled, SHIFT), loopmodel.agreement_pct(offsets, from_preset, SHIFT)
+
+
+def offset_case(folder, vdd, f0, k1, k2, v4, agreement):
+    """The settling run again with its control node 5 mV above the preset, against the same model."""
+    wave = settling_run(folder, vdd, f0, k1, k2, v4 + PRESET_OFFSET)
+    moved, from_preset = model_agreement(folder, vdd, wave, f0, k1, k2, v4, "offset")
+    print(f"offset_agreement_pct = {moved:.2f}")
+    print(f"offset_agreement_from_preset_pct = {from_preset:.2f}")
+    print(f"offset_agreement_shift_pct = {moved - agreement:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop from the 100 ps shift")
     parser.add_argument("--slice", action="store_true", help="the CPU rate of the whole loop over 20 ns")
     parser.add_argument("--pump-off", action="store_true", help="the short run with the pump disabled, which must not lock")
+    parser.add_argument("--preset-offset", action="store_true",
+                        help="a second settling run started 5 mV off the preset, compared with the model, and no short run")
     arguments = parser.parse_args()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
@@ -240,6 +289,12 @@ def main():
     if settled:
         print(f"spe_ps = {spe * 1e12:.3f}")
     print(f"ctrl_lock_v = {v_lock:.4f}")
+    agreement, from_preset = model_agreement(folder, vdd, wave, f0, k1, k2, v4)
+    print(f"agreement_pct = {agreement:.2f}")
+    print(f"agreement_from_preset_pct = {from_preset:.2f}")
+    if arguments.preset_offset:
+        offset_case(folder, vdd, f0, k1, k2, v4, agreement)
+        return
 
     short, ibias = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, "lo" if arguments.pump_off else "hi")
     ref = measure.crossings(short["time"], short["v(ref)"], vdd / 2, "fall")

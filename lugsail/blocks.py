@@ -151,7 +151,7 @@ def header_at(temperature, folder):
     if len(re.findall(r"^\.temp\s+\S+\s*$", text, re.M)) != 1:
         raise MeasureError("the header does not set the temperature in one .temp line")
     moved = re.sub(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", text, flags=re.M)
-    path = Path(folder) / f"header_{temperature:g}.spice"
+    path = Path(folder).resolve() / f"header_{temperature:g}.spice"
     path.write_text(moved)
     return f'.include "{path}"\n.include "{values["SIGNOFF_NETLIST"]}"\n'
 
@@ -261,7 +261,7 @@ def detector_run(folder, name, lead, cycles=3):
     return reference, pulse_pairs(wave["time"], wave["v(up)"], wave["v(dn)"], vdd / 2)
 
 
-def divider_delay(folder, n=16, f_clock=4.0e9, stop=14e-9):
+def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
     """Tap rise to feedback fall through div2 and div678, clocked through 500 ohm and loading the detector."""
     nsel = decks.NSEL[n]
     sharp = 1 / (f_clock * 3.14159265 * decks.EDGE)
@@ -274,11 +274,11 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=14e-9):
         f"xdiv678 half {'hi' if nsel[0] else 'lo'} {'hi' if nsel[1] else 'lo'} rstb fb vdd 0 div678",
         "xpfd lo fb up upb dn dnb wide vdd 0 pfd",
     ])
-    wave = spice.run_transient(body, folder, "divider", stop, 1e-12, 4 * stop / 1e-12, ["v(tap)", "v(fb)"])
+    wave = spice.run_transient(body, folder, "divider", stop, tmax, 4 * stop / tmax, ["v(tap)", "v(fb)"])
     vdd = spice.corner_value("vdd")
     taps = crossings(wave["time"], wave["v(tap)"], vdd / 2, "rise")
     falls = crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
-    falls = falls[falls > 5e-9]
+    falls = falls[falls > 3e-9]
     if falls.size < 2:
         raise MeasureError("the divider gave fewer than two feedback edges")
     counts = np.diff(np.searchsorted(taps, falls))
@@ -345,13 +345,13 @@ def trip_points(sample_times, decisions, plus):
     return float(up), float(down)
 
 
-def comparator_offset(folder, vlo, span=5e-3, cycles=25, tmax=10e-12):
+def comparator_offset(folder, vlo, span=3e-3, cycles=15, tmax=5e-12):
     """Input-referred offset of the duty comparator, from ctrl ramped through vlo and back with sel3 high.
 
     The up and down trips are averaged, so the lag of the averaging sections cancels. A positive
     offset makes dec read high with ctrl below vlo."""
     period = decks.REFERENCE_PERIOD
-    settle = 6 * period
+    settle = 4 * period
     stop = settle + 2 * cycles * period
     ramp = (f"{vlo - span:.6f} + {2 * span:.6e}*min(max(time-{settle:.4e},0),{cycles * period:.4e})/{cycles * period:.4e}"
             f" - {2 * span:.6e}*min(max(time-{settle + cycles * period:.4e},0),{cycles * period:.4e})/{cycles * period:.4e}")

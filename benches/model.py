@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+import importlib.util
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lugsail import blocks, decks, loopmodel, measure, spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+DIVIDERS = (12, 14, 16)
+WINDOW = (0.25, 0.45)
+REFERENCE = 1 / decks.REFERENCE_PERIOD
+BANDWIDTH_LIMITS = (5e6, 15e6)
+DRIFT = 20.0
+PUMP_STEP = 0.05
+CLIP_PULSE = 2e-9
+GARDNER_STEP = 0.002
+GARDNER_SHARE = 0.2
+
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+ring = bench_module("ring")
+bias = bench_module("bias")
+
+
+def ring_runs(folder, vdd, vlo, vhi):
+    """Band table at the bias's window ends, and the local gain at both window ends of each band in use."""
+    points = [(band, vlo) for band in ring.GRAY] + [(band, vhi) for band in reversed(ring.GRAY)]
+    wave, segments, stop = ring.run("ring_bands", points, True, ring.MEASURE_BANDS)
+    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
+    frequency = {(band, volts): value for band, volts, value in results}
+    spans = [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)]
+    used = {n: ring.band_in_use(spans, n * REFERENCE) for n in DIVIDERS}
+
+    low, high = WINDOW
+    step = ring.SLOPE_STEP
+    bands = list(dict.fromkeys(used.values()))
+    points = []
+    for band in bands:
+        points += [(band, low), (band, low + step)]
+    for band in reversed(bands):
+        points += [(band, high - step), (band, high)]
+    wave, segments, stop = ring.run("ring_slopes", points, False, ring.MEASURE_SLOPES)
+    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
+    local = {(band, round(volts, 3)): value for band, volts, value in results}
+    gains = {}
+    for band in bands:
+        at_low = (local[(band, round(low + step, 3))] - local[(band, low)]) / step
+        at_high = (local[(band, high)] - local[(band, round(high - step, 3))]) / step
+        gains[band] = (at_low, at_high)
+    return spans, used, gains
+
+
+def ring_at(folder, temperature, band, volts, name, trims=16, length=1e-9):
+    """Ring at one band and control voltage at temperature, with its eight buffers at trim code trims."""
+    segments, stop = ring.schedule([(band, volts)], length)
+    bits = "".join("hi " if (trims >> bit) & 1 else "lo " for bit in range(5))
+    loads = [line if not line.startswith("xout") else re.sub(r" (lo|hi) (lo|hi) (lo|hi) (lo|hi) (lo|hi) ", f" {bits}", line)
+             for line in ring.loads()]
+    body = "\n".join(ring.stimulus(segments, True) + loads + [ring.HELD, ".option method=trap"])
+    vectors = ["v(en)"] + [f"v({node})" for node in ring.PHASES] + [f"v(out{phase})" for phase in range(8)]
+    data = f"{name}.txt"
+    text = "\n".join([f"* {name}", blocks.header_at(temperature, folder), body,
+                      spice.transient(stop, ring.TMAX, 2 * stop / ring.TMAX + 1000, vectors, data), ".end"])
+    spice.run_deck(text, folder, name, stop)
+    wave = measure.read_table(Path(folder) / data)
+    vdd = spice.corner_value("vdd")
+    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
+    start = segments[0][0] + segments[0][1]
+    duties = [blocks.duty_cycle(wave["time"], wave[f"v(out{phase})"], vdd / 2, start) for phase in range(8)]
+    return results[0][2], duties
+
+
+def other_temperature(temperature):
+    """20 C toward the other end of the range: down from the hot corner, up from the others."""
+    return temperature - DRIFT if temperature > 25 else temperature + DRIFT
+
+
+def cpu_seconds(folder):
+    total = 0.0
+    for log in sorted(Path(folder).rglob("*.log")):
+        found = re.findall(r"^Total CPU time \(seconds\)\s*=\s*([0-9.eE+-]+)", log.read_text(), re.M)
+        if found:
+            total += float(found[-1])
+    return total
+
+
+def least_margin_bandwidth(values):
+    low, high = BANDWIDTH_LIMITS
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def main():
+    begin = time.process_time()
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    vdd = spice.corner_value("vdd")
+    temperature = spice.corner_value("temp")
+    rscale, cscale = spice.corner_value("rscale"), spice.corner_value("cscale")
+    values = {"vdd": vdd, "temperature": temperature, "tref": decks.REFERENCE_PERIOD}
+
+    # bias and filter
+    levels = blocks.bias_levels(folder)
+    vlo, vmid, vhi = levels["vlo"], levels["vmid"], levels["vhi"]
+    values.update({"vlo": vlo, "vmid": vmid, "vhi": vhi})
+    r, c1, c2 = blocks.filter_values(Path(spice.environment()["SIGNOFF_NETLIST"]).read_text(), rscale, cscale)
+    values.update({"r": r, "c1": c1, "c2": c2})
+
+    # oscillator
+    spans, used, gains = ring_runs(folder, vdd, vlo, vhi)
+    for band, (f_low, f_high) in enumerate(spans):
+        values[f"f_lo_{band}"], values[f"f_hi_{band}"] = f_low, f_high
+    band16 = used[16]
+    other = other_temperature(temperature)
+    f_base, duties = ring_at(folder, temperature, band16, vmid, "ring_base")
+    f_other, _ = ring_at(folder, other, band16, vmid, "ring_other")
+    _, trimmed = ring_at(folder, temperature, band16, vmid, "ring_trim", trims=decks.TRIM_MIDDLE + 4)
+    values["drift_per_c"] = blocks.drift_per_degree(f_base, f_other, temperature, other)
+    for phase, duty in enumerate(duties):
+        values[f"duty_{phase}"] = duty
+    values["trim_step"] = float(np.mean(np.array(trimmed) - np.array(duties))) / 4
+
+    # pump
+    grid = np.round(np.arange(PUMP_STEP, vdd - PUMP_STEP / 2, PUMP_STEP), 4)
+    volts = np.array(sorted(set(grid.tolist()) | {round(vlo, 5), round(vmid, 5), round(vhi, 5)}))
+    volts, up, dn = blocks.pump_sweep(folder, volts)
+    for suffix, volt in (("", vmid), ("_lo", vlo), ("_hi", vhi)):
+        values[f"ip_up{suffix}"] = float(np.interp(volt, volts, up))
+        values[f"ip_dn{suffix}"] = float(np.interp(volt, volts, dn))
+    values["ctrl_min"], values["ctrl_max"] = blocks.compliance(volts, up, dn, vmid)
+
+    # detector and divider
+    reference, pairs = blocks.detector_run(folder, "detector", 0.0)
+    values["pfd_delay"], values["pfd_reset"] = blocks.detector_delays(reference, pairs[1:])
+    _, leading = blocks.detector_run(folder, "detector_lead", 100e-12)
+    up_width = float(np.mean(leading[1:, 1] - leading[1:, 0]))
+    dn_width = float(np.mean(leading[1:, 3] - leading[1:, 2]))
+    if not up_width - dn_width > 50e-12:
+        raise measure.MeasureError("a reference 100 ps ahead did not widen UP over DN")
+    values["div_delay"] = blocks.divider_delay(folder)
+
+    # standby and start
+    leak_lo, leak_hi = blocks.hold_leakage(folder, [vlo, vhi])
+    values["droop_lo"], values["droop_hi"] = leak_lo / c1, leak_hi / c1
+    values["preset_time"] = blocks.preset_time(folder)
+    final = bias.operating_point(folder)
+    on = f"vdd*0.5*(1+tanh((time-{bias.ENABLE:.3e})/{decks.EDGE / 2:.3e}))"
+    wave = bias.case(folder, "bias_enable", "vdd", on, "", uic=False)
+    enable = measure.crossings(wave["time"], wave["v(en)"], 0.5 * vdd, "rise")
+    values["bias_time"] = bias.start_time(wave, enable[0], final)
+    values["comparator_offset"] = blocks.comparator_offset(folder, vlo)
+
+    parameters = folder / "loop.params"
+    loopmodel.write_parameters(parameters, values, f"loop model parameters at {spice.environment()['SIGNOFF_DIR']}, "
+                                                   "written by benches/model.py")
+    loopmodel.read_parameters(parameters)
+
+    # loop model
+    bandwidths, margins, gardner, u_low = [], [], [], []
+    for n in DIVIDERS:
+        band = used[n]
+        per_n_bandwidth, per_n_margin = [], []
+        for end, gain in zip(("lo", "hi"), gains[band]):
+            loop = loopmodel.loop_from_parameters(values, n, gain)
+            a, b = loopmodel.alpha(loop), loopmodel.beta(loop)
+            bandwidth = loopmodel.bandwidth(loop)
+            margin, _ = loopmodel.phase_margin(loop)
+            per_n_bandwidth.append(bandwidth)
+            per_n_margin.append(margin)
+            gardner += [loopmodel.gardner_difference(loop, GARDNER_STEP), loopmodel.gardner_difference(loop, -GARDNER_STEP)]
+            print(f"kv_n{n}_{end}_mhz_per_v = {gain / n / 1e6:.2f}")
+            print(f"alpha_n{n}_{end} = {a:.5f}")
+            print(f"beta_n{n}_{end} = {b:.6f}")
+            print(f"bw_n{n}_{end}_mhz = {bandwidth / 1e6:.3f}")
+            print(f"pm_n{n}_{end}_deg = {margin:.2f}")
+            fixed = loopmodel.fixed_points(a, b, grid=9)
+            if len(fixed) != 1 or max(abs(x) for x in fixed[0]) > 1e-9:
+                raise loopmodel.ModelError(f"the map at N = {n} has fixed points {fixed}, not (0, 0) alone")
+        u_low.append((spans[band][0] / n / REFERENCE - 1, a, b))
+        print(f"bw_n{n}_mhz = {least_margin_bandwidth(per_n_bandwidth) / 1e6:.3f}")
+        print(f"pm_n{n}_deg = {min(per_n_margin):.2f}")
+        bandwidths += per_n_bandwidth
+        margins += per_n_margin
+
+    overload = min(loopmodel.overload_margin(a, b, u) for u, a, b in u_low)
+    loop16 = loopmodel.loop_from_parameters(values, 16, max(gains[band16]))
+    unclipped = loopmodel.unclipped_width(loop16, vlo, vhi, values["ctrl_min"], values["ctrl_max"])
+    clips = loopmodel.clipped(loop16, CLIP_PULSE, vlo, vhi, values["ctrl_min"], values["ctrl_max"])
+    print("map_fixed_points = 1")
+    print(f"map_overload_margin = {overload:.4f}")
+    print(f"gardner_pct = {100 * max(gardner):.2f}")
+    print(f"gardner_agrees = {int(max(gardner) <= GARDNER_SHARE)}")
+    print(f"unclipped_pulse_ps = {unclipped * 1e12:.1f}")
+    print(f"clip_2ns = {int(clips)}")
+    print(f"ctrl_min_v = {values['ctrl_min']:.4f}")
+    print(f"ctrl_max_v = {values['ctrl_max']:.4f}")
+    print(f"ip_up_ua = {values['ip_up'] * 1e6:.3f}")
+    print(f"ip_dn_ua = {values['ip_dn'] * 1e6:.3f}")
+    print(f"pfd_reset_ps = {values['pfd_reset'] * 1e12:.2f}")
+    print(f"div_delay_ps = {values['div_delay'] * 1e12:.2f}")
+    print(f"droop_lo_mv_per_ms = {values['droop_lo']:.4f}")
+    print(f"droop_hi_mv_per_ms = {values['droop_hi']:.4f}")
+    print(f"drift_ppm_per_c = {values['drift_per_c'] * 1e6:.1f}")
+    print(f"bw_mhz = {least_margin_bandwidth(bandwidths) / 1e6:.3f}")
+    print(f"pm_deg = {min(margins):.2f}")
+
+    # relock and jitter from the logic and the budget, where they are built
+    if importlib.util.find_spec("lugsail.logicsim") is None:
+        print("model bench: lugsail.logicsim is not built, so relock is not run", file=sys.stderr)
+    else:
+        from lugsail import logicsim
+        print(f"relock_us = {logicsim.relock(parameters, folder / 'relock') * 1e6:.3f}")
+        print(f"relock_vmid_us = {logicsim.relock(parameters, folder / 'relock_vmid', preset_vmid=True) * 1e6:.3f}")
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        if importlib.util.find_spec("lugsail.jitter") is None:
+            print("model bench: lugsail.jitter is not built, so jitter is not estimated", file=sys.stderr)
+        else:
+            from lugsail import jitter
+            print(f"jitter_ps = {jitter.estimate(folder / 'jitter', values, n=16)['jitter_ps']:.3f}")
+
+    print(f"cpu_minutes = {(cpu_seconds(folder) + time.process_time() - begin) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, loopmodel.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

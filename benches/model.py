@@ -89,11 +89,16 @@ def other_temperature(temperature):
 
 
 def cpu_seconds(folder):
+    """CPU time of every ngspice run in folder, from its rusage print. ngspice labels its totalcputime
+    resource 'Total elapsed time', and a log without it is an error."""
     total = 0.0
     for log in sorted(Path(folder).rglob("*.log")):
-        found = re.findall(r"^Total CPU time \(seconds\)\s*=\s*([0-9.eE+-]+)", log.read_text(), re.M)
-        if found:
-            total += float(found[-1])
+        if not log.with_suffix(".sp").is_file():
+            continue
+        found = re.findall(r"^Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log.read_text(), re.M)
+        if not found:
+            raise spice.SimulationError(f"{log} has no CPU time")
+        total += float(found[-1])
     return total
 
 
@@ -154,7 +159,7 @@ def main():
     leak_lo, leak_hi = blocks.hold_leakage(folder, [vlo, vhi])
     values["droop_lo"], values["droop_hi"] = leak_lo / c1, leak_hi / c1
     values["preset_time"] = blocks.preset_time(folder)
-    final = bias.operating_point(folder)
+    final = {"xbias.set": levels["xbias.set"], "ibias": levels["ibias"]}
     on = f"vdd*0.5*(1+tanh((time-{bias.ENABLE:.3e})/{decks.EDGE / 2:.3e}))"
     wave = bias.case(folder, "bias_enable", "vdd", on, "", uic=False)
     enable = measure.crossings(wave["time"], wave["v(en)"], 0.5 * vdd, "rise")
@@ -220,6 +225,8 @@ def main():
         print("model bench: lugsail.logicsim is not built, so relock is not run", file=sys.stderr)
     else:
         from lugsail import logicsim
+        for name in ("relock", "relock_vmid"):
+            (folder / name).mkdir(exist_ok=True)
         print(f"relock_us = {logicsim.relock(parameters, folder / 'relock') * 1e6:.3f}")
         print(f"relock_vmid_us = {logicsim.relock(parameters, folder / 'relock_vmid', preset_vmid=True) * 1e6:.3f}")
     if os.environ.get("SIGNOFF_CORNER") == "tt":
@@ -227,6 +234,7 @@ def main():
             print("model bench: lugsail.jitter is not built, so jitter is not estimated", file=sys.stderr)
         else:
             from lugsail import jitter
+            (folder / "jitter").mkdir(exist_ok=True)
             print(f"jitter_ps = {jitter.estimate(folder / 'jitter', values, n=16)['jitter_ps']:.3f}")
 
     print(f"cpu_minutes = {(cpu_seconds(folder) + time.process_time() - begin) / 60:.2f}")

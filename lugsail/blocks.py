@@ -183,10 +183,10 @@ def bias_levels(folder):
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xcp lo hi lo hi hi lo ibias ctrl held vdd 0 cp",
         "xlpf ctrl held lo lo vmid 0 lpf",
-        ".control", "op", "print v(vlo) v(vmid) v(vhi) v(ibias)", "rusage all", ".endc",
+        ".control", "op", "print v(vlo) v(vmid) v(vhi) v(ibias) v(xbias.set)", "rusage all", ".endc",
     ])
     log = spice.run_deck("\n".join(["* bias levels", spice.includes(), body, ".end"]), folder, "bias_levels")
-    return {name: printed_value(log, f"v({name})") for name in ("vlo", "vmid", "vhi", "ibias")}
+    return {name: printed_value(log, f"v({name})") for name in ("vlo", "vmid", "vhi", "ibias", "xbias.set")}
 
 
 def pump_sweep(folder, volts, width=0.5e-9, tmax=5e-12):
@@ -345,7 +345,7 @@ def trip_points(sample_times, decisions, plus):
     return float(up), float(down)
 
 
-def comparator_offset(folder, vlo, span=3e-3, cycles=15, tmax=5e-12):
+def comparator_offset(folder, vlo, span=10e-3, cycles=25, tmax=5e-12):
     """Input-referred offset of the duty comparator, from ctrl ramped through vlo and back with sel3 high.
 
     The up and down trips are averaged, so the lag of the averaging sections cancels. A positive

@@ -156,7 +156,7 @@ def main():
     values["div_delay"] = blocks.divider_delay(folder)
 
     # standby and start
-    leak_lo, leak_hi = blocks.hold_leakage(folder, [vlo, vhi])
+    (leak_lo, leak_hi), shunt = blocks.hold_leakage(folder, [vlo, vhi])
     values["droop_lo"], values["droop_hi"] = leak_lo / c1, leak_hi / c1
     values["preset_time"] = blocks.preset_time(folder)
     final = {"xbias.set": levels["xbias.set"], "ibias": levels["ibias"]}
@@ -172,9 +172,10 @@ def main():
     loopmodel.read_parameters(parameters)
 
     # loop model
-    bandwidths, margins, gardner, u_low = [], [], [], []
+    bandwidths, margins, gardner, overloads = [], [], [], []
     for n in DIVIDERS:
         band = used[n]
+        u_low = spans[band][0] / n / REFERENCE - 1
         per_n_bandwidth, per_n_margin = [], []
         for end, gain in zip(("lo", "hi"), gains[band]):
             loop = loopmodel.loop_from_parameters(values, n, gain)
@@ -184,6 +185,7 @@ def main():
             per_n_bandwidth.append(bandwidth)
             per_n_margin.append(margin)
             gardner += [loopmodel.gardner_difference(loop, GARDNER_STEP), loopmodel.gardner_difference(loop, -GARDNER_STEP)]
+            overloads.append(loopmodel.overload_margin(a, b, u_low))
             print(f"kv_n{n}_{end}_mhz_per_v = {gain / n / 1e6:.2f}")
             print(f"alpha_n{n}_{end} = {a:.5f}")
             print(f"beta_n{n}_{end} = {b:.6f}")
@@ -192,13 +194,12 @@ def main():
             fixed = loopmodel.fixed_points(a, b, grid=9)
             if len(fixed) != 1 or max(abs(x) for x in fixed[0]) > 1e-9:
                 raise loopmodel.ModelError(f"the map at N = {n} has fixed points {fixed}, not (0, 0) alone")
-        u_low.append((spans[band][0] / n / REFERENCE - 1, a, b))
         print(f"bw_n{n}_mhz = {least_margin_bandwidth(per_n_bandwidth) / 1e6:.3f}")
         print(f"pm_n{n}_deg = {min(per_n_margin):.2f}")
         bandwidths += per_n_bandwidth
         margins += per_n_margin
 
-    overload = min(loopmodel.overload_margin(a, b, u) for u, a, b in u_low)
+    overload = min(overloads)
     loop16 = loopmodel.loop_from_parameters(values, 16, max(gains[band16]))
     unclipped = loopmodel.unclipped_width(loop16, vlo, vhi, values["ctrl_min"], values["ctrl_max"])
     clips = loopmodel.clipped(loop16, CLIP_PULSE, vlo, vhi, values["ctrl_min"], values["ctrl_max"])
@@ -216,6 +217,7 @@ def main():
     print(f"div_delay_ps = {values['div_delay'] * 1e12:.2f}")
     print(f"droop_lo_mv_per_ms = {values['droop_lo']:.4f}")
     print(f"droop_hi_mv_per_ms = {values['droop_hi']:.4f}")
+    print(f"hold_shunt_ohm = {shunt:.0e}")
     print(f"drift_ppm_per_c = {values['drift_per_c'] * 1e6:.1f}")
     print(f"bw_mhz = {least_margin_bandwidth(bandwidths) / 1e6:.3f}")
     print(f"pm_deg = {min(margins):.2f}")

@@ -287,24 +287,32 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
     return edge_delay(taps, falls, 1 / f_clock)
 
 
-def hold_leakage(folder, volts):
-    """Current into the held node in standby (V/s of droop once divided by C1) at each held voltage.
+def hold_leakage(folder, volts, shunts=(1e15, 1e13, 1e11)):
+    """Current into the held node in standby (V/s of droop once divided by C1) at each held voltage, and
+    the shunt it took.
 
-    The operating point runs with a shunt of 1e15 ohm, far above the 1e11 of the other decks, because
-    the shunt's own current would otherwise be of the order of the leakage."""
-    lines = _rails() + [
-        ".option rshunt=1e15",
-        "xbias hi ibias vmid vlo vhi vdd 0 bias",
-        "xcp lo hi lo hi hi hi ibias ctrl held vdd 0 cp",
-        "xlpf ctrl held hi lo vmid 0 lpf",
-        "vheld held 0 0.35",
-        ".control",
-    ]
-    for index, volt in enumerate(volts):
-        lines += [f"alter vheld dc={volt:.5f}", "op", f"let leak{index} = i(vheld)", f'echo "leak{index} = $&leak{index}"']
-    lines += ["rusage all", ".endc"]
-    log = spice.run_deck("\n".join(["* hold leakage", spice.includes(), "\n".join(lines), ".end"]), folder, "hold")
-    return [printed_value(log, f"leak{index}") for index in range(len(volts))]
+    Stacked gates give no operating point at ff without a shunt on every node. The weakest shunt that
+    converges is used, and the current the held node's own shunt draws from the source is added back.
+    The shunts on the other nodes still move the result, by about 0.2 pA at tt with 1e12."""
+    for shunt in shunts:
+        lines = _rails() + [
+            f".option rshunt={shunt:g}",
+            "xbias hi ibias vmid vlo vhi vdd 0 bias",
+            "xcp lo hi lo hi hi hi ibias ctrl held vdd 0 cp",
+            "xlpf ctrl held hi lo vmid 0 lpf",
+            "vheld held 0 0.35",
+            ".control",
+        ]
+        for index, volt in enumerate(volts):
+            lines += [f"alter vheld dc={volt:.5f}", "op", f"let leak{index} = i(vheld)", f'echo "leak{index} = $&leak{index}"']
+        lines += ["rusage all", ".endc"]
+        name = f"hold_{shunt:.0e}".replace("+", "")
+        try:
+            log = spice.run_deck("\n".join(["* hold leakage", spice.includes(), "\n".join(lines), ".end"]), folder, name)
+        except spice.SimulationError:
+            continue
+        return [printed_value(log, f"leak{index}") + volt / shunt for index, volt in enumerate(volts)], shunt
+    raise MeasureError("no operating point of the held node with any shunt")
 
 
 def preset_time(folder, stop=5e-6):

@@ -357,7 +357,8 @@ def comparator_offset(folder, vlo, span=10e-3, cycles=25, tmax=5e-12):
     """Input-referred offset of the duty comparator, from ctrl ramped through vlo and back with sel3 high.
 
     The up and down trips are averaged, so the lag of the averaging sections cancels. A positive
-    offset makes dec read high with ctrl below vlo."""
+    offset makes dec read high with ctrl below vlo. The clock starts high, because a clock at half
+    supply at the operating point stopped the run at ff within its first 20 ps."""
     period = decks.REFERENCE_PERIOD
     settle = 4 * period
     stop = settle + 2 * cycles * period
@@ -369,7 +370,7 @@ def comparator_offset(folder, vlo, span=10e-3, cycles=25, tmax=5e-12):
         f"bctrl ctrl_source 0 v={{{ramp}}}",
         "rctrl ctrl_source ctrl 1k",
         "vmid_phase half 0 {vdd/2}",
-        decks.reference(period / 2, "vclk", "clk"),
+        decks.reference(period / 4, "vclk", "clk"),
         "xduty half half half half half half half half ctrl vlo vhi lo lo lo hi lo clk dec vdd 0 dutydet",
     ])
     wave = spice.run_transient(body, folder, "comparator", stop, tmax, 4 * stop / tmax,

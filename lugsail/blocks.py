@@ -353,12 +353,13 @@ def trip_points(sample_times, decisions, plus):
     return float(up), float(down)
 
 
-def comparator_offset(folder, vlo, span=10e-3, cycles=25, tmax=5e-12):
+def comparator_offset(folder, vlo, span=10e-3, cycles=25, steps=(5e-12, 2e-12)):
     """Input-referred offset of the duty comparator, from ctrl ramped through vlo and back with sel3 high.
 
     The up and down trips are averaged, so the lag of the averaging sections cancels. A positive
     offset makes dec read high with ctrl below vlo. The clock starts high, because a clock at half
-    supply at the operating point stopped the run at ff within its first 20 ps."""
+    supply at the operating point stopped the run at ff within its first 20 ps. A run that stops with
+    a step too small on a clock edge is run again with the next shorter largest step."""
     period = decks.REFERENCE_PERIOD
     settle = 4 * period
     stop = settle + 2 * cycles * period
@@ -373,8 +374,14 @@ def comparator_offset(folder, vlo, span=10e-3, cycles=25, tmax=5e-12):
         decks.reference(period / 4, "vclk", "clk"),
         "xduty half half half half half half half half ctrl vlo vhi lo lo lo hi lo clk dec vdd 0 dutydet",
     ])
-    wave = spice.run_transient(body, folder, "comparator", stop, tmax, 4 * stop / tmax,
-                               ["v(clk)", "v(dec)", "v(ctrl)"], uic=False)
+    for index, tmax in enumerate(steps):
+        try:
+            wave = spice.run_transient(body, folder, f"comparator_{tmax * 1e12:.0f}ps", stop, tmax, 4 * stop / tmax,
+                                       ["v(clk)", "v(dec)", "v(ctrl)"], uic=False)
+            break
+        except spice.SimulationError:
+            if index == len(steps) - 1:
+                raise
     vdd = spice.corner_value("vdd")
     edges = crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
     samples = edges[(edges > settle - period) & (edges + period / 2 < stop)] + period / 2

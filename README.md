@@ -32,6 +32,9 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | Kv/N at both window ends, bands in use | 91 to 102 (tt), 82 to 92 (ss), 103 to 121 (ff) MHz/V | 65 to 130 MHz/V | ring bench | schematic |
 | restart from the enable | differential, 33 ps (tt), 40 ps (ss), 28 ps (ff) to the first p0 rise | | ring bench | schematic |
 | CPU rate of the whole transistor loop | 0.436 min per simulated ns, 1369 devices, 2.0 ps mean step | | `make slice`, tt (`doc/runs/slice-tt.txt`) | schematic |
+| bandwidth, least margin over N = 12, 14, 16 and both window ends (`bw_mhz`) | 10.52 (tt), 7.70 (ss), 13.74 (ff) MHz | 5 to 15 MHz | model bench (`doc/runs/model-*.txt`) | model, with parameters from the schematic blocks |
+| phase margin, least over N and window ends (`pm_deg`) | 63.84 (tt), 64.81 (ss), 61.28 (ff) deg | 50 deg at least | model bench | model, with parameters from the schematic blocks |
+| model against transistors on the 100 ps step (`agreement_pct`) | 5.23 % (tt); 7.24 % with a 5 mV preset error (`make loop-preset-offset`) | 20 % at most | loop bench, tt: settling run against the model (`doc/runs/loop-agreement-tt.txt`) | schematic and model |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -59,6 +62,8 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
+| `make blocks BLOCK=model CORNER=tt` | the model bench: block parameters into `loop.params`, alpha, beta, bandwidth and phase margin over N (`doc/model.md`) |
+| `make loop-preset-offset CORNER=tt` | the loop bench's settling run again from 5 mV above the preset, which must move `agreement_pct` by under 5 points (`doc/runs/`) |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 

@@ -30,13 +30,13 @@ With C2 left out, the loop is the discrete-time nonlinear map of the second-orde
 
     alpha = Kvco·Ip·Tref·R        beta = Kvco·Ip·Tref²/(2·C1)
 
-where Kvco is referred to the divider output (Hz/V of the feedback clock). After an idle interval at 1 + u, the next pulse starts on whichever edge comes first. A DN pulse ends on the reference edge and lasts exactly the time by which the oscillator edge led. An UP pulse ends on the oscillator edge, which its own proportional kick brings forward, so its width solves beta·p² + (1 + u + alpha)·p = (1 + u)·lag. The pulse then moves u by 2·beta·p. The map is piecewise linear at zero with a slope that differs with the sign of p by the factor 1 + alpha, which is 1.15 to 1.21 here.
+where Kvco is referred to the divider output (Hz/V of the feedback clock). After an idle interval at 1 + u, the next pulse starts on whichever edge comes first. A DN pulse ends on the reference edge and lasts exactly the time by which the oscillator edge led. An UP pulse ends on the oscillator edge, which its own proportional kick brings forward, so its width solves beta·p² + (1 + u + alpha)·p = (1 + u)·lag. The pulse then moves u by 2·beta·p. The map is piecewise linear at zero with a slope that differs with the sign of p by the factor 1 + alpha, which is 1.14 to 1.23 over the corners.
 
 The only fixed point is (0, 0). The bench searches for fixed points from a 9 by 9 grid of starts over p in (-0.9, 0.9) and u in (-0.5, 0.5) at both window ends for every N, and fails when it finds another. The map is overloaded when the oscillator's frequency reaches zero within a cycle, that is for p > 0 and u < 2·beta·p - 1, or for p < 0 and u < alpha - 1. The bench prints the least distance (`map_overload_margin`) of the slowest frequency of each band in use from these bounds for any pulse shorter than a period.
 
 ## Gardner's linear model
 
-Gardner's averaged model (Gardner, Charge-pump phase-lock loops, IEEE Transactions on Communications, 1980, as given in the encyclopedia article, section Continuous-time linear model of the second-order CP-PLL and Gardner's conjecture) gives the phase error after a step as theta_e/theta_ref = s/(s + Kvco·Ip·(R + 1/(C1·s))). The model compares it at the reference edges with the map's pulse widths after a step of 0.2 % of a period, of either sign, and prints the largest difference as a share of the step (`gardner_pct`). The map's UP pulses are shorter than Gardner's error by about the factor 1 + alpha, because the proportional kick acts within the pulse that causes it, so an UP step differs by about 14 % and a DN step by about 5 %. The check passes (`gardner_agrees = 1`) within 20 %, the share the specification allows between model and transistors.
+Gardner's averaged model (Gardner, Charge-pump phase-lock loops, IEEE Transactions on Communications, 1980, as given in the encyclopedia article, section Continuous-time linear model of the second-order CP-PLL and Gardner's conjecture) gives the phase error after a step as theta_e/theta_ref = s/(s + Kvco·Ip·(R + 1/(C1·s))). The model compares it at the reference edges with the map's pulse widths after a step of 0.2 % of a period, of either sign, and prints the largest difference as a share of the step (`gardner_pct`). The map's UP pulses are shorter than Gardner's error by about the factor 1 + alpha, because the proportional kick acts within the pulse that causes it, so an UP step differs by 13 to 19 % over the corners and a DN step by about 5 %. The check passes (`gardner_agrees = 1`) within 20 %, the share the specification allows between model and transistors.
 
 ## Sampled loop with C2
 
@@ -58,7 +58,7 @@ at its end. The control node clips when a pulse from either window end, away fro
 
 ## Phase-step response
 
-The loop bench compares its settling run with an event-driven model that carries C2, the measured source and sink currents, the detector's delay and reset overlap, and the gain of the fitted tuning curve at the preset voltage. Between events the filter and the oscillator phase follow the exact solution for a constant pump current (a matrix exponential). The detector raises UP a delay after each reference edge and DN a delay after each feedback edge, clears both a reset time after the later of the two, and a feedback edge falls where the divided phase passes a whole cycle. The model starts at the frequency the settling run shows over its first feedback period: its start voltage is solved so that its own first period equals the measured one, so a preset error reaches both alike (the design review's DR-12). `agreement_pct` is the largest difference of the two phase-error trajectories, over all reference edges of the run, as a share of the 100 ps step. `agreement_from_preset_pct` is the same with the model started at the preset voltage itself, the comparison that DR-12 rejects. The trajectories are written to `agreement.csv` in the run folder.
+The loop bench compares its settling run with an event-driven model that carries C2, the measured source and sink currents, the detector's delay and reset overlap, and the gain of the fitted tuning curve at the preset voltage. Between events the filter and the oscillator phase follow the exact solution for a constant pump current (a matrix exponential). The detector raises UP a delay after each reference edge and DN a delay after each feedback edge, clears both a reset time after the later of the two, and a feedback edge falls where the divided phase passes a whole cycle. The model starts at the frequency the settling run shows over its first feedback period: its start voltage is solved so that its own first period equals the measured one, so a preset error reaches both alike (Design review, finding DR-12). `agreement_pct` is the largest difference of the two phase-error trajectories, over all reference edges of the run, as a share of the 100 ps step. `agreement_from_preset_pct` is the same with the model started at the preset voltage itself, the comparison that finding rejects. The trajectories are written to `agreement.csv` in the run folder.
 
 `make loop-preset-offset CORNER=tt` runs the settling run again with the control node started 5 mV above the preset (`--preset-offset`, no short transistor run) and prints both figures for it and the shift of `agreement_pct` from the run without the offset. The target passes when the shift is under 5 points.
 
@@ -107,4 +107,4 @@ The agreement has been run at tt only. At ss and ff the loop bench stops at its 
 
 ## Not done
 
-The relock case and the jitter estimate are called by the model bench from the logic (`lugsail.logicsim.relock`) and the budget (`lugsail.jitter.estimate`) once they are built, and the bench prints neither `relock_us` nor `jitter_ps` until then. The 1 ns step against the transistors at ss (design review, DR-11) is not built.
+The relock case and the jitter estimate are called by the model bench from the logic (`lugsail.logicsim.relock`) and the budget (`lugsail.jitter.estimate`) once they are built, and the bench prints neither `relock_us` nor `jitter_ps` until then. The 1 ns step against the transistors at ss (Design review, finding DR-11) is not built.

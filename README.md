@@ -43,6 +43,9 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 | preset from a discharged filter to 1 mV of vmid (`preset_ns`) | 294.9 (tt), 516.7 (ss), 150.8 (ff) ns | 1000 ns | pump bench | schematic |
 | loop bench at tt after the divider, pump enable and preset repairs | locked = 1, spe_ps 2.032, power_mw 0.951, short run 43.4 to 14.6 ps; 0 with the pump disabled, the bias line now staying at 0.34 V (`doc/runs/loop-pump-off-tt.txt`) | | loop bench, tt (`doc/runs/loop-split-tt-repairs.txt`) | schematic, with the behavioural oscillator and dividers in the settling run |
 | bias start after the preset follower was added (`start_ns`) | 3.232 ns (tt) | 20 ns | bias bench, tt (`doc/runs/bias-tt-repairs.txt`) | schematic |
+| bandwidth, least margin over N = 12, 14, 16 and both window ends (`bw_mhz`) | 10.52 (tt), 7.70 (ss), 13.74 (ff) MHz | 5 to 15 MHz | model bench (`doc/runs/model-*.txt`) | model, with parameters from the schematic blocks |
+| phase margin, least over N and window ends (`pm_deg`) | 63.84 (tt), 64.81 (ss), 61.28 (ff) deg | 50 deg at least | model bench | model, with parameters from the schematic blocks |
+| model against transistors on the 100 ps step (`agreement_pct`) | 5.23 % (tt); 7.24 % with a 5 mV preset error (`make loop-preset-offset`) | 20 % at most | loop bench, tt: settling run against the model (`doc/runs/loop-agreement-tt.txt`) | schematic and model |
 
 The ring, bias and loop figures are those of the last whole `.ci/run` on a clean clone (21 minutes of wall time, of which the loop bench at tt took about 21 CPU minutes and ran beside the others). `signoff sim` of the ring, bias and loop benches before it gave the same figures (`doc/runs/bias.txt`, `doc/runs/loop-split-tt.txt`). The rows not met are in `signoff/pending`.
  Every figure above names the run that made it and whether it comes from the schematic (transistors in ngspice) or the model. Nothing is extracted. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -76,6 +79,8 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make budget-linearity` | the same estimate with kicks of half the charge |
 | `make budget-symmetry` | the same estimate with the kicks into p3 |
 | `make model` | the logic around the real-number model in Verilator and Icarus, with the reset test (`doc/logic.md`) |
+| `make blocks BLOCK=model CORNER=tt` | the model bench: block parameters into `loop.params`, alpha, beta, bandwidth and phase margin over N (`doc/model.md`) |
+| `make loop-preset-offset CORNER=tt` | the loop bench's settling run again from 5 mV above the preset, which must move `agreement_pct` by under 5 points (`doc/runs/`) |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -121,21 +120,10 @@ def right_within(clock_rises, fb_falls, ratio, deadline, intervals=2):
     return bool(np.all(counts == ratio))
 
 
-def cpu_seconds(logs):
-    """ngspice CPU seconds summed over the logs of the runs."""
-    total = 0.0
-    for log in logs:
-        text = Path(log).read_text()
-        found = [line.split("=")[1] for line in text.splitlines() if line.startswith("Total analysis time")]
-        if not found:
-            raise measure.MeasureError(f"{log}: no analysis time")
-        total += float(found[-1])
-    return total
 
 
 def main():
     spice.refuse_mismatch("div678")
-    started = time.process_time()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     wrong = []
@@ -152,7 +140,7 @@ def main():
         bits = " ".join(str(bit) for bit in state_levels(state))
         print(f"wrong start: q1 q2 q3 fb = {bits}, divide by {ratio}", file=sys.stderr)
     print(f"wrong_starts = {len(wrong)}")
-    print(f"cpu_minutes = {(cpu_seconds(logs) + time.process_time() - started) / 60:.2f}")
+    spice.print_cpu_minutes()
 
 
 if __name__ == "__main__":

@@ -3,14 +3,13 @@ import importlib.util
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import blocks, decks, loopmodel, measure, spice  # noqa: E402
+from lugsail import blocks, decks, jitter, logicsim, loopmodel, measure, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 DIVIDERS = (12, 14, 16)
@@ -88,18 +87,6 @@ def other_temperature(temperature):
     return temperature - DRIFT if temperature > 25 else temperature + DRIFT
 
 
-def cpu_seconds(folder):
-    """CPU time of every ngspice run in folder, from its rusage print. ngspice labels its totalcputime
-    resource 'Total elapsed time', and a log without it is an error."""
-    total = 0.0
-    for log in sorted(Path(folder).rglob("*.log")):
-        if not log.with_suffix(".sp").is_file():
-            continue
-        found = re.findall(r"^Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log.read_text(), re.M)
-        if not found:
-            raise spice.SimulationError(f"{log} has no CPU time")
-        total += float(found[-1])
-    return total
 
 
 def least_margin_bandwidth(values):
@@ -108,7 +95,6 @@ def least_margin_bandwidth(values):
 
 
 def main():
-    begin = time.process_time()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     temperature = spice.corner_value("temp")
@@ -222,29 +208,21 @@ def main():
     print(f"bw_mhz = {least_margin_bandwidth(bandwidths) / 1e6:.3f}")
     print(f"pm_deg = {min(margins):.2f}")
 
-    # relock and jitter from the logic and the budget, where they are built
-    if importlib.util.find_spec("lugsail.logicsim") is None:
-        print("model bench: lugsail.logicsim is not built, so relock is not run", file=sys.stderr)
-    else:
-        from lugsail import logicsim
-        for name in ("relock", "relock_vmid"):
-            (folder / name).mkdir(exist_ok=True)
-        print(f"relock_us = {logicsim.relock(parameters, folder / 'relock') * 1e6:.3f}")
-        print(f"relock_vmid_us = {logicsim.relock(parameters, folder / 'relock_vmid', preset_vmid=True) * 1e6:.3f}")
+    # relock around the logic, jitter estimate
+    for name in ("relock", "relock_vmid"):
+        (folder / name).mkdir(exist_ok=True)
+    print(f"relock_us = {logicsim.relock(parameters, folder / 'relock') * 1e6:.3f}", flush=True)
+    print(f"relock_vmid_us = {logicsim.relock(parameters, folder / 'relock_vmid', preset_vmid=True) * 1e6:.3f}", flush=True)
     if os.environ.get("SIGNOFF_CORNER") == "tt":
-        if importlib.util.find_spec("lugsail.jitter") is None:
-            print("model bench: lugsail.jitter is not built, so jitter is not estimated", file=sys.stderr)
-        else:
-            from lugsail import jitter
-            (folder / "jitter").mkdir(exist_ok=True)
-            print(f"jitter_ps = {jitter.estimate(folder / 'jitter', values, n=16)['jitter_ps']:.3f}")
+        (folder / "jitter").mkdir(exist_ok=True)
+        print(f"jitter_ps = {jitter.estimate(folder / 'jitter', values, n=16)['jitter_ps']:.3f}")
 
-    print(f"cpu_minutes = {(cpu_seconds(folder) + time.process_time() - begin) / 60:.2f}")
+    spice.print_cpu_minutes()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, loopmodel.ModelError) as error:
+    except (spice.SimulationError, measure.MeasureError, loopmodel.ModelError, jitter.JitterError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

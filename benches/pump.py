@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -147,16 +146,6 @@ def enable_time(starts, up, dn, enable, share=MATCH_SHARE):
     return float(starts[first] - enable)
 
 
-def cpu_seconds(logs):
-    """ngspice CPU seconds summed over the logs of the runs."""
-    total = 0.0
-    for log in logs:
-        found = [line.split("=")[1] for line in Path(log).read_text().splitlines()
-                 if line.startswith("Total analysis time")]
-        if not found:
-            raise measure.MeasureError(f"{log}: no analysis time")
-        total += float(found[-1])
-    return total
 
 
 def pump(out="out", en="hi", hold="lo", preset="lo", held="held"):
@@ -280,7 +269,6 @@ def preset_time(wave, begin, tolerance=PRESET_TOLERANCE):
 
 def main():
     spice.refuse_mismatch("pump")
-    started = time.process_time()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     cscale = spice.corner_value("cscale")
@@ -323,7 +311,7 @@ def main():
         print(f"pump bench: preset not settled: {error}", file=sys.stderr)
 
     logs = sorted(folder.glob("pump_*.log"))
-    print(f"cpu_minutes = {(cpu_seconds(logs) + time.process_time() - started) / 60:.2f}")
+    spice.print_cpu_minutes()
 
 
 if __name__ == "__main__":

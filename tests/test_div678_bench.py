@@ -74,17 +74,6 @@ def test_start_state_sets_qbar_opposite_to_q():
     assert "v(fb_s9)=0.7" in lines and "v(xdiv678_s9.qbar4)=0\n" in lines
 
 
-def test_cpu_seconds_add_and_a_log_without_them_fails(tmp_path):
-    first = tmp_path / "a.log"
-    second = tmp_path / "b.log"
-    first.write_text("Total analysis time (seconds) = 12.5\n")
-    second.write_text("Total analysis time (seconds) = 7.5\n")
-    assert bench.cpu_seconds([first, second]) == pytest.approx(20.0)
-    second.write_text("Transient analysis time = 7.5\n")
-    with pytest.raises(MeasureError):
-        bench.cpu_seconds([first, second])
-    with pytest.raises(OSError):
-        bench.cpu_seconds([tmp_path / "missing.log"])
 
 
 def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):

@@ -116,13 +116,6 @@ def test_preset_time_waits_for_both_nodes():
         bench.preset_time(wave, 0.0)
 
 
-def test_cpu_seconds_fail_on_a_log_without_them(tmp_path):
-    log = tmp_path / "pump_a.log"
-    log.write_text("Total analysis time (seconds) = 3.0\n")
-    assert bench.cpu_seconds([log, log]) == pytest.approx(6.0)
-    log.write_text("nothing\n")
-    with pytest.raises(MeasureError):
-        bench.cpu_seconds([log])
 
 
 def test_worst_magnitude_in_either_order_and_sign():

@@ -211,8 +211,14 @@ def main():
     # relock around the logic, jitter estimate
     for name in ("relock", "relock_vmid"):
         (folder / name).mkdir(exist_ok=True)
-    print(f"relock_us = {logicsim.relock(parameters, folder / 'relock') * 1e6:.3f}", flush=True)
-    print(f"relock_vmid_us = {logicsim.relock(parameters, folder / 'relock_vmid', preset_vmid=True) * 1e6:.3f}", flush=True)
+    for name, vmid in (("relock", False), ("relock_vmid", True)):
+        try:
+            print(f"{name}_us = {logicsim.relock(parameters, folder / name, preset_vmid=vmid) * 1e6:.3f}", flush=True)
+        except logicsim.BandStepped as stepped:
+            # the row holds the codes, so a relock that needed a band step gives no figure for it
+            print(f"{name}_stepped_us = {stepped.seconds * 1e6:.3f}", flush=True)
+            print(f"{name}_band_from = {stepped.before}", flush=True)
+            print(f"{name}_band_to = {stepped.after}", flush=True)
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         (folder / "jitter").mkdir(exist_ok=True)
         print(f"jitter_ps = {jitter.estimate(folder / 'jitter', values, n=16)['jitter_ps']:.3f}")

@@ -19,6 +19,18 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
 VERDICT = re.compile(r"^case (\S+): (pass|fail)$", re.MULTILINE)
 RELOCK = re.compile(r"^relock_s = (\S+)$", re.MULTILINE)
 CODE = re.compile(r"^code_([0-7]) = (\d+)$", re.MULTILINE)
+FAILED = re.compile(r"^check failed at cycle \d+: (.*)$", re.MULTILINE)
+BAND_MOVED = re.compile(r"^band (\d+) after standby, expected (\d+)$")
+
+
+class BandStepped(RuntimeError):
+    """The loop relocked only after the window check stepped the band, so the codes were not held."""
+
+    def __init__(self, seconds, before, after):
+        super().__init__(f"band {before} stepped to {after} before the lock flag rose")
+        self.seconds = seconds
+        self.before = before
+        self.after = after
 
 
 def rtl():
@@ -91,9 +103,13 @@ def relock(params, folder, preset_vmid=False):
     code, text = run(simulator, params, [f"+case={case}"], folder, f"{case}.log")
     if code != 0:
         raise RuntimeError(f"relock run failed (exit {code}), see {folder / (case + '.log')}")
-    if verdict(text, case) != "pass":
-        raise RuntimeError(f"relock run did not lock, see {folder / (case + '.log')}")
     found = RELOCK.findall(text)
+    if verdict(text, case) != "pass":
+        failures = FAILED.findall(text)
+        moved = BAND_MOVED.match(failures[0]) if len(failures) == 1 else None
+        if moved and len(found) == 1:
+            raise BandStepped(float(found[0]), int(moved.group(2)), int(moved.group(1)))
+        raise RuntimeError(f"relock run did not lock, see {folder / (case + '.log')}")
     if len(found) != 1:
         raise RuntimeError("relock run printed no relock_s")
     return float(found[0])

@@ -95,3 +95,20 @@ def test_trim_refuses_a_missing_or_garbled_decision(tmp_path):
     table[(0, 0, 0)] = 2
     with pytest.raises(RuntimeError):
         logicsim.trim(table, tmp_path / "garbled")
+
+
+def test_relock_with_a_band_step_gives_no_held_figure(tmp_path):
+    text = NOMINAL.read_text()
+    drift = next(line for line in text.splitlines() if line.startswith("drift_per_c "))
+    params = tmp_path / "drifting.params"
+    params.write_text(text.replace(drift, "drift_per_c -0.0025"))
+    with pytest.raises(logicsim.BandStepped) as stepped:
+        logicsim.relock(params, tmp_path / "run")
+    assert stepped.value.after != stepped.value.before
+    assert stepped.value.seconds > 0.24e-6
+
+
+def test_band_step_is_read_only_as_the_single_failure():
+    text = "relock_s = 1.2e-06\ncheck failed at cycle 9: band 11 after standby, expected 10\ncase relock: fail\n"
+    assert logicsim.FAILED.findall(text) == ["band 11 after standby, expected 10"]
+    assert logicsim.BAND_MOVED.match(logicsim.FAILED.findall(text)[0]).groups() == ("11", "10")

@@ -19,7 +19,7 @@ First review
      - With 16 bands of 15 % overlap over a 0.2 V window, Kv/N is about 36 MHz/V, the loop bandwidth falls to 4 to 5 MHz and the phase margin to 42 degrees at ff, and a 100 ps step needs 440 to 550 ns to settle.
      - blocks bandwidth, phase margin, lock
      - Bands of 7 to 9 % span overlapping by about half, so Kv/N is near 95 MHz/V. Kv/N is held between 65 and 130 MHz/V at both window ends of every band in use (see R2-3).
-     - ring bench prints ``kv_n_mhz_per_v`` at both window ends of every band in use, judged by the row ``kv_n_window``; model bandwidth and margin at every corner are later work.
+     - ring bench prints ``kv_n_mhz_per_v`` at both window ends of every band in use, judged by the row ``kv_n_window``; the model bench prints ``bw_mhz`` and ``pm_deg`` over N = 12, 14 and 16 at both window ends at tt, ss and ff.
    * - DR-2
      - The whole transistor loop needs 400 to 800 ns of simulated time at 1 to 2 ps steps, 38 to 56 minutes a corner, and a loop that never settles never ends.
      - blocks the 30-minute aim of CI
@@ -54,7 +54,7 @@ First review
      - With the pump off the control node floats, and an off switch leaks 1 to 10 nA at 125 C, so C1 droops 0.1 to 0.3 V/ms.
      - blocks relock, and a false pass of the model
      - A keeper drives the control side of the hold switch to the held voltage; the relock case uses 1 ms of standby with the droop measured at that corner.
-     - hold switch, keeper and preset switch are in ``lpf`` and ``cp``; hold bench and model relock case are later work.
+     - hold switch, keeper and preset switch are in ``lpf`` and ``cp``; the pump bench measures keeper error and droop at both window ends from the held operating point, and the model bench's relock case uses the droop measured at its corner. The relock row is missed at tt, where the drift needs a band step (listed in the pending list).
    * - DR-9
      - Three equal 16-cycle counts accept a 1 % frequency error about half the time and a restart 180 to 570 ps out of phase every time; a stopped feedback keeps its last count.
      - risks relock and the logic rows
@@ -69,12 +69,12 @@ First review
      - Ip times R is about twice the control window, so each pulse of the series R-C map drives the oscillator input past the rails, while the map's overload test passes.
      - risks relock
      - The model carries C2, the band limits and the pump's compliance, and reports control-node clipping.
-     - later work (model)
+     - model bench: the map's only fixed point, its overload margin, and a 2 ns pulse that must report clipping at every corner (``clip_2ns``); ``tests/test_loopmodel.py``.
    * - DR-12
      - A 3.5 mV preset error moves the phase-step trajectory by 21 ps, so agreement would measure the preset rather than the loop.
      - blocks model_agreement
      - The model starts at the frequency the transistor ring shows in its first reference period and keeps C2.
-     - later work (model agreement)
+     - loop bench prints ``agreement_pct`` with the model started at the ring's first-period frequency; ``make loop-preset-offset`` starts the transistors 5 mV off the preset and must move it by under 5 points.
 
 Second review
 -------------

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,11 +37,11 @@ def tuning(folder, volts):
     steps = int(1.2 * TUNING_STOP / TUNING_STEP) + 2000
     text = "\n".join([f"* {name}", spice.includes(), jitter.ring_bench(BAND, volts),
                       spice.transient(TUNING_STOP, TUNING_STEP, steps, vectors, f"{name}.txt"), ".end"])
-    log = spice.run_deck(text, folder, name, TUNING_STOP)
+    spice.run_deck(text, folder, name, TUNING_STOP)
     wave = measure.read_table(Path(folder) / f"{name}.txt")
     vdd = spice.corner_value("vdd")
     rises = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
-    return measure.frequency(rises[rises > TUNING_FROM]), jitter.run_seconds(log)
+    return measure.frequency(rises[rises > TUNING_FROM])
 
 
 def parameters(folder):
@@ -56,9 +55,9 @@ def parameters(folder):
                    "vlo": WINDOW[0], "vhi": WINDOW[1]})
     with ThreadPoolExecutor(max_workers=2) as pool:
         low, high = pool.map(lambda volts: tuning(folder, volts), WINDOW)
-    params[f"f_lo_{BAND}"] = low[0]
-    params[f"f_hi_{BAND}"] = high[0]
-    return params, (low[1] + high[1]) / 60
+    params[f"f_lo_{BAND}"] = low
+    params[f"f_hi_{BAND}"] = high
+    return params
 
 
 def plot(result, path):
@@ -89,14 +88,13 @@ def plot(result, path):
 
 
 def main():
-    started = time.process_time()
     parser = argparse.ArgumentParser()
     parser.add_argument("--kick-charge", type=float, default=jitter.KICK_CHARGE)
     parser.add_argument("--kick-node", default="p0")
     parser.add_argument("--no-plot", action="store_true")
     options = parser.parse_args()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
-    params, tuning_minutes = parameters(folder)
+    params = parameters(folder)
     result = jitter.estimate(folder / "jitter", params, N, options.kick_charge, options.kick_node)
     if not options.no_plot:
         plot(result, PLOT)
@@ -125,8 +123,7 @@ def main():
         print(f"{name}_share_pct = {result['share_pct'][name]:.1f}")
     for part, names in PARTS.items():
         print(f"{part}_ps = {np.sqrt(sum(result['by_source_ps'][name] ** 2 for name in names)):.3f}")
-    own = (time.process_time() - started) / 60
-    print(f"cpu_minutes = {tuning_minutes + result['ngspice_minutes'] + own:.2f}")
+    spice.print_cpu_minutes()
 
 
 if __name__ == "__main__":

@@ -90,17 +90,15 @@ def run(folder, ratio, state, vdd, tmax=TMAX):
     return wave, name
 
 
-def run_or_retry(folder, ratio, state, vdd, logs):
+def run_or_retry(folder, ratio, state, vdd):
     """run, and once more at the finer step when the first stops with a time step too small."""
     first = Path(folder) / f"div678_{ratio}_{state}.log"
     try:
-        wave, name = run(folder, ratio, state, vdd)
+        wave, _ = run(folder, ratio, state, vdd)
     except spice.SimulationError:
         if not first.is_file() or "Timestep too small" not in first.read_text():
             raise
-        logs.append(first)
-        wave, name = run(folder, ratio, state, vdd, RETRY_TMAX)
-    logs.append(folder / f"{name}.log")
+        wave, _ = run(folder, ratio, state, vdd, RETRY_TMAX)
     return wave
 
 
@@ -120,18 +118,15 @@ def right_within(clock_rises, fb_falls, ratio, deadline, intervals=2):
     return bool(np.all(counts == ratio))
 
 
-
-
 def main():
     spice.refuse_mismatch("div678")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     wrong = []
-    logs = []
     for ratio in RATIOS:
         deadline = RELEASE + (CYCLES - 1) * ratio * 2 * TAP_PERIOD
         for state in range(16):
-            wave = run_or_retry(folder, ratio, state, vdd, logs)
+            wave = run_or_retry(folder, ratio, state, vdd)
             rises = measure.crossings(wave["time"], wave[f"v(half_s{state})"], vdd / 2, "rise")
             falls = measure.crossings(wave["time"], wave[f"v(fb_s{state})"], vdd / 2, "fall")
             if not right_within(rises, falls, ratio, deadline):

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import logicsim  # noqa: E402
+from lugsail import logicsim, spice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 NOMINAL = CASES / "nominal.params"
@@ -76,11 +75,10 @@ def main():
     missed = [f"{name} ({simulator})" for simulator, name, result in results if result != "pass"]
     for item in missed:
         print(f"miss: {item}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {len(missed)}")
     print(f"cases = {len(results)}")
     print(unknown[0])
-    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    spice.print_cpu_minutes()
     if broken:
         print("logic bench: no verdict from " + ", ".join(broken), file=sys.stderr)
         return 1

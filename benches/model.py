@@ -54,11 +54,9 @@ def ring_runs(folder, vdd, vlo, vhi):
     wave, segments, stop = ring.run("ring_slopes", points, False, ring.MEASURE_SLOPES)
     results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
     local = {(band, round(volts, 3)): value for band, volts, value in results}
-    gains = {}
-    for band in bands:
-        at_low = (local[(band, round(low + step, 3))] - local[(band, low)]) / step
-        at_high = (local[(band, high)] - local[(band, round(high - step, 3))]) / step
-        gains[band] = (at_low, at_high)
+    gains = {band: measure.kv_n(*[local[(band, round(volts, 3))] for volts in (low, low + step, high - step, high)],
+                                WINDOW, step, 1)
+             for band in bands}
     return spans, used, gains
 
 
@@ -87,14 +85,13 @@ def other_temperature(temperature):
     return temperature - DRIFT if temperature > 25 else temperature + DRIFT
 
 
-
-
 def least_margin_bandwidth(values):
     low, high = BANDWIDTH_LIMITS
     return min(values, key=lambda value: min(value - low, high - value))
 
 
 def main():
+    spice.refuse_mismatch("model")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
     temperature = spice.corner_value("temp")

@@ -146,8 +146,6 @@ def enable_time(starts, up, dn, enable, share=MATCH_SHARE):
     return float(starts[first] - enable)
 
 
-
-
 def pump(out="out", en="hi", hold="lo", preset="lo", held="held"):
     """Bias, detector, pump and filter as they are joined in the core."""
     return [
@@ -310,7 +308,6 @@ def main():
     except measure.MeasureError as error:
         print(f"pump bench: preset not settled: {error}", file=sys.stderr)
 
-    logs = sorted(folder.glob("pump_*.log"))
     spice.print_cpu_minutes()
 
 

@@ -380,7 +380,7 @@ _PUMP = re.compile(r"^lugsail_pump_(dummy|dn)\s*=\s*(\S+)", re.M)
 
 
 def run_seconds(log):
-    """Run time from an ngspice log. One thread a run, so the elapsed time is the CPU time."""
+    """Elapsed time of a run from its ngspice log, which is near its CPU time only on an idle core."""
     found = _ELAPSED.findall(log)
     if not found:
         raise JitterError("the log has no run time")

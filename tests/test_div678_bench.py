@@ -74,8 +74,6 @@ def test_start_state_sets_qbar_opposite_to_q():
     assert "v(fb_s9)=0.7" in lines and "v(xdiv678_s9.qbar4)=0\n" in lines
 
 
-
-
 def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     calls = []
 
@@ -87,10 +85,8 @@ def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path)
         return {"time": None}, "fine"
 
     monkeypatch.setattr(bench, "run", fake)
-    logs = []
-    bench.run_or_retry(tmp_path, 8, 3, 0.7, logs)
+    assert bench.run_or_retry(tmp_path, 8, 3, 0.7) == {"time": None}
     assert calls == [bench.TMAX, bench.RETRY_TMAX]
-    assert [log.name for log in logs] == ["div678_8_3.log", "fine.log"]
 
     def broken(folder, ratio, state, vdd, tmax=bench.TMAX):
         (tmp_path / "div678_8_3.log").write_text("Error: unknown subckt\n")
@@ -98,4 +94,4 @@ def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path)
 
     monkeypatch.setattr(bench, "run", broken)
     with pytest.raises(bench.spice.SimulationError):
-        bench.run_or_retry(tmp_path, 8, 3, 0.7, [])
+        bench.run_or_retry(tmp_path, 8, 3, 0.7)

@@ -23,5 +23,3 @@ def test_drift_goes_toward_the_other_end():
     assert model.other_temperature(125) == 105
     assert model.other_temperature(-40) == -20
     assert model.other_temperature(25) == 45
-
-

@@ -116,8 +116,6 @@ def test_preset_time_waits_for_both_nodes():
         bench.preset_time(wave, 0.0)
 
 
-
-
 def test_worst_magnitude_in_either_order_and_sign():
     assert bench.worst_magnitude([1.3e-3, -1.8e-3]) == pytest.approx(1.8e-3)
     assert bench.worst_magnitude([-1.8e-3, 1.3e-3]) == pytest.approx(1.8e-3)

@@ -89,4 +89,4 @@ The supply is ideal, so supply noise is not included. The output buffers' own no
 
 ## Running it
 
-`make budget` runs `signoff sim benches/budget.toml budget --corner tt` and records the command, the date and the printed figures in `doc/runs/budget-tt.txt`. The bench writes its decks under `build/signoff/budget.sim.budget/`. It uses at most two ngspice processes at once, and the kicked transient takes most of its time. `cpu_minutes` adds the time each ngspice log reports (one thread a run) to the script's own CPU time, so it grows when the machine is loaded. `make budget-linearity` repeats the estimate with kicks of 0.25 fC and `make budget-symmetry` with the kicks into p3. Neither draws the plot.
+`make budget` runs `signoff sim benches/budget.toml budget --corner tt` and records the command, the date and the printed figures in `doc/runs/budget-tt.txt`. The bench writes its decks under `build/signoff/budget.sim.budget/`. It uses at most two ngspice processes at once, and the kicked transient takes most of its time. `cpu_minutes` is the CPU time of the script and its finished ngspice runs from the system's account. The recorded runs were made when it still added the elapsed time of each ngspice log, which grows when the machine is loaded. `make budget-linearity` repeats the estimate with kicks of 0.25 fC and `make budget-symmetry` with the kicks into p3. Neither draws the plot.

@@ -98,7 +98,7 @@ The pump is enabled only on closing the loop, after the bias wait and the preset
 | Wait | Setting | Default | Covers |
 |---|---|---|---|
 | bias | `bias_wait` | 8 cycles (32 ns) | bias start of 8.48 ns at ss, the worst of a supply ramp, an enable and a start from no current (bias bench, schematic) |
-| preset | `preset_wait` | 640 cycles (2.56 us) | ctrl within 1 mV of vmid from a discharged filter, 2.1 us at ss and 1.5 us at tt (design review, review of the first loop) |
+| preset | `preset_wait` | 640 cycles (2.56 us) | ctrl within 1 mV of vmid from a discharged filter, 2.1 us at ss with the first preset path (design review, review of the first loop); 517 ns at ss with the preset follower (pump bench) |
 | band change to count | fixed | 16 cycles (64 ns) | band step settled within 0.52 ns (ring bench at tt), with margin for the divider |
 | comparator | `compare_wait` | 32 cycles (128 ns) | the two averaging sections of the duty detector, 6 ns and 8 ns from their nominal R and C |
 | lock | `lock_timeout` | 2048 cycles (8.2 us) | many times the 0.4 us that the loop needs to settle at 10 MHz bandwidth (architecture); the window check runs when it ends without lock |

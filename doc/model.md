@@ -92,19 +92,24 @@ The droop comes from an operating point with a shunt on every node, which the be
 
 The bench takes 10 to 14 CPU minutes a corner, two to three times the aim of 5. The ring's band sweep (32 segments on transistors) takes almost 4 minutes of it and the slope sweep 2. At ff the comparator ramp stopped on a clock edge with a 5 ps step and ran again with 2 ps, which took another 2.5 minutes.
 
-At fixed control voltage and band the oscillator frequency falls by 800 to 1660 ppm for each degree of rise, so a 20 C drift in standby moves it by 1.6 to 3.3 %, a fifth to two fifths of a band's span over the window. The relock case will have to move the control voltage, or the band, by that much.
+At fixed control voltage and band the oscillator frequency falls by 800 to 1660 ppm for each degree of rise, so a 20 C drift in standby moves it by 1.6 to 3.3 %, a fifth to two fifths of a band's span over the window. The relock case must move the control voltage, or the band, by that much.
 
 ## Agreement with the transistors
 
 | Case | `agreement_pct` | Model from the preset | Run |
 |---|---|---|---|
 | settling run from the preset, 100 ps step | 5.23 % | 5.04 % | loop bench, tt (`doc/runs/loop-agreement-tt.txt`) |
+| the same after the divider, pump enable and preset repairs | 6.14 % | 6.18 % | loop bench in the CI run of 3ff5a0a (`doc/runs/ci.txt`) |
 | settling run from 5 mV above the preset | 7.24 % | 37.38 % | `make loop-preset-offset`, tt (`doc/runs/loop-preset-offset-tt.txt`) |
 
 The settling run is the loop bench's, with the detector, pump, filter and bias on transistors and the oscillator and dividers behavioural, fitted to the transistor ring at the preset band. A preset 5 mV off moves `agreement_pct` by 2.0 points, while the same model started at the preset voltage misses by 37 %, so the start from the first feedback period is what keeps the comparison on the loop. The model settles with a deeper undershoot than the run (about 16 ps against 11 ps at its lowest), which sets most of the 5 %.
 
 The agreement has been run at tt only. At ss and ff the loop bench stops at its tuning run, before the settling run, because the preset band chosen at tt cannot reach 4.0 GHz there.
 
+## Relock and jitter
+
+The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). In the CI run of 3ff5a0a (`doc/runs/ci.txt`) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.234 ps.
+
 ## Not done
 
-The relock case and the jitter estimate are called by the model bench from the logic (`lugsail.logicsim.relock`) and the budget (`lugsail.jitter.estimate`) once they are built, and the bench prints neither `relock_us` nor `jitter_ps` until then. The 1 ns step against the transistors at ss (Design review, finding DR-11) is not built.
+The 1 ns step against the transistors at ss (Design review, finding DR-11) is not built.

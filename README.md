@@ -18,7 +18,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 ## Results
 
-Figures of the last whole `.ci/run` on a clean clone (commit 3ff5a0a, 2026-12-21, 1850 s of wall time, SIGNOFF OPEN, recorded in `doc/runs/ci.txt`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that the same bench measured on the schematic blocks at that corner. Nothing is extracted. The rows not met, and the parts not built, are in `signoff/pending`, which CI prints.
+Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21, 1784 s of wall time, SIGNOFF OPEN, recorded in `doc/runs/ci.txt`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that the same bench measured on the schematic blocks at that corner. Nothing is extracted. The rows not met, and the parts not built, are in `signoff/pending`, which CI prints.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ At tt the relock case needs a band step. The oscillator there falls 1304 ppm per
 
 In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step.
 
-The CPU minutes of the CI run were loop 30.7 (tt), model 15.2 (tt, with the jitter estimate), 10.4 (ss) and 14.2 (ff), div678 11.1 to 14.9, ring 5.6 to 5.8, pump 3.1, logic 2.5 and bias 1.7 a corner. The loop bench at tt sets the wall time.
+The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time.
 
 ### Recorded runs outside CI
 

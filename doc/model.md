@@ -99,7 +99,7 @@ At fixed control voltage and band the oscillator frequency falls by 800 to 1660 
 | Case | `agreement_pct` | Model from the preset | Run |
 |---|---|---|---|
 | settling run from the preset, 100 ps step | 5.23 % | 5.04 % | loop bench, tt (`doc/runs/loop-agreement-tt.txt`) |
-| the same after the divider, pump enable and preset repairs | 6.14 % | 6.18 % | loop bench in the CI run of 3ff5a0a (`doc/runs/ci.txt`) |
+| the same after the divider, pump enable and preset repairs | 6.14 % | 6.18 % | loop bench in the CI run of c9df6bd (`doc/runs/ci.txt`) |
 | settling run from 5 mV above the preset | 7.24 % | 37.38 % | `make loop-preset-offset`, tt (`doc/runs/loop-preset-offset-tt.txt`) |
 
 The settling run is the loop bench's, with the detector, pump, filter and bias on transistors and the oscillator and dividers behavioural, fitted to the transistor ring at the preset band. A preset 5 mV off moves `agreement_pct` by 2.0 points, while the same model started at the preset voltage misses by 37 %, so the start from the first feedback period is what keeps the comparison on the loop. The model settles with a deeper undershoot than the run (about 16 ps against 11 ps at its lowest), which sets most of the 5 %.
@@ -108,7 +108,7 @@ The agreement has been run at tt only. At ss and ff the loop bench stops at its 
 
 ## Relock and jitter
 
-The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). In the CI run of 3ff5a0a (`doc/runs/ci.txt`) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.234 ps.
+The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). In the CI run of c9df6bd (`doc/runs/ci.txt`) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.234 ps.
 
 ## Not done
 

@@ -95,3 +95,44 @@ div678-plain: $(VENV)/ready
 	ln -s $(CURDIR)/$(VENV) build/div678-plain/$(VENV)
 	cd build/div678-plain && signoff sim $(CONFIG) div678 --corner $(CORNER) | tee $(CURDIR)/doc/runs/div678-plain-$(CORNER).txt || true
 	grep -Eq '^row div678_starts, (missed|not measured)' doc/runs/div678-plain-$(CORNER).txt
+
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a bench
+# that fails at a crossing is recorded and the target goes on, so every crossing gets its run
+CROSSINGS := ss_cold ff_hot_low ff_slow_rc ss_fast_rc
+CROSSING_BENCHES ?= ring bias div678 pump
+.PHONY: crossings $(addprefix crossings-,$(CROSSING_BENCHES))
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+	$(MAKE) crossings-table
+
+$(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%: $(VENV)/ready
+	mkdir -p doc/runs/crossings build/crossings
+	for corner in $(CROSSINGS); do \
+	  { echo "$$ signoff sim benches/crossings.toml $* --corner $$corner"; \
+	    echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	    signoff sim benches/crossings.toml $* --corner $$corner; } > doc/runs/crossings/$*-$$corner.txt 2>&1 || true; \
+	  rm -rf build/crossings/$*-$$corner; \
+	  cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*-$$corner 2>/dev/null || true; \
+	done
+
+# every bench again with every local net at twice its estimated load, outside CI, then the
+# margin table against the normal values of the last CI run (doc/runs/ci-values.csv)
+WIRELOAD_BENCHES ?= ring bias div678 pump loop model logic
+.PHONY: wireload wireload-table $(addprefix wireload-,$(WIRELOAD_BENCHES))
+wireload: $(addprefix wireload-,$(WIRELOAD_BENCHES))
+	$(MAKE) wireload-table
+
+$(addprefix wireload-,$(WIRELOAD_BENCHES)): wireload-%: $(VENV)/ready
+	mkdir -p doc/runs/wireload
+	{ echo "$$ signoff sim $(CONFIG) $* --at cwire=3e-16"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim $(CONFIG) $* --at cwire=3e-16; } > doc/runs/wireload/$*.txt 2>&1 || true
+	cp build/signoff/lugsail.sim.$*/spec/values.csv doc/runs/wireload/values-$*.csv
+
+wireload-table: $(VENV)/ready
+	{ head -n 1 $(firstword $(wildcard doc/runs/wireload/values-*.csv)); \
+	  for file in doc/runs/wireload/values-*.csv; do tail -n +2 $$file; done; } > doc/runs/wireload/values.csv
+	$(VENV)/bin/python benches/tables.py wireload
+
+.PHONY: crossings-table
+crossings-table: $(VENV)/ready
+	$(VENV)/bin/python benches/tables.py crossings

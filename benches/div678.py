@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import decks, measure, netlist, spice  # noqa: E402
+from lugsail import decks, measure, mismatch, netlist, seeds, spice  # noqa: E402
 
 RATIOS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 TAP_PERIOD = 250e-12
@@ -16,6 +16,9 @@ CYCLES = 4
 TMAX = 2e-12
 RETRY_TMAX = 1e-12
 STATE_BITS = ("q1", "q2", "q3", "fb")
+# under mismatch every seed runs once at divide by 8, seed k from start state k - 1 modulo 16, so the
+# 20 seeds cover all 16 states and cost about as much as a third of the plain sweep
+SEED_RATIO = 8
 
 
 def clock():
@@ -65,7 +68,7 @@ def stop_time(ratio):
     return RELEASE + (CYCLES * ratio + 2) * 2 * TAP_PERIOD
 
 
-def run(folder, ratio, state, vdd, tmax=TMAX):
+def run(folder, ratio, state, vdd, tmax=TMAX, cells=None, seed=None):
     """One chain from one state. Chains run one to a deck, because a deck of sixteen took twice their
     summed time per step."""
     nsel0, nsel1 = RATIOS[ratio]
@@ -84,21 +87,25 @@ def run(folder, ratio, state, vdd, tmax=TMAX):
         *copy(state, vdd),
     ]
     stop = stop_time(ratio)
-    name = f"div678_{ratio}_{state}" + ("" if tmax == TMAX else "_fine")
-    wave = spice.run_transient("\n".join(body), folder, name, stop, tmax, 4 * stop / tmax,
-                               [f"v(half_s{state})", f"v(fb_s{state})"])
+    name = deck_name(ratio, state, seed) + ("" if tmax == TMAX else "_fine")
+    wave = seeds.run_transient("\n".join(body), folder, name, stop, tmax, 4 * stop / tmax,
+                               [f"v(half_s{state})", f"v(fb_s{state})"], cells, seed)
     return wave, name
 
 
-def run_or_retry(folder, ratio, state, vdd):
+def deck_name(ratio, state, seed=None):
+    return f"div678_{ratio}_{state}" + ("" if seed is None else f"_seed{seed}")
+
+
+def run_or_retry(folder, ratio, state, vdd, cells=None, seed=None):
     """run, and once more at the finer step when the first stops with a time step too small."""
-    first = Path(folder) / f"div678_{ratio}_{state}.log"
+    first = Path(folder) / f"{deck_name(ratio, state, seed)}.log"
     try:
-        wave, _ = run(folder, ratio, state, vdd)
+        wave, _ = run(folder, ratio, state, vdd, cells=cells, seed=seed)
     except spice.SimulationError:
         if not first.is_file() or "Timestep too small" not in first.read_text():
             raise
-        wave, _ = run(folder, ratio, state, vdd, RETRY_TMAX)
+        wave, _ = run(folder, ratio, state, vdd, RETRY_TMAX, cells, seed)
     return wave
 
 
@@ -118,18 +125,43 @@ def right_within(clock_rises, fb_falls, ratio, deadline, intervals=2):
     return bool(np.all(counts == ratio))
 
 
+def judge(wave, ratio, state, vdd):
+    deadline = RELEASE + (CYCLES - 1) * ratio * 2 * TAP_PERIOD
+    rises = measure.crossings(wave["time"], wave[f"v(half_s{state})"], vdd / 2, "rise")
+    falls = measure.crossings(wave["time"], wave[f"v(fb_s{state})"], vdd / 2, "fall")
+    return right_within(rises, falls, ratio, deadline)
+
+
+def seed_starts():
+    """(seed, start state) of the mismatch case."""
+    return [(seed, (seed - 1) % 16) for seed in mismatch.SEEDS]
+
+
 def main():
-    spice.refuse_mismatch("div678")
+    asked = mismatch.requested()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
+    if asked:
+        cells = mismatch.netlist(folder)
+        wrong = []
+        for seed, state in seed_starts():
+            wave = run_or_retry(folder, SEED_RATIO, state, vdd, cells, seed)
+            if not judge(wave, SEED_RATIO, state, vdd):
+                wrong.append((seed, state))
+        for seed, state in wrong:
+            bits = " ".join(str(bit) for bit in state_levels(state))
+            print(f"wrong start: seed {seed}, q1 q2 q3 fb = {bits}, divide by {SEED_RATIO}", file=sys.stderr)
+        print(f"seeds = {len(mismatch.SEEDS)}")
+        print(f"sigma_mv = {mismatch.SIGMA * 1e3:g}")
+        print(f"seed_ratio = {SEED_RATIO}")
+        print(f"wrong_starts = {len(wrong)}")
+        spice.print_cpu_minutes()
+        return
     wrong = []
     for ratio in RATIOS:
-        deadline = RELEASE + (CYCLES - 1) * ratio * 2 * TAP_PERIOD
         for state in range(16):
             wave = run_or_retry(folder, ratio, state, vdd)
-            rises = measure.crossings(wave["time"], wave[f"v(half_s{state})"], vdd / 2, "rise")
-            falls = measure.crossings(wave["time"], wave[f"v(fb_s{state})"], vdd / 2, "fall")
-            if not right_within(rises, falls, ratio, deadline):
+            if not judge(wave, ratio, state, vdd):
                 wrong.append((state, ratio))
     for state, ratio in wrong:
         bits = " ".join(str(bit) for bit in state_levels(state))
@@ -141,6 +173,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, mismatch.MismatchError) as error:
         print(f"div678 bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -77,7 +77,7 @@ def test_start_state_sets_qbar_opposite_to_q():
 def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     calls = []
 
-    def fake(folder, ratio, state, vdd, tmax=bench.TMAX):
+    def fake(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
         calls.append(tmax)
         if tmax == bench.TMAX:
             (tmp_path / "div678_8_3.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
@@ -88,7 +88,7 @@ def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path)
     assert bench.run_or_retry(tmp_path, 8, 3, 0.7) == {"time": None}
     assert calls == [bench.TMAX, bench.RETRY_TMAX]
 
-    def broken(folder, ratio, state, vdd, tmax=bench.TMAX):
+    def broken(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
         (tmp_path / "div678_8_3.log").write_text("Error: unknown subckt\n")
         raise bench.spice.SimulationError("deck: ngspice exited 1")
 

@@ -12,7 +12,7 @@ TMAX = 1e-12
 ENABLE_FREQUENCY = 4.0e9
 # enable section in tap cycles: off, on, off, on; the enable moves 0.1 cycle after a clock minimum
 ENABLE_CYCLES = (8, 16, 8, 8)
-SWEEP = (2.5e9, 3.0e9, 3.5e9, 4.0e9, 4.4e9, 5.0e9, 5.5e9, 6.0e9, 7.0e9)
+SWEEP = (2.5e9, 3.0e9, 3.5e9, 4.0e9, 4.4e9, 5.0e9, 5.5e9, 6.0e9, 7.0e9, 8.0e9, 10.0e9, 12.0e9, 14.0e9)
 SEED_SWEEP = (4.0e9, 4.4e9, 5.0e9)
 SEGMENT_CYCLES = 16
 # the first cycles of a segment are left out, because the divider's phase may slip once at a step
@@ -40,14 +40,15 @@ def clock(parts):
     """The tap clock through 1 kohm, stepping in frequency at its minima with about 20 ps edges.
 
     The phase is the sum of ramps that start at each step, so it stays continuous, and the tanh
-    sharpness follows the frequency to keep the edge time."""
+    sharpness follows the frequency to keep the edge time. Above about 6 GHz the sharpness is held at
+    2.5, so the edges shorten and the source still swings to within 1.3 % of either rail."""
     times = boundaries(parts)
     frequency = f"{parts[0][0]:.6e}"
     phase = f"{parts[0][0]:.6e}*time"
     for (before, _), (after, _), at in zip(parts, parts[1:], times[1:]):
         frequency += f"+{after - before:.6e}*u(time-{at:.6e})"
         phase += f"+{after - before:.6e}*(time-{at:.6e})*u(time-{at:.6e})"
-    sharp = f"1/(3.14159265*({frequency})*{decks.EDGE:.4e})"
+    sharp = f"max(1/(3.14159265*({frequency})*{decks.EDGE:.4e}),2.5)"
     return "\n".join([
         f"bclock clock 0 v={{vdd*0.5*(1+tanh({sharp}*sin(6.283185307*({phase})-1.570796327)))}}",
         "rclock clock tapin 1k",

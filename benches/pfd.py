@@ -63,7 +63,7 @@ def body(errors, vdd):
     idle = {"up_q": 0, "dn_q": 0, "up_qb": "{vdd}", "dn_qb": "{vdd}"}
     return "\n".join([
         decks.SHUNT,
-        ".option method=trap",
+        ".option method=gear",
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",

@@ -95,3 +95,15 @@ def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path)
     monkeypatch.setattr(bench, "run", broken)
     with pytest.raises(bench.spice.SimulationError):
         bench.run_or_retry(tmp_path, 8, 3, 0.7)
+
+
+def test_the_seeds_cover_every_start_state():
+    starts = bench.seed_starts()
+    assert [seed for seed, _ in starts] == list(range(1, 21))
+    assert {state for _, state in starts} == set(range(16))
+    assert starts[0] == (1, 0) and starts[16] == (17, 0)
+
+
+def test_a_seeded_deck_has_its_own_name():
+    assert bench.deck_name(8, 3) == "div678_8_3"
+    assert bench.deck_name(8, 3, 12) == "div678_8_3_seed12"

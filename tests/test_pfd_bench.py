@@ -1,0 +1,37 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lugsail.measure import MeasureError
+
+spec = importlib.util.spec_from_file_location("pfd_bench", Path(__file__).resolve().parent.parent / "benches" / "pfd.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_a_positive_error_makes_the_reference_fall_first():
+    reference, feedback = bench.edges([0, 20, -30])
+    assert np.diff(reference) == pytest.approx([bench.PERIOD] * 2)
+    assert (feedback - reference) == pytest.approx([0, 20e-12, -30e-12])
+
+
+def test_an_error_that_leaves_the_cycle_is_refused():
+    with pytest.raises(MeasureError):
+        bench.edges([0, 1500])
+
+
+def test_the_source_falls_and_rises_once_a_cycle():
+    text = bench.clock_source("ref", [1e-9, 5e-9])
+    assert text.count("-1*0.5*(1+tanh") == 2 and text.count("+ 1*0.5*(1+tanh") == 2
+    assert "rref ref_source ref 1k" in text
+
+
+def test_the_sequence_has_zero_error_cycles_and_pulses_either_side_of_the_wide_limits():
+    errors = np.array(bench.ERRORS[1:]) * 1e-12
+    assert np.count_nonzero(errors == 0) >= 3
+    # the longest pulses are the error plus a reset delay of 30 to 60 ps
+    assert np.any(errors + 30e-12 >= bench.LONG) and np.any(-errors + 30e-12 >= bench.LONG)
+    assert np.any((errors > 0) & (errors + 60e-12 <= bench.SHORT))
+    assert np.any((errors < 0) & (-errors + 60e-12 <= bench.SHORT))

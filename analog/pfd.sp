@@ -132,7 +132,8 @@ Nfb_p1n fb_p1 fb_n vss vss nmos_lvt l=20n nfin=1
 Nfb_p2p fb_p2 fb_p1 vdd vdd pmos_lvt l=20n nfin=1
 Nfb_p2n fb_p2 fb_p1 vss vss nmos_lvt l=20n nfin=1
 
-* pulse width detector, 1 fin at 40 nm: 60 to 130 ps over the corners
+* pulse width detector, 1 fin, five stages at 40 nm and three at 20 nm: wide sets after a pulse of
+* about 75 ps at ff, 100 ps at tt and 125 ps at ss, clear of the 70 ps a locked loop can give at ss
 Nany_gp1 any up_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gp2 any dn_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gn1 any up_qb any_g_stack1 vss nmos_lvt l=20n nfin=1
@@ -147,12 +148,12 @@ Nany_i4p any_d4 any_d3 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i4n any_d4 any_d3 vss vss nmos_lvt l=40n nfin=1
 Nany_i5p any_d5 any_d4 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i5n any_d5 any_d4 vss vss nmos_lvt l=40n nfin=1
-Nany_i6p any_d6 any_d5 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i6n any_d6 any_d5 vss vss nmos_lvt l=40n nfin=1
-Nany_i7p any_d7 any_d6 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i7n any_d7 any_d6 vss vss nmos_lvt l=40n nfin=1
-Nany_i8p any_d8 any_d7 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i8n any_d8 any_d7 vss vss nmos_lvt l=40n nfin=1
+Nany_i6p any_d6 any_d5 vdd vdd pmos_lvt l=20n nfin=1
+Nany_i6n any_d6 any_d5 vss vss nmos_lvt l=20n nfin=1
+Nany_i7p any_d7 any_d6 vdd vdd pmos_lvt l=20n nfin=1
+Nany_i7n any_d7 any_d6 vss vss nmos_lvt l=20n nfin=1
+Nany_i8p any_d8 any_d7 vdd vdd pmos_lvt l=20n nfin=1
+Nany_i8n any_d8 any_d7 vss vss nmos_lvt l=20n nfin=1
 Nlong_gp1 long_b any vdd vdd pmos_lvt l=20n nfin=1
 Nlong_gp2 long_b any_d8 vdd vdd pmos_lvt l=20n nfin=1
 Nlong_gn1 long_b any long_g_stack1 vss nmos_lvt l=20n nfin=1

@@ -132,7 +132,7 @@ Nfb_p1n fb_p1 fb_n vss vss nmos_lvt l=20n nfin=1
 Nfb_p2p fb_p2 fb_p1 vdd vdd pmos_lvt l=20n nfin=1
 Nfb_p2n fb_p2 fb_p1 vss vss nmos_lvt l=20n nfin=1
 
-* pulse width detector, 1 fin, five stages at 40 nm and three at 20 nm: wide sets after a pulse of
+* pulse width detector, 1 fin, three stages at 40 nm and five at 20 nm: wide sets after a pulse of
 * about 75 ps at ff, 100 ps at tt and 125 ps at ss, clear of the 70 ps a locked loop can give at ss
 Nany_gp1 any up_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gp2 any dn_qb vdd vdd pmos_lvt l=20n nfin=1
@@ -144,10 +144,10 @@ Nany_i2p any_d2 any_d1 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i2n any_d2 any_d1 vss vss nmos_lvt l=40n nfin=1
 Nany_i3p any_d3 any_d2 vdd vdd pmos_lvt l=40n nfin=1
 Nany_i3n any_d3 any_d2 vss vss nmos_lvt l=40n nfin=1
-Nany_i4p any_d4 any_d3 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i4n any_d4 any_d3 vss vss nmos_lvt l=40n nfin=1
-Nany_i5p any_d5 any_d4 vdd vdd pmos_lvt l=40n nfin=1
-Nany_i5n any_d5 any_d4 vss vss nmos_lvt l=40n nfin=1
+Nany_i4p any_d4 any_d3 vdd vdd pmos_lvt l=20n nfin=1
+Nany_i4n any_d4 any_d3 vss vss nmos_lvt l=20n nfin=1
+Nany_i5p any_d5 any_d4 vdd vdd pmos_lvt l=20n nfin=1
+Nany_i5n any_d5 any_d4 vss vss nmos_lvt l=20n nfin=1
 Nany_i6p any_d6 any_d5 vdd vdd pmos_lvt l=20n nfin=1
 Nany_i6n any_d6 any_d5 vss vss nmos_lvt l=20n nfin=1
 Nany_i7p any_d7 any_d6 vdd vdd pmos_lvt l=20n nfin=1

@@ -11,6 +11,9 @@ from lugsail import decks, detector, measure, mismatch, seeds, spice  # noqa: E4
 PERIOD = decks.REFERENCE_PERIOD
 FIRST = 1e-9
 TMAX = 2e-12
+# at ff a run stopped with a time step too small at the reset of an UP and DN pair, at 2 ps in Gear's
+# method and in trapezoidal, and ran at 1 ps; such a run goes again at 1 ps
+RETRY_TMAX = 1e-12
 CTRL = 0.35
 
 # phase error of each cycle in ps, positive when the reference falls first (an UP pulse); the
@@ -79,12 +82,28 @@ def body(errors, vdd):
     ])
 
 
+def simulate(folder, name, errors, vdd, cells=None, seed=None):
+    """One sequence of cycles, and once more at the finer step when the first stops with a time step
+    too small."""
+    stop = FIRST + len(errors) * PERIOD - 0.1e-9
+    vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(wide)"]
+    try:
+        return seeds.run_transient(body(errors, vdd), folder, name, stop, TMAX, 4 * stop / TMAX, vectors,
+                                   cells, seed, uic=False)
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text():
+            raise
+    print(f"pfd bench: {name} stopped with a time step too small and runs again at {RETRY_TMAX * 1e12:g} ps",
+          file=sys.stderr)
+    return seeds.run_transient(body(errors, vdd), folder, f"{name}_fine", stop, RETRY_TMAX, 4 * stop / RETRY_TMAX,
+                               vectors, cells, seed, uic=False)
+
+
 def run(folder, name, errors, vdd, cells=None, seed=None):
     """One sequence of cycles; returns the wave and the detector's edges sorted by cycle, the first
     cycle left out."""
-    stop = FIRST + len(errors) * PERIOD - 0.1e-9
-    wave = seeds.run_transient(body(errors, vdd), folder, name, stop, TMAX, 4 * stop / TMAX,
-                               ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(wide)"], cells, seed, uic=False)
+    wave = simulate(folder, name, errors, vdd, cells, seed)
     t = wave["time"]
     found = {
         "reference": measure.crossings(t, wave["v(ref)"], vdd / 2, "fall"),

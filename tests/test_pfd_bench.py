@@ -35,3 +35,26 @@ def test_the_sequence_has_zero_error_cycles_and_pulses_either_side_of_the_wide_l
     assert np.any(errors + 30e-12 >= bench.LONG) and np.any(-errors + 30e-12 >= bench.LONG)
     assert np.any((errors > 0) & (errors + 60e-12 <= bench.SHORT))
     assert np.any((errors < 0) & (-errors + 60e-12 <= bench.SHORT))
+
+
+def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    calls = []
+
+    def fake(body, folder, name, stop, tmax, steps, vectors, cells, seed, uic):
+        calls.append(tmax)
+        if tmax == bench.TMAX:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5e-08\n")
+            raise bench.spice.SimulationError("deck: ngspice exited 1")
+        return {"time": None}
+
+    monkeypatch.setattr(bench.seeds, "run_transient", fake)
+    assert bench.simulate(tmp_path, "pfd", [0, 0], 0.7) == {"time": None}
+    assert calls == [bench.TMAX, bench.RETRY_TMAX]
+
+    def broken(body, folder, name, stop, tmax, steps, vectors, cells, seed, uic):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise bench.spice.SimulationError("deck: ngspice exited 1")
+
+    monkeypatch.setattr(bench.seeds, "run_transient", broken)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.simulate(tmp_path, "pfd", [0, 0], 0.7)

@@ -78,7 +78,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | Target | Runs |
 |---|---|
 | `make loop-split CORNER=tt` | the loop bench as CI runs it: settling run and short transistor run |
-| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` asks for the mismatch case, which every bench refuses until it has one |
+| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `pfd`, `div2`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` adds the bench's mismatch case (20 fixed seeds, 12 mV sigma threshold offsets), which the `pfd`, `div2`, `div678` and `bias` benches have and the others refuse |
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |

@@ -132,8 +132,8 @@ Nfb_p1n fb_p1 fb_n vss vss nmos_lvt l=20n nfin=1
 Nfb_p2p fb_p2 fb_p1 vdd vdd pmos_lvt l=20n nfin=1
 Nfb_p2n fb_p2 fb_p1 vss vss nmos_lvt l=20n nfin=1
 
-* pulse width detector, 1 fin, three stages at 40 nm and five at 20 nm: wide sets after a pulse of
-* about 75 ps at ff, 100 ps at tt and 125 ps at ss, clear of the 70 ps a locked loop can give at ss
+* pulse width detector, 1 fin, three stages at 40 nm and five at 20 nm: the wide threshold lies
+* between 65 ps (ff) and 138 ps (ss) of pulse, above the 50 to 75 ps a locked loop gives
 Nany_gp1 any up_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gp2 any dn_qb vdd vdd pmos_lvt l=20n nfin=1
 Nany_gn1 any up_qb any_g_stack1 vss nmos_lvt l=20n nfin=1

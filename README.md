@@ -47,6 +47,21 @@ In the loop bench at tt the settling run locked with equal counts and a 2.03 ps 
 
 The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time.
 
+### Detector and div2 benches
+
+These benches were added after the CI run above, and their figures come from `signoff sim` runs of each bench on the schematic at each corner (`doc/runs/pfd.txt`, `doc/runs/div2.txt`).
+
+| Row | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| pfd_reset_min and pfd_reset_max (`pfd.reset_min_ps`, `pfd.reset_max_ps`) | 43.93 to 43.96 | 58.13 to 58.16 | 34.87 to 34.91 | 30 to 60 ps | pfd |
+| pfd_skew (`pfd.skew_ps`) | 0.248 | 0.318 | 0.251 | 2 ps at most | pfd |
+| pfd_gain and pfd_gain_high (`pfd.gain_min`, `pfd.gain_max`) | 1.090 to 1.200 | 1.116 to 1.204 (missed) | 1.074 to 1.192 | 0.8 to 1.2 | pfd |
+| pfd_wide (`pfd.wide_wrong`) | 0 | 0 | 0 | 0 cycles | pfd |
+| div2_fmax (`div2.fmax_ghz`, top of the sweep) | 14.0 | 14.0 | 14.0 | 4.4 GHz at least | div2 |
+| div2_enable (`div2.enable_wrong`) | 0 | 0 | 0 | 0 checks | div2 |
+
+The detector bench drives reference and feedback through 1 kohm with 20 ps edges at 250 MHz, with the pump and bias as the detector's load. It runs 25 reference cycles whose phase errors go from 0 to 300 ps of both signs. The reset delay is the overlap of UP and DN at zero error, the skew compares the reference edge to UP rise with the feedback edge to DN rise, and the gain is the net on time against the phase error, so a dead zone shows as a gain near 0. Wide is judged by the width of each cycle's pulse. The div2 bench drives div2 and div678 (divide by 8) from a tap buffer fed through 1 kohm, counts tap rises in every output interval over a sweep of 2.5 to 14 GHz, 16 cycles a step, and checks the enable at 4 GHz. The CPU minutes were 1.8 to 2.0 (pfd) and 1.4 to 1.5 (div2) a corner. A detector run that stops with a time step too small goes again at 1 ps, which would add about 5 minutes; none of the runs above needed it.
+
 ### Recorded runs outside CI
 
 | Run | Figures | Record | Source |
@@ -54,6 +69,10 @@ The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitt
 | `make loop-pump-off CORNER=tt` | locked = 0; short run ends at 71.4 ps, the same as its free run, filter moved 0.002 mV, bias line at 0.34 V | `doc/runs/loop-pump-off-tt.txt` | schematic |
 | `make loop-preset-offset CORNER=tt` | agreement 7.24 % with a 5 mV preset error against 5.23 %, and 37.4 % with the model started at the preset | `doc/runs/loop-preset-offset-tt.txt` | schematic against model |
 | `make bias-no-start CORNER=tt` | bias_start missed at 26.0 ns without the start-up pull-down | `doc/runs/bias-no-start-tt.txt` | schematic |
+| `make blocks BLOCK=bias CORNER=tt MISMATCH=1` | start 4.325 ns at worst over 20 seeds (3.232 ns without offsets); bias current 8.13 to 16.67 uA against 13.21 uA | `doc/runs/bias.txt` | schematic, 12 mV sigma |
+| `make blocks BLOCK=div678 CORNER=tt MISMATCH=1` | 0 wrong starts over 20 seeds at divide by 8, every start state covered | `doc/runs/div678.txt` | schematic, 12 mV sigma |
+| `make blocks BLOCK=div2 CORNER=tt MISMATCH=1` | every seed divides up to 5.0 GHz, the top of its sweep, and passes the enable checks | `doc/runs/div2.txt` | schematic, 12 mV sigma |
+| `make blocks BLOCK=pfd CORNER=tt MISMATCH=1` | reset delay 40.17 to 45.52 ps over 20 seeds (43.93 ps without offsets); skew up to 2.785 ps (seed 8) against 0.248 ps, judged by no row | `doc/runs/pfd.txt` | schematic, 12 mV sigma |
 | `make div678-plain CORNER=tt` | 12 wrong starts without the self-correction, the 12 that the state table predicts | `doc/runs/div678-plain-tt.txt` | schematic |
 | `make budget` | 2.30 ps, ring stages 2.10, ring tail 0.47, pump and bias 0.63, filter 0.50, dividers 0.17 (budgeted), reference 0.11 (assumed) | `doc/runs/budget-tt.txt`, `doc/budget.md`, `doc/plots/phase-noise.png` | estimate |
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |

@@ -77,7 +77,7 @@ def test_start_state_sets_qbar_opposite_to_q():
 def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     calls = []
 
-    def fake(folder, ratio, state, vdd, tmax=bench.TMAX):
+    def fake(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
         calls.append(tmax)
         if tmax == bench.TMAX:
             (tmp_path / "div678_8_3.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
@@ -88,10 +88,22 @@ def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path)
     assert bench.run_or_retry(tmp_path, 8, 3, 0.7) == {"time": None}
     assert calls == [bench.TMAX, bench.RETRY_TMAX]
 
-    def broken(folder, ratio, state, vdd, tmax=bench.TMAX):
+    def broken(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
         (tmp_path / "div678_8_3.log").write_text("Error: unknown subckt\n")
         raise bench.spice.SimulationError("deck: ngspice exited 1")
 
     monkeypatch.setattr(bench, "run", broken)
     with pytest.raises(bench.spice.SimulationError):
         bench.run_or_retry(tmp_path, 8, 3, 0.7)
+
+
+def test_the_seeds_cover_every_start_state():
+    starts = bench.seed_starts()
+    assert [seed for seed, _ in starts] == list(range(1, 21))
+    assert {state for _, state in starts} == set(range(16))
+    assert starts[0] == (1, 0) and starts[16] == (17, 0)
+
+
+def test_a_seeded_deck_has_its_own_name():
+    assert bench.deck_name(8, 3) == "div678_8_3"
+    assert bench.deck_name(8, 3, 12) == "div678_8_3_seed12"

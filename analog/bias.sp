@@ -4,11 +4,12 @@ Nen_inv_p en_b en vdd vdd pmos_lvt l=20n nfin=1
 Nen_inv_n en_b en vss vss nmos_lvt l=20n nfin=1
 
 * divider switch, 16 fins: its 0.4 kohm is taken out of the top resistor
+* window 0.22 to 0.48 v around mid, so a 20 c drift after the band search stays inside at every corner
 Ndivider_on top en_b vdd vdd pmos_lvt l=20n nfin=16
-rdivider_hi top vhi {19.6k*rscale}
-rdivider_mid_hi vhi mid {8k*rscale}
-rdivider_mid_lo mid vlo {8k*rscale}
-rdivider_lo vlo vss {20k*rscale}
+rdivider_hi top vhi {17.2k*rscale}
+rdivider_mid_hi vhi mid {10.4k*rscale}
+rdivider_mid_lo mid vlo {10.4k*rscale}
+rdivider_lo vlo vss {17.6k*rscale}
 
 * current set by one resistor, 13 uA at mid
 rset set vss {26.5k*rscale}

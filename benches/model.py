@@ -13,14 +13,17 @@ from lugsail import blocks, decks, jitter, logicsim, loopmodel, measure, spice  
 
 BENCHES = Path(__file__).resolve().parent
 DIVIDERS = (12, 14, 16)
-WINDOW = (0.25, 0.45)
+WINDOW = (0.22, 0.48)
 REFERENCE = 1 / decks.REFERENCE_PERIOD
 BANDWIDTH_LIMITS = (5e6, 15e6)
 DRIFT = 20.0
+TEMPERATURE_RANGE = (-40.0, 125.0)
 PUMP_STEP = 0.05
 CLIP_PULSE = 2e-9
 GARDNER_STEP = 0.002
 GARDNER_SHARE = 0.2
+DRIFT_CASES = (("cold_to_hot", True, False), ("hot_to_cold", False, False),
+               ("standby_cold_to_hot", True, True), ("standby_hot_to_cold", False, True))
 
 
 def bench_module(name):
@@ -80,6 +83,39 @@ def ring_at(folder, temperature, band, volts, name, trims=16, length=1e-9):
     return results[0][2], duties
 
 
+def band_table(folder, temperature, vdd, vlo, vhi, name):
+    """Band ends at both window ends with the header moved to temperature, the sweep of ring_runs."""
+    points = [(band, vlo) for band in ring.GRAY] + [(band, vhi) for band in reversed(ring.GRAY)]
+    segments, stop = ring.schedule(points, ring.MEASURE_BANDS)
+    body = "\n".join(ring.stimulus(segments, True) + ring.loads() + [ring.HELD, ".option method=trap"])
+    vectors = ["v(en)"] + [f"v({node})" for node in ring.PHASES]
+    data = f"{name}.txt"
+    text = "\n".join([f"* {name}", blocks.header_at(temperature, folder), body,
+                      spice.transient(stop, ring.TMAX, 2 * stop / ring.TMAX + 1000, vectors, data), ".end"])
+    spice.run_deck(text, folder, name, stop)
+    wave = measure.read_table(Path(folder) / data)
+    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
+    frequency = {(band, volts): value for band, volts, value in results}
+    return [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)]
+
+
+def side_temperatures(temperature):
+    """Temperatures of the cold, near and hot band tables: the range ends, and 20 C toward the other end."""
+    return dict(zip(loopmodel.SIDES, (TEMPERATURE_RANGE[0], other_temperature(temperature), TEMPERATURE_RANGE[1])))
+
+
+def drift_figures(name, figures):
+    """Printed lines of one drift case: whether the lock flag held, where it fell, and the relock after band steps."""
+    lines = [f"drift_lock_{name} = {int(figures.get('drift_locked', 0))}"]
+    if "drift_lost_c" in figures:
+        lines.append(f"drift_lost_{name}_c = {figures['drift_lost_c']:.1f}")
+    lines.append(f"drift_band_steps_{name} = {int(figures['drift_band_steps'])}")
+    if "drift_relock_s" in figures:
+        lines.append(f"drift_relock_{name}_us = {figures['drift_relock_s'] * 1e6:.3f}")
+    lines.append(f"drift_end_lock_{name} = {int(figures['drift_end_lock'])}")
+    return lines
+
+
 def other_temperature(temperature):
     """20 C toward the other end of the range: down from the hot corner, up from the others."""
     return temperature - DRIFT if temperature > 25 else temperature + DRIFT
@@ -110,11 +146,16 @@ def main():
     for band, (f_low, f_high) in enumerate(spans):
         values[f"f_lo_{band}"], values[f"f_hi_{band}"] = f_low, f_high
     band16 = used[16]
-    other = other_temperature(temperature)
-    f_base, duties = ring_at(folder, temperature, band16, vmid, "ring_base")
-    f_other, _ = ring_at(folder, other, band16, vmid, "ring_other")
+    sides = side_temperatures(temperature)
+    tables = {temperature: spans}
+    for side, at in sides.items():
+        if at not in tables:
+            tables[at] = band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}")
+        values[f"t_{side}"] = at
+        for band, (f_low, f_high) in enumerate(tables[at]):
+            values[f"f_lo_{side}_{band}"], values[f"f_hi_{side}_{band}"] = f_low, f_high
+    _, duties = ring_at(folder, temperature, band16, vmid, "ring_base")
     _, trimmed = ring_at(folder, temperature, band16, vmid, "ring_trim", trims=decks.TRIM_MIDDLE + 4)
-    values["drift_per_c"] = blocks.drift_per_degree(f_base, f_other, temperature, other)
     for phase, duty in enumerate(duties):
         values[f"duty_{phase}"] = duty
     values["trim_step"] = float(np.mean(np.array(trimmed) - np.array(duties))) / 4
@@ -201,7 +242,14 @@ def main():
     print(f"droop_lo_mv_per_ms = {values['droop_lo']:.4f}")
     print(f"droop_hi_mv_per_ms = {values['droop_hi']:.4f}")
     print(f"hold_shunt_ohm = {shunt:.0e}")
-    print(f"drift_ppm_per_c = {values['drift_per_c'] * 1e6:.1f}")
+    middle = loopmodel.band_frequency(values, band16, vmid, temperature)
+    for side, at in sides.items():
+        if at != temperature:
+            drift = blocks.drift_per_degree(middle, loopmodel.band_frequency(values, band16, vmid, at), temperature, at)
+            print(f"drift_{side}_ppm_per_c = {drift * 1e6:.1f}")
+    for edge in ("lo", "hi"):
+        up, dn = values[f"ip_up_{edge}"], values[f"ip_dn_{edge}"]
+        print(f"pump_mismatch_{edge}_pct = {200 * abs(up - dn) / (up + dn):.2f}")
     print(f"bw_mhz = {least_margin_bandwidth(bandwidths) / 1e6:.3f}")
     print(f"pm_deg = {min(margins):.2f}")
 
@@ -216,6 +264,17 @@ def main():
             print(f"{name}_stepped_us = {stepped.seconds * 1e6:.3f}", flush=True)
             print(f"{name}_band_from = {stepped.before}", flush=True)
             print(f"{name}_band_to = {stepped.after}", flush=True)
+
+    # calibrated at one end of the range, carried to the other running and in standby
+    (folder / "drift").mkdir(exist_ok=True)
+    relocks = []
+    for (name, from_cold, standby), figures in zip(DRIFT_CASES, logicsim.drift(parameters, folder / "drift", DRIFT_CASES)):
+        for line in drift_figures(name, figures):
+            print(line, flush=True)
+        if "drift_relock_s" in figures and figures.get("drift_band_steps", 0) > 0:
+            relocks.append(figures["drift_relock_s"])
+    if relocks:
+        print(f"drift_relock_us = {max(relocks) * 1e6:.3f}")
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         (folder / "jitter").mkdir(exist_ok=True)
         print(f"jitter_ps = {jitter.estimate(folder / 'jitter', values, n=16)['jitter_ps']:.3f}")

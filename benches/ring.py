@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lugsail import measure, spice  # noqa: E402
 
-WINDOW = (0.25, 0.45)
+WINDOW = (0.22, 0.48)
 SLOPE_STEP = 0.02
 TARGETS = ((3.0e9, 12), (3.5e9, 14), (4.0e9, 16))
 GRAY = [code ^ (code >> 1) for code in range(16)]

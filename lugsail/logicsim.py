@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,12 @@ RELOCK = re.compile(r"^relock_s = (\S+)$", re.MULTILINE)
 CODE = re.compile(r"^code_([0-7]) = (\d+)$", re.MULTILINE)
 FAILED = re.compile(r"^check failed at cycle \d+: (.*)$", re.MULTILINE)
 BAND_MOVED = re.compile(r"^band (\d+) after standby, expected (\d+)$")
+DRIFT = re.compile(r"^(drift_[a-z_]+) = (\S+)$", re.MULTILINE)
+DRIFT_REQUIRED = ("drift_locked", "drift_losses", "drift_band_steps", "drift_end_lock", "drift_end_c")
+
+# 165 C in 50000 reference cycles (200 us), far faster than a package changes temperature, so the
+# loop tracks a real drift at least as closely
+DRIFT_RAMP = 50000
 
 
 class BandStepped(RuntimeError):
@@ -113,6 +120,44 @@ def relock(params, folder, preset_vmid=False):
     if len(found) != 1:
         raise RuntimeError("relock run printed no relock_s")
     return float(found[0])
+
+
+def drift_figures(text):
+    """The drift case's printed figures; a start without lock or a missing figure is an error."""
+    figures = {}
+    for name, value in DRIFT.findall(text):
+        if name in figures:
+            raise RuntimeError(f"drift run printed {name} twice")
+        figures[name] = float(value)
+    if "drift_start_band" not in figures:
+        raise RuntimeError("drift run did not lock at its start temperature")
+    missing = [name for name in DRIFT_REQUIRED if name not in figures]
+    if missing:
+        raise RuntimeError("drift run printed no " + " ".join(missing))
+    return figures
+
+
+def drift(params, folder, cases, ramp=DRIFT_RAMP):
+    """Figures of drift cases, each (name, from_cold, in_standby): N = 16 calibrated and locked at one end
+    of the temperature range (t_cold or t_hot), then carried to the other end in ramp reference cycles,
+    running or in standby. Two runs at a time."""
+    params = Path(params)
+    if not params.is_file():
+        raise RuntimeError(f"no parameter file {params}")
+    folder = Path(folder).resolve()
+    simulator = compile_icarus(folder)
+
+    def one(case):
+        name, from_cold, in_standby = case
+        bench_case = f"drift_{'up' if from_cold else 'down'}{'_standby' if in_standby else ''}"
+        code, text = run(simulator, params, [f"+case={bench_case}", f"+ramp={ramp}"], folder, f"{name}.log")
+        if code != 0:
+            raise RuntimeError(f"drift run {name} failed (exit {code}), see {folder / (name + '.log')}")
+        verdict(text, bench_case)
+        return drift_figures(text)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, cases))
 
 
 def trim(decisions, folder):

@@ -11,13 +11,18 @@ class ModelError(ValueError):
     pass
 
 
+# band tables besides the corner's: at both ends of the temperature range, and 20 C from the corner toward the other end
+SIDES = ("cold", "near", "hot")
+
 # keys of the parameter file, all required
 KEYS = (
     ["vdd", "temperature", "tref", "vlo", "vhi", "vmid", "r", "c1", "c2",
      "ip_up", "ip_dn", "ip_up_lo", "ip_dn_lo", "ip_up_hi", "ip_dn_hi", "ctrl_min", "ctrl_max",
      "pfd_delay", "pfd_reset", "div_delay"]
     + [f"f_lo_{band}" for band in range(16)] + [f"f_hi_{band}" for band in range(16)]
-    + ["drift_per_c", "droop_lo", "droop_hi", "preset_time", "bias_time"]
+    + ["t_cold", "t_near", "t_hot"]
+    + [f"f_{end}_{side}_{band}" for side in SIDES for end in ("lo", "hi") for band in range(16)]
+    + ["droop_lo", "droop_hi", "preset_time", "bias_time"]
     + [f"duty_{phase}" for phase in range(8)] + ["trim_step", "comparator_offset"]
 )
 
@@ -73,6 +78,38 @@ def write_parameters(path, values, comment=""):
     lines = [f"# {line}" for line in comment.splitlines()]
     lines += [f"{key} {_finite(key, values[key]):.9g}" for key in KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def linear_drift(values, per_degree, temperatures):
+    """Band table keys at the temperatures of SIDES from the table at values['temperature'] and one drift per degree.
+
+    Only for parameter files written by hand, where the drift is an estimate; the model bench measures every table."""
+    temperature = _finite("temperature", values["temperature"])
+    table = {}
+    for side, at in zip(SIDES, temperatures):
+        table[f"t_{side}"] = float(at)
+        for end in ("lo", "hi"):
+            for band in range(16):
+                table[f"f_{end}_{side}_{band}"] = values[f"f_{end}_{band}"] * (1 + per_degree * (at - temperature))
+    return table
+
+
+def band_frequency(values, band, volts, temperature):
+    """Oscillator frequency of the model: linear in volts between the window ends, and in temperature
+    between the measured tables (the corner's and those of SIDES) and beyond the outer two."""
+    points = {values["temperature"]: (values[f"f_lo_{band}"], values[f"f_hi_{band}"])}
+    for side in SIDES:
+        points.setdefault(values[f"t_{side}"], (values[f"f_lo_{side}_{band}"], values[f"f_hi_{side}_{band}"]))
+    if len(points) < 2:
+        raise ModelError("fewer than two temperatures in the band tables")
+    at = sorted(points)
+    k = 0
+    while k < len(at) - 2 and temperature > at[k + 1]:
+        k += 1
+    share = (temperature - at[k]) / (at[k + 1] - at[k])
+    low, high = (points[at[k]][end] + (points[at[k + 1]][end] - points[at[k]][end]) * share for end in (0, 1))
+    ratio = (min(max(volts, 0.0), values["vdd"]) - values["vlo"]) / (values["vhi"] - values["vlo"])
+    return low + (high - low) * ratio
 
 
 # loop parameters

@@ -20,9 +20,15 @@ module loop_model (
 
   real vdd, tref, vlo, vhi, vmid, r, c1, c2;
   real ip_up, ip_dn, ip_up_lo, ip_dn_lo, ip_up_hi, ip_dn_hi, ctrl_min, ctrl_max;
-  real div_delay, drift_per_c, droop_lo, droop_hi, preset_time, bias_time, measured_at;
+  real div_delay, droop_lo, droop_hi, preset_time, bias_time, measured_at;
   real f_lo [0:15];
   real f_hi [0:15];
+
+  // band tables at the measured temperatures, in rising order
+  real point_t [0:3];
+  real point_lo [0:3][0:15];
+  real point_hi [0:3][0:15];
+  int points;
 
   // state
   real held, ctrl, phase, last_time, temperature, leak, scale;
@@ -56,7 +62,6 @@ module loop_model (
     ctrl_min = model_params::get("ctrl_min");
     ctrl_max = model_params::get("ctrl_max");
     div_delay = model_params::get("div_delay");
-    drift_per_c = model_params::get("drift_per_c");
     droop_lo = model_params::get("droop_lo");
     droop_hi = model_params::get("droop_hi");
     preset_time = model_params::get("preset_time");
@@ -66,6 +71,7 @@ module loop_model (
       f_lo[b] = model_params::get($sformatf("f_lo_%0d", b));
       f_hi[b] = model_params::get($sformatf("f_hi_%0d", b));
     end
+    tables();
     temperature = measured_at;
     leak = 0.0;
     scale = 1.0;
@@ -119,11 +125,59 @@ module loop_model (
     return current;
   endfunction
 
+  // the corner's table and the cold, near and hot ones in rising order, a repeated temperature kept once
+  task automatic tables();
+    real at, swap;
+    string side;
+    bit repeated;
+    points = 0;
+    for (int k = 0; k < 4; k++) begin
+      side = k == 1 ? "cold" : k == 2 ? "near" : "hot";
+      at = k == 0 ? measured_at : model_params::get({"t_", side});
+      repeated = 1'b0;
+      for (int index = 0; index < points; index++)
+        if (point_t[index] == at) repeated = 1'b1;
+      if (!repeated) begin
+        point_t[points] = at;
+        for (int b = 0; b < 16; b++) begin
+          point_lo[points][b] = k == 0 ? f_lo[b] : model_params::get($sformatf("f_lo_%s_%0d", side, b));
+          point_hi[points][b] = k == 0 ? f_hi[b] : model_params::get($sformatf("f_hi_%s_%0d", side, b));
+        end
+        points++;
+      end
+    end
+    if (points < 2) $fatal(1, "model: fewer than two temperatures in the band tables");
+    for (int pass = 0; pass < points; pass++)
+      for (int index = 0; index + 1 < points; index++)
+        if (point_t[index] > point_t[index + 1]) begin
+          swap = point_t[index];
+          point_t[index] = point_t[index + 1];
+          point_t[index + 1] = swap;
+          for (int b = 0; b < 16; b++) begin
+            swap = point_lo[index][b];
+            point_lo[index][b] = point_lo[index + 1][b];
+            point_lo[index + 1][b] = swap;
+            swap = point_hi[index][b];
+            point_hi[index][b] = point_hi[index + 1][b];
+            point_hi[index + 1][b] = swap;
+          end
+        end
+  endtask
+
+  // linear in v between the window ends, and in t between the measured temperatures and beyond the outer two
+  function automatic real band_frequency(int b, real v, real t);
+    int k;
+    real share, low, high;
+    k = 0;
+    while (k < points - 2 && t > point_t[k + 1]) k++;
+    share = (t - point_t[k]) / (point_t[k + 1] - point_t[k]);
+    low = point_lo[k][b] + (point_lo[k + 1][b] - point_lo[k][b]) * share;
+    high = point_hi[k][b] + (point_hi[k + 1][b] - point_hi[k][b]) * share;
+    return low + (high - low) * (clip(v, 0.0, vdd) - vlo) / (vhi - vlo);
+  endfunction
+
   function automatic real frequency_at(real v);
-    real ratio;
-    ratio = (clip(v, 0.0, vdd) - vlo) / (vhi - vlo);
-    return (f_lo[applied_band] + (f_hi[applied_band] - f_lo[applied_band]) * ratio)
-           * (1.0 + drift_per_c * (temperature - measured_at)) * scale;
+    return band_frequency(applied_band, v, temperature) * scale;
   endfunction
 
   function automatic real droop_at(real v);

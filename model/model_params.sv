@@ -3,11 +3,16 @@ package model_params;
   localparam int F_LO = 18;
   localparam int F_HI = F_LO + 16;
   localparam int DUTY = F_HI + 16;
-  localparam int COUNT = DUTY + 8 + 9;
+  localparam int SIDES = DUTY + 8 + 11;
+  localparam int COUNT = SIDES + 3 * 32;
 
   real values [0:COUNT-1];
   bit  present [0:COUNT-1];
   bit  loaded = 1'b0;
+
+  function automatic string side_name(int side);
+    return side == 0 ? "cold" : side == 1 ? "near" : "hot";
+  endfunction
 
   function automatic string key_name(int index);
     case (index)
@@ -31,18 +36,23 @@ package model_params;
       17: return "pfd_delay";
       DUTY + 8: return "pfd_reset";
       DUTY + 9: return "div_delay";
-      DUTY + 10: return "drift_per_c";
+      DUTY + 10: return "t_cold";
       DUTY + 11: return "droop_lo";
       DUTY + 12: return "droop_hi";
       DUTY + 13: return "preset_time";
       DUTY + 14: return "bias_time";
       DUTY + 15: return "trim_step";
       DUTY + 16: return "comparator_offset";
+      DUTY + 17: return "t_near";
+      DUTY + 18: return "t_hot";
       default: ;
     endcase
     if (index >= F_LO && index < F_HI) return $sformatf("f_lo_%0d", index - F_LO);
     if (index >= F_HI && index < DUTY) return $sformatf("f_hi_%0d", index - F_HI);
     if (index >= DUTY && index < DUTY + 8) return $sformatf("duty_%0d", index - DUTY);
+    if (index >= SIDES && index < COUNT)
+      return $sformatf("f_%s_%s_%0d", ((index - SIDES) % 32) < 16 ? "lo" : "hi",
+                       side_name((index - SIDES) / 32), (index - SIDES) % 16);
     return "";
   endfunction
 

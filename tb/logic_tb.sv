@@ -410,8 +410,10 @@ module logic_tb;
     end
     band_before = band;
     start_temperature = model.loop.temperature;
-    // toward the nearer window end, through the sign of the drift
-    drift = (model.ctrl > vmid) == (model_params::get("drift_per_c") < 0.0) ? magnitude : -magnitude;
+    // toward the nearer window end: up when ctrl is above vmid and the band slows as it warms
+    drift = (model.ctrl > vmid) == (model.loop.band_frequency(band, model.ctrl, start_temperature + magnitude)
+                                    < model.loop.band_frequency(band, model.ctrl, start_temperature))
+            ? magnitude : -magnitude;
     write_register(REGISTER_CONTROL, preset_on_wake ? 5'b10011 : 5'b00011);
     for (int part = 1; part <= 100; part++) begin
       wait_cycles(2500);
@@ -435,8 +437,85 @@ module logic_tb;
     fail("no lock within 20000 cycles of leaving standby");
   endtask
 
+  // calibrated at one end of the temperature range and carried to the other in ramp_cycles, running
+  // or in standby; a lock flag low for 5000 cycles without a band step ends the case early
+  task automatic drift_case(bit from_cold, bit in_standby, int ramp_cycles);
+    bit settled, lost, abandoned;
+    real t_from, t_to, longest;
+    longint lost_at, stepped_at, left;
+    int steps, losses;
+    logic [3:0] band_before;
+    t_from = from_cold ? model_params::get("t_cold") : model_params::get("t_hot");
+    t_to = from_cold ? model_params::get("t_hot") : model_params::get("t_cold");
+    model.loop.set_temperature(t_from);
+    start(16);
+    wait_settled(40000, settled);
+    if (!settled || !dut.lock) begin
+      fail("no lock at the start temperature");
+      return;
+    end
+    $display("drift_start_band = %0d", band);
+    $display("drift_start_ctrl = %.4f", model.ctrl);
+    band_before = band;
+    lost = 1'b0;
+    abandoned = 1'b0;
+    steps = 0;
+    losses = 0;
+    longest = -1.0;
+    lost_at = 0;
+    stepped_at = 0;
+    if (in_standby) write_register(REGISTER_CONTROL, 5'b00011);
+    for (int cycle = 1; cycle <= ramp_cycles + 20000 && !abandoned; cycle++) begin
+      @(posedge clock);
+      if (cycle <= ramp_cycles && cycle % 25 == 0)
+        model.loop.set_temperature(t_from + (t_to - t_from) * cycle / ramp_cycles);
+      if (in_standby && cycle == ramp_cycles) begin
+        write_register(REGISTER_CONTROL, 5'b00001);
+        left = cycles;
+      end
+      if (dut.state == STATE_SEARCH) fail("band search during the drift");
+      if (band != band_before) begin
+        steps++;
+        stepped_at = cycles;
+        band_before = band;
+      end
+      if (in_standby) begin
+        if (cycle > ramp_cycles && dut.lock) begin
+          longest = (cycles - left) * tref;
+          break;
+        end
+      end else if (!dut.lock && !lost) begin
+        lost = 1'b1;
+        lost_at = cycles;
+        if (losses == 0) begin
+          $display("drift_lost_c = %.1f", model.loop.temperature);
+          $display("drift_lost_ctrl = %.4f", model.ctrl);
+        end
+        losses++;
+      end else if (lost && dut.lock) begin
+        // from the last band step, or from the fall of the lock flag when the band has not moved since
+        if ((cycles - (stepped_at > lost_at ? stepped_at : lost_at)) * tref > longest)
+          longest = (cycles - (stepped_at > lost_at ? stepped_at : lost_at)) * tref;
+        lost = 1'b0;
+      end else if (lost && cycles - (stepped_at > lost_at ? stepped_at : lost_at) > 5000)
+        abandoned = 1'b1;
+      else if (!lost && cycle > ramp_cycles + 2000)
+        break;
+    end
+    if (longest >= 0.0) $display("drift_relock_s = %.6e", longest);
+    $display("drift_losses = %0d", losses);
+    $display("drift_end_c = %.1f", model.loop.temperature);
+    $display("drift_band_steps = %0d", steps);
+    $display("drift_end_band = %0d", band);
+    $display("drift_end_ctrl = %.4f", model.ctrl);
+    $display("drift_end_state = %0d", dut.state);
+    $display("drift_locked = %0d", !in_standby && losses == 0 && dut.lock);
+    $display("drift_end_lock = %0d", dut.lock);
+    if (!dut.lock) fail("no lock at the end of the drift");
+  endtask
+
   initial begin
-    int ratio;
+    int ratio, ramp;
     errors = 0;
     cycles = 0;
     reset_n = 1'b0;
@@ -445,6 +524,7 @@ module logic_tb;
     write = 1'b0;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME given");
     if (!$value$plusargs("ratio=%d", ratio)) ratio = 16;
+    if (!$value$plusargs("ramp=%d", ramp)) ramp = 50000;
     repeat (4) @(posedge clock);
     reset_n = 1'b1;
     repeat (4) @(posedge clock);
@@ -465,6 +545,10 @@ module logic_tb;
     else if (case_name == "relock") relock_case(1'b0, 20.0, 1'b0);
     else if (case_name == "relock_preset") relock_case(1'b1, 20.0, 1'b0);
     else if (case_name == "standby_step") relock_case(1'b0, 80.0, 1'b1);
+    else if (case_name == "drift_up") drift_case(1'b1, 1'b0, ramp);
+    else if (case_name == "drift_down") drift_case(1'b0, 1'b0, ramp);
+    else if (case_name == "drift_up_standby") drift_case(1'b1, 1'b1, ramp);
+    else if (case_name == "drift_down_standby") drift_case(1'b0, 1'b1, ramp);
     else $fatal(1, "unknown case %s", case_name);
 
     if (model.loop.pump_before_bias != 0) fail("pump enabled before the bias wait ended");

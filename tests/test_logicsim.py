@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from lugsail import logicsim
+from lugsail import logicsim, loopmodel
 
 NOMINAL = Path(__file__).resolve().parent / "cases" / "nominal.params"
 
@@ -97,11 +97,17 @@ def test_trim_refuses_a_missing_or_garbled_decision(tmp_path):
         logicsim.trim(table, tmp_path / "garbled")
 
 
+def drifting(tmp_path, per_degree):
+    """The nominal file with its band tables redrawn for one drift per degree."""
+    values = loopmodel.read_parameters(NOMINAL)
+    values.update(loopmodel.linear_drift(values, per_degree, (values["t_cold"], values["t_near"], values["t_hot"])))
+    params = tmp_path / f"drift_{per_degree:g}.params"
+    loopmodel.write_parameters(params, values)
+    return params
+
+
 def test_relock_with_a_band_step_gives_no_held_figure(tmp_path):
-    text = NOMINAL.read_text()
-    drift = next(line for line in text.splitlines() if line.startswith("drift_per_c "))
-    params = tmp_path / "drifting.params"
-    params.write_text(text.replace(drift, "drift_per_c -0.0025"))
+    params = drifting(tmp_path, -0.0025)
     with pytest.raises(logicsim.BandStepped) as stepped:
         logicsim.relock(params, tmp_path / "run")
     assert stepped.value.after != stepped.value.before
@@ -112,3 +118,41 @@ def test_band_step_is_read_only_as_the_single_failure():
     text = "relock_s = 1.2e-06\ncheck failed at cycle 9: band 11 after standby, expected 10\ncase relock: fail\n"
     assert logicsim.FAILED.findall(text) == ["band 11 after standby, expected 10"]
     assert logicsim.BAND_MOVED.match(logicsim.FAILED.findall(text)[0]).groups() == ("11", "10")
+
+
+DRIFT_TEXT = """drift_start_band = 10
+drift_start_ctrl = 0.4100
+drift_lost_c = 72.1
+drift_lost_ctrl = 0.6555
+drift_losses = 1
+drift_end_c = 78.3
+drift_band_steps = 0
+drift_end_band = 10
+drift_end_ctrl = 0.6991
+drift_end_state = 8
+drift_locked = 0
+drift_end_lock = 0
+"""
+
+
+def test_drift_figures_are_read_and_checked():
+    figures = logicsim.drift_figures(DRIFT_TEXT)
+    assert figures["drift_lost_c"] == 72.1
+    assert figures["drift_locked"] == 0
+    assert "drift_relock_s" not in figures
+    with pytest.raises(RuntimeError):
+        logicsim.drift_figures(DRIFT_TEXT.replace("drift_start_band = 10\n", ""))
+    with pytest.raises(RuntimeError):
+        logicsim.drift_figures(DRIFT_TEXT.replace("drift_end_lock = 0\n", ""))
+    with pytest.raises(RuntimeError):
+        logicsim.drift_figures(DRIFT_TEXT + "drift_locked = 1\n")
+
+
+def test_drift_holds_lock_without_drift_and_loses_it_with_a_large_one(tmp_path):
+    flat, steep = drifting(tmp_path, 0.0), drifting(tmp_path, -2.5e-3)
+    held, = logicsim.drift(flat, tmp_path / "flat", [("cold_to_hot", True, False)], ramp=5000)
+    assert held["drift_locked"] == 1 and held["drift_band_steps"] == 0 and held["drift_end_c"] == 125
+    lost, = logicsim.drift(steep, tmp_path / "steep", [("hot_to_cold", False, False)], ramp=5000)
+    assert lost["drift_locked"] == 0 and lost["drift_losses"] >= 1
+    # the ring speeds up toward the cold end and the logic does not step the band while running, so ctrl ends low
+    assert lost["drift_end_ctrl"] < 0.25 and lost["drift_end_lock"] == 0

@@ -250,3 +250,61 @@ def test_parameter_file_refuses_garbled_lines(tmp_path, edit):
 def test_parameter_file_missing(tmp_path):
     with pytest.raises(ModelError):
         loopmodel.read_parameters(tmp_path / "none.params")
+
+
+def band_values(temperature, sides):
+    """Band 3 at 4.0 and 4.2 GHz at the window ends at temperature, and the tables of sides (side: (at, lo, hi))."""
+    values = {"temperature": temperature, "vdd": 0.7, "vlo": 0.25, "vhi": 0.45}
+    for band in range(16):
+        values[f"f_lo_{band}"], values[f"f_hi_{band}"] = 4.0e9, 4.2e9
+        for side, (at, low, high) in sides.items():
+            values[f"t_{side}"] = at
+            values[f"f_lo_{side}_{band}"], values[f"f_hi_{side}_{band}"] = low, high
+    return values
+
+
+def test_band_frequency_between_and_beyond_the_tables():
+    values = band_values(25, {"cold": (-40, 4.4e9, 4.6e9), "near": (45, 3.9e9, 4.1e9), "hot": (125, 3.5e9, 3.7e9)})
+    assert loopmodel.band_frequency(values, 3, 0.25, 25) == pytest.approx(4.0e9)
+    assert loopmodel.band_frequency(values, 3, 0.45, 25) == pytest.approx(4.2e9)
+    assert loopmodel.band_frequency(values, 3, 0.35, 35) == pytest.approx(4.05e9)
+    assert loopmodel.band_frequency(values, 3, 0.25, 85) == pytest.approx(3.7e9)
+    assert loopmodel.band_frequency(values, 3, 0.25, -7.5) == pytest.approx(4.2e9)
+    # beyond the outer tables the end segments continue
+    assert loopmodel.band_frequency(values, 3, 0.25, 165) == pytest.approx(3.3e9)
+    assert loopmodel.band_frequency(values, 3, 0.25, -105) == pytest.approx(4.8e9)
+
+
+def test_band_frequency_with_the_corner_at_a_range_end_in_either_order():
+    hot = band_values(125, {"cold": (-40, 4.8e9, 5.0e9), "near": (105, 4.1e9, 4.3e9), "hot": (125, 4.0e9, 4.2e9)})
+    assert loopmodel.band_frequency(hot, 0, 0.25, 115) == pytest.approx(4.05e9)
+    assert loopmodel.band_frequency(hot, 0, 0.25, 32.5) == pytest.approx(4.45e9)
+    cold = band_values(-40, {"cold": (-40, 4.0e9, 4.2e9), "near": (-20, 3.9e9, 4.1e9), "hot": (125, 3.0e9, 3.2e9)})
+    assert loopmodel.band_frequency(cold, 0, 0.25, -30) == pytest.approx(3.95e9)
+    assert loopmodel.band_frequency(cold, 0, 0.25, 52.5) == pytest.approx(3.45e9)
+
+
+def test_band_frequency_refuses_one_temperature():
+    values = band_values(25, {side: (25, 4.0e9, 4.2e9) for side in loopmodel.SIDES})
+    with pytest.raises(ModelError):
+        loopmodel.band_frequency(values, 0, 0.3, 30)
+
+
+def test_linear_drift_of_a_hand_written_file():
+    values = band_values(25, {})
+    table = loopmodel.linear_drift(values, -1e-3, (-40, 45, 125))
+    assert table["t_near"] == 45
+    assert table["f_lo_cold_5"] == pytest.approx(4.0e9 * 1.065)
+    assert table["f_hi_hot_5"] == pytest.approx(4.2e9 * 0.9)
+    values.update(table)
+    assert loopmodel.band_frequency(values, 5, 0.25, 35) == pytest.approx(4.0e9 * 0.99)
+
+
+def test_parameter_file_needs_every_band_table(tmp_path):
+    text = (CASES / "nominal.params").read_text()
+    for key in ("t_near", "f_hi_hot_15", "f_lo_cold_0"):
+        edited = "\n".join(line for line in text.splitlines() if not line.startswith(key + " "))
+        path = tmp_path / f"{key}.params"
+        path.write_text(edited + "\n")
+        with pytest.raises(ModelError):
+            loopmodel.read_parameters(path)

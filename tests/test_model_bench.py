@@ -23,3 +23,20 @@ def test_drift_goes_toward_the_other_end():
     assert model.other_temperature(125) == 105
     assert model.other_temperature(-40) == -20
     assert model.other_temperature(25) == 45
+
+
+def test_band_tables_at_both_range_ends_and_near_the_corner():
+    assert model.side_temperatures(25) == {"cold": -40, "near": 45, "hot": 125}
+    assert model.side_temperatures(125) == {"cold": -40, "near": 105, "hot": 125}
+    assert model.side_temperatures(-40) == {"cold": -40, "near": -20, "hot": 125}
+
+
+def test_drift_figures_of_a_held_lock_and_of_a_band_step():
+    held = {"drift_locked": 1, "drift_band_steps": 0, "drift_end_lock": 1}
+    assert model.drift_figures("cold_to_hot", held) == [
+        "drift_lock_cold_to_hot = 1", "drift_band_steps_cold_to_hot = 0", "drift_end_lock_cold_to_hot = 1"]
+    stepped = {"drift_locked": 0, "drift_lost_c": 72.14, "drift_band_steps": 2, "drift_relock_s": 1.2e-6,
+               "drift_end_lock": 1}
+    assert model.drift_figures("hot_to_cold", stepped) == [
+        "drift_lock_hot_to_cold = 0", "drift_lost_hot_to_cold_c = 72.1", "drift_band_steps_hot_to_cold = 2",
+        "drift_relock_hot_to_cold_us = 1.200", "drift_end_lock_hot_to_cold = 1"]

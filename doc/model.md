@@ -15,12 +15,15 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `pfd_delay`, `pfd_reset` | reference edge to UP, and the overlap of UP and DN at zero phase error, with the detector's outputs loaded by the pump |
 | `div_delay` | tap rise to feedback fall through div2 and div678 at N = 16 and 4 GHz |
 | `f_lo_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo` and `vhi` (the ring bench's sweep) |
-| `drift_per_c` | the ring in the band used at N = 16 at `vmid`, at the corner's temperature and 20 C toward the other end of the range (down from 125 C, up from 25 C and -40 C) |
+| `t_cold`, `t_near`, `t_hot` | temperatures of the three further band tables: both ends of the range (-40 C and 125 C), and 20 C from the corner's temperature toward the other end (down from 125 C, up from 25 C and -40 C) |
+| `f_lo_S_b`, `f_hi_S_b` | the band sweep of `f_lo_b` and `f_hi_b` repeated at `t_S`, for S = `cold`, `near` and `hot`; a table at the corner's own temperature is the corner's sweep |
 | `droop_lo`, `droop_hi` | current into the held node in standby from an operating point with the node held at `vlo` and `vhi`, divided by C1 (see the note on shunts below) |
 | `preset_time` | preset from a discharged filter until the control node stays within 1 mV of `vmid` |
 | `bias_time` | bias start from its enable (the bias bench's enable case) |
 | `duty_k`, `trim_step` | the eight outputs at trim code 16, and the mean change per code from 16 to 20 |
 | `comparator_offset` | the duty comparator with the control node ramped from 10 mV below `vlo` to 10 mV above and back over 50 reference cycles, the mean of the two trips, so the lag of the averaging sections cancels |
+
+Between and beyond the four tables the model's oscillator is linear in temperature, segment by segment, for each band and window end, and linear in control voltage between the window ends. The near table gives the relock case its 20 C drift, and the end tables the drift across the range (`lugsail.loopmodel.band_frequency`, and `band_frequency` of `model/loop_model.sv`).
 
 The oscillator gain for alpha, beta, bandwidth and margin is the local slope of the ring at both window ends (0.25 and 0.45 V, 20 mV steps) in the band that each N settles in, divided by N.
 

@@ -104,9 +104,10 @@ def side_temperatures(temperature):
     return dict(zip(loopmodel.SIDES, (TEMPERATURE_RANGE[0], other_temperature(temperature), TEMPERATURE_RANGE[1])))
 
 
-def drift_figures(name, figures):
-    """Printed lines of one drift case: whether the lock flag held, where it fell, and the relock after band steps."""
-    lines = [f"drift_lock_{name} = {int(figures.get('drift_locked', 0))}"]
+def drift_figures(name, figures, standby=False):
+    """Printed lines of one drift case: whether the lock flag held (running), where it fell, and the relock
+    after band steps or after leaving standby."""
+    lines = [] if standby else [f"drift_lock_{name} = {int(figures['drift_locked'])}"]
     if "drift_lost_c" in figures:
         lines.append(f"drift_lost_{name}_c = {figures['drift_lost_c']:.1f}")
     lines.append(f"drift_band_steps_{name} = {int(figures['drift_band_steps'])}")
@@ -269,7 +270,7 @@ def main():
     (folder / "drift").mkdir(exist_ok=True)
     relocks = []
     for (name, from_cold, standby), figures in zip(DRIFT_CASES, logicsim.drift(parameters, folder / "drift", DRIFT_CASES)):
-        for line in drift_figures(name, figures):
+        for line in drift_figures(name, figures, standby):
             print(line, flush=True)
         if "drift_relock_s" in figures and figures.get("drift_band_steps", 0) > 0:
             relocks.append(figures["drift_relock_s"])

@@ -40,3 +40,10 @@ def test_drift_figures_of_a_held_lock_and_of_a_band_step():
     assert model.drift_figures("hot_to_cold", stepped) == [
         "drift_lock_hot_to_cold = 0", "drift_lost_hot_to_cold_c = 72.1", "drift_band_steps_hot_to_cold = 2",
         "drift_relock_hot_to_cold_us = 1.200", "drift_end_lock_hot_to_cold = 1"]
+
+
+def test_a_standby_drift_case_reports_no_held_lock():
+    figures = {"drift_locked": 0, "drift_band_steps": 3, "drift_relock_s": 10.184e-6, "drift_end_lock": 1}
+    assert model.drift_figures("standby_hot_to_cold", figures, standby=True) == [
+        "drift_band_steps_standby_hot_to_cold = 3", "drift_relock_standby_hot_to_cold_us = 10.184",
+        "drift_end_lock_standby_hot_to_cold = 1"]

@@ -143,7 +143,7 @@ The real-number model under `model/` is event-driven SystemVerilog that runs in 
 | Module | Models |
 |---|---|
 | `pfd_model` | three-state detector on falling edges with `pfd_delay`, reset after `pfd_reset`, `wide` set by a pulse over 100 ps and cleared 70 ps after the falling reference edge unless a long pulse is still on |
-| `loop_model` | pump currents interpolated over the window and falling to zero beyond the compliance limits, R with C1 and C2 solved exactly between events, hold with keeper and droop, preset to vmid with `preset_time`, bias ready after `bias_time`, oscillator per band with drift against temperature, dividers with `div_delay` |
+| `loop_model` | pump currents interpolated over the window and falling to zero beyond the compliance limits, R with C1 and C2 solved exactly between events, hold with keeper and droop, preset to vmid with `preset_time`, bias ready after `bias_time`, oscillator per band from the band tables at the corner's temperature, both ends of the range and 20 C toward the other end, linear between them, dividers with `div_delay` |
 | `duty_model` | duty of each output against its trim code, the two averaging sections, and the chopped comparator with its offset |
 | `pll_model` | joins them with the ports of `pll_core` and lets the bench replace or stop the feedback |
 
@@ -176,6 +176,17 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds reset for four cycles, releases it and counts the output bits still unknown eight cycles later. All 75 output bits were known. A copy with the reset of one flip-flop removed gave one unknown output.
 
 `lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters it returned 0.704 us, and 3.39 us with the preset to vmid on wake, which is mostly the 2.56 us preset wait.
+
+`drift(params, folder, cases)` runs the drift cases in Icarus, two at a time, and returns their printed figures. Each case calibrates and locks at N = 16 at one end of the temperature range (`t_cold` or `t_hot` of the parameter file), then carries the model to the other end in 50000 reference cycles (165 C in 200 us), either running or in standby, and holds it there for up to 20000 cycles. The ramp is set in steps of 0.08 C every 25 cycles. A package changes temperature many orders of magnitude more slowly, and a type-II loop follows a frequency ramp with a phase error proportional to the ramp's rate (0.4 ps here), so the fast ramp costs the running loop nothing in tracking. The case reports the temperature and control voltage where the lock flag first fell, the band steps, the longest time from a band step (or the fall of the flag) to lock again, and, in standby, the time from leaving standby to lock. A running case that keeps the lock flag low for 5000 cycles without a band step is ended there, because the sequencer steps the band only after closing and after standby.
+
+| Case | `+case=` | Drift |
+|---|---|---|
+| cold to hot, running | `drift_up` | `t_cold` to `t_hot` in the run state |
+| hot to cold, running | `drift_down` | `t_hot` to `t_cold` in the run state |
+| cold to hot, standby | `drift_up_standby` | `t_cold` to `t_hot` during standby, then leaving it |
+| hot to cold, standby | `drift_down_standby` | `t_hot` to `t_cold` during standby, then leaving it |
+
+With a flat band table the running case keeps lock to the end, and with a drift of -2.5e-3 per C the lock flag falls and ctrl ends below the window (`tests/test_logicsim.py`).
 
 `trim(decisions, folder)` in the same file runs the trim of `rtl/` in Icarus on a table of comparator decisions for every phase, code and chop state, as measured on transistors, and returns the eight codes (`tb/trim_tb.sv`). With duties from 46.8 to 54.5 %, a step of -0.4 % a code and an offset of 15 mV of either sign, every code came within one code of its crossing (`tests/test_logicsim.py`).
 

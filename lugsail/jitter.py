@@ -479,7 +479,7 @@ def estimate(folder, params, n=16, kick_charge=KICK_CHARGE, kick_node="p0"):
         shift = measure.frequency(steady_rises[steady_rises > RELEASE + period]) - 1 / ring_period
         return wave, rises, ring_period, x, pump, shift
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.parallel_runs()) as pool:
         kicked_future = pool.submit(kicked_run)
         reference_future = pool.submit(reference_and_noise)
         reference, rises, ring_period, x_bias, pump, steady_shift = reference_future.result()

@@ -118,6 +118,14 @@ def run_transient(body, folder, name, tstop, tmax, steps, vectors, uic=True):
     return read_table(Path(folder) / data)
 
 
+def parallel_runs():
+    """ngspice runs a bench may keep side by side: 2, or 1 when LUGSAIL_NGSPICE_RUNS=1 asks for one at a time."""
+    value = os.environ.get("LUGSAIL_NGSPICE_RUNS", "2").strip()
+    if value not in ("1", "2"):
+        raise SimulationError(f"LUGSAIL_NGSPICE_RUNS={value}: one or two runs side by side")
+    return int(value)
+
+
 def run_transients(runs, workers=2):
     """Run transients side by side, at most workers ngspice processes at once; each run is a dict of
     run_transient's arguments. Every run ends before the first error is raised."""

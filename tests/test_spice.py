@@ -29,3 +29,14 @@ def test_cpu_minutes_count_finished_children():
 def test_at_most_two_runs_side_by_side():
     with pytest.raises(spice.SimulationError):
         spice.run_transients([], workers=3)
+
+
+def test_parallel_runs(monkeypatch):
+    monkeypatch.delenv("LUGSAIL_NGSPICE_RUNS", raising=False)
+    assert spice.parallel_runs() == 2
+    monkeypatch.setenv("LUGSAIL_NGSPICE_RUNS", "1")
+    assert spice.parallel_runs() == 1
+    for garbled in ("3", "0", "one", ""):
+        monkeypatch.setenv("LUGSAIL_NGSPICE_RUNS", garbled)
+        with pytest.raises(spice.SimulationError):
+            spice.parallel_runs()

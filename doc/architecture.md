@@ -4,7 +4,7 @@
 
 The reference (250 MHz) and the divided oscillator output meet in a three-state phase-frequency detector that acts on falling edges. UP is asserted while the reference edge leads. UP and DN steer a 50 uA pump into the filter, a series R (8.5 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. A higher control voltage gives a higher frequency. The oscillator is a four-stage pseudo-differential ring with cross-coupled latches whose eight nodes are the eight phases. A tap buffer on p0 drives a divide-by-2 and a divide-by-6, 7 or 8 counter, so N is 12, 14 or 16 for 3.0, 3.5 or 4.0 GHz.
 
-The pump current is set by an ideal resistor of the same kind as the filter's, so the product Ip·R does not follow the passive spread. The loop gain is set by the band plan. Sixteen bands, each spanning 7 to 9 % of its frequency over the control window of 0.25 to 0.45 V, overlap by about half. The oscillator gain referred to the divider output, Kv/N, is then near 95 MHz/V, and it is held between 65 and 130 MHz/V at both window ends of every band in use.
+The pump current is set by an ideal resistor of the same kind as the filter's, so the product Ip·R does not follow the passive spread. The loop gain is set by the band plan. Sixteen bands overlap by more than a third of a band's span over the control window of 0.22 to 0.48 V. The window is wide enough that a loop settled in the band nearest the target still holds a 20 C drift of the oscillator at every corner, because with bands this far apart the band search can leave the settled voltage about 60 mV from the middle. The oscillator gain referred to the divider output, Kv/N, is then 72 to 102 MHz/V over the corners, and it is held between 65 and 130 MHz/V at both window ends of every band in use.
 
 ## Standby
 

@@ -41,7 +41,7 @@ Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21
 | model_agreement (`loop.agreement_pct`) | 6.14 | | | 20 % at most | loop | schematic against model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
 
-At tt the relock case needs a band step. The oscillator there falls 1304 ppm per C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.20 us after standby with the band stepped to 11 (`relock_stepped_us`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The phases, duty and flow benches and the spur are not built yet.
+At tt the relock case needs a band step. The oscillator there falls 1351 ppm per C from 25 to 45 C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.2 us after standby with the band stepped to 11 (`relock_stepped_us`). Widening the window from 0.25 to 0.45 V to 0.22 to 0.48 V left the miss at 0.8 mV (model bench at tt, `doc/runs/model-tt.txt`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). A loop calibrated at one end of the temperature range loses lock on the way to the other, because the logic steps the band only after closing and after standby (`doc/failures/temperature-drift.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The phases, duty and flow benches and the spur are not built yet.
 
 In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step.
 
@@ -97,7 +97,7 @@ The whole transistor loop (1369 devices when the slice was run, before the bias'
 
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
-The model bench measures the blocks at its corner (band table, gain at both window ends, pump currents and compliance, detector and divider delays, hold leakage, drift over 20 C, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock case of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
+The model bench measures the blocks at its corner (band table, gain at both window ends, pump currents and compliance, detector and divider delays, hold leakage, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
 
 ## Layout
 

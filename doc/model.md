@@ -111,7 +111,21 @@ The agreement has been run at tt only. At ss and ff the loop bench stops at its 
 
 ## Relock and jitter
 
-The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). In the CI run of c9df6bd (`doc/runs/ci.txt`) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.234 ps.
+The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). The relock case drifts 20 C toward the nearer window end along the near table. In the CI run of c9df6bd (`doc/runs/ci.txt`, window 0.25 to 0.45 V) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. With the window widened to 0.22 to 0.48 V the tt case still needs the step, by 0.8 mV (1.208 us, `doc/runs/model-tt.txt`). The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.214 ps.
+
+## Temperature drift
+
+The drift cases (`lugsail.logicsim.drift`, described in the logic reference) calibrate and lock the loop at N = 16 at one end of the temperature range and carry it to the other in 200 us, both ways, once running and once in standby. The bench prints for each case (`cold_to_hot`, `hot_to_cold`, `standby_cold_to_hot`, `standby_hot_to_cold`):
+
+| Figure | Meaning |
+|---|---|
+| `drift_lock_CASE` | 1 when the lock flag never fell during the ramp and the hold after it (running cases) |
+| `drift_lost_CASE_c` | temperature at which the lock flag first fell |
+| `drift_band_steps_CASE` | band steps made by the logic |
+| `drift_relock_CASE_us` | the longest time from a band step, or from the fall of the flag, to lock again; in standby, from leaving standby to lock |
+| `drift_end_lock_CASE` | lock flag at the end of the case |
+| `drift_relock_us` | the longest relock of the cases with a band step |
+| `drift_cold_ppm_per_c`, `drift_near_ppm_per_c`, `drift_hot_ppm_per_c` | the model's drift of the band used at N = 16 at vmid from the corner's temperature to each table's |
 
 ## Not done
 

@@ -24,9 +24,11 @@ LOAD = [
 
 def operating_point(folder):
     """Bias with its load at the corner's supply, enabled, as the point every start must reach."""
+    # en is tied high, so en_b sits at 0; with the 0.22 to 0.48 V divider at tt, gmin and source
+    # stepping both stopped on en_b without this hint
     body = "\n".join([
         decks.SHUNT, "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
-        "xbias hi ibias vmid vlo vhi vdd 0 bias", *LOAD,
+        "xbias hi ibias vmid vlo vhi vdd 0 bias", *LOAD, ".nodeset v(xbias.en_b)=0",
         ".control", "op",
         "print v(xbias.set) v(ibias) v(vmid) v(xbias.kick)",
         ".endc",

@@ -67,35 +67,50 @@ The loop bench compares its settling run with an event-driven model that carries
 
 ## Results
 
-The figures below come from the model (`lugsail/loopmodel.py`) with parameters from the schematic blocks at each corner, in the model bench runs recorded in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`.
+The figures below come from the model (`lugsail/loopmodel.py` and the SystemVerilog model around the logic) with parameters from the schematic blocks at each corner, in the model bench runs of 2026-12-21 with the control window at 0.22 to 0.48 V (0.208 to 0.455 V at ss and 0.231 to 0.504 V at ff, where the divider follows the supply), recorded in `doc/runs/model-tt.txt` (commit ec5a9ea), `model-ss.txt` (5833464) and `model-ff.txt` (e18f4ec). The model code and the blocks are the same in the three commits.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth, least margin over N and window ends (`bw_mhz`) | 10.521 MHz | 7.704 MHz | 13.742 MHz |
-| phase margin, least (`pm_deg`) | 63.84 deg | 64.81 deg | 61.28 deg |
-| bandwidth at N = 12, 14, 16 | 9.523, 10.384, 10.521 MHz | 7.955, 7.879, 7.704 MHz | 13.695, 13.742, 13.609 MHz |
-| phase margin at N = 12, 14, 16 | 63.84, 63.92, 63.95 deg | 64.87, 64.85, 64.81 deg | 61.28, 61.37, 61.34 deg |
-| Kv/N at N = 16, 0.25 and 0.45 V | 95.06, 102.93 MHz/V | 89.86, 82.18 MHz/V | 104.17, 119.55 MHz/V |
-| alpha and beta at N = 16, 0.45 V | 0.18268, 0.004298 | 0.13562, 0.002216 | 0.22820, 0.008390 |
-| overload margin of the map (`map_overload_margin`) | 0.7707 | 0.8029 | 0.7265 |
-| Gardner against the map, 0.2 % step (`gardner_pct`) | 15.45 % | 13.17 % | 18.73 % |
-| longest unclipped pulse from a window end (`unclipped_pulse_ps`) | 635.8 ps | 658.5 ps | 346.9 ps |
+| bandwidth, least margin over N and window ends (`bw_mhz`) | 8.487 MHz | 6.735 MHz | 11.760 MHz |
+| phase margin, least (`pm_deg`) | 63.12 deg | 64.32 deg | 60.80 deg |
+| bandwidth at N = 12, 14, 16 | 8.694, 8.795, 8.487 MHz | 6.966, 6.889, 6.735 MHz | 11.715, 11.760, 11.680 MHz |
+| phase margin at N = 12, 14, 16 | 63.29, 63.37, 63.12 deg | 64.48, 64.43, 64.32 deg | 60.83, 60.87, 60.80 deg |
+| Kv/N at N = 16, both window ends | 82.33, 84.62 MHz/V | 79.89, 71.56 MHz/V | 98.11, 101.63 MHz/V |
+| alpha and beta at N = 16, upper window end | 0.15024, 0.003535 | 0.11820, 0.001931 | 0.19401, 0.007133 |
+| overload margin of the map (`map_overload_margin`) | 0.7699 | 0.8104 | 0.7488 |
+| Gardner against the map, 0.2 % step (`gardner_pct`) | 13.49 % | 11.90 % | 16.35 % |
+| longest unclipped pulse from a window end (`unclipped_pulse_ps`) | 321.7 ps | 224.9 ps | 159.5 ps |
 | 2 ns pulse clips (`clip_2ns`) | 1 | 1 | 1 |
-| pump compliance (`ctrl_min_v`, `ctrl_max_v`) | 0.1881, 0.6030 V | 0.1946, 0.5548 V | 0.2054, 0.6415 V |
-| pump source and sink at vmid | 52.561, 51.838 uA | 40.511, 40.383 uA | 71.509, 68.844 uA |
-| detector reset overlap | 43.78 ps | 58.02 ps | 34.65 ps |
-| divider delay | 72.61 ps | 95.77 ps | 57.42 ps |
-| hold droop at vlo and vhi | 0.3212, 0.2558 mV/ms | 0.5069, -1.2837 mV/ms | -0.1124, -0.4111 mV/ms |
-| oscillator drift | -1304.0 ppm/C | -798.0 ppm/C | -1656.1 ppm/C |
-| CPU time of the bench | 10.35 min | 10.17 min | 14.01 min |
+| pump compliance (`ctrl_min_v`, `ctrl_max_v`) | 0.1874, 0.6029 V | 0.1934, 0.5547 V | 0.2039, 0.6411 V |
+| pump source and sink at vmid | 52.593, 51.840 uA | 40.566, 40.402 uA | 71.520, 68.839 uA |
+| pump mismatch at the window ends (`pump_mismatch_lo_pct`, `_hi_pct`) | 0.47, 1.22 % | 0.02, 0.11 % | 0.71, 3.70 % |
+| detector reset overlap | 43.81 ps | 58.04 ps | 34.68 ps |
+| divider delay | 72.55 ps | 95.68 ps | 57.38 ps |
+| hold droop at vlo and vhi | 0.2672, -1.0118 mV/ms | 0.2881, -4.7166 mV/ms | -0.4431, -3.6473 mV/ms |
+| oscillator drift to the cold, near and hot tables | -1736.5, -1350.7, -1106.7 ppm/C | -1381.3, -832.1 ppm/C, hot is the corner | cold is the corner, -1684.8, -1210.8 ppm/C |
+| relock with the band held (`relock_us`) | none, band 10 stepped to 11 after 1.208 us | 0.864 us | 0.712 us |
+| relock with the preset to vmid on wake | none, stepped after 3.800 us | 3.384 us | 3.352 us |
+| jitter estimate (`jitter_ps`) | 2.214 ps | | |
+| CPU time of the bench | 26.69 min | 13.03 min | 19.48 min |
 
-Bandwidth and phase margin are met at all three corners. The bandwidth runs from 7.7 MHz (ss) to 13.7 MHz (ff), so ff has the least margin, 1.3 MHz under the 15 MHz limit, and the phase margin stays above 61 degrees. Neither moves much with N, because the band plan holds Kv/N within 82 to 121 MHz/V at both window ends. The map's only fixed point is (0, 0) at every N and window end, and its overload margin shows that the slowest band in use stays far from a stopped oscillator. Gardner's model agrees with the map within 20 % for small steps, the UP steps setting the figure. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay well inside the longest unclipped width (347 ps at ff, where the pump is strongest).
+Bandwidth and phase margin are met at all three corners, with the bandwidth from 6.7 MHz (ss) to 11.8 MHz (ff) and the margin above 60 degrees. The wider window lowered the gain at the window ends, where the ring's tuning curve flattens, so the bandwidth fell by 1.0 to 2.0 MHz against the runs with the 0.25 to 0.45 V window. The map's only fixed point is (0, 0) at every N and window end. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay inside the longest unclipped width (160 ps at ff, where the pump is strongest). The pump matching row is judged over 0.25 to 0.45 V by the pump bench, which has not been run with the wider window. The mismatch at the new window ends comes from the model bench's pump sweep.
 
-The droop comes from an operating point with a shunt on every node, which the bench prints as `hold_shunt_ohm`. At ff the held node converges only with 1e11 ohm, and the other nodes' shunts then move the leakage by an amount of the order of the result, so the ff droop is an estimate to within a few tenths of a pA (a few tenths of a mV/ms on C1). The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
+The droop comes from an operating point with a shunt on every node, which the bench prints as `hold_shunt_ohm`, so it is an estimate to within a few tenths of a pA (a few tenths of a mV/ms on C1). The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
 
-The bench takes 10 to 14 CPU minutes a corner, two to three times the aim of 5. The ring's band sweep (32 segments on transistors) takes almost 4 minutes of it and the slope sweep 2. At ff the comparator ramp stopped on a clock edge with a 5 ps step and ran again with 2 ps, which took another 2.5 minutes.
+The bench takes 13 to 27 CPU minutes a corner, three to five times the aim of 5. Each band sweep (32 segments on transistors) takes about 4 minutes, and the bench runs two at ss and ff and four at tt, where neither range end is the corner's temperature. The four drift cases add about 4 minutes of Icarus.
 
-At fixed control voltage and band the oscillator frequency falls by 800 to 1660 ppm for each degree of rise, so a 20 C drift in standby moves it by 1.6 to 3.3 %, a fifth to two fifths of a band's span over the window. The relock case must move the control voltage, or the band, by that much.
+At fixed control voltage and band the oscillator frequency falls by 830 to 1740 ppm for each degree of rise, faster at the cold end, so 20 C moves it by 1.7 to 3.4 % and the range from -40 C to 125 C by about 20 %, two and a half times a band's span over the window.
+
+| Drift case | tt | ss | ff |
+|---|---|---|---|
+| band and ctrl after calibration at -40 C | 8, 0.388 V | 11, 0.375 V | 7, 0.325 V |
+| band and ctrl after calibration at 125 C | 12, 0.429 V | 15, 0.361 V | 11, 0.311 V |
+| running, -40 C to 125 C: lock flag fell at | 23.6 C, no band step | 24.5 C, no band step | 74.9 C, no band step |
+| running, 125 C to -40 C: lock flag fell at | 3.8 C, no band step | 44.9 C, no band step | 38.9 C, no band step |
+| standby, -40 C to 125 C: band steps, lock after leaving standby | 4 (8 to 12), 26.584 us | 4 (11 to 15), 26.936 us | 3 (7 to 10), 17.960 us |
+| standby, 125 C to -40 C: band steps, lock after leaving standby | 3 (12 to 9), 18.120 us | 3 (15 to 12), 18.408 us | 4 (11 to 7), 18.448 us |
+
+A running loop keeps lock at no corner in either direction, and after standby the band steps take 18 to 27 us against the 1 us of the relock row. The cause and the change to the logic that both need are in the failure note on lock lost across the temperature range.
 
 ## Agreement with the transistors
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The model bench's drift cases calibrate and lock at N = 16 at one end of the temperature range and carry the loop to the other end in 200 us. At tt the running loop lost lock at 23.6 C on the way up from -40 C, with ctrl at 0.653 V, and at 3.8 C on the way down from 125 C, with ctrl at 0.089 V. It did not lock again, and no band step was made. With the same drift during standby the window check after standby stepped the band four times (8 to 12) and three times (12 to 9), and the lock flag rose 26.6 us and 18.1 us after standby was left (doc/runs/model-tt.txt, model with schematic block parameters).
+The model bench's drift cases calibrate and lock at N = 16 at one end of the temperature range and carry the loop to the other end in 200 us. At tt the running loop lost lock at 23.6 C on the way up from -40 C, with ctrl at 0.653 V, and at 3.8 C on the way down from 125 C, with ctrl at 0.089 V. It did not lock again, and no band step was made. With the same drift during standby the window check after standby stepped the band four times (8 to 12) and three times (12 to 9), and the lock flag rose 26.6 us and 18.1 us after standby was left (doc/runs/model-tt.txt, model with schematic block parameters). The ss and ff runs fail the same way: the running loop lost lock at 24.5 C and 44.9 C (ss) and at 74.9 C and 38.9 C (ff), and after standby the band steps took 18.0 to 26.9 us (doc/runs/model-ss.txt, model-ff.txt, and the table in the loop model reference, Results).
 
 ## Cause
 

@@ -177,7 +177,7 @@ The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds 
 
 `lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters it returned 0.704 us, and 3.39 us with the preset to vmid on wake, which is mostly the 2.56 us preset wait.
 
-`drift(params, folder, cases)` runs the drift cases in Icarus, two at a time, and returns their printed figures. Each case calibrates and locks at N = 16 at one end of the temperature range (`t_cold` or `t_hot` of the parameter file), then carries the model to the other end in 50000 reference cycles (165 C in 200 us), either running or in standby, and holds it there for up to 20000 cycles. The ramp is set in steps of 0.08 C every 25 cycles. A package changes temperature many orders of magnitude more slowly, and a type-II loop follows a frequency ramp with a phase error proportional to the ramp's rate (about 2 ps at the detector here), so the fast ramp costs the running loop nothing in tracking. The case reports the temperature and control voltage where the lock flag first fell, the band steps, the longest time from a band step (or the fall of the flag) to lock again, and, in standby, the time from leaving standby to lock. A running case that keeps the lock flag low for 5000 cycles without a band step is ended there, because the sequencer steps the band only after closing and after standby.
+`drift(params, folder, cases)` runs the drift cases in Icarus, two at a time, and returns their printed figures. Each case calibrates and locks at N = 16 at one end of the temperature range (`t_cold` or `t_hot` of the parameter file), then carries the model to the other end in 50000 reference cycles (165 C in 200 us), either running or in standby, and holds it there for up to 20000 cycles. The ramp is set in steps of 0.08 C every 25 cycles, 0.83 C per us. A package's temperature changes over seconds, several orders of magnitude more slowly, and a type-II loop follows a frequency ramp with a phase error proportional to the ramp's rate (about 2 ps at the detector here), so the fast ramp costs the running loop little in tracking and keeps the case within its cycle limit. The case reports the temperature and control voltage where the lock flag first fell, the band steps, the longest time from a band step (or the fall of the flag) to lock again, and, in standby, the time from leaving standby to lock. A running case that keeps the lock flag low for 5000 cycles without a band step is ended there, because the sequencer steps the band only after closing and after standby.
 
 | Case | `+case=` | Drift |
 |---|---|---|

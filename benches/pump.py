@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import importlib.util
+import os
 import sys
 from pathlib import Path
 
@@ -6,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import decks, measure, spice  # noqa: E402
+from lugsail import blocks, decks, measure, mismatch, spice, spur  # noqa: E402
 
 WINDOW = (0.25, 0.45)
 MIDDLE = 0.35
@@ -24,7 +26,25 @@ PRESET = 1e-9
 PRESET_STOP = 1.5e-6
 PRESET_TOLERANCE = 1e-3
 PRESET_STEP = 0.2e-9
-C1 = 10e-12
+# band that the search would settle in for 4.0 GHz, the one whose control voltage for it lies nearest the
+# middle of the window in the ring bench's band tables; the bench fails if 4.0 GHz is not inside its window
+BAND_4GHZ = {"tt": 10, "ss": 15, "ff": 7}
+TARGET = 4.0e9
+TUNING = (0.25, 0.35, 0.45)
+OFFSET_CYCLES = 3
+RIPPLE_CYCLES = 5
+RIPPLE_SKIP = 2
+# a sample just ahead of each reference edge, where the filter has settled from the last pulse
+MARK = 0.5e-9
+LOCK_TOLERANCE = 0.5e-12
+MISMATCH_LEVELS = (0.25, 0.35, 0.45)
+
+
+def ring_bench():
+    spec = importlib.util.spec_from_file_location("ring_bench", Path(__file__).resolve().parent / "ring.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def logic_source(name, node, transitions, vdd, start_high=True, impedance=1e3):
@@ -157,15 +177,7 @@ def pump(out="out", en="hi", hold="lo", preset="lo", held="held"):
 
 
 def ring_load(ctrl="out"):
-    """The ring's load on ctrl: its tail resistor and the two tail devices that ctrl drives, as in
-    analog/ring.sp. The stages are left out, because the whole stopped ring made each step of the preset
-    run 90 ms and stopped it with a time step too small, and no stage device has a terminal on ctrl."""
-    return [
-        "rring_tail ring_tail 0 {2.8k*rscale}",
-        f"Nring_ctrl ring_tail {ctrl} 0 0 nmos_lvt l=50n nfin=5",
-        f"Nring_lift ring_tail {ctrl} vdd vdd pmos_lvt l=60n nfin=3",
-        "cring_tail ring_tail 0 {cwire}",
-    ]
+    return blocks.ring_load(ctrl)
 
 
 def supplies(vdd, method="trap"):
@@ -177,7 +189,7 @@ def detector_idle():
     return ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in nodes.items())
 
 
-def pulse_run(folder, name, vdd, level, events, stop, extra=(), method="trap"):
+def pulse_run(folder, name, vdd, level, events, stop, extra=(), method="trap", includes=None):
     ref, fb = pulses(events)
     body = supplies(vdd, method) + [
         logic_source("ref", "ref", ref, vdd),
@@ -187,17 +199,22 @@ def pulse_run(folder, name, vdd, level, events, stop, extra=(), method="trap"):
         detector_idle(),
         *extra,
     ]
-    return spice.run_transient("\n".join(body), folder, name, stop, TMAX, 4 * stop / TMAX,
-                               ["i(vout)", "v(ref)", "v(fb)"], uic=False)
+    vectors = ["i(vout)", "v(ref)", "v(fb)"]
+    if includes is None:
+        return spice.run_transient("\n".join(body), folder, name, stop, TMAX, 4 * stop / TMAX, vectors, uic=False)
+    text = "\n".join([f"* {name}", includes, *body, spice.transient(stop, TMAX, 4 * stop / TMAX, vectors, f"{name}.txt", False),
+                      ".end"])
+    spice.run_deck(text, folder, name, stop)
+    return measure.read_table(Path(folder) / f"{name}.txt")
 
 
-def sweep(folder, vdd):
+def sweep(folder, vdd, levels=LEVELS, includes=None, prefix="pump_level"):
     """UP and DN pulse currents with out held at each level."""
     events = [("up", 1e-9), ("dn", 1e-9 + SPACING)]
     stop = events[-1][1] + 0.8 * SPACING
     up, dn = [], []
-    for index, level in enumerate(LEVELS):
-        wave = pulse_run(folder, f"pump_level_{index}", vdd, level, events, stop, ["ven en 0 {vdd}"])
+    for index, level in enumerate(levels):
+        wave = pulse_run(folder, f"{prefix}_{index}", vdd, level, events, stop, ["ven en 0 {vdd}"], includes=includes)
         first, second = pulse_currents(wave["time"], wave["i(vout)"], events)
         up.append(first)
         dn.append(second)
@@ -218,8 +235,9 @@ def enable_case(folder, vdd):
 
 
 def held_point(folder, vdd, level):
-    """Standby at a held voltage: hold high, pump enabled, ring stopped. The source on held stands in
-    for C1, so its current is the leakage that C1 would lose (positive charges it)."""
+    """Standby at a held voltage: hold high, pump enabled, ring stopped, with a source on held in place
+    of C1. Gives the keeper's error and the source's current, which the shunts of the operating point
+    disturb, so the droop comes from the standby transient of blocks.hold_leakage instead."""
     body = supplies(vdd) + [
         "vref ref 0 {vdd}",
         "vfb fb 0 {vdd}",
@@ -265,11 +283,90 @@ def preset_time(wave, begin, tolerance=PRESET_TOLERANCE):
     return measure.settle_time(wave["time"], inside, begin)
 
 
+def tuning(folder, vdd, band):
+    """Frequency of the ring at band and each tuning voltage, loaded as the ring bench loads it."""
+    ring = ring_bench()
+    wave, segments, stop = ring.run("ring_tuning", [(band, volts) for volts in TUNING], False, ring.MEASURE_SLOPES)
+    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
+    return [frequency for _, _, frequency in results]
+
+
+def locked_run(folder, vdd, level, offset, cycles, name):
+    """Detector, pump and filter with reference and feedback through 1 kohm, the feedback offset late,
+    from the filter charged to level. Returns the wave and the marks ahead of each reference edge."""
+    period = decks.REFERENCE_PERIOD
+    first = period / 4
+    stop = first + cycles * period
+    body = supplies(vdd) + [
+        decks.reference(first, "vref", "ref"),
+        decks.reference(first + offset, "vfb", "fb"),
+        *pump(),
+        *ring_load(),
+        detector_idle(),
+        f".ic v(out)={level:.6f} v(held)={level:.6f} v(xlpf.series)={level:.6f}",
+    ]
+    wave = spice.run_transient("\n".join(body), folder, name, stop, TMAX, 4 * stop / TMAX, ["v(out)", "v(held)"], uic=False)
+    marks = first - MARK + period * np.arange(1, cycles + 1)
+    return wave, marks
+
+
+def spur_case(folder, vdd, up_at, dn_at):
+    """Reference spur of the locked loop at 4.0 GHz from the oscillator's gain and the control ripple.
+
+    up_at and dn_at give the pump currents at a control voltage. A first run at zero offset gives the
+    net charge of a period, the offset that cancels it is the locked one, and a second run there gives
+    the ripple."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in BAND_4GHZ:
+        raise measure.MeasureError(f"no band for 4.0 GHz is given at corner {corner!r}")
+    band = BAND_4GHZ[corner]
+    frequencies = tuning(folder, vdd, band)
+    level, kvco = spur.lock_point(TUNING, frequencies, TARGET, WINDOW)
+    text = Path(spice.environment()["SIGNOFF_NETLIST"]).read_text()
+    _, c1, c2 = blocks.filter_values(text, spice.corner_value("rscale"), spice.corner_value("cscale"))
+    current = 0.5 * (up_at(level) + dn_at(level))
+
+    wave, marks = locked_run(folder, vdd, level, 0.0, OFFSET_CYCLES, "pump_offset")
+    charge = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[1:], c1, c2)
+    offset = spur.locked_offset(0.0, charge, current)
+    wave, marks = locked_run(folder, vdd, level, offset, RIPPLE_CYCLES, "pump_locked")
+    residual = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[RIPPLE_SKIP:], c1, c2) / current
+    if abs(residual) > LOCK_TOLERANCE:
+        raise measure.MeasureError(f"the loop is not locked at {offset * 1e12:.2f} ps: {residual * 1e12:.2f} ps of net charge remain")
+    amplitudes = spur.harmonic_amplitudes(wave["time"], wave["v(out)"], 1 / decks.REFERENCE_PERIOD, marks[RIPPLE_SKIP - 1],
+                                          RIPPLE_CYCLES - RIPPLE_SKIP)
+    inside = (wave["time"] >= marks[RIPPLE_SKIP - 1]) & (wave["time"] <= marks[-1])
+    return {
+        "band": band, "level": level, "kvco": kvco, "offset": offset, "residual": residual,
+        "amplitudes": amplitudes, "ripple": float(np.ptp(wave["v(out)"][inside])),
+        "levels": [spur.sideband_dbc(kvco, amplitude, (order + 1) / decks.REFERENCE_PERIOD)
+                   for order, amplitude in enumerate(amplitudes)],
+    }
+
+
+def mismatch_case(folder, vdd):
+    """UP and DN across the window on the netlist with threshold offsets, one sweep for each seed."""
+    path = mismatch.netlist(folder)
+    header = spice.environment()["SIGNOFF_HEADER"]
+    print(f"mismatch_sigma_mv = {mismatch.SIGMA * 1e3:g}")
+    worst = []
+    for seed in mismatch.SEEDS:
+        includes = f'{mismatch.seed_option(seed)}\n.include "{header}"\n.include "{path}"\n'
+        up, dn = sweep(folder, vdd, MISMATCH_LEVELS, includes, f"pump_seed{seed}")
+        worst.append(mismatch_pct(up, dn))
+        print(f"mismatch_pct_seed{seed} = {worst[-1]:.3f}", flush=True)
+    if np.ptp(worst) == 0:
+        raise measure.MeasureError("every seed gave the same matching, so no offset was drawn")
+    print(f"mismatch_pct = {max(worst):.3f}")
+    print(f"mismatch_worst_seed = {mismatch.SEEDS[int(np.argmax(worst))]}")
+
+
 def main():
-    spice.refuse_mismatch("pump")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
-    cscale = spice.corner_value("cscale")
+    if mismatch.requested():
+        mismatch_case(folder, vdd)
+        return
 
     up, dn = sweep(folder, vdd)
     inside = (LEVELS >= WINDOW[0] - 1e-9) & (LEVELS <= WINDOW[1] + 1e-9)
@@ -282,15 +379,18 @@ def main():
     print(f"compliance_lo_v = {low:.4f}")
     print(f"compliance_hi_v = {high:.4f}")
 
-    errors = []
-    droops = {}
-    for end, level in zip(("lo", "hi"), WINDOW):
-        error, leakage, _ = held_point(folder, vdd, level)
-        errors.append(error)
-        droops[end] = leakage / (C1 * cscale)
+    # keeper and droop at the window ends the bias gives, as in the loop model's parameters
+    ends = blocks.bias_levels(folder)
+    held = (ends["vlo"], ends["vhi"])
+    print(f"hold_vlo_v = {held[0]:.4f}")
+    print(f"hold_vhi_v = {held[1]:.4f}")
+    errors = [held_point(folder, vdd, level)[0] for level in held]
     print(f"keeper_mv = {worst_magnitude(errors) * 1e3:.3f}")
-    print(f"droop_lo_v_per_s = {droops['lo']:.4g}")
-    print(f"droop_hi_v_per_s = {droops['hi']:.4g}")
+    _, c1, _ = blocks.filter_values(Path(spice.environment()["SIGNOFF_NETLIST"]).read_text(),
+                                    spice.corner_value("rscale"), spice.corner_value("cscale"))
+    leakages, _ = blocks.hold_leakage(folder, list(held))
+    print(f"droop_lo_v_per_s = {leakages[0] / c1:.4g}")
+    print(f"droop_hi_v_per_s = {leakages[1] / c1:.4g}")
 
     enable = enable_case(folder, vdd)
     if enable is None:
@@ -302,18 +402,30 @@ def main():
     live = wave["time"] >= PRESET
     ibias = wave["v(ibias)"]
     print(f"preset_offset_mv = {(wave['v(vmid)'][-1] - wave['v(xbias.mid)'][-1]) * 1e3:.3f}")
-    print(f"preset_ibias_dip_mv = {(ibias[0] - ibias[live].min()) * 1e3:.3f}")
+    print(f"preset_ibias_dip_mv = {(ibias[0] - ibias[live].min()) * 1e3:.3f}", flush=True)
     try:
-        print(f"preset_ns = {preset_time(wave, PRESET) * 1e9:.1f}")
+        print(f"preset_ns = {preset_time(wave, PRESET) * 1e9:.1f}", flush=True)
     except measure.MeasureError as error:
         print(f"pump bench: preset not settled: {error}", file=sys.stderr)
 
-    spice.print_cpu_minutes()
+    result = spur_case(folder, vdd, lambda volts: float(np.interp(volts, LEVELS, up)),
+                       lambda volts: float(np.interp(volts, LEVELS, dn)))
+    print(f"spur_band = {result['band']}")
+    print(f"spur_ctrl_v = {result['level']:.4f}")
+    print(f"kvco_ghz_per_v = {result['kvco'] / 1e9:.4f}")
+    print(f"locked_offset_ps = {result['offset'] * 1e12:.3f}")
+    print(f"locked_residual_ps = {result['residual'] * 1e12:.4f}")
+    print(f"ripple_pp_mv = {result['ripple'] * 1e3:.4f}")
+    for order, (amplitude, level) in enumerate(zip(result["amplitudes"], result["levels"]), start=1):
+        print(f"ripple{order}_uv = {amplitude * 1e6:.3f}")
+        print(f"spur{order if order > 1 else ''}_dbc = {level:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError) as error:
+        spice.print_cpu_minutes()
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    spice.print_cpu_minutes()

@@ -287,32 +287,89 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
     return edge_delay(taps, falls, 1 / f_clock)
 
 
-def hold_leakage(folder, volts, shunts=(1e15, 1e13, 1e11)):
-    """Current into the held node in standby (V/s of droop once divided by C1) at each held voltage, and
-    the shunt it took.
+def ring_load(ctrl="ctrl"):
+    """The ring's load on ctrl: its tail resistor and the two tail devices that ctrl drives, as in
+    analog/ring.sp. The stages are left out, because the whole stopped ring made each step of a long
+    standby run slow, and no stage device has a terminal on ctrl."""
+    return [
+        "rring_tail ring_tail 0 {2.8k*rscale}",
+        f"Nring_ctrl ring_tail {ctrl} 0 0 nmos_lvt l=50n nfin=5",
+        f"Nring_lift ring_tail {ctrl} vdd vdd pmos_lvt l=60n nfin=3",
+        "cring_tail ring_tail 0 {cwire}",
+    ]
 
-    Stacked gates give no operating point at ff without a shunt on every node. The weakest shunt that
-    converges is used, and the current the held node's own shunt draws from the source is added back.
-    The shunts on the other nodes still move the result, by about 0.2 pA at tt with 1e12."""
+
+STANDBY = 200e-6
+STANDBY_STEP = 1e-6
+DROOP_START = 20e-6
+_NODE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*$", re.M | re.I)
+
+
+def droop_rate(t, v, start=DROOP_START):
+    """Least-squares slope (V/s) of the held voltage from start to the end of a standby run."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a droop needs equal finite time and voltage arrays")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    inside = t >= start
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("fewer than ten samples after the start of the droop window")
+    return float(np.polyfit(t[inside] - start, v[inside], 1)[0])
+
+
+def _standby():
+    """Bias, pump and filter in standby (hold high, pump enabled, detector outputs idle) with the ring's load."""
+    return _rails() + [
+        "xbias hi ibias vmid vlo vhi vdd 0 bias",
+        "xcp lo hi lo hi hi hi ibias ctrl held vdd 0 cp",
+        "xlpf ctrl held hi lo vmid 0 lpf",
+        *ring_load("ctrl"),
+    ]
+
+
+def _standby_start(folder, volt, shunts):
+    """Node voltages of the standby operating point with held forced to volt, from the weakest shunt that converges."""
     for shunt in shunts:
-        lines = _rails() + [
-            f".option rshunt={shunt:g}",
-            "xbias hi ibias vmid vlo vhi vdd 0 bias",
-            "xcp lo hi lo hi hi hi ibias ctrl held vdd 0 cp",
-            "xlpf ctrl held hi lo vmid 0 lpf",
-            "vheld held 0 0.35",
-            ".control",
-        ]
-        for index, volt in enumerate(volts):
-            lines += [f"alter vheld dc={volt:.5f}", "op", f"let leak{index} = i(vheld)", f'echo "leak{index} = $&leak{index}"']
-        lines += ["rusage all", ".endc"]
-        name = f"hold_{shunt:.0e}".replace("+", "")
+        lines = _standby() + [f".option rshunt={shunt:g}", f"vheld held 0 {volt:.6f}", ".control", "op", "print all",
+                              "rusage all", ".endc"]
+        name = f"hold_start_{round(volt * 1e4)}_{shunt:.0e}".replace("+", "")
         try:
-            log = spice.run_deck("\n".join(["* hold leakage", spice.includes(), "\n".join(lines), ".end"]), folder, name)
+            log = spice.run_deck("\n".join(["* standby start", spice.includes(), "\n".join(lines), ".end"]), folder, name)
         except spice.SimulationError:
             continue
-        return [printed_value(log, f"leak{index}") + volt / shunt for index, volt in enumerate(volts)], shunt
+        nodes = {name: float(value) for name, value in _NODE.findall(log)
+                 if not name.lower().startswith(("n.", "@")) and name.lower() not in ("vdd", "hi", "lo", "held")}
+        if "ctrl" not in nodes:
+            raise MeasureError(f"{name}: the operating point printed no ctrl")
+        return nodes, shunt
     raise MeasureError("no operating point of the held node with any shunt")
+
+
+def hold_leakage(folder, volts, shunts=(1e11, 1e10)):
+    """Current into the held node in standby (V/s of droop once divided by C1) at each held voltage, and
+    the shunt that the starting point took.
+
+    Each current is C1 times the droop of a standby transient with no shunt, started with held at the
+    voltage and every other node at the operating point found with held forced there. Stacked gates give
+    no operating point at ff without a shunt on every node, so the first shunt that converges serves the
+    start alone. The nodes it disturbs settle within microseconds, long before the droop is fitted, and
+    at tt a start from 1e11 and one from 1e15 gave the same droop. An operating point's own current is
+    no stand-in: with 1e11 on every node it was 0.75 and 1.3 V/s more negative than the transient at tt,
+    because the shunts move the keeper."""
+    scales = {name: spice.corner_value(name) for name in ("rscale", "cscale")}
+    _, c1, _ = filter_values(Path(spice.environment()["SIGNOFF_NETLIST"]).read_text(), scales["rscale"], scales["cscale"])
+    currents, used = [], []
+    for volt in volts:
+        nodes, shunt = _standby_start(folder, volt, shunts)
+        used.append(shunt)
+        start = ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in nodes.items()) + f" v(held)={volt:.6f}"
+        name = f"hold_{round(volt * 1e4)}"
+        wave = spice.run_transient("\n".join(_standby() + [start]), folder, name, STANDBY, STANDBY_STEP,
+                                   20 * STANDBY / STANDBY_STEP, ["v(held)", "v(ctrl)"], uic=False)
+        currents.append(droop_rate(wave["time"], wave["v(held)"]) * c1)
+    return currents, min(used)
 
 
 def preset_time(folder, stop=5e-6):

@@ -2,16 +2,16 @@ import numpy as np
 
 from .measure import MeasureError, tuning_fit
 
-POINTS_PER_CYCLE = 256
 HARMONICS = 32
 
 
-def harmonic_amplitudes(t, v, frequency, start, cycles, count=3, points=POINTS_PER_CYCLE, harmonics=HARMONICS):
+def harmonic_amplitudes(t, v, frequency, start, cycles, count=3, harmonics=HARMONICS):
     """Peak amplitudes of the first count harmonics of frequency in v over cycles whole periods from start.
 
-    The wave is resampled on an even grid and fitted by least squares with an offset, a ramp and the
-    first harmonics of frequency at once. The ramp takes up a slow drift of the control voltage, and
-    fitting it together with the harmonics keeps it from pulling their amplitudes."""
+    The wave, taken as linear between its samples, is fitted by least squares with an offset, a ramp and
+    the first harmonics of frequency at once, the integrals taken by the trapezoidal rule on its own
+    samples so that a pulse of a few samples keeps its area. The ramp takes up a slow drift of the control
+    voltage, and fitting it together with the harmonics keeps it from pulling their amplitudes."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -24,23 +24,28 @@ def harmonic_amplitudes(t, v, frequency, start, cycles, count=3, points=POINTS_P
         raise MeasureError("the frequency must be positive")
     if int(cycles) != cycles or cycles < 1:
         raise MeasureError("the window must hold a whole number of periods, one or more")
-    if not 1 <= count <= harmonics < points // 2:
-        raise MeasureError("the harmonics asked for must be fitted, and the grid must resolve them")
+    if not 1 <= count <= harmonics:
+        raise MeasureError("only fitted harmonics can be asked for")
     period = 1 / frequency
     stop = start + cycles * period
-    if not (t[0] <= start and stop <= t[-1] * (1 + 1e-12)):
+    if not (t[0] <= start and stop <= t[-1]):
         raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the wave")
-    spacing = np.median(np.diff(t[(t >= start) & (t <= stop)])) if np.count_nonzero((t >= start) & (t <= stop)) > 1 else np.inf
-    if spacing > period / 16:
-        raise MeasureError("the wave is sampled too coarsely for the period")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    if np.max(np.diff(times)) > period / (4 * harmonics):
+        raise MeasureError("the wave is sampled too coarsely for the harmonics fitted")
+    values = np.interp(times, t, v)
 
-    grid = start + np.arange(int(cycles) * points) * (period / points)
-    wave = np.interp(grid, t, v)
-    phase = 2 * np.pi * frequency * (grid - start)
-    columns = [np.ones_like(grid), (grid - start) / period]
+    weights = np.zeros_like(times)
+    weights[1:] += 0.5 * np.diff(times)
+    weights[:-1] += 0.5 * np.diff(times)
+    phase = 2 * np.pi * frequency * (times - start)
+    columns = [np.ones_like(times), (times - start) / period]
     for order in range(1, harmonics + 1):
         columns += [np.cos(order * phase), np.sin(order * phase)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), wave, rcond=None)
+    basis = np.column_stack(columns)
+    gram = basis.T @ (weights[:, None] * basis)
+    solution = np.linalg.solve(gram, basis.T @ (weights * values))
     pairs = solution[2:].reshape(harmonics, 2)
     return [float(np.hypot(*pairs[order])) for order in range(count)]
 

@@ -95,3 +95,11 @@ div678-plain: $(VENV)/ready
 	ln -s $(CURDIR)/$(VENV) build/div678-plain/$(VENV)
 	cd build/div678-plain && signoff sim $(CONFIG) div678 --corner $(CORNER) | tee $(CURDIR)/doc/runs/div678-plain-$(CORNER).txt || true
 	grep -Eq '^row div678_starts, (missed|not measured)' doc/runs/div678-plain-$(CORNER).txt
+
+# standby droop by shunted operating points and by standby transients, side by side
+.PHONY: hold-compare
+hold-compare: $(VENV)/ready
+	{ echo "$$ signoff sim benches/hold.toml hold --corner $(CORNER)" && date -u && git log -1 --format='commit %h' && \
+	  signoff sim benches/hold.toml hold --corner $(CORNER) && \
+	  echo "printed by benches/hold.py:" && cat build/signoff/hold.sim.hold/spec/hold/$(CORNER)/command.log; } \
+	  | tee doc/runs/hold-standby-$(CORNER).txt

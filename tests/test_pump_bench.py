@@ -130,3 +130,49 @@ def test_the_sweep_holds_the_window_ends_and_the_middle():
     for level in (bench.WINDOW[0], bench.MIDDLE, bench.WINDOW[1]):
         assert np.count_nonzero(np.isclose(bench.LEVELS, level)) == 1
     assert bench.LEVELS[0] < bench.WINDOW[0] and bench.LEVELS[-1] > bench.WINDOW[1]
+
+
+def test_the_spur_has_a_band_at_every_corner_and_tunes_across_the_window():
+    assert set(bench.BAND_4GHZ) == {"tt", "ss", "ff"}
+    assert all(0 <= band <= 15 for band in bench.BAND_4GHZ.values())
+    assert bench.TUNING[0] == bench.WINDOW[0] and bench.TUNING[-1] == bench.WINDOW[1] and len(bench.TUNING) == 3
+    assert bench.RIPPLE_SKIP >= 1 and bench.RIPPLE_CYCLES - bench.RIPPLE_SKIP >= 2
+
+
+def mismatch_setup(monkeypatch, tmp_path, currents):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp a b\nNsink a b 0 0 nmos_lvt\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = []
+
+    def sweep(folder, vdd, levels, includes, prefix):
+        seed = int(prefix.removeprefix("pump_seed"))
+        seen.append(includes)
+        assert tuple(levels) == bench.MISMATCH_LEVELS
+        return currents(seed)
+
+    monkeypatch.setattr(bench, "sweep", sweep)
+    return seen
+
+
+def test_mismatch_case_prints_the_worst_seed(monkeypatch, tmp_path, capsys):
+    def currents(seed):
+        dn = np.full(3, 50e-6)
+        return dn * (1 + 0.001 * seed * (1 if seed % 2 else -1)), dn
+    seen = mismatch_setup(monkeypatch, tmp_path, currents)
+    bench.mismatch_case(tmp_path, 0.7)
+    printed = capsys.readouterr().out
+    assert "mismatch_pct = 2.020" in printed
+    assert "mismatch_worst_seed = 20" in printed
+    assert len(seen) == 20 and all(text.index(".option seed=") < text.index(".include") for text in seen)
+    assert "cells_mismatch.spice" in seen[0]
+
+
+def test_mismatch_case_refuses_seeds_that_drew_nothing(monkeypatch, tmp_path):
+    mismatch_setup(monkeypatch, tmp_path, lambda seed: (np.full(3, 51e-6), np.full(3, 50e-6)))
+    with pytest.raises(MeasureError):
+        bench.mismatch_case(tmp_path, 0.7)

@@ -136,3 +136,11 @@ def test_droop_rate_of_a_known_ramp():
     bad[50] = np.nan
     with pytest.raises(MeasureError):
         blocks.droop_rate(t, bad)
+
+
+def test_a_ripple_of_a_few_millivolts_misses_the_spur_limit():
+    # at the 1.81 GHz/V of the tt lock point, a 5 mV ripple at the reference gives about -34.9 dBc
+    t, v = ripple([5e-3])
+    amplitude = spur.harmonic_amplitudes(t, v, REFERENCE, PERIOD, 3, count=1)[0]
+    assert spur.sideband_dbc(1.81e9, amplitude, REFERENCE) > -35
+    assert spur.sideband_dbc(1.81e9, amplitude / 2, REFERENCE) < -35

@@ -16,7 +16,7 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `div_delay` | tap rise to feedback fall through div2 and div678 at N = 16 and 4 GHz |
 | `f_lo_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo` and `vhi` (the ring bench's sweep) |
 | `drift_per_c` | the ring in the band used at N = 16 at `vmid`, at the corner's temperature and 20 C toward the other end of the range (down from 125 C, up from 25 C and -40 C) |
-| `droop_lo`, `droop_hi` | current into the held node in standby from an operating point with the node held at `vlo` and `vhi`, divided by C1 (see the note on shunts below) |
+| `droop_lo`, `droop_hi` | slope of the held node in a 200 us standby transient without shunts, started at `vlo` and at `vhi` (see the note on the droop below) |
 | `preset_time` | preset from a discharged filter until the control node stays within 1 mV of `vmid` |
 | `bias_time` | bias start from its enable (the bias bench's enable case) |
 | `duty_k`, `trim_step` | the eight outputs at trim code 16, and the mean change per code from 16 to 20 |
@@ -88,7 +88,7 @@ The figures below come from the model (`lugsail/loopmodel.py`) with parameters f
 
 Bandwidth and phase margin are met at all three corners. The bandwidth runs from 7.7 MHz (ss) to 13.7 MHz (ff), so ff has the least margin, 1.3 MHz under the 15 MHz limit, and the phase margin stays above 61 degrees. Neither moves much with N, because the band plan holds Kv/N within 82 to 121 MHz/V at both window ends. The map's only fixed point is (0, 0) at every N and window end, and its overload margin shows that the slowest band in use stays far from a stopped oscillator. Gardner's model agrees with the map within 20 % for small steps, the UP steps setting the figure. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay well inside the longest unclipped width (347 ps at ff, where the pump is strongest).
 
-The droop comes from an operating point with a shunt on every node, which the bench prints as `hold_shunt_ohm`. At ff the held node converges only with 1e11 ohm, and the other nodes' shunts then move the leakage by an amount of the order of the result, so the ff droop is an estimate to within a few tenths of a pA (a few tenths of a mV/ms on C1). The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
+The droop in the table above came from an operating point with a shunt on every node, and at ff, where only 1e11 ohm converged, the shunts on the other nodes moved it by more than its size. It now comes from a standby transient without a shunt, started from that operating point (`blocks.hold_leakage`), which the pump bench calls at the same window ends. `hold_shunt_ohm` is the shunt of the starting point only. With it the pump bench gave 0.220 and -0.746 mV/ms at tt, 0.360 and -1.727 mV/ms at ss, and 0.055 and -1.847 mV/ms at ff (schematic, pump bench, 2026-12-21, recorded in the pump runs). The model bench was not run again with it, so the table and the relock figures still carry the old droop. The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
 
 The bench takes 10 to 14 CPU minutes a corner, two to three times the aim of 5. The ring's band sweep (32 segments on transistors) takes almost 4 minutes of it and the slope sweep 2. At ff the comparator ramp stopped on a clock edge with a 5 ps step and ran again with 2 ps, which took another 2.5 minutes.
 

@@ -32,11 +32,11 @@ BAND_4GHZ = {"tt": 10, "ss": 15, "ff": 7}
 TARGET = 4.0e9
 TUNING = (0.25, 0.35, 0.45)
 OFFSET_CYCLES = 3
-RIPPLE_CYCLES = 5
+RIPPLE_CYCLES = 4
 RIPPLE_SKIP = 2
 # a sample just ahead of each reference edge, where the filter has settled from the last pulse
 MARK = 0.5e-9
-LOCK_TOLERANCE = 0.5e-12
+LOCK_TOLERANCE = 0.1e-12
 MISMATCH_LEVELS = (0.25, 0.35, 0.45)
 
 
@@ -314,8 +314,9 @@ def spur_case(folder, vdd, up_at, dn_at):
     """Reference spur of the locked loop at 4.0 GHz from the oscillator's gain and the control ripple.
 
     up_at and dn_at give the pump currents at a control voltage. A first run at zero offset gives the
-    net charge of a period, the offset that cancels it is the locked one, and a second run there gives
-    the ripple."""
+    net charge of a period, and the offset that cancels it at the pump current is tried next. When that
+    run still leaves more than LOCK_TOLERANCE of charge, a third run takes the offset on the line through
+    the two. The ripple comes from the run that is locked."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in BAND_4GHZ:
         raise measure.MeasureError(f"no band for 4.0 GHz is given at corner {corner!r}")
@@ -327,12 +328,20 @@ def spur_case(folder, vdd, up_at, dn_at):
     current = 0.5 * (up_at(level) + dn_at(level))
 
     wave, marks = locked_run(folder, vdd, level, 0.0, OFFSET_CYCLES, "pump_offset")
-    charge = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[1:], c1, c2)
-    offset = spur.locked_offset(0.0, charge, current)
-    wave, marks = locked_run(folder, vdd, level, offset, RIPPLE_CYCLES, "pump_locked")
-    residual = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[RIPPLE_SKIP:], c1, c2) / current
-    if abs(residual) > LOCK_TOLERANCE:
-        raise measure.MeasureError(f"the loop is not locked at {offset * 1e12:.2f} ps: {residual * 1e12:.2f} ps of net charge remain")
+    first = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[1:], c1, c2)
+    offset = spur.locked_offset(0.0, first, current)
+    for name in ("pump_locked", "pump_relocked"):
+        wave, marks = locked_run(folder, vdd, level, offset, RIPPLE_CYCLES, name)
+        charge = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[RIPPLE_SKIP:], c1, c2)
+        residual = charge / current
+        if abs(residual) <= LOCK_TOLERANCE:
+            break
+        if name == "pump_relocked":
+            raise measure.MeasureError(f"the loop is not locked at {offset * 1e12:.3f} ps: "
+                                       f"{residual * 1e12:.3f} ps of net charge remain")
+        # a short UP pulse gains less than the full current for each added picosecond, so the second
+        # step takes the charge's measured slope against the offset
+        offset = spur.locked_offset(offset, charge, (charge - first) / offset)
     amplitudes = spur.harmonic_amplitudes(wave["time"], wave["v(out)"], 1 / decks.REFERENCE_PERIOD, marks[RIPPLE_SKIP - 1],
                                           RIPPLE_CYCLES - RIPPLE_SKIP)
     inside = (wave["time"] >= marks[RIPPLE_SKIP - 1]) & (wave["time"] <= marks[-1])

@@ -289,8 +289,9 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
 
 def ring_load(ctrl="ctrl"):
     """The ring's load on ctrl: its tail resistor and the two tail devices that ctrl drives, as in
-    analog/ring.sp. The stages are left out, because the whole stopped ring made each step of a long
-    standby run slow, and no stage device has a terminal on ctrl."""
+    analog/ring.sp. The stages are left out, because the whole stopped ring made each step of the pump
+    bench's preset run 90 ms and stopped it with a time step too small, and no stage device has a
+    terminal on ctrl."""
     return [
         "rring_tail ring_tail 0 {2.8k*rscale}",
         f"Nring_ctrl ring_tail {ctrl} 0 0 nmos_lvt l=50n nfin=5",

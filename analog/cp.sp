@@ -62,8 +62,9 @@ Nswitch_up_dummy dummy up_off source vdd pmos_lvt l=20n nfin=24
 Nswitch_dn_out out dn_on sink vss nmos_lvt l=20n nfin=8
 Nswitch_dn_dummy dummy dn_off sink vss nmos_lvt l=20n nfin=8
 
-* dummy capacitance, 4 pf: a 500 ps pulse moves the dummy 6 mv
-cdummy dummy vss {4p*cscale}
+* dummy capacitance, 8 pf: a 500 ps pulse moves the dummy 3 mv, and the replica amplifier moves the
+* source with it within the pulse, so this sets the up and dn mismatch at ff
+cdummy dummy vss {8p*cscale}
 
 * amplifier tail select, 1 fin
 Ntail_a_pass tail_a_gate hold_b ibias vss nmos_lvt l=20n nfin=1

@@ -62,8 +62,8 @@ Nswitch_up_dummy dummy up_off source vdd pmos_lvt l=20n nfin=24
 Nswitch_dn_out out dn_on sink vss nmos_lvt l=20n nfin=8
 Nswitch_dn_dummy dummy dn_off sink vss nmos_lvt l=20n nfin=8
 
-* dummy capacitance, 8 pf: a 500 ps pulse moves the dummy 3 mv, and the replica amplifier moves the
-* source with it within the pulse, so this sets the up and dn mismatch at ff
+* dummy capacitance, 8 pf: a 500 ps pulse moves the dummy 3 mv. the replica amplifier follows that
+* droop with the source current within the pulse, which sets the up and dn mismatch at ff
 cdummy dummy vss {8p*cscale}
 
 * amplifier tail select, 1 fin

@@ -53,3 +53,12 @@ The preset must settle well inside the 1000 ns row, and a switch on held adds ga
 | 1 | Follower on vmid, 32-fin NMOS from ctrl to series across R only | stopped after 20 ns with trap, held then at 50 mV, because the hold switch barely conducts near 0 V | | |
 | 2 | 32-fin NMOS from ctrl straight to held, gear integration | 254.9 ns | | 87 pA |
 | 3 | The same switch with 8 fins | 294.9 ns | 516.7 ns | 61 pA (54 pA without the switch) |
+
+## UP and DN under mismatch at ff (pump bench, MISMATCH=1, schematic)
+
+The figure is the worst difference of the UP and DN currents against their mean at 0.25, 0.35 and 0.45 V over 20 seeds of 12 mV sigma. The budget is 5 %.
+
+| Attempt | Change | Without mismatch, ff (0.25, 0.35, 0.45 V) | Worst seed, ff |
+|---|---|---|---|
+| 0 | Dummy capacitor 4 pF (as before) | 1.3, 3.9, 4.1 % | 6.94 % (seed 4) |
+| 1 | Dummy capacitor 8 pF, because the replica amplifier followed the dummy's droop within each UP pulse (vbp fell 2.5 mV and the source current rose from 63 to 74 uA across the pulse at 0.45 V) | 0.7, 2.0, 2.1 % (single pulses of the design deck) | see the runs below |

@@ -88,7 +88,7 @@ The figures below come from the model (`lugsail/loopmodel.py`) with parameters f
 
 Bandwidth and phase margin are met at all three corners. The bandwidth runs from 7.7 MHz (ss) to 13.7 MHz (ff), so ff has the least margin, 1.3 MHz under the 15 MHz limit, and the phase margin stays above 61 degrees. Neither moves much with N, because the band plan holds Kv/N within 82 to 121 MHz/V at both window ends. The map's only fixed point is (0, 0) at every N and window end, and its overload margin shows that the slowest band in use stays far from a stopped oscillator. Gardner's model agrees with the map within 20 % for small steps, the UP steps setting the figure. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay well inside the longest unclipped width (347 ps at ff, where the pump is strongest).
 
-The droop in the table above came from an operating point with a shunt on every node, and at ff, where only 1e11 ohm converged, the shunts on the other nodes moved it by more than its size. It now comes from a standby transient without a shunt, started from that operating point (`blocks.hold_leakage`), which the pump bench calls at the same window ends. `hold_shunt_ohm` is the shunt of the starting point only. With it the pump bench gave 0.220 and -0.746 mV/ms at tt, 0.360 and -1.727 mV/ms at ss, and 0.055 and -1.847 mV/ms at ff (schematic, pump bench, 2026-12-21, recorded in the pump runs). The model bench was not run again with it, so the table and the relock figures still carry the old droop. The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
+The droop in the table above came from an operating point with a shunt on every node, and at ff, where only 1e11 ohm converged, the shunts on the other nodes moved it by more than its size. It now comes from a standby transient without a shunt, started from that operating point (`blocks.hold_leakage`), which the pump bench calls at the same window ends. `hold_shunt_ohm` is the shunt of the starting point only. With it the pump bench gave 0.220 and -0.746 mV/ms at tt, 0.360 and -1.727 mV/ms at ss, and 0.055 and -1.847 mV/ms at ff (schematic, pump bench, 2026-12-21, recorded in the pump runs). The model bench ran again with it at ff only, before the pump's dummy capacitor went from 4 to 8 pF (signoff sim of the model bench at ff, 2026-12-21, commit 246b9e5). It printed the pump bench's droop, 0.0550 and -1.8473 mV/ms with `hold_shunt_ohm` = 1e11, and relock stayed at 0.712 us. The table and the relock figures at tt and ss still carry the old droop, which at those corners agrees with the transient within 6 %. The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
 
 The bench takes 10 to 14 CPU minutes a corner, two to three times the aim of 5. The ring's band sweep (32 segments on transistors) takes almost 4 minutes of it and the slope sweep 2. At ff the comparator ramp stopped on a clock edge with a 5 ps step and ran again with 2 ps, which took another 2.5 minutes.
 

@@ -61,4 +61,4 @@ The figure is the worst difference of the UP and DN currents against their mean 
 | Attempt | Change | Without mismatch, ff (0.25, 0.35, 0.45 V) | Worst seed, ff |
 |---|---|---|---|
 | 0 | Dummy capacitor 4 pF (as before) | 1.3, 3.9, 4.1 % | 6.94 % (seed 4) |
-| 1 | Dummy capacitor 8 pF, because the replica amplifier followed the dummy's droop within each UP pulse (vbp fell 2.5 mV and the source current rose from 63 to 74 uA across the pulse at 0.45 V) | 0.7, 2.0, 2.1 % (single pulses of the design deck) | see the runs below |
+| 1 | Dummy capacitor 8 pF, because the replica amplifier followed the dummy's droop within each UP pulse (vbp fell 2.5 mV and the source current rose from 63 to 74 uA across the pulse at 0.45 V) | 0.7, 2.0, 2.1 % in single pulses, 2.117 % in the pump bench | 4.249 % (seed 11) |

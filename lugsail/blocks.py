@@ -331,7 +331,7 @@ def _standby():
 
 
 def _standby_start(folder, volt, shunts):
-    """Node voltages of the standby operating point with held forced to volt, from the weakest shunt that converges."""
+    """Node voltages of the standby operating point with held forced to volt, from the first shunt that converges."""
     for shunt in shunts:
         lines = _standby() + [f".option rshunt={shunt:g}", f"vheld held 0 {volt:.6f}", ".control", "op", "print all",
                               "rusage all", ".endc"]

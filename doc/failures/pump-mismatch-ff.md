@@ -5,3 +5,7 @@ The first mismatch case of the pump bench (`make blocks BLOCK=pump MISMATCH=1`, 
 Cause: most of it was systematic. Without mismatch the same bench gave 4.16 % at ff, the source running 3.9 to 4.1 % above the sink at 0.35 and 0.45 V. The replica amplifier makes the two currents equal in the dummy branch between pulses. During an UP pulse the sink alone drains the 4 pF dummy, which fell 5.8 mV at 0.45 V, and the amplifier, fast enough at ff to follow within 500 ps, pulled vbp down 2.5 mV. The source current therefore rose from 63 to 74 uA across the pulse, while the sink, set by ibias alone, stayed flat.
 
 Fix: the dummy capacitor is 8 pF, which halves the dummy's droop within a pulse and with it the rise of the source current. In single pulses at ff the mismatch fell to 0.7, 2.0 and 2.1 % at 0.25, 0.35 and 0.45 V, and the pump bench gives 2.117 % at ff without mismatch. The figures under mismatch after the change are in the pump matching runs and in the attempts on missed pump figures.
+
+## At ss after the change
+
+With the 8 pF dummy capacitor the mismatch case gives 3.35 % at tt and 4.25 % at ff, but 5.29 % at ss (seed 12, the only one of 20 above 5 %, the next at 4.77 %). Without mismatch ss gives 0.31 %, so at ss the seeds, not the pulse, set the figure. The source current is matched to the sink in the dummy branch, so the mirror ratios cancel, and an offset that moves the dummy away from out is the likely cause: the replica amplifier's input pair (`pair_a`) is one 2-fin device on each side, and at ss, with compliance ending at 0.554 V, the currents change fastest with their drain voltage at 0.45 V. This has not been checked by a run, and no size was changed for it.

@@ -63,4 +63,4 @@ The figure is the worst difference of the UP and DN currents against their mean 
 | 0 | Dummy capacitor 4 pF (as before) | 1.3, 3.9, 4.1 % | 6.94 % (seed 4) |
 | 1 | Dummy capacitor 8 pF, because the replica amplifier followed the dummy's droop within each UP pulse (vbp fell 2.5 mV and the source current rose from 63 to 74 uA across the pulse at 0.45 V) | 0.7, 2.0, 2.1 % in single pulses, 2.117 % in the pump bench | 4.249 % (seed 11) |
 
-The same case at ss with the 8 pF dummy capacitor gives 0.31 % without mismatch and 5.288 % at the worst seed (seed 12), so the ss figure is missed after attempt 1 (pump matching runs at ss). No attempt at ss has been made yet.
+The same case at ss with the 8 pF dummy capacitor gives 0.31 % without mismatch and 5.288 % at the worst seed (seed 12), so the ss figure is missed after attempt 1 (pump matching runs at ss). No attempt at ss has been made yet. A seed check at ss puts 2.2 points of seed 12 in the replica amplifier's input pair, 0.6 in its loads and 1.9 in the steering switches (pump seed check at ss).

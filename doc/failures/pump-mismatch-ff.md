@@ -8,4 +8,4 @@ Fix: the dummy capacitor is 8 pF, which halves the dummy's droop within a pulse 
 
 ## At ss after the change
 
-With the 8 pF dummy capacitor the mismatch case gives 3.35 % at tt and 4.25 % at ff, but 5.29 % at ss (seed 12, the only one of 20 above 5 %, the next at 4.77 %). Without mismatch ss gives 0.31 %, so at ss the seeds, not the pulse, set the figure. The source current is matched to the sink in the dummy branch, so the mirror ratios cancel, and an offset that moves the dummy away from out is the likely cause: the replica amplifier's input pair (`pair_a`) is one 2-fin device on each side, and at ss, with compliance ending at 0.554 V, the currents change fastest with their drain voltage at 0.45 V. This has not been checked by a run, and no size was changed for it.
+With the 8 pF dummy capacitor the mismatch case gives 3.35 % at tt and 4.25 % at ff, but 5.29 % at ss (seed 12, the only one of 20 above 5 %, the next at 4.77 %). Without mismatch ss gives 0.31 %, so at ss the seeds, not the pulse, set the figure. The source current is matched to the sink in the dummy branch, so the mirror ratios cancel, and what remains are offsets that hold the dummy away from out or split the switch pairs. Seed 12 at ss was run again with the offsets of chosen pump devices set to zero and every other offset as drawn (`benches/design/pump_seed_check.py`, recorded in the pump seed check at ss): 5.29 % with all offsets, 3.10 % without those of the replica amplifier's input pair (`pair_a`, one 2-fin device on each side), 2.47 % without its loads as well, and 0.56 % without the steering switches as well. The fix is therefore in the replica amplifier's input pair and loads and in the steering switches, built of separate parallel devices like the mirrors, and it has not been made yet.

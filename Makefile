@@ -136,3 +136,10 @@ wireload-table: $(VENV)/ready
 .PHONY: crossings-table
 crossings-table: $(VENV)/ready
 	$(VENV)/bin/python benches/tables.py crossings
+# standby droop by shunted operating points and by standby transients, side by side
+.PHONY: hold-compare
+hold-compare: $(VENV)/ready
+	{ echo "$$ signoff sim benches/hold.toml hold --corner $(CORNER)" && date -u && git log -1 --format='commit %h' && \
+	  signoff sim benches/hold.toml hold --corner $(CORNER) && \
+	  echo "printed by benches/hold.py:" && cat build/signoff/hold.sim.hold/spec/hold/$(CORNER)/command.log; } \
+	  | tee doc/runs/hold-standby-$(CORNER).txt

@@ -76,6 +76,9 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `make div678-plain CORNER=tt` | 12 wrong starts without the self-correction, the 12 that the state table predicts | `doc/runs/div678-plain-tt.txt` | schematic |
 | `make budget` | 2.30 ps, ring stages 2.10, ring tail 0.47, pump and bias 0.63, filter 0.50, dividers 0.17 (budgeted), reference 0.11 (assumed) | `doc/runs/budget-tt.txt`, `doc/budget.md`, `doc/plots/phase-noise.png` | estimate |
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |
+| `signoff sim signoff/lugsail.toml pump` at tt, ss, ff | spur_dbc -83.81, -84.26, -87.89 dBc (stretch row -35), Kvco 1.812, 1.554, 2.013 GHz/V at 4.0 GHz; mismatch_pct 0.802, 0.310, 2.117 % with the 8 pF dummy capacitor; droop at the bias's window ends 0.220 and -0.746, 0.360 and -1.727, 0.055 and -1.847 V/s; 5.40, 3.21, 3.08 CPU minutes | `doc/runs/pump.txt` | schematic |
+| `make blocks BLOCK=pump MISMATCH=1 CORNER=ff` (also tt, ss) | mismatch_pct worst of 20 seeds at 0.25, 0.35 and 0.45 V with the 8 pF dummy capacitor: 3.345 % at tt, 5.288 % at ss (missed, seed 12), 4.249 % at ff (6.944 % with the former 4 pF) | `doc/runs/pump-mismatch-ff.txt` (tt, ss) | schematic, 12 mV sigma |
+| `make hold-compare CORNER=tt` (also ss, ff) | the standby transient without shunts against the shunted operating points that gave the old droop figures | `doc/runs/hold-standby-tt.txt` (ss, ff) | schematic |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
 
 ## Sign-off
@@ -97,7 +100,8 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | Target | Runs |
 |---|---|
 | `make loop-split CORNER=tt` | the loop bench as CI runs it: settling run and short transistor run |
-| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `pfd`, `div2`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` adds the bench's mismatch case (20 fixed seeds, 12 mV sigma threshold offsets), which the `pfd`, `div2`, `div678` and `bias` benches have and the others refuse |
+| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `pfd`, `div2`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` adds the bench's mismatch case (20 fixed seeds, 12 mV sigma threshold offsets), which the `pfd`, `div2`, `div678`, `bias` and `pump` benches have and the others refuse |
+| `make hold-compare CORNER=tt` | the standby droop from the shunted operating points that the benches used before, beside the standby transient that they use now (`doc/runs/`) |
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |
@@ -117,6 +121,8 @@ The whole transistor loop (1369 devices when the slice was run, before the bias'
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
 The model bench measures the blocks at its corner (band table, gain at both window ends, pump currents and compliance, detector and divider delays, hold leakage, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
+The pump bench measures the reference spur of the locked loop at 4.0 GHz. It runs the ring, loaded as in the ring bench, at 0.25, 0.35 and 0.45 V in the band that the search settles in for 4.0 GHz at that corner (10, 15 and 7 at tt, ss and ff, taken from the ring bench's band tables), and a quadratic through the three gives the control voltage for 4.0 GHz and the oscillator's gain there. Detector, pump, filter and bias then run from that control voltage with the reference and the feedback driven through 1 kOhm. A run with the edges together gives the net charge that a period leaves on the filter, and the feedback is moved until the charge is within 0.1 ps of pump current (the locked state, one more step on the measured slope at most). The control voltage of the locked run is fitted over two reference periods with an offset, a ramp and 32 harmonics, and `spur_dbc` = 20 log10(Kvco·A1/(2·fref)) is the first sideband of narrow-band FM from the amplitude A1 at 250 MHz (`spur2_dbc` and `spur3_dbc` from the next two harmonics). The standby droop of the pump and model benches comes from one standby transient without shunts (`blocks.hold_leakage`, `doc/failures/hold-droop-shunt.md`).
+
 
 ## Layout
 

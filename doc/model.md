@@ -17,7 +17,7 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `f_lo_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo` and `vhi` (the ring bench's sweep) |
 | `t_cold`, `t_near`, `t_hot` | temperatures of the three further band tables: both ends of the range (-40 C and 125 C), and 20 C from the corner's temperature toward the other end (down from 125 C, up from 25 C and -40 C) |
 | `f_lo_S_b`, `f_hi_S_b` | the band sweep of `f_lo_b` and `f_hi_b` repeated at `t_S`, for S = `cold`, `near` and `hot`; a table at the corner's own temperature is the corner's sweep |
-| `droop_lo`, `droop_hi` | current into the held node in standby from an operating point with the node held at `vlo` and `vhi`, divided by C1 (see the note on shunts below) |
+| `droop_lo`, `droop_hi` | slope of the held node in a 200 us standby transient without shunts, started at `vlo` and at `vhi` (see the note on the droop below) |
 | `preset_time` | preset from a discharged filter until the control node stays within 1 mV of `vmid` |
 | `bias_time` | bias start from its enable (the bias bench's enable case) |
 | `duty_k`, `trim_step` | the eight outputs at trim code 16, and the mean change per code from 16 to 20 |
@@ -95,7 +95,7 @@ The figures below come from the model (`lugsail/loopmodel.py` and the SystemVeri
 
 Bandwidth and phase margin are met at all three corners, with the bandwidth from 6.7 MHz (ss) to 11.8 MHz (ff) and the margin above 60 degrees. The wider window lowered the gain at the window ends, where the ring's tuning curve flattens, so the bandwidth fell by 1.0 to 2.0 MHz against the runs with the 0.25 to 0.45 V window. The map's only fixed point is (0, 0) at every N and window end. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay inside the longest unclipped width (160 ps at ff, where the pump is strongest). The pump matching row is judged over 0.25 to 0.45 V by the pump bench, which has not been run with the wider window. The mismatch at the new window ends comes from the model bench's pump sweep.
 
-The droop comes from an operating point with a shunt on every node, which the bench prints as `hold_shunt_ohm`, so it is an estimate to within a few tenths of a pA (a few tenths of a mV/ms on C1). The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
+The droop in the table above came from an operating point with a shunt on every node, and at ff, where only 1e11 ohm converged, the shunts on the other nodes moved it by more than its size. It now comes from a standby transient without a shunt, started from that operating point (`blocks.hold_leakage`), which the pump bench calls at the same window ends. `hold_shunt_ohm` is the shunt of the starting point only. With it the pump bench gave 0.220 and -0.746 mV/ms at tt, 0.360 and -1.727 mV/ms at ss, and 0.055 and -1.847 mV/ms at ff (schematic, pump bench, 2026-12-21, recorded in the pump runs). The model bench ran again with it at ff only, before the pump's dummy capacitor went from 4 to 8 pF (signoff sim of the model bench at ff, 2026-12-21, commit 246b9e5). It printed the pump bench's droop, 0.0550 and -1.8473 mV/ms with `hold_shunt_ohm` = 1e11, and relock stayed at 0.712 us. The table and the relock figures at tt and ss still carry the old droop, which at those corners agrees with the transient within 6 %. The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
 
 The bench takes 13 to 27 CPU minutes a corner, three to five times the aim of 5. Each band sweep (32 segments on transistors) takes about 4 minutes, and the bench runs two at ss and ff and four at tt, where neither range end is the corner's temperature. The four drift cases add about 4 minutes of Icarus.
 

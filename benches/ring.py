@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import measure, spice  # noqa: E402
+from lugsail import measure, mismatch, spice  # noqa: E402
 
 WINDOW = (0.25, 0.45)
 SLOPE_STEP = 0.02
@@ -100,12 +100,17 @@ def schedule(points, length):
     return segments, start
 
 
-def run(name, points, restart, length):
+def run(name, points, restart, length, seed=None):
+    """One sweep; with a seed, on the netlist with threshold offsets drawn from it."""
     folder = spice.environment()["SIGNOFF_DIR"]
     segments, stop = schedule(points, length)
     body = "\n".join(stimulus(segments, restart) + loads() + [HELD, ".option method=trap"])
     steps = 2 * stop / TMAX + 1000
-    wave = spice.run_transient(body, folder, name, stop, TMAX, steps, ["v(en)"] + [f"v({node})" for node in PHASES])
+    vectors = ["v(en)"] + [f"v({node})" for node in PHASES]
+    if seed is None:
+        wave = spice.run_transient(body, folder, name, stop, TMAX, steps, vectors)
+    else:
+        wave = mismatch.run_transient(body, folder, name, stop, TMAX, steps, vectors, seed)
     return wave, segments, stop
 
 
@@ -175,11 +180,12 @@ def band_in_use(spans, target):
 
 
 def main():
-    spice.refuse_mismatch("ring")
+    # the mismatch case is the same sweep on seed 1 of the 12 mV sigma threshold offsets
+    seed = mismatch.SEEDS[0] if mismatch.requested() else None
     vdd = spice.corner_value("vdd")
     low, high = WINDOW
     points = [(band, low) for band in GRAY] + [(band, high) for band in reversed(GRAY)]
-    wave, segments, stop = run("ring_bands", points, True, MEASURE_BANDS)
+    wave, segments, stop = run("ring_bands", points, True, MEASURE_BANDS, seed)
     results, edges = segment_frequencies(wave, segments, stop, vdd)
     release = measure.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
     if release.size != 1:
@@ -201,7 +207,7 @@ def main():
         slope_points += [(band, low), (band, low + SLOPE_STEP)]
     for band in reversed(list(used)):
         slope_points += [(band, high - SLOPE_STEP), (band, high)]
-    wave, segments, stop = run("ring_slopes", slope_points, False, MEASURE_SLOPES)
+    wave, segments, stop = run("ring_slopes", slope_points, False, MEASURE_SLOPES, seed)
     results, _ = segment_frequencies(wave, segments, stop, vdd)
     local = {(band, round(volts, 3)): value for band, volts, value in results}
 
@@ -220,7 +226,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError) as error:
         spice.print_cpu_minutes()
         print(f"ring bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,8 @@ import os
 import re
 from pathlib import Path
 
+from . import measure, spice
+
 SIGMA = 0.012
 SEEDS = tuple(range(1, 21))
 
@@ -74,3 +76,21 @@ def requested():
     if value == "1":
         return True
     raise MismatchError(f"MISMATCH={value}: give 0 or 1")
+
+
+def includes(folder, seed, sigma=SIGMA):
+    """Deck lines for one seed: the seed, then the tool's header, then its netlist with offsets."""
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    if not header or not Path(header).is_file():
+        raise MismatchError(f"SIGNOFF_HEADER names no file: {header!r}")
+    path = netlist(folder, sigma)
+    return f'{seed_option(seed)}\n.include "{header}"\n.include "{path}"\n'
+
+
+def run_transient(body, folder, name, tstop, tmax, steps, vectors, seed, uic=True):
+    """lugsail.spice.run_transient on the netlist with offsets drawn from seed."""
+    data = f"{name}.txt"
+    text = "\n".join([f"* {name}", includes(folder, seed), body,
+                      spice.transient(tstop, tmax, steps, vectors, data, uic), ".end"])
+    spice.run_deck(text, folder, name, tstop)
+    return measure.read_table(Path(folder) / data)

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ring  # noqa: E402
+from lugsail import measure, mismatch, phases, spice  # noqa: E402
+
+TARGETS = (3.0e9, 3.5e9, 4.0e9)
+PROBE_BANDS = (0, 5, 10, 15)
+MIDDLE = 0.35
+FIT_VOLTS = (0.25, 0.35, 0.45)
+BAND_TRIES = 3
+SETTLE = 0.5e-9
+PERIODS = 3
+MARGIN = 20e-12
+TMAX = 1e-12
+FREQUENCY_TOLERANCE = 0.02
+DRIFT_LIMIT = 0.1e-12
+NODES = {"ring": "p", "out": "out"}
+
+# trim switch gates at the middle code (16), set at the start because their 10 kOhm and
+# 20 fF would otherwise take a nanosecond to charge and skew the buffers meanwhile
+GATES = ".ic " + " ".join(f"v(xout{phase}.gate{bit})={{{'vdd' if bit == 4 else 0}}}"
+                          for phase in range(8) for bit in range(5))
+
+
+def label(target):
+    return f"{target / 1e9:.1f}".replace(".", "p") + "ghz"
+
+
+def band_guess(probes, target):
+    """Band whose frequency at the window middle lies nearest target, from the probed bands.
+
+    The bank adds capacitance in steps, so the period is taken as linear in the band code between probes."""
+    bands = np.array([band for band, _ in probes], dtype=float)
+    periods = np.array([1 / frequency for _, frequency in probes])
+    if np.any(np.diff(periods) >= 0):
+        raise measure.MeasureError("the probed bands do not rise in frequency with the band code")
+    guess = np.interp(-1 / target, -periods, bands)
+    return int(np.clip(round(float(guess)), 0, 15))
+
+
+def tune(bands, name):
+    """Frequency of each band in bands at each of FIT_VOLTS, on the netlist without offsets."""
+    points = []
+    for index, band in enumerate(sorted(bands)):
+        volts = FIT_VOLTS if index % 2 == 0 else tuple(reversed(FIT_VOLTS))
+        points += [(band, value) for value in volts]
+    wave, segments, stop = ring.run(name, points, False, ring.MEASURE_SLOPES)
+    results, _ = ring.segment_frequencies(wave, segments, stop, spice.corner_value("vdd"))
+    return {(band, round(volts, 3)): frequency for band, volts, frequency in results}
+
+
+def operating_points():
+    """Band and control voltage inside the window for each target, from runs without mismatch."""
+    wave, segments, stop = ring.run("phases_probe", [(band, MIDDLE) for band in PROBE_BANDS], True, ring.MEASURE_BANDS)
+    results, _ = ring.segment_frequencies(wave, segments, stop, spice.corner_value("vdd"))
+    guesses = {target: band_guess([(band, frequency) for band, _, frequency in results], target) for target in TARGETS}
+
+    chosen = {}
+    for attempt in range(BAND_TRIES):
+        open_targets = [target for target in TARGETS if target not in chosen]
+        if not open_targets:
+            break
+        table = tune({guesses[target] for target in open_targets}, f"phases_tune{attempt}")
+        for target in open_targets:
+            band = guesses[target]
+            frequencies = [table[(band, round(volts, 3))] for volts in FIT_VOLTS]
+            try:
+                *_, volts = measure.tuning_fit(FIT_VOLTS, frequencies, target, MIDDLE, FIT_VOLTS[0], FIT_VOLTS[-1])
+                chosen[target] = (band, volts)
+            except measure.MeasureError:
+                step = 1 if target > max(frequencies) else -1
+                if not 0 <= band + step <= 15:
+                    raise measure.MeasureError(f"no band reaches {target / 1e9:.2f} GHz inside the window")
+                guesses[target] = band + step
+    missing = [target for target in TARGETS if target not in chosen]
+    if missing:
+        raise measure.MeasureError(f"no band found in {BAND_TRIES} tuning runs for "
+                                   + ", ".join(f"{target / 1e9:.2f} GHz" for target in missing))
+    return chosen
+
+
+def mismatch_run(seed, target, band, volts, vdd):
+    """Spacing errors at the ring phases and the buffer outputs, rising and falling, for one seed."""
+    folder = spice.environment()["SIGNOFF_DIR"]
+    # a whole picosecond, so that the end time ngspice prints matches it
+    stop = np.ceil((SETTLE + (PERIODS + 0.25) / target + MARGIN) * 1e12) * 1e-12
+    body = "\n".join(ring.stimulus([(0.0, 0.0, band, volts)], restart=False) + ring.loads()
+                     + [ring.HELD, GATES, ".option method=trap"])
+    vectors = [f"v({prefix}{phase})" for prefix in NODES.values() for phase in range(8)]
+    name = f"phases_s{seed}_{label(target)}"
+    wave = mismatch.run_transient(body, folder, name, stop, TMAX, 2 * stop / TMAX + 1000, vectors, seed)
+
+    results = {}
+    for node, prefix in NODES.items():
+        for edge in ("rise", "fall"):
+            edges = [measure.crossings(wave["time"], wave[f"v({prefix}{phase})"], vdd / 2, edge) for phase in range(8)]
+            errors, period, drift = phases.spacing(edges, SETTLE, PERIODS)
+            if drift > DRIFT_LIMIT:
+                raise measure.MeasureError(f"{name}: {node} {edge} intervals still moved {drift * 1e12:.3f} ps "
+                                           f"over {PERIODS} periods after {SETTLE * 1e9:.2f} ns")
+            if abs(1 / period - target) > FREQUENCY_TOLERANCE * target:
+                raise measure.MeasureError(f"{name}: runs at {1e-9 / period:.4f} GHz, not {target / 1e9:.2f} GHz")
+            results[(node, edge)] = (errors, period, drift)
+    return results
+
+
+def main():
+    # every bench run of this kind is the mismatch case: 12 mV sigma threshold offset on every device
+    mismatch.requested()
+    vdd = spice.corner_value("vdd")
+    chosen = operating_points()
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+
+    cases = {node: [] for node in NODES}
+    by_target = {target: [] for target in TARGETS}
+    drifts = []
+    frequency_errors = []
+    with open(folder / "phases.csv", "w") as table:
+        table.write("seed,target_ghz,band,ctrl_v,node,edge,frequency_ghz," + ",".join(f"error{k}_ps" for k in range(8)) + "\n")
+        for seed in mismatch.SEEDS:
+            for target in TARGETS:
+                band, volts = chosen[target]
+                results = mismatch_run(seed, target, band, volts, vdd)
+                for (node, edge), (errors, period, drift) in results.items():
+                    interval, error = phases.worst(errors)
+                    cases[node].append(((seed, target, edge, interval), error))
+                    by_target[target].append(((seed, node, edge, interval), error))
+                    drifts.append(drift)
+                    frequency_errors.append(abs(1 / period - target) / target)
+                    table.write(f"{seed},{target / 1e9:.2f},{band},{volts:.4f},{node},{edge},{1e-9 / period:.5f},"
+                                + ",".join(f"{value * 1e12:.4f}" for value in errors) + "\n")
+                table.flush()
+
+    ring_worst = phases.worst_case(cases["ring"])
+    out_worst = phases.worst_case(cases["out"])
+    (seed, target, *_), error = phases.worst_case([ring_worst, out_worst])
+    for target_value in TARGETS:
+        band, volts = chosen[target_value]
+        print(f"band_{label(target_value)} = {band}")
+        print(f"ctrl_{label(target_value)}_v = {volts:.4f}")
+    for target_value in TARGETS:
+        (seed_at, *_), error_at = phases.worst_case(by_target[target_value])
+        print(f"spacing_{label(target_value)}_ps = {abs(error_at) * 1e12:.3f}")
+        print(f"seed_{label(target_value)} = {seed_at}")
+    print(f"ring_spacing_ps = {abs(ring_worst[1]) * 1e12:.3f}")
+    print(f"out_spacing_ps = {abs(out_worst[1]) * 1e12:.3f}")
+    print(f"worst_seed = {seed}")
+    print(f"worst_ghz = {target / 1e9:.1f}")
+    print(f"drift_ps = {max(drifts) * 1e12:.3f}")
+    print(f"frequency_error_pct = {max(frequency_errors) * 100:.3f}")
+    print(f"spacing_ps = {abs(error) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError) as error:
+        spice.print_cpu_minutes()
+        print(f"phases bench: {error}", file=sys.stderr)
+        sys.exit(1)
+    spice.print_cpu_minutes()

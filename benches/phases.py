@@ -20,7 +20,9 @@ PERIODS = 3
 MARGIN = 20e-12
 TMAX = 1e-12
 FREQUENCY_TOLERANCE = 0.02
-DRIFT_LIMIT = 0.1e-12
+# the low trim caps of the buffers charge through their switches for a few nanoseconds, which
+# still moves an output interval by up to about 0.05 ps a period; a tenth of the row is allowed
+DRIFT_LIMIT = 0.25e-12
 NODES = {"ring": "p", "out": "out"}
 
 # trim switch gates at the middle code (16), set at the start because their 10 kOhm and

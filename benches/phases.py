@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -20,10 +21,21 @@ PERIODS = 3
 MARGIN = 20e-12
 TMAX = 1e-12
 FREQUENCY_TOLERANCE = 0.02
-# the low trim caps of the buffers charge through their switches for a few nanoseconds, which
-# still moves an output interval by up to about 0.05 ps a period; a tenth of the row is allowed
+# after 0.5 ns an output interval at ss still creeps by up to about 0.05 ps a period, so a
+# change of a tenth of the row over the measured periods is taken as settled
 DRIFT_LIMIT = 0.25e-12
 NODES = {"ring": "p", "out": "out"}
+
+# device groups for the breakdown run (--groups): cell and device name pattern
+GROUPS = {
+    "ring": ("ring", r"^N"),
+    "input": ("outbuf", r"^N[np]a\d"),
+    "driver": ("outbuf", r"^N[np]b\d"),
+    "switches": ("outbuf", r"^N(sw|ps)\d"),
+    "second": ("outbuf", r"^N[np]c\d"),
+    "output": ("outbuf", r"^N[np]d\d"),
+}
+GROUP_SEEDS = (1, 2)
 
 # trim switch gates at the middle code (16), set at the start because their 10 kOhm and
 # 20 fF would otherwise take a nanosecond to charge and skew the buffers meanwhile
@@ -88,8 +100,9 @@ def operating_points():
     return chosen
 
 
-def mismatch_run(seed, target, band, volts, vdd):
-    """Spacing errors at the ring phases and the buffer outputs, rising and falling, for one seed."""
+def mismatch_run(seed, target, band, volts, vdd, group=None):
+    """Spacing errors at the ring phases and the buffer outputs, rising and falling, for one seed;
+    with a group, only that group's devices carry offsets."""
     folder = spice.environment()["SIGNOFF_DIR"]
     # a whole picosecond, so that the end time ngspice prints matches it
     stop = np.ceil((SETTLE + (PERIODS + 0.25) / target + MARGIN) * 1e12) * 1e-12
@@ -97,7 +110,16 @@ def mismatch_run(seed, target, band, volts, vdd):
                      + [ring.HELD, GATES, ".option method=trap"])
     vectors = [f"v({prefix}{phase})" for prefix in NODES.values() for phase in range(8)]
     name = f"phases_s{seed}_{label(target)}"
-    wave = mismatch.run_transient(body, folder, name, stop, TMAX, 2 * stop / TMAX + 1000, vectors, seed)
+    steps = 2 * stop / TMAX + 1000
+    if group is None:
+        wave = mismatch.run_transient(body, folder, name, stop, TMAX, steps, vectors, seed)
+    else:
+        name = f"phases_{group}_s{seed}_{label(target)}"
+        netlist = group_netlist(folder, group)
+        head = f'{mismatch.seed_option(seed)}\n.include "{spice.environment()["SIGNOFF_HEADER"]}"\n.include "{netlist}"'
+        text = "\n".join([f"* {name}", head, body, spice.transient(stop, TMAX, steps, vectors, f"{name}.txt"), ".end"])
+        spice.run_deck(text, folder, name, stop)
+        wave = measure.read_table(Path(folder) / f"{name}.txt")
 
     results = {}
     for node, prefix in NODES.items():
@@ -111,6 +133,40 @@ def mismatch_run(seed, target, band, volts, vdd):
                 raise measure.MeasureError(f"{name}: runs at {1e-9 / period:.4f} GHz, not {target / 1e9:.2f} GHz")
             results[(node, edge)] = (errors, period, drift)
     return results
+
+
+def group_netlist(folder, group):
+    """The tool's netlist with offsets on the devices of one group only."""
+    cell, pattern = GROUPS[group]
+    lines = []
+    current = None
+    drawn = 0
+    for line in Path(spice.environment()["SIGNOFF_NETLIST"]).read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            current = line.split()[1]
+        if current == cell and re.match(pattern, line):
+            line = mismatch.offsets(line).rstrip("\n")
+            drawn += 1
+        lines.append(line)
+    if drawn == 0:
+        raise measure.MeasureError(f"no device of group {group} in the netlist")
+    path = Path(folder) / f"cells_{group}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def groups():
+    """RMS spacing error at the ring phases and at the outputs with offsets on one device group at a time."""
+    vdd = spice.corner_value("vdd")
+    target = TARGETS[0]
+    band, volts = operating_points()[target]
+    for group in GROUPS:
+        errors = {node: [] for node in NODES}
+        for seed in GROUP_SEEDS:
+            for (node, _), (values, _, _) in mismatch_run(seed, target, band, volts, vdd, group).items():
+                errors[node] += list(values)
+        for node, values in errors.items():
+            print(f"{node}_rms_{group}_ps = {np.sqrt(np.mean(np.square(values))) * 1e12:.3f}")
 
 
 def main():
@@ -162,7 +218,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        groups() if sys.argv[1:] == ["--groups"] else main()
     except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError) as error:
         spice.print_cpu_minutes()
         print(f"phases bench: {error}", file=sys.stderr)

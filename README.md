@@ -78,7 +78,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | Target | Runs |
 |---|---|
 | `make loop-split CORNER=tt` | the loop bench as CI runs it: settling run and short transistor run |
-| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` asks for the mismatch case, which every bench refuses until it has one |
+| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `phases`, `bias`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` asks for the mismatch case, which the ring bench runs on seed 1, the phases bench always runs, and the other benches refuse until they have one |
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |

@@ -18,6 +18,9 @@ SETTLE_PER_BIT = 0.05e-9
 SETTLE_JUMP = 0.12e-9
 MEASURE_BANDS = 0.15e-9
 MEASURE_SLOPES = 0.25e-9
+# under mismatch the phases are unevenly spaced, so a frequency needs whole periods, and the
+# slowest band at ss (1.96 GHz) needs 0.51 ns for one
+MEASURE_MISMATCH = 0.7e-9
 RESTART_LIMIT = 2e-9
 TMAX = 1e-12
 EDGE = 6e-12
@@ -118,11 +121,12 @@ def rising_edges(wave, vdd):
     return [measure.crossings(wave["time"], wave[f"v({node})"], vdd / 2, "rise") for node in PHASES]
 
 
-def band_frequency(edges, start, stop):
+def band_frequency(edges, start, stop, whole=False):
     """Frequency from the rising edges of all eight phases in [start, stop).
 
     The phases must rise in the order p0, p1, ... p7, each an eighth of a period after the one
-    before, so the merged train runs at eight times the ring frequency."""
+    before, so the merged train runs at eight times the ring frequency. With whole, the train is
+    cut to whole periods, which unevenly spaced phases need."""
     merged = []
     for phase, times in enumerate(edges):
         inside = times[(times >= start) & (times < stop)]
@@ -133,13 +137,17 @@ def band_frequency(edges, start, stop):
     order = np.array([phase for _, phase in merged])
     if np.any(np.mod(np.diff(order), 8) != 1):
         raise measure.MeasureError(f"phases out of order between {start:.4g} and {stop:.4g} s: {order.tolist()}")
+    if whole:
+        if len(merged) < 9:
+            raise measure.MeasureError(f"less than one whole period between {start:.4g} and {stop:.4g} s")
+        merged = merged[:8 * ((len(merged) - 1) // 8) + 1]
     return measure.frequency([time for time, _ in merged]) / 8
 
 
-def segment_frequencies(wave, segments, stop, vdd):
+def segment_frequencies(wave, segments, stop, vdd, whole=False):
     edges = rising_edges(wave, vdd)
     ends = [segment[0] for segment in segments[1:]] + [stop]
-    return [(band, volts, band_frequency(edges, start + settle, end - 4 * EDGE))
+    return [(band, volts, band_frequency(edges, start + settle, end - 4 * EDGE, whole))
             for (start, settle, band, volts), end in zip(segments, ends)], edges
 
 
@@ -182,11 +190,12 @@ def band_in_use(spans, target):
 def main():
     # the mismatch case is the same sweep on seed 1 of the 12 mV sigma threshold offsets
     seed = mismatch.SEEDS[0] if mismatch.requested() else None
+    whole = seed is not None
     vdd = spice.corner_value("vdd")
     low, high = WINDOW
     points = [(band, low) for band in GRAY] + [(band, high) for band in reversed(GRAY)]
-    wave, segments, stop = run("ring_bands", points, True, MEASURE_BANDS, seed)
-    results, edges = segment_frequencies(wave, segments, stop, vdd)
+    wave, segments, stop = run("ring_bands", points, True, MEASURE_MISMATCH if whole else MEASURE_BANDS, seed)
+    results, edges = segment_frequencies(wave, segments, stop, vdd, whole)
     release = measure.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
     if release.size != 1:
         raise measure.MeasureError("en did not rise once")
@@ -207,8 +216,8 @@ def main():
         slope_points += [(band, low), (band, low + SLOPE_STEP)]
     for band in reversed(list(used)):
         slope_points += [(band, high - SLOPE_STEP), (band, high)]
-    wave, segments, stop = run("ring_slopes", slope_points, False, MEASURE_SLOPES, seed)
-    results, _ = segment_frequencies(wave, segments, stop, vdd)
+    wave, segments, stop = run("ring_slopes", slope_points, False, MEASURE_MISMATCH if whole else MEASURE_SLOPES, seed)
+    results, _ = segment_frequencies(wave, segments, stop, vdd, whole)
     local = {(band, round(volts, 3)): value for band, volts, value in results}
 
     print(f"fmin_ghz = {spans[0][0] / 1e9:.4f}")

@@ -41,7 +41,7 @@ Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21
 | model_agreement (`loop.agreement_pct`) | 6.14 | | | 20 % at most | loop | schematic against model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
 
-At tt the relock case needs a band step. The oscillator there falls 1304 ppm per C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.20 us after standby with the band stepped to 11 (`relock_stepped_us`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The phases, duty and flow benches and the spur are not built yet.
+At tt the relock case needs a band step. The oscillator there falls 1304 ppm per C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.20 us after standby with the band stepped to 11 (`relock_stepped_us`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The duty and flow benches and the spur are not built yet, and the phases bench (see Phase spacing) is not yet part of a CI run.
 
 In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step.
 
@@ -98,6 +98,32 @@ The whole transistor loop (1369 devices when the slice was run, before the bias'
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
 The model bench measures the blocks at its corner (band table, gain at both window ends, pump currents and compliance, detector and divider delays, hold leakage, drift over 20 C, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock case of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
+
+## Phase spacing
+
+The phases bench (`benches/phases.py`, `lugsail/phases.py`) measures how evenly the eight phases are spaced under mismatch. It loads the ring as the ring bench does, with eight output buffers at trim code 16 into 20 fF and the tap driving div2. A tuning run without offsets probes bands 0, 5, 10 and 15 at 0.35 V, picks for each of 3.0, 3.5 and 4.0 GHz the band whose period interpolates nearest, and fits frequency against control voltage at 0.25, 0.35 and 0.45 V, stepping the band when the target falls outside the window. Each of the 20 fixed seeds then runs one transient per frequency on the netlist with a 12 mV sigma threshold offset on every transistor, from the held ring state with a 1 ps step, and is measured over three periods after 0.5 ns.
+
+The spacing error of an interval is its length from one phase's crossing of half the supply to the next phase's crossing, averaged over the three periods, less an eighth of the period. It is taken for rising and for falling edges, both at the ring phases (p0 to p7) and at the buffer outputs (out0 to out7). A run fails when an edge is missing, extra or out of turn, when an interval still moves by more than 0.25 ps over the three periods, or when a seed runs more than 2 % off its frequency. The bench always runs mismatch, so `MISMATCH=1` changes nothing.
+
+| Figure | Meaning |
+|---|---|
+| `spacing_ps` | worst spacing error over both node sets, both edges, all seeds and frequencies (row phase_spacing) |
+| `ring_spacing_ps`, `out_spacing_ps` | the same at the ring phases and at the outputs |
+| `spacing_3p0ghz_ps` and so on | worst at each frequency, with its seed in `seed_3p0ghz` |
+| `worst_seed`, `worst_ghz` | seed and frequency of `spacing_ps` |
+| `band_3p0ghz`, `ctrl_3p0ghz_v` and so on | operating point from the tuning run |
+| `drift_ps`, `frequency_error_pct` | largest interval change over the measured periods, largest frequency error |
+
+At ss the bench misses the row at the outputs (`signoff sim signoff/lugsail.toml phases --corner ss`, commit d22b596, 2026-12-21, schematic, 23.7 CPU minutes, `doc/runs/phases-ss.txt`).
+
+| Figure at ss | 3.0 GHz | 3.5 GHz | 4.0 GHz | All |
+|---|---|---|---|---|
+| band, control voltage | 10, 0.3257 V | 13, 0.3236 V | 15, 0.3609 V | |
+| worst spacing error (ps) | 4.830 (seed 2) | 4.322 (seed 2) | 4.129 (seed 1) | 4.830 (limit 2.5) |
+| at the ring phases (ps) | | | | 2.262 |
+| at the outputs (ps) | | | | 4.830 |
+
+The ring phases meet the limit in every seed, and the output buffers add the rest. 18 of the 20 seeds exceed 2.5 ps at the outputs. The cause, a breakdown by device group, is in `doc/failures/phases-buffer-spread.md`, and the row stays in `signoff/pending`.
 
 ## Layout
 

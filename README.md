@@ -55,6 +55,7 @@ The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitt
 | `make loop-preset-offset CORNER=tt` | agreement 7.24 % with a 5 mV preset error against 5.23 %, and 37.4 % with the model started at the preset | `doc/runs/loop-preset-offset-tt.txt` | schematic against model |
 | `make bias-no-start CORNER=tt` | bias_start missed at 26.0 ns without the start-up pull-down | `doc/runs/bias-no-start-tt.txt` | schematic |
 | `make div678-plain CORNER=tt` | 12 wrong starts without the self-correction, the 12 that the state table predicts | `doc/runs/div678-plain-tt.txt` | schematic |
+| `make blocks BLOCK=ring MISMATCH=1 CORNER=tt` | seed 1: fmin 2.434 GHz, fmax 5.482 GHz, overlap 22.74 %, Kv/N 87.8 to 109.5 MHz/V, restart 1, every ring row met | `doc/runs/ring-mismatch-tt.txt` | schematic |
 | `make budget` | 2.30 ps, ring stages 2.10, ring tail 0.47, pump and bias 0.63, filter 0.50, dividers 0.17 (budgeted), reference 0.11 (assumed) | `doc/runs/budget-tt.txt`, `doc/budget.md`, `doc/plots/phase-noise.png` | estimate |
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
@@ -123,7 +124,7 @@ At ss the bench misses the row at the outputs (`signoff sim signoff/lugsail.toml
 | at the ring phases (ps) | | | | 2.262 |
 | at the outputs (ps) | | | | 4.830 |
 
-The ring phases meet the limit in every seed, and the output buffers add the rest. 18 of the 20 seeds exceed 2.5 ps at the outputs. The cause, a breakdown by device group, is in `doc/failures/phases-buffer-spread.md`, and the row stays in `signoff/pending`.
+The ring phases meet the limit in every seed, and the output buffers add the rest. 18 of the 20 seeds exceed 2.5 ps at the outputs. At tt, where the row is not judged, the same bench gives 3.351 ps at the outputs (seed 11, 3.0 GHz) and 2.147 ps at the ring phases, in 24.6 CPU minutes (same commit and date, `doc/runs/phases-tt.txt`). Both runs take about three times the 8 CPU minutes planned for this bench, because each of the 60 transients needs 1.2 to 1.6 ns at a 1 ps step on about 1000 devices. The cause, a breakdown by device group, is in `doc/failures/phases-buffer-spread.md`, and the row stays in `signoff/pending`.
 
 ## Layout
 

@@ -10,4 +10,4 @@ The bench takes a segment's frequency from the merged rising edges of all eight 
 
 ## Fix
 
-On MISMATCH=1 every segment is measured for 0.7 ns, which holds one whole period of the slowest band at ss (0.51 ns), and the merged train is cut to whole periods, so that it starts and ends on the same phase. A window without a whole period is an error. The sweep without offsets is measured as before.
+On MISMATCH=1 every segment is measured for 0.7 ns, which holds one whole period of the slowest band at ss (0.51 ns), and the merged train is cut to whole periods, so that it starts and ends on the same phase. A window without a whole period is an error. The sweep without offsets is measured as before. The case then gave 87.77 to 109.48 MHz/V, with every ring row met at tt (commit 5b5030b, 2026-12-21, 11.6 CPU minutes, schematic).

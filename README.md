@@ -124,7 +124,7 @@ At ss the bench misses the row at the outputs (`signoff sim signoff/lugsail.toml
 | at the ring phases (ps) | | | | 2.262 |
 | at the outputs (ps) | | | | 4.830 |
 
-The ring phases meet the limit in every seed, and the output buffers add the rest. 18 of the 20 seeds exceed 2.5 ps at the outputs. At tt, where the row is not judged, the same bench gives 3.351 ps at the outputs (seed 11, 3.0 GHz) and 2.147 ps at the ring phases, in 24.6 CPU minutes (same commit and date, `doc/runs/phases-tt.txt`). Both runs take about three times the 8 CPU minutes planned for this bench, because each of the 60 transients needs 1.2 to 1.6 ns at a 1 ps step on about 1000 devices. The cause, a breakdown by device group, is in `doc/failures/phases-buffer-spread.md`, and the row stays in `signoff/pending`.
+The ring phases meet the limit in every seed, and the output buffers add the rest. 18 of the 20 seeds exceed 2.5 ps at the outputs. At tt, where the row is not judged, the same bench gives 3.351 ps at the outputs (seed 11, 3.0 GHz) and 2.147 ps at the ring phases, in 24.6 CPU minutes (same commit and date, `doc/runs/phases-tt.txt`). Both runs take about three times the 8 CPU minutes planned for this bench, because each of the 60 transients needs 1.2 to 1.6 ns at a 1 ps step on about 1000 devices. The cause, a breakdown by device group from `signoff sim benches/phasegroups.toml phases --corner ss` (`doc/runs/phases-groups-ss.txt`), is in `doc/failures/phases-buffer-spread.md`, and the row stays in `signoff/pending`.
 
 ## Layout
 

@@ -6,7 +6,7 @@ The phases bench at ss gives a spacing error of 4.83 ps at the buffer outputs (o
 
 ## Cause
 
-Each output buffer adds its own delay between its ring phase and its output, and the 12 mV threshold offsets of its devices make that delay differ from buffer to buffer. The spread was broken down by giving offsets to one device group at a time and leaving every other device nominal. These were exploration runs at ss on the committed design with the decks of the phases bench (band 10 at 0.3257 V, 2.99 GHz, seeds 1 and 2, rising and falling edges, so 32 interval errors a group), from the schematic, 2026-12-21. They were not repeated through `signoff sim benches/phasegroups.toml phases --corner ss`, which runs the same breakdown.
+Each output buffer adds its own delay between its ring phase and its output, and the 12 mV threshold offsets of its devices make that delay differ from buffer to buffer. The spread was broken down by giving offsets to one device group at a time and leaving every other device nominal. The breakdown run is `signoff sim benches/phasegroups.toml phases --corner ss` (commit bf2478c, 2026-12-21, schematic, 7.5 CPU minutes, `doc/runs/phases-groups-ss.txt`), at band 10 and 0.3257 V (2.99 GHz) with seeds 1 and 2 and rising and falling edges, so 32 interval errors a group. The worst column comes from exploration runs of the same decks before that run.
 
 | Offsets on | Devices a buffer | RMS interval error at the outputs (ps) | Worst (ps) |
 |---|---|---|---|
@@ -15,6 +15,7 @@ Each output buffer adds its own delay between its ring phase and its output, and
 | trim driver (Nnb, Npb) | 6 a side | 0.61 | 1.28 |
 | second inverter (Nnc, Npc) | 12 a side | 0.49 | 1.32 |
 | output inverter (Nnd, Npd) | 8 a side | 0.32 | 0.77 |
+| ring (every device, for comparison) | | 0.65 (0.60 at the ring phases) | |
 | every device (the bench run, 20 seeds, 3 frequencies) | | 1.67 | 4.83 |
 
 The buffer groups add in quadrature to about 1.63 ps rms, close to the 1.67 ps of the bench run with every device offset. The ring's own part is 0.54 ps rms at the ring phases. The input inverter leads because it switches on the slow edge of a ring phase at ss. The buffer's own breakdown drove the buffer from a short inverter chain rather than from a ring phase, and so did not show the input stage among the leading groups (Output buffer attempts, Delay spread).

@@ -74,6 +74,7 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `make blocks BLOCK=div2 CORNER=tt MISMATCH=1` | every seed divides up to 5.0 GHz, the top of its sweep, and passes the enable checks | `doc/runs/div2.txt` | schematic, 12 mV sigma |
 | `make blocks BLOCK=pfd CORNER=tt MISMATCH=1` | reset delay 40.17 to 45.52 ps over 20 seeds (43.93 ps without offsets); skew up to 2.785 ps (seed 8) against 0.248 ps, judged by no row | `doc/runs/pfd.txt` | schematic, 12 mV sigma |
 | `make div678-plain CORNER=tt` | 12 wrong starts without the self-correction, the 12 that the state table predicts | `doc/runs/div678-plain-tt.txt` | schematic |
+| `make blocks BLOCK=ring MISMATCH=1 CORNER=tt` | seed 1: fmin 2.434 GHz, fmax 5.482 GHz, overlap 22.74 %, Kv/N 87.8 to 109.5 MHz/V, restart 1, every ring row met | `doc/runs/ring-mismatch-tt.txt` | schematic |
 | `make budget` | 2.30 ps, ring stages 2.10, ring tail 0.47, pump and bias 0.63, filter 0.50, dividers 0.17 (budgeted), reference 0.11 (assumed) | `doc/runs/budget-tt.txt`, `doc/budget.md`, `doc/plots/phase-noise.png` | estimate |
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |
 | `signoff sim signoff/lugsail.toml pump` at tt, ss, ff | spur_dbc -83.81, -84.26, -87.89 dBc (stretch row -35), Kvco 1.812, 1.554, 2.013 GHz/V at 4.0 GHz; mismatch_pct 0.802, 0.310, 2.117 % with the 8 pF dummy capacitor; droop at the bias's window ends 0.220 and -0.746, 0.360 and -1.727, 0.055 and -1.847 V/s; 5.40, 3.21, 3.08 CPU minutes | `doc/runs/pump.txt` | schematic |
@@ -123,6 +124,32 @@ The short run is also judged against a free run with the pump disabled, started 
 The model bench measures the blocks at its corner (band table, gain at both window ends, pump currents and compliance, detector and divider delays, hold leakage, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
 The pump bench measures the reference spur of the locked loop at 4.0 GHz. It runs the ring, loaded as in the ring bench, at 0.25, 0.35 and 0.45 V in the band that the search settles in for 4.0 GHz at that corner (10, 15 and 7 at tt, ss and ff, taken from the ring bench's band tables), and a quadratic through the three gives the control voltage for 4.0 GHz and the oscillator's gain there. Detector, pump, filter and bias then run from that control voltage with the reference and the feedback driven through 1 kOhm. A run with the edges together gives the net charge that a period leaves on the filter, and the feedback is moved until the charge is within 0.1 ps of pump current (the locked state, one more step on the measured slope at most). The control voltage of the locked run is fitted over two reference periods with an offset, a ramp and 32 harmonics, and `spur_dbc` = 20 log10(Kvco·A1/(2·fref)) is the first sideband of narrow-band FM from the amplitude A1 at 250 MHz (`spur2_dbc` and `spur3_dbc` from the next two harmonics). The standby droop of the pump and model benches comes from one standby transient without shunts (`blocks.hold_leakage`, `doc/failures/hold-droop-shunt.md`).
 
+
+## Phase spacing
+
+The phases bench (`benches/phases.py`, `lugsail/phases.py`) measures how evenly the eight phases are spaced under mismatch. It loads the ring as the ring bench does, with eight output buffers at trim code 16 into 20 fF and the tap driving div2. A tuning run without offsets probes bands 0, 5, 10 and 15 at 0.35 V, picks for each of 3.0, 3.5 and 4.0 GHz the band whose period interpolates nearest, and fits frequency against control voltage at 0.25, 0.35 and 0.45 V, stepping the band when the target falls outside the window. Each of the 20 fixed seeds then runs one transient per frequency on the netlist with a 12 mV sigma threshold offset on every transistor, from the held ring state with a 1 ps step, and is measured over three periods after 0.5 ns.
+
+The spacing error of an interval is its length from one phase's crossing of half the supply to the next phase's crossing, averaged over the three periods, less an eighth of the period. It is taken for rising and for falling edges, both at the ring phases (p0 to p7) and at the buffer outputs (out0 to out7). A run fails when an edge is missing, extra or out of turn, when an interval still moves by more than 0.25 ps over the three periods, or when a seed runs more than 2 % off its frequency. The bench always runs mismatch, so `MISMATCH=1` changes nothing.
+
+| Figure | Meaning |
+|---|---|
+| `spacing_ps` | worst spacing error over both node sets, both edges, all seeds and frequencies (row phase_spacing) |
+| `ring_spacing_ps`, `out_spacing_ps` | the same at the ring phases and at the outputs |
+| `spacing_3p0ghz_ps` and so on | worst at each frequency, with its seed in `seed_3p0ghz` |
+| `worst_seed`, `worst_ghz` | seed and frequency of `spacing_ps` |
+| `band_3p0ghz`, `ctrl_3p0ghz_v` and so on | operating point from the tuning run |
+| `drift_ps`, `frequency_error_pct` | largest interval change over the measured periods, largest frequency error |
+
+At ss the bench misses the row at the outputs (`signoff sim signoff/lugsail.toml phases --corner ss`, commit d22b596, 2026-12-21, schematic, 23.7 CPU minutes, `doc/runs/phases-ss.txt`).
+
+| Figure at ss | 3.0 GHz | 3.5 GHz | 4.0 GHz | All |
+|---|---|---|---|---|
+| band, control voltage | 10, 0.3257 V | 13, 0.3236 V | 15, 0.3609 V | |
+| worst spacing error (ps) | 4.830 (seed 2) | 4.322 (seed 2) | 4.129 (seed 1) | 4.830 (limit 2.5) |
+| at the ring phases (ps) | | | | 2.262 |
+| at the outputs (ps) | | | | 4.830 |
+
+The ring phases meet the limit in every seed, and the output buffers add the rest. 18 of the 20 seeds exceed 2.5 ps at the outputs. At tt, where the row is not judged, the same bench gives 3.351 ps at the outputs (seed 11, 3.0 GHz) and 2.147 ps at the ring phases, in 24.6 CPU minutes (same commit and date, `doc/runs/phases-tt.txt`). Both runs take about three times the 8 CPU minutes planned for this bench, because each of the 60 transients needs 1.2 to 1.6 ns at a 1 ps step on about 1000 devices. The cause, a breakdown by device group from `signoff sim benches/phasegroups.toml phases --corner ss` (`doc/runs/phases-groups-ss.txt`), is in `doc/failures/phases-buffer-spread.md`, and the row stays in `signoff/pending`.
 
 ## Layout
 

@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lugsail import decks, measure, mismatch, restart, spice  # noqa: E402
+
+# band near 4.0 GHz at ctrl = vdd/2 (tt 4.10, ss 3.95, ff 3.89 GHz in the probe of this bench)
+BAND = {"tt": 11, "ss": 15, "ff": 6}
+RATIOS = restart.RATIOS
+TMAX = 2e-12
+EDGE = 20e-12
+
+# enable start
+RELEASE = 0.15e-9
+# the sequencer releases rstb two reference cycles after ring_en; the run shortens the wait to
+# the time the ring takes to reach its final period, because the 8 ns in between change nothing
+RSTB_WAIT = 0.6e-9
+
+# supply start
+RAMP_BEGIN = 0.1e-9
+RAMP = 2e-9
+SUPPLY_R = 5
+SUPPLY_C = "20p"
+
+# count allowance in feedback cycles after rstb or after the supply reaches 90 %
+ALLOWED = {"enable": 0, "ramp": 2}
+LEAST = 1
+MARGIN = 1.1
+
+
+def ratio_for(seed, start):
+    """One ratio a run, rotating over the seeds, and shifted by one between the two starts."""
+    return RATIOS[(seed + (1 if start == "ramp" else 0)) % len(RATIOS)]
+
+
+def supply(ramp):
+    """Supply through 5 ohm into 20 pF of decoupling, either steady or a raised-cosine ramp from 0."""
+    if ramp:
+        share = f"min(max((time-{RAMP_BEGIN:.4e})/{RAMP:.4e},0),1)"
+        lines = [f"bsupply supply 0 v={{vdd*0.5*(1-cos(3.14159265*{share}))}}"]
+    else:
+        lines = ["vsupply supply 0 {vdd}"]
+    return lines + [f"rsupply supply vdd {SUPPLY_R}", f"cdecap vdd 0 {SUPPLY_C}"]
+
+
+def logic(name, node, time=None):
+    """A logic line through 1 kohm, stepping up at time, or tied to the block supply when time is None."""
+    if time is None:
+        source = f"b{name} {node}_source 0 v={{v(vdd)}}"
+    else:
+        source = f"b{name} {node}_source 0 v={{vdd*0.5*(1+tanh((time-{time:.6e})/{EDGE / 2:.4e}))}}"
+    return [source, f"r{name} {node}_source {node} 1k", f"c{name} {node} 0 1f"]
+
+
+def circuit(corner, ratio, ramp):
+    band = decks.bits(BAND[corner], 4)
+    nsel = decks.NSEL[ratio]
+    lines = supply(ramp)
+    lines += ["bhi hi 0 v={v(vdd)}", "vlo lo 0 0"]
+    if ramp:
+        lines += logic("en", "en") + logic("div", "div_en") + logic("rst", "rstb")
+    else:
+        lines += logic("en", "en", RELEASE) + logic("div", "div_en", RELEASE)
+        lines += logic("rst", "rstb", RELEASE + RSTB_WAIT)
+    lines += ["bctrl ctrl_source 0 v={0.5*v(supply)}", "rctrl ctrl_source ctrl 50", "cctrl ctrl 0 {0.5p*cscale}"]
+
+    # ring with eight buffers at the middle trim code into 20 fF, as the ring bench loads it
+    codes = " ".join("hi" if bit else "lo" for bit in band)
+    lines.append(f"xring ctrl {codes} en " + " ".join(f"p{phase}" for phase in range(8)) + " tap vdd 0 ring")
+    for phase in range(8):
+        lines.append(f"xout{phase} p{phase} lo lo lo lo hi out{phase} vdd 0 outbuf")
+        lines.append(f"cout{phase} out{phase} 0 20f")
+
+    # dividers on the tap, the feedback into a detector input
+    lines.append("xdiv2 tap div_en half halfb vdd 0 div2")
+    select = " ".join("hi" if bit else "lo" for bit in nsel)
+    lines.append(f"xdiv678 half {select} rstb fb vdd 0 div678")
+    lines += ["Nload_n pd fb 0 0 nmos_lvt l=20n nfin=2", "Nload_p pd fb vdd vdd pmos_lvt l=20n nfin=2"]
+
+    if ramp:
+        lines.append(".ic v(supply)=0 v(vdd)=0 v(hi)=0")
+    else:
+        # the state en low holds, with the buffers' trim gates charged; the dividers settle in reset
+        held = [f"v(p{phase})={{{'vdd' if phase >= 4 else 0}}}" for phase in range(8)]
+        gates = [f"v(xout{phase}.gate4)={{vdd}}" for phase in range(8)]
+        lines.append(".ic v(supply)={vdd} v(vdd)={vdd} v(hi)={vdd} " + " ".join(held + gates))
+    return lines
+
+
+def deck_includes(seed, cells):
+    """Seed before the header, whose own seed option would otherwise win, then the cells with offsets."""
+    values = spice.environment()
+    lines = []
+    if seed is not None:
+        lines.append(mismatch.seed_option(seed))
+    lines += [f'.include "{values["SIGNOFF_HEADER"]}"', f'.include "{cells}"']
+    return "\n".join(lines)
+
+
+def simulate(folder, name, seed, cells, corner, ratio, ramp, stop):
+    vectors = ["v(vdd)", "v(en)", "v(rstb)", "v(tap)", "v(fb)"] + [f"v(p{phase})" for phase in range(8)]
+    body = "\n".join(circuit(corner, ratio, ramp) + [decks.SHUNT, ".option method=trap"])
+    text = "\n".join([f"* {name}", deck_includes(seed, cells), body,
+                      spice.transient(stop, TMAX, vectors=vectors, steps=2 * stop / TMAX + 2000, data=f"{name}.txt"),
+                      ".end"])
+    spice.run_deck(text, folder, name, stop)
+    return measure.read_table(Path(folder) / f"{name}.txt")
+
+
+def edges_of(wave, vdd):
+    time = wave["time"]
+    phases = [measure.crossings(time, wave[f"v(p{phase})"], vdd / 2, "rise") for phase in range(8)]
+    tap = measure.crossings(time, wave["v(tap)"], vdd / 2, "rise")
+    falls = measure.crossings(time, wave["v(fb)"], vdd / 2, "fall")
+    return phases, tap, falls
+
+
+def begin_of(wave, vdd, ramp):
+    """The start event: en at half the supply, or the block supply at 90 % on a ramp."""
+    if ramp:
+        found = measure.crossings(wave["time"], wave["v(vdd)"], 0.9 * vdd, "rise")
+    else:
+        found = measure.crossings(wave["time"], wave["v(en)"], vdd / 2, "rise")
+    if found.size != 1:
+        raise measure.MeasureError("the start event was not seen once")
+    return float(found[0])
+
+
+def count_begin(wave, vdd, ramp):
+    """Counting starts when rstb rises on an enable, and with the supply at 90 % on a ramp."""
+    if ramp:
+        return begin_of(wave, vdd, True)
+    found = measure.crossings(wave["time"], wave["v(rstb)"], vdd / 2, "rise")
+    if found.size != 1:
+        raise measure.MeasureError("rstb did not rise once")
+    return float(found[0])
+
+
+def stop_time(ratio, tap_period, ramp, cycles):
+    """The count's start, cycles feedback cycles, one more for the first fall and a quarter cycle of margin."""
+    head = RAMP_BEGIN + RAMP if ramp else RELEASE + RSTB_WAIT
+    return head + (cycles + 1.25) * ratio * tap_period * MARGIN
+
+
+def probe(folder, corner, vdd):
+    """Tap period of the nominal ring (no offsets) at the corner's band, which sets the length of every run."""
+    cells = spice.environment()["SIGNOFF_NETLIST"]
+    stop = RELEASE + 1.2e-9
+    wave = simulate(folder, "restart_probe", None, cells, corner, RATIOS[0], False, stop)
+    _, tap, _ = edges_of(wave, vdd)
+    tap = tap[tap > RELEASE + 0.5e-9]
+    return 1 / measure.frequency(tap)
+
+
+def judge(wave, vdd, ratio, ramp, allowed):
+    phases, tap, falls = edges_of(wave, vdd)
+    begin = begin_of(wave, vdd, ramp)
+    end = float(wave["time"][-1])
+    # on a ramp the phases cross half the final supply together while their common level rises
+    # through it, so the order is judged from the supply at 90 %
+    mode = restart.differential(phases, begin, end)
+    start = restart.start_time(phases, begin, end) if mode else None
+    count, cycle = restart.count_right(tap, falls, ratio, count_begin(wave, vdd, ramp), allowed, LEAST)
+    return mode, count, cycle, start
+
+
+def main():
+    mismatch.requested()
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in BAND:
+        raise spice.SimulationError(f"no band chosen for corner {corner!r}")
+    vdd = spice.corner_value("vdd")
+    cells = mismatch.netlist(folder)
+    tap_period = probe(folder, corner, vdd)
+    print(f"sigma_mv = {mismatch.SIGMA * 1e3:.1f}")
+    print(f"tap_ghz = {1e-9 / tap_period:.4f}")
+
+    failures = 0
+    runs = 0
+    worst = 0.0
+    for seed in mismatch.SEEDS:
+        for start in ("enable", "ramp"):
+            ramp = start == "ramp"
+            ratio = ratio_for(seed, start)
+            name = f"restart_{start}_{seed}"
+            stop = stop_time(ratio, tap_period, ramp, LEAST)
+            wave = simulate(folder, name, seed, cells, corner, ratio, ramp, stop)
+            mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
+            if mode and not count and cycle is None and ALLOWED[start] > 0:
+                # not right in the first cycle; run again long enough for the allowance
+                stop = stop_time(ratio, tap_period, ramp, ALLOWED[start] + LEAST)
+                wave = simulate(folder, name + "_long", seed, cells, corner, ratio, ramp, stop)
+                mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
+            runs += 1
+            if begin is not None:
+                worst = max(worst, begin)
+            if not (mode and count):
+                failures += 1
+            print(f"run {start} seed {seed} N {ratio}: differential {int(mode)}, count {int(count)}"
+                  f" from cycle {cycle}, start {'none' if begin is None else f'{begin * 1e9:.3f} ns'}",
+                  file=sys.stderr, flush=True)
+
+    print(f"restart_failures = {failures}")
+    print(f"restart_runs = {runs}")
+    print(f"restart_start_ns = {worst * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError) as error:
+        spice.print_cpu_minutes()
+        print(f"restart bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    spice.print_cpu_minutes()

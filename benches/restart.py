@@ -25,10 +25,10 @@ RAMP = 2e-9
 SUPPLY_R = 5
 SUPPLY_C = "20p"
 
-# count allowance in feedback cycles after rstb or after the supply reaches 90 %
-ALLOWED = {"enable": 0, "ramp": 2}
+# count allowance in feedback half cycles (edges of either sense) after rstb or the supply at 90 %
+ALLOWED = {"enable": 0, "ramp": 4}
 LEAST = 1
-MARGIN = 1.1
+MARGIN = 1.05
 
 
 def ratio_for(seed, start):
@@ -114,8 +114,9 @@ def edges_of(wave, vdd):
     time = wave["time"]
     phases = [measure.crossings(time, wave[f"v(p{phase})"], vdd / 2, "rise") for phase in range(8)]
     tap = measure.crossings(time, wave["v(tap)"], vdd / 2, "rise")
+    rises = measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
     falls = measure.crossings(time, wave["v(fb)"], vdd / 2, "fall")
-    return phases, tap, falls
+    return phases, tap, rises, falls
 
 
 def begin_of(wave, vdd, ramp):
@@ -139,10 +140,10 @@ def count_begin(wave, vdd, ramp):
     return float(found[0])
 
 
-def stop_time(ratio, tap_period, ramp, cycles):
-    """The count's start, cycles feedback cycles, one more for the first fall and a quarter cycle of margin."""
+def stop_time(ratio, tap_period, ramp, half_cycles):
+    """The count's start, half_cycles feedback half cycles, one more for the first edge and some margin."""
     head = RAMP_BEGIN + RAMP if ramp else RELEASE + RSTB_WAIT
-    return head + (cycles + 1.25) * ratio * tap_period * MARGIN
+    return head + (0.5 * (half_cycles + 1) + 0.65) * ratio * tap_period * MARGIN
 
 
 def probe(folder, corner, vdd):
@@ -150,20 +151,20 @@ def probe(folder, corner, vdd):
     cells = spice.environment()["SIGNOFF_NETLIST"]
     stop = RELEASE + 1.2e-9
     wave = simulate(folder, "restart_probe", None, cells, corner, RATIOS[0], False, stop)
-    _, tap, _ = edges_of(wave, vdd)
+    _, tap, _, _ = edges_of(wave, vdd)
     tap = tap[tap > RELEASE + 0.5e-9]
     return 1 / measure.frequency(tap)
 
 
 def judge(wave, vdd, ratio, ramp, allowed):
-    phases, tap, falls = edges_of(wave, vdd)
+    phases, tap, rises, falls = edges_of(wave, vdd)
     begin = begin_of(wave, vdd, ramp)
     end = float(wave["time"][-1])
     # on a ramp the phases cross half the final supply together while their common level rises
     # through it, so the order is judged from the supply at 90 %
     mode = restart.differential(phases, begin, end)
     start = restart.start_time(phases, begin, end) if mode else None
-    count, cycle = restart.count_right(tap, falls, ratio, count_begin(wave, vdd, ramp), allowed, LEAST)
+    count, cycle = restart.count_right(tap, rises, falls, ratio, count_begin(wave, vdd, ramp), allowed, LEAST)
     return mode, count, cycle, start
 
 

@@ -58,13 +58,14 @@ def start_time(edges, begin, stop, share=0.05):
     return float(rises[settled[0]] - begin)
 
 
-def count_right(tap_rises, fb_falls, ratio, start, allowed=0, least=1):
+def count_right(tap_rises, fb_rises, fb_falls, ratio, start, allowed=0, least=1):
     """Whether the divider counts ratio tap rises in every feedback cycle once it is right, and the cycle in
     which it first is.
 
-    Cycles run from one feedback fall after start to the next. The first right cycle may come after at most
-    allowed wrong ones, at least least cycles must be right, and none may be wrong after the first right one.
-    Returns (right, first right cycle or None); a run with too few feedback falls is not right."""
+    A cycle runs from a feedback edge after start to the next edge of the same sense, so rises and falls each
+    give a train of cycles, taken together in the order they end. The first right cycle may come after at
+    most allowed wrong ones, at least least cycles must be right, and none may be wrong after the first right
+    one. Returns (right, first right cycle or None); a run with no whole cycle is not right."""
     if ratio not in RATIOS:
         raise MeasureError(f"no ratio {ratio}")
     if allowed < 0 or least < 1:
@@ -72,11 +73,18 @@ def count_right(tap_rises, fb_falls, ratio, start, allowed=0, least=1):
     if not np.isfinite(start):
         raise MeasureError("start must be finite")
     taps = edge_train(tap_rises, "tap rises")
-    falls = edge_train(fb_falls, "feedback falls")
-    falls = falls[falls > start]
-    if falls.size < 2:
+    ends = []
+    counts = []
+    for name, edges in (("feedback rises", fb_rises), ("feedback falls", fb_falls)):
+        edges = edge_train(edges, name)
+        edges = edges[edges > start]
+        if edges.size >= 2:
+            ends.append(edges[1:])
+            counts.append(edges_between(taps, edges))
+    if not ends:
         return False, None
-    counts = edges_between(taps, falls)
+    ends = np.concatenate(ends)
+    counts = np.concatenate(counts)[np.argsort(ends, kind="stable")]
     right = np.nonzero(counts == ratio)[0]
     if right.size == 0 or right[0] > allowed:
         return False, None

@@ -95,3 +95,13 @@ div678-plain: $(VENV)/ready
 	ln -s $(CURDIR)/$(VENV) build/div678-plain/$(VENV)
 	cd build/div678-plain && signoff sim $(CONFIG) div678 --corner $(CORNER) | tee $(CURDIR)/doc/runs/div678-plain-$(CORNER).txt || true
 	grep -Eq '^row div678_starts, (missed|not measured)' doc/runs/div678-plain-$(CORNER).txt
+
+# a copy whose ring return is uncrossed, run at the first seed, which must fail both of its restarts
+.PHONY: restart-uncrossed
+restart-uncrossed: $(VENV)/ready
+	rm -rf build/restart-uncrossed && mkdir -p build/restart-uncrossed
+	git archive HEAD | tar -x -C build/restart-uncrossed
+	patch -d build/restart-uncrossed -p1 < tests/cases/ring-uncrossed.patch
+	ln -s $(CURDIR)/$(VENV) build/restart-uncrossed/$(VENV)
+	cd build/restart-uncrossed && signoff sim benches/restartplain.toml restart --corner $(CORNER) | tee $(CURDIR)/doc/runs/restart-uncrossed-$(CORNER).txt || true
+	grep -Eq 'restart_failures=2(,|$$)' doc/runs/restart-uncrossed-$(CORNER).txt

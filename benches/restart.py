@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -147,12 +148,18 @@ def stop_time(ratio, tap_period, ramp, half_cycles):
 
 
 def probe(folder, corner, vdd):
-    """Tap period of the nominal ring (no offsets) at the corner's band, which sets the length of every run."""
+    """Tap period of the nominal ring (no offsets) at the corner's band, which sets the length of every run.
+
+    A ring that does not run here gets the period of 4 GHz, so that its runs fail the checks rather
+    than stop the bench."""
     cells = spice.environment()["SIGNOFF_NETLIST"]
     stop = RELEASE + 1.2e-9
     wave = simulate(folder, "restart_probe", None, cells, corner, RATIOS[0], False, stop)
     _, tap, _, _ = edges_of(wave, vdd)
     tap = tap[tap > RELEASE + 0.5e-9]
+    if tap.size < 3:
+        print("the nominal ring did not run in the probe", file=sys.stderr)
+        return 0.25e-9
     return 1 / measure.frequency(tap)
 
 
@@ -169,6 +176,11 @@ def judge(wave, vdd, ratio, ramp, allowed):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=len(mismatch.SEEDS), help="first seeds only, for the planted cases")
+    seeds = mismatch.SEEDS[:parser.parse_args().seeds]
+    if not seeds:
+        raise spice.SimulationError("no seed to run")
     mismatch.requested()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -183,7 +195,7 @@ def main():
     failures = 0
     runs = 0
     worst = 0.0
-    for seed in mismatch.SEEDS:
+    for seed in seeds:
         for start in ("enable", "ramp"):
             ramp = start == "ramp"
             ratio = ratio_for(seed, start)

@@ -195,6 +195,7 @@ def main():
     failures = 0
     runs = 0
     worst = 0.0
+    unstarted = 0
     for seed in seeds:
         for start in ("enable", "ramp"):
             ramp = start == "ramp"
@@ -209,7 +210,9 @@ def main():
                 wave = simulate(folder, name + "_long", seed, cells, corner, ratio, ramp, stop)
                 mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
             runs += 1
-            if begin is not None:
+            if begin is None:
+                unstarted += 1
+            else:
                 worst = max(worst, begin)
             if not (mode and count):
                 failures += 1
@@ -219,7 +222,11 @@ def main():
 
     print(f"restart_failures = {failures}")
     print(f"restart_runs = {runs}")
-    print(f"restart_start_ns = {worst * 1e9:.3f}")
+    # a ring that never started has no start time, so the worst is given only when every run started
+    if unstarted:
+        print(f"no start time: {unstarted} runs did not start in the differential mode", file=sys.stderr)
+    else:
+        print(f"restart_start_ns = {worst * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21
 | kv_n_window (`ring.kv_n_mhz_per_v`, bands in use) | 91.0 to 102.1 | 82.2 to 91.9 | 103.4 to 120.8 | 65 to 130 MHz/V | ring | schematic |
 | bias_start (`bias.start_ns`) | 3.232 | 8.394 | 1.208 | 20 ns at most | bias | schematic |
 | div678_starts (`div678.wrong_starts`) | 0 | 0 | 0 | 0 | div678 | schematic |
+| restart_failures (`restart.restart_failures`, of 40 runs) | 0 | RESTART_SS | not run | 0 | restart | schematic, 20 mismatch seeds |
 | pump_matching (`pump.mismatch_pct`) | 1.483 | 0.467 | 4.156 | 5 % at most | pump | schematic |
 | pump_enable (`pump.enable_ns`) | 0.5 | 0.5 | 0.5 | 4 ns at most | pump | schematic |
 | preset_settling (`pump.preset_ns`) | 294.9 | 516.7 | 150.8 | 1000 ns at most | pump | schematic |
@@ -55,6 +56,7 @@ The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitt
 | `make loop-preset-offset CORNER=tt` | agreement 7.24 % with a 5 mV preset error against 5.23 %, and 37.4 % with the model started at the preset | `doc/runs/loop-preset-offset-tt.txt` | schematic against model |
 | `make bias-no-start CORNER=tt` | bias_start missed at 26.0 ns without the start-up pull-down | `doc/runs/bias-no-start-tt.txt` | schematic |
 | `make div678-plain CORNER=tt` | 12 wrong starts without the self-correction, the 12 that the state table predicts | `doc/runs/div678-plain-tt.txt` | schematic |
+| `make restart-uncrossed CORNER=tt` | UNCROSSED | `doc/runs/restart-uncrossed-tt.txt` | schematic |
 | `make budget` | 2.30 ps, ring stages 2.10, ring tail 0.47, pump and bias 0.63, filter 0.50, dividers 0.17 (budgeted), reference 0.11 (assumed) | `doc/runs/budget-tt.txt`, `doc/budget.md`, `doc/plots/phase-noise.png` | estimate |
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
@@ -82,6 +84,8 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |
+| `make blocks BLOCK=restart CORNER=tt` | the restart bench at one corner, always under its 20 mismatch seeds (`MISMATCH=1` is accepted) |
+| `make restart-uncrossed CORNER=tt` | the restart bench at the first seed on a copy whose ring return is uncrossed, which must fail both starts (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |

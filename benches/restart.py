@@ -16,8 +16,8 @@ EDGE = 20e-12
 
 # enable start
 RELEASE = 0.15e-9
-# the sequencer releases rstb two reference cycles after ring_en; the run shortens the wait to
-# the time the ring takes to reach its final period, because the 8 ns in between change nothing
+# the sequencer releases rstb two reference cycles after ring_en. The run shortens the wait to 0.6 ns,
+# by which the ring runs at its final period, because the rest of the 8 ns holds the same state.
 RSTB_WAIT = 0.6e-9
 
 # supply start

@@ -12,6 +12,8 @@ from lugsail import decks, measure, mismatch, restart, spice  # noqa: E402
 BAND = {"tt": 11, "ss": 15, "ff": 6}
 RATIOS = restart.RATIOS
 TMAX = 2e-12
+# a run that stops with a time step too small runs again at the finer step, as the div678 bench does
+RETRY_TMAX = 1e-12
 EDGE = 20e-12
 
 # enable start
@@ -26,7 +28,8 @@ RAMP = 2e-9
 SUPPLY_R = 5
 SUPPLY_C = "20p"
 
-# count allowance in feedback half cycles (edges of either sense) after rstb or the supply at 90 %
+# wrong feedback cycles allowed before the first right one, counted over both edges, after rstb
+# or after the supply at 90 %
 ALLOWED = {"enable": 0, "ramp": 4}
 LEAST = 1
 MARGIN = 1.05
@@ -101,14 +104,27 @@ def deck_includes(seed, cells):
     return "\n".join(lines)
 
 
-def simulate(folder, name, seed, cells, corner, ratio, ramp, stop):
+def simulate(folder, name, seed, cells, corner, ratio, ramp, stop, tmax=TMAX):
     vectors = ["v(vdd)", "v(en)", "v(rstb)", "v(tap)", "v(fb)"] + [f"v(p{phase})" for phase in range(8)]
     body = "\n".join(circuit(corner, ratio, ramp) + [decks.SHUNT, ".option method=trap"])
     text = "\n".join([f"* {name}", deck_includes(seed, cells), body,
-                      spice.transient(stop, TMAX, vectors=vectors, steps=2 * stop / TMAX + 2000, data=f"{name}.txt"),
+                      spice.transient(stop, tmax, vectors=vectors, steps=2 * stop / tmax + 2000, data=f"{name}.txt"),
                       ".end"])
     spice.run_deck(text, folder, name, stop)
     return measure.read_table(Path(folder) / f"{name}.txt")
+
+
+def simulate_or_retry(folder, name, *args):
+    """simulate, and once more at RETRY_TMAX when the first stops with a time step too small."""
+    try:
+        return simulate(folder, name, *args)
+    except spice.SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text():
+            raise
+    print(f"{name}: time step too small at {TMAX * 1e12:g} ps, run again at {RETRY_TMAX * 1e12:g} ps",
+          file=sys.stderr, flush=True)
+    return simulate(folder, name + "_fine", *args, tmax=RETRY_TMAX)
 
 
 def edges_of(wave, vdd):
@@ -141,10 +157,10 @@ def count_begin(wave, vdd, ramp):
     return float(found[0])
 
 
-def stop_time(ratio, tap_period, ramp, half_cycles):
-    """The count's start, half_cycles feedback half cycles, one more for the first edge and some margin."""
+def stop_time(ratio, tap_period, ramp, cycles):
+    """The count's start, room for cycles cycles over both edges, half a cycle to the first edge and some margin."""
     head = RAMP_BEGIN + RAMP if ramp else RELEASE + RSTB_WAIT
-    return head + (0.5 * (half_cycles + 1) + 0.65) * ratio * tap_period * MARGIN
+    return head + (0.5 * (cycles + 1) + 0.65) * ratio * tap_period * MARGIN
 
 
 def probe(folder, corner, vdd):
@@ -202,12 +218,12 @@ def main():
             ratio = ratio_for(seed, start)
             name = f"restart_{start}_{seed}"
             stop = stop_time(ratio, tap_period, ramp, LEAST)
-            wave = simulate(folder, name, seed, cells, corner, ratio, ramp, stop)
+            wave = simulate_or_retry(folder, name, seed, cells, corner, ratio, ramp, stop)
             mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
             if mode and not count and cycle is None and ALLOWED[start] > 0:
                 # not right in the first cycle; run again long enough for the allowance
                 stop = stop_time(ratio, tap_period, ramp, ALLOWED[start] + LEAST)
-                wave = simulate(folder, name + "_long", seed, cells, corner, ratio, ramp, stop)
+                wave = simulate_or_retry(folder, name + "_long", seed, cells, corner, ratio, ramp, stop)
                 mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
             runs += 1
             if begin is None:

@@ -43,3 +43,21 @@ def test_ramp_rises_from_zero_through_the_supply_resistance():
 def test_unknown_corner_has_no_band():
     with pytest.raises(KeyError):
         bench.circuit("nokit", 12, True)
+
+
+def test_a_time_step_stop_runs_again_finer_and_other_errors_stop(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, name, *args, tmax=bench.TMAX):
+        calls.append((name, tmax))
+        if tmax == bench.TMAX:
+            raise bench.spice.SimulationError("stopped")
+        return "wave"
+
+    monkeypatch.setattr(bench, "simulate", fake)
+    (tmp_path / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 6.1e-09")
+    assert bench.simulate_or_retry(tmp_path, "run", 1) == "wave"
+    assert calls == [("run", bench.TMAX), ("run_fine", bench.RETRY_TMAX)]
+    (tmp_path / "other.log").write_text("Error: unknown subckt")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.simulate_or_retry(tmp_path, "other", 1)

@@ -48,7 +48,7 @@ In the loop bench at tt the settling run locked with equal counts and a 2.03 ps 
 
 The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time.
 
-The restart bench starts the ring, with its eight buffers into 20 fF, and the dividers on its tap under each of the 20 mismatch seeds (12 mV sigma on every device) in two ways. From the enable, the supply is up, `ring_en` and `div_en` rise together and `rstb` 0.6 ns later. The sequencer waits two reference cycles before it releases `rstb`, and the bench shortens the wait because the ring has reached its final period by 0.6 ns. From the supply, a 2 ns raised-cosine ramp from 0 V drives the blocks through 5 Ohm into 20 pF, with every enable tied to the supply. The band is the one near 4.0 GHz at ctrl = vdd/2 at the corner (11 at tt, 15 at ss, 6 at ff), and each run divides by one ratio, rotating over the seeds. A run fails when the phases do not rise in the order p0 to p7, each an eighth of the period after the one before within half of that eighth, from the enable or from the supply at 90 %, or when a feedback cycle (from an edge to the next of the same sense) does not hold exactly N tap rises. The count must be right from the first cycle after `rstb`, and within two cycles of the supply at 90 % on a ramp, and never wrong after. `restart_start_ns` is the longest time from either start to the first ring period within 5 % of the final one. Each run ends after one whole right cycle, and a corner still takes about 55 CPU minutes, so the bench has a 90-minute time-out. RESTART_PARA
+The restart bench starts the ring, with its eight buffers into 20 fF, and the dividers on its tap under each of the 20 mismatch seeds (12 mV sigma on every device) in two ways. From the enable, the supply is up, `ring_en` and `div_en` rise together and `rstb` 0.6 ns later. The sequencer waits two reference cycles before it releases `rstb`, and the bench shortens the wait because the ring has reached its final period by 0.6 ns. From the supply, a 2 ns raised-cosine ramp from 0 V drives the blocks through 5 Ohm into 20 pF, with every enable tied to the supply. The band is the one near 4.0 GHz at ctrl = vdd/2 at the corner (11 at tt, 15 at ss, 6 at ff), and each run divides by one ratio, rotating over the seeds. A run fails when the phases do not rise in the order p0 to p7, each an eighth of the period after the one before within half of that eighth, from the enable or from the supply at 90 %, or when a feedback cycle (from an edge to the next of the same sense) does not hold exactly N tap rises. The count must be right from the first cycle after `rstb`, or after at most four wrong cycles (counted over both edges) from the supply at 90 % on a ramp, and never wrong after. `restart_start_ns` is the longest time from either start to the first ring period within 5 % of the final one. Each run ends after one whole right cycle, and a corner still takes about 55 CPU minutes, so the bench has a 90-minute time-out. RESTART_PARA
 
 ### Recorded runs outside CI
 

@@ -28,7 +28,7 @@ Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21
 | kv_n_window (`ring.kv_n_mhz_per_v`, bands in use) | 91.0 to 102.1 | 82.2 to 91.9 | 103.4 to 120.8 | 65 to 130 MHz/V | ring | schematic |
 | bias_start (`bias.start_ns`) | 3.232 | 8.394 | 1.208 | 20 ns at most | bias | schematic |
 | div678_starts (`div678.wrong_starts`) | 0 | 0 | 0 | 0 | div678 | schematic |
-| restart_failures (`restart.restart_failures`, of 40 runs) | 0 | RESTART_SS | not run | 0 | restart | schematic, 20 mismatch seeds, `signoff sim` outside CI |
+| restart_failures (`restart.restart_failures`, of 40 runs) | 0 | 0 | 7 runs of 40, all right (stopped) | 0 | restart | schematic, 20 mismatch seeds, `signoff sim` outside CI |
 | pump_matching (`pump.mismatch_pct`) | 1.483 | 0.467 | 4.156 | 5 % at most | pump | schematic |
 | pump_enable (`pump.enable_ns`) | 0.5 | 0.5 | 0.5 | 4 ns at most | pump | schematic |
 | preset_settling (`pump.preset_ns`) | 294.9 | 516.7 | 150.8 | 1000 ns at most | pump | schematic |
@@ -48,7 +48,9 @@ In the loop bench at tt the settling run locked with equal counts and a 2.03 ps 
 
 The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time.
 
-The restart bench starts the ring, with its eight buffers into 20 fF, and the dividers on its tap under each of the 20 mismatch seeds (12 mV sigma on every device) in two ways. From the enable, the supply is up, `ring_en` and `div_en` rise together and `rstb` 0.6 ns later. The sequencer waits two reference cycles before it releases `rstb`, and the bench shortens the wait because the ring has reached its final period by 0.6 ns. From the supply, a 2 ns raised-cosine ramp from 0 V drives the blocks through 5 Ohm into 20 pF, with every enable tied to the supply. The band is the one near 4.0 GHz at ctrl = vdd/2 at the corner (11 at tt, 15 at ss, 6 at ff), and each run divides by one ratio, rotating over the seeds. A run fails when the phases do not rise in the order p0 to p7, each an eighth of the period after the one before within half of that eighth, from the enable or from the supply at 90 %, or when a feedback cycle (from an edge to the next of the same sense) does not hold exactly N tap rises. The count must be right from the first cycle after `rstb`, or after at most four wrong cycles (counted over both edges) from the supply at 90 % on a ramp, and never wrong after. `restart_start_ns` is the longest time from either start to the first ring period within 5 % of the final one. Each run ends after one whole right cycle, and a corner still takes about 55 CPU minutes, so the bench has a 90-minute time-out. RESTART_PARA
+The restart bench starts the ring, with its eight buffers into 20 fF, and the dividers on its tap under each of the 20 mismatch seeds (12 mV sigma on every device) in two ways. From the enable, the supply is up, `ring_en` and `div_en` rise together and `rstb` 0.6 ns later. The sequencer waits two reference cycles before it releases `rstb`, and the bench shortens the wait because the ring has reached its final period by 0.6 ns. From the supply, a 2 ns raised-cosine ramp from 0 V drives the blocks through 5 Ohm into 20 pF, with every enable tied to the supply. The band is the one near 4.0 GHz at ctrl = vdd/2 at the corner (11 at tt, 15 at ss, 6 at ff), and each run divides by one ratio, rotating over the seeds. A run fails when the phases do not rise in the order p0 to p7, each an eighth of the period after the one before within half of that eighth, from the enable or from the supply at 90 %, or when a feedback cycle (from an edge to the next of the same sense) does not hold exactly N tap rises. The count must be right from the first cycle after `rstb`, or after at most four wrong cycles (counted over both edges) from the supply at 90 % on a ramp, and never wrong after. `restart_start_ns` is the longest time from either start to the first ring period within 5 % of the final one. Each run ends after one whole right cycle, and a corner still takes 40 to 55 CPU minutes, so the bench has a 90-minute time-out.
+
+At tt and ss every one of the 40 runs started in the differential mode and counted right (`doc/runs/restart.txt`), with the worst start 0.244 ns (tt) and 0.239 ns (ss) and 53.2 and 40.3 CPU minutes. On a ramp the eight phases stay together at the balanced state (P equal to N) until the supply reaches 0.44 to 0.50 V at tt, and mismatch then tips every ring into the differential mode before the supply is at 90 %. Several ramps found div678 outside its counting cycle, and each counted right within the allowance, at most after four wrong cycles (seed 10 at ss). At ff the first attempt stopped with a time step too small in its first run. Runs that stop so now run again at 1 ps (`doc/failures/restart-ff-timestep.md`), and the second attempt was stopped after 7 of its 40 runs, all right, with four of them retried, so ff has no figure yet.
 
 ### Recorded runs outside CI
 

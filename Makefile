@@ -143,3 +143,19 @@ hold-compare: $(VENV)/ready
 	  signoff sim benches/hold.toml hold --corner $(CORNER) && \
 	  echo "printed by benches/hold.py:" && cat build/signoff/hold.sim.hold/spec/hold/$(CORNER)/command.log; } \
 	  | tee doc/runs/hold-standby-$(CORNER).txt
+# a copy whose ring return is uncrossed, run at the first seed, which must fail both of its restarts
+.PHONY: restart-uncrossed
+restart-uncrossed: $(VENV)/ready
+	rm -rf build/restart-uncrossed && mkdir -p build/restart-uncrossed
+	git archive HEAD | tar -x -C build/restart-uncrossed
+	patch -d build/restart-uncrossed -p1 < tests/cases/ring-uncrossed.patch
+	ln -s $(CURDIR)/$(VENV) build/restart-uncrossed/$(VENV)
+	cd build/restart-uncrossed && signoff sim benches/restartplain.toml restart --corner $(CORNER) | tee $(CURDIR)/doc/runs/restart-uncrossed-$(CORNER).txt || true
+	grep -Eq 'restart_failures=2(,|$$)' doc/runs/restart-uncrossed-$(CORNER).txt
+
+# the restart bench at one corner, outside CI because of its cost
+.PHONY: restart
+restart: $(VENV)/ready
+	{ echo "$$ signoff sim benches/restart.toml restart --corner $(CORNER)"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim benches/restart.toml restart --corner $(CORNER); } | tee doc/runs/restart-$(CORNER).txt

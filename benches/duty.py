@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+"""Duty cycle of the eight outputs after trim, under mismatch (12 mV sigma threshold offset, seeds 1 to 20).
+
+Each seed is one chip and takes two kinds of run, both transistors with the same offsets:
+
+- staircase: ring (band for about 4 GHz at 0.35 V), its divide-by-2 on the tap, the eight output
+  buffers into 20 fF and the duty detector as their load, with the trim codes of all eight buffers
+  stepped through 0 to 31 in Gray order. Each output's duty (from its edges) and mean voltage (what
+  the detector's RC average settles to) are read at every code.
+- decisions: the duty detector alone, its selected input held through its own RC sections at an
+  output's mean voltage at one code, started from the settled operating point and clocked once, in
+  either chop state. Its ripple at the sampling instant is left out here and bounded by the dutydet
+  bench. Queries are bisected over the 32 levels of each output, so about six rounds of 16 decisions
+  give the whole table; a level between two that decided the same way takes their decision.
+
+The logic's own search (rtl/duty_trim.sv and rtl/duty_compare.sv in Icarus) then runs on the
+decision table and picks each output's code, and the duty printed is the staircase's duty there.
+
+The detector is the first instance in both decks, so ngspice draws its offsets first and they are
+the same in both runs; the bench checks this on one input device.
+"""
+import importlib.util
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lugsail import blocks, duty, logicsim, measure, mismatch, spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+
+# band whose middle control voltage gives about 4.0 GHz, from the ring bench's band table
+BAND = {"tt": 11, "ss": 15, "ff": 7}
+CONTROL = 0.35
+FREQUENCY_RANGE = (3.85e9, 4.5e9)
+# two periods at the lowest frequency, so every output has one whole period in its window
+TMAX = 3e-12
+FIRST_SETTLE = 0.6e-9
+WINDOW = 0.52e-9
+GATE_RESISTANCE = 10e3
+GATE_UNIT = 1.25e-15
+GATE_SHARE = 1.3
+SETTLE_TAUS = 6.5
+WINDOW_LO, WINDOW_HI = 0.25, 0.45
+DECISION_CLOCK = 0.15e-9
+DECISION_STOP = 0.4e-9
+PROBE = "@n.xduty.nip0[delvtrand]"
+DETECTOR_NODES = [f"avg{phase}" for phase in range(8)] + ["ref", "plus", "minus", "plusin", "minusin", "phase"]
+
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+ring = bench_module("ring")
+
+
+def settle(code_before, code_after, rscale, cscale):
+    """Time for the trim gates after one bit changes: 6.5 time constants of 10 kOhm and the bit's
+    gate cap (1.25 fF per unit, plus 30 % for the switch gates and wire), and two logic edges."""
+    bit = duty.changed_bit(code_before, code_after)
+    tau = GATE_RESISTANCE * rscale * GATE_UNIT * (1 << bit) * cscale * GATE_SHARE
+    return SETTLE_TAUS * tau + 2 * blocks.decks.EDGE
+
+
+def schedule(rscale, cscale):
+    """(code, change time, measurement start, measurement stop) for every code, and the stop time."""
+    codes = duty.gray_order()
+    rows = []
+    time = 0.0
+    for index, code in enumerate(codes):
+        wait = FIRST_SETTLE if index == 0 else settle(codes[index - 1], code, rscale, cscale)
+        wait = round(wait, 12)
+        rows.append((code, time, time + wait, time + wait + WINDOW))
+        time = round(time + wait + WINDOW, 12)
+    return rows, time
+
+
+def header(seed, netlist, title):
+    environment = spice.environment()
+    return "\n".join([f"* {title}", mismatch.seed_option(seed), f'.include "{environment["SIGNOFF_HEADER"]}"',
+                      f'.include "{netlist}"'])
+
+
+def window_sources():
+    return ["vwindowlo wlo_source 0 {:g}".format(WINDOW_LO), "rwindowlo wlo_source wlo 10k",
+            "vwindowhi whi_source 0 {:g}".format(WINDOW_HI), "rwindowhi whi_source whi 10k"]
+
+
+def staircase_deck(seed, netlist, band, rows, stop):
+    """Ring, divider, buffers and detector with every buffer's trim lines stepping through rows."""
+    segments = [(0.0, FIRST_SETTLE, band, CONTROL)]
+    lines = ring.stimulus(segments, True) + window_sources()
+    outputs = " ".join(f"out{phase}" for phase in range(8))
+    lines.append(f"xduty {outputs} ctrl wlo whi lo lo lo lo lo lo dec vdd 0 dutydet")
+    lines.append("xring ctrl band0 band1 band2 band3 en " + " ".join(ring.PHASES) + " tap vdd 0 ring")
+    lines.append("xdiv2 tap hi half halfb vdd 0 div2")
+    times = [row[1] for row in rows]
+    for phase in range(8):
+        for bit in range(5):
+            levels = [(row[0] >> bit) & 1 for row in rows]
+            lines += blocks._logic(f"trim{phase}_{bit}", f"trim{phase}_{bit}", times, levels)
+        trims = " ".join(f"trim{phase}_{bit}" for bit in range(5))
+        lines.append(f"xout{phase} p{phase} {trims} out{phase} vdd 0 outbuf")
+        lines.append(f"cout{phase} out{phase} 0 20f")
+    lines.append(ring.HELD)
+    # the detector's averages start at half supply, as in a running chip, so that charging them
+    # does not pull on the outputs during the staircase
+    lines.append(".ic " + " ".join(f"v(xduty.{node})={{vdd/2}}" for node in DETECTOR_NODES))
+    lines.append(".option method=trap")
+    vectors = [f"v(out{phase})" for phase in range(8)]
+    control = spice.transient(stop, TMAX, 2 * stop / TMAX + 1000, vectors, f"staircase_{seed}.txt")
+    control = control.replace("rusage all", f"print {PROBE}\nrusage all")
+    return "\n".join([header(seed, netlist, f"duty staircase, seed {seed}"), *lines, control, ".end"])
+
+
+def probe_value(log):
+    found = re.findall(r"^\s*" + re.escape(PROBE) + r"\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{PROBE} printed {len(found)} times")
+    return float(found[0])
+
+
+def staircase(folder, seed, netlist, band, rscale, cscale, vdd):
+    """Duty and mean voltage of every output at every code, as arrays [phase][code]."""
+    rows, stop = schedule(rscale, cscale)
+    log = spice.run_deck(staircase_deck(seed, netlist, band, rows, stop), folder, f"staircase_{seed}", stop)
+    wave = measure.read_table(Path(folder) / f"staircase_{seed}.txt")
+    t = wave["time"]
+    duties = np.zeros((8, duty.CODES))
+    levels = np.zeros((8, duty.CODES))
+    for phase in range(8):
+        for code, _, start, end in rows:
+            duties[phase, code], levels[phase, code] = duty.period_duty(t, wave[f"v(out{phase})"], vdd / 2, start, end)
+    rises = measure.crossings(t, wave["v(out0)"], vdd / 2, "rise")
+    frequency = measure.frequency(rises[rises > FIRST_SETTLE])
+    if not FREQUENCY_RANGE[0] <= frequency <= FREQUENCY_RANGE[1]:
+        raise measure.MeasureError(f"the ring ran at {frequency / 1e9:.3f} GHz, outside the bench's range")
+    return duties, levels, frequency, probe_value(log)
+
+
+def decision_deck(seed, netlist, queries, levels, vdd):
+    """The detector alone; one transient from the operating point for every (phase, chop, code) query."""
+    lines = ["vdd vdd 0 {vdd}"] + window_sources()
+    for phase in range(8):
+        lines += [f"vin{phase} in{phase}_source 0 dc {vdd / 2:.6f}", f"rin{phase} in{phase}_source in{phase} 1k"]
+    for bit in range(4):
+        lines += [f"vsel{bit} sel{bit}_source 0 dc 0", f"rsel{bit} sel{bit}_source sel{bit} 1k"]
+    lines += ["vchop chop_source 0 dc 0", "rchop chop_source chop 1k",
+              "vctrl ctrl_source 0 0.35", "rctrl ctrl_source ctrl 10k",
+              f"bclk clk_source 0 v={{vdd*0.5*(1+tanh((time-{DECISION_CLOCK:.4e})/{blocks.decks.EDGE / 2:.4e}))}}",
+              "rclk clk_source clk 1k", "cclk clk 0 10f"]
+    inputs = " ".join(f"in{phase}" for phase in range(8))
+    deck = [header(seed, netlist, f"duty decisions, seed {seed}"),
+            f"xduty {inputs} ctrl wlo whi sel0 sel1 sel2 sel3 chop clk dec vdd 0 dutydet", *lines,
+            ".control", "option numdgt=12"]
+    for index, (phase, chop, code) in enumerate(queries):
+        # the other outputs sit at their middle-code levels, as during the real search
+        for other in range(8):
+            volts = levels[other, code] if other == phase else levels[other, 16]
+            deck.append(f"alter vin{other} dc = {volts:.6f}")
+        for bit in range(3):
+            deck.append(f"alter vsel{bit} dc = {vdd if (phase >> bit) & 1 else 0:.4f}")
+        deck.append(f"alter vchop dc = {vdd if chop else 0:.4f}")
+        deck += [f"stop after {int(20 * DECISION_STOP / 5e-12)}", f"tran 5p {DECISION_STOP:.4g} 0 5p",
+                 "let lugsail_last = length(time) - 1",
+                 "let lugsail_end = time[lugsail_last]", 'echo "lugsail_end_time = $&lugsail_end"']
+        for node, name in (("dec", "dec"), ("xduty.xp", "xp"), ("xduty.xm", "xm")):
+            deck += [f"let {name}_{index} = v({node})[lugsail_last]", f'echo "{name}_{index} = $&{name}_{index}"']
+        deck.append("destroy all")
+    deck += [f"print {PROBE}", "rusage all", ".endc", ".end"]
+    return "\n".join(deck)
+
+
+def decide(folder, seed, netlist, queries, levels, vdd, name):
+    log = spice.run_deck(decision_deck(seed, netlist, queries, levels, vdd), folder, name)
+    ends = re.findall(r"^lugsail_end_time\s*=\s*(\S+)", log, re.M)
+    if len(ends) != len(queries) or any(float(end) < DECISION_STOP * (1 - 1e-6) for end in ends):
+        raise spice.SimulationError(f"{name}: a decision transient stopped short")
+    answers = []
+    for index in range(len(queries)):
+        value, xp, xm = (measure.printed_value(log, f"{node}_{index}") for node in ("dec", "xp", "xm"))
+        if not (min(xp, xm) < 0.3 * vdd and max(xp, xm) > 0.7 * vdd):
+            raise measure.MeasureError(f"{name}: the comparator did not resolve on query {index}")
+        if 0.1 * vdd < value < 0.9 * vdd:
+            raise measure.MeasureError(f"{name}: dec at {value:.3f} V is not a logic level on query {index}")
+        answers.append(value > vdd / 2)
+    return answers, probe_value(log)
+
+
+def decisions(folder, seed, netlist, levels, vdd):
+    probes = []
+
+    def round_of(queries):
+        answers, probe = decide(folder, seed, netlist, queries, levels, vdd, f"decisions_{seed}_{len(probes)}")
+        probes.append(probe)
+        return answers
+
+    table, _ = duty.decision_table(levels, round_of)
+    if len(set(probes)) != 1:
+        raise measure.MeasureError("the detector's offsets differ between decision runs")
+    return table, probes[0]
+
+
+def main():
+    mismatch.requested()
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in BAND:
+        raise measure.MeasureError(f"no band chosen for corner {corner!r}")
+    vdd = spice.corner_value("vdd")
+    rscale, cscale = spice.corner_value("rscale"), spice.corner_value("cscale")
+    netlist = mismatch.netlist(folder)
+    print(f"sigma_mv = {mismatch.SIGMA * 1e3:g}")
+
+    chosen, untrimmed, frequencies, offsets = [], [], [], []
+    record = []
+    for seed in mismatch.SEEDS:
+        duties, levels, frequency, probe = staircase(folder, seed, netlist, BAND[corner], rscale, cscale, vdd)
+        table, decision_probe = decisions(folder, seed, netlist, levels, vdd)
+        if decision_probe != probe:
+            raise measure.MeasureError(f"seed {seed}: the detector's offsets differ between the two runs")
+        codes = logicsim.trim(table, folder / f"trim_{seed}")
+        trimmed = [duties[phase, code] for phase, code in enumerate(codes)]
+        chosen += [(value, seed, phase, code) for phase, (value, code) in enumerate(zip(trimmed, codes))]
+        untrimmed += list(duties[:, 16])
+        frequencies.append(frequency)
+        for phase in range(8):
+            trips = [duty.trip_level(levels[phase], [table[(phase, code, chop)] for code in range(duty.CODES)])
+                     for chop in (0, 1)]
+            if None not in trips:
+                offsets.append((0.5 * (trips[0] - trips[1]), seed, phase))
+        record.append(f"seed {seed}: {frequency / 1e9:.4f} GHz, codes {codes}, duty at code "
+                      + " ".join(f"{100 * value:.3f}" for value in trimmed) + " %, range "
+                      + " ".join(f"{100 * duties[phase, 0]:.2f}..{100 * duties[phase, 31]:.2f}" for phase in range(8)))
+        print(record[-1], file=sys.stderr, flush=True)
+        np.savetxt(folder / f"duty_{seed}.txt", np.vstack([duties, levels]).T,
+                   header="code-ordered columns: duty of out0..out7, mean volts of out0..out7")
+    (folder / "duty_seeds.txt").write_text("\n".join(record) + "\n")
+
+    low, high, worst = duty.farthest([row[0] for row in chosen])
+    worst_row = min(chosen, key=lambda row: -abs(row[0] - 0.5))
+    raw_low, raw_high, raw_worst = duty.farthest(untrimmed)
+    print(f"freq_ghz = {min(frequencies) / 1e9:.4f}")
+    print(f"freq_max_ghz = {max(frequencies) / 1e9:.4f}")
+    print(f"untrimmed_pct = {100 * raw_worst:.3f}")
+    print(f"untrimmed_pct_low = {100 * raw_low:.3f}")
+    print(f"untrimmed_pct_high = {100 * raw_high:.3f}")
+    if offsets:
+        largest = max(offsets, key=lambda row: abs(row[0]))
+        print(f"offset_mv = {1e3 * abs(largest[0]):.2f}")
+        print(f"offset_seed = {largest[1]}")
+    print(f"worst_seed = {worst_row[1]}")
+    print(f"worst_phase = {worst_row[2]}")
+    print(f"worst_code = {worst_row[3]}")
+    print(f"duty_pct_low = {100 * low:.3f}")
+    print(f"duty_pct_high = {100 * high:.3f}")
+    print(f"duty_pct = {100 * worst:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, mismatch.MismatchError, RuntimeError) as error:
+        spice.print_cpu_minutes()
+        print(f"duty bench: {error}", file=sys.stderr)
+        sys.exit(1)
+    spice.print_cpu_minutes()

@@ -146,53 +146,68 @@ def staircase(folder, seed, netlist, band, rscale, cscale, vdd):
     return duties, levels, frequency, probe_value(log)
 
 
-def decision_deck(seed, netlist, queries, levels, vdd):
-    """The detector alone; one transient from the operating point for every (phase, chop, code) query."""
+def decision_deck(seed, netlist, settings, vdd, title):
+    """The detector alone; one transient from the operating point for every setting, a dict of its eight
+    input levels (inputs), select code (select, 0 to 15), chop (0 or 1) and control voltage (ctrl).
+    seed None leaves the offsets out."""
     lines = ["vdd vdd 0 {vdd}"] + window_sources()
     for phase in range(8):
         lines += [f"vin{phase} in{phase}_source 0 dc {vdd / 2:.6f}", f"rin{phase} in{phase}_source in{phase} 1k"]
     for bit in range(4):
         lines += [f"vsel{bit} sel{bit}_source 0 dc 0", f"rsel{bit} sel{bit}_source sel{bit} 1k"]
     lines += ["vchop chop_source 0 dc 0", "rchop chop_source chop 1k",
-              "vctrl ctrl_source 0 0.35", "rctrl ctrl_source ctrl 10k",
+              "vctrl ctrl_source 0 dc 0.35", "rctrl ctrl_source ctrl 10k",
               f"bclk clk_source 0 v={{vdd*0.5*(1+tanh((time-{DECISION_CLOCK:.4e})/{blocks.decks.EDGE / 2:.4e}))}}",
               "rclk clk_source clk 1k", "cclk clk 0 10f"]
     inputs = " ".join(f"in{phase}" for phase in range(8))
-    deck = [header(seed, netlist, f"duty decisions, seed {seed}"),
-            f"xduty {inputs} ctrl wlo whi sel0 sel1 sel2 sel3 chop clk dec vdd 0 dutydet", *lines,
+    environment = spice.environment()
+    top = [f"* {title}", f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"']
+    if seed is not None:
+        top = header(seed, netlist, title).splitlines()
+    deck = [*top, f"xduty {inputs} ctrl wlo whi sel0 sel1 sel2 sel3 chop clk dec vdd 0 dutydet", *lines,
             ".control", "option numdgt=12"]
-    for index, (phase, chop, code) in enumerate(queries):
-        # the other outputs sit at their middle-code levels, as during the real search
-        for other in range(8):
-            volts = levels[other, code] if other == phase else levels[other, 16]
-            deck.append(f"alter vin{other} dc = {volts:.6f}")
-        for bit in range(3):
-            deck.append(f"alter vsel{bit} dc = {vdd if (phase >> bit) & 1 else 0:.4f}")
-        deck.append(f"alter vchop dc = {vdd if chop else 0:.4f}")
+    for index, setting in enumerate(settings):
+        for phase, volts in enumerate(setting["inputs"]):
+            deck.append(f"alter vin{phase} dc = {volts:.6f}")
+        for bit in range(4):
+            deck.append(f"alter vsel{bit} dc = {vdd if (setting['select'] >> bit) & 1 else 0:.4f}")
+        deck.append(f"alter vchop dc = {vdd if setting['chop'] else 0:.4f}")
+        deck.append(f"alter vctrl dc = {setting.get('ctrl', 0.35):.6f}")
         deck += [f"stop after {int(20 * DECISION_STOP / 5e-12)}", f"tran 5p {DECISION_STOP:.4g} 0 5p",
                  "let lugsail_last = length(time) - 1",
                  "let lugsail_end = time[lugsail_last]", 'echo "lugsail_end_time = $&lugsail_end"']
         for node, name in (("dec", "dec"), ("xduty.xp", "xp"), ("xduty.xm", "xm")):
             deck += [f"let {name}_{index} = v({node})[lugsail_last]", f'echo "{name}_{index} = $&{name}_{index}"']
         deck.append("destroy all")
-    deck += [f"print {PROBE}", "rusage all", ".endc", ".end"]
+    if seed is not None:
+        deck.append(f"print {PROBE}")
+    deck += ["rusage all", ".endc", ".end"]
     return "\n".join(deck)
 
 
-def decide(folder, seed, netlist, queries, levels, vdd, name):
-    log = spice.run_deck(decision_deck(seed, netlist, queries, levels, vdd), folder, name)
+def decide_settings(folder, seed, netlist, settings, vdd, name):
+    """The comparator's decision (dec high) for every setting, and the probe offset (None without a seed)."""
+    log = spice.run_deck(decision_deck(seed, netlist, settings, vdd, name), folder, name)
     ends = re.findall(r"^lugsail_end_time\s*=\s*(\S+)", log, re.M)
-    if len(ends) != len(queries) or any(float(end) < DECISION_STOP * (1 - 1e-6) for end in ends):
+    if len(ends) != len(settings) or any(float(end) < DECISION_STOP * (1 - 1e-6) for end in ends):
         raise spice.SimulationError(f"{name}: a decision transient stopped short")
     answers = []
-    for index in range(len(queries)):
+    for index in range(len(settings)):
         value, xp, xm = (measure.printed_value(log, f"{node}_{index}") for node in ("dec", "xp", "xm"))
         if not (min(xp, xm) < 0.3 * vdd and max(xp, xm) > 0.7 * vdd):
-            raise measure.MeasureError(f"{name}: the comparator did not resolve on query {index}")
+            raise measure.MeasureError(f"{name}: the comparator did not resolve on setting {index}")
         if 0.1 * vdd < value < 0.9 * vdd:
-            raise measure.MeasureError(f"{name}: dec at {value:.3f} V is not a logic level on query {index}")
+            raise measure.MeasureError(f"{name}: dec at {value:.3f} V is not a logic level on setting {index}")
         answers.append(value > vdd / 2)
-    return answers, probe_value(log)
+    return answers, (probe_value(log) if seed is not None else None)
+
+
+def decide(folder, seed, netlist, queries, levels, vdd, name):
+    """Decisions for (phase, chop, code) queries, each output's input held at its mean voltage at that
+    code while the other outputs sit at their middle-code levels, as during the real search."""
+    settings = [{"inputs": [levels[other, code] if other == phase else levels[other, 16] for other in range(8)],
+                 "select": phase, "chop": chop} for phase, chop, code in queries]
+    return decide_settings(folder, seed, netlist, settings, vdd, name)
 
 
 def decisions(folder, seed, netlist, levels, vdd):

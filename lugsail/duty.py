@@ -23,7 +23,7 @@ def changed_bit(before, after):
 def period_duty(t, v, level, start, stop):
     """Duty and mean voltage over the whole periods (rise to rise) that lie in [start, stop).
 
-    Each period must hold exactly one falling crossing. The mean voltage is what an RC average of
+    Each period must hold exactly one falling crossing, and the periods must agree within 5 %. The mean voltage is what an RC average of
     the output settles to, so it is what the detector compares against half supply."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -36,6 +36,9 @@ def period_duty(t, v, level, start, stop):
     rises = rises[(rises >= start) & (rises < stop)]
     if rises.size < 2:
         raise MeasureError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    periods = np.diff(rises)
+    if np.ptp(periods) > 0.05 * np.mean(periods):
+        raise MeasureError(f"the periods from {start:.4g} s are not steady, a runt or a missed edge")
     shares = []
     for first, second in zip(rises, rises[1:]):
         inside = falls[(falls > first) & (falls < second)]
@@ -87,7 +90,7 @@ class TripSearch:
     def record(self, index, decision):
         if index != self.query():
             raise MeasureError(f"level {index} was not the one asked for")
-        if decision not in (True, False):
+        if not isinstance(decision, (bool, np.bool_)):
             raise MeasureError("a decision must be true or false")
         self.asked[index] = decision
         position = (self.low + self.high) // 2
@@ -148,3 +151,13 @@ def trip_level(levels, decisions):
     if low.max() > high.min():
         raise MeasureError("the decisions do not rise with the level")
     return 0.5 * (float(low.max()) + float(high.min()))
+
+
+def code_steps(duties):
+    """Largest duty change between neighbouring codes, and the count of steps that go against the
+    trim's sense (a higher code must lower the duty)."""
+    values = np.asarray(duties, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"a trim curve needs {CODES} finite duties")
+    steps = np.diff(values)
+    return float(np.max(np.abs(steps))), int(np.count_nonzero(steps > 0))

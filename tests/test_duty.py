@@ -1,0 +1,156 @@
+import numpy as np
+import pytest
+
+from lugsail import duty
+from lugsail.measure import MeasureError
+
+PERIOD = 250e-12
+VDD = 0.7
+
+
+def square(share, periods=4, delay=30e-12, edge=10e-12, step=0.5e-12):
+    """Trapezoid clock with linear edges, high for share of each period at half swing."""
+    t = np.arange(0.0, periods * PERIOD, step)
+    phase = np.mod(t - delay, PERIOD)
+    high = share * PERIOD
+    rising = np.clip((phase + edge / 2) / edge, 0, 1)
+    falling = np.clip((high + edge / 2 - phase) / edge, 0, 1)
+    v = VDD * np.minimum(rising, falling)
+    v[phase > PERIOD - edge / 2] = VDD * np.clip((phase[phase > PERIOD - edge / 2] - PERIOD + edge / 2) / edge, 0, 1)
+    return t, v
+
+
+def test_known_duty_and_mean():
+    t, v = square(0.47)
+    share, mean = duty.period_duty(t, v, VDD / 2, 0.0, t[-1])
+    assert share == pytest.approx(0.47, abs=2e-4)
+    assert mean == pytest.approx(0.47 * VDD, abs=1e-3)
+
+
+def test_inverted_clock_reads_the_other_share():
+    t, v = square(0.47)
+    share, mean = duty.period_duty(t, VDD - v, VDD / 2, 0.0, t[-1])
+    assert share == pytest.approx(0.53, abs=2e-4)
+    assert mean == pytest.approx(0.53 * VDD, abs=1e-3)
+
+
+def test_window_holds_whole_periods_only():
+    t, v = square(0.55, periods=6)
+    share, _ = duty.period_duty(t, v, VDD / 2, 2 * PERIOD, 4.2 * PERIOD)
+    assert share == pytest.approx(0.55, abs=2e-4)
+    with pytest.raises(MeasureError):
+        duty.period_duty(t, v, VDD / 2, 2 * PERIOD, 2.9 * PERIOD)
+
+
+def test_garbled_waves_fail():
+    t, v = square(0.5)
+    with pytest.raises(MeasureError):
+        duty.period_duty(t, np.full_like(v, VDD), VDD / 2, 0.0, t[-1])
+    broken = v.copy()
+    broken[len(v) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        duty.period_duty(t, broken, VDD / 2, 0.0, t[-1])
+    glitch = v.copy()
+    inside = np.nonzero((t > PERIOD + 90e-12) & (t < PERIOD + 92e-12))[0]
+    glitch[inside] = 0.0
+    with pytest.raises(MeasureError):
+        duty.period_duty(t, glitch, VDD / 2, 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        duty.period_duty(t, v, VDD / 2, PERIOD, PERIOD)
+
+
+def test_farthest_in_both_orders():
+    assert duty.farthest([0.49, 0.515, 0.5]) == (0.49, 0.515, 0.515)
+    assert duty.farthest([0.515, 0.5, 0.49]) == (0.49, 0.515, 0.515)
+    assert duty.farthest([0.485, 0.51]) == (0.485, 0.51, 0.485)
+    assert duty.farthest([0.51, 0.485]) == (0.485, 0.51, 0.485)
+    with pytest.raises(MeasureError):
+        duty.farthest([])
+    with pytest.raises(MeasureError):
+        duty.farthest([0.5, np.nan])
+
+
+def test_gray_order_visits_every_code_one_bit_at_a_time():
+    codes = duty.gray_order()
+    assert sorted(codes) == list(range(32))
+    bits = [duty.changed_bit(a, b) for a, b in zip(codes, codes[1:])]
+    assert bits.count(4) == 1 and bits.count(0) == 16
+    with pytest.raises(MeasureError):
+        duty.changed_bit(3, 0)
+    with pytest.raises(MeasureError):
+        duty.changed_bit(5, 5)
+
+
+def levels_falling_with_code(offset=0.0):
+    """Mean volts of eight outputs that fall 3 mV a code, each crossing half supply at its own code."""
+    return np.array([[0.35 + 0.003 * (10 + phase - code) for code in range(32)] for phase in range(8)]) + offset
+
+
+def threshold_comparator(levels, thresholds, calls):
+    def decide(queries):
+        calls.append(len(queries))
+        return [bool(levels[phase, code] > thresholds[chop]) for phase, chop, code in queries]
+    return decide
+
+
+def test_decision_table_matches_a_known_threshold():
+    levels = levels_falling_with_code()
+    calls = []
+    table, rounds = duty.decision_table(levels, threshold_comparator(levels, (0.3515, 0.3485), calls))
+    assert rounds <= 6 and sum(calls) <= 16 * 6
+    for phase in range(8):
+        for code in range(32):
+            assert table[(phase, code, 0)] == (levels[phase, code] > 0.3515)
+            assert table[(phase, code, 1)] == (levels[phase, code] > 0.3485)
+    # higher codes lower the duty, so the decision turns low as the code rises
+    assert table[(0, 0, 0)] and not table[(0, 31, 0)]
+    trip0 = duty.trip_level(levels[2], [table[(2, code, 0)] for code in range(32)])
+    trip1 = duty.trip_level(levels[2], [table[(2, code, 1)] for code in range(32)])
+    assert 0.5 * (trip0 - trip1) == pytest.approx(0.0015, abs=0.0016)
+    assert trip0 > trip1
+
+
+def test_decision_table_when_every_level_decides_alike():
+    levels = levels_falling_with_code()
+    table, _ = duty.decision_table(levels, threshold_comparator(levels, (0.0, 1.0), []))
+    assert all(table[(phase, code, 0)] for phase in range(8) for code in range(32))
+    assert not any(table[(phase, code, 1)] for phase in range(8) for code in range(32))
+    assert duty.trip_level(levels[0], [True] * 32) is None
+
+
+def test_decision_table_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        duty.decision_table(np.zeros((8, 31)), lambda queries: [True] * len(queries))
+    levels = levels_falling_with_code()
+    levels[3, 5] = np.nan
+    with pytest.raises(MeasureError):
+        duty.decision_table(levels, lambda queries: [True] * len(queries))
+    with pytest.raises(MeasureError):
+        duty.decision_table(levels_falling_with_code(), lambda queries: [True] * (len(queries) - 1))
+    with pytest.raises(MeasureError):
+        duty.decision_table(levels_falling_with_code(), lambda queries: [1] * len(queries))
+
+
+def test_search_refuses_a_decision_that_does_not_rise_with_level():
+    search = duty.TripSearch([0.1, 0.2, 0.3, 0.4])
+    search.record(search.query(), False)
+    with pytest.raises(MeasureError):
+        search.record(0, True)
+    with pytest.raises(MeasureError):
+        duty.trip_level([0.1, 0.2, 0.3], [True, False, True])
+
+
+def test_code_steps_find_the_largest_step_and_reversals():
+    curve = 0.57 - 0.0045 * np.arange(32)
+    curve[16:] -= 0.003
+    step, reversals = duty.code_steps(curve)
+    assert step == pytest.approx(0.0075, abs=1e-9) and reversals == 0
+    step, reversals = duty.code_steps(curve[::-1])
+    assert step == pytest.approx(0.0075, abs=1e-9) and reversals == 31
+    bumped = 0.57 - 0.0045 * np.arange(32)
+    bumped[8] += 0.006
+    assert duty.code_steps(bumped) == (pytest.approx(0.0105, abs=1e-9), 1)
+    with pytest.raises(MeasureError):
+        duty.code_steps(curve[:31])
+    with pytest.raises(MeasureError):
+        duty.code_steps(np.where(np.arange(32) == 3, np.nan, curve))

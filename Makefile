@@ -95,3 +95,11 @@ div678-plain: $(VENV)/ready
 	ln -s $(CURDIR)/$(VENV) build/div678-plain/$(VENV)
 	cd build/div678-plain && signoff sim $(CONFIG) div678 --corner $(CORNER) | tee $(CURDIR)/doc/runs/div678-plain-$(CORNER).txt || true
 	grep -Eq '^row div678_starts, (missed|not measured)' doc/runs/div678-plain-$(CORNER).txt
+
+# whole transient duty trim at tt, seed 1, the logic in d_cosim (about 13.6 us simulated, a long run)
+.PHONY: duty-trim
+duty-trim: $(VENV)/ready
+	{ echo "$$ signoff sim benches/dutytrim.toml trim --corner tt" && date -u && \
+	  signoff sim benches/dutytrim.toml trim --corner tt && \
+	  echo "printed by benches/dutytrim.py:" && cat build/signoff/dutytrim.sim.trim/spec/trim/tt/command.log; } \
+	  | tee doc/runs/duty-trim-tt.txt

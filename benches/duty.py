@@ -48,6 +48,7 @@ SETTLE_TAUS = 6.5
 WINDOW_LO, WINDOW_HI = 0.25, 0.45
 DECISION_CLOCK = 0.15e-9
 DECISION_STOP = 0.4e-9
+DECISION_STEPS = (5e-12, 2e-12)
 PROBE = "@n.xduty.nip0[delvtrand]"
 DETECTOR_NODES = [f"avg{phase}" for phase in range(8)] + ["ref", "plus", "minus", "plusin", "minusin", "phase"]
 
@@ -146,7 +147,7 @@ def staircase(folder, seed, netlist, band, rscale, cscale, vdd):
     return duties, levels, frequency, probe_value(log)
 
 
-def decision_deck(seed, netlist, settings, vdd, title):
+def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12):
     """The detector alone; one transient from the operating point for every setting, a dict of its eight
     input levels (inputs), select code (select, 0 to 15), chop (0 or 1) and control voltage (ctrl).
     seed None leaves the offsets out."""
@@ -173,7 +174,7 @@ def decision_deck(seed, netlist, settings, vdd, title):
             deck.append(f"alter vsel{bit} dc = {vdd if (setting['select'] >> bit) & 1 else 0:.4f}")
         deck.append(f"alter vchop dc = {vdd if setting['chop'] else 0:.4f}")
         deck.append(f"alter vctrl dc = {setting.get('ctrl', 0.35):.6f}")
-        deck += [f"stop after {int(20 * DECISION_STOP / 5e-12)}", f"tran 5p {DECISION_STOP:.4g} 0 5p",
+        deck += [f"stop after {int(20 * DECISION_STOP / tmax)}", f"tran {tmax:.3g} {DECISION_STOP:.4g} 0 {tmax:.3g}",
                  "let lugsail_last = length(time) - 1",
                  "let lugsail_end = time[lugsail_last]", 'echo "lugsail_end_time = $&lugsail_end"']
         for node, name in (("dec", "dec"), ("xduty.xp", "xp"), ("xduty.xm", "xm")):
@@ -186,8 +187,17 @@ def decision_deck(seed, netlist, settings, vdd, title):
 
 
 def decide_settings(folder, seed, netlist, settings, vdd, name):
-    """The comparator's decision (dec high) for every setting, and the probe offset (None without a seed)."""
-    log = spice.run_deck(decision_deck(seed, netlist, settings, vdd, name), folder, name)
+    """The comparator's decision (dec high) for every setting, and the probe offset (None without a seed).
+
+    A round whose run stops with a step too small in a latch's regeneration is run again with a
+    2 ps largest step; 5 ps served in most rounds and stopped one at tt (seed 1, phase 1, chop 1)."""
+    for tmax in DECISION_STEPS:
+        try:
+            log = spice.run_deck(decision_deck(seed, netlist, settings, vdd, name, tmax), folder, name)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or tmax == DECISION_STEPS[-1]:
+                raise
     ends = re.findall(r"^lugsail_end_time\s*=\s*(\S+)", log, re.M)
     if len(ends) != len(settings) or any(float(end) < DECISION_STOP * (1 - 1e-6) for end in ends):
         raise spice.SimulationError(f"{name}: a decision transient stopped short")

@@ -95,10 +95,16 @@ def window_sources():
             "vwindowhi whi_source 0 {:g}".format(WINDOW_HI), "rwindowhi whi_source whi 10k"]
 
 
-def staircase_deck(seed, netlist, band, rows, stop):
+def ring_lines(segments):
+    """The ring bench's stimulus, with 10 fF of wire on the enable and band lines in place of 1 fF,
+    which a 3 ps step cannot follow behind 1 kOhm (the run stopped with a step too small on en)."""
+    return [re.sub(r" 1f$", " 10f", line) for line in ring.stimulus(segments, True)]
+
+
+def staircase_deck(seed, netlist, band, rows, stop, tmax=TMAX):
     """Ring, divider, buffers and detector with every buffer's trim lines stepping through rows."""
     segments = [(0.0, FIRST_SETTLE, band, CONTROL)]
-    lines = ring.stimulus(segments, True) + window_sources()
+    lines = ring_lines(segments) + window_sources()
     outputs = " ".join(f"out{phase}" for phase in range(8))
     lines.append(f"xduty {outputs} ctrl wlo whi lo lo lo lo lo lo dec vdd 0 dutydet")
     lines.append("xring ctrl band0 band1 band2 band3 en " + " ".join(ring.PHASES) + " tap vdd 0 ring")
@@ -117,7 +123,7 @@ def staircase_deck(seed, netlist, band, rows, stop):
     lines.append(".ic " + " ".join(f"v(xduty.{node})={{vdd/2}}" for node in DETECTOR_NODES))
     lines.append(".option method=trap")
     vectors = [f"v(out{phase})" for phase in range(8)]
-    control = spice.transient(stop, TMAX, 2 * stop / TMAX + 1000, vectors, f"staircase_{seed}.txt")
+    control = spice.transient(stop, tmax, 2 * stop / tmax + 1000, vectors, f"staircase_{seed}.txt")
     control = control.replace("rusage all", f"print {PROBE}\nrusage all")
     return "\n".join([header(seed, netlist, f"duty staircase, seed {seed}"), *lines, control, ".end"])
 
@@ -132,7 +138,13 @@ def probe_value(log):
 def staircase(folder, seed, netlist, band, rscale, cscale, vdd):
     """Duty and mean voltage of every output at every code, as arrays [phase][code]."""
     rows, stop = schedule(rscale, cscale)
-    log = spice.run_deck(staircase_deck(seed, netlist, band, rows, stop), folder, f"staircase_{seed}", stop)
+    for tmax in (TMAX, 2e-12):
+        try:
+            log = spice.run_deck(staircase_deck(seed, netlist, band, rows, stop, tmax), folder, f"staircase_{seed}", stop)
+            break
+        except spice.SimulationError:
+            if tmax != TMAX or "Timestep too small" not in (Path(folder) / f"staircase_{seed}.log").read_text():
+                raise
     wave = measure.read_table(Path(folder) / f"staircase_{seed}.txt")
     t = wave["time"]
     duties = np.zeros((8, duty.CODES))
@@ -195,8 +207,8 @@ def decide_settings(folder, seed, netlist, settings, vdd, name):
         try:
             log = spice.run_deck(decision_deck(seed, netlist, settings, vdd, name, tmax), folder, name)
             break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or tmax == DECISION_STEPS[-1]:
+        except spice.SimulationError:
+            if tmax == DECISION_STEPS[-1] or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
                 raise
     ends = re.findall(r"^lugsail_end_time\s*=\s*(\S+)", log, re.M)
     if len(ends) != len(settings) or any(float(end) < DECISION_STOP * (1 - 1e-6) for end in ends):

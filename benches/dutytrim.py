@@ -45,10 +45,14 @@ ring = dutybench.ring
 
 
 def compile_logic(folder):
-    """The logic as a shared library for d_cosim, built by the vlnggen script that ngspice ships."""
-    result = subprocess.run(["ngspice", "vlnggen", *map(str, SOURCES)], cwd=folder, capture_output=True, text=True)
+    """The logic as a shared library for d_cosim, built by the vlnggen script that ngspice ships.
+
+    vlnggen names the library after the first source ending in .v, and these end in .sv, so it
+    takes its default name."""
+    result = subprocess.run(["ngspice", "vlnggen", "--top-module", "duty_trim_cosim", *map(str, SOURCES)],
+                            cwd=folder, capture_output=True, text=True)
     (Path(folder) / "vlnggen.log").write_text(result.stdout + result.stderr)
-    library = Path(folder) / "duty_trim_cosim.so"
+    library = Path(folder) / "verilated.so"
     if result.returncode != 0 or not library.is_file():
         raise spice.SimulationError(f"vlnggen did not build {library.name}, see {folder}/vlnggen.log")
     return library
@@ -57,7 +61,7 @@ def compile_logic(folder):
 def deck(netlist, library, band, stop, vdd):
     start_measure = stop - MEASURE
     segments = [(0.0, dutybench.FIRST_SETTLE, band, dutybench.CONTROL)]
-    lines = ring.stimulus(segments, True) + dutybench.window_sources()
+    lines = dutybench.ring_lines(segments) + dutybench.window_sources()
     outputs = " ".join(f"out{phase}" for phase in range(8))
     lines.append(f"xduty {outputs} ctrl wlo whi sel0 sel1 sel2 sel3 chop dclk dec vdd 0 dutydet")
     lines.append("xring ctrl band0 band1 band2 band3 en " + " ".join(ring.PHASES) + " tap vdd 0 ring")

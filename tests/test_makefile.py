@@ -54,3 +54,7 @@ def test_blocks_hands_mismatch_to_the_bench(project):
     assert "MISMATCH=0" in done.stdout
     assert make(project, "blocks", "ring bench: MISMATCH=1: the ring bench has no mismatch case yet", 1,
                 "MISMATCH=1").returncode != 0
+
+
+def test_a_failed_trim_run_fails_its_target(project):
+    assert make(project, "duty-trim", "trim tt: seed=1", 1).returncode != 0

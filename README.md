@@ -41,7 +41,7 @@ Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21
 | model_agreement (`loop.agreement_pct`) | 6.14 | | | 20 % at most | loop | schematic against model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
 
-At tt the relock case needs a band step. The oscillator there falls 1304 ppm per C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.20 us after standby with the band stepped to 11 (`relock_stepped_us`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The phases, duty and flow benches and the spur are not built yet.
+At tt the relock case needs a band step. The oscillator there falls 1304 ppm per C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.20 us after standby with the band stepped to 11 (`relock_stepped_us`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The phases and flow benches and the spur are not built yet. The duty bench and the benches of its two blocks ran outside CI (below).
 
 In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step.
 
@@ -78,7 +78,8 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | Target | Runs |
 |---|---|
 | `make loop-split CORNER=tt` | the loop bench as CI runs it: settling run and short transistor run |
-| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` asks for the mismatch case, which every bench refuses until it has one |
+| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `div678`, `pump`, `model`, `loop`, `outbuf`, `dutydet`, `duty`); `MISMATCH=1` asks for the mismatch case (20 fixed seeds), which `outbuf` and `dutydet` have, `duty` always runs and the others refuse |
+| `make duty-trim` | the whole transient duty trim at tt, seed 1, with the trim logic in ngspice's d_cosim (about 13.6 us simulated, a run of many CPU hours) |
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |

@@ -49,7 +49,7 @@ def compile_logic(folder):
 
     vlnggen names the library after the first source ending in .v, and these end in .sv, so it
     takes its default name."""
-    result = subprocess.run(["ngspice", "vlnggen", "--top-module", "duty_trim_cosim", *map(str, SOURCES)],
+    result = subprocess.run(["ngspice", "vlnggen", *map(str, SOURCES)],
                             cwd=folder, capture_output=True, text=True)
     (Path(folder) / "vlnggen.log").write_text(result.stdout + result.stderr)
     library = Path(folder) / "verilated.so"

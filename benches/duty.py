@@ -37,9 +37,9 @@ BENCHES = Path(__file__).resolve().parent
 BAND = {"tt": 11, "ss": 15, "ff": 7}
 CONTROL = 0.35
 FREQUENCY_RANGE = (3.85e9, 4.5e9)
-# two periods at the lowest frequency, so every output has one whole period in its window
 TMAX = 3e-12
 FIRST_SETTLE = 0.6e-9
+# two periods at the lowest frequency, so every output has one whole period in its window
 WINDOW = 0.52e-9
 GATE_RESISTANCE = 10e3
 GATE_UNIT = 1.25e-15

@@ -20,4 +20,4 @@ Both misses come from the two branches of the bank using different device types,
 
 ## Fix
 
-Not applied. A change to the buffer would also change the duty bench's staircase, whose one run at tt took most of the time available, so the buffer is left as it is and both rows stay pending with these figures.
+Not applied. A change to the buffer changes every figure of the duty bench, which was run at tt on this buffer, so the buffer is left as it is and both rows stay pending with these figures.

@@ -59,6 +59,25 @@ The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitt
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
 
+### Duty trim and its blocks
+
+These benches ran with `signoff sim` outside CI on 2026-12-21 (schematic, records in `doc/runs/`). The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one chip. For each seed a transistor run of the ring at about 4.1 GHz, its divide-by-2, the eight buffers into 20 fF and the detector steps every buffer through all 32 codes and reads each output's duty from its edges and its mean voltage. The detector alone on transistors, held at those mean voltages from its settled operating point, then decides in both chop states, and the logic's own search (`rtl/duty_trim.sv`, `rtl/duty_compare.sv`) picks the codes from its decisions in Icarus. The duty printed is the staircase's duty at the chosen codes.
+
+| Row | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| duty_cycle (`duty.duty_pct`, farthest from 50 %) | 51.060 | not run | not run | 48 to 52 % | duty |
+| duty_low, duty_high (`duty.duty_pct_low`, `duty.duty_pct_high`) | 49.291, 51.060 | not run | not run | 48 % at least, 52 % at most | duty |
+| outbuf_step (`outbuf.step_pct`) | 0.513 (0.536 with mismatch) | 0.726 | 0.339 | 0.6 % at most | outbuf |
+| outbuf_top (`outbuf.top_pct`, code 0) | 57.78 (56.69) | 53.60 | 56.09 | 52.6 % at least | outbuf |
+| outbuf_bottom (`outbuf.bottom_pct`, code 31) | 45.19 (45.57) | 40.28 | 47.80 | 47.4 % at most | outbuf |
+| dutydet_ripple (`dutydet.ripple_mv`) | 0.014 (0.014) | 0.008 | 0.043 | 1 mV at most | dutydet |
+| dutydet_decisions (`dutydet.wrong_decisions`) | 0 (0) | 0 | 0 | 0 | dutydet |
+| dutydet_window (`dutydet.window_wrong`) | 0 (2) | 0 | 0 | 0 | dutydet |
+| dutydet_offset (`dutydet.offset_mv`) | 2.75 (13.13) | 0.63 | 1.63 | 18 mV at most | dutydet |
+| dutydet_residual (`dutydet.residual_mv`) | 0.13 (4.63) | 1.50 | 0.25 | 3.5 mV at most | dutydet |
+
+Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The buffer's step at ss and its lowest duty at ff miss (`doc/failures/outbuf-trim-corners.md`), and the detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty figures at tt come from seeds 1 to 17, after which the run was stopped. Untrimmed (code 16) the outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in the decisions was about 13 mV (seed 2), read from the trip codes to one code (about 3 mV). The trimmed duty sits about 0.4 % above the detector's own zero, because the detector trims the mean voltage and the buffer's rising and falling edges differ. ss and ff have not run. The CPU minutes a corner were 0.2 for the outbuf bench (4.3 with mismatch), 0.6 to 1.2 for the dutydet bench (2.8 with mismatch), and about 5 a seed for the duty bench (4.3 for the staircase, 0.6 for the decisions).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Verilator 5, Icarus Verilog 13, the ASAP7 kit under `$PDK_ROOT` and Python 3.11 or newer. `signoff run signoff/lugsail.toml` runs every bench at the locked corners and judges each figure against the locked limits in `signoff/lugsail.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.

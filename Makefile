@@ -159,3 +159,17 @@ restart: $(VENV)/ready
 	{ echo "$$ signoff sim benches/restart.toml restart --corner $(CORNER)"; \
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  signoff sim benches/restart.toml restart --corner $(CORNER); } | tee doc/runs/restart-$(CORNER).txt
+# whole transient duty trim at tt, seed 1, the logic in d_cosim (about 13.6 us simulated, a long run)
+.PHONY: duty-trim
+duty-trim: $(VENV)/ready
+	{ echo "$$ signoff sim benches/dutytrim.toml trim --corner tt" && date -u && \
+	  signoff sim benches/dutytrim.toml trim --corner tt && \
+	  echo "printed by benches/dutytrim.py:" && cat build/signoff/dutytrim.sim.trim/spec/trim/tt/command.log; } \
+	  | tee doc/runs/duty-trim-tt.txt
+
+# the duty bench at one corner, outside CI because of its cost
+.PHONY: duty
+duty: $(VENV)/ready
+	{ echo "$$ signoff sim benches/duty.toml duty --corner $(CORNER)"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim benches/duty.toml duty --corner $(CORNER); } | tee doc/runs/duty-$(CORNER).txt

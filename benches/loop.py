@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import blocks, decks, loopmodel, measure, netlist, spice  # noqa: E402
+from lugsail import blocks, decks, logicsim, loopmodel, measure, netlist, spice  # noqa: E402
 from lugsail.decks import REFERENCE_PERIOD  # noqa: E402
 
 TARGET = 4.0e9
@@ -17,6 +17,9 @@ SHIFT = 100e-12
 LEAD = 50e-12
 TUNING_VOLTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 SEGMENT = 1.2e-9
+# each band of the search is measured from 0.6 ns, once the released ring has settled, to 1.6 ns
+PRESET_SETTLED = 0.6e-9
+PRESET_STOP = 1.6e-9
 RING_STEP = 2e-12
 SETTLING_CYCLES = 100
 SHORT_CYCLES = 10
@@ -52,7 +55,47 @@ def detector_idle(prefix):
 STANDIN = decks.ROOT / "benches" / "standin" / "vcodiv.sp"
 
 
-def tuning_curve(folder, vdd):
+def preset_frequency(folder, vdd, band, pump_ic, vmid):
+    """Ring frequency of band on transistors with the preset switch holding ctrl at vmid, as in the band search."""
+    body = "\n".join([
+        decks.include_core(),
+        f"vdd vdd 0 {vdd}",
+        RELEASE,
+        START,
+        HELD,
+        pump_ic,
+        f".ic v(ctrl)={vmid:.5f} v(xcore.held)={vmid:.5f} v(xcore.xlpf.series)={vmid:.5f}",
+        decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", "preset": "hi", **RELEASED}),
+    ])
+    wave = spice.run_transient(body, folder, f"preset_band{band}", PRESET_STOP, RING_STEP, 400000,
+                               ["v(xcore.p0)", "v(ctrl)"])
+    rises = measure.crossings(wave["time"], wave["v(xcore.p0)"], vdd / 2, "rise")
+    return measure.frequency(rises[rises > PRESET_SETTLED])
+
+
+def preset_band(folder, vdd):
+    """Band that the logic's band search picks from the ring's frequencies at the preset voltage.
+
+    The search runs in Icarus on counts taken from transistor runs, and each band it visits is measured
+    only when it first asks for it."""
+    pump_ic, _, vmid = pump_state(folder, vdd, 0.35)
+    pump_ic, _, _ = pump_state(folder, vdd, vmid)
+    print(f"preset_v = {vmid:.4f}")
+    counts = {}
+    for _ in range(17):
+        try:
+            band = logicsim.band_search(counts, Path(folder) / "band_search")
+        except logicsim.MissingCount as missing:
+            frequency = preset_frequency(folder, vdd, missing.band, pump_ic, vmid)
+            counts[missing.band] = logicsim.window_count(frequency, N)
+            print(f"preset_ghz_band{missing.band:02d} = {frequency / 1e9:.4f}")
+            print(f"preset_count_band{missing.band:02d} = {counts[missing.band]}")
+            continue
+        return band
+    raise measure.MeasureError("the band search asked for more bands than there are")
+
+
+def tuning_curve(folder, vdd, band):
     """Transistor ring with its real loads at the preset band, ctrl stepped through the window."""
     stop = len(TUNING_VOLTS) * SEGMENT
     body = "\n".join([
@@ -63,8 +106,8 @@ def tuning_curve(folder, vdd):
         RELEASE,
         START,
         HELD,
-        decks.core(nets={"ctrl": "ctrl", "pump_en": "lo", "ref": "lo", "dclk": "lo", "rstb": "lo",
-                         "ring_en": "release", "div_en": "release"}),
+        decks.core(band=band, nets={"ctrl": "ctrl", "pump_en": "lo", "ref": "lo", "dclk": "lo", "rstb": "lo",
+                                    "ring_en": "release", "div_en": "release"}),
     ])
     wave = spice.run_transient(body, folder, "tuning", stop, RING_STEP, 400000, ["v(xcore.p0)"])
     rises = measure.crossings(wave["time"], wave["v(xcore.p0)"], vdd / 2, "rise")
@@ -128,18 +171,19 @@ def pump_state(folder, vdd, v_start):
             continue
         if name.startswith(("xbias.", "xcp.")) or name in ("ibias", "vmid", "vlo", "vhi"):
             values[name] = float(value)
-    if "ibias" not in values or not any(name.startswith("xcp.") for name in values):
+    if "ibias" not in values or "vmid" not in values or not any(name.startswith("xcp.") for name in values):
         raise spice.SimulationError("the pump operating point printed no pump nodes")
-    return ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items())), values["ibias"]
+    ic = ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items()))
+    return ic, values["ibias"], values["vmid"]
 
 
-def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=False):
+def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_run=False):
     """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
     and the reference leading the feedback by lead.
 
     With free_run the same start is also run with the pump disabled, side by side with the loop, and the
     call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run."""
-    pump_ic, ibias = pump_state(folder, vdd, v_start)
+    pump_ic, ibias, _ = pump_state(folder, vdd, v_start)
     start = "\n".join([
         decks.include_core(),
         f"vdd vdd 0 {vdd}",
@@ -152,7 +196,7 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=Fals
     ])
     released = RELEASED
     free = spice.run_transient(
-        start + "\n" + decks.core(nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **released}),
+        start + "\n" + decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **released}),
         folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(xcore.ibias)", "v(ctrl)"])
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
@@ -164,7 +208,8 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=Fals
         raise measure.MeasureError("the first feedback edge comes later than one reference period")
     name = "whole" if cycles > SHORT_CYCLES else "short"
     vectors = ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "v(xcore.held)", "v(xcore.ibias)", "i(vdd)"]
-    runs = [{"body": "\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": pump, **released})]),
+    loop_core = decks.core(band=band, nets={"dclk": "ref", "pump_en": pump, **released})
+    runs = [{"body": "\n".join([start, decks.reference(first - lead), loop_core]),
              "folder": folder, "name": name, "tstop": stop, "tmax": RING_STEP, "steps": 4000 * cycles, "vectors": vectors}]
     if not free_run:
         return spice.run_transient(**runs[0]), ibias
@@ -172,7 +217,8 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=Fals
         wave = spice.run_transient(**runs[0])
         return wave, ibias, wave
     runs.append(dict(runs[0], name=name + "_free",
-                     body="\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": "lo", **released})])))
+                     body="\n".join([start, decks.reference(first - lead),
+                                      decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **released})])))
     wave, free = spice.run_transients(runs)
     return wave, ibias, free
 
@@ -253,8 +299,8 @@ def cpu_slice(folder, vdd):
     print(f"slice_mean_step_ps = {stop / steps * 1e12:.3f}")
 
 
-def whole(folder, vdd, v4):
-    wave, ibias = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT)
+def whole(folder, vdd, v4, band):
+    wave, ibias = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT, band)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
@@ -336,14 +382,16 @@ def main():
         cpu_slice(folder, vdd)
         return
 
-    volts, frequencies = tuning_curve(folder, vdd)
+    band = preset_band(folder, vdd)
+    print(f"preset_band = {band}")
+    volts, frequencies = tuning_curve(folder, vdd, band)
     for volt, frequency in zip(volts, frequencies):
         print(f"tuning_run_ghz_0v{round(volt * 100):02d} = {frequency / 1e9:.4f}")
     f0, k1, k2, v4 = measure.tuning_fit(volts, frequencies, TARGET)
     print(f"tuning_ghz_at_0v35 = {f0 / 1e9:.4f}")
     print(f"ctrl_4ghz_v = {v4:.4f}")
     if arguments.whole:
-        whole(folder, vdd, v4)
+        whole(folder, vdd, v4, band)
         return
 
     wave = settling_run(folder, vdd, f0, k1, k2, v4)
@@ -364,7 +412,7 @@ def main():
         return
 
     pump = "lo" if arguments.pump_off else "hi"
-    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, pump, free_run=True)
+    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, band, pump, free_run=True)
     capacitance = FILTER_CAPACITANCE * spice.corner_value("cscale")
     figures, right = short_decision(short, free, ibias, vdd, capacitance)
     for name, value in figures.items():

@@ -11,6 +11,7 @@ MODEL = [ROOT / "model" / name for name in
 BENCH = ROOT / "tb" / "logic_tb.sv"
 RESET_BENCH = ROOT / "tb" / "reset_tb.sv"
 TRIM_BENCH = ROOT / "tb" / "trim_tb.sv"
+BAND_BENCH = ROOT / "tb" / "band_tb.sv"
 
 # the model's delays are computed at run time, so Verilator cannot prove them non-zero
 VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
@@ -21,6 +22,8 @@ RELOCK = re.compile(r"^relock_s = (\S+)$", re.MULTILINE)
 CODE = re.compile(r"^code_([0-7]) = (\d+)$", re.MULTILINE)
 FAILED = re.compile(r"^check failed at cycle \d+: (.*)$", re.MULTILINE)
 BAND_MOVED = re.compile(r"^band (\d+) after standby, expected (\d+)$")
+CHOSEN = re.compile(r"^band = (\d+)$", re.MULTILINE)
+UNCOUNTED = re.compile(r"^no count for band (\d+)$", re.MULTILINE)
 
 
 class BandStepped(RuntimeError):
@@ -31,6 +34,14 @@ class BandStepped(RuntimeError):
         self.seconds = seconds
         self.before = before
         self.after = after
+
+
+class MissingCount(RuntimeError):
+    """The search asked for the count of a band that was not given."""
+
+    def __init__(self, band):
+        super().__init__(f"no count for band {band}")
+        self.band = band
 
 
 def rtl():
@@ -146,3 +157,46 @@ def trim(decisions, folder):
     if result.returncode != 0 or sorted(codes) != list(range(8)):
         raise RuntimeError(f"trim run failed, see {folder / 'trim.log'}")
     return [codes[phase] for phase in range(8)]
+
+
+def window_count(frequency, n, cycles=256, reference_period=4e-9):
+    """Feedback edges that a window of cycles reference periods holds for a ring at frequency divided by n,
+    to the nearest whole edge; the counter reads the whole number just below or above, by phase."""
+    if not isinstance(n, int) or n <= 0:
+        raise RuntimeError(f"divide ratio {n!r} is not a positive whole number")
+    frequency = float(frequency)
+    if not frequency > 0 or frequency == float("inf"):
+        raise RuntimeError(f"frequency {frequency!r} is not a positive number")
+    return min(int(round(frequency * cycles * reference_period / n)), 1023)
+
+
+def band_search(counts, folder):
+    """Band that the logic's search picks from feedback counts of 256 reference cycles at the preset.
+
+    counts maps a band (0 to 15) to its count. The search runs in Icarus on rtl/band_search.sv, and a
+    band it visits without a count raises MissingCount, so a caller can measure that band and ask again.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for band, count in sorted(counts.items()):
+        if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band <= 15:
+            raise RuntimeError(f"band {band!r} is not 0 to 15")
+        if not isinstance(count, int) or isinstance(count, bool) or not 0 <= count <= 1023:
+            raise RuntimeError(f"count {count!r} of band {band} is not a 10-bit count")
+        lines.append(f"{band} {count}")
+    table = folder / "counts.txt"
+    table.write_text("\n".join(lines) + "\n")
+    target = folder / "band.vvp"
+    build([require("iverilog"), "-g2012", "-o", str(target), *map(str, [*rtl(), BAND_BENCH])], folder,
+          "band_iverilog.log")
+    result = subprocess.run([require("vvp"), "-n", str(target), f"+counts={table}"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "band.log").write_text(result.stdout + result.stderr)
+    chosen = CHOSEN.findall(result.stdout)
+    missing = UNCOUNTED.findall(result.stdout)
+    if result.returncode != 0 and len(missing) == 1 and not chosen:
+        raise MissingCount(int(missing[0]))
+    if result.returncode != 0 or len(chosen) != 1 or missing:
+        raise RuntimeError(f"band search run failed, see {folder / 'band.log'}")
+    return int(chosen[0])

@@ -113,7 +113,7 @@ def test_a_wrong_count_fails():
 def whole_output(monkeypatch, tmp_path, capsys, wave):
     monkeypatch.setattr(loop, "transistor_runs", lambda *arguments: (wave, IBIAS))
     (tmp_path / "whole.log").write_text("Accepted timepoints = 1000\nTransient analysis time = 12.5\n")
-    loop.whole(tmp_path, VDD, 0.3)
+    loop.whole(tmp_path, VDD, 0.3, 11)
     lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
     return {name: float(value) for name, value in lines}
 

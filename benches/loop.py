@@ -423,7 +423,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, RuntimeError) as error:
         spice.print_cpu_minutes()
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -186,7 +186,7 @@ def band_search(counts, folder):
             raise RuntimeError(f"count {count!r} of band {band} is not a 10-bit count")
         lines.append(f"{band} {count}")
     table = folder / "counts.txt"
-    table.write_text("\n".join(lines) + "\n")
+    table.write_text("".join(line + "\n" for line in lines))
     target = folder / "band.vvp"
     build([require("iverilog"), "-g2012", "-o", str(target), *map(str, [*rtl(), BAND_BENCH])], folder,
           "band_iverilog.log")

@@ -164,7 +164,10 @@ def window_count(frequency, n, cycles=256, reference_period=4e-9):
     to the nearest whole edge; the counter reads the whole number just below or above, by phase."""
     if not isinstance(n, int) or n <= 0:
         raise RuntimeError(f"divide ratio {n!r} is not a positive whole number")
-    frequency = float(frequency)
+    try:
+        frequency = float(frequency)
+    except (TypeError, ValueError):
+        raise RuntimeError(f"frequency {frequency!r} is not a number") from None
     if not frequency > 0 or frequency == float("inf"):
         raise RuntimeError(f"frequency {frequency!r} is not a positive number")
     return min(int(round(frequency * cycles * reference_period / n)), 1023)

@@ -20,6 +20,8 @@ SEGMENT = 1.2e-9
 # each band of the search is measured from 0.6 ns, once the released ring has settled, to 1.6 ns
 PRESET_SETTLED = 0.6e-9
 PRESET_STOP = 1.6e-9
+# the ring of a whole-core free run is measured from 1 ns, after its release
+RING_SETTLED = 1e-9
 RING_STEP = 2e-12
 SETTLING_CYCLES = 100
 SHORT_CYCLES = 10
@@ -177,12 +179,9 @@ def pump_state(folder, vdd, v_start):
     return ic, values["ibias"], values["vmid"]
 
 
-def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_run=False):
-    """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
-    and the reference leading the feedback by lead.
-
-    With free_run the same start is also run with the pump disabled, side by side with the loop, and the
-    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run."""
+def free_start(folder, vdd, v_start, band):
+    """Initial conditions of the whole-loop runs, the pump's bias line, and a free run from them with the pump
+    disabled, which gives the first feedback edge and the ring's frequency on the whole core."""
     pump_ic, ibias, _ = pump_state(folder, vdd, v_start)
     start = "\n".join([
         decks.include_core(),
@@ -194,21 +193,42 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
         pump_ic,
         f".ic v(ctrl)={v_start:.5f} v(xcore.held)={v_start:.5f} v(xcore.xlpf.series)={v_start:.5f}",
     ])
-    released = RELEASED
     free = spice.run_transient(
-        start + "\n" + decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **released}),
-        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(xcore.ibias)", "v(ctrl)"])
+        start + "\n" + decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **RELEASED}),
+        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(tap)", "v(xcore.ibias)", "v(ctrl)"])
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
     if fb.size < 1:
         raise measure.MeasureError("the free-running loop gave no feedback edge after the release")
-    first = fb[0]
+    tap = measure.crossings(free["time"], free["v(tap)"], vdd / 2, "rise")
+    return start, ibias, fb[0], measure.frequency(tap[tap > RING_SETTLED])
+
+
+def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_run=False, gain=None):
+    """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
+    and the reference leading the feedback by lead.
+
+    With gain (Hz/V of the ring) the start is moved once by the ring's frequency error in that free run, to
+    start the loop at the target frequency on the whole core, and the free run is repeated there.
+    With free_run the same start is also run with the pump disabled, side by side with the loop, and the
+    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run."""
+    start, ibias, first, frequency = free_start(folder, vdd, v_start, band)
+    if gain is not None:
+        if not gain > 0:
+            raise measure.MeasureError("the ring's gain at the start is not positive")
+        print(f"short_ring_ghz_at_lock = {frequency / 1e9:.4f}")
+        v_start += (TARGET - frequency) / gain
+        if not 0 < v_start < vdd:
+            raise measure.MeasureError(f"the corrected start of {v_start:.3f} V is outside the supply")
+        start, ibias, first, frequency = free_start(folder, vdd, v_start, band)
+        print(f"short_ctrl_start_v = {v_start:.4f}")
+        print(f"short_ring_ghz_at_start = {frequency / 1e9:.4f}")
     stop = first + (cycles + 0.6) * REFERENCE_PERIOD
     if first - lead > REFERENCE_PERIOD:
         raise measure.MeasureError("the first feedback edge comes later than one reference period")
     name = "whole" if cycles > SHORT_CYCLES else "short"
     vectors = ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "v(xcore.held)", "v(xcore.ibias)", "i(vdd)"]
-    loop_core = decks.core(band=band, nets={"dclk": "ref", "pump_en": pump, **released})
+    loop_core = decks.core(band=band, nets={"dclk": "ref", "pump_en": pump, **RELEASED})
     runs = [{"body": "\n".join([start, decks.reference(first - lead), loop_core]),
              "folder": folder, "name": name, "tstop": stop, "tmax": RING_STEP, "steps": 4000 * cycles, "vectors": vectors}]
     if not free_run:
@@ -218,7 +238,7 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
         return wave, ibias, wave
     runs.append(dict(runs[0], name=name + "_free",
                      body="\n".join([start, decks.reference(first - lead),
-                                      decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **released})])))
+                                      decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **RELEASED})])))
     wave, free = spice.run_transients(runs)
     return wave, ibias, free
 
@@ -412,7 +432,8 @@ def main():
         return
 
     pump = "lo" if arguments.pump_off else "hi"
-    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, band, pump, free_run=True)
+    gain = k1 + 2 * k2 * (v_lock - 0.35)
+    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, band, pump, free_run=True, gain=gain)
     capacitance = FILTER_CAPACITANCE * spice.corner_value("cscale")
     figures, right = short_decision(short, free, ibias, vdd, capacitance)
     for name, value in figures.items():

@@ -11,3 +11,12 @@ The row needs `locked = 1` from the loop bench at tt: the settling run locks, an
 The feedback count of attempt 2 was first taken between reference edges, which gives 15 when the two clocks slip by a fraction of an oscillator period. It is now taken between feedback edges, which is the divide ratio itself.
 
 Attempt 3 met the row. The bench was then given a stronger decision and run again at tt (`doc/runs/loop-split-tt.txt`, 21.0 minutes), which gave the same figures and `locked` = 1 with the filter moved by 1.253 mV against 1.399 mV expected. In that decision the settling run counts as locked only with its mean offset within 15 ps, the short run's filter node must move by at least half of what the pump's nominal 50 uA should have put on C1 and C2 over its pulses, and the bias line must stay within 10 % of the pump's operating point. The power is printed only when the short run's count, correction, charge and bias are right.
+
+# Attempts at lock at ss and ff
+
+The row lock needs `locked = 1` from the loop bench at tt, ss and ff, with the same decision as lock_typical. Before these attempts the bench ran every corner in band 11 and stopped after its tuning run at ss and ff (`doc/failures/loop-preset-band.md`).
+
+| Attempt | Change | Result (loop bench, schematic) |
+|---|---|---|
+| 1 | Band chosen at each corner by the logic's band search, run in Icarus on ring frequencies measured on transistors at the preset voltage (commit 42e38d9) | ss: band 15, settling run locked with a static phase error of 0.158 ps, agreement 4.48 %; short run counted 16 but ended at -22.7 ps against -13.7 ps in its pump-off free run, with the control voltage 1.0 mV below its start, so `locked` = 0 (`doc/runs/loop-ss.txt`, earlier run; `doc/failures/loop-start-frequency.md`) |
+| 2 | Short run started where the whole core runs at 4.0 GHz, measured in its first free run (commit fc70914) | ss: band 15, the ring at 4.0061 GHz at the settled voltage and 3.9995 GHz at the corrected start of 0.3604 V; short run from 42.0 ps to 7.06 ps against 52.1 ps in the free run, filter moved 0.746 mV against 1.001 mV expected, `locked` = 1, 36.28 CPU minutes (`doc/runs/loop-ss.txt`) |

@@ -10,4 +10,10 @@ The bench runs every corner in band 11, the band that holds 4.0 GHz near the mid
 
 ## Fix
 
-Not made yet. The loop bench must choose its band at each corner the way the band search will, from its own tuning runs, because benches share no results. Until then the rows lock and static_phase_error stand in the pending list with these figures.
+The loop bench now chooses its band at each corner by the logic's own rule. For every band that the band search visits, a transistor run of the whole core measures the ring with the preset switch holding ctrl at vmid from the bias, which is the state the search counts in. Each frequency becomes the count of a 256-cycle reference window at N = 16, to the nearest whole edge (4.0 GHz gives the target of 256). The search itself (rtl/band_search.sv) then runs on those counts in Icarus through `lugsail.logicsim.band_search`: a binary search that keeps each trial bit while the count is at most 256, followed by the nearer of the kept band and the band above, the lower one on a tie. A band is measured only when the search first asks for it, so four to six bands are run. The bench prints the chosen band as `preset_band`, fits its tuning run in that band, and runs the settling run and the short run there.
+
+| Corner | vmid | Bands measured (count) | preset_band | ctrl for 4.0 GHz | Run |
+|---|---|---|---|---|---|
+| ss | 0.3324 V | 8 (176), 12 (213), 14 (238), 15 (253) | 15 | 0.3643 V | `doc/runs/loop-ss.txt` |
+
+The short run then missed at ss for a separate reason, its start off frequency on the whole core (`doc/failures/loop-start-frequency.md`).

@@ -24,6 +24,7 @@ PRESET_STOP = 1.6e-9
 RING_SETTLED = 1e-9
 RING_STEP = 2e-12
 SETTLING_CYCLES = 100
+SETTLING_STEPS = (5e-12, 2e-12)
 SHORT_CYCLES = 10
 LOCK_CYCLES = 16
 # feedback edges this early come from the dividers' release, not from a count
@@ -141,8 +142,17 @@ def settling_run(folder, vdd, f0, k1, k2, v_start):
         f".ic v(ctrl)={v_start:.5f} v(held)={v_start:.5f} v(xosc.x)=0 v(xosc.y)=1",
         detector_idle("xpfd"),
     ])
-    wave = spice.run_transient(body, folder, "settling", stop, 5e-12, 2000000, ["v(ref)", "v(fb)", "v(ctrl)"], uic=False)
-    return wave
+    # At ff and -40 C the detector's reset edge stops ngspice at a 5 ps step ("timestep too small" at ref),
+    # so a run that stops that way is repeated whole at 2 ps, which costs about twice the CPU time.
+    for step in SETTLING_STEPS:
+        try:
+            wave = spice.run_transient(body, folder, "settling", stop, step, 2000000, ["v(ref)", "v(fb)", "v(ctrl)"], uic=False)
+        except spice.SimulationError:
+            if step == SETTLING_STEPS[-1] or "timestep too small" not in (Path(folder) / "settling.log").read_text().lower():
+                raise
+            continue
+        print(f"settling_step_ps = {step * 1e12:g}")
+        return wave
 
 
 def pump_state(folder, vdd, v_start):

@@ -93,7 +93,9 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 
 ## How the loop is verified
 
-The whole transistor loop (1369 devices when the slice was run, before the bias's start-up path added five) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the preset band at the same corner. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts, a mean offset within 15 ps and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right, shrinks the offset with a control voltage moving the right way, moves the filter capacitor by at least half the charge the nominal 50 uA pump should have delivered over its pulses, and keeps the bias line within 10 % of its operating point. `spe_ps` is printed only for a settled loop, and `power_mw` only from a short run whose count, correction, charge and bias are right. The whole-core runs start without an operating point, from initial conditions on the supply, the logic levels, the held ring and the operating point of bias, pump and filter. `make loop-pump-off` runs the same bench with the pump disabled in the short run, the case the decision must refuse. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
+The whole transistor loop (1369 devices when the slice was run, before the bias's start-up path added five) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the same corner, in the band that the logic's band search picks there. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts, a mean offset within 15 ps and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right, shrinks the offset with a control voltage moving the right way, moves the filter capacitor by at least half the charge the nominal 50 uA pump should have delivered over its pulses, and keeps the bias line within 10 % of its operating point. `spe_ps` is printed only for a settled loop, and `power_mw` only from a short run whose count, correction, charge and bias are right. The whole-core runs start without an operating point, from initial conditions on the supply, the logic levels, the held ring and the operating point of bias, pump and filter. `make loop-pump-off` runs the same bench with the pump disabled in the short run, the case the decision must refuse. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
+
+The bench picks its band at each corner as the logic will. Transistor runs of the whole core measure the ring with the preset switch holding ctrl at vmid, each frequency becomes the count of a 256-cycle reference window at N = 16 (256 at 4.0 GHz), and `rtl/band_search.sv` runs on those counts in Icarus (`tb/band_tb.sv`, `lugsail.logicsim.band_search`). A band is measured only when the search first asks for it, which is four to six bands, and the chosen band is printed as `preset_band`. The short run starts at the control voltage where the whole core runs at 4.0 GHz. A pump-off free run from the settled voltage of the settling run measures the ring on tap, and the start moves once by the frequency error over the fitted gain (`short_ring_ghz_at_lock`, `short_ctrl_start_v`, `short_ring_ghz_at_start`). The settling run uses a 5 ps step and is repeated whole at 2 ps when ngspice stops it for a time step too small, as the detector's reset edge does at ff (`settling_step_ps`).
 
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
@@ -108,6 +110,6 @@ The model bench measures the blocks at its corner (band table, gain at both wind
 | `lugsail/` | deck writing, the ngspice runner, the measurements, the block parameters, the loop model, the jitter estimate and the logic runner, with their tests in `tests/` |
 | `rtl/` | the control logic, one module a file, top `lugsail_logic` |
 | `model/` | the real-number model of the analog blocks in SystemVerilog |
-| `tb/` | the self-checking logic bench, the reset test and the trim bench |
+| `tb/` | the self-checking logic bench, the reset test, the trim bench and the band-search bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, failures met on the way, attempts at missed limits, recorded runs |

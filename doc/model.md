@@ -104,7 +104,7 @@ At fixed control voltage and band the oscillator frequency falls by 800 to 1660 
 
 The settling run is the loop bench's, with the detector, pump, filter and bias on transistors and the oscillator and dividers behavioural, fitted to the transistor ring at the preset band. A preset 5 mV off moves `agreement_pct` by 2.0 points, while the same model started at the preset voltage misses by 37 %, so the start from the first feedback period is what keeps the comparison on the loop. The model settles with a deeper undershoot than the run (about 16 ps against 11 ps at its lowest), which sets most of the 5 %.
 
-The agreement has been run at tt only. At ss and ff the loop bench stops at its tuning run, before the settling run, because the preset band chosen at tt cannot reach 4.0 GHz there.
+At ss and ff the loop bench runs in the band that the logic's band search picks from transistor runs at the preset voltage (band 15 at ss, band 7 at ff), and the model agrees with the settling run within 4.48 % and 7.19 % (`signoff sim signoff/lugsail.toml loop`, 2026-12-21, `doc/runs/loop-ss.txt`, `doc/runs/loop-ff.txt`, schematic against model).
 
 ## Relock and jitter
 

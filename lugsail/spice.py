@@ -75,7 +75,7 @@ def transient(tstop, tmax, steps, vectors, data="wave.txt", uic=True):
         "set wr_vecnames",
         "option numdgt=12",
         f"stop after {int(steps)}",
-        f"tran {tmax:.4g} {tstop:.12g} 0 {tmax:.4g}" + (" uic" if uic else ""),
+        f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}" + (" uic" if uic else ""),
         "let lugsail_last = length(time) - 1",
         "let lugsail_end = time[lugsail_last]",
         'echo "lugsail_end_time = $&lugsail_end"',

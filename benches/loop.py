@@ -233,7 +233,8 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
         start, ibias, first, frequency = free_start(folder, vdd, v_start, band)
         print(f"short_ctrl_start_v = {v_start:.4f}")
         print(f"short_ring_ghz_at_start = {frequency / 1e9:.4f}")
-    stop = first + (cycles + 0.6) * REFERENCE_PERIOD
+    # ngspice echoes the end time to five digits, so the stop time carries no more
+    stop = float(f"{first + (cycles + 0.6) * REFERENCE_PERIOD:.5g}")
     if first - lead > REFERENCE_PERIOD:
         raise measure.MeasureError("the first feedback edge comes later than one reference period")
     name = "whole" if cycles > SHORT_CYCLES else "short"

@@ -16,5 +16,6 @@ The loop bench now chooses its band at each corner by the logic's own rule. For 
 |---|---|---|---|---|---|
 | ss | 0.3324 V | 8 (176), 12 (213), 14 (238), 15 (253) | 15 | 0.3643 V | `doc/runs/loop-ss.txt` |
 | ff | 0.3673 V | 8 (275), 4 (227), 6 (249), 7 (261) | 7 | 0.3314 V | `doc/runs/loop-ff.txt` |
+| tt | 0.3498 V | 8 (226), 12 (278), 10 (249), 11 (263) | 10 | 0.4129 V | `doc/runs/loop-tt.txt` |
 
-The bands are listed in the order the search asked for them. The short run then missed at ss for a separate reason, its start off frequency on the whole core (`doc/failures/loop-start-frequency.md`), and the settling run stopped at ff on its time step (`doc/failures/loop-settling-step-ff.md`). With both mended the bench locked at ss and ff.
+The bands are listed in the order the search asked for them. The short run then missed at ss for a separate reason, its start off frequency on the whole core (`doc/failures/loop-start-frequency.md`), and the settling run stopped at ff on its time step (`doc/failures/loop-settling-step-ff.md`). With both mended the bench locked at ss and ff. At tt the counts of bands 10 and 11 lie 7 below and 7 above the target, and the search keeps the lower band on a tie, so tt now runs in band 10 where it ran in band 11 before.

@@ -41,11 +41,11 @@ Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21
 | model_agreement (`loop.agreement_pct`) | 6.14 | 4.48 | 7.19 | 20 % at most | loop | schematic against model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
 
-At tt the relock case needs a band step. The oscillator there falls 1304 ppm per C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.20 us after standby with the band stepped to 11 (`relock_stepped_us`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). The loop figures at ss and ff come from `signoff sim` runs of the loop bench on 2026-12-21 (`doc/runs/loop-ss.txt`, `doc/runs/loop-ff.txt`), after the bench was changed to pick its band at each corner by the logic's band search. That change has not been through a CI run, and at tt the CI figures above are from band 11. The phases, duty and flow benches and the spur are not built yet.
+At tt the relock case needs a band step. The oscillator there falls 1304 ppm per C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.20 us after standby with the band stepped to 11 (`relock_stepped_us`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). The loop figures at ss and ff come from `signoff sim` runs of the loop bench on 2026-12-21 (`doc/runs/loop-ss.txt`, `doc/runs/loop-ff.txt`, and `doc/runs/loop-tt.txt` at tt), after the bench was changed to pick its band at each corner by the logic's band search. That change has not been through a CI run, and at tt the CI figures above are from band 11. The phases, duty and flow benches and the spur are not built yet.
 
-In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step. With the band search the bench runs band 15 at ss and band 7 at ff. At ss the short run took the offset from 42.0 to 7.06 ps against 52.1 ps in its free run, and at ff from 45.3 to 1.89 ps against 46.9 ps. At tt the search picks band 10, and the one run there locked its settling run (1.146 ps, agreement 4.53 %) but failed on the end-time check of the short run (`doc/failures/loop-stop-digits.md`), so tt has no loop figure with the band search yet.
+In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step. With the band search the bench runs band 15 at ss and band 7 at ff. At ss the short run took the offset from 42.0 to 7.06 ps against 52.1 ps in its free run, and at ff from 45.3 to 1.89 ps against 46.9 ps. At tt the search picks band 10, where the bench gave `locked` = 1, a static phase error of 1.146 ps, 0.954 mW and an agreement of 4.53 %, with the short run taking the offset from 43.40 to 2.95 ps against 44.45 ps in its free run (`doc/runs/loop-tt.txt`; a first run there failed on the end-time check, `doc/failures/loop-stop-digits.md`).
 
-The CPU minutes of the CI run were loop 32.4 (tt, band 11), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time. With the band search the loop bench took 36.28 CPU minutes at ss and 36.11 at ff, where the settling run needs the 2 ps step.
+The CPU minutes of the CI run were loop 32.4 (tt, band 11), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time. With the band search the loop bench took 29.04 CPU minutes at tt, 36.28 at ss and 36.11 at ff, where the settling run needs the 2 ps step.
 
 ### Recorded runs outside CI
 

@@ -22,3 +22,4 @@ The row lock needs `locked = 1` from the loop bench at tt, ss and ff, with the s
 | 2 | Short run started where the whole core runs at 4.0 GHz, measured in its first free run (commit fc70914) | ss: band 15, the ring at 4.0061 GHz at the settled voltage and 3.9995 GHz at the corrected start of 0.3604 V; short run from 42.0 ps to 7.06 ps against 52.1 ps in the free run, filter moved 0.746 mV against 1.001 mV expected, `locked` = 1, 36.28 CPU minutes (`doc/runs/loop-ss.txt`) |
 | 3 | Settling run repeated whole at a 2 ps step where ngspice stops it at 5 ps (commit 21579d7) | ff: band 7, settling run at 2 ps locked with a static phase error of 2.529 ps, agreement 7.19 %; ring at 3.9997 GHz at the settled voltage and 4.0000 GHz at 0.3316 V; short run from 45.3 ps to 1.89 ps against 46.9 ps in the free run, filter moved 1.101 mV against 1.101 mV expected, `locked` = 1, 36.11 CPU minutes (`doc/runs/loop-ff.txt`). Before it, the run of attempt 2 at ff stopped in its settling run (`doc/failures/loop-settling-step-ff.md`) |
 | 4 | Same bench at tt (commit 7d553bc) | tt: band 10 (counts 249 and 263 tie at 7 from the target, so the lower band), settling run locked with a static phase error of 1.146 ps, agreement 4.53 %; ring at 4.0100 GHz at the settled voltage of 0.4129 V and 4.0003 GHz at 0.4075 V; the short run completed but the bench failed on the end-time check (`doc/runs/loop-tt.txt`, `doc/failures/loop-stop-digits.md`), 27.00 CPU minutes |
+| 5 | Whole-loop runs stop at a time of five digits (commit 10c6204) | tt: band 10, settling run locked with a static phase error of 1.146 ps, agreement 4.53 %; short run from 43.40 ps to 2.95 ps against 44.45 ps in the free run, filter moved 0.894 mV against 1.025 mV expected, `locked` = 1, 29.04 CPU minutes (`doc/runs/loop-tt.txt`) |

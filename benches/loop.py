@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import blocks, decks, loopmodel, measure, netlist, spice  # noqa: E402
+from lugsail import blocks, decks, logicsim, loopmodel, measure, netlist, spice  # noqa: E402
 from lugsail.decks import REFERENCE_PERIOD  # noqa: E402
 
 TARGET = 4.0e9
@@ -17,8 +17,14 @@ SHIFT = 100e-12
 LEAD = 50e-12
 TUNING_VOLTS = (0.25, 0.30, 0.35, 0.40, 0.45)
 SEGMENT = 1.2e-9
+# each band of the search is measured from 0.6 ns, once the released ring has settled, to 1.6 ns
+PRESET_SETTLED = 0.6e-9
+PRESET_STOP = 1.6e-9
+# the ring of a whole-core free run is measured from 1 ns, after its release
+RING_SETTLED = 1e-9
 RING_STEP = 2e-12
 SETTLING_CYCLES = 100
+SETTLING_STEPS = (5e-12, 2e-12)
 SHORT_CYCLES = 10
 LOCK_CYCLES = 16
 # feedback edges this early come from the dividers' release, not from a count
@@ -52,7 +58,47 @@ def detector_idle(prefix):
 STANDIN = decks.ROOT / "benches" / "standin" / "vcodiv.sp"
 
 
-def tuning_curve(folder, vdd):
+def preset_frequency(folder, vdd, band, pump_ic, vmid):
+    """Ring frequency of band on transistors with the preset switch holding ctrl at vmid, as in the band search."""
+    body = "\n".join([
+        decks.include_core(),
+        f"vdd vdd 0 {vdd}",
+        RELEASE,
+        START,
+        HELD,
+        pump_ic,
+        f".ic v(ctrl)={vmid:.5f} v(xcore.held)={vmid:.5f} v(xcore.xlpf.series)={vmid:.5f}",
+        decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", "preset": "hi", **RELEASED}),
+    ])
+    wave = spice.run_transient(body, folder, f"preset_band{band}", PRESET_STOP, RING_STEP, 400000,
+                               ["v(xcore.p0)", "v(ctrl)"])
+    rises = measure.crossings(wave["time"], wave["v(xcore.p0)"], vdd / 2, "rise")
+    return measure.frequency(rises[rises > PRESET_SETTLED])
+
+
+def preset_band(folder, vdd):
+    """Band that the logic's band search picks from the ring's frequencies at the preset voltage.
+
+    The search runs in Icarus on counts taken from transistor runs, and each band it visits is measured
+    only when it first asks for it."""
+    pump_ic, _, vmid = pump_state(folder, vdd, 0.35)
+    pump_ic, _, _ = pump_state(folder, vdd, vmid)
+    print(f"preset_v = {vmid:.4f}")
+    counts = {}
+    for _ in range(17):
+        try:
+            band = logicsim.band_search(counts, Path(folder) / "band_search")
+        except logicsim.MissingCount as missing:
+            frequency = preset_frequency(folder, vdd, missing.band, pump_ic, vmid)
+            counts[missing.band] = logicsim.window_count(frequency, N)
+            print(f"preset_ghz_band{missing.band:02d} = {frequency / 1e9:.4f}")
+            print(f"preset_count_band{missing.band:02d} = {counts[missing.band]}")
+            continue
+        return band
+    raise measure.MeasureError("the band search asked for more bands than there are")
+
+
+def tuning_curve(folder, vdd, band):
     """Transistor ring with its real loads at the preset band, ctrl stepped through the window."""
     stop = len(TUNING_VOLTS) * SEGMENT
     body = "\n".join([
@@ -63,8 +109,8 @@ def tuning_curve(folder, vdd):
         RELEASE,
         START,
         HELD,
-        decks.core(nets={"ctrl": "ctrl", "pump_en": "lo", "ref": "lo", "dclk": "lo", "rstb": "lo",
-                         "ring_en": "release", "div_en": "release"}),
+        decks.core(band=band, nets={"ctrl": "ctrl", "pump_en": "lo", "ref": "lo", "dclk": "lo", "rstb": "lo",
+                                    "ring_en": "release", "div_en": "release"}),
     ])
     wave = spice.run_transient(body, folder, "tuning", stop, RING_STEP, 400000, ["v(xcore.p0)"])
     rises = measure.crossings(wave["time"], wave["v(xcore.p0)"], vdd / 2, "rise")
@@ -96,8 +142,17 @@ def settling_run(folder, vdd, f0, k1, k2, v_start):
         f".ic v(ctrl)={v_start:.5f} v(held)={v_start:.5f} v(xosc.x)=0 v(xosc.y)=1",
         detector_idle("xpfd"),
     ])
-    wave = spice.run_transient(body, folder, "settling", stop, 5e-12, 2000000, ["v(ref)", "v(fb)", "v(ctrl)"], uic=False)
-    return wave
+    # At ff and -40 C the detector's reset edge stops ngspice at a 5 ps step ("timestep too small" at ref),
+    # so a run that stops that way is repeated whole at 2 ps, which costs about twice the CPU time.
+    for step in SETTLING_STEPS:
+        try:
+            wave = spice.run_transient(body, folder, "settling", stop, step, 2000000, ["v(ref)", "v(fb)", "v(ctrl)"], uic=False)
+        except spice.SimulationError:
+            if step == SETTLING_STEPS[-1] or "timestep too small" not in (Path(folder) / "settling.log").read_text().lower():
+                raise
+            continue
+        print(f"settling_step_ps = {step * 1e12:g}")
+        return wave
 
 
 def pump_state(folder, vdd, v_start):
@@ -128,18 +183,16 @@ def pump_state(folder, vdd, v_start):
             continue
         if name.startswith(("xbias.", "xcp.")) or name in ("ibias", "vmid", "vlo", "vhi"):
             values[name] = float(value)
-    if "ibias" not in values or not any(name.startswith("xcp.") for name in values):
+    if "ibias" not in values or "vmid" not in values or not any(name.startswith("xcp.") for name in values):
         raise spice.SimulationError("the pump operating point printed no pump nodes")
-    return ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items())), values["ibias"]
+    ic = ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items()))
+    return ic, values["ibias"], values["vmid"]
 
 
-def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=False):
-    """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
-    and the reference leading the feedback by lead.
-
-    With free_run the same start is also run with the pump disabled, side by side with the loop, and the
-    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run."""
-    pump_ic, ibias = pump_state(folder, vdd, v_start)
+def free_start(folder, vdd, v_start, band):
+    """Initial conditions of the whole-loop runs, the pump's bias line, and a free run from them with the pump
+    disabled, which gives the first feedback edge and the ring's frequency on the whole core."""
+    pump_ic, ibias, _ = pump_state(folder, vdd, v_start)
     start = "\n".join([
         decks.include_core(),
         f"vdd vdd 0 {vdd}",
@@ -150,21 +203,44 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=Fals
         pump_ic,
         f".ic v(ctrl)={v_start:.5f} v(xcore.held)={v_start:.5f} v(xcore.xlpf.series)={v_start:.5f}",
     ])
-    released = RELEASED
     free = spice.run_transient(
-        start + "\n" + decks.core(nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **released}),
-        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(xcore.ibias)", "v(ctrl)"])
+        start + "\n" + decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **RELEASED}),
+        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(tap)", "v(xcore.ibias)", "v(ctrl)"])
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
     if fb.size < 1:
         raise measure.MeasureError("the free-running loop gave no feedback edge after the release")
-    first = fb[0]
-    stop = first + (cycles + 0.6) * REFERENCE_PERIOD
+    tap = measure.crossings(free["time"], free["v(tap)"], vdd / 2, "rise")
+    return start, ibias, fb[0], measure.frequency(tap[tap > RING_SETTLED])
+
+
+def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_run=False, gain=None):
+    """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
+    and the reference leading the feedback by lead.
+
+    With gain (Hz/V of the ring) the start is moved once by the ring's frequency error in that free run, to
+    start the loop at the target frequency on the whole core, and the free run is repeated there.
+    With free_run the same start is also run with the pump disabled, side by side with the loop, and the
+    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run."""
+    start, ibias, first, frequency = free_start(folder, vdd, v_start, band)
+    if gain is not None:
+        if not gain > 0:
+            raise measure.MeasureError("the ring's gain at the start is not positive")
+        print(f"short_ring_ghz_at_lock = {frequency / 1e9:.4f}")
+        v_start += (TARGET - frequency) / gain
+        if not 0 < v_start < vdd:
+            raise measure.MeasureError(f"the corrected start of {v_start:.3f} V is outside the supply")
+        start, ibias, first, frequency = free_start(folder, vdd, v_start, band)
+        print(f"short_ctrl_start_v = {v_start:.4f}")
+        print(f"short_ring_ghz_at_start = {frequency / 1e9:.4f}")
+    # ngspice echoes the end time to five digits, so the stop time carries no more
+    stop = float(f"{first + (cycles + 0.6) * REFERENCE_PERIOD:.5g}")
     if first - lead > REFERENCE_PERIOD:
         raise measure.MeasureError("the first feedback edge comes later than one reference period")
     name = "whole" if cycles > SHORT_CYCLES else "short"
     vectors = ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "v(xcore.held)", "v(xcore.ibias)", "i(vdd)"]
-    runs = [{"body": "\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": pump, **released})]),
+    loop_core = decks.core(band=band, nets={"dclk": "ref", "pump_en": pump, **RELEASED})
+    runs = [{"body": "\n".join([start, decks.reference(first - lead), loop_core]),
              "folder": folder, "name": name, "tstop": stop, "tmax": RING_STEP, "steps": 4000 * cycles, "vectors": vectors}]
     if not free_run:
         return spice.run_transient(**runs[0]), ibias
@@ -172,7 +248,8 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, pump="hi", free_run=Fals
         wave = spice.run_transient(**runs[0])
         return wave, ibias, wave
     runs.append(dict(runs[0], name=name + "_free",
-                     body="\n".join([start, decks.reference(first - lead), decks.core(nets={"dclk": "ref", "pump_en": "lo", **released})])))
+                     body="\n".join([start, decks.reference(first - lead),
+                                      decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **RELEASED})])))
     wave, free = spice.run_transients(runs)
     return wave, ibias, free
 
@@ -253,8 +330,8 @@ def cpu_slice(folder, vdd):
     print(f"slice_mean_step_ps = {stop / steps * 1e12:.3f}")
 
 
-def whole(folder, vdd, v4):
-    wave, ibias = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT)
+def whole(folder, vdd, v4, band):
+    wave, ibias = transistor_runs(folder, vdd, v4, SETTLING_CYCLES, SHIFT, band)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
@@ -336,14 +413,16 @@ def main():
         cpu_slice(folder, vdd)
         return
 
-    volts, frequencies = tuning_curve(folder, vdd)
+    band = preset_band(folder, vdd)
+    print(f"preset_band = {band}")
+    volts, frequencies = tuning_curve(folder, vdd, band)
     for volt, frequency in zip(volts, frequencies):
         print(f"tuning_run_ghz_0v{round(volt * 100):02d} = {frequency / 1e9:.4f}")
     f0, k1, k2, v4 = measure.tuning_fit(volts, frequencies, TARGET)
     print(f"tuning_ghz_at_0v35 = {f0 / 1e9:.4f}")
     print(f"ctrl_4ghz_v = {v4:.4f}")
     if arguments.whole:
-        whole(folder, vdd, v4)
+        whole(folder, vdd, v4, band)
         return
 
     wave = settling_run(folder, vdd, f0, k1, k2, v4)
@@ -364,7 +443,8 @@ def main():
         return
 
     pump = "lo" if arguments.pump_off else "hi"
-    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, pump, free_run=True)
+    gain = k1 + 2 * k2 * (v_lock - 0.35)
+    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, band, pump, free_run=True, gain=gain)
     capacitance = FILTER_CAPACITANCE * spice.corner_value("cscale")
     figures, right = short_decision(short, free, ibias, vdd, capacitance)
     for name, value in figures.items():
@@ -375,7 +455,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, RuntimeError) as error:
         spice.print_cpu_minutes()
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -36,17 +36,17 @@ Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21
 | phase_margin (`model.pm_deg`, least) | 63.85 | 64.81 | 61.28 | 50 deg at least | model | model |
 | jitter (`model.jitter_ps`) | 2.234 | | | 4.0 ps at most | model | estimate from .noise and impulse sensitivity, assumed reference, budgeted dividers |
 | relock (`model.relock_us`) | none, see below | 0.856 | 0.712 | 1 us at most | model | model, around the real logic in Icarus |
-| lock_typical and lock (`loop.locked`) | 1 | stops at tuning | stops at tuning | 1 | loop | schematic, split runs |
-| static_phase_error (`loop.spe_ps`) | 2.032 | | | 15 ps at most | loop | schematic, settling run |
-| power (`loop.power_mw`) | 0.951 | | | 20 mW at most | loop | schematic, short run (logic not included) |
-| model_agreement (`loop.agreement_pct`) | 6.14 | | | 20 % at most | loop | schematic against model |
+| lock_typical and lock (`loop.locked`) | 1 | 1 | 1 | 1 | loop | schematic, split runs |
+| static_phase_error (`loop.spe_ps`) | 2.032 | 0.158 | 2.529 | 15 ps at most | loop | schematic, settling run |
+| power (`loop.power_mw`) | 0.951 | 0.807 | 1.170 | 20 mW at most | loop | schematic, short run (logic not included) |
+| model_agreement (`loop.agreement_pct`) | 6.14 | 4.48 | 7.19 | 20 % at most | loop | schematic against model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
 
 At tt the relock case needs a band step. The oscillator there falls 1351 ppm per C from 25 to 45 C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.2 us after standby with the band stepped to 11 (`relock_stepped_us`). Widening the window from 0.25 to 0.45 V to 0.22 to 0.48 V left the miss at 0.8 mV (model bench at tt, `doc/runs/model-tt.txt`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). A loop calibrated at one end of the temperature range loses lock on the way to the other, because the logic steps the band only after closing and after standby (`doc/failures/temperature-drift.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The phases, duty and flow benches and the spur are not built yet.
 
-In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step.
+In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step. With the band search the bench runs band 15 at ss and band 7 at ff. At ss the short run took the offset from 42.0 to 7.06 ps against 52.1 ps in its free run, and at ff from 45.3 to 1.89 ps against 46.9 ps. At tt the search picks band 10, where the bench gave `locked` = 1, a static phase error of 1.146 ps, 0.954 mW and an agreement of 4.53 %, with the short run taking the offset from 43.40 to 2.95 ps against 44.45 ps in its free run (`doc/runs/loop-tt.txt`; a first run there failed on the end-time check, `doc/failures/loop-stop-digits.md`).
 
-The CPU minutes of the CI run were loop 32.4 (tt), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time.
+The CPU minutes of the CI run were loop 32.4 (tt, band 11), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time. With the band search the loop bench took 29.04 CPU minutes at tt, 36.28 at ss and 36.11 at ff, where the settling run needs the 2 ps step.
 
 ### Detector and div2 benches
 
@@ -139,7 +139,9 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 
 ## How the loop is verified
 
-The whole transistor loop (1369 devices when the slice was run, before the bias's start-up path added five) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the preset band at the same corner. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts, a mean offset within 15 ps and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right, shrinks the offset with a control voltage moving the right way, moves the filter capacitor by at least half the charge the nominal 50 uA pump should have delivered over its pulses, and keeps the bias line within 10 % of its operating point. `spe_ps` is printed only for a settled loop, and `power_mw` only from a short run whose count, correction, charge and bias are right. The whole-core runs start without an operating point, from initial conditions on the supply, the logic levels, the held ring and the operating point of bias, pump and filter. `make loop-pump-off` runs the same bench with the pump disabled in the short run, the case the decision must refuse. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
+The whole transistor loop (1369 devices when the slice was run, before the bias's start-up path added five) runs at 0.436 CPU minutes per simulated nanosecond at tt (`make slice`), so a 100 ps step settling over 400 ns would take about 175 minutes a corner. The loop bench in CI therefore uses the two-run split. The settling run closes transistor detector, pump, filter and bias around a behavioural oscillator and divider (`benches/standin/vcodiv.sp`), whose tuning curve is fitted to a transistor run of the whole core at the same corner, in the band that the logic's band search picks there. The short run puts the whole loop on transistors for ten reference cycles, started near lock with the reference leading by 50 ps, and checks that every reference period holds 16 oscillator periods and that the control voltage moves to cancel the offset. `locked` is 1 only when the settling run locks (equal counts, a mean offset within 15 ps and a phase error moving less than 2 ps peak to peak over the last 16 cycles) and the short run counts right, shrinks the offset with a control voltage moving the right way, moves the filter capacitor by at least half the charge the nominal 50 uA pump should have delivered over its pulses, and keeps the bias line within 10 % of its operating point. `spe_ps` is printed only for a settled loop, and `power_mw` only from a short run whose count, correction, charge and bias are right. The whole-core runs start without an operating point, from initial conditions on the supply, the logic levels, the held ring and the operating point of bias, pump and filter. `make loop-pump-off` runs the same bench with the pump disabled in the short run, the case the decision must refuse. `make loop` runs the whole transistor loop from the 100 ps shift and records its figures in `doc/runs/`. Every run is capped by a count of accepted time points and fails when the cap is reached.
+
+The bench picks its band at each corner as the logic will. Transistor runs of the whole core measure the ring with the preset switch holding ctrl at vmid, each frequency becomes the count of a 256-cycle reference window at N = 16 (256 at 4.0 GHz), and `rtl/band_search.sv` runs on those counts in Icarus (`tb/band_tb.sv`, `lugsail.logicsim.band_search`). A band is measured only when the search first asks for it, which is four to six bands, and the chosen band is printed as `preset_band`. The short run starts at the control voltage where the whole core runs at 4.0 GHz. A pump-off free run from the settled voltage of the settling run measures the ring on tap, and the start moves once by the frequency error over the fitted gain (`short_ring_ghz_at_lock`, `short_ctrl_start_v`, `short_ring_ghz_at_start`). The settling run uses a 5 ps step and is repeated whole at 2 ps when ngspice stops it for a time step too small, as the detector's reset edge does at ff (`settling_step_ps`).
 
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
@@ -182,6 +184,6 @@ The ring phases meet the limit in every seed, and the output buffers add the res
 | `lugsail/` | deck writing, the ngspice runner, the measurements, the block parameters, the loop model, the jitter estimate and the logic runner, with their tests in `tests/` |
 | `rtl/` | the control logic, one module a file, top `lugsail_logic` |
 | `model/` | the real-number model of the analog blocks in SystemVerilog |
-| `tb/` | the self-checking logic bench, the reset test and the trim bench |
+| `tb/` | the self-checking logic bench, the reset test, the trim bench and the band-search bench |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, failures met on the way, attempts at missed limits, recorded runs |

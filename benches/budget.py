@@ -8,14 +8,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import jitter, measure, spice  # noqa: E402
+from lugsail import decks, jitter, measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOT = ROOT / "doc" / "plots" / "phase-noise.png"
 N = 16
 # the preset band of the loop bench at tt
 BAND = 11
-WINDOW = (0.25, 0.45)
+WINDOW = decks.WINDOW
 TUNING_STOP = 1.4e-9
 TUNING_FROM = 0.45e-9
 TUNING_STEP = 2e-12

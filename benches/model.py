@@ -13,7 +13,7 @@ from lugsail import blocks, decks, jitter, logicsim, loopmodel, measure, spice  
 
 BENCHES = Path(__file__).resolve().parent
 DIVIDERS = (12, 14, 16)
-WINDOW = (0.22, 0.48)
+WINDOW = decks.WINDOW
 REFERENCE = 1 / decks.REFERENCE_PERIOD
 BANDWIDTH_LIMITS = (5e6, 15e6)
 DRIFT = 20.0

@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lugsail import blocks, decks, measure, mismatch, spice, spur  # noqa: E402
 
-WINDOW = (0.25, 0.45)
+WINDOW = decks.WINDOW
 MIDDLE = 0.35
-LEVELS = np.round(np.arange(0.05, 0.651, 0.05), 3)
+LEVELS = np.round(np.union1d(np.arange(0.05, 0.651, 0.05), WINDOW), 3)
 COMPLIANCE_SHARE = 0.10
 MATCH_SHARE = 0.05
 WIDTH = 0.5e-9
@@ -30,14 +30,14 @@ PRESET_STEP = 0.2e-9
 # middle of the window in the ring bench's band tables; the bench fails if 4.0 GHz is not inside its window
 BAND_4GHZ = {"tt": 10, "ss": 15, "ff": 7}
 TARGET = 4.0e9
-TUNING = (0.25, 0.35, 0.45)
+TUNING = (WINDOW[0], MIDDLE, WINDOW[1])
 OFFSET_CYCLES = 3
 RIPPLE_CYCLES = 4
 RIPPLE_SKIP = 2
 # a sample just ahead of each reference edge, where the filter has settled from the last pulse
 MARK = 0.5e-9
 LOCK_TOLERANCE = 0.1e-12
-MISMATCH_LEVELS = (0.25, 0.35, 0.45)
+MISMATCH_LEVELS = TUNING
 
 
 def ring_bench():

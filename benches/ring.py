@@ -6,9 +6,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import measure, mismatch, spice  # noqa: E402
+from lugsail import decks, measure, mismatch, spice  # noqa: E402
 
-WINDOW = (0.22, 0.48)
+WINDOW = decks.WINDOW
 SLOPE_STEP = 0.02
 TARGETS = ((3.0e9, 12), (3.5e9, 14), (4.0e9, 16))
 GRAY = [code ^ (code >> 1) for code in range(16)]

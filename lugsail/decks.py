@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from . import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = 4e-9
 EDGE = 20e-12
@@ -7,8 +9,11 @@ NSEL = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 TRIM_MIDDLE = 16
 PRESET_BAND = 11
 
+# control window that the bias divider sets (vlo, vhi at tt)
+WINDOW = (0.22, 0.48)
+
 # stacked gates give ngspice no operating point at ff without a shunt
-SHUNT = ".option rshunt=1e11"
+SHUNT = spice.SHUNT
 
 
 def level(bit):

@@ -85,15 +85,31 @@ def transient(tstop, tmax, steps, vectors, data="wave.txt", uic=True):
     ])
 
 
+SHUNT = ".option rshunt=1e11"
+SHUNT_RETRY = ".option rshunt=1e10"
+_NO_OPERATING_POINT = "The operating point could not be simulated successfully"
+
+
+def _ngspice(deck, text):
+    deck.write_text(text if text.endswith("\n") else text + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    return result, result.stdout + result.stderr
+
+
 def run_deck(text, folder, name, tstop=None):
     """Write and run one deck; raise when ngspice fails or a transient stopped short of tstop."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(text if text.endswith("\n") else text + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    result, output = _ngspice(deck, text)
+
+    # at -40 C with slow passives the operating point of the bias and pump found no solution with
+    # 100 Gohm shunts; 10 Gohm leaks 70 pA a node, far below every current these decks measure
+    if _NO_OPERATING_POINT in output and text.count(SHUNT) == 1:
+        (folder / f"{name}_shunt_1e11.log").write_text(output)
+        result, output = _ngspice(deck, text.replace(SHUNT, SHUNT_RETRY))
+        output = f"lugsail: no operating point with {SHUNT}, run again with {SHUNT_RETRY}\n" + output
     log.write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {result.returncode}")

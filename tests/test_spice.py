@@ -40,3 +40,37 @@ def test_parallel_runs(monkeypatch):
         monkeypatch.setenv("LUGSAIL_NGSPICE_RUNS", garbled)
         with pytest.raises(spice.SimulationError):
             spice.parallel_runs()
+
+
+class _Result:
+    returncode = 0
+    stdout = ""
+    stderr = ""
+
+
+def test_an_operating_point_without_solution_runs_once_more_with_the_lower_shunt(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, text):
+        decks.append(text)
+        if spice.SHUNT in text:
+            return _Result(), "Error: The operating point could not be simulated successfully.\n"
+        return _Result(), "done\n"
+
+    monkeypatch.setattr(spice, "_ngspice", fake)
+    output = spice.run_deck(f"* deck\n{spice.SHUNT}\n.end\n", tmp_path, "deck")
+    assert len(decks) == 2 and spice.SHUNT_RETRY in decks[1]
+    assert "run again" in output and "run again" in (tmp_path / "deck.log").read_text()
+    assert (tmp_path / "deck_shunt_1e11.log").is_file()
+
+
+def test_no_retry_without_the_shunt_line_or_when_the_retry_fails(tmp_path, monkeypatch):
+    failing = "Error: The operating point could not be simulated successfully.\n"
+    calls = []
+    monkeypatch.setattr(spice, "_ngspice", lambda deck, text: (calls.append(text), (_Result(), failing))[1])
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck("* deck\n.end\n", tmp_path, "plain")
+    assert len(calls) == 1
+    with pytest.raises(spice.SimulationError):
+        spice.run_deck(f"* deck\n{spice.SHUNT}\n.end\n", tmp_path, "shunted")
+    assert len(calls) == 3

@@ -99,7 +99,7 @@ div678-plain: $(VENV)/ready
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a bench
 # that fails at a crossing is recorded and the target goes on, so every crossing gets its run
 CROSSINGS := ss_cold ff_hot_low ff_slow_rc ss_fast_rc
-CROSSING_BENCHES ?= ring bias div678 pump
+CROSSING_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet
 .PHONY: crossings $(addprefix crossings-,$(CROSSING_BENCHES))
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 	$(MAKE) crossings-table
@@ -116,7 +116,7 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%: $(VENV)/ready
 
 # every bench again with every local net at twice its estimated load, outside CI, then the
 # margin table against the normal values of the last CI run (doc/runs/ci-values.csv)
-WIRELOAD_BENCHES ?= ring bias div678 pump loop model logic
+WIRELOAD_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet phases loop model logic
 .PHONY: wireload wireload-table $(addprefix wireload-,$(WIRELOAD_BENCHES))
 wireload: $(addprefix wireload-,$(WIRELOAD_BENCHES))
 	$(MAKE) wireload-table

@@ -4,7 +4,7 @@ Nen_inv_p en_b en vdd vdd pmos_lvt l=20n nfin=1
 Nen_inv_n en_b en vss vss nmos_lvt l=20n nfin=1
 
 * divider switch, 16 fins: its 0.4 kohm is taken out of the top resistor
-* window 0.22 to 0.48 v around mid, so a 20 c drift after the band search stays inside at every corner
+* window 0.22 to 0.48 v around mid, wider than 0.25 to 0.45 v for the drift after the band search
 Ndivider_on top en_b vdd vdd pmos_lvt l=20n nfin=16
 rdivider_hi top vhi {17.2k*rscale}
 rdivider_mid_hi vhi mid {10.4k*rscale}

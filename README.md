@@ -108,7 +108,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Commands
 
-Run the closed loop on transistors (about three CPU hours a corner):
+Run the whole closed loop on transistors from the 100 ps shift (96 CPU minutes at tt, `doc/runs/loop-whole-tt.txt`):
 
     make loop CORNER=tt
 
@@ -121,12 +121,16 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | Target | Runs |
 |---|---|
 | `make loop-split CORNER=tt` | the loop bench as CI runs it: settling run and short transistor run |
-| `make blocks BLOCK=ring CORNER=tt` | one bench at one corner (`ring`, `bias`, `pfd`, `div2`, `div678`, `pump`, `model`, `loop`); `MISMATCH=1` adds the bench's mismatch case (20 fixed seeds, 12 mV sigma threshold offsets), which the `pfd`, `div2`, `div678`, `bias` and `pump` benches have and the others refuse |
+| `make blocks BLOCK=ring CORNER=tt` | one bench of CI at one corner (`ring`, `bias`, `pfd`, `div2`, `div678`, `pump`, `outbuf`, `dutydet`, `phases`, `model`, `loop`); `MISMATCH=1` adds the bench's mismatch case (20 fixed seeds, 12 mV sigma threshold offsets, seed 1 for the ring), which the `model` and `loop` benches refuse and the `phases` bench always runs |
 | `make hold-compare CORNER=tt` | the standby droop from the shunted operating points that the benches used before, beside the standby transient that they use now (`doc/runs/`) |
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |
-| `make blocks BLOCK=restart CORNER=tt` | the restart bench at one corner, always under its 20 mismatch seeds (`MISMATCH=1` is accepted) |
+| `make restart CORNER=tt` | the restart bench at one corner under its 20 mismatch seeds, outside CI (40 to 60 CPU minutes a corner, `doc/runs/restart-tt.txt`) |
+| `make duty CORNER=tt` | the duty bench at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-tt.txt`) |
+| `make duty-trim` | one whole transient trim at tt, seed 1, with the trim logic in ngspice's d_cosim (not yet run, about 36 CPU hours) |
+| `make crossings` | each block's bench at the four crossings of `benches/crossings.toml`, records in `doc/runs/crossings/` and the table `doc/crossings.md` |
+| `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` |
 | `make restart-uncrossed CORNER=tt` | the restart bench at the first seed on a copy whose ring return is uncrossed, which must fail both starts (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |

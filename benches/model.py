@@ -16,6 +16,10 @@ DIVIDERS = (12, 14, 16)
 WINDOW = decks.WINDOW
 REFERENCE = 1 / decks.REFERENCE_PERIOD
 BANDWIDTH_LIMITS = (5e6, 15e6)
+
+# the gain peaks inside the window at ff, so the loop is also judged at slopes from these voltages
+INTERIOR = (0.29, 0.35, 0.41)
+GAIN_POINTS = ("lo", "v29", "v35", "v41", "hi")
 DRIFT = 20.0
 TEMPERATURE_RANGE = (-40.0, 125.0)
 PUMP_STEP = 0.05
@@ -49,17 +53,22 @@ def ring_runs(folder, vdd, vlo, vhi):
     low, high = WINDOW
     step = ring.SLOPE_STEP
     bands = list(dict.fromkeys(used.values()))
+    starts = [low, *INTERIOR, high - step]
     points = []
-    for band in bands:
-        points += [(band, low), (band, low + step)]
-    for band in reversed(bands):
-        points += [(band, high - step), (band, high)]
+    for index, band in enumerate(bands):
+        volts = sorted({round(start + offset, 3) for start in starts for offset in (0, step)})
+        points += [(band, value) for value in (volts if index % 2 == 0 else reversed(volts))]
     wave, segments, stop = ring.run("ring_slopes", points, False, ring.MEASURE_SLOPES)
     results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
     local = {(band, round(volts, 3)): value for band, volts, value in results}
-    gains = {band: measure.kv_n(*[local[(band, round(volts, 3))] for volts in (low, low + step, high - step, high)],
-                                WINDOW, step, 1)
-             for band in bands}
+    gains = {}
+    for band in bands:
+        ends = measure.kv_n(*[local[(band, round(volts, 3))] for volts in (low, low + step, high - step, high)],
+                            WINDOW, step, 1)
+        inside = [(local[(band, round(start + step, 3))] - local[(band, round(start, 3))]) / step for start in INTERIOR]
+        if not all(np.isfinite(gain) and gain > 0 for gain in inside):
+            raise measure.MeasureError(f"band {band} does not rise with the control voltage inside the window")
+        gains[band] = (ends[0], *inside, ends[1])
     return spans, used, gains
 
 
@@ -202,7 +211,7 @@ def main():
         band = used[n]
         u_low = spans[band][0] / n / REFERENCE - 1
         per_n_bandwidth, per_n_margin = [], []
-        for end, gain in zip(("lo", "hi"), gains[band]):
+        for end, gain in zip(GAIN_POINTS, gains[band]):
             loop = loopmodel.loop_from_parameters(values, n, gain)
             a, b = loopmodel.alpha(loop), loopmodel.beta(loop)
             bandwidth = loopmodel.bandwidth(loop)

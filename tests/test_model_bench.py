@@ -47,3 +47,37 @@ def test_a_standby_drift_case_reports_no_held_lock():
     assert model.drift_figures("standby_hot_to_cold", figures, standby=True) == [
         "drift_band_steps_standby_hot_to_cold = 3", "drift_relock_standby_hot_to_cold_us = 10.184",
         "drift_end_lock_standby_hot_to_cold = 1"]
+
+
+def _curve(peak_volts):
+    """Bands 4 % apart from 2.4 GHz, each rising fastest at peak_volts with 2.4 GHz/V there."""
+    return lambda band, volts: 2.4e9 * 1.04 ** band + 2.4e9 * (volts - 0.35) - 20e9 * (volts - peak_volts) ** 3
+
+
+def _fake_ring(monkeypatch, curve):
+    def run(name, points, restart, length):
+        return None, list(points), None
+
+    def frequencies(wave, segments, stop, vdd):
+        return [(band, volts, curve(band, volts)) for band, volts in segments], None
+
+    monkeypatch.setattr(model.ring, "run", run)
+    monkeypatch.setattr(model.ring, "segment_frequencies", frequencies)
+
+
+def test_gain_is_taken_inside_the_window_as_well_as_at_its_ends(monkeypatch):
+    _fake_ring(monkeypatch, _curve(0.36))
+    _, used, gains = model.ring_runs(None, 0.7, *model.WINDOW)
+    band = used[16]
+    assert len(gains[band]) == len(model.GAIN_POINTS)
+    step = model.ring.SLOPE_STEP
+    for start, gain in zip(model.INTERIOR, gains[band][1:-1]):
+        assert gain == pytest.approx((_curve(0.36)(band, start + step) - _curve(0.36)(band, start)) / step)
+    assert max(gains[band]) == gains[band][2]
+    assert max(gains[band]) > max(gains[band][0], gains[band][-1])
+
+
+def test_a_band_that_falls_inside_the_window_is_refused(monkeypatch):
+    _fake_ring(monkeypatch, lambda band, volts: 2.4e9 * 1.04 ** band + 0.5e9 * (volts - 0.35) - 3e9 * abs(volts - 0.36))
+    with pytest.raises(model.measure.MeasureError):
+        model.ring_runs(None, 0.7, *model.WINDOW)

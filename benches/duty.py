@@ -29,7 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import blocks, duty, logicsim, measure, mismatch, spice  # noqa: E402
+from lugsail import blocks, decks, duty, logicsim, measure, mismatch, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -45,7 +45,7 @@ GATE_RESISTANCE = 10e3
 GATE_UNIT = 1.25e-15
 GATE_SHARE = 1.3
 SETTLE_TAUS = 6.5
-WINDOW_LO, WINDOW_HI = 0.25, 0.45
+WINDOW_LO, WINDOW_HI = decks.WINDOW
 DECISION_CLOCK = 0.15e-9
 DECISION_STOP = 0.4e-9
 DECISION_STEPS = (5e-12, 2e-12)

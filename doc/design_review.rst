@@ -173,3 +173,53 @@ After the first loop closed at tt, its netlists, benches and sign-off configurat
      - risks range_high
      - Measure both, and widen the bank until 4.0 GHz holds with margin at every crossing and at doubled wire loads.
      - later work (ring bench at the crossings and in the wire-load run)
+
+Review of the control-window change
+-----------------------------------
+
+The control window was widened from 0.25 to 0.45 V to 0.22 to 0.48 V in the second attempt at the relock row. The change was reviewed afterwards by a reviewer who took no part in it, from the requirements, the plan and the recorded runs, with about 8.5 CPU minutes of ngspice (pump sweeps, bias and keeper operating points, a ring slope sweep at ff, ring band tables at ss and 0.665 V at -40 and -20 C, a comparator ramp) and the loop model on the recorded parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RW-1
+     - At ff the ring in band 7 runs at 4.0 GHz with ctrl at 0.331 V, where Kv/N is 136 to 141 MHz/V, with a peak of 144 MHz/V near 0.36 V against 98 and 101 MHz/V at the window ends. The sampled loop gives 15.7 MHz at the lock point and 16.4 MHz at the peak, over the 15 MHz limit, while the model bench judged only the window ends (11.76 MHz).
+     - blocks bandwidth at ff
+     - The model bench now also takes the gain from slopes at 0.29, 0.35 and 0.41 V in every band in use and judges bandwidth and phase margin at all five. Lowering Ip·R by about 15 % (rset 26.5k to 31k, about 13.9 MHz at the ff peak and 5.8 MHz at the ss end) is not made yet.
+     - model bench ``bw_mhz`` and ``pm_deg``; ``tests/test_model_bench.py`` (a peak inside the window is found, a falling band is refused).
+   * - RW-2
+     - At tt band 10 settles at 0.4118 V and drifts to 0.4803 V, 0.8 mV past vhi, so the band steps and lock comes after 1.208 us. The change does not fix relock.
+     - blocks relock at tt
+     - None yet; three attempts are recorded and the row is pending. The bench keeps printing ``relock_stepped_us``, because a relock with a band step lies outside the row's conditions.
+     - model bench relock case at tt.
+   * - RW-3
+     - At ss, 0.665 V and -40 C the divider gives 0.2089 to 0.4559 V. Band 11 reaches 3.9816 GHz at vhi at -20 C, so a 20 C drift after calibration needs about 0.468 V and the band steps.
+     - risks relock at a crossing
+     - Proposed and not made: raise only the upper end to 0.714 of vdd (divider 15.6k, 12.0k, 10.4k, 17.6k), after measuring Kv/N at 0.525 V at ff.
+     - none yet; the model's relock case is not run at the crossings.
+   * - RW-4
+     - The bias is ratiometric (vlo and vhi of 0.208 and 0.455 V at 0.665 V, 0.231 and 0.504 V at 0.735 V), while the ring and pump benches measure at the fixed 0.22 and 0.48 V. At ff the real upper end has Kv/N of 88.1 MHz/V, not the recorded 101.6.
+     - none, every row holds where checked
+     - Not made: take vlo and vhi from the bias at each corner in the ring and pump benches, as the model bench does.
+     - ring and pump benches.
+   * - RW-5
+     - The recorded pump figures predate the move of the pump bench to the new window.
+     - none
+     - The pump bench measures at 0.22, 0.35 and 0.48 V since then and runs in CI.
+     - pump bench ``pump_matching``.
+   * - RW-6
+     - At the low window end the hold switch adds 3.8 kOhm to R at ss and -40 C and 0.98 kOhm at ff, which the model leaves out. The bandwidth at that end rises from 7.5 to 10.4 MHz at the crossing and the phase margin stays at 63 degrees.
+     - none
+     - None; a transmission gate or the measured switch resistance in the model's R would remove the difference.
+     - none.
+   * - RW-7
+     - The detector bench checked the window comparison at 0.25 and 0.45 V after the change.
+     - none, the comparator decides at 0.209 V at ss and -40 C
+     - The detector bench takes the window from the same constant as the other benches.
+     - dutydet bench ``dutydet_window``.

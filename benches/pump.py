@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import blocks, decks, measure, mismatch, spice, spur  # noqa: E402
+from lugsail import blocks, decks, logicsim, measure, mismatch, spice, spur  # noqa: E402
 
 WINDOW = decks.WINDOW
 MIDDLE = 0.35
@@ -291,6 +291,16 @@ def tuning(folder, vdd, band):
     return [frequency for _, _, frequency in results]
 
 
+def searched_band(folder, vdd):
+    """Band that the logic's search picks for 4.0 GHz from the loaded ring at the preset voltage in every band,
+    for a corner outside the table (the crossings)."""
+    ring = ring_bench()
+    wave, segments, stop = ring.run("ring_preset", [(band, MIDDLE) for band in ring.GRAY], True, ring.MEASURE_BANDS)
+    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
+    counts = {band: logicsim.window_count(frequency, 16) for band, _, frequency in results}
+    return logicsim.band_search(counts, Path(folder) / "band_search")
+
+
 def locked_run(folder, vdd, level, offset, cycles, name):
     """Detector, pump and filter with reference and feedback through 1 kohm, the feedback offset late,
     from the filter charged to level. Returns the wave and the marks ahead of each reference edge."""
@@ -318,9 +328,8 @@ def spur_case(folder, vdd, up_at, dn_at):
     run still leaves more than LOCK_TOLERANCE of charge, a third run takes the offset on the line through
     the two. The ripple comes from the run that is locked."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in BAND_4GHZ:
-        raise measure.MeasureError(f"no band for 4.0 GHz is given at corner {corner!r}")
-    band = BAND_4GHZ[corner]
+    band = BAND_4GHZ[corner] if corner in BAND_4GHZ else searched_band(folder, vdd)
+    print(f"spur_band_searched = {int(corner not in BAND_4GHZ)}")
     frequencies = tuning(folder, vdd, band)
     level, kvco = spur.lock_point(TUNING, frequencies, TARGET, WINDOW)
     text = Path(spice.environment()["SIGNOFF_NETLIST"]).read_text()

@@ -176,3 +176,22 @@ def test_mismatch_case_refuses_seeds_that_drew_nothing(monkeypatch, tmp_path):
     mismatch_setup(monkeypatch, tmp_path, lambda seed: (np.full(3, 51e-6), np.full(3, 50e-6)))
     with pytest.raises(MeasureError):
         bench.mismatch_case(tmp_path, 0.7)
+
+
+@pytest.mark.skipif(__import__("shutil").which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("ratio, expected", [(1.06, 6), (1.045, 8)])
+def test_a_crossing_takes_the_band_that_the_logic_searches_for(tmp_path, monkeypatch, ratio, expected):
+    class Ring:
+        GRAY = [code ^ (code >> 1) for code in range(16)]
+        MEASURE_BANDS = 0.15e-9
+
+        @staticmethod
+        def run(name, points, restart, length):
+            return None, list(points), None
+
+        @staticmethod
+        def segment_frequencies(wave, segments, stop, vdd):
+            return [(band, volts, 4.0e9 * ratio ** (band - expected)) for band, volts in segments], None
+
+    monkeypatch.setattr(bench, "ring_bench", lambda: Ring)
+    assert bench.searched_band(tmp_path, 0.7) == expected

@@ -104,12 +104,17 @@ def run_deck(text, folder, name, tstop=None):
     log = folder / f"{name}.log"
     result, output = _ngspice(deck, text)
 
-    # at -40 C with slow passives the operating point of the bias and pump found no solution with
-    # 100 Gohm shunts; 10 Gohm leaks 70 pA a node, far below every current these decks measure
-    if _NO_OPERATING_POINT in output and text.count(SHUNT) == 1:
-        (folder / f"{name}_shunt_1e11.log").write_text(output)
-        result, output = _ngspice(deck, text.replace(SHUNT, SHUNT_RETRY))
-        output = f"lugsail: no operating point with {SHUNT}, run again with {SHUNT_RETRY}\n" + output
+    # at -40 C with slow passives the operating points of the bias, pump and detector found no solution
+    # with 100 Gohm shunts or none; 10 Gohm leaks 70 pA a node, far below every current these decks measure
+    if _NO_OPERATING_POINT in output and text.count(SHUNT) <= 1 and SHUNT_RETRY not in text:
+        (folder / f"{name}_first.log").write_text(output)
+        if SHUNT in text:
+            retry = text.replace(SHUNT, SHUNT_RETRY)
+        else:
+            title, _, rest = text.partition("\n")
+            retry = f"{title}\n{SHUNT_RETRY}\n{rest}"
+        result, output = _ngspice(deck, retry)
+        output = f"lugsail: no operating point, run again with {SHUNT_RETRY}\n" + output
     log.write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {result.returncode}")

@@ -61,16 +61,16 @@ def test_an_operating_point_without_solution_runs_once_more_with_the_lower_shunt
     output = spice.run_deck(f"* deck\n{spice.SHUNT}\n.end\n", tmp_path, "deck")
     assert len(decks) == 2 and spice.SHUNT_RETRY in decks[1]
     assert "run again" in output and "run again" in (tmp_path / "deck.log").read_text()
-    assert (tmp_path / "deck_shunt_1e11.log").is_file()
+    assert (tmp_path / "deck_first.log").is_file()
 
 
-def test_no_retry_without_the_shunt_line_or_when_the_retry_fails(tmp_path, monkeypatch):
+def test_a_deck_without_shunts_gets_them_on_the_retry_and_a_failed_retry_fails(tmp_path, monkeypatch):
     failing = "Error: The operating point could not be simulated successfully.\n"
     calls = []
     monkeypatch.setattr(spice, "_ngspice", lambda deck, text: (calls.append(text), (_Result(), failing))[1])
     with pytest.raises(spice.SimulationError):
-        spice.run_deck("* deck\n.end\n", tmp_path, "plain")
-    assert len(calls) == 1
+        spice.run_deck("* deck\nr1 a 0 1k\n.end\n", tmp_path, "plain")
+    assert len(calls) == 2 and calls[1].splitlines()[:2] == ["* deck", spice.SHUNT_RETRY]
     with pytest.raises(spice.SimulationError):
-        spice.run_deck(f"* deck\n{spice.SHUNT}\n.end\n", tmp_path, "shunted")
+        spice.run_deck(f"* deck\n{spice.SHUNT_RETRY}\n.end\n", tmp_path, "retried")
     assert len(calls) == 3

@@ -18,48 +18,55 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 ## Results
 
-Figures of the last whole `.ci/run` on a clean clone (commit c9df6bd, 2026-12-21, 1784 s of wall time, SIGNOFF OPEN, recorded in `doc/runs/ci.txt`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that the same bench measured on the schematic blocks at that corner. Nothing is extracted. The rows not met, and the parts not built, are in `signoff/pending`, which CI prints.
+Figures of the last whole `.ci/run` on a clean clone (commit 943da96, 2026-12-21, about 53 minutes of wall time, SIGNOFF FAIL, recorded in `doc/runs/ci.txt`, values in `doc/runs/ci-values.csv`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that its bench measured on the schematic at the same corner. Nothing is drawn or extracted.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low (`ring.fmin_ghz`) | 2.448 | 1.965 | 2.853 | 3.0 GHz at most | ring | schematic |
-| range_high (`ring.fmax_ghz`) | 5.497 | 4.136 | 7.070 | 4.0 GHz at least | ring | schematic |
-| band_overlap (`ring.overlap_pct`) | 24.05 | 23.15 | 19.73 | 10 % at least | ring | schematic |
-| kv_n_window (`ring.kv_n_mhz_per_v`, bands in use) | 91.0 to 102.1 | 82.2 to 91.9 | 103.4 to 120.8 | 65 to 130 MHz/V | ring | schematic |
-| bias_start (`bias.start_ns`) | 3.232 | 8.394 | 1.208 | 20 ns at most | bias | schematic |
-| div678_starts (`div678.wrong_starts`) | 0 | 0 | 0 | 0 | div678 | schematic |
-| restart_failures (`restart.restart_failures`, of 40 runs) | 0 | 0 | 7 runs of 40, all right (stopped) | 0 | restart | schematic, 20 mismatch seeds, `signoff sim` outside CI |
-| pump_matching (`pump.mismatch_pct`) | 1.483 | 0.467 | 4.156 | 5 % at most | pump | schematic |
-| pump_enable (`pump.enable_ns`) | 0.5 | 0.5 | 0.5 | 4 ns at most | pump | schematic |
-| preset_settling (`pump.preset_ns`) | 294.9 | 516.7 | 150.8 | 1000 ns at most | pump | schematic |
-| bandwidth (`model.bw_mhz`, least margin over N = 12, 14, 16 and both window ends) | 10.52 | 7.71 | 13.74 | 5 to 15 MHz | model | model |
-| phase_margin (`model.pm_deg`, least) | 63.85 | 64.81 | 61.28 | 50 deg at least | model | model |
-| jitter (`model.jitter_ps`) | 2.234 | | | 4.0 ps at most | model | estimate from .noise and impulse sensitivity, assumed reference, budgeted dividers |
-| relock (`model.relock_us`) | none, see below | 0.856 | 0.712 | 1 us at most | model | model, around the real logic in Icarus |
-| lock_typical and lock (`loop.locked`) | 1 | 1 | 1 | 1 | loop | schematic, split runs |
-| static_phase_error (`loop.spe_ps`) | 2.032 | 0.158 | 2.529 | 15 ps at most | loop | schematic, settling run |
-| power (`loop.power_mw`) | 0.951 | 0.807 | 1.170 | 20 mW at most | loop | schematic, short run (logic not included) |
-| model_agreement (`loop.agreement_pct`) | 6.14 | 4.48 | 7.19 | 20 % at most | loop | schematic against model |
+| range_low (`ring.fmin_ghz`) | 2.421 | 1.944 | 2.817 | 3.0 GHz at most | ring | schematic |
+| range_high (`ring.fmax_ghz`) | 5.552 | 4.171 | 7.150 | 4.0 GHz at least | ring | schematic |
+| band_overlap (`ring.overlap_pct`) | 39.01 | 38.63 | 35.85 | 10 % at least | ring | schematic |
+| kv_n_window (`ring.kv_n_mhz_per_v`, window ends of the bands in use) | 82.3 to 87.8 | 71.6 to 81.8 | 98.1 to 102.4 | 65 to 130 MHz/V | ring | schematic |
+| phase_spacing (`phases.spacing_ps`) | | 4.830 (missed) | | 2.5 ps at most, ss only | phases | schematic, 20 mismatch seeds |
+| bandwidth (`model.bw_mhz`, least margin over N and five gains in the window) | 13.08 | 6.73 | 16.39 (missed) | 5 to 15 MHz | model | model |
+| phase_margin (`model.pm_deg`, least) | 63.12 | 64.32 | 60.72 | 50 deg at least | model | model |
+| jitter (`model.jitter_ps`) | 2.218 | | | 4.0 ps at most, tt only | model | estimate from .noise and impulse sensitivity |
+| relock (`model.relock_us`) | none (band stepped after 1.208 us) | 0.864 | 0.712 | 1 us at most | model | model around the real logic in Icarus |
+| lock_typical and lock (`loop.locked`) | 1 | 1 | 1 | 1 | loop | schematic, settling and short runs |
+| static_phase_error (`loop.spe_ps`) | 1.143 | 0.364 | 2.529 | 15 ps at most | loop | schematic, settling run |
+| power (`loop.power_mw`, logic not included) | 0.954 | 0.807 | 1.170 | 20 mW at most, tt only | loop | schematic, short run |
+| model_agreement (`loop.agreement_pct`) | 4.97 | 4.79 | 7.53 | 20 % at most | loop | schematic against model |
+| reference_spur (`pump.spur_dbc`, stretch) | -84.21 | -84.66 | -88.33 | -35 dBc at most | pump | schematic with the ring's gain |
 | logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
+| duty_cycle (`duty.duty_pct`) | outside CI | | | 48 to 52 % | duty | see below |
+| flow_setup, flow_hold, flow_routing | not built | | | | flow | |
 
-At tt the relock case needs a band step. The oscillator there falls 1351 ppm per C from 25 to 45 C, so 20 C of drift moves the settled control voltage of band 10 past the window's upper end, and the lock flag rises 1.2 us after standby with the band stepped to 11 (`relock_stepped_us`). Widening the window from 0.25 to 0.45 V to 0.22 to 0.48 V left the miss at 0.8 mV (model bench at tt, `doc/runs/model-tt.txt`). The row holds the band, so the bench prints no `relock_us` at tt, and the row is listed as missed (`doc/failures/relock-band-step.md`). A loop calibrated at one end of the temperature range loses lock on the way to the other, because the logic steps the band only after closing and after standby (`doc/failures/temperature-drift.md`). At ss and ff the loop bench stops after its tuning run, because the preset band 11 chosen at tt cannot reach 4.0 GHz there. The phases, duty and flow benches and the spur are not built yet.
-
-In the loop bench at tt the settling run locked with equal counts and a 2.03 ps mean offset. The short transistor run counted 16 in every period, brought the offset from 43.4 to 14.6 ps against 71.4 ps in the pump-off free run beside it, moved the filter capacitor 1.24 mV against the 1.42 mV that the pump's charge should give, and kept the bias line between 0.317 and 0.348 V. The model started at the ring's first-period frequency agrees with the settling run within 6.14 % of the 100 ps step. With the band search the bench runs band 15 at ss and band 7 at ff. At ss the short run took the offset from 42.0 to 7.06 ps against 52.1 ps in its free run, and at ff from 45.3 to 1.89 ps against 46.9 ps. At tt the search picks band 10, where the bench gave `locked` = 1, a static phase error of 1.146 ps, 0.954 mW and an agreement of 4.53 %, with the short run taking the offset from 43.40 to 2.95 ps against 44.45 ps in its free run (`doc/runs/loop-tt.txt`; a first run there failed on the end-time check, `doc/failures/loop-stop-digits.md`).
-
-The CPU minutes of the CI run were loop 32.4 (tt, band 11), model 15.6 (tt, with the jitter estimate), 10.8 (ss) and 14.6 (ff), div678 11.6 to 15.4, ring 5.6 to 5.8, pump 3.1 to 3.2, logic 2.7 and bias 1.7 to 1.9 a corner. The loop bench at tt sets the wall time. With the band search the loop bench took 29.04 CPU minutes at tt, 36.28 at ss and 36.11 at ff, where the settling run needs the 2 ps step.
-
-### Detector and div2 benches
-
-These benches were added after the CI run above, and their figures come from `signoff sim` runs of each bench on the schematic at each corner (`doc/runs/pfd.txt`, `doc/runs/div2.txt`).
+The project's own rows in the same run:
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| pfd_reset_min and pfd_reset_max (`pfd.reset_min_ps`, `pfd.reset_max_ps`) | 43.93 to 43.96 | 58.13 to 58.16 | 34.87 to 34.91 | 30 to 60 ps | pfd |
+| bias_start (`bias.start_ns`) | 3.232 | 8.394 | 1.208 | 20 ns at most | bias |
+| div678_starts (`div678.wrong_starts`) | 0 | 0 | 0 | 0 | div678 |
+| pump_matching (`pump.mismatch_pct`, 0.22 to 0.48 V) | 0.802 | 0.860 | 2.117 | 5 % at most | pump |
+| pump_enable (`pump.enable_ns`) | 0.5 | 0.5 | 0.5 | 4 ns at most | pump |
+| preset_settling (`pump.preset_ns`) | 294.9 | 516.9 | 150.8 | 1000 ns at most | pump |
+| pfd_reset_min, pfd_reset_max (`pfd.reset_min_ps`, `pfd.reset_max_ps`) | 43.93, 43.96 | 58.13, 58.16 | 34.87, 34.91 | 30 to 60 ps | pfd |
 | pfd_skew (`pfd.skew_ps`) | 0.248 | 0.318 | 0.251 | 2 ps at most | pfd |
-| pfd_gain and pfd_gain_high (`pfd.gain_min`, `pfd.gain_max`) | 1.090 to 1.200 | 1.116 to 1.204 (missed) | 1.074 to 1.192 | 0.8 to 1.2 | pfd |
+| pfd_gain, pfd_gain_high (`pfd.gain_min`, `pfd.gain_max`) | 1.090, 1.200 | 1.116, 1.204 (missed) | 1.074, 1.192 | 0.8 to 1.2 | pfd |
 | pfd_wide (`pfd.wide_wrong`) | 0 | 0 | 0 | 0 cycles | pfd |
 | div2_fmax (`div2.fmax_ghz`, top of the sweep) | 14.0 | 14.0 | 14.0 | 4.4 GHz at least | div2 |
 | div2_enable (`div2.enable_wrong`) | 0 | 0 | 0 | 0 checks | div2 |
+| outbuf_step (`outbuf.step_pct`) | 0.513 | 0.726 (missed) | 0.339 | 0.6 % at most | outbuf |
+| outbuf_top (`outbuf.top_pct`, code 0) | 57.78 | 53.60 | 56.09 | 52.6 % at least | outbuf |
+| outbuf_bottom (`outbuf.bottom_pct`, code 31) | 45.19 | 40.28 | 47.80 (missed) | 47.4 % at most | outbuf |
+| dutydet_ripple, _decisions, _window, _offset, _residual | stopped (window setting at 0.20 V) | 0.0075 mV, 0, 0, 1.125 mV, 1.000 mV | stopped (window setting at 0.20 V) | 1 mV, 0, 0, 18 mV, 3.5 mV at most | dutydet |
+
+The run failed on one thing that was not in the pending list: the detector bench stopped at tt and ff, because with the window moved to 0.22 V the comparator did not resolve with ctrl at 0.20 V (`doc/failures/dutydet-window-low-end.md`). It is now listed, and the next CI run has not been made. Six figures miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers add 1.67 ps rms per interval under the 12 mV offsets (`doc/failures/phases-buffer-spread.md`); bandwidth at ff, where the ring's gain peaks inside the window (`doc/attempts/bandwidth.md`, review item RW-1 in `doc/design_review.rst`); relock at tt, where the 20 C drift carries the settled control voltage 0.8 mV past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); pfd_gain_high at ss; outbuf_step at ss and outbuf_bottom at ff (`doc/failures/outbuf-trim-corners.md`). duty_cycle has no bench in CI (see below), and the flow rows belong to the flow, which is not built.
+
+### Cost of CI
+
+The benches of the run above took 316 CPU minutes in all. The largest are the loop bench (34 to 45 a corner, two ngspice runs side by side, so about half that in wall time), the model bench (21 to 30, four band sweeps at tt for the band tables at both temperature ends and the jitter estimate), the phases bench (29 at ss, 60 transients of the loaded ring under 20 seeds) and the div678 bench (11 to 16 a corner, 48 starts). The duty bench (about 100 CPU minutes a corner for 20 seeds at every trim code) and the restart bench (40 to 60 a corner for 40 starts) would have doubled that, so both run outside CI as `make duty` and `make restart` with their results recorded and their rows in the pending list. No corner, seed or row of a CI bench was dropped.
+
+### Detector and div2 benches
 
 The detector bench drives reference and feedback through 1 kohm with 20 ps edges at 250 MHz, with the pump and bias as the detector's load. It runs 25 reference cycles whose phase errors go from 0 to 300 ps of both signs. The reset delay is the overlap of UP and DN at zero error, the skew compares the reference edge to UP rise with the feedback edge to DN rise, and the gain is the net on time against the phase error, so a dead zone shows as a gain near 0. Wide is judged by the width of each cycle's pulse. The div2 bench drives div2 and div678 (divide by 8) from a tap buffer fed through 1 kohm, counts tap rises in every output interval over a sweep of 2.5 to 14 GHz, 16 cycles a step, and checks the enable at 4 GHz. The CPU minutes were 1.8 to 2.0 (pfd) and 1.4 to 1.5 (div2) a corner. A detector run that stops with a time step too small goes again at 1 ps, which would add about 5 minutes; none of the runs above needed it. The wide row was met after five of the eight stages of the detector's width delay were made 20 nm long (`doc/attempts/pfd_wide.md`). The pump bench was rerun at tt on the changed detector, and only its droop moved, by 0.6 %. The loop and model benches, which include the detector, were not rerun after the change.
 
@@ -81,6 +88,11 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `signoff sim signoff/lugsail.toml pump` at tt, ss, ff | spur_dbc -83.81, -84.26, -87.89 dBc (stretch row -35), Kvco 1.812, 1.554, 2.013 GHz/V at 4.0 GHz; mismatch_pct 0.802, 0.310, 2.117 % with the 8 pF dummy capacitor; droop at the bias's window ends 0.220 and -0.746, 0.360 and -1.727, 0.055 and -1.847 V/s; 5.40, 3.21, 3.08 CPU minutes | `doc/runs/pump.txt` | schematic |
 | `make blocks BLOCK=pump MISMATCH=1 CORNER=ff` (also tt, ss) | mismatch_pct worst of 20 seeds at 0.25, 0.35 and 0.45 V with the 8 pF dummy capacitor: 3.345 % at tt, 5.288 % at ss (missed, seed 12), 4.249 % at ff (6.944 % with the former 4 pF) | `doc/runs/pump-mismatch-ff.txt` (tt, ss) | schematic, 12 mV sigma |
 | `make hold-compare CORNER=tt` (also ss, ff) | the standby transient without shunts against the shunted operating points that gave the old droop figures | `doc/runs/hold-standby-tt.txt` (ss, ff) | schematic |
+| `make loop CORNER=tt` (commit 7a0dd0a, window 0.25 to 0.45 V, band 11) | the whole transistor loop from the 100 ps shift: locked = 1, spe_ps 5.549, power 0.949 mW, 203130 time points, 96.2 CPU minutes; no agreement_pct is printed in this mode, so make exits 2 | `doc/runs/loop-whole-tt.txt` | schematic |
+| `make crossings` (ring, bias, div678, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V), outbuf_step at ss_cold and ss_fast_rc, dutydet_decisions at ff_hot_low; the dutydet bench stopped at ss_cold before the operating-point retry; the pump bench has no valid crossing run yet | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
+| `make wireload` (ring, bias, pump, pfd, div2, outbuf, dutydet) | the highest band reaches 4.0766 GHz at ss with cwire doubled; pfd_reset_max (71.46 ps at ss), pfd_gain_high, pfd_wide, outbuf_step and outbuf_bottom miss, and the dutydet bench (tt, ff) and the pump bench (ff) stop | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
+| `make restart` at tt and ss | restart_failures 0 of 40 at both (worst start 0.244 and 0.239 ns); the ff run was stopped after 7 of 40 runs, all right | `doc/runs/restart.txt` | schematic, 20 mismatch seeds |
+| `make duty CORNER=tt` | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-tt.txt` | schematic, 20 mismatch seeds |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
 
 ### Duty trim and its blocks

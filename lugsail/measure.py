@@ -31,7 +31,7 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def _check_wave(t, v):
+def check_wave(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -45,7 +45,7 @@ def _check_wave(t, v):
 
 def crossings(t, v, level, edge):
     """Times at which v crosses level, linearly interpolated; edge is 'rise' or 'fall'."""
-    t, v = _check_wave(t, v)
+    t, v = check_wave(t, v)
     above = v > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -143,7 +143,7 @@ def edges_between(edges, marks):
 
 def average_power(t, current, vdd, start, stop):
     """Power drawn from a supply whose source current is current (ngspice sign: negative when it delivers)."""
-    t, current = _check_wave(t, current)
+    t, current = check_wave(t, current)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError("averaging window outside the wave")
     inside = (t >= start) & (t <= stop)

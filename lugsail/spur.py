@@ -1,6 +1,6 @@
 import numpy as np
 
-from .measure import MeasureError, tuning_fit
+from .measure import MeasureError, check_wave, tuning_fit
 
 HARMONICS = 32
 
@@ -12,14 +12,7 @@ def harmonic_amplitudes(t, v, frequency, start, cycles, count=3, harmonics=HARMO
     the first harmonics of frequency at once, the integrals taken by the trapezoidal rule on its own
     samples so that a pulse of a few samples keeps its area. The ramp takes up a slow drift of the control
     voltage, and fitting it together with the harmonics keeps it from pulling their amplitudes."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("time and value must be equal one-dimensional arrays of two points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("a sample is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must rise strictly")
+    t, v = check_wave(t, v)
     if not (np.isfinite(frequency) and frequency > 0):
         raise MeasureError("the frequency must be positive")
     if int(cycles) != cycles or cycles < 1:

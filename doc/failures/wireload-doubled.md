@@ -13,4 +13,4 @@ With every local net at 0.3 fF (`make wireload`, commit 4602dad, records in `doc
 
 The detector bench stopped at tt and ff on the window setting at 0.20 V, as it does with normal loads since the window change (`dutydet-window-low-end.md`). The pump bench stopped at ff with a time step too small at the reference input in its enable case.
 
-Cause, as far as it is known: the detector's reset delay and its width detector are chains of small inverters whose nodes carry little more than their wire, so doubling the wire load lengthens the reset delay by about a fifth at ss and moves the wide threshold with it. The buffer's trim node and the detector's comparator were not examined. No fix is made; the rows stand in the pending list under `wireload`.
+Cause, not traced: the detector's reset path and its pulse width detector are built of one- and two-fin devices with a wire load on every node (`analog/pfd.sp`), so the wire is a large share of each node's capacitance, and the reset delay at ss grew by about a fifth. The buffer's trim node and the detector's comparator were not examined. No fix is made; the rows stand in the pending list under `wireload`.

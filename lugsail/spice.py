@@ -139,19 +139,31 @@ def run_transient(body, folder, name, tstop, tmax, steps, vectors, uic=True):
     return read_table(Path(folder) / data)
 
 
+MAX_RUNS = 4
+
+
 def parallel_runs():
-    """ngspice runs a bench may keep side by side: 2, or 1 when LUGSAIL_NGSPICE_RUNS=1 asks for one at a time."""
-    value = os.environ.get("LUGSAIL_NGSPICE_RUNS", "2").strip()
-    if value not in ("1", "2"):
-        raise SimulationError(f"LUGSAIL_NGSPICE_RUNS={value}: one or two runs side by side")
+    """ngspice runs a bench may keep side by side: LUGSAIL_NGSPICE_RUNS, 1 to MAX_RUNS, and MAX_RUNS when unset.
+
+    signoff keeps about one bench a core, so a bench's own runs side by side only shorten the longest
+    benches once the short ones have ended; one thread a run either way."""
+    value = os.environ.get("LUGSAIL_NGSPICE_RUNS", str(MAX_RUNS)).strip()
+    if not value.isdigit() or not 1 <= int(value) <= MAX_RUNS:
+        raise SimulationError(f"LUGSAIL_NGSPICE_RUNS={value}: 1 to {MAX_RUNS} runs side by side")
     return int(value)
 
 
-def run_transients(runs, workers=2):
-    """Run transients side by side, at most workers ngspice processes at once; each run is a dict of
-    run_transient's arguments. Every run ends before the first error is raised."""
-    if not 1 <= workers <= 2:
-        raise SimulationError("at most two ngspice runs may share a bench")
+def side_by_side(calls, workers=None):
+    """Call each of calls (functions of no argument) with at most workers at once, parallel_runs() when
+    not given, and return their results in order. Every call ends before the first error is raised."""
+    workers = parallel_runs() if workers is None else workers
+    if not 1 <= workers <= MAX_RUNS:
+        raise SimulationError(f"{workers} runs side by side: a bench keeps 1 to {MAX_RUNS}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_transient, **run) for run in runs]
+        futures = [pool.submit(call) for call in calls]
     return [future.result() for future in futures]
+
+
+def run_transients(runs, workers=None):
+    """Run transients side by side; each run is a dict of run_transient's arguments."""
+    return side_by_side([lambda run=run: run_transient(**run) for run in runs], workers)

@@ -26,17 +26,35 @@ def test_cpu_minutes_count_finished_children():
     assert 0.45 / 60 < grown < 1.0 / 60
 
 
-def test_at_most_two_runs_side_by_side():
+def test_runs_side_by_side_bounded():
+    for workers in (0, spice.MAX_RUNS + 1):
+        with pytest.raises(spice.SimulationError):
+            spice.run_transients([], workers=workers)
+
+
+def test_side_by_side_keeps_order_and_raises_after_all():
+    ended = []
+
+    def call(value):
+        def run():
+            ended.append(value)
+            if value == 1:
+                raise spice.SimulationError("planted")
+            return value * 10
+        return run
+
+    assert spice.side_by_side([call(3), call(2)], workers=2) == [30, 20]
     with pytest.raises(spice.SimulationError):
-        spice.run_transients([], workers=3)
+        spice.side_by_side([call(1), call(4), call(5)], workers=2)
+    assert sorted(ended[2:]) == [1, 4, 5]
 
 
 def test_parallel_runs(monkeypatch):
     monkeypatch.delenv("LUGSAIL_NGSPICE_RUNS", raising=False)
-    assert spice.parallel_runs() == 2
+    assert spice.parallel_runs() == spice.MAX_RUNS
     monkeypatch.setenv("LUGSAIL_NGSPICE_RUNS", "1")
     assert spice.parallel_runs() == 1
-    for garbled in ("3", "0", "one", ""):
+    for garbled in (str(spice.MAX_RUNS + 1), "0", "one", "", "2.5"):
         monkeypatch.setenv("LUGSAIL_NGSPICE_RUNS", garbled)
         with pytest.raises(spice.SimulationError):
             spice.parallel_runs()

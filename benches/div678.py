@@ -143,11 +143,10 @@ def main():
     vdd = spice.corner_value("vdd")
     if asked:
         cells = mismatch.netlist(folder)
-        wrong = []
-        for seed, state in seed_starts():
-            wave = run_or_retry(folder, SEED_RATIO, state, vdd, cells, seed)
-            if not judge(wave, SEED_RATIO, state, vdd):
-                wrong.append((seed, state))
+        starts = seed_starts()
+        waves = spice.side_by_side([lambda seed=seed, state=state: run_or_retry(folder, SEED_RATIO, state, vdd, cells, seed)
+                                    for seed, state in starts])
+        wrong = [(seed, state) for (seed, state), wave in zip(starts, waves) if not judge(wave, SEED_RATIO, state, vdd)]
         for seed, state in wrong:
             bits = " ".join(str(bit) for bit in state_levels(state))
             print(f"wrong start: seed {seed}, q1 q2 q3 fb = {bits}, divide by {SEED_RATIO}", file=sys.stderr)
@@ -157,12 +156,10 @@ def main():
         print(f"wrong_starts = {len(wrong)}")
         spice.print_cpu_minutes()
         return
-    wrong = []
-    for ratio in RATIOS:
-        for state in range(16):
-            wave = run_or_retry(folder, ratio, state, vdd)
-            if not judge(wave, ratio, state, vdd):
-                wrong.append((state, ratio))
+    starts = [(ratio, state) for ratio in RATIOS for state in range(16)]
+    waves = spice.side_by_side([lambda ratio=ratio, state=state: run_or_retry(folder, ratio, state, vdd)
+                                for ratio, state in starts])
+    wrong = [(state, ratio) for (ratio, state), wave in zip(starts, waves) if not judge(wave, ratio, state, vdd)]
     for state, ratio in wrong:
         bits = " ".join(str(bit) for bit in state_levels(state))
         print(f"wrong start: q1 q2 q3 fb = {bits}, divide by {ratio}", file=sys.stderr)

@@ -151,54 +151,77 @@ def main():
     r, c1, c2 = blocks.filter_values(Path(spice.environment()["SIGNOFF_NETLIST"]).read_text(), rscale, cscale)
     values.update({"r": r, "c1": c1, "c2": c2})
 
+    # block runs, side by side
+    sides = side_temperatures(temperature)
+    others = sorted({at for at in sides.values() if at != temperature})
+    grid = np.round(np.arange(PUMP_STEP, vdd - PUMP_STEP / 2, PUMP_STEP), 4)
+    pump_volts = np.array(sorted(set(grid.tolist()) | {round(vlo, 5), round(vmid, 5), round(vhi, 5)}))
+    on = f"vdd*0.5*(1+tanh((time-{bias.ENABLE:.3e})/{decks.EDGE / 2:.3e}))"
+
+    def oscillator():
+        spans, used, gains = ring_runs(folder, vdd, vlo, vhi)
+        _, duties = ring_at(folder, temperature, used[16], vmid, "ring_base")
+        _, trimmed = ring_at(folder, temperature, used[16], vmid, "ring_trim", trims=decks.TRIM_MIDDLE + 4)
+        return spans, used, gains, duties, trimmed
+
+    def table_at(at):
+        side = next(name for name, value in sides.items() if value == at)
+        return band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}")
+
+    def bias_enable():
+        return bias.case(folder, "bias_enable", "vdd", on, "", uic=False)
+
+    calls = [oscillator, *[lambda at=at: table_at(at) for at in others],
+             lambda: blocks.pump_sweep(folder, pump_volts),
+             lambda: blocks.detector_run(folder, "detector", 0.0),
+             lambda: blocks.detector_run(folder, "detector_lead", 100e-12),
+             lambda: blocks.divider_delay(folder),
+             lambda: blocks.hold_leakage(folder, [vlo, vhi]),
+             lambda: blocks.preset_time(folder),
+             bias_enable,
+             lambda: blocks.comparator_offset(folder, vlo)]
+    (oscillator_runs, *results) = spice.side_by_side(calls)
+    tables_at = dict(zip(others, results[:len(others)]))
+    (pump_runs, (reference, pairs), (_, leading), divider, (leaks, shunt), preset, wave,
+     comparator) = results[len(others):]
+
     # oscillator
-    spans, used, gains = ring_runs(folder, vdd, vlo, vhi)
+    spans, used, gains, duties, trimmed = oscillator_runs
     for band, (f_low, f_high) in enumerate(spans):
         values[f"f_lo_{band}"], values[f"f_hi_{band}"] = f_low, f_high
     band16 = used[16]
-    sides = side_temperatures(temperature)
-    tables = {temperature: spans}
+    tables = {temperature: spans, **tables_at}
     for side, at in sides.items():
-        if at not in tables:
-            tables[at] = band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}")
         values[f"t_{side}"] = at
         for band, (f_low, f_high) in enumerate(tables[at]):
             values[f"f_lo_{side}_{band}"], values[f"f_hi_{side}_{band}"] = f_low, f_high
-    _, duties = ring_at(folder, temperature, band16, vmid, "ring_base")
-    _, trimmed = ring_at(folder, temperature, band16, vmid, "ring_trim", trims=decks.TRIM_MIDDLE + 4)
     for phase, duty in enumerate(duties):
         values[f"duty_{phase}"] = duty
     values["trim_step"] = float(np.mean(np.array(trimmed) - np.array(duties))) / 4
 
     # pump
-    grid = np.round(np.arange(PUMP_STEP, vdd - PUMP_STEP / 2, PUMP_STEP), 4)
-    volts = np.array(sorted(set(grid.tolist()) | {round(vlo, 5), round(vmid, 5), round(vhi, 5)}))
-    volts, up, dn = blocks.pump_sweep(folder, volts)
+    volts, up, dn = pump_runs
     for suffix, volt in (("", vmid), ("_lo", vlo), ("_hi", vhi)):
         values[f"ip_up{suffix}"] = float(np.interp(volt, volts, up))
         values[f"ip_dn{suffix}"] = float(np.interp(volt, volts, dn))
     values["ctrl_min"], values["ctrl_max"] = blocks.compliance(volts, up, dn, vmid)
 
     # detector and divider
-    reference, pairs = blocks.detector_run(folder, "detector", 0.0)
     values["pfd_delay"], values["pfd_reset"] = blocks.detector_delays(reference, pairs[1:])
-    _, leading = blocks.detector_run(folder, "detector_lead", 100e-12)
     up_width = float(np.mean(leading[1:, 1] - leading[1:, 0]))
     dn_width = float(np.mean(leading[1:, 3] - leading[1:, 2]))
     if not up_width - dn_width > 50e-12:
         raise measure.MeasureError("a reference 100 ps ahead did not widen UP over DN")
-    values["div_delay"] = blocks.divider_delay(folder)
+    values["div_delay"] = divider
 
     # standby and start
-    (leak_lo, leak_hi), shunt = blocks.hold_leakage(folder, [vlo, vhi])
+    leak_lo, leak_hi = leaks
     values["droop_lo"], values["droop_hi"] = leak_lo / c1, leak_hi / c1
-    values["preset_time"] = blocks.preset_time(folder)
+    values["preset_time"] = preset
     final = {"xbias.set": levels["xbias.set"], "ibias": levels["ibias"]}
-    on = f"vdd*0.5*(1+tanh((time-{bias.ENABLE:.3e})/{decks.EDGE / 2:.3e}))"
-    wave = bias.case(folder, "bias_enable", "vdd", on, "", uic=False)
     enable = measure.crossings(wave["time"], wave["v(en)"], 0.5 * vdd, "rise")
     values["bias_time"] = bias.start_time(wave, enable[0], final)
-    values["comparator_offset"] = blocks.comparator_offset(folder, vlo)
+    values["comparator_offset"] = comparator
 
     parameters = folder / "loop.params"
     loopmodel.write_parameters(parameters, values, f"loop model parameters at {spice.environment()['SIGNOFF_DIR']}, "

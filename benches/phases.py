@@ -182,19 +182,20 @@ def main():
     frequency_errors = []
     with open(folder / "phases.csv", "w") as table:
         table.write("seed,target_ghz,band,ctrl_v,node,edge,frequency_ghz," + ",".join(f"error{k}_ps" for k in range(8)) + "\n")
-        for seed in mismatch.SEEDS:
-            for target in TARGETS:
-                band, volts = chosen[target]
-                results = mismatch_run(seed, target, band, volts, vdd)
-                for (node, edge), (errors, period, drift) in results.items():
-                    interval, error = phases.worst(errors)
-                    cases[node].append(((seed, target, edge, interval), error))
-                    by_target[target].append(((seed, node, edge, interval), error))
-                    drifts.append(drift)
-                    frequency_errors.append(abs(1 / period - target) / target)
-                    table.write(f"{seed},{target / 1e9:.2f},{band},{volts:.4f},{node},{edge},{1e-9 / period:.5f},"
-                                + ",".join(f"{value * 1e12:.4f}" for value in errors) + "\n")
-                table.flush()
+        runs = [(seed, target) for seed in mismatch.SEEDS for target in TARGETS]
+        outcomes = spice.side_by_side([lambda seed=seed, target=target: mismatch_run(seed, target, *chosen[target], vdd)
+                                       for seed, target in runs])
+        for (seed, target), results in zip(runs, outcomes):
+            band, volts = chosen[target]
+            for (node, edge), (errors, period, drift) in results.items():
+                interval, error = phases.worst(errors)
+                cases[node].append(((seed, target, edge, interval), error))
+                by_target[target].append(((seed, node, edge, interval), error))
+                drifts.append(drift)
+                frequency_errors.append(abs(1 / period - target) / target)
+                table.write(f"{seed},{target / 1e9:.2f},{band},{volts:.4f},{node},{edge},{1e-9 / period:.5f},"
+                            + ",".join(f"{value * 1e12:.4f}" for value in errors) + "\n")
+            table.flush()
 
     ring_worst = phases.worst_case(cases["ring"])
     out_worst = phases.worst_case(cases["out"])

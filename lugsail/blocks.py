@@ -1,4 +1,6 @@
+import os
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -152,7 +154,10 @@ def header_at(temperature, folder):
         raise MeasureError("the header does not set the temperature in one .temp line")
     moved = re.sub(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", text, flags=re.M)
     path = Path(folder).resolve() / f"header_{temperature:g}.spice"
-    path.write_text(moved)
+    # runs side by side may read it while another writes it, so it is replaced whole
+    draft = path.with_name(f"{path.name}.{threading.get_ident()}")
+    draft.write_text(moved)
+    os.replace(draft, path)
     return f'.include "{path}"\n.include "{values["SIGNOFF_NETLIST"]}"\n'
 
 

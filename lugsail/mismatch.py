@@ -1,5 +1,6 @@
 import os
 import re
+import threading
 from pathlib import Path
 
 from . import measure, spice
@@ -64,7 +65,10 @@ def netlist(folder, sigma=SIGMA):
         raise MismatchError(f"SIGNOFF_NETLIST names no file: {source!r}")
     target = Path(folder) / "cells_mismatch.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(offsets(Path(source).read_text(), sigma))
+    # runs side by side read this file while another writes it, so it is replaced whole
+    draft = target.with_name(f"{target.name}.{threading.get_ident()}")
+    draft.write_text(offsets(Path(source).read_text(), sigma))
+    os.replace(draft, target)
     return target
 
 

@@ -286,31 +286,43 @@ def main():
     print(f"bw_mhz = {least_margin_bandwidth(bandwidths) / 1e6:.3f}")
     print(f"pm_deg = {min(margins):.2f}")
 
-    # relock around the logic, jitter estimate
-    for name in ("relock", "relock_vmid"):
+    # relock and drift around the logic, and the jitter estimate, side by side
+    for name in ("relock", "relock_vmid", "drift"):
         (folder / name).mkdir(exist_ok=True)
-    for name, vmid in (("relock", False), ("relock_vmid", True)):
+
+    def relock(name, vmid):
         try:
-            print(f"{name}_us = {logicsim.relock(parameters, folder / name, preset_vmid=vmid) * 1e6:.3f}", flush=True)
+            return logicsim.relock(parameters, folder / name, preset_vmid=vmid), None
         except logicsim.BandStepped as stepped:
+            return None, stepped
+
+    calls = [lambda: relock("relock", False), lambda: relock("relock_vmid", True),
+             lambda: logicsim.drift(parameters, folder / "drift", DRIFT_CASES)]
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        (folder / "jitter").mkdir(exist_ok=True)
+        calls.append(lambda: jitter.estimate(folder / "jitter", values, n=16))
+    relocked, relocked_vmid, drifted, *estimate = spice.side_by_side(calls)
+
+    for name, (seconds, stepped) in (("relock", relocked), ("relock_vmid", relocked_vmid)):
+        if stepped is None:
+            print(f"{name}_us = {seconds * 1e6:.3f}")
+        else:
             # the row holds the codes, so a relock that needed a band step gives no figure for it
-            print(f"{name}_stepped_us = {stepped.seconds * 1e6:.3f}", flush=True)
-            print(f"{name}_band_from = {stepped.before}", flush=True)
-            print(f"{name}_band_to = {stepped.after}", flush=True)
+            print(f"{name}_stepped_us = {stepped.seconds * 1e6:.3f}")
+            print(f"{name}_band_from = {stepped.before}")
+            print(f"{name}_band_to = {stepped.after}")
 
     # calibrated at one end of the range, carried to the other running and in standby
-    (folder / "drift").mkdir(exist_ok=True)
     relocks = []
-    for (name, from_cold, standby), figures in zip(DRIFT_CASES, logicsim.drift(parameters, folder / "drift", DRIFT_CASES)):
+    for (name, from_cold, standby), figures in zip(DRIFT_CASES, drifted):
         for line in drift_figures(name, figures, standby):
-            print(line, flush=True)
+            print(line)
         if "drift_relock_s" in figures and figures.get("drift_band_steps", 0) > 0:
             relocks.append(figures["drift_relock_s"])
     if relocks:
         print(f"drift_relock_us = {max(relocks) * 1e6:.3f}")
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
-        (folder / "jitter").mkdir(exist_ok=True)
-        print(f"jitter_ps = {jitter.estimate(folder / 'jitter', values, n=16)['jitter_ps']:.3f}")
+    if estimate:
+        print(f"jitter_ps = {estimate[0]['jitter_ps']:.3f}")
 
     spice.print_cpu_minutes()
 

@@ -1,8 +1,11 @@
+import fcntl
 import os
 import re
 import resource
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from .measure import read_table
@@ -90,9 +93,42 @@ SHUNT_RETRY = ".option rshunt=1e10"
 _NO_OPERATING_POINT = "The operating point could not be simulated successfully"
 
 
+SLOTS = Path(os.environ.get("LUGSAIL_SLOTS", f"/tmp/lugsail-slots-{os.getuid()}"))
+SLOT_POLL = 0.2
+
+
+@contextmanager
+def machine_slot(count=None, folder=None):
+    """Hold one of count slots (a core each, os.cpu_count() when not given) shared by every bench on
+    this machine.
+
+    signoff keeps a bench a core and several benches keep runs side by side, so without a shared count
+    the machine ran twice its cores and every run took about twice the CPU time. A slot is a lock on a
+    file, so a run that dies frees its slot."""
+    count = count or os.cpu_count() or 1
+    folder = Path(folder or SLOTS)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
 def _ngspice(deck, text):
     deck.write_text(text if text.endswith("\n") else text + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    with machine_slot():
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     return result, result.stdout + result.stderr
 
 

@@ -92,3 +92,35 @@ def test_a_deck_without_shunts_gets_them_on_the_retry_and_a_failed_retry_fails(t
     with pytest.raises(spice.SimulationError):
         spice.run_deck(f"* deck\n{spice.SHUNT_RETRY}\n.end\n", tmp_path, "retried")
     assert len(calls) == 3
+
+
+def test_machine_slots_bound_runs_at_once(tmp_path):
+    import threading
+    import time as clock
+
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def run():
+        with spice.machine_slot(count=2, folder=tmp_path):
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+            clock.sleep(0.3)
+            with lock:
+                running[0] -= 1
+
+    threads = [threading.Thread(target=run) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert peak[0] == 2
+    assert running[0] == 0
+
+
+def test_machine_slot_freed_after_error(tmp_path):
+    with pytest.raises(RuntimeError):
+        with spice.machine_slot(count=1, folder=tmp_path):
+            raise RuntimeError("planted")
+    with spice.machine_slot(count=1, folder=tmp_path) as index:
+        assert index == 0

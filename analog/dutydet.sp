@@ -49,24 +49,10 @@ Nt47b tree67 sel1 tree47 vss nmos_lvt l=20n nfin=1
 Nt07a tree03 sel2b phase vss nmos_lvt l=20n nfin=1
 Nt07b tree47 sel2 phase vss nmos_lvt l=20n nfin=1
 
-* plus input, phase or ctrl
-Npl0 phase sel3b plusin vss nmos_lvt l=20n nfin=1
-Npl1 ctrl sel3 plusin vss nmos_lvt l=20n nfin=1
-Nppl1 ctrl sel3b plusin vdd pmos_lvt l=20n nfin=1
-
-* minus input, half supply or a window end
-Nwl window sel0b vlo vss nmos_lvt l=20n nfin=1
-Npwl window sel0 vlo vdd pmos_lvt l=20n nfin=1
-Nwh window sel0 vhi vss nmos_lvt l=20n nfin=1
-Npwh window sel0b vhi vdd pmos_lvt l=20n nfin=1
-Nmi0 ref sel3b minusin vss nmos_lvt l=20n nfin=1
-Nmi1 window sel3 minusin vss nmos_lvt l=20n nfin=1
-Npmi1 window sel3b minusin vdd pmos_lvt l=20n nfin=1
-
 * second section, shared, so the kickback meets the same 200 fF on both inputs
-rplus plusin plus {40k*rscale}
+rplus phase plus {40k*rscale}
 cplus plus vss {200f*cscale}
-rminus minusin minus {40k*rscale}
+rminus ref minus {40k*rscale}
 cminus minus vss {200f*cscale}
 
 * chop held while clk is high, so a chop change after the rising edge waits for the reset phase
@@ -128,25 +114,188 @@ Nprxm xm clk vdd vdd pmos_lvt l=20n nfin=1
 Nprdp drainp clk vdd vdd pmos_lvt l=20n nfin=1
 Nprdm drainm clk vdd vdd pmos_lvt l=20n nfin=1
 
-* output swap, inactive while both sides are reset high
-Nsp0 xp chopbar setb vss nmos_lvt l=20n nfin=1
-Npsp0 xp chopped setb vdd pmos_lvt l=20n nfin=1
-Nsp1 xm chopped setb vss nmos_lvt l=20n nfin=1
-Npsp1 xm chopbar setb vdd pmos_lvt l=20n nfin=1
-Nsm0 xm chopbar resetb vss nmos_lvt l=20n nfin=1
-Npsm0 xm chopped resetb vdd pmos_lvt l=20n nfin=1
-Nsm1 xp chopped resetb vss nmos_lvt l=20n nfin=1
-Npsm1 xp chopbar resetb vdd pmos_lvt l=20n nfin=1
+* latch buffers, 1 fin, so that the decision latch's state does not load xp and xm unequally;
+* driven directly, the previous decision moved the trip by about 3 mV either way at tt
+Nxpb xpb xp vss vss nmos_lvt l=20n nfin=1
+Npxpb xpb xp vdd vdd pmos_lvt l=20n nfin=1
+Nxmb xmb xm vss vss nmos_lvt l=20n nfin=1
+Npxmb xmb xm vdd vdd pmos_lvt l=20n nfin=1
 
-* decision latch, nand pair
-Npq0 dec setb vdd vdd pmos_lvt l=20n nfin=1
-Npq1 dec decb vdd vdd pmos_lvt l=20n nfin=1
-Nq0 dec setb qstack vss nmos_lvt l=20n nfin=2
-Nq1 qstack decb vss vss nmos_lvt l=20n nfin=2
-Npb0 decb resetb vdd vdd pmos_lvt l=20n nfin=1
-Npb1 decb dec vdd vdd pmos_lvt l=20n nfin=1
-Nb0 decb resetb bstack vss nmos_lvt l=20n nfin=2
-Nb1 bstack dec vss vss nmos_lvt l=20n nfin=2
+* output swap, inactive while both sides are reset low
+Nsp0 xpb chopbar set vss nmos_lvt l=20n nfin=1
+Npsp0 xpb chopped set vdd pmos_lvt l=20n nfin=1
+Nsp1 xmb chopped set vss nmos_lvt l=20n nfin=1
+Npsp1 xmb chopbar set vdd pmos_lvt l=20n nfin=1
+Nsm0 xmb chopbar reset vss nmos_lvt l=20n nfin=1
+Npsm0 xmb chopped reset vdd pmos_lvt l=20n nfin=1
+Nsm1 xpb chopped reset vss nmos_lvt l=20n nfin=1
+Npsm1 xpb chopbar reset vdd pmos_lvt l=20n nfin=1
+
+* duty decision latch, nor pair, 2-fin pmos stacks
+Npq0 qstack reset vdd vdd pmos_lvt l=20n nfin=2
+Npq1 decm decmb qstack vdd pmos_lvt l=20n nfin=2
+Nq0 decm reset vss vss nmos_lvt l=20n nfin=1
+Nq1 decm decmb vss vss nmos_lvt l=20n nfin=1
+Npb0 bstack set vdd vdd pmos_lvt l=20n nfin=2
+Npb1 decmb decm bstack vdd pmos_lvt l=20n nfin=2
+Nb0 decmb set vss vss nmos_lvt l=20n nfin=1
+Nb1 decmb decm vss vss nmos_lvt l=20n nfin=1
+
+* window inputs, ctrl reaches only gates, and the 20 kOhm and 25 fF on each input keeps the kickback
+* equal on both sides whatever drives ctrl, vlo and vhi
+rctrlw ctrl ctrlw {20k*rscale}
+cctrlw ctrlw vss {25f*cscale}
+rvlow vlo vlow {20k*rscale}
+cvlow vlow vss {25f*cscale}
+rvhiw vhi vhiw {20k*rscale}
+cvhiw vhiw vss {25f*cscale}
+
+* window selects, 1 fin; pass gates rather than nand stacks, because a stack node between two off
+* devices found no operating point at -40 C
+Nls lsel sel3 sel0b vss nmos_lvt l=20n nfin=1
+Npls lsel sel3b sel0b vdd pmos_lvt l=20n nfin=1
+Nlsoff lsel sel3b vss vss nmos_lvt l=20n nfin=1
+Nlsb lselb lsel vss vss nmos_lvt l=20n nfin=1
+Nplsb lselb lsel vdd vdd pmos_lvt l=20n nfin=1
+Nhs hsel sel3 sel0 vss nmos_lvt l=20n nfin=1
+Nphs hsel sel3b sel0 vdd pmos_lvt l=20n nfin=1
+Nhsoff hsel sel3b vss vss nmos_lvt l=20n nfin=1
+Nhsb hselb hsel vss vss nmos_lvt l=20n nfin=1
+Nphsb hselb hsel vdd vdd pmos_lvt l=20n nfin=1
+
+* window clocks, each comparator clocked only while its end is selected, 2 fins for the 4-fin tails
+Nlg lclkg lsel clk vss nmos_lvt l=20n nfin=2
+Nplg lclkg lselb clk vdd pmos_lvt l=20n nfin=2
+Nlgoff lclkg lselb vss vss nmos_lvt l=20n nfin=1
+Nlck lclkb lclkg vss vss nmos_lvt l=20n nfin=2
+Nplck lclkb lclkg vdd vdd pmos_lvt l=20n nfin=2
+Nhg hclkg hsel clk vss nmos_lvt l=20n nfin=2
+Nphg hclkg hselb clk vdd pmos_lvt l=20n nfin=2
+Nhgoff hclkg hselb vss vss nmos_lvt l=20n nfin=1
+Nhckb hclkb hclkg vss vss nmos_lvt l=20n nfin=2
+Nphckb hclkb hclkg vdd vdd pmos_lvt l=20n nfin=2
+Nhck hclk hclkb vss vss nmos_lvt l=20n nfin=2
+Nphck hclk hclkb vdd vdd pmos_lvt l=20n nfin=2
+
+* low end comparator, a pmos strongarm because ctrl and vlo sit near 0.2 V, 4-fin tail as in the duty comparator
+Nltail ltail lclkb vdd vdd pmos_lvt l=20n nfin=4
+
+* low end input pair, eight single-fin devices a side as in the duty comparator
+Nlip0 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlip1 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlip2 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlip3 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlip4 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlip5 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlip6 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlip7 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
+Nlim0 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+Nlim1 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+Nlim2 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+Nlim3 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+Nlim4 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+Nlim5 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+Nlim6 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+Nlim7 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
+
+* low end latch, two devices a position as in the duty comparator
+Nllp0 lp lm ldp vdd pmos_lvt l=20n nfin=1
+Nllm0 lm lp ldm vdd pmos_lvt l=20n nfin=1
+Nlnp0 lp lm vss vss nmos_lvt l=20n nfin=1
+Nlnm0 lm lp vss vss nmos_lvt l=20n nfin=1
+Nllp1 lp lm ldp vdd pmos_lvt l=20n nfin=1
+Nllm1 lm lp ldm vdd pmos_lvt l=20n nfin=1
+Nlnp1 lp lm vss vss nmos_lvt l=20n nfin=1
+Nlnm1 lm lp vss vss nmos_lvt l=20n nfin=1
+
+* low end reset, 1 fin
+Nlrp lp lclkb vss vss nmos_lvt l=20n nfin=1
+Nlrm lm lclkb vss vss nmos_lvt l=20n nfin=1
+Nlrdp ldp lclkb vss vss nmos_lvt l=20n nfin=1
+Nlrdm ldm lclkb vss vss nmos_lvt l=20n nfin=1
+
+* low end buffers, 1 fin; lm rises when ctrl is above vlo
+Nplo0 lsetb lm vdd vdd pmos_lvt l=20n nfin=1
+Nlo0 lsetb lm vss vss nmos_lvt l=20n nfin=1
+Nplo1 lresetb lp vdd vdd pmos_lvt l=20n nfin=1
+Nlo1 lresetb lp vss vss nmos_lvt l=20n nfin=1
+
+* high end comparator, an nmos strongarm, 4-fin tail as in the duty comparator
+Nhtail htail hclk vss vss nmos_lvt l=20n nfin=4
+
+* high end input pair, eight single-fin devices a side as in the duty comparator
+Nhip0 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhip1 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhip2 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhip3 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhip4 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhip5 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhip6 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhip7 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
+Nhim0 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+Nhim1 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+Nhim2 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+Nhim3 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+Nhim4 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+Nhim5 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+Nhim6 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+Nhim7 hdm vhiw htail vss nmos_lvt l=20n nfin=1
+
+* high end latch, two devices a position as in the duty comparator
+Nhlp0 hp hm hdp vss nmos_lvt l=20n nfin=1
+Nhlm0 hm hp hdm vss nmos_lvt l=20n nfin=1
+Nphlp0 hp hm vdd vdd pmos_lvt l=20n nfin=1
+Nphlm0 hm hp vdd vdd pmos_lvt l=20n nfin=1
+Nhlp1 hp hm hdp vss nmos_lvt l=20n nfin=1
+Nhlm1 hm hp hdm vss nmos_lvt l=20n nfin=1
+Nphlp1 hp hm vdd vdd pmos_lvt l=20n nfin=1
+Nphlm1 hm hp vdd vdd pmos_lvt l=20n nfin=1
+
+* high end reset, 1 fin
+Nphrp hp hclk vdd vdd pmos_lvt l=20n nfin=1
+Nphrm hm hclk vdd vdd pmos_lvt l=20n nfin=1
+Nphrdp hdp hclk vdd vdd pmos_lvt l=20n nfin=1
+Nphrdm hdm hclk vdd vdd pmos_lvt l=20n nfin=1
+
+* low end decision latch, nand pair, 2-fin nmos stacks
+Npdl0 decl lsetb vdd vdd pmos_lvt l=20n nfin=1
+Npdl1 decl declb vdd vdd pmos_lvt l=20n nfin=1
+Ndl0 decl lsetb lstack vss nmos_lvt l=20n nfin=2
+Ndl1 lstack declb vss vss nmos_lvt l=20n nfin=2
+Npdlb0 declb lresetb vdd vdd pmos_lvt l=20n nfin=1
+Npdlb1 declb decl vdd vdd pmos_lvt l=20n nfin=1
+Ndlb0 declb lresetb lbstack vss nmos_lvt l=20n nfin=2
+Ndlb1 lbstack decl vss vss nmos_lvt l=20n nfin=2
+
+* high end buffers, 1 fin; hp falls when ctrl is above vhi
+Nhpb hpb hp vss vss nmos_lvt l=20n nfin=1
+Nphpb hpb hp vdd vdd pmos_lvt l=20n nfin=1
+Nhmb hmb hm vss vss nmos_lvt l=20n nfin=1
+Nphmb hmb hm vdd vdd pmos_lvt l=20n nfin=1
+
+* high end decision latch, nor pair, 2-fin pmos stacks
+Npdh0 hstack hmb vdd vdd pmos_lvt l=20n nfin=2
+Npdh1 dech dechb hstack vdd pmos_lvt l=20n nfin=2
+Ndh0 dech hmb vss vss nmos_lvt l=20n nfin=1
+Ndh1 dech dechb vss vss nmos_lvt l=20n nfin=1
+Npdhb0 hbstack hpb vdd vdd pmos_lvt l=20n nfin=2
+Npdhb1 dechb dech hbstack vdd pmos_lvt l=20n nfin=2
+Ndhb0 dechb hpb vss vss nmos_lvt l=20n nfin=1
+Ndhb1 dechb dech vss vss nmos_lvt l=20n nfin=1
+
+* output select, 1-fin pass gates; sel3 picks a window decision and sel0 its end
+Nol declb sel0b decwb vss nmos_lvt l=20n nfin=1
+Npol declb sel0 decwb vdd pmos_lvt l=20n nfin=1
+Noh dechb sel0 decwb vss nmos_lvt l=20n nfin=1
+Npoh dechb sel0b decwb vdd pmos_lvt l=20n nfin=1
+Nom decmb sel3b decsel vss nmos_lvt l=20n nfin=1
+Npom decmb sel3 decsel vdd pmos_lvt l=20n nfin=1
+Now decwb sel3 decsel vss nmos_lvt l=20n nfin=1
+Npow decwb sel3b decsel vdd pmos_lvt l=20n nfin=1
+
+* output inverter, 1 fin into a logic input
+Npdec dec decsel vdd vdd pmos_lvt l=20n nfin=1
+Ndec dec decsel vss vss nmos_lvt l=20n nfin=1
 
 * wire load
 cw_avg0 avg0 vss {cwire}
@@ -169,10 +318,7 @@ cw_tree67 tree67 vss {cwire}
 cw_tree03 tree03 vss {cwire}
 cw_tree47 tree47 vss {cwire}
 cw_phase phase vss {cwire}
-cw_plusin plusin vss {cwire}
 cw_plus plus vss {cwire}
-cw_window window vss {cwire}
-cw_minusin minusin vss {cwire}
 cw_minus minus vss {cwire}
 cw_clkb clkb vss {cwire}
 cw_chopin chopin vss {cwire}
@@ -185,9 +331,48 @@ cw_drainp drainp vss {cwire}
 cw_drainm drainm vss {cwire}
 cw_xp xp vss {cwire}
 cw_xm xm vss {cwire}
-cw_setb setb vss {cwire}
-cw_resetb resetb vss {cwire}
-cw_decb decb vss {cwire}
+cw_xpb xpb vss {cwire}
+cw_xmb xmb vss {cwire}
+cw_set set vss {cwire}
+cw_reset reset vss {cwire}
+cw_ctrlw ctrlw vss {cwire}
+cw_vlow vlow vss {cwire}
+cw_vhiw vhiw vss {cwire}
+cw_lsel lsel vss {cwire}
+cw_lselb lselb vss {cwire}
+cw_hsel hsel vss {cwire}
+cw_hselb hselb vss {cwire}
+cw_lclkg lclkg vss {cwire}
+cw_lclkb lclkb vss {cwire}
+cw_hclkg hclkg vss {cwire}
+cw_hclkb hclkb vss {cwire}
+cw_hclk hclk vss {cwire}
+cw_ltail ltail vss {cwire}
+cw_ldp ldp vss {cwire}
+cw_ldm ldm vss {cwire}
+cw_lp lp vss {cwire}
+cw_lm lm vss {cwire}
+cw_lsetb lsetb vss {cwire}
+cw_lresetb lresetb vss {cwire}
+cw_htail htail vss {cwire}
+cw_hdp hdp vss {cwire}
+cw_hdm hdm vss {cwire}
+cw_hp hp vss {cwire}
+cw_hm hm vss {cwire}
+cw_hpb hpb vss {cwire}
+cw_hmb hmb vss {cwire}
+cw_decm decm vss {cwire}
+cw_decmb decmb vss {cwire}
+cw_decl decl vss {cwire}
+cw_declb declb vss {cwire}
+cw_dech dech vss {cwire}
+cw_dechb dechb vss {cwire}
+cw_decwb decwb vss {cwire}
+cw_lstack lstack vss {cwire}
+cw_lbstack lbstack vss {cwire}
+cw_hstack hstack vss {cwire}
+cw_hbstack hbstack vss {cwire}
+cw_decsel decsel vss {cwire}
 cw_qstack qstack vss {cwire}
 cw_bstack bstack vss {cwire}
 .ends

@@ -50,7 +50,7 @@ DECISION_CLOCK = 0.15e-9
 DECISION_STOP = 0.4e-9
 DECISION_STEPS = (5e-12, 2e-12)
 PROBE = "@n.xduty.nip0[delvtrand]"
-DETECTOR_NODES = [f"avg{phase}" for phase in range(8)] + ["ref", "plus", "minus", "plusin", "minusin", "phase"]
+DETECTOR_NODES = [f"avg{phase}" for phase in range(8)] + ["ref", "plus", "minus", "phase"]
 
 
 def bench_module(name):
@@ -159,11 +159,22 @@ def staircase(folder, seed, netlist, band, rscale, cscale, vdd):
     return duties, levels, frequency, probe_value(log)
 
 
+def latch_nodes(select):
+    """The two latch nodes of the comparator that decides on a select code: the duty comparator's
+    below 8, the window comparator of the end that sel0 picks from 8 up."""
+    if select not in range(16):
+        raise measure.MeasureError(f"select code {select} is not 0 to 15")
+    if select < 8:
+        return "xduty.xp", "xduty.xm"
+    return ("xduty.hp", "xduty.hm") if select & 1 else ("xduty.lp", "xduty.lm")
+
+
 def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12):
     """The detector alone; one transient from the operating point for every setting, a dict of its eight
     input levels (inputs), select code (select, 0 to 15), chop (0 or 1) and control voltage (ctrl).
     seed None leaves the offsets out."""
-    lines = ["vdd vdd 0 {vdd}"] + window_sources()
+    # shunts from the start, because the operating point at -40 C failed without them on most settings
+    lines = [decks.SHUNT, "vdd vdd 0 {vdd}"] + window_sources()
     for phase in range(8):
         lines += [f"vin{phase} in{phase}_source 0 dc {vdd / 2:.6f}", f"rin{phase} in{phase}_source in{phase} 1k"]
     for bit in range(4):
@@ -189,7 +200,8 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12):
         deck += [f"stop after {int(20 * DECISION_STOP / tmax)}", f"tran {tmax:.3g} {DECISION_STOP:.4g} 0 {tmax:.3g}",
                  "let lugsail_last = length(time) - 1",
                  "let lugsail_end = time[lugsail_last]", 'echo "lugsail_end_time = $&lugsail_end"']
-        for node, name in (("dec", "dec"), ("xduty.xp", "xp"), ("xduty.xm", "xm")):
+        latch = latch_nodes(setting["select"])
+        for node, name in (("dec", "dec"), (latch[0], "latchp"), (latch[1], "latchm")):
             deck += [f"let {name}_{index} = v({node})[lugsail_last]", f'echo "{name}_{index} = $&{name}_{index}"']
         deck.append("destroy all")
     if seed is not None:
@@ -215,8 +227,8 @@ def decide_settings(folder, seed, netlist, settings, vdd, name):
         raise spice.SimulationError(f"{name}: a decision transient stopped short")
     answers = []
     for index in range(len(settings)):
-        value, xp, xm = (measure.printed_value(log, f"{node}_{index}") for node in ("dec", "xp", "xm"))
-        if not (min(xp, xm) < 0.3 * vdd and max(xp, xm) > 0.7 * vdd):
+        value, latchp, latchm = (measure.printed_value(log, f"{node}_{index}") for node in ("dec", "latchp", "latchm"))
+        if not (min(latchp, latchm) < 0.3 * vdd and max(latchp, latchm) > 0.7 * vdd):
             raise measure.MeasureError(f"{name}: the comparator did not resolve on setting {index}")
         if 0.1 * vdd < value < 0.9 * vdd:
             raise measure.MeasureError(f"{name}: dec at {value:.3f} V is not a logic level on setting {index}")

@@ -40,7 +40,7 @@ def ripple(folder, seed, netlist, vdd):
     in0 is a real output buffer at the middle code, driven from a 4 GHz clock of 20 ps edges through
     1 kOhm and loaded with 20 fF; the detector is clocked at the reference rate and selects in0."""
     sharp = 1 / (OUTPUT_FREQUENCY * np.pi * 20e-12)
-    lines = ["vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", *dutybench.window_sources(),
+    lines = [blocks.decks.SHUNT, "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", *dutybench.window_sources(),
              f"bin in_source 0 v={{vdd*0.5*(1+tanh({sharp:.5g}*sin(6.283185307*time*{OUTPUT_FREQUENCY:.6e})))}}",
              "rin in_source in 1k", "cin in 0 {cwire}",
              "vhalf half_source 0 {vdd/2}", "rhalf half_source half 1k",

@@ -65,3 +65,12 @@ def test_window_settings_read_high_above_each_end():
         end = duty_bench.WINDOW_LO if setting["select"] == 8 else duty_bench.WINDOW_HI
         assert (setting["ctrl"] > end) == want
     assert {s["select"] for s in settings} == {8, 9}
+
+
+def test_latch_nodes_follow_the_comparator_that_decides():
+    assert duty_bench.latch_nodes(0) == ("xduty.xp", "xduty.xm")
+    assert duty_bench.latch_nodes(7) == ("xduty.xp", "xduty.xm")
+    assert duty_bench.latch_nodes(8) == ("xduty.lp", "xduty.lm")
+    assert duty_bench.latch_nodes(9) == ("xduty.hp", "xduty.hm")
+    with pytest.raises(MeasureError):
+        duty_bench.latch_nodes(16)

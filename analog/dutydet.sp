@@ -298,6 +298,9 @@ Npdec dec decsel vdd vdd pmos_lvt l=20n nfin=1
 Ndec dec decsel vss vss nmos_lvt l=20n nfin=1
 
 * wire load
+cw_ctrl ctrl vss {cwire}
+cw_vlo vlo vss {cwire}
+cw_vhi vhi vss {cwire}
 cw_avg0 avg0 vss {cwire}
 cw_avg1 avg1 vss {cwire}
 cw_avg2 avg2 vss {cwire}

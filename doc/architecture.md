@@ -12,6 +12,8 @@ Standby opens the hold switch in series with C1 and stops the ring, while the ba
 
 The pump enable only steers. With `en` low both currents flow into the dummy branch, and the bias, the replica amplifier and the keeper keep running, so the first pulses after the loop closes are balanced. The preset connects ctrl to vmid and, through a second switch, C1 directly, because the hold switch has little gate drive on a discharged filter. A follower of its own drives vmid, so the bias divider that sets the window ends is not loaded by the filter. The divide-by-6 and divide-by-8 counts correct themselves from any state within a few cycles.
 
+The duty detector compares ctrl with the window ends in two comparators of its own, because near 0.2 V the nmos pair of the duty comparator has too little gate drive to decide within the clock phase. The low end uses a pmos pair and the high end an nmos pair. ctrl, vlo and vhi reach only their gates, through 20 kOhm into 25 fF, and each comparator is clocked only while its end is selected, so nothing switches on ctrl outside the window check. The window comparators are not chopped.
+
 ## Blocks
 
 | Block | Ports | Function |
@@ -24,7 +26,7 @@ The pump enable only steers. With `en` low both currents flow into the dummy bra
 | div678 | clk nsel0 nsel1 rstb fb vdd vss | divide by 6, 7 or 8 for nsel = 00, 01, 10, self-correcting at 6 and 8 |
 | bias | en ibias vmid vlo vhi vdd vss | pump bias from one resistor with a start-up path, window ends, and the preset voltage through a follower |
 | outbuf | in trim0..trim4 out vdd vss | phase output buffer into 20 fF, duty trimmed by switched loads, code 16 the middle |
-| dutydet | in0..in7 ctrl vlo vhi sel0..sel3 chop clk dec vdd vss | selected output averaged against half the supply, or ctrl against a window end, into a chopped clocked comparator |
+| dutydet | in0..in7 ctrl vlo vhi sel0..sel3 chop clk dec vdd vss | selected output averaged against half the supply into a chopped clocked comparator; with sel3 high, ctrl against the window end that sel0 picks, in a comparator of that end's own |
 
 `analog/pll_core.sp` joins the blocks. Each block is a hand-written subcircuit with the reason for each size beside the device, a wire capacitance `{cwire}` on every local net, and every ideal resistor and capacitor scaled by `{rscale}` or `{cscale}`. Positions whose matching sets a figure (ring stages, output buffers, comparator input pair, pump mirrors) are built of separate parallel devices, because the threshold mismatch of 12 mV sigma applies to each device whatever its size.
 

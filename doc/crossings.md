@@ -16,11 +16,11 @@ writes; each cell names the record of its run (schematic, the commit and date ar
 | div2 | div2_fmax | 14 GHz, met (div2-ss_cold.txt) | 14 GHz, met (div2-ff_hot_low.txt) | 14 GHz, met (div2-ff_slow_rc.txt) | 14 GHz, met (div2-ss_fast_rc.txt) |
 | div2 | div2_enable | 0 checks, met (div2-ss_cold.txt) | 0 checks, met (div2-ff_hot_low.txt) | 0 checks, met (div2-ff_slow_rc.txt) | 0 checks, met (div2-ss_fast_rc.txt) |
 | div678 | div678_starts | 0 starts, met (div678-ss_cold.txt) | 0 starts, met (div678-ff_hot_low.txt) | 0 starts, met (div678-ff_slow_rc.txt) | 0 starts, met (div678-ss_fast_rc.txt) |
-| dutydet | dutydet_ripple | not measured (dutydet-ss_cold.txt) | 0.0303 mV, met (dutydet-ff_hot_low.txt) | 0.0105 mV, met (dutydet-ff_slow_rc.txt) | 0.0215 mV, met (dutydet-ss_fast_rc.txt) |
-| dutydet | dutydet_decisions | not measured (dutydet-ss_cold.txt) | 15 decisions, missed (dutydet-ff_hot_low.txt) | 0 decisions, met (dutydet-ff_slow_rc.txt) | 0 decisions, met (dutydet-ss_fast_rc.txt) |
-| dutydet | dutydet_window | not measured (dutydet-ss_cold.txt) | 0 decisions, met (dutydet-ff_hot_low.txt) | 0 decisions, met (dutydet-ff_slow_rc.txt) | 0 decisions, met (dutydet-ss_fast_rc.txt) |
-| dutydet | dutydet_offset | not measured (dutydet-ss_cold.txt) | 1.625 mV, met (dutydet-ff_hot_low.txt) | 3.25 mV, met (dutydet-ff_slow_rc.txt) | 1.625 mV, met (dutydet-ss_fast_rc.txt) |
-| dutydet | dutydet_residual | not measured (dutydet-ss_cold.txt) | 1.5 mV, met (dutydet-ff_hot_low.txt) | 0.375 mV, met (dutydet-ff_slow_rc.txt) | 0.25 mV, met (dutydet-ss_fast_rc.txt) |
+| dutydet | dutydet_ripple | 0.0048 mV, met (dutydet-ss_cold.txt) | 0.0377 mV, met (dutydet-ff_hot_low.txt) | 0.0131 mV, met (dutydet-ff_slow_rc.txt) | 0.0277 mV, met (dutydet-ss_fast_rc.txt) |
+| dutydet | dutydet_decisions | 0 decisions, met (dutydet-ss_cold.txt) | 0 decisions, met (dutydet-ff_hot_low.txt) | 0 decisions, met (dutydet-ff_slow_rc.txt) | 0 decisions, met (dutydet-ss_fast_rc.txt) |
+| dutydet | dutydet_window | 0 decisions, met (dutydet-ss_cold.txt) | 0 decisions, met (dutydet-ff_hot_low.txt) | 0 decisions, met (dutydet-ff_slow_rc.txt) | 0 decisions, met (dutydet-ss_fast_rc.txt) |
+| dutydet | dutydet_offset | 0 mV, met (dutydet-ss_cold.txt) | 0 mV, met (dutydet-ff_hot_low.txt) | 0 mV, met (dutydet-ff_slow_rc.txt) | 0 mV, met (dutydet-ss_fast_rc.txt) |
+| dutydet | dutydet_residual | 0.125 mV, met (dutydet-ss_cold.txt) | 0.125 mV, met (dutydet-ff_hot_low.txt) | 0.125 mV, met (dutydet-ff_slow_rc.txt) | 0.125 mV, met (dutydet-ss_fast_rc.txt) |
 | outbuf | outbuf_step | 0.74 %, missed (outbuf-ss_cold.txt) | 0.325 %, met (outbuf-ff_hot_low.txt) | 0.444 %, met (outbuf-ff_slow_rc.txt) | 0.606 %, missed (outbuf-ss_fast_rc.txt) |
 | outbuf | outbuf_top | 60.789 %, met (outbuf-ss_cold.txt) | 53.915 %, met (outbuf-ff_hot_low.txt) | 58.502 %, met (outbuf-ff_slow_rc.txt) | 53.32 %, met (outbuf-ss_fast_rc.txt) |
 | outbuf | outbuf_bottom | 41.98 %, met (outbuf-ss_cold.txt) | 47.122 %, met (outbuf-ff_hot_low.txt) | 46.72 %, met (outbuf-ff_slow_rc.txt) | 43.192 %, met (outbuf-ss_fast_rc.txt) |

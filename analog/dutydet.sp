@@ -131,7 +131,7 @@ Npsm0 xmb chopped reset vdd pmos_lvt l=20n nfin=1
 Nsm1 xpb chopped reset vss nmos_lvt l=20n nfin=1
 Npsm1 xpb chopbar reset vdd pmos_lvt l=20n nfin=1
 
-* duty decision latch, nor pair, 2-fin pmos stacks
+* duty decision latch, nor pair, 2-fin pmos in the series pull-ups
 Npq0 qstack reset vdd vdd pmos_lvt l=20n nfin=2
 Npq1 decm decmb qstack vdd pmos_lvt l=20n nfin=2
 Nq0 decm reset vss vss nmos_lvt l=20n nfin=1
@@ -150,8 +150,8 @@ cvlow vlow vss {25f*cscale}
 rvhiw vhi vhiw {20k*rscale}
 cvhiw vhiw vss {25f*cscale}
 
-* window selects, 1 fin; pass gates rather than nand stacks, because a stack node between two off
-* devices found no operating point at -40 C
+* window selects, 1 fin, static; pass gates rather than nand stacks, because a stack node between
+* two off devices found no operating point at -40 C
 Nls lsel sel3 sel0b vss nmos_lvt l=20n nfin=1
 Npls lsel sel3b sel0b vdd pmos_lvt l=20n nfin=1
 Nlsoff lsel sel3b vss vss nmos_lvt l=20n nfin=1
@@ -180,7 +180,7 @@ Nphck hclk hclkb vdd vdd pmos_lvt l=20n nfin=2
 * low end comparator, a pmos strongarm because ctrl and vlo sit near 0.2 V, 4-fin tail as in the duty comparator
 Nltail ltail lclkb vdd vdd pmos_lvt l=20n nfin=4
 
-* low end input pair, eight single-fin devices a side as in the duty comparator
+* low end input pair, eight single-fin devices a side, about 6 mV of offset sigma as in the duty comparator
 Nlip0 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
 Nlip1 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
 Nlip2 ldp ctrlw ltail vdd pmos_lvt l=20n nfin=1
@@ -198,7 +198,7 @@ Nlim5 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
 Nlim6 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
 Nlim7 ldm vlow ltail vdd pmos_lvt l=20n nfin=1
 
-* low end latch, two devices a position as in the duty comparator
+* low end latch, two devices a position to halve its share of the offset
 Nllp0 lp lm ldp vdd pmos_lvt l=20n nfin=1
 Nllm0 lm lp ldm vdd pmos_lvt l=20n nfin=1
 Nlnp0 lp lm vss vss nmos_lvt l=20n nfin=1
@@ -214,7 +214,7 @@ Nlrm lm lclkb vss vss nmos_lvt l=20n nfin=1
 Nlrdp ldp lclkb vss vss nmos_lvt l=20n nfin=1
 Nlrdm ldm lclkb vss vss nmos_lvt l=20n nfin=1
 
-* low end buffers, 1 fin; lm rises when ctrl is above vlo
+* low end buffers, 1 fin for the least load on the latch; lm rises when ctrl is above vlo
 Nplo0 lsetb lm vdd vdd pmos_lvt l=20n nfin=1
 Nlo0 lsetb lm vss vss nmos_lvt l=20n nfin=1
 Nplo1 lresetb lp vdd vdd pmos_lvt l=20n nfin=1
@@ -223,7 +223,7 @@ Nlo1 lresetb lp vss vss nmos_lvt l=20n nfin=1
 * high end comparator, an nmos strongarm, 4-fin tail as in the duty comparator
 Nhtail htail hclk vss vss nmos_lvt l=20n nfin=4
 
-* high end input pair, eight single-fin devices a side as in the duty comparator
+* high end input pair, eight single-fin devices a side, about 6 mV of offset sigma as in the duty comparator
 Nhip0 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
 Nhip1 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
 Nhip2 hdp ctrlw htail vss nmos_lvt l=20n nfin=1
@@ -241,7 +241,7 @@ Nhim5 hdm vhiw htail vss nmos_lvt l=20n nfin=1
 Nhim6 hdm vhiw htail vss nmos_lvt l=20n nfin=1
 Nhim7 hdm vhiw htail vss nmos_lvt l=20n nfin=1
 
-* high end latch, two devices a position as in the duty comparator
+* high end latch, two devices a position to halve its share of the offset
 Nhlp0 hp hm hdp vss nmos_lvt l=20n nfin=1
 Nhlm0 hm hp hdm vss nmos_lvt l=20n nfin=1
 Nphlp0 hp hm vdd vdd pmos_lvt l=20n nfin=1
@@ -257,7 +257,7 @@ Nphrm hm hclk vdd vdd pmos_lvt l=20n nfin=1
 Nphrdp hdp hclk vdd vdd pmos_lvt l=20n nfin=1
 Nphrdm hdm hclk vdd vdd pmos_lvt l=20n nfin=1
 
-* low end decision latch, nand pair, 2-fin nmos stacks
+* low end decision latch, nand pair, 2-fin nmos in the series pull-downs
 Npdl0 decl lsetb vdd vdd pmos_lvt l=20n nfin=1
 Npdl1 decl declb vdd vdd pmos_lvt l=20n nfin=1
 Ndl0 decl lsetb lstack vss nmos_lvt l=20n nfin=2
@@ -267,13 +267,13 @@ Npdlb1 declb decl vdd vdd pmos_lvt l=20n nfin=1
 Ndlb0 declb lresetb lbstack vss nmos_lvt l=20n nfin=2
 Ndlb1 lbstack decl vss vss nmos_lvt l=20n nfin=2
 
-* high end buffers, 1 fin; hp falls when ctrl is above vhi
+* high end buffers, 1 fin for the least load on the latch; hp falls when ctrl is above vhi
 Nhpb hpb hp vss vss nmos_lvt l=20n nfin=1
 Nphpb hpb hp vdd vdd pmos_lvt l=20n nfin=1
 Nhmb hmb hm vss vss nmos_lvt l=20n nfin=1
 Nphmb hmb hm vdd vdd pmos_lvt l=20n nfin=1
 
-* high end decision latch, nor pair, 2-fin pmos stacks
+* high end decision latch, nor pair, 2-fin pmos in the series pull-ups
 Npdh0 hstack hmb vdd vdd pmos_lvt l=20n nfin=2
 Npdh1 dech dechb hstack vdd pmos_lvt l=20n nfin=2
 Ndh0 dech hmb vss vss nmos_lvt l=20n nfin=1

@@ -24,6 +24,6 @@ Both take ctrl, vlo and vhi on gates only, each through 20 kOhm into 25 fF, so t
 Two further faults came up on the way, each with its own change:
 
 - Clock gating by nand stacks left a node between two off devices in some select states, and the operating point at -40 C failed. The selects are decoded by pass gates instead. Even then the larger deck failed its operating point at ff and -40 C without shunts on most settings, so the detector bench's decks now start with the 100 Gohm shunts that the other block benches carry.
-- The decision latch loaded xp and xm unequally according to its previous state, which moved the trip by about 3 mV (doc/failures/dutydet-latch-memory.md).
+- The decision latch loaded xp and xm unequally according to its previous state, which moved the trip by about 3 mV (failure note "Duty comparator remembers its previous decision").
 
-The detector bench now meets every detector row at tt, ss and ff and at the four crossings (doc/runs/dutydet.txt, doc/runs/crossings/, doc/attempts/dutydet_window.md).
+The detector bench now meets every detector row at tt, ss and ff and at the four crossings (doc/runs/dutydet.txt, doc/runs/crossings/, and the attempt record "dutydet_window").

@@ -22,4 +22,6 @@ Attempt 5 is the design. Its figures are in the table below (schematic, no misma
 | ff_slow_rc | 0 | 0 | 0 | 0.125 | 0.0131 | 5.95 |
 | ss_fast_rc | 0 | 0 | 0 | 0.125 | 0.0277 | 2.7 |
 
-The CPU minutes were 0.6 to 1.2 a corner before the change. The decks are larger, and at tt, ff, ff_hot_low and ff_slow_rc the first round of decisions (the phase and window settings) stopped on a step too small at 5 ps and ran again with 2 ps, as the bench allows. The mismatch case is in doc/runs/dutydet.txt.
+The CPU minutes were 0.6 to 1.2 a corner before the change. The decks are larger, and at tt, ff, ff_hot_low and ff_slow_rc the first round of decisions (the phase and window settings) stopped on a step too small at 5 ps and ran again with 2 ps, as the bench allows.
+
+The mismatch case at tt (20 seeds) met every detector row at the same commit: window_wrong = 0, residual_mv = 2.375, offset_mv = 14.875, wrong_decisions = 0, 24.95 CPU minutes (doc/runs/dutydet.txt).

@@ -154,11 +154,19 @@ restart-uncrossed: $(VENV)/ready
 	grep -Eq 'restart_failures=2(,|$$)' doc/runs/restart-uncrossed-$(CORNER).txt
 
 # the restart bench at one corner, outside CI because of its cost
-.PHONY: restart
-restart: $(VENV)/ready
-	{ echo "$$ signoff sim benches/restart.toml restart --corner $(CORNER)"; \
+# each corner has its own run folder, so that the next corner does not empty it before the lines are copied
+restart_run = { echo "$$ signoff sim --out build/restart/$(CORNER) $(1) restart --corner $(CORNER)"; \
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  signoff sim benches/restart.toml restart --corner $(CORNER); } | tee doc/runs/restart-$(CORNER).txt
+	  signoff sim --out build/restart/$(CORNER) $(1) restart --corner $(CORNER); status=$$?; \
+	  echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC'); printed by benches/restart.py:"; \
+	  cat build/restart/$(CORNER)/spec/restart/$(CORNER)/command.log || status=1; exit $$status; } | tee $(2)
+.PHONY: restart restart-crossing
+restart: $(VENV)/ready
+	$(call restart_run,benches/restart.toml,doc/runs/restart-$(CORNER).txt)
+
+restart-crossing: $(VENV)/ready
+	mkdir -p doc/runs/crossings
+	$(call restart_run,benches/restartcrossings.toml,doc/runs/crossings/restart-$(CORNER).txt)
 # whole transient duty trim at tt, seed 1, the logic in d_cosim (about 13.6 us simulated, a long run)
 .PHONY: duty-trim
 duty-trim: $(VENV)/ready

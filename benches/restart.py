@@ -191,6 +191,44 @@ def judge(wave, vdd, ratio, ramp, allowed):
     return mode, count, cycle, start
 
 
+STARTS = ("enable", "ramp")
+
+
+def run_start(folder, seed, start, cells, corner, vdd, tap_period):
+    """One start of one seed, run longer when its first cycle is not yet right; returns (right, start time)."""
+    ramp = start == "ramp"
+    ratio = ratio_for(seed, start)
+    name = f"restart_{start}_{seed}"
+    stop = stop_time(ratio, tap_period, ramp, LEAST)
+    wave = simulate_or_retry(folder, name, seed, cells, corner, ratio, ramp, stop)
+    mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
+    if mode and not count and cycle is None and ALLOWED[start] > 0:
+        # not right in the first cycle; run again long enough for the allowance
+        stop = stop_time(ratio, tap_period, ramp, ALLOWED[start] + LEAST)
+        wave = simulate_or_retry(folder, name + "_long", seed, cells, corner, ratio, ramp, stop)
+        mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
+    print(f"run {start} seed {seed} N {ratio}: differential {int(mode)}, count {int(count)}"
+          f" from cycle {cycle}, start {'none' if begin is None else f'{begin * 1e9:.3f} ns'}",
+          file=sys.stderr, flush=True)
+    return bool(mode and count), begin
+
+
+def tally(results):
+    """Failures, runs, worst start time and runs with no start time, from (right, start time) of each run."""
+    failures = sum(1 for right, _ in results if not right)
+    starts = [begin for _, begin in results if begin is not None]
+    return failures, len(results), max(starts, default=0.0), len(results) - len(starts)
+
+
+def band_corner():
+    """The corner whose band a run takes: its own, or at a crossing that of its process."""
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS"):
+        corner = os.environ.get(name, "")
+        if corner in BAND:
+            return corner
+    raise spice.SimulationError(f"no band chosen for corner {os.environ.get('SIGNOFF_CORNER', '')!r}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=len(mismatch.SEEDS), help="first seeds only, for the planted cases")
@@ -199,42 +237,16 @@ def main():
         raise spice.SimulationError("no seed to run")
     mismatch.requested()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in BAND:
-        raise spice.SimulationError(f"no band chosen for corner {corner!r}")
+    corner = band_corner()
     vdd = spice.corner_value("vdd")
     cells = mismatch.netlist(folder)
     tap_period = probe(folder, corner, vdd)
     print(f"sigma_mv = {mismatch.SIGMA * 1e3:.1f}")
     print(f"tap_ghz = {1e-9 / tap_period:.4f}")
 
-    failures = 0
-    runs = 0
-    worst = 0.0
-    unstarted = 0
-    for seed in seeds:
-        for start in ("enable", "ramp"):
-            ramp = start == "ramp"
-            ratio = ratio_for(seed, start)
-            name = f"restart_{start}_{seed}"
-            stop = stop_time(ratio, tap_period, ramp, LEAST)
-            wave = simulate_or_retry(folder, name, seed, cells, corner, ratio, ramp, stop)
-            mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
-            if mode and not count and cycle is None and ALLOWED[start] > 0:
-                # not right in the first cycle; run again long enough for the allowance
-                stop = stop_time(ratio, tap_period, ramp, ALLOWED[start] + LEAST)
-                wave = simulate_or_retry(folder, name + "_long", seed, cells, corner, ratio, ramp, stop)
-                mode, count, cycle, begin = judge(wave, vdd, ratio, ramp, ALLOWED[start])
-            runs += 1
-            if begin is None:
-                unstarted += 1
-            else:
-                worst = max(worst, begin)
-            if not (mode and count):
-                failures += 1
-            print(f"run {start} seed {seed} N {ratio}: differential {int(mode)}, count {int(count)}"
-                  f" from cycle {cycle}, start {'none' if begin is None else f'{begin * 1e9:.3f} ns'}",
-                  file=sys.stderr, flush=True)
+    calls = [lambda seed=seed, start=start: run_start(folder, seed, start, cells, corner, vdd, tap_period)
+             for seed in seeds for start in STARTS]
+    failures, runs, worst, unstarted = tally(spice.side_by_side(calls))
 
     print(f"restart_failures = {failures}")
     print(f"restart_runs = {runs}")

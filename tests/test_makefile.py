@@ -58,3 +58,28 @@ def test_blocks_hands_mismatch_to_the_bench(project):
 
 def test_a_failed_trim_run_fails_its_target(project):
     assert make(project, "duty-trim", "trim tt: seed=1", 1).returncode != 0
+
+
+def test_restart_record_takes_the_run_lines_and_fails_with_the_bench(project):
+    folder = project / "build" / "restart" / "ff" / "spec" / "restart" / "ff"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("run enable seed 1 N 14: differential 1\n")
+    record = project / "doc" / "runs" / "restart-ff.txt"
+    assert make(project, "restart", "restart ff: restart_failures=0", 0, "CORNER=ff").returncode == 0
+    text = record.read_text()
+    assert "--out build/restart/ff" in text and "restart ff: restart_failures=0" in text
+    assert text.index("printed by benches/restart.py") < text.index("run enable seed 1 N 14")
+    assert make(project, "restart", "restart ff: restart bench failed", 1, "CORNER=ff").returncode != 0
+    assert "run enable seed 1 N 14" in record.read_text()
+    (folder / "command.log").unlink()
+    assert make(project, "restart", "restart ff: restart_failures=0", 0, "CORNER=ff").returncode != 0
+
+
+def test_restart_at_a_crossing_is_recorded_with_the_crossings(project):
+    folder = project / "build" / "restart" / "ss_cold" / "spec" / "restart" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("restart_runs = 40\n")
+    done = make(project, "restart-crossing", "restart ss_cold: restart_failures=0", 0, "CORNER=ss_cold")
+    assert done.returncode == 0
+    text = (project / "doc" / "runs" / "crossings" / "restart-ss_cold.txt").read_text()
+    assert "benches/restartcrossings.toml restart --corner ss_cold" in text and "restart_runs = 40" in text

@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -61,3 +62,71 @@ def test_a_time_step_stop_runs_again_finer_and_other_errors_stop(tmp_path, monke
     (tmp_path / "other.log").write_text("Error: unknown subckt")
     with pytest.raises(bench.spice.SimulationError):
         bench.simulate_or_retry(tmp_path, "other", 1)
+
+
+def test_tally_counts_failures_and_the_worst_start():
+    results = [(True, 0.1e-9), (False, None), (True, 0.3e-9), (False, 0.2e-9)]
+    assert bench.tally(results) == (2, 4, 0.3e-9, 1)
+    assert bench.tally([(True, 0.02e-9)] * 3) == (0, 3, 0.02e-9, 0)
+
+
+def test_a_crossing_takes_the_band_of_its_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert bench.band_corner() == "ss"
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert bench.band_corner() == "ff"
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.band_corner()
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.band_corner()
+
+
+@pytest.fixture
+def bench_without_ngspice(tmp_path, monkeypatch):
+    """main with the netlist and the probe replaced; each test replaces the runs."""
+    monkeypatch.setattr(bench.spice, "environment", lambda: {"SIGNOFF_DIR": str(tmp_path)})
+    monkeypatch.setattr(bench.spice, "corner_value", lambda name: 0.7)
+    monkeypatch.setattr(bench.mismatch, "netlist", lambda folder: tmp_path / "cells.spice")
+    monkeypatch.setattr(bench, "probe", lambda folder, corner, vdd: 250e-12)
+    monkeypatch.setattr(sys, "argv", ["restart.py"])
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    monkeypatch.setenv("LUGSAIL_NGSPICE_RUNS", "3")
+    monkeypatch.delenv("MISMATCH", raising=False)
+
+
+def test_every_seed_and_start_runs_once_side_by_side(bench_without_ngspice, monkeypatch, capsys):
+    given = []
+    workers = []
+    side_by_side = bench.spice.side_by_side
+
+    def counted(calls, limit=None):
+        workers.append(bench.spice.parallel_runs())
+        return side_by_side(calls, limit)
+
+    def run(folder, seed, start, cells, corner, vdd, tap_period):
+        given.append((seed, start))
+        return (seed, start) != (7, "ramp"), None if seed == 3 else seed * 1e-11
+
+    monkeypatch.setattr(bench.spice, "side_by_side", counted)
+    monkeypatch.setattr(bench, "run_start", run)
+    bench.main()
+    assert workers == [3]
+    assert sorted(given) == sorted((seed, start) for seed in mismatch.SEEDS for start in ("enable", "ramp"))
+    printed = capsys.readouterr().out
+    assert "restart_failures = 1\n" in printed and "restart_runs = 40\n" in printed
+    assert "restart_start_ns" not in printed
+
+
+def test_a_failed_run_fails_the_bench(bench_without_ngspice, monkeypatch):
+    def run(folder, seed, start, *args):
+        if seed == 5:
+            raise bench.spice.SimulationError("planted")
+        return True, 0.02e-9
+
+    monkeypatch.setattr(bench, "run_start", run)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.main()

@@ -64,7 +64,7 @@ First review
      - The crossed return allows a static state with P equal to N where the stage gain is too low to oscillate, so power-up can stick.
      - risks lock, relock
      - ``en`` low holds stage 1 at P low and N high, so release always starts the differential mode.
-     - ring bench prints ``restart`` at every corner; the restart bench starts ring and dividers from the enable and from a 2 ns supply ramp under 20 mismatch seeds (row ``restart_failures``), met at tt and ss; ff and the crossings are listed in the pending list.
+     - ring bench prints ``restart`` at every corner; the restart bench starts ring and dividers from the enable and from a 2 ns supply ramp under 20 mismatch seeds (row ``restart_failures``), met at tt, ss and ff; the crossings are listed in the pending list.
    * - DR-11
      - Ip times R is about twice the control window, so each pulse of the series R-C map drives the oscillator input past the rails, while the map's overload test passes.
      - risks relock

@@ -14,4 +14,4 @@ A restart run that stops with a time step too small runs once more at 1 ps, and 
 
 ## After the fix
 
-The second attempt at ff retried the first four runs at 1 ps, and all four then finished and passed. The runs of seed 3 and the enable of seed 4 finished at 2 ps. Because most ff runs may need the retry, a whole ff run will take well over the tt figure of 53 CPU minutes. That run was stopped after 7 runs and has not been completed, and why the step fails at node vdd at ff has not been traced further.
+The whole ff run (make restart at ff, bench of 49a74cb, 2026-12-21) retried 15 of its 40 runs at 1 ps, 7 enable starts and 8 ramps, and every retry finished and passed. The other 25 finished at 2 ps. With three runs side by side (LUGSAIL_NGSPICE_RUNS=3) the ff run took 99 minutes of wall time on a loaded machine against a time-out of 120. Why the step fails at node vdd at ff has not been traced further.

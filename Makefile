@@ -164,6 +164,7 @@ restart_run = { echo "$$ signoff sim --out build/restart/$(CORNER) $(1) restart 
 restart: $(VENV)/ready
 	$(call restart_run,benches/restart.toml,doc/runs/restart-$(CORNER).txt)
 
+# the crossings table takes a bench only when its records at all four crossings are in place
 restart-crossing: $(VENV)/ready
 	mkdir -p doc/runs/crossings
 	$(call restart_run,benches/restartcrossings.toml,doc/runs/crossings/restart-$(CORNER).txt)

@@ -220,15 +220,6 @@ def tally(results):
     return failures, len(results), max(starts, default=0.0), len(results) - len(starts)
 
 
-def band_corner():
-    """The corner whose band a run takes: its own, or at a crossing that of its process."""
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS"):
-        corner = os.environ.get(name, "")
-        if corner in BAND:
-            return corner
-    raise spice.SimulationError(f"no band chosen for corner {os.environ.get('SIGNOFF_CORNER', '')!r}")
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=len(mismatch.SEEDS), help="first seeds only, for the planted cases")
@@ -237,7 +228,9 @@ def main():
         raise spice.SimulationError("no seed to run")
     mismatch.requested()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
-    corner = band_corner()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in BAND:
+        raise spice.SimulationError(f"no band chosen for corner {corner!r}")
     vdd = spice.corner_value("vdd")
     cells = mismatch.netlist(folder)
     tap_period = probe(folder, corner, vdd)

@@ -70,19 +70,11 @@ def test_tally_counts_failures_and_the_worst_start():
     assert bench.tally([(True, 0.02e-9)] * 3) == (0, 3, 0.02e-9, 0)
 
 
-def test_a_crossing_takes_the_band_of_its_process(monkeypatch):
+def test_a_corner_without_a_band_is_refused(bench_without_ngspice, monkeypatch):
+    monkeypatch.setattr(bench, "run_start", lambda *args: (True, 0.02e-9))
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
-    assert bench.band_corner() == "ss"
-    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
-    assert bench.band_corner() == "ff"
-    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
     with pytest.raises(bench.spice.SimulationError):
-        bench.band_corner()
-    monkeypatch.delenv("SIGNOFF_PROCESS")
-    with pytest.raises(bench.spice.SimulationError):
-        bench.band_corner()
+        bench.main()
 
 
 @pytest.fixture

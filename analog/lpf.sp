@@ -1,5 +1,6 @@
 .subckt lpf ctrl held hold preset vmid vss
-rzero ctrl series {8.5k*rscale}
+* zero resistor, 7.2 kohm: the ring's gain peaks inside the window at ff, and 8.5 kohm put the loop at 16.4 mhz
+rzero ctrl series {7.2k*rscale}
 * hold switch, 240 fins: gate swing is only the held voltage, under 0.5 kohm
 Nhold series hold held held pmos_lvt l=20n nfin=240
 c1 held vss {10p*cscale}

@@ -57,7 +57,7 @@ A pump pulse of width w from a settled filter at v takes the control node to
 
     v + Ip·( w/(C1 + C2) + R·(C1/(C1 + C2))²·(1 - exp(-w/tau)) ),   tau = R·C1·C2/(C1 + C2)
 
-at its end. The control node clips when a pulse from either window end, away from the middle, passes the pump's compliance range (`ctrl_min`, `ctrl_max`). The bench prints the longest pulse that stays inside from both ends (`unclipped_pulse_ps`) and whether a 2 ns pulse clips (`clip_2ns`), which it must. The series R-C map alone would put the whole Ip·R (about 0.43 V, twice the window) on the node at once, and only C2 keeps the short pulses of a locked loop inside.
+at its end. The control node clips when a pulse from either window end, away from the middle, passes the pump's compliance range (`ctrl_min`, `ctrl_max`). The bench prints the longest pulse that stays inside from both ends (`unclipped_pulse_ps`) and whether a 2 ns pulse clips (`clip_2ns`), which it must. The series R-C map alone would put the whole Ip·R (about 0.37 V at tt, more than the 0.26 V of the window) on the node at once, and only C2 keeps the short pulses of a locked loop inside.
 
 ## Phase-step response
 

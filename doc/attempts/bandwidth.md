@@ -1,11 +1,29 @@
 # Attempts at bandwidth
 
-The row asks for a closed-loop bandwidth of 5 to 15 MHz at every corner.
+The row asks for a closed-loop bandwidth of 5 to 15 MHz and a phase margin of at least 50 degrees at every corner and at N = 12, 14 and 16, judged by the model bench at the ring's gain at both window ends and at slopes from 0.29, 0.35 and 0.41 V in every band in use.
 
-| Attempt | Change | Figure |
-|---|---|---|
-| 0 | None: the model bench judged the loop at the ring's gain at both window ends only, where the tuning curve is flattest, and gave 8.46, 6.73 and 11.66 MHz at tt, ss and ff (stopped CI run of 8131d23 (doc/runs/ci-8131d23-stopped.txt)). The review of the control-window change (RW-1) found the gain peaking inside the window at ff. | With the gain also taken from slopes at 0.29, 0.35 and 0.41 V, the ff parameters of that CI run give Kv/N of 98 to 145 MHz/V in the bands in use and a bandwidth of 11.2 to 16.4 MHz, the most at the 0.35 V slope (model, ring slopes from `signoff sim` of the model bench at ff, 2026-12-21, parameters from the CI run's `loop.params`). |
+| Attempt | Change | Bandwidth (tt, ss, ff) | Phase margin, least (tt, ss, ff) | Relock (tt, ss, ff) | Run |
+|---|---|---|---|---|---|
+| 0 | None. The model bench judged the loop at the window ends only, where the tuning curve is flattest, and gave 8.46, 6.73 and 11.66 MHz. The review of the control-window change (RW-1) found the gain peaking inside the window at ff, and the bench now takes the interior slopes as well. | 13.078, 6.731, 16.386 MHz (16.386 MHz at the 0.35 V slope at ff, Kv/N 145 MHz/V) | 63.12, 64.32, 60.72 deg | band stepped after 1.208 us, 0.864 us, 0.712 us | stopped CI run of 8131d23 (doc/runs/ci-8131d23-stopped.txt) for the window ends; CI run of 943da96, 2026-12-21 (doc/runs/ci.txt) |
+| 1 | Zero resistor `rzero` from 8.5 to 7.2 kOhm, which lowers Ip·R by 15 % with the pump current, C1 and C2 unchanged | 7.502, 5.879, 14.201 MHz, the figure with the least margin at each corner (7.50 to 11.15, 5.88 to 8.82 and 10.07 to 14.20 MHz over N and the gain points) | 59.77, 61.72, 56.52 deg | band stepped after 1.152 us, 0.832 us, 0.704 us | model bench at tt, ss and ff, commit 56b31ee, 2026-12-21 (doc/runs/model-tt.txt, model-ss.txt, model-ff.txt, the last record in each) |
 
-The fix proposed in the review, Ip·R lowered by about 15 % (rset 26.5k to 31k), is not tried yet. It would move every pump figure, the relock at ss (0.864 us, 14 % margin) and the lower bandwidth end at ss (about 5.8 MHz against 5).
+Attempt 1 meets bandwidth and phase margin at the three corners and is kept. Every figure comes from the model with parameters from the schematic blocks.
 
-The CI run of 943da96, the first with the gain taken inside the window, gave 13.078, 6.731 and 16.386 MHz at tt, ss and ff (`doc/runs/ci.txt`).
+## Screening
+
+The candidates were screened on the loop model (`bandwidth` and `phase_margin` of `lugsail/loopmodel.py`) with the gains, pump currents and filter values printed by the CI run of 943da96, before any bench ran. Over the corners, N and the five gain points the bandwidth spreads 2.43 to 1, mostly from Kv/N (72 to 145 MHz/V), against the 3 to 1 that the row allows. R, C1 and C2 barely change the spread, so Ip·R only places it.
+
+| R | C1 | Bandwidth, ss least to ff most | Phase margin, least (ff) | Relock at ss |
+|---|---|---|---|---|
+| 8.5 kOhm | 10 pF | 6.73 to 16.39 MHz | 60.7 deg | 0.864 us |
+| 7.5 kOhm | 10 pF | 6.06 to 14.67 MHz | 57.7 deg | 0.840 us |
+| 7.2 kOhm | 10 pF | 5.88 to 14.20 MHz | 56.5 deg | 0.832 us |
+| 7.0 kOhm | 10 pF | 5.76 to 13.90 MHz | 55.7 deg | 0.824 us |
+| 7.0 kOhm | 12 pF | 5.57 to 13.44 MHz | 59.3 deg | 0.872 us |
+| 6.5 kOhm | 10 pF | 5.48 to 13.18 MHz | 53.4 deg | |
+
+C2 of 0.4 pF in place of 0.5 pF adds about 1 degree and lowers both ends by about 1 %. The relock figures are the model's relock case in Icarus on the ss parameter file of attempt 1 with R, C1 and the droop (which scales with 1/C1) changed. The ff parameter file gives 0.704 us at 7.0 kOhm and 0.712 us at 8.5 kOhm.
+
+The filter resistor was lowered rather than the pump current. The pump current and the bias stay as they were, and relock becomes slightly faster, because the slow closed-loop pole lies near 1/(R·C1). The same 15 % taken from the pump current (rset 26.5k to 31k, as proposed in RW-1) gives 5.81 to 14.00 MHz with 2.5 degrees more phase margin in the model, but relock takes 0.872 us at ss, since the pump then charges C1 more slowly, and every pump figure moves. A larger C1 holds the phase margin, but it slows relock by about 24 ns a picofarad at ss and grows the largest capacitor, so C1 stays at 10 pF. 7.2 kOhm leaves 5.3 % to the upper limit at ff and 17.6 % to the lower at ss with 6.5 degrees of phase margin in hand. 7.0 kOhm would balance the two ends better at the cost of 0.8 degrees.
+
+The model takes R from `rzero` alone. The hold switch in series adds 30 to 170 Ohm from 0.29 V to the upper window end, and at the lower end 0.52 kOhm at tt, 0.34 kOhm at ss and 0.96 kOhm at ff, where the gain is lowest (ngspice sweep of benches/design/pump_hold_switch.sp, schematic, tt, ss and ff, commit ebd8436, 2026-12-21, doc/runs/hold-switch.txt). With the switch added to R at each gain point the screen gives 5.92 to 14.34 MHz and at least 57.1 degrees, so the row still holds.

@@ -192,7 +192,7 @@ The control window was widened from 0.25 to 0.45 V to 0.22 to 0.48 V in the seco
      - At ff the ring in band 7 runs at 4.0 GHz with ctrl at 0.331 V, where Kv/N is 136 to 141 MHz/V, with a peak of 144 MHz/V near 0.36 V against 98 and 101 MHz/V at the window ends. The sampled loop gives 15.7 MHz at the lock point and 16.4 MHz at the peak, over the 15 MHz limit, while the model bench judged only the window ends (11.76 MHz).
      - blocks bandwidth at ff
      - The model bench now also takes the gain from slopes at 0.29, 0.35 and 0.41 V in every band in use and judges bandwidth and phase margin at all five. Ip·R is lowered by 15 % through the zero resistor (8.5 to 7.2 kOhm) rather than rset, so the pump current stays and relock at ss goes from 0.864 to 0.832 us, where the same cut through rset gives 0.872 us in the model (Attempts at bandwidth, attempt 1).
-     - model bench ``bw_mhz`` and ``pm_deg`` at tt, ss and ff (commit 56b31ee, 2026-12-21, model): 7.50 to 11.15, 5.88 to 8.82 and 10.07 to 14.20 MHz, at least 59.77, 61.72 and 56.52 deg; ``tests/test_model_bench.py`` (a peak inside the window is found, a falling band is refused).
+     - model bench ``bw_mhz`` and ``pm_deg`` at tt, ss and ff (commit 56b31ee, 2026-12-21, model): 7.50 to 11.15, 5.88 to 8.82 and 10.07 to 14.20 MHz, at least 59.77, 61.72 and 56.52 deg, the tt figures printed before that run's time-out in the jitter estimate, so tt is to run again; ``tests/test_model_bench.py`` (a peak inside the window is found, a falling band is refused).
    * - RW-2
      - At tt band 10 settles at 0.4118 V and drifts to 0.4803 V, 0.8 mV past vhi, so the band steps and lock comes after 1.208 us. The change does not fix relock.
      - blocks relock at tt

@@ -10,4 +10,4 @@ The ring's tuning curve is flattest at the window ends and steepest near 0.35 V.
 
 ## Fix
 
-The zero resistor went from 8.5 to 7.2 kOhm, which lowers Ip·R by 15 % and leaves the pump current, C1 and C2 as they were. The model bench at tt, ss and ff (commit 56b31ee, 2026-12-21) gave 5.879 MHz at ss and 14.201 MHz at ff with a phase margin of at least 56.52 degrees, and relock at ss and ff became slightly faster. The spread of 2.43 to 1 over the corners comes from the ring and stays. A flatter tuning curve would give the filter more room.
+The zero resistor went from 8.5 to 7.2 kOhm, which lowers Ip·R by 15 % and leaves the pump current, C1 and C2 as they were. The model bench (commit 56b31ee, 2026-12-21) gave 5.879 MHz at ss and 14.201 MHz at ff with a phase margin of at least 56.52 degrees, and relock at ss and ff became slightly faster. At tt it printed 7.502 MHz and 59.77 degrees before its time-out stopped it in the jitter estimate. The spread of 2.43 to 1 over the corners comes from the ring and stays. A flatter tuning curve would give the filter more room.

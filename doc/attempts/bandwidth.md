@@ -7,7 +7,7 @@ The row asks for a closed-loop bandwidth of 5 to 15 MHz and a phase margin of at
 | 0 | None. The model bench judged the loop at the window ends only, where the tuning curve is flattest, and gave 8.46, 6.73 and 11.66 MHz. The review of the control-window change (RW-1) found the gain peaking inside the window at ff, and the bench now takes the interior slopes as well. | 13.078, 6.731, 16.386 MHz (16.386 MHz at the 0.35 V slope at ff, Kv/N 145 MHz/V) | 63.12, 64.32, 60.72 deg | band stepped after 1.208 us, 0.864 us, 0.712 us | stopped CI run of 8131d23 (doc/runs/ci-8131d23-stopped.txt) for the window ends; CI run of 943da96, 2026-12-21 (doc/runs/ci.txt) |
 | 1 | Zero resistor `rzero` from 8.5 to 7.2 kOhm, which lowers Ip·R by 15 % with the pump current, C1 and C2 unchanged | 7.502, 5.879, 14.201 MHz, the figure with the least margin at each corner (7.50 to 11.15, 5.88 to 8.82 and 10.07 to 14.20 MHz over N and the gain points) | 59.77, 61.72, 56.52 deg | band stepped after 1.152 us, 0.832 us, 0.704 us | model bench at tt, ss and ff, commit 56b31ee, 2026-12-21 (doc/runs/model-tt.txt, model-ss.txt, model-ff.txt, the last record in each) |
 
-Attempt 1 meets bandwidth and phase margin at ss and ff, and its figures at tt are met as printed, and it is kept. The tt run was stopped by the bench's 60-minute time-out in the jitter estimate, after it had printed every loop figure, on a machine loaded about 13 processes deep on 8 cores, so signoff holds the tt rows as not measured and tt has to run again. Every figure comes from the model with parameters from the schematic blocks.
+Attempt 1 is kept. It meets bandwidth and phase margin at ss and ff, and the figures it printed at tt lie inside both limits. The tt run was stopped by the bench's 60-minute time-out in the jitter estimate, after it had printed every loop figure, on a machine loaded about 13 processes deep on 8 cores, so signoff holds the tt rows as not measured and tt has to run again. Every figure comes from the model with parameters from the schematic blocks.
 
 ## Screening
 

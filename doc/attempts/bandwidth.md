@@ -27,3 +27,5 @@ C2 of 0.4 pF in place of 0.5 pF adds about 1 degree and lowers both ends by abou
 The filter resistor was lowered rather than the pump current. The pump current and the bias stay as they were, and relock becomes slightly faster, because the slow closed-loop pole lies near 1/(R·C1). The same 15 % taken from the pump current (rset 26.5k to 31k, as proposed in RW-1) gives 5.81 to 14.00 MHz with 2.5 degrees more phase margin in the model, but relock takes 0.872 us at ss, since the pump then charges C1 more slowly, and every pump figure moves. A larger C1 holds the phase margin, but it slows relock by about 24 ns a picofarad at ss and grows the largest capacitor, so C1 stays at 10 pF. 7.2 kOhm leaves 5.3 % to the upper limit at ff and 17.6 % to the lower at ss with 6.5 degrees of phase margin in hand. 7.0 kOhm would balance the two ends better at the cost of 0.8 degrees.
 
 The model takes R from `rzero` alone. The hold switch in series adds 30 to 170 Ohm from 0.29 V to the upper window end, and at the lower end 0.52 kOhm at tt, 0.34 kOhm at ss and 0.96 kOhm at ff, where the gain is lowest (ngspice sweep of benches/design/pump_hold_switch.sp, schematic, tt, ss and ff, commit ebd8436, 2026-12-21, doc/runs/hold-switch.txt). With the switch added to R at each gain point the screen gives 5.92 to 14.34 MHz and at least 57.1 degrees, so the row still holds.
+
+The pump bench carries the filter, so it was run again with 7.2 kOhm at ff, ss and tt (schematic, commits 3b68061 to 3ef94cf with the circuit of 56b31ee, 2026-12-21, doc/runs/pump-rzero-7k2.txt). Its four rows stay met. The reference spur is -84.25, -84.68 and -88.45 dBc at tt, ss and ff, against -84.21, -84.66 and -88.33 dBc with 8.5 kOhm in the CI run of 943da96.

@@ -167,9 +167,10 @@ duty-trim: $(VENV)/ready
 	  echo "printed by benches/dutytrim.py:" && cat build/signoff/dutytrim.sim.trim/spec/trim/tt/command.log; } \
 	  | tee doc/runs/duty-trim-tt.txt
 
-# the duty bench at one corner, outside CI because of its cost
+# the duty bench's whole staircase (every trim code) at one corner, outside CI because of its cost; CI runs the
+# same bench on the codes that the search asks for
 .PHONY: duty
 duty: $(VENV)/ready
 	{ echo "$$ signoff sim benches/duty.toml duty --corner $(CORNER)"; \
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  signoff sim benches/duty.toml duty --corner $(CORNER); } | tee doc/runs/duty-$(CORNER).txt
+	  signoff sim benches/duty.toml duty --corner $(CORNER); } | tee doc/runs/duty-staircase-$(CORNER).txt

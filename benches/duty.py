@@ -95,32 +95,43 @@ def window_sources():
             "vwindowhi whi_source 0 {:g}".format(WINDOW_HI), "rwindowhi whi_source whi 10k"]
 
 
-def ring_lines(segments):
+def ring_lines(segments, restart=True):
     """The ring bench's stimulus, with 10 fF of wire on the enable and band lines in place of 1 fF,
-    which a 3 ps step cannot follow behind 1 kOhm (the run stopped with a step too small on en)."""
-    return [re.sub(r" 1f$", " 10f", line) for line in ring.stimulus(segments, True)]
+    which a 3 ps step cannot follow behind 1 kOhm (the run stopped with a step too small on en).
+    Without restart the enable is high from the start, for a run that goes on from a saved state."""
+    return [re.sub(r" 1f$", " 10f", line) for line in ring.stimulus(segments, restart)]
 
 
-def staircase_deck(seed, netlist, band, rows, stop, tmax=TMAX):
-    """Ring, divider, buffers and detector with every buffer's trim lines stepping through rows."""
+def circuit(band, times, codes, restart=True):
+    """Ring, divider, buffers and detector, the trim lines of output phase stepping to codes[phase][i]
+    at times[i]. The detector is the first instance, so its offsets are drawn first and are the same
+    as in the decision decks."""
     segments = [(0.0, FIRST_SETTLE, band, CONTROL)]
-    lines = ring_lines(segments) + window_sources()
+    lines = ring_lines(segments, restart) + window_sources()
     outputs = " ".join(f"out{phase}" for phase in range(8))
     lines.append(f"xduty {outputs} ctrl wlo whi lo lo lo lo lo lo dec vdd 0 dutydet")
     lines.append("xring ctrl band0 band1 band2 band3 en " + " ".join(ring.PHASES) + " tap vdd 0 ring")
     lines.append("xdiv2 tap hi half halfb vdd 0 div2")
-    times = [row[1] for row in rows]
     for phase in range(8):
         for bit in range(5):
-            levels = [(row[0] >> bit) & 1 for row in rows]
+            levels = [(code >> bit) & 1 for code in codes[phase]]
             lines += blocks._logic(f"trim{phase}_{bit}", f"trim{phase}_{bit}", times, levels)
         trims = " ".join(f"trim{phase}_{bit}" for bit in range(5))
         lines.append(f"xout{phase} p{phase} {trims} out{phase} vdd 0 outbuf")
         lines.append(f"cout{phase} out{phase} 0 20f")
-    lines.append(ring.HELD)
-    # the detector's averages start at half supply, as in a running chip, so that charging them
-    # does not pull on the outputs during the staircase
-    lines.append(".ic " + " ".join(f"v(xduty.{node})={{vdd/2}}" for node in DETECTOR_NODES))
+    return lines
+
+
+def held_start():
+    """The ring held with p0 to p3 low, and the detector's averages at half supply, as in a running
+    chip, so that charging them does not pull on the outputs."""
+    return [ring.HELD, ".ic " + " ".join(f"v(xduty.{node})={{vdd/2}}" for node in DETECTOR_NODES)]
+
+
+def staircase_deck(seed, netlist, band, rows, stop, tmax=TMAX):
+    """Ring, divider, buffers and detector with every buffer's trim lines stepping through rows."""
+    times = [row[1] for row in rows]
+    lines = circuit(band, times, [[row[0] for row in rows]] * 8) + held_start()
     lines.append(".option method=trap")
     vectors = [f"v(out{phase})" for phase in range(8)]
     control = spice.transient(stop, tmax, 2 * stop / tmax + 1000, vectors, f"staircase_{seed}.txt")
@@ -246,7 +257,7 @@ def decisions(folder, seed, netlist, levels, vdd):
     return table, probes[0]
 
 
-def main():
+def staircase_main():
     mismatch.requested()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -300,6 +311,273 @@ def main():
     print(f"duty_pct_low = {100 * low:.3f}")
     print(f"duty_pct_high = {100 * high:.3f}")
     print(f"duty_pct = {100 * worst:.3f}")
+
+
+# the search: only the codes that the logic asks for, a short run a round, each from the state the
+# round before left
+MIDDLE = 16
+GUARD = 2 * TMAX
+START_STOP = round(FIRST_SETTLE + 2.1 / FREQUENCY_RANGE[0], 12)
+FIRST_SETTLE_PERIODS = 1.0
+SETTLE_PERIODS = 0.3
+UNMATCHED_SETTLE_PERIODS = 1.5
+FINAL_SETTLE_PERIODS = 1.0
+TOP_NODES = {f"out{phase}" for phase in range(8)} | set(ring.PHASES) | {"tap", "half", "halfb", "dec"}
+WAVE_VECTORS = [f"v(out{phase})" for phase in range(8)] + [f"v({node})" for node in ring.PHASES]
+
+
+def state_nodes(values):
+    """Node voltages of a saved state that a restart holds during its operating point: every node
+    inside an instance and every top node that an instance drives, none that a source drives."""
+    nodes = {}
+    for name, value in values.items():
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if "." in node or node in TOP_NODES:
+            nodes[node] = value
+    missing = [node for node in TOP_NODES if node not in nodes]
+    if missing:
+        raise measure.MeasureError("the saved state lacks " + " ".join(sorted(missing)))
+    return nodes
+
+
+def restart_lines(values, before, after, vdd):
+    """.ic lines that hold a restart at the saved state, the gates of the trim bits that change and
+    their newly hung caps set from a bit already at the new level (lugsail.duty.restart_presets); and
+    the count of gates and caps that had none."""
+    saved = state_nodes(values)
+    nodes = dict(saved)
+    unmatched = 0
+    for phase in range(8):
+        rails, copies, missing = duty.restart_presets(before[phase], after[phase])
+        unmatched += missing
+        for target, source in copies.items():
+            nodes[f"xout{phase}.{target}"] = saved[f"xout{phase}.{source}"]
+        for bit, level in rails.items():
+            nodes[f"xout{phase}.gate{bit}"] = vdd * level
+    items = [f"v({node})={value:.9g}" for node, value in sorted(nodes.items())]
+    return [".ic " + " ".join(items[index:index + 16]) for index in range(0, len(items), 16)], unmatched
+
+
+def segment_deck(seed, netlist, band, codes, start, stop, name, tmax=TMAX):
+    """One run of ring, divider, buffers and detector with the trims held at codes. start is a list of
+    .ic lines; a run from the held ring (held_start) uses them as initial conditions, any other holds
+    them during its operating point and lets go. The run writes its waves and its whole state."""
+    held = start == held_start()
+    lines = circuit(band, [0.0], [[code] for code in codes], restart=held) + start
+    lines.append(".option method=trap")
+    control = spice.transient(stop, tmax, 2 * stop / tmax + 1000, WAVE_VECTORS, f"{name}.txt", uic=held)
+    probe = f"print {PROBE}\n" if seed is not None else ""
+    control = control.replace("rusage all", f"set filetype=binary\nwrite {name}.raw\n{probe}rusage all")
+    if seed is None:
+        environment = spice.environment()
+        top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{environment["SIGNOFF_NETLIST"]}"'
+    else:
+        top = header(seed, netlist, name)
+    return "\n".join([top, *lines, control, ".end"])
+
+
+def run_segment(folder, seed, netlist, band, codes, start, stop, name):
+    """Waves, saved state and log of one segment; a step too small is tried once more at 2 ps. The stop
+    time is rounded to the picosecond, as the deck writes it."""
+    stop = round(stop, 12)
+    for tmax in (TMAX, 2e-12):
+        try:
+            log = spice.run_deck(segment_deck(seed, netlist, band, codes, start, stop, name, tmax), folder, name, stop)
+            break
+        except spice.SimulationError:
+            if tmax != TMAX or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
+                raise
+    wave = measure.read_table(Path(folder) / f"{name}.txt")
+    raw = Path(folder) / f"{name}.raw"
+    state = spice.last_point(raw)
+    raw.unlink()
+    return wave, state, log
+
+
+def read_outputs(wave, start, period, vdd):
+    """Duty and mean voltage of the eight outputs over the period from start."""
+    t = wave["time"]
+    return [duty.window_duty(t, wave[f"v(out{phase})"], vdd / 2, start, period) for phase in range(8)]
+
+
+def nominal_start(folder, band, vdd):
+    """The ring started from its held state without offsets, every trim at the middle code: the saved
+    state each seed goes on from, and the ring's period there."""
+    wave, state, _ = run_segment(folder, None, None, band, [MIDDLE] * 8, held_start(), START_STOP, "start")
+    period = duty.ring_period(wave["time"], [wave[f"v({node})"] for node in ring.PHASES], vdd / 2, FIRST_SETTLE)
+    return state, period
+
+
+class Search:
+    """One seed: the logic's search driven round by round on runs of the whole output path."""
+
+    def __init__(self, folder, seed, netlist, band, vdd, start, nominal_period):
+        self.folder, self.seed, self.netlist, self.band, self.vdd = Path(folder), seed, netlist, band, vdd
+        self.state, self.codes = start, [MIDDLE] * 8
+        self.levels, self.duties, self.repeats = {}, {}, []
+        self.decisions, self.probes = {}, []
+        self.segments, self.simulated, self.unmatched = 0, 0.0, 0
+        self.history = []
+        # the first run settles the offsets from the state without them and times the ring
+        stop = round((FIRST_SETTLE_PERIODS + 2.1) * nominal_period + GUARD, 12)
+        wave, log = self.run(self.codes, stop, nominal_period)
+        period = duty.ring_period(wave["time"], [wave[f"v({node})"] for node in ring.PHASES], vdd / 2,
+                                  FIRST_SETTLE_PERIODS * nominal_period)
+        self.period = period
+        frequency = 1 / period
+        if not FREQUENCY_RANGE[0] <= frequency <= FREQUENCY_RANGE[1]:
+            raise measure.MeasureError(f"seed {seed}: the ring ran at {frequency / 1e9:.3f} GHz, outside the bench's range")
+        self.store(wave, stop - GUARD - period)
+        self.probes.append(probe_value(log))
+
+    def run(self, codes, stop, period):
+        name = f"segment_{self.seed}_{self.segments}"
+        start, unmatched = restart_lines(self.state, self.codes, codes, self.vdd)
+        self.unmatched += unmatched
+        wave, self.state, log = run_segment(self.folder, self.seed, self.netlist, self.band, codes, start, stop, name)
+        self.codes = list(codes)
+        self.segments += 1
+        self.simulated += stop
+        return wave, log
+
+    def store(self, wave, start):
+        """Levels and duties of every output at its code; a code measured before keeps its first
+        reading, and the difference of the two mean voltages is kept as a check of the settling."""
+        self.current = []
+        readings = read_outputs(wave, start, self.period, self.vdd)
+        self.history.append(f"run {self.segments - 1}: codes {self.codes}, mean mV "
+                            + " ".join(f"{1e3 * mean:.3f}" for _, mean in readings) + ", duty % "
+                            + " ".join(f"{100 * share:.3f}" for share, _ in readings))
+        for phase, (share, mean) in enumerate(readings):
+            key = (phase, self.codes[phase])
+            self.current.append(mean)
+            if key in self.levels:
+                self.repeats.append(mean - self.levels[key])
+            else:
+                self.levels[key], self.duties[key] = mean, share
+        return readings
+
+    def measure(self, codes, final=False):
+        """A run with the outputs at codes, settled for 0.3 of a period after the restart (one and a
+        half when a changed bit had no bit at its new level to copy, one for the chosen codes), read
+        over the next period; returns the readings."""
+        unmatched = sum(duty.restart_presets(before, after)[2] for before, after in zip(self.codes, codes))
+        periods = UNMATCHED_SETTLE_PERIODS if unmatched else (FINAL_SETTLE_PERIODS if final else SETTLE_PERIODS)
+        settle = periods * self.period
+        stop = round(settle + self.period + GUARD, 12)
+        wave, log = self.run(codes, stop, self.period)
+        return self.store(wave, settle)
+
+    def decide(self, asks, index):
+        """The detector's decisions for the round's queries, the selected output at its level at the
+        asked code and the others at their levels in the last run."""
+        order = sorted(asks)
+        settings = [{"inputs": [self.levels[(phase, asks[phase][0])] if other == phase else self.current[other]
+                                for other in range(8)], "select": phase, "chop": asks[phase][1]} for phase in order]
+        answers, probe = decide_settings(self.folder, self.seed, self.netlist, settings, self.vdd,
+                                         f"decisions_{self.seed}_{index}")
+        self.probes.append(probe)
+        self.history.append(f"round {index}: " + ", ".join(f"phase {phase} code {asks[phase][0]} chop {asks[phase][1]} "
+                                                          f"{'high' if answer else 'low'}" for phase, answer in zip(order, answers)))
+        for phase, answer in zip(order, answers):
+            code, chop = asks[phase]
+            self.decisions[(phase, code, chop)] = answer
+
+    def trim(self):
+        """Round by round: the logic asks, a run measures the asked codes not yet measured, the detector
+        decides; then a run with every output at its chosen code, the state the chip is left in, whose
+        duties are the result."""
+        logic = self.folder / f"trim_{self.seed}"
+        for index in range(2 * 5 + 1):
+            asks, codes = logicsim.trim_search(self.decisions, logic)
+            if codes is not None:
+                break
+            wanted = [asks[phase][0] if phase in asks else self.codes[phase] for phase in range(8)]
+            if any((phase, wanted[phase]) not in self.levels for phase in asks):
+                self.measure(wanted)
+            self.decide(asks, index)
+        else:
+            raise measure.MeasureError(f"seed {self.seed}: the search did not end after ten rounds")
+        self.final = self.measure(codes, final=True)
+        if len(set(self.probes)) != 1:
+            raise measure.MeasureError(f"seed {self.seed}: the detector's offsets differ between runs")
+        if logicsim.trim(self.decisions | self.filled(), logic) != codes:
+            raise measure.MeasureError(f"seed {self.seed}: the search's codes differ from the logic's on its table")
+        return codes
+
+    def filled(self):
+        """Decisions the search never asked for, so that the whole-table run of the logic can check the
+        codes: a query off the search's path never changes them, so any answer serves."""
+        return {(phase, code, chop): False for phase in range(8) for code in range(duty.CODES) for chop in (0, 1)
+                if (phase, code, chop) not in self.decisions}
+
+
+def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
+    search = Search(folder, seed, netlist, band, vdd, start, nominal_period)
+    try:
+        codes = search.trim()
+    finally:
+        (Path(folder) / f"search_{seed}.txt").write_text("".join(line + "\n" for line in search.history))
+    trimmed = [share for share, _ in search.final]
+    untrimmed = [search.duties[(phase, MIDDLE)] for phase in range(8)]
+    repeat = max((abs(value) for value in search.repeats), default=0.0)
+    line = (f"seed {seed}: {1 / search.period / 1e9:.4f} GHz, codes {codes}, duty at code "
+            + " ".join(f"{100 * value:.3f}" for value in trimmed) + f" %, {search.segments} runs, "
+            f"{search.simulated * 1e9:.3f} ns, {len(search.decisions)} decisions, largest repeat {1e3 * repeat:.3f} mV")
+    print(line, file=sys.stderr, flush=True)
+    return {"seed": seed, "codes": codes, "trimmed": trimmed, "untrimmed": untrimmed, "period": search.period,
+            "segments": search.segments, "simulated": search.simulated, "decisions": len(search.decisions),
+            "repeats": search.repeats, "unmatched": search.unmatched, "line": line}
+
+
+def search_main():
+    mismatch.requested()
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in BAND:
+        raise measure.MeasureError(f"no band chosen for corner {corner!r}")
+    vdd = spice.corner_value("vdd")
+    netlist = mismatch.netlist(folder)
+    print(f"sigma_mv = {mismatch.SIGMA * 1e3:g}")
+    start, nominal_period = nominal_start(folder, BAND[corner], vdd)
+    results = spice.side_by_side([lambda seed=seed: search_seed(folder, seed, netlist, BAND[corner], vdd, start,
+                                                               nominal_period) for seed in mismatch.SEEDS])
+    (folder / "duty_seeds.txt").write_text("".join(result["line"] + "\n" for result in results))
+
+    chosen = [(value, result["seed"], phase, code) for result in results
+              for phase, (value, code) in enumerate(zip(result["trimmed"], result["codes"]))]
+    low, high, worst = duty.farthest([row[0] for row in chosen])
+    worst_row = duty.farthest_row(chosen)
+    raw_low, raw_high, raw_worst = duty.farthest([value for result in results for value in result["untrimmed"]])
+    frequencies = [1 / result["period"] for result in results]
+    repeats = [abs(value) for result in results for value in result["repeats"]]
+    print(f"freq_ghz = {min(frequencies) / 1e9:.4f}")
+    print(f"freq_max_ghz = {max(frequencies) / 1e9:.4f}")
+    print(f"untrimmed_pct = {100 * raw_worst:.3f}")
+    print(f"untrimmed_pct_low = {100 * raw_low:.3f}")
+    print(f"untrimmed_pct_high = {100 * raw_high:.3f}")
+    print(f"runs = {sum(result['segments'] for result in results)}")
+    print(f"simulated_ns = {1e9 * sum(result['simulated'] for result in results) + 1e9 * START_STOP:.3f}")
+    print(f"decisions = {sum(result['decisions'] for result in results)}")
+    print(f"repeat_mv = {1e3 * max(repeats, default=0.0):.3f}")
+    print(f"unmatched_presets = {sum(result['unmatched'] for result in results)}")
+    print(f"worst_seed = {worst_row[1]}")
+    print(f"worst_phase = {worst_row[2]}")
+    print(f"worst_code = {worst_row[3]}")
+    print(f"duty_pct_low = {100 * low:.3f}")
+    print(f"duty_pct_high = {100 * high:.3f}")
+    print(f"duty_pct = {100 * worst:.3f}")
+
+
+def main():
+    if sys.argv[1:] == ["--staircase"]:
+        staircase_main()
+    elif sys.argv[1:]:
+        raise measure.MeasureError("the duty bench takes --staircase or nothing")
+    else:
+        search_main()
 
 
 if __name__ == "__main__":

@@ -161,3 +161,100 @@ def code_steps(duties):
         raise MeasureError(f"a trim curve needs {CODES} finite duties")
     steps = np.diff(values)
     return float(np.max(np.abs(steps))), int(np.count_nonzero(steps > 0))
+
+
+def window_duty(t, v, level, start, period):
+    """Duty and mean voltage over the one period [start, start + period) of a settled output.
+
+    The window need not begin at an edge: for a periodic wave any window one period long holds its
+    mean, so the period comes from elsewhere (the ring's, measured once). It must hold exactly one
+    rising and one falling crossing; the high time is fall less rise when the rise comes first, and
+    the period less rise less fall otherwise."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("one sample of the wave for every time")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a sample is not finite")
+    if not (np.isfinite(start) and np.isfinite(period) and period > 0):
+        raise MeasureError("the window needs a start and a positive period")
+    stop = start + period
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the wave")
+    inside = (t > start) & (t < stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few samples in the window")
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    falls = falls[(falls >= start) & (falls < stop)]
+    if rises.size != 1 or falls.size != 1:
+        raise MeasureError(f"{rises.size} rising and {falls.size} falling edges in the period from {start:.4g} s")
+    if rises[0] < falls[0]:
+        share = (falls[0] - rises[0]) / period
+    else:
+        share = 1.0 - (rises[0] - falls[0]) / period
+    grid = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    mean = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / period)
+    return float(share), mean
+
+
+def ring_period(t, waves, level, start):
+    """Period from the rising crossings after start of each of waves (the ring's phases), every one
+    rising at least twice; the phases must agree within 1 %."""
+    periods = []
+    for v in waves:
+        rises = crossings(np.asarray(t, dtype=float), np.asarray(v, dtype=float), level, "rise")
+        rises = rises[rises >= start]
+        if rises.size < 2:
+            raise MeasureError(f"a phase rises {rises.size} times after {start:.4g} s")
+        periods.append((rises[-1] - rises[0]) / (rises.size - 1))
+    if not periods:
+        raise MeasureError("no phase to time")
+    periods = np.asarray(periods)
+    if np.ptp(periods) > 0.01 * np.mean(periods):
+        raise MeasureError("the phases do not run at one period")
+    return float(np.mean(periods))
+
+
+def restart_presets(before, after, bits=5):
+    """What a restart from a settled state at code before sets so as to stand at code after at once.
+
+    Only the bits that change are touched. The gate of such a bit is set to the voltage that the gate
+    of another bit already at its new level holds (the 10 kOhm gate lines sit a little off the rails,
+    pumped by the switches they drive), or to the rail itself (1 or 0, in units of the supply) when no
+    bit was at that level. The bit's newly hung cap on n2 (its nmos-switched cap, low, for a bit going
+    high; its pmos-switched cap, high, for a bit going low) has been parked since it was last hung, and
+    is set to the voltage of a cap of its kind already hung on n2, which follows n2 as it will.
+    Returns (rails, copies, unmatched): rails maps a gate without such a neighbour to its level, copies
+    maps a node (gateN, lowN, highN) to the node whose voltage it takes, and unmatched counts the gates
+    and caps that found none."""
+    for code in (before, after):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < (1 << bits):
+            raise MeasureError(f"code {code!r} is not 0 to {(1 << bits) - 1}")
+    rails, copies, unmatched = {}, {}, 0
+    for bit in range(bits):
+        was, now = (before >> bit) & 1, (after >> bit) & 1
+        if was == now:
+            continue
+        donors = [other for other in range(bits) if other != bit and (before >> other) & 1 == now]
+        kind = "low" if now else "high"
+        if donors:
+            copies[f"gate{bit}"] = f"gate{donors[0]}"
+            copies[f"{kind}{bit}"] = f"{kind}{donors[0]}"
+        else:
+            rails[bit] = now
+            unmatched += 2
+    return rails, copies, unmatched
+
+
+def farthest_row(rows, centre=CENTRE):
+    """The row (a tuple whose first entry is a duty) whose duty lies farthest from centre; on a tie
+    the first such row."""
+    rows = list(rows)
+    if not rows:
+        raise MeasureError("no row to choose from")
+    values = [row[0] for row in rows]
+    farthest(values, centre)
+    return max(rows, key=lambda row: abs(row[0] - centre))

@@ -6,6 +6,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = [ROOT / "model" / name for name in
          ("model_params.sv", "pfd_model.sv", "loop_model.sv", "duty_model.sv", "pll_model.sv")]
@@ -171,6 +173,49 @@ def drift(params, folder, cases, ramp=DRIFT_RAMP):
         return list(pool.map(one, cases))
 
 
+ASK = re.compile(r"^ask ([0-7]) (\d+) ([01])$", re.MULTILINE)
+ASKS = re.compile(r"^asks = (\d+)$", re.MULTILINE)
+
+
+def _decision_lines(decisions, complete):
+    """One line a decision (phase, code, chop, 0 or 1), every key checked; complete asks for all 512."""
+    lines = []
+    for key in sorted(decisions, key=lambda key: tuple(key) if isinstance(key, tuple) else ()):
+        if not (isinstance(key, tuple) and len(key) == 3
+                and all(isinstance(part, int) and not isinstance(part, bool) for part in key)):
+            raise RuntimeError(f"decision key {key!r} is not (phase, code, chop)")
+        phase, code, chop = key
+        if not (0 <= phase <= 7 and 0 <= code <= 31 and chop in (0, 1)):
+            raise RuntimeError(f"decision key {key!r} lies outside phase 0 to 7, code 0 to 31, chop 0 or 1")
+        value = decisions[key]
+        if not isinstance(value, (bool, numpy.bool_)):
+            raise RuntimeError(f"decision for phase {phase} code {code} chop {chop} is not a boolean")
+        lines.append(f"{phase} {code} {chop} {int(value)}")
+    if complete:
+        for phase in range(8):
+            for code in range(32):
+                for chop in range(2):
+                    if (phase, code, chop) not in decisions:
+                        raise RuntimeError(f"no decision for phase {phase} code {code} chop {chop}")
+    return lines
+
+
+def _trim_run(decisions, folder, ask):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "decisions.txt"
+    table.write_text("".join(line + "\n" for line in _decision_lines(decisions, not ask)))
+    target = folder / "trim.vvp"
+    sources = [*rtl(), TRIM_BENCH]
+    # a search calls this once a round, so the compiled bench is kept while no source is newer
+    if not target.is_file() or target.stat().st_mtime < max(source.stat().st_mtime for source in sources):
+        build([require("iverilog"), "-g2012", "-o", str(target), *map(str, sources)], folder, "trim_iverilog.log")
+    command = [require("vvp"), "-n", str(target), f"+decisions={table}"] + (["+ask"] if ask else [])
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "trim.log").write_text(result.stdout + result.stderr)
+    return result, folder / "trim.log"
+
+
 def trim(decisions, folder):
     """Trim codes of the eight outputs that the logic's search finds from comparator decisions.
 
@@ -178,30 +223,42 @@ def trim(decisions, folder):
     above half, for phase 0 to 7, code 0 to 31 and chop 0 or 1. The search runs in Icarus on
     rtl/duty_trim.sv and rtl/duty_compare.sv.
     """
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for phase in range(8):
-        for code in range(32):
-            for chop in range(2):
-                if (phase, code, chop) not in decisions:
-                    raise RuntimeError(f"no decision for phase {phase} code {code} chop {chop}")
-                value = decisions[(phase, code, chop)]
-                if value not in (True, False):
-                    raise RuntimeError(f"decision for phase {phase} code {code} chop {chop} is not a boolean")
-                lines.append(f"{phase} {code} {chop} {int(value)}")
-    table = folder / "decisions.txt"
-    table.write_text("\n".join(lines) + "\n")
-    target = folder / "trim.vvp"
-    build([require("iverilog"), "-g2012", "-o", str(target), *map(str, [*rtl(), TRIM_BENCH])], folder,
-          "trim_iverilog.log")
-    result = subprocess.run([require("vvp"), "-n", str(target), f"+decisions={table}"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "trim.log").write_text(result.stdout + result.stderr)
+    result, log = _trim_run(decisions, folder, ask=False)
     codes = dict((int(phase), int(code)) for phase, code in CODE.findall(result.stdout))
     if result.returncode != 0 or sorted(codes) != list(range(8)):
-        raise RuntimeError(f"trim run failed, see {folder / 'trim.log'}")
+        raise RuntimeError(f"trim run failed, see {log}")
     return [codes[phase] for phase in range(8)]
+
+
+def trim_search(decisions, folder):
+    """One step of the logic's own search on the decisions known so far.
+
+    Runs rtl/duty_trim.sv and rtl/duty_compare.sv in Icarus on a partial table (same keys as trim).
+    Returns (asks, codes): asks maps each phase whose search meets a decision not yet given to the
+    (code, chop) it asks for next, and codes is None; once every decision that the search asks for
+    is given, asks is empty and codes holds the eight trim codes. The searches of the eight phases do
+    not depend on each other, so each phase's next query is known even while others wait.
+    """
+    result, log = _trim_run(decisions, folder, ask=True)
+    asks = {}
+    for phase, code, chop in ASK.findall(result.stdout):
+        if int(phase) in asks:
+            raise RuntimeError(f"phase {phase} asked twice, see {log}")
+        asks[int(phase)] = (int(code), int(chop))
+    codes = dict((int(phase), int(code)) for phase, code in CODE.findall(result.stdout))
+    counted = ASKS.findall(result.stdout)
+    if result.returncode != 0:
+        raise RuntimeError(f"trim search run failed, see {log}")
+    if asks:
+        if codes or counted != [str(len(asks))]:
+            raise RuntimeError(f"trim search printed both codes and queries, see {log}")
+        for phase, (code, chop) in asks.items():
+            if (phase, code, chop) in decisions:
+                raise RuntimeError(f"phase {phase} asked for a decision it was given, see {log}")
+        return asks, None
+    if counted or sorted(codes) != list(range(8)):
+        raise RuntimeError(f"trim search printed no codes, see {log}")
+    return {}, [codes[phase] for phase in range(8)]
 
 
 def window_count(frequency, n, cycles=256, reference_period=4e-9):

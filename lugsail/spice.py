@@ -167,3 +167,35 @@ def side_by_side(calls, workers=None):
 def run_transients(runs, workers=None):
     """Run transients side by side; each run is a dict of run_transient's arguments."""
     return side_by_side([lambda run=run: run_transient(**run) for run in runs], workers)
+
+
+def last_point(path):
+    """The last point of every vector of an ngspice binary raw file (write, filetype binary), by name.
+
+    A restart reads the state it goes on from here; a raw file that is not real, binary and whole
+    is an error."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    try:
+        header = data[:marker].decode("ascii")
+        fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line and not line.startswith("\t"))
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        flags = fields["Flags"].split()
+    except (UnicodeDecodeError, KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: unreadable raw header ({error})") from None
+    if flags != ["real"] or count < 1 or points < 1:
+        raise SimulationError(f"{path}: a raw file of {points} real points is needed, not flags {flags}")
+    names = [line.split("\t") for line in header.split("Variables:\n", 1)[-1].splitlines() if line.startswith("\t")]
+    if len(names) != count or [int(row[1]) for row in names] != list(range(count)):
+        raise SimulationError(f"{path}: the raw header lists {len(names)} of {count} vectors")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SimulationError(f"{path}: {len(body)} bytes of data for {points} points of {count} vectors")
+    import numpy as np
+    last = np.frombuffer(body, dtype="<f8", count=count, offset=8 * count * (points - 1))
+    if not np.all(np.isfinite(last)):
+        raise SimulationError(f"{path}: a value at the last point is not finite")
+    return {row[2]: float(value) for row, value in zip(names, last)}

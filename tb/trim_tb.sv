@@ -10,6 +10,11 @@ module trim_tb;
   logic [39:0] codes;
   logic        table_dec [0:7][0:31][0:1];
   bit          table_set [0:7][0:31][0:1];
+  // with +ask, a missing decision is printed as the next query of its phase's search (the first
+  // one of that phase only, since the rest depend on its answer) and answered low in its place
+  bit          ask_mode;
+  bit          asked [0:7];
+  int          asks;
 
   duty_compare comparator (
     .clock(clock), .reset_n(reset_n), .start(compare_start), .abort(1'b0), .select(select),
@@ -30,9 +35,18 @@ module trim_tb;
 
   // the comparator answers from the table for the selected phase, its code and the chop state
   always @(posedge dclk) begin
-    if (!table_set[sel[2:0]][codes[sel[2:0]*5 +: 5]][chop])
+    if (table_set[sel[2:0]][codes[sel[2:0]*5 +: 5]][chop])
+      dec <= table_dec[sel[2:0]][codes[sel[2:0]*5 +: 5]][chop];
+    else if (!ask_mode)
       $fatal(1, "no decision for phase %0d code %0d chop %0d", sel[2:0], codes[sel[2:0]*5 +: 5], chop);
-    dec <= table_dec[sel[2:0]][codes[sel[2:0]*5 +: 5]][chop];
+    else begin
+      if (!asked[sel[2:0]]) begin
+        $display("ask %0d %0d %0d", sel[2:0], codes[sel[2:0]*5 +: 5], chop);
+        asked[sel[2:0]] = 1'b1;
+        asks++;
+      end
+      dec <= 1'b0;
+    end
   end
 
   // one line a decision: phase, code, chop, decision
@@ -54,6 +68,8 @@ module trim_tb;
   endtask
 
   initial begin
+    ask_mode = $test$plusargs("ask");
+    asks = 0;
     load();
     dec = 1'b0;
     start = 1'b0;
@@ -67,7 +83,10 @@ module trim_tb;
     for (int cycle = 0; cycle < 20000; cycle++) begin
       @(posedge clock);
       if (done) begin
-        for (int p = 0; p < 8; p++) $display("code_%0d = %0d", p, codes[p*5 +: 5]);
+        if (asks == 0)
+          for (int p = 0; p < 8; p++) $display("code_%0d = %0d", p, codes[p*5 +: 5]);
+        else
+          $display("asks = %0d", asks);
         $finish;
       end
     end

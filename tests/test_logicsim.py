@@ -156,3 +156,54 @@ def test_drift_holds_lock_without_drift_and_loses_it_with_a_large_one(tmp_path):
     assert lost["drift_locked"] == 0 and lost["drift_losses"] >= 1
     # the ring speeds up toward the cold end and the logic does not step the band while running, so ctrl ends low
     assert lost["drift_end_ctrl"] < 0.25 and lost["drift_end_lock"] == 0
+
+
+def drive_search(table, folder):
+    """The logic's search asked step by step, each query answered from table; the queries of every
+    round and the codes."""
+    known, rounds = {}, []
+    while True:
+        asks, codes = logicsim.trim_search(known, folder)
+        if codes is not None:
+            assert asks == {}
+            return rounds, codes
+        rounds.append(asks)
+        for phase, (code, chop) in asks.items():
+            known[(phase, code, chop)] = table[(phase, code, chop)]
+
+
+def test_search_asked_step_by_step_finds_the_codes_of_the_whole_table(tmp_path):
+    duties = [0.514, 0.478, 0.531, 0.502, 0.489, 0.545, 0.468, 0.520]
+    for offset in (0.015, -0.015):
+        table = decisions_for(duties, offset)
+        rounds, codes = drive_search(table, tmp_path / f"search{offset}")
+        assert codes == logicsim.trim(table, tmp_path / f"whole{offset}")
+        # five bits in each chop state, every phase asked once a round, chop 0 first
+        assert len(rounds) == 10
+        assert all(sorted(asks) == list(range(8)) for asks in rounds)
+        assert all(chop == (index >= 5) for index, asks in enumerate(rounds) for _, chop in asks.values())
+        assert all(asks == {phase: (16, index // 5) for phase in range(8)} for index, asks in enumerate(rounds)
+                   if index in (0, 5))
+
+
+def test_search_asks_in_the_order_of_the_logic(tmp_path):
+    # duty 0.53 at code 16 and 0.004 lower a code: the trip lies between codes 23 and 24 without offset
+    table = decisions_for([0.53] * 8, 0.0)
+    rounds, codes = drive_search(table, tmp_path)
+    assert [asks[0] for asks in rounds] == [(16, 0), (24, 0), (20, 0), (22, 0), (23, 0),
+                                            (16, 1), (24, 1), (20, 1), (22, 1), (23, 1)]
+    assert codes == [24] * 8
+
+
+def test_search_with_the_first_answers_only_asks_the_second_round(tmp_path):
+    known = {(phase, 16, 0): phase % 2 == 0 for phase in range(8)}
+    asks, codes = logicsim.trim_search(known, tmp_path)
+    assert codes is None
+    assert asks == {phase: (24 if phase % 2 == 0 else 8, 0) for phase in range(8)}
+
+
+def test_search_refuses_garbled_decisions(tmp_path):
+    for known in ({(0, 16, 0): 1}, {(0, 16, 0): "yes"}, {(8, 16, 0): True}, {(0, 32, 0): True},
+                  {(0, 16, 2): True}, {(0, 16): True}, {("0", 16, 0): True}):
+        with pytest.raises(RuntimeError):
+            logicsim.trim_search(known, tmp_path)

@@ -1,23 +1,35 @@
 #!/usr/bin/env python3
 """Duty cycle of the eight outputs after trim, under mismatch (12 mV sigma threshold offset, seeds 1 to 20).
 
-Each seed is one chip and takes two kinds of run, both transistors with the same offsets:
+Each seed is one chip. Its outputs come from transistor runs of the ring (band for about 4 GHz at
+0.35 V), its divide-by-2 on the tap, the eight output buffers into 20 fF and the duty detector as
+their load; its decisions from the duty detector alone, its selected input held through its own RC
+sections at an output's mean voltage at one code, started from the settled operating point and
+clocked once, in either chop state (its ripple at the sampling instant is left out here and bounded
+by the dutydet bench). The trim codes come from the logic's own search (rtl/duty_trim.sv and
+rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
 
-- staircase: ring (band for about 4 GHz at 0.35 V), its divide-by-2 on the tap, the eight output
-  buffers into 20 fF and the duty detector as their load, with the trim codes of all eight buffers
-  stepped through 0 to 31 in Gray order. Each output's duty (from its edges) and mean voltage (what
-  the detector's RC average settles to) are read at every code.
-- decisions: the duty detector alone, its selected input held through its own RC sections at an
-  output's mean voltage at one code, started from the settled operating point and clocked once, in
-  either chop state. Its ripple at the sampling instant is left out here and bounded by the dutydet
-  bench. Queries are bisected over the 32 levels of each output, so about six rounds of 16 decisions
-  give the whole table; a level between two that decided the same way takes their decision.
+- search (signoff/lugsail.toml, in CI): only the codes that the search asks for, in the order it
+  asks. The search of each phase runs in chop 0 and then in chop 1, one bit a round, and the eight
+  phases' searches do not depend on one another, so each round puts every output at the code its
+  search asks next (lugsail.logicsim.trim_search). A round whose codes are not all measured yet gets
+  one short run, which goes on from the state that the run before it left (every node voltage held
+  through the operating point, then let go): the gates of the trim bits that change and their newly
+  hung caps are set from a bit already at the new level (lugsail.duty.restart_presets), the outputs
+  settle for 0.3 of a period and each output's duty and mean voltage are read over the next whole
+  period, timed by the ring's period from the seed's first run. The detector then decides the
+  round's eight queries. A last run with every output at its chosen code, the state the chip is left
+  in, gives the duties printed. The first run of each seed goes on from the ring started once
+  without offsets. About 8 runs and 3.5 ns a seed, against 27 ns for the staircase.
+- staircase (--staircase, benches/duty.toml, make duty, outside CI): one run per seed steps the trim
+  codes of all eight buffers through 0 to 31 in Gray order and reads each output's duty (from its
+  edges) and mean voltage at every code; the detector's queries are bisected over the 32 levels of
+  each output, so about six rounds of 16 decisions give the whole table (a level between two that
+  decided the same way takes their decision), the search runs on that table, and the duty printed
+  is the staircase's duty at the chosen codes.
 
-The logic's own search (rtl/duty_trim.sv and rtl/duty_compare.sv in Icarus) then runs on the
-decision table and picks each output's code, and the duty printed is the staircase's duty there.
-
-The detector is the first instance in both decks, so ngspice draws its offsets first and they are
-the same in both runs; the bench checks this on one input device.
+The detector is the first instance in every deck, so ngspice draws its offsets first and they are
+the same in all runs of a seed; the bench checks this on one input device.
 """
 import importlib.util
 import os

@@ -154,3 +154,89 @@ def test_code_steps_find_the_largest_step_and_reversals():
         duty.code_steps(curve[:31])
     with pytest.raises(MeasureError):
         duty.code_steps(np.where(np.arange(32) == 3, np.nan, curve))
+
+
+def test_window_duty_of_one_period_from_any_start():
+    t, v = square(0.47, periods=5)
+    for start in (0.3 * PERIOD, 1.0 * PERIOD + 40e-12, 2.77 * PERIOD):
+        share, mean = duty.window_duty(t, v, VDD / 2, start, PERIOD)
+        assert share == pytest.approx(0.47, abs=2e-4)
+        assert mean == pytest.approx(0.47 * VDD, abs=1e-3)
+
+
+def test_window_duty_reads_both_orders_of_edges():
+    t, v = square(0.58, periods=4)
+    # the window from 25 ps after a period starts meets the rise first, the one from 100 ps the fall
+    for start in (PERIOD + 25e-12, PERIOD + 100e-12):
+        share, mean = duty.window_duty(t, v, VDD / 2, start, PERIOD)
+        assert share == pytest.approx(0.58, abs=2e-4)
+        assert mean == pytest.approx(0.58 * VDD, abs=1e-3)
+    share, mean = duty.window_duty(t, VDD - v, VDD / 2, PERIOD + 100e-12, PERIOD)
+    assert share == pytest.approx(0.42, abs=2e-4)
+    assert mean == pytest.approx(0.42 * VDD, abs=1e-3)
+
+
+def test_window_duty_refuses_garbled_windows():
+    t, v = square(0.5, periods=4)
+    with pytest.raises(MeasureError):
+        duty.window_duty(t, v, VDD / 2, 3.5 * PERIOD, PERIOD)      # runs past the wave
+    with pytest.raises(MeasureError):
+        duty.window_duty(t, v, VDD / 2, PERIOD + 40e-12, 1.6 * PERIOD)      # two rises in the window
+    with pytest.raises(MeasureError):
+        duty.window_duty(t, v, VDD / 2, PERIOD, -PERIOD)
+    with pytest.raises(MeasureError):
+        duty.window_duty(t, np.full_like(v, VDD), VDD / 2, PERIOD, PERIOD)
+    glitch = v.copy()
+    glitch[(t > 1.2 * PERIOD) & (t < 1.21 * PERIOD)] = 0.0
+    with pytest.raises(MeasureError):
+        duty.window_duty(t, glitch, VDD / 2, PERIOD + 40e-12, PERIOD)
+    broken = v.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        duty.window_duty(t, broken, VDD / 2, PERIOD, PERIOD)
+    with pytest.raises(MeasureError):
+        duty.window_duty(t[:-1], v, VDD / 2, PERIOD, PERIOD)
+
+
+def test_ring_period_from_the_phases():
+    t, v = square(0.5, periods=4)
+    _, late = square(0.5, periods=4, delay=90e-12)
+    assert duty.ring_period(t, [v, late], VDD / 2, 0.0) == pytest.approx(PERIOD, rel=1e-6)
+    with pytest.raises(MeasureError):
+        duty.ring_period(t, [v], VDD / 2, 2.5 * PERIOD)        # one rise left
+    with pytest.raises(MeasureError):
+        duty.ring_period(t, [], VDD / 2, 0.0)
+    fast = np.interp(t * 1.05, t, v)
+    with pytest.raises(MeasureError):
+        duty.ring_period(t, [v, fast], VDD / 2, 0.0)
+
+
+def test_restart_presets_copy_from_a_bit_already_at_the_level():
+    # 16 to 24: bit 3 goes high and takes the gate and the nmos cap of bit 4
+    assert duty.restart_presets(16, 24) == ({}, {"gate3": "gate4", "low3": "low4"}, 0)
+    # 16 to 8: bit 4 goes low (gate and pmos cap of bit 0), bit 3 goes high (those of bit 4)
+    assert duty.restart_presets(16, 8) == ({}, {"gate4": "gate0", "high4": "high0", "gate3": "gate4", "low3": "low4"}, 0)
+    # a code that stays touches nothing
+    assert duty.restart_presets(21, 21) == ({}, {}, 0)
+    # 0 to 1: no bit was high, so the gate goes to the rail and the cap keeps its parked voltage
+    assert duty.restart_presets(0, 1) == ({0: 1}, {}, 2)
+    assert duty.restart_presets(31, 15) == ({4: 0}, {}, 2)
+
+
+def test_restart_presets_refuse_garbled_codes():
+    for before, after in ((32, 1), (1, -1), (True, 1), (1.0, 2), ("3", 2)):
+        with pytest.raises(MeasureError):
+            duty.restart_presets(before, after)
+
+
+def test_farthest_row_in_both_orders():
+    rows = [(0.503, 1, 0, 20), (0.488, 2, 3, 21), (0.509, 3, 5, 19)]
+    assert duty.farthest_row(rows) == (0.488, 2, 3, 21)
+    assert duty.farthest_row(rows[::-1]) == (0.488, 2, 3, 21)
+    rows = [(0.493, 1, 0, 20), (0.514, 2, 3, 21), (0.505, 3, 5, 19)]
+    assert duty.farthest_row(rows) == (0.514, 2, 3, 21)
+    assert duty.farthest_row(rows[::-1]) == (0.514, 2, 3, 21)
+    with pytest.raises(MeasureError):
+        duty.farthest_row([])
+    with pytest.raises(MeasureError):
+        duty.farthest_row([(np.nan, 1, 0, 0)])

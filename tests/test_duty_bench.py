@@ -65,3 +65,151 @@ def test_window_settings_read_high_above_each_end():
         end = duty_bench.WINDOW_LO if setting["select"] == 8 else duty_bench.WINDOW_HI
         assert (setting["ctrl"] > end) == want
     assert {s["select"] for s in settings} == {8, 9}
+
+
+from lugsail import logicsim  # noqa: E402
+
+VDD = 0.7
+PERIOD = 244e-12
+STEP = 0.004
+
+
+def trapezoid(t, share, period, delay, edge=16e-12):
+    """Clock with linear edges of edge, high for share of each period at half swing, rising at delay."""
+    phase = np.mod(t - delay + edge / 2, period)
+    high = share * period
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((high + edge - phase) / edge, 0, 1)
+    return VDD * np.minimum(rising, falling)
+
+
+class FakeChip:
+    """Outputs whose duty falls 0.4 % a code from their duty at code 16, and a comparator with an
+    offset that chopping turns over; it stands for the ngspice runs of the search."""
+
+    def __init__(self, duties, offset, probe=3e-3):
+        self.duties, self.offset, self.probe = duties, offset, probe
+        self.runs, self.rounds = [], []
+
+    def duty(self, phase, code):
+        return self.duties[phase] - STEP * (code - 16)
+
+    def run_segment(self, folder, seed, netlist, band, codes, start, stop, name):
+        self.runs.append({"codes": list(codes), "start": start, "stop": stop})
+        t = np.arange(0.0, stop + 0.25e-12, 0.5e-12)
+        wave = {"time": t}
+        state = {"time": stop, "v(tap)": 0.0, "v(half)": 0.7, "v(halfb)": 0.0, "v(dec)": 0.0, "i(vdd)": 1e-3}
+        for phase in range(8):
+            wave[f"v(out{phase})"] = trapezoid(t, self.duty(phase, codes[phase]), PERIOD, phase * PERIOD / 8 + 20e-12)
+            wave[f"v(p{phase})"] = trapezoid(t, 0.5, PERIOD, phase * PERIOD / 8)
+            state[f"v(out{phase})"] = state[f"v(p{phase})"] = 0.35
+            for bit in range(5):
+                high = (codes[phase] >> bit) & 1
+                state[f"v(xout{phase}.gate{bit})"] = 0.702 if high else -0.003
+                state[f"v(xout{phase}.low{bit})"] = 0.1 * bit
+                state[f"v(xout{phase}.high{bit})"] = 0.5 + 0.01 * bit
+                state[f"v(n.xout{phase}.nsw{bit}#di)"] = 0.2
+        return wave, state, f"{duty_bench.PROBE} = {self.probe}\n"
+
+    def decide_settings(self, folder, seed, netlist, settings, vdd, name):
+        self.rounds.append([(setting["select"], setting["chop"], setting["inputs"]) for setting in settings])
+        answers = [setting["inputs"][setting["select"]] - vdd / 2 + (-self.offset if setting["chop"] else self.offset) > 0
+                   for setting in settings]
+        return answers, self.probe
+
+    def table(self):
+        return {(phase, code, chop): self.duty(phase, code) * VDD - VDD / 2 + (-self.offset if chop else self.offset) > 0
+                for phase in range(8) for code in range(32) for chop in (0, 1)}
+
+
+# each half a code off a level that the comparator trips at, and an offset of 1.75 codes
+DUTIES = [0.5 + STEP * (n + 0.5) for n in (3, -6, 7, 0, -3, 11, -8, 5)]
+OFFSET = 0.0049
+
+
+def fake_search(monkeypatch, tmp_path, chip, seed=4):
+    monkeypatch.setattr(duty_bench, "run_segment", chip.run_segment)
+    monkeypatch.setattr(duty_bench, "decide_settings", chip.decide_settings)
+    start = chip.run_segment(tmp_path, None, None, 11, [16] * 8, [], 1e-9, "start")[1]
+    chip.runs.clear()
+    return duty_bench.search_seed(tmp_path, seed, None, 11, VDD, start, PERIOD)
+
+
+def test_search_finds_the_codes_of_the_whole_table(monkeypatch, tmp_path):
+    for offset in (OFFSET, -OFFSET):
+        chip = FakeChip(DUTIES, offset)
+        table = chip.table()
+        # no level lies within 0.3 mV of the comparator's threshold, so the measured means decide alike
+        assert min(abs(chip.duty(p, c) * VDD - VDD / 2 + o) for p in range(8) for c in range(32)
+                   for o in (offset, -offset)) > 0.3e-3
+        result = fake_search(monkeypatch, tmp_path / str(offset), chip)
+        assert result["codes"] == logicsim.trim(table, tmp_path / f"whole{offset}")
+        assert result["period"] == pytest.approx(PERIOD, rel=1e-6)
+        for phase, (share, code) in enumerate(zip(result["trimmed"], result["codes"])):
+            assert share == pytest.approx(chip.duty(phase, code), abs=2e-4)
+        assert [share for share in result["untrimmed"]] == pytest.approx(DUTIES, abs=2e-4)
+        assert result["decisions"] == 80 and len(chip.rounds) == 10
+
+
+def test_search_runs_only_the_codes_it_asks_for_in_its_order(monkeypatch, tmp_path):
+    chip = FakeChip(DUTIES, OFFSET)
+    result = fake_search(monkeypatch, tmp_path, chip)
+    runs = [run["codes"] for run in chip.runs]
+    assert runs[0] == [16] * 8 and runs[-1] == result["codes"]
+    # each round decides every phase at the code its search asks, chop 0 for five rounds, then chop 1
+    asked = [[(phase, chop) for phase, chop, _ in decisions] for decisions in chip.rounds]
+    assert all(pairs == [(phase, index // 5) for phase in range(8)] for index, pairs in enumerate(asked))
+    measured = {(phase, code) for codes in runs for phase, code in enumerate(codes)}
+    # a run is made only for a code not yet measured, so no two runs but the last repeat one another
+    assert len(runs) == result["segments"] and len(runs) <= 12
+    assert all(runs[index] != runs[index + 1] for index in range(len(runs) - 2))
+    assert (0, 16) in measured and (0, 24) in measured
+    # the selected input is held at its level at the asked code; the first round asks code 16 everywhere
+    for phase, _, inputs in chip.rounds[0]:
+        assert inputs[phase] == pytest.approx(chip.duty(phase, 16) * VDD, abs=0.2e-3)
+    assert result["simulated"] == pytest.approx(sum(run["stop"] for run in chip.runs))
+
+
+def test_restart_holds_the_state_and_copies_the_changed_bits(monkeypatch, tmp_path):
+    chip = FakeChip(DUTIES, OFFSET)
+    fake_search(monkeypatch, tmp_path, chip)
+    second = " ".join(chip.runs[1]["start"])
+    assert chip.runs[0]["codes"] == [16] * 8 and chip.runs[1]["codes"][0] == 24
+    # 16 to 24 sets bit 3: its gate takes bit 4's pumped level and its nmos cap bit 4's
+    assert "v(xout0.gate3)=0.702 " in second + " " and "v(xout0.low3)=0.4 " in second + " "
+    assert "v(xout0.gate4)=0.702" in second and "v(out0)=0.35" in second
+    assert "#" not in second and "v(time)" not in second and "i(vdd)" not in second
+    assert all(line.startswith(".ic ") for line in chip.runs[1]["start"])
+
+
+def test_search_refuses_offsets_that_change_between_runs(monkeypatch, tmp_path):
+    chip = FakeChip(DUTIES, OFFSET)
+    decide = chip.decide_settings
+
+    def shifting(*arguments):
+        answers, probe = decide(*arguments)
+        return answers, probe + 1e-6
+    chip.decide_settings = shifting
+    with pytest.raises(duty_bench.measure.MeasureError):
+        fake_search(monkeypatch, tmp_path, chip)
+
+
+def test_search_refuses_a_runt(monkeypatch, tmp_path):
+    chip = FakeChip(DUTIES, OFFSET)
+    run = chip.run_segment
+
+    def runt(*arguments):
+        wave, state, log = run(*arguments)
+        if len(chip.runs) == 3:
+            t = wave["time"]
+            wave["v(out5)"] = np.where((t > t[-1] - 0.1e-9) & (t < t[-1] - 0.095e-9), 0.0, wave["v(out5)"])
+            wave["v(out5)"] = np.where((t > t[-1] - 0.17e-9) & (t < t[-1] - 0.165e-9), VDD, wave["v(out5)"])
+        return wave, state, log
+    chip.run_segment = runt
+    with pytest.raises(duty_bench.measure.MeasureError):
+        fake_search(monkeypatch, tmp_path, chip)
+
+
+def test_state_nodes_need_the_outputs():
+    with pytest.raises(duty_bench.measure.MeasureError):
+        duty_bench.state_nodes({"v(xout0.gate0)": 0.0})

@@ -1,6 +1,7 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from lugsail import spice
@@ -92,3 +93,33 @@ def test_a_deck_without_shunts_gets_them_on_the_retry_and_a_failed_retry_fails(t
     with pytest.raises(spice.SimulationError):
         spice.run_deck(f"* deck\n{spice.SHUNT_RETRY}\n.end\n", tmp_path, "retried")
     assert len(calls) == 3
+
+
+def write_raw(path, names, rows, flags="real", points=None, cut=0):
+    header = ["Title: * state", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    return path
+
+
+def test_last_point_of_a_raw_file(tmp_path):
+    names = ["time", "v(out0)", "v(xout0.gate4)"]
+    path = write_raw(tmp_path / "state.raw", names, [[0.0, 0.1, 0.7], [1e-12, 0.2, 0.69], [2e-12, 0.35, 0.702]])
+    assert spice.last_point(path) == {"time": 2e-12, "v(out0)": 0.35, "v(xout0.gate4)": 0.702}
+
+
+def test_last_point_refuses_garbled_raw_files(tmp_path):
+    names = ["time", "v(out0)"]
+    rows = [[0.0, 0.1], [1e-12, 0.2]]
+    for name, arguments in (("short", {"cut": 8}), ("complex", {"flags": "complex"}), ("count", {"points": 3}),
+                            ("nan", {})):
+        path = write_raw(tmp_path / f"{name}.raw", names, [[0.0, 0.1], [1e-12, np.nan]] if name == "nan" else rows,
+                         **arguments)
+        with pytest.raises(spice.SimulationError):
+            spice.last_point(path)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: * state\nValues:\n 0 0.0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.last_point(text)

@@ -334,6 +334,7 @@ FIRST_SETTLE_PERIODS = 1.0
 SETTLE_PERIODS = 0.3
 UNMATCHED_SETTLE_PERIODS = 1.5
 FINAL_SETTLE_PERIODS = 1.0
+EXTRA_RUNS = 3
 TOP_NODES = {f"out{phase}" for phase in range(8)} | set(ring.PHASES) | {"tap", "half", "halfb", "dec"}
 WAVE_VECTORS = [f"v(out{phase})" for phase in range(8)] + [f"v({node})" for node in ring.PHASES]
 
@@ -432,6 +433,7 @@ class Search:
         self.decisions, self.probes = {}, []
         self.segments, self.simulated, self.unmatched = 0, 0.0, 0
         self.history = []
+        self.extra_runs = 0
         # the first run settles the offsets from the state without them and times the ring
         stop = round((FIRST_SETTLE_PERIODS + 2.1) * nominal_period + GUARD, 12)
         wave, log = self.run(self.codes, stop, nominal_period)
@@ -474,13 +476,23 @@ class Search:
     def measure(self, codes, final=False):
         """A run with the outputs at codes, settled for 0.3 of a period after the restart (one and a
         half when a changed bit had no bit at its new level to copy, one for the chosen codes), read
-        over the next period; returns the readings."""
+        over the next period; returns the readings. An output that has not settled enough for its
+        period to hold one rising and one falling edge goes on at the same codes for another such run,
+        at most EXTRA_RUNS times."""
         unmatched = sum(duty.restart_presets(before, after)[2] for before, after in zip(self.codes, codes))
         periods = UNMATCHED_SETTLE_PERIODS if unmatched else (FINAL_SETTLE_PERIODS if final else SETTLE_PERIODS)
-        settle = periods * self.period
-        stop = round(settle + self.period + GUARD, 12)
-        wave, log = self.run(codes, stop, self.period)
-        return self.store(wave, settle)
+        for extra in range(EXTRA_RUNS + 1):
+            settle = periods * self.period
+            stop = round(settle + self.period + GUARD, 12)
+            wave, log = self.run(codes, stop, self.period)
+            try:
+                return self.store(wave, settle)
+            except measure.MeasureError as error:
+                if extra == EXTRA_RUNS:
+                    raise measure.MeasureError(f"seed {self.seed}: {error} after {EXTRA_RUNS} more runs") from None
+                self.extra_runs += 1
+                self.history.append(f"run {self.segments - 1}: codes {list(codes)}, not settled ({error}), "
+                                    "goes on at the same codes")
 
     def decide(self, asks, index):
         """The detector's decisions for the round's queries, the selected output at its level at the
@@ -537,11 +549,12 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
     repeat = max((abs(value) for value in search.repeats), default=0.0)
     line = (f"seed {seed}: {1 / search.period / 1e9:.4f} GHz, codes {codes}, duty at code "
             + " ".join(f"{100 * value:.3f}" for value in trimmed) + f" %, {search.segments} runs, "
-            f"{search.simulated * 1e9:.3f} ns, {len(search.decisions)} decisions, largest repeat {1e3 * repeat:.3f} mV")
+            f"{search.simulated * 1e9:.3f} ns, {len(search.decisions)} decisions, largest repeat {1e3 * repeat:.3f} mV"
+            + (f", {search.extra_runs} runs more to settle" if search.extra_runs else ""))
     print(line, file=sys.stderr, flush=True)
     return {"seed": seed, "codes": codes, "trimmed": trimmed, "untrimmed": untrimmed, "period": search.period,
             "segments": search.segments, "simulated": search.simulated, "decisions": len(search.decisions),
-            "repeats": search.repeats, "unmatched": search.unmatched, "line": line}
+            "repeats": search.repeats, "unmatched": search.unmatched, "extra_runs": search.extra_runs, "line": line}
 
 
 def search_main():
@@ -575,6 +588,7 @@ def search_main():
     print(f"decisions = {sum(result['decisions'] for result in results)}")
     print(f"repeat_mv = {1e3 * max(repeats, default=0.0):.3f}")
     print(f"unmatched_presets = {sum(result['unmatched'] for result in results)}")
+    print(f"extra_runs = {sum(result['extra_runs'] for result in results)}")
     print(f"worst_seed = {worst_row[1]}")
     print(f"worst_phase = {worst_row[2]}")
     print(f"worst_code = {worst_row[3]}")

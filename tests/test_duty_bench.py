@@ -194,18 +194,33 @@ def test_search_refuses_offsets_that_change_between_runs(monkeypatch, tmp_path):
         fake_search(monkeypatch, tmp_path, chip)
 
 
-def test_search_refuses_a_runt(monkeypatch, tmp_path):
+def runt_chip(runs):
+    """A chip whose out5 has a runt in the reading of the given runs (counted from 1)."""
     chip = FakeChip(DUTIES, OFFSET)
     run = chip.run_segment
 
     def runt(*arguments):
         wave, state, log = run(*arguments)
-        if len(chip.runs) == 3:
+        if len(chip.runs) in runs:
             t = wave["time"]
             wave["v(out5)"] = np.where((t > t[-1] - 0.1e-9) & (t < t[-1] - 0.095e-9), 0.0, wave["v(out5)"])
             wave["v(out5)"] = np.where((t > t[-1] - 0.17e-9) & (t < t[-1] - 0.165e-9), VDD, wave["v(out5)"])
         return wave, state, log
     chip.run_segment = runt
+    return chip
+
+
+def test_a_run_not_settled_goes_on_at_the_same_codes(monkeypatch, tmp_path):
+    plain = fake_search(monkeypatch, tmp_path / "plain", FakeChip(DUTIES, OFFSET))
+    chip = runt_chip({3})
+    result = fake_search(monkeypatch, tmp_path / "runt", chip)
+    assert result["codes"] == plain["codes"] and result["extra_runs"] == 1
+    assert result["segments"] == plain["segments"] + 1
+    assert chip.runs[3]["codes"] == chip.runs[2]["codes"]
+
+
+def test_search_refuses_a_runt_that_stays(monkeypatch, tmp_path):
+    chip = runt_chip(set(range(3, 3 + duty_bench.EXTRA_RUNS + 1)))
     with pytest.raises(duty_bench.measure.MeasureError):
         fake_search(monkeypatch, tmp_path, chip)
 

@@ -1,0 +1,19 @@
+# Duty search: outputs not settled at ss
+
+## What failed
+
+The first run of the search duty bench at ss (commit 513ebd8, 2026-12-21 14:57 to 15:21 UTC, `doc/runs/duty-ss.txt`) stopped after 18 of the 20 seeds: in one run of a seed the period read from 0.3 of a period after the restart held one rising and two falling edges of an output, and the bench stops on a reading it cannot make (`1 rising and 2 falling edges in the period from 7.611e-11 s`).
+
+The seeds that finished show the same thing in a milder form. Each output at a code is read once, and a later run that has the output at the same code again (the last run, or a run that another output's new code asks for) reads it again; the bench prints the largest difference as `repeat_mv`. At tt this was 0.70 mV over all 20 seeds (median of the seeds 0.23 mV), a quarter of a code's 2.9 mV. At ss the 18 seeds gave 0.29 to 10.2 mV (median 3.5 mV), where a code moves the mean by only about 2 mV (16.7 mV from code 16 to code 8 on seed 19, output 0): several codes.
+
+## Cause
+
+After a restart the outputs settle much more slowly at ss (125 C, slow devices, 0.665 V) than at tt. In seed 2 at ss (run 5, codes 15 and 17 to 8) the mean over one period moved from 342.9 to 337.5 mV on out4 and from 334.3 to 339.5 mV on out3 as the window's start moved from 0 to 80 ps after the restart, where the bench read it at 75 ps; in the last run, read after a whole period, out3 still moved by 0.9 mV over the next 100 ps. Over all runs, moving the window by 6 ps changes a reading by 0.002 mV (median) and at most 0.7 mV at tt (one window of 1184 could not be read after the shift), and by 0.010 mV (median) and up to 1.3 mV at ss (five of 1200 could not be read). What holds the memory has not been found. The restart sets every node as the run before left it and sets the gates and newly hung caps of the changed trim bits from bits already at the new level; at 125 C the parked trim caps leak through their off switches, so their voltages, which the restart carries over, depend on the codes before, and the levels they lead to may depend on that history as well. The staircase has the same history in another order and has not been run at ss.
+
+## What was done
+
+A run whose output cannot be read (not one rising and one falling edge in the period) now goes on at the same codes for another run, at most three more (commit 7699e77). At tt no reading failed, so the tt run is the same at that commit. The second ss run and the ff run use it (`doc/runs/duty-ss.txt`, `doc/runs/duty-ff.txt`).
+
+## Still open
+
+The readings that can be made at ss are still not settled: the search's decisions there rest on levels that may be off by several codes (the second run gave the same: repeat_mv = 10.231), so the chosen codes at ss may differ from what the logic would choose on a settled chip (which waits two clock cycles, 8 ns, before each decision). The duty printed is read in the last run, with every output at its chosen code, one period after the restart. The next step is a settling test: read each output over two windows a quarter period apart and go on at the same codes until they agree within 0.3 mV, which costs about a quarter more at tt, and a long run at ss to find which node carries the memory.

@@ -10,10 +10,12 @@ The seeds that finished show the same thing in a milder form. Each output at a c
 
 After a restart the outputs settle much more slowly at ss (125 C, slow devices, 0.665 V) than at tt. In seed 2 at ss (run 5, codes 15 and 17 to 8) the mean over one period moved from 342.9 to 337.5 mV on out4 and from 334.3 to 339.5 mV on out3 as the window's start moved from 0 to 80 ps after the restart, where the bench read it at 75 ps; in the last run, read after a whole period, out3 still moved by 0.9 mV over the next 100 ps. Over all runs, moving the window by 6 ps changes a reading by 0.002 mV (median) and at most 0.7 mV at tt (one window of 1184 could not be read after the shift), and by 0.010 mV (median) and up to 1.3 mV at ss (five of 1200 could not be read). What holds the memory has not been found. The restart sets every node as the run before left it and sets the gates and newly hung caps of the changed trim bits from bits already at the new level; at 125 C the parked trim caps leak through their off switches, so their voltages, which the restart carries over, depend on the codes before, and the levels they lead to may depend on that history as well. The staircase has the same history in another order and has not been run at ss.
 
+A check run at ss (seed 19, build/scratch, 16:01 UTC) went from the seed's first run, every output at code 16, straight to the seed's chosen codes (8, 13, 9, 5, 8, 10, 10, 9) and ran 2.5 ns. Read over one period from 0.02 ns after the restart the means were off by up to 14 mV (out5: 322.6 against 336.4 mV); from 0.27 ns, one period later, every output was within 0.4 mV of where it stood after 2 ns, and from there the means drifted by at most 0.6 mV over 2 ns. So at ss a restart with a large code step needs about one period to settle, where the bench gives 0.3 of one; the duty printed, read one period after the last restart, is close: output 2 of seed 19, printed as 51.803 %, stood at 51.74 % after 2 ns.
+
 ## What was done
 
 A run whose output cannot be read (not one rising and one falling edge in the period) now goes on at the same codes for another run, at most three more (commit 7699e77). At tt no reading failed, so the tt run is the same at that commit. The second ss run and the ff run use it (`doc/runs/duty-ss.txt`, `doc/runs/duty-ff.txt`).
 
 ## Still open
 
-The readings that can be made at ss are still not settled: the search's decisions there rest on levels that may be off by several codes (the second run gave the same: repeat_mv = 10.231), so the chosen codes at ss may differ from what the logic would choose on a settled chip (which waits two clock cycles, 8 ns, before each decision). The duty printed is read in the last run, with every output at its chosen code, one period after the restart. The next step is a settling test: read each output over two windows a quarter period apart and go on at the same codes until they agree within 0.3 mV, which costs about a quarter more at tt, and a long run at ss to find which node carries the memory.
+The readings that can be made at ss are still not settled: the search's decisions there rest on levels that may be off by several codes (the second run gave the same: repeat_mv = 10.231), so the chosen codes at ss may differ from what the logic would choose on a settled chip (which waits two clock cycles, 8 ns, before each decision). The duty printed is read in the last run, with every output at its chosen code, one period after the restart. The next step is a settling test: read each output over two windows a quarter period apart and go on at the same codes until they agree within 0.3 mV (about a quarter more at tt), or simply a whole period of settling in every run (about 40 % more simulated time); the slow drift of up to 0.6 mV over 2 ns after that is not yet traced to a node.

@@ -60,11 +60,11 @@ The project's own rows in the same run:
 | outbuf_bottom (`outbuf.bottom_pct`, code 31) | 45.19 | 40.28 | 47.80 (missed) | 47.4 % at most | outbuf |
 | dutydet_ripple, _decisions, _window, _offset, _residual | stopped (window setting at 0.20 V) | 0.0075 mV, 0, 0, 1.125 mV, 1.000 mV | stopped (window setting at 0.20 V) | 1 mV, 0, 0, 18 mV, 3.5 mV at most | dutydet |
 
-The run failed on one thing that was not in the pending list: the detector bench stopped at tt and ff, because with the window moved to 0.22 V the comparator did not resolve with ctrl at 0.20 V (`doc/failures/dutydet-window-low-end.md`). It is now listed, and the next CI run has not been made. Six figures miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers add 1.67 ps rms per interval under the 12 mV offsets (`doc/failures/phases-buffer-spread.md`); bandwidth at ff, where the ring's gain peaks inside the window (`doc/attempts/bandwidth.md`, review item RW-1 in `doc/design_review.rst`); relock at tt, where the 20 C drift carries the settled control voltage 0.8 mV past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); pfd_gain_high at ss; outbuf_step at ss and outbuf_bottom at ff (`doc/failures/outbuf-trim-corners.md`). duty_cycle has no bench in CI (see below), and the flow rows belong to the flow, which is not built.
+The run failed on one thing that was not in the pending list: the detector bench stopped at tt and ff, because with the window moved to 0.22 V the comparator did not resolve with ctrl at 0.20 V (`doc/failures/dutydet-window-low-end.md`). It is now listed, and the next CI run has not been made. Six figures miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers add 1.67 ps rms per interval under the 12 mV offsets (`doc/failures/phases-buffer-spread.md`); bandwidth at ff, where the ring's gain peaks inside the window (`doc/attempts/bandwidth.md`, review item RW-1 in `doc/design_review.rst`); relock at tt, where the 20 C drift carries the settled control voltage 0.8 mV past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); pfd_gain_high at ss; outbuf_step at ss and outbuf_bottom at ff (`doc/failures/outbuf-trim-corners.md`). duty_cycle had no bench in CI then (it has now, see below), and the flow rows belong to the flow, which is not built.
 
 ### Cost of CI
 
-The benches of the run above took 316 CPU minutes in all. The largest are the loop bench (34 to 45 a corner, two ngspice runs side by side, so about half that in wall time), the model bench (21 to 30, four band sweeps at tt for the band tables at both temperature ends and the jitter estimate), the phases bench (29 at ss, 60 transients of the loaded ring under 20 seeds) and the div678 bench (11 to 16 a corner, 48 starts). The duty bench (about 100 CPU minutes a corner for 20 seeds at every trim code) and the restart bench (40 to 60 a corner for 40 starts) would have doubled that, so both run outside CI as `make duty` and `make restart` with their results recorded and their rows in the pending list. No corner, seed or row of a CI bench was dropped.
+The benches of the run above took 316 CPU minutes in all. The largest are the loop bench (34 to 45 a corner, two ngspice runs side by side, so about half that in wall time), the model bench (21 to 30, four band sweeps at tt for the band tables at both temperature ends and the jitter estimate), the phases bench (29 at ss, 60 transients of the loaded ring under 20 seeds) and the div678 bench (11 to 16 a corner, 48 starts). The duty bench at every trim code (about 100 CPU minutes a corner for 20 seeds) and the restart bench (40 to 60 a corner for 40 starts) would have doubled that, so both ran outside CI as `make duty` and `make restart` with their results recorded and their rows in the pending list. The duty bench is now in CI on the codes that the logic's search asks for (37.5 CPU minutes at tt and 37.5 at ss, 66.3 at ff, on the shared machine; one seed at tt took 1.53 CPU minutes against 8.97 for the staircase's seed measured under the same load, 0.17 of it), and the whole staircase stays outside CI as `make duty`. No corner, seed or row of a CI bench was dropped.
 
 ### Detector and div2 benches
 
@@ -92,17 +92,18 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `make crossings` (ring, bias, div678, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V), outbuf_step at ss_cold and ss_fast_rc, dutydet_decisions at ff_hot_low; the dutydet bench stopped at ss_cold before the operating-point retry; the pump bench has no valid crossing run yet | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
 | `make wireload` (ring, bias, pump, pfd, div2, outbuf, dutydet) | the highest band reaches 4.0766 GHz at ss with cwire doubled; pfd_reset_max (71.46 ps at ss), pfd_gain_high, pfd_wide, outbuf_step and outbuf_bottom miss, and the dutydet bench (tt, ff) and the pump bench (ff) stop | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
 | `make restart` at tt and ss | restart_failures 0 of 40 at both (worst start 0.244 and 0.239 ns); the ff run was stopped after 7 of 40 runs, all right | `doc/runs/restart.txt` | schematic, 20 mismatch seeds |
-| `make duty CORNER=tt` | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-tt.txt` | schematic, 20 mismatch seeds |
+| `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |
+| `signoff sim signoff/lugsail.toml duty` at tt, ss, ff (the search, as CI runs it) | duty_pct 51.055 % at tt (seed 8, output 1), 51.803 % at ss (seed 19, output 2), 51.035 % at ff; lowest 49.304, 49.489, 49.252 %; codes agree with the staircase on 125 of 136 outputs at tt, the others by one code; at ss the outputs had not settled when read (repeat_mv 10.231) | `doc/runs/duty-tt.txt` (ss, ff) | schematic, 20 mismatch seeds |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
 
 ### Duty trim and its blocks
 
-These benches ran with `signoff sim` outside CI on 2026-12-21 (schematic, records in `doc/runs/`). The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one chip. For each seed a transistor run of the ring at about 4.1 GHz, its divide-by-2, the eight buffers into 20 fF and the detector steps every buffer through all 32 codes and reads each output's duty from its edges and its mean voltage. The detector alone on transistors, held at those mean voltages from its settled operating point, then decides in both chop states, and the logic's own search (`rtl/duty_trim.sv`, `rtl/duty_compare.sv`) picks the codes from its decisions in Icarus. The duty printed is the staircase's duty at the chosen codes.
+These benches ran with `signoff sim` on 2026-12-21 (schematic, records in `doc/runs/`). The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one chip and picks its codes by the logic's own search (`rtl/duty_trim.sv`, `rtl/duty_compare.sv` in Icarus) on decisions of the detector alone on transistors, held at an output's mean voltage from its settled operating point, in both chop states. The outputs come from transistor runs of the ring at about 4.1 GHz, its divide-by-2, the eight buffers into 20 fF and the detector as their load. In CI (`signoff/lugsail.toml`) the bench runs only the codes that the search asks for, in its order: each round puts every output at the code its own search asks next (the eight searches do not depend on one another), and a round with a code not yet measured gets one short run that goes on from the state the run before left, with the gates and newly hung caps of the changed trim bits set from a bit already at the new level; each output is read over one period after 0.3 of a period, timed by the ring's period. A last run with every output at its chosen code gives the duty printed. That is about 8 runs and 3.4 ns of simulated time a seed at tt, against 27 ns for the staircase, and 80 decisions. `make duty` runs the whole staircase instead: every buffer through all 32 codes in one run a seed, the detector's decisions bisected over the 32 levels, and the duty at the chosen codes read from the staircase.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| duty_cycle (`duty.duty_pct`, farthest from 50 %) | 51.060 | not run | not run | 48 to 52 % | duty |
-| duty_low, duty_high (`duty.duty_pct_low`, `duty.duty_pct_high`) | 49.291, 51.060 | not run | not run | 48 % at least, 52 % at most | duty |
+| duty_cycle (`duty.duty_pct`, farthest from 50 %) | 51.055 (51.060 staircase, seeds 1 to 17) | 51.803 | 51.035 | 48 to 52 % | duty |
+| `duty.duty_pct_low`, `duty.duty_pct_high` (printed, and rows duty_low, duty_high of `make duty`) | 49.304, 51.055 (49.291, 51.060) | 49.489, 51.803 | 49.252, 51.035 | 48 % at least, 52 % at most | duty |
 | outbuf_step (`outbuf.step_pct`) | 0.513 (0.536 with mismatch) | 0.726 | 0.339 | 0.6 % at most | outbuf |
 | outbuf_top (`outbuf.top_pct`, code 0) | 57.78 (56.69) | 53.60 | 56.09 | 52.6 % at least | outbuf |
 | outbuf_bottom (`outbuf.bottom_pct`, code 31) | 45.19 (45.57) | 40.28 | 47.80 | 47.4 % at most | outbuf |
@@ -112,7 +113,7 @@ These benches ran with `signoff sim` outside CI on 2026-12-21 (schematic, record
 | dutydet_offset (`dutydet.offset_mv`) | 2.75 (13.13) | 0.63 | 1.63 | 18 mV at most | dutydet |
 | dutydet_residual (`dutydet.residual_mv`) | 0.13 (4.63) | 1.50 | 0.25 | 3.5 mV at most | dutydet |
 
-Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The buffer's step at ss and its lowest duty at ff miss (`doc/failures/outbuf-trim-corners.md`), and the detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty figures at tt come from seeds 1 to 17, after which the run was stopped. Untrimmed (code 16) the outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in the decisions was about 13 mV (seed 2), read from the trip codes to one code (about 3 mV). The trimmed duty sits about 0.4 % above the detector's own zero, because the detector trims the mean voltage and the buffer's rising and falling edges differ. ss and ff have not run. The CPU minutes a corner were 0.2 for the outbuf bench (4.3 with mismatch), 0.6 to 1.2 for the dutydet bench (2.8 with mismatch), and about 5 a seed for the duty bench (4.3 for the staircase, 0.6 for the decisions).
+Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The buffer's step at ss and its lowest duty at ff miss (`doc/failures/outbuf-trim-corners.md`), and the detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty bench (the search) meets duty_cycle at all three corners: 51.055 % at tt, 51.803 % at ss and 51.035 % at ff (20 seeds each). At tt its codes agree with the staircase's on 125 of 136 outputs (seeds 1 to 17) and the other 11 by one code, and where they agree the duties agree within 0.04 %. At ss the outputs had not settled when they were read 0.3 of a period after a restart: the same output at the same code read again differed by up to 10.2 mV, several codes there, so the codes chosen at ss may differ from a settled chip's; the duty at those codes is read one period after the last restart and is close to settled (the worst output, 51.803 %, stood at 51.74 % after 2 ns), but it is 0.197 % inside the limit and rests on codes chosen from unsettled levels (`doc/failures/duty-search-settling-ss.md`, listed in `signoff/pending`). At ff the outputs were read again at the same code within 0.585 mV. The staircase at tt was stopped after seeds 1 to 17; untrimmed (code 16) its outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in its decisions was about 13 mV (seed 2), read from the trip codes to one code (about 3 mV). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ. The CPU minutes a corner were 0.2 for the outbuf bench (4.3 with mismatch), 0.6 to 1.2 for the dutydet bench (2.8 with mismatch), about 5 a seed for the staircase (4.3 for the staircase run, 0.6 for the decisions), and about 1.9 CPU minutes a seed (37.5 a corner at tt and ss, 66.3 at ff, at a load of 10 to 19 on 8 processors) for the search.
 
 ## Sign-off
 
@@ -139,7 +140,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |
 | `make restart CORNER=tt` | the restart bench at one corner under its 20 mismatch seeds, outside CI (40 to 60 CPU minutes a corner, `doc/runs/restart-tt.txt`) |
-| `make duty CORNER=tt` | the duty bench at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-tt.txt`) |
+| `make duty CORNER=tt` | the duty bench's whole staircase (every trim code) at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-staircase-tt.txt`); CI runs the same bench on the codes that the search asks for |
 | `make duty-trim` | one whole transient trim at tt, seed 1, with the trim logic in ngspice's d_cosim (not yet run, about 36 CPU hours) |
 | `make crossings` | each block's bench at the four crossings of `benches/crossings.toml`, records in `doc/runs/crossings/` and the table `doc/crossings.md` |
 | `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` |

@@ -113,7 +113,7 @@ These benches ran with `signoff sim` on 2026-12-21 (schematic, records in `doc/r
 | dutydet_offset (`dutydet.offset_mv`) | 2.75 (13.13) | 0.63 | 1.63 | 18 mV at most | dutydet |
 | dutydet_residual (`dutydet.residual_mv`) | 0.13 (4.63) | 1.50 | 0.25 | 3.5 mV at most | dutydet |
 
-Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The buffer's step at ss and its lowest duty at ff miss (`doc/failures/outbuf-trim-corners.md`), and the detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty bench (the search) meets duty_cycle at all three corners: 51.055 % at tt, 51.803 % at ss and 51.035 % at ff (20 seeds each). At tt its codes agree with the staircase's on 125 of 136 outputs (seeds 1 to 17) and the other 11 by one code, and where they agree the duties agree within 0.04 %. At ss the outputs had not settled when they were read 0.3 of a period after a restart: the same output at the same code read again differed by up to 10.2 mV, several codes there, so the codes chosen at ss may differ from a settled chip's; the duty at those codes is read one period after the last restart and is close to settled (the worst output, 51.803 %, stood at 51.74 % after 2 ns), but it is 0.197 % inside the limit and rests on codes chosen from unsettled levels (`doc/failures/duty-search-settling-ss.md`, listed in `signoff/pending`). At ff the outputs were read again at the same code within 0.585 mV. The staircase at tt was stopped after seeds 1 to 17; untrimmed (code 16) its outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in its decisions was about 13 mV (seed 2), read from the trip codes to one code (about 3 mV). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ. The CPU minutes a corner were 0.2 for the outbuf bench (4.3 with mismatch), 0.6 to 1.2 for the dutydet bench (2.8 with mismatch), about 5 a seed for the staircase (4.3 for the staircase run, 0.6 for the decisions), and about 1.9 CPU minutes a seed (37.5 a corner at tt and ss, 66.3 at ff, at a load of 10 to 19 on 8 processors) for the search.
+Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The buffer's step at ss and its lowest duty at ff miss (`doc/failures/outbuf-trim-corners.md`), and the detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty bench (the search) meets duty_cycle at all three corners: 51.055 % at tt, 51.803 % at ss and 51.035 % at ff (20 seeds each). At tt its codes agree with the staircase's on 125 of 136 outputs (seeds 1 to 17) and the other 11 by one code, and where they agree the duties agree within 0.04 %. At ss the outputs had not settled when they were read 0.3 of a period after a restart: the same output at the same code read again differed by up to 10.2 mV, several codes there, so the codes chosen at ss may differ from a settled chip's; the duty at those codes is read one period after the last restart and is close to settled (the worst output, 51.803 %, stood at 51.74 % after 2 ns), but it is 0.197 % inside the limit and rests on codes chosen from unsettled levels (`doc/failures/duty-search-settling-ss.md`, listed in `signoff/pending`). At ff the outputs were read again at the same code within 0.585 mV. The staircase at tt was stopped after seeds 1 to 17; untrimmed (code 16) its outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in its decisions was about 13 mV (seed 2), read from the trip codes to one code (about 3 mV). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ. The CPU minutes a corner were 0.2 for the outbuf bench (4.3 with mismatch), 0.6 to 1.2 for the dutydet bench (2.8 with mismatch), about 5 a seed for the staircase (4.3 for the staircase run, 0.6 for the decisions), and for the search 37.5 a corner at tt and ss and 66.3 at ff (about 1.9 to 3.3 a seed, at a load of 1 to 19 on 8 processors; at ff the steps down from code 31 settle longer).
 
 ## Sign-off
 

@@ -176,10 +176,16 @@ duty-trim: $(VENV)/ready
 	  echo "printed by benches/dutytrim.py:" && cat build/signoff/dutytrim.sim.trim/spec/trim/tt/command.log; } \
 	  | tee doc/runs/duty-trim-tt.txt
 
-# the duty bench's whole staircase (every trim code) at one corner, outside CI because of its cost; CI runs the
-# same bench on the codes that the search asks for
+# the duty bench's whole staircase (every trim code) at one corner, outside CI because of its cost
 .PHONY: duty
 duty: $(VENV)/ready
 	{ echo "$$ signoff sim benches/duty.toml duty --corner $(CORNER)"; \
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  signoff sim benches/duty.toml duty --corner $(CORNER); } | tee doc/runs/duty-staircase-$(CORNER).txt
+
+# the duty bench on the codes that the logic's search asks for, at one corner, outside CI until its cost fits
+.PHONY: duty-search
+duty-search: $(VENV)/ready
+	{ echo "$$ signoff sim benches/dutysearch.toml duty --corner $(CORNER)"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim benches/dutysearch.toml duty --corner $(CORNER); } | tee doc/runs/duty-$(CORNER).txt

@@ -9,7 +9,7 @@ clocked once, in either chop state (its ripple at the sampling instant is left o
 by the dutydet bench). The trim codes come from the logic's own search (rtl/duty_trim.sv and
 rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
 
-- search (signoff/lugsail.toml, in CI): only the codes that the search asks for, in the order it
+- search (benches/dutysearch.toml, make duty-search): only the codes that the search asks for, in the order it
   asks. The search of each phase runs in chop 0 and then in chop 1, one bit a round, and the eight
   phases' searches do not depend on one another, so each round puts every output at the code its
   search asks next (lugsail.logicsim.trim_search). A round whose codes are not all measured yet gets

@@ -89,9 +89,9 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `make blocks BLOCK=pump MISMATCH=1 CORNER=ff` (also tt, ss) | mismatch_pct worst of 20 seeds at 0.25, 0.35 and 0.45 V with the 8 pF dummy capacitor: 3.345 % at tt, 5.288 % at ss (missed, seed 12), 4.249 % at ff (6.944 % with the former 4 pF) | `doc/runs/pump-mismatch-ff.txt` (tt, ss) | schematic, 12 mV sigma |
 | `make hold-compare CORNER=tt` (also ss, ff) | the standby transient without shunts against the shunted operating points that gave the old droop figures | `doc/runs/hold-standby-tt.txt` (ss, ff) | schematic |
 | `make loop CORNER=tt` (commit 7a0dd0a, window 0.25 to 0.45 V, band 11) | the whole transistor loop from the 100 ps shift: locked = 1, spe_ps 5.549, power 0.949 mW, 203130 time points, 96.2 CPU minutes; no agreement_pct is printed in this mode, so make exits 2 | `doc/runs/loop-whole-tt.txt` | schematic |
-| `make crossings` (ring, bias, div678, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V), outbuf_step at ss_cold and ss_fast_rc, dutydet_decisions at ff_hot_low; the dutydet bench stopped at ss_cold before the operating-point retry; the pump bench has no valid crossing run yet | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
-| `make wireload` (ring, bias, pump, pfd, div2, outbuf, dutydet) | the highest band reaches 4.0766 GHz at ss with cwire doubled; pfd_reset_max (71.46 ps at ss), pfd_gain_high, pfd_wide, outbuf_step and outbuf_bottom miss, and the dutydet bench (tt, ff) and the pump bench (ff) stop | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
-| `make restart` at tt and ss | restart_failures 0 of 40 at both (worst start 0.244 and 0.239 ns); the ff run was stopped after 7 of 40 runs, all right | `doc/runs/restart.txt` | schematic, 20 mismatch seeds |
+| `make crossings` (ring, bias, div678, pump, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V) and outbuf_step at ss_cold and ss_fast_rc; the detector with its own window comparators meets every detector row at all four (commit 97a7884); the pump bench meets every pump row at ff_hot_low and ss_fast_rc, and at ss_cold and ff_slow_rc printed its matching, enable and preset figures (all within their rows) before its 30-minute time-out stopped the spur's band search on a loaded machine | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
+| `make wireload` (ring, bias, pump, pfd, div2, outbuf, dutydet, div678, logic) | the highest band reaches 4.0766 GHz at ss with cwire doubled; pfd_reset_max (71.46 ps at ss), pfd_gain_high, pfd_wide, outbuf_step and outbuf_bottom miss, and the pump bench stops at ff; the new detector (commit 48f6d31) and div678 (commit 5cb40e3) meet every row at tt, ss and ff; phases, duty, loop and model not run | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
+| `make restart` at tt, ss and ff | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
 | `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |
 | `signoff sim signoff/lugsail.toml duty` at tt, ss, ff (the search, as CI runs it) | duty_pct 51.055 % at tt (seed 8, output 1), 51.803 % at ss (seed 19, output 2), 51.035 % at ff; lowest 49.304, 49.489, 49.252 %; codes agree with the staircase on 125 of 136 outputs at tt, the others by one code; at ss the outputs had not settled when read (repeat_mv 10.231) | `doc/runs/duty-tt.txt` (ss, ff) | schematic, 20 mismatch seeds |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |

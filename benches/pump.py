@@ -37,6 +37,8 @@ RIPPLE_SKIP = 2
 # a sample just ahead of each reference edge, where the filter has settled from the last pulse
 MARK = 0.5e-9
 LOCK_TOLERANCE = 0.1e-12
+# the charge is not linear in the offset near zero, so the secant may take a few runs
+LOCK_RUNS = ("pump_locked", "pump_relocked", "pump_relocked2", "pump_relocked3")
 MISMATCH_LEVELS = TUNING
 
 
@@ -338,19 +340,22 @@ def spur_case(folder, vdd, up_at, dn_at):
 
     wave, marks = locked_run(folder, vdd, level, 0.0, OFFSET_CYCLES, "pump_offset")
     first = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[1:], c1, c2)
+    before = (0.0, first)
     offset = spur.locked_offset(0.0, first, current)
-    for name in ("pump_locked", "pump_relocked"):
+    for name in LOCK_RUNS:
         wave, marks = locked_run(folder, vdd, level, offset, RIPPLE_CYCLES, name)
         charge = spur.period_charge(wave["time"], wave["v(out)"], wave["v(held)"], marks[RIPPLE_SKIP:], c1, c2)
         residual = charge / current
         if abs(residual) <= LOCK_TOLERANCE:
             break
-        if name == "pump_relocked":
+        if name == LOCK_RUNS[-1]:
             raise measure.MeasureError(f"the loop is not locked at {offset * 1e12:.3f} ps: "
                                        f"{residual * 1e12:.3f} ps of net charge remain")
-        # a short UP pulse gains less than the full current for each added picosecond, so the second
-        # step takes the charge's measured slope against the offset
-        offset = spur.locked_offset(offset, charge, (charge - first) / offset)
+        # a short UP pulse gains less than the full current for each added picosecond, so each later
+        # step takes the charge's slope against the offset through the last two runs
+        slope = (charge - before[1]) / (offset - before[0])
+        before = (offset, charge)
+        offset = spur.locked_offset(offset, charge, slope)
     amplitudes = spur.harmonic_amplitudes(wave["time"], wave["v(out)"], 1 / decks.REFERENCE_PERIOD, marks[RIPPLE_SKIP - 1],
                                           RIPPLE_CYCLES - RIPPLE_SKIP)
     inside = (wave["time"] >= marks[RIPPLE_SKIP - 1]) & (wave["time"] <= marks[-1])

@@ -58,6 +58,23 @@ def detector_idle(prefix):
 STANDIN = decks.ROOT / "benches" / "standin" / "vcodiv.sp"
 
 
+def whole_core_run(run):
+    """run_transient of a whole-core run, once more at half the step when ngspice stops it with a time
+    step too small, as the reference input does at ff in a free run with the pump disabled; the step
+    that completed is printed."""
+    try:
+        wave = spice.run_transient(**run)
+        step = run["tmax"]
+    except spice.SimulationError:
+        log = Path(run["folder"]) / f"{run['name']}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower():
+            raise
+        step = run["tmax"] / 2
+        wave = spice.run_transient(**dict(run, name=run["name"] + "_fine", tmax=step, steps=2 * run["steps"]))
+    print(f"{run['name']}_step_ps = {step * 1e12:g}")
+    return wave
+
+
 def preset_frequency(folder, vdd, band, pump_ic, vmid):
     """Ring frequency of band on transistors with the preset switch holding ctrl at vmid, as in the band search."""
     body = "\n".join([
@@ -203,9 +220,10 @@ def free_start(folder, vdd, v_start, band):
         pump_ic,
         f".ic v(ctrl)={v_start:.5f} v(xcore.held)={v_start:.5f} v(xcore.xlpf.series)={v_start:.5f}",
     ])
-    free = spice.run_transient(
-        start + "\n" + decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **RELEASED}),
-        folder, "free", 1.6 * REFERENCE_PERIOD, RING_STEP, 400000, ["v(fb)", "v(tap)", "v(xcore.ibias)", "v(ctrl)"])
+    free = whole_core_run({
+        "body": start + "\n" + decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **RELEASED}),
+        "folder": folder, "name": "free", "tstop": 1.6 * REFERENCE_PERIOD, "tmax": RING_STEP, "steps": 400000,
+        "vectors": ["v(fb)", "v(tap)", "v(xcore.ibias)", "v(ctrl)"]})
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
     if fb.size < 1:
@@ -243,14 +261,14 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
     runs = [{"body": "\n".join([start, decks.reference(first - lead), loop_core]),
              "folder": folder, "name": name, "tstop": stop, "tmax": RING_STEP, "steps": 4000 * cycles, "vectors": vectors}]
     if not free_run:
-        return spice.run_transient(**runs[0]), ibias
+        return whole_core_run(runs[0]), ibias
     if pump == "lo":
-        wave = spice.run_transient(**runs[0])
+        wave = whole_core_run(runs[0])
         return wave, ibias, wave
     runs.append(dict(runs[0], name=name + "_free",
                      body="\n".join([start, decks.reference(first - lead),
                                       decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **RELEASED})])))
-    wave, free = spice.run_transients(runs)
+    wave, free = spice.side_by_side([lambda run=run: whole_core_run(run) for run in runs])
     return wave, ibias, free
 
 

@@ -133,3 +133,31 @@ def test_the_whole_run_with_a_collapsed_bias_or_a_standing_offset_does_not_lock(
     printed = whole_output(monkeypatch, tmp_path, capsys, run(np.full(20, 100e-12)))
     assert printed["locked"] == 0
     assert "spe_ps" not in printed
+
+
+def test_whole_core_run_goes_again_at_half_the_step(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def transient(**run):
+        calls.append((run["name"], run["tmax"], run["steps"]))
+        if len(calls) == 1:
+            (tmp_path / f"{run['name']}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"ref\"\n")
+            raise loop.spice.SimulationError("aborted")
+        return {"time": np.zeros(2)}
+
+    monkeypatch.setattr(loop.spice, "run_transient", transient)
+    run = {"body": "", "folder": tmp_path, "name": "short_free", "tstop": 1e-9, "tmax": 2e-12, "steps": 100, "vectors": []}
+    loop.whole_core_run(run)
+    assert calls == [("short_free", 2e-12, 100), ("short_free_fine", 1e-12, 200)]
+    assert "short_free_step_ps = 1" in capsys.readouterr().out
+
+
+def test_whole_core_run_refuses_other_failures(tmp_path, monkeypatch):
+    def transient(**run):
+        (tmp_path / f"{run['name']}.log").write_text("Error: unknown subckt\n")
+        raise loop.spice.SimulationError("failed")
+
+    monkeypatch.setattr(loop.spice, "run_transient", transient)
+    run = {"body": "", "folder": tmp_path, "name": "short", "tstop": 1e-9, "tmax": 2e-12, "steps": 100, "vectors": []}
+    with pytest.raises(loop.spice.SimulationError):
+        loop.whole_core_run(run)

@@ -163,14 +163,18 @@ Nhsoff hsel sel3b vss vss nmos_lvt l=20n nfin=1
 Nhsb hselb hsel vss vss nmos_lvt l=20n nfin=1
 Nphsb hselb hsel vdd vdd pmos_lvt l=20n nfin=1
 
-* window clocks, each comparator clocked only while its end is selected, 2 fins for the 4-fin tails
-Nlg lclkg lsel clk vss nmos_lvt l=20n nfin=2
-Nplg lclkg lselb clk vdd pmos_lvt l=20n nfin=2
+* window clocks, each comparator clocked only while its end is selected, 2 fins for the 4-fin tails;
+* the pass gates take a buffered clock, because on clk itself their channels to the small gated nodes
+* stopped whole-loop runs at ff and -40 C with a time step too small at the reference input
+Nwck wclk clkb vss vss nmos_lvt l=20n nfin=2
+Npwck wclk clkb vdd vdd pmos_lvt l=20n nfin=2
+Nlg lclkg lsel wclk vss nmos_lvt l=20n nfin=2
+Nplg lclkg lselb wclk vdd pmos_lvt l=20n nfin=2
 Nlgoff lclkg lselb vss vss nmos_lvt l=20n nfin=1
 Nlck lclkb lclkg vss vss nmos_lvt l=20n nfin=2
 Nplck lclkb lclkg vdd vdd pmos_lvt l=20n nfin=2
-Nhg hclkg hsel clk vss nmos_lvt l=20n nfin=2
-Nphg hclkg hselb clk vdd pmos_lvt l=20n nfin=2
+Nhg hclkg hsel wclk vss nmos_lvt l=20n nfin=2
+Nphg hclkg hselb wclk vdd pmos_lvt l=20n nfin=2
 Nhgoff hclkg hselb vss vss nmos_lvt l=20n nfin=1
 Nhckb hclkb hclkg vss vss nmos_lvt l=20n nfin=2
 Nphckb hclkb hclkg vdd vdd pmos_lvt l=20n nfin=2
@@ -345,6 +349,7 @@ cw_lsel lsel vss {cwire}
 cw_lselb lselb vss {cwire}
 cw_hsel hsel vss {cwire}
 cw_hselb hselb vss {cwire}
+cw_wclk wclk vss {cwire}
 cw_lclkg lclkg vss {cwire}
 cw_lclkb lclkb vss {cwire}
 cw_hclkg hclkg vss {cwire}

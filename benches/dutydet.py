@@ -48,15 +48,25 @@ def ripple(folder, seed, netlist, vdd):
              blocks.decks.reference(REFERENCE_PERIOD / 4, "vclk", "clk"),
              "xduty out half half half half half half half ctrl wlo whi lo lo lo lo lo clk dec vdd 0 dutydet",
              "xbuffer in lo lo lo lo hi out vdd 0 outbuf", "cout out 0 20f", ".option method=trap"]
-    name = f"ripple_{seed}"
-    control = spice.transient(RIPPLE_STOP, RIPPLE_TMAX, 4 * RIPPLE_STOP / RIPPLE_TMAX, ["v(clk)", "v(xduty.plus)",
-                              "v(xduty.minus)", "v(dec)"], f"{name}.txt", uic=False)
-    if seed is None:
-        environment = spice.environment()
-        top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{environment["SIGNOFF_NETLIST"]}"'
-    else:
-        top = dutybench.header(seed, netlist, name)
-    spice.run_deck("\n".join([top, *lines, control, ".end"]), folder, name, RIPPLE_STOP)
+    # at ff the start of the run stopped once with a time step too small on wlo; it then goes again at a
+    # third of the step, and the step that completed is printed
+    for tmax in (RIPPLE_TMAX, RIPPLE_TMAX / 3):
+        name = f"ripple_{seed}" + ("" if tmax == RIPPLE_TMAX else "_fine")
+        control = spice.transient(RIPPLE_STOP, tmax, 4 * RIPPLE_STOP / tmax, ["v(clk)", "v(xduty.plus)",
+                                  "v(xduty.minus)", "v(dec)"], f"{name}.txt", uic=False)
+        if seed is None:
+            environment = spice.environment()
+            top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{environment["SIGNOFF_NETLIST"]}"'
+        else:
+            top = dutybench.header(seed, netlist, name)
+        try:
+            spice.run_deck("\n".join([top, *lines, control, ".end"]), folder, name, RIPPLE_STOP)
+            break
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if tmax != RIPPLE_TMAX or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+    print(f"ripple_step_ps = {tmax * 1e12:g}")
     wave = measure.read_table(Path(folder) / f"{name}.txt")
     return sampling_ripple(wave["time"], wave["v(xduty.plus)"] - wave["v(xduty.minus)"],
                            measure.crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise"), 1 / OUTPUT_FREQUENCY)

@@ -58,20 +58,27 @@ def detector_idle(prefix):
 STANDIN = decks.ROOT / "benches" / "standin" / "vcodiv.sp"
 
 
-def whole_core_run(run):
-    """run_transient of a whole-core run, once more at half the step when ngspice stops it with a time
-    step too small, as the reference input does at ff in a free run with the pump disabled; the step
-    that completed is printed."""
-    try:
-        wave = spice.run_transient(**run)
-        step = run["tmax"]
-    except spice.SimulationError:
-        log = Path(run["folder"]) / f"{run['name']}.log"
-        if not log.is_file() or "timestep too small" not in log.read_text().lower():
-            raise
-        step = run["tmax"] / 2
-        wave = spice.run_transient(**dict(run, name=run["name"] + "_fine", tmax=step, steps=2 * run["steps"]))
+def whole_core_run(run, own_clock=None):
+    """run_transient of a whole-core run. When ngspice stops it with a time step too small, as the
+    reference input did at ff, it goes again with the duty detector's clock on a source of its own
+    (own_clock, the same run's body with dclk driven apart from ref) when one is given, and then at
+    half the step; the step and the clock that completed are printed."""
+    apart = int(own_clock is not None)
+    tries = [("", run["body"], run["tmax"], 0)]
+    if own_clock is not None:
+        tries.append(("_clock", own_clock, run["tmax"], 1))
+    tries.append(("_fine", own_clock or run["body"], run["tmax"] / 2, apart))
+    for suffix, body, step, clock in tries:
+        name = run["name"] + suffix
+        try:
+            wave = spice.run_transient(**dict(run, body=body, name=name, tmax=step, steps=run["steps"] * run["tmax"] / step))
+            break
+        except spice.SimulationError:
+            log = Path(run["folder"]) / f"{name}.log"
+            if suffix == "_fine" or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
     print(f"{run['name']}_step_ps = {step * 1e12:g}")
+    print(f"{run['name']}_clock_apart = {clock}")
     return wave
 
 
@@ -268,8 +275,16 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
     runs.append(dict(runs[0], name=name + "_free",
                      body="\n".join([start, decks.reference(first - lead),
                                       decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **RELEASED})])))
-    wave, free = spice.side_by_side([lambda run=run: whole_core_run(run) for run in runs])
+    apart = [own_clock(start, first - lead, band, pumped) for pumped in (pump, "lo")]
+    wave, free = spice.side_by_side([lambda run=run, body=body: whole_core_run(run, body) for run, body in zip(runs, apart)])
     return wave, ibias, free
+
+
+def own_clock(start, first_fall, band, pump):
+    """Body of a whole-core run whose duty detector is clocked from a source of its own, with the
+    reference's waveform and impedance, rather than from the reference net."""
+    return "\n".join([start, decks.reference(first_fall), decks.reference(first_fall, "vdclk", "dclk"),
+                      decks.core(band=band, nets={"dclk": "dclk", "pump_en": pump, **RELEASED})])
 
 
 def bias_right(wave, ibias):

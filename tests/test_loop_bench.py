@@ -152,6 +152,24 @@ def test_whole_core_run_goes_again_at_half_the_step(tmp_path, monkeypatch, capsy
     assert "short_free_step_ps = 1" in capsys.readouterr().out
 
 
+def test_whole_core_run_tries_the_detector_clock_apart_first(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def transient(**run):
+        calls.append((run["name"], run["body"], run["tmax"]))
+        if run["body"] == "shared":
+            (tmp_path / f"{run['name']}.log").write_text("Timestep too small; trouble with node \"ref\"\n")
+            raise loop.spice.SimulationError("aborted")
+        return {"time": np.zeros(2)}
+
+    monkeypatch.setattr(loop.spice, "run_transient", transient)
+    run = {"body": "shared", "folder": tmp_path, "name": "short", "tstop": 1e-9, "tmax": 2e-12, "steps": 100, "vectors": []}
+    loop.whole_core_run(run, "apart")
+    assert calls == [("short", "shared", 2e-12), ("short_clock", "apart", 2e-12)]
+    printed = capsys.readouterr().out
+    assert "short_step_ps = 2" in printed and "short_clock_apart = 1" in printed
+
+
 def test_whole_core_run_refuses_other_failures(tmp_path, monkeypatch):
     def transient(**run):
         (tmp_path / f"{run['name']}.log").write_text("Error: unknown subckt\n")

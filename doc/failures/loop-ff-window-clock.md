@@ -10,6 +10,8 @@ The detector's clock is the reference net in the loop's decks, which the bench d
 
 ## Fix
 
-The pass gates take a clock buffered by an inverter from clkb (`wclk`, 2 fins), so the reference net drives gates only. As a second guard the loop bench runs a whole-core run that ngspice stops with a time step too small once more at half the step (1 ps) and prints the step that completed (`short_step_ps`, `short_free_step_ps`, `free_step_ps`).
+The pass gates take a clock buffered by an inverter from clkb (`wclk`, 2 fins), so the reference net drives gates only. With that the pump-off free run at ff ran through the stop at 3.82 ns (a copy of its deck run to 8.5 ns at 2 ps, schematic), but in the CI run of b0b68b1 the short run at ff still stopped at 7.82 ns, and went again at 1 ps, which doubled its cost. A copy of that short run's deck with the detector's clock driven from a source of its own (the reference's waveform through its own 1 kOhm and 10 fF) ran through 8.5 ns at 2 ps, so the coupling of the detector's clock input onto the reference net, not the step, is what stops it.
+
+The loop bench now runs a whole-core run that ngspice stops with a time step too small once more with the detector's clock on its own source at the same step, and then at half the step (1 ps), and prints the step and the clock that completed (`short_step_ps`, `short_clock_apart` and likewise for `short_free` and `free`). The detector's clock input itself is not yet changed.
 
 With the buffered clock the detector bench's ripple run at ff stopped at 52 ps with a time step too small on wlo, the marginal start that the detector's own note describes. That run now goes again at a third of its 3 ps step, and the bench prints the step that completed (`ripple_step_ps`); at ff the rerun met every detector row (`signoff sim signoff/lugsail.toml dutydet --corner ff`, 2026-12-21, schematic), and at tt the first run completed.

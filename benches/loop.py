@@ -210,6 +210,12 @@ def pump_state(folder, vdd, v_start):
     if "ibias" not in values or "vmid" not in values or not any(name.startswith("xcp.") for name in values):
         raise spice.SimulationError("the pump operating point printed no pump nodes")
     ic = ".ic " + " ".join(f"v(xcore.{name})={value:.6g}" for name, value in sorted(values.items()))
+    # the duty detector's window inputs sit behind 20 kOhm and 25 fF; started at 0 V they drew on ctrl,
+    # vlo and vhi through the first nanoseconds and moved the ring and the pump's bias in the short runs
+    inputs = {"ctrlw": v_start, "vlow": values.get("vlo"), "vhiw": values.get("vhi")}
+    if any(value is None for value in inputs.values()):
+        raise spice.SimulationError("the pump operating point printed no window ends")
+    ic += "\n.ic " + " ".join(f"v(xcore.xduty.{node})={value:.6g}" for node, value in inputs.items())
     return ic, values["ibias"], values["vmid"]
 
 

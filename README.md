@@ -18,7 +18,9 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 ## Results
 
-Figures of the last whole `.ci/run` on a clean clone (commit b0b68b1, 2026-12-21, empty HOME, started 17:21 UTC, recorded in `doc/runs/ci.txt`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that its bench measured on the schematic at the same corner. Nothing is drawn or extracted. The loop rows at the end of the table are filled in `doc/runs/ci.txt` when that run has ended; the figures given for them here are those of the CI run of 943da96, before the 7.2 kOhm filter resistor and the detector's own window comparators.
+Figures of the last `.ci/run` on a clean clone (commit b0b68b1, 2026-12-21, empty HOME, recorded in `doc/runs/ci.txt`). It was stopped by hand 65 minutes in, with every bench ended but the loop bench at ff, whose short run had stopped on the reference input at a 2 ps step and was going again at 1 ps, so it printed no verdict. Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that its bench measured on the schematic at the same corner. Nothing is drawn or extracted.
+
+That run found two faults of the loop bench with the detector's own window comparators, mended since and not yet run whole: the detector's window inputs started at 0 V and pulled ctrl and the bias at the start of the short runs, which failed lock at ss (`doc/failures/loop-window-inputs-start.md`), and the detector's clock on the reference net stopped the short run at ff (`doc/failures/loop-ff-window-clock.md`). The loop rows below are that run's figures at tt and ss.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -35,10 +37,10 @@ Figures of the last whole `.ci/run` on a clean clone (commit b0b68b1, 2026-12-21
 | logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
 | duty_cycle (`duty.duty_pct`) | 50.808 (outside CI) | 51.803 (former detector) | 51.035 (former detector) | 48 to 52 % | duty, `make duty-search` | schematic, 20 mismatch seeds |
 | flow_setup, flow_hold, flow_routing | not built | | | | flow | |
-| lock_typical and lock (`loop.locked`), CI of 943da96 | 1 | 1 | 1 | 1 | loop | schematic, settling and short runs |
-| static_phase_error (`loop.spe_ps`), CI of 943da96 | 1.143 | 0.364 | 2.529 | 15 ps at most | loop | schematic, settling run |
-| power (`loop.power_mw`, logic not included), CI of 943da96 | 0.954 | 0.807 | 1.170 | 20 mW at most, tt only | loop | schematic, short run |
-| model_agreement (`loop.agreement_pct`), CI of 943da96 | 4.97 | 4.79 | 7.53 | 20 % at most | loop | schematic against model |
+| lock_typical and lock (`loop.locked`) | 1 | 0 (short run pulled at its start, mended since) | not ended | 1 | loop | schematic, settling and short runs |
+| static_phase_error (`loop.spe_ps`) | 2.273 | 0.602 | not ended | 15 ps at most | loop | schematic, settling run |
+| power (`loop.power_mw`, logic not included) | 0.951 | | | 20 mW at most, tt only | loop | schematic, short run |
+| model_agreement (`loop.agreement_pct`) | 6.94 | 5.19 | not ended | 20 % at most | loop | schematic against model |
 
 The project's own rows in the same run:
 
@@ -66,7 +68,7 @@ Since the run of 943da96 the filter resistor went from 8.5 to 7.2 kOhm, which pu
 
 signoff keeps one bench a core, and several benches keep ngspice runs side by side, so the earlier runs put more processes on the machine than it has cores, and each run then took up to twice its CPU time (`doc/failures/ci-oversubscribed-cores.md`). Every ngspice run of every bench now takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores. Within that bound a bench keeps up to four runs side by side (phases seeds, div678 starts, the model bench's block runs and its relock, drift and jitter runs, restart seeds), and the longest benches come first in `signoff/lugsail.toml`.
 
-In the run above the CPU minutes a corner were 33 to 40 for the model bench, 41 for the phases bench (ss), 11 to 15 for div678, 7.3 to 7.9 for ring and pump, under 5 for the rest, and the loop bench took the longest wall time: at ff its short transistor run stopped on the reference input at a 2 ps step and went again at 1 ps (`doc/failures/loop-ff-window-clock.md`), which doubles that run's cost. Its wall time and CPU minutes are in `doc/runs/ci.txt`. The CPU minutes printed under a full machine are about 1.4 times those of the same run on a quiet one (the ring bench 7.3 against 5.1). The duty bench on the search's codes (about 70 CPU minutes at tt with the present detector, most of it in its 200 decision runs) and the restart bench (40 to 60 a corner) run outside CI as `make duty-search` and `make restart`, with their results recorded and their rows in the pending list. No corner, seed or row of a CI bench was dropped.
+In the run above the CPU minutes a corner were 33 to 40 for the model bench, 41 for the phases bench (ss), 11 to 15 for div678, 7.3 to 7.9 for ring and pump, under 5 for the rest, and the loop bench took the longest wall time: 45.9 and 52.0 CPU minutes at tt and ss, and at ff its short transistor run stopped on the reference input at a 2 ps step and was going again at 1 ps when the run was stopped, 61 minutes after signoff began (`doc/failures/loop-ff-window-clock.md`). The loop bench now tries the detector's clock on a source of its own at 2 ps first, which ran through the stop in a copy of that deck. The CPU minutes printed under a full machine are about 1.4 times those of the same run on a quiet one (the ring bench 7.3 against 5.1). The duty bench on the search's codes (about 70 CPU minutes at tt with the present detector, most of it in its 200 decision runs) and the restart bench (40 to 60 a corner) run outside CI as `make duty-search` and `make restart`, with their results recorded and their rows in the pending list. No corner, seed or row of a CI bench was dropped.
 
 ### Detector and div2 benches
 

@@ -281,13 +281,19 @@ def decisions(folder, seed, netlist, levels, vdd):
     return table, probes[0]
 
 
-def staircase_main():
+def corner_setup():
+    """Run folder, corner and supply of a duty run; a corner without a chosen band is refused."""
     mismatch.requested()
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in BAND:
         raise measure.MeasureError(f"no band chosen for corner {corner!r}")
     vdd = spice.corner_value("vdd")
+    return folder, corner, vdd
+
+
+def staircase_main():
+    folder, corner, vdd = corner_setup()
     rscale, cscale = spice.corner_value("rscale"), spice.corner_value("cscale")
     netlist = mismatch.netlist(folder)
     print(f"sigma_mv = {mismatch.SIGMA * 1e3:g}")
@@ -570,12 +576,7 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
 
 
 def search_main():
-    mismatch.requested()
-    folder = Path(spice.environment()["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in BAND:
-        raise measure.MeasureError(f"no band chosen for corner {corner!r}")
-    vdd = spice.corner_value("vdd")
+    folder, corner, vdd = corner_setup()
     netlist = mismatch.netlist(folder)
     print(f"sigma_mv = {mismatch.SIGMA * 1e3:g}")
     start, nominal_period = nominal_start(folder, BAND[corner], vdd)

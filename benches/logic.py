@@ -31,6 +31,8 @@ LIST = [
     ("duty_offset", ["+case=duty_offset", f"+override={CASES / 'duty_offset.params'}"]),
     ("restart", ["+case=restart"]),
     ("registers", ["+case=registers"]),
+    ("drift_up", ["+case=drift_up", "+ramp=20000"]),
+    ("drift_down", ["+case=drift_down", "+ramp=20000"]),
 ]
 
 

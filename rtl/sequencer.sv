@@ -47,6 +47,8 @@ module sequencer (
 
   localparam logic [3:0] STEP_LIMIT = 4'd15;
   localparam logic [11:0] WAKE_CYCLES = 12'd3;
+  localparam logic [11:0] WATCH_CYCLES = 12'd256;
+  localparam logic [11:0] STEP_WAIT = 12'd512;
 
   state_t      state;
   logic [11:0] timer;
@@ -59,6 +61,7 @@ module sequencer (
   logic        trimmed;
   logic        presetting;
   logic        relock;
+  logic        watching;
   logic        below, above;
 
   assign state_code = state;
@@ -99,6 +102,7 @@ module sequencer (
       trimmed <= 1'b0;
       presetting <= 1'b0;
       relock <= 1'b0;
+      watching <= 1'b0;
       bias_en <= 1'b0;
       pump_en <= 1'b0;
       ring_en <= 1'b0;
@@ -126,6 +130,14 @@ module sequencer (
         hold <= 1'b0;
         preset <= 1'b0;
         in_window <= 1'b0;
+        watching <= 1'b0;
+      end else if (standby && (state == RUN || (state == WINDOW && watching))) begin
+        hold <= 1'b1;
+        ring_en <= 1'b0;
+        div_en <= 1'b0;
+        in_window <= 1'b0;
+        watching <= 1'b0;
+        state <= STANDBY;
       end else
         case (state)
           OFF: begin
@@ -192,9 +204,11 @@ module sequencer (
           STEP:
             if (band_override || !(below || above)) begin
               in_window <= !(below || above);
-              if (trimmed || trim_override)
+              watching <= 1'b0;
+              if (trimmed || trim_override) begin
+                timer <= WATCH_CYCLES;
                 state <= RUN;
-              else begin
+              end else begin
                 trim_start <= 1'b1;
                 state <= TRIM;
               end
@@ -206,23 +220,29 @@ module sequencer (
               band_code <= below ? band_code - 4'd1 : band_code + 4'd1;
               steps <= steps + 4'd1;
               relock <= 1'b1;
-              timer <= lock_timeout;
+              watching <= 1'b0;
+              in_window <= 1'b0;
+              timer <= (lock_timeout < STEP_WAIT) ? lock_timeout : STEP_WAIT;
               state <= CLOSE;
             end
 
           TRIM:
             if (trim_done) begin
               trimmed <= 1'b1;
+              timer <= WATCH_CYCLES;
               state <= RUN;
             end
 
+          // the window check repeats while running, so that drift steps the band before the pump's
+          // compliance ends; the lock flag stays up through a check that finds ctrl inside
           RUN:
-            if (standby) begin
-              hold <= 1'b1;
-              ring_en <= 1'b0;
-              div_en <= 1'b0;
-              in_window <= 1'b0;
-              state <= STANDBY;
+            if (timer == 12'd0) begin
+              check <= '0;
+              upper_first <= (sel == 4'b1001);
+              steps <= '0;
+              watching <= 1'b1;
+              compare_start <= 1'b1;
+              state <= WINDOW;
             end
 
           // pump_en stays high, the pump's hold input parks it and runs the keeper
@@ -247,7 +267,7 @@ module sequencer (
                 hold <= 1'b0;
                 preset <= 1'b0;
                 steps <= '0;
-                timer <= lock_timeout;
+                timer <= (lock_timeout < STEP_WAIT) ? lock_timeout : STEP_WAIT;
                 state <= CLOSE;
               end
             end

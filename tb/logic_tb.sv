@@ -512,6 +512,9 @@ module logic_tb;
     $display("drift_locked = %0d", !in_standby && losses == 0 && dut.lock);
     $display("drift_end_lock = %0d", dut.lock);
     if (!dut.lock) fail("no lock at the end of the drift");
+    // locked past a window end leaves the loop no room for the next degree
+    if (model.ctrl < vlo || model.ctrl > vhi)
+      fail($sformatf("ctrl %.4f V outside the window at the end of the drift", model.ctrl));
   endtask
 
   initial begin

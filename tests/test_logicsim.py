@@ -148,14 +148,17 @@ def test_drift_figures_are_read_and_checked():
         logicsim.drift_figures(DRIFT_TEXT + "drift_locked = 1\n")
 
 
-def test_drift_holds_lock_without_drift_and_loses_it_with_a_large_one(tmp_path):
+def test_drift_holds_lock_without_drift_and_steps_the_band_with_a_large_one(tmp_path):
     flat, steep = drifting(tmp_path, 0.0), drifting(tmp_path, -2.5e-3)
     held, = logicsim.drift(flat, tmp_path / "flat", [("cold_to_hot", True, False)], ramp=5000)
     assert held["drift_locked"] == 1 and held["drift_band_steps"] == 0 and held["drift_end_c"] == 125
-    lost, = logicsim.drift(steep, tmp_path / "steep", [("hot_to_cold", False, False)], ramp=5000)
-    assert lost["drift_locked"] == 0 and lost["drift_losses"] >= 1
-    # the ring speeds up toward the cold end and the logic does not step the band while running, so ctrl ends low
-    assert lost["drift_end_ctrl"] < 0.25 and lost["drift_end_lock"] == 0
+    stepped, = logicsim.drift(steep, tmp_path / "steep", [("hot_to_cold", False, False)], ramp=5000)
+    print(stepped)
+    # the ring speeds up toward the cold end, so the running window check steps the band down
+    assert stepped["drift_band_steps"] >= 2 and stepped["drift_end_band"] < stepped["drift_start_band"]
+    assert stepped["drift_losses"] == stepped["drift_band_steps"]
+    assert 0.25 < stepped["drift_end_ctrl"] < 0.45 and stepped["drift_end_lock"] == 1
+    assert stepped["drift_relock_s"] < 1e-6
 
 
 def drive_search(table, folder):

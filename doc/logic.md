@@ -102,6 +102,8 @@ The pump is enabled only on closing the loop, after the bias wait and the preset
 | band change to count | fixed | 16 cycles (64 ns) | band step settled within 0.52 ns (ring bench at tt), with margin for the divider |
 | comparator | `compare_wait` | 32 cycles (128 ns) | the two averaging sections of the duty detector, 6 ns and 8 ns from their nominal R and C |
 | lock | `lock_timeout` | 2048 cycles (8.2 us) | many times the 0.4 us that the loop needs to settle at 10 MHz bandwidth (architecture); the window check runs when it ends without lock |
+| close after a band step or a standby | fixed, or `lock_timeout` if shorter | 512 cycles (2.05 us) | relock after a band step in 0.58 us at ss (drift case, model); ctrl leaves the window within about 0.1 us when the band cannot reach the target |
+| running window check | fixed | every 256 cycles (1.02 us) | a 25 C band of drift in about 30 us at the drift case's rate of 0.8 C/us |
 | wake | fixed | 4 cycles | `rstb` rises two cycles after the ring starts, and the hold switch closes two cycles later, once the divider runs |
 
 The preset and bias waits are registers, so a circuit that settles faster can be used with shorter waits. The defaults must cover the slow corner.
@@ -110,7 +112,7 @@ The preset and bias waits are registers, so a circuit that settles faster can be
 
 The counter measures the feedback over a window of 256 reference cycles (1.024 us, 0.39 % a count). The target count is 256 for every N, because the feedback runs at the reference frequency when the oscillator is at N times the reference. The search tries each band bit from the top and keeps it while the count is 256 or less, which leaves the fastest band that is not faster than the target. It then measures that band and the next one up again and keeps the one whose count is nearer 256, the lower one on a tie. A band change is followed by 16 cycles of settling before its count.
 
-After the loop has closed and locked, the window check compares ctrl with vlo and with vhi through the duty detector, each in both chop states. Ctrl is below the window only when both decisions against vlo read low, and above it only when both against vhi read high, so the comparator offset cannot raise a false step. Below the window the band steps down, above it up, and the loop is left closed to lock again before the next check. The check runs after every close and every standby. When the band would have to step below band 0 or above band 15, or after 15 steps, the calibration failure flag is set, the lock bit stays low and the sequencer stops in the fail state.
+After the loop has closed and locked, the window check compares ctrl with vlo and with vhi through the duty detector, each in both chop states. Ctrl is below the window only when both decisions against vlo read low, and above it only when both against vhi read high, so the comparator offset cannot raise a false step. Below the window the band steps down, above it up, and the loop is left closed to lock again before the next check. The check runs after every close and every standby, and every 256 cycles while running. A running check that finds ctrl inside leaves the lock bit high. One that finds it outside steps the band as above, and the lock bit falls until the loop has locked again and the next check has found ctrl inside. The loop therefore follows the oscillator's drift over the temperature range by single band steps, each costing one relock, long before the pump's compliance ends. A close after a band step or a standby waits 512 cycles at most before its check, because a band that cannot reach the target never locks. When the band would have to step below band 0 or above band 15, or after 15 steps, the calibration failure flag is set, the lock bit stays low and the sequencer stops in the fail state.
 
 ## Feedback counter
 
@@ -130,7 +132,7 @@ The trim of all eight outputs took 3203 cycles (12.8 us) in the `startup_16` cas
 
 ## Standby
 
-Setting standby in the running state raises `hold` and stops the ring and the divide-by-2 in the same cycle, with `rstb` low and `pump_en` high. The lock bit and the window flag are cleared, and the codes are kept. Clearing standby restarts the ring, releases `rstb` two cycles later, closes the hold switch two cycles after that and waits for lock. The window check then runs as after the first close and steps the band if the drift asks for it, and the trim is not repeated. With preset on wake, ctrl is preset to vmid for `preset_wait` before the hold switch closes.
+Setting standby in the running state raises `hold` and stops the ring and the divide-by-2 in the same cycle, with `rstb` low and `pump_en` high. The lock bit and the window flag are cleared, and the codes are kept. Clearing standby restarts the ring, releases `rstb` two cycles later, closes the hold switch two cycles after that and waits for lock. The window check then runs as after the first close and steps the band if the drift asks for it, and the trim is not repeated. Standby set during a running window check is taken at once, and the check is abandoned. With preset on wake, ctrl is preset to vmid for `preset_wait` before the hold switch closes.
 
 ## Clock domains
 
@@ -172,12 +174,13 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 | `duty_offset` | comparator offset 15.5 mV and duties from 46.8 to 54.5 %, every code within one code of the crossing | codes 20 11 24 17 13 27 8 21 |
 | `restart` | enable cleared during the search and during the trim, then a start at N = 12 that must lock as in `startup_12` | band 4, ctrl 0.369 V |
 | `registers` | every writable register read back, an invalid N ignored, `nsel` for each N, overrides reaching the outputs, status not writable | pass |
+| `drift_up`, `drift_down` | locked at N = 16 at one end of the temperature range and carried to the other in 20000 cycles while running, lock at the end with ctrl inside the window | one band step each (10 to 11, 11 to 10), relock 0.424 us, ctrl 0.379 and 0.350 V |
 
 The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds reset for four cycles, releases it and counts the output bits still unknown eight cycles later. All 75 output bits were known. A copy with the reset of one flip-flop removed gave one unknown output.
 
 `lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters it returned 0.704 us, and 3.39 us with the preset to vmid on wake, which is mostly the 2.56 us preset wait.
 
-`drift(params, folder, cases)` runs the drift cases in Icarus, two at a time, and returns their printed figures. Each case calibrates and locks at N = 16 at one end of the temperature range (`t_cold` or `t_hot` of the parameter file), then carries the model to the other end in 50000 reference cycles (165 C in 200 us), either running or in standby, and holds it there for up to 20000 cycles. The ramp is set in steps of 0.08 C every 25 cycles, 0.83 C per us. A package's temperature changes over seconds, several orders of magnitude more slowly, and a type-II loop follows a frequency ramp with a phase error proportional to the ramp's rate (about 2 ps at the detector here), so the fast ramp costs the running loop little in tracking and keeps the case within its cycle limit. The case reports the temperature and control voltage where the lock flag first fell, the band steps, the longest time from a band step (or the fall of the flag) to lock again, and, in standby, the time from leaving standby to lock. A running case that keeps the lock flag low for 5000 cycles without a band step is ended there, because the sequencer steps the band only after closing and after standby.
+`drift(params, folder, cases)` runs the drift cases in Icarus, two at a time, and returns their printed figures. Each case calibrates and locks at N = 16 at one end of the temperature range (`t_cold` or `t_hot` of the parameter file), then carries the model to the other end in 50000 reference cycles (165 C in 200 us), either running or in standby, and holds it there for up to 20000 cycles. The ramp is set in steps of 0.08 C every 25 cycles, 0.83 C per us. A package's temperature changes over seconds, several orders of magnitude more slowly, and a type-II loop follows a frequency ramp with a phase error proportional to the ramp's rate (about 2 ps at the detector here), so the fast ramp costs the running loop little in tracking and keeps the case within its cycle limit. The case reports the temperature and control voltage where the lock flag first fell, the band steps, the longest time from a band step (or the fall of the flag) to lock again, and, in standby, the time from leaving standby to lock. A running case that keeps the lock flag low for 5000 cycles without a band step is ended there.
 
 | Case | `+case=` | Drift |
 |---|---|---|
@@ -186,7 +189,7 @@ The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds 
 | cold to hot, standby | `drift_up_standby` | `t_cold` to `t_hot` during standby, then leaving it |
 | hot to cold, standby | `drift_down_standby` | `t_hot` to `t_cold` during standby, then leaving it |
 
-With a flat band table the running case keeps lock to the end, and with a drift of -2.5e-3 per C the lock flag falls and ctrl ends below the window (`tests/test_logicsim.py`).
+With a flat band table the running case keeps lock to the end. With a drift of -2.5e-3 per C and the ramp shortened to 5000 cycles the running check stepped the band seven times, from 15 to 8, each relock took at most 0.87 us and the loop ended locked at ctrl 0.285 V (`tests/test_logicsim.py`). The logic bench runs `drift_up` and `drift_down` at the nominal parameters with a 20000-cycle ramp. A case fails when the loop ends without lock or with ctrl outside the window. With the sequencer of commit 2c14ea8, which checked the window only after a close and a standby, both ended locked in their first band with ctrl outside the window (0.502 V and 0.234 V against the nominal file's 0.25 to 0.45 V) and failed.
 
 `trim(decisions, folder)` in the same file runs the trim of `rtl/` in Icarus on a table of comparator decisions for every phase, code and chop state, as measured on transistors, and returns the eight codes (`tb/trim_tb.sv`). With duties from 46.8 to 54.5 %, a step of -0.4 % a code and an offset of 15 mV of either sign, every code came within one code of its crossing (`tests/test_logicsim.py`).
 

@@ -30,10 +30,10 @@ writes; each cell names the record of its run (schematic, the commit and date ar
 | pfd | pfd_gain | 1.095, met (pfd-ss_cold.txt) | 1.094, met (pfd-ff_hot_low.txt) | 1.074, met (pfd-ff_slow_rc.txt) | 1.116, met (pfd-ss_fast_rc.txt) |
 | pfd | pfd_gain_high | 1.19, met (pfd-ss_cold.txt) | 1.198, met (pfd-ff_hot_low.txt) | 1.192, met (pfd-ff_slow_rc.txt) | 1.204, missed (pfd-ss_fast_rc.txt) |
 | pfd | pfd_wide | 0 cycles, met (pfd-ss_cold.txt) | 0 cycles, met (pfd-ff_hot_low.txt) | 0 cycles, met (pfd-ff_slow_rc.txt) | 0 cycles, met (pfd-ss_fast_rc.txt) |
-| pump | reference_spur | not measured (pump-ss_cold.txt) | -83.3 dBc, met (pump-ff_hot_low.txt) | -89.28 dBc, met (pump-ff_slow_rc.txt) | -80.05 dBc, met (pump-ss_fast_rc.txt) |
-| pump | pump_matching | not measured (pump-ss_cold.txt) | 0.512 %, met (pump-ff_hot_low.txt) | 1.234 %, met (pump-ff_slow_rc.txt) | 1.734 %, met (pump-ss_fast_rc.txt) |
-| pump | pump_enable | not measured (pump-ss_cold.txt) | 0.5 ns, met (pump-ff_hot_low.txt) | 0.5 ns, met (pump-ff_slow_rc.txt) | 0.5 ns, met (pump-ss_fast_rc.txt) |
-| pump | preset_settling | not measured (pump-ss_cold.txt) | 202.6 ns, met (pump-ff_hot_low.txt) | 226.2 ns, met (pump-ff_slow_rc.txt) | 342.3 ns, met (pump-ss_fast_rc.txt) |
+| pump | reference_spur | -87.33 dBc, met (pump-ss_cold.txt) | -83.3 dBc, met (pump-ff_hot_low.txt) | -89.28 dBc, met (pump-ff_slow_rc.txt) | -80.05 dBc, met (pump-ss_fast_rc.txt) |
+| pump | pump_matching | 0.901 %, met (pump-ss_cold.txt) | 0.512 %, met (pump-ff_hot_low.txt) | 1.234 %, met (pump-ff_slow_rc.txt) | 1.734 %, met (pump-ss_fast_rc.txt) |
+| pump | pump_enable | 0.5 ns, met (pump-ss_cold.txt) | 0.5 ns, met (pump-ff_hot_low.txt) | 0.5 ns, met (pump-ff_slow_rc.txt) | 0.5 ns, met (pump-ss_fast_rc.txt) |
+| pump | preset_settling | 623.6 ns, met (pump-ss_cold.txt) | 202.6 ns, met (pump-ff_hot_low.txt) | 226.2 ns, met (pump-ff_slow_rc.txt) | 342.3 ns, met (pump-ss_fast_rc.txt) |
 | ring | range_low | 2.4557 GHz, met (ring-ss_cold.txt) | 2.1444 GHz, met (ring-ff_hot_low.txt) | 2.7122 GHz, met (ring-ff_slow_rc.txt) | 2.042 GHz, met (ring-ss_fast_rc.txt) |
 | ring | range_high | 5.1503 GHz, met (ring-ss_cold.txt) | 5.2695 GHz, met (ring-ff_hot_low.txt) | 6.9986 GHz, met (ring-ff_slow_rc.txt) | 4.3 GHz, met (ring-ss_fast_rc.txt) |
 | ring | band_overlap | 47.69 %, met (ring-ss_cold.txt) | 25.67 %, met (ring-ff_hot_low.txt) | 43.19 %, met (ring-ff_slow_rc.txt) | 25.08 %, met (ring-ss_fast_rc.txt) |

@@ -6,6 +6,8 @@ Nfb_inp fb_n fb vdd vdd pmos_lvt l=20n nfin=2
 Nfb_inn fb_n fb vss vss nmos_lvt l=20n nfin=2
 
 * up flip-flop, 1 fin: d tied high, set on the falling input edge
+* the set gate's pull-down has 2 fins so that b has settled when the reset comes a few ps after
+* the later input, because a b still falling returns sooner and adds to the net width
 Nup_gap1 up_a up_d vdd vdd pmos_lvt l=20n nfin=1
 Nup_gap2 up_a up_b vdd vdd pmos_lvt l=20n nfin=1
 Nup_gan1 up_a up_d up_ga_stack1 vss nmos_lvt l=20n nfin=1
@@ -13,9 +15,9 @@ Nup_gan2 up_ga_stack1 up_b vss vss nmos_lvt l=20n nfin=1
 Nup_gbp1 up_b up_a vdd vdd pmos_lvt l=20n nfin=1
 Nup_gbp2 up_b ref_n vdd vdd pmos_lvt l=20n nfin=1
 Nup_gbp3 up_b reset_b vdd vdd pmos_lvt l=20n nfin=1
-Nup_gbn1 up_b up_a up_gb_stack1 vss nmos_lvt l=20n nfin=1
-Nup_gbn2 up_gb_stack1 ref_n up_gb_stack2 vss nmos_lvt l=20n nfin=1
-Nup_gbn3 up_gb_stack2 reset_b vss vss nmos_lvt l=20n nfin=1
+Nup_gbn1 up_b up_a up_gb_stack1 vss nmos_lvt l=20n nfin=2
+Nup_gbn2 up_gb_stack1 ref_n up_gb_stack2 vss nmos_lvt l=20n nfin=2
+Nup_gbn3 up_gb_stack2 reset_b vss vss nmos_lvt l=20n nfin=2
 Nup_gcp1 up_c up_b vdd vdd pmos_lvt l=20n nfin=1
 Nup_gcp2 up_c ref_n vdd vdd pmos_lvt l=20n nfin=1
 Nup_gcp3 up_c up_d vdd vdd pmos_lvt l=20n nfin=1
@@ -26,11 +28,11 @@ Nup_gdp1 up_d up_c vdd vdd pmos_lvt l=20n nfin=1
 Nup_gdp2 up_d reset_b vdd vdd pmos_lvt l=20n nfin=1
 Nup_gdn1 up_d up_c up_gd_stack1 vss nmos_lvt l=20n nfin=1
 Nup_gdn2 up_gd_stack1 reset_b vss vss nmos_lvt l=20n nfin=1
-* up output latch, 2 fins: drives reset and output stages
+* up output latch, 2 fins and a 4-fin pull-down on q: drives reset and output stages
 Nup_gqp1 up_q up_b vdd vdd pmos_lvt l=20n nfin=2
 Nup_gqp2 up_q up_qb vdd vdd pmos_lvt l=20n nfin=2
-Nup_gqn1 up_q up_b up_gq_stack1 vss nmos_lvt l=20n nfin=2
-Nup_gqn2 up_gq_stack1 up_qb vss vss nmos_lvt l=20n nfin=2
+Nup_gqn1 up_q up_b up_gq_stack1 vss nmos_lvt l=20n nfin=4
+Nup_gqn2 up_gq_stack1 up_qb vss vss nmos_lvt l=20n nfin=4
 Nup_gqbp1 up_qb up_c vdd vdd pmos_lvt l=20n nfin=2
 Nup_gqbp2 up_qb up_q vdd vdd pmos_lvt l=20n nfin=2
 Nup_gqbp3 up_qb reset_b vdd vdd pmos_lvt l=20n nfin=2
@@ -38,7 +40,7 @@ Nup_gqbn1 up_qb up_c up_gqb_stack1 vss nmos_lvt l=20n nfin=2
 Nup_gqbn2 up_gqb_stack1 up_q up_gqb_stack2 vss nmos_lvt l=20n nfin=2
 Nup_gqbn3 up_gqb_stack2 reset_b vss vss nmos_lvt l=20n nfin=2
 
-* dn flip-flop, 1 fin: d tied high, set on the falling input edge
+* dn flip-flop, 1 fin: d tied high, set on the falling input edge, set gate as in up
 Ndn_gap1 dn_a dn_d vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gap2 dn_a dn_b vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gan1 dn_a dn_d dn_ga_stack1 vss nmos_lvt l=20n nfin=1
@@ -46,9 +48,9 @@ Ndn_gan2 dn_ga_stack1 dn_b vss vss nmos_lvt l=20n nfin=1
 Ndn_gbp1 dn_b dn_a vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gbp2 dn_b fb_n vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gbp3 dn_b reset_b vdd vdd pmos_lvt l=20n nfin=1
-Ndn_gbn1 dn_b dn_a dn_gb_stack1 vss nmos_lvt l=20n nfin=1
-Ndn_gbn2 dn_gb_stack1 fb_n dn_gb_stack2 vss nmos_lvt l=20n nfin=1
-Ndn_gbn3 dn_gb_stack2 reset_b vss vss nmos_lvt l=20n nfin=1
+Ndn_gbn1 dn_b dn_a dn_gb_stack1 vss nmos_lvt l=20n nfin=2
+Ndn_gbn2 dn_gb_stack1 fb_n dn_gb_stack2 vss nmos_lvt l=20n nfin=2
+Ndn_gbn3 dn_gb_stack2 reset_b vss vss nmos_lvt l=20n nfin=2
 Ndn_gcp1 dn_c dn_b vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gcp2 dn_c fb_n vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gcp3 dn_c dn_d vdd vdd pmos_lvt l=20n nfin=1
@@ -59,11 +61,11 @@ Ndn_gdp1 dn_d dn_c vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gdp2 dn_d reset_b vdd vdd pmos_lvt l=20n nfin=1
 Ndn_gdn1 dn_d dn_c dn_gd_stack1 vss nmos_lvt l=20n nfin=1
 Ndn_gdn2 dn_gd_stack1 reset_b vss vss nmos_lvt l=20n nfin=1
-* dn output latch, 2 fins: drives reset and output stages
+* dn output latch, 2 fins and a 4-fin pull-down on q: drives reset and output stages
 Ndn_gqp1 dn_q dn_b vdd vdd pmos_lvt l=20n nfin=2
 Ndn_gqp2 dn_q dn_qb vdd vdd pmos_lvt l=20n nfin=2
-Ndn_gqn1 dn_q dn_b dn_gq_stack1 vss nmos_lvt l=20n nfin=2
-Ndn_gqn2 dn_gq_stack1 dn_qb vss vss nmos_lvt l=20n nfin=2
+Ndn_gqn1 dn_q dn_b dn_gq_stack1 vss nmos_lvt l=20n nfin=4
+Ndn_gqn2 dn_gq_stack1 dn_qb vss vss nmos_lvt l=20n nfin=4
 Ndn_gqbp1 dn_qb dn_c vdd vdd pmos_lvt l=20n nfin=2
 Ndn_gqbp2 dn_qb dn_q vdd vdd pmos_lvt l=20n nfin=2
 Ndn_gqbp3 dn_qb reset_b vdd vdd pmos_lvt l=20n nfin=2

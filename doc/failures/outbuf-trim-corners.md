@@ -20,4 +20,4 @@ Both misses come from the two branches of the bank using different device types,
 
 ## Fix
 
-Not applied. A change to the buffer changes every figure of the duty bench, which was run at tt on this buffer, so the buffer is left as it is and both rows stay pending with these figures.
+The bank is no longer split by device type. Following design review finding RC-3, one pmos-switched bank on a delayed copy of the signal sets the falling edge only, and the rising edge comes from a direct copy (failure note "One-edge trim of the output buffer"). The largest step is 0.420 % at tt, 0.588 % at ss and 0.324 % at ff, and code 31 gives 44.648, 42.615 and 45.927 % (`signoff sim signoff/lugsail.toml outbuf --corner C`, commit 6fa0344, 2026-12-21, schematic; attempt record "outbuf_step and outbuf_bottom"). The step at ss is 0.012 % inside its row. The figures of the duty bench and of the phases bench were made on the former buffer and have not been run again on this one.

@@ -22,9 +22,9 @@ Npe3 n4 n1 vdd vdd pmos_lvt l=20n nfin=1
 Npe4 n4 n1 vdd vdd pmos_lvt l=20n nfin=1
 
 * trim bank on n4
-* A low bit hangs pmos-switched caps on n4 and slows its falling edge. The strong pull-up of the
-* delay driver recharges them in the high half, which at ss a weaker one did not, so the steps shrank
-* at the low codes. Each cap is the binary weight less the 0.15 fF of wire on its node.
+* A low bit hangs pmos-switched caps on n4 and slows its falling edge. The delay driver has a strong
+* pull-up to recharge them in the high half, because with an even one they stayed partly discharged
+* at ss and the duty stopped rising at the low codes. Each cap is its weight less the 0.15 fF of wire.
 * The switch gates are fed through 10 kOhm onto a local cap so that they hold still while n4 swings,
 * because without it the step followed the impedance of the trim driver.
 * bit 0, 1 fin

@@ -18,6 +18,8 @@ Attempt 1 is kept. Every other detector row is met at tt, ss and ff with it, as 
 | gain_max | 1.200 | 1.109 | 1.204 | 1.118 | 1.192 | 1.110 | at most 1.2 |
 | wide_set_min_ps, wide_clear_max_ps | 104.1, 89.2 | 102.2, 87.3 | 137.9, 118.3 | 135.5, 115.8 | 80.1, 65.2 | 78.7, 63.7 | wide_wrong = 0 |
 
+At tt and ff the bench's first run of attempt 1 stopped with a time step too small at 2 ps and went again at 1 ps, as the bench allows, which it had not needed at tt and ff before. Those corners took 7.42 and 8.71 CPU minutes against 1.77 and 2.02, and their gains come from the 1 ps run, while attempt 0 and both ss figures come from 2 ps runs.
+
 ## Probes before attempt 1
 
 The change was chosen from short probe runs at ss, which drive the bench's own deck with the cycles 0, 0, 0, 2, -2, 5, -5, 10, -10, 20, -20 and 0 ps and save the internal nodes of the detector (a copy of the bench under build/ with its vector list extended, working tree on commit 2c14ea8, 2026-12-21, schematic). The gain is taken over the shorter sequence, so it differs from the bench's in the last hundredth. The overlap is the UP and DN overlap at zero error.

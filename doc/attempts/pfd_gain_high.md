@@ -36,4 +36,4 @@ The change was chosen from short probe runs at ss, which drive the bench's own d
 
 A faster reset of b (probes a, b and e) lets qb, which is still falling when the reset comes, take over the timing of the q fall, and qb differs far more between the two flip-flops than b does. A set gate that settles b sooner (probe c) halves the difference of the b rises but lengthens the reset by the larger drain load on b, past the 60 ps of pfd_reset_max at ss. The stronger pull-down of q in attempt 1 wins that time back after b has risen, so the reset path is not made more sensitive to qb.
 
-The mismatch case of attempt 1 is in the run record of the detector bench.
+The mismatch case of attempt 1 at tt (`make blocks BLOCK=pfd CORNER=tt MISMATCH=1`, 20 seeds of 12 mV, commit 6fa0344 with the pfd.sp of edfbad3, 2026-12-21, schematic) meets every detector row: the reset delay spans 39.64 to 44.13 ps over the plain run and the seeds (40.17 to 45.52 ps before), and the worst seed's skew is 2.413 ps (seed 20) against 2.785 ps before, a figure that no row judges. It took 20.21 CPU minutes against 10.52 (run record of the detector bench).

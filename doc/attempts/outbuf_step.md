@@ -7,7 +7,7 @@ Rows outbuf_step (the largest duty change between neighbouring trim codes, at mo
 | 0 | the design before: nmos-switched caps (high bit) and pmos-switched caps (low bit) on n2 | 0.513, 0.726 (missed), 0.339 % | 57.777, 53.596, 56.092 % | 45.191, 40.280, 47.796 (missed) % | `signoff sim signoff/lugsail.toml outbuf --corner C`, commit bad8e6e, 2026-12-21 (run record of the outbuf bench) |
 | 1 | one-edge trim: the trim driver split into a direct driver (n2, 3 nmos and 1 pmos fin) and a delay driver (n4, 3 nmos and 5 pmos fins), the pmos-switched bank alone on n4 with caps of 0.15, 0.45, 1.06, 2.27 and 4.62 fF, and the second inverter replaced by a nor of n2 and n4 without the n4 pull-down (12 and 12 pmos fins in series, 4 nmos fins on n2) | 0.420, 0.588, 0.324 %, met | 56.741, 57.131, 54.254 %, met | 44.648, 42.615, 45.927 %, met | `signoff sim signoff/lugsail.toml outbuf --corner C`, commit 6fa0344, 2026-12-21 21:20 UTC, schematic (run record of the outbuf bench) |
 
-Attempt 1 is kept. No step goes against the trim at any corner (reversals = 0, where attempt 0 had one at ff). The input inverter and the output inverter are as before, and n1 carries the same 6 nmos and 6 pmos fins, so the input inverter sees the same load. The detector bench, which drives its in0 from this buffer, met every row at tt, ss and ff on it (ripple 0.0191, 0.0081 and 0.0566 mV, `signoff sim signoff/lugsail.toml dutydet --corner C`, 2026-12-21 21:49 to 21:58 UTC, run record of the detector bench). The phases, duty and pump benches, which also carry it, were not run on it.
+Attempt 1 is kept. No step goes against the trim at any corner (reversals = 0, where attempt 0 had one at ff). The input inverter and the output inverter are as before, and n1 carries the same 6 nmos and 6 pmos fins, so the input inverter sees the same load. The detector bench, which drives its in0 from this buffer, met every row at tt, ss and ff on it (ripple 0.0191, 0.0081 and 0.0566 mV, `signoff sim signoff/lugsail.toml dutydet --corner C`, 2026-12-21 21:49 to 21:58 UTC, run record of the duty detector bench). The phases, duty and pump benches, which also carry it, were not run on it.
 
 The mismatch case at tt (`make blocks BLOCK=outbuf CORNER=tt MISMATCH=1`, 20 seeds of 12 mV, commit 6fa0344, 2026-12-21) meets the three rows: the largest step is 0.516 % (0.536 % before), code 0 gives at least 55.708 % and code 31 at most 45.150 %, and no seed has a step against the trim (2 before). The mismatch case was not run at ss, where the step without offsets is 0.012 % inside its row.
 

@@ -324,6 +324,7 @@ def main():
     if estimate:
         print(f"jitter_ps = {estimate[0]['jitter_ps']:.3f}")
 
+    spice.write_ledger(folder / "cpu_runs.txt", spice.cpu_minutes())
     spice.print_cpu_minutes()
 
 

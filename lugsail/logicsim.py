@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy
 
+from . import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = [ROOT / "model" / name for name in
          ("model_params.sv", "pfd_model.sv", "loop_model.sv", "duty_model.sv", "pll_model.sv")]
@@ -68,7 +70,7 @@ def require(tool):
 
 
 def build(command, folder, log):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = spice.run_counted(command, folder, Path(folder) / Path(log).stem)
     (Path(folder) / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"{command[0]} failed, see {Path(folder) / log}")
@@ -98,7 +100,7 @@ def compile_verilator(folder):
 def run(simulator, params, plusargs, folder, log):
     """Runs one case and returns the exit code and the printed text."""
     command = [*simulator, f"+params={Path(params).resolve()}", *plusargs]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = spice.run_counted(command, folder, Path(folder) / Path(log).stem)
     text = result.stdout + result.stderr
     (Path(folder) / log).write_text(text)
     return result.returncode, text

@@ -3,6 +3,8 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -56,6 +58,61 @@ def cpu_minutes():
 
 def print_cpu_minutes():
     print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+
+
+_LEDGER = []
+_LEDGER_LOCK = threading.Lock()
+
+
+def run_counted(command, cwd, name):
+    """Run command to its end like subprocess.run with captured text, and enter its CPU seconds in the
+    ledger under name.
+
+    The child is reaped with wait4, whose account is the child's own, so runs side by side are told
+    apart; the output goes through files, since pipes left unread would stall a long run."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        result = subprocess.CompletedProcess(command, process.returncode, out.read(), err.read())
+    with _LEDGER_LOCK:
+        _LEDGER.append((str(name), usage.ru_utime + usage.ru_stime))
+    return result
+
+
+def ledger():
+    """(name, CPU seconds) of every counted run so far, in the order they ended."""
+    with _LEDGER_LOCK:
+        return list(_LEDGER)
+
+
+def write_ledger(path, total_minutes=None):
+    """Table of the counted runs by name (relative to the table's folder), largest first, with their sum
+    and, when given, the bench's whole CPU time, of which the rest is the bench's own work and uncounted
+    children."""
+    base = Path(path).resolve().parent
+    rows = {}
+    for name, seconds in ledger():
+        if Path(name).is_absolute() and Path(name).resolve().is_relative_to(base):
+            name = str(Path(name).resolve().relative_to(base))
+        count, total = rows.get(name, (0, 0.0))
+        rows[name] = (count + 1, total + seconds)
+    lines = ["run runs cpu_minutes"]
+    for name, (count, seconds) in sorted(rows.items(), key=lambda row: -row[1][1]):
+        lines.append(f"{name} {count} {seconds / 60:.2f}")
+    counted = sum(seconds for _, seconds in ledger()) / 60
+    lines.append(f"counted_runs - {counted:.2f}")
+    if total_minutes is not None:
+        lines.append(f"bench_total - {total_minutes:.2f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return counted
 
 
 def corner_value(name):
@@ -128,7 +185,7 @@ def machine_slot(count=None, folder=None):
 def _ngspice(deck, text):
     deck.write_text(text if text.endswith("\n") else text + "\n")
     with machine_slot():
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+        result = run_counted(["ngspice", "-b", deck.name], deck.parent, deck.with_suffix(""))
     return result, result.stdout + result.stderr
 
 

@@ -65,7 +65,7 @@ def start_time(wave, begin, final):
     return measure.settle_time(time, inside, begin)
 
 
-def case(folder, name, supply, enable, initial, uic=True, cells=None, seed=None):
+def case(folder, name, supply, enable, initial, uic=True, cells=None, seed=None, stop=STOP):
     body = "\n".join([
         decks.SHUNT,
         f"bvdd vdd 0 v={{{supply}}}",
@@ -77,7 +77,7 @@ def case(folder, name, supply, enable, initial, uic=True, cells=None, seed=None)
         "xbias en ibias vmid vlo vhi vdd 0 bias", *LOAD,
         initial,
     ])
-    return seeds.run_transient(body, folder, name, STOP, TMAX, 4 * STOP / TMAX,
+    return seeds.run_transient(body, folder, name, stop, TMAX, 4 * stop / TMAX,
                                ["v(vdd)", "v(en)", "v(xbias.set)", "v(ibias)", "v(xbias.gate)"], cells, seed, uic)
 
 

@@ -3,6 +3,7 @@ import importlib.util
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,12 @@ GARDNER_STEP = 0.002
 GARDNER_SHARE = 0.2
 DRIFT_CASES = (("cold_to_hot", True, False), ("hot_to_cold", False, False),
                ("standby_cold_to_hot", True, True), ("standby_hot_to_cold", False, True))
+# 56 points a cycle in the fastest band at ff; against 1 ps it lowered the table at tt by 0.006 to 0.065 %
+# for half the CPU. The slopes keep 1 ps, because a difference of two frequencies 20 mV apart magnifies
+# the step's error in the edge times, and at 2.5 ps the gains moved by up to 0.7 %.
+TABLE_STEP = 2.5e-12
+PRESET_STOP = 2e-6
+BIAS_STOP = 30e-9
 
 
 def bench_module(name):
@@ -41,26 +48,46 @@ ring = bench_module("ring")
 bias = bench_module("bias")
 
 
-def ring_runs(folder, vdd, vlo, vhi):
-    """Band table at the bias's window ends, and the local gain at both window ends of each band in use."""
-    points = [(band, vlo) for band in ring.GRAY] + [(band, vhi) for band in reversed(ring.GRAY)]
-    wave, segments, stop = ring.run("ring_bands", points, True, ring.MEASURE_BANDS)
+def sweep(folder, name, temperature, points, length, restart, vdd, step):
+    """Frequency of each (band, volts) of points, in order, from one run of the ring bench's sweep with its
+    header moved to temperature."""
+    segments, stop = ring.schedule(points, length)
+    body = "\n".join(ring.stimulus(segments, restart) + ring.loads() + [ring.HELD, ".option method=trap"])
+    vectors = ["v(en)"] + [f"v({node})" for node in ring.PHASES]
+    data = f"{name}.txt"
+    # the step cap stays that of 1 ps, so that edges which the step control refines cannot exhaust it
+    text = "\n".join([f"* {name}", blocks.header_at(temperature, folder), body,
+                      spice.transient(stop, step, 2 * stop / ring.TMAX + 1000, vectors, data), ".end"])
+    spice.run_deck(text, folder, name, stop)
+    wave = measure.read_table(Path(folder) / data)
     results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
-    frequency = {(band, volts): value for band, volts, value in results}
-    spans = [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)]
-    used = {n: ring.band_in_use(spans, n * REFERENCE) for n in DIVIDERS}
+    return [value for _, _, value in results]
 
+
+def band_table(folder, temperature, vdd, vlo, vhi, name):
+    """Band ends at both window ends, every band at vlo in Gray order and back at vhi."""
+    points = [(band, vlo) for band in ring.GRAY] + [(band, vhi) for band in reversed(ring.GRAY)]
+    frequency = dict(zip(points, sweep(folder, name, temperature, points, ring.MEASURE_BANDS, True, vdd,
+                                          TABLE_STEP)))
+    return [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)]
+
+
+def bands_in_use(spans):
+    return {n: ring.band_in_use(spans, n * REFERENCE) for n in DIVIDERS}
+
+
+def slope_gains(folder, temperature, vdd, spans):
+    """Local gain at both window ends and at INTERIOR of each band in use, from one run across those bands."""
     low, high = WINDOW
     step = ring.SLOPE_STEP
-    bands = list(dict.fromkeys(used.values()))
+    bands = list(dict.fromkeys(bands_in_use(spans).values()))
     starts = [low, *INTERIOR, high - step]
     points = []
     for index, band in enumerate(bands):
         volts = sorted({round(start + offset, 3) for start in starts for offset in (0, step)})
         points += [(band, value) for value in (volts if index % 2 == 0 else reversed(volts))]
-    wave, segments, stop = ring.run("ring_slopes", points, False, ring.MEASURE_SLOPES)
-    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
-    local = {(band, round(volts, 3)): value for band, volts, value in results}
+    measured = sweep(folder, "ring_slopes", temperature, points, ring.MEASURE_SLOPES, False, vdd, ring.TMAX)
+    local = {(band, round(volts, 3)): value for (band, volts), value in zip(points, measured)}
     gains = {}
     for band in bands:
         ends = measure.kv_n(*[local[(band, round(volts, 3))] for volts in (low, low + step, high - step, high)],
@@ -69,7 +96,7 @@ def ring_runs(folder, vdd, vlo, vhi):
         if not all(np.isfinite(gain) and gain > 0 for gain in inside):
             raise measure.MeasureError(f"band {band} does not rise with the control voltage inside the window")
         gains[band] = (ends[0], *inside, ends[1])
-    return spans, used, gains
+    return gains
 
 
 def ring_at(folder, temperature, band, volts, name, trims=16, length=1e-9):
@@ -90,22 +117,6 @@ def ring_at(folder, temperature, band, volts, name, trims=16, length=1e-9):
     start = segments[0][0] + segments[0][1]
     duties = [blocks.duty_cycle(wave["time"], wave[f"v(out{phase})"], vdd / 2, start) for phase in range(8)]
     return results[0][2], duties
-
-
-def band_table(folder, temperature, vdd, vlo, vhi, name):
-    """Band ends at both window ends with the header moved to temperature, the sweep of ring_runs."""
-    points = [(band, vlo) for band in ring.GRAY] + [(band, vhi) for band in reversed(ring.GRAY)]
-    segments, stop = ring.schedule(points, ring.MEASURE_BANDS)
-    body = "\n".join(ring.stimulus(segments, True) + ring.loads() + [ring.HELD, ".option method=trap"])
-    vectors = ["v(en)"] + [f"v({node})" for node in ring.PHASES]
-    data = f"{name}.txt"
-    text = "\n".join([f"* {name}", blocks.header_at(temperature, folder), body,
-                      spice.transient(stop, ring.TMAX, 2 * stop / ring.TMAX + 1000, vectors, data), ".end"])
-    spice.run_deck(text, folder, name, stop)
-    wave = measure.read_table(Path(folder) / data)
-    results, _ = ring.segment_frequencies(wave, segments, stop, vdd)
-    frequency = {(band, volts): value for band, volts, value in results}
-    return [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)]
 
 
 def side_temperatures(temperature):
@@ -158,35 +169,58 @@ def main():
     pump_volts = np.array(sorted(set(grid.tolist()) | {round(vlo, 5), round(vmid, 5), round(vhi, 5)}))
     on = f"vdd*0.5*(1+tanh((time-{bias.ENABLE:.3e})/{decks.EDGE / 2:.3e}))"
 
-    def oscillator():
-        spans, used, gains = ring_runs(folder, vdd, vlo, vhi)
-        _, duties = ring_at(folder, temperature, used[16], vmid, "ring_base")
-        _, trimmed = ring_at(folder, temperature, used[16], vmid, "ring_trim", trims=decks.TRIM_MIDDLE + 4)
-        return spans, used, gains, duties, trimmed
+    # the corner's table sets the bands whose slopes and duty are measured; those runs wait for it
+    corner = {}
+    measured = threading.Event()
+
+    def corner_table():
+        try:
+            corner["spans"] = band_table(folder, temperature, vdd, vlo, vhi, "ring_bands")
+        finally:
+            measured.set()
+        return corner["spans"]
+
+    def after_table(work):
+        def call():
+            measured.wait()
+            if "spans" not in corner:
+                raise measure.MeasureError("no band table at the corner's temperature")
+            return work(corner["spans"])
+        return call
+
+    def duty_at(spans, name, trims):
+        return ring_at(folder, temperature, bands_in_use(spans)[16], vmid, name, trims=trims)[1]
 
     def table_at(at):
         side = next(name for name, value in sides.items() if value == at)
         return band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}")
 
-    def bias_enable():
-        return bias.case(folder, "bias_enable", "vdd", on, "", uic=False)
-
-    calls = [oscillator, *[lambda at=at: table_at(at) for at in others],
-             lambda: blocks.pump_sweep(folder, pump_volts),
-             lambda: blocks.detector_run(folder, "detector", 0.0),
-             lambda: blocks.detector_run(folder, "detector_lead", 100e-12),
-             lambda: blocks.divider_delay(folder),
-             lambda: blocks.hold_leakage(folder, [vlo, vhi]),
-             lambda: blocks.preset_time(folder),
-             bias_enable,
-             lambda: blocks.comparator_offset(folder, vlo)]
-    (oscillator_runs, *results) = spice.side_by_side(calls)
-    tables_at = dict(zip(others, results[:len(others)]))
-    (pump_runs, (reference, pairs), (_, leading), divider, (leaks, shunt), preset, wave,
-     comparator) = results[len(others):]
+    # longest first, with the slopes next once the first tables have taken every worker, so that the
+    # corner's table and its slopes do not end up running after everything else
+    runs = [("corner", corner_table), *[(at, lambda at=at: table_at(at)) for at in others]]
+    runs.insert(min(spice.parallel_runs(), len(runs)),
+                ("slopes", after_table(lambda spans: slope_gains(folder, temperature, vdd, spans))))
+    runs += [("comparator", lambda: blocks.comparator_offset(folder, vlo)),
+             ("enable", lambda: bias.case(folder, "bias_enable", "vdd", on, "", uic=False, stop=BIAS_STOP)),
+             ("detector", lambda: blocks.detector_run(folder, "detector", 0.0)),
+             ("lead", lambda: blocks.detector_run(folder, "detector_lead", 100e-12)),
+             ("divider", lambda: blocks.divider_delay(folder)),
+             ("pump", lambda: blocks.pump_sweep(folder, pump_volts)),
+             ("duties", after_table(lambda spans: duty_at(spans, "ring_base", decks.TRIM_MIDDLE))),
+             ("trimmed", after_table(lambda spans: duty_at(spans, "ring_trim", decks.TRIM_MIDDLE + 4))),
+             ("preset", lambda: blocks.preset_time(folder, stop=PRESET_STOP)),
+             ("hold", lambda: blocks.hold_leakage(folder, [vlo, vhi]))]
+    results = dict(zip([name for name, _ in runs], spice.side_by_side([call for _, call in runs])))
+    spans, gains = results["corner"], results["slopes"]
+    tables_at = {at: results[at] for at in others}
+    reference, pairs = results["detector"]
+    leading = results["lead"][1]
+    divider, pump_runs, preset, wave = results["divider"], results["pump"], results["preset"], results["enable"]
+    duties, trimmed, comparator = results["duties"], results["trimmed"], results["comparator"]
+    leaks, shunt = results["hold"]
+    used = bands_in_use(spans)
 
     # oscillator
-    spans, used, gains, duties, trimmed = oscillator_runs
     for band, (f_low, f_high) in enumerate(spans):
         values[f"f_lo_{band}"], values[f"f_hi_{band}"] = f_low, f_high
     band16 = used[16]
@@ -296,12 +330,13 @@ def main():
         except logicsim.BandStepped as stepped:
             return None, stepped
 
+    # the estimate is the longest, so it goes first
     calls = [lambda: relock("relock", False), lambda: relock("relock_vmid", True),
              lambda: logicsim.drift(parameters, folder / "drift", DRIFT_CASES)]
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         (folder / "jitter").mkdir(exist_ok=True)
-        calls.append(lambda: jitter.estimate(folder / "jitter", values, n=16))
-    relocked, relocked_vmid, drifted, *estimate = spice.side_by_side(calls)
+        calls.insert(0, lambda: jitter.estimate(folder / "jitter", values, n=16))
+    *estimate, relocked, relocked_vmid, drifted = spice.side_by_side(calls)
 
     for name, (seconds, stepped) in (("relock", relocked), ("relock_vmid", relocked_vmid)):
         if stepped is None:

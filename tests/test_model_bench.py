@@ -55,20 +55,25 @@ def _curve(peak_volts):
 
 
 def _fake_ring(monkeypatch, curve):
-    def run(name, points, restart, length):
-        return None, list(points), None
+    runs = []
 
-    def frequencies(wave, segments, stop, vdd):
-        return [(band, volts, curve(band, volts)) for band, volts in segments], None
+    def sweep(folder, name, temperature, points, length, restart, vdd, step):
+        runs.append((name, temperature, list(points), step))
+        return [curve(band, volts) for band, volts in points]
 
-    monkeypatch.setattr(model.ring, "run", run)
-    monkeypatch.setattr(model.ring, "segment_frequencies", frequencies)
+    monkeypatch.setattr(model, "sweep", sweep)
+    return runs
+
+
+def _spans(curve):
+    return [(curve(band, model.WINDOW[0]), curve(band, model.WINDOW[1])) for band in range(16)]
 
 
 def test_gain_is_taken_inside_the_window_as_well_as_at_its_ends(monkeypatch):
     _fake_ring(monkeypatch, _curve(0.36))
-    _, used, gains = model.ring_runs(None, 0.7, *model.WINDOW)
-    band = used[16]
+    spans = _spans(_curve(0.36))
+    gains = model.slope_gains(None, 25.0, 0.7, spans)
+    band = model.bands_in_use(spans)[16]
     assert len(gains[band]) == len(model.GAIN_POINTS)
     step = model.ring.SLOPE_STEP
     for start, gain in zip(model.INTERIOR, gains[band][1:-1]):
@@ -77,7 +82,28 @@ def test_gain_is_taken_inside_the_window_as_well_as_at_its_ends(monkeypatch):
     assert max(gains[band]) > max(gains[band][0], gains[band][-1])
 
 
+def test_slopes_are_measured_once_for_every_band_in_use(monkeypatch):
+    runs = _fake_ring(monkeypatch, _curve(0.36))
+    spans = _spans(_curve(0.36))
+    gains = model.slope_gains(None, 25.0, 0.7, spans)
+    assert len(runs) == 1 and runs[0][3] == model.ring.TMAX
+    points = runs[0][2]
+    assert len(points) == len(set(points)) == 10 * len(gains)
+    assert set(gains) == set(model.bands_in_use(spans).values())
+
+
+def test_a_band_table_reads_each_band_at_both_window_ends(monkeypatch):
+    curve = lambda band, volts: 2.4e9 * 1.04 ** band + 1e9 * volts
+    runs = _fake_ring(monkeypatch, curve)
+    spans = model.band_table(None, -40.0, 0.7, 0.2198, 0.4796, "ring_bands_cold")
+    assert spans == [(curve(band, 0.2198), curve(band, 0.4796)) for band in range(16)]
+    name, temperature, points, step = runs[0]
+    assert (name, temperature, len(points), step) == ("ring_bands_cold", -40.0, 32, model.TABLE_STEP)
+    assert points[0] == (0, 0.2198) and points[-1] == (0, 0.4796)
+
+
 def test_a_band_that_falls_inside_the_window_is_refused(monkeypatch):
-    _fake_ring(monkeypatch, lambda band, volts: 2.4e9 * 1.04 ** band + 0.5e9 * (volts - 0.35) - 3e9 * abs(volts - 0.36))
+    curve = lambda band, volts: 2.4e9 * 1.04 ** band + 0.5e9 * (volts - 0.35) - 3e9 * abs(volts - 0.36)
+    _fake_ring(monkeypatch, curve)
     with pytest.raises(model.measure.MeasureError):
-        model.ring_runs(None, 0.7, *model.WINDOW)
+        model.slope_gains(None, 25.0, 0.7, _spans(lambda band, volts: 2.4e9 * 1.04 ** band + 1e9 * volts))

@@ -27,6 +27,36 @@ def test_cpu_minutes_count_finished_children():
     assert 0.45 / 60 < grown < 1.0 / 60
 
 
+def test_each_run_is_counted_by_its_own_cpu_time(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_LEDGER", [])
+    spin = spice.run_counted([sys.executable, "-c", SPIN + "print('spun')"], tmp_path, tmp_path / "spin")
+    idle = spice.run_counted([sys.executable, "-c", "import sys, time\ntime.sleep(0.5)\nsys.exit(3)"], tmp_path, "idle")
+    assert spin.returncode == 0 and spin.stdout == "spun\n"
+    assert idle.returncode == 3
+    (spin_name, spin_seconds), (idle_name, idle_seconds) = spice.ledger()
+    assert spin_name == str(tmp_path / "spin") and idle_name == "idle"
+    assert 0.45 < spin_seconds < 1.0
+    assert idle_seconds < 0.2
+
+
+def test_a_run_that_cannot_start_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_LEDGER", [])
+    with pytest.raises(OSError):
+        spice.run_counted([str(tmp_path / "missing")], tmp_path, "missing")
+    assert spice.ledger() == []
+
+
+def test_ledger_table_by_name_largest_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_LEDGER", [(str(tmp_path / "ring_bands"), 240.0), ("pump_sweep", 30.0),
+                                           (str(tmp_path / "drift" / "cold_to_hot"), 60.0),
+                                           (str(tmp_path / "drift" / "cold_to_hot"), 30.0)])
+    counted = spice.write_ledger(tmp_path / "cpu_runs.txt", total_minutes=7.0)
+    assert counted == pytest.approx(6.0)
+    assert (tmp_path / "cpu_runs.txt").read_text().splitlines() == [
+        "run runs cpu_minutes", "ring_bands 1 4.00", "drift/cold_to_hot 2 1.50", "pump_sweep 1 0.50",
+        "counted_runs - 6.00", "bench_total - 7.00"]
+
+
 def test_runs_side_by_side_bounded():
     for workers in (0, spice.MAX_RUNS + 1):
         with pytest.raises(spice.SimulationError):

@@ -29,9 +29,9 @@ GARDNER_STEP = 0.002
 GARDNER_SHARE = 0.2
 DRIFT_CASES = (("cold_to_hot", True, False), ("hot_to_cold", False, False),
                ("standby_cold_to_hot", True, True), ("standby_hot_to_cold", False, True))
-# 56 points a cycle in the fastest band at ff; against 1 ps it lowered the table at tt by 0.006 to 0.065 %
-# for half the CPU. The slopes keep 1 ps, because a difference of two frequencies 20 mV apart magnifies
-# the step's error in the edge times, and at 2.5 ps the gains moved by up to 0.7 %.
+# 56 points a cycle in the fastest band at ff; against 1 ps it lowered the tables at tt by 0.002 to 0.15 %
+# for less than half the CPU. The slopes keep 1 ps, because a difference of two frequencies 20 mV apart
+# magnifies the step's error in the edge times, and at 2 ps the gains already moved by up to 0.7 %.
 TABLE_STEP = 2.5e-12
 PRESET_STOP = 2e-6
 BIAS_STOP = 30e-9

@@ -22,3 +22,13 @@ def test_a_device_that_sinks_or_a_missing_current_fails():
         bench.output_current([-6.5e-6])
     with pytest.raises(MeasureError):
         bench.output_current([-6.5e-6, float("nan")])
+
+
+def test_a_shorter_case_keeps_its_step_and_caps_its_points(monkeypatch):
+    runs = []
+    monkeypatch.setattr(bench.seeds, "run_transient", lambda body, folder, name, stop, tmax, steps, *rest: runs.append(
+        (name, stop, tmax, steps)))
+    bench.case("run", "bias_enable", "vdd", "vdd", "")
+    bench.case("run", "bias_enable", "vdd", "vdd", "", stop=30e-9)
+    assert runs[0] == ("bias_enable", bench.STOP, bench.TMAX, pytest.approx(4 * bench.STOP / bench.TMAX))
+    assert runs[1] == ("bias_enable", 30e-9, bench.TMAX, pytest.approx(4 * 30e-9 / bench.TMAX))

@@ -32,7 +32,9 @@ DRIFT_CASES = (("cold_to_hot", True, False), ("hot_to_cold", False, False),
 # 56 points a cycle in the fastest band at ff; against 1 ps it lowered the tables at tt by 0.002 to 0.15 %
 # for less than half the CPU. The slopes keep 1 ps, because a difference of two frequencies 20 mV apart
 # magnifies the step's error in the edge times, and at 2 ps the gains already moved by up to 0.7 %.
-TABLE_STEP = 2.5e-12
+# The corner's table at ff stopped with a time step too small on en at 2.5 ps, so a table that stops
+# goes again at the next step, and the corner's other tables start at the step that its own table took.
+TABLE_STEPS = (2.5e-12, 2e-12, 1e-12)
 PRESET_STOP = 2e-6
 BIAS_STOP = 30e-9
 
@@ -64,12 +66,20 @@ def sweep(folder, name, temperature, points, length, restart, vdd, step):
     return [value for _, _, value in results]
 
 
-def band_table(folder, temperature, vdd, vlo, vhi, name):
-    """Band ends at both window ends, every band at vlo in Gray order and back at vhi."""
+def band_table(folder, temperature, vdd, vlo, vhi, name, steps=TABLE_STEPS):
+    """Band ends at both window ends, every band at vlo in Gray order and back at vhi, and the step that
+    ran; a run that ngspice stops goes again at the next of steps."""
     points = [(band, vlo) for band in ring.GRAY] + [(band, vhi) for band in reversed(ring.GRAY)]
-    frequency = dict(zip(points, sweep(folder, name, temperature, points, ring.MEASURE_BANDS, True, vdd,
-                                          TABLE_STEP)))
-    return [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)]
+    for index, step in enumerate(steps):
+        try:
+            measured = sweep(folder, name if index == 0 else f"{name}_{step * 1e12:g}ps", temperature, points,
+                             ring.MEASURE_BANDS, True, vdd, step)
+            break
+        except spice.SimulationError:
+            if index == len(steps) - 1:
+                raise
+    frequency = dict(zip(points, measured))
+    return [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)], step
 
 
 def bands_in_use(spans):
@@ -169,13 +179,14 @@ def main():
     pump_volts = np.array(sorted(set(grid.tolist()) | {round(vlo, 5), round(vmid, 5), round(vhi, 5)}))
     on = f"vdd*0.5*(1+tanh((time-{bias.ENABLE:.3e})/{decks.EDGE / 2:.3e}))"
 
-    # the corner's table sets the bands whose slopes and duty are measured; those runs wait for it
+    # the corner's table sets the bands whose slopes and duty are measured, and the step of the other
+    # tables; those runs wait for it
     corner = {}
     measured = threading.Event()
 
     def corner_table():
         try:
-            corner["spans"] = band_table(folder, temperature, vdd, vlo, vhi, "ring_bands")
+            corner["spans"], corner["step"] = band_table(folder, temperature, vdd, vlo, vhi, "ring_bands")
         finally:
             measured.set()
         return corner["spans"]
@@ -185,31 +196,30 @@ def main():
             measured.wait()
             if "spans" not in corner:
                 raise measure.MeasureError("no band table at the corner's temperature")
-            return work(corner["spans"])
+            return work(corner["spans"], corner["step"])
         return call
 
     def duty_at(spans, name, trims):
         return ring_at(folder, temperature, bands_in_use(spans)[16], vmid, name, trims=trims)[1]
 
-    def table_at(at):
+    def table_at(at, step):
         side = next(name for name, value in sides.items() if value == at)
-        return band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}")
+        return band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}", TABLE_STEPS[TABLE_STEPS.index(step):])[0]
 
-    # longest first, with the slopes next once the first tables have taken every worker, so that the
-    # corner's table and its slopes do not end up running after everything else
-    runs = [("corner", corner_table), *[(at, lambda at=at: table_at(at)) for at in others]]
-    runs.insert(min(spice.parallel_runs(), len(runs)),
-                ("slopes", after_table(lambda spans: slope_gains(folder, temperature, vdd, spans))))
-    runs += [("comparator", lambda: blocks.comparator_offset(folder, vlo)),
-             ("enable", lambda: bias.case(folder, "bias_enable", "vdd", on, "", uic=False, stop=BIAS_STOP)),
-             ("detector", lambda: blocks.detector_run(folder, "detector", 0.0)),
-             ("lead", lambda: blocks.detector_run(folder, "detector_lead", 100e-12)),
-             ("divider", lambda: blocks.divider_delay(folder)),
-             ("pump", lambda: blocks.pump_sweep(folder, pump_volts)),
-             ("duties", after_table(lambda spans: duty_at(spans, "ring_base", decks.TRIM_MIDDLE))),
-             ("trimmed", after_table(lambda spans: duty_at(spans, "ring_trim", decks.TRIM_MIDDLE + 4))),
-             ("preset", lambda: blocks.preset_time(folder, stop=PRESET_STOP)),
-             ("hold", lambda: blocks.hold_leakage(folder, [vlo, vhi]))]
+    # the runs that need no table fill the other workers while the corner's table runs
+    runs = [("corner", corner_table),
+            ("comparator", lambda: blocks.comparator_offset(folder, vlo)),
+            ("slopes", after_table(lambda spans, step: slope_gains(folder, temperature, vdd, spans))),
+            ("enable", lambda: bias.case(folder, "bias_enable", "vdd", on, "", uic=False, stop=BIAS_STOP)),
+            ("detector", lambda: blocks.detector_run(folder, "detector", 0.0)),
+            ("lead", lambda: blocks.detector_run(folder, "detector_lead", 100e-12)),
+            ("divider", lambda: blocks.divider_delay(folder)),
+            ("pump", lambda: blocks.pump_sweep(folder, pump_volts)),
+            ("preset", lambda: blocks.preset_time(folder, stop=PRESET_STOP)),
+            ("hold", lambda: blocks.hold_leakage(folder, [vlo, vhi])),
+            *[(at, after_table(lambda spans, step, at=at: table_at(at, step))) for at in others],
+            ("duties", after_table(lambda spans, step: duty_at(spans, "ring_base", decks.TRIM_MIDDLE))),
+            ("trimmed", after_table(lambda spans, step: duty_at(spans, "ring_trim", decks.TRIM_MIDDLE + 4)))]
     results = dict(zip([name for name, _ in runs], spice.side_by_side([call for _, call in runs])))
     spans, gains = results["corner"], results["slopes"]
     tables_at = {at: results[at] for at in others}

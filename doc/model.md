@@ -14,7 +14,7 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `ctrl_min`, `ctrl_max` | the control range, swept in 50 mV steps, in which both currents stay within 10 % of their value at `vmid` |
 | `pfd_delay`, `pfd_reset` | reference edge to UP, and the overlap of UP and DN at zero phase error, with the detector's outputs loaded by the pump |
 | `div_delay` | tap rise to feedback fall through div2 and div678 at N = 16 and 4 GHz |
-| `f_lo_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo` and `vhi` (the ring bench's sweep) |
+| `f_lo_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo` and `vhi` (the ring bench's sweep, at a 2.5 ps step) |
 | `t_cold`, `t_near`, `t_hot` | temperatures of the three further band tables: both ends of the range (-40 C and 125 C), and 20 C from the corner's temperature toward the other end (down from 125 C, up from 25 C and -40 C) |
 | `f_lo_S_b`, `f_hi_S_b` | the band sweep of `f_lo_b` and `f_hi_b` repeated at `t_S`, for S = `cold`, `near` and `hot`; a table at the corner's own temperature is the corner's sweep |
 | `droop_lo`, `droop_hi` | slope of the held node in a 200 us standby transient without shunts, started at `vlo` and at `vhi` (see the note on the droop below) |
@@ -25,7 +25,7 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 
 Between and beyond the four tables the model's oscillator is linear in temperature, segment by segment, for each band and window end, and linear in control voltage between the window ends. The near table gives the relock case its 20 C drift, and the end tables the drift across the range (`lugsail.loopmodel.band_frequency`, and `band_frequency` of `model/loop_model.sv`).
 
-The oscillator gain for alpha, beta, bandwidth and margin is the local slope of the ring at both window ends (0.25 and 0.45 V, 20 mV steps) in the band that each N settles in, divided by N.
+The oscillator gain for alpha, beta, bandwidth and margin is the local slope of the ring at both window ends (0.22 and 0.48 V) and at 0.29, 0.35 and 0.41 V, over 20 mV at a 1 ps step, in the band that each N settles in, divided by N. The slopes keep the finer step of the ring bench, because each is the difference of two frequencies 20 mV apart, and at 2 ps they moved by up to 0.7 %.
 
 ## Discrete-time map
 
@@ -97,7 +97,9 @@ Bandwidth and phase margin are met at all three corners, with the bandwidth from
 
 The droop in the table above came from an operating point with a shunt on every node, and at ff, where only 1e11 ohm converged, the shunts on the other nodes moved it by more than its size. It now comes from a standby transient without a shunt, started from that operating point (`blocks.hold_leakage`), which the pump bench calls at the same window ends. `hold_shunt_ohm` is the shunt of the starting point only. With it the pump bench gave 0.220 and -0.746 mV/ms at tt, 0.360 and -1.727 mV/ms at ss, and 0.055 and -1.847 mV/ms at ff (schematic, pump bench, 2026-12-21, recorded in the pump runs). The model bench ran again with it at ff only, before the pump's dummy capacitor went from 4 to 8 pF (signoff sim of the model bench at ff, 2026-12-21, commit 246b9e5). It printed the pump bench's droop, 0.0550 and -1.8473 mV/ms with `hold_shunt_ohm` = 1e11, and relock stayed at 0.712 us. The table and the relock figures at tt and ss still carry the old droop, which at those corners agrees with the transient within 6 %. The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
 
-The bench takes 13 to 27 CPU minutes a corner, three to five times the aim of 5. Each band sweep (32 segments on transistors) takes about 4 minutes, and the bench runs two at ss and ff and four at tt, where neither range end is the corner's temperature. The four drift cases add about 4 minutes of Icarus.
+Before it was made cheaper the bench took 40.2 CPU minutes at tt (model bench at tt, commit 45656bc, 2026-12-21, `doc/runs/model-cost.txt`). Half of that went to the four band tables at a 1 ps step (about 5 minutes each), an eighth to the slopes, 15 % to the jitter estimate and 7 % to the four drift cases and two relock cases in Icarus. The tables now run at 2.5 ps, which halves them and lowers the band ends by 0.002 to 0.15 %. A table that ngspice stops goes again at 2 ps and then 1 ps, and the corner's other tables start at the step that its own table took (see the failure note on the band table stopped at ff). The preset and bias enable runs end at 2 us and 30 ns, long after both settle, and every run stands side by side with the others. The slopes keep 1 ps. The bench then took 31.7 CPU minutes at tt and 18.1 at ss (commit 9e4607f) and 32.1 at ff (commit 0597fd8), against 39.8, 28.4 and 33.3 in the CI run of b0b68b1, with 17.8, 10.2 and 18.8 minutes of wall time at two runs side by side (model bench runs of 2026-12-21, recorded in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`). At ff the corner's table ran at 2 ps, the near table only at 1 ps and the comparator at 2 ps, so little was saved there. The aim of 5 minutes, and that of 15, are still missed at tt and ff, where the slopes (5 minutes), the tables (10) and at tt the jitter estimate (6) remain.
+
+At tt 4.0 GHz lies within 1 mV of the window's middle in both band 10 (0.412 V) and band 11 (0.287 V), closer than the tables move between steps of 1 and 1.5 ps. The band that the bench takes for N = 16 therefore changes with the step of the tables alone. With the 2.5 ps tables it takes band 11, which raised the gains at N = 16 by 4 to 6 % and moved the least bandwidth from 7.502 to 7.643 MHz, the least phase margin from 59.77 to 60.03 degrees and the jitter estimate (which picks its band by the same rule) from 2.343 to 2.446 ps. At ss and ff no band changed, and the figures that moved are listed in the cost record.
 
 At fixed control voltage and band the oscillator frequency falls by 830 to 1740 ppm for each degree of rise, faster at the cold end, so 20 C moves it by 1.7 to 3.4 % and the range from -40 C to 125 C by about 20 %, two and a half times a band's span over the window.
 

@@ -97,7 +97,7 @@ Bandwidth and phase margin are met at all three corners, with the bandwidth from
 
 The droop in the table above came from an operating point with a shunt on every node, and at ff, where only 1e11 ohm converged, the shunts on the other nodes moved it by more than its size. It now comes from a standby transient without a shunt, started from that operating point (`blocks.hold_leakage`), which the pump bench calls at the same window ends. `hold_shunt_ohm` is the shunt of the starting point only. With it the pump bench gave 0.220 and -0.746 mV/ms at tt, 0.360 and -1.727 mV/ms at ss, and 0.055 and -1.847 mV/ms at ff (schematic, pump bench, 2026-12-21, recorded in the pump runs). The model bench ran again with it at ff only, before the pump's dummy capacitor went from 4 to 8 pF (signoff sim of the model bench at ff, 2026-12-21, commit 246b9e5). It printed the pump bench's droop, 0.0550 and -1.8473 mV/ms with `hold_shunt_ohm` = 1e11, and relock stayed at 0.712 us. The table and the relock figures at tt and ss still carry the old droop, which at those corners agrees with the transient within 6 %. The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.
 
-Before it was made cheaper the bench took 40.2 CPU minutes at tt (model bench at tt, commit 45656bc, 2026-12-21, `doc/runs/model-cost.txt`). Half of that went to the four band tables at a 1 ps step (about 5 minutes each), an eighth to the slopes, 15 % to the jitter estimate and 7 % to the four drift cases and two relock cases in Icarus. The tables now run at 2.5 ps, which halves them and lowers the band ends by 0.002 to 0.15 %. A table that ngspice stops goes again at 2 ps and then 1 ps, and the corner's other tables start at the step that its own table took (see the failure note on the band table stopped at ff). The preset and bias enable runs end at 2 us and 30 ns, long after both settle, and every run stands side by side with the others. The slopes keep 1 ps. The bench then took 31.7 CPU minutes at tt and 18.1 at ss (commit 9e4607f) and 32.1 at ff (commit 0597fd8), against 39.8, 28.4 and 33.3 in the CI run of b0b68b1, with 17.8, 10.2 and 18.8 minutes of wall time at two runs side by side (model bench runs of 2026-12-21, recorded in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`). At ff the corner's table ran at 2 ps, the near table only at 1 ps and the comparator at 2 ps, so little was saved there. The aim of 5 minutes, and that of 15, are still missed at tt and ff, where the slopes (5 minutes), the tables (10) and at tt the jitter estimate (6) remain.
+Before it was made cheaper the bench took 40.2 CPU minutes at tt (model bench at tt, commit 45656bc, 2026-12-21, `doc/runs/model-cost.txt`). Half of that went to the four band tables at a 1 ps step (about 5 minutes each), an eighth to the slopes, 15 % to the jitter estimate and 7 % to the four drift cases and two relock cases in Icarus. The tables now run at 2.5 ps, which halves them and lowers the band ends by 0.002 to 0.15 %. A table that ngspice stops goes again at 2 ps and then 1 ps, and the corner's other tables start at the step that its own table took (see the failure note on the band table stopped at ff). The preset and bias enable runs end at 2 us and 30 ns, long after both settle, and every run stands side by side with the others. The slopes keep 1 ps. The bench then took 31.7 CPU minutes at tt and 18.1 at ss (commit 9e4607f) and 32.1 at ff (commit 0597fd8), against 39.8, 28.4 and 33.3 in the CI run of b0b68b1, with 17.8, 10.2 and 18.8 minutes of wall time at two runs side by side (model bench runs of 2026-12-21, recorded in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`). At ff the corner's table ran at 2 ps, the near table only at 1 ps and the comparator at 2 ps, so little was saved there. The target of 5 CPU minutes a corner is still missed by four to six times, most of it in the slopes (5 minutes), the tables (7 to 11) and at tt the jitter estimate (6).
 
 At tt 4.0 GHz lies within 1 mV of the window's middle in both band 10 (0.412 V) and band 11 (0.287 V), closer than the tables move between steps of 1 and 1.5 ps. The band that the bench takes for N = 16 therefore changes with the step of the tables alone. With the 2.5 ps tables it takes band 11, which raised the gains at N = 16 by 4 to 6 % and moved the least bandwidth from 7.502 to 7.643 MHz, the least phase margin from 59.77 to 60.03 degrees and the jitter estimate (which picks its band by the same rule) from 2.343 to 2.446 ps. At ss and ff no band changed, and the figures that moved are listed in the cost record.
 

@@ -19,7 +19,9 @@ BAND_TRIES = 3
 SETTLE = 0.5e-9
 PERIODS = 3
 MARGIN = 20e-12
-TMAX = 1e-12
+# the step is held at 2 ps by tmax alone, where 1 ps cost twice the CPU time for the same errors
+# within 0.01 ps, and 3 ps saved nothing more
+TMAX = 2e-12
 FREQUENCY_TOLERANCE = 0.02
 # after 0.5 ns an output interval at ss still creeps by up to about 0.05 ps a period, so a
 # change of a tenth of the row over the measured periods is taken as settled

@@ -1,25 +1,10 @@
 .subckt outbuf in trim0 trim1 trim2 trim3 trim4 out vdd vss
 
-* input inverter, eight single fins a side
-* The offset is drawn once a device, so each added single fin narrows the spread of the switching
-* point on the slow ring edge, which led the spacing error at the outputs. The ring's fixed varactors
-* are smaller by the same load.
+* input inverter, 2 fins a side as the ring load was sized for
 Nna0 n1 in vss vss nmos_lvt l=20n nfin=1
 Nna1 n1 in vss vss nmos_lvt l=20n nfin=1
-Nna2 n1 in vss vss nmos_lvt l=20n nfin=1
-Nna3 n1 in vss vss nmos_lvt l=20n nfin=1
-Nna4 n1 in vss vss nmos_lvt l=20n nfin=1
-Nna5 n1 in vss vss nmos_lvt l=20n nfin=1
-Nna6 n1 in vss vss nmos_lvt l=20n nfin=1
-Nna7 n1 in vss vss nmos_lvt l=20n nfin=1
 Npa0 n1 in vdd vdd pmos_lvt l=20n nfin=1
 Npa1 n1 in vdd vdd pmos_lvt l=20n nfin=1
-Npa2 n1 in vdd vdd pmos_lvt l=20n nfin=1
-Npa3 n1 in vdd vdd pmos_lvt l=20n nfin=1
-Npa4 n1 in vdd vdd pmos_lvt l=20n nfin=1
-Npa5 n1 in vdd vdd pmos_lvt l=20n nfin=1
-Npa6 n1 in vdd vdd pmos_lvt l=20n nfin=1
-Npa7 n1 in vdd vdd pmos_lvt l=20n nfin=1
 
 * trim driver, six single fins a side against threshold spread
 Nnb0 n2 n1 vss vss nmos_lvt l=20n nfin=1

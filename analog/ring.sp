@@ -346,22 +346,22 @@ Nvar7_n3 nbank3 p7 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
 Nvar7_p3 pbank3 p7 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
 
 * fixed varactors
-Nfix0_n vss p0 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix0_p vdd p0 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix1_n vss p1 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix1_p vdd p1 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix2_n vss p2 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix2_p vdd p2 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix3_n vss p3 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix3_p vdd p3 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix4_n vss p4 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix4_p vdd p4 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix5_n vss p5 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix5_p vdd p5 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix6_n vss p6 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix6_p vdd p6 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix7_n vss p7 vss vss nmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
-Nfix7_p vdd p7 vdd vdd pmos_lvt l=80n nfin=3 $ 3 fins: sets the fastest band with the output buffers' input load
+Nfix0_n vss p0 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix0_p vdd p0 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix1_n vss p1 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix1_p vdd p1 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix2_n vss p2 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix2_p vdd p2 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix3_n vss p3 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix3_p vdd p3 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix4_n vss p4 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix4_p vdd p4 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix5_n vss p5 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix5_p vdd p5 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix6_n vss p6 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix6_p vdd p6 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix7_n vss p7 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix7_p vdd p7 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
 
 * tap buffers, only p0's leaves the block
 Ntap0_n0 tap p0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin of 2: drives 1 fF of divider

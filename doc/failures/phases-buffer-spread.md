@@ -24,4 +24,6 @@ The kit's offset is drawn once for each device whatever its size, so only more s
 
 ## Fix
 
-None yet. The row stays pending. Meeting it at the outputs needs the trim node and the stages after it to be redesigned together with the duty trim, which is outside the changes allowed for this row (the ring's stage and tap buffer devices, and the buffer's input stage).
+None yet. The row stays pending. Three attempts built the input inverter of 4, 6 and 8 single-fin devices a side, the last two with smaller fixed varactors in the ring to hold the phase load (Phase spacing attempts). With 8 devices a side the rms error at the outputs fell from 1.67 to 1.43 ps, but the worst of a run stayed at 4.8 to 5.0 ps, and fmax at ss, outbuf_top and outbuf_step at ss all moved the wrong way, so the design is back at attempt 0. The input inverter gave less than its share in the breakdown predicted (0.61 ps at 8 a side against the 0.86 ps that the runs imply).
+
+Meeting the row at the outputs needs the trim node and the stages after it to be redesigned together with the duty trim. The trim switches, the trim driver and the second inverter together leave about 1.0 ps rms, and a trim that moves the falling edge only would keep the switches off the rising edge. That work touches the trim step and range, which are set by the outbuf_step and outbuf_bottom rows.

@@ -20,7 +20,7 @@ SETTLE = 0.5e-9
 PERIODS = 3
 MARGIN = 20e-12
 # the step is held at 2 ps by tmax alone, where 1 ps cost twice the CPU time for the same errors
-# within 0.01 ps, and 3 ps saved nothing more
+# within 0.01 ps, and 3 ps saved nothing more; the band and tuning runs take it too
 TMAX = 2e-12
 FREQUENCY_TOLERANCE = 0.02
 # after 0.5 ns an output interval at ss still creeps by up to about 0.05 ps a period, so a
@@ -67,14 +67,15 @@ def tune(bands, name):
     for index, band in enumerate(sorted(bands)):
         volts = FIT_VOLTS if index % 2 == 0 else tuple(reversed(FIT_VOLTS))
         points += [(band, value) for value in volts]
-    wave, segments, stop = ring.run(name, points, False, ring.MEASURE_SLOPES)
+    wave, segments, stop = ring.run(name, points, False, ring.MEASURE_SLOPES, tmax=TMAX)
     results, _ = ring.segment_frequencies(wave, segments, stop, spice.corner_value("vdd"))
     return {(band, round(volts, 3)): frequency for band, volts, frequency in results}
 
 
 def operating_points():
     """Band and control voltage inside the window for each target, from runs without mismatch."""
-    wave, segments, stop = ring.run("phases_probe", [(band, MIDDLE) for band in PROBE_BANDS], True, ring.MEASURE_BANDS)
+    wave, segments, stop = ring.run("phases_probe", [(band, MIDDLE) for band in PROBE_BANDS], True, ring.MEASURE_BANDS,
+                                    tmax=TMAX)
     results, _ = ring.segment_frequencies(wave, segments, stop, spice.corner_value("vdd"))
     guesses = {target: band_guess([(band, frequency) for band, _, frequency in results], target) for target in TARGETS}
 

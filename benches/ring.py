@@ -103,17 +103,17 @@ def schedule(points, length):
     return segments, start
 
 
-def run(name, points, restart, length, seed=None):
+def run(name, points, restart, length, seed=None, tmax=TMAX):
     """One sweep; with a seed, on the netlist with threshold offsets drawn from it."""
     folder = spice.environment()["SIGNOFF_DIR"]
     segments, stop = schedule(points, length)
     body = "\n".join(stimulus(segments, restart) + loads() + [HELD, ".option method=trap"])
-    steps = 2 * stop / TMAX + 1000
+    steps = 2 * stop / tmax + 1000
     vectors = ["v(en)"] + [f"v({node})" for node in PHASES]
     if seed is None:
-        wave = spice.run_transient(body, folder, name, stop, TMAX, steps, vectors)
+        wave = spice.run_transient(body, folder, name, stop, tmax, steps, vectors)
     else:
-        wave = mismatch.run_transient(body, folder, name, stop, TMAX, steps, vectors, seed)
+        wave = mismatch.run_transient(body, folder, name, stop, tmax, steps, vectors, seed)
     return wave, segments, stop
 
 

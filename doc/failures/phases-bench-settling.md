@@ -12,4 +12,4 @@ Started from the held ring state, the ring phases settle to 0.01 ps within 0.3 n
 
 The settling check allows 0.25 ps, a tenth of the row, and the bench prints the largest change as `drift_ps` (0.133 ps at ss). The bench has minutes = 60 in the configuration.
 
-The bench has since taken a 2 ps step, which halved its CPU time with the interval errors within 0.01 ps of the 1 ps step. A shorter settling time does not hold: after 0.4 ns the falling output intervals still move by 1.8 ps over the measured periods. Its allowance is 30 minutes, twice the wall time of a run at ss with two runs side by side (`doc/runs/phases-ss.txt`).
+The bench has since taken a 2 ps step, which halved its CPU time with the interval errors within 0.01 ps of the 1 ps step. A shorter settling time does not hold: after 0.4 ns the falling output intervals still move by 1.8 ps over the measured periods. Its band probe and tuning runs take the same step. Its allowance is 30 minutes, twice the 12 to 15 minutes of wall time of a run at ss with two runs side by side (`doc/runs/phases-ss.txt`).

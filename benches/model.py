@@ -358,14 +358,17 @@ def main():
             print(f"{name}_band_to = {stepped.after}")
 
     # calibrated at one end of the range, carried to the other running and in standby
-    relocks = []
+    relocks = {False: [], True: []}
     for (name, from_cold, standby), figures in zip(DRIFT_CASES, drifted):
         for line in drift_figures(name, figures, standby):
             print(line)
         if "drift_relock_s" in figures and figures.get("drift_band_steps", 0) > 0:
-            relocks.append(figures["drift_relock_s"])
-    if relocks:
-        print(f"drift_relock_us = {max(relocks) * 1e6:.3f}")
+            relocks[standby].append(figures["drift_relock_s"])
+    # running: each band step of the running window check against the relock limit
+    if relocks[False]:
+        print(f"drift_relock_us = {max(relocks[False]) * 1e6:.3f}")
+    if relocks[True]:
+        print(f"drift_standby_relock_us = {max(relocks[True]) * 1e6:.3f}")
     if estimate:
         print(f"jitter_ps = {estimate[0]['jitter_ps']:.3f}")
 

@@ -141,7 +141,8 @@ The drift cases (`lugsail.logicsim.drift`, described in the logic reference) cal
 | `drift_band_steps_CASE` | band steps made by the logic |
 | `drift_relock_CASE_us` | the longest time from a band step, or from the fall of the flag, to lock again; in standby, from leaving standby to lock |
 | `drift_end_lock_CASE` | lock flag at the end of the case |
-| `drift_relock_us` | the longest relock of the cases with a band step |
+| `drift_relock_us` | the longest relock after a band step of the running cases |
+| `drift_standby_relock_us` | the longest time from leaving standby to lock of the standby cases with a band step |
 | `drift_cold_ppm_per_c`, `drift_near_ppm_per_c`, `drift_hot_ppm_per_c` | the model's drift of the band used at N = 16 at vmid from the corner's temperature to each table's |
 
 ## Not done

@@ -12,4 +12,4 @@ The logic steps the band only after closing the loop and after standby. In the r
 
 ## Fix
 
-Not made here, because both parts are in the sequencer. The run state needs a window check that repeats (the detector is idle once the trim is done), so the band steps while the loop is still locked near the window end, long before the pump's compliance ends. A close after a band step should go to the window check as soon as ctrl is outside the window, instead of waiting for lock. Each band step in a running loop then costs one relock, which the relock row bounds at 1 us. Until then the row stays in the pending list.
+The sequencer repeats the window check every 256 cycles in the run state, and a check that finds ctrl outside steps the band, so the band steps while the loop is still locked near the window end. A close after a band step or a standby waits 512 cycles at most before its check instead of the whole lock timeout. With this, the running drift cases step 3 or 4 bands each way at tt, ss and ff, each relock within 0.51 us, and end locked with ctrl inside the window (`doc/runs/drift-running.txt`, model). In standby the same drift now costs 5.8 to 8.3 us after leaving it, from 18 to 27 us. The logic bench's `drift_up` and `drift_down` cases fail on a sequencer without the running check.

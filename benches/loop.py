@@ -24,7 +24,7 @@ PRESET_STOP = 1.6e-9
 RING_SETTLED = 1e-9
 RING_STEP = 2e-12
 SETTLING_CYCLES = 100
-SETTLING_STEPS = (5e-12, 2e-12)
+SETTLING_STEPS = (5e-12, 4e-12, 2e-12)
 SHORT_CYCLES = 10
 LOCK_CYCLES = 16
 # feedback edges this early come from the dividers' release, not from a count
@@ -58,27 +58,20 @@ def detector_idle(prefix):
 STANDIN = decks.ROOT / "benches" / "standin" / "vcodiv.sp"
 
 
-def whole_core_run(run, own_clock=None):
-    """run_transient of a whole-core run. When ngspice stops it with a time step too small, as the
-    reference input did at ff, it goes again with the duty detector's clock on a source of its own
-    (own_clock, the same run's body with dclk driven apart from ref) when one is given, and then at
-    half the step; the step and the clock that completed are printed."""
-    apart = int(own_clock is not None)
-    tries = [("", run["body"], run["tmax"], 0)]
-    if own_clock is not None:
-        tries.append(("_clock", own_clock, run["tmax"], 1))
-    tries.append(("_fine", own_clock or run["body"], run["tmax"] / 2, apart))
-    for suffix, body, step, clock in tries:
+def whole_core_run(run):
+    """run_transient of a whole-core run, and once more at half the step when ngspice stops it with a
+    time step too small; the step that completed is printed."""
+    tries = [("", run["tmax"]), ("_fine", run["tmax"] / 2)]
+    for suffix, step in tries:
         name = run["name"] + suffix
         try:
-            wave = spice.run_transient(**dict(run, body=body, name=name, tmax=step, steps=run["steps"] * run["tmax"] / step))
+            wave = spice.run_transient(**dict(run, name=name, tmax=step, steps=run["steps"] * run["tmax"] / step))
             break
         except spice.SimulationError:
             log = Path(run["folder"]) / f"{name}.log"
             if suffix == "_fine" or not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
     print(f"{run['name']}_step_ps = {step * 1e12:g}")
-    print(f"{run['name']}_clock_apart = {clock}")
     return wave
 
 
@@ -158,6 +151,7 @@ def settling_run(folder, vdd, f0, k1, k2, v_start):
         decks.reference(first_ref),
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
+        *decks.logic_input("wide"),
         "xcp up upb dn dnb hi lo ibias ctrl held vdd 0 cp",
         "xlpf ctrl held lo lo vmid 0 lpf",
         f"xosc ctrl fb vdd 0 vcodiv f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0=0.35 n={N} theta0=1.5707963",
@@ -166,8 +160,8 @@ def settling_run(folder, vdd, f0, k1, k2, v_start):
         f".ic v(ctrl)={v_start:.5f} v(held)={v_start:.5f} v(xosc.x)=0 v(xosc.y)=1",
         detector_idle("xpfd"),
     ])
-    # At ff and -40 C the detector's reset edge stops ngspice at a 5 ps step ("timestep too small" at ref),
-    # so a run that stops that way is repeated whole at 2 ps, which costs about twice the CPU time.
+    # At ff and -40 C a 5 ps step stops ngspice on the detector's reset edge (reported at ref, only because
+    # ref is the deck's first free node), so a run that stops that way is repeated whole at 4 ps, then 2 ps.
     for step in SETTLING_STEPS:
         try:
             wave = spice.run_transient(body, folder, "settling", stop, step, 2000000, ["v(ref)", "v(fb)", "v(ctrl)"], uic=False)
@@ -245,15 +239,16 @@ def free_start(folder, vdd, v_start, band):
     return start, ibias, fb[0], measure.frequency(tap[tap > RING_SETTLED])
 
 
-def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_run=False, gain=None):
+def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_run=False, gain=None, first_free=None):
     """Whole loop on transistors: a free run to find the feedback edges, then the same start with the pump on
     and the reference leading the feedback by lead.
 
     With gain (Hz/V of the ring) the start is moved once by the ring's frequency error in that free run, to
     start the loop at the target frequency on the whole core, and the free run is repeated there.
     With free_run the same start is also run with the pump disabled, side by side with the loop, and the
-    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run."""
-    start, ibias, first, frequency = free_start(folder, vdd, v_start, band)
+    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run.
+    first_free is free_start's result at v_start when that free run has already been made."""
+    start, ibias, first, frequency = first_free or free_start(folder, vdd, v_start, band)
     if gain is not None:
         if not gain > 0:
             raise measure.MeasureError("the ring's gain at the start is not positive")
@@ -281,16 +276,8 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
     runs.append(dict(runs[0], name=name + "_free",
                      body="\n".join([start, decks.reference(first - lead),
                                       decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **RELEASED})])))
-    apart = [own_clock(start, first - lead, band, pumped) for pumped in (pump, "lo")]
-    wave, free = spice.side_by_side([lambda run=run, body=body: whole_core_run(run, body) for run, body in zip(runs, apart)])
+    wave, free = spice.side_by_side([lambda run=run: whole_core_run(run) for run in runs])
     return wave, ibias, free
-
-
-def own_clock(start, first_fall, band, pump):
-    """Body of a whole-core run whose duty detector is clocked from a source of its own, with the
-    reference's waveform and impedance, rather than from the reference net."""
-    return "\n".join([start, decks.reference(first_fall), decks.reference(first_fall, "vdclk", "dclk"),
-                      decks.core(band=band, nets={"dclk": "dclk", "pump_en": pump, **RELEASED})])
 
 
 def bias_right(wave, ibias):
@@ -392,7 +379,15 @@ def whole(folder, vdd, v4, band):
     print(f"whole_analysis_s = {seconds:.1f}")
 
 
-def model_agreement(folder, vdd, wave, f0, k1, k2, v_preset, name="agreement"):
+def pump_and_detector(folder, v_preset):
+    """Pump currents at the preset voltage and the detector's delay and reset, as the model takes them."""
+    _, up, dn = blocks.pump_sweep(folder, [v_preset])
+    reference, pairs = blocks.detector_run(folder, "detector", 0.0)
+    delay, reset = blocks.detector_delays(reference, pairs[1:])
+    return up[0], dn[0], delay, reset
+
+
+def model_agreement(folder, vdd, wave, f0, k1, k2, v_preset, blocks_measured, name="agreement"):
     """Largest difference of the settling run's phase error and the model's, as a share of the step.
 
     The model takes the pump currents, detector delays and filter of this corner, and the gain of the
@@ -408,13 +403,11 @@ def model_agreement(folder, vdd, wave, f0, k1, k2, v_preset, name="agreement"):
 
     text = Path(spice.environment()["SIGNOFF_NETLIST"]).read_text()
     r, c1, c2 = blocks.filter_values(text, spice.corner_value("rscale"), spice.corner_value("cscale"))
-    _, up, dn = blocks.pump_sweep(folder, [v_preset])
-    reference, pairs = blocks.detector_run(folder, "detector", 0.0)
-    delay, reset = blocks.detector_delays(reference, pairs[1:])
+    up, dn, delay, reset = blocks_measured
     x = v_preset - 0.35
     f_preset = (f0 + k1 * x + k2 * x * x) / N
-    loop = loopmodel.Loop(kv=(k1 + 2 * k2 * x) / N, ip=0.5 * (up[0] + dn[0]), r=r, c1=c1, c2=c2)
-    pump = loopmodel.Pump(up=up[0], dn=dn[0], delay=delay, reset=reset)
+    loop = loopmodel.Loop(kv=(k1 + 2 * k2 * x) / N, ip=0.5 * (up + dn), r=r, c1=c1, c2=c2)
+    pump = loopmodel.Pump(up=up, dn=dn, delay=delay, reset=reset)
 
     v_start = loopmodel.start_voltage(loop, pump, offsets[0], first_period, v_preset, f_preset)
     f_start = f_preset + loop.kv * (v_start - v_preset)
@@ -428,10 +421,10 @@ def model_agreement(folder, vdd, wave, f0, k1, k2, v_preset, name="agreement"):
     return loopmodel.agreement_pct(offsets, modelled, SHIFT), loopmodel.agreement_pct(offsets, from_preset, SHIFT)
 
 
-def offset_case(folder, vdd, f0, k1, k2, v4, agreement):
+def offset_case(folder, vdd, f0, k1, k2, v4, agreement, blocks_measured):
     """The settling run again with its control node 5 mV above the preset, against the same model."""
     wave = settling_run(folder, vdd, f0, k1, k2, v4 + PRESET_OFFSET)
-    moved, from_preset = model_agreement(folder, vdd, wave, f0, k1, k2, v4, "offset")
+    moved, from_preset = model_agreement(folder, vdd, wave, f0, k1, k2, v4, blocks_measured, "offset")
     print(f"offset_agreement_pct = {moved:.2f}")
     print(f"offset_agreement_from_preset_pct = {from_preset:.2f}")
     print(f"offset_agreement_shift_pct = {moved - agreement:.2f}")
@@ -464,7 +457,12 @@ def main():
         whole(folder, vdd, v4, band)
         return
 
-    wave = settling_run(folder, vdd, f0, k1, k2, v4)
+    # the pump and detector runs for the model, and with a short run to follow the whole core's first free
+    # run, go beside the settling run; that free run starts at ctrl_4ghz_v, where the settling run locks
+    calls = [lambda: settling_run(folder, vdd, f0, k1, k2, v4), lambda: pump_and_detector(folder, v4)]
+    if not arguments.preset_offset:
+        calls.append(lambda: free_start(folder, vdd, v4, band))
+    wave, blocks_measured, *first_free = spice.side_by_side(calls)
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall")
     settled = measure.locked(ref, fb, SPE_LIMIT, LOCK_CYCLES)
@@ -474,16 +472,17 @@ def main():
         offsets = measure.phase_offsets(ref[-LOCK_CYCLES:], fb)
         print(f"spe_ps = {measure.static_phase_error(offsets, LOCK_CYCLES) * 1e12:.3f}")
     print(f"ctrl_lock_v = {v_lock:.4f}")
-    agreement, from_preset = model_agreement(folder, vdd, wave, f0, k1, k2, v4)
+    agreement, from_preset = model_agreement(folder, vdd, wave, f0, k1, k2, v4, blocks_measured)
     print(f"agreement_pct = {agreement:.2f}")
     print(f"agreement_from_preset_pct = {from_preset:.2f}")
     if arguments.preset_offset:
-        offset_case(folder, vdd, f0, k1, k2, v4, agreement)
+        offset_case(folder, vdd, f0, k1, k2, v4, agreement, blocks_measured)
         return
 
     pump = "lo" if arguments.pump_off else "hi"
     gain = k1 + 2 * k2 * (v_lock - 0.35)
-    short, ibias, free = transistor_runs(folder, vdd, v_lock, SHORT_CYCLES, LEAD, band, pump, free_run=True, gain=gain)
+    short, ibias, free = transistor_runs(folder, vdd, v4, SHORT_CYCLES, LEAD, band, pump, free_run=True, gain=gain,
+                                         first_free=first_free[0])
     capacitance = FILTER_CAPACITANCE * spice.corner_value("cscale")
     figures, right = short_decision(short, free, ibias, vdd, capacitance)
     for name, value in figures.items():

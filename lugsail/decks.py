@@ -89,7 +89,22 @@ def core(name="xcore", band=PRESET_BAND, n=16, trims=None, nets=None):
     lines.append(f".ic v({nets.get('vdd', 'vdd')})={{vdd}} v(hi)={{vdd}} v(lo)=0")
     lines.append(f"{name} " + " ".join(connect) + " pll_core")
     lines += [f"cload{phase} out{phase} 0 20f" for phase in range(8)]
+    supply = nets.get("vdd", "vdd")
+    lines += logic_input(nets.get("wide", "wide"), supply) + logic_input(nets.get("dec", "dec"), supply)
     return "\n".join(lines)
+
+
+def logic_input(node, supply="vdd"):
+    """One logic gate on node, as on the chip, with wire on its input and output.
+
+    Left open, the detector's wide output had only its driver's drains, and at ff ngspice stopped
+    where the wide latch cleared, reporting the first node of the deck (ref)."""
+    return [
+        f"N{node}_load_n {node}_load {node} 0 0 nmos_lvt l=20n nfin=2",
+        f"N{node}_load_p {node}_load {node} {supply} {supply} pmos_lvt l=20n nfin=2",
+        f"c{node}_wire {node} 0 {{cwire}}",
+        f"c{node}_load {node}_load 0 {{cwire}}",
+    ]
 
 
 def include_core():

@@ -152,22 +152,13 @@ def test_whole_core_run_goes_again_at_half_the_step(tmp_path, monkeypatch, capsy
     assert "short_free_step_ps = 1" in capsys.readouterr().out
 
 
-def test_whole_core_run_tries_the_detector_clock_apart_first(tmp_path, monkeypatch, capsys):
-    calls = []
-
-    def transient(**run):
-        calls.append((run["name"], run["body"], run["tmax"]))
-        if run["body"] == "shared":
-            (tmp_path / f"{run['name']}.log").write_text("Timestep too small; trouble with node \"ref\"\n")
-            raise loop.spice.SimulationError("aborted")
-        return {"time": np.zeros(2)}
-
-    monkeypatch.setattr(loop.spice, "run_transient", transient)
-    run = {"body": "shared", "folder": tmp_path, "name": "short", "tstop": 1e-9, "tmax": 2e-12, "steps": 100, "vectors": []}
-    loop.whole_core_run(run, "apart")
-    assert calls == [("short", "shared", 2e-12), ("short_clock", "apart", 2e-12)]
-    printed = capsys.readouterr().out
-    assert "short_step_ps = 2" in printed and "short_clock_apart = 1" in printed
+def test_the_core_drives_one_logic_gate_from_wide_and_dec():
+    lines = loop.decks.core(nets={"wide": "wide_out"}).splitlines()
+    gates = [line.split() for line in lines if line.startswith("N")]
+    assert {(gate[2], gate[5]) for gate in gates} == {("wide_out", "nmos_lvt"), ("wide_out", "pmos_lvt"),
+                                                      ("dec", "nmos_lvt"), ("dec", "pmos_lvt")}
+    wired = {line.split()[1] for line in lines if line.startswith("c") and "{cwire}" in line}
+    assert {"wide_out", "wide_out_load", "dec", "dec_load"} <= wired
 
 
 def test_whole_core_run_refuses_other_failures(tmp_path, monkeypatch):
@@ -179,3 +170,57 @@ def test_whole_core_run_refuses_other_failures(tmp_path, monkeypatch):
     run = {"body": "", "folder": tmp_path, "name": "short", "tstop": 1e-9, "tmax": 2e-12, "steps": 100, "vectors": []}
     with pytest.raises(loop.spice.SimulationError):
         loop.whole_core_run(run)
+
+
+def test_the_settling_run_loads_wide_and_steps_down_only_on_a_stop(tmp_path, monkeypatch, capsys):
+    steps = []
+
+    def transient(body, folder, name, stop, step, *args, **kwargs):
+        steps.append(step)
+        assert "Nwide_load_n wide_load wide 0 0 nmos_lvt" in body
+        if step == 5e-12:
+            (tmp_path / "settling.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"ref\"\n")
+            raise loop.spice.SimulationError("aborted")
+        return {"time": np.zeros(2)}
+
+    monkeypatch.setattr(loop.spice, "run_transient", transient)
+    loop.settling_run(tmp_path, VDD, 4e9, 1.5e9, 0.0, 0.35)
+    assert steps == [5e-12, 4e-12]
+    assert "settling_step_ps = 4" in capsys.readouterr().out
+
+
+def main_calls(monkeypatch, tmp_path, arguments):
+    """Runs that main starts, with every simulation replaced, and the free run the short runs got."""
+    calls, given = [], {}
+    monkeypatch.setattr(loop.sys, "argv", ["loop.py", *arguments])
+    monkeypatch.setattr(loop.spice, "environment", lambda: {"SIGNOFF_DIR": str(tmp_path)})
+    monkeypatch.setattr(loop.spice, "corner_value", lambda name: {"vdd": VDD, "cscale": 1.0}[name])
+    monkeypatch.setattr(loop, "preset_band", lambda folder, vdd: 11)
+    monkeypatch.setattr(loop, "tuning_curve", lambda folder, vdd, band: (np.array(loop.TUNING_VOLTS), np.zeros(5)))
+    monkeypatch.setattr(loop.measure, "tuning_fit", lambda volts, frequencies, target: (4e9, 2e9, 0.0, 0.3))
+    settling = run(np.r_[100e-12, np.full(30, 3e-12)])
+    monkeypatch.setattr(loop, "settling_run", lambda *a: calls.append(("settling", a[-1])) or settling)
+    monkeypatch.setattr(loop, "pump_and_detector", lambda folder, v: calls.append(("blocks", v)) or (50e-6, 50e-6, 40e-12, 40e-12))
+    monkeypatch.setattr(loop, "free_start", lambda folder, vdd, v, band: calls.append(("free", v)) or ("start", IBIAS, 2e-9, 4e9))
+    monkeypatch.setattr(loop, "model_agreement", lambda *a, **k: (5.0, 5.0))
+
+    def transistor_runs(folder, vdd, v_start, *rest, first_free=None, **options):
+        given.update(v_start=v_start, first_free=first_free)
+        return run(SHRINKING), IBIAS, run(DRIFTING, pumped=False)
+
+    monkeypatch.setattr(loop, "transistor_runs", transistor_runs)
+    loop.main()
+    return calls, given
+
+
+def test_the_first_free_run_starts_at_the_fitted_voltage_beside_the_settling_run(monkeypatch, tmp_path, capsys):
+    calls, given = main_calls(monkeypatch, tmp_path, [])
+    assert sorted(calls) == [("blocks", 0.3), ("free", 0.3), ("settling", 0.3)]
+    assert given == {"v_start": 0.3, "first_free": ("start", IBIAS, 2e-9, 4e9)}
+    assert "locked = 1" in capsys.readouterr().out
+
+
+def test_the_preset_offset_case_makes_no_free_run_and_measures_the_blocks_once(monkeypatch, tmp_path):
+    calls, given = main_calls(monkeypatch, tmp_path, ["--preset-offset"])
+    assert sorted(calls) == [("blocks", 0.3), ("settling", 0.3), ("settling", 0.3 + loop.PRESET_OFFSET)]
+    assert given == {}

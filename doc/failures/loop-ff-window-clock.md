@@ -15,3 +15,5 @@ The pass gates take a clock buffered by an inverter from clkb (`wclk`, 2 fins), 
 The loop bench now runs a whole-core run that ngspice stops with a time step too small once more with the detector's clock on its own source at the same step, and then at half the step (1 ps), and prints the step and the clock that completed (`short_step_ps`, `short_clock_apart` and likewise for `short_free` and `free`). The detector's clock input itself is not yet changed.
 
 With the buffered clock the detector bench's ripple run at ff stopped at 52 ps with a time step too small on wlo, the marginal start that the detector's own note describes. That run now goes again at a third of its 3 ps step, and the bench prints the step that completed (`ripple_step_ps`); at ff the rerun met every detector row (`signoff sim signoff/lugsail.toml dutydet --corner ff`, 2026-12-21, schematic), and at tt the first run completed.
+
+The stop was later traced to the open wide output of the detector, not to the clock input (see "Whole-loop runs stopped by the open wide output"). The retry with the detector's clock on its own source has been removed.

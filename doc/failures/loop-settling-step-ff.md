@@ -11,3 +11,5 @@ The stop falls on the detector's reset. A rerun of the same deck at a 0.5 ps ste
 ## Fix
 
 The settling run keeps its 5 ps step, and a run that ngspice stops with a time step too small is repeated whole at 2 ps. Any other failure, or a stop at 2 ps, fails the bench. The bench prints the step that completed (`settling_step_ps`). At tt and ss the run completes at 5 ps, so their CPU time is unchanged.
+
+With wide loaded by a logic gate (see "Whole-loop runs stopped by the open wide output") the run completes at 5 ps at ss. At ff it still stops at 5 ps and completes at 4 ps, so the repeat is now at 4 ps, and at 2 ps only if that stops too.

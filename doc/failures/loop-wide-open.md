@@ -16,6 +16,6 @@ wide is an output of pll_core that the loop bench left open. Its only capacitanc
 
 In every whole-core run and in the settling run, wide and dec each drive one logic gate (a 2-fin inverter) with wire capacitance on its input and output. The duty detector's clock stays on the reference net, as on the chip, and the retry with the detector's clock on its own source is removed. No circuit under analog/ was changed.
 
-With these loads the same short-run deck at ff ran through 16 ns at 2 ps, past the former stop and two more reference edges. The settling deck at ss ran through 40 ns at 5 ps. At ff the settling deck still stops at 5 ps on the detector's reset edge, whether it runs with gear integration, 10 fF on fb or wire capacitance on UP and DN. It runs through at 4 ps, so the settling run now steps down from 5 ps to 4 ps and only then to 2 ps. These settling decks are those of the loop bench at commit 2c14ea8 with the load added, run to 40 ns (schematic, 2026-12-21).
+With these loads the same short-run deck at ff ran through 16 ns at 2 ps, past the former stop and two more reference edges. The settling deck at ss ran through 40 ns at 5 ps. At ff the settling deck still stops at 5 ps on the detector's reset edge, whether it runs with gear integration, 10 fF on fb or wire capacitance on UP and DN. It runs through at 4 ps, so the settling run now steps down from 5 ps to 4 ps and only then to 2 ps. These settling decks are those of the loop bench at commit 2c14ea8 with the load added, run to 40 ns (schematic, 2026-12-21). In the loop bench runs of commit 806290c (`signoff sim signoff/lugsail.toml loop` at tt, ss and ff, schematic, 2026-12-21) the settling run completed at 5 ps at tt and ss and at 4 ps at ff, no whole-core run stopped, and the loop locked at every corner.
 
 The detector's own run for the loop model (lugsail/blocks.py) and the pump bench also leave wide open. They have not stopped at the three corners, but the pump bench's stop at ff with doubled wire loads, in its enable case, was reported at ref in the same way and has not been looked at.

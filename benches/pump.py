@@ -173,6 +173,7 @@ def pump(out="out", en="hi", hold="lo", preset="lo", held="held"):
     return [
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
+        *decks.logic_input("wide"),
         f"xcp up upb dn dnb {en} {hold} ibias {out} {held} vdd 0 cp",
         f"xlpf {out} {held} {hold} {preset} vmid 0 lpf",
     ]

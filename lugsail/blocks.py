@@ -255,6 +255,7 @@ def detector_run(folder, name, lead, cycles=3):
         decks.reference(first + lead, "vfb", "fb"),
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
+        *decks.logic_input("wide"),
         "xcp up upb dn dnb hi lo ibias ctrl held vdd 0 cp",
         "xlpf ctrl held lo lo vmid 0 lpf",
         "vctrl ctrl 0 0.35",
@@ -278,6 +279,7 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
         "xdiv2 tap hi half halfb vdd 0 div2",
         f"xdiv678 half {'hi' if nsel[0] else 'lo'} {'hi' if nsel[1] else 'lo'} rstb fb vdd 0 div678",
         "xpfd lo fb up upb dn dnb wide vdd 0 pfd",
+        *decks.logic_input("wide"),
     ])
     wave = spice.run_transient(body, folder, "divider", stop, tmax, 4 * stop / tmax, ["v(tap)", "v(fb)"])
     vdd = spice.corner_value("vdd")

@@ -6,21 +6,25 @@ Each seed is one chip. Its outputs come from transistor runs of the ring (band f
 their load; its decisions from the duty detector alone, its selected input held through its own RC
 sections at an output's mean voltage at one code, started from the settled operating point and
 clocked once, in either chop state (its ripple at the sampling instant is left out here and bounded
-by the dutydet bench). The trim codes come from the logic's own search (rtl/duty_trim.sv and
-rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
+by the dutydet bench). Each decision run solves its operating points by source stepping alone and
+clocks 40 ps in (QUICK_DECISION), which decided all 1600 decisions of a tt run as the former
+gmin-stepped runs clocked at 150 ps did. The trim codes come from the logic's own search
+(rtl/duty_trim.sv and rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
 
-- search (benches/dutysearch.toml, make duty-search): only the codes that the search asks for, in the order it
+- search (signoff/lugsail.toml, make duty-search): only the codes that the search asks for, in the order it
   asks. The search of each phase runs in chop 0 and then in chop 1, one bit a round, and the eight
   phases' searches do not depend on one another, so each round puts every output at the code its
   search asks next (lugsail.logicsim.trim_search). A round whose codes are not all measured yet gets
   one short run, which goes on from the state that the run before it left (every node voltage held
   through the operating point, then let go): the gates of the trim bits that change and their newly
-  hung caps are set from a bit already at the new level (lugsail.duty.restart_presets), the outputs
-  settle for 0.3 of a period and each output's duty and mean voltage are read over the next whole
-  period, timed by the ring's period from the seed's first run. The detector then decides the
-  round's eight queries. A last run with every output at its chosen code, the state the chip is left
-  in, gives the duties printed. The first run of each seed goes on from the ring started once
-  without offsets. About 8 runs and 3.5 ns a seed, against 27 ns for the staircase.
+  hung caps are set from a bit already at the new level (lugsail.duty.restart_presets). From 0.3 of
+  a period after the restart each output's duty and mean voltage are read over one period, timed by
+  the ring's period from the seed's first run, where windows a quarter period apart agree on both
+  edges within a tenth of the output's code step (lugsail.duty.settled_window); an output that has
+  not settled by the end of the run goes on at the same codes, and one that has not after three
+  more runs fails the bench. The detector then decides the round's eight queries in one deck. A
+  last run with every output at its chosen code, the state the chip is left in, gives the duties
+  printed. The first run of each seed goes on from the ring started once without offsets.
 - staircase (--staircase, benches/duty.toml, make duty, outside CI): one run per seed steps the trim
   codes of all eight buffers through 0 to 31 in Gray order and reads each output's duty (from its
   edges) and mean voltage at every code; the detector's queries are bisected over the 32 levels of
@@ -58,10 +62,18 @@ GATE_UNIT = 1.25e-15
 GATE_SHARE = 1.3
 SETTLE_TAUS = 6.5
 WINDOW_LO, WINDOW_HI = decks.WINDOW
-DECISION_CLOCK = 0.15e-9
-DECISION_STOP = 0.4e-9
 DECISION_STEPS = (5e-12, 2e-12)
+# clock edge, stop, largest steps and solver options of a decision transient; the duty bench uses the
+# quick form, whose operating points take source stepping alone (about 60 iterations against 490
+# with gmin stepping) and whose edge comes as soon as the clock source starts low. It takes 2 ps
+# from the start, because at 5 ps a third to a half of the rounds stopped with a step too small and
+# ran again, which cost more than 2 ps throughout.
+DECISION = {"clock": 0.15e-9, "stop": 0.4e-9, "steps": DECISION_STEPS, "options": ""}
+QUICK_DECISION = {"clock": 0.04e-9, "stop": 0.2e-9, "steps": (2e-12,), "options": ".option noopiter gminsteps=0"}
 PROBE = "@n.xduty.nip0[delvtrand]"
+NO_OPERATING_POINT = "The operating point could not be simulated successfully"
+# names of the quick decision runs that fell back to the full solver
+DECISION_FALLBACKS = []
 DETECTOR_NODES = [f"avg{phase}" for phase in range(8)] + ["ref", "plus", "minus", "phase"]
 
 
@@ -192,19 +204,21 @@ def latch_nodes(select):
     return ("xduty.hp", "xduty.hm") if select & 1 else ("xduty.lp", "xduty.lm")
 
 
-def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12):
+def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12, timing=DECISION):
     """The detector alone; one transient from the operating point for every setting, a dict of its eight
     input levels (inputs), select code (select, 0 to 15), chop (0 or 1) and control voltage (ctrl).
-    seed None leaves the offsets out."""
+    seed None leaves the offsets out; timing is DECISION or QUICK_DECISION."""
     # shunts from the start, because the operating point at -40 C failed without them on most settings
     lines = [decks.SHUNT, "vdd vdd 0 {vdd}"] + window_sources()
+    if timing["options"]:
+        lines.append(timing["options"])
     for phase in range(8):
         lines += [f"vin{phase} in{phase}_source 0 dc {vdd / 2:.6f}", f"rin{phase} in{phase}_source in{phase} 1k"]
     for bit in range(4):
         lines += [f"vsel{bit} sel{bit}_source 0 dc 0", f"rsel{bit} sel{bit}_source sel{bit} 1k"]
     lines += ["vchop chop_source 0 dc 0", "rchop chop_source chop 1k",
               "vctrl ctrl_source 0 dc 0.35", "rctrl ctrl_source ctrl 10k",
-              f"bclk clk_source 0 v={{vdd*0.5*(1+tanh((time-{DECISION_CLOCK:.4e})/{blocks.decks.EDGE / 2:.4e}))}}",
+              f"bclk clk_source 0 v={{vdd*0.5*(1+tanh((time-{timing['clock']:.4e})/{blocks.decks.EDGE / 2:.4e}))}}",
               "rclk clk_source clk 1k", "cclk clk 0 10f"]
     inputs = " ".join(f"in{phase}" for phase in range(8))
     environment = spice.environment()
@@ -220,7 +234,7 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12):
             deck.append(f"alter vsel{bit} dc = {vdd if (setting['select'] >> bit) & 1 else 0:.4f}")
         deck.append(f"alter vchop dc = {vdd if setting['chop'] else 0:.4f}")
         deck.append(f"alter vctrl dc = {setting.get('ctrl', 0.35):.6f}")
-        deck += [f"stop after {int(20 * DECISION_STOP / tmax)}", f"tran {tmax:.3g} {DECISION_STOP:.4g} 0 {tmax:.3g}",
+        deck += [f"stop after {int(20 * timing['stop'] / tmax)}", f"tran {tmax:.3g} {timing['stop']:.4g} 0 {tmax:.3g}",
                  "let lugsail_last = length(time) - 1",
                  "let lugsail_end = time[lugsail_last]", 'echo "lugsail_end_time = $&lugsail_end"']
         latch = latch_nodes(setting["select"])
@@ -233,20 +247,25 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12):
     return "\n".join(deck)
 
 
-def decide_settings(folder, seed, netlist, settings, vdd, name):
+def decide_settings(folder, seed, netlist, settings, vdd, name, timing=DECISION):
     """The comparator's decision (dec high) for every setting, and the probe offset (None without a seed).
 
-    A round whose run stops with a step too small in a latch's regeneration is run again with a
-    2 ps largest step; 5 ps served in most rounds and stopped one at tt (seed 1, phase 1, chop 1)."""
-    for tmax in DECISION_STEPS:
+    In the former form a round whose run stops with a step too small in a latch's regeneration is run
+    again with a 2 ps largest step; 5 ps served in most rounds and stopped one at tt (seed 1, phase 1,
+    chop 1). A quick round whose operating point source stepping cannot find is run again with the
+    full solver."""
+    solvers = [timing, dict(timing, options="")] if timing["options"] else [timing]
+    for solver in solvers:
         try:
-            log = spice.run_deck(decision_deck(seed, netlist, settings, vdd, name, tmax), folder, name)
+            log = decision_run(folder, seed, netlist, settings, vdd, name, solver)
             break
         except spice.SimulationError:
-            if tmax == DECISION_STEPS[-1] or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
+            text = (Path(folder) / f"{name}.log").read_text() if (Path(folder) / f"{name}.log").is_file() else ""
+            if solver is solvers[-1] or NO_OPERATING_POINT not in text:
                 raise
+            DECISION_FALLBACKS.append(name)
     ends = re.findall(r"^lugsail_end_time\s*=\s*(\S+)", log, re.M)
-    if len(ends) != len(settings) or any(float(end) < DECISION_STOP * (1 - 1e-6) for end in ends):
+    if len(ends) != len(settings) or any(float(end) < solver["stop"] * (1 - 1e-6) for end in ends):
         raise spice.SimulationError(f"{name}: a decision transient stopped short")
     answers = []
     for index in range(len(settings)):
@@ -259,12 +278,21 @@ def decide_settings(folder, seed, netlist, settings, vdd, name):
     return answers, (probe_value(log) if seed is not None else None)
 
 
+def decision_run(folder, seed, netlist, settings, vdd, name, timing):
+    for tmax in timing["steps"]:
+        try:
+            return spice.run_deck(decision_deck(seed, netlist, settings, vdd, name, tmax, timing), folder, name)
+        except spice.SimulationError:
+            if tmax == timing["steps"][-1] or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
+                raise
+
+
 def decide(folder, seed, netlist, queries, levels, vdd, name):
     """Decisions for (phase, chop, code) queries, each output's input held at its mean voltage at that
     code while the other outputs sit at their middle-code levels, as during the real search."""
     settings = [{"inputs": [levels[other, code] if other == phase else levels[other, 16] for other in range(8)],
                  "select": phase, "chop": chop} for phase, chop, code in queries]
-    return decide_settings(folder, seed, netlist, settings, vdd, name)
+    return decide_settings(folder, seed, netlist, settings, vdd, name, QUICK_DECISION)
 
 
 def decisions(folder, seed, netlist, levels, vdd):
@@ -351,8 +379,16 @@ START_STOP = round(FIRST_SETTLE + 2.1 / FREQUENCY_RANGE[0], 12)
 FIRST_SETTLE_PERIODS = 1.0
 SETTLE_PERIODS = 0.3
 UNMATCHED_SETTLE_PERIODS = 1.5
-FINAL_SETTLE_PERIODS = 1.0
+# a settled reading compares both edges across windows a quarter period apart, which takes up to two
+# periods from where it may start (lugsail.duty.settled_window); a run after a restart is as long as
+# that and the settling it is given, and its reading may start at once
+READ_PERIODS = 2.0
 EXTRA_RUNS = 3
+# the two windows must agree within a tenth of a code's step of the mean; an output without two
+# codes four or more apart yet takes 2 mV, about the smallest step seen (ss, codes 8 to 16)
+STEP_SHARE = 0.1
+STEP_SPAN = 4
+DEFAULT_STEP = 2e-3
 TOP_NODES = {f"out{phase}" for phase in range(8)} | set(ring.PHASES) | {"tap", "half", "halfb", "dec"}
 WAVE_VECTORS = [f"v(out{phase})" for phase in range(8)] + [f"v({node})" for node in ring.PHASES]
 
@@ -427,12 +463,6 @@ def run_segment(folder, seed, netlist, band, codes, start, stop, name):
     return wave, state, log
 
 
-def read_outputs(wave, start, period, vdd):
-    """Duty and mean voltage of the eight outputs over the period from start."""
-    t = wave["time"]
-    return [duty.window_duty(t, wave[f"v(out{phase})"], vdd / 2, start, period) for phase in range(8)]
-
-
 def nominal_start(folder, band, vdd):
     """The ring started from its held state without offsets, every trim at the middle code: the saved
     state each seed goes on from, and the ring's period there."""
@@ -461,8 +491,8 @@ class Search:
         frequency = 1 / period
         if not FREQUENCY_RANGE[0] <= frequency <= FREQUENCY_RANGE[1]:
             raise measure.MeasureError(f"seed {seed}: the ring ran at {frequency / 1e9:.3f} GHz, outside the bench's range")
-        self.store(wave, stop - GUARD - period)
         self.probes.append(probe_value(log))
+        self.settled(self.codes, wave, FIRST_SETTLE_PERIODS * period, stop)
 
     def run(self, codes, stop, period):
         name = f"segment_{self.seed}_{self.segments}"
@@ -474,43 +504,69 @@ class Search:
         self.simulated += stop
         return wave, log
 
-    def store(self, wave, start):
+    def step(self, phase):
+        """Mean voltage step of one code of an output, from its two measured codes farthest apart."""
+        codes = sorted(code for other, code in self.levels if other == phase)
+        if len(codes) < 2 or codes[-1] - codes[0] < STEP_SPAN:
+            return DEFAULT_STEP
+        return abs(self.levels[(phase, codes[-1])] - self.levels[(phase, codes[0])]) / (codes[-1] - codes[0])
+
+    def readings(self, wave, start, stop, phases):
+        """Settled readings (duty, mean, window start) of the given outputs; one not settled by stop is left out."""
+        found = {}
+        for phase in phases:
+            reading = duty.settled_window(wave["time"], wave[f"v(out{phase})"], self.vdd / 2, start, self.period,
+                                          STEP_SHARE * self.step(phase), stop)
+            if reading is not None:
+                found[phase] = reading
+        return found
+
+    def settled(self, codes, wave, start, stop):
+        """Readings of every output of a run at codes from start on. While an output has not settled,
+        the run goes on at the same codes from the state it left, at most EXTRA_RUNS times."""
+        found = self.readings(wave, start, stop, range(8))
+        for _ in range(EXTRA_RUNS):
+            missing = [phase for phase in range(8) if phase not in found]
+            if not missing:
+                break
+            self.extra_runs += 1
+            self.history.append(f"run {self.segments - 1}: codes {list(codes)}, out {missing} not settled, "
+                                "goes on at the same codes")
+            stop = round(READ_PERIODS * self.period + GUARD, 12)
+            wave, _ = self.run(codes, stop, self.period)
+            found.update(self.readings(wave, 0.0, stop, missing))
+        missing = [phase for phase in range(8) if phase not in found]
+        if missing:
+            raise measure.MeasureError(f"seed {self.seed}: out {missing} at codes {list(codes)} not settled "
+                                       f"after {EXTRA_RUNS} more runs")
+        return self.store([found[phase] for phase in range(8)])
+
+    def store(self, readings):
         """Levels and duties of every output at its code; a code measured before keeps its first
         reading, and the difference of the two mean voltages is kept as a check of the settling."""
         self.current = []
-        readings = read_outputs(wave, start, self.period, self.vdd)
         self.history.append(f"run {self.segments - 1}: codes {self.codes}, mean mV "
-                            + " ".join(f"{1e3 * mean:.3f}" for _, mean in readings) + ", duty % "
-                            + " ".join(f"{100 * share:.3f}" for share, _ in readings))
-        for phase, (share, mean) in enumerate(readings):
+                            + " ".join(f"{1e3 * mean:.3f}" for _, mean, _ in readings) + ", duty % "
+                            + " ".join(f"{100 * share:.3f}" for share, _, _ in readings) + ", read from ps "
+                            + " ".join(f"{1e12 * start:.0f}" for _, _, start in readings))
+        for phase, (share, mean, _) in enumerate(readings):
             key = (phase, self.codes[phase])
             self.current.append(mean)
             if key in self.levels:
                 self.repeats.append(mean - self.levels[key])
             else:
                 self.levels[key], self.duties[key] = mean, share
-        return readings
+        return [(share, mean) for share, mean, _ in readings]
 
-    def measure(self, codes, final=False):
-        """A run with the outputs at codes, settled for 0.3 of a period after the restart (one and a
-        half when a changed bit had no bit at its new level to copy, one for the chosen codes), read
-        over the next period; returns the readings. An output that has not settled enough for its
-        period to hold one rising and one falling edge goes on at the same codes for another such run,
-        at most EXTRA_RUNS times."""
+    def measure(self, codes):
+        """A run with the outputs at codes, 2.3 periods long (3.5 when a changed bit had no bit at its
+        new level to copy), each output read from the restart on where it has settled (settled);
+        returns the readings."""
         unmatched = sum(duty.restart_presets(before, after)[2] for before, after in zip(self.codes, codes))
-        periods = UNMATCHED_SETTLE_PERIODS if unmatched else (FINAL_SETTLE_PERIODS if final else SETTLE_PERIODS)
-        for extra in range(EXTRA_RUNS + 1):
-            settle = periods * self.period
-            stop = round(settle + self.period + GUARD, 12)
-            wave, log = self.run(codes, stop, self.period)
-            try:
-                return self.store(wave, settle)
-            except measure.MeasureError as error:
-                if extra == EXTRA_RUNS:
-                    raise measure.MeasureError(f"seed {self.seed}: {error} after {EXTRA_RUNS} more runs") from None
-                self.extra_runs += 1
-                self.history.append(f"run {self.segments - 1}: codes {list(codes)}, not settled ({error}), "
-                                    "goes on at the same codes")
+        periods = (UNMATCHED_SETTLE_PERIODS if unmatched else SETTLE_PERIODS) + READ_PERIODS
+        stop = round(periods * self.period + GUARD, 12)
+        wave, _ = self.run(codes, stop, self.period)
+        return self.settled(codes, wave, 0.0, stop)
 
     def decide(self, asks, index):
         """The detector's decisions for the round's queries, the selected output at its level at the
@@ -519,7 +575,7 @@ class Search:
         settings = [{"inputs": [self.levels[(phase, asks[phase][0])] if other == phase else self.current[other]
                                 for other in range(8)], "select": phase, "chop": asks[phase][1]} for phase in order]
         answers, probe = decide_settings(self.folder, self.seed, self.netlist, settings, self.vdd,
-                                         f"decisions_{self.seed}_{index}")
+                                         f"decisions_{self.seed}_{index}", QUICK_DECISION)
         self.probes.append(probe)
         self.history.append(f"round {index}: " + ", ".join(f"phase {phase} code {asks[phase][0]} chop {asks[phase][1]} "
                                                           f"{'high' if answer else 'low'}" for phase, answer in zip(order, answers)))
@@ -542,7 +598,7 @@ class Search:
             self.decide(asks, index)
         else:
             raise measure.MeasureError(f"seed {self.seed}: the search did not end after ten rounds")
-        self.final = self.measure(codes, final=True)
+        self.final = self.measure(codes)
         if len(set(self.probes)) != 1:
             raise measure.MeasureError(f"seed {self.seed}: the detector's offsets differ between runs")
         if logicsim.trim(self.decisions | self.filled(), logic) != codes:
@@ -602,6 +658,7 @@ def search_main():
     print(f"repeat_mv = {1e3 * max(repeats, default=0.0):.3f}")
     print(f"unmatched_presets = {sum(result['unmatched'] for result in results)}")
     print(f"extra_runs = {sum(result['extra_runs'] for result in results)}")
+    print(f"decision_fallbacks = {len(DECISION_FALLBACKS)}")
     print(f"worst_seed = {worst_row[1]}")
     print(f"worst_phase = {worst_row[2]}")
     print(f"worst_code = {worst_row[3]}")

@@ -258,3 +258,49 @@ def farthest_row(rows, centre=CENTRE):
     values = [row[0] for row in rows]
     farthest(values, centre)
     return max(rows, key=lambda row: abs(row[0] - centre))
+
+
+def settled_window(t, v, level, start, period, tolerance, stop=None):
+    """Duty and mean voltage of an output read where it has settled, and the start of that reading.
+
+    Windows one period long are read from start on in steps of a quarter period. Two windows a
+    quarter period apart differ only by the edges in the quarter between them, so a pair counts only
+    when that quarter holds an edge. The reading is the first window that ends a run of agreeing pairs,
+    with no pair that disagrees between, which has compared a rising and a falling edge; agreeing means
+    mean voltages within tolerance (volts) and duties within tolerance over the swing of the wave. A
+    window that cannot be read (a runt, a missed edge) starts the run again. Returns None when no
+    reading ends by stop (the end of the wave when not given)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("one sample of the wave for every time")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a sample is not finite")
+    if not (np.isfinite(start) and np.isfinite(period) and period > 0 and np.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError("the reading needs a start, a positive period and a positive tolerance")
+    if start < t[0]:
+        raise MeasureError(f"the reading starts at {start:.4g} s, before the wave")
+    swing = float(np.ptp(v))
+    if swing <= 0:
+        raise MeasureError("the wave does not move")
+    stop = t[-1] if stop is None else min(float(stop), t[-1])
+    edges = {"rise": crossings(t, v, level, "rise"), "fall": crossings(t, v, level, "fall")}
+    quarter = period / 4
+    earlier, compared = None, set()
+    count = int(np.floor((stop - period - start) / quarter + 1e-9)) + 1
+    for index in range(max(count, 0)):
+        begin = start + index * quarter
+        try:
+            reading = window_duty(t, v, level, begin, period)
+        except MeasureError:
+            reading = None
+        if reading is None:
+            compared = set()
+        elif earlier is not None:
+            kinds = {kind for kind, times in edges.items() if np.any((times >= begin - quarter) & (times < begin))}
+            agree = abs(reading[1] - earlier[1]) <= tolerance and abs(reading[0] - earlier[0]) * swing <= tolerance
+            compared = compared | kinds if agree else set()
+            if compared == {"rise", "fall"}:
+                return reading[0], reading[1], begin
+        earlier = reading
+    return None

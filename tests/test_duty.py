@@ -240,3 +240,58 @@ def test_farthest_row_in_both_orders():
         duty.farthest_row([])
     with pytest.raises(MeasureError):
         duty.farthest_row([(np.nan, 1, 0, 0)])
+
+
+def settling(share_start, share_end, tau, periods=12, delay=30e-12, edge=10e-12, step=0.5e-12):
+    """Trapezoid clock whose duty moves from share_start to share_end with time constant tau, a
+    period at a time."""
+    t = np.arange(0.0, periods * PERIOD, step)
+    phase = np.mod(t - delay + edge / 2, PERIOD)
+    index = np.floor((t - delay + edge / 2) / PERIOD)
+    share = share_end + (share_start - share_end) * np.exp(-np.maximum(index, 0) * PERIOD / tau)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((share * PERIOD + edge - phase) / edge, 0, 1)
+    return t, VDD * np.minimum(rising, falling)
+
+
+def test_settled_window_waits_for_two_readings_that_agree():
+    t, v = settling(0.54, 0.50, 1.5 * PERIOD)
+    share, mean, start = duty.settled_window(t, v, VDD / 2, 0.1 * PERIOD, PERIOD, 0.3e-3)
+    # consecutive periods differ by 0.25 mV from the seventh on
+    assert start == pytest.approx(6.85 * PERIOD)
+    assert share == pytest.approx(0.5004, abs=1e-4) and mean == pytest.approx(0.3503, abs=0.1e-3)
+    # twice the tolerance reads a period sooner
+    assert duty.settled_window(t, v, VDD / 2, 0.1 * PERIOD, PERIOD, 0.6e-3)[2] == pytest.approx(5.85 * PERIOD)
+    assert duty.settled_window(t, v, VDD / 2, 0.1 * PERIOD, PERIOD, 3e-3)[2] == pytest.approx(3.85 * PERIOD)
+
+
+def test_settled_window_compares_both_edges():
+    # rise at 0.12 and fall at 0.59 of a period: the quarters from 0.2 meet the fall first, the rise
+    # only in the fourth, so a steady wave is read from 1.2 periods
+    t, v = square(0.47, periods=3)
+    share, mean, start = duty.settled_window(t, v, VDD / 2, 0.2 * PERIOD, PERIOD, 0.1e-3)
+    assert share == pytest.approx(0.47, abs=2e-4) and mean == pytest.approx(0.47 * VDD, abs=1e-3)
+    assert start == pytest.approx(1.2 * PERIOD)
+    assert duty.settled_window(t, VDD - v, VDD / 2, 0.2 * PERIOD, PERIOD, 0.1e-3)[0] == pytest.approx(0.53, abs=2e-4)
+
+
+def test_settled_window_gives_none_before_it_settles():
+    t, v = settling(0.54, 0.50, 1.5 * PERIOD, periods=6)
+    assert duty.settled_window(t, v, VDD / 2, 0.1 * PERIOD, PERIOD, 0.3e-3) is None
+    t, v = square(0.47, periods=3)
+    assert duty.settled_window(t, v, VDD / 2, 0.2 * PERIOD, PERIOD, 0.1e-3, stop=2.1 * PERIOD) is None
+    # a runt restarts the comparison
+    glitch = v.copy()
+    glitch[(t > 1.0 * PERIOD) & (t < 1.01 * PERIOD)] = VDD
+    assert duty.settled_window(t, glitch, VDD / 2, 0.2 * PERIOD, PERIOD, 0.1e-3) is None
+
+
+def test_settled_window_refuses_garbled_input():
+    t, v = square(0.5, periods=3)
+    broken = v.copy()
+    broken[40] = np.nan
+    for arguments in ((t, broken, VDD / 2, 0.0, PERIOD, 1e-3), (t[:-1], v, VDD / 2, 0.0, PERIOD, 1e-3),
+                      (t, v, VDD / 2, 0.0, PERIOD, 0.0), (t, v, VDD / 2, 0.0, -PERIOD, 1e-3),
+                      (t, v, VDD / 2, -PERIOD, PERIOD, 1e-3), (t, np.full_like(v, VDD), VDD / 2, 0.0, PERIOD, 1e-3)):
+        with pytest.raises(MeasureError):
+            duty.settled_window(*arguments)

@@ -98,7 +98,7 @@ class FakeChip:
 
     def __init__(self, duties, offset, probe=3e-3):
         self.duties, self.offset, self.probe = duties, offset, probe
-        self.runs, self.rounds = [], []
+        self.runs, self.rounds, self.timings = [], [], []
 
     def duty(self, phase, code):
         return self.duties[phase] - STEP * (code - 16)
@@ -120,7 +120,8 @@ class FakeChip:
                 state[f"v(n.xout{phase}.nsw{bit}#di)"] = 0.2
         return wave, state, f"{duty_bench.PROBE} = {self.probe}\n"
 
-    def decide_settings(self, folder, seed, netlist, settings, vdd, name):
+    def decide_settings(self, folder, seed, netlist, settings, vdd, name, timing=None):
+        self.timings.append(timing)
         self.rounds.append([(setting["select"], setting["chop"], setting["inputs"]) for setting in settings])
         answers = [setting["inputs"][setting["select"]] - vdd / 2 + (-self.offset if setting["chop"] else self.offset) > 0
                    for setting in settings]
@@ -237,3 +238,112 @@ def test_search_refuses_a_runt_that_stays(monkeypatch, tmp_path):
 def test_state_nodes_need_the_outputs():
     with pytest.raises(duty_bench.measure.MeasureError):
         duty_bench.state_nodes({"v(xout0.gate0)": 0.0})
+
+
+def decision_settings():
+    return [{"inputs": [0.35 + 0.001 * phase for phase in range(8)], "select": phase, "chop": phase % 2}
+            for phase in (0, 3)]
+
+
+def fake_environment(monkeypatch, tmp_path):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_quick_decision_deck_clocks_early_and_steps_the_sources(monkeypatch, tmp_path):
+    fake_environment(monkeypatch, tmp_path)
+    quick = duty_bench.decision_deck(None, None, decision_settings(), VDD, "quick", timing=duty_bench.QUICK_DECISION)
+    plain = duty_bench.decision_deck(None, None, decision_settings(), VDD, "plain")
+    assert ".option noopiter gminsteps=0" in quick.splitlines() and "noopiter" not in plain
+    assert "tanh((time-4.0000e-11)" in quick and "tanh((time-1.5000e-10)" in plain
+    quick = duty_bench.decision_deck(None, None, decision_settings(), VDD, "quick", 2e-12, duty_bench.QUICK_DECISION)
+    assert quick.count("tran 2e-12 2e-10 0 2e-12") == 2 and plain.count("tran 5e-12 4e-10 0 5e-12") == 2
+    assert "stop after 2000" in quick and "stop after 1600" in plain
+
+
+def decision_log(values, stop):
+    lines = []
+    for index, value in enumerate(values):
+        high = value > VDD / 2
+        lines += [f"lugsail_end_time = {stop}", f"dec_{index} = {value}",
+                  f"latchp_{index} = {0.7 if high else 0.0}", f"latchm_{index} = {0.0 if high else 0.7}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_quick_decisions_fall_back_to_the_full_solver(monkeypatch, tmp_path):
+    fake_environment(monkeypatch, tmp_path)
+    decks = []
+
+    def run_deck(text, folder, name, tstop=None):
+        decks.append(text)
+        if "noopiter" in text:
+            (tmp_path / f"{name}.log").write_text(duty_bench.NO_OPERATING_POINT)
+            raise duty_bench.spice.SimulationError("no operating point")
+        return decision_log([0.0, 0.7], 2e-10)
+    monkeypatch.setattr(duty_bench.spice, "run_deck", run_deck)
+    monkeypatch.setattr(duty_bench, "DECISION_FALLBACKS", [])
+    answers, probe = duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round",
+                                                duty_bench.QUICK_DECISION)
+    assert answers == [False, True] and probe is None
+    assert len(decks) == 2 and "noopiter" not in decks[1] and "tran 2e-12 2e-10" in decks[1]
+    assert duty_bench.DECISION_FALLBACKS == ["round"]
+
+
+def test_quick_decisions_refuse_other_failures_and_short_runs(monkeypatch, tmp_path):
+    fake_environment(monkeypatch, tmp_path)
+
+    def broken(text, folder, name, tstop=None):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise duty_bench.spice.SimulationError("broken")
+    monkeypatch.setattr(duty_bench.spice, "run_deck", broken)
+    with pytest.raises(duty_bench.spice.SimulationError):
+        duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
+    # a transient that ends at the former stop of 0.4 ns is fine, one that ends short of 0.2 ns is not
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.7], 1.5e-10))
+    with pytest.raises(duty_bench.spice.SimulationError):
+        duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.3], 2e-10))
+    with pytest.raises(MeasureError):
+        duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
+
+
+def drifting_chip(phase, size, tau):
+    """A chip whose output phase starts size of duty away from its level after each change of its code
+    and settles with tau; a run at the same codes goes on from where the run before left it."""
+    chip = FakeChip(DUTIES, OFFSET)
+    run = chip.run_segment
+    age = {"code": None, "time": 0.0}
+
+    def drifting(folder, seed, netlist, band, codes, start, stop, name):
+        wave, state, log = run(folder, seed, netlist, band, codes, start, stop, name)
+        if codes[phase] != age["code"]:
+            age["code"], age["time"] = codes[phase], 0.0
+        t = wave["time"]
+        delay = phase * PERIOD / 8 + 20e-12
+        periods = np.floor((t + age["time"] - delay + 8e-12) / PERIOD)
+        share = chip.duty(phase, codes[phase]) + size * np.exp(-np.maximum(periods, 0) * PERIOD / tau)
+        cycle = np.mod(t + age["time"] - delay + 8e-12, PERIOD)
+        wave[f"v(out{phase})"] = VDD * np.minimum(np.clip(cycle / 16e-12, 0, 1),
+                                                  np.clip((share * PERIOD + 16e-12 - cycle) / 16e-12, 0, 1))
+        age["time"] += round(stop / PERIOD) * PERIOD
+        return wave, state, log
+    chip.run_segment = drifting
+    return chip
+
+
+def test_search_reads_an_output_only_once_it_has_settled(monkeypatch, tmp_path):
+    plain = fake_search(monkeypatch, tmp_path / "plain", FakeChip(DUTIES, OFFSET))
+    chip = drifting_chip(2, 0.01, 0.8 * PERIOD)
+    result = fake_search(monkeypatch, tmp_path / "drift", chip)
+    assert result["codes"] == plain["codes"] and result["extra_runs"] > 0
+    assert result["trimmed"][2] == pytest.approx(chip.duty(2, result["codes"][2]), abs=0.1 * STEP)
+    history = (tmp_path / "drift" / "search_4.txt").read_text()
+    assert "out [2] not settled" in history
+
+
+def test_search_fails_an_output_that_never_settles(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError):
+        fake_search(monkeypatch, tmp_path, drifting_chip(5, 0.05, 10 * PERIOD))

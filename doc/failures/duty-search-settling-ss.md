@@ -16,6 +16,12 @@ A check run at ss (seed 19, build/scratch, 16:01 UTC) went from the seed's first
 
 A run whose output cannot be read (not one rising and one falling edge in the period) now goes on at the same codes for another run, at most three more (commit 7699e77). At tt no reading failed, so the tt run is the same at that commit. The second ss run and the ff run use it (`doc/runs/duty-ss.txt`, `doc/runs/duty-ff.txt`).
 
+## Settled readings
+
+Each output is now read where it has settled (`lugsail.duty.settled_window`). Windows one period long are read from the restart on, a quarter period apart, and the reading is the first window at which a run of consecutive pairs has agreed, with no pair between that disagreed, over quarters holding both a rising and a falling edge. Two windows a quarter period apart differ only through the edges in the quarter between them, so a single pair whose quarter holds no edge would agree however far the output still has to move. Pairs agree when their mean voltages lie within a tenth of the output's code step (from its two measured codes farthest apart, at least four codes apart, and 2 mV until then) and their duties within the same amount over the output's swing. A run is 2.3 periods long (3.5 when a changed trim bit has no bit at its new level to copy its gate from), every reading may start at the restart, and an output not settled by the end of its run goes on at the same codes in a run of two periods, at most three times, after which the bench fails.
+
+At tt the outputs often moved by 0.3 to 2 mV within the first period after a restart, and in one run of seed 4 the ring's period came out 0.14 ps short and out0's falling edges 0.7 ps apart over one period, so a restart is not free of disturbance. With the check, 71 of the 239 output runs at tt and 190 of the 374 at ss went on at the same codes, and every output settled. repeat_mv fell to 0.211 mV at tt and 0.307 mV at ss (from 0.991 and 10.231 mV), and duty_pct is 50.789 % at tt and 51.187 % at ss (signoff sim of the duty bench, schematic, commit c1a1081, 2026-12-21, `doc/runs/duty-tt.txt`, `doc/runs/duty-ss.txt`).
+
 ## Still open
 
-The readings that can be made at ss are still not settled: the search's decisions there rest on levels that may be off by several codes (the second run gave the same: repeat_mv = 10.231), so the chosen codes at ss may differ from what the logic would choose on a settled chip (which waits two clock cycles, 8 ns, before each decision). The duty printed is read in the last run, with every output at its chosen code, one period after the restart. The next step is a settling test: read each output over two windows a quarter period apart and go on at the same codes until they agree within 0.3 mV (about a quarter more at tt), or simply a whole period of settling in every run (about 40 % more simulated time); the slow drift of up to 0.6 mV over 2 ns after that is not yet traced to a node.
+The check lengthens every output run from 1.3 to 2.3 periods and adds a run of two periods for each output not settled in time, so the output runs took 34.0 minutes of analysis at tt and 43.8 at ss, and the bench 48.18 and 56.69 CPU minutes. A run that goes on could be read together with the run before it, since the state carries over, so that it needs only the time still missing. The ff corner has not been run with the check.

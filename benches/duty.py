@@ -7,9 +7,10 @@ their load; its decisions from the duty detector alone, its selected input held 
 sections at an output's mean voltage at one code, started from the settled operating point and
 clocked once, in either chop state (its ripple at the sampling instant is left out here and bounded
 by the dutydet bench). Each decision run solves its operating points by source stepping alone and
-clocks 40 ps in (QUICK_DECISION), which decided all 1600 decisions of a tt run as the former
-gmin-stepped runs clocked at 150 ps did. The trim codes come from the logic's own search
-(rtl/duty_trim.sv and rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
+clocks 40 ps in at a 2 ps step (QUICK_DECISION); on the 1600 decisions of a tt run it agreed with
+the former gmin-stepped runs clocked at 150 ps wherever both ran at 2 ps. The trim codes come from
+the logic's own search (rtl/duty_trim.sv and rtl/duty_compare.sv in Icarus). The bench runs in one
+of two ways:
 
 - search (signoff/lugsail.toml, make duty-search): only the codes that the search asks for, in the order it
   asks. The search of each phase runs in chop 0 and then in chop 1, one bit a round, and the eight

@@ -18,9 +18,9 @@ of two ways:
   search asks next (lugsail.logicsim.trim_search). A round whose codes are not all measured yet gets
   one short run, which goes on from the state that the run before it left (every node voltage held
   through the operating point, then let go): the gates of the trim bits that change and their newly
-  hung caps are set from a bit already at the new level (lugsail.duty.restart_presets). From 0.3 of
-  a period after the restart each output's duty and mean voltage are read over one period, timed by
-  the ring's period from the seed's first run, where windows a quarter period apart agree on both
+  hung caps are set from a bit already at the new level (lugsail.duty.restart_presets). From the
+  restart on each output's duty and mean voltage are read over one period, timed by the ring's
+  period in that run, where windows a quarter period apart agree on both
   edges within a tenth of the output's code step (lugsail.duty.settled_window); an output that has
   not settled by the end of the run goes on at the same codes, and one that has not after three
   more runs fails the bench. The detector then decides the round's eight queries in one deck. A
@@ -513,10 +513,15 @@ class Search:
         return abs(self.levels[(phase, codes[-1])] - self.levels[(phase, codes[0])]) / (codes[-1] - codes[0])
 
     def readings(self, wave, start, stop, phases):
-        """Settled readings (duty, mean, window start) of the given outputs; one not settled by stop is left out."""
+        """Settled readings (duty, mean, window start) of the given outputs; one not settled by stop is left out.
+
+        The windows are timed by the ring's period in this run, because it moves by up to 0.05 % from run
+        to run as the codes change, and a window 0.13 ps off the period moved the mean read at ff by
+        0.4 mV with the window's start, more than the tolerance."""
+        period = duty.ring_period(wave["time"], [wave[f"v({node})"] for node in ring.PHASES], self.vdd / 2, start)
         found = {}
         for phase in phases:
-            reading = duty.settled_window(wave["time"], wave[f"v(out{phase})"], self.vdd / 2, start, self.period,
+            reading = duty.settled_window(wave["time"], wave[f"v(out{phase})"], self.vdd / 2, start, period,
                                           STEP_SHARE * self.step(phase), stop)
             if reading is not None:
                 found[phase] = reading

@@ -99,6 +99,7 @@ class FakeChip:
     def __init__(self, duties, offset, probe=3e-3):
         self.duties, self.offset, self.probe = duties, offset, probe
         self.runs, self.rounds, self.timings = [], [], []
+        self.period = PERIOD
 
     def duty(self, phase, code):
         return self.duties[phase] - STEP * (code - 16)
@@ -109,8 +110,8 @@ class FakeChip:
         wave = {"time": t}
         state = {"time": stop, "v(tap)": 0.0, "v(half)": 0.7, "v(halfb)": 0.0, "v(dec)": 0.0, "i(vdd)": 1e-3}
         for phase in range(8):
-            wave[f"v(out{phase})"] = trapezoid(t, self.duty(phase, codes[phase]), PERIOD, phase * PERIOD / 8 + 20e-12)
-            wave[f"v(p{phase})"] = trapezoid(t, 0.5, PERIOD, phase * PERIOD / 8)
+            wave[f"v(out{phase})"] = trapezoid(t, self.duty(phase, codes[phase]), self.period, phase * self.period / 8 + 20e-12)
+            wave[f"v(p{phase})"] = trapezoid(t, 0.5, self.period, phase * self.period / 8)
             state[f"v(out{phase})"] = state[f"v(p{phase})"] = 0.35
             for bit in range(5):
                 high = (codes[phase] >> bit) & 1
@@ -347,3 +348,18 @@ def test_search_reads_an_output_only_once_it_has_settled(monkeypatch, tmp_path):
 def test_search_fails_an_output_that_never_settles(monkeypatch, tmp_path):
     with pytest.raises(MeasureError):
         fake_search(monkeypatch, tmp_path, drifting_chip(5, 0.05, 10 * PERIOD))
+
+
+def test_search_times_its_windows_by_each_run_s_own_period(monkeypatch, tmp_path):
+    plain = fake_search(monkeypatch, tmp_path / "plain", FakeChip(DUTIES, OFFSET))
+    chip = FakeChip(DUTIES, OFFSET)
+    run = chip.run_segment
+
+    def slower(*arguments):
+        # after the first run the ring runs 0.05 % slower, as at ff when the codes change
+        chip.period = PERIOD * (1.0005 if chip.runs else 1.0)
+        return run(*arguments)
+    chip.run_segment = slower
+    result = fake_search(monkeypatch, tmp_path / "slower", chip)
+    assert result["codes"] == plain["codes"] and result["extra_runs"] == plain["extra_runs"] == 0
+    assert result["trimmed"] == pytest.approx(plain["trimmed"], abs=1e-4)

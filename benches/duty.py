@@ -20,10 +20,9 @@ of two ways:
   through the operating point, then let go): the gates of the trim bits that change and their newly
   hung caps are set from a bit already at the new level (lugsail.duty.restart_presets). From the
   restart on each output's duty and mean voltage are read over one period, timed by the ring's
-  period in that run, where windows a quarter period apart agree on both
-  edges within a tenth of the output's code step (lugsail.duty.settled_window); an output that has
-  not settled by the end of the run goes on at the same codes, and one that has not after three
-  more runs fails the bench. The detector then decides the round's eight queries in one deck. A
+  period in that run, where windows a quarter period apart agree on both edges within a tenth of
+  the output's code step (lugsail.duty.settled_window); an output that has not settled by the end
+  of the run goes on at the same codes, and one that has not after three more runs fails the bench. The detector then decides the round's eight queries in one deck. A
   last run with every output at its chosen code, the state the chip is left in, gives the duties
   printed. The first run of each seed goes on from the ring started once without offsets.
 - staircase (--staircase, benches/duty.toml, make duty, outside CI): one run per seed steps the trim

@@ -24,4 +24,4 @@ At tt the outputs often moved by 0.3 to 2 mV within the first period after a res
 
 ## Still open
 
-The check lengthens every output run from 1.3 to 2.3 periods and adds a run of two periods for each output not settled in time, so the output runs took 34.0 minutes of analysis at tt and 43.8 at ss, and the bench 48.18 and 56.69 CPU minutes. A run that goes on could be read together with the run before it, since the state carries over, so that it needs only the time still missing. At ff the bench failed: five seeds ended with outputs not settled after three more runs, because the windows were timed by the ring's period in each seed's first run (249.26 ps at seed 1) while the later runs ran 0.13 ps slower, which moved the mean read by about 0.4 mV with the window's start (`doc/runs/duty-ff-stopped.txt`). Each run's windows are now timed by the ring's period in that run. That change has not been run at any corner, so the tt and ss figures above come from the bench before it, and the runs at the same codes there were partly due to the same timing.
+The check lengthens every output run from 1.3 to 2.3 periods and adds a run of two periods for each output not settled in time, so the output runs took 34.0 minutes of analysis at tt and 43.8 at ss, and the bench 48.18 and 56.69 CPU minutes. A run that goes on could be read together with the run before it, since the state carries over, so that it needs only the time still missing. At ff the bench failed: five seeds ended with outputs not settled after three more runs, because the windows were timed by the ring's period in each seed's first run (249.26 ps at seed 1) while the later runs ran 0.13 ps slower, which moved the mean read by about 0.4 mV with the window's start (`doc/runs/duty-ff-stopped.txt`). Each run's windows are now timed by the ring's period in that run. A check by hand at ff on seeds 1 and 6, the two whose eight outputs had all failed, settled every output with two runs more a seed (commit 63813d8). The change has not been run over the 20 seeds at any corner, so the tt and ss figures above come from the bench before it, and the runs at the same codes there were partly due to the same timing. At ff the decision decks are the larger cost: each first fails its source-stepped operating point with 100 Gohm shunts and finds it on the retry with 10 Gohm shunts, which takes about 24 s a deck against 4 s at tt.

@@ -188,4 +188,7 @@ duty: $(VENV)/ready
 duty-search: $(VENV)/ready
 	{ echo "$$ signoff sim benches/dutysearch.toml duty --corner $(CORNER)"; \
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  signoff sim benches/dutysearch.toml duty --corner $(CORNER); } | tee doc/runs/duty-$(CORNER).txt
+	  signoff sim benches/dutysearch.toml duty --corner $(CORNER); status=$$?; \
+	  echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC'); printed by benches/duty.py:"; \
+	  cat build/signoff/dutysearch.sim.duty/spec/duty/$(CORNER)/command.log || status=1; exit $$status; } \
+	  | tee doc/runs/duty-$(CORNER).txt

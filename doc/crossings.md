@@ -21,14 +21,14 @@ writes; each cell names the record of its run (schematic, the commit and date ar
 | dutydet | dutydet_window | 0 decisions, met (dutydet-ss_cold.txt) | 0 decisions, met (dutydet-ff_hot_low.txt) | 0 decisions, met (dutydet-ff_slow_rc.txt) | 0 decisions, met (dutydet-ss_fast_rc.txt) |
 | dutydet | dutydet_offset | 0 mV, met (dutydet-ss_cold.txt) | 0 mV, met (dutydet-ff_hot_low.txt) | 0 mV, met (dutydet-ff_slow_rc.txt) | 0 mV, met (dutydet-ss_fast_rc.txt) |
 | dutydet | dutydet_residual | 0.125 mV, met (dutydet-ss_cold.txt) | 0.125 mV, met (dutydet-ff_hot_low.txt) | 0.125 mV, met (dutydet-ff_slow_rc.txt) | 0.125 mV, met (dutydet-ss_fast_rc.txt) |
-| outbuf | outbuf_step | 0.74 %, missed (outbuf-ss_cold.txt) | 0.325 %, met (outbuf-ff_hot_low.txt) | 0.444 %, met (outbuf-ff_slow_rc.txt) | 0.606 %, missed (outbuf-ss_fast_rc.txt) |
-| outbuf | outbuf_top | 60.789 %, met (outbuf-ss_cold.txt) | 53.915 %, met (outbuf-ff_hot_low.txt) | 58.502 %, met (outbuf-ff_slow_rc.txt) | 53.32 %, met (outbuf-ss_fast_rc.txt) |
-| outbuf | outbuf_bottom | 41.98 %, met (outbuf-ss_cold.txt) | 47.122 %, met (outbuf-ff_hot_low.txt) | 46.72 %, met (outbuf-ff_slow_rc.txt) | 43.192 %, met (outbuf-ss_fast_rc.txt) |
-| pfd | pfd_reset_min | 49.66 ps, met (pfd-ss_cold.txt) | 44.49 ps, met (pfd-ff_hot_low.txt) | 34.87 ps, met (pfd-ff_slow_rc.txt) | 58.13 ps, met (pfd-ss_fast_rc.txt) |
-| pfd | pfd_reset_max | 49.7 ps, met (pfd-ss_cold.txt) | 44.49 ps, met (pfd-ff_hot_low.txt) | 34.91 ps, met (pfd-ff_slow_rc.txt) | 58.16 ps, met (pfd-ss_fast_rc.txt) |
-| pfd | pfd_skew | 0.248 ps, met (pfd-ss_cold.txt) | 0.284 ps, met (pfd-ff_hot_low.txt) | 0.251 ps, met (pfd-ff_slow_rc.txt) | 0.317 ps, met (pfd-ss_fast_rc.txt) |
-| pfd | pfd_gain | 1.095, met (pfd-ss_cold.txt) | 1.094, met (pfd-ff_hot_low.txt) | 1.074, met (pfd-ff_slow_rc.txt) | 1.116, met (pfd-ss_fast_rc.txt) |
-| pfd | pfd_gain_high | 1.19, met (pfd-ss_cold.txt) | 1.198, met (pfd-ff_hot_low.txt) | 1.192, met (pfd-ff_slow_rc.txt) | 1.204, missed (pfd-ss_fast_rc.txt) |
+| outbuf | outbuf_step | 0.636 %, missed (outbuf-ss_cold.txt) | 0.32 %, met (outbuf-ff_hot_low.txt) | 0.416 %, met (outbuf-ff_slow_rc.txt) | 0.457 %, met (outbuf-ss_fast_rc.txt) |
+| outbuf | outbuf_top | 61.093 %, met (outbuf-ss_cold.txt) | 53.152 %, met (outbuf-ff_hot_low.txt) | 56.761 %, met (outbuf-ff_slow_rc.txt) | 54.584 %, met (outbuf-ss_fast_rc.txt) |
+| outbuf | outbuf_bottom | 44.11 %, met (outbuf-ss_cold.txt) | 44.691 %, met (outbuf-ff_hot_low.txt) | 45.912 %, met (outbuf-ff_slow_rc.txt) | 42.577 %, met (outbuf-ss_fast_rc.txt) |
+| pfd | pfd_reset_min | 48.37 ps, met (pfd-ss_cold.txt) | 43.57 ps, met (pfd-ff_hot_low.txt) | 34.11 ps, met (pfd-ff_slow_rc.txt) | 56.8 ps, met (pfd-ss_fast_rc.txt) |
+| pfd | pfd_reset_max | 48.4 ps, met (pfd-ss_cold.txt) | 43.57 ps, met (pfd-ff_hot_low.txt) | 34.13 ps, met (pfd-ff_slow_rc.txt) | 56.8 ps, met (pfd-ss_fast_rc.txt) |
+| pfd | pfd_skew | 0.279 ps, met (pfd-ss_cold.txt) | 0.324 ps, met (pfd-ff_hot_low.txt) | 0.266 ps, met (pfd-ff_slow_rc.txt) | 0.314 ps, met (pfd-ss_fast_rc.txt) |
+| pfd | pfd_gain | 1.044, met (pfd-ss_cold.txt) | 1.051, met (pfd-ff_hot_low.txt) | 1.037, met (pfd-ff_slow_rc.txt) | 1.058, met (pfd-ss_fast_rc.txt) |
+| pfd | pfd_gain_high | 1.102, met (pfd-ss_cold.txt) | 1.112, met (pfd-ff_hot_low.txt) | 1.111, met (pfd-ff_slow_rc.txt) | 1.118, met (pfd-ss_fast_rc.txt) |
 | pfd | pfd_wide | 0 cycles, met (pfd-ss_cold.txt) | 0 cycles, met (pfd-ff_hot_low.txt) | 0 cycles, met (pfd-ff_slow_rc.txt) | 0 cycles, met (pfd-ss_fast_rc.txt) |
 | pump | reference_spur | -87.33 dBc, met (pump-ss_cold.txt) | -83.3 dBc, met (pump-ff_hot_low.txt) | -89.28 dBc, met (pump-ff_slow_rc.txt) | -80.05 dBc, met (pump-ss_fast_rc.txt) |
 | pump | pump_matching | 0.901 %, met (pump-ss_cold.txt) | 0.512 %, met (pump-ff_hot_low.txt) | 1.234 %, met (pump-ff_slow_rc.txt) | 1.734 %, met (pump-ss_fast_rc.txt) |

@@ -18,24 +18,29 @@ is the distance inside the limit, in the row's unit, at the corner where it is l
 | static_phase_error | at most 15 ps | 2.529 ps at ff | 12.47 | not measured |  |  |
 | power | at most 20 mW | 0.954 mW at tt | 19.05 | not measured |  |  |
 | model_agreement | at most 20 % | 7.53 % at ff | 12.47 | not measured |  |  |
-| reference_spur (stretch) | at most -35 dBc | -84.21 dBc at tt | 49.21 | not measured |  |  |
-| logic_bench | at most 0 | 0 at tt | 0 | not measured |  |  |
-| logic_cases | at least 7 | 36 at tt | 29 | not measured |  |  |
-| logic_reset | at most 0 | 0 at tt | 0 | not measured |  |  |
+| reference_spur (stretch) | at most -35 dBc | -84.21 dBc at tt | 49.21 | -81.46 dBc at tt cwire=3e-16 | 46.46 | -2.75 |
+| logic_bench | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
+| logic_cases | at least 7 | 36 at tt | 29 | 36 at tt cwire=3e-16 | 29 | +0 |
+| logic_reset | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
 | kv_n_window | 65 to 130 MHz/V | 71.56 MHz/V at ss | 6.56 | 70.61 MHz/V at ss cwire=3e-16 | 5.61 | -0.95 |
 | bias_start | at most 20 ns | 8.394 ns at ss | 11.61 | 8.112 ns at ss cwire=3e-16 | 11.89 | +0.282 |
-| div678_starts | at most 0 starts | 0 starts at tt | 0 | not measured |  |  |
-| pump_matching | at most 5 % | 2.117 % at ff | 2.883 | not measured |  |  |
-| pump_enable | at most 4 ns | 0.5 ns at tt | 3.5 | not measured |  |  |
-| preset_settling | at most 1000 ns | 516.9 ns at ss | 483.1 | not measured |  |  |
-| pfd_reset_min | at least 30 ps | 34.87 ps at ff | 4.87 | 40.89 ps at ff cwire=3e-16 | 10.89 | +6.02 |
-| pfd_reset_max | at most 60 ps | 58.16 ps at ss | 1.84 | 71.46 ps at ss cwire=3e-16 | -11.46 | -13.3 |
-| pfd_skew | at most 2 ps | 0.318 ps at ss | 1.682 | 0.296 ps at ss cwire=3e-16 | 1.704 | +0.022 |
-| pfd_gain | at least 0.8 | 1.074 at ff | 0.274 | 1.098 at ff cwire=3e-16 | 0.298 | +0.024 |
-| pfd_gain_high | at most 1.2 | 1.204 at ss | -0.004 | 1.236 at ss cwire=3e-16 | -0.036 | -0.032 |
-| pfd_wide | at most 0 cycles | 0 cycles at tt | 0 | 6 cycles at ss cwire=3e-16 | -6 | -6 |
+| div678_starts | at most 0 starts | 0 starts at tt | 0 | 0 starts at tt cwire=3e-16 | 0 | +0 |
+| pump_matching | at most 5 % | 2.117 % at ff | 2.883 | 2.042 % at ff cwire=3e-16 | 2.958 | +0.075 |
+| pump_enable | at most 4 ns | 0.5 ns at tt | 3.5 | 0.5 ns at tt cwire=3e-16 | 3.5 | +0 |
+| preset_settling | at most 1000 ns | 516.9 ns at ss | 483.1 | 513.9 ns at ss cwire=3e-16 | 486.1 | +3 |
+| pfd_reset_min | at least 30 ps | 34.87 ps at ff | 4.87 | 39.61 ps at ff cwire=3e-16 | 9.61 | +4.74 |
+| pfd_reset_max | at most 60 ps | 58.16 ps at ss | 1.84 | 68.91 ps at ss cwire=3e-16 | -8.91 | -10.75 |
+| pfd_skew | at most 2 ps | 0.318 ps at ss | 1.682 | 0.27 ps at ss cwire=3e-16 | 1.73 | +0.048 |
+| pfd_gain | at least 0.8 | 1.074 at ff | 0.274 | 1.049 at ff cwire=3e-16 | 0.249 | -0.025 |
+| pfd_gain_high | at most 1.2 | 1.204 at ss | -0.004 | 1.12 at ss cwire=3e-16 | 0.08 | +0.084 |
+| pfd_wide | at most 0 cycles | 0 cycles at tt | 0 | 4 cycles at ss cwire=3e-16 | -4 | -4 |
 | div2_fmax | at least 4.4 GHz | 14 GHz at tt | 9.6 | 10 GHz at ss cwire=3e-16 | 5.6 | -4 |
 | div2_enable | at most 0 checks | 0 checks at tt | 0 | 0 checks at tt cwire=3e-16 | 0 | +0 |
-| outbuf_step | at most 0.6 % | 0.726 % at ss | -0.126 | 0.901 % at ss cwire=3e-16 | -0.301 | -0.175 |
-| outbuf_top | at least 52.6 % | 53.596 % at ss | 0.996 | 53.48 % at ss cwire=3e-16 | 0.88 | -0.116 |
-| outbuf_bottom | at most 47.4 % | 47.796 % at ff | -0.396 | 47.596 % at ff cwire=3e-16 | -0.196 | +0.2 |
+| outbuf_step | at most 0.6 % | 0.726 % at ss | -0.126 | 0.672 % at ss cwire=3e-16 | -0.072 | +0.054 |
+| outbuf_top | at least 52.6 % | 53.596 % at ss | 0.996 | 54.448 % at ff cwire=3e-16 | 1.848 | +0.852 |
+| outbuf_bottom | at most 47.4 % | 47.796 % at ff | -0.396 | 45.467 % at ff cwire=3e-16 | 1.933 | +2.329 |
+| dutydet_ripple | at most 1 mV | not measured |  | 0.0516 mV at ff cwire=3e-16 | 0.9484 |  |
+| dutydet_decisions | at most 0 decisions | not measured |  | 0 decisions at tt cwire=3e-16 | 0 |  |
+| dutydet_window | at most 0 decisions | not measured |  | 0 decisions at tt cwire=3e-16 | 0 |  |
+| dutydet_offset | at most 18 mV | not measured |  | 0 mV at tt cwire=3e-16 | 18 |  |
+| dutydet_residual | at most 3.5 mV | not measured |  | 0.125 mV at tt cwire=3e-16 | 3.375 |  |

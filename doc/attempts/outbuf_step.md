@@ -26,3 +26,14 @@ Attempt 1 was sized with the outbuf bench run on variant netlists under build/ (
 | e | drivers of 6 fins a side in all, binary caps | ss step 0.628 %, one reversal at ff, the LSB too heavy by the 0.15 fF of wire on its node (seen in the next run) |
 
 Attempt 1 is variant e with each cap less its wire and bits 3 and 4 set between the weights that ss and ff favour (bit 4 weighs more at ss than at ff).
+
+## The step at the slow-cold crossing and with doubled wire loads
+
+Attempt 1 meets the row at tt, ss and ff, but misses it at the slow-cold crossing (0.636 %, `make crossings-outbuf`, commit 59604bb) and at ss with every wire load doubled (0.672 %, `make wireload-outbuf`, same commit), both 2026-12-21, schematic. Two scalings of the whole bank were run with the outbuf bench and reverted:
+
+| Attempt | Change | step_pct | outbuf_top | Run |
+|---|---|---|---|---|
+| 2 | every bank weight (cap plus its 0.15 fF of wire) times 0.9 | 0.393 tt, 0.556 ss, 0.304 ff, 0.598 ss_cold | 55.866 tt, 56.439 ss, 53.706 ff | `signoff sim signoff/lugsail.toml outbuf --corner C`, `signoff sim benches/crossings.toml outbuf --corner ss_cold`, working tree on d159c96, 2026-12-21 |
+| 3 | every bank weight times 0.85 | 0.386 tt, 0.540 ss, 0.295 ff, 0.583 ss_cold, 0.612 ss with doubled wire loads | 55.431 tt, 56.038 ss, 53.420 ff, 52.33 ff_hot_low (missed) | the same commands at every corner and crossing, and `--at cwire=3e-16` at ss and ff |
+
+A smaller bank lowers the step everywhere, but it also lowers the duty at code 0, and at the fast-hot low-supply crossing outbuf_top (53.152 % with attempt 1) falls below its 52.6 % at 0.85 and to about its limit at 0.9. The range of the trim, not its resolution, is what is short there, so a smaller bank only trades one row for the other. The design stays at attempt 1. Meeting both needs a step that does not grow toward the slow corner, for example a sixth bit or weights that track the delay driver's strength.

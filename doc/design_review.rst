@@ -92,7 +92,7 @@ Second review
      - Calibrated at -40 C and warmed to 125 C without standby, the ring drifts further than the 2 % left between the nearest band and the window end, and nothing steps the band while the loop is locked, so the control node leaves the window and lock can be lost.
      - risks lock over temperature
      - The ring's drift over the full temperature range must fit inside the control window, compensating the starving bias where needed, and the model gets a case that calibrates at one temperature end and stays locked to the other, in both directions.
-     - open, listed in ``signoff/pending`` (``temperature-drift``); the drift budget and the model cases are later work.
+     - The sequencer repeats the window check every 256 cycles while running and steps the band when ctrl leaves the window, so the loop follows the drift by single band steps, each a relock. The model bench's drift cases carry the loop across the range both ways at tt, ss and ff, 3 or 4 band steps each, the longest relock 0.508 us (``doc/runs/drift-running.txt``, model), and the logic bench's ``drift_up`` and ``drift_down`` fail on a sequencer without the running check. The drift budget of the ring itself (design review, finding RC-5) is later work.
    * - R2-2
      - ``spe_ps`` as a signed mean lets a loop that settles with the feedback 40 ps early pass a row that has only a maximum.
      - false pass of static_phase_error

@@ -18,29 +18,27 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 ## Results
 
-Figures of the last `.ci/run` on a clean clone (commit b0b68b1, 2026-12-21, empty HOME, recorded in `doc/runs/ci.txt`). It was stopped by hand 65 minutes in, with every bench ended but the loop bench at ff, whose short run had stopped on the reference input at a 2 ps step and was going again at 1 ps, so it printed no verdict. Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that its bench measured on the schematic at the same corner. Nothing is drawn or extracted.
-
-That run found two faults of the loop bench with the detector's own window comparators, mended since and not yet run whole: the detector's window inputs started at 0 V and pulled ctrl and the bias at the start of the short runs, which failed lock at ss (`doc/failures/loop-window-inputs-start.md`), and the detector's clock on the reference net stopped the short run at ff (`doc/failures/loop-ff-window-clock.md`). The loop rows below are that run's figures at tt and ss.
+Figures of the last `.ci/run` on a clean clone (commit 022ab6e, 2026-12-21, empty HOME, 3934 s, exit 0, `SIGNOFF OPEN`, recorded in `doc/runs/ci.txt`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that its bench measured on the schematic at the same corner. Nothing is drawn or extracted.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low (`ring.fmin_ghz`) | 2.421 | 1.944 | 2.817 | 3.0 GHz at most | ring | schematic |
+| range_low (`ring.fmin_ghz`) | 2.421 | 1.944 | 2.818 | 3.0 GHz at most | ring | schematic |
 | range_high (`ring.fmax_ghz`) | 5.552 | 4.171 | 7.150 | 4.0 GHz at least | ring | schematic |
 | band_overlap (`ring.overlap_pct`) | 39.01 | 38.63 | 35.85 | 10 % at least | ring | schematic |
-| kv_n_window (`ring.kv_n_mhz_per_v`, window ends of the bands in use) | 82.3 to 87.8 | 71.6 to 81.8 | 98.1 to 102.4 | 65 to 130 MHz/V | ring | schematic |
-| phase_spacing (`phases.spacing_ps`) | | 4.830 (missed) | | 2.5 ps at most, ss only | phases | schematic, 20 mismatch seeds |
-| bandwidth (`model.bw_mhz`, least margin over N and five gains in the window) | 7.502 | 5.879 | 14.201 | 5 to 15 MHz | model | model |
-| phase_margin (`model.pm_deg`, least) | 59.77 | 61.72 | 56.52 | 50 deg at least | model | model |
-| jitter (`model.jitter_ps`) | 2.343 | | | 4.0 ps at most, tt only | model | estimate from .noise and impulse sensitivity |
-| relock (`model.relock_us`) | none (band stepped after 1.152 us) | 0.832 | 0.704 | 1 us at most | model | model around the real logic in Icarus |
-| reference_spur (`pump.spur_dbc`, stretch) | -84.25 | -84.68 | -88.45 | -35 dBc at most | pump | schematic with the ring's gain |
-| logic_bench, logic_cases, logic_reset | 0 failures, 36 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
-| duty_cycle (`duty.duty_pct`) | 50.808 (outside CI) | 51.803 (former detector) | 51.035 (former detector) | 48 to 52 % | duty, `make duty-search` | schematic, 20 mismatch seeds |
+| kv_n_window (`ring.kv_n_mhz_per_v`, window ends of the bands in use) | 82.4 to 88.0 | 71.6 to 81.8 | 98.1 to 102.3 | 65 to 130 MHz/V | ring | schematic |
+| phase_spacing (`phases.spacing_ps`) | | 4.545 (missed) | | 2.5 ps at most, ss only | phases | schematic, 20 mismatch seeds |
+| bandwidth (`model.bw_mhz`, least margin over N and five gains in the window) | 7.642 | 5.876 | 14.198 | 5 to 15 MHz | model | model |
+| phase_margin (`model.pm_deg`, least) | 60.03 | 61.71 | 56.53 | 50 deg at least | model | model |
+| jitter (`model.jitter_ps`) | 2.444 | | | 4.0 ps at most, tt only | model | estimate from .noise and impulse sensitivity |
+| relock (`model.relock_us`) | none (band stepped after 1.152 us) | 0.832 | 0.688 | 1 us at most | model | model around the real logic in Icarus |
+| reference_spur (`pump.spur_dbc`, stretch) | -84.37 | -84.82 | -89.11 | -35 dBc at most | pump | schematic with the ring's gain |
+| logic_bench, logic_cases, logic_reset | 0 failures, 40 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
+| duty_cycle (`duty.duty_pct`) | 50.789 (outside CI) | 51.187 (outside CI) | not measured | 48 to 52 % | duty, `make duty-search` | schematic, 20 mismatch seeds, former output buffer |
 | flow_setup, flow_hold, flow_routing | not built | | | | flow | |
-| lock_typical and lock (`loop.locked`) | 1 | 0 (short run pulled at its start, mended since) | not ended | 1 | loop | schematic, settling and short runs |
-| static_phase_error (`loop.spe_ps`) | 2.273 | 0.602 | not ended | 15 ps at most | loop | schematic, settling run |
-| power (`loop.power_mw`, logic not included) | 0.951 | | | 20 mW at most, tt only | loop | schematic, short run |
-| model_agreement (`loop.agreement_pct`) | 6.94 | 5.19 | not ended | 20 % at most | loop | schematic against model |
+| lock_typical and lock (`loop.locked`) | 1 | 1 | 1 | 1 | loop | schematic, settling and short runs |
+| static_phase_error (`loop.spe_ps`) | 1.233 | 0.396 | 1.414 | 15 ps at most | loop | schematic, settling run |
+| power (`loop.power_mw`, logic not included) | 0.799 | | | 20 mW at most, tt only | loop | schematic, short run |
+| model_agreement (`loop.agreement_pct`) | 4.50 | 3.56 | 6.42 | 20 % at most | loop | schematic against model |
 
 The project's own rows in the same run:
 
@@ -48,27 +46,27 @@ The project's own rows in the same run:
 |---|---|---|---|---|---|
 | bias_start (`bias.start_ns`) | 3.230 | 8.394 | 1.208 | 20 ns at most | bias |
 | div678_starts (`div678.wrong_starts`) | 0 | 0 | 0 | 0 | div678 |
-| pump_matching (`pump.mismatch_pct`, 0.22 to 0.48 V) | 0.802 | 0.860 | 2.117 | 5 % at most | pump |
+| pump_matching (`pump.mismatch_pct`, 0.22 to 0.48 V) | 0.806 | 0.838 | 2.168 | 5 % at most | pump |
 | pump_enable (`pump.enable_ns`) | 0.5 | 0.5 | 0.5 | 4 ns at most | pump |
 | preset_settling (`pump.preset_ns`) | 293.5 | 513.9 | 150.0 | 1000 ns at most | pump |
-| pfd_reset_min, pfd_reset_max (`pfd.reset_min_ps`, `pfd.reset_max_ps`) | 43.93, 43.96 | 58.13, 58.16 | 34.87, 34.91 | 30 to 60 ps | pfd |
-| pfd_skew (`pfd.skew_ps`) | 0.248 | 0.318 | 0.251 | 2 ps at most | pfd |
-| pfd_gain, pfd_gain_high (`pfd.gain_min`, `pfd.gain_max`) | 1.090, 1.200 | 1.116, 1.204 (missed) | 1.074, 1.192 | 0.8 to 1.2 | pfd |
+| pfd_reset_min, pfd_reset_max (`pfd.reset_min_ps`, `pfd.reset_max_ps`) | 42.90, 42.92 | 56.80, 56.80 | 34.11, 34.13 | 30 to 60 ps | pfd |
+| pfd_skew (`pfd.skew_ps`) | 0.279 | 0.315 | 0.266 | 2 ps at most | pfd |
+| pfd_gain, pfd_gain_high (`pfd.gain_min`, `pfd.gain_max`) | 1.046, 1.109 | 1.058, 1.118 | 1.037, 1.110 | 0.8 to 1.2 | pfd |
 | pfd_wide (`pfd.wide_wrong`) | 0 | 0 | 0 | 0 cycles | pfd |
 | div2_fmax (`div2.fmax_ghz`, top of the sweep) | 14.0 | 14.0 | 14.0 | 4.4 GHz at least | div2 |
 | div2_enable (`div2.enable_wrong`) | 0 | 0 | 0 | 0 checks | div2 |
-| outbuf_step (`outbuf.step_pct`) | 0.513 | 0.726 (missed) | 0.339 | 0.6 % at most | outbuf |
-| outbuf_top (`outbuf.top_pct`, code 0) | 57.78 | 53.60 | 56.09 | 52.6 % at least | outbuf |
-| outbuf_bottom (`outbuf.bottom_pct`, code 31) | 45.19 | 40.28 | 47.80 (missed) | 47.4 % at most | outbuf |
-| dutydet_ripple, _decisions, _window, _offset, _residual | 0.0177 mV, 0, 0, 0 mV, 0.125 mV | 0.0094 mV, 0, 0, 0 mV, 0.125 mV | 0.0532 mV, 0, 0, 0 mV, 0.125 mV | 1 mV, 0, 0, 18 mV, 3.5 mV at most | dutydet |
+| outbuf_step (`outbuf.step_pct`) | 0.420 | 0.588 | 0.324 | 0.6 % at most | outbuf |
+| outbuf_top (`outbuf.top_pct`, code 0) | 56.74 | 57.13 | 54.25 | 52.6 % at least | outbuf |
+| outbuf_bottom (`outbuf.bottom_pct`, code 31) | 44.65 | 42.62 | 45.93 | 47.4 % at most | outbuf |
+| dutydet_ripple, _decisions, _window, _offset, _residual | 0.0191 mV, 0, 0, 0 mV, 0.125 mV | 0.0081 mV, 0, 0, 0 mV, 0.125 mV | 0.0566 mV, 0, 0, 0 mV, 0.125 mV | 1 mV, 0, 0, 18 mV, 3.5 mV at most | dutydet |
 
-Since the run of 943da96 the filter resistor went from 8.5 to 7.2 kOhm, which puts the bandwidth inside its row at every corner (`doc/attempts/bandwidth.md`), and the duty detector compares the window ends in two comparators of its own with ctrl on gates only, which resolve 20 mV either side of both ends at every corner and crossing (`doc/failures/dutydet-window-low-end.md`, `doc/attempts/dutydet_window.md`). Five figures still miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers add 1.67 ps rms per interval under the 12 mV offsets (`doc/failures/phases-buffer-spread.md`); relock at tt, where the 20 C drift carries the settled control voltage past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); pfd_gain_high at ss; outbuf_step at ss and outbuf_bottom at ff (`doc/failures/outbuf-trim-corners.md`). duty_cycle is met in every run of its bench, which runs outside CI because of its cost (below), and the flow rows belong to the flow, which is not built.
+Since the CI run of b0b68b1 the loop locks at every corner. Its whole-core runs had stopped at ff because the detector's `wide` output and the duty detector's `dec` were left open in the bench, with only their drivers' drains on them, and each now drives one logic gate as on the chip (`doc/failures/loop-wide-open.md`). The detector's set gates are stronger, which meets pfd_gain_high (`doc/attempts/pfd_gain_high.md`), and the output buffer's trim moves the falling edge only, which meets outbuf_step and outbuf_bottom and leaves the rising edges alone (`doc/attempts/outbuf_step.md`, `doc/failures/outbuf-one-edge-trim.md`). The logic repeats its window check while running, so the loop follows the ring's drift over the whole temperature range by band steps, each relock within 0.51 us (`drift_relock_us` 0.392, 0.508 and 0.332 us in the run above). Three rows still miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers' input inverters add most of the spread under the 12 mV offsets (four attempts, `doc/attempts/phase_spacing.md`); relock at tt, where the 20 C drift carries the settled control voltage past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); and duty_cycle, met at tt and ss in its bench, which runs outside CI because of its cost (below). The flow rows belong to the flow, which is not built.
 
 ### Cost of CI
 
-signoff keeps one bench a core, and several benches keep ngspice runs side by side, so the earlier runs put more processes on the machine than it has cores, and each run then took up to twice its CPU time (`doc/failures/ci-oversubscribed-cores.md`). Every ngspice run of every bench now takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores. Within that bound a bench keeps up to four runs side by side (phases seeds, div678 starts, the model bench's block runs and its relock, drift and jitter runs, restart seeds), and the longest benches come first in `signoff/lugsail.toml`.
+Every ngspice run of every bench takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores, and within that bound a bench keeps up to four runs side by side (phases seeds, div678 starts, the model bench's band tables and its relock, drift and jitter runs, the loop bench's settling run beside its pump, detector and first free run, and its short run beside the pump-off twin). The longest benches come first in `signoff/lugsail.toml`.
 
-In the run above the CPU minutes a corner were 33 to 40 for the model bench, 41 for the phases bench (ss), 11 to 15 for div678, 7.3 to 7.9 for ring and pump, under 5 for the rest, and the loop bench took the longest wall time: 45.9 and 52.0 CPU minutes at tt and ss, and at ff its short transistor run stopped on the reference input at a 2 ps step and was going again at 1 ps when the run was stopped, 61 minutes after signoff began (`doc/failures/loop-ff-window-clock.md`). The loop bench now tries the detector's clock on a source of its own at 2 ps first, which ran through the stop in a copy of that deck. The CPU minutes printed under a full machine are about 1.4 times those of the same run on a quiet one (the ring bench 7.3 against 5.1). The duty bench on the search's codes (about 70 CPU minutes at tt with the present detector, most of it in its 200 decision runs) and the restart bench (40 to 60 a corner) run outside CI as `make duty-search` and `make restart`, with their results recorded and their rows in the pending list. No corner, seed or row of a CI bench was dropped.
+The run above took 3934 s of wall time on this machine (8 processors), against the 50 minutes that CI is held to, and 421.8 CPU minutes in its benches. The loop bench took 53.7 to 61.0 CPU minutes a corner and set the wall time: at ff it ended about 59 minutes after signoff began, of which its two ten-cycle whole-core runs took about 24 minutes side by side. The model bench took 21.7 to 36.4, div678 15.3 to 21.6, the phases bench 21.7 (ss), the pfd bench 4.6 to 10.5 (its 2 ps run stops on a time step at tt and ff with the faster set gates and goes again at 1 ps) and every other bench under 8 a corner. The model bench's band tables now run at a 2.5 ps step and side by side (`doc/runs/model-cost.txt`), the phases bench at a 2 ps step, which halved it with the interval errors within 0.01 ps (`doc/runs/phases-ss.txt`), and the loop bench's settling run at 5 ps again once the open outputs were loaded (`doc/runs/loop-cost.txt`). The CPU minutes printed under a full machine are about 1.4 times those of the same run on a quiet one. The longest wall times of a bench corner in that run were 50 minutes (loop at ff), 24 (model at tt, phases), 23 (div678), 16 (pump) and 12 or less for the rest, and each bench's `minutes` is at least twice its own (loop 110, model 60, phases and div678 50, pump 35, the rest 30). No corner, seed or row of a CI bench was dropped. The duty bench on the search's codes (about 50 CPU minutes a corner at tt and ss and an estimated 130 at ff, `doc/runs/duty-tt.txt`) and the restart bench (40 to 60 a corner) run outside CI as `make duty-search` and `make restart`, with their results recorded and their rows in the pending list, because with them CI here would run well past 90 minutes.
 
 ### Detector and div2 benches
 
@@ -102,7 +100,7 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 
 ### Duty trim and its blocks
 
-These benches ran with `signoff sim` on 2026-12-21 (schematic, records in `doc/runs/`). The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one chip and picks its codes by the logic's own search (`rtl/duty_trim.sv`, `rtl/duty_compare.sv` in Icarus) on decisions of the detector alone on transistors, held at an output's mean voltage from its settled operating point, in both chop states. The outputs come from transistor runs of the ring at about 4.1 GHz, its divide-by-2, the eight buffers into 20 fF and the detector as their load. `make duty-search` (`benches/dutysearch.toml`) runs only the codes that the search asks for, in its order: each round puts every output at the code its own search asks next (the eight searches do not depend on one another), and a round with a code not yet measured gets one short run that goes on from the state the run before left, with the gates and newly hung caps of the changed trim bits set from a bit already at the new level; each output is read over one period after 0.3 of a period, timed by the ring's period. A last run with every output at its chosen code gives the duty printed. That is about 8 runs and 3.4 ns of simulated time a seed at tt, against 27 ns for the staircase, and 80 decisions. `make duty` runs the whole staircase instead: every buffer through all 32 codes in one run a seed, the detector's decisions bisected over the 32 levels, and the duty at the chosen codes read from the staircase.
+These benches ran with `signoff sim` on 2026-12-21 (schematic, records in `doc/runs/`). The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one chip and picks its codes by the logic's own search (`rtl/duty_trim.sv`, `rtl/duty_compare.sv` in Icarus) on decisions of the detector alone on transistors, held at an output's mean voltage from its settled operating point, in both chop states. The outputs come from transistor runs of the ring at about 4.1 GHz, its divide-by-2, the eight buffers into 20 fF and the detector as their load. `make duty-search` (`benches/dutysearch.toml`) runs only the codes that the search asks for, in its order: each round puts every output at the code its own search asks next (the eight searches do not depend on one another), and a round with a code not yet measured gets one short run that goes on from the state the run before left, with the gates and newly hung caps of the changed trim bits set from a bit already at the new level; each output is read where two windows of one period, a quarter period apart and timed by that run's own ring period, agree within a tenth of its code step on both edges, and an output not settled by the end of its run goes on at the same codes. A last run with every output at its chosen code gives the duty printed. That is about 8 runs and 3.4 ns of simulated time a seed at tt, against 27 ns for the staircase, and 80 decisions. `make duty` runs the whole staircase instead: every buffer through all 32 codes in one run a seed, the detector's decisions bisected over the 32 levels, and the duty at the chosen codes read from the staircase.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -117,7 +115,7 @@ These benches ran with `signoff sim` on 2026-12-21 (schematic, records in `doc/r
 | dutydet_offset (`dutydet.offset_mv`) | 2.75 (13.13) | 0.63 | 1.63 | 18 mV at most | dutydet |
 | dutydet_residual (`dutydet.residual_mv`) | 0.13 (4.63) | 1.50 | 0.25 | 3.5 mV at most | dutydet |
 
-Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The buffer's step at ss and its lowest duty at ff miss (`doc/failures/outbuf-trim-corners.md`), and the detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty bench (the search) met duty_cycle at all three corners with the former detector: 51.055 % at tt, 51.803 % at ss and 51.035 % at ff (20 seeds each), and 50.808 % at tt with the detector's own window comparators (commit bbc30c7, 70.41 CPU minutes, `doc/runs/duty-tt.txt`). That cost, most of it in the 200 decision runs, would put CI near 70 minutes for the three corners, so the bench runs outside CI as `make duty-search` and the row stays in `signoff/pending` until it is cheaper. At tt its codes agree with the staircase's on 125 of 136 outputs (seeds 1 to 17) and the other 11 by one code, and where they agree the duties agree within 0.04 %. At ss the outputs had not settled when they were read 0.3 of a period after a restart: the same output at the same code read again differed by up to 10.2 mV, several codes there, so the codes chosen at ss may differ from a settled chip's; the duty at those codes is read one period after the last restart and is close to settled (the worst output, 51.803 %, stood at 51.74 % after 2 ns), but it is 0.197 % inside the limit and rests on codes chosen from unsettled levels (`doc/failures/duty-search-settling-ss.md`, listed in `signoff/pending`). At ff the outputs were read again at the same code within 0.585 mV. The staircase at tt was stopped after seeds 1 to 17; untrimmed (code 16) its outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in its decisions was about 13 mV (seed 2), read from the trip codes to one code (about 3 mV). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ. The CPU minutes a corner were 0.2 for the outbuf bench (4.3 with mismatch), 0.6 to 1.2 for the dutydet bench (2.8 with mismatch), about 5 a seed for the staircase (4.3 for the staircase run, 0.6 for the decisions), and for the search 37.5 a corner at tt and ss and 66.3 at ff (about 1.9 to 3.3 a seed, at a load of 1 to 19 on 8 processors; at ff the steps down from code 31 settle longer).
+Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The output buffer's trim moves the falling edge only, and every buffer row is met at tt, ss and ff (step 0.420, 0.588 and 0.324 %) and in the mismatch case at tt (0.516 %); at the slow-cold crossing and with doubled wire loads at ss the step is 0.636 and 0.672 % (`doc/attempts/outbuf_step.md`). The detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty bench (the search, with each output read where two windows a quarter period apart agree within a tenth of a code step) met duty_cycle with the former output buffer at tt (50.789 %, 48.2 CPU minutes) and ss (51.187 %, 56.7 CPU minutes), 20 seeds each (commit c1a1081, `doc/runs/duty-tt.txt`, `doc/runs/duty-ss.txt`). Its ff run was stopped after five seeds had ended unsettled, because the reading windows were timed by each seed's first run; they are now timed by each run's own ring period, which settled the two worst seeds at ff in a check (`doc/runs/duty-ff-stopped.txt`). Every decision of the former tt run agreed with the cheaper decision decks at the same step (`doc/runs/duty-decisions-tt.txt`). The bench has not run on the present output buffer, and at about 50 CPU minutes a corner (an estimated 130 at ff, where every decision deck needs the 10 Gohm retry of its operating point) it runs outside CI as `make duty-search`, with the row in `signoff/pending`. The staircase at tt was stopped after seeds 1 to 17; untrimmed (code 16) its outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in its decisions was about 13 mV (seed 2). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ.
 
 ## Sign-off
 
@@ -146,7 +144,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make restart CORNER=tt` | the restart bench at one corner under its 20 mismatch seeds, outside CI (40 to 60 CPU minutes a corner, `doc/runs/restart-tt.txt`) |
 | `make restart-crossing CORNER=ss_cold` | the restart bench at one crossing of `benches/crossings.toml` (`benches/restartcrossings.toml`); it refuses a crossing for which it has no band chosen, which is every crossing as yet (`doc/failures/restart-crossing-band.md`) |
 | `make duty CORNER=tt` | the duty bench's whole staircase (every trim code) at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-staircase-tt.txt`); CI runs the same bench on the codes that the search asks for |
-| `make duty-search CORNER=tt` | the duty bench on the codes that the logic's search asks for, at one corner under its 20 mismatch seeds, outside CI (about 70 CPU minutes at tt with the present detector, `doc/runs/duty-tt.txt`) |
+| `make duty-search CORNER=tt` | the duty bench on the codes that the logic's search asks for, at one corner under its 20 mismatch seeds, outside CI (about 50 CPU minutes at tt and ss, `doc/runs/duty-tt.txt`) |
 | `make duty-trim` | one whole transient trim at tt, seed 1, with the trim logic in ngspice's d_cosim (not yet run, about 36 CPU hours) |
 | `make crossings` | each block's bench at the four crossings of `benches/crossings.toml`, records in `doc/runs/crossings/` and the table `doc/crossings.md` |
 | `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` |

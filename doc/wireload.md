@@ -11,10 +11,10 @@ doc/runs/wireload names the commit of its doubled run.
 | range_low | at most 3 GHz | 2.8175 GHz at ff | 0.1825 | 2.7954 GHz at ff cwire=3e-16 | 0.2046 | +0.0221 |
 | range_high | at least 4 GHz | 4.1708 GHz at ss | 0.1708 | 4.0766 GHz at ss cwire=3e-16 | 0.0766 | -0.0942 |
 | band_overlap | at least 10 % | 35.85 % at ff | 25.85 | 37.02 % at ff cwire=3e-16 | 27.02 | +1.17 |
-| phase_spacing | at most 2.5 ps | 4.545 ps at ss | -2.045 | not measured |  |  |
+| phase_spacing | at most 2.5 ps | 4.545 ps at ss | -2.045 | 4.801 ps at ss cwire=3e-16 | -2.301 | -0.256 |
 | bandwidth | 5 to 15 MHz | 14.198 MHz at ff | 0.802 | not measured |  |  |
 | phase_margin | at least 50 deg | 56.53 deg at ff | 6.53 | not measured |  |  |
-| jitter | at most 4 ps | 2.444 ps at tt | 1.556 | not measured |  |  |
+| jitter | at most 4 ps | 2.444 ps at tt | 1.556 | 2.384 ps at tt cwire=3e-16 | 1.616 | +0.06 |
 | lock_typical | at least 1 | 1 at tt | 0 | not measured |  |  |
 | lock | at least 1 | 1 at tt | 0 | not measured |  |  |
 | static_phase_error | at most 15 ps | 1.414 ps at ff | 13.59 | not measured |  |  |

@@ -414,6 +414,10 @@ module logic_tb;
     drift = (model.ctrl > vmid) == (model.loop.band_frequency(band, model.ctrl, start_temperature + magnitude)
                                     < model.loop.band_frequency(band, model.ctrl, start_temperature))
             ? magnitude : -magnitude;
+    // the chip is never outside the temperature range, so at its ends the drift goes inward
+    if (start_temperature + drift > model_params::get("t_hot") || start_temperature + drift < model_params::get("t_cold"))
+      drift = -drift;
+    $display("relock_drift_c = %.1f", drift);
     write_register(REGISTER_CONTROL, preset_on_wake ? 5'b10011 : 5'b00011);
     for (int part = 1; part <= 100; part++) begin
       wait_cycles(2500);
@@ -434,6 +438,9 @@ module logic_tb;
         return;
       end
     end
+    $display("relock_end_state = %0d", dut.state);
+    $display("relock_end_band = %0d", band);
+    $display("relock_end_ctrl = %.4f", model.ctrl);
     fail("no lock within 20000 cycles of leaving standby");
   endtask
 

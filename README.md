@@ -62,6 +62,8 @@ The project's own rows in the same run:
 
 Since the CI run of b0b68b1 the loop locks at every corner. Its whole-core runs had stopped at ff because the detector's `wide` output and the duty detector's `dec` were left open in the bench, with only their drivers' drains on them, and each now drives one logic gate as on the chip (`doc/failures/loop-wide-open.md`). The detector's set gates are stronger, which meets pfd_gain_high (`doc/attempts/pfd_gain_high.md`), and the output buffer's trim moves the falling edge only, which meets outbuf_step and outbuf_bottom and leaves the rising edges alone (`doc/attempts/outbuf_step.md`, `doc/failures/outbuf-one-edge-trim.md`). The logic repeats its window check while running, so the loop follows the ring's drift over the whole temperature range by band steps, each relock within 0.51 us (`drift_relock_us` 0.392, 0.508 and 0.332 us in the run above). Three rows still miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers' input inverters add most of the spread under the 12 mV offsets (four attempts, `doc/attempts/phase_spacing.md`); relock at tt, where the 20 C drift carries the settled control voltage past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); and duty_cycle, met at tt and ss in its bench, which runs outside CI because of its cost (below). The flow rows belong to the flow, which is not built.
 
+After that run the relock case was found to drift outside the temperature range at the hot and cold corners (ff from -40 to -60 C in that run) and now drifts inward there. On that run's parameter files it gives 0.832 us at ss and 0.704 us at ff, and tt still steps the band after 1.152 us (`doc/failures/relock-drift-range.md`, model). The change is in the logic's testbench only and has not been through a whole CI run.
+
 ### Cost of CI
 
 Every ngspice run of every bench takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores, and within that bound a bench keeps up to four runs side by side (phases seeds, div678 starts, the model bench's band tables and its relock, drift and jitter runs, the loop bench's settling run beside its pump, detector and first free run, and its short run beside the pump-off twin). The longest benches come first in `signoff/lugsail.toml`.

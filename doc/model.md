@@ -128,7 +128,7 @@ At ss and ff the loop bench runs in the band that the logic's band search picks 
 
 ## Relock and jitter
 
-The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). The relock case drifts 20 C toward the nearer window end along the near table. In the CI run of c9df6bd (`doc/runs/ci.txt`, window 0.25 to 0.45 V) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. With the window widened to 0.22 to 0.48 V the tt case still needs the step, by 0.8 mV (1.208 us, `doc/runs/model-tt.txt`). The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.214 ps.
+The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). The relock case drifts 20 C toward the nearer window end along the near table, or inward where that direction would leave the temperature range (at ss, 125 C, and ff, -40 C, `doc/failures/relock-drift-range.md`). In the CI run of c9df6bd (`doc/runs/ci.txt`, window 0.25 to 0.45 V) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. With the window widened to 0.22 to 0.48 V the tt case still needs the step, by 0.8 mV (1.208 us, `doc/runs/model-tt.txt`). The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.214 ps.
 
 ## Temperature drift
 

@@ -163,6 +163,17 @@ def code_steps(duties):
     return float(np.max(np.abs(steps))), int(np.count_nonzero(steps > 0))
 
 
+def wave_samples(t, v):
+    """Times and samples of one wave as float arrays, checked for shape and finite values."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("one sample of the wave for every time")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a sample is not finite")
+    return t, v
+
+
 def window_duty(t, v, level, start, period):
     """Duty and mean voltage over the one period [start, start + period) of a settled output.
 
@@ -170,12 +181,7 @@ def window_duty(t, v, level, start, period):
     mean, so the period comes from elsewhere (the ring's, measured once). It must hold exactly one
     rising and one falling crossing; the high time is fall less rise when the rise comes first, and
     the period less rise less fall otherwise."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("one sample of the wave for every time")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("a sample is not finite")
+    t, v = wave_samples(t, v)
     if not (np.isfinite(start) and np.isfinite(period) and period > 0):
         raise MeasureError("the window needs a start and a positive period")
     stop = start + period
@@ -270,12 +276,7 @@ def settled_window(t, v, level, start, period, tolerance, stop=None):
     mean voltages within tolerance (volts) and duties within tolerance over the swing of the wave. A
     window that cannot be read (a runt, a missed edge) starts the run again. Returns None when no
     reading ends by stop (the end of the wave when not given)."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("one sample of the wave for every time")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("a sample is not finite")
+    t, v = wave_samples(t, v)
     if not (np.isfinite(start) and np.isfinite(period) and period > 0 and np.isfinite(tolerance) and tolerance > 0):
         raise MeasureError("the reading needs a start, a positive period and a positive tolerance")
     if start < t[0]:

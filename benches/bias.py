@@ -40,7 +40,8 @@ def operating_point(folder, cells=None, seed=None):
         ".endc",
     ])
     name = "bias_op" if seed is None else f"bias_op_seed{seed}"
-    log = seeds.run_deck(body, folder, name, cells, seed)
+    # the output pair is read device by device, so this deck keeps every transistor
+    log = seeds.run_deck(body, folder, name, cells, seed, merged=False)
     values = {name: measure.printed_value(log, f"v({name})") for name in ("xbias.set", "ibias", "vmid", "xbias.kick")}
     values["current"] = output_current([measure.printed_value(log, current) for current in currents])
     return values

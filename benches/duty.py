@@ -222,7 +222,7 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12, timing=DECISI
               "rclk clk_source clk 1k", "cclk clk 0 10f"]
     inputs = " ".join(f"in{phase}" for phase in range(8))
     environment = spice.environment()
-    top = [f"* {title}", f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{environment["SIGNOFF_NETLIST"]}"']
+    top = [f"* {title}", f'.include "{environment["SIGNOFF_HEADER"]}"', f'.include "{spice.merged_netlist()}"']
     if seed is not None:
         top = header(seed, netlist, title).splitlines()
     deck = [*top, f"xduty {inputs} ctrl wlo whi sel0 sel1 sel2 sel3 chop clk dec vdd 0 dutydet", *lines,
@@ -439,7 +439,7 @@ def segment_deck(seed, netlist, band, codes, start, stop, name, tmax=TMAX):
     control = control.replace("rusage all", f"set filetype=binary\nwrite {name}.raw\n{probe}rusage all")
     if seed is None:
         environment = spice.environment()
-        top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{environment["SIGNOFF_NETLIST"]}"'
+        top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{spice.merged_netlist()}"'
     else:
         top = header(seed, netlist, name)
     return "\n".join([top, *lines, control, ".end"])

@@ -56,7 +56,7 @@ def ripple(folder, seed, netlist, vdd):
                                   "v(xduty.minus)", "v(dec)"], f"{name}.txt", uic=False)
         if seed is None:
             environment = spice.environment()
-            top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{environment["SIGNOFF_NETLIST"]}"'
+            top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{spice.merged_netlist()}"'
         else:
             top = dutybench.header(seed, netlist, name)
         try:

@@ -41,7 +41,7 @@ def deck(seed, netlist, rows, stop):
     control = spice.transient(stop, staircase.TMAX, 2 * stop / staircase.TMAX + 1000, ["v(out)"], f"outbuf_{seed}.txt")
     if seed is None:
         environment = spice.environment()
-        top = f'* outbuf staircase\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{environment["SIGNOFF_NETLIST"]}"'
+        top = f'* outbuf staircase\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{spice.merged_netlist()}"'
     else:
         top = staircase.header(seed, netlist, f"outbuf staircase, seed {seed}")
     return "\n".join([top, *lines, control, ".end"])

@@ -158,7 +158,7 @@ def header_at(temperature, folder):
     draft = path.with_name(f"{path.name}.{threading.get_ident()}")
     draft.write_text(moved)
     os.replace(draft, path)
-    return f'.include "{path}"\n.include "{values["SIGNOFF_NETLIST"]}"\n'
+    return f'.include "{path}"\n.include "{spice.merged_netlist()}"\n'
 
 
 def _rails():

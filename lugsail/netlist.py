@@ -85,3 +85,57 @@ def run_statistics(log):
     if not accepted or not seconds:
         raise NetlistError("the log has no rusage figures")
     return int(accepted[-1]), float(seconds[-1])
+
+
+_NUMBER = re.compile(r"^[0-9.]+(e[+-]?[0-9]+)?$", re.I)
+
+
+def merge_parallel(text):
+    """The netlist with the transistors of each subcircuit that share terminals, model and every
+    parameter but nfin written as one transistor whose nfin is their sum, named after the first.
+
+    BSIM-CMG scales every current, charge and noise source of a device by its fin count, so the merged
+    device is the same circuit; a deck without offsets then evaluates about half as many devices. A
+    deck with offsets must keep every device, because each draws its own."""
+    statements = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("+") and statements:
+            statements[-1] += " " + raw.lstrip()[1:]
+        else:
+            statements.append(raw)
+    lines = []
+    groups = {}
+    order = []
+
+    def flush():
+        for key in order:
+            words, fins = groups[key]
+            lines.append(" ".join([*words, f"nfin={fins:g}"]))
+        groups.clear()
+        order.clear()
+
+    for statement in statements:
+        body = statement.split("$", 1)[0].strip()
+        words = body.split()
+        if words and words[0].lower().startswith((".subckt", ".ends")):
+            flush()
+            lines.append(body)
+            continue
+        if not words or not re.match(r"^n", words[0], re.I) or len(words) < 6:
+            lines.append(statement)
+            continue
+        fins = [word for word in words[6:] if word.lower().startswith("nfin=")]
+        others = [word for word in words[6:] if not word.lower().startswith("nfin=")]
+        count = fins[0].split("=", 1)[1] if len(fins) == 1 else "1" if not fins else None
+        if count is None or not _NUMBER.match(count) or any("delvtrand" in word.lower() for word in others):
+            flush()
+            lines.append(statement)
+            continue
+        key = tuple(word.lower() for word in words[1:6]) + tuple(sorted(word.lower() for word in others))
+        if key in groups:
+            groups[key][1] += float(count)
+        else:
+            groups[key] = [words[:6] + others, float(count)]
+            order.append(key)
+    flush()
+    return "\n".join(lines) + "\n"

@@ -6,7 +6,7 @@ from . import mismatch, spice
 from .measure import MeasureError, read_table
 
 
-def includes(cells=None, seed=None):
+def includes(cells=None, seed=None, merged=True):
     """The tool's header and a netlist, with the seed line ahead of the header when one is given.
 
     cells is the netlist with offsets from mismatch.netlist; without it the tool's own netlist is read."""
@@ -19,7 +19,9 @@ def includes(cells=None, seed=None):
     elif cells is not None:
         raise MeasureError("the netlist with offsets needs a seed")
     lines.append(f'.include "{values["SIGNOFF_HEADER"]}"')
-    lines.append(f'.include "{cells if cells is not None else values["SIGNOFF_NETLIST"]}"')
+    if cells is None:
+        cells = spice.merged_netlist() if merged else values["SIGNOFF_NETLIST"]
+    lines.append(f'.include "{cells}"')
     return "\n".join(lines) + "\n"
 
 
@@ -32,9 +34,9 @@ def run_transient(body, folder, name, tstop, tmax, steps, vectors, cells=None, s
     return read_table(Path(folder) / data)
 
 
-def run_deck(body, folder, name, cells=None, seed=None):
+def run_deck(body, folder, name, cells=None, seed=None, merged=True):
     """A deck of title, includes and body (with its own control block), run once."""
-    return spice.run_deck("\n".join([f"* {name}", includes(cells, seed), body, ".end"]), folder, name)
+    return spice.run_deck("\n".join([f"* {name}", includes(cells, seed, merged), body, ".end"]), folder, name)
 
 
 def extremes(values):

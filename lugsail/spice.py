@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
+from . import netlist
 from .measure import read_table
 
 
@@ -122,9 +123,27 @@ def corner_value(name):
     return float(value)
 
 
-def includes():
+_MERGED_LOCK = threading.Lock()
+
+
+def merged_netlist():
+    """Path of the tool's netlist with parallel transistors merged (lugsail.netlist.merge_parallel),
+    written once into the bench's folder; every deck without offsets reads it."""
     values = environment()
-    return f'.include "{values["SIGNOFF_HEADER"]}"\n.include "{values["SIGNOFF_NETLIST"]}"\n'
+    target = Path(values["SIGNOFF_DIR"]) / "cells_merged.spice"
+    with _MERGED_LOCK:
+        text = netlist.merge_parallel(Path(values["SIGNOFF_NETLIST"]).read_text())
+        if not target.is_file() or target.read_text() != text:
+            draft = target.with_name(f"{target.name}.{os.getpid()}")
+            draft.write_text(text)
+            os.replace(draft, target)
+    return target
+
+
+def includes(merged=True):
+    values = environment()
+    cells = merged_netlist() if merged else values["SIGNOFF_NETLIST"]
+    return f'.include "{values["SIGNOFF_HEADER"]}"\n.include "{cells}"\n'
 
 
 def transient(tstop, tmax, steps, vectors, data="wave.txt", uic=True):

@@ -25,9 +25,15 @@ def test_the_seed_comes_before_the_header_and_the_offsets_replace_the_netlist(to
     assert "offsets.spice" in lines[2] and "cells.spice" not in text
 
 
-def test_without_a_seed_the_tool_netlist_is_read(tool):
+def test_without_a_seed_the_merged_netlist_is_read(tool):
     text = seeds.includes()
-    assert ".option seed" not in text and "cells.spice" in text
+    assert ".option seed" not in text and "cells_merged.spice" in text
+    assert (tool / "cells_merged.spice").read_text() == ".subckt a x\n.ends\n"
+
+
+def test_a_deck_that_reads_single_devices_gets_the_tool_netlist(tool):
+    text = seeds.includes(merged=False)
+    assert "cells.spice" in text and "cells_merged" not in text
 
 
 def test_a_seed_without_offsets_or_offsets_without_a_seed_fail(tool):

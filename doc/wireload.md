@@ -12,14 +12,15 @@ doc/runs/wireload names the commit of its doubled run.
 | range_high | at least 4 GHz | 4.1708 GHz at ss | 0.1708 | 4.0766 GHz at ss cwire=3e-16 | 0.0766 | -0.0942 |
 | band_overlap | at least 10 % | 35.85 % at ff | 25.85 | 37.02 % at ff cwire=3e-16 | 27.02 | +1.17 |
 | phase_spacing | at most 2.5 ps | 4.545 ps at ss | -2.045 | 4.801 ps at ss cwire=3e-16 | -2.301 | -0.256 |
-| bandwidth | 5 to 15 MHz | 14.198 MHz at ff | 0.802 | not measured |  |  |
-| phase_margin | at least 50 deg | 56.53 deg at ff | 6.53 | not measured |  |  |
+| bandwidth | 5 to 15 MHz | 14.198 MHz at ff | 0.802 | 5.843 MHz at ss cwire=3e-16 | 0.843 | +0.041 |
+| phase_margin | at least 50 deg | 56.53 deg at ff | 6.53 | 56.33 deg at ff cwire=3e-16 | 6.33 | -0.2 |
 | jitter | at most 4 ps | 2.444 ps at tt | 1.556 | 2.384 ps at tt cwire=3e-16 | 1.616 | +0.06 |
-| lock_typical | at least 1 | 1 at tt | 0 | not measured |  |  |
-| lock | at least 1 | 1 at tt | 0 | not measured |  |  |
-| static_phase_error | at most 15 ps | 1.414 ps at ff | 13.59 | not measured |  |  |
-| power | at most 20 mW | 0.799 mW at tt | 19.2 | not measured |  |  |
-| model_agreement | at most 20 % | 6.42 % at ff | 13.58 | not measured |  |  |
+| relock | at most 1 us | not measured |  | 0.848 us at ss cwire=3e-16 | 0.152 |  |
+| lock_typical | at least 1 | 1 at tt | 0 | 1 at tt cwire=3e-16 | 0 | +0 |
+| lock | at least 1 | 1 at tt | 0 | 1 at tt cwire=3e-16 | 0 | +0 |
+| static_phase_error | at most 15 ps | 1.414 ps at ff | 13.59 | 3.287 ps at ff cwire=3e-16 | 11.71 | -1.873 |
+| power | at most 20 mW | 0.799 mW at tt | 19.2 | 0.816 mW at tt cwire=3e-16 | 19.18 | -0.017 |
+| model_agreement | at most 20 % | 6.42 % at ff | 13.58 | 6.77 % at tt cwire=3e-16 | 13.23 | -0.35 |
 | reference_spur (stretch) | at most -35 dBc | -84.37 dBc at tt | 49.37 | -81.46 dBc at tt cwire=3e-16 | 46.46 | -2.91 |
 | logic_bench | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
 | logic_cases | at least 7 | 40 at tt | 33 | 36 at tt cwire=3e-16 | 29 | -4 |

@@ -29,7 +29,8 @@ loop-split: $(VENV)/ready
 # the rows miss here by design, so the target passes only on a printed locked = 0
 loop-pump-off: $(VENV)/ready
 	signoff sim benches/pumpoff.toml loop --corner $(CORNER) | tee doc/runs/loop-pump-off-$(CORNER).txt || true
-	grep -Eq '(: |, )locked=0(,|$$)' doc/runs/loop-pump-off-$(CORNER).txt
+	{ echo; echo "figures the bench printed:"; grep -E '^[a-z0-9_]+ = ' build/signoff/pumpoff.sim.loop/spec/loop/$(CORNER)/command.log; } >> doc/runs/loop-pump-off-$(CORNER).txt
+	grep -Eq '^locked = 0$$' build/signoff/pumpoff.sim.loop/spec/loop/$(CORNER)/command.log
 
 # a copy with the bias start-up path removed, which must miss bias_start
 bias-no-start: $(VENV)/ready

@@ -12,8 +12,8 @@ RATIOS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 TAP_PERIOD = 250e-12
 RELEASE = 0.3e-9
 CYCLES = 4
-# at 3 ps some chains stopped with a time step too small, and at ff a few do at 2 ps; those run again at 1 ps
-TMAX = 2e-12
+# 50 steps a tap clock cycle; a chain that stops with a time step too small runs again at 1 ps
+TMAX = 5e-12
 RETRY_TMAX = 1e-12
 STATE_BITS = ("q1", "q2", "q3", "fb")
 # under mismatch every seed runs once at divide by 8, seed k from start state k - 1 modulo 16, so the
@@ -46,8 +46,10 @@ def copy(state, vdd):
         f"Ntap_p_{k} tap_{k} tapin_{k} vdd vdd pmos_lvt l=20n nfin=2",
         f"xdiv2_{k} tap_{k} en half_{k} halfb_{k} vdd 0 div2",
         f"xdiv678_{k} half_{k} nsel0 nsel1 hi fb_{k} vdd 0 div678",
-        f"Nload_n_{k} pd_{k} fb_{k} 0 0 nmos_lvt l=20n nfin=2",
-        f"Nload_p_{k} pd_{k} fb_{k} vdd vdd pmos_lvt l=20n nfin=2",
+        *decks.logic_input(f"fb_{k}"),
+        # div2's complement is unused here, and with its drivers' drains alone it switched within one step,
+        # where the chains stopped with a time step too small above 2 ps
+        f"chalfb_{k} halfb_{k} 0 {{cwire}}",
     ]
     # the state sits on the flip-flops' dynamic qbar nodes, which float while the clock is low, and the
     # run starts from initial conditions because that floating node gives no operating point; precharge

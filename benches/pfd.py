@@ -76,8 +76,7 @@ def body(errors, vdd):
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
         "xcp up upb dn dnb hi lo ibias ctrl ctrl vdd 0 cp",
         f"vctrl ctrl 0 {CTRL}",
-        "Nwide_load_n wide_load wide 0 0 nmos_lvt l=20n nfin=2",
-        "Nwide_load_p wide_load wide vdd vdd pmos_lvt l=20n nfin=2",
+        *decks.logic_input("wide"),
         ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in idle.items()),
     ])
 
@@ -177,9 +176,10 @@ def worst(values):
 def seeded(folder, vdd):
     """The reset and skew sequence once for each seed, with a 12 mV sigma threshold offset on every device."""
     cells = mismatch.netlist(folder)
+    runs = spice.side_by_side([lambda seed=seed: run(folder, f"pfd_seed{seed}", SEED_ERRORS, vdd, cells, seed)
+                               for seed in mismatch.SEEDS])
     resets, skews = [], []
-    for seed in mismatch.SEEDS:
-        _, table = run(folder, f"pfd_seed{seed}", SEED_ERRORS, vdd, cells, seed)
+    for seed, (_, table) in zip(mismatch.SEEDS, runs):
         reset, skew, _ = figures(table, SEED_ERRORS[1:])
         resets.append(reset)
         skews.append(worst(skew))

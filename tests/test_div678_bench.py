@@ -74,6 +74,13 @@ def test_start_state_sets_qbar_opposite_to_q():
     assert "v(fb_s9)=0.7" in lines and "v(xdiv678_s9.qbar4)=0\n" in lines
 
 
+def test_the_feedback_load_and_the_unused_complement_carry_wire():
+    lines = bench.copy(9, 0.7)
+    assert "cfb_s9_load fb_s9_load 0 {cwire}" in lines
+    assert "chalfb_s9 halfb_s9 0 {cwire}" in lines
+    assert any(line.startswith("Nfb_s9_load_n fb_s9_load fb_s9 ") for line in lines)
+
+
 def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     calls = []
 

@@ -37,6 +37,12 @@ def test_the_sequence_has_zero_error_cycles_and_pulses_either_side_of_the_wide_l
     assert np.any((errors < 0) & (-errors + 60e-12 <= bench.SHORT))
 
 
+def test_wide_drives_one_logic_gate_with_wire_on_its_output():
+    text = bench.body([0, 0], 0.7)
+    assert "Nwide_load_n wide_load wide 0 0 nmos_lvt" in text
+    assert "cwide_load wide_load 0 {cwire}" in text
+
+
 def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
     calls = []
 

@@ -12,9 +12,10 @@ RATIOS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 TAP_PERIOD = 250e-12
 RELEASE = 0.3e-9
 CYCLES = 4
-# 50 steps a tap clock cycle; a chain that stops with a time step too small runs again at 1 ps
+# 50 steps a tap clock cycle; at ff about one chain in five stops there with a time step too small on a
+# feedback edge, and a chain that stops runs again at 2 ps, then at 1 ps
 TMAX = 5e-12
-RETRY_TMAX = 1e-12
+RETRY_TMAX = (2e-12, 1e-12)
 STATE_BITS = ("q1", "q2", "q3", "fb")
 # under mismatch every seed runs once at divide by 8, seed k from start state k - 1 modulo 16, so the
 # 20 seeds cover all 16 states and cost about as much as a third of the plain sweep
@@ -71,8 +72,8 @@ def stop_time(ratio):
 
 
 def run(folder, ratio, state, vdd, tmax=TMAX, cells=None, seed=None):
-    """One chain from one state. Chains run one to a deck, because a deck of sixteen took twice their
-    summed time per step."""
+    """One chain from one state. Chains run one to a deck, because four in one deck took 9 % longer than
+    apart at 5 ps, and sixteen twice as long at 2 ps."""
     nsel0, nsel1 = RATIOS[ratio]
     body = [
         decks.SHUNT,
@@ -89,26 +90,28 @@ def run(folder, ratio, state, vdd, tmax=TMAX, cells=None, seed=None):
         *copy(state, vdd),
     ]
     stop = stop_time(ratio)
-    name = deck_name(ratio, state, seed) + ("" if tmax == TMAX else "_fine")
+    name = deck_name(ratio, state, seed, tmax)
     wave = seeds.run_transient("\n".join(body), folder, name, stop, tmax, 4 * stop / tmax,
                                [f"v(half_s{state})", f"v(fb_s{state})"], cells, seed)
     return wave, name
 
 
-def deck_name(ratio, state, seed=None):
-    return f"div678_{ratio}_{state}" + ("" if seed is None else f"_seed{seed}")
+def deck_name(ratio, state, seed=None, tmax=TMAX):
+    name = f"div678_{ratio}_{state}" + ("" if seed is None else f"_seed{seed}")
+    return name if tmax == TMAX else f"{name}_{tmax * 1e12:g}ps"
 
 
 def run_or_retry(folder, ratio, state, vdd, cells=None, seed=None):
-    """run, and once more at the finer step when the first stops with a time step too small."""
-    first = Path(folder) / f"{deck_name(ratio, state, seed)}.log"
-    try:
-        wave, _ = run(folder, ratio, state, vdd, cells=cells, seed=seed)
-    except spice.SimulationError:
-        if not first.is_file() or "Timestep too small" not in first.read_text():
-            raise
-        wave, _ = run(folder, ratio, state, vdd, RETRY_TMAX, cells, seed)
-    return wave
+    """run, and again at each finer step in turn while a run stops with a time step too small."""
+    steps = (TMAX, *RETRY_TMAX)
+    for tmax, finer in zip(steps, steps[1:] + (None,)):
+        try:
+            wave, _ = run(folder, ratio, state, vdd, tmax, cells, seed)
+            return wave
+        except spice.SimulationError:
+            log = Path(folder) / f"{deck_name(ratio, state, seed, tmax)}.log"
+            if finer is None or not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
 
 
 def right_within(clock_rises, fb_falls, ratio, deadline, intervals=2):

@@ -11,8 +11,7 @@ from lugsail import decks, detector, measure, mismatch, seeds, spice  # noqa: E4
 PERIOD = decks.REFERENCE_PERIOD
 FIRST = 1e-9
 TMAX = 2e-12
-# at ff a run stopped with a time step too small at the reset of an UP and DN pair, at 2 ps in Gear's
-# method and in trapezoidal, and ran at 1 ps; such a run goes again at 1 ps
+# a run that stops with a time step too small goes again at 1 ps; with wide's gate loaded none has
 RETRY_TMAX = 1e-12
 CTRL = 0.35
 

@@ -81,27 +81,45 @@ def test_the_feedback_load_and_the_unused_complement_carry_wire():
     assert any(line.startswith("Nfb_s9_load_n fb_s9_load fb_s9 ") for line in lines)
 
 
-def test_only_a_step_failure_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+def test_a_step_failure_runs_again_at_each_finer_step_in_turn(monkeypatch, tmp_path):
     calls = []
 
-    def fake(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
-        calls.append(tmax)
-        if tmax == bench.TMAX:
-            (tmp_path / "div678_8_3.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
-            raise bench.spice.SimulationError("deck: ngspice exited 1")
-        return {"time": None}, "fine"
+    def stopping_above(limit):
+        def fake(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
+            calls.append(tmax)
+            if tmax > limit:
+                name = bench.deck_name(ratio, state, seed, tmax)
+                (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-08\n")
+                raise bench.spice.SimulationError("deck: ngspice exited 1")
+            return {"time": None}, "fine"
+        return fake
 
-    monkeypatch.setattr(bench, "run", fake)
+    monkeypatch.setattr(bench, "run", stopping_above(2e-12))
     assert bench.run_or_retry(tmp_path, 8, 3, 0.7) == {"time": None}
-    assert calls == [bench.TMAX, bench.RETRY_TMAX]
+    assert calls == [5e-12, 2e-12]
+
+    calls.clear()
+    monkeypatch.setattr(bench, "run", stopping_above(1e-12))
+    assert bench.run_or_retry(tmp_path, 8, 3, 0.7, seed=4) == {"time": None}
+    assert calls == [5e-12, 2e-12, 1e-12]
+    assert (tmp_path / "div678_8_3_seed4_2ps.log").is_file()
+
+    calls.clear()
+    monkeypatch.setattr(bench, "run", stopping_above(0.5e-12))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_or_retry(tmp_path, 8, 3, 0.7)
+    assert calls == [5e-12, 2e-12, 1e-12]
 
     def broken(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
-        (tmp_path / "div678_8_3.log").write_text("Error: unknown subckt\n")
+        calls.append(tmax)
+        (tmp_path / f"{bench.deck_name(ratio, state, seed, tmax)}.log").write_text("Error: unknown subckt\n")
         raise bench.spice.SimulationError("deck: ngspice exited 1")
 
+    calls.clear()
     monkeypatch.setattr(bench, "run", broken)
     with pytest.raises(bench.spice.SimulationError):
         bench.run_or_retry(tmp_path, 8, 3, 0.7)
+    assert calls == [5e-12]
 
 
 def test_the_seeds_cover_every_start_state():
@@ -114,3 +132,4 @@ def test_the_seeds_cover_every_start_state():
 def test_a_seeded_deck_has_its_own_name():
     assert bench.deck_name(8, 3) == "div678_8_3"
     assert bench.deck_name(8, 3, 12) == "div678_8_3_seed12"
+    assert bench.deck_name(8, 3, 12, 1e-12) == "div678_8_3_seed12_1ps"

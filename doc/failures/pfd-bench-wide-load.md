@@ -2,7 +2,7 @@
 
 ## What failed
 
-Since the detector's set gates were made stronger for the row pfd_gain_high, the detector bench's 2 ps run stopped with "Timestep too small ... trouble with node ref" at tt (65.08 ns) and at ff (61.11 ns), and the bench ran the whole sequence again at 1 ps. The stopped run and the rerun cost 8.08 CPU minutes at tt and 8.02 at ff, against about 3.2 for a run that reaches its end at 2 ps (`signoff sim signoff/lugsail.toml pfd`, commit c0aa8a4, schematic, 2026-12-22).
+Since the detector's set gates were made stronger for the row pfd_gain_high, the detector bench's 2 ps run stopped with "Timestep too small ... trouble with node ref" at tt (65.08 ns) and at ff (61.11 ns), and the bench ran the whole sequence again at 1 ps. The stopped run and the rerun cost 8.08 CPU minutes at tt and 8.02 at ff (`signoff sim signoff/lugsail.toml pfd`, commit c0aa8a4, schematic, 2026-12-22), against 3.48 and 2.92 for the run to the end at 2 ps after the fix below (commit 1084e1b).
 
 ## Cause
 

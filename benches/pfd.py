@@ -11,8 +11,7 @@ from lugsail import decks, detector, measure, mismatch, seeds, spice  # noqa: E4
 PERIOD = decks.REFERENCE_PERIOD
 FIRST = 1e-9
 TMAX = 2e-12
-# at ff a run stopped with a time step too small at the reset of an UP and DN pair, at 2 ps in Gear's
-# method and in trapezoidal, and ran at 1 ps; such a run goes again at 1 ps
+# a run that stops with a time step too small goes again at 1 ps; with wide's gate loaded none has
 RETRY_TMAX = 1e-12
 CTRL = 0.35
 
@@ -76,8 +75,7 @@ def body(errors, vdd):
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
         "xcp up upb dn dnb hi lo ibias ctrl ctrl vdd 0 cp",
         f"vctrl ctrl 0 {CTRL}",
-        "Nwide_load_n wide_load wide 0 0 nmos_lvt l=20n nfin=2",
-        "Nwide_load_p wide_load wide vdd vdd pmos_lvt l=20n nfin=2",
+        *decks.logic_input("wide"),
         ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in idle.items()),
     ])
 
@@ -177,9 +175,10 @@ def worst(values):
 def seeded(folder, vdd):
     """The reset and skew sequence once for each seed, with a 12 mV sigma threshold offset on every device."""
     cells = mismatch.netlist(folder)
+    runs = spice.side_by_side([lambda seed=seed: run(folder, f"pfd_seed{seed}", SEED_ERRORS, vdd, cells, seed)
+                               for seed in mismatch.SEEDS])
     resets, skews = [], []
-    for seed in mismatch.SEEDS:
-        _, table = run(folder, f"pfd_seed{seed}", SEED_ERRORS, vdd, cells, seed)
+    for seed, (_, table) in zip(mismatch.SEEDS, runs):
         reset, skew, _ = figures(table, SEED_ERRORS[1:])
         resets.append(reset)
         skews.append(worst(skew))

@@ -39,12 +39,23 @@ def test_a_failed_bench_fails_the_piped_targets(project):
         assert make(project, target, "loop tt: slice_steps=1", 0).returncode == 0, target
 
 
+def pump_off(project, log, status):
+    """make loop-pump-off with the bench's own log holding log, or no log when it is None."""
+    folder = project / "build" / "signoff" / "pumpoff.sim.loop" / "spec" / "loop" / "tt"
+    shutil.rmtree(project / "build", ignore_errors=True)
+    if log is not None:
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log)
+    return make(project, "loop-pump-off", "loop tt: short_count=16 and 3 more", status, "CORNER=tt")
+
+
 def test_pump_off_passes_only_on_a_printed_locked_0(project):
-    assert make(project, "loop-pump-off", "loop tt: short_count=16, locked=0, cpu_minutes=21.30", 1).returncode == 0
-    assert make(project, "loop-pump-off", "loop tt: short_count=16, locked=0", 1).returncode == 0
-    assert make(project, "loop-pump-off", "loop tt: short_count=16, locked=1, cpu_minutes=21.30", 0).returncode != 0
-    assert make(project, "loop-pump-off", "loop tt: short_count=16, settling_locked=0, cpu_minutes=2.00", 1).returncode != 0
-    assert make(project, "loop-pump-off", "loop bench failed: the log has no end time", 1).returncode != 0
+    assert pump_off(project, "short_count = 16\nlocked = 0\ncpu_minutes = 21.30\n", 1).returncode == 0
+    assert "locked = 0" in (project / "doc" / "runs" / "loop-pump-off-tt.txt").read_text()
+    assert pump_off(project, "short_count = 16\nlocked = 1\ncpu_minutes = 21.30\n", 0).returncode != 0
+    assert pump_off(project, "short_count = 16\nsettling_locked = 0\ncpu_minutes = 2.00\n", 1).returncode != 0
+    assert pump_off(project, "loop bench failed: the log has no end time\n", 1).returncode != 0
+    assert pump_off(project, None, 1).returncode != 0
 
 
 def test_blocks_hands_mismatch_to_the_bench(project):

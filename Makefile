@@ -139,10 +139,11 @@ crossings-table: $(VENV)/ready
 	$(VENV)/bin/python benches/tables.py crossings
 # standby droop by shunted operating points and by standby transients, side by side
 .PHONY: hold-compare
+HOLD_CONFIG = $(if $(filter tt ss ff,$(CORNER)),hold,holdcrossings)
 hold-compare: $(VENV)/ready
-	{ echo "$$ signoff sim benches/hold.toml hold --corner $(CORNER)" && date -u && git log -1 --format='commit %h' && \
-	  signoff sim benches/hold.toml hold --corner $(CORNER) && \
-	  echo "printed by benches/hold.py:" && cat build/signoff/hold.sim.hold/spec/hold/$(CORNER)/command.log; } \
+	{ echo "$$ signoff sim benches/$(HOLD_CONFIG).toml hold --corner $(CORNER)" && date -u && git log -1 --format='commit %h' && \
+	  signoff sim benches/$(HOLD_CONFIG).toml hold --corner $(CORNER) && \
+	  echo "printed by benches/hold.py:" && cat build/signoff/$(HOLD_CONFIG).sim.hold/spec/hold/$(CORNER)/command.log; } \
 	  | tee doc/runs/hold-standby-$(CORNER).txt
 # a copy whose ring return is uncrossed, run at the first seed, which must fail both of its restarts
 .PHONY: restart-uncrossed

@@ -91,7 +91,7 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |
 | `signoff sim signoff/lugsail.toml pump` at tt, ss, ff | spur_dbc -83.81, -84.26, -87.89 dBc (stretch row -35), Kvco 1.812, 1.554, 2.013 GHz/V at 4.0 GHz; mismatch_pct 0.802, 0.310, 2.117 % with the 8 pF dummy capacitor; droop at the bias's window ends 0.220 and -0.746, 0.360 and -1.727, 0.055 and -1.847 V/s; 5.40, 3.21, 3.08 CPU minutes | `doc/runs/pump.txt` | schematic |
 | `make blocks BLOCK=pump MISMATCH=1 CORNER=ff` (also tt, ss) | mismatch_pct worst of 20 seeds at 0.25, 0.35 and 0.45 V with the 8 pF dummy capacitor: 3.345 % at tt, 5.288 % at ss (missed, seed 12), 4.249 % at ff (6.944 % with the former 4 pF) | `doc/runs/pump-mismatch-ff.txt` (tt, ss) | schematic, 12 mV sigma |
-| `make hold-compare CORNER=tt` (also ss, ff) | the standby transient without shunts against the shunted operating points that gave the old droop figures | `doc/runs/hold-standby-tt.txt` (ss, ff) | schematic |
+| `make hold-compare CORNER=tt` (also ss, ff, and the crossings ss_cold and ff_hot_low from `benches/holdcrossings.toml`) | the standby transient without shunts against the shunted operating points that gave the old droop figures | `doc/runs/hold-standby-tt.txt` (ss, ff, ss_cold, ff_hot_low) | schematic |
 | `make loop CORNER=tt` (commit 7a0dd0a, window 0.25 to 0.45 V, band 11) | the whole transistor loop from the 100 ps shift: locked = 1, spe_ps 5.549, power 0.949 mW, 203130 time points, 96.2 CPU minutes; no agreement_pct is printed in this mode, so make exits 2 | `doc/runs/loop-whole-tt.txt` | schematic |
 | `make crossings` (ring, bias, div678, pump, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V) and outbuf_step at ss_cold and ss_fast_rc; the detector with its own window comparators meets every detector row at all four (commit 97a7884); the pump bench meets every pump row at ff_hot_low and ss_fast_rc, and at ss_cold and ff_slow_rc printed its matching, enable and preset figures (all within their rows) before its 30-minute time-out stopped the spur's band search on a loaded machine | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
 | `make wireload` (ring, bias, pump, pfd, div2, outbuf, dutydet, div678, logic) | the highest band reaches 4.0766 GHz at ss with cwire doubled; pfd_reset_max (71.46 ps at ss), pfd_gain_high, pfd_wide, outbuf_step and outbuf_bottom miss, and the pump bench stops at ff; the new detector (commit 48f6d31) and div678 (commit 5cb40e3) meet every row at tt, ss and ff; phases, duty, loop and model not run | `doc/wireload.md`, `doc/runs/wireload/` | schematic |

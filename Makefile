@@ -183,12 +183,12 @@ duty: $(VENV)/ready
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  signoff sim benches/duty.toml duty --corner $(CORNER); } | tee doc/runs/duty-staircase-$(CORNER).txt
 
-# the duty bench on the codes that the logic's search asks for, at one corner, outside CI until its cost fits
+# the duty bench of signoff/lugsail.toml at one corner, outside signoff run, with its record
 .PHONY: duty-search
 duty-search: $(VENV)/ready
-	{ echo "$$ signoff sim benches/dutysearch.toml duty --corner $(CORNER)"; \
+	{ echo "$$ signoff sim signoff/lugsail.toml duty --corner $(CORNER) --out build/duty-$(CORNER)"; \
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  signoff sim benches/dutysearch.toml duty --corner $(CORNER); status=$$?; \
+	  signoff sim signoff/lugsail.toml duty --corner $(CORNER) --out build/duty-$(CORNER); status=$$?; \
 	  echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC'); printed by benches/duty.py:"; \
-	  cat build/signoff/dutysearch.sim.duty/spec/duty/$(CORNER)/command.log || status=1; exit $$status; } \
+	  cat build/duty-$(CORNER)/spec/duty/$(CORNER)/command.log || status=1; exit $$status; } \
 	  | tee doc/runs/duty-$(CORNER).txt

@@ -45,7 +45,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import blocks, decks, duty, logicsim, measure, mismatch, spice  # noqa: E402
+from lugsail import blocks, decks, duty, logicsim, measure, mismatch, netlist as cells, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -69,8 +69,12 @@ DECISION_STEPS = (5e-12, 2e-12)
 # from the start, because at 5 ps a third to a half of the rounds stopped with a step too small and
 # ran again, which cost more than 2 ps throughout.
 DECISION = {"clock": 0.15e-9, "stop": 0.4e-9, "steps": DECISION_STEPS, "options": ""}
-QUICK_DECISION = {"clock": 0.04e-9, "stop": 0.2e-9, "steps": (2e-12,), "options": ".option noopiter gminsteps=0"}
+QUICK_DECISION = {"clock": 0.03e-9, "stop": 0.14e-9, "steps": (3e-12, 2e-12), "options": ".option noopiter gminsteps=0",
+                  "shunt": spice.SHUNT_RETRY}
 PROBE = "@n.xduty.nip0[delvtrand]"
+OUTPUT_PROBE = "@n.xring.nctrl[delvtrand]"
+# the detector's first sections, all that the outputs see of it while it is not clocked
+LOAD_NODES = {f"in{phase}" for phase in range(8)} | {f"avg{phase}" for phase in range(8)} | {"vss"}
 NO_OPERATING_POINT = "The operating point could not be simulated successfully"
 # names of the quick decision runs that fell back to the full solver
 DECISION_FALLBACKS = []
@@ -126,14 +130,14 @@ def ring_lines(segments, restart=True):
     return [re.sub(r" 1f$", " 10f", line) for line in ring.stimulus(segments, restart)]
 
 
-def circuit(band, times, codes, restart=True):
+def circuit(band, times, codes, restart=True, detector="dutydet"):
     """Ring, divider, buffers and detector, the trim lines of output phase stepping to codes[phase][i]
     at times[i]. The detector is the first instance, so its offsets are drawn first and are the same
-    as in the decision decks."""
+    as in the decision decks; detector names its cell or the cell that stands in for it."""
     segments = [(0.0, FIRST_SETTLE, band, CONTROL)]
     lines = ring_lines(segments, restart) + window_sources()
     outputs = " ".join(f"out{phase}" for phase in range(8))
-    lines.append(f"xduty {outputs} ctrl wlo whi lo lo lo lo lo lo dec vdd 0 dutydet")
+    lines.append(f"xduty {outputs} ctrl wlo whi lo lo lo lo lo lo dec vdd 0 {detector}")
     lines.append("xring ctrl band0 band1 band2 band3 en " + " ".join(ring.PHASES) + " tap vdd 0 ring")
     lines.append("xdiv2 tap hi half halfb vdd 0 div2")
     for phase in range(8):
@@ -146,10 +150,12 @@ def circuit(band, times, codes, restart=True):
     return lines
 
 
-def held_start():
+def held_start(detector=True):
     """The ring held with p0 to p3 low, and the detector's averages at half supply, as in a running
-    chip, so that charging them does not pull on the outputs."""
-    return [ring.HELD, ".ic " + " ".join(f"v(xduty.{node})={{vdd/2}}" for node in DETECTOR_NODES)]
+    chip, so that charging them does not pull on the outputs; without detector, only the averages of
+    its stand-in."""
+    nodes = DETECTOR_NODES if detector else DETECTOR_NODES[:8]
+    return [ring.HELD, ".ic " + " ".join(f"v(xduty.{node})={{vdd/2}}" for node in nodes)]
 
 
 def staircase_deck(seed, netlist, band, rows, stop, tmax=TMAX):
@@ -163,10 +169,10 @@ def staircase_deck(seed, netlist, band, rows, stop, tmax=TMAX):
     return "\n".join([header(seed, netlist, f"duty staircase, seed {seed}"), *lines, control, ".end"])
 
 
-def probe_value(log):
-    found = re.findall(r"^\s*" + re.escape(PROBE) + r"\s*=\s*(\S+)", log, re.M)
+def probe_value(log, probe=PROBE):
+    found = re.findall(r"^\s*" + re.escape(probe) + r"\s*=\s*(\S+)", log, re.M)
     if len(found) != 1:
-        raise measure.MeasureError(f"{PROBE} printed {len(found)} times")
+        raise measure.MeasureError(f"{probe} printed {len(found)} times")
     return float(found[0])
 
 
@@ -209,7 +215,7 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12, timing=DECISI
     input levels (inputs), select code (select, 0 to 15), chop (0 or 1) and control voltage (ctrl).
     seed None leaves the offsets out; timing is DECISION or QUICK_DECISION."""
     # shunts from the start, because the operating point at -40 C failed without them on most settings
-    lines = [decks.SHUNT, "vdd vdd 0 {vdd}"] + window_sources()
+    lines = [timing.get("shunt", decks.SHUNT), "vdd vdd 0 {vdd}"] + window_sources()
     if timing["options"]:
         lines.append(timing["options"])
     for phase in range(8):
@@ -247,13 +253,28 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12, timing=DECISI
     return "\n".join(deck)
 
 
+class DecisionLag(measure.MeasureError):
+    """dec has not yet taken the decision that the comparator's latch holds."""
+
+
 def decide_settings(folder, seed, netlist, settings, vdd, name, timing=DECISION):
     """The comparator's decision (dec high) for every setting, and the probe offset (None without a seed).
 
     In the former form a round whose run stops with a step too small in a latch's regeneration is run
     again with a 2 ps largest step; 5 ps served in most rounds and stopped one at tt (seed 1, phase 1,
     chop 1). A quick round whose operating point source stepping cannot find is run again with the
-    full solver."""
+    full solver. A quick round stops about 30 ps after dec has settled at tt, so its dec is checked
+    against the latch and the chop, and a round in which they disagree is run again to the former stop."""
+    try:
+        return decide_once(folder, seed, netlist, settings, vdd, name, timing)
+    except DecisionLag:
+        if timing is DECISION or timing["stop"] >= DECISION["stop"]:
+            raise
+        DECISION_FALLBACKS.append(f"{name} (dec late)")
+        return decide_once(folder, seed, netlist, settings, vdd, name, dict(timing, stop=DECISION["stop"]))
+
+
+def decide_once(folder, seed, netlist, settings, vdd, name, timing):
     solvers = [timing, dict(timing, options="")] if timing["options"] else [timing]
     for solver in solvers:
         try:
@@ -267,15 +288,24 @@ def decide_settings(folder, seed, netlist, settings, vdd, name, timing=DECISION)
     ends = re.findall(r"^lugsail_end_time\s*=\s*(\S+)", log, re.M)
     if len(ends) != len(settings) or any(float(end) < solver["stop"] * (1 - 1e-6) for end in ends):
         raise spice.SimulationError(f"{name}: a decision transient stopped short")
+    return read_decisions(log, settings, vdd, name, timing is not DECISION), (probe_value(log) if seed is not None else None)
+
+
+def read_decisions(log, settings, vdd, name, follow=False):
+    """Decisions printed by a decision deck. With follow, dec of a duty query (select below 8) must be
+    the latch's decision as the chop turns it over: low for xp high in chop 0, high in chop 1."""
     answers = []
-    for index in range(len(settings)):
+    for index, setting in enumerate(settings):
         value, latchp, latchm = (measure.printed_value(log, f"{node}_{index}") for node in ("dec", "latchp", "latchm"))
         if not (min(latchp, latchm) < 0.3 * vdd and max(latchp, latchm) > 0.7 * vdd):
             raise measure.MeasureError(f"{name}: the comparator did not resolve on setting {index}")
         if 0.1 * vdd < value < 0.9 * vdd:
             raise measure.MeasureError(f"{name}: dec at {value:.3f} V is not a logic level on setting {index}")
-        answers.append(value > vdd / 2)
-    return answers, (probe_value(log) if seed is not None else None)
+        answer = value > vdd / 2
+        if follow and setting["select"] < 8 and answer != ((latchp > latchm) == bool(setting["chop"])):
+            raise DecisionLag(f"{name}: dec does not follow the latch on setting {index}")
+        answers.append(answer)
+    return answers
 
 
 def decision_run(folder, seed, netlist, settings, vdd, name, timing):
@@ -389,7 +419,7 @@ EXTRA_RUNS = 3
 STEP_SHARE = 0.1
 STEP_SPAN = 4
 DEFAULT_STEP = 2e-3
-TOP_NODES = {f"out{phase}" for phase in range(8)} | set(ring.PHASES) | {"tap", "half", "halfb", "dec"}
+TOP_NODES = {f"out{phase}" for phase in range(8)} | set(ring.PHASES) | {"tap", "half", "halfb"}
 WAVE_VECTORS = [f"v(out{phase})" for phase in range(8)] + [f"v({node})" for node in ring.PHASES]
 
 
@@ -427,22 +457,37 @@ def restart_lines(values, before, after, vdd):
     return [".ic " + " ".join(items[index:index + 16]) for index in range(0, len(items), 16)], unmatched
 
 
+def detector_load(path):
+    """The detector's stand-in for the output runs (lugsail.netlist.load_stand_in): its first sections,
+    and one draw for each of its transistors, so that the ring and buffers draw the offsets they draw
+    beside the whole detector."""
+    text, _ = cells.load_stand_in(Path(path).read_text(), "dutydet", "dutyload", LOAD_NODES)
+    return text
+
+
 def segment_deck(seed, netlist, band, codes, start, stop, name, tmax=TMAX):
-    """One run of ring, divider, buffers and detector with the trims held at codes. start is a list of
-    .ic lines; a run from the held ring (held_start) uses them as initial conditions, any other holds
-    them during its operating point and lets go. The run writes its waves and its whole state."""
-    held = start == held_start()
-    lines = circuit(band, [0.0], [[code] for code in codes], restart=held) + start
+    """One run of ring, divider, buffers and the detector's load with the trims held at codes. start is
+    a list of .ic lines; a run from the held ring (held_start) uses them as initial conditions, any
+    other holds them during its operating point and lets go. The run writes its waves and its whole
+    state.
+
+    The detector is not clocked here and its comparators draw no current from the outputs, so the run
+    carries its stand-in (detector_load), which took a third off the run's time at tt and moved no
+    reading by more than 0.003 mV."""
+    held = start == held_start(detector=False)
+    lines = circuit(band, [0.0], [[code] for code in codes], restart=held, detector="dutyload") + start
     lines.append(".option method=trap")
     control = spice.transient(stop, tmax, 2 * stop / tmax + 1000, WAVE_VECTORS, f"{name}.txt", uic=held)
-    probe = f"print {PROBE}\n" if seed is not None else ""
+    probe = f"print {OUTPUT_PROBE}\n" if seed is not None else ""
     control = control.replace("rusage all", f"set filetype=binary\nwrite {name}.raw\n{probe}rusage all")
     if seed is None:
         environment = spice.environment()
-        top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{spice.merged_netlist()}"'
+        cells_path = spice.merged_netlist()
+        top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{cells_path}"'
     else:
+        cells_path = netlist
         top = header(seed, netlist, name)
-    return "\n".join([top, *lines, control, ".end"])
+    return "\n".join([top, detector_load(cells_path).rstrip("\n"), *lines, control, ".end"])
 
 
 def run_segment(folder, seed, netlist, band, codes, start, stop, name):
@@ -466,7 +511,7 @@ def run_segment(folder, seed, netlist, band, codes, start, stop, name):
 def nominal_start(folder, band, vdd):
     """The ring started from its held state without offsets, every trim at the middle code: the saved
     state each seed goes on from, and the ring's period there."""
-    wave, state, _ = run_segment(folder, None, None, band, [MIDDLE] * 8, held_start(), START_STOP, "start")
+    wave, state, _ = run_segment(folder, None, None, band, [MIDDLE] * 8, held_start(detector=False), START_STOP, "start")
     period = duty.ring_period(wave["time"], [wave[f"v({node})"] for node in ring.PHASES], vdd / 2, FIRST_SETTLE)
     return state, period
 
@@ -478,7 +523,7 @@ class Search:
         self.folder, self.seed, self.netlist, self.band, self.vdd = Path(folder), seed, netlist, band, vdd
         self.state, self.codes = start, [MIDDLE] * 8
         self.levels, self.duties, self.repeats = {}, {}, []
-        self.decisions, self.probes = {}, []
+        self.decisions, self.probes, self.output_probes = {}, [], []
         self.segments, self.simulated, self.unmatched = 0, 0.0, 0
         self.history = []
         self.extra_runs = 0
@@ -491,7 +536,6 @@ class Search:
         frequency = 1 / period
         if not FREQUENCY_RANGE[0] <= frequency <= FREQUENCY_RANGE[1]:
             raise measure.MeasureError(f"seed {seed}: the ring ran at {frequency / 1e9:.3f} GHz, outside the bench's range")
-        self.probes.append(probe_value(log))
         self.settled(self.codes, wave, FIRST_SETTLE_PERIODS * period, stop)
 
     def run(self, codes, stop, period):
@@ -499,6 +543,7 @@ class Search:
         start, unmatched = restart_lines(self.state, self.codes, codes, self.vdd)
         self.unmatched += unmatched
         wave, self.state, log = run_segment(self.folder, self.seed, self.netlist, self.band, codes, start, stop, name)
+        self.output_probes.append(probe_value(log, OUTPUT_PROBE))
         self.codes = list(codes)
         self.segments += 1
         self.simulated += stop
@@ -590,8 +635,8 @@ class Search:
 
     def trim(self):
         """Round by round: the logic asks, a run measures the asked codes not yet measured, the detector
-        decides; then a run with every output at its chosen code, the state the chip is left in, whose
-        duties are the result."""
+        decides. The duties printed are those read at the chosen codes; a last run with every output at
+        its chosen code is made only when one of them has not been read yet."""
         logic = self.folder / f"trim_{self.seed}"
         for index in range(2 * 5 + 1):
             asks, codes = logicsim.trim_search(self.decisions, logic)
@@ -603,9 +648,17 @@ class Search:
             self.decide(asks, index)
         else:
             raise measure.MeasureError(f"seed {self.seed}: the search did not end after ten rounds")
-        self.final = self.measure(codes)
+        if all((phase, code) in self.levels for phase, code in enumerate(codes)):
+            self.final = [(self.duties[(phase, code)], self.levels[(phase, code)]) for phase, code in enumerate(codes)]
+            self.last_run = False
+            self.history.append(f"codes {codes} all read before, no last run")
+        else:
+            self.final = self.measure(codes)
+            self.last_run = True
         if len(set(self.probes)) != 1:
-            raise measure.MeasureError(f"seed {self.seed}: the detector's offsets differ between runs")
+            raise measure.MeasureError(f"seed {self.seed}: the detector's offsets differ between decision runs")
+        if len(set(self.output_probes)) != 1:
+            raise measure.MeasureError(f"seed {self.seed}: the ring's offsets differ between output runs")
         if logicsim.trim(self.decisions | self.filled(), logic) != codes:
             raise measure.MeasureError(f"seed {self.seed}: the search's codes differ from the logic's on its table")
         return codes
@@ -629,11 +682,13 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
     line = (f"seed {seed}: {1 / search.period / 1e9:.4f} GHz, codes {codes}, duty at code "
             + " ".join(f"{100 * value:.3f}" for value in trimmed) + f" %, {search.segments} runs, "
             f"{search.simulated * 1e9:.3f} ns, {len(search.decisions)} decisions, largest repeat {1e3 * repeat:.3f} mV"
-            + (f", {search.extra_runs} runs more to settle" if search.extra_runs else ""))
+            + (f", {search.extra_runs} runs more to settle" if search.extra_runs else "")
+            + ("" if search.last_run else ", no last run"))
     print(line, file=sys.stderr, flush=True)
     return {"seed": seed, "codes": codes, "trimmed": trimmed, "untrimmed": untrimmed, "period": search.period,
             "segments": search.segments, "simulated": search.simulated, "decisions": len(search.decisions),
-            "repeats": search.repeats, "unmatched": search.unmatched, "extra_runs": search.extra_runs, "line": line}
+            "repeats": search.repeats, "unmatched": search.unmatched, "extra_runs": search.extra_runs,
+            "last_run": search.last_run, "line": line}
 
 
 def search_main():
@@ -663,6 +718,7 @@ def search_main():
     print(f"repeat_mv = {1e3 * max(repeats, default=0.0):.3f}")
     print(f"unmatched_presets = {sum(result['unmatched'] for result in results)}")
     print(f"extra_runs = {sum(result['extra_runs'] for result in results)}")
+    print(f"last_runs = {sum(result['last_run'] for result in results)}")
     print(f"decision_fallbacks = {len(DECISION_FALLBACKS)}")
     print(f"worst_seed = {worst_row[1]}")
     print(f"worst_phase = {worst_row[2]}")
@@ -670,6 +726,7 @@ def search_main():
     print(f"duty_pct_low = {100 * low:.3f}")
     print(f"duty_pct_high = {100 * high:.3f}")
     print(f"duty_pct = {100 * worst:.3f}")
+    spice.write_ledger(folder / "ledger.txt", spice.cpu_minutes())
 
 
 def main():

@@ -230,12 +230,11 @@ def restart_presets(before, after, bits=5):
     Only the bits that change are touched. The gate of such a bit is set to the voltage that the gate
     of another bit already at its new level holds (the 10 kOhm gate lines sit a little off the rails,
     pumped by the switches they drive), or to the rail itself (1 or 0, in units of the supply) when no
-    bit was at that level. The bit's newly hung cap on n2 (its nmos-switched cap, low, for a bit going
-    high; its pmos-switched cap, high, for a bit going low) has been parked since it was last hung, and
-    is set to the voltage of a cap of its kind already hung on n2, which follows n2 as it will.
-    Returns (rails, copies, unmatched): rails maps a gate without such a neighbour to its level, copies
-    maps a node (gateN, lowN, highN) to the node whose voltage it takes, and unmatched counts the gates
-    and caps that found none."""
+    bit was at that level. A bit going low hangs its pmos-switched cap (highN) on n4, parked since it
+    was last hung, so that cap is set to the voltage of a cap already hung, which follows n4 as it
+    will; a bit going high parks its cap, which needs nothing. Returns (rails, copies, unmatched):
+    rails maps a gate without such a neighbour to its level, copies maps a node (gateN, highN) to the
+    node whose voltage it takes, and unmatched counts the gates and caps that found none."""
     for code in (before, after):
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < (1 << bits):
             raise MeasureError(f"code {code!r} is not 0 to {(1 << bits) - 1}")
@@ -245,13 +244,13 @@ def restart_presets(before, after, bits=5):
         if was == now:
             continue
         donors = [other for other in range(bits) if other != bit and (before >> other) & 1 == now]
-        kind = "low" if now else "high"
         if donors:
             copies[f"gate{bit}"] = f"gate{donors[0]}"
-            copies[f"{kind}{bit}"] = f"{kind}{donors[0]}"
+            if not now:
+                copies[f"high{bit}"] = f"high{donors[0]}"
         else:
             rails[bit] = now
-            unmatched += 2
+            unmatched += 1 if now else 2
     return rails, copies, unmatched
 
 

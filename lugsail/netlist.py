@@ -139,3 +139,58 @@ def merge_parallel(text):
             order.append(key)
     flush()
     return "\n".join(lines) + "\n"
+
+
+_DRAW = re.compile(r"^delvtrand=\{(.+)\}$", re.I)
+
+
+def load_stand_in(text, cell, name, nodes):
+    """A subcircuit name, with the ports of cell, that keeps only the resistors and capacitors of cell
+    whose two nodes lie in nodes, and, for every transistor of cell with a drawn offset, a 1e15 Ohm
+    resistor that makes the same draw. Returns its text and the count of draws.
+
+    It stands in for a cell that a deck needs only as a load. ngspice draws every agauss in netlist
+    order, so the draws keep the offsets of every later instance as they are with the whole cell."""
+    statements = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("+") and statements:
+            statements[-1] += " " + raw.lstrip()[1:]
+        else:
+            statements.append(raw)
+    header, body, closed = None, [], False
+    for statement in statements:
+        words = statement.split("$", 1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        inside = header is not None and not closed
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if header is not None:
+                raise NetlistError(f"two subcircuits {cell}")
+            header = words
+        elif inside and keyword == ".subckt":
+            raise NetlistError(f"nested .subckt in {cell}")
+        elif inside and keyword == ".ends":
+            closed = True
+        elif inside:
+            body.append(words)
+    if header is None:
+        raise NetlistError(f"no subcircuit {cell}")
+    if not closed:
+        raise NetlistError(f".subckt {cell} has no .ends")
+    ground = header[-1]
+    lines = [" ".join([".subckt", name, *header[2:]])]
+    draws = 0
+    for words in body:
+        kind = words[0][0].lower()
+        if kind in "rc" and len(words) >= 4 and words[1] in nodes and words[2] in nodes:
+            lines.append(" ".join(words))
+        elif kind == "n":
+            found = [match.group(1) for match in map(_DRAW.match, words[1:]) if match]
+            if len(found) > 1:
+                raise NetlistError(f"{words[0]} in {cell} draws twice")
+            if found:
+                lines.append(f"rdraw{draws} draw {ground} {{1e15*(1+{found[0]})}}")
+                draws += 1
+    lines.append(".ends")
+    return "\n".join(lines) + "\n", draws

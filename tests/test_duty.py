@@ -212,14 +212,15 @@ def test_ring_period_from_the_phases():
 
 
 def test_restart_presets_copy_from_a_bit_already_at_the_level():
-    # 16 to 24: bit 3 goes high and takes the gate and the nmos cap of bit 4
-    assert duty.restart_presets(16, 24) == ({}, {"gate3": "gate4", "low3": "low4"}, 0)
-    # 16 to 8: bit 4 goes low (gate and pmos cap of bit 0), bit 3 goes high (those of bit 4)
-    assert duty.restart_presets(16, 8) == ({}, {"gate4": "gate0", "high4": "high0", "gate3": "gate4", "low3": "low4"}, 0)
+    # 16 to 24: bit 3 goes high, takes the gate of bit 4 and parks its cap
+    assert duty.restart_presets(16, 24) == ({}, {"gate3": "gate4"}, 0)
+    # 16 to 8: bit 4 goes low (gate and hung cap of bit 0), bit 3 goes high (gate of bit 4)
+    assert duty.restart_presets(16, 8) == ({}, {"gate4": "gate0", "high4": "high0", "gate3": "gate4"}, 0)
     # a code that stays touches nothing
     assert duty.restart_presets(21, 21) == ({}, {}, 0)
-    # 0 to 1: no bit was high, so the gate goes to the rail and the cap keeps its parked voltage
-    assert duty.restart_presets(0, 1) == ({0: 1}, {}, 2)
+    # 0 to 1: no bit was high, so the gate goes to the rail; the parked cap needs nothing
+    assert duty.restart_presets(0, 1) == ({0: 1}, {}, 1)
+    # 31 to 15: no bit was low, so the gate goes to the rail and the hung cap keeps its parked voltage
     assert duty.restart_presets(31, 15) == ({4: 0}, {}, 2)
 
 

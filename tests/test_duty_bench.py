@@ -116,10 +116,9 @@ class FakeChip:
             for bit in range(5):
                 high = (codes[phase] >> bit) & 1
                 state[f"v(xout{phase}.gate{bit})"] = 0.702 if high else -0.003
-                state[f"v(xout{phase}.low{bit})"] = 0.1 * bit
                 state[f"v(xout{phase}.high{bit})"] = 0.5 + 0.01 * bit
                 state[f"v(n.xout{phase}.nsw{bit}#di)"] = 0.2
-        return wave, state, f"{duty_bench.PROBE} = {self.probe}\n"
+        return wave, state, f"{duty_bench.OUTPUT_PROBE} = {2 * self.probe}\n"
 
     def decide_settings(self, folder, seed, netlist, settings, vdd, name, timing=None):
         self.timings.append(timing)
@@ -186,8 +185,11 @@ def test_restart_holds_the_state_and_copies_the_changed_bits(monkeypatch, tmp_pa
     fake_search(monkeypatch, tmp_path, chip)
     second = " ".join(chip.runs[1]["start"])
     assert chip.runs[0]["codes"] == [16] * 8 and chip.runs[1]["codes"][0] == 24
-    # 16 to 24 sets bit 3: its gate takes bit 4's pumped level and its nmos cap bit 4's
-    assert "v(xout0.gate3)=0.702 " in second + " " and "v(xout0.low3)=0.4 " in second + " "
+    # 16 to 24 sets bit 3: its gate takes bit 4's pumped level, and its cap is parked
+    assert "v(xout0.gate3)=0.702 " in second + " " and "v(xout0.high3)=0.53 " in second + " "
+    # 16 to 8 clears bit 4: its gate and newly hung cap take those of bit 0
+    assert chip.runs[1]["codes"][1] == 8
+    assert "v(xout1.gate4)=-0.003 " in second + " " and "v(xout1.high4)=0.5 " in second + " "
     assert "v(xout0.gate4)=0.702" in second and "v(out0)=0.35" in second
     assert "#" not in second and "v(time)" not in second and "i(vdd)" not in second
     assert all(line.startswith(".ic ") for line in chip.runs[1]["start"])
@@ -199,9 +201,21 @@ def test_search_refuses_offsets_that_change_between_runs(monkeypatch, tmp_path):
 
     def shifting(*arguments):
         answers, probe = decide(*arguments)
-        return answers, probe + 1e-6
+        return answers, probe + 1e-6 * len(chip.rounds)
     chip.decide_settings = shifting
-    with pytest.raises(duty_bench.measure.MeasureError):
+    with pytest.raises(duty_bench.measure.MeasureError, match="detector"):
+        fake_search(monkeypatch, tmp_path, chip)
+
+
+def test_search_refuses_ring_offsets_that_change_between_output_runs(monkeypatch, tmp_path):
+    chip = FakeChip(DUTIES, OFFSET)
+    run = chip.run_segment
+
+    def shifting(*arguments):
+        wave, state, log = run(*arguments)
+        return wave, state, log.replace(" = ", f" = {len(chip.runs)}")
+    chip.run_segment = shifting
+    with pytest.raises(duty_bench.measure.MeasureError, match="ring"):
         fake_search(monkeypatch, tmp_path, chip)
 
 
@@ -259,16 +273,22 @@ def test_quick_decision_deck_clocks_early_and_steps_the_sources(monkeypatch, tmp
     quick = duty_bench.decision_deck(None, None, decision_settings(), VDD, "quick", timing=duty_bench.QUICK_DECISION)
     plain = duty_bench.decision_deck(None, None, decision_settings(), VDD, "plain")
     assert ".option noopiter gminsteps=0" in quick.splitlines() and "noopiter" not in plain
-    assert "tanh((time-4.0000e-11)" in quick and "tanh((time-1.5000e-10)" in plain
-    quick = duty_bench.decision_deck(None, None, decision_settings(), VDD, "quick", 2e-12, duty_bench.QUICK_DECISION)
-    assert quick.count("tran 2e-12 2e-10 0 2e-12") == 2 and plain.count("tran 5e-12 4e-10 0 5e-12") == 2
-    assert "stop after 2000" in quick and "stop after 1600" in plain
+    assert "tanh((time-3.0000e-11)" in quick and "tanh((time-1.5000e-10)" in plain
+    # the quick deck starts with the 10 Gohm shunts that its operating points found at ff
+    assert ".option rshunt=1e10" in quick.splitlines() and ".option rshunt=1e11" in plain.splitlines()
+    quick = duty_bench.decision_deck(None, None, decision_settings(), VDD, "quick", 3e-12, duty_bench.QUICK_DECISION)
+    assert quick.count("tran 3e-12 1.4e-10 0 3e-12") == 2 and plain.count("tran 5e-12 4e-10 0 5e-12") == 2
+    assert "stop after 933" in quick and "stop after 1600" in plain
 
 
-def decision_log(values, stop):
+def decision_log(values, stop, late=()):
+    """Log of a decision deck on decision_settings(); dec of the settings in late has not yet followed
+    its latch (xp high gives dec low in chop 0 and high in chop 1)."""
     lines = []
-    for index, value in enumerate(values):
-        high = value > VDD / 2
+    for index, (value, setting) in enumerate(zip(values, decision_settings())):
+        high = (value > VDD / 2) == bool(setting["chop"])
+        if index in late:
+            high = not high
         lines += [f"lugsail_end_time = {stop}", f"dec_{index} = {value}",
                   f"latchp_{index} = {0.7 if high else 0.0}", f"latchm_{index} = {0.0 if high else 0.7}"]
     return "\n".join(lines) + "\n"
@@ -289,8 +309,28 @@ def test_quick_decisions_fall_back_to_the_full_solver(monkeypatch, tmp_path):
     answers, probe = duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round",
                                                 duty_bench.QUICK_DECISION)
     assert answers == [False, True] and probe is None
-    assert len(decks) == 2 and "noopiter" not in decks[1] and "tran 2e-12 2e-10" in decks[1]
+    assert len(decks) == 2 and "noopiter" not in decks[1] and "tran 3e-12 1.4e-10" in decks[1]
     assert duty_bench.DECISION_FALLBACKS == ["round"]
+
+
+def test_quick_decisions_wait_for_a_late_dec(monkeypatch, tmp_path):
+    fake_environment(monkeypatch, tmp_path)
+    decks = []
+
+    def run_deck(text, folder, name, tstop=None):
+        decks.append(text)
+        return decision_log([0.7, 0.0], 4e-10, late=(1,) if len(decks) == 1 else ())
+    monkeypatch.setattr(duty_bench.spice, "run_deck", run_deck)
+    monkeypatch.setattr(duty_bench, "DECISION_FALLBACKS", [])
+    answers, _ = duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round",
+                                            duty_bench.QUICK_DECISION)
+    assert answers == [True, False] and len(decks) == 2
+    assert "tran 3e-12 1.4e-10" in decks[0] and "tran 3e-12 4e-10" in decks[1]
+    assert duty_bench.DECISION_FALLBACKS == ["round (dec late)"]
+    # still late at the former stop: the round fails
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.7, 0.0], 4e-10, (0,)))
+    with pytest.raises(MeasureError, match="follow"):
+        duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
 
 
 def test_quick_decisions_refuse_other_failures_and_short_runs(monkeypatch, tmp_path):
@@ -302,8 +342,8 @@ def test_quick_decisions_refuse_other_failures_and_short_runs(monkeypatch, tmp_p
     monkeypatch.setattr(duty_bench.spice, "run_deck", broken)
     with pytest.raises(duty_bench.spice.SimulationError):
         duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
-    # a transient that ends at the former stop of 0.4 ns is fine, one that ends short of 0.2 ns is not
-    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.7], 1.5e-10))
+    # a transient that ends short of 0.14 ns is refused
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.7], 1.3e-10))
     with pytest.raises(duty_bench.spice.SimulationError):
         duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
     monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.3], 2e-10))
@@ -363,3 +403,23 @@ def test_search_times_its_windows_by_each_run_s_own_period(monkeypatch, tmp_path
     result = fake_search(monkeypatch, tmp_path / "slower", chip)
     assert result["codes"] == plain["codes"] and result["extra_runs"] == plain["extra_runs"] == 0
     assert result["trimmed"] == pytest.approx(plain["trimmed"], abs=1e-4)
+
+
+def test_output_runs_carry_the_detector_stand_in(monkeypatch, tmp_path):
+    fake_environment(monkeypatch, tmp_path)
+    cell = (".subckt dutydet in0 in1 in2 in3 in4 in5 in6 in7 ctrl vlo vhi sel0 sel1 sel2 sel3 chop clk dec vdd vss\n"
+            "r0 in0 avg0 {40k*rscale}\nc0 avg0 vss {150f*cscale}\nrplus phase plus 40k\n"
+            "Nip0 drainp inp tail vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,0.012,1)}\n.ends\n")
+    (tmp_path / "offsets.spice").write_text(cell)
+    deck = duty_bench.segment_deck(5, tmp_path / "offsets.spice", 11, [16] * 8, [".ic v(out0)=0.1"], 1e-10, "run")
+    lines = deck.splitlines()
+    assert ".subckt dutyload in0 in1 in2 in3 in4 in5 in6 in7 ctrl vlo vhi sel0 sel1 sel2 sel3 chop clk dec vdd vss" in lines
+    assert "rdraw0 draw vss {1e15*(1+agauss(0,0.012,1))}" in lines and "rplus phase plus 40k" not in lines
+    instances = [line for line in lines if line.startswith("xduty ")]
+    assert len(instances) == 1 and instances[0].endswith(" dutyload")
+    assert lines.index(instances[0]) < min(index for index, line in enumerate(lines) if line.startswith(("xring", "xout")))
+    assert f"print {duty_bench.OUTPUT_PROBE}" in lines and f"print {duty_bench.PROBE}" not in lines
+    # a netlist without the detector cannot give its stand-in
+    (tmp_path / "offsets.spice").write_text(cell.replace("dutydet", "other"))
+    with pytest.raises(duty_bench.cells.NetlistError):
+        duty_bench.segment_deck(5, tmp_path / "offsets.spice", 11, [16] * 8, [".ic v(out0)=0.1"], 1e-10, "run")

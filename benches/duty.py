@@ -2,29 +2,30 @@
 """Duty cycle of the eight outputs after trim, under mismatch (12 mV sigma threshold offset, seeds 1 to 20).
 
 Each seed is one chip. Its outputs come from transistor runs of the ring (band for about 4 GHz at
-0.35 V), its divide-by-2 on the tap, the eight output buffers into 20 fF and the duty detector as
-their load; its decisions from the duty detector alone, its selected input held through its own RC
+0.35 V), its divide-by-2 on the tap and the eight output buffers into 20 fF, loaded by the duty
+detector; its decisions from the duty detector alone, its selected input held through its own RC
 sections at an output's mean voltage at one code, started from the settled operating point and
 clocked once, in either chop state (its ripple at the sampling instant is left out here and bounded
-by the dutydet bench). Each decision run solves its operating points by source stepping alone and
-clocks 40 ps in at a 2 ps step (QUICK_DECISION); on the 1600 decisions of a tt run it agreed with
-the former gmin-stepped runs clocked at 150 ps wherever both ran at 2 ps. The trim codes come from
-the logic's own search (rtl/duty_trim.sv and rtl/duty_compare.sv in Icarus). The bench runs in one
-of two ways:
+by the dutydet bench). The trim codes come from the logic's own search (rtl/duty_trim.sv and
+rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
 
-- search (benches/dutysearch.toml, make duty-search, outside CI until its cost fits): only the codes that the search asks for, in the order it
-  asks. The search of each phase runs in chop 0 and then in chop 1, one bit a round, and the eight
-  phases' searches do not depend on one another, so each round puts every output at the code its
-  search asks next (lugsail.logicsim.trim_search). A round whose codes are not all measured yet gets
-  one short run, which goes on from the state that the run before it left (every node voltage held
-  through the operating point, then let go): the gates of the trim bits that change and their newly
-  hung caps are set from a bit already at the new level (lugsail.duty.restart_presets). From the
-  restart on each output's duty and mean voltage are read over one period, timed by the ring's
-  period in that run, where windows a quarter period apart agree on both edges within a tenth of
-  the output's code step (lugsail.duty.settled_window); an output that has not settled by the end
-  of the run goes on at the same codes, and one that has not after three more runs fails the bench. The detector then decides the round's eight queries in one deck. A
-  last run with every output at its chosen code, the state the chip is left in, gives the duties
-  printed. The first run of each seed goes on from the ring started once without offsets.
+- search (signoff/lugsail.toml, judged in signoff run; make duty-search runs one corner and keeps
+  its record): only the codes that the search asks for, in the order it asks. The search of each
+  phase runs in chop 0 and then in chop 1, one bit a round, and the eight phases' searches do not
+  depend on one another, so each round puts every output at the code its search asks next
+  (lugsail.logicsim.trim_search). A round whose codes are not all read yet gets one run of 2.3 ring
+  periods, which goes on from the state that the run before it left (every node voltage held through
+  the operating point, then let go): the gates of the trim bits that change, and the cap that a bit
+  going low hangs on n4, are set from a bit already at the new level (lugsail.duty.restart_presets).
+  From the restart on each output's duty and mean voltage are read over one period, timed by the
+  ring's period in that run, where windows a quarter period apart agree on both edges within a
+  tenth of the output's code step (lugsail.duty.settled_window); an output that has not settled by
+  the end of the run goes on at the same codes, and one that has not after three more runs fails
+  the bench. The detector then decides the round's eight queries in one deck. The duty printed for
+  an output is its first reading at its chosen code; a last run at the chosen codes is made only for
+  a seed whose search ended on a code it had not read. The first run of each seed goes on from the
+  ring started once without offsets, and the seeds run side by side, up to LUGSAIL_NGSPICE_RUNS
+  ngspice runs at a time.
 - staircase (--staircase, benches/duty.toml, make duty, outside CI): one run per seed steps the trim
   codes of all eight buffers through 0 to 31 in Gray order and reads each output's duty (from its
   edges) and mean voltage at every code; the detector's queries are bisected over the 32 levels of
@@ -32,8 +33,14 @@ of two ways:
   decided the same way takes their decision), the search runs on that table, and the duty printed
   is the staircase's duty at the chosen codes.
 
-The detector is the first instance in every deck, so ngspice draws its offsets first and they are
-the same in all runs of a seed; the bench checks this on one input device.
+The search's decision decks solve each operating point by source stepping alone with 10 Gohm
+shunts, clock the detector 30 ps in and stop at 140 ps with a 3 ps step (QUICK_DECISION). Its output
+runs carry a stand-in for the detector, its input sections and one draw for each of its transistors
+(detector_load), because the outputs see nothing else of it while it is not clocked.
+
+The detector, or its stand-in, is the first instance in every deck, so ngspice draws its offsets
+first: the detector's are the same in every decision run of a seed and the ring's and buffers' in
+every output run, and the bench checks both on one device each.
 """
 import importlib.util
 import os
@@ -63,11 +70,12 @@ GATE_SHARE = 1.3
 SETTLE_TAUS = 6.5
 WINDOW_LO, WINDOW_HI = decks.WINDOW
 DECISION_STEPS = (5e-12, 2e-12)
-# clock edge, stop, largest steps and solver options of a decision transient; the duty bench uses the
-# quick form, whose operating points take source stepping alone (about 60 iterations against 490
-# with gmin stepping) and whose edge comes as soon as the clock source starts low. It takes 2 ps
-# from the start, because at 5 ps a third to a half of the rounds stopped with a step too small and
-# ran again, which cost more than 2 ps throughout.
+# clock edge, stop, largest steps, solver options and shunts of a decision transient; the search uses
+# the quick form, whose operating points take source stepping alone (about 130 iterations against 490
+# with gmin stepping) and whose edge comes as soon as the clock source starts low. Its operating
+# points failed at ff with 100 Gohm shunts, so it starts with 10 Gohm. dec settles about 80 ps after
+# the edge at tt, and a round whose dec lags its latch runs again to the former stop. At 5 ps a third
+# to a half of the rounds stopped with a step too small, so 3 ps comes first and 2 ps after it.
 DECISION = {"clock": 0.15e-9, "stop": 0.4e-9, "steps": DECISION_STEPS, "options": ""}
 QUICK_DECISION = {"clock": 0.03e-9, "stop": 0.14e-9, "steps": (3e-12, 2e-12), "options": ".option noopiter gminsteps=0",
                   "shunt": spice.SHUNT_RETRY}

@@ -28,8 +28,8 @@ First review
    * - DR-3
      - A transient trim search with a 22 ns averaging filter takes 23 to 35 CPU minutes per seed and corner.
      - blocks duty_cycle in CI
-     - The duty bench measures duty at every code and the comparator's decisions on transistors, then runs the logic's search on them. One whole transient trim is a recorded make target.
-     - later work (duty bench)
+     - The duty bench drives the logic's search with transistor runs of ring, buffers and detector at only the codes the search asks for, and with each decision made by the detector on transistors. One whole transient trim is a recorded make target.
+     - duty bench in ``signoff run``, row ``duty_cycle`` at tt, ss and ff; ``make duty`` for the staircase of every code.
    * - DR-4
      - The comparator offset, about 19 mV rms, makes noiseless chopped decisions stop anywhere inside it, and 46 % of seeds exceed 2 %.
      - blocks duty_cycle

@@ -235,13 +235,29 @@ def runt_chip(runs):
     return chip
 
 
-def test_a_run_not_settled_goes_on_at_the_same_codes(monkeypatch, tmp_path):
-    plain = fake_search(monkeypatch, tmp_path / "plain", FakeChip(DUTIES, OFFSET))
+def test_an_output_not_settled_waits_while_the_others_go_on(monkeypatch, tmp_path):
+    plain_chip = FakeChip(DUTIES, OFFSET)
+    plain = fake_search(monkeypatch, tmp_path / "plain", plain_chip)
     chip = runt_chip({3})
     result = fake_search(monkeypatch, tmp_path / "runt", chip)
-    assert result["codes"] == plain["codes"] and result["extra_runs"] == 1
+    assert result["codes"] == plain["codes"] and result["extra_runs"] == 0 and result["unsettled"] == 1
     assert result["segments"] == plain["segments"] + 1
-    assert chip.runs[3]["codes"] == chip.runs[2]["codes"]
+    # out5 stays at its code in the fourth run, the others move on as they did without the runt
+    assert chip.runs[3]["codes"][5] == chip.runs[2]["codes"][5]
+    assert [code for phase, code in enumerate(chip.runs[3]["codes"]) if phase != 5] == \
+        [code for phase, code in enumerate(plain_chip.runs[3]["codes"]) if phase != 5]
+    assert chip.runs[3]["codes"] != chip.runs[2]["codes"]
+
+
+def test_an_output_read_before_holds_nothing_up(monkeypatch, tmp_path):
+    plain_chip = FakeChip(DUTIES, OFFSET)
+    plain = fake_search(monkeypatch, tmp_path / "plain", plain_chip)
+    codes = [run["codes"][5] for run in plain_chip.runs]
+    again = next(index for index in range(1, len(codes)) if codes[index] in codes[:index])
+    chip = runt_chip({again + 1})
+    result = fake_search(monkeypatch, tmp_path / "runt", chip)
+    assert result["unsettled"] == 0 and result["segments"] == plain["segments"]
+    assert result["codes"] == plain["codes"] and len(result["repeats"]) == len(plain["repeats"]) - 1
 
 
 def test_search_refuses_a_runt_that_stays(monkeypatch, tmp_path):
@@ -327,9 +343,18 @@ def test_quick_decisions_wait_for_a_late_dec(monkeypatch, tmp_path):
     assert answers == [True, False] and len(decks) == 2
     assert "tran 3e-12 1.4e-10" in decks[0] and "tran 3e-12 4e-10" in decks[1]
     assert duty_bench.DECISION_FALLBACKS == ["round (dec late)"]
+    # a dec between levels at the quick stop also waits for the former stop
+    logs = iter([decision_log([0.7, 0.3], 1.4e-10), decision_log([0.7, 0.0], 4e-10)])
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: next(logs))
+    answers, _ = duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round",
+                                            duty_bench.QUICK_DECISION)
+    assert answers == [True, False] and duty_bench.DECISION_FALLBACKS[-1] == "round (dec late)"
     # still late at the former stop: the round fails
     monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.7, 0.0], 4e-10, (0,)))
     with pytest.raises(MeasureError, match="follow"):
+        duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.7, 0.3], 4e-10))
+    with pytest.raises(MeasureError, match="logic level"):
         duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
 
 
@@ -346,7 +371,7 @@ def test_quick_decisions_refuse_other_failures_and_short_runs(monkeypatch, tmp_p
     monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.7], 1.3e-10))
     with pytest.raises(duty_bench.spice.SimulationError):
         duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
-    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.3], 2e-10))
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: decision_log([0.0, 0.3], 4e-10))
     with pytest.raises(MeasureError):
         duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round", duty_bench.QUICK_DECISION)
 

@@ -19,15 +19,13 @@ rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
   going low hangs on n4, are set from a bit already at the new level (lugsail.duty.restart_presets).
   From the restart on each output's duty and mean voltage are read over one period, timed by the
   ring's period in that run, where windows a quarter period apart agree on both edges within a
-  tenth of the output's code step (lugsail.duty.settled_window). The detector then decides, in one
-  deck, the round's queries whose codes have a reading. An output that has not settled at a code
-  not read before waits there while the others go on to their next codes, so its query is decided a
-  round later, and one that has not settled after three more runs fails the bench; an output whose
-  searches have ended moves to its chosen code in the runs that the others still need. The duty
-  printed for an output is its first reading at its chosen code, and a last run is made only for a
-  chosen code without a reading. The first run of each seed goes on from the ring started once
-  without offsets, and the seeds run side by side, up to LUGSAIL_NGSPICE_RUNS ngspice runs at a
-  time.
+  tenth of the output's code step (lugsail.duty.settled_window); an output that has not settled by
+  the end of the run goes on at the same codes, and one that has not after three more runs fails
+  the bench. The detector then decides the round's eight queries in one deck. The duty printed for
+  an output is its first reading at its chosen code; a last run at the chosen codes is made only for
+  a seed whose search ended on a code it had not read. The first run of each seed goes on from the
+  ring started once without offsets, and the seeds run side by side, up to LUGSAIL_NGSPICE_RUNS
+  ngspice runs at a time.
 - staircase (--staircase, benches/duty.toml, make duty, outside CI): one run per seed steps the trim
   codes of all eight buffers through 0 to 31 in Gray order and reads each output's duty (from its
   edges) and mean voltage at every code; the detector's queries are bisected over the 32 levels of
@@ -426,8 +424,6 @@ UNMATCHED_SETTLE_PERIODS = 1.5
 # that and the settling it is given, and its reading may start at once
 READ_PERIODS = 2.0
 EXTRA_RUNS = 3
-# every round decides at least one query or lets an output settle, so 80 queries and three waits each bound it
-MAX_ROUNDS = 4 * 80
 # the two windows must agree within a tenth of a code's step of the mean; an output without two
 # codes four or more apart yet takes 2 mV, about the smallest step seen (ss, codes 8 to 16)
 STEP_SHARE = 0.1
@@ -540,7 +536,7 @@ class Search:
         self.decisions, self.probes, self.output_probes = {}, [], []
         self.segments, self.simulated, self.unmatched = 0, 0.0, 0
         self.history = []
-        self.extra_runs, self.unsettled, self.waits = 0, 0, {}
+        self.extra_runs = 0
         # the first run settles the offsets from the state without them and times the ring
         stop = round((FIRST_SETTLE_PERIODS + 2.1) * nominal_period + GUARD, 12)
         wave, log = self.run(self.codes, stop, nominal_period)
@@ -586,8 +582,8 @@ class Search:
         return found
 
     def settled(self, codes, wave, start, stop):
-        """Readings of every output of the seed's first run from start on. While an output has not
-        settled, the run goes on at the same codes from the state it left, at most EXTRA_RUNS times."""
+        """Readings of every output of a run at codes from start on. While an output has not settled,
+        the run goes on at the same codes from the state it left, at most EXTRA_RUNS times."""
         found = self.readings(wave, start, stop, range(8))
         for _ in range(EXTRA_RUNS):
             missing = [phase for phase in range(8) if phase not in found]
@@ -603,51 +599,34 @@ class Search:
         if missing:
             raise measure.MeasureError(f"seed {self.seed}: out {missing} at codes {list(codes)} not settled "
                                        f"after {EXTRA_RUNS} more runs")
-        self.current = [0.0] * 8
-        self.store(found)
+        return self.store([found[phase] for phase in range(8)])
 
-    def store(self, found):
-        """Levels and duties of the outputs read in the last run; a code read before keeps its first
+    def store(self, readings):
+        """Levels and duties of every output at its code; a code measured before keeps its first
         reading, and the difference of the two mean voltages is kept as a check of the settling."""
-        def column(index, scale, form):
-            return " ".join(form.format(scale * found[phase][index]) if phase in found else "-" for phase in range(8))
-
-        self.history.append(f"run {self.segments - 1}: codes {self.codes}, mean mV {column(1, 1e3, '{:.3f}')}, "
-                            f"duty % {column(0, 100, '{:.3f}')}, read from ps {column(2, 1e12, '{:.0f}')}")
-        for phase, (share, mean, _) in found.items():
+        self.current = []
+        self.history.append(f"run {self.segments - 1}: codes {self.codes}, mean mV "
+                            + " ".join(f"{1e3 * mean:.3f}" for _, mean, _ in readings) + ", duty % "
+                            + " ".join(f"{100 * share:.3f}" for share, _, _ in readings) + ", read from ps "
+                            + " ".join(f"{1e12 * start:.0f}" for _, _, start in readings))
+        for phase, (share, mean, _) in enumerate(readings):
             key = (phase, self.codes[phase])
-            self.current[phase] = mean
+            self.current.append(mean)
             if key in self.levels:
                 self.repeats.append(mean - self.levels[key])
             else:
                 self.levels[key], self.duties[key] = mean, share
-        for phase in range(8):
-            if phase not in found and (phase, self.codes[phase]) in self.levels:
-                self.current[phase] = self.levels[(phase, self.codes[phase])]
+        return [(share, mean) for share, mean, _ in readings]
 
-    def measure(self, codes, needed):
+    def measure(self, codes):
         """A run with the outputs at codes, 2.3 periods long (3.5 when a changed bit had no bit at its
-        new level to copy), every output read from the restart on where it has settled. An output in
-        needed, whose code has no reading yet, that has not settled by the end waits at its code for a
-        later run, and one that has waited through EXTRA_RUNS more runs fails the bench."""
-        if all(self.waits.get((phase, codes[phase])) for phase in needed):
-            self.extra_runs += 1
+        new level to copy), each output read from the restart on where it has settled (settled);
+        returns the readings."""
         unmatched = sum(duty.restart_presets(before, after)[2] for before, after in zip(self.codes, codes))
         periods = (UNMATCHED_SETTLE_PERIODS if unmatched else SETTLE_PERIODS) + READ_PERIODS
         stop = round(periods * self.period + GUARD, 12)
         wave, _ = self.run(codes, stop, self.period)
-        found = self.readings(wave, 0.0, stop, range(8))
-        self.store(found)
-        late = [phase for phase in needed if phase not in found]
-        if late:
-            self.history.append(f"run {self.segments - 1}: out {late} not settled, waits at its code")
-        for phase in late:
-            key = (phase, codes[phase])
-            self.waits[key] = self.waits.get(key, 0) + 1
-            self.unsettled += 1
-            if self.waits[key] > EXTRA_RUNS:
-                raise measure.MeasureError(f"seed {self.seed}: out{phase} at code {codes[phase]} not settled "
-                                           f"after {EXTRA_RUNS} more runs")
+        return self.settled(codes, wave, 0.0, stop)
 
     def decide(self, asks, index):
         """The detector's decisions for the round's queries, the selected output at its level at the
@@ -665,40 +644,27 @@ class Search:
             self.decisions[(phase, code, chop)] = answer
 
     def trim(self):
-        """Round by round: the logic asks, a run reads the asked codes not read yet, the detector decides
-        the queries whose codes have a reading. An output still settling waits at its code while the
-        others go on, and an output whose searches have ended moves to its chosen code in the runs
-        that the others still need. The duties printed are those read at the chosen codes; a last run
-        is made only for a chosen code that has no reading by then."""
+        """Round by round: the logic asks, a run measures the asked codes not yet measured, the detector
+        decides. The duties printed are those read at the chosen codes; a last run with every output at
+        its chosen code is made only when one of them has not been read yet."""
         logic = self.folder / f"trim_{self.seed}"
-        rounds = 0
-        for _ in range(MAX_ROUNDS):
+        for index in range(2 * 5 + 1):
             asks, codes = logicsim.trim_search(self.decisions, logic)
             if codes is not None:
                 break
             wanted = [asks[phase][0] if phase in asks else self.codes[phase] for phase in range(8)]
-            if len(asks) < 8:
-                chosen = logicsim.trim(self.decisions | self.filled(), logic)
-                wanted = [wanted[phase] if phase in asks else chosen[phase] for phase in range(8)]
-            needed = [phase for phase in range(8) if (phase, wanted[phase]) not in self.levels]
-            if any(phase in asks for phase in needed):
-                self.measure(wanted, needed)
-            ready = {phase: ask for phase, ask in asks.items() if (phase, ask[0]) in self.levels}
-            if ready:
-                self.decide(ready, rounds)
-                rounds += 1
+            if any((phase, wanted[phase]) not in self.levels for phase in asks):
+                self.measure(wanted)
+            self.decide(asks, index)
         else:
-            raise measure.MeasureError(f"seed {self.seed}: the search did not end after {MAX_ROUNDS} rounds")
-        self.last_run = False
-        while True:
-            needed = [phase for phase, code in enumerate(codes) if (phase, code) not in self.levels]
-            if not needed:
-                break
-            self.measure(codes, needed)
-            self.last_run = True
-        self.final = [(self.duties[(phase, code)], self.levels[(phase, code)]) for phase, code in enumerate(codes)]
-        if not self.last_run:
+            raise measure.MeasureError(f"seed {self.seed}: the search did not end after ten rounds")
+        if all((phase, code) in self.levels for phase, code in enumerate(codes)):
+            self.final = [(self.duties[(phase, code)], self.levels[(phase, code)]) for phase, code in enumerate(codes)]
+            self.last_run = False
             self.history.append(f"codes {codes} all read before, no last run")
+        else:
+            self.final = self.measure(codes)
+            self.last_run = True
         if len(set(self.probes)) != 1:
             raise measure.MeasureError(f"seed {self.seed}: the detector's offsets differ between decision runs")
         if len(set(self.output_probes)) != 1:
@@ -732,7 +698,6 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
     return {"seed": seed, "codes": codes, "trimmed": trimmed, "untrimmed": untrimmed, "period": search.period,
             "segments": search.segments, "simulated": search.simulated, "decisions": len(search.decisions),
             "repeats": search.repeats, "unmatched": search.unmatched, "extra_runs": search.extra_runs,
-            "unsettled": search.unsettled,
             "last_run": search.last_run, "line": line}
 
 
@@ -763,7 +728,6 @@ def search_main():
     print(f"repeat_mv = {1e3 * max(repeats, default=0.0):.3f}")
     print(f"unmatched_presets = {sum(result['unmatched'] for result in results)}")
     print(f"extra_runs = {sum(result['extra_runs'] for result in results)}")
-    print(f"unsettled_readings = {sum(result['unsettled'] for result in results)}")
     print(f"last_runs = {sum(result['last_run'] for result in results)}")
     print(f"decision_fallbacks = {len(DECISION_FALLBACKS)}")
     print(f"worst_seed = {worst_row[1]}")

@@ -235,29 +235,13 @@ def runt_chip(runs):
     return chip
 
 
-def test_an_output_not_settled_waits_while_the_others_go_on(monkeypatch, tmp_path):
-    plain_chip = FakeChip(DUTIES, OFFSET)
-    plain = fake_search(monkeypatch, tmp_path / "plain", plain_chip)
+def test_a_run_not_settled_goes_on_at_the_same_codes(monkeypatch, tmp_path):
+    plain = fake_search(monkeypatch, tmp_path / "plain", FakeChip(DUTIES, OFFSET))
     chip = runt_chip({3})
     result = fake_search(monkeypatch, tmp_path / "runt", chip)
-    assert result["codes"] == plain["codes"] and result["extra_runs"] == 0 and result["unsettled"] == 1
+    assert result["codes"] == plain["codes"] and result["extra_runs"] == 1
     assert result["segments"] == plain["segments"] + 1
-    # out5 stays at its code in the fourth run, the others move on as they did without the runt
-    assert chip.runs[3]["codes"][5] == chip.runs[2]["codes"][5]
-    assert [code for phase, code in enumerate(chip.runs[3]["codes"]) if phase != 5] == \
-        [code for phase, code in enumerate(plain_chip.runs[3]["codes"]) if phase != 5]
-    assert chip.runs[3]["codes"] != chip.runs[2]["codes"]
-
-
-def test_an_output_read_before_holds_nothing_up(monkeypatch, tmp_path):
-    plain_chip = FakeChip(DUTIES, OFFSET)
-    plain = fake_search(monkeypatch, tmp_path / "plain", plain_chip)
-    codes = [run["codes"][5] for run in plain_chip.runs]
-    again = next(index for index in range(1, len(codes)) if codes[index] in codes[:index])
-    chip = runt_chip({again + 1})
-    result = fake_search(monkeypatch, tmp_path / "runt", chip)
-    assert result["unsettled"] == 0 and result["segments"] == plain["segments"]
-    assert result["codes"] == plain["codes"] and len(result["repeats"]) == len(plain["repeats"]) - 1
+    assert chip.runs[3]["codes"] == chip.runs[2]["codes"]
 
 
 def test_search_refuses_a_runt_that_stays(monkeypatch, tmp_path):

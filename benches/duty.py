@@ -73,8 +73,8 @@ DECISION_STEPS = (5e-12, 2e-12)
 # clock edge, stop, largest steps, solver options and shunts of a decision transient; the search uses
 # the quick form, whose operating points take source stepping alone (about 130 iterations against 490
 # with gmin stepping) and whose edge comes as soon as the clock source starts low. Its operating
-# points failed at ff with 100 Gohm shunts, so it starts with 10 Gohm. dec settles about 80 ps after
-# the edge at tt, and a round whose dec lags its latch runs again to the former stop. At 5 ps a third
+# points failed at ff with 100 Gohm shunts, so it starts with 10 Gohm. dec settles about 75 ps after
+# the edge at tt, and a round whose dec is late runs again to the former stop. At 5 ps a third
 # to a half of the rounds stopped with a step too small, so 3 ps comes first and 2 ps after it.
 DECISION = {"clock": 0.15e-9, "stop": 0.4e-9, "steps": DECISION_STEPS, "options": ""}
 QUICK_DECISION = {"clock": 0.03e-9, "stop": 0.14e-9, "steps": (3e-12, 2e-12), "options": ".option noopiter gminsteps=0",
@@ -84,7 +84,7 @@ OUTPUT_PROBE = "@n.xring.nctrl[delvtrand]"
 # the detector's first sections, all that the outputs see of it while it is not clocked
 LOAD_NODES = {f"in{phase}" for phase in range(8)} | {f"avg{phase}" for phase in range(8)} | {"vss"}
 NO_OPERATING_POINT = "The operating point could not be simulated successfully"
-# names of the quick decision runs that fell back to the full solver
+# names of the quick decision runs made again, with the full solver or to the former stop
 DECISION_FALLBACKS = []
 DETECTOR_NODES = [f"avg{phase}" for phase in range(8)] + ["ref", "plus", "minus", "phase"]
 
@@ -271,8 +271,9 @@ def decide_settings(folder, seed, netlist, settings, vdd, name, timing=DECISION)
     In the former form a round whose run stops with a step too small in a latch's regeneration is run
     again with a 2 ps largest step; 5 ps served in most rounds and stopped one at tt (seed 1, phase 1,
     chop 1). A quick round whose operating point source stepping cannot find is run again with the
-    full solver. A quick round stops about 30 ps after dec has settled at tt, so its dec is checked
-    against the latch and the chop, and a round in which they disagree is run again to the former stop."""
+    full solver. A quick round stops about 35 ps after dec has settled at tt, and a slow decision at ss
+    may still be moving there, so a quick round whose latch has not resolved, or whose dec lies between
+    levels or disagrees with the latch and the chop, is run again to the former stop."""
     try:
         return decide_once(folder, seed, netlist, settings, vdd, name, timing)
     except DecisionLag:

@@ -24,4 +24,4 @@ At tt the outputs often moved by 0.3 to 2 mV within the first period after a res
 
 ## Still open
 
-The check lengthens every output run from 1.3 to 2.3 periods and adds a run of two periods for each output not settled in time, so the output runs took 34.0 minutes of analysis at tt and 43.8 at ss, and the bench 48.18 and 56.69 CPU minutes. A run that goes on could be read together with the run before it, since the state carries over, so that it needs only the time still missing. At ff the bench failed: five seeds ended with outputs not settled after three more runs, because the windows were timed by the ring's period in each seed's first run (249.26 ps at seed 1) while the later runs ran 0.13 ps slower, which moved the mean read by about 0.4 mV with the window's start (`doc/runs/duty-ff-stopped.txt`). Each run's windows are now timed by the ring's period in that run. A check by hand at ff on seeds 1 and 6, the two whose eight outputs had all failed, settled every output with two runs more a seed (commit 63813d8). The change has not been run over the 20 seeds at any corner, so the tt and ss figures above come from the bench before it, and the runs at the same codes there were partly due to the same timing. At ff the decision decks are the larger cost: each first fails its source-stepped operating point with 100 Gohm shunts and finds it on the retry with 10 Gohm shunts, which takes about 24 s a deck against 4 s at tt.
+The check lengthens every output run from 1.3 to 2.3 periods and adds a run of two periods for each output not settled in time. On the output buffer whose trim moves the falling edge only, with each run's windows timed by its own ring period, 17 of 199 output runs at tt and 83 of 269 at ss went on at the same codes, and every output settled (signoff sim of the duty bench from signoff/lugsail.toml, schematic, commits d338ab8 and f151087, 2026-12-22, `doc/runs/duty-tt.txt`, `doc/runs/duty-ss.txt`). The output runs are most of the bench's cost (22.68 of 33.11 CPU minutes at tt, 29.69 of 40.79 at ss). Letting an output that has not settled wait at its code while the others go on saved no run at tt and moved readings by up to 0.317 mV, so it was not kept (`doc/runs/duty-cost.txt`). What holds the memory after a restart at ss has still not been found.

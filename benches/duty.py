@@ -432,6 +432,7 @@ STEP_SPAN = 4
 DEFAULT_STEP = 2e-3
 TOP_NODES = {f"out{phase}" for phase in range(8)} | set(ring.PHASES) | {"tap", "half", "halfb"}
 WAVE_VECTORS = [f"v(out{phase})" for phase in range(8)] + [f"v({node})" for node in ring.PHASES]
+SEGMENT_STEPS = (TMAX, 2e-12, 1e-12)
 
 
 def state_nodes(values):
@@ -502,15 +503,16 @@ def segment_deck(seed, netlist, band, codes, start, stop, name, tmax=TMAX):
 
 
 def run_segment(folder, seed, netlist, band, codes, start, stop, name):
-    """Waves, saved state and log of one segment; a step too small is tried once more at 2 ps. The stop
-    time is rounded to the picosecond, as the deck writes it."""
+    """Waves, saved state and log of one segment; a step too small is tried again at 2 ps and then at
+    1 ps, because at ff (seed 6, run 7) trap stopped at both 3 and 2 ps. The stop time is rounded to
+    the picosecond, as the deck writes it."""
     stop = round(stop, 12)
-    for tmax in (TMAX, 2e-12):
+    for tmax in SEGMENT_STEPS:
         try:
             log = spice.run_deck(segment_deck(seed, netlist, band, codes, start, stop, name, tmax), folder, name, stop)
             break
         except spice.SimulationError:
-            if tmax != TMAX or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
+            if tmax == SEGMENT_STEPS[-1] or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
                 raise
     wave = measure.read_table(Path(folder) / f"{name}.txt")
     raw = Path(folder) / f"{name}.raw"

@@ -432,3 +432,27 @@ def test_output_runs_carry_the_detector_stand_in(monkeypatch, tmp_path):
     (tmp_path / "offsets.spice").write_text(cell.replace("dutydet", "other"))
     with pytest.raises(duty_bench.cells.NetlistError):
         duty_bench.segment_deck(5, tmp_path / "offsets.spice", 11, [16] * 8, [".ic v(out0)=0.1"], 1e-10, "run")
+
+
+def test_output_runs_step_down_to_1_ps_on_a_step_too_small(monkeypatch, tmp_path):
+    steps = []
+
+    def run_deck(text, folder, name, tstop=None):
+        steps.append(next(line.split()[1] for line in text.splitlines() if line.startswith("tran ")))
+        if len(steps) < 3:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"en\"\n")
+            raise duty_bench.spice.SimulationError("step too small")
+        raise duty_bench.spice.SimulationError("stop here")
+    monkeypatch.setattr(duty_bench.spice, "run_deck", run_deck)
+    monkeypatch.setattr(duty_bench, "segment_deck", lambda *arguments: "tran {:.4g} 1e-10 0 x".format(arguments[-1]))
+    with pytest.raises(duty_bench.spice.SimulationError, match="stop here"):
+        duty_bench.run_segment(tmp_path, 1, None, 11, [16] * 8, [], 1e-10, "run")
+    assert steps == ["3e-12", "2e-12", "1e-12"]
+    # another failure is not run again
+    steps.clear()
+    monkeypatch.setattr(duty_bench.spice, "run_deck", lambda *arguments, **keywords: (
+        (tmp_path / "run.log").write_text("Error: unknown subckt\n"), steps.append(1),
+        (_ for _ in ()).throw(duty_bench.spice.SimulationError("broken"))))
+    with pytest.raises(duty_bench.spice.SimulationError, match="broken"):
+        duty_bench.run_segment(tmp_path, 1, None, 11, [16] * 8, [], 1e-10, "run")
+    assert steps == [1]

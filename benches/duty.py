@@ -297,7 +297,8 @@ def decide_once(folder, seed, netlist, settings, vdd, name, timing):
     ends = re.findall(r"^lugsail_end_time\s*=\s*(\S+)", log, re.M)
     if len(ends) != len(settings) or any(float(end) < solver["stop"] * (1 - 1e-6) for end in ends):
         raise spice.SimulationError(f"{name}: a decision transient stopped short")
-    return read_decisions(log, settings, vdd, name, timing is not DECISION), (probe_value(log) if seed is not None else None)
+    answers = read_decisions(log, settings, vdd, name, timing is not DECISION)
+    return answers, (probe_value(log) if seed is not None else None)
 
 
 def read_decisions(log, settings, vdd, name, follow=False):
@@ -524,7 +525,8 @@ def run_segment(folder, seed, netlist, band, codes, start, stop, name):
 def nominal_start(folder, band, vdd):
     """The ring started from its held state without offsets, every trim at the middle code: the saved
     state each seed goes on from, and the ring's period there."""
-    wave, state, _ = run_segment(folder, None, None, band, [MIDDLE] * 8, held_start(detector=False), START_STOP, "start")
+    start = held_start(detector=False)
+    wave, state, _ = run_segment(folder, None, None, band, [MIDDLE] * 8, start, START_STOP, "start")
     period = duty.ring_period(wave["time"], [wave[f"v({node})"] for node in ring.PHASES], vdd / 2, FIRST_SETTLE)
     return state, period
 

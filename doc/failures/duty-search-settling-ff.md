@@ -10,8 +10,8 @@ An output counts as settled when windows one period long, a quarter period apart
 
 ## Cause
 
-Not found. The steps do not shrink from run to run, so they are not the settling after a restart that `doc/failures/duty-search-settling-ss.md` describes. A pattern that repeats every two ring periods rather than every one, such as the divide-by-2 on the ring's tap, would give such steps in windows of one period; that has not been checked.
+Not found. The steps do not shrink from run to run, so they are not the settling after a restart that `doc/failures/duty-search-settling-ss.md` describes. A pattern that repeats every two ring periods, such as the divide-by-2 on the ring's tap, would give steps in windows of one period, but it is not the whole story: out5's mean over two periods, read from each of seed 8's four runs at code 24, is 352.70, 352.69, 352.45 and 352.52 mV, and its falling edges lie 247.12 to 247.28 ps apart against a ring period of 247.19 ps. The output wanders by about 0.25 mV from run to run at this code, more than the tolerance.
 
 ## Still open
 
-No fix has been tried. Reading windows of two ring periods, or timing them by the divider's period, would test the two-period explanation; each costs about one period more a run.
+No fix has been tried. Longer runs at ff, to see whether the wander dies out or persists, come first; a wander that persists would set how close the reading can get at ff, and the tolerance of a tenth of a code step would then need a second look against what the decisions need.

@@ -14,4 +14,4 @@ Not found. The steps do not shrink from run to run, so they are not the settling
 
 ## Still open
 
-No fix has been tried. Longer runs at ff, to see whether the wander dies out or persists, come first; a wander that persists would set how close the reading can get at ff, and the tolerance of a tenth of a code step would then need a second look against what the decisions need.
+No fix has been tried. Longer runs at ff, to see whether the wander dies out or persists, come first; a wander that persists would be a property of the output path at ff in its own right, to be traced to its source in the circuit.

@@ -10,8 +10,8 @@ An output counts as settled when windows one period long, a quarter period apart
 
 ## Cause
 
-Not found. The steps do not shrink from run to run, so they are not the settling after a restart that `doc/failures/duty-search-settling-ss.md` describes. A pattern that repeats every two ring periods, such as the divide-by-2 on the ring's tap, would give steps in windows of one period, but it is not the whole story: out5's mean over two periods, read from each of seed 8's four runs at code 24, is 352.70, 352.69, 352.45 and 352.52 mV, and its falling edges lie 247.12 to 247.28 ps apart against a ring period of 247.19 ps. The output wanders by about 0.25 mV from run to run at this code, more than the tolerance.
+The 3 ps time step, most likely. The deck of seed 8's fourth run at code 24 was run on for 4 ns (16 ring periods) by hand outside signoff (2026-12-22 04:00 to 04:06 UTC, same header, cells and start). With the bench's 3 ps largest step, every step at that size, out5's mean over each period lay between 352.34 and 352.66 mV with no trend, and the ring's period moved by 0.08 ps from period to period in a pattern that repeats every few periods; 247.19 ps is 82.4 steps, so the time grid slides 1.2 ps against the waveform each period. With a 2 ps largest step the same deck gave out5 352.72 mV in its first period, falling to 352.35 to 352.49 mV from the fifth on, and a period that alternates between 247.07 and 247.05 ps, the divide-by-2 on the tap setting a pattern two periods long. out0 and out3 stayed within 0.1 mV at either step. So at ff the one-period readings of some outputs scatter by about 0.3 mV at 3 ps, more than the tolerance, and by about 0.1 mV at 2 ps.
 
 ## Still open
 
-No fix has been tried. Longer runs at ff, to see whether the wander dies out or persists, come first; a wander that persists would be a property of the output path at ff in its own right, to be traced to its source in the circuit.
+Not fixed, and the ff figure is not measured. Output runs at 2 ps at ff would cost about 1.5 times the points, on a corner that already takes 59 CPU minutes, and the readings at tt and ss, which met the tolerance at 3 ps, were not rerun to compare.

@@ -20,7 +20,7 @@ rtl/duty_compare.sv in Icarus). The bench runs in one of two ways:
   From the restart on each output's duty and mean voltage are read over one period, timed by the
   ring's period in that run, where windows a quarter period apart agree on both edges within a
   tenth of the output's code step (lugsail.duty.settled_window); an output that has not settled by
-  the end of the run goes on at the same codes, and one that has not after three more runs fails
+  the end of the run goes on at the same codes at 2 ps, and one that has not after three more runs fails
   the bench. The detector then decides the round's eight queries in one deck. The duty printed for
   an output is its first reading at its chosen code; a last run at the chosen codes is made only for
   a seed whose search ended on a code it had not read. The first run of each seed goes on from the
@@ -434,6 +434,9 @@ DEFAULT_STEP = 2e-3
 TOP_NODES = {f"out{phase}" for phase in range(8)} | set(ring.PHASES) | {"tap", "half", "halfb"}
 WAVE_VECTORS = [f"v(out{phase})" for phase in range(8)] + [f"v({node})" for node in ring.PHASES]
 SEGMENT_STEPS = (TMAX, 2e-12, 1e-12)
+# an output still unsettled goes on at 2 ps, because at 3 ps the mean of one period scatters by up to
+# 0.35 mV at ff against about 0.1 mV at 2 ps, more than the tenth of a code step it must agree within
+SETTLE_STEPS = (2e-12, 1e-12)
 
 
 def state_nodes(values):
@@ -503,17 +506,17 @@ def segment_deck(seed, netlist, band, codes, start, stop, name, tmax=TMAX):
     return "\n".join([top, detector_load(cells_path).rstrip("\n"), *lines, control, ".end"])
 
 
-def run_segment(folder, seed, netlist, band, codes, start, stop, name):
+def run_segment(folder, seed, netlist, band, codes, start, stop, name, steps=SEGMENT_STEPS):
     """Waves, saved state and log of one segment; a step too small is tried again at 2 ps and then at
     1 ps, because at ff (seed 6, run 7) trap stopped at both 3 and 2 ps. The stop time is rounded to
     the picosecond, as the deck writes it."""
     stop = round(stop, 12)
-    for tmax in SEGMENT_STEPS:
+    for tmax in steps:
         try:
             log = spice.run_deck(segment_deck(seed, netlist, band, codes, start, stop, name, tmax), folder, name, stop)
             break
         except spice.SimulationError:
-            if tmax == SEGMENT_STEPS[-1] or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
+            if tmax == steps[-1] or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
                 raise
     wave = measure.read_table(Path(folder) / f"{name}.txt")
     raw = Path(folder) / f"{name}.raw"
@@ -553,11 +556,12 @@ class Search:
             raise measure.MeasureError(f"seed {seed}: the ring ran at {frequency / 1e9:.3f} GHz, outside the bench's range")
         self.settled(self.codes, wave, FIRST_SETTLE_PERIODS * period, stop)
 
-    def run(self, codes, stop, period):
+    def run(self, codes, stop, period, steps=SEGMENT_STEPS):
         name = f"segment_{self.seed}_{self.segments}"
         start, unmatched = restart_lines(self.state, self.codes, codes, self.vdd)
         self.unmatched += unmatched
-        wave, self.state, log = run_segment(self.folder, self.seed, self.netlist, self.band, codes, start, stop, name)
+        wave, self.state, log = run_segment(self.folder, self.seed, self.netlist, self.band, codes, start, stop, name,
+                                            steps)
         self.output_probes.append(probe_value(log, OUTPUT_PROBE))
         self.codes = list(codes)
         self.segments += 1
@@ -588,7 +592,7 @@ class Search:
 
     def settled(self, codes, wave, start, stop):
         """Readings of every output of a run at codes from start on. While an output has not settled,
-        the run goes on at the same codes from the state it left, at most EXTRA_RUNS times."""
+        the run goes on at the same codes from the state it left, at 2 ps, at most EXTRA_RUNS times."""
         found = self.readings(wave, start, stop, range(8))
         for _ in range(EXTRA_RUNS):
             missing = [phase for phase in range(8) if phase not in found]
@@ -598,7 +602,7 @@ class Search:
             self.history.append(f"run {self.segments - 1}: codes {list(codes)}, out {missing} not settled, "
                                 "goes on at the same codes")
             stop = round(READ_PERIODS * self.period + GUARD, 12)
-            wave, _ = self.run(codes, stop, self.period)
+            wave, _ = self.run(codes, stop, self.period, SETTLE_STEPS)
             found.update(self.readings(wave, 0.0, stop, missing))
         missing = [phase for phase in range(8) if phase not in found]
         if missing:

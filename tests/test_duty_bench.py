@@ -104,8 +104,8 @@ class FakeChip:
     def duty(self, phase, code):
         return self.duties[phase] - STEP * (code - 16)
 
-    def run_segment(self, folder, seed, netlist, band, codes, start, stop, name):
-        self.runs.append({"codes": list(codes), "start": start, "stop": stop})
+    def run_segment(self, folder, seed, netlist, band, codes, start, stop, name, steps=None):
+        self.runs.append({"codes": list(codes), "start": start, "stop": stop, "steps": steps})
         t = np.arange(0.0, stop + 0.25e-12, 0.5e-12)
         wave = {"time": t}
         state = {"time": stop, "v(tap)": 0.0, "v(half)": 0.7, "v(halfb)": 0.0, "v(dec)": 0.0, "i(vdd)": 1e-3}
@@ -367,8 +367,8 @@ def drifting_chip(phase, size, tau):
     run = chip.run_segment
     age = {"code": None, "time": 0.0}
 
-    def drifting(folder, seed, netlist, band, codes, start, stop, name):
-        wave, state, log = run(folder, seed, netlist, band, codes, start, stop, name)
+    def drifting(folder, seed, netlist, band, codes, start, stop, name, steps=None):
+        wave, state, log = run(folder, seed, netlist, band, codes, start, stop, name, steps)
         if codes[phase] != age["code"]:
             age["code"], age["time"] = codes[phase], 0.0
         t = wave["time"]
@@ -392,6 +392,8 @@ def test_search_reads_an_output_only_once_it_has_settled(monkeypatch, tmp_path):
     assert result["trimmed"][2] == pytest.approx(chip.duty(2, result["codes"][2]), abs=0.1 * STEP)
     history = (tmp_path / "drift" / "search_4.txt").read_text()
     assert "out [2] not settled" in history
+    extra = [run for run in chip.runs if run["steps"] == duty_bench.SETTLE_STEPS]
+    assert len(extra) == result["extra_runs"] and duty_bench.SETTLE_STEPS[0] < duty_bench.TMAX
 
 
 def test_search_fails_an_output_that_never_settles(monkeypatch, tmp_path):

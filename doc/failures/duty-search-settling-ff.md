@@ -12,6 +12,6 @@ An output counts as settled when windows one period long, a quarter period apart
 
 The 3 ps time step, most likely. The deck of seed 8's fourth run at code 24 was run on for 4 ns (16 ring periods) by hand outside signoff (2026-12-22 04:00 to 04:06 UTC, same header, cells and start). With the bench's 3 ps largest step, every step at that size, out5's mean over each period lay between 352.34 and 352.66 mV with no trend, and the ring's period moved by 0.08 ps from period to period in a pattern that repeats every few periods; 247.19 ps is 82.4 steps, so the time grid slides 1.2 ps against the waveform each period. With a 2 ps largest step the same deck gave out5 352.72 mV in its first period, falling to 352.35 to 352.49 mV from the fifth on, and a period that alternates between 247.07 and 247.05 ps, the divide-by-2 on the tap setting a pattern two periods long. out0 and out3 stayed within 0.1 mV at either step. So at ff the one-period readings of some outputs scatter by about 0.3 mV at 3 ps, more than the tolerance, and by about 0.1 mV at 2 ps.
 
-## Still open
+## Fix
 
-Not fixed, and the ff figure is not measured. Output runs at 2 ps at ff would cost about 1.5 times the points, on a corner that already takes 59 CPU minutes, and the readings at tt and ss, which met the tolerance at 3 ps, were not rerun to compare.
+An output that has not settled goes on at its codes at 2 ps (benches/duty.py, SETTLE_STEPS), where one period's mean scatters by about 0.1 mV, while every first run at a new code stays at 3 ps. Only the runs that settle an output cost the finer step. In the run of the bench at ff after the fix (commit 3aef4f7, 2026-12-22) seeds 8 and 9 settled every output, with 8 and 6 extra runs. The ff figure of that run is in `doc/runs/duty-ff.txt`.

@@ -78,7 +78,7 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 
 | Run | Figures | Record | Source |
 |---|---|---|---|
-| `make loop-pump-off CORNER=tt` | locked = 0; short run ends at 71.4 ps, the same as its free run, filter moved 0.002 mV, bias line at 0.34 V | `doc/runs/loop-pump-off-tt.txt` | schematic |
+| `make loop-pump-off CORNER=ss` (also tt) | locked = 0 in the band of the band search; the short run's offset grows from 41.03 to 54.82 ps, the same as its free run, and the filter moves 0.007 mV against 1.870 expected | `doc/runs/loop-pump-off-ss.txt` (tt, former band choice) | schematic |
 | `make loop-preset-offset CORNER=tt` | agreement 7.24 % with a 5 mV preset error against 5.23 %, and 37.4 % with the model started at the preset | `doc/runs/loop-preset-offset-tt.txt` | schematic against model |
 | `make bias-no-start CORNER=tt` | bias_start missed at 26.0 ns without the start-up pull-down | `doc/runs/bias-no-start-tt.txt` | schematic |
 | `make blocks BLOCK=bias CORNER=tt MISMATCH=1` | start 4.325 ns at worst over 20 seeds (3.232 ns without offsets); bias current 8.13 to 16.67 uA against 13.21 uA | `doc/runs/bias.txt` | schematic, 12 mV sigma |
@@ -92,32 +92,25 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `signoff sim signoff/lugsail.toml pump` at tt, ss, ff | spur_dbc -83.81, -84.26, -87.89 dBc (stretch row -35), Kvco 1.812, 1.554, 2.013 GHz/V at 4.0 GHz; mismatch_pct 0.802, 0.310, 2.117 % with the 8 pF dummy capacitor; droop at the bias's window ends 0.220 and -0.746, 0.360 and -1.727, 0.055 and -1.847 V/s; 5.40, 3.21, 3.08 CPU minutes | `doc/runs/pump.txt` | schematic |
 | `make blocks BLOCK=pump MISMATCH=1 CORNER=ff` (also tt, ss) | mismatch_pct worst of 20 seeds at 0.25, 0.35 and 0.45 V with the 8 pF dummy capacitor: 3.345 % at tt, 5.288 % at ss (missed, seed 12), 4.249 % at ff (6.944 % with the former 4 pF) | `doc/runs/pump-mismatch-ff.txt` (tt, ss) | schematic, 12 mV sigma |
 | `make hold-compare CORNER=tt` (also ss, ff, and the crossings ss_cold and ff_hot_low from `benches/holdcrossings.toml`) | the standby transient without shunts against the shunted operating points that gave the old droop figures | `doc/runs/hold-standby-tt.txt` (ss, ff, ss_cold, ff_hot_low) | schematic |
-| `make loop CORNER=tt` (commit 7a0dd0a, window 0.25 to 0.45 V, band 11) | the whole transistor loop from the 100 ps shift: locked = 1, spe_ps 5.549, power 0.949 mW, 203130 time points, 96.2 CPU minutes; no agreement_pct is printed in this mode, so make exits 2 | `doc/runs/loop-whole-tt.txt` | schematic |
+| `make loop CORNER=tt` (commit a04d6f6, band 10 from the band search) | the whole transistor loop from the 100 ps shift: locked = 1, spe_ps 4.703, power 0.797 mW, 203124 time points, 83.45 CPU minutes on the merged netlist; no agreement_pct is printed in this mode, so make exits 2 | `doc/runs/loop-whole-tt.txt` | schematic |
 | `make crossings` (ring, bias, div678, pump, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V) and outbuf_step at ss_cold and ss_fast_rc; the detector with its own window comparators meets every detector row at all four (commit 97a7884); the pump bench meets every pump row at ff_hot_low and ss_fast_rc, and at ss_cold and ff_slow_rc printed its matching, enable and preset figures (all within their rows) before its 30-minute time-out stopped the spur's band search on a loaded machine | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
-| `make wireload` (ring, bias, pump, pfd, div2, outbuf, dutydet, div678, logic) | the highest band reaches 4.0766 GHz at ss with cwire doubled; pfd_reset_max (71.46 ps at ss), pfd_gain_high, pfd_wide, outbuf_step and outbuf_bottom miss, and the pump bench stops at ff; the new detector (commit 48f6d31) and div678 (commit 5cb40e3) meet every row at tt, ss and ff; phases, duty, loop and model not run | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
+| `make wireload` (every bench in CI but duty) | the highest band reaches 4.0766 GHz at ss with cwire doubled; the loop locks at tt, ss and ff (spe up to 3.287 ps, agreement up to 6.77 %), the model meets bandwidth, phase margin, jitter and relock at every corner (relock 0.704 to 0.848 us); pfd_reset_max (68.91 ps at ss), pfd_wide (ss), outbuf_step (0.672 % at ss) and phase_spacing (4.801 ps) miss; duty not run | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
 | `make restart` at tt, ss and ff | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
 | `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |
-| `signoff sim signoff/lugsail.toml duty` at tt, ss, ff (the search, as CI runs it) | duty_pct 51.055 % at tt (seed 8, output 1), 51.803 % at ss (seed 19, output 2), 51.035 % at ff; lowest 49.304, 49.489, 49.252 %; codes agree with the staircase on 125 of 136 outputs at tt, the others by one code; at ss the outputs had not settled when read (repeat_mv 10.231) | `doc/runs/duty-tt.txt` (ss, ff) | schematic, 20 mismatch seeds |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
 
 ### Duty trim and its blocks
 
-These benches ran with `signoff sim` on 2026-12-21 (schematic, records in `doc/runs/`). The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one chip and picks its codes by the logic's own search (`rtl/duty_trim.sv`, `rtl/duty_compare.sv` in Icarus) on decisions of the detector alone on transistors, held at an output's mean voltage from its settled operating point, in both chop states. The outputs come from transistor runs of the ring at about 4.1 GHz, its divide-by-2, the eight buffers into 20 fF and the detector as their load. `make duty-search` (`benches/dutysearch.toml`) runs only the codes that the search asks for, in its order: each round puts every output at the code its own search asks next (the eight searches do not depend on one another), and a round with a code not yet measured gets one short run that goes on from the state the run before left, with the gates and newly hung caps of the changed trim bits set from a bit already at the new level; each output is read where two windows of one period, a quarter period apart and timed by that run's own ring period, agree within a tenth of its code step on both edges, and an output not settled by the end of its run goes on at the same codes. A last run with every output at its chosen code gives the duty printed. That is about 8 runs and 3.4 ns of simulated time a seed at tt, against 27 ns for the staircase, and 80 decisions. `make duty` runs the whole staircase instead: every buffer through all 32 codes in one run a seed, the detector's decisions bisected over the 32 levels, and the duty at the chosen codes read from the staircase.
+The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one chip and picks its codes by the logic's own search (`rtl/duty_trim.sv`, `rtl/duty_compare.sv` in Icarus) on decisions of the detector alone on transistors, held at an output's mean voltage from its settled operating point, in both chop states. The outputs come from transistor runs of the ring at about 4.1 GHz, its divide-by-2 and the eight buffers into 20 fF, loaded by the detector's input sections (its other transistors are drawn but left out, because the outputs see nothing of them while the detector is not clocked). CI runs the bench on only the codes that the search asks for, in its order. Each round puts every output at the code its own search asks next, and a round with a code not yet measured gets one short run that goes on from the state the run before left. Each output is read where two windows of one period, a quarter period apart and timed by that run's own ring period, agree within a tenth of its code step on both edges, and an output not settled by the end of its run goes on at the same codes. The duty printed is the reading at each output's chosen code. That is 9 to 21 runs of about 0.6 ns and 80 decisions a seed. `make duty` runs the whole staircase instead: every buffer through all 32 codes in one run a seed, the detector's decisions bisected over the 32 levels, and the duty at the chosen codes read from the staircase.
 
-| Row | tt | ss | ff | Limit | Bench |
-|---|---|---|---|---|---|
-| duty_cycle (`duty.duty_pct`, farthest from 50 %) | 51.055 (51.060 staircase, seeds 1 to 17) | 51.803 | 51.035 | 48 to 52 % | duty |
-| `duty.duty_pct_low`, `duty.duty_pct_high` (printed, and rows duty_low, duty_high of `make duty`) | 49.304, 51.055 (49.291, 51.060) | 49.489, 51.803 | 49.252, 51.035 | 48 % at least, 52 % at most | duty |
-| outbuf_step (`outbuf.step_pct`) | 0.513 (0.536 with mismatch) | 0.726 | 0.339 | 0.6 % at most | outbuf |
-| outbuf_top (`outbuf.top_pct`, code 0) | 57.78 (56.69) | 53.60 | 56.09 | 52.6 % at least | outbuf |
-| outbuf_bottom (`outbuf.bottom_pct`, code 31) | 45.19 (45.57) | 40.28 | 47.80 | 47.4 % at most | outbuf |
-| dutydet_ripple (`dutydet.ripple_mv`) | 0.014 (0.014) | 0.008 | 0.043 | 1 mV at most | dutydet |
-| dutydet_decisions (`dutydet.wrong_decisions`) | 0 (0) | 0 | 0 | 0 | dutydet |
-| dutydet_window (`dutydet.window_wrong`) | 0 (2) | 0 | 0 | 0 | dutydet |
-| dutydet_offset (`dutydet.offset_mv`) | 2.75 (13.13) | 0.63 | 1.63 | 18 mV at most | dutydet |
-| dutydet_residual (`dutydet.residual_mv`) | 0.13 (4.63) | 1.50 | 0.25 | 3.5 mV at most | dutydet |
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| duty_pct (farthest from 50 %, row duty_cycle, 48 to 52 %) | 50.862 (seed 9, output 3) | 51.143 (seed 12, output 0) | 50.660 (seed 9, output 3) | `signoff sim signoff/lugsail.toml duty`, commits d338ab8, f151087 and 3aef4f7, `doc/runs/duty-tt.txt` (ss, ff) |
+| duty_pct_low, duty_pct_high | 49.838, 50.862 | 50.080, 51.143 | 49.856, 50.660 | same |
+| untrimmed (code 16) | 49.841 to 52.118 | | | same |
+| CPU minutes, wall minutes (3 runs side by side) | 33.11, 13 | 40.79, 16 | 78.03, 30 | same |
 
-Figures in parentheses come from the 20 seeds (`make blocks BLOCK=outbuf MISMATCH=1`, and likewise dutydet). The output buffer's trim moves the falling edge only, and every buffer row is met at tt, ss and ff (step 0.420, 0.588 and 0.324 %) and in the mismatch case at tt (0.516 %); at the slow-cold crossing and with doubled wire loads at ss the step is 0.636 and 0.672 % (`doc/attempts/outbuf_step.md`). The detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The duty bench (the search, with each output read where two windows a quarter period apart agree within a tenth of a code step) met duty_cycle with the former output buffer at tt (50.789 %, 48.2 CPU minutes) and ss (51.187 %, 56.7 CPU minutes), 20 seeds each (commit c1a1081, `doc/runs/duty-tt.txt`, `doc/runs/duty-ss.txt`). Its ff run was stopped after five seeds had ended unsettled, because the reading windows were timed by each seed's first run; they are now timed by each run's own ring period, which settled the two worst seeds at ff in a check (`doc/runs/duty-ff-stopped.txt`). Every decision of the former tt run agreed with the cheaper decision decks at the same step (`doc/runs/duty-decisions-tt.txt`). The bench has not run on the present output buffer, and at about 50 CPU minutes a corner (an estimated 130 at ff, where every decision deck needs the 10 Gohm retry of its operating point) it runs outside CI as `make duty-search`, with the row in `signoff/pending`. The staircase at tt was stopped after seeds 1 to 17; untrimmed (code 16) its outputs lay from 51.192 to 53.606 %, and the largest comparator offset seen in its decisions was about 13 mV (seed 2). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ.
+An output that has not settled goes on at its codes at 2 ps, because at ff the mean of one period scatters by up to 0.35 mV at the 3 ps step of the first runs and by about 0.1 mV at 2 ps (`doc/failures/duty-search-settling-ff.md`). The tt and ss runs above predate that change, which touches only such extra runs; CI runs the bench as it is now. The staircase at tt (former output buffer) was stopped after seeds 1 to 17 (`doc/runs/duty-staircase-tt.txt`). The output buffer's trim moves the falling edge only, and every buffer row is met at tt, ss and ff and in the mismatch case at tt (step 0.516 %); at the slow-cold crossing and with doubled wire loads at ss the step is 0.636 and 0.672 % (`doc/attempts/outbuf_step.md`). The detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ.
 
 ## Sign-off
 
@@ -125,7 +118,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Commands
 
-Run the whole closed loop on transistors from the 100 ps shift (96 CPU minutes at tt, `doc/runs/loop-whole-tt.txt`):
+Run the whole closed loop on transistors from the 100 ps shift (83 CPU minutes at tt, `doc/runs/loop-whole-tt.txt`):
 
     make loop CORNER=tt
 
@@ -146,7 +139,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make restart CORNER=tt` | the restart bench at one corner under its 20 mismatch seeds, outside CI (40 to 60 CPU minutes a corner, `doc/runs/restart-tt.txt`) |
 | `make restart-crossing CORNER=ss_cold` | the restart bench at one crossing of `benches/crossings.toml` (`benches/restartcrossings.toml`); it refuses a crossing for which it has no band chosen, which is every crossing as yet (`doc/failures/restart-crossing-band.md`) |
 | `make duty CORNER=tt` | the duty bench's whole staircase (every trim code) at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-staircase-tt.txt`); CI runs the same bench on the codes that the search asks for |
-| `make duty-search CORNER=tt` | the duty bench on the codes that the logic's search asks for, at one corner under its 20 mismatch seeds, outside CI (about 50 CPU minutes at tt and ss, `doc/runs/duty-tt.txt`) |
+| `make duty-search CORNER=tt` | the duty bench of CI at one corner, recorded in `doc/runs/duty-tt.txt` (33 to 59 CPU minutes a corner) |
 | `make duty-trim` | one whole transient trim at tt, seed 1, with the trim logic in ngspice's d_cosim (not yet run, about 36 CPU hours) |
 | `make crossings` | each block's bench at the four crossings of `benches/crossings.toml`, records in `doc/runs/crossings/` and the table `doc/crossings.md` |
 | `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` |

@@ -170,11 +170,14 @@ restart-crossing: $(VENV)/ready
 	mkdir -p doc/runs/crossings
 	$(call restart_run,benches/restartcrossings.toml,doc/runs/crossings/restart-$(CORNER).txt)
 # whole transient duty trim at tt, seed 1, the logic in d_cosim (about 13.6 us simulated, a long run)
+# CYCLES stops the trim after that many reference cycles, and the bench prints where it got to
 .PHONY: duty-trim
 duty-trim: $(VENV)/ready
-	{ echo "$$ signoff sim benches/dutytrim.toml trim --corner tt" && date -u && \
-	  signoff sim benches/dutytrim.toml trim --corner tt && \
-	  echo "printed by benches/dutytrim.py:" && cat build/signoff/dutytrim.sim.trim/spec/trim/tt/command.log; } \
+	{ echo "$$ make duty-trim$(if $(CYCLES), CYCLES=$(CYCLES)) (signoff sim benches/dutytrim.toml trim --corner tt)"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  DUTY_TRIM_CYCLES=$(CYCLES) signoff sim benches/dutytrim.toml trim --corner tt; status=$$?; \
+	  echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC'); printed by benches/dutytrim.py:"; \
+	  cat build/signoff/dutytrim.sim.trim/spec/trim/tt/command.log || status=1; exit $$status; } \
 	  | tee doc/runs/duty-trim-tt.txt
 
 # the duty bench's whole staircase (every trim code) at one corner, outside CI because of its cost

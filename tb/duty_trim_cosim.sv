@@ -50,13 +50,15 @@ module duty_trim_cosim (
   output logic sel3,
   output logic chop,
   output logic dclk,
-  output logic done
+  output logic done,
+  output logic decided,
+  output logic decision
 );
 
   logic [39:0] codes;
   logic [3:0]  select, sel;
   logic        chop_request, compare_start, compare_done;
-  logic        decision, dec_sync, trim_done;
+  logic        dec_sync, trim_done;
 
   sync2 dec_synchronizer (.clock(clock), .reset_n(reset_n), .d(dec), .q(dec_sync));
 
@@ -66,6 +68,8 @@ module duty_trim_cosim (
     .chop_request(chop_request), .wait_cycles(8'd32), .dec(dec_sync), .sel(sel), .chop(chop),
     .dclk(dclk), .done(compare_done), .decision(decision)
   );
+
+  assign decided = compare_done;
 
   duty_trim trimmer (
     .clock(clock), .reset_n(reset_n), .start(start), .abort(1'b0), .compare_done(compare_done),

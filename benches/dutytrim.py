@@ -11,6 +11,7 @@ import argparse
 import importlib.util
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -62,16 +63,18 @@ def compile_logic(folder):
     "--". vlnggen names the library after the first source ending in .v, so the top level is linked
     in under that name (Verilator reads a .v file as SystemVerilog all the same)."""
     folder = Path(folder)
-    top = folder / f"{TOP}.v"
+    top, library, headers = folder / f"{TOP}.v", folder / f"{TOP}.so", folder / f"{TOP}_obj_dir"
+
+    # vlnggen exits 0 when Verilator fails, so nothing of an earlier build may stay
     top.unlink(missing_ok=True)
+    library.unlink(missing_ok=True)
+    shutil.rmtree(headers, ignore_errors=True)
     top.symlink_to(SOURCES[0])
     command = ["ngspice", "vlnggen", "--", "--top-module", TOP, top.name, *map(str, SOURCES[1:])]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "vlnggen.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    library = folder / f"{TOP}.so"
     if result.returncode != 0 or not library.is_file():
         raise spice.SimulationError(f"vlnggen did not build {library.name}, see {folder}/vlnggen.log")
-    headers = folder / f"{TOP}_obj_dir"
     inputs, outputs = (header_ports(headers / name) for name in ("inputs.h", "outputs.h"))
     if sorted(inputs) != sorted(INPUTS) or sorted(outputs) != sorted(OUTPUTS):
         raise spice.SimulationError(f"the library's ports {inputs} {outputs} are not the bench's")

@@ -31,7 +31,9 @@ START = (20e-9, 28e-9)
 # the logic's trim of all eight outputs took 3203 cycles in the logic bench; 3400 leaves room
 CYCLES = 3400
 MEASURE = 20e-9
-TMAX = 3e-12
+# at 3 ps the run stopped with a step too small on the ring's enable line at 106 ns; a stop hours into
+# the whole trim would lose the run, so it takes 2 ps from the start
+TMAX = 2e-12
 # bridge delays and the logic's clock to output; the XSPICE defaults are 1 ns
 BRIDGE_DELAY = 10e-12
 LOGIC_DELAY = 20e-12

@@ -140,7 +140,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make restart-crossing CORNER=ss_cold` | the restart bench at one crossing of `benches/crossings.toml` (`benches/restartcrossings.toml`); it refuses a crossing for which it has no band chosen, which is every crossing as yet (`doc/failures/restart-crossing-band.md`) |
 | `make duty CORNER=tt` | the duty bench's whole staircase (every trim code) at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-staircase-tt.txt`); CI runs the same bench on the codes that the search asks for |
 | `make duty-search CORNER=tt` | the duty bench of CI at one corner, recorded in `doc/runs/duty-tt.txt` (33 to 59 CPU minutes a corner) |
-| `make duty-trim` | one whole transient trim at tt, seed 1, with the trim logic in ngspice's d_cosim (not yet run, about 36 CPU hours) |
+| `make duty-trim` (`CYCLES=N` stops it after N reference cycles) | one whole transient trim at tt, seed 1, with the trim logic built by Verilator into ngspice's d_cosim; not run to its end (about 75 CPU hours at its 2 ps step); `CYCLES=28` ran 112 ns in 37.4 CPU minutes, before the first decision (`doc/runs/duty-trim-tt.txt`) |
 | `make crossings` | each block's bench at the four crossings of `benches/crossings.toml`, records in `doc/runs/crossings/` and the table `doc/crossings.md` |
 | `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` |
 | `make restart-uncrossed CORNER=tt` | the restart bench at the first seed on a copy whose ring return is uncrossed, which must fail both starts (`doc/runs/`) |

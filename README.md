@@ -27,18 +27,18 @@ Figures of the last `.ci/run` on a clean clone (commit 022ab6e, 2026-12-21, empt
 | band_overlap (`ring.overlap_pct`) | 39.01 | 38.63 | 35.85 | 10 % at least | ring | schematic |
 | kv_n_window (`ring.kv_n_mhz_per_v`, window ends of the bands in use) | 82.4 to 88.0 | 71.6 to 81.8 | 98.1 to 102.3 | 65 to 130 MHz/V | ring | schematic |
 | phase_spacing (`phases.spacing_ps`) | | 4.545 (missed) | | 2.5 ps at most, ss only | phases | schematic, 20 mismatch seeds |
-| bandwidth (`model.bw_mhz`, least margin over N and five gains in the window) | 7.642 | 5.876 | 14.198 | 5 to 15 MHz | model | model |
+| bandwidth (`model.bw_mhz`, least margin over N and five gains in the window) | 7.642 | 5.876 | 14.199 | 5 to 15 MHz | model | model |
 | phase_margin (`model.pm_deg`, least) | 60.03 | 61.71 | 56.53 | 50 deg at least | model | model |
 | jitter (`model.jitter_ps`) | 2.444 | | | 4.0 ps at most, tt only | model | estimate from .noise and impulse sensitivity |
 | relock (`model.relock_us`) | none (band stepped after 1.152 us) | 0.832 | 0.688 | 1 us at most | model | model around the real logic in Icarus |
 | reference_spur (`pump.spur_dbc`, stretch) | -84.37 | -84.82 | -89.11 | -35 dBc at most | pump | schematic with the ring's gain |
 | logic_bench, logic_cases, logic_reset | 0 failures, 40 cases, 0 unknown outputs | | | 0, 7 at least, 0 | logic | model and logic |
-| duty_cycle (`duty.duty_pct`) | 50.789 (outside CI) | 51.187 (outside CI) | not measured | 48 to 52 % | duty, `make duty-search` | schematic, 20 mismatch seeds, former output buffer |
+| duty_cycle (`duty.duty_pct`) | 50.86 | 51.064 | 50.66 | 48 to 52 % | duty | schematic, 20 mismatch seeds, trim codes from the logic's search |
 | flow_setup, flow_hold, flow_routing | not built | | | | flow | |
 | lock_typical and lock (`loop.locked`) | 1 | 1 | 1 | 1 | loop | schematic, settling and short runs |
-| static_phase_error (`loop.spe_ps`) | 1.233 | 0.396 | 1.414 | 15 ps at most | loop | schematic, settling run |
+| static_phase_error (`loop.spe_ps`) | 1.233 | 0.397 | 1.414 | 15 ps at most | loop | schematic, settling run |
 | power (`loop.power_mw`, logic not included) | 0.799 | | | 20 mW at most, tt only | loop | schematic, short run |
-| model_agreement (`loop.agreement_pct`) | 4.50 | 3.56 | 6.42 | 20 % at most | loop | schematic against model |
+| model_agreement (`loop.agreement_pct`) | 4.51 | 3.56 | 6.43 | 20 % at most | loop | schematic against model |
 
 The project's own rows in the same run:
 
@@ -49,16 +49,16 @@ The project's own rows in the same run:
 | pump_matching (`pump.mismatch_pct`, 0.22 to 0.48 V) | 0.806 | 0.838 | 2.168 | 5 % at most | pump |
 | pump_enable (`pump.enable_ns`) | 0.5 | 0.5 | 0.5 | 4 ns at most | pump |
 | preset_settling (`pump.preset_ns`) | 293.5 | 513.9 | 150.0 | 1000 ns at most | pump |
-| pfd_reset_min, pfd_reset_max (`pfd.reset_min_ps`, `pfd.reset_max_ps`) | 42.90, 42.92 | 56.80, 56.80 | 34.11, 34.13 | 30 to 60 ps | pfd |
-| pfd_skew (`pfd.skew_ps`) | 0.279 | 0.315 | 0.266 | 2 ps at most | pfd |
-| pfd_gain, pfd_gain_high (`pfd.gain_min`, `pfd.gain_max`) | 1.046, 1.109 | 1.058, 1.118 | 1.037, 1.110 | 0.8 to 1.2 | pfd |
+| pfd_reset_min, pfd_reset_max (`pfd.reset_min_ps`, `pfd.reset_max_ps`) | 42.97, 42.99 | 56.80, 56.80 | 34.27, 34.29 | 30 to 60 ps | pfd |
+| pfd_skew (`pfd.skew_ps`) | 0.287 | 0.315 | 0.264 | 2 ps at most | pfd |
+| pfd_gain, pfd_gain_high (`pfd.gain_min`, `pfd.gain_max`) | 1.046, 1.112 | 1.058, 1.118 | 1.033, 1.099 | 0.8 to 1.2 | pfd |
 | pfd_wide (`pfd.wide_wrong`) | 0 | 0 | 0 | 0 cycles | pfd |
 | div2_fmax (`div2.fmax_ghz`, top of the sweep) | 14.0 | 14.0 | 14.0 | 4.4 GHz at least | div2 |
 | div2_enable (`div2.enable_wrong`) | 0 | 0 | 0 | 0 checks | div2 |
 | outbuf_step (`outbuf.step_pct`) | 0.420 | 0.588 | 0.324 | 0.6 % at most | outbuf |
 | outbuf_top (`outbuf.top_pct`, code 0) | 56.74 | 57.13 | 54.25 | 52.6 % at least | outbuf |
 | outbuf_bottom (`outbuf.bottom_pct`, code 31) | 44.65 | 42.62 | 45.93 | 47.4 % at most | outbuf |
-| dutydet_ripple, _decisions, _window, _offset, _residual | 0.0191 mV, 0, 0, 0 mV, 0.125 mV | 0.0081 mV, 0, 0, 0 mV, 0.125 mV | 0.0566 mV, 0, 0, 0 mV, 0.125 mV | 1 mV, 0, 0, 18 mV, 3.5 mV at most | dutydet |
+| dutydet_ripple, _decisions, _window, _offset, _residual | 0.0191 mV, 0, 0, 0 mV, 0.125 mV | 0.0081 mV, 0, 0, 0 mV, 0.125 mV | 0.059 mV, 0, 0, 0 mV, 0.125 mV | 1 mV, 0, 0, 18 mV, 3.5 mV at most | dutydet |
 
 Since the CI run of b0b68b1 the loop locks at every corner. Its whole-core runs had stopped at ff because the detector's `wide` output and the duty detector's `dec` were left open in the bench, with only their drivers' drains on them, and each now drives one logic gate as on the chip (`doc/failures/loop-wide-open.md`). The detector's set gates are stronger, which meets pfd_gain_high (`doc/attempts/pfd_gain_high.md`), and the output buffer's trim moves the falling edge only, which meets outbuf_step and outbuf_bottom and leaves the rising edges alone (`doc/attempts/outbuf_step.md`, `doc/failures/outbuf-one-edge-trim.md`). The logic repeats its window check while running, so the loop follows the ring's drift over the whole temperature range by band steps, each relock within 0.51 us (`drift_relock_us` 0.392, 0.508 and 0.332 us in the run above). Three rows still miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers' input inverters add most of the spread under the 12 mV offsets (four attempts, `doc/attempts/phase_spacing.md`); relock at tt, where the 20 C drift carries the settled control voltage past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); and duty_cycle, met at tt and ss in its bench, which runs outside CI because of its cost (below). The flow rows belong to the flow, which is not built.
 

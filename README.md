@@ -18,7 +18,7 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 ## Results
 
-Figures of the last `.ci/run` on a clean clone (commit 022ab6e, 2026-12-21, empty HOME, 3934 s, exit 0, `SIGNOFF OPEN`, recorded in `doc/runs/ci.txt`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that its bench measured on the schematic at the same corner. Nothing is drawn or extracted.
+Figures of the last `.ci/run` on a clean clone (commit 077ebd4, 2026-12-22, empty HOME, 3374 s, exit 0, `SIGNOFF OPEN`, recorded in `doc/runs/ci.txt`). Every figure comes from the schematic (transistors in ngspice) or from the model with parameters that its bench measured on the schematic at the same corner. Nothing is drawn or extracted.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -60,15 +60,15 @@ The project's own rows in the same run:
 | outbuf_bottom (`outbuf.bottom_pct`, code 31) | 44.65 | 42.62 | 45.93 | 47.4 % at most | outbuf |
 | dutydet_ripple, _decisions, _window, _offset, _residual | 0.0191 mV, 0, 0, 0 mV, 0.125 mV | 0.0081 mV, 0, 0, 0 mV, 0.125 mV | 0.059 mV, 0, 0, 0 mV, 0.125 mV | 1 mV, 0, 0, 18 mV, 3.5 mV at most | dutydet |
 
-Since the CI run of b0b68b1 the loop locks at every corner. Its whole-core runs had stopped at ff because the detector's `wide` output and the duty detector's `dec` were left open in the bench, with only their drivers' drains on them, and each now drives one logic gate as on the chip (`doc/failures/loop-wide-open.md`). The detector's set gates are stronger, which meets pfd_gain_high (`doc/attempts/pfd_gain_high.md`), and the output buffer's trim moves the falling edge only, which meets outbuf_step and outbuf_bottom and leaves the rising edges alone (`doc/attempts/outbuf_step.md`, `doc/failures/outbuf-one-edge-trim.md`). The logic repeats its window check while running, so the loop follows the ring's drift over the whole temperature range by band steps, each relock within 0.51 us (`drift_relock_us` 0.392, 0.508 and 0.332 us in the run above). Three rows still miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers' input inverters add most of the spread under the 12 mV offsets (four attempts, `doc/attempts/phase_spacing.md`); relock at tt, where the 20 C drift carries the settled control voltage past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`); and duty_cycle, met at tt and ss in its bench, which runs outside CI because of its cost (below). The flow rows belong to the flow, which is not built.
-
-After that run the relock case was found to drift outside the temperature range at the hot and cold corners (ff from -40 to -60 C in that run) and now drifts inward there. On that run's parameter files it gives 0.832 us at ss and 0.704 us at ff, and tt still steps the band after 1.152 us (`doc/failures/relock-drift-range.md`, model). The change is in the logic's testbench only and has not been through a whole CI run.
+The loop locks on transistors at every corner, and every block row is met at tt, ss and ff. The duty bench runs in CI and meets duty_cycle at every corner, with each output's code chosen by the logic's own search on transistor decisions under the 20 mismatch seeds. Two rows still miss and stand in `signoff/pending` with their causes: phase_spacing at ss, where the output buffers' input inverters add most of the spread under the 12 mV offsets (four attempts, `doc/attempts/phase_spacing.md`), and relock at tt, where the 20 C drift carries the settled control voltage 0.8 mV past the window end and the band steps (`doc/failures/relock-band-step.md`, three attempts in `doc/attempts/relock.md`). The flow rows belong to the flow, which is not built. With every wire load doubled the loop still locks at every corner and the model meets relock at tt as well (`doc/wireload.md`).
 
 ### Cost of CI
 
-Every ngspice run of every bench takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores, and within that bound a bench keeps up to four runs side by side (phases seeds, div678 starts, the model bench's band tables and its relock, drift and jitter runs, the loop bench's settling run beside its pump, detector and first free run, and its short run beside the pump-off twin). The longest benches come first in `signoff/lugsail.toml`.
+Every ngspice run of every bench takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores, and within that bound a bench keeps up to four runs side by side (duty and phases seeds, div678 starts, the model bench's band tables and its relock, drift and jitter runs, the loop bench's settling run beside its pump, detector and first free run, and its short run beside the pump-off twin). The longest benches come first in `signoff/lugsail.toml`.
 
-The run above took 3934 s of wall time on this machine (8 processors), against the 50 minutes that CI is held to, and 421.8 CPU minutes in its benches. The loop bench took 53.7 to 61.0 CPU minutes a corner and set the wall time: at ff it ended about 59 minutes after signoff began, of which its two ten-cycle whole-core runs took about 24 minutes side by side. The model bench took 21.7 to 36.4, div678 15.3 to 21.6, the phases bench 21.7 (ss), the pfd bench 4.6 to 10.5 (its 2 ps run stops on a time step at tt and ff with the faster set gates and goes again at 1 ps) and every other bench under 8 a corner. The model bench's band tables now run at a 2.5 ps step and side by side (`doc/runs/model-cost.txt`), the phases bench at a 2 ps step, which halved it with the interval errors within 0.01 ps (`doc/runs/phases-ss.txt`), and the loop bench's settling run at 5 ps again once the open outputs were loaded (`doc/runs/loop-cost.txt`). The CPU minutes printed under a full machine are about 1.4 times those of the same run on a quiet one. The longest wall times of a bench corner in that run were 50 minutes (loop at ff), 24 (model at tt, phases), 23 (div678), 16 (pump) and 12 or less for the rest, and each bench's `minutes` is at least twice its own (loop 110, model 60, phases and div678 50, pump 35, the rest 30). No corner, seed or row of a CI bench was dropped. The duty bench on the search's codes (about 50 CPU minutes a corner at tt and ss and an estimated 130 at ff, `doc/runs/duty-tt.txt`) and the restart bench (40 to 60 a corner) run outside CI as `make duty-search` and `make restart`, with their results recorded and their rows in the pending list, because with them CI here would run well past 90 minutes.
+Every deck without threshold offsets reads the netlist with the parallel transistors of each subcircuit merged into one device with their fins summed (`lugsail.netlist.merge_parallel`). BSIM-CMG scales every current, charge and noise source by the fin count, so the circuit is the same, and the whole core falls from 1492 to 789 devices. At tt every figure of the loop, model, ring, pump, bias, div2, dutydet and outbuf benches agreed with the CI run of 022ab6e within its last printed digit, and the loop bench went from 53.7 to 29.0 CPU minutes (`doc/runs/merged-netlist-tt.txt`). Decks with offsets keep every transistor, because each draws its own.
+
+The run above took 3374 s of wall time on this machine (8 processors), against the 50 minutes that CI is held to, and 367.5 CPU minutes in its benches. The duty bench set the wall time: 34.2, 41.2 and 62.3 CPU minutes at tt, ss and ff, running from the start for 44 to 50 minutes among the other benches, its ff run ending 52 minutes after signoff began (`doc/runs/duty-cost.txt`). The loop bench took 28.2 to 32.5 CPU minutes a corner and 22 to 24 minutes of wall time, the model bench 12.1 to 17.0, the phases bench 21.8 (ss), div678 6.3 to 7.8 at a 5 ps step, pfd 2.6 to 2.8 at 2 ps once the nets that carried only drains were loaded (`doc/failures/div678-bench-step.md`, `doc/failures/pfd-bench-wide-load.md`), and every other bench under 7 a corner. Each bench's `minutes` is at least twice its wall time in that run (loop and duty 110, model 60, phases and div678 50, pump 35, the rest 30). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded. The next cut is the duty search at ff, where 79 of its 261 output runs go on at the same codes to settle a reading.
 
 ### Detector and div2 benches
 

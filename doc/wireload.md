@@ -12,7 +12,8 @@ doc/runs/wireload names the commit of its doubled run.
 | range_high | at least 4 GHz | 4.1708 GHz at ss | 0.1708 | 4.0766 GHz at ss cwire=3e-16 | 0.0766 | -0.0942 |
 | band_overlap | at least 10 % | 35.85 % at ff | 25.85 | 37.02 % at ff cwire=3e-16 | 27.02 | +1.17 |
 | phase_spacing | at most 2.5 ps | 4.545 ps at ss | -2.045 | 4.801 ps at ss cwire=3e-16 | -2.301 | -0.256 |
-| bandwidth | 5 to 15 MHz | 14.198 MHz at ff | 0.802 | 5.843 MHz at ss cwire=3e-16 | 0.843 | +0.041 |
+| duty_cycle | 48 to 52 % | 51.064 % at ss | 0.936 | 50.923 % at tt cwire=3e-16 | 1.077 | +0.141 |
+| bandwidth | 5 to 15 MHz | 14.199 MHz at ff | 0.801 | 5.843 MHz at ss cwire=3e-16 | 0.843 | +0.042 |
 | phase_margin | at least 50 deg | 56.53 deg at ff | 6.53 | 56.33 deg at ff cwire=3e-16 | 6.33 | -0.2 |
 | jitter | at most 4 ps | 2.444 ps at tt | 1.556 | 2.384 ps at tt cwire=3e-16 | 1.616 | +0.06 |
 | relock | at most 1 us | not measured |  | 0.848 us at ss cwire=3e-16 | 0.152 |  |
@@ -20,7 +21,7 @@ doc/runs/wireload names the commit of its doubled run.
 | lock | at least 1 | 1 at tt | 0 | 1 at tt cwire=3e-16 | 0 | +0 |
 | static_phase_error | at most 15 ps | 1.414 ps at ff | 13.59 | 3.287 ps at ff cwire=3e-16 | 11.71 | -1.873 |
 | power | at most 20 mW | 0.799 mW at tt | 19.2 | 0.816 mW at tt cwire=3e-16 | 19.18 | -0.017 |
-| model_agreement | at most 20 % | 6.42 % at ff | 13.58 | 6.77 % at tt cwire=3e-16 | 13.23 | -0.35 |
+| model_agreement | at most 20 % | 6.43 % at ff | 13.57 | 6.77 % at tt cwire=3e-16 | 13.23 | -0.34 |
 | reference_spur (stretch) | at most -35 dBc | -84.37 dBc at tt | 49.37 | -81.46 dBc at tt cwire=3e-16 | 46.46 | -2.91 |
 | logic_bench | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
 | logic_cases | at least 7 | 40 at tt | 33 | 36 at tt cwire=3e-16 | 29 | -4 |
@@ -31,10 +32,10 @@ doc/runs/wireload names the commit of its doubled run.
 | pump_matching | at most 5 % | 2.168 % at ff | 2.832 | 2.042 % at ff cwire=3e-16 | 2.958 | +0.126 |
 | pump_enable | at most 4 ns | 0.5 ns at tt | 3.5 | 0.5 ns at tt cwire=3e-16 | 3.5 | +0 |
 | preset_settling | at most 1000 ns | 513.9 ns at ss | 486.1 | 513.9 ns at ss cwire=3e-16 | 486.1 | +0 |
-| pfd_reset_min | at least 30 ps | 34.11 ps at ff | 4.11 | 39.61 ps at ff cwire=3e-16 | 9.61 | +5.5 |
+| pfd_reset_min | at least 30 ps | 34.27 ps at ff | 4.27 | 39.61 ps at ff cwire=3e-16 | 9.61 | +5.34 |
 | pfd_reset_max | at most 60 ps | 56.8 ps at ss | 3.2 | 68.91 ps at ss cwire=3e-16 | -8.91 | -12.11 |
 | pfd_skew | at most 2 ps | 0.315 ps at ss | 1.685 | 0.27 ps at ss cwire=3e-16 | 1.73 | +0.045 |
-| pfd_gain | at least 0.8 | 1.037 at ff | 0.237 | 1.049 at ff cwire=3e-16 | 0.249 | +0.012 |
+| pfd_gain | at least 0.8 | 1.033 at ff | 0.233 | 1.049 at ff cwire=3e-16 | 0.249 | +0.016 |
 | pfd_gain_high | at most 1.2 | 1.118 at ss | 0.082 | 1.12 at ss cwire=3e-16 | 0.08 | -0.002 |
 | pfd_wide | at most 0 cycles | 0 cycles at tt | 0 | 4 cycles at ss cwire=3e-16 | -4 | -4 |
 | div2_fmax | at least 4.4 GHz | 14 GHz at tt | 9.6 | 10 GHz at ss cwire=3e-16 | 5.6 | -4 |
@@ -42,7 +43,7 @@ doc/runs/wireload names the commit of its doubled run.
 | outbuf_step | at most 0.6 % | 0.588 % at ss | 0.012 | 0.672 % at ss cwire=3e-16 | -0.072 | -0.084 |
 | outbuf_top | at least 52.6 % | 54.254 % at ff | 1.654 | 54.448 % at ff cwire=3e-16 | 1.848 | +0.194 |
 | outbuf_bottom | at most 47.4 % | 45.927 % at ff | 1.473 | 45.467 % at ff cwire=3e-16 | 1.933 | +0.46 |
-| dutydet_ripple | at most 1 mV | 0.0566 mV at ff | 0.9434 | 0.0516 mV at ff cwire=3e-16 | 0.9484 | +0.005 |
+| dutydet_ripple | at most 1 mV | 0.059 mV at ff | 0.941 | 0.0516 mV at ff cwire=3e-16 | 0.9484 | +0.0074 |
 | dutydet_decisions | at most 0 decisions | 0 decisions at tt | 0 | 0 decisions at tt cwire=3e-16 | 0 | +0 |
 | dutydet_window | at most 0 decisions | 0 decisions at tt | 0 | 0 decisions at tt cwire=3e-16 | 0 | +0 |
 | dutydet_offset | at most 18 mV | 0 mV at tt | 18 | 0 mV at tt cwire=3e-16 | 18 | +0 |

@@ -94,7 +94,7 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 | `make hold-compare CORNER=tt` (also ss, ff, and the crossings ss_cold and ff_hot_low from `benches/holdcrossings.toml`) | the standby transient without shunts against the shunted operating points that gave the old droop figures | `doc/runs/hold-standby-tt.txt` (ss, ff, ss_cold, ff_hot_low) | schematic |
 | `make loop CORNER=tt` (commit a04d6f6, band 10 from the band search) | the whole transistor loop from the 100 ps shift: locked = 1, spe_ps 4.703, power 0.797 mW, 203124 time points, 83.45 CPU minutes on the merged netlist; no agreement_pct is printed in this mode, so make exits 2 | `doc/runs/loop-whole-tt.txt` | schematic |
 | `make crossings` (ring, bias, div678, pump, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V) and outbuf_step at ss_cold and ss_fast_rc; the detector with its own window comparators meets every detector row at all four (commit 97a7884); the pump bench meets every pump row at ff_hot_low and ss_fast_rc, and at ss_cold and ff_slow_rc printed its matching, enable and preset figures (all within their rows) before its 30-minute time-out stopped the spur's band search on a loaded machine | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
-| `make wireload` (every bench in CI but duty) | the highest band reaches 4.0766 GHz at ss with cwire doubled; the loop locks at tt, ss and ff (spe up to 3.287 ps, agreement up to 6.77 %), the model meets bandwidth, phase margin, jitter and relock at every corner (relock 0.704 to 0.848 us); pfd_reset_max (68.91 ps at ss), pfd_wide (ss), outbuf_step (0.672 % at ss) and phase_spacing (4.801 ps) miss; duty not run | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
+| `make wireload` (every bench in CI) | the highest band reaches 4.0766 GHz at ss with cwire doubled; the loop locks at tt, ss and ff (spe up to 3.287 ps, agreement up to 6.77 %), the model meets bandwidth, phase margin, jitter and relock at every corner (relock 0.704 to 0.848 us), duty_cycle is met at tt (50.923 %) and ff (50.732 %); pfd_reset_max (68.91 ps at ss), pfd_wide (ss), outbuf_step (0.672 % at ss) and phase_spacing (4.801 ps) miss, and the duty bench stops at ss, where one seed's ring runs under its range in the bench's band | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
 | `make restart` at tt, ss and ff | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
 | `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |

@@ -57,8 +57,11 @@ def staircase(name, node, times, values, edge=EDGE):
     return f"b{name} {node} 0 v={{" + " + ".join(terms) + "}"
 
 
-def core(name="xcore", band=PRESET_BAND, n=16, trims=None, nets=None):
-    """Instance of pll_core with static codes; nets maps a port to the bench net that drives it."""
+def core(name="xcore", band=PRESET_BAND, n=16, trims=None, nets=None, cell="pll_core", supplies=()):
+    """Instance of pll_core with static codes; nets maps a port to the bench net that drives it.
+
+    cell names a top with pll_core's ports followed by supplies, such as the top with a supply port
+    for each block that lugsail.power writes."""
     nets = dict(nets or {})
     trims = trims or [TRIM_MIDDLE] * 8
     ports = ["ref", "bias_en", "pump_en", "ring_en", "div_en", "hold", "preset", "rstb",
@@ -87,7 +90,7 @@ def core(name="xcore", band=PRESET_BAND, n=16, trims=None, nets=None):
     lines.append("vlo lo 0 0")
     # a run with uic takes an unlisted node as 0 V, so a capacitor to the supply would jump with it
     lines.append(f".ic v({nets.get('vdd', 'vdd')})={{vdd}} v(hi)={{vdd}} v(lo)=0")
-    lines.append(f"{name} " + " ".join(connect) + " pll_core")
+    lines.append(f"{name} " + " ".join([*connect, *supplies, cell]))
     lines += [f"cload{phase} out{phase} 0 20f" for phase in range(8)]
     supply = nets.get("vdd", "vdd")
     lines += logic_input(nets.get("wide", "wide"), supply) + logic_input(nets.get("dec", "dec"), supply)

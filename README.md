@@ -74,6 +74,24 @@ The run above took 3374 s of wall time on this machine (8 processors), against t
 
 The detector bench drives reference and feedback through 1 kohm with 20 ps edges at 250 MHz, with the pump and bias as the detector's load. It runs 25 reference cycles whose phase errors go from 0 to 300 ps of both signs. The reset delay is the overlap of UP and DN at zero error, the skew compares the reference edge to UP rise with the feedback edge to DN rise, and the gain is the net on time against the phase error, so a dead zone shows as a gain near 0. Wide is judged by the width of each cycle's pulse. The div2 bench drives div2 and div678 (divide by 8) from a tap buffer fed through 1 kohm, counts tap rises in every output interval over a sweep of 2.5 to 14 GHz, 16 cycles a step, and checks the enable at 4 GHz. The CPU minutes were 1.8 to 2.0 (pfd) and 1.4 to 1.5 (div2) a corner. A detector run that stops with a time step too small goes again at 1 ps, which would add about 5 minutes; none of the runs above needed it. The wide row was met after five of the eight stages of the detector's width delay were made 20 nm long (`doc/attempts/pfd_wide.md`). The pump bench was rerun at tt on the changed detector, and only its droop moved, by 0.6 %. The loop and model benches, which include the detector, were not rerun after the change.
 
+### Power by block
+
+The power bench (`make power`, `benches/power.py`) repeats the loop bench's short run at 4.0 GHz with every block of `pll_core` on its own supply net, each fed from vdd through its own 0 V source. It picks the band, the start voltage and the initial conditions with the loop bench's own functions and averages each source's current over the same four reference periods as `power_mw` (`lugsail/power.py`). The filter has no supply pin, so its charge is counted in the pump's. The bench fails when the run stops short, when a current is missing from its output, when the blocks do not add up to the supply within 0.1 %, or when the ring on tap is more than 1 % from 4.0 GHz. At tt (commit 19345ee, 2026-12-22, schematic, 8.34 CPU minutes, `doc/runs/power-tt.txt`, table `doc/runs/power-tt.csv`):
+
+| Block | Power (uW) |
+|---|---|
+| bias | 58.13 |
+| pfd | 2.72 |
+| cp (with lpf) | 38.44 |
+| ring | 194.08 |
+| div2 and div678 | 5.43 |
+| eight output buffers into 20 fF | 496.30 |
+| dutydet | 3.75 |
+| the logic gates on wide and dec | 0.00 |
+| total | 798.85 |
+
+The ring ran at 4.0029 GHz over the window. The total agrees with the loop bench's 0.799 mW in the CI run of 077ebd4 within its last printed digit, and it still falls by 1.43 uW from the window's first period to its last while the duty detector's averaging capacitors charge. It has been run at tt only.
+
 ### Recorded runs outside CI
 
 | Run | Figures | Record | Source |
@@ -145,6 +163,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` |
 | `make restart-uncrossed CORNER=tt` | the restart bench at the first seed on a copy whose ring return is uncrossed, which must fail both starts (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
+| `make power CORNER=tt` | power by block at 4.0 GHz in the loop bench's short run, recorded in `doc/runs/power-tt.txt` with the table `doc/runs/power-tt.csv` (about 8 CPU minutes) |
 | `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |
 | `make budget-symmetry` | the same estimate with the kicks into p3 |

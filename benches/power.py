@@ -85,13 +85,15 @@ def power_run(folder, vdd, band, start, first):
 def measure_power(wave, vdd):
     """Power of each group and of the whole supply over PERIODS reference periods from the reference
     fall SETTLE_PERIODS after the first, the ring's frequency on tap over the same window, and the change
-    of the total from the window's first period to its last."""
+    of the total from the window's first period to its last. A ring more than 1 % from 4.0 GHz is refused."""
     ref = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "fall")
     if ref.size < 1:
         raise measure.MeasureError("the reference never fell")
     begin, end = power.reference_window(ref, ref[0] + (SETTLE_PERIODS - 0.5) * REFERENCE_PERIOD, PERIODS)
     tap = measure.crossings(wave["time"], wave["v(tap)"], vdd / 2, "rise")
     ring = measure.frequency(tap[(tap >= begin) & (tap <= end)])
+    if abs(ring / loop.TARGET - 1) > FREQUENCY_SHARE:
+        raise measure.MeasureError(f"the ring ran at {ring / 1e9:.4f} GHz, more than 1 % from 4.0 GHz")
     groups = power.block_power(wave, {group: source(group) for group in GROUPS}, vdd, begin, end)
     total = power.block_power(wave, {"supply": "vdd"}, vdd, begin, end)["supply"]
     power.check_total(groups, total)
@@ -111,8 +113,6 @@ def main():
     print(f"window_ns = {begin * 1e9:.3f}")
     print(f"window_end_ns = {end * 1e9:.3f}")
     print(f"ring_ghz = {ring / 1e9:.4f}")
-    if abs(ring / loop.TARGET - 1) > FREQUENCY_SHARE:
-        raise measure.MeasureError(f"the ring ran at {ring / 1e9:.4f} GHz, more than 1 % from 4.0 GHz")
     (folder / "power.csv").write_text(power.table(groups))
     for group, value in groups.items():
         print(f"{group}_power_uw = {value * 1e6:.2f}")

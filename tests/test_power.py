@@ -87,10 +87,16 @@ def test_bench_measures_blocks_ring_and_total():
     assert sum(groups.values()) == pytest.approx(total, rel=1e-6)
 
 
-def test_bench_fails_on_an_unparsed_current():
+def test_bench_fails_on_an_unparsed_current_or_a_ring_off_4ghz():
     data = wave()
     with pytest.raises(MeasureError):
         bench.measure_power(data, VDD)
+    idle = {f"i(vsupply_{group})": np.zeros(data["time"].size) for group in bench.GROUPS if group not in ("ring", "pump")}
+    data["v(tap)"] = np.where(np.mod(data["time"], 1 / 4.05e9) < 0.5 / 4.05e9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        bench.measure_power(dict(data, **idle), VDD)
+    data["v(tap)"] = np.where(np.mod(data["time"], 1 / 4.03e9) < 0.5 / 4.03e9, VDD, 0.0)
+    assert bench.measure_power(dict(data, **idle), VDD)[2] == pytest.approx(4.03e9, rel=1e-3)
 
 
 def core_text():

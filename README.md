@@ -116,6 +116,9 @@ The ring ran at 4.0029 GHz over the window. The total agrees with the loop bench
 | `make restart` at tt, ss and ff | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
 | `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
+| `signoff sim signoff/lugsail.toml model` on a copy with `tests/cases/lpf-rzero-half.patch` (tt, ss, ff) | phase_margin missed at 37.55, 39.79, 33.79 deg (bandwidth 4.286 MHz at ss); 8.36, 6.38, 8.99 CPU minutes | `doc/runs/fault-lpf-rzero-half.txt` | model |
+| `signoff sim signoff/lugsail.toml pump` on a copy with `tests/cases/cp-dn-switch-two-fins.patch` (tt, ss, ff) | pump_matching missed at 21.569, 29.580, 17.472 %; 3.17, 3.35, 3.38 CPU minutes; the switch at 4 fins gave 4.718 % at tt and would not be caught | `doc/runs/fault-cp-dn-switch-two-fins.txt` | schematic |
+| `signoff sim signoff/lugsail.toml pfd` on a copy with `tests/cases/pfd-ref-long-wire.patch` (tt, ss, ff) | pfd_skew missed at 11.920, 16.294, 8.661 ps; 1.83, 1.81, 1.79 CPU minutes | `doc/runs/fault-pfd-ref-long-wire.txt` | schematic |
 
 ### Duty trim and its blocks
 

@@ -710,6 +710,14 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
             "last_run": search.last_run, "line": line}
 
 
+def write_codes(path, results):
+    with open(path, "w") as table:
+        table.write("seed,output,code,untrimmed_pct,trimmed_pct\n")
+        for result in results:
+            for output, (code, before, after) in enumerate(zip(result["codes"], result["untrimmed"], result["trimmed"])):
+                table.write(f"{result['seed']},{output},{code},{100 * before:.3f},{100 * after:.3f}\n")
+
+
 def search_main():
     folder, corner, vdd = corner_setup()
     netlist = mismatch.netlist(folder)
@@ -718,6 +726,7 @@ def search_main():
     results = spice.side_by_side([lambda seed=seed: search_seed(folder, seed, netlist, BAND[corner], vdd, start,
                                                                nominal_period) for seed in mismatch.SEEDS])
     (folder / "duty_seeds.txt").write_text("".join(result["line"] + "\n" for result in results))
+    write_codes(folder / "duty_codes.csv", results)
 
     chosen = [(value, result["seed"], phase, code) for result in results
               for phase, (value, code) in enumerate(zip(result["trimmed"], result["codes"]))]

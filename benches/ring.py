@@ -204,9 +204,9 @@ def main():
     frequency = {(band, volts): value for band, volts, value in results}
     spans = [(frequency[(band, low)], frequency[(band, high)]) for band in range(16)]
     with open(Path(spice.environment()["SIGNOFF_DIR"]) / "ring_bands.csv", "w") as table:
-        table.write("band,f_low_ghz,f_high_ghz\n")
+        table.write("band,ctrl_low_v,f_low_ghz,ctrl_high_v,f_high_ghz\n")
         for band, (f_low, f_high) in enumerate(spans):
-            table.write(f"{band},{f_low / 1e9:.5f},{f_high / 1e9:.5f}\n")
+            table.write(f"{band},{low:.4f},{f_low / 1e9:.5f},{high:.4f},{f_high / 1e9:.5f}\n")
 
     used = {}
     for target, n in TARGETS:

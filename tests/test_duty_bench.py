@@ -458,3 +458,13 @@ def test_output_runs_step_down_to_1_ps_on_a_step_too_small(monkeypatch, tmp_path
     with pytest.raises(duty_bench.spice.SimulationError, match="broken"):
         duty_bench.run_segment(tmp_path, 1, None, 11, [16] * 8, [], 1e-10, "run")
     assert steps == [1]
+
+
+def test_codes_table_holds_each_output_before_and_after_trim(tmp_path):
+    results = [{"seed": 3, "codes": [20, 11] + [16] * 6, "untrimmed": [0.5231, 0.4812] + [0.5] * 6,
+                "trimmed": [0.5012, 0.4991] + [0.5] * 6}]
+    duty_bench.write_codes(tmp_path / "duty_codes.csv", results)
+    lines = (tmp_path / "duty_codes.csv").read_text().splitlines()
+    assert lines[0] == "seed,output,code,untrimmed_pct,trimmed_pct"
+    assert lines[1:3] == ["3,0,20,52.310,50.120", "3,1,11,48.120,49.910"]
+    assert len(lines) == 9

@@ -197,3 +197,13 @@ duty-search: $(VENV)/ready
 	  echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC'); printed by benches/duty.py:"; \
 	  cat build/duty-$(CORNER)/spec/duty/$(CORNER)/command.log || status=1; exit $$status; } \
 	  | tee doc/runs/duty-$(CORNER).txt
+
+# the records of a finished signoff run in the clone FROM (values, printed figures, plot tables) into doc/runs/
+.PHONY: ci-record datasheet
+ci-record: $(VENV)/ready
+	@test -n "$(FROM)" || { echo "ci-record: give FROM=DIR, a clone in which signoff run has finished" >&2; exit 1; }
+	$(VENV)/bin/python benches/cirecord.py $(FROM)
+
+# doc/datasheet.md and its plots from the committed records alone
+datasheet: $(VENV)/ready
+	$(VENV)/bin/python benches/datasheet.py

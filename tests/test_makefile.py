@@ -94,3 +94,9 @@ def test_restart_at_a_crossing_is_recorded_with_the_crossings(project):
     assert done.returncode == 0
     text = (project / "doc" / "runs" / "crossings" / "restart-ss_cold.txt").read_text()
     assert "benches/restartcrossings.toml restart --corner ss_cold" in text and "restart_runs = 40" in text
+
+
+def test_ci_record_needs_a_run_folder(project):
+    result = make(project, "ci-record", "", 0)
+    assert result.returncode != 0
+    assert "FROM=DIR" in result.stderr

@@ -133,7 +133,10 @@ def optional_table(key, columns, ci_commit):
 def missing_corners(rows):
     found = {row["corner"] for row in rows}
     absent = [corner for corner in datasheet.CORNERS if corner not in found]
-    return f" The records hold no run at {', '.join(absent)}." if absent else ""
+    if not absent:
+        return ""
+    names = absent[0] if len(absent) == 1 else ", ".join(absent[:-1]) + " and " + absent[-1]
+    return f" The records hold no run at {names}."
 
 
 def plot_tuning(rows, path):
@@ -353,6 +356,16 @@ def main():
              "models at 0.7 V plus or minus 5 %, for -40 to 125 C, with its control logic in SystemVerilog. Nothing is drawn "
              "or extracted, so every figure below comes from the schematic (transistors in ngspice), from the loop model "
              "with parameters measured on the schematic at the same corner, or from the logic's flow, as its row says.", "",
+             "A three-state detector acting on falling edges drives a 50 uA current-steering pump into a series R "
+             "(7.2 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. The oscillator is a four-stage "
+             "pseudo-differential ring whose eight nodes are the eight phases, with a 4-bit band bank that places sixteen "
+             "overlapping bands over the control window of 0.22 to 0.48 V. A divide-by-2 and a divide-by-6, 7 or 8 "
+             "counter close the loop. Each phase has an output buffer whose duty cycle is trimmed by switched loads, "
+             "and a duty detector compares the selected output's average with half the supply.", "",
+             "The logic, clocked from the reference, starts the bias, presets ctrl, searches the band with 256-cycle "
+             "counts, closes the loop, detects lock, checks ctrl against the window and trims the eight duty cycles. "
+             "In standby the ring stops and the filter capacitor is held while the band and trim codes are kept, so "
+             "leaving standby is a short relock without a new search.", "",
              f"The figures are those of the {run} (`signoff run signoff/lugsail.toml`, verdict {run_entries['verdict']}).", "",
              "## Block diagram", "", block_diagram(),
              "## Operating conditions", "", corner_table(),
@@ -368,7 +381,7 @@ def main():
              "Unused addresses read zero. The reset values of the writable registers are read from `rtl/registers.sv`.", "",
              datasheet.register_table((ROOT / "rtl" / "registers.sv").read_text(), REGISTERS),
              "## Performance", "",
-             f"Every row of the specification, then the project's own rows, with the figures of the {run}. Where a bench "
+             f"The table gives every row of the specification, then the project's own rows, with the figures of the {run}. Where a bench "
              "prints several values at a corner the range is given. A figure that the bench printed but the run's values leave out, because another corner of its row gave no value, is taken as printed. The margin is the distance inside the limit, in the "
              "row's unit, at the corner where it is least, and a negative margin is a miss. The doubled wire-load column "
              "gives the same margin with every local net at 0.3 fF and its change (`make wireload`, records in "
@@ -397,7 +410,7 @@ def main():
     if agreement:
         plot_lock(agreement, PLOTS / "lock.png")
         written.append(PLOTS / "lock.png")
-        lines += ["Phase error of the feedback against the reference at each reference cycle after the 50 ps step, in the "
+        lines += ["Phase error of the feedback against the reference at each reference cycle after the 100 ps phase step, in the "
                   "loop bench's settling run (schematic detector, pump, filter and bias around the fitted oscillator and "
                   f"divider) and in the model started from the same state ({agreement_run}, "
                   "`doc/runs/ci-agreement.csv`)." + missing_corners(agreement), "", "![Lock transient](plots/lock.png)", ""]

@@ -13,7 +13,7 @@ CORNERS = ("tt", "ss", "ff")
 CROSSINGS = ("ss_cold", "ff_hot_low", "ff_slow_rc", "ss_fast_rc")
 ABSENT = "not in the records"
 
-# where a bench's figures come from; every other bench simulates the schematic
+# source of each bench's figures, the schematic for any bench not named
 SOURCES = {"model": "model", "logic": "logic around the model", "flow": "flow"}
 ROW_SOURCES = {"model_agreement": "schematic against model", "jitter": "model, estimate"}
 

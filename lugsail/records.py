@@ -11,7 +11,7 @@ class RecordError(ValueError):
     pass
 
 
-# run folder of each plot table, and the columns that the bench writes
+# plot tables: the file a bench writes in its run folder, its record and its columns
 TABLES = {
     "ring": ("ring_bands.csv", "ci-ring-bands.csv", ["band", "ctrl_low_v", "f_low_ghz", "ctrl_high_v", "f_high_ghz"]),
     "loop": ("agreement.csv", "ci-agreement.csv", ["cycle", "settling_run_ps", "model_ps", "model_from_preset_ps"]),

@@ -255,10 +255,15 @@ def power_section(figures, values, run):
     else:
         lines += ["The power of each analog block is not in the records.", ""]
     lines += ["| Part | Power | Source |", "|---|---|---|"]
+    # the table's own total row is the bench's sum, checked there against the supply
+    names = {"pump": "pump and filter", "dividers": "div2 and div678", "outbuf": "eight output buffers into 20 fF",
+             "logic_load": "logic gates on wide and dec"}
     for block, microwatts in blocks or []:
-        lines.append(f"| {block} | {microwatts / 1e3:.4g} mW | schematic, `make power` |")
+        if block != "total":
+            lines.append(f"| {names.get(block, block)} | {microwatts:.2f} uW | schematic, `make power` |")
     if blocks:
-        lines.append(f"| analog blocks, sum | {sum(value for _, value in blocks) / 1e3:.4g} mW | sum of the rows above |")
+        total = dict(blocks).get("total", sum(value for _, value in blocks))
+        lines.append(f"| analog blocks, sum | {total / 1e3:.4g} mW | sum of the rows above |")
     lines.append(f"| whole loop at 4 GHz, logic not included (`loop.power_mw`) | "
                  f"{f'{loop[0]:.4g} mW' if loop else datasheet.ABSENT} | schematic, short run of the loop bench ({run}) |")
     lines.append(f"| logic (`flow.power_mw`) | {f'{logic:.4g} mW' if logic is not None else datasheet.ABSENT} | "

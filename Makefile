@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all test loop loop-split loop-pump-off bias-no-start slice blocks signoff pending clean
-.PHONY: loop-preset-offset
+.PHONY: loop-preset-offset flow
 
 all: test
 
@@ -197,3 +197,17 @@ duty-search: $(VENV)/ready
 	  echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC'); printed by benches/duty.py:"; \
 	  cat build/duty-$(CORNER)/spec/duty/$(CORNER)/command.log || status=1; exit $$status; } \
 	  | tee doc/runs/duty-$(CORNER).txt
+
+# the logic through the ASAP7 OpenROAD flow and its final timing (flow/run.sh), judged by signoff sim;
+# the target fails only where the bench printed no setup, hold or routing figure
+FLOW_LOG := build/signoff/lugsail.sim.flow/spec/flow/tt/command.log
+flow: $(VENV)/ready
+	@echo "flow: signoff sim $(CONFIG) flow --corner tt, about 6 minutes on an idle machine"
+	{ echo "$$ make flow (signoff sim $(CONFIG) flow --corner tt)"; \
+	  echo "routed logic with the flow's own parasitics; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim $(CONFIG) flow --corner tt; \
+	  echo "ended $$(date -u '+%Y-%m-%d %H:%M UTC'); printed by benches/flow.py:"; \
+	  cat $(FLOW_LOG); } | tee doc/runs/flow.txt || true
+	for figure in setup_slack_ps hold_slack_ps route_violations; do \
+	  grep -Eq "^$$figure = -?[0-9]" $(FLOW_LOG) || { echo "flow: no $$figure"; exit 1; }; \
+	done

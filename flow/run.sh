@@ -12,7 +12,7 @@ results=$work/results/asap7/lugsail/base
 # flow from synthesis to the final report, without the gds
 rm -rf "$work"
 mkdir -p "$work"
-echo "flow: synthesis to routing in $work, $cores threads"
+echo "flow: synthesis to routing in ${work#"$root"/}, $cores threads"
 "${orfs[@]}" "$work/logs/asap7/lugsail/base/6_report.log" "$results/6_final.sdc" > "$work/flow.log" 2>&1 || {
   echo "flow: the stock flow stopped, see $work/flow.log" >&2
   tail -n 20 "$work/flow.log" >&2

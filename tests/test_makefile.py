@@ -94,3 +94,17 @@ def test_restart_at_a_crossing_is_recorded_with_the_crossings(project):
     assert done.returncode == 0
     text = (project / "doc" / "runs" / "crossings" / "restart-ss_cold.txt").read_text()
     assert "benches/restartcrossings.toml restart --corner ss_cold" in text and "restart_runs = 40" in text
+
+
+def test_flow_passes_on_its_figures_whether_or_not_the_rows_are_met(project):
+    folder = project / "build" / "signoff" / "lugsail.sim.flow" / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    log = folder / "command.log"
+    log.write_text("setup_slack_ps = -12.50\nhold_slack_ps = 19.03\nroute_violations = 3\ncpu_minutes = 10.20\n")
+    assert make(project, "flow", "row flow_setup, missed: -12.5 (at least 0) at tt", 1).returncode == 0
+    text = (project / "doc" / "runs" / "flow.txt").read_text()
+    assert "row flow_setup, missed" in text and "route_violations = 3" in text
+    log.write_text("hold_slack_ps = 19.03\nroute_violations = 0\ncpu_minutes = 10.20\n")
+    assert make(project, "flow", "flow tt: hold_slack_ps=19.03", 1).returncode != 0
+    log.unlink()
+    assert make(project, "flow", "flow tt: flow bench failed", 1).returncode != 0

@@ -2,7 +2,7 @@
 
 The control logic is synthesisable SystemVerilog under `rtl/`, one module a file, with `lugsail_logic` as its top. It runs on the rising edge of the 250 MHz reference. The reset input is asserted asynchronously and released through two flip-flops on the reference. A second clock domain, the falling edge of the feedback, holds only the counter that measures the oscillator. At enable the logic starts the bias, presets the control node, searches the band, closes the loop, waits for lock, checks the settled control voltage against the window and trims the eight duty cycles one after another. The band and trim codes survive standby, and leaving standby is a re-acquisition without a new search.
 
-Yosys (`read_slang`, `synth -top lugsail_logic`) reads and synthesises `rtl/` without error, into 337 flip-flops and 1951 generic cells. The OpenROAD flow has not been run on it yet.
+Yosys (`read_slang`, `synth -top lugsail_logic`) reads and synthesises `rtl/` without error, into 337 flip-flops and 1951 generic cells. It goes through the stock ASAP7 OpenROAD flow with no violation after routing and positive setup and hold slack at the slow and fast corners (Logic flow, section Results).
 
 | Module | Function |
 |---|---|

@@ -48,7 +48,7 @@ The bus inputs at 0 ps minimum delay miss hold against the clock tree's latency 
 
 ## Results
 
-Run: `make flow` (`signoff sim signoff/lugsail.toml flow --corner tt`), commit 1730a2f, 2026-12-22, on this machine with other benches running beside it (load about 7 on 8 cores). The figures come from the routed layout of the logic with the flow's own parasitic extraction (OpenRCX). Nothing of the analog core is in this run.
+Run: `make flow` (`signoff sim signoff/lugsail.toml flow --corner tt`), commit 4fdd11e, 2026-12-22, on this machine at a load of about 2 on 8 cores. An earlier run at commit 1730a2f, with other benches running beside it at a load of about 7, gave the same figures in 6.42 minutes of wall time and 10.16 CPU minutes. The figures come from the routed layout of the logic with the flow's own parasitic extraction (OpenRCX). Nothing of the analog core is in this run.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -58,11 +58,11 @@ Run: `make flow` (`signoff sim signoff/lugsail.toml flow --corner tt`), commit 1
 | cells after synthesis | 2245 | |
 | area of the placed cells | 349 um2, 53 % of the core | |
 | power at the typical corner | 0.322 mW | |
-| wall time | 6.42 minutes | |
-| CPU time | 10.16 minutes | |
+| wall time | 6.44 minutes | |
+| CPU time | 10.40 minutes | |
 
 The power is that of `report_power` with both clocks running at 250 MHz and every input toggling once in ten cycles. Of the 0.322 mW, the registers take 33 %, the combinational cells 42 % and the clock trees 25 %. At the slow corner the same activity gives 0.256 mW, at the fast corner 0.420 mW.
 
-The detailed router takes about two thirds of the wall time and 402 of the 610 CPU seconds. A lower density (`PLACE_DENSITY` 0.50 at 40 % utilization, the stock flow run by hand at commit 1730a2f on 2026-12-22) started routing with 465 violations instead of 594 but took the same 405 CPU seconds in the router, so the settings above were kept. The routed block met setup and hold at both corners on its first run, and no setting was changed for timing.
+The detailed router takes about two thirds of the wall time and of the CPU time (420 of 624 CPU seconds in the recorded run). A lower density (`PLACE_DENSITY` 0.50 at 40 % utilization, the stock flow run by hand at commit 1730a2f on 2026-12-22) started routing with 465 violations instead of 594, but its router took 405 user CPU seconds against 402 at the settings above in the run at 1730a2f, so those settings were kept. The routed block met setup and hold at both corners on its first run, and no setting was changed for timing.
 
 In a session with both corners loaded the flow prints STA-1111 for the XOR, XNOR and half-adder cells, because the timing arcs of the fast and slow `SIMPLE` libraries differ. The final timing loads one corner a session and is not affected.

@@ -143,16 +143,28 @@ Run the whole closed loop on transistors from the 100 ps shift (83 CPU minutes a
 
     make loop CORNER=tt
 
-Run the tests:
+Run the tests (about 1 minute):
 
     make test
 
-Both create the local Python environment (`.venv`, from `requirements.txt`) on first use. Other targets:
+Both create the local Python environment (`.venv`, from `requirements.txt`) on first use. The targets that the specification names, with their cost on this machine (8 processors):
+
+| Target | Runs | Time here |
+|---|---|---|
+| `make loop CORNER=tt` | the whole transistor loop at N = 16 from the 100 ps shift in the band of the band search, recorded in `doc/runs/loop-whole-CORNER.txt` | 83 CPU minutes at tt, one ngspice run |
+| `make blocks BLOCK=ring CORNER=tt` | one bench of CI at one corner (`ring`, `bias`, `pfd`, `div2`, `div678`, `pump`, `outbuf`, `dutydet`, `phases`, `duty`, `model`, `loop`, `logic`, `flow`); `MISMATCH=1` adds the bench's mismatch case (20 fixed seeds, 12 mV sigma threshold offsets, seed 1 for the ring), which the `model` and `loop` benches refuse and the `phases` and `duty` benches always run | 0.1 (outbuf) to 62 (duty at ff) CPU minutes a corner, as in the CI table above |
+| `make model` | the logic around the real-number model in Verilator and Icarus, with the reset test (`doc/logic.md`) | about 7 CPU minutes |
+| `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) | 5.8 CPU minutes |
+| `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` | about 370 CPU minutes, bench after bench, each at its three corners side by side |
+| `make flow` | the logic through the stock ASAP7 OpenROAD flow (`flow/run.sh`, `doc/flow.md`): synthesis at the slow corner, placement and routing on two threads in `build/flow/`, then the final timing at the slow and the fast corner one at a time with a 5 % derate and area and power at typical, judged by the flow rows and recorded in `doc/runs/flow.txt` | 6.4 minutes of wall time, 10.4 CPU minutes |
+| `make datasheet` | `doc/datasheet.md` and its plots in `doc/plots/` from the committed records alone, with no simulation | a few seconds |
+
+Other targets:
 
 | Target | Runs |
 |---|---|
+| `make ci-record FROM=DIR` | copies the records of a finished `signoff run signoff/lugsail.toml` in the clone DIR into `doc/runs/`: `ci-values.csv`, `ci-figures.csv` (every figure each bench printed), `ci-run.txt` (commit, date, verdict) and the plot tables `ci-ring-bands.csv`, `ci-agreement.csv` and `ci-duty-codes.csv`, which `make datasheet` reads |
 | `make loop-split CORNER=tt` | the loop bench as CI runs it: settling run and short transistor run |
-| `make blocks BLOCK=ring CORNER=tt` | one bench of CI at one corner (`ring`, `bias`, `pfd`, `div2`, `div678`, `pump`, `outbuf`, `dutydet`, `phases`, `model`, `loop`); `MISMATCH=1` adds the bench's mismatch case (20 fixed seeds, 12 mV sigma threshold offsets, seed 1 for the ring), which the `model` and `loop` benches refuse and the `phases` bench always runs |
 | `make hold-compare CORNER=tt` | the standby droop from the shunted operating points that the benches used before, beside the standby transient that they use now (`doc/runs/`) |
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
@@ -163,14 +175,11 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make duty-search CORNER=tt` | the duty bench of CI at one corner, recorded in `doc/runs/duty-tt.txt` (33 to 59 CPU minutes a corner) |
 | `make duty-trim` (`CYCLES=N` stops it after N reference cycles) | one whole transient trim at tt, seed 1, with the trim logic built by Verilator into ngspice's d_cosim; not run to its end (about 75 CPU hours at its 2 ps step); `CYCLES=28` ran 112 ns in 37.4 CPU minutes, before the first decision (`doc/runs/duty-trim-tt.txt`) |
 | `make crossings` | each block's bench at the four crossings of `benches/crossings.toml`, records in `doc/runs/crossings/` and the table `doc/crossings.md` |
-| `make wireload` | every bench of CI again with cwire doubled to 0.3 fF, records in `doc/runs/wireload/` and the margin table `doc/wireload.md` against `doc/runs/ci-values.csv` |
 | `make restart-uncrossed CORNER=tt` | the restart bench at the first seed on a copy whose ring return is uncrossed, which must fail both starts (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make power CORNER=tt` | power by block at 4.0 GHz in the loop bench's short run, recorded in `doc/runs/power-tt.txt` with the table `doc/runs/power-tt.csv` (about 8 CPU minutes) |
-| `make budget` | the jitter estimate at tt, N = 16, and its plot `doc/plots/phase-noise.png` (`doc/budget.md`) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |
 | `make budget-symmetry` | the same estimate with the kicks into p3 |
-| `make model` | the logic around the real-number model in Verilator and Icarus, with the reset test (`doc/logic.md`) |
 | `make loop-preset-offset CORNER=tt` | the loop bench's settling run again from 5 mV above the preset, which must move `agreement_pct` by under 5 points (`doc/runs/`) |
 | `make signoff` | the whole sign-off, as CI runs it |
 | `make pending` | the open items |

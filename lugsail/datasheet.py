@@ -180,9 +180,8 @@ def figure(figures, bench, name, corner=None):
     return found[-1] if found else None
 
 
-def device_fins(text):
-    """Fins of every device in a subcircuit deck, each weighted by its length in gate lengths, by subcircuit."""
-    fins = {}
+def subcircuit_lines(text, blocks):
+    """(subcircuit, line, words) for every element line inside a .subckt, each subcircuit entered in blocks at 0."""
     block = None
     for line in text.splitlines():
         words = line.split()
@@ -190,10 +189,18 @@ def device_fins(text):
             continue
         if words[0].lower() == ".subckt":
             block = words[1]
-            fins.setdefault(block, 0.0)
+            blocks.setdefault(block, 0.0)
         elif words[0].lower() == ".ends":
             block = None
-        elif words[0][0] in "Nn" and block is not None:
+        elif block is not None:
+            yield block, line, words
+
+
+def device_fins(text):
+    """Fins of every device in a subcircuit deck, each weighted by its length in gate lengths, by subcircuit."""
+    fins = {}
+    for block, line, words in subcircuit_lines(text, fins):
+        if words[0][0] in "Nn":
             settings = dict(word.split("=", 1) for word in words if "=" in word and not word.startswith("$"))
             if "nfin" not in settings or "l" not in settings:
                 raise DatasheetError(f"device without nfin or l: {line.strip()}")
@@ -208,17 +215,8 @@ _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
 def capacitors_ff(text):
     """Sum of the ideal capacitors of each subcircuit in fF, leaving out the wire loads {cwire}."""
     total = {}
-    block = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            block = words[1]
-            total.setdefault(block, 0.0)
-        elif words[0].lower() == ".ends":
-            block = None
-        elif words[0][0] in "Cc" and block is not None and "{cwire}" not in line:
+    for block, line, words in subcircuit_lines(text, total):
+        if words[0][0] in "Cc" and "{cwire}" not in line:
             found = re.match(r"\{([0-9.]+)([fpn])\*cscale\}", words[3])
             if not found:
                 raise DatasheetError(f"capacitor value not read: {line.strip()}")

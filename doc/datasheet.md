@@ -141,9 +141,9 @@ The table gives every row of the specification, then the project's own rows, wit
 | logic_bench | `logic.failures` | 0 | not judged | not judged | at most 0 | 0 at tt | 0 at tt, +0 | not run | logic around the model | met |
 | logic_cases | `logic.cases` | 40 | not judged | not judged | at least 7 | 33 at tt | 29 at tt, -4 | not run | logic around the model | met |
 | logic_reset | `logic.unknown_outputs` | 0 | not judged | not judged | at most 0 | 0 at tt | 0 at tt, +0 | not run | logic around the model | met |
-| flow_setup | `flow.setup_slack_ps` | not measured | not judged | not judged | at least 0 ps | none | not in the records | not run | flow | not measured at tt (pending: the logic has not been taken through the OpenROAD flow yet) |
-| flow_hold | `flow.hold_slack_ps` | not measured | not judged | not judged | at least 0 ps | none | not in the records | not run | flow | not measured at tt (pending: the logic has not been taken through the OpenROAD flow yet) |
-| flow_routing | `flow.route_violations` | not measured | not judged | not judged | at most 0 | none | not in the records | not run | flow | not measured at tt (pending: the logic has not been taken through the OpenROAD flow yet) |
+| flow_setup | `flow.setup_slack_ps` | not measured | not judged | not judged | at least 0 ps | none | not in the records | not run | flow | not measured at tt |
+| flow_hold | `flow.hold_slack_ps` | not measured | not judged | not judged | at least 0 ps | none | not in the records | not run | flow | not measured at tt |
+| flow_routing | `flow.route_violations` | not measured | not judged | not judged | at most 0 | none | not in the records | not run | flow | not measured at tt |
 | kv_n_window | `ring.kv_n_mhz_per_v` | 82.4 to 87.95 | 71.56 to 81.8 | 98.06 to 102.3 | 65 to 130 MHz/V | 6.56 at ss | 5.61 at ss, -0.95 | missed at ss_fast_rc (56.66 MHz/V) | schematic | met |
 | bias_start | `bias.start_ns` | 3.23 | 8.394 | 1.208 | at most 20 ns | 11.61 at ss | 11.89 at ss, +0.282 | met at all four | schematic | met |
 | div678_starts | `div678.wrong_starts` | 0 | 0 | 0 | at most 0 starts | 0 at tt | 0 at tt, +0 | met at all four | schematic | met |

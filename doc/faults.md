@@ -20,7 +20,7 @@ The circuit and wire-load faults were each run as `signoff sim signoff/lugsail.t
 | pfd_skew | 2 ps at most | 11.920 | 16.294 | 8.661 | 0.287, 0.315, 0.264 | schematic | eae2b28 | `doc/runs/fault-pfd-ref-long-wire.txt` |
 | logic_bench | 0 failures | 6 | | | 0 | model and logic | | `doc/logic.md` |
 
-Every circuit and wire-load fault misses its row at tt, ss and ff. The logic fault is judged at tt only. Its 6 failures come from the logic bench on a patched copy before the restart case was added, and the fault check of the CI run of 077ebd4 passed with it. The three new faults have not yet been through `signoff run`.
+Every circuit and wire-load fault misses its row at tt, ss and ff. The logic fault is judged at tt only. In the CI run of 6887188 (`doc/runs/ci.txt`, 2026-12-22) the fault check of `signoff run` caught all four: logic_bench at 6 failures, pfd_skew at 8.661 to 16.294 ps, phase_margin at 33.79 to 39.79 deg and pump_matching at 17.472 to 29.58 %, each outside its limit at every corner it was run, the same figures as the runs on patched copies above.
 
 ## Choice of slips
 
@@ -38,4 +38,4 @@ A phase net routed long cannot be caught, because phase_spacing already misses a
 | `cp-dn-switch-two-fins.patch` | pump | 3.17, 3.35, 3.38 | 9.9 |
 | `pfd-ref-long-wire.patch` | pfd | 1.83, 1.81, 1.79 | 5.4 |
 
-These are the benches' own `cpu_minutes` on a machine shared with other runs. The logic fault took 228 s of wall time in the CI run of 077ebd4. The model bench runs up to four ngspice processes side by side, and each corner took 5.4 to 5.8 minutes of wall time with the three corners running together.
+These are the benches' own `cpu_minutes` on a machine shared with other runs. In the CI run of 6887188 the four faults took 548 s of wall time after the benches, with 28.9 (model), 11.5 (pump), 6.8 (pfd) and 4.4 (logic) CPU minutes. The model bench runs up to four ngspice processes side by side, and each corner took 5.4 to 5.8 minutes of wall time with the three corners running together.

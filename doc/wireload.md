@@ -26,6 +26,9 @@ doc/runs/wireload names the commit of its doubled run.
 | logic_bench | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
 | logic_cases | at least 7 | 40 at tt | 33 | 36 at tt cwire=3e-16 | 29 | -4 |
 | logic_reset | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
+| flow_setup | at least 0 ps | 1718.54 ps at tt | 1719 | not measured |  |  |
+| flow_hold | at least 0 ps | 19.03 ps at tt | 19.03 | not measured |  |  |
+| flow_routing | at most 0 | 0 at tt | 0 | not measured |  |  |
 | kv_n_window | 65 to 130 MHz/V | 71.56 MHz/V at ss | 6.56 | 70.61 MHz/V at ss cwire=3e-16 | 5.61 | -0.95 |
 | bias_start | at most 20 ns | 8.394 ns at ss | 11.61 | 8.112 ns at ss cwire=3e-16 | 11.89 | +0.282 |
 | div678_starts | at most 0 starts | 0 starts at tt | 0 | 0 starts at tt cwire=3e-16 | 0 | +0 |

@@ -6,10 +6,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import decks, measure, mismatch, spice  # noqa: E402
+from lugsail import blocks, decks, measure, mismatch, ringwindow, spice  # noqa: E402
 
 WINDOW = decks.WINDOW
+MIDDLE = 0.5 * (WINDOW[0] + WINDOW[1])
 SLOPE_STEP = 0.02
+SLOPE_STARTS = (WINDOW[0], 0.285, MIDDLE, 0.415, WINDOW[1] - SLOPE_STEP)
 TARGETS = ((3.0e9, 12), (3.5e9, 14), (4.0e9, 16))
 GRAY = [code ^ (code >> 1) for code in range(16)]
 RELEASE = 0.2e-9
@@ -103,14 +105,29 @@ def schedule(points, length):
     return segments, start
 
 
-def run(name, points, restart, length, seed=None, tmax=TMAX):
-    """One sweep; with a seed, on the netlist with threshold offsets drawn from it."""
+def includes_at(folder, temperature, seed=None):
+    """Include lines with the corner's header moved to temperature, on the netlist with offsets under a seed."""
+    lines = blocks.header_at(temperature, folder)
+    if seed is None:
+        return lines
+    return f"{mismatch.seed_option(seed)}\n" + lines.replace(str(spice.merged_netlist()), str(mismatch.netlist(folder)))
+
+
+def run(name, points, restart, length, seed=None, tmax=TMAX, temperature=None):
+    """One sweep; with a seed, on the netlist with threshold offsets drawn from it, and with a temperature,
+    on the corner moved there."""
     folder = spice.environment()["SIGNOFF_DIR"]
     segments, stop = schedule(points, length)
     body = "\n".join(stimulus(segments, restart) + loads() + [HELD, ".option method=trap"])
     steps = 2 * stop / tmax + 1000
     vectors = ["v(en)"] + [f"v({node})" for node in PHASES]
-    if seed is None:
+    if temperature is not None:
+        data = f"{name}.txt"
+        text = "\n".join([f"* {name}", includes_at(folder, temperature, seed), body,
+                          spice.transient(stop, tmax, steps, vectors, data), ".end"])
+        spice.run_deck(text, folder, name, stop)
+        wave = measure.read_table(Path(folder) / data)
+    elif seed is None:
         wave = spice.run_transient(body, folder, name, stop, tmax, steps, vectors)
     else:
         wave = mismatch.run_transient(body, folder, name, stop, tmax, steps, vectors, seed)
@@ -187,11 +204,26 @@ def band_in_use(spans, target):
     return best[0]
 
 
+def slope_points(band):
+    """Both ends of every slope of band, then its neighbours at the window middle."""
+    volts = sorted({round(start + offset, 3) for start in SLOPE_STARTS for offset in (0, SLOPE_STEP)})
+    return [(band, value) for value in volts] + [(other, MIDDLE) for other in (band - 1, band + 1) if 0 <= other < 16]
+
+
+def frequencies(name, points, length, seed, whole, vdd, temperature=None):
+    wave, segments, stop = run(name, points, False, length, seed, temperature=temperature)
+    results, _ = segment_frequencies(wave, segments, stop, vdd, whole)
+    return {(band, round(volts, 3)): value for band, volts, value in results}
+
+
 def main():
     # the mismatch case is the same sweep on seed 1 of the 12 mV sigma threshold offsets
     seed = mismatch.SEEDS[0] if mismatch.requested() else None
     whole = seed is not None
+    length = MEASURE_MISMATCH if whole else MEASURE_SLOPES
     vdd = spice.corner_value("vdd")
+    temperature = spice.corner_value("temp")
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
     low, high = WINDOW
     points = [(band, low) for band in GRAY] + [(band, high) for band in reversed(GRAY)]
     wave, segments, stop = run("ring_bands", points, True, MEASURE_MISMATCH if whole else MEASURE_BANDS, seed)
@@ -203,31 +235,52 @@ def main():
 
     frequency = {(band, volts): value for band, volts, value in results}
     spans = [(frequency[(band, low)], frequency[(band, high)]) for band in range(16)]
-    with open(Path(spice.environment()["SIGNOFF_DIR"]) / "ring_bands.csv", "w") as table:
+    with open(folder / "ring_bands.csv", "w") as table:
         table.write("band,ctrl_low_v,f_low_ghz,ctrl_high_v,f_high_ghz\n")
         for band, (f_low, f_high) in enumerate(spans):
             table.write(f"{band},{low:.4f},{f_low / 1e9:.5f},{high:.4f},{f_high / 1e9:.5f}\n")
 
+    # slopes of each band in use beside its drift runs
     used = {}
     for target, n in TARGETS:
         used.setdefault(band_in_use(spans, target), []).append(n)
-    slope_points = []
-    for band in used:
-        slope_points += [(band, low), (band, low + SLOPE_STEP)]
-    for band in reversed(list(used)):
-        slope_points += [(band, high - SLOPE_STEP), (band, high)]
-    wave, segments, stop = run("ring_slopes", slope_points, False, MEASURE_MISMATCH if whole else MEASURE_SLOPES, seed)
-    results, _ = segment_frequencies(wave, segments, stop, vdd, whole)
-    local = {(band, round(volts, 3)): value for band, volts, value in results}
+    others = ringwindow.drift_temperatures(temperature)
+    calls = [lambda band=band: frequencies(f"ring_slopes_band{band}", slope_points(band), length, seed, whole, vdd)
+             for band in used]
+    calls += [lambda at=at: frequencies(f"ring_drift_{at:g}c", [(band, MIDDLE) for band in used], length, seed, whole,
+                                        vdd, at) for at in others]
+    measured = spice.side_by_side(calls)
+    local = {}
+    for table in measured[:len(used)]:
+        local.update(table)
+    moved = dict(zip(others, measured[len(used):]))
+
+    gains = []
+    rows = []
+    for band, dividers in used.items():
+        curve = {volts: value for (which, volts), value in local.items() if which == band}
+        band_gains = ringwindow.slopes(curve, SLOPE_STARTS, SLOPE_STEP)
+        gains += [gain / n for gain in band_gains for n in dividers]
+        middle = local[(band, round(MIDDLE, 3))]
+        neighbours = [local[(other, round(MIDDLE, 3))] for other in (band - 1, band + 1) if 0 <= other < 16]
+        drift = ringwindow.drift_per_degree(middle, temperature, {at: moved[at][(band, round(MIDDLE, 3))] for at in others})
+        use = ringwindow.window_use_pct(middle, neighbours, curve[round(low, 3)], curve[round(high, 3)], drift)
+        rows.append((band, dividers, band_gains, middle, neighbours, drift, use))
+    with open(folder / "ring_window.csv", "w") as table:
+        table.write("band,dividers," + ",".join(f"kv_{start:.3f}_ghz_per_v" for start in SLOPE_STARTS)
+                    + ",f_middle_ghz,step_pct,drift_ppm_per_c,window_use_pct\n")
+        for band, dividers, band_gains, middle, neighbours, drift, use in rows:
+            step = 100 * max(abs(value / middle - 1) for value in neighbours)
+            table.write(f"{band},{' '.join(str(n) for n in dividers)}," + ",".join(f"{gain / 1e9:.4f}" for gain in band_gains)
+                        + f",{middle / 1e9:.5f},{step:.3f},{drift * 1e6:.1f},{use:.2f}\n")
 
     print(f"fmin_ghz = {spans[0][0] / 1e9:.4f}")
     print(f"fmax_ghz = {spans[15][1] / 1e9:.4f}")
     print(f"overlap_pct = {measure.overlap_pct(spans):.2f}")
-    for band, dividers in used.items():
-        ends = [local[(band, round(volts, 3))] for volts in (low, low + SLOPE_STEP, high - SLOPE_STEP, high)]
-        for n in dividers:
-            for gain in measure.kv_n(*ends, WINDOW, SLOPE_STEP, n):
-                print(f"kv_n_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"kv_n_mhz_per_v = {min(gains) / 1e6:.2f}")
+    print(f"kv_n_mhz_per_v = {max(gains) / 1e6:.2f}")
+    print(f"drift_ppm_per_c = {max(abs(row[5]) for row in rows) * 1e6:.1f}")
+    print(f"window_use_pct = {max(row[6] for row in rows):.2f}")
     print(f"restart = {1 if differential else 0}")
     print(f"restart_ns = {delay * 1e9 if delay is not None else RESTART_LIMIT * 1e9:.3f}")
 

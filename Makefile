@@ -235,3 +235,13 @@ flow: $(VENV)/ready
 	for figure in setup_slack_ps hold_slack_ps route_violations; do \
 	  grep -Eq "^$$figure = -?[0-9]" $(FLOW_LOG) || { echo "flow: no $$figure"; exit 1; }; \
 	done
+
+# hold switch resistance at both window ends, loop running, at one corner or crossing
+.PHONY: hold-switch
+hold-switch: $(VENV)/ready
+	{ echo "$$ signoff sim benches/holdswitch.toml switch --corner $(CORNER)"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim benches/holdswitch.toml switch --corner $(CORNER); status=$$?; \
+	  echo "printed by benches/holdswitch.py:"; \
+	  cat build/signoff/holdswitch.sim.switch/spec/switch/$(CORNER)/command.log || status=1; exit $$status; } \
+	  | tee doc/runs/hold-switch-$(CORNER).txt

@@ -1,8 +1,15 @@
-.subckt lpf ctrl held hold preset vmid vss
+.subckt lpf ctrl held hold preset vmid vdd vss
 * zero resistor, 7.2 kohm: the ring's gain peaks inside the window at ff, and 8.5 kohm put the loop at 16.4 mhz
 rzero ctrl series {7.2k*rscale}
-* hold switch, 240 fins: gate swing is only the held voltage, under 0.5 kohm
+
+* hold switch, a transmission gate, because the pmos alone has only v(held) of gate drive and added 3.5 kohm
+* to rzero at the low window end at ss and -40 c. pmos 240 fins for under 75 ohm at the high end; nmos 16 fins
+* for under 0.5 kohm at the low end. The nmos gate sits at 0 v in standby and leaks about 1 pa a fin into c1 at
+* ss, so it is no larger than the low end needs.
 Nhold series hold held held pmos_lvt l=20n nfin=240
+Nholdn series holdb held vss nmos_lvt l=20n nfin=16
+Nhold_inv_p holdb hold vdd vdd pmos_lvt l=20n nfin=1
+Nhold_inv_n holdb hold vss vss nmos_lvt l=20n nfin=1
 c1 held vss {10p*cscale}
 c2 ctrl vss {0.5p*cscale}
 
@@ -14,4 +21,5 @@ Nbypass ctrl preset held vss nmos_lvt l=20n nfin=8
 
 * wire load
 cw_series series vss {cwire}
+cw_holdb holdb vss {cwire}
 .ends

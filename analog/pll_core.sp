@@ -15,7 +15,7 @@ xbias bias_en ibias vmid vlo vhi vdd vss bias
 * detector, pump, filter
 xpfd ref fb up upb dn dnb wide vdd vss pfd
 xcp up upb dn dnb pump_en hold ibias ctrl held vdd vss cp
-xlpf ctrl held hold preset vmid vss lpf
+xlpf ctrl held hold preset vmid vdd vss lpf
 
 * oscillator
 xring ctrl band0 band1 band2 band3 ring_en p0 p1 p2 p3 p4 p5 p6 p7 tap vdd vss ring

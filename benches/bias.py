@@ -17,7 +17,7 @@ SETTLED = 0.05
 # bias loaded by the pump's diode and the preset switch, as in the core
 LOAD = [
     "xcp lo hi lo hi hi lo ibias ctrl held vdd 0 cp",
-    "xlpf ctrl held lo lo vmid 0 lpf",
+    "xlpf ctrl held lo lo vmid vdd 0 lpf",
     "cctrl_start ctrl 0 1f",
 ]
 

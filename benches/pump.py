@@ -175,7 +175,7 @@ def pump(out="out", en="hi", hold="lo", preset="lo", held="held"):
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
         *decks.logic_input("wide"),
         f"xcp up upb dn dnb {en} {hold} ibias {out} {held} vdd 0 cp",
-        f"xlpf {out} {held} {hold} {preset} vmid 0 lpf",
+        f"xlpf {out} {held} {hold} {preset} vmid vdd 0 lpf",
     ]
 
 

@@ -187,7 +187,7 @@ def bias_levels(folder):
         decks.SHUNT,
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xcp lo hi lo hi hi lo ibias ctrl held vdd 0 cp",
-        "xlpf ctrl held lo lo vmid 0 lpf",
+        "xlpf ctrl held lo lo vmid vdd 0 lpf",
         ".control", "op", "print v(vlo) v(vmid) v(vhi) v(ibias) v(xbias.set)", "rusage all", ".endc",
     ])
     log = spice.run_deck("\n".join(["* bias levels", spice.includes(), body, ".end"]), folder, "bias_levels")
@@ -257,7 +257,7 @@ def detector_run(folder, name, lead, cycles=3):
         "xpfd ref fb up upb dn dnb wide vdd 0 pfd",
         *decks.logic_input("wide"),
         "xcp up upb dn dnb hi lo ibias ctrl held vdd 0 cp",
-        "xlpf ctrl held lo lo vmid 0 lpf",
+        "xlpf ctrl held lo lo vmid vdd 0 lpf",
         "vctrl ctrl 0 0.35",
         ".ic " + " ".join(f"v(xpfd.{node})={value}" for node, value in DETECTOR_IDLE.items()),
     ])
@@ -332,7 +332,7 @@ def _standby():
     return _rails() + [
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xcp lo hi lo hi hi hi ibias ctrl held vdd 0 cp",
-        "xlpf ctrl held hi lo vmid 0 lpf",
+        "xlpf ctrl held hi lo vmid vdd 0 lpf",
         *ring_load("ctrl"),
     ]
 
@@ -387,7 +387,7 @@ def preset_time(folder, stop=5e-6):
         decks.SHUNT,
         "xbias hi ibias vmid vlo vhi vdd 0 bias",
         "xcp lo hi lo hi hi lo ibias ctrl held vdd 0 cp",
-        "xlpf ctrl held lo preset vmid 0 lpf",
+        "xlpf ctrl held lo preset vmid vdd 0 lpf",
         # a pwl edge, because a tanh edge between steps of 0.5 ns stopped the run with a step too small
         f"vpreset preset_source 0 pwl(0 0 {edge - decks.EDGE / 2:.4e} 0 {edge + decks.EDGE / 2:.4e} {spice.corner_value('vdd'):g})",
         "rpreset preset_source preset 500", "cpreset preset 0 10f",

@@ -363,7 +363,7 @@ def _filter_deck(ctrl):
     """Filter alone, fed by an ideal current source at ctrl as the pump is; hold switch closed, preset open.
 
     The 1e15 ohm resistor only gives ctrl a DC level, and its noise is five decades under the filter's."""
-    lines = ["vlo lo 0 0", f"vmid vmid 0 {ctrl:.6f}", "xlpf ctrl held lo lo vmid 0 lpf",
+    lines = ["vdd vdd 0 {vdd}", "vlo lo 0 0", f"vmid vmid 0 {ctrl:.6f}", "xlpf ctrl held lo lo vmid vdd 0 lpf",
              "iin 0 ctrl dc 0 ac 1", "rdc ctrl dcref 1e15", f"vdc dcref 0 {ctrl:.6f}"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                f"noise v(ctrl) iin {NOISE_SWEEP}", "setplot noise1",

@@ -2,11 +2,11 @@ import numpy as np
 
 from . import measure
 
-# the filter has no supply pin, so its charge is counted in the pump's
+# the filter shares the pump's supply, which feeds only its hold inverter
 BLOCKS = {
     "bias": ("xbias",),
     "pfd": ("xpfd",),
-    "pump": ("xcp",),
+    "pump": ("xcp", "xlpf"),
     "ring": ("xring",),
     "dividers": ("xdiv2", "xdiv678"),
     "outbuf": tuple(f"xout{phase}" for phase in range(8)),

@@ -110,7 +110,7 @@ def test_split_top_puts_each_block_on_its_own_supply():
         for instance in instances:
             words = next(words for words in lines if words[0] == instance)
             assert f"vdd_{group}" in words and "vdd" not in words
-    assert not any("vdd" in words for words in lines if words[0] == "xlpf")
+    assert "vdd_pump" in next(words for words in lines if words[0] == "xlpf")
     leaves = "\n".join(path.read_text() for path in (ROOT / "analog").glob("*.sp") if path.stem != "pll_core")
     assert netlist.device_count(netlist.subcircuits(leaves + split), power.SPLIT_CELL) == \
         netlist.device_count(netlist.subcircuits(leaves + core_text()), "pll_core")

@@ -18,7 +18,7 @@ vbias_meter ibias_source ibias 0
 
 * pump idle with out at mid window, filter preset switch open
 xcp low vdd low vdd en low ibias out held vdd 0 cp
-xlpf out held low low vmid 0 lpf
+xlpf out held low low vmid vdd 0 lpf
 vout out 0 0.35
 
 * window comparator input gates of the duty detector

@@ -35,7 +35,7 @@ xpfd ref fb up upb dn dnb wide vdd 0 pfd
 .ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.up_qb)={vdd} v(xpfd.dn_qb)={vdd}
 xcp up upb dn dnb high low ibias out held vdd 0 cp
 vcharge_meter out ctrl 0
-xlpf ctrl held low low vmid 0 lpf
+xlpf ctrl held low low vmid vdd 0 lpf
 cring ctrl 0 2f
 * the filter floats with the pump idle, so it starts from initial conditions
 .ic v(ctrl)={start} v(out)={start} v(held)={start} v(xlpf.series)={start}

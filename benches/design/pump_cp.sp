@@ -31,7 +31,7 @@ Ndnb_p dnb dnb_in vdd vdd pmos_lvt l=20n nfin=2
 Ndnb_n dnb dnb_in 0 0 nmos_lvt l=20n nfin=2
 
 xcp up upb dn dnb en low ibias out held vdd 0 cp
-xlpf out held low low vmid 0 lpf
+xlpf out held low low vmid vdd 0 lpf
 
 * out is forced, its source current is the pump current
 vout out 0 {vout}

@@ -15,7 +15,7 @@ Nlow_n low low_in 0 0 nmos_lvt l=20n nfin=1
 
 xbias high ibias vmid vlo vhi vdd 0 bias
 xcp high low low high high high ibias out held vdd 0 cp
-xlpf out held high low vmid 0 lpf
+xlpf out held high low vmid vdd 0 lpf
 cring out 0 2f
 
 * the source stands in for c1, so its current over c1 is the droop rate (positive rises)

@@ -6,8 +6,9 @@ vheld held 0 0.35
 vhold hold 0 0
 vpreset preset 0 0
 vvmid vmid 0 0.35
+vsupply vdd 0 {vdd}
 itest 0 ctrl 1u
-xlpf ctrl held hold preset vmid 0 lpf
+xlpf ctrl held hold preset vmid vdd 0 lpf
 
 * a sweep, because a fresh operating point at 0.231 v finds a second solution with series 0.18 v below held at tt
 .control

@@ -17,7 +17,7 @@ xbias high ibias vmid vlo vhi vdd 0 bias
 
 * the detector holds up on in standby, since the feedback has stopped
 xcp high low low high high high ibias out held vdd 0 cp
-xlpf out held high low vmid 0 lpf
+xlpf out held high low vmid vdd 0 lpf
 
 * ring control input, about 2 fF
 cring out 0 2f

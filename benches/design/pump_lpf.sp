@@ -13,7 +13,7 @@ vpreset_in preset_in 0 {vdd*(1-preset_level)}
 Npreset_p preset preset_in vdd vdd pmos_lvt l=20n nfin=2
 Npreset_n preset preset_in 0 0 nmos_lvt l=20n nfin=2
 
-xlpf ctrl held hold preset vmid 0 lpf
+xlpf ctrl held hold preset vmid vdd 0 lpf
 
 * 1 mV across each path, the current gives its resistance
 vctrl ctrl 0 {level}

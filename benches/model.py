@@ -48,6 +48,7 @@ def bench_module(name):
 
 ring = bench_module("ring")
 bias = bench_module("bias")
+pump = bench_module("pump")
 
 
 def sweep(folder, name, temperature, points, length, restart, vdd, step):
@@ -66,10 +67,12 @@ def sweep(folder, name, temperature, points, length, restart, vdd, step):
     return [value for _, _, value in results]
 
 
-def band_table(folder, temperature, vdd, vlo, vhi, name, steps=TABLE_STEPS):
-    """Band ends at both window ends, every band at vlo in Gray order and back at vhi, and the step that
-    ran; a run that ngspice stops goes again at the next of steps."""
-    points = [(band, vlo) for band in ring.GRAY] + [(band, vhi) for band in reversed(ring.GRAY)]
+def band_table(folder, temperature, vdd, volts, name, steps=TABLE_STEPS):
+    """Every band at each of volts, the first in Gray order, the next back, and so on, as a list of
+    frequencies a band, and the step that ran; a run that ngspice stops goes again at the next of steps."""
+    points = []
+    for index, value in enumerate(volts):
+        points += [(band, value) for band in (ring.GRAY if index % 2 == 0 else reversed(ring.GRAY))]
     for index, step in enumerate(steps):
         try:
             measured = sweep(folder, name if index == 0 else f"{name}_{step * 1e12:g}ps", temperature, points,
@@ -79,7 +82,7 @@ def band_table(folder, temperature, vdd, vlo, vhi, name, steps=TABLE_STEPS):
             if index == len(steps) - 1:
                 raise
     frequency = dict(zip(points, measured))
-    return [(frequency[(band, vlo)], frequency[(band, vhi)]) for band in range(16)], step
+    return [tuple(frequency[(band, value)] for value in volts) for band in range(16)], step
 
 
 def bands_in_use(spans):
@@ -186,7 +189,7 @@ def main():
 
     def corner_table():
         try:
-            corner["spans"], corner["step"] = band_table(folder, temperature, vdd, vlo, vhi, "ring_bands")
+            corner["spans"], corner["step"] = band_table(folder, temperature, vdd, (vlo, vhi), "ring_bands")
         finally:
             measured.set()
         return corner["spans"]
@@ -202,12 +205,13 @@ def main():
     def duty_at(spans, name, trims):
         return ring_at(folder, temperature, bands_in_use(spans)[16], vmid, name, trims=trims)[1]
 
-    def table_at(at, step):
+    def table_at(at, step, volts, suffix=""):
         side = next(name for name, value in sides.items() if value == at)
-        return band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}", TABLE_STEPS[TABLE_STEPS.index(step):])[0]
+        return band_table(folder, at, vdd, volts, f"ring_bands_{side}{suffix}", TABLE_STEPS[TABLE_STEPS.index(step):])[0]
 
     # the runs that need no table fill the other workers while the corner's table runs
     runs = [("corner", corner_table),
+            ("middle", lambda: band_table(folder, temperature, vdd, (vmid,), "ring_bands_mid")[0]),
             ("comparator", lambda: blocks.comparator_offset(folder, vlo)),
             ("slopes", after_table(lambda spans, step: slope_gains(folder, temperature, vdd, spans))),
             ("enable", lambda: bias.case(folder, "bias_enable", "vdd", on, "", uic=False, stop=BIAS_STOP)),
@@ -217,12 +221,17 @@ def main():
             ("pump", lambda: blocks.pump_sweep(folder, pump_volts)),
             ("preset", lambda: blocks.preset_time(folder, stop=PRESET_STOP)),
             ("hold", lambda: blocks.hold_leakage(folder, [vlo, vhi])),
-            *[(at, after_table(lambda spans, step, at=at: table_at(at, step))) for at in others],
+            ("keeper", lambda: [pump.held_point(folder, vdd, level)[0] for level in (vlo, vhi)]),
+            ("window", lambda: blocks.window_load(folder, vmid)),
+            *[(at, after_table(lambda spans, step, at=at: table_at(at, step, (vlo, vhi)))) for at in others],
+            *[((at, "mid"), after_table(lambda spans, step, at=at: table_at(at, step, (vmid,), "_mid")))
+              for at in others],
             ("duties", after_table(lambda spans, step: duty_at(spans, "ring_base", decks.TRIM_MIDDLE))),
             ("trimmed", after_table(lambda spans, step: duty_at(spans, "ring_trim", decks.TRIM_MIDDLE + 4)))]
     results = dict(zip([name for name, _ in runs], spice.side_by_side([call for _, call in runs])))
     spans, gains = results["corner"], results["slopes"]
     tables_at = {at: results[at] for at in others}
+    middles = {temperature: results["middle"], **{at: results[(at, "mid")] for at in others}}
     reference, pairs = results["detector"]
     leading = results["lead"][1]
     divider, pump_runs, preset, wave = results["divider"], results["pump"], results["preset"], results["enable"]
@@ -233,12 +242,14 @@ def main():
     # oscillator
     for band, (f_low, f_high) in enumerate(spans):
         values[f"f_lo_{band}"], values[f"f_hi_{band}"] = f_low, f_high
+        values[f"f_mid_{band}"] = middles[temperature][band][0]
     band16 = used[16]
     tables = {temperature: spans, **tables_at}
     for side, at in sides.items():
         values[f"t_{side}"] = at
         for band, (f_low, f_high) in enumerate(tables[at]):
             values[f"f_lo_{side}_{band}"], values[f"f_hi_{side}_{band}"] = f_low, f_high
+            values[f"f_mid_{side}_{band}"] = middles[at][band][0]
     for phase, duty in enumerate(duties):
         values[f"duty_{phase}"] = duty
     values["trim_step"] = float(np.mean(np.array(trimmed) - np.array(duties))) / 4
@@ -266,6 +277,8 @@ def main():
     enable = measure.crossings(wave["time"], wave["v(en)"], 0.5 * vdd, "rise")
     values["bias_time"] = bias.start_time(wave, enable[0], final)
     values["comparator_offset"] = comparator
+    values["keeper_lo"], values["keeper_hi"] = results["keeper"]
+    values["rw"], values["cw"] = results["window"]
 
     parameters = folder / "loop.params"
     loopmodel.write_parameters(parameters, values, f"loop model parameters at {spice.environment()['SIGNOFF_DIR']}, "
@@ -319,6 +332,13 @@ def main():
     print(f"droop_lo_mv_per_ms = {values['droop_lo']:.4f}")
     print(f"droop_hi_mv_per_ms = {values['droop_hi']:.4f}")
     print(f"hold_shunt_ohm = {shunt:.0e}")
+    print(f"keeper_lo_mv = {values['keeper_lo'] * 1e3:.3f}")
+    print(f"keeper_hi_mv = {values['keeper_hi'] * 1e3:.3f}")
+    print(f"window_load_kohm = {values['rw'] / 1e3:.3f}")
+    print(f"window_load_ff = {values['cw'] * 1e15:.3f}")
+    bend = max(abs(values[f"f_mid_{band}"] / (0.5 * (values[f"f_lo_{band}"] + values[f"f_hi_{band}"])) - 1)
+               for band in range(16))
+    print(f"table_bend_pct = {100 * bend:.3f}")
     middle = loopmodel.band_frequency(values, band16, vmid, temperature)
     for side, at in sides.items():
         if at != temperature:

@@ -399,6 +399,33 @@ def preset_time(folder, stop=5e-6):
     return settle_time(wave["time"], inside, edge)
 
 
+def window_load(folder, volts, frequency=100e6):
+    """Series resistance and capacitance that the detector hangs on ctrl, from its input admittance at
+    frequency with ctrl at volts and the detector idle."""
+    body = "\n".join(_rails() + [
+        decks.SHUNT,
+        "xbias hi ibias vmid vlo vhi vdd 0 bias",
+        f"vctrl ctrl 0 dc {volts:.5f} ac 1",
+        "vmid_phase half 0 {vdd/2}",
+        "xduty half half half half half half half half ctrl vlo vhi lo lo lo hi lo lo dec vdd 0 dutydet",
+        ".control",
+        f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+        "let window_re = real(i(vctrl))",
+        "let window_im = imag(i(vctrl))",
+        "print window_re window_im",
+        "rusage all",
+        ".endc",
+    ])
+    log = spice.run_deck("\n".join(["* window_load", spice.includes(), body, ".end"]), folder, "window_load")
+    # the source's current flows into the circuit as -i(vctrl)
+    impedance = -1 / complex(printed_value(log, "window_re"), printed_value(log, "window_im"))
+    resistance = impedance.real
+    capacitance = -1 / (2 * np.pi * frequency * impedance.imag)
+    if not (resistance > 0 and capacitance > 0):
+        raise MeasureError(f"the window load is not a series R-C: {impedance:.4g} ohm")
+    return resistance, capacitance
+
+
 def trip_points(sample_times, decisions, plus):
     """Plus-input voltages at which a rising and then a falling ramp first change the decision.
 

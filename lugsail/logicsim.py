@@ -28,6 +28,7 @@ CODE = re.compile(r"^code_([0-7]) = (\d+)$", re.MULTILINE)
 FAILED = re.compile(r"^check failed at cycle \d+: (.*)$", re.MULTILINE)
 BAND_MOVED = re.compile(r"^band (\d+) after standby, expected (\d+)$")
 DRIFT = re.compile(r"^(drift_[a-z_]+) = (\S+)$", re.MULTILINE)
+KEEPER = re.compile(r"^(keeper_[a-z]+_v) = (\S+)$", re.MULTILINE)
 DRIFT_REQUIRED = ("drift_locked", "drift_losses", "drift_band_steps", "drift_end_lock", "drift_end_c")
 
 # 165 C in 50000 reference cycles (200 us), far faster than a package changes temperature, so the
@@ -135,6 +136,25 @@ def relock(params, folder, preset_vmid=False):
     if len(found) != 1:
         raise RuntimeError("relock run printed no relock_s")
     return float(found[0])
+
+
+def keeper_step(params, folder, override=None):
+    """Held voltage, held less ctrl in standby, and the step of ctrl against C1 at hold release (V), from
+    the keeper case around the model."""
+    params = Path(params)
+    if not params.is_file():
+        raise RuntimeError(f"no parameter file {params}")
+    folder = Path(folder).resolve()
+    simulator = compile_icarus(folder)
+    plusargs = ["+case=keeper"] + ([f"+override={Path(override).resolve()}"] if override else [])
+    code, text = run(simulator, params, plusargs, folder, "keeper.log")
+    if code != 0 or verdict(text, "keeper") != "pass":
+        raise RuntimeError(f"keeper run failed, see {folder / 'keeper.log'}")
+    figures = dict(KEEPER.findall(text))
+    try:
+        return tuple(float(figures[name]) for name in ("keeper_held_v", "keeper_standby_v", "keeper_step_v"))
+    except (KeyError, ValueError) as error:
+        raise RuntimeError(f"keeper run printed no {error}") from error
 
 
 def drift_figures(text):

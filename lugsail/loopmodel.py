@@ -14,6 +14,9 @@ class ModelError(ValueError):
 # band tables besides the corner's: at both ends of the temperature range, and 20 C from the corner toward the other end
 SIDES = ("cold", "near", "hot")
 
+# control voltages of each band table, named as in the keys
+TABLE_POINTS = ("lo", "mid", "hi")
+
 # keys of the parameter file, all required
 KEYS = (
     ["vdd", "temperature", "tref", "vlo", "vhi", "vmid", "r", "c1", "c2",
@@ -24,6 +27,9 @@ KEYS = (
     + [f"f_{end}_{side}_{band}" for side in SIDES for end in ("lo", "hi") for band in range(16)]
     + ["droop_lo", "droop_hi", "preset_time", "bias_time"]
     + [f"duty_{phase}" for phase in range(8)] + ["trim_step", "comparator_offset"]
+    + [f"f_mid_{band}" for band in range(16)]
+    + [f"f_mid_{side}_{band}" for side in SIDES for band in range(16)]
+    + ["keeper_lo", "keeper_hi", "rw", "cw"]
 )
 
 _LINE = re.compile(r"^([a-z][a-z0-9_]*)\s+(\S+)$")
@@ -88,18 +94,27 @@ def linear_drift(values, per_degree, temperatures):
     table = {}
     for side, at in zip(SIDES, temperatures):
         table[f"t_{side}"] = float(at)
-        for end in ("lo", "hi"):
+        for end in TABLE_POINTS:
             for band in range(16):
                 table[f"f_{end}_{side}_{band}"] = values[f"f_{end}_{band}"] * (1 + per_degree * (at - temperature))
     return table
 
 
+def table_volts(values):
+    """Control voltages of the band tables, in rising order."""
+    volts = [_finite(f"v{end}", values[f"v{end}"]) for end in TABLE_POINTS]
+    if not all(low < high for low, high in zip(volts, volts[1:])):
+        raise ModelError("the band tables' control voltages must rise")
+    return volts
+
+
 def band_frequency(values, band, volts, temperature):
-    """Oscillator frequency of the model: linear in volts between the window ends, and in temperature
-    between the measured tables (the corner's and those of SIDES) and beyond the outer two."""
-    points = {values["temperature"]: (values[f"f_lo_{band}"], values[f"f_hi_{band}"])}
+    """Oscillator frequency of the model: piecewise linear in volts through the table points (vlo, vmid,
+    vhi), the end segments continued beyond them, and linear in temperature between the measured tables
+    (the corner's and those of SIDES) and beyond the outer two."""
+    points = {values["temperature"]: [values[f"f_{end}_{band}"] for end in TABLE_POINTS]}
     for side in SIDES:
-        points.setdefault(values[f"t_{side}"], (values[f"f_lo_{side}_{band}"], values[f"f_hi_{side}_{band}"]))
+        points.setdefault(values[f"t_{side}"], [values[f"f_{end}_{side}_{band}"] for end in TABLE_POINTS])
     if len(points) < 2:
         raise ModelError("fewer than two temperatures in the band tables")
     at = sorted(points)
@@ -107,28 +122,72 @@ def band_frequency(values, band, volts, temperature):
     while k < len(at) - 2 and temperature > at[k + 1]:
         k += 1
     share = (temperature - at[k]) / (at[k + 1] - at[k])
-    low, high = (points[at[k]][end] + (points[at[k + 1]][end] - points[at[k]][end]) * share for end in (0, 1))
-    ratio = (min(max(volts, 0.0), values["vdd"]) - values["vlo"]) / (values["vhi"] - values["vlo"])
-    return low + (high - low) * ratio
+    frequencies = [low + (high - low) * share for low, high in zip(points[at[k]], points[at[k + 1]])]
+    table = table_volts(values)
+    v = min(max(volts, 0.0), values["vdd"])
+    j = 0
+    while j < len(table) - 2 and v > table[j + 1]:
+        j += 1
+    ratio = (v - table[j]) / (table[j + 1] - table[j])
+    return frequencies[j] + (frequencies[j + 1] - frequencies[j]) * ratio
+
+
+def keeper_offset(values, held):
+    """Held voltage less ctrl while the keeper drives ctrl in standby, linear between the window ends;
+    it is the step of ctrl against C1 when the hold releases."""
+    share = (held - values["vlo"]) / (values["vhi"] - values["vlo"])
+    return values["keeper_lo"] + (values["keeper_hi"] - values["keeper_lo"]) * share
 
 
 # loop parameters
 
 @dataclass(frozen=True)
 class Loop:
-    """Loop at one corner and N; kv is the oscillator gain referred to the divider output (Hz/V)."""
+    """Loop at one corner and N; kv is the oscillator gain referred to the divider output (Hz/V).
+    rw and cw are a series R-C load on the control node (the detector's window inputs), absent at zero."""
     kv: float
     ip: float
     r: float
     c1: float
     c2: float
     tref: float = 4e-9
+    rw: float = 0.0
+    cw: float = 0.0
 
     def __post_init__(self):
         for name in ("kv", "ip", "r", "c1", "tref"):
             _finite(name, getattr(self, name), positive=True)
         if _finite("c2", self.c2) < 0:
             raise ModelError("c2 must not be negative")
+        rw, cw = _finite("rw", self.rw), _finite("cw", self.cw)
+        if not ((rw == 0 and cw == 0) or (rw > 0 and cw > 0)):
+            raise ModelError("rw and cw must both be positive, or both zero")
+        if cw > 0 and self.c2 <= 0:
+            raise ModelError("a window load needs C2 above zero")
+
+    @property
+    def total(self):
+        return self.c1 + self.c2 + self.cw
+
+
+def modes(loop):
+    """Decaying modes of the control node after a unit charge on it: ctrl(t) = 1/total + sum of
+    weight·exp(rate·t), as (rate, weight) pairs, one for C2 and one more for a window load."""
+    if loop.c2 == 0:
+        return []
+    if loop.cw == 0:
+        tau = loop.r * loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+        return [(-1 / tau, loop.c1 / (loop.c2 * loop.total))]
+    # states: ctrl less held and ctrl less the window input
+    coupling = np.array([
+        [-(1 / (loop.r * loop.c2) + 1 / (loop.r * loop.c1)), -1 / (loop.rw * loop.c2)],
+        [-1 / (loop.r * loop.c2), -(1 / (loop.rw * loop.c2) + 1 / (loop.rw * loop.cw))]])
+    rates, vectors = np.linalg.eig(coupling)
+    if np.any(np.abs(rates.imag) > 0) or np.any(rates.real >= 0):
+        raise ModelError("the filter's modes must be real and decaying")
+    start = np.linalg.solve(vectors.real, np.array([1 / loop.c2, 1 / loop.c2]))
+    readout = np.array([loop.c1, loop.cw]) @ vectors.real / loop.total
+    return [(float(rate), float(weight)) for rate, weight in zip(rates.real, readout * start)]
 
 
 def alpha(loop):
@@ -144,7 +203,8 @@ def beta(loop):
 def loop_from_parameters(values, n, kv_ring):
     """Loop at divide ratio n from a parameter set, with kv_ring the oscillator's own gain (Hz/V)."""
     ip = 0.5 * (values["ip_up"] + values["ip_dn"])
-    return Loop(kv=kv_ring / n, ip=ip, r=values["r"], c1=values["c1"], c2=values["c2"], tref=values["tref"])
+    return Loop(kv=kv_ring / n, ip=ip, r=values["r"], c1=values["c1"], c2=values["c2"], tref=values["tref"],
+                rw=values["rw"], cw=values["cw"])
 
 
 # discrete-time nonlinear map, C2 = 0
@@ -267,17 +327,18 @@ def gardner_difference(loop, step, cycles=60):
 
 def open_loop(loop, frequencies):
     """Loop gain of the sampled loop at frequencies (Hz): each pump pulse is a charge impulse and the
-    feedback edge is sampled once a reference period, with C2 in shunt at the control node."""
+    feedback edge is sampled once a reference period, with C2 and any window load at the control node."""
     f = np.asarray(frequencies, dtype=float)
     z_inverse = np.exp(-2j * np.pi * f * loop.tref)
-    total = loop.c1 + loop.c2
     gain = loop.kv * loop.ip * loop.tref
-    ramp = loop.tref / total * z_inverse / (1 - z_inverse) ** 2
     step = z_inverse / (1 - z_inverse)
-    if loop.c2 > 0:
-        decay = math.exp(-loop.tref / (loop.r * loop.c1 * loop.c2 / total))
-        step = step - decay * z_inverse / (1 - decay * z_inverse)
-    return gain * (ramp + loop.r * (loop.c1 / total) ** 2 * step)
+    response = loop.tref / loop.total * z_inverse / (1 - z_inverse) ** 2
+    if loop.c2 == 0:
+        return gain * (response + loop.r * step)
+    for rate, weight in modes(loop):
+        decay = math.exp(rate * loop.tref)
+        response = response + weight / rate * (decay * z_inverse / (1 - decay * z_inverse) - step)
+    return gain * response
 
 
 def _grid(loop, points=20000):
@@ -323,11 +384,10 @@ def pulse_peak(loop, width, start, sign=1, ip=None):
     if width < 0:
         raise ModelError("a pulse width must not be negative")
     current = sign * (loop.ip if ip is None else ip)
-    total = loop.c1 + loop.c2
     if loop.c2 == 0:
         return start + current * (loop.r + width / loop.c1)
-    tau = loop.r * loop.c1 * loop.c2 / total
-    return start + current * (width / total + loop.r * (loop.c1 / total) ** 2 * (1 - math.exp(-width / tau)))
+    rise = width / loop.total + sum(weight * (math.exp(rate * width) - 1) / rate for rate, weight in modes(loop))
+    return start + current * rise
 
 
 def clipped(loop, width, low, high, ctrl_min, ctrl_max):
@@ -365,7 +425,9 @@ class Pump:
 
 
 class _Filter:
-    """Exact response of C1, C2, R and the oscillator phase to a constant pump current."""
+    """Exact response of C1, C2, R, the window load and the oscillator phase to a constant pump current.
+
+    State: C1, ctrl, divided phase, 1, window input."""
 
     def __init__(self, loop, f_start, v_start):
         if loop.c2 <= 0:
@@ -382,11 +444,15 @@ class _Filter:
         key = (current, dt)
         if key not in self.cache:
             loop = self.loop
-            system = np.zeros((4, 4))
+            system = np.zeros((5, 5))
             system[0, 0], system[0, 1] = -1 / (loop.r * loop.c1), 1 / (loop.r * loop.c1)
             system[1, 0], system[1, 1] = 1 / (loop.r * loop.c2), -1 / (loop.r * loop.c2)
             system[1, 3] = current / loop.c2
             system[2, 1], system[2, 3] = loop.kv, self.offset
+            if loop.cw > 0:
+                system[1, 1] -= 1 / (loop.rw * loop.c2)
+                system[1, 4] = 1 / (loop.rw * loop.c2)
+                system[4, 1], system[4, 4] = 1 / (loop.rw * loop.cw), -1 / (loop.rw * loop.cw)
             self.cache[key] = linalg.expm(system * dt)
             if len(self.cache) > 4096:
                 self.cache.clear()
@@ -401,7 +467,7 @@ def step_response(loop, pump, offset, cycles, v_start, f_start):
     DN delay after a feedback edge, and clears both reset after the later of the two."""
     model = _Filter(loop, f_start, v_start)
     first = loop.tref
-    state = np.array([v_start, v_start, -f_start * (first + offset), 1.0])
+    state = np.array([v_start, v_start, -f_start * (first + offset), 1.0, v_start])
     time = 0.0
     up = dn = False
     target = 0.0

@@ -21,17 +21,21 @@ module loop_model (
   real vdd, tref, vlo, vhi, vmid, r, c1, c2;
   real ip_up, ip_dn, ip_up_lo, ip_dn_lo, ip_up_hi, ip_dn_hi, ctrl_min, ctrl_max;
   real div_delay, droop_lo, droop_hi, preset_time, bias_time, measured_at;
+  real keeper_lo, keeper_hi, rw, cw;
   real f_lo [0:15];
+  real f_mid [0:15];
   real f_hi [0:15];
 
   // band tables at the measured temperatures, in rising order
   real point_t [0:3];
   real point_lo [0:3][0:15];
+  real point_mid [0:3][0:15];
   real point_hi [0:3][0:15];
   int points;
 
   // state
-  real held, ctrl, phase, last_time, temperature, leak, scale;
+  real held, ctrl, window, phase, last_time, temperature, leak, scale;
+  real released_step;
   real bias_ready_at;
   logic bias_ready;
   logic applied_up, applied_dn, applied_pump, applied_hold, applied_preset, applied_running;
@@ -67,8 +71,15 @@ module loop_model (
     preset_time = model_params::get("preset_time");
     bias_time = model_params::get("bias_time");
     measured_at = model_params::get("temperature");
+    keeper_lo = model_params::get("keeper_lo");
+    keeper_hi = model_params::get("keeper_hi");
+    rw = model_params::get("rw");
+    cw = model_params::get("cw");
+    if (!(rw > 0.0 && cw > 0.0)) $fatal(1, "model: rw and cw must be positive");
+    if (!(vlo < vmid && vmid < vhi)) $fatal(1, "model: vlo, vmid and vhi must rise");
     for (int b = 0; b < 16; b++) begin
       f_lo[b] = model_params::get($sformatf("f_lo_%0d", b));
+      f_mid[b] = model_params::get($sformatf("f_mid_%0d", b));
       f_hi[b] = model_params::get($sformatf("f_hi_%0d", b));
     end
     tables();
@@ -77,6 +88,8 @@ module loop_model (
     scale = 1.0;
     held = 0.0;
     ctrl = 0.0;
+    window = 0.0;
+    released_step = 0.0;
     phase = 0.0;
     last_time = 0.0;
     bias_ready = 1'b0;
@@ -141,6 +154,7 @@ module loop_model (
         point_t[points] = at;
         for (int b = 0; b < 16; b++) begin
           point_lo[points][b] = k == 0 ? f_lo[b] : model_params::get($sformatf("f_lo_%s_%0d", side, b));
+          point_mid[points][b] = k == 0 ? f_mid[b] : model_params::get($sformatf("f_mid_%s_%0d", side, b));
           point_hi[points][b] = k == 0 ? f_hi[b] : model_params::get($sformatf("f_hi_%s_%0d", side, b));
         end
         points++;
@@ -157,6 +171,9 @@ module loop_model (
             swap = point_lo[index][b];
             point_lo[index][b] = point_lo[index + 1][b];
             point_lo[index + 1][b] = swap;
+            swap = point_mid[index][b];
+            point_mid[index][b] = point_mid[index + 1][b];
+            point_mid[index + 1][b] = swap;
             swap = point_hi[index][b];
             point_hi[index][b] = point_hi[index + 1][b];
             point_hi[index + 1][b] = swap;
@@ -164,16 +181,20 @@ module loop_model (
         end
   endtask
 
-  // linear in v between the window ends, and in t between the measured temperatures and beyond the outer two
+  // piecewise linear in v through vlo, vmid and vhi, the end segments continued beyond them, and
+  // linear in t between the measured temperatures and beyond the outer two
   function automatic real band_frequency(int b, real v, real t);
     int k;
-    real share, low, high;
+    real share, low, middle, high, at;
     k = 0;
     while (k < points - 2 && t > point_t[k + 1]) k++;
     share = (t - point_t[k]) / (point_t[k + 1] - point_t[k]);
     low = point_lo[k][b] + (point_lo[k + 1][b] - point_lo[k][b]) * share;
+    middle = point_mid[k][b] + (point_mid[k + 1][b] - point_mid[k][b]) * share;
     high = point_hi[k][b] + (point_hi[k + 1][b] - point_hi[k][b]) * share;
-    return low + (high - low) * (clip(v, 0.0, vdd) - vlo) / (vhi - vlo);
+    at = clip(v, 0.0, vdd);
+    if (at <= vmid) return low + (middle - low) * (at - vlo) / (vmid - vlo);
+    return middle + (high - middle) * (at - vmid) / (vhi - vmid);
   endfunction
 
   function automatic real frequency_at(real v);
@@ -184,10 +205,18 @@ module loop_model (
     return droop_lo + (droop_hi - droop_lo) * (v - vlo) / (vhi - vlo);
   endfunction
 
+  // held less ctrl while the keeper drives ctrl, the step that ctrl takes against C1 at hold release
+  function automatic real keeper_at(real v);
+    return keeper_lo + (keeper_hi - keeper_lo) * (v - vlo) / (vhi - vlo);
+  endfunction
+
   // brings the filter and the oscillator phase from last_time to the present, with the
   // inputs applied since last_time
   task automatic advance();
-    real span, current, total, tau, share, mean, difference, settled, decay, integral, slope;
+    real span, current, total, mean, integral, charge, decay;
+    real k11, k12, k21, k22, trace, det, root, rate1, rate2, decay1, decay2;
+    real settled1, settled2, excess1, excess2, gain, unity, area_gain, area_unity;
+    real difference1, difference2, area1, area2;
     span = now() - last_time;
     if (span <= 0.0) return;
     last_time = now();
@@ -197,10 +226,12 @@ module loop_model (
       integral = vmid * span + (ctrl - vmid) * (preset_time / $ln(vmid / 1e-3)) * (1.0 - decay);
       ctrl = vmid + (ctrl - vmid) * decay;
       held = vmid + (held - vmid) * decay;
+      window = ctrl;
     end else if (applied_hold) begin
-      // the keeper drives ctrl to the held voltage, which droops with leakage
+      // the keeper drives ctrl to the held voltage less its offset, and the held voltage droops with leakage
       held = held + droop_at(held) * span;
-      ctrl = held;
+      ctrl = held - keeper_at(held);
+      window = ctrl;
       integral = ctrl * span;
     end else begin
       current = leak;
@@ -209,26 +240,49 @@ module loop_model (
         if (applied_dn && !applied_up) current = current - sink_current(ctrl);
         if (applied_up && applied_dn) current = current + source_current(ctrl) - sink_current(ctrl);
       end
-      total = c1 + c2;
-      tau = r * c1 * c2 / total;
-      share = c1 / total;
-      mean = (c1 * held + c2 * ctrl) / total;
-      difference = ctrl - held;
-      settled = current * r * share;
-      decay = $exp(-span / tau);
-      integral = mean * span + current * span * span / (2.0 * total)
-                 + share * (settled * span + (difference - settled) * tau * (1.0 - decay));
+      // C2 on ctrl, R to C1 and rw to the window input's cw: the mean voltage ramps with the charge,
+      // and the differences ctrl - held and ctrl - window decay with the two rates of their coupling
+      total = c1 + c2 + cw;
+      mean = (c1 * held + c2 * ctrl + cw * window) / total;
+      difference1 = ctrl - held;
+      difference2 = ctrl - window;
+      k11 = -(1.0 / (r * c2) + 1.0 / (r * c1));
+      k12 = -1.0 / (rw * c2);
+      k21 = -1.0 / (r * c2);
+      k22 = -(1.0 / (rw * c2) + 1.0 / (rw * cw));
+      trace = k11 + k22;
+      det = k11 * k22 - k12 * k21;
+      root = $sqrt(trace * trace / 4.0 - det);
+      rate1 = trace / 2.0 + root;
+      rate2 = trace / 2.0 - root;
+      charge = current / c2;
+      settled1 = -(k22 - k12) * charge / det;
+      settled2 = -(k11 - k21) * charge / det;
+      excess1 = difference1 - settled1;
+      excess2 = difference2 - settled2;
+      decay1 = $exp(rate1 * span);
+      decay2 = $exp(rate2 * span);
+      gain = (decay1 - decay2) / (rate1 - rate2);
+      unity = (rate1 * decay2 - rate2 * decay1) / (rate1 - rate2);
+      area_gain = ((decay1 - 1.0) / rate1 - (decay2 - 1.0) / rate2) / (rate1 - rate2);
+      area_unity = (rate1 * (decay2 - 1.0) / rate2 - rate2 * (decay1 - 1.0) / rate1) / (rate1 - rate2);
+      area1 = settled1 * span + area_gain * (k11 * excess1 + k12 * excess2) + area_unity * excess1;
+      area2 = settled2 * span + area_gain * (k21 * excess1 + k22 * excess2) + area_unity * excess2;
+      difference1 = settled1 + gain * (k11 * excess1 + k12 * excess2) + unity * excess1;
+      difference2 = settled2 + gain * (k21 * excess1 + k22 * excess2) + unity * excess2;
+      integral = mean * span + current * span * span / (2.0 * total) + (c1 * area1 + cw * area2) / total;
       mean = mean + current * span / total;
-      difference = settled + (difference - settled) * decay;
-      ctrl = mean + share * difference;
-      held = mean - (c2 / total) * difference;
+      ctrl = mean + (c1 * difference1 + cw * difference2) / total;
+      held = ctrl - difference1;
+      window = ctrl - difference2;
     end
     ctrl = clip(ctrl, 0.0, vdd);
     held = clip(held, 0.0, vdd);
+    window = clip(window, 0.0, vdd);
 
+    // the mean of ctrl over the span, exact while ctrl stays on one segment of the tuning curve
     if (applied_running) begin
-      slope = (frequency_at(vhi) - frequency_at(vlo)) / (vhi - vlo);
-      phase = phase + frequency_at(0.0) * span + slope * integral;
+      phase = phase + frequency_at(integral / span) * span;
       if (phase < 0.0) phase = 0.0;
     end
   endtask
@@ -271,6 +325,11 @@ module loop_model (
 
   always @(posedge pump_en)
     if (!bias_ready) pump_before_bias++;
+
+  always @(negedge hold) begin
+    advance();
+    released_step = held - ctrl;
+  end
 
   // Fine steps while the pump drives the filter. Each step reads UP and DN again, because a
   // change of both in one time step was once missed by the event list under Verilator.

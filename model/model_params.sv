@@ -4,7 +4,10 @@ package model_params;
   localparam int F_HI = F_LO + 16;
   localparam int DUTY = F_HI + 16;
   localparam int SIDES = DUTY + 8 + 11;
-  localparam int COUNT = SIDES + 3 * 32;
+  localparam int MID = SIDES + 3 * 32;
+  localparam int MID_SIDES = MID + 16;
+  localparam int LOADS = MID_SIDES + 3 * 16;
+  localparam int COUNT = LOADS + 4;
 
   real values [0:COUNT-1];
   bit  present [0:COUNT-1];
@@ -45,14 +48,21 @@ package model_params;
       DUTY + 16: return "comparator_offset";
       DUTY + 17: return "t_near";
       DUTY + 18: return "t_hot";
+      LOADS: return "keeper_lo";
+      LOADS + 1: return "keeper_hi";
+      LOADS + 2: return "rw";
+      LOADS + 3: return "cw";
       default: ;
     endcase
     if (index >= F_LO && index < F_HI) return $sformatf("f_lo_%0d", index - F_LO);
     if (index >= F_HI && index < DUTY) return $sformatf("f_hi_%0d", index - F_HI);
     if (index >= DUTY && index < DUTY + 8) return $sformatf("duty_%0d", index - DUTY);
-    if (index >= SIDES && index < COUNT)
+    if (index >= SIDES && index < MID)
       return $sformatf("f_%s_%s_%0d", ((index - SIDES) % 32) < 16 ? "lo" : "hi",
                        side_name((index - SIDES) / 32), (index - SIDES) % 16);
+    if (index >= MID && index < MID_SIDES) return $sformatf("f_mid_%0d", index - MID);
+    if (index >= MID_SIDES && index < LOADS)
+      return $sformatf("f_mid_%s_%0d", side_name((index - MID_SIDES) / 16), (index - MID_SIDES) % 16);
     return "";
   endfunction
 

@@ -332,6 +332,26 @@ module logic_tb;
     $display("relock after %0d cycles (%.3f us)", relock_cycles, relock_cycles * tref * 1e6);
   endtask
 
+  // standby and back: the keeper leaves ctrl off the held voltage, and ctrl starts from there
+  task automatic keeper_case();
+    bit settled;
+    real offset;
+    start(16);
+    wait_settled(40000, settled);
+    if (!settled || !dut.lock) fail("no lock before standby");
+    write_register(REGISTER_CONTROL, 3);
+    wait_cycles(200);
+    offset = model.loop.held - model.loop.ctrl;
+    $display("keeper_held_v = %.6f", model.loop.held);
+    $display("keeper_standby_v = %.6e", offset);
+    if (offset < model.loop.keeper_at(model.loop.held) - 1e-9 || offset > model.loop.keeper_at(model.loop.held) + 1e-9)
+      fail("ctrl in standby is not the held voltage less the keeper offset");
+    write_register(REGISTER_CONTROL, 1);
+    wait (!hold);
+    #1;
+    $display("keeper_step_v = %.6e", model.loop.released_step);
+  endtask
+
   // enable cleared in the middle of the search and of the trim, then a start at another N
   task automatic restart();
     bit settled;
@@ -552,6 +572,7 @@ module logic_tb;
     else if (case_name == "duty_offset") duty_offset();
     else if (case_name == "restart") restart();
     else if (case_name == "registers") register_case();
+    else if (case_name == "keeper") keeper_case();
     else if (case_name == "relock") relock_case(1'b0, 20.0, 1'b0);
     else if (case_name == "relock_preset") relock_case(1'b1, 20.0, 1'b0);
     else if (case_name == "standby_step") relock_case(1'b0, 80.0, 1'b1);

@@ -145,3 +145,24 @@ def test_trip_points_refuse_a_stuck_or_inverted_decision():
         blocks.trip_points(np.arange(20), np.zeros(20, dtype=bool), plus)
     with pytest.raises(MeasureError):
         blocks.trip_points(np.arange(20), plus < 0.25, plus)
+
+
+def _window_log(monkeypatch, current):
+    text = "" if current is None else f"window_re = {current.real:.9e}\nwindow_im = {current.imag:.9e}\n"
+    monkeypatch.setattr(blocks.spice, "includes", lambda merged=True: "")
+    monkeypatch.setattr(blocks.spice, "run_deck", lambda text_, folder, name, tstop=None: text)
+
+
+def test_window_load_of_a_series_r_c(monkeypatch):
+    omega = 2 * np.pi * 100e6
+    _window_log(monkeypatch, -1 / (20e3 + 1 / (1j * omega * 25e-15)))
+    resistance, capacitance = blocks.window_load(None, 0.35)
+    assert resistance == pytest.approx(20e3, rel=1e-6)
+    assert capacitance == pytest.approx(25e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("current", [None, 1 / (20e3 + 1 / (1j * 2 * np.pi * 100e6 * 25e-15))])
+def test_window_load_refuses_a_missing_or_reversed_current(monkeypatch, current):
+    _window_log(monkeypatch, current)
+    with pytest.raises(MeasureError):
+        blocks.window_load(None, 0.35)

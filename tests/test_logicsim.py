@@ -35,6 +35,26 @@ def test_relock_refuses_a_garbled_number(tmp_path):
         logicsim.relock(params, tmp_path / "run")
 
 
+def test_the_keeper_offset_is_a_step_of_ctrl_at_hold_release(tmp_path):
+    values = loopmodel.read_parameters(NOMINAL)
+    held, standby, step = logicsim.keeper_step(NOMINAL, tmp_path / "nominal")
+    assert 0.22 < held < 0.48
+    assert standby == pytest.approx(loopmodel.keeper_offset(values, held), abs=1e-8)
+    assert step == pytest.approx(standby, abs=1e-8)
+    assert 1.7e-3 < step < 2.5e-3
+    # the other sign, twice as large
+    override = tmp_path / "keeper.params"
+    override.write_text("keeper_lo -4e-3\nkeeper_hi -4e-3\n")
+    assert logicsim.keeper_step(NOMINAL, tmp_path / "negative", override)[2] == pytest.approx(-4e-3, abs=1e-8)
+
+
+def test_keeper_step_refuses_a_garbled_offset(tmp_path):
+    override = tmp_path / "keeper.params"
+    override.write_text("keeper_lo 2 mV\n")
+    with pytest.raises(RuntimeError):
+        logicsim.keeper_step(NOMINAL, tmp_path / "run", override)
+
+
 def test_relock_refuses_a_missing_file(tmp_path):
     with pytest.raises(RuntimeError):
         logicsim.relock(tmp_path / "absent.params", tmp_path / "run")

@@ -73,7 +73,7 @@ def test_alpha_and_beta_of_the_hand_case():
 
 
 def test_kv_is_referred_to_the_divider_output():
-    values = {"ip_up": 40e-6, "ip_dn": 60e-6, "r": 10e3, "c1": 10e-12, "c2": 0.0, "tref": 4e-9}
+    values = {"ip_up": 40e-6, "ip_dn": 60e-6, "r": 10e3, "c1": 10e-12, "c2": 0.0, "tref": 4e-9, "rw": 0.0, "cw": 0.0}
     loop = loopmodel.loop_from_parameters(values, 16, 1.6e9)
     assert loop.kv == pytest.approx(100e6)
     assert loopmodel.alpha(loop) == pytest.approx(0.2)
@@ -93,6 +93,50 @@ def test_phase_margin_and_bandwidth_of_the_hand_case():
 def test_c2_costs_phase_margin():
     with_c2 = Loop(kv=100e6, ip=50e-6, r=10e3, c1=10e-12, c2=0.5e-12)
     assert loopmodel.phase_margin(with_c2)[0] < loopmodel.phase_margin(HAND)[0] - 5
+
+
+def test_window_load_through_a_small_resistor_adds_to_c2():
+    loaded = Loop(kv=100e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.5e-12, rw=1.0, cw=0.25e-12)
+    plain = Loop(kv=100e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.75e-12)
+    assert loopmodel.phase_margin(loaded)[0] == pytest.approx(loopmodel.phase_margin(plain)[0], abs=0.01)
+    assert loopmodel.bandwidth(loaded) == pytest.approx(loopmodel.bandwidth(plain), rel=1e-4)
+    # 50 uA for 100 ps lands on 0.75 pF first
+    assert loopmodel.pulse_peak(loaded, 100e-12, 0.35) - 0.35 == pytest.approx(
+        loopmodel.pulse_peak(plain, 100e-12, 0.35) - 0.35, rel=1e-3)
+    assert loopmodel.pulse_peak(plain, 100e-12, 0.35) - 0.35 == pytest.approx(6.5e-3, rel=0.03)
+
+
+def test_window_load_through_a_large_resistor_is_not_seen():
+    loaded = Loop(kv=100e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.5e-12, rw=1e12, cw=25e-15)
+    plain = Loop(kv=100e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.5e-12)
+    assert loopmodel.phase_margin(loaded)[0] == pytest.approx(loopmodel.phase_margin(plain)[0], abs=0.01)
+    assert loopmodel.bandwidth(loaded) == pytest.approx(loopmodel.bandwidth(plain), rel=1e-3)
+
+
+def test_window_load_of_the_detector_costs_a_little_phase_margin():
+    loaded = Loop(kv=100e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.5e-12, rw=20e3, cw=27e-15)
+    plain = Loop(kv=100e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.5e-12)
+    difference = loopmodel.phase_margin(plain)[0] - loopmodel.phase_margin(loaded)[0]
+    assert 0.05 < difference < 1.0
+    # a unit charge lands on C2 alone at first, and spreads over every capacitor at last
+    rates = loopmodel.modes(loaded)
+    assert len(rates) == 2 and all(rate < 0 for rate, _ in rates)
+    assert 1 / loaded.total + sum(weight for _, weight in rates) == pytest.approx(1 / 0.5e-12, rel=1e-9)
+
+
+def test_time_domain_model_with_a_window_load_through_a_small_resistor():
+    loaded = Loop(kv=95e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.5e-12, rw=1.0, cw=0.25e-12)
+    plain = Loop(kv=95e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.75e-12)
+    pump = Pump(50e-6, 50e-6, 20e-12, 40e-12)
+    a = loopmodel.step_response(loaded, pump, 100e-12, 40, 0.35, 250e6)
+    b = loopmodel.step_response(plain, pump, 100e-12, 40, 0.35, 250e6)
+    assert np.max(np.abs(a - b)) < 0.05e-12
+
+
+@pytest.mark.parametrize("load", [(20e3, 0.0), (0.0, 25e-15), (-20e3, 25e-15), (20e3, float("nan"))])
+def test_window_load_refuses_half_a_load(load):
+    with pytest.raises(ModelError):
+        Loop(kv=100e6, ip=50e-6, r=7.2e3, c1=10e-12, c2=0.5e-12, rw=load[0], cw=load[1])
 
 
 def test_map_known_answers():
@@ -252,14 +296,17 @@ def test_parameter_file_missing(tmp_path):
         loopmodel.read_parameters(tmp_path / "none.params")
 
 
-def band_values(temperature, sides):
-    """Band 3 at 4.0 and 4.2 GHz at the window ends at temperature, and the tables of sides (side: (at, lo, hi))."""
-    values = {"temperature": temperature, "vdd": 0.7, "vlo": 0.25, "vhi": 0.45}
+def band_values(temperature, sides, bend=0.0):
+    """Every band at 4.0 and 4.2 GHz at the window ends at temperature, and the tables of sides (side: (at, lo, hi)),
+    each raised by bend at vmid above the straight line."""
+    values = {"temperature": temperature, "vdd": 0.7, "vlo": 0.25, "vmid": 0.35, "vhi": 0.45}
     for band in range(16):
         values[f"f_lo_{band}"], values[f"f_hi_{band}"] = 4.0e9, 4.2e9
+        values[f"f_mid_{band}"] = 4.1e9 + bend
         for side, (at, low, high) in sides.items():
             values[f"t_{side}"] = at
             values[f"f_lo_{side}_{band}"], values[f"f_hi_{side}_{band}"] = low, high
+            values[f"f_mid_{side}_{band}"] = 0.5 * (low + high) + bend
     return values
 
 
@@ -284,6 +331,32 @@ def test_band_frequency_with_the_corner_at_a_range_end_in_either_order():
     assert loopmodel.band_frequency(cold, 0, 0.25, 52.5) == pytest.approx(3.45e9)
 
 
+def test_band_frequency_bends_at_the_middle_point():
+    values = band_values(25, {"cold": (-40, 4.4e9, 4.6e9), "near": (45, 3.9e9, 4.1e9), "hot": (125, 3.5e9, 3.7e9)},
+                         bend=0.05e9)
+    assert loopmodel.band_frequency(values, 3, 0.35, 25) == pytest.approx(4.15e9)
+    # 1.5 GHz/V below the middle and 0.5 GHz/V above it
+    assert loopmodel.band_frequency(values, 3, 0.30, 25) == pytest.approx(4.075e9)
+    assert loopmodel.band_frequency(values, 3, 0.40, 25) == pytest.approx(4.175e9)
+    assert loopmodel.band_frequency(values, 3, 0.20, 25) == pytest.approx(3.925e9)
+    assert loopmodel.band_frequency(values, 3, 0.50, 25) == pytest.approx(4.225e9)
+    assert loopmodel.band_frequency(values, 3, 0.35, 35) == pytest.approx(4.1e9)
+
+
+def test_band_frequency_refuses_table_points_out_of_order():
+    values = band_values(25, {"cold": (-40, 4.4e9, 4.6e9), "near": (45, 3.9e9, 4.1e9), "hot": (125, 3.5e9, 3.7e9)})
+    values["vmid"] = 0.46
+    with pytest.raises(ModelError):
+        loopmodel.band_frequency(values, 3, 0.35, 25)
+
+
+def test_keeper_offset_between_the_window_ends():
+    values = {"vlo": 0.22, "vhi": 0.48, "keeper_lo": 1.7e-3, "keeper_hi": 2.5e-3}
+    assert loopmodel.keeper_offset(values, 0.22) == pytest.approx(1.7e-3)
+    assert loopmodel.keeper_offset(values, 0.35) == pytest.approx(2.1e-3)
+    assert loopmodel.keeper_offset(values, 0.48) == pytest.approx(2.5e-3)
+
+
 def test_band_frequency_refuses_one_temperature():
     values = band_values(25, {side: (25, 4.0e9, 4.2e9) for side in loopmodel.SIDES})
     with pytest.raises(ModelError):
@@ -296,13 +369,14 @@ def test_linear_drift_of_a_hand_written_file():
     assert table["t_near"] == 45
     assert table["f_lo_cold_5"] == pytest.approx(4.0e9 * 1.065)
     assert table["f_hi_hot_5"] == pytest.approx(4.2e9 * 0.9)
+    assert table["f_mid_near_5"] == pytest.approx(4.1e9 * 0.98)
     values.update(table)
     assert loopmodel.band_frequency(values, 5, 0.25, 35) == pytest.approx(4.0e9 * 0.99)
 
 
 def test_parameter_file_needs_every_band_table(tmp_path):
     text = (CASES / "nominal.params").read_text()
-    for key in ("t_near", "f_hi_hot_15", "f_lo_cold_0"):
+    for key in ("t_near", "f_hi_hot_15", "f_lo_cold_0", "f_mid_7", "f_mid_hot_3", "keeper_hi", "cw"):
         edited = "\n".join(line for line in text.splitlines() if not line.startswith(key + " "))
         path = tmp_path / f"{key}.params"
         path.write_text(edited + "\n")

@@ -95,12 +95,21 @@ def test_slopes_are_measured_once_for_every_band_in_use(monkeypatch):
 def test_a_band_table_reads_each_band_at_both_window_ends(monkeypatch):
     curve = lambda band, volts: 2.4e9 * 1.04 ** band + 1e9 * volts
     runs = _fake_ring(monkeypatch, curve)
-    spans, step = model.band_table(None, -40.0, 0.7, 0.2198, 0.4796, "ring_bands_cold")
+    spans, step = model.band_table(None, -40.0, 0.7, (0.2198, 0.4796), "ring_bands_cold")
     assert spans == [(curve(band, 0.2198), curve(band, 0.4796)) for band in range(16)]
     assert step == model.TABLE_STEPS[0] and len(runs) == 1
     name, temperature, points, step = runs[0]
     assert (name, temperature, len(points), step) == ("ring_bands_cold", -40.0, 32, model.TABLE_STEPS[0])
     assert points[0] == (0, 0.2198) and points[-1] == (0, 0.4796)
+
+
+def test_a_middle_table_reads_each_band_once_in_its_own_run(monkeypatch):
+    curve = lambda band, volts: 2.4e9 * 1.04 ** band + 1e9 * volts - 2e9 * (volts - 0.35) ** 2
+    runs = _fake_ring(monkeypatch, curve)
+    middle, _ = model.band_table(None, 25.0, 0.7, (0.3498,), "ring_bands_mid")
+    assert middle == [(curve(band, 0.3498),) for band in range(16)]
+    assert len(runs) == 1 and len(runs[0][2]) == 16
+    assert [band for band, _ in runs[0][2]] == model.ring.GRAY
 
 
 def test_a_table_that_stops_goes_again_at_the_next_step(monkeypatch):
@@ -114,11 +123,11 @@ def test_a_table_that_stops_goes_again_at_the_next_step(monkeypatch):
         return measured
 
     monkeypatch.setattr(model, "sweep", stops_above_1ps)
-    _, step = model.band_table(None, -40.0, 0.7, 0.2198, 0.4796, "ring_bands")
+    _, step = model.band_table(None, -40.0, 0.7, (0.2198, 0.4796), "ring_bands")
     assert step == 1e-12
     assert [name for name, *_ in runs] == ["ring_bands", "ring_bands_2ps", "ring_bands_1ps"]
     with pytest.raises(model.spice.SimulationError):
-        model.band_table(None, -40.0, 0.7, 0.2198, 0.4796, "ring_bands", steps=model.TABLE_STEPS[:2])
+        model.band_table(None, -40.0, 0.7, (0.2198, 0.4796), "ring_bands", steps=model.TABLE_STEPS[:2])
 
 
 def test_a_band_that_falls_inside_the_window_is_refused(monkeypatch):

@@ -97,6 +97,19 @@ div678-plain: $(VENV)/ready
 	cd build/div678-plain && signoff sim $(CONFIG) div678 --corner $(CORNER) | tee $(CURDIR)/doc/runs/div678-plain-$(CORNER).txt || true
 	grep -Eq '^row div678_starts, (missed|not measured)' doc/runs/div678-plain-$(CORNER).txt
 
+# a copy whose logic releases the divider on the reference rising edge, which must miss restart_error
+.PHONY: divider-release-rising
+divider-release-rising: $(VENV)/ready
+	rm -rf build/divider-release-rising && mkdir -p build/divider-release-rising
+	git archive HEAD | tar -x -C build/divider-release-rising
+	patch -d build/divider-release-rising -p1 < tests/cases/divider-release-rising.patch
+	ln -s $(CURDIR)/$(VENV) build/divider-release-rising/$(VENV)
+	{ echo "$$ make divider-release-rising CORNER=$(CORNER) (signoff sim signoff/lugsail.toml div678 --corner $(CORNER) on a copy with tests/cases/divider-release-rising.patch)"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  cd build/divider-release-rising && signoff sim $(CONFIG) div678 --corner $(CORNER); } \
+	  | tee $(CURDIR)/doc/runs/divider-release-rising-$(CORNER).txt || true
+	grep -Eq '^row restart_error, missed' doc/runs/divider-release-rising-$(CORNER).txt
+
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a bench
 # that fails at a crossing is recorded and the target goes on, so every crossing gets its run
 CROSSINGS := ss_cold ff_hot_low ff_slow_rc ss_fast_rc

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import decks, measure, mismatch, netlist, seeds, spice  # noqa: E402
+from lugsail import blocks, decks, logicsim, measure, mismatch, netlist, seeds, spice  # noqa: E402
 
 RATIOS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 TAP_PERIOD = 250e-12
@@ -20,6 +20,7 @@ STATE_BITS = ("q1", "q2", "q3", "fb")
 # under mismatch every seed runs once at divide by 8, seed k from start state k - 1 modulo 16, so the
 # 20 seeds cover all 16 states and cost about as much as a third of the plain sweep
 SEED_RATIO = 8
+RESTART_NS = (12, 14, 16)
 
 
 def clock():
@@ -161,20 +162,33 @@ def main():
         print(f"wrong_starts = {len(wrong)}")
         spice.print_cpu_minutes()
         return
+    wake = logicsim.wake(folder / "wake")
     starts = [(ratio, state) for ratio in RATIOS for state in range(16)]
-    waves = spice.side_by_side([lambda ratio=ratio, state=state: run_or_retry(folder, ratio, state, vdd)
-                                for ratio, state in starts])
+    restarts = [lambda n=n: blocks.restart(folder, n, wake) for n in RESTART_NS]
+    results = spice.side_by_side(restarts + [lambda ratio=ratio, state=state: run_or_retry(folder, ratio, state, vdd)
+                                             for ratio, state in starts])
+    restarted, waves = results[:len(RESTART_NS)], results[len(RESTART_NS):]
     wrong = [(state, ratio) for (ratio, state), wave in zip(starts, waves) if not judge(wave, ratio, state, vdd)]
     for state, ratio in wrong:
         bits = " ".join(str(bit) for bit in state_levels(state))
         print(f"wrong start: q1 q2 q3 fb = {bits}, divide by {ratio}", file=sys.stderr)
     print(f"wrong_starts = {len(wrong)}")
+
+    errors = []
+    print(f"release_ps = {(wake[2] - wake[1]) * 1e12:.1f}")
+    for n, (rise, fall, error) in zip(RESTART_NS, restarted):
+        errors.append(error)
+        print(f"restart_rise_{n}_ns = {rise * 1e9:.4f}")
+        print(f"restart_fall_{n}_ns = {fall * 1e9:.4f}")
+        print(f"restart_error_{n}_ps = {error * 1e12:.1f}")
+    print(f"restart_error_ps = {max(errors, key=abs) * 1e12:.1f}")
     spice.print_cpu_minutes()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, mismatch.MismatchError) as error:
+    except (spice.SimulationError, measure.MeasureError, netlist.NetlistError, mismatch.MismatchError,
+            RuntimeError) as error:
         print(f"div678 bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -26,6 +26,8 @@ LIST = [
     ("phase_500ps", ["+case=phase_500ps"]),
     ("stopped_feedback", ["+case=stopped_feedback"]),
     ("standby", ["+case=standby"]),
+    ("standby_preset", ["+case=standby_preset"]),
+    ("restart_timing", ["+case=restart_timing", "+ratio=14"]),
     ("relock", ["+case=relock"]),
     ("standby_step", ["+case=standby_step"]),
     ("duty_offset", ["+case=duty_offset", f"+override={CASES / 'duty_offset.params'}"]),

@@ -206,6 +206,9 @@ def main():
         side = next(name for name, value in sides.items() if value == at)
         return band_table(folder, at, vdd, vlo, vhi, f"ring_bands_{side}", TABLE_STEPS[TABLE_STEPS.index(step):])[0]
 
+    # the divider's restart as the logic times it, as the div678 bench runs it
+    wake = logicsim.wake(folder / "wake")
+
     # the runs that need no table fill the other workers while the corner's table runs
     runs = [("corner", corner_table),
             ("comparator", lambda: blocks.comparator_offset(folder, vlo)),
@@ -214,6 +217,7 @@ def main():
             ("detector", lambda: blocks.detector_run(folder, "detector", 0.0)),
             ("lead", lambda: blocks.detector_run(folder, "detector_lead", 100e-12)),
             ("divider", lambda: blocks.divider_delay(folder)),
+            *[(f"restart_{n}", lambda n=n: blocks.restart(folder, n, wake)) for n in DIVIDERS],
             ("pump", lambda: blocks.pump_sweep(folder, pump_volts)),
             ("preset", lambda: blocks.preset_time(folder, stop=PRESET_STOP)),
             ("hold", lambda: blocks.hold_leakage(folder, [vlo, vhi])),
@@ -257,6 +261,8 @@ def main():
     if not up_width - dn_width > 50e-12:
         raise measure.MeasureError("a reference 100 ps ahead did not widen UP over DN")
     values["div_delay"] = divider
+    for n in DIVIDERS:
+        values[f"restart_rise_{n}"], values[f"restart_fall_{n}"], _ = results[f"restart_{n}"]
 
     # standby and start
     leak_lo, leak_hi = leaks
@@ -316,6 +322,8 @@ def main():
     print(f"ip_dn_ua = {values['ip_dn'] * 1e6:.3f}")
     print(f"pfd_reset_ps = {values['pfd_reset'] * 1e12:.2f}")
     print(f"div_delay_ps = {values['div_delay'] * 1e12:.2f}")
+    for n in DIVIDERS:
+        print(f"restart_fall_{n}_ns = {values[f'restart_fall_{n}'] * 1e9:.4f}")
     print(f"droop_lo_mv_per_ms = {values['droop_lo']:.4f}")
     print(f"droop_hi_mv_per_ms = {values['droop_hi']:.4f}")
     print(f"hold_shunt_ohm = {shunt:.0e}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, netlist, spice
+from . import decks, divider, netlist, spice
 from .measure import MeasureError, crossings, printed_value, read_table, settle_time
 
 # the passive spread is a parameter, so the nominal values are read from the netlist and scaled
@@ -292,6 +292,55 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
     if np.any(counts != n):
         raise MeasureError(f"the divider counted {counts.tolist()} tap periods, not {n}")
     return edge_delay(taps, falls, 1 / f_clock)
+
+
+# the held ring's p0 rises 21 to 24 ps after en in the restart bench's enable runs at tt, ss and ff,
+# so its inverse, the tap, falls about this long after ring_en
+RING_START = 25e-12
+
+
+def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12):
+    """div2 and div678 at standby exit: the tap, high while the ring is held, starts at ring_en at n times
+    the reference, div2 is enabled at ring_en and rstb rises at release, with the tap through 500 ohm and
+    the detector as load, as in divider_delay. Returns the times of fb rises and falls."""
+    nsel = decks.NSEL[n]
+    period = decks.REFERENCE_PERIOD / n
+    sharp = period / (3.14159265 * decks.EDGE)
+    origin = ring_en + RING_START - period / 4
+    phase = f"cos(6.283185307*(time-{origin:.6e})/{period:.6e})"
+    body = "\n".join(_rails() + [
+        decks.SHUNT,
+        f"bclk tap_source 0 v={{vdd*0.5*(1+tanh({sharp:.4g}*(time<{origin:.6e} ? 1 : {phase})))}}",
+        "rclk tap_source tap 500",
+        *_logic("en", "div_en", [0.0, ring_en], [0, 1]),
+        *_logic("rstb", "rstb", [0.0, release], [0, 1]),
+        "xdiv2 tap div_en half halfb vdd 0 div2",
+        f"xdiv678 half {'hi' if nsel[0] else 'lo'} {'hi' if nsel[1] else 'lo'} rstb fb vdd 0 div678",
+        "xpfd lo fb up upb dn dnb wide vdd 0 pfd",
+        *decks.logic_input("wide"),
+    ])
+    wave = spice.run_transient(body, folder, f"divider_restart_{n}", stop, tmax, 4 * stop / tmax,
+                               ["v(tap)", "v(half)", "v(rstb)", "v(fb)"])
+    vdd = spice.corner_value("vdd")
+    return (crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise"),
+            crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall"))
+
+
+# ring_en this long after the start of a restart run, and its end this share of a reference period
+# after the falling edge that the first fb fall is due on
+RESTART_RING_EN = 0.2e-9
+RESTART_AFTER = 0.75
+
+
+def restart(folder, n, wake):
+    """(first rise, first fall, error) of divider_restart at n, with ring_en and rstb placed as wake gives
+    them (logicsim.wake) and measured by divider.restart_timing."""
+    period, ring_en, rstb = wake
+    origin = RESTART_RING_EN - ring_en
+    release = origin + rstb
+    stop = divider.next_falling_edge(release, period, origin) + RESTART_AFTER * period
+    rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop)
+    return divider.restart_timing(release, rises, falls, period, origin)
 
 
 def ring_load(ctrl="ctrl"):

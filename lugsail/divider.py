@@ -50,3 +50,25 @@ def clocks_to_first(clock_rises, out_rises, at):
     if after.size == 0:
         return None
     return int(np.count_nonzero((clock_rises > at) & (clock_rises < after[0])))
+
+
+def next_falling_edge(time, period, origin=0.0):
+    """The first reference falling edge after time, with rising edges at origin + k * period. A time within
+    a picosecond of a falling edge takes the edge a period later."""
+    if not period > 0 or not np.isfinite(time) or not np.isfinite(origin):
+        raise MeasureError("time, origin and period must be finite, and the period positive")
+    edges = np.floor((time - origin) / period - 0.5 + 1e-12 / period) + 1
+    return float(origin + (edges + 0.5) * period)
+
+
+def restart_timing(release, fb_rises, fb_falls, period, origin=0.0):
+    """(first rise, first fall, error) after the divider's release: the first feedback rise and fall after
+    it, in seconds from the release, and the first fall less the next reference falling edge after the
+    release (next_falling_edge)."""
+    due = next_falling_edge(release, period, origin)
+    fb_rises = edge_train(fb_rises, "feedback rises")
+    fb_falls = edge_train(fb_falls, "feedback falls")
+    rises, falls = fb_rises[fb_rises > release], fb_falls[fb_falls > release]
+    if rises.size == 0 or falls.size == 0:
+        raise MeasureError("the divider gave no feedback rise or no fall after its release")
+    return float(rises[0] - release), float(falls[0] - release), float(falls[0] - due)

@@ -17,6 +17,7 @@ BENCH = ROOT / "tb" / "logic_tb.sv"
 RESET_BENCH = ROOT / "tb" / "reset_tb.sv"
 TRIM_BENCH = ROOT / "tb" / "trim_tb.sv"
 BAND_BENCH = ROOT / "tb" / "band_tb.sv"
+WAKE_BENCH = ROOT / "tb" / "wake_tb.sv"
 
 # the model's delays are computed at run time, so Verilator cannot prove them non-zero
 VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs",
@@ -33,6 +34,8 @@ DRIFT_REQUIRED = ("drift_locked", "drift_losses", "drift_band_steps", "drift_end
 # 165 C in 50000 reference cycles (200 us), far faster than a package changes temperature, so the
 # loop tracks a real drift at least as closely
 DRIFT_RAMP = 50000
+WAKE_FIGURE = re.compile(r"^(reference_period_ps|ring_en_ps|rstb_ps) = (\S+)$", re.MULTILINE)
+RESTART_FIGURE = re.compile(r"^restart_(rise|fall|error)_s = (\S+)$", re.MULTILINE)
 CHOSEN = re.compile(r"^band = (\d+)$", re.MULTILINE)
 UNCOUNTED = re.compile(r"^no count for band (\d+)$", re.MULTILINE)
 
@@ -307,3 +310,53 @@ def band_search(counts, folder):
     if result.returncode != 0 or len(chosen) != 1 or missing:
         raise RuntimeError(f"band search run failed, see {folder / 'band.log'}")
     return int(chosen[0])
+
+
+def wake_times(text):
+    """Reference period, ring_en rise and rstb rise in seconds after the reference rising edge that
+    takes the wake, from the wake bench's printout; a missing or repeated figure is an error."""
+    found = WAKE_FIGURE.findall(text)
+    names = [name for name, _ in found]
+    if sorted(names) != ["reference_period_ps", "ring_en_ps", "rstb_ps"]:
+        raise RuntimeError(f"the wake bench printed {names or 'no figures'}")
+    try:
+        values = {name: float(value) * 1e-12 for name, value in found}
+    except ValueError:
+        raise RuntimeError("the wake bench printed a figure that is not a number") from None
+    period = values["reference_period_ps"]
+    if not period > 0 or not 0 <= values["ring_en_ps"] < values["rstb_ps"]:
+        raise RuntimeError("the wake bench's times are out of order")
+    return period, values["ring_en_ps"], values["rstb_ps"]
+
+
+def wake(folder):
+    """ring_en and rstb at standby exit as rtl/sequencer.sv times them, from tb/wake_tb.sv in Icarus:
+    (reference period, ring_en rise, rstb rise) in seconds after the reference rising edge of the wake."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "wake.vvp"
+    build([require("iverilog"), "-g2012", "-o", str(target), *map(str, [*rtl(), WAKE_BENCH])], folder,
+          "wake_iverilog.log")
+    result = spice.run_counted([require("vvp"), "-n", str(target)], folder, folder / "wake")
+    (folder / "wake.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"wake run failed, see {folder / 'wake.log'}")
+    return wake_times(result.stdout)
+
+
+def restart_timing(params, folder, n):
+    """Seconds from rstb to the model's first fb rise and fall at standby exit, and from the next reference
+    falling edge to that fall, as {'rise', 'fall', 'error'}, from the logic bench's restart_timing case in
+    Icarus at ratio n. A case that fails its own checks is an error."""
+    params = Path(params)
+    if not params.is_file():
+        raise RuntimeError(f"no parameter file {params}")
+    folder = Path(folder).resolve()
+    simulator = compile_icarus(folder)
+    code, text = run(simulator, params, ["+case=restart_timing", f"+ratio={n}"], folder, f"restart_{n}.log")
+    if code != 0 or verdict(text, "restart_timing") != "pass":
+        raise RuntimeError(f"restart timing run failed, see {folder / f'restart_{n}.log'}")
+    found = RESTART_FIGURE.findall(text)
+    if sorted(name for name, _ in found) != ["error", "fall", "rise"]:
+        raise RuntimeError("the restart timing run printed no rise, fall and error")
+    return {name: float(value) for name, value in found}

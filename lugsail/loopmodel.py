@@ -24,6 +24,7 @@ KEYS = (
     + [f"f_{end}_{side}_{band}" for side in SIDES for end in ("lo", "hi") for band in range(16)]
     + ["droop_lo", "droop_hi", "preset_time", "bias_time"]
     + [f"duty_{phase}" for phase in range(8)] + ["trim_step", "comparator_offset"]
+    + [f"restart_{edge}_{n}" for edge in ("rise", "fall") for n in (12, 14, 16)]
 )
 
 _LINE = re.compile(r"^([a-z][a-z0-9_]*)\s+(\S+)$")

@@ -23,6 +23,8 @@ module loop_model (
   real div_delay, droop_lo, droop_hi, preset_time, bias_time, measured_at;
   real f_lo [0:15];
   real f_hi [0:15];
+  real restart_rise [0:2];
+  real restart_fall [0:2];
 
   // band tables at the measured temperatures, in rising order
   real point_t [0:3];
@@ -38,7 +40,9 @@ module loop_model (
   logic [3:0] applied_band;
   int applied_ratio;
   real next_edge_phase;
+  real first_fall_phase;
   logic next_edge_falls;
+  logic first_edge;
   real edge_due;
   logic edge_value;
   event edge_scheduled;
@@ -71,6 +75,10 @@ module loop_model (
       f_lo[b] = model_params::get($sformatf("f_lo_%0d", b));
       f_hi[b] = model_params::get($sformatf("f_hi_%0d", b));
     end
+    for (int k = 0; k < 3; k++) begin
+      restart_rise[k] = model_params::get($sformatf("restart_rise_%0d", 12 + 2 * k));
+      restart_fall[k] = model_params::get($sformatf("restart_fall_%0d", 12 + 2 * k));
+    end
     tables();
     temperature = measured_at;
     leak = 0.0;
@@ -82,7 +90,7 @@ module loop_model (
     bias_ready = 1'b0;
     bias_ready_at = 0.0;
     pump_before_bias = 0;
-    fb = 1'b1;
+    fb = 1'b0;
     applied_up = 1'b0;
     applied_dn = 1'b0;
     applied_pump = 1'b0;
@@ -92,7 +100,9 @@ module loop_model (
     applied_band = 4'd0;
     applied_ratio = 16;
     next_edge_phase = 8.0;
-    next_edge_falls = 1'b1;
+    first_fall_phase = 16.0;
+    next_edge_falls = 1'b0;
+    first_edge = 1'b1;
   end
 
   function automatic real now();
@@ -233,6 +243,12 @@ module loop_model (
     end
   endtask
 
+  function automatic real restart_phase(bit fall);
+    real delay;
+    delay = fall ? restart_fall[(applied_ratio - 12) / 2] : restart_rise[(applied_ratio - 12) / 2];
+    return (delay - div_delay) * applied_ratio / tref;
+  endfunction
+
   task automatic apply();
     advance();
     applied_up = up;
@@ -242,11 +258,16 @@ module loop_model (
     applied_preset = preset;
     applied_band = band;
     applied_ratio = (nsel == 2'b00) ? 12 : (nsel == 2'b01) ? 14 : 16;
+    // rstb clears div678 with fb low, and the count from that state gives its first rise and fall at
+    // the delays that the div678 bench measured after the release, taken here in oscillator periods
+    if (!rstb) fb = 1'b0;
     if (!(ring_en && div_en && rstb)) begin
       applied_running = 1'b0;
       phase = 0.0;
-      next_edge_phase = applied_ratio / 2.0;
-      next_edge_falls = fb;
+      next_edge_phase = restart_phase(1'b0);
+      first_fall_phase = restart_phase(1'b1);
+      next_edge_falls = 1'b0;
+      first_edge = 1'b1;
     end else
       applied_running = 1'b1;
   endtask
@@ -300,15 +321,16 @@ module loop_model (
       edge_due = now() - overshoot + div_delay;
       edge_value = !next_edge_falls;
       -> edge_scheduled;
-      next_edge_phase = next_edge_phase + applied_ratio / 2.0;
+      next_edge_phase = first_edge ? first_fall_phase : next_edge_phase + applied_ratio / 2.0;
       next_edge_falls = !next_edge_falls;
+      first_edge = 1'b0;
     end
   end
 
   initial forever begin
     @(edge_scheduled);
     if (edge_due > now()) #((edge_due - now()) * 1e12);
-    fb = edge_value;
+    if (applied_running) fb = edge_value;
   end
 
   // bench controls

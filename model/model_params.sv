@@ -4,7 +4,8 @@ package model_params;
   localparam int F_HI = F_LO + 16;
   localparam int DUTY = F_HI + 16;
   localparam int SIDES = DUTY + 8 + 11;
-  localparam int COUNT = SIDES + 3 * 32;
+  localparam int RESTART = SIDES + 3 * 32;
+  localparam int COUNT = RESTART + 6;
 
   real values [0:COUNT-1];
   bit  present [0:COUNT-1];
@@ -50,9 +51,11 @@ package model_params;
     if (index >= F_LO && index < F_HI) return $sformatf("f_lo_%0d", index - F_LO);
     if (index >= F_HI && index < DUTY) return $sformatf("f_hi_%0d", index - F_HI);
     if (index >= DUTY && index < DUTY + 8) return $sformatf("duty_%0d", index - DUTY);
-    if (index >= SIDES && index < COUNT)
+    if (index >= SIDES && index < RESTART)
       return $sformatf("f_%s_%s_%0d", ((index - SIDES) % 32) < 16 ? "lo" : "hi",
                        side_name((index - SIDES) / 32), (index - SIDES) % 16);
+    if (index >= RESTART && index < COUNT)
+      return $sformatf("restart_%s_%0d", (index - RESTART) < 3 ? "rise" : "fall", 12 + 2 * ((index - RESTART) % 3));
     return "";
   endfunction
 

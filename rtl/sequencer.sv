@@ -63,6 +63,7 @@ module sequencer (
   logic        relock;
   logic        watching;
   logic        below, above;
+  logic        ring_run, div_run, started, released;
 
   assign state_code = state;
   assign searching = (state == SEARCH);
@@ -72,7 +73,13 @@ module sequencer (
   assign lock_enable = !relock && ((state == CLOSE) || (state == WINDOW) || (state == STEP)
                                    || (state == TRIM) || (state == RUN));
   assign lock = locked && in_window && lock_enable;
-  assign rstb = ring_en && ring_age == 2'd2;
+
+  // ring, div2 and the divider's release start on the falling edge, the edge that the detector
+  // compares with fb, so the first fb fall lands about one period later on a falling edge; they
+  // stop on the rising edge, in the cycle that raises hold
+  assign ring_en = ring_run && started;
+  assign div_en = div_run && started;
+  assign rstb = ring_run && released;
 
   // window compare: ctrl against vlo (sel 1000) and vhi (sel 1001), each in both chop states,
   // starting at the end the detector is already set to
@@ -85,10 +92,19 @@ module sequencer (
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n)
       ring_age <= '0;
-    else if (!ring_en)
+    else if (!ring_run)
       ring_age <= '0;
     else if (ring_age != 2'd2)
       ring_age <= ring_age + 2'd1;
+
+  always_ff @(negedge clock or negedge reset_n)
+    if (!reset_n) begin
+      started <= 1'b0;
+      released <= 1'b0;
+    end else begin
+      started <= ring_run;
+      released <= ring_run && ring_age == 2'd2;
+    end
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -105,8 +121,8 @@ module sequencer (
       watching <= 1'b0;
       bias_en <= 1'b0;
       pump_en <= 1'b0;
-      ring_en <= 1'b0;
-      div_en <= 1'b0;
+      ring_run <= 1'b0;
+      div_run <= 1'b0;
       hold <= 1'b0;
       preset <= 1'b0;
       search_start <= 1'b0;
@@ -125,16 +141,16 @@ module sequencer (
         state <= OFF;
         bias_en <= 1'b0;
         pump_en <= 1'b0;
-        ring_en <= 1'b0;
-        div_en <= 1'b0;
+        ring_run <= 1'b0;
+        div_run <= 1'b0;
         hold <= 1'b0;
         preset <= 1'b0;
         in_window <= 1'b0;
         watching <= 1'b0;
       end else if (standby && (state == RUN || (state == WINDOW && watching))) begin
         hold <= 1'b1;
-        ring_en <= 1'b0;
-        div_en <= 1'b0;
+        ring_run <= 1'b0;
+        div_run <= 1'b0;
         in_window <= 1'b0;
         watching <= 1'b0;
         state <= STANDBY;
@@ -152,8 +168,8 @@ module sequencer (
           // the pump must not act before the bias has started
           BIAS:
             if (timer == 12'd0) begin
-              ring_en <= 1'b1;
-              div_en <= 1'b1;
+              ring_run <= 1'b1;
+              div_run <= 1'b1;
               preset <= 1'b1;
               timer <= preset_wait;
               state <= PRESET;
@@ -248,8 +264,8 @@ module sequencer (
           // pump_en stays high, the pump's hold input parks it and runs the keeper
           STANDBY:
             if (!standby) begin
-              ring_en <= 1'b1;
-              div_en <= 1'b1;
+              ring_run <= 1'b1;
+              div_run <= 1'b1;
               presetting <= 1'b0;
               timer <= WAKE_CYCLES;
               state <= WAKE;
@@ -258,14 +274,18 @@ module sequencer (
           // restart the ring and divider before the hold switch closes
           WAKE:
             if (timer == 12'd0) begin
+              // the pump goes to its dummy while the preset holds ctrl, so that detector
+              // pulses do not fight the preset
               if (preset_on_wake && !presetting) begin
                 hold <= 1'b0;
                 preset <= 1'b1;
+                pump_en <= 1'b0;
                 presetting <= 1'b1;
                 timer <= preset_wait;
               end else begin
                 hold <= 1'b0;
                 preset <= 1'b0;
+                pump_en <= 1'b1;
                 steps <= '0;
                 timer <= (lock_timeout < STEP_WAIT) ? lock_timeout : STEP_WAIT;
                 state <= CLOSE;

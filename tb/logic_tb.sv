@@ -86,6 +86,7 @@ module logic_tb;
     if (dut.state == STATE_STANDBY && (!pump_en || !hold || ring_en))
       fail("standby must stop the ring and hold the filter with pump_en high");
     if (dut.lock && (hold || dut.cal_fail)) fail("lock flag high in standby or after a failed calibration");
+    if (pump_en && preset) fail("pump enabled while the preset holds ctrl");
   end
 
   // the counts of the search are taken with ctrl at vmid
@@ -301,7 +302,7 @@ module logic_tb;
     $display("lock fell %0d cycles after the feedback stopped", fell);
   endtask
 
-  task automatic standby_case(int hold_cycles);
+  task automatic standby_case(int hold_cycles, bit preset_on_wake);
     bit settled;
     logic [3:0] band_before;
     logic [39:0] trim_before;
@@ -311,13 +312,13 @@ module logic_tb;
     if (!settled || !dut.lock) fail("no lock before standby");
     band_before = band;
     trim_before = trim;
-    write_register(REGISTER_CONTROL, 3);
+    write_register(REGISTER_CONTROL, preset_on_wake ? 5'b10011 : 5'b00011);
     wait_cycles(8);
     if (dut.state != STATE_STANDBY) fail("standby not entered");
     if (ring_en || !hold || rstb || dut.lock) fail("ring, hold, rstb or lock wrong in standby");
     wait_cycles(hold_cycles);
     if (band != band_before || trim != trim_before) fail("codes changed in standby");
-    write_register(REGISTER_CONTROL, 1);
+    write_register(REGISTER_CONTROL, preset_on_wake ? 5'b10001 : 5'b00001);
     relock_cycles = -1;
     for (int cycle = 0; cycle < 5000; cycle++) begin
       @(posedge clock);
@@ -393,6 +394,42 @@ module logic_tb;
     write_register(REGISTER_STATUS, 16'hffff);
     read_register(REGISTER_STATUS, value);
     if (value[1:0] != 2'b00) fail("status is writable");
+  endtask
+
+  // the divider's first fb rise and fall after rstb at standby exit, against the delays that the
+  // parameters give for the ratio, and the fall against the next reference falling edge
+  task automatic restart_timing(int ratio);
+    bit settled;
+    realtime released, rose, fell, due;
+    real expected_rise, expected_fall;
+    start(ratio);
+    wait_settled(40000, settled);
+    if (!settled || !dut.lock) begin
+      fail("no lock before standby");
+      return;
+    end
+    write_register(REGISTER_CONTROL, 3);
+    wait_cycles(8);
+    if (fb) fail("fb high while rstb holds the divider");
+    write_register(REGISTER_CONTROL, 1);
+    @(posedge rstb);
+    released = $realtime;
+    if (fb) fail("fb high at the release");
+    @(posedge fb);
+    rose = $realtime;
+    @(negedge fb);
+    fell = $realtime;
+    // the reference starts low and falls at every whole period
+    due = $ceil((released + 1.0) / (tref * 1e12)) * tref * 1e12;
+    expected_rise = model_params::get($sformatf("restart_rise_%0d", ratio));
+    expected_fall = model_params::get($sformatf("restart_fall_%0d", ratio));
+    $display("restart_rise_s = %.6e", (rose - released) * 1e-12);
+    $display("restart_fall_s = %.6e", (fell - released) * 1e-12);
+    $display("restart_error_s = %.6e", (fell - due) * 1e-12);
+    if ((rose - released) * 1e-12 - expected_rise > 5e-12 || expected_rise - (rose - released) * 1e-12 > 5e-12)
+      fail($sformatf("first fb rise %.1f ps after rstb, expected %.1f ps", rose - released, expected_rise * 1e12));
+    if ((fell - released) * 1e-12 - expected_fall > 5e-12 || expected_fall - (fell - released) * 1e-12 > 5e-12)
+      fail($sformatf("first fb fall %.1f ps after rstb, expected %.1f ps", fell - released, expected_fall * 1e12));
   endtask
 
   // relock after a drifted standby, as the model bench measures it; with a drift large enough to
@@ -548,7 +585,9 @@ module logic_tb;
     else if (case_name == "frequency_1") frequency_error(0.01);
     else if (case_name == "phase_500ps") phase_error();
     else if (case_name == "stopped_feedback") stopped_feedback();
-    else if (case_name == "standby") standby_case(2000);
+    else if (case_name == "standby") standby_case(2000, 1'b0);
+    else if (case_name == "standby_preset") standby_case(2000, 1'b1);
+    else if (case_name == "restart_timing") restart_timing(ratio);
     else if (case_name == "duty_offset") duty_offset();
     else if (case_name == "restart") restart();
     else if (case_name == "registers") register_case();

@@ -58,3 +58,36 @@ def test_clocks_to_first_counts_the_rises_before_the_output_starts():
     rises = np.array([5 * 250e-12 + 30e-12, 7 * 250e-12 + 30e-12])
     assert divider.clocks_to_first(CLOCK, rises, 0.9e-9) == 2
     assert divider.clocks_to_first(CLOCK, rises, 2e-9) is None
+
+
+def test_next_falling_edge_after_a_rising_and_on_a_falling_edge():
+    assert divider.next_falling_edge(8e-9, 4e-9) == pytest.approx(10e-9)
+    # a release on a falling edge is due on the edge a period later
+    assert divider.next_falling_edge(10e-9, 4e-9) == pytest.approx(14e-9)
+    assert divider.next_falling_edge(10e-9 - 1e-16, 4e-9) == pytest.approx(14e-9)
+    assert divider.next_falling_edge(1.5e-9, 4e-9, origin=-0.5e-9) == pytest.approx(1.5e-9 + 4e-9)
+
+
+def test_restart_timing_known_answer():
+    release = 10e-9
+    rise, fall, error = divider.restart_timing(release, [9e-9, 11.7e-9], [5e-9, 13.72e-9, 17.72e-9], 4e-9)
+    assert rise == pytest.approx(1.7e-9)
+    assert fall == pytest.approx(3.72e-9)
+    # early by 280 ps against the edge at 14 ns
+    assert error == pytest.approx(-280e-12)
+
+
+def test_restart_timing_release_on_a_rising_edge_is_half_a_period_late():
+    _, _, error = divider.restart_timing(8e-9, [9.7e-9], [11.72e-9], 4e-9)
+    assert error == pytest.approx(1.72e-9)
+
+
+def test_restart_timing_refuses_missing_or_garbled_edges():
+    with pytest.raises(MeasureError):
+        divider.restart_timing(10e-9, [11e-9], [9e-9], 4e-9)
+    with pytest.raises(MeasureError):
+        divider.restart_timing(10e-9, [12e-9, 11e-9], [13e-9], 4e-9)
+    with pytest.raises(MeasureError):
+        divider.restart_timing(10e-9, [11e-9], [float("nan")], 4e-9)
+    with pytest.raises(MeasureError):
+        divider.restart_timing(10e-9, [11e-9], [13e-9], 0.0)

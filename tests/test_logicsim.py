@@ -210,3 +210,49 @@ def test_search_refuses_garbled_decisions(tmp_path):
                   {(0, 16, 2): True}, {(0, 16): True}, {("0", 16, 0): True}):
         with pytest.raises(RuntimeError):
             logicsim.trim_search(known, tmp_path)
+
+
+def test_wake_times_known_answer():
+    text = "reference_period_ps = 4000\nring_en_ps = 2000.0\nrstb_ps = 10000.0\n"
+    assert logicsim.wake_times(text) == pytest.approx((4e-9, 2e-9, 10e-9))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reference_period_ps = 4000\nring_en_ps = 2000.0\n",
+    "reference_period_ps = 4000\nring_en_ps = 2000.0\nrstb_ps = 10000.0\nrstb_ps = 10000.0\n",
+    "reference_period_ps = 4000\nring_en_ps = 12000.0\nrstb_ps = 10000.0\n",
+])
+def test_wake_times_refuses_missing_or_garbled_figures(text):
+    with pytest.raises(RuntimeError):
+        logicsim.wake_times(text)
+
+
+def test_wake_releases_the_divider_on_a_falling_edge(tmp_path):
+    period, ring_en, rstb = logicsim.wake(tmp_path)
+    assert period == pytest.approx(4e-9)
+    assert ring_en == pytest.approx(0.5 * period)
+    assert rstb == pytest.approx(2.5 * period)
+
+
+def test_model_restarts_as_the_netlist_does(tmp_path):
+    values = loopmodel.read_parameters(NOMINAL)
+    figures = logicsim.restart_timing(NOMINAL, tmp_path / "nominal", 16)
+    assert figures["rise"] == pytest.approx(values["restart_rise_16"], abs=5e-12)
+    assert figures["fall"] == pytest.approx(values["restart_fall_16"], abs=5e-12)
+    assert figures["error"] == pytest.approx(values["restart_fall_16"] - 4e-9, abs=5e-12)
+
+    # a delay 500 ps longer moves the model's first fall with it
+    values["restart_fall_16"] += 500e-12
+    longer = tmp_path / "longer.params"
+    loopmodel.write_parameters(longer, values)
+    figures = logicsim.restart_timing(longer, tmp_path / "longer", 16)
+    assert figures["fall"] == pytest.approx(values["restart_fall_16"], abs=5e-12)
+
+
+def test_model_refuses_a_parameter_file_without_the_restart_delays(tmp_path):
+    text = "".join(line + "\n" for line in NOMINAL.read_text().splitlines() if not line.startswith("restart_fall_16"))
+    params = tmp_path / "short.params"
+    params.write_text(text)
+    with pytest.raises(RuntimeError):
+        logicsim.restart_timing(params, tmp_path / "run", 16)

@@ -30,6 +30,7 @@ KEYS = (
     + [f"f_mid_{band}" for band in range(16)]
     + [f"f_mid_{side}_{band}" for side in SIDES for band in range(16)]
     + ["keeper_lo", "keeper_hi", "rw", "cw"]
+    + [f"restart_{edge}_{n}" for edge in ("rise", "fall") for n in (12, 14, 16)]
 )
 
 _LINE = re.compile(r"^([a-z][a-z0-9_]*)\s+(\S+)$")

@@ -7,7 +7,8 @@ package model_params;
   localparam int MID = SIDES + 3 * 32;
   localparam int MID_SIDES = MID + 16;
   localparam int LOADS = MID_SIDES + 3 * 16;
-  localparam int COUNT = LOADS + 4;
+  localparam int RESTART = LOADS + 4;
+  localparam int COUNT = RESTART + 6;
 
   real values [0:COUNT-1];
   bit  present [0:COUNT-1];
@@ -63,6 +64,8 @@ package model_params;
     if (index >= MID && index < MID_SIDES) return $sformatf("f_mid_%0d", index - MID);
     if (index >= MID_SIDES && index < LOADS)
       return $sformatf("f_mid_%s_%0d", side_name((index - MID_SIDES) / 16), (index - MID_SIDES) % 16);
+    if (index >= RESTART && index < COUNT)
+      return $sformatf("restart_%s_%0d", (index - RESTART) < 3 ? "rise" : "fall", 12 + 2 * ((index - RESTART) % 3));
     return "";
   endfunction
 

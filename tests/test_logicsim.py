@@ -35,6 +35,26 @@ def test_relock_refuses_a_garbled_number(tmp_path):
         logicsim.relock(params, tmp_path / "run")
 
 
+def test_the_keeper_offset_is_a_step_of_ctrl_at_hold_release(tmp_path):
+    values = loopmodel.read_parameters(NOMINAL)
+    held, standby, step = logicsim.keeper_step(NOMINAL, tmp_path / "nominal")
+    assert 0.22 < held < 0.48
+    assert standby == pytest.approx(loopmodel.keeper_offset(values, held), abs=1e-8)
+    assert step == pytest.approx(standby, abs=1e-8)
+    assert 1.7e-3 < step < 2.5e-3
+    # the other sign, twice as large
+    override = tmp_path / "keeper.params"
+    override.write_text("keeper_lo -4e-3\nkeeper_hi -4e-3\n")
+    assert logicsim.keeper_step(NOMINAL, tmp_path / "negative", override)[2] == pytest.approx(-4e-3, abs=1e-8)
+
+
+def test_keeper_step_refuses_a_garbled_offset(tmp_path):
+    override = tmp_path / "keeper.params"
+    override.write_text("keeper_lo 2 mV\n")
+    with pytest.raises(RuntimeError):
+        logicsim.keeper_step(NOMINAL, tmp_path / "run", override)
+
+
 def test_relock_refuses_a_missing_file(tmp_path):
     with pytest.raises(RuntimeError):
         logicsim.relock(tmp_path / "absent.params", tmp_path / "run")
@@ -210,3 +230,49 @@ def test_search_refuses_garbled_decisions(tmp_path):
                   {(0, 16, 2): True}, {(0, 16): True}, {("0", 16, 0): True}):
         with pytest.raises(RuntimeError):
             logicsim.trim_search(known, tmp_path)
+
+
+def test_wake_times_known_answer():
+    text = "reference_period_ps = 4000\nring_en_ps = 2000.0\nrstb_ps = 10000.0\n"
+    assert logicsim.wake_times(text) == pytest.approx((4e-9, 2e-9, 10e-9))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reference_period_ps = 4000\nring_en_ps = 2000.0\n",
+    "reference_period_ps = 4000\nring_en_ps = 2000.0\nrstb_ps = 10000.0\nrstb_ps = 10000.0\n",
+    "reference_period_ps = 4000\nring_en_ps = 12000.0\nrstb_ps = 10000.0\n",
+])
+def test_wake_times_refuses_missing_or_garbled_figures(text):
+    with pytest.raises(RuntimeError):
+        logicsim.wake_times(text)
+
+
+def test_wake_releases_the_divider_on_a_falling_edge(tmp_path):
+    period, ring_en, rstb = logicsim.wake(tmp_path)
+    assert period == pytest.approx(4e-9)
+    assert ring_en == pytest.approx(0.5 * period)
+    assert rstb == pytest.approx(2.5 * period)
+
+
+def test_model_restarts_as_the_netlist_does(tmp_path):
+    values = loopmodel.read_parameters(NOMINAL)
+    figures = logicsim.restart_timing(NOMINAL, tmp_path / "nominal", 16)
+    assert figures["rise"] == pytest.approx(values["restart_rise_16"], abs=5e-12)
+    assert figures["fall"] == pytest.approx(values["restart_fall_16"], abs=5e-12)
+    assert figures["error"] == pytest.approx(values["restart_fall_16"] - 4e-9, abs=5e-12)
+
+    # a delay 500 ps longer moves the model's first fall with it
+    values["restart_fall_16"] += 500e-12
+    longer = tmp_path / "longer.params"
+    loopmodel.write_parameters(longer, values)
+    figures = logicsim.restart_timing(longer, tmp_path / "longer", 16)
+    assert figures["fall"] == pytest.approx(values["restart_fall_16"], abs=5e-12)
+
+
+def test_model_refuses_a_parameter_file_without_the_restart_delays(tmp_path):
+    text = "".join(line + "\n" for line in NOMINAL.read_text().splitlines() if not line.startswith("restart_fall_16"))
+    params = tmp_path / "short.params"
+    params.write_text(text)
+    with pytest.raises(RuntimeError):
+        logicsim.restart_timing(params, tmp_path / "run", 16)

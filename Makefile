@@ -110,6 +110,18 @@ divider-release-rising: $(VENV)/ready
 	  | tee $(CURDIR)/doc/runs/divider-release-rising-$(CORNER).txt || true
 	grep -Eq '^row restart_error, missed' doc/runs/divider-release-rising-$(CORNER).txt
 
+# a copy whose ring has half its tail resistor, which must miss window_use
+.PHONY: ring-tail-half
+ring-tail-half: $(VENV)/ready
+	rm -rf build/ring-tail-half && mkdir -p build/ring-tail-half
+	git archive HEAD | tar -x -C build/ring-tail-half
+	patch -d build/ring-tail-half -p1 < tests/cases/ring-tail-half.patch
+	ln -s $(CURDIR)/$(VENV) build/ring-tail-half/$(VENV)
+	cd build/ring-tail-half && { echo "$$ signoff sim $(CONFIG) ring --corner $(CORNER) (copy with tests/cases/ring-tail-half.patch)"; \
+	  echo "schematic; commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim $(CONFIG) ring --corner $(CORNER); } | tee $(CURDIR)/doc/runs/ring-tail-half-$(CORNER).txt || true
+	grep -Eq '^row window_use, (missed|not measured)' doc/runs/ring-tail-half-$(CORNER).txt
+
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a bench
 # that fails at a crossing is recorded and the target goes on, so every crossing gets its run
 CROSSINGS := ss_cold ff_hot_low ff_slow_rc ss_fast_rc

@@ -4,11 +4,27 @@
 * the lift pmos injects a current that falls as ctrl rises, which holds the gain flat across the window
 rtail tail vss {2.8k*rscale}
 Nctrl tail ctrl vss vss nmos_lvt l=50n nfin=5 $ 5 fins at 50 nm: Kvco near 0.4 f per volt
-Nlift tail ctrl vdd vdd pmos_lvt l=60n nfin=3 $ 3 fins at 60 nm: offsets the rising gain of nctrl
+Nlift lift ctrl vdd vdd pmos_lvt l=60n nfin=3 $ 3 fins at 60 nm: offsets the rising gain of nctrl
 
 * enable
-Nen_n en_b en vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static logic
-Nen_p en_b en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static logic
+Nen_n en_b en vss vss nmos_lvt l=20n nfin=24 $ 24 fins: gates of the four headers
+Nen_p en_b en vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: gates of the four headers
+Non_n en_on en_b vss vss nmos_lvt l=20n nfin=12 $ 12 fins: gates of the four feet
+Non_p en_on en_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: gates of the four feet
+
+* standby gating
+* stages k and k+4 share a header and a foot, so that every stage sees the same series devices. With en
+* low the pair's own stage devices pull its header and foot to the level of the held phases, and no path
+* joins a high node to a low one. Narrower headers and feet slow the ring by several percent.
+Nhead1 head1 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
+Nhead2 head2 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
+Nhead3 head3 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
+Nhead4 head4 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
+Nfoot1 foot1 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
+Nfoot2 foot2 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
+Nfoot3 foot3 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
+Nfoot4 foot4 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
+Nlift_on tail en_on lift vss nmos_lvt l=20n nfin=4 $ 4 fins: drops little of the lift current
 
 * band lines
 * a high band bit drives the channels of its varactors to the far rail, which turns them off
@@ -30,46 +46,46 @@ Nbuf_n3 nbank3 pbank3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: varactor channels 
 Nbuf_p3 nbank3 pbank3 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: varactor channels on eight phases
 
 * stage 1
-Nstage0_n0 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n1 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n2 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n3 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n4 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n5 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n6 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n7 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n8 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_n9 p0 p3 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p0 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p1 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p2 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p3 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p4 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p5 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p6 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p7 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p8 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage0_p9 p0 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n0 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n1 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n2 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n3 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n4 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n5 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n6 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n7 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n8 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_n9 p4 p7 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p0 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p1 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p2 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p3 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p4 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p5 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p6 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p7 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p8 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage4_p9 p4 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n0 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n1 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n2 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n3 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n4 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n5 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n6 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n7 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n8 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_n9 p0 p3 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p0 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p1 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p2 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p3 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p4 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p5 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p6 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p7 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p8 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage0_p9 p0 p3 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n0 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n1 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n2 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n3 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n4 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n5 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n6 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n7 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n8 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_n9 p4 p7 foot1 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p0 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p1 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p2 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p3 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p4 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p5 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p6 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p7 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p8 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage4_p9 p4 p7 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch0_n0 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n1 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n2 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
@@ -88,46 +104,46 @@ Nlatch4_p2 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite 
 Nlatch4_p3 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 
 * stage 2
-Nstage5_n0 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n1 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n2 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n3 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n4 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n5 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n6 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n7 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n8 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_n9 p5 p0 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p0 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p1 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p2 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p3 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p4 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p5 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p6 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p7 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p8 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage5_p9 p5 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n0 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n1 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n2 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n3 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n4 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n5 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n6 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n7 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n8 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_n9 p1 p4 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p0 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p1 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p2 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p3 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p4 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p5 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p6 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p7 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p8 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage1_p9 p1 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n0 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n1 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n2 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n3 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n4 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n5 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n6 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n7 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n8 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_n9 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p0 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p1 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p2 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p3 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p4 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p5 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p6 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p7 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p8 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage5_p9 p5 p0 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n0 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n1 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n2 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n3 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n4 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n5 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n6 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n7 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n8 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_n9 p1 p4 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p0 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p1 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p2 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p3 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p4 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p5 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p6 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p7 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p8 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage1_p9 p1 p4 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch5_n0 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n1 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n2 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
@@ -146,46 +162,46 @@ Nlatch1_p2 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite 
 Nlatch1_p3 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 
 * stage 3
-Nstage2_n0 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n1 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n2 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n3 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n4 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n5 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n6 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n7 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n8 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_n9 p2 p5 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p0 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p1 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p2 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p3 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p4 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p5 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p6 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p7 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p8 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage2_p9 p2 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n0 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n1 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n2 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n3 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n4 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n5 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n6 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n7 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n8 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_n9 p6 p1 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p0 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p1 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p2 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p3 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p4 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p5 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p6 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p7 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p8 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage6_p9 p6 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n0 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n1 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n2 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n3 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n4 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n5 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n6 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n7 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n8 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_n9 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p0 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p1 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p2 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p3 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p4 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p5 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p6 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p7 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p8 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage2_p9 p2 p5 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n0 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n1 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n2 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n3 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n4 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n5 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n6 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n7 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n8 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_n9 p6 p1 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p0 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p1 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p2 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p3 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p4 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p5 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p6 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p7 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p8 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage6_p9 p6 p1 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch2_n0 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n1 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n2 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
@@ -204,46 +220,46 @@ Nlatch6_p2 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite 
 Nlatch6_p3 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 
 * stage 4
-Nstage7_n0 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n1 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n2 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n3 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n4 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n5 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n6 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n7 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n8 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_n9 p7 p2 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p0 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p1 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p2 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p3 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p4 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p5 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p6 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p7 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p8 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage7_p9 p7 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n0 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n1 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n2 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n3 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n4 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n5 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n6 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n7 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n8 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_n9 p3 p6 tail vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p0 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p1 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p2 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p3 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p4 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p5 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p6 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p7 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p8 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
-Nstage3_p9 p3 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n0 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n1 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n2 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n3 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n4 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n5 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n6 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n7 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n8 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_n9 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p0 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p1 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p2 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p3 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p4 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p5 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p6 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p7 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p8 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage7_p9 p7 p2 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n0 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n1 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n2 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n3 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n4 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n5 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n6 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n7 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n8 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_n9 p3 p6 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p0 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p1 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p2 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p3 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p4 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p5 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p6 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p7 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p8 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
+Nstage3_p9 p3 p6 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
 Nlatch7_n0 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n1 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n2 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
@@ -262,22 +278,23 @@ Nlatch3_p2 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite 
 Nlatch3_p3 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 
 * hold on en low, with matching dummies on the other phases
-Nhold0_n p0 en_b vss vss nmos_lvt l=20n nfin=12 $ 12 fins: beats the stage 1 pull-up
-Nhold0_p p0 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
-Nhold1_n p1 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
-Nhold1_p p1 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
-Nhold2_n p2 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
-Nhold2_p p2 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
-Nhold3_n p3 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
-Nhold3_p p3 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
-Nhold4_n p4 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
-Nhold4_p p4 en vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: beats the stage 1 pull-down
-Nhold5_n p5 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
-Nhold5_p p5 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
-Nhold6_n p6 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
-Nhold6_p p6 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
-Nhold7_n p7 vss vss vss nmos_lvt l=20n nfin=12 $ 12 fins: same load as p0
-Nhold7_p p7 vdd vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: same load as p4
+* the holds agree with the latches, so they only have to flip a latch when en falls
+Nhold0_n p0 en_b vss vss nmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch pmos
+Nhold0_p p0 vdd vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same load as p4
+Nhold1_n p1 en_b vss vss nmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch pmos
+Nhold1_p p1 vdd vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same load as p5
+Nhold2_n p2 en_b vss vss nmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch pmos
+Nhold2_p p2 vdd vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same load as p6
+Nhold3_n p3 en_b vss vss nmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch pmos
+Nhold3_p p3 vdd vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same load as p7
+Nhold4_n p4 vss vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same load as p0
+Nhold4_p p4 en_on vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch nmos
+Nhold5_n p5 vss vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same load as p1
+Nhold5_p p5 en_on vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch nmos
+Nhold6_n p6 vss vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same load as p2
+Nhold6_p p6 en_on vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch nmos
+Nhold7_n p7 vss vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same load as p3
+Nhold7_p p7 en_on vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch nmos
 
 * band varactors
 Nvar0_n0 nbank0 p0 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
@@ -415,6 +432,16 @@ Ndummy7_p vdd tap7 vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: two pmos clock gates 
 
 cw_tail tail vss {cwire}
 cw_en_b en_b vss {cwire}
+cw_en_on en_on vss {cwire}
+cw_lift lift vss {cwire}
+cw_head1 head1 vss {cwire}
+cw_head2 head2 vss {cwire}
+cw_head3 head3 vss {cwire}
+cw_head4 head4 vss {cwire}
+cw_foot1 foot1 vss {cwire}
+cw_foot2 foot2 vss {cwire}
+cw_foot3 foot3 vss {cwire}
+cw_foot4 foot4 vss {cwire}
 cw_pbank0 pbank0 vss {cwire}
 cw_pbank1 pbank1 vss {cwire}
 cw_pbank2 pbank2 vss {cwire}

@@ -72,7 +72,7 @@ def test_tally_counts_failures_and_the_worst_start():
 
 def test_a_corner_without_a_band_is_refused(bench_without_ngspice, monkeypatch):
     monkeypatch.setattr(bench, "run_start", lambda *args: (True, 0.02e-9))
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot_high")
     with pytest.raises(bench.spice.SimulationError):
         bench.main()
 

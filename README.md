@@ -75,6 +75,20 @@ The run above took 2831 s of wall time on this machine (8 processors), within th
 
 The detector bench drives reference and feedback through 1 kohm with 20 ps edges at 250 MHz, with the pump and bias as the detector's load. It runs 25 reference cycles whose phase errors go from 0 to 300 ps of both signs. The reset delay is the overlap of UP and DN at zero error, the skew compares the reference edge to UP rise with the feedback edge to DN rise, and the gain is the net on time against the phase error, so a dead zone shows as a gain near 0. Wide is judged by the width of each cycle's pulse. The div2 bench drives div2 and div678 (divide by 8) from a tap buffer fed through 1 kohm, counts tap rises in every output interval over a sweep of 2.5 to 14 GHz, 16 cycles a step, and checks the enable at 4 GHz. The CPU minutes were 1.8 to 2.0 (pfd) and 1.4 to 1.5 (div2) a corner. A detector run that stops with a time step too small goes again at 1 ps, which would add about 5 minutes; none of the runs above needed it. The wide row was met after five of the eight stages of the detector's width delay were made 20 nm long (`doc/attempts/pfd_wide.md`). The pump bench was rerun at tt on the changed detector, and only its droop moved, by 0.6 %. The loop and model benches, which include the detector, were not rerun after the change.
 
+### Ring window
+
+The ring bench sweeps all 16 bands at both window ends and picks the bands in use, the ones a search settles in for 3.0, 3.5 and 4.0 GHz. Each band in use then runs beside the others with 20 mV steps from 0.22, 0.285, 0.35, 0.415 and 0.46 V and its two neighbours at 0.35 V, and the same bands run at 0.35 V with the corner moved 20 C up and down where the move stays inside -40 to 125 C. `kv_n_mhz_per_v` prints the least and the largest of those slopes divided by N, `drift_ppm_per_c` the worse drift, and `window_use_pct` half the largest step to a neighbour plus the 20 C drift as a share of half the band's span over the window, in the worst band in use (`lugsail/ringwindow.py`). On the ring gated in standby (commit 2b39a2e, 2026-12-22, schematic, `doc/runs/ring-window-gated.txt`):
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| kv_n_mhz_per_v | 83.15 to 130.28 | 70.33 to 110.54 | 92.30 to 146.93 | 65 to 130 MHz/V |
+| drift_ppm_per_c | 1509.5 | 934.7 | 1643.7 | none |
+| window_use_pct | 107.85 | 99.07 | 95.18 | 80 % at most |
+| bands in use (3.0, 3.5, 4.0 GHz) | 5, 8, 11 | 10, 13, 15 | 1, 4, 7 | |
+| CPU minutes | 2.93 | 2.38 | 2.47 | |
+
+Both rows miss and stand in the pending list with five attempts at the tail and the loads (`doc/attempts/window_use.md`). A copy with half the tail resistor misses window_use at 136.12 % at tt (`make ring-tail-half`).
+
 ### Power by block
 
 The power bench (`make power`, `benches/power.py`) repeats the loop bench's short run at 4.0 GHz with every block of `pll_core` on its own supply net, each fed from vdd through its own 0 V source. It picks the band, the start voltage and the initial conditions with the loop bench's own functions and averages each source's current over the same four reference periods as `power_mw` (`lugsail/power.py`). The filter has no supply pin, so its charge is counted in the pump's. The bench fails when the run stops short, when a current is missing from its output, when the blocks do not add up to the supply within 0.1 %, or when the ring on tap is more than 1 % from 4.0 GHz. At tt (commit 19345ee, 2026-12-22, schematic, 8.34 CPU minutes, `doc/runs/power-tt.txt`, table `doc/runs/power-tt.csv`):
@@ -194,7 +208,7 @@ The bench picks its band at each corner as the logic will. Transistor runs of th
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
 The model bench measures the blocks at its corner (band table, gain at both window ends, pump currents and compliance, detector and divider delays, hold leakage, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
-The pump bench measures the reference spur of the locked loop at 4.0 GHz. It runs the ring, loaded as in the ring bench, at 0.25, 0.35 and 0.45 V in the band that the search settles in for 4.0 GHz at that corner (10, 15 and 7 at tt, ss and ff, taken from the ring bench's band tables), and a quadratic through the three gives the control voltage for 4.0 GHz and the oscillator's gain there. Detector, pump, filter and bias then run from that control voltage with the reference and the feedback driven through 1 kOhm. A run with the edges together gives the net charge that a period leaves on the filter, and the feedback is moved until the charge is within 0.1 ps of pump current (the locked state, one more step on the measured slope at most). The control voltage of the locked run is fitted over two reference periods with an offset, a ramp and 32 harmonics, and `spur_dbc` = 20 log10(Kvco·A1/(2·fref)) is the first sideband of narrow-band FM from the amplitude A1 at 250 MHz (`spur2_dbc` and `spur3_dbc` from the next two harmonics). The standby droop of the pump and model benches comes from one standby transient without shunts (`blocks.hold_leakage`, `doc/failures/hold-droop-shunt.md`).
+The pump bench measures the reference spur of the locked loop at 4.0 GHz. It runs the ring, loaded as in the ring bench, at 0.25, 0.35 and 0.45 V in the band that the search settles in for 4.0 GHz at that corner (11, 15 and 7 at tt, ss and ff, taken from the ring bench's band tables of the ring gated in standby), and a quadratic through the three gives the control voltage for 4.0 GHz and the oscillator's gain there. Detector, pump, filter and bias then run from that control voltage with the reference and the feedback driven through 1 kOhm. A run with the edges together gives the net charge that a period leaves on the filter, and the feedback is moved until the charge is within 0.1 ps of pump current (the locked state, one more step on the measured slope at most). The control voltage of the locked run is fitted over two reference periods with an offset, a ramp and 32 harmonics, and `spur_dbc` = 20 log10(Kvco·A1/(2·fref)) is the first sideband of narrow-band FM from the amplitude A1 at 250 MHz (`spur2_dbc` and `spur3_dbc` from the next two harmonics). The standby droop of the pump and model benches comes from one standby transient without shunts (`blocks.hold_leakage`, `doc/failures/hold-droop-shunt.md`).
 
 
 ## Phase spacing

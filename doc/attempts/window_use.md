@@ -10,4 +10,4 @@ Row window_use: half the largest step from the band in use to a neighbouring ban
 | 4 | a flatter tuning curve from the tail: tail resistor 1.5 to 6 kOhm, control nmos 4 to 8 fins at 50 and 70 nm, with and without a source resistor, lift pmos 4 to 6 fins at 60 to 100 nm | the slope always falls by a quarter to a third from its peak to 0.48 V; at equal peak slope the span grew by at most a tenth over the present tail, and no variant met window_use at ff with a secant slope under 2.65 GHz/V (166 MHz/V at N = 16) | design deck, ff band 7, ss band 15 (runs f, g, h, k, m, p, q) |
 | 5 | lift pmos 4 fins, tail 2 kOhm, control nmos 4 fins (run p1) in the ring | kv_n_window 75.12 to 127.46 MHz/V at ff, but 55.64 MHz/V at ss; window_use 100.94 % at ff and 109.86 % at ss | ring bench, ff and ss, not committed (doc/runs/ring-drift-design.txt) |
 
-The best figure is attempt 1, and the ring is unchanged. The failure note on the ring's drift against its window gives the cause.
+The best figure is attempt 1, and the ring's tail, bands and varactors are unchanged. With the stages gated in standby (headers and feet, merged at 2b39a2e) the ring gives 107.85 % at tt, 99.07 % at ss and 95.18 % at ff, and kv_n_window misses at tt (130.28 MHz/V) and ff (146.93) (doc/runs/ring-window-gated.txt). The failure note on the ring's drift against its window gives the cause.

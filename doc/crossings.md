@@ -34,7 +34,8 @@ writes; each cell names the record of its run (schematic, the commit and date ar
 | pump | pump_matching | 0.901 %, met (pump-ss_cold.txt) | 0.512 %, met (pump-ff_hot_low.txt) | 1.234 %, met (pump-ff_slow_rc.txt) | 1.734 %, met (pump-ss_fast_rc.txt) |
 | pump | pump_enable | 0.5 ns, met (pump-ss_cold.txt) | 0.5 ns, met (pump-ff_hot_low.txt) | 0.5 ns, met (pump-ff_slow_rc.txt) | 0.5 ns, met (pump-ss_fast_rc.txt) |
 | pump | preset_settling | 623.6 ns, met (pump-ss_cold.txt) | 202.6 ns, met (pump-ff_hot_low.txt) | 226.2 ns, met (pump-ff_slow_rc.txt) | 342.3 ns, met (pump-ss_fast_rc.txt) |
-| ring | range_low | 2.4557 GHz, met (ring-ss_cold.txt) | 2.1444 GHz, met (ring-ff_hot_low.txt) | 2.7122 GHz, met (ring-ff_slow_rc.txt) | 2.042 GHz, met (ring-ss_fast_rc.txt) |
-| ring | range_high | 5.1503 GHz, met (ring-ss_cold.txt) | 5.2695 GHz, met (ring-ff_hot_low.txt) | 6.9986 GHz, met (ring-ff_slow_rc.txt) | 4.3 GHz, met (ring-ss_fast_rc.txt) |
-| ring | band_overlap | 47.69 %, met (ring-ss_cold.txt) | 25.67 %, met (ring-ff_hot_low.txt) | 43.19 %, met (ring-ff_slow_rc.txt) | 25.08 %, met (ring-ss_fast_rc.txt) |
-| ring | kv_n_window | 77.81 MHz/V, met (ring-ss_cold.txt) | 71.04 MHz/V, met (ring-ff_hot_low.txt) | 118.08 MHz/V, met (ring-ff_slow_rc.txt) | 56.66 MHz/V, missed (ring-ss_fast_rc.txt) |
+| ring | range_low | 2.402 GHz, met (ring-ss_cold.txt) | 2.0847 GHz, met (ring-ff_hot_low.txt) | 2.6374 GHz, met (ring-ff_slow_rc.txt) | 1.9946 GHz, met (ring-ss_fast_rc.txt) |
+| ring | range_high | 5.0846 GHz, met (ring-ss_cold.txt) | 5.166 GHz, met (ring-ff_hot_low.txt) | 6.8553 GHz, met (ring-ff_slow_rc.txt) | 4.2377 GHz, met (ring-ss_fast_rc.txt) |
+| ring | band_overlap | 45.89 %, met (ring-ss_cold.txt) | 23.31 %, met (ring-ff_hot_low.txt) | 41.2 %, met (ring-ff_slow_rc.txt) | 22.93 %, met (ring-ss_fast_rc.txt) |
+| ring | kv_n_window | 129.71 MHz/V, met (ring-ss_cold.txt) | 68.22 MHz/V, met (ring-ff_hot_low.txt) | 163.37 MHz/V, missed (ring-ff_slow_rc.txt) | 55.7 MHz/V, missed (ring-ss_fast_rc.txt) |
+| ring | window_use | 115.6 %, missed (ring-ss_cold.txt) | 104.18 %, missed (ring-ff_hot_low.txt) | 87.21 %, missed (ring-ff_slow_rc.txt) | 116.95 %, missed (ring-ss_fast_rc.txt) |

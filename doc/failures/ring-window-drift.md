@@ -12,4 +12,4 @@ The drift belongs to the stage devices. The stage pull-ups and the latches sit o
 
 None yet. The ring is unchanged, and window_use and kv_n_window at ff stand in the pending list. Closing both needs the drift to fall to about 900 ppm/C at tt, which needs a bias for the pull-ups as well as the tail (both rails starved from a current that rises with temperature), or a tuning element whose gain does not collapse as the tail nears ground. Neither is built.
 
-With the stages gated in standby the tt ring also crosses the gain limit (130.28 MHz/V in band 5 at 0.35 V for N = 12), because the headers and feet slow the ring by about 2 % while the slope changes little. Window use rose to 107.85 % at tt for the same reason (doc/runs/ring-window-gated.txt).
+With the stages gated in standby the tt ring also crosses the gain limit (130.28 MHz/V in band 5 at 0.35 V for N = 12), because the headers and feet slow the ring by about 2 %, so each target falls in a faster band, whose slope is larger (band 5 in place of band 4 for 3.0 GHz). Window use rose to 107.85 % at tt for the same reason (doc/runs/ring-window-gated.txt).

@@ -170,6 +170,7 @@ Other targets:
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |
+| `make divider-release-rising CORNER=tt` | the div678 bench on a copy whose logic releases `rstb` on the reference rising edge, which must miss `restart_error` (`doc/runs/`) |
 | `make restart CORNER=tt` | the restart bench at one corner under its 20 mismatch seeds, outside CI (40 to 60 CPU minutes a corner, `doc/runs/restart-tt.txt`) |
 | `make restart-crossing CORNER=ss_cold` | the restart bench at one crossing of `benches/crossings.toml` (`benches/restartcrossings.toml`); it refuses a crossing for which it has no band chosen, which is every crossing as yet (`doc/failures/restart-crossing-band.md`) |
 | `make duty CORNER=tt` | the duty bench's whole staircase (every trim code) at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-staircase-tt.txt`); CI runs the same bench on the codes that the search asks for |

@@ -32,12 +32,12 @@ Yosys (`read_slang`, `synth -top lugsail_logic`) reads and synthesises `rtl/` wi
 | `wide` | in | 1 | detector flag for a pulse longer than about 100 ps, synchronized |
 | `dec` | in | 1 | duty detector decision, synchronized |
 | `bias_en` | out | 1 | bias enable |
-| `pump_en` | out | 1 | pump enable, high from closing the loop on, and never used for standby |
-| `ring_en` | out | 1 | ring enable, low in standby |
+| `pump_en` | out | 1 | pump enable, high from closing the loop on, low while the preset on wake holds ctrl, and never used for standby |
+| `ring_en` | out | 1 | ring enable, rises on the reference falling edge, falls on the rising edge that enters standby |
 | `div_en` | out | 1 | divide-by-2 enable, follows `ring_en` |
 | `hold` | out | 1 | opens the hold switch and runs the keeper (standby) |
 | `preset` | out | 1 | connects ctrl to vmid |
-| `rstb` | out | 1 | divider reset, low while the ring is stopped and for two cycles after it starts |
+| `rstb` | out | 1 | divider reset, low while the ring is stopped, rises on the reference falling edge two cycles after `ring_en` |
 | `band0` to `band3` | out | 4 | band code, higher is faster |
 | `nsel0`, `nsel1` | out | 2 | divider ratio, 00, 01 and 10 for N = 12, 14 and 16 |
 | `trimP_0` to `trimP_4` | out | 5 each | trim code of output P (0 to 7), code 16 is the middle and a higher code lowers the duty |
@@ -86,12 +86,12 @@ The lock bit is the lock detector's flag gated by the last window check, so it i
 | trim | 7 | 1 1 1 0 0 | the trim ends |
 | run | 8 | 1 1 1 0 0 | standby is set |
 | standby | 9 | 1 1 0 0 1 | standby is cleared |
-| wake | 10 | 1 1 1 0 1 | four cycles, or `preset_wait` more with preset on wake |
+| wake | 10 | 1 1 1 0 1 | four cycles, or `preset_wait` more with preset on wake, with `pump_en` low and `preset` high for those |
 | fail | 11 | 1 1 1 0 0 | enable is cleared |
 
-`div_en` follows `ring_en`, and `rstb` rises two cycles after `ring_en`. Clearing enable returns to off from any state. The band search, the counter, the comparator control and the trim are held idle outside the states that use them, so a start after an interrupted one begins afresh. With the band override the preset goes straight to close.
+`div_en` follows `ring_en`. The state changes on the reference rising edge, and two flip-flops on the falling edge raise `ring_en`, `div_en` and `rstb` half a cycle after the state asks for them, `rstb` two cycles after `ring_en`. All three fall on the rising edge itself. The detector compares the falling edges of ref and fb, and the divider's first fb fall after its release comes about one reference period later, so it lands near a falling edge (see the failure note on the restart phase). Clearing enable returns to off from any state. The band search, the counter, the comparator control and the trim are held idle outside the states that use them, so a start after an interrupted one begins afresh. With the band override the preset goes straight to close.
 
-The pump is enabled only on closing the loop, after the bias wait and the preset, and it stays enabled in standby, where `hold` parks it and runs the keeper. During the preset and the search the ring and the dividers run with ctrl held at vmid, so the counts measure each band at the middle of the window.
+The pump is enabled only on closing the loop, after the bias wait and the preset, and it stays enabled in standby, where `hold` parks it and runs the keeper. With preset on wake it is steered to its dummy while the preset holds ctrl, so that detector pulses do not fight the 2 kOhm preset, and enabled again when the loop closes. During the preset and the search the ring and the dividers run with ctrl held at vmid, so the counts measure each band at the middle of the window.
 
 ## Waits
 
@@ -104,7 +104,7 @@ The pump is enabled only on closing the loop, after the bias wait and the preset
 | lock | `lock_timeout` | 2048 cycles (8.2 us) | many times the 0.4 us that the loop needs to settle at 10 MHz bandwidth (architecture); the window check runs when it ends without lock |
 | close after a band step or a standby | fixed, or `lock_timeout` if shorter | 512 cycles (2.05 us) | relock after a band step in 0.58 us at ss (drift case, model); ctrl leaves the window within about 0.1 us when the band cannot reach the target |
 | running window check | fixed | every 256 cycles (1.02 us) | a 25 C band of drift in about 30 us at the drift case's rate of 0.8 C/us |
-| wake | fixed | 4 cycles | `rstb` rises two cycles after the ring starts, and the hold switch closes two cycles later, once the divider runs |
+| wake | fixed | 4 cycles | the ring starts half a cycle into the wake, `rstb` rises two cycles after it, and the hold switch closes a cycle and a half later, after the divider's first fb fall |
 
 The preset and bias waits are registers, so a circuit that settles faster can be used with shorter waits. The defaults must cover the slow corner.
 
@@ -132,11 +132,11 @@ The trim of all eight outputs took 3203 cycles (12.8 us) in the `startup_16` cas
 
 ## Standby
 
-Setting standby in the running state raises `hold` and stops the ring and the divide-by-2 in the same cycle, with `rstb` low and `pump_en` high. The lock bit and the window flag are cleared, and the codes are kept. Clearing standby restarts the ring, releases `rstb` two cycles later, closes the hold switch two cycles after that and waits for lock. The window check then runs as after the first close and steps the band if the drift asks for it, and the trim is not repeated. Standby set during a running window check is taken at once, and the check is abandoned. With preset on wake, ctrl is preset to vmid for `preset_wait` before the hold switch closes.
+Setting standby in the running state raises `hold` and stops the ring and the divide-by-2 in the same cycle, with `rstb` low and `pump_en` high. The lock bit and the window flag are cleared, and the codes are kept. Clearing standby restarts the ring on the next falling edge, releases `rstb` two cycles later, closes the hold switch a cycle and a half after that and waits for lock. The window check then runs as after the first close and steps the band if the drift asks for it, and the trim is not repeated. Standby set during a running window check is taken at once, and the check is abandoned. With preset on wake, the hold switch opens into the preset, ctrl is preset to vmid for `preset_wait` with `pump_en` low, and the loop then closes with `pump_en` high.
 
 ## Clock domains
 
-The registers of `feedback_count` that are clocked by the falling edge of `fb` form the only second domain. During the search `fb` reaches about 460 MHz (band 15 at N = 12). The gate enters that domain through two flip-flops and its echo leaves through two. The 10-bit count crosses without a synchronizer, because it is held still from the echo's fall until the next gate, so that path needs a timing exception in the flow. `wide` and `dec` are asynchronous and pass two flip-flops each.
+The sequencer's two flip-flops on the falling edge of ref are in the reference domain, with half a cycle to the rising edge and to the outputs. The registers of `feedback_count` that are clocked by the falling edge of `fb` form the only second domain. During the search `fb` reaches about 460 MHz (band 15 at N = 12). The gate enters that domain through two flip-flops and its echo leaves through two. The 10-bit count crosses without a synchronizer, because it is held still from the echo's fall until the next gate, so that path needs a timing exception in the flow. `wide` and `dec` are asynchronous and pass two flip-flops each.
 
 ## Model
 
@@ -145,7 +145,7 @@ The real-number model under `model/` is event-driven SystemVerilog that runs in 
 | Module | Models |
 |---|---|
 | `pfd_model` | three-state detector on falling edges with `pfd_delay`, reset after `pfd_reset`, `wide` set by a pulse over 100 ps and cleared 70 ps after the falling reference edge unless a long pulse is still on |
-| `loop_model` | pump currents interpolated over the window and falling to zero beyond the compliance limits, R with C1 and C2 solved exactly between events, hold with keeper and droop, preset to vmid with `preset_time`, bias ready after `bias_time`, oscillator per band from the band tables at the corner's temperature, both ends of the range and 20 C toward the other end, linear between them, dividers with `div_delay` |
+| `loop_model` | pump currents interpolated over the window and falling to zero beyond the compliance limits, R with C1 and C2 solved exactly between events, hold with keeper and droop, preset to vmid with `preset_time`, bias ready after `bias_time`, oscillator per band from the band tables at the corner's temperature, both ends of the range and 20 C toward the other end, linear between them, dividers with `div_delay`, fb low while `rstb` is low and the first fb rise and fall after the release at `restart_rise_N` and `restart_fall_N` |
 | `duty_model` | duty of each output against its trim code, the two averaging sections, and the chopped comparator with its offset |
 | `pll_model` | joins them with the ports of `pll_core` and lets the bench replace or stop the feedback |
 
@@ -155,9 +155,9 @@ The pump is stepped in 20 ps while it drives the filter, and the oscillator in s
 
 `make model` and the bench `logic` of `signoff/lugsail.toml` run `benches/logic.py`. It compiles `tb/logic_tb.sv` with the model and `rtl/` in Verilator and in Icarus, runs every case in both, runs the reset test in Icarus, and prints `failures`, `cases`, `unknown_outputs` and `cpu_minutes`. A case that fails stays in the list and is printed as a miss. A missing simulator, a failed compile or a case with no verdict fails the bench. Every wait in a case is bounded by a cycle count, and every case ends with a fail at 320000 cycles. The bench runs two simulations at a time.
 
-The last run, `signoff sim signoff/lugsail.toml logic`, is recorded in `doc/runs/logic.txt`: no failure in 36 cases (18 in each simulator), no unknown output, 2.67 CPU minutes. Its figures below come from the model and the logic, not from transistors.
+The last run, `signoff sim signoff/lugsail.toml logic` at commit 8d50bdf on 2026-12-22, is recorded in `doc/runs/logic.txt`: no failure in 44 cases (22 in each simulator), no unknown output, 4.39 CPU minutes. Its figures below come from the model and the logic, not from transistors.
 
-These checks run in every case: `rstb` low while the ring is stopped, `pump_en` and `hold` high in standby, no lock with `hold` or the failure flag set, ctrl within 1 mV of vmid at the first count of the search, and the pump never enabled before the bias is ready.
+These checks run in every case: `rstb` low while the ring is stopped, `pump_en` and `hold` high in standby, `pump_en` low while `preset` is high, no lock with `hold` or the failure flag set, ctrl within 1 mV of vmid at the first count of the search, and the pump never enabled before the bias is ready.
 
 | Case | Checks | Result at tt, Icarus and Verilator |
 |---|---|---|
@@ -168,9 +168,11 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 | `frequency_05`, `frequency_1` | feedback replaced by a clock 0.5 % and 1 % fast once the loop closes, lock never high over 2000 cycles | 76 of 83 and 70 of 83 counts equal, no lock |
 | `phase_500ps` | a leak that the pump cancels with a 500 ps pulse each cycle, lock never high | 250 of 250 counts equal, no lock |
 | `stopped_feedback` | lock falls within 200 cycles of the feedback stopping and stays low, and a window reads zero | lock fell after 4 cycles |
-| `standby` | standby entered with the ring stopped and the filter held, codes unchanged, lock again without a search | lock 172 cycles (0.688 us) after leaving |
-| `relock` | 1 ms standby with droop and a 20 C drift toward the nearer window end, lock again | 0.704 us (Icarus), 0.700 us (Verilator) |
-| `standby_step` | as `relock` with an 80 C drift, which moves ctrl out of the window, so one band step and no search | band 10 to 11, lock 1.21 us after leaving |
+| `standby` | standby entered with the ring stopped and the filter held, codes unchanged, lock again without a search | lock 211 cycles (0.844 us) after leaving |
+| `standby_preset` | as `standby` with preset on wake, so the pump must stay on its dummy through the preset | lock 845 cycles (3.380 us) after leaving |
+| `restart_timing` | at N = 14, fb low while `rstb` is low and the first fb rise and fall after `rstb` within 5 ps of `restart_rise_14` and `restart_fall_14` | 1.9395 and 4.2392 ns, the fall 239.2 ps after the next reference falling edge |
+| `relock` | 1 ms standby with droop and a 20 C drift toward the nearer window end, lock again | 0.848 us (Icarus), 0.840 us (Verilator) |
+| `standby_step` | as `relock` with an 80 C drift, which moves ctrl out of the window, so one band step and no search | band 10 to 11, lock 1.272 us (Icarus) and 1.268 us (Verilator) after leaving |
 | `duty_offset` | comparator offset 15.5 mV and duties from 46.8 to 54.5 %, every code within one code of the crossing | codes 20 11 24 17 13 27 8 21 |
 | `restart` | enable cleared during the search and during the trim, then a start at N = 12 that must lock as in `startup_12` | band 4, ctrl 0.369 V |
 | `registers` | every writable register read back, an invalid N ignored, `nsel` for each N, overrides reaching the outputs, status not writable | pass |
@@ -178,7 +180,9 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 
 The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds reset for four cycles, releases it and counts the output bits still unknown eight cycles later. All 75 output bits were known. A copy with the reset of one flip-flop removed gave one unknown output.
 
-`lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters it returned 0.704 us, and 3.39 us with the preset to vmid on wake, which is mostly the 2.56 us preset wait.
+`lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters the `relock` case gives 0.848 us. With the model restarting in phase, as it did before the divider's restart was modelled, it gave 0.704 us. The preset to vmid on wake adds the 2.56 us preset wait.
+
+`wake(folder)` runs the sequencer alone through a start and a standby in Icarus (`tb/wake_tb.sv`) and returns when `ring_en` and `rstb` rise after the reference rising edge that takes the wake, 2 ns and 10 ns with the 4 ns reference. The div678 and model benches place their divider restart runs by it, so a change of the release in `rtl/` reaches the `restart_error` row. `restart_timing(params, folder, n)` runs the `restart_timing` case at ratio n and returns the model's first fb rise and fall after `rstb` and the fall's offset from the next reference falling edge.
 
 `drift(params, folder, cases)` runs the drift cases in Icarus, two at a time, and returns their printed figures. Each case calibrates and locks at N = 16 at one end of the temperature range (`t_cold` or `t_hot` of the parameter file), then carries the model to the other end in 50000 reference cycles (165 C in 200 us), either running or in standby, and holds it there for up to 20000 cycles. The ramp is set in steps of 0.08 C every 25 cycles, 0.83 C per us. A package's temperature changes over seconds, several orders of magnitude more slowly, and a type-II loop follows a frequency ramp with a phase error proportional to the ramp's rate (about 2 ps at the detector here), so the fast ramp costs the running loop little in tracking and keeps the case within its cycle limit. The case reports the temperature and control voltage where the lock flag first fell, the band steps, the longest time from a band step (or the fall of the flag) to lock again, and, in standby, the time from leaving standby to lock. A running case that keeps the lock flag low for 5000 cycles without a band step is ended there.
 

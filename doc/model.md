@@ -14,6 +14,7 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `ctrl_min`, `ctrl_max` | the control range, swept in 50 mV steps, in which both currents stay within 10 % of their value at `vmid` |
 | `pfd_delay`, `pfd_reset` | reference edge to UP, and the overlap of UP and DN at zero phase error, with the detector's outputs loaded by the pump |
 | `div_delay` | tap rise to feedback fall through div2 and div678 at N = 16 and 4 GHz |
+| `restart_rise_N`, `restart_fall_N` | time from `rstb` to the divider's first fb rise and fall at standby exit, for N = 12, 14 and 16, with `ring_en` and `rstb` as the logic's wake times them (the div678 bench's restart runs) |
 | `f_lo_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo` and `vhi` (the ring bench's sweep, at a 2.5 ps step) |
 | `t_cold`, `t_near`, `t_hot` | temperatures of the three further band tables: both ends of the range (-40 C and 125 C), and 20 C from the corner's temperature toward the other end (down from 125 C, up from 25 C and -40 C) |
 | `f_lo_S_b`, `f_hi_S_b` | the band sweep of `f_lo_b` and `f_hi_b` repeated at `t_S`, for S = `cold`, `near` and `hot`; a table at the corner's own temperature is the corner's sweep |
@@ -22,6 +23,8 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `bias_time` | bias start from its enable (the bias bench's enable case) |
 | `duty_k`, `trim_step` | the eight outputs at trim code 16, and the mean change per code from 16 to 20 |
 | `comparator_offset` | the duty comparator with the control node ramped from 10 mV below `vlo` to 10 mV above and back over 50 reference cycles, the mean of the two trips, so the lag of the averaging sections cancels |
+
+The model restarts the divider as the netlist does. While `rstb` is low, fb is low, because `rstb` clears every stage of div678. After the release the model counts oscillator periods from zero and gives the first fb rise and fall at `restart_rise_N` and `restart_fall_N`, taken as a number of periods at N times the reference (less `div_delay`, which every edge adds), so a ring away from its target frequency moves them as it would move the divider. The edges after the first fall come every N/2 periods.
 
 Between and beyond the four tables the model's oscillator is linear in temperature, segment by segment, for each band and window end, and linear in control voltage between the window ends. The near table gives the relock case its 20 C drift, and the end tables the drift across the range (`lugsail.loopmodel.band_frequency`, and `band_frequency` of `model/loop_model.sv`).
 

@@ -48,21 +48,23 @@ The bus inputs at 0 ps minimum delay miss hold against the clock tree's latency 
 
 ## Results
 
-Run: `make flow` (`signoff sim signoff/lugsail.toml flow --corner tt`), commit 4fdd11e, 2026-12-22, on this machine at a load of about 2 on 8 cores. An earlier run at commit 1730a2f, with other benches running beside it at a load of about 7, gave the same figures in 6.42 minutes of wall time and 10.16 CPU minutes. The figures come from the routed layout of the logic with the flow's own parasitic extraction (OpenRCX). Nothing of the analog core is in this run.
+Run: `make flow` (`signoff sim signoff/lugsail.toml flow --corner tt`), commit 8d50bdf, 2026-12-22, on this machine with other benches running beside it (`doc/runs/flow.txt`). The figures come from the routed layout of the logic with the flow's own parasitic extraction (OpenRCX). Nothing of the analog core is in this run.
 
 | Figure | Value | Row |
 |---|---|---|
-| worst setup slack, slow and fast | 1718.54 ps (slow, `addr` to a bus register) | `flow_setup`, met |
-| worst hold slack, slow and fast | 19.03 ps (fast, reset removal at a bus register) | `flow_hold`, met |
+| worst setup slack, slow and fast | 658.84 ps (slow, the sequencer's falling-edge flip-flop to `ring_en`) | `flow_setup`, met |
+| worst hold slack, slow and fast | 19.68 ps (fast) | `flow_hold`, met |
 | violations after detailed routing | 0 | `flow_routing`, met |
-| cells after synthesis | 2245 | |
-| area of the placed cells | 349 um2, 53 % of the core | |
-| power at the typical corner | 0.322 mW | |
-| wall time | 6.44 minutes | |
-| CPU time | 10.40 minutes | |
+| cells after synthesis | 2238 | |
+| area of the placed cells | 348 um2, 52 % of the core | |
+| power at the typical corner | 0.325 mW | |
+| wall time | 9.57 minutes | |
+| CPU time | 14.02 minutes | |
 
-The power is that of `report_power` with both clocks running at 250 MHz and every input toggling once in ten cycles. Of the 0.322 mW, the registers take 33 %, the combinational cells 42 % and the clock trees 25 %. At the slow corner the same activity gives 0.256 mW, at the fast corner 0.420 mW.
+The two flip-flops of the sequencer on the falling edge of ref (`started` and `released`) launch `ring_en`, `div_en` and `rstb` half a cycle before the next rising edge, so these outputs have 2 ns less the 1 ns output delay of the SDC, and they set the worst setup slack. The paths into them from the rising edge have half a cycle as well, with 1819.06 ps of slack at the slow corner. At commit 4fdd11e, before those flip-flops, the worst setup slack was 1718.54 ps (`addr` to a bus register) and the worst hold slack 19.03 ps, in 6.44 minutes of wall time.
 
-The detailed router takes about two thirds of the wall time and of the CPU time (420 of 624 CPU seconds in the recorded run). A lower density (`PLACE_DENSITY` 0.50 at 40 % utilization, the stock flow run by hand at commit 1730a2f on 2026-12-22) started routing with 465 violations instead of 594, but its router took 405 user CPU seconds against 402 at the settings above in the run at 1730a2f, so those settings were kept. The routed block met setup and hold at both corners on its first run, and no setting was changed for timing.
+The power is that of `report_power` with both clocks running at 250 MHz and every input toggling once in ten cycles. The split by group and the slow and fast figures below are from the run at 4fdd11e: of its 0.322 mW the registers took 33 %, the combinational cells 42 % and the clock trees 25 %, and the same activity gave 0.256 mW at the slow corner and 0.420 mW at the fast corner.
+
+The detailed router takes about two thirds of the wall time and of the CPU time (420 of 624 CPU seconds in the run at 4fdd11e). A lower density (`PLACE_DENSITY` 0.50 at 40 % utilization, the stock flow run by hand at commit 1730a2f on 2026-12-22) started routing with 465 violations instead of 594, but its router took 405 user CPU seconds against 402 at the settings above in the run at 1730a2f, so those settings were kept. The routed block met setup and hold at both corners on its first run, and no setting was changed for timing.
 
 In a session with both corners loaded the flow prints STA-1111 for the XOR, XNOR and half-adder cells, because the timing arcs of the fast and slow `SIMPLE` libraries differ. The final timing loads one corner a session and is not affected.

@@ -96,6 +96,19 @@ The figures below come from the model (`lugsail/loopmodel.py` and the SystemVeri
 | jitter estimate (`jitter_ps`) | 2.214 ps | | |
 | CPU time of the bench | 26.69 min | 13.03 min | 19.48 min |
 
+### Relock with the divider's restart
+
+With the divider released on the reference falling edge and the model restarting from the cleared divider at the delays of the div678 bench's restart runs, the model bench gave these figures (`signoff sim --out build/model-CORNER signoff/lugsail.toml model --corner CORNER`, commit 8d50bdf at tt and ss and 9ec0534 at ff with the same code, 2026-12-22, `doc/runs/model-restart.txt`, model with parameters from the schematic). Bandwidth, phase margin and jitter are unchanged from the CI run of 6887188.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| first fb fall after `rstb` at N = 12, 14, 16 (`restart_fall_N_ns`) | 4.2630, 4.2392, 3.7227 ns | 4.2859, 4.2621, 3.7458 ns | 4.2480, 4.2242, 3.7075 ns |
+| relock with the band held (`relock_us`) | none, band 10 stepped to 11 after 1.232 us | 0.928 us | 0.784 us |
+| relock with the preset to vmid on wake | none, stepped after 3.712 us | 3.440 us | 3.256 us |
+| CPU time of the bench | 12.87 min | 10.17 min | 12.88 min |
+
+In the CI run of 6887188, with the model restarting in phase, relock was 0.832 us at ss and 0.704 us at ff, and tt stepped after 1.152 us. The first fb fall now comes 254 to 292 ps early at N = 16 (div678 bench), which raises `wide` for the first cycles after the hold switch closes and delays the lock flag by 80 to 96 ns. The restart runs add 1.9 CPU minutes a corner. Relock at tt still misses because the 20 C drift carries ctrl past the window end.
+
 Bandwidth and phase margin are met at all three corners, with the bandwidth from 6.7 MHz (ss) to 11.8 MHz (ff) and the margin above 60 degrees. The wider window lowered the gain at the window ends, where the ring's tuning curve flattens, so the bandwidth fell by 1.0 to 2.0 MHz against the runs with the 0.25 to 0.45 V window. The map's only fixed point is (0, 0) at every N and window end. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay inside the longest unclipped width (160 ps at ff, where the pump is strongest). The pump matching row is judged over 0.25 to 0.45 V by the pump bench, which has not been run with the wider window. The mismatch at the new window ends comes from the model bench's pump sweep.
 
 The droop in the table above came from an operating point with a shunt on every node, and at ff, where only 1e11 ohm converged, the shunts on the other nodes moved it by more than its size. It now comes from a standby transient without a shunt, started from that operating point (`blocks.hold_leakage`), which the pump bench calls at the same window ends. `hold_shunt_ohm` is the shunt of the starting point only. With it the pump bench gave 0.220 and -0.746 mV/ms at tt, 0.360 and -1.727 mV/ms at ss, and 0.055 and -1.847 mV/ms at ff (schematic, pump bench, 2026-12-21, recorded in the pump runs). The model bench ran again with it at ff only, before the pump's dummy capacitor went from 4 to 8 pF (signoff sim of the model bench at ff, 2026-12-21, commit 246b9e5). It printed the pump bench's droop, 0.0550 and -1.8473 mV/ms with `hold_shunt_ohm` = 1e11, and relock stayed at 0.712 us. The table and the relock figures at tt and ss still carry the old droop, which at those corners agrees with the transient within 6 %. The comparator offset is found to the resolution of the ramp, 0.8 mV a reference cycle, which the averaging of the two trips halves.

@@ -107,7 +107,7 @@ With the divider released on the reference falling edge and the model restarting
 | relock with the preset to vmid on wake | none, stepped after 3.712 us | 3.440 us | 3.256 us |
 | CPU time of the bench | 12.87 min | 10.17 min | 12.88 min |
 
-In the CI run of 6887188, with the model restarting in phase, relock was 0.832 us at ss and 0.704 us at ff, and tt stepped after 1.152 us. The first fb fall now comes 254 to 292 ps early at N = 16 (div678 bench), which raises `wide` for the first cycles after the hold switch closes and delays the lock flag by 80 to 96 ns. The restart runs add 1.9 CPU minutes a corner. Relock at tt still misses because the 20 C drift carries ctrl past the window end.
+In the CI run of 6887188, with the model restarting in phase, relock was 0.832 us at ss and 0.704 us at ff, and tt stepped after 1.152 us. The first fb fall now comes 254 to 292 ps early at N = 16 (div678 bench), an offset that the loop must pull in after the hold switch closes, and relock takes 80 to 96 ns longer than with the model restarting in phase. The restart runs add 1.9 CPU minutes a corner. Relock at tt still misses because the 20 C drift carries ctrl past the window end.
 
 Bandwidth and phase margin are met at all three corners, with the bandwidth from 6.7 MHz (ss) to 11.8 MHz (ff) and the margin above 60 degrees. The wider window lowered the gain at the window ends, where the ring's tuning curve flattens, so the bandwidth fell by 1.0 to 2.0 MHz against the runs with the 0.25 to 0.45 V window. The map's only fixed point is (0, 0) at every N and window end. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay inside the longest unclipped width (160 ps at ff, where the pump is strongest). The pump matching row is judged over 0.25 to 0.45 V by the pump bench, which has not been run with the wider window. The mismatch at the new window ends comes from the model bench's pump sweep.
 

@@ -105,6 +105,10 @@ The ring ran at 4.0029 GHz over the window. The total agrees with the loop bench
 | `make blocks BLOCK=div2 CORNER=tt MISMATCH=1` | every seed divides up to 5.0 GHz, the top of its sweep, and passes the enable checks | `doc/runs/div2.txt` | schematic, 12 mV sigma |
 | `make blocks BLOCK=pfd CORNER=tt MISMATCH=1` | reset delay 40.17 to 45.52 ps over 20 seeds (43.93 ps without offsets); skew up to 2.785 ps (seed 8) against 0.248 ps, judged by no row | `doc/runs/pfd.txt` | schematic, 12 mV sigma |
 | `make div678-plain CORNER=tt` | 12 wrong starts without the self-correction, the 12 that the state table predicts | `doc/runs/div678-plain-tt.txt` | schematic |
+| `signoff sim signoff/lugsail.toml div678` at tt, ss, ff (commit 8d50bdf) | restart_error, the first fb fall after `rstb` less the next reference falling edge, at N = 12, 14, 16: +263.0, +239.2, -277.3 ps at tt, +285.9, +262.1, -254.2 ps at ss, +248.0, +224.2, -292.5 ps at ff (row 400 ps either way); 6.05, 6.92, 7.96 CPU minutes | `doc/runs/div678-restart.txt`, `doc/failures/restart-phase.md` | schematic, release timed by the logic in Icarus |
+| `make divider-release-rising CORNER=tt` | restart_error missed at 2524.9 ps (N = 14) with `rstb` released on the reference rising edge | `doc/runs/divider-release-rising-tt.txt` | schematic |
+| `make wireload-div678` | restart_error 278.8, 309.3, -281.8 ps at tt, ss, ff with doubled wire loads, no wrong start | `doc/runs/wireload/div678.txt` | schematic |
+| `signoff sim signoff/lugsail.toml model` at tt, ss, ff with the divider's restart | relock 0.928 us at ss and 0.784 us at ff, band stepped after 1.232 us at tt | `doc/runs/model-restart.txt` | model |
 | `make blocks BLOCK=ring MISMATCH=1 CORNER=tt` | seed 1: fmin 2.434 GHz, fmax 5.482 GHz, overlap 22.74 %, Kv/N 87.8 to 109.5 MHz/V, restart 1, every ring row met | `doc/runs/ring-mismatch-tt.txt` | schematic |
 | `make budget` | 2.30 ps, ring stages 2.10, ring tail 0.47, pump and bias 0.63, filter 0.50, dividers 0.17 (budgeted), reference 0.11 (assumed) | `doc/runs/budget-tt.txt`, `doc/budget.md`, `doc/plots/phase-noise.png` | estimate |
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |

@@ -245,3 +245,15 @@ hold-switch: $(VENV)/ready
 	  echo "printed by benches/holdswitch.py:"; \
 	  cat build/signoff/holdswitch.sim.switch/spec/switch/$(CORNER)/command.log || status=1; exit $$status; } \
 	  | tee doc/runs/hold-switch-$(CORNER).txt
+
+# the model bench on a copy with the filter's zero resistor at half, which must miss phase_margin
+.PHONY: rzero-half
+rzero-half: $(VENV)/ready
+	rm -rf build/rzero-half && mkdir -p build/rzero-half
+	git archive HEAD | tar -x -C build/rzero-half
+	patch -d build/rzero-half -p1 < tests/cases/lpf-rzero-half.patch
+	ln -s $(CURDIR)/$(VENV) build/rzero-half/$(VENV)
+	cd build/rzero-half && { echo "$$ signoff sim $(CONFIG) model --corner $(CORNER) (copy with tests/cases/lpf-rzero-half.patch)"; \
+	  echo "commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim $(CONFIG) model --corner $(CORNER); } | tee $(CURDIR)/doc/runs/rzero-half-$(CORNER).txt || true
+	grep -Eq '^row phase_margin, (missed|not measured)' doc/runs/rzero-half-$(CORNER).txt

@@ -257,3 +257,17 @@ rzero-half: $(VENV)/ready
 	  echo "commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  signoff sim $(CONFIG) model --corner $(CORNER); } | tee $(CURDIR)/doc/runs/rzero-half-$(CORNER).txt || true
 	grep -Eq '^row phase_margin, (missed|not measured)' doc/runs/rzero-half-$(CORNER).txt
+
+# the dutydet bench on a copy whose window check hangs the shared section on ctrl, which must miss ctrl_kick
+.PHONY: window-on-section
+window-on-section: $(VENV)/ready
+	rm -rf build/window-on-section && mkdir -p build/window-on-section
+	git archive HEAD | tar -x -C build/window-on-section
+	patch -d build/window-on-section -p1 < tests/cases/window-on-section.patch
+	ln -s $(CURDIR)/$(VENV) build/window-on-section/$(VENV)
+	cd build/window-on-section && { echo "$$ signoff sim $(CONFIG) dutydet --corner $(CORNER) (copy with tests/cases/window-on-section.patch)"; \
+	  echo "schematic; commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim $(CONFIG) dutydet --corner $(CORNER); \
+	  echo "printed by benches/dutydet.py:"; cat build/signoff/lugsail.sim.dutydet/spec/dutydet/$(CORNER)/command.log; } \
+	  | tee $(CURDIR)/doc/runs/window-on-section-$(CORNER).txt || true
+	grep -Eq '^row ctrl_kick, (missed|not measured)' doc/runs/window-on-section-$(CORNER).txt

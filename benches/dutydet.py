@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lugsail import blocks, duty, measure, mismatch, spice  # noqa: E402
+from lugsail import blocks, duty, measure, mismatch, spice, window  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 REFERENCE_PERIOD = blocks.decks.REFERENCE_PERIOD
@@ -21,6 +21,16 @@ MISMATCH_STEP = 0.03
 WINDOW_STEP = 0.02
 TRIP_SPAN = 0.04
 TRIP_RESOLUTION = 0.25e-3
+KICK_START = 2e-9
+# a 10 ps largest step stopped every kick run at tt at the first comparator clock with a step too small
+# on the bias divider's top node; 5 ps and 3 ps ran and gave the same kick within 0.2 uV
+KICK_STEPS = (5e-12, 2e-12)
+# compare_wait programmed to 4 cycles in place of its reset 32: the window inputs settle in 0.5 ns, and
+# the longer wait only adds idle time to the run
+KICK_WAIT = 4
+# the check starts from a duty select, as after the trim, so the window inputs leave a phase average
+KICK_BEFORE = 0
+KICK_COPIES = ("check", "quiet")
 
 
 def bench_module(name):
@@ -148,6 +158,74 @@ def trips(folder, seed, netlist, vdd, first):
     return levels, extra
 
 
+def kick_lines(copy, events, vdd):
+    """Bias, pump, filter and detector joined as in pll_core, each copy on its own nets; the pump idles
+    with UP and DN off, the filter closed, and every phase input at half supply into its 20 fF.
+    The check copy runs the window check's events, the quiet copy keeps the first select with the clock low."""
+    lines = [f"xbias_{copy} hi ibias_{copy} vmid_{copy} vlo_{copy} vhi_{copy} vdd 0 bias",
+             f"xcp_{copy} lo hi lo hi hi lo ibias_{copy} ctrl_{copy} held_{copy} vdd 0 cp",
+             f"xlpf_{copy} ctrl_{copy} held_{copy} lo lo vmid_{copy} vdd 0 lpf",
+             *blocks.decks.logic_input(f"dec_{copy}")]
+    for phase in range(8):
+        lines += [f"vin{phase}_{copy} in{phase}_{copy}_source 0 dc {vdd / 2:.6f}",
+                  f"rin{phase}_{copy} in{phase}_{copy}_source in{phase}_{copy} 1k", f"cin{phase}_{copy} in{phase}_{copy} 0 20f"]
+    for name, (initial, steps) in window.levels(events, KICK_BEFORE, KICK_START, REFERENCE_PERIOD, vdd).items():
+        if copy == "quiet":
+            steps = []
+        times = [0.0] + [time for time, _ in steps]
+        values = [initial] + [volts for _, volts in steps]
+        lines += [blocks.decks.staircase(f"{name}_{copy}", f"{name}_{copy}_source", times, values),
+                  f"r{name}_{copy} {name}_{copy}_source {name}_{copy} 1k", f"c{name}_{copy} {name}_{copy} 0 10f"]
+    inputs = " ".join(f"in{phase}_{copy}" for phase in range(8))
+    selects = " ".join(f"sel{bit}_{copy}" for bit in range(4))
+    lines.append(f"xduty_{copy} {inputs} ctrl_{copy} vlo_{copy} vhi_{copy} {selects} chop_{copy} clk_{copy} dec_{copy} "
+                 "vdd 0 dutydet")
+    return lines
+
+
+def kick_deck(seed, netlist, vdd, level, name, events, stop, tmax):
+    lines = [blocks.decks.SHUNT, "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", ".option method=trap"]
+    for copy in KICK_COPIES:
+        lines += kick_lines(copy, events, vdd)
+    nodes = [node for copy in KICK_COPIES for node in (f"ctrl_{copy}", f"held_{copy}", f"xlpf_{copy}.series")]
+    lines.append(".ic " + " ".join(f"v({node})={level:.6f}" for node in nodes))
+    control = spice.transient(stop, tmax, 4 * stop / tmax,
+                              ["v(ctrl_check)", "v(ctrl_quiet)", "v(clk_check)"], f"{name}.txt", uic=False)
+    if seed is None:
+        environment = spice.environment()
+        top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{spice.merged_netlist()}"'
+    else:
+        top = dutybench.header(seed, netlist, name)
+    return "\n".join([top, *lines, control, ".end"])
+
+
+def ctrl_kick(folder, seed, netlist, vdd, level, name):
+    """Largest change of ctrl that one window check causes with ctrl settled at level: ctrl with the
+    check less ctrl of a quiet copy in the same run. Returns the largest change and the change at the end."""
+    events, cycles = window.check_schedule(KICK_BEFORE, KICK_WAIT)
+    stop = KICK_START + cycles * REFERENCE_PERIOD
+    for tmax in KICK_STEPS:
+        try:
+            spice.run_deck(kick_deck(seed, netlist, vdd, level, name, events, stop, tmax), folder, name, stop)
+            break
+        except spice.SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if tmax == KICK_STEPS[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+    print(f"kick_{name.split('_')[-1]}_step_ps = {tmax * 1e12:g}")
+    wave = measure.read_table(Path(folder) / f"{name}.txt")
+    clocks = measure.crossings(wave["time"], wave["v(clk_check)"], vdd / 2, "rise")
+    if len(clocks) != sum(1 for event in events if event[3]):
+        raise measure.MeasureError(f"{name}: {len(clocks)} comparator clocks, not one for each decision")
+    return window.ctrl_kick(wave["time"], wave["v(ctrl_check)"], wave["v(ctrl_quiet)"], KICK_START, stop)
+
+
+def kick_calls(folder, seed, netlist, vdd):
+    """One call for each window end that the bias sets at this corner, each returning its label, level and kicks."""
+    ends = blocks.bias_levels(folder)
+    return [lambda label=label, level=ends[end]: (label, level, ctrl_kick(folder, seed, netlist, vdd, level, f"kick_{label}"))
+            for label, end in (("low", "vlo"), ("high", "vhi"))]
+
 def main():
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
@@ -158,19 +236,24 @@ def main():
     else:
         netlist, seeds, step, phases = None, [None], NOMINAL_STEP, list(range(8))
 
-    wrong, window_wrong, offsets, residuals = 0, 0, [], []
-    for seed in seeds:
-        decisions, expected = phase_settings(vdd, step, phases, (0, 1))
-        windows, window_expected = window_settings(vdd)
-        (trip0, trip1), answers = trips(folder, seed, netlist, vdd, decisions + windows)
-        wrong += sum(answer != want for answer, want in zip(answers[:len(decisions)], expected))
-        window_wrong += sum(answer != want for answer, want in zip(answers[len(decisions):], window_expected))
-        offsets.append(0.5 * (trip0 - trip1))
-        residuals.append(0.5 * (trip0 + trip1) - vdd / 2)
-        print(f"seed {seed}: trips {1e3 * (trip0 - vdd / 2):.2f} and {1e3 * (trip1 - vdd / 2):.2f} mV from half supply",
-              file=sys.stderr, flush=True)
+    def decide_all():
+        wrong, window_wrong, offsets, residuals = 0, 0, [], []
+        for seed in seeds:
+            decisions, expected = phase_settings(vdd, step, phases, (0, 1))
+            windows, window_expected = window_settings(vdd)
+            (trip0, trip1), answers = trips(folder, seed, netlist, vdd, decisions + windows)
+            wrong += sum(answer != want for answer, want in zip(answers[:len(decisions)], expected))
+            window_wrong += sum(answer != want for answer, want in zip(answers[len(decisions):], window_expected))
+            offsets.append(0.5 * (trip0 - trip1))
+            residuals.append(0.5 * (trip0 + trip1) - vdd / 2)
+            print(f"seed {seed}: trips {1e3 * (trip0 - vdd / 2):.2f} and {1e3 * (trip1 - vdd / 2):.2f} mV from half supply",
+                  file=sys.stderr, flush=True)
+        return wrong, window_wrong, offsets, residuals
 
-    ripple_mv = 1e3 * ripple(folder, seeds[0], netlist, vdd)
+    # ripple and kick runs go beside the decisions, on the first seed's netlist
+    (wrong, window_wrong, offsets, residuals), ripple_volts, *kicked = spice.side_by_side(
+        [decide_all, lambda: ripple(folder, seeds[0], netlist, vdd), *kick_calls(folder, seeds[0], netlist, vdd)])
+    ripple_mv = 1e3 * ripple_volts
     _, _, offset = duty.farthest(offsets, centre=0.0)
     _, _, residual = duty.farthest(residuals, centre=0.0)
     print(f"decision_step_pct = {100 * step:g}")
@@ -179,6 +262,11 @@ def main():
     print(f"offset_mv = {1e3 * abs(offset):.3f}")
     print(f"residual_mv = {1e3 * abs(residual):.3f}")
     print(f"ripple_mv = {ripple_mv:.4f}")
+    for label, level, (largest, end) in kicked:
+        print(f"kick_{label}_ctrl_v = {level:.4f}")
+        print(f"ctrl_kick_{label}_mv = {1e3 * largest:.4f}")
+        print(f"ctrl_kick_{label}_end_mv = {1e3 * end:.4f}")
+    print(f"ctrl_kick_mv = {1e3 * max(largest for _, _, (largest, _) in kicked):.4f}")
 
 
 if __name__ == "__main__":

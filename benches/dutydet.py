@@ -22,6 +22,8 @@ WINDOW_STEP = 0.02
 TRIP_SPAN = 0.04
 TRIP_RESOLUTION = 0.25e-3
 KICK_START = 2e-9
+# the kick is judged from five edge widths before the first select edge, where both copies still agree
+KICK_LEAD = 0.1e-9
 # a 10 ps largest step stopped every kick run at tt at the first comparator clock with a step too small
 # on the bias divider's top node; 5 ps and 3 ps ran and gave the same kick within 0.2 uV
 KICK_STEPS = (5e-12, 2e-12)
@@ -217,7 +219,7 @@ def ctrl_kick(folder, seed, netlist, vdd, level, name):
     clocks = measure.crossings(wave["time"], wave["v(clk_check)"], vdd / 2, "rise")
     if len(clocks) != sum(1 for event in events if event[3]):
         raise measure.MeasureError(f"{name}: {len(clocks)} comparator clocks, not one for each decision")
-    return window.ctrl_kick(wave["time"], wave["v(ctrl_check)"], wave["v(ctrl_quiet)"], KICK_START, stop)
+    return window.ctrl_kick(wave["time"], wave["v(ctrl_check)"], wave["v(ctrl_quiet)"], KICK_START - KICK_LEAD, stop)
 
 
 def kick_calls(folder, seed, netlist, vdd):

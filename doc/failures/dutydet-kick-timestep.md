@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first kick runs of the detector bench (`signoff sim signoff/lugsail.toml dutydet --corner tt`, commit 9e6e23a with the bench's first form, 2026-12-22) stopped at both window ends at 134.03 ns, the middle of the first comparator clock edge, with a time step too small on the bias divider's top node (xbias_check.top). The largest step was 10 ps. At 20 ps the run stopped at the same edge, and with gear integration it stopped at the first select edge at 2 ns.
+The first kick runs of the detector bench (`signoff sim signoff/lugsail.toml dutydet --corner tt`, the bench's first form, uncommitted, on 822f75f, 2026-12-22) stopped at both window ends at 134.03 ns, the middle of the first comparator clock edge, with a time step too small on the bias divider's top node (xbias_check.top). The largest step was 10 ps. At 20 ps the run stopped at the same edge, and with gear integration it stopped at the first select edge at 2 ns.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The transmission gate that replaced the pmos hold switch adds an nmos whose gate sits at 0 V in standby. Its gate leaks into C1, and with 32 fins the standby droop at the 0.45 V held level went from -3.91 to -6.73 V/s at ss and from -8.67 to -16.09 V/s at the fast, hot, low-supply crossing (`signoff sim benches/hold.toml hold --corner ss` and `benches/holdcrossings.toml` at ff_hot_low, uncommitted trials on ada12f0, 2026-12-22, schematic, not recorded). The first fix tried to take the leakage away by returning the gate inverter's nmos to the control side of the switch (series) in place of vss, so that the gate would sit at the held voltage in standby with no field across it. The droop then rose to between -72 and -355 V/s at ss and to -1454 V/s at ff_hot_low.
+The transmission gate that replaced the pmos hold switch adds an nmos whose gate sits at 0 V in standby. Its gate leaks into C1, and with 32 fins the standby droop at the 0.45 V held level went from -3.91 to -6.73 V/s at ss and from -8.67 to -16.09 V/s at the fast, hot, low-supply crossing (the pmos alone from `doc/runs/hold-standby-ss.txt` and `doc/runs/hold-standby-ff_hot_low.txt`) (`signoff sim benches/hold.toml hold --corner ss` and `benches/holdcrossings.toml` at ff_hot_low, uncommitted trials on ada12f0, 2026-12-22, schematic, not recorded). The first fix tried to take the leakage away by returning the gate inverter's nmos to the control side of the switch (series) in place of vss, so that the gate would sit at the held voltage in standby with no field across it. The droop then rose to between -72 and -355 V/s at ss and to -1454 V/s at ff_hot_low.
 
 ## Cause
 

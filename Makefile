@@ -100,7 +100,7 @@ div678-plain: $(VENV)/ready
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a bench
 # that fails at a crossing is recorded and the target goes on, so every crossing gets its run
 CROSSINGS := ss_cold ff_hot_low ff_slow_rc ss_fast_rc
-CROSSING_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet
+CROSSING_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet standby
 .PHONY: crossings $(addprefix crossings-,$(CROSSING_BENCHES))
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 	$(MAKE) crossings-table
@@ -117,7 +117,7 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%: $(VENV)/ready
 
 # every bench again with every local net at twice its estimated load, outside CI, then the
 # margin table against the normal values of the last CI run (doc/runs/ci-values.csv)
-WIRELOAD_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet phases loop model logic
+WIRELOAD_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet phases loop model logic standby
 .PHONY: wireload wireload-table $(addprefix wireload-,$(WIRELOAD_BENCHES))
 wireload: $(addprefix wireload-,$(WIRELOAD_BENCHES))
 	$(MAKE) wireload-table
@@ -154,6 +154,31 @@ restart-uncrossed: $(VENV)/ready
 	ln -s $(CURDIR)/$(VENV) build/restart-uncrossed/$(VENV)
 	cd build/restart-uncrossed && signoff sim benches/restartplain.toml restart --corner $(CORNER) | tee $(CURDIR)/doc/runs/restart-uncrossed-$(CORNER).txt || true
 	grep -Eq 'restart_failures=2(,|$$)' doc/runs/restart-uncrossed-$(CORNER).txt
+
+# a copy with the ring's standby gating taken out and the former hold put back, which must miss standby_ring
+.PHONY: standby-fight
+standby-fight: $(VENV)/ready
+	rm -rf build/standby-fight && mkdir -p build/standby-fight
+	git archive HEAD | tar -x -C build/standby-fight
+	patch -d build/standby-fight -p1 < tests/cases/ring-standby-fight.patch
+	ln -s $(CURDIR)/$(VENV) build/standby-fight/$(VENV)
+	{ echo "$$ make standby-fight CORNER=$(CORNER) (signoff sim $(CONFIG) standby --corner $(CORNER) on a copy of $$(git rev-parse --short HEAD) with tests/cases/ring-standby-fight.patch)"; \
+	  echo "schematic; $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  cd build/standby-fight && signoff sim $(CONFIG) standby --corner $(CORNER); \
+	  echo "printed by benches/standby.py:"; cat build/signoff/lugsail.sim.standby/spec/standby/$(CORNER)/command.log; } \
+	  | tee doc/runs/standby-fight-$(CORNER).txt || true
+	grep -Eq '^row standby_ring, missed' doc/runs/standby-fight-$(CORNER).txt
+
+# the standby bench at tt, ss and ff, one corner after another, recorded with what the bench printed
+.PHONY: standby
+standby: $(VENV)/ready
+	{ echo "$$ make standby (signoff sim $(CONFIG) standby --corner tt, ss, ff)"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; status=0; \
+	  for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) standby --corner $$corner || status=1; \
+	    echo "printed by benches/standby.py at $$corner:"; \
+	    cat build/signoff/lugsail.sim.standby/spec/standby/$$corner/command.log || status=1; \
+	  done; exit $$status; } | tee doc/runs/standby.txt
 
 # the restart bench at one corner, outside CI because of its cost
 # each corner has its own run folder, so that the next corner does not empty it before the lines are copied

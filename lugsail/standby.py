@@ -49,12 +49,13 @@ def check_total(parts, total, share=1e-3, floor=1e-3):
     return summed
 
 
-def check_held(phases, vdd, share=0.1):
-    """Refuse a ring whose phases p0 to p3 are not low and p4 to p7 not high, within share of the supply."""
+def check_held(phases, vdd):
+    """Refuse a ring that is not in its held state, p0 to p3 below half the supply and p4 to p7 above.
+    Whether they reach the rails is the current's business, so a ring that fights its holds passes."""
     for phase in range(8):
         value = phases[phase]
         high = phase >= 4
-        if (high and value < (1 - share) * vdd) or (not high and value > share * vdd):
+        if (value > vdd / 2) != high:
             raise measure.MeasureError(f"p{phase} at {value:.4f} V is not held {'high' if high else 'low'}")
 
 

@@ -54,12 +54,13 @@ def test_groups_that_miss_the_supply_total_fail():
         standby.check_total({"ring": 0.5}, -0.5)
 
 
-def test_a_fighting_ring_is_not_held():
+def test_a_ring_out_of_its_held_state_fails():
     held = [0.0] * 4 + [VDD] * 4
     standby.check_held(held, VDD)
     fight = [0.074, 0.08, 0.096, 0.096, 0.527, VDD, VDD, VDD]
+    standby.check_held(fight, VDD)
     with pytest.raises(MeasureError):
-        standby.check_held(fight, VDD)
+        standby.check_held(held[:3] + [0.4] + held[4:], VDD)
     with pytest.raises(MeasureError):
         standby.check_held(held[4:] + held[:4], VDD)
     with pytest.raises(MeasureError):

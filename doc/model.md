@@ -14,16 +14,22 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `ctrl_min`, `ctrl_max` | the control range, swept in 50 mV steps, in which both currents stay within 10 % of their value at `vmid` |
 | `pfd_delay`, `pfd_reset` | reference edge to UP, and the overlap of UP and DN at zero phase error, with the detector's outputs loaded by the pump |
 | `div_delay` | tap rise to feedback fall through div2 and div678 at N = 16 and 4 GHz |
-| `f_lo_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo` and `vhi` (the ring bench's sweep, at a 2.5 ps step) |
+| `f_lo_b`, `f_mid_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo`, `vmid` and `vhi` (the ring bench's sweep, at a 2.5 ps step); the middle points run as a sweep of their own beside the ends |
 | `t_cold`, `t_near`, `t_hot` | temperatures of the three further band tables: both ends of the range (-40 C and 125 C), and 20 C from the corner's temperature toward the other end (down from 125 C, up from 25 C and -40 C) |
-| `f_lo_S_b`, `f_hi_S_b` | the band sweep of `f_lo_b` and `f_hi_b` repeated at `t_S`, for S = `cold`, `near` and `hot`; a table at the corner's own temperature is the corner's sweep |
+| `f_lo_S_b`, `f_mid_S_b`, `f_hi_S_b` | the band sweeps of `f_lo_b`, `f_mid_b` and `f_hi_b` repeated at `t_S`, for S = `cold`, `near` and `hot`; a table at the corner's own temperature is the corner's sweep |
 | `droop_lo`, `droop_hi` | slope of the held node in a 200 us standby transient without shunts, started at `vlo` and at `vhi` (see the note on the droop below) |
 | `preset_time` | preset from a discharged filter until the control node stays within 1 mV of `vmid` |
 | `bias_time` | bias start from its enable (the bias bench's enable case) |
 | `duty_k`, `trim_step` | the eight outputs at trim code 16, and the mean change per code from 16 to 20 |
 | `comparator_offset` | the duty comparator with the control node ramped from 10 mV below `vlo` to 10 mV above and back over 50 reference cycles, the mean of the two trips, so the lag of the averaging sections cancels |
+| `keeper_lo`, `keeper_hi` | held voltage less ctrl while the keeper drives ctrl in standby, at `vlo` and `vhi` (the pump bench's held-point deck, whose larger magnitude it prints as `keeper_mv`) |
+| `rw`, `cw` | the series resistance and capacitance that the detector's window inputs hang on ctrl, from the detector's input admittance at 100 MHz with ctrl at `vmid` (an AC run of the detector alone, idle) |
 
-Between and beyond the four tables the model's oscillator is linear in temperature, segment by segment, for each band and window end, and linear in control voltage between the window ends. The near table gives the relock case its 20 C drift, and the end tables the drift across the range (`lugsail.loopmodel.band_frequency`, and `band_frequency` of `model/loop_model.sv`).
+Between and beyond the four tables the model's oscillator is linear in temperature, segment by segment, for each band and table point. In control voltage it is piecewise linear through `vlo`, `vmid` and `vhi`, and the two end segments continue beyond the window. The near table gives the relock case its 20 C drift, and the end tables the drift across the range (`lugsail.loopmodel.band_frequency`, and `band_frequency` of `model/loop_model.sv`). The SystemVerilog model advances the oscillator phase by the frequency at the mean control voltage of each step, which is exact while ctrl stays on one segment. The bench prints the largest departure of a middle point from the straight line between its window ends (`table_bend_pct`).
+
+In standby the keeper drives ctrl to the held voltage less its offset, taken linearly between `keeper_lo` and `keeper_hi`. When the hold releases, ctrl starts from there against C1, so the offset is a step of ctrl that the loop corrects after standby (`keeper_at` and `released_step` of `model/loop_model.sv`). The keeper case of the logic bench (`lugsail.logicsim.keeper_step`) prints the offset in standby and the step at release, and `tests/test_logicsim.py` checks both against the parameter file, for either sign.
+
+The detector's window inputs hang a series R-C (`rw`, `cw`) on ctrl at all times. The Python model carries it in the sampled loop gain, the clipping peak and the phase-step response, and the SystemVerilog model in its filter, which it solves exactly for a constant pump current with the two decaying modes of the differences ctrl - held and ctrl - window.
 
 The oscillator gain for alpha, beta, bandwidth and margin is the local slope of the ring at both window ends (0.22 and 0.48 V) and at 0.29, 0.35 and 0.41 V, over 20 mV at a 1 ps step, in the band that each N settles in, divided by N. The slopes keep the finer step of the ring bench, because each is the difference of two frequencies 20 mV apart, and at 2 ps they moved by up to 0.7 %.
 
@@ -47,7 +53,7 @@ Bandwidth and phase margin are those of the sampled loop. Each pulse is taken as
 
     L(z) = Kvco·Ip·Tref·[ Tref/(C1 + C2)·z⁻¹/(1 - z⁻¹)² + R·(C1/(C1 + C2))²·(z⁻¹/(1 - z⁻¹) - a·z⁻¹/(1 - a·z⁻¹)) ]
 
-with a = exp(-Tref/(R·C1·C2/(C1 + C2))). With C2 = 0 this is alpha·z⁻¹/(1 - z⁻¹) + 2·beta·z⁻¹/(1 - z⁻¹)², the linear map for DN pulses. The phase margin is 180 degrees plus the angle of L at its first unity crossing, and the bandwidth is the highest frequency at which |L/(1 + L)| is still -3 dB. The tests check both against a case worked by hand with C2 = 0 (alpha 0.2, beta 0.004: crossing 8.274 MHz, margin 73.40 degrees, bandwidth 10.79 MHz).
+with a = exp(-Tref/(R·C1·C2/(C1 + C2))). With C2 = 0 this is alpha·z⁻¹/(1 - z⁻¹) + 2·beta·z⁻¹/(1 - z⁻¹)², the linear map for DN pulses. With the window load the control voltage after a unit charge is 1/Ct plus a weighted sum of two decaying exponentials (Ct = C1 + C2 + cw), and each mode k of rate s_k and weight w_k adds (w_k/s_k)·(a_k·z⁻¹/(1 - a_k·z⁻¹) - z⁻¹/(1 - z⁻¹)) with a_k = exp(s_k·Tref) in place of the single R term (`lugsail.loopmodel.modes`). The tests check that a load through 1 ohm adds its capacitance to C2 and that one through 1 Tohm is not seen. The phase margin is 180 degrees plus the angle of L at its first unity crossing, and the bandwidth is the highest frequency at which |L/(1 + L)| is still -3 dB. The tests check both against a case worked by hand with C2 = 0 (alpha 0.2, beta 0.004: crossing 8.274 MHz, margin 73.40 degrees, bandwidth 10.79 MHz).
 
 The bench prints `bw_nN_lo_mhz`, `bw_nN_hi_mhz`, `pm_nN_lo_deg` and `pm_nN_hi_deg` at both window ends for N = 12, 14 and 16, then `bw_nN_mhz` and `pm_nN_deg` for each N, and `bw_mhz` and `pm_deg` for the rows: the bandwidth with the least margin to 5 and 15 MHz, and the least phase margin.
 
@@ -57,7 +63,7 @@ A pump pulse of width w from a settled filter at v takes the control node to
 
     v + Ip·( w/(C1 + C2) + R·(C1/(C1 + C2))²·(1 - exp(-w/tau)) ),   tau = R·C1·C2/(C1 + C2)
 
-at its end. The control node clips when a pulse from either window end, away from the middle, passes the pump's compliance range (`ctrl_min`, `ctrl_max`). The bench prints the longest pulse that stays inside from both ends (`unclipped_pulse_ps`) and whether a 2 ns pulse clips (`clip_2ns`), which it must. The series R-C map alone would put the whole Ip·R (about 0.37 V at tt, more than the 0.26 V of the window) on the node at once, and only C2 keeps the short pulses of a locked loop inside.
+at its end, and with the window load the same sum of modes as in the loop gain, integrated over the pulse. The control node clips when a pulse from either window end, away from the middle, passes the pump's compliance range (`ctrl_min`, `ctrl_max`). The bench prints the longest pulse that stays inside from both ends (`unclipped_pulse_ps`) and whether a 2 ns pulse clips (`clip_2ns`), which it must. The series R-C map alone would put the whole Ip·R (about 0.37 V at tt, more than the 0.26 V of the window) on the node at once, and only C2 keeps the short pulses of a locked loop inside.
 
 ## Phase-step response
 
@@ -67,7 +73,28 @@ The loop bench compares its settling run with an event-driven model that carries
 
 ## Results
 
-The figures below come from the model (`lugsail/loopmodel.py` and the SystemVerilog model around the logic) with parameters from the schematic blocks at each corner, in the model bench runs of 2026-12-21 with the control window at 0.22 to 0.48 V (0.208 to 0.455 V at ss and 0.231 to 0.504 V at ff, where the divider follows the supply), recorded in `doc/runs/model-tt.txt` (commit ec5a9ea), `model-ss.txt` (5833464) and `model-ff.txt` (e18f4ec). The model code and the blocks are the same in the three commits.
+The figures below come from the model with parameters from the schematic blocks at each corner, with band tables at three points a band, the keeper's offset and the window load (`signoff sim signoff/lugsail.toml model --corner CORNER`, commit 3da7067, 2026-12-22, two ngspice runs side by side, last records in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth, least margin over N and the five gain points (`bw_mhz`) | 7.655 MHz | 5.890 MHz | 14.216 MHz |
+| phase margin, least (`pm_deg`) | 59.70 deg | 61.35 deg | 56.26 deg |
+| bandwidth at N = 12, 14, 16 | 7.655, 7.778, 7.876 MHz | 6.078, 6.028, 5.890 MHz | 14.216, 14.113, 14.104 MHz |
+| phase margin at N = 12, 14, 16 | 59.70, 59.91, 60.07 deg | 61.69, 61.61, 61.35 deg | 56.28, 56.26, 56.31 deg |
+| Kv/N at N = 16: lower end, 0.35 V, upper end | 87.31, 129.36, 88.87 MHz/V | 79.44, 105.68, 71.56 MHz/V | 98.59, 144.06, 101.50 MHz/V |
+| keeper offset at vlo and vhi (`keeper_lo_mv`, `keeper_hi_mv`) | 1.741, 0.352 mV | 2.454, 0.809 mV | 1.569, 0.209 mV |
+| window load (`window_load_kohm`, `window_load_ff`) | 19.78 kOhm, 25.60 fF | 23.79 kOhm, 30.59 fF | 15.77 kOhm, 20.63 fF |
+| middle points off the straight line, largest (`table_bend_pct`) | 0.271 % | 0.363 % | 0.040 % |
+| relock with the band held (`relock_us`) | none, band 10 stepped to 11 after 1.152 us | 0.832 us | 0.704 us |
+| longest relock after a band step of the running drift cases | 0.400 us | 0.516 us | 0.324 us |
+| jitter estimate (`jitter_ps`) | 2.444 ps | | |
+| CPU time of the bench, wall time | 11.15 min, 6.4 min | 9.31 min, 4.7 min | 13.08 min, 7.5 min |
+
+Against the CI run of 6887188 the window load lowers the least phase margin by 0.33 deg at tt, 0.36 deg at ss and 0.27 deg at ff, and raises the bandwidth by 0.1 to 0.3 % (the same parameter files with `rw` and `cw` at zero give the figures of that run). The middle points lie within 0.4 % of the straight line between the window ends, because the tuning curve is close to odd about the middle of the window (it is steepest there and flattens toward both ends). So the three-point tables move the relock and drift figures by no more than one 8 ns step of the logic. The middle tables cost 0.8 to 1.3 CPU minutes a corner (0.23 to 0.43 each, the corner's middle table at ff again at 2 ps after it stopped at 2.5 ps), and the keeper and window-load runs under 0.03. The bench's wall time stayed under 8 minutes, against the 60 minutes it is given in CI.
+
+### Earlier runs
+
+The figures below come from the model (`lugsail/loopmodel.py` and the SystemVerilog model around the logic) with parameters from the schematic blocks at each corner, with two-point band tables and without the keeper's offset or the window load, in the model bench runs of 2026-12-21 with the control window at 0.22 to 0.48 V (0.208 to 0.455 V at ss and 0.231 to 0.504 V at ff, where the divider follows the supply), recorded in `doc/runs/model-tt.txt` (commit ec5a9ea), `model-ss.txt` (5833464) and `model-ff.txt` (e18f4ec). The model code and the blocks are the same in the three commits.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -1,6 +1,7 @@
 .subckt lpf ctrl held hold preset vmid vdd vss
-* zero resistor, 7.2 kohm: the ring's gain peaks inside the window at ff, and 8.5 kohm put the loop at 16.4 mhz
-rzero ctrl series {7.2k*rscale}
+* zero resistor, 6.8 kohm: the ring's gain peaks inside the window at ff, and the bandwidth is centred so that
+* a pump current 10 % off at ss or ff still gives 5 to 15 mhz
+rzero ctrl series {6.8k*rscale}
 
 * hold switch, a transmission gate, because the pmos alone has only v(held) of gate drive and added 3.5 kohm
 * to rzero at the low window end at ss and -40 c. pmos 240 fins for under 75 ohm at the high end; nmos 16 fins

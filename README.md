@@ -138,7 +138,7 @@ An output that has not settled goes on at its codes at 2 ps, because at ff the m
 
 The window check compares ctrl with vlo and vhi in two small strongarm comparators of the detector's own, a pmos one for the low end and an nmos one for the high end (`analog/dutydet.sp`). ctrl reaches them through rctrlw (20 kOhm) into cctrlw (25 fF) and drives only the gates of their input pairs, and each comparator is clocked only while its end is selected, so no averaging section is ever joined to ctrl. The sequencer repeats the check every 256 reference cycles in RUN, so it also runs while the loop is locked.
 
-What ctrl sees of the detector is therefore 25 fF behind 20 kOhm, both with the corner's passive scale, plus the wire on both nodes and the gates of eight pmos and eight nmos fins. An AC run at tt (1 MHz, clock low) read 25.62 fF in all at 0.22 V and at 0.48 V, so the gates and wires add about 0.6 fF, and the DC current into ctrl was 3.5 and 9.6 pA with the 1e11 ohm shunts of the deck included. The load is 5 % of C2, and its pole lies near 310 MHz, far above the loop bandwidth.
+What ctrl sees of the detector is therefore 25 fF behind 20 kOhm, both with the corner's passive scale, plus the wire on both nodes and the gates of eight pmos and eight nmos fins. An AC run of the detector alone at tt (1 MHz, clock low, a design deck on the schematic at commit 623b1f4, 2026-12-22, not recorded) read 25.62 fF in all at 0.22 V and at 0.48 V, so the gates and wires add about 0.6 fF, and the DC current into ctrl was 3.5 and 9.6 pA with the 1e11 ohm shunts of the deck included. The load is 5 % of C2, and its pole lies near 310 MHz, far above the loop bandwidth.
 
 The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`, row ctrl_kick, 1 mV at most). Pump, filter, bias and detector are joined as in `pll_core` twice in one run: the filter closed, the pump enabled with UP and DN off, every phase input at half supply through 1 kOhm into 20 fF, and dec into one logic gate. ctrl, C1 and the zero resistor's far end start at one window end of the corner's bias (0.2198 and 0.4796 V at tt), one run for each end. In the checked copy the detector leaves a duty select (sel 0000), as after the trim, and goes through the check as `rtl/sequencer.sv` and `rtl/duty_compare.sv` do: sel 1000 in chop 0 and then chop 1, then sel 1001 in both, the clock high for one reference cycle of the seven each decision takes. Where the select changes, compare_wait is programmed to 4 cycles in place of the 32 after reset, because the window inputs settle in 0.5 ns. The quiet copy keeps sel 0000 and its clock low. The kick is the largest difference of the two copies' ctrl from 0.1 ns before the first select edge to the end of the check (`lugsail/window.py`), so the pump's own drift and the run's numerical error cancel. The ring's load on ctrl is left out, which can only make the kick larger.
 
@@ -163,7 +163,7 @@ The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`,
 | ss with doubled wire loads, same | 0.1866 | 0.1866, 0.0023 | 0.1661, 0.0030 | 4.83 |
 | ff with doubled wire loads, same (both runs at 2 ps) | 0.3566 | 0.3566, 0.0007 | 0.3502, 0.0008 | 14.01 |
 
-Every other detector row was met in each of these runs (`doc/runs/dutydet-kick.txt`, `doc/runs/crossings/dutydet-*.txt`, `doc/runs/wireload/dutydet.txt`), with the same figures as before the kick was added. The two kick runs go beside the decisions and the ripple run, and a run takes 2.5 to 3.5 CPU minutes at 5 ps. At ff and ff_slow_rc both stop at 5 ps with a step too small and go again at 2 ps (`doc/failures/dutydet-kick-timestep.md`), so the bench there takes about 15 CPU minutes and 11 minutes of wall time with two runs side by side, against 5.6 before the kick.
+Every other detector row was met in each of these runs (`doc/runs/dutydet-kick.txt`, `doc/runs/crossings/dutydet-*.txt`, `doc/runs/wireload/dutydet.txt`), and at tt, ss and ff their figures equal those of the CI run of 6887188. The two kick runs go beside the decisions and the ripple run, and a run takes 2.5 to 3.5 CPU minutes at 5 ps. At ff and ff_slow_rc both stop at 5 ps with a step too small and go again at 2 ps (`doc/failures/dutydet-kick-timestep.md`), so the bench there takes about 15 CPU minutes and 11 minutes of wall time with two runs side by side, against 5.6 CPU minutes before the kick.
 
 `make window-on-section CORNER=tt` runs the same bench on a copy with `tests/cases/window-on-section.patch`, a deliberate test bug that joins ctrl to the shared second section (40 kOhm, 200 fF) while sel3 is high, as the former detector did. It missed ctrl_kick at 10.941 mV (0.2198 V) and 10.531 mV (0.4796 V), with 2.46 mV left on the filter, about the 26 fC that the design review estimated (commit 623b1f4, 2026-12-22, schematic, 5.39 CPU minutes, `doc/runs/window-on-section-tt.txt`).
 
@@ -178,7 +178,7 @@ The filter's hold switch is a transmission gate, a 240-fin pmos with hold on its
 | vhi (0.4546 V, 0.4559 V) | 72.6 | 71.6 | 56.3 | 56.2 |
 | 0.48 V | 67.3 | 66.9 | 51.2 | 51.1 |
 
-The figures are ohms from the schematic on 2026-12-22: the transmission gate at commit 9e6e23a (`doc/runs/hold-switch-ss.txt`, `doc/runs/hold-switch-ss_cold.txt`), the pmos alone from the same bench on a copy of ada12f0. The nmos gate sits at 0 V in standby and its gate leakage adds to the droop of C1, so it is kept at 16 fins (`doc/failures/hold-switch-gate-rail.md`). The pump bench gives a standby droop of 0.156 and -3.538 V/s at tt, -0.194 and -6.082 V/s at ss and -0.066 and -7.532 V/s at ff at the two window ends, against 0.268 and -1.028, 0.281 and -4.625, and 0.134 and -2.399 V/s with the pmos alone in the CI run of 6887188, and meets every pump row at tt, ss and ff (`doc/runs/pump-hold-switch.txt`). The model bench takes the droop from the same standby transient, and `make rzero-half CORNER=tt` shows the planted zero resistor at half still missing phase_margin (37.55 deg, `doc/runs/rzero-half-tt.txt`).
+The figures are ohms from the schematic on 2026-12-22: the transmission gate at commit 9e6e23a (`doc/runs/hold-switch-ss.txt`, `doc/runs/hold-switch-ss_cold.txt`), the pmos alone from the same bench on a copy of ada12f0 (not recorded). The nmos gate sits at 0 V in standby and its gate leakage adds to the droop of C1, so it is kept at 16 fins (`doc/failures/hold-switch-gate-rail.md`). The pump bench gives a standby droop of 0.156 and -3.538 V/s at tt, -0.194 and -6.082 V/s at ss and -0.066 and -7.532 V/s at ff at the two window ends, against 0.268 and -1.028, 0.281 and -4.625, and 0.134 and -2.399 V/s with the pmos alone in the CI run of 6887188, and meets every pump row at tt, ss and ff (`doc/runs/pump-hold-switch.txt`). The model bench takes the droop from the same standby transient, and `make rzero-half CORNER=tt` shows the planted zero resistor at half still missing phase_margin (37.55 deg, `doc/runs/rzero-half-tt.txt`).
 
 ## Sign-off
 

@@ -91,7 +91,7 @@ Both rows miss and stand in the pending list with five attempts at the tail and 
 
 ### Power by block
 
-The power bench (`make power`, `benches/power.py`) repeats the loop bench's short run at 4.0 GHz with every block of `pll_core` on its own supply net, each fed from vdd through its own 0 V source. It picks the band, the start voltage and the initial conditions with the loop bench's own functions and averages each source's current over the same four reference periods as `power_mw` (`lugsail/power.py`). The filter has no supply pin, so its charge is counted in the pump's. The bench fails when the run stops short, when a current is missing from its output, when the blocks do not add up to the supply within 0.1 %, or when the ring on tap is more than 1 % from 4.0 GHz. At tt (commit 19345ee, 2026-12-22, schematic, 8.34 CPU minutes, `doc/runs/power-tt.txt`, table `doc/runs/power-tt.csv`):
+The power bench (`make power`, `benches/power.py`) repeats the loop bench's short run at 4.0 GHz with every block of `pll_core` on its own supply net, each fed from vdd through its own 0 V source. It picks the band, the start voltage and the initial conditions with the loop bench's own functions and averages each source's current over the same four reference periods as `power_mw` (`lugsail/power.py`). The filter is on the pump's supply net, which feeds only its hold switch's inverter, so its charge is counted in the pump's. The bench fails when the run stops short, when a current is missing from its output, when the blocks do not add up to the supply within 0.1 %, or when the ring on tap is more than 1 % from 4.0 GHz. At tt (commit 19345ee, 2026-12-22, schematic, 8.34 CPU minutes, `doc/runs/power-tt.txt`, table `doc/runs/power-tt.csv`):
 
 | Block | Power (uW) |
 |---|---|
@@ -119,6 +119,10 @@ The ring ran at 4.0029 GHz over the window. The total agrees with the loop bench
 | `make blocks BLOCK=div2 CORNER=tt MISMATCH=1` | every seed divides up to 5.0 GHz, the top of its sweep, and passes the enable checks | `doc/runs/div2.txt` | schematic, 12 mV sigma |
 | `make blocks BLOCK=pfd CORNER=tt MISMATCH=1` | reset delay 40.17 to 45.52 ps over 20 seeds (43.93 ps without offsets); skew up to 2.785 ps (seed 8) against 0.248 ps, judged by no row | `doc/runs/pfd.txt` | schematic, 12 mV sigma |
 | `make div678-plain CORNER=tt` | 12 wrong starts without the self-correction, the 12 that the state table predicts | `doc/runs/div678-plain-tt.txt` | schematic |
+| `signoff sim signoff/lugsail.toml div678` at tt, ss, ff (commit 8d50bdf) | restart_error, the first fb fall after `rstb` less the next reference falling edge, at N = 12, 14, 16: +263.0, +239.2, -277.3 ps at tt, +285.9, +262.1, -254.2 ps at ss, +248.0, +224.2, -292.5 ps at ff (row 400 ps either way); 6.05, 6.92, 7.96 CPU minutes | `doc/runs/div678-restart.txt`, `doc/failures/restart-phase.md` | schematic, release timed by the logic in Icarus |
+| `make divider-release-rising CORNER=tt` | restart_error missed at 2524.9 ps (N = 14) with `rstb` released on the reference rising edge | `doc/runs/divider-release-rising-tt.txt` | schematic |
+| `make wireload-div678` | restart_error 278.8, 309.3, -281.8 ps at tt, ss, ff with doubled wire loads, no wrong start | `doc/runs/wireload/div678.txt` | schematic |
+| `signoff sim signoff/lugsail.toml model` at tt, ss, ff with the divider's restart | relock 0.928 us at ss and 0.784 us at ff, band stepped after 1.232 us at tt | `doc/runs/model-restart.txt` | model |
 | `make blocks BLOCK=ring MISMATCH=1 CORNER=tt` | seed 1: fmin 2.434 GHz, fmax 5.482 GHz, overlap 22.74 %, Kv/N 87.8 to 109.5 MHz/V, restart 1, every ring row met | `doc/runs/ring-mismatch-tt.txt` | schematic |
 | `make budget` | 2.30 ps, ring stages 2.10, ring tail 0.47, pump and bias 0.63, filter 0.50, dividers 0.17 (budgeted), reference 0.11 (assumed) | `doc/runs/budget-tt.txt`, `doc/budget.md`, `doc/plots/phase-noise.png` | estimate |
 | `make slice CORNER=tt` | 0.436 CPU minutes per simulated ns of the whole transistor loop | `doc/runs/slice-tt.txt` | schematic |
@@ -147,6 +151,52 @@ The duty bench treats each of the 20 fixed mismatch seeds (12 mV sigma) as one c
 | CPU minutes, wall minutes (3 runs side by side) | 33.11, 13 | 40.79, 16 | 78.03, 30 | same |
 
 An output that has not settled goes on at its codes at 2 ps, because at ff the mean of one period scatters by up to 0.35 mV at the 3 ps step of the first runs and by about 0.1 mV at 2 ps (`doc/failures/duty-search-settling-ff.md`). The tt and ss runs above predate that change, which touches only such extra runs; CI runs the bench as it is now. The staircase at tt (former output buffer) was stopped after seeds 1 to 17 (`doc/runs/duty-staircase-tt.txt`). The output buffer's trim moves the falling edge only, and every buffer row is met at tt, ss and ff and in the mismatch case at tt (step 0.516 %); at the slow-cold crossing and with doubled wire loads at ss the step is 0.636 and 0.672 % (`doc/attempts/outbuf_step.md`). The detector's chopped residual and window decisions miss under mismatch (`doc/failures/dutydet-residual-mismatch.md`). The trimmed duty sits about 0.4 % above the detector's own zero at tt, because the detector trims the mean voltage and the buffer's rising and falling edges differ.
+
+### Window check and the control node
+
+The window check compares ctrl with vlo and vhi in two small strongarm comparators of the detector's own, a pmos one for the low end and an nmos one for the high end (`analog/dutydet.sp`). ctrl reaches them through rctrlw (20 kOhm) into cctrlw (25 fF) and drives only the gates of their input pairs, and each comparator is clocked only while its end is selected, so no averaging section is ever joined to ctrl. The sequencer repeats the check every 256 reference cycles in RUN, so it also runs while the loop is locked.
+
+What ctrl sees of the detector is therefore 25 fF behind 20 kOhm, both with the corner's passive scale, plus the wire on both nodes and the gates of eight pmos and eight nmos fins. An AC run of the detector alone at tt (1 MHz, clock low, a design deck on the schematic at commit 623b1f4, 2026-12-22, not recorded) read 25.62 fF in all at 0.22 V and at 0.48 V, so the gates and wires add about 0.6 fF, and the DC current into ctrl was 3.5 and 9.6 pA with the 1e11 ohm shunts of the deck included. The load is 5 % of C2, and its pole lies near 310 MHz, far above the loop bandwidth.
+
+The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`, row ctrl_kick, 1 mV at most). Pump, filter, bias and detector are joined as in `pll_core` twice in one run: the filter closed, the pump enabled with UP and DN off, every phase input at half supply through 1 kOhm into 20 fF, and dec into one logic gate. ctrl, C1 and the zero resistor's far end start at one window end of the corner's bias (0.2198 and 0.4796 V at tt), one run for each end. In the checked copy the detector leaves a duty select (sel 0000), as after the trim, and goes through the check as `rtl/sequencer.sv` and `rtl/duty_compare.sv` do: sel 1000 in chop 0 and then chop 1, then sel 1001 in both, the clock high for one reference cycle of the seven each decision takes. Where the select changes, compare_wait is programmed to 4 cycles in place of the 32 after reset, because the window inputs settle in 0.5 ns. The quiet copy keeps sel 0000 and its clock low. The kick is the largest difference of the two copies' ctrl from 0.1 ns before the first select edge to the end of the check (`lugsail/window.py`), so the pump's own drift and the run's numerical error cancel. The ring's load on ctrl is left out, which can only make the kick larger.
+
+| Figure | Meaning |
+|---|---|
+| `ctrl_kick_mv` | larger of the two window ends (row ctrl_kick) |
+| `ctrl_kick_low_mv`, `ctrl_kick_high_mv` | largest change of ctrl with ctrl at vlo or at vhi |
+| `ctrl_kick_low_end_mv`, `ctrl_kick_high_end_mv` | change of ctrl left at the end of the check |
+| `kick_low_ctrl_v`, `kick_high_ctrl_v` | the window ends ctrl starts at |
+| `kick_low_step_ps`, `kick_high_step_ps` | largest step of each run (5 ps, or 2 ps after a step too small) |
+
+| Run (schematic, 2026-12-22) | ctrl_kick_mv | at vlo, left at the end | at vhi, left at the end | CPU minutes |
+|---|---|---|---|---|
+| tt, `signoff sim signoff/lugsail.toml dutydet --corner tt`, commit 35888de | 0.2455 | 0.2455, 0.0013 | 0.2333, 0.0015 | 6.57 |
+| ss, same at 623b1f4 | 0.1870 | 0.1870, 0.0022 | 0.1663, 0.0030 | 5.02 |
+| ff, same at 623b1f4 (both runs at 2 ps) | 0.3580 | 0.3580, 0.0007 | 0.3510, 0.0007 | 14.64 |
+| ss_cold, `make crossings-dutydet`, 623b1f4 | 0.1803 | 0.1803, 0.0038 | 0.1511, 0.0045 | 6.82 |
+| ff_hot_low, same at b48cd50 | 0.3494 | 0.3494, 0.0001 | 0.3128, 0.0001 | 5.79 |
+| ff_slow_rc, same at b48cd50 (both runs at 2 ps) | 0.2387 | 0.2387, 0.0034 | 0.2360, 0.0050 | 14.99 |
+| ss_fast_rc, same at a437c04 | 0.2808 | 0.2808, 0.0001 | 0.2475, 0.0001 | 5.82 |
+| tt with doubled wire loads, `make wireload-dutydet`, 790ea82 | 0.2452 | 0.2452, 0.0013 | 0.2330, 0.0015 | 5.23 |
+| ss with doubled wire loads, same | 0.1866 | 0.1866, 0.0023 | 0.1661, 0.0030 | 4.83 |
+| ff with doubled wire loads, same (both runs at 2 ps) | 0.3566 | 0.3566, 0.0007 | 0.3502, 0.0008 | 14.01 |
+
+Every other detector row was met in each of these runs (`doc/runs/dutydet-kick.txt`, `doc/runs/crossings/dutydet-*.txt`, `doc/runs/wireload/dutydet.txt`), and at tt, ss and ff their figures equal those of the CI run of 6887188. The two kick runs go beside the decisions and the ripple run, and a run takes 2.5 to 3.5 CPU minutes at 5 ps. At ff and ff_slow_rc both stop at 5 ps with a step too small and go again at 2 ps (`doc/failures/dutydet-kick-timestep.md`), so the bench there takes about 15 CPU minutes and 11 minutes of wall time with two runs side by side, against 5.6 CPU minutes before the kick.
+
+`make window-on-section CORNER=tt` runs the same bench on a copy with `tests/cases/window-on-section.patch`, a deliberate test bug that joins ctrl to the shared second section (40 kOhm, 200 fF) while sel3 is high, as the former detector did. It missed ctrl_kick at 10.941 mV (0.2198 V) and 10.531 mV (0.4796 V), with 2.46 mV left on the filter, about the 26 fC that the design review estimated (commit 623b1f4, 2026-12-22, schematic, 5.39 CPU minutes, `doc/runs/window-on-section-tt.txt`).
+
+### Hold switch
+
+The filter's hold switch is a transmission gate, a 240-fin pmos with hold on its gate and a 16-fin nmos driven by an inverter inside `lpf`, which therefore has a vdd port. The pmos alone had only v(held) of gate drive and added 3541 ohm to the zero resistor at the low window end at ss and -40 C. `make hold-switch CORNER=...` (`benches/holdswitch.py`) passes 1 uA through the zero resistor and the switch into a source on held, swept in DC, and prints the switch's resistance at the bias's window ends and at 0.22 and 0.48 V.
+
+| Held voltage | ss, pmos alone | ss, transmission gate | ss_cold, pmos alone | ss_cold, transmission gate |
+|---|---|---|---|---|
+| vlo (0.2083 V at ss, 0.2089 V at ss_cold) | 338.3 | 224.4 | 3541.4 | 473.7 |
+| 0.22 V | 294.3 | 206.3 | 2257.4 | 454.6 |
+| vhi (0.4546 V, 0.4559 V) | 72.6 | 71.6 | 56.3 | 56.2 |
+| 0.48 V | 67.3 | 66.9 | 51.2 | 51.1 |
+
+The figures are ohms from the schematic on 2026-12-22: the transmission gate at commit 9e6e23a (`doc/runs/hold-switch-ss.txt`, `doc/runs/hold-switch-ss_cold.txt`), the pmos alone from the same bench on a copy of ada12f0 (not recorded). The nmos gate sits at 0 V in standby and its gate leakage adds to the droop of C1, so it is kept at 16 fins (`doc/failures/hold-switch-gate-rail.md`). The pump bench gives a standby droop of 0.156 and -3.538 V/s at tt, -0.194 and -6.082 V/s at ss and -0.066 and -7.532 V/s at ff at the two window ends, against 0.268 and -1.028, 0.281 and -4.625, and 0.134 and -2.399 V/s with the pmos alone in the CI run of 6887188, and meets every pump row at tt, ss and ff (`doc/runs/pump-hold-switch.txt`). The model bench takes the droop from the same standby transient, and `make rzero-half CORNER=tt` shows the planted zero resistor at half still missing phase_margin (37.55 deg, `doc/runs/rzero-half-tt.txt`).
 
 ## Sign-off
 
@@ -184,6 +234,7 @@ Other targets:
 | `make bias-no-start CORNER=tt` | the bias bench on a copy with the start-up pull-down removed, which must miss `bias_start` (`doc/runs/`) |
 | `make loop-pump-off CORNER=tt` | the loop bench with the pump disabled in the short run, which must print `locked = 0` (`doc/runs/`) |
 | `make div678-plain CORNER=tt` | the div678 bench on a copy without the self-correction, which must miss `div678_starts` (`doc/runs/`) |
+| `make divider-release-rising CORNER=tt` | the div678 bench on a copy whose logic releases `rstb` on the reference rising edge, which must miss `restart_error` (`doc/runs/`) |
 | `make restart CORNER=tt` | the restart bench at one corner under its 20 mismatch seeds, outside CI (40 to 60 CPU minutes a corner, `doc/runs/restart-tt.txt`) |
 | `make restart-crossing CORNER=ss_cold` | the restart bench at one crossing of `benches/crossings.toml` (`benches/restartcrossings.toml`); it refuses a crossing for which it has no band chosen, which is every crossing as yet (`doc/failures/restart-crossing-band.md`) |
 | `make duty CORNER=tt` | the duty bench's whole staircase (every trim code) at one corner under its 20 mismatch seeds, outside CI (about 100 CPU minutes a corner, `doc/runs/duty-staircase-tt.txt`); CI runs the same bench on the codes that the search asks for |
@@ -207,7 +258,7 @@ The bench picks its band at each corner as the logic will. Transistor runs of th
 
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
-The model bench measures the blocks at its corner (band table, gain at both window ends, pump currents and compliance, detector and divider delays, hold leakage, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
+The model bench measures the blocks at its corner (band tables at both window ends and vmid, gain at both window ends and at three points inside, pump currents and compliance, detector and divider delays, the divider's restart delays at standby exit, hold leakage, the keeper's offset, the load of the detector's window inputs on ctrl, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
 The pump bench measures the reference spur of the locked loop at 4.0 GHz. It runs the ring, loaded as in the ring bench, at 0.25, 0.35 and 0.45 V in the band that the search settles in for 4.0 GHz at that corner (11, 15 and 7 at tt, ss and ff, taken from the ring bench's band tables of the ring gated in standby), and a quadratic through the three gives the control voltage for 4.0 GHz and the oscillator's gain there. Detector, pump, filter and bias then run from that control voltage with the reference and the feedback driven through 1 kOhm. A run with the edges together gives the net charge that a period leaves on the filter, and the feedback is moved until the charge is within 0.1 ps of pump current (the locked state, one more step on the measured slope at most). The control voltage of the locked run is fitted over two reference periods with an offset, a ramp and 32 harmonics, and `spur_dbc` = 20 log10(Kvco·A1/(2·fref)) is the first sideband of narrow-band FM from the amplitude A1 at 250 MHz (`spur2_dbc` and `spur3_dbc` from the next two harmonics). The standby droop of the pump and model benches comes from one standby transient without shunts (`blocks.hold_leakage`, `doc/failures/hold-droop-shunt.md`).
 
 

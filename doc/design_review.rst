@@ -223,3 +223,55 @@ The control window was widened from 0.25 to 0.45 V to 0.22 to 0.48 V in the seco
      - none, the comparator decides at 0.209 V at ss and -40 C
      - The detector bench takes the window from the same constant as the other benches.
      - dutydet bench ``dutydet_window``.
+
+Review of the corners
+---------------------
+
+The corners' netlists, logic, model and records were read by one reviewer as a PLL designer, with runs of the logic bench's relock case in Icarus and an operating point of the ring in standby at three corners. The fixes below were built afterwards. A finding whose fix is not complete stands in ``signoff/pending`` with its figure and attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC-1
+     - At standby exit div678 was released by ``rstb`` on a reference rising edge, so its first fb fall came near the next reference rising edge, half a reference period from the falling edges the detector compares. The model restarted fb in phase, so it disagreed with the chip on relock by -56 to +96 ns.
+     - model disagrees with the chip on relock
+     - ``ring_en``, ``div_en`` and ``rstb`` now rise on reference falling edges, from two falling-edge flip-flops of the sequencer, so the first fb fall lands on a falling edge less the divider's cleared state (about one div2 period). The model clears fb while ``rstb`` is low and gives the first fb rise and fall at the delays the div678 bench measures at the same corner.
+     - div678 bench, row ``restart_error`` (at most 400 ps): +263.0 / +239.2 / -277.3 ps at N = 12 / 14 / 16 at tt, worst +285.9 at ss and -292.5 at ff (commit 8d50bdf, ``doc/runs/div678-restart.txt``, schematic), worst 309.3 ps with doubled wire loads; planted case ``tests/cases/divider-release-rising.patch`` misses it at 2524.9 ps (``make divider-release-rising``); logic bench case ``restart_timing`` (model within 5 ps of the netlist); model relock 0.928 us at ss and 0.784 us at ff (``doc/runs/model-restart.txt``).
+   * - RC-2
+     - The window check selected ctrl onto the duty comparator's shared 40 kOhm and 200 fF section, so about 26 fC left the filter at each check.
+     - blocks relock; false pass of the model
+     - The window ends have comparators of their own, and ctrl reaches only their gates through 20 kOhm and 25 fF. That series load stays on ctrl and is carried in both models (``rw``, ``cw``).
+     - dutydet bench, row ``ctrl_kick`` (at most 1 mV), a window check on pump, filter, bias and detector against a quiet copy in the same run: 0.2455 / 0.1870 / 0.3580 mV at tt / ss / ff and 0.18 to 0.35 mV at the four crossings (``doc/runs/dutydet-kick.txt``, schematic); planted case ``tests/cases/window-on-section.patch`` misses it at 10.941 mV (``make window-on-section``).
+   * - RC-3
+     - A trim code moved an output's rising edge.
+     - spoils phase spacing in use
+     - The output buffer's trim moves the falling edge only.
+     - outbuf bench; the rising-edge spacing at the chosen codes is later work (``signoff/pending``).
+   * - RC-4
+     - ``kv_n_window`` was judged at the window ends, where the tuning curve is flattest, and Kv/N reached 145 MHz/V inside the window at ff.
+     - false pass of ``kv_n_window``
+     - The ring bench now takes the least and the largest 20 mV slope at 0.22, 0.285, 0.35, 0.415 and 0.46 V in every band in use. The model bench judges bandwidth and phase margin at the window ends and at three inside points, and the zero resistor is 6.8 kOhm. The tuning curve is not yet flatter, so the row misses.
+     - ring bench ``kv_n_mhz_per_v``: 83.15 to 130.28, 70.33 to 110.54 and 92.30 to 146.93 MHz/V at tt, ss and ff on the gated ring (``doc/runs/ring-window-gated.txt``), missed at tt and ff and pending; model bench ``bw_mhz`` and ``pm_deg``.
+   * - RC-5
+     - The ring drifts about 1500 ppm/C at tt while the bands step by about 5.5 %, so half a step and 20 C of drift fill the window, and relock misses at tt.
+     - blocks relock at tt
+     - The ring bench prints ``drift_ppm_per_c`` and ``window_use_pct``, judged by the row ``window_use`` (at most 80 %). Five attempts at the tail, the loads and the tuning curve left the drift between -1284 and -1519 ppm/C at tt, because it sits in the stage devices on the rails (``doc/failures/ring-window-drift.md``). The ring's tail and bands are unchanged, and both rows stay pending.
+     - ring bench: window use 107.85 / 99.07 / 95.18 % at tt / ss / ff and 87 to 117 % at the crossings (``doc/runs/ring-window-gated.txt``); planted case ``tests/cases/ring-tail-half.patch`` at 136.12 %; model relock at tt, still stepped.
+   * - RC-6
+     - In standby the ring drew 405 uA at tt, because the holds fought a stage pull-up and a stage pull-down.
+     - defeats standby
+     - Every held state of a ring with powered latches leaves one stage pull-up and one stage pull-down fighting, so each stage pair now has its own pmos header and nmos foot, the lift pmos is switched off, and every phase is held at the level the latches agree with.
+     - standby bench, rows ``standby_ring`` (5 uA) and ``standby_core`` (240 uA) at tt, ss and ff; planted case ``tests/cases/ring-standby-fight.patch`` misses both at 394.77 and 543.06 uA (``make standby-fight``, ``doc/runs/standby-fight-tt.txt``).
+
+Lesser findings of the same review:
+
+- The filter's hold switch is now a transmission gate (240-fin pmos, 16-fin nmos). At vlo and ss -40 C it measures 474 ohm against 3541 with the pmos alone (``make hold-switch``, ``doc/runs/hold-switch-ss_cold.txt``, schematic). Its nmos gate leaks into C1 in standby, so the droop at the upper window end rose to -3.54 / -6.08 / -7.53 V/s at tt / ss / ff (pump bench), which the model bench takes from the same runs.
+- ``pump_en`` is low while the preset holds ctrl at wake, and rises when the loop closes. The logic bench case ``standby_preset`` checks that ``pump_en`` and ``preset`` are never high together.
+- The keeper's offset enters the model as a step of ctrl at hold release (``keeper_lo``, ``keeper_hi``), and the model's band tables have three points a band (``vlo``, ``vmid``, ``vhi``) (``doc/model.md``).
+- The duty search's rounding and the loop bench at N = 12 and 14 are later work.

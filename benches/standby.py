@@ -1,10 +1,23 @@
 #!/usr/bin/env python3
+import importlib.util
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lugsail import decks, measure, netlist, power, spice, standby  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = bench_module("loop")
 
 # the filter capacitor's voltage through standby, near the middle of the control window
 HELD = 0.35
@@ -13,11 +26,13 @@ BAND = decks.PRESET_BAND
 LOAD = "logic_load"
 GROUPS = [*power.BLOCKS, LOAD]
 
-# the operating point alone settles the detector's flip-flops and reset gate at a metastable point
-# between the rails (106 uA at tt), and a .nodeset does not move it. So the operating point is taken
-# with both flip-flops forced reset, and a short transient releases them and lets the supply settle
-FORCED = {"xcore.xpfd.up_q": "0", "xcore.xpfd.dn_q": "0"}
-RELEASE = 2e-9
+# the operating point settles the detector's flip-flops and reset gate at a metastable point between
+# the rails (106 uA at tt), and neither a .nodeset nor forcing them with .ic moves it reliably (.ic left
+# ff_slow_rc without an operating point). The reference goes on in standby, so one reference pulse of
+# half a period settles the detector, and the currents are read after the reference has fallen.
+REF_RISE = 0.2e-9
+REF_FALL = REF_RISE + decks.REFERENCE_PERIOD / 2
+STOP = REF_FALL + 1.8e-9
 TMAX = 2e-12
 # the currents are read at the end, where the supply current must have stopped moving
 STEADY = 0.5e-9
@@ -27,13 +42,20 @@ RAILS = ["xcore.up", "xcore.upb", "xcore.dn", "xcore.dnb", "wide", "xcore.xpfd.u
 
 # the sequencer's outputs in STANDBY: the ring and divider stopped, rstb low with ring_en, the pump
 # parked by hold with pump_en left high, the bias running, and the detector's comparator idle at the
-# select code of the window check. The reference is held low, so its gates draw no switching current.
+# select code of the window check
 STANDBY = {"bias_en": "hi", "pump_en": "hi", "ring_en": "lo", "div_en": "lo", "hold": "hi",
-           "preset": "lo", "rstb": "lo", "sel3": "hi", "dclk": "lo", "ref": "lo"}
+           "preset": "lo", "rstb": "lo", "sel3": "hi", "dclk": "lo"}
 
 
 def source(group):
     return f"vsupply_{group}"
+
+
+def guide(folder):
+    """.nodeset lines from the loop bench's operating point of bias, pump and filter at HELD and from the
+    held ring. At -40 C the whole core found no operating point without them (ss_cold, ff_slow_rc)."""
+    ic, _, _ = loop.pump_state(folder, spice.corner_value("vdd"), HELD)
+    return "\n".join([ic.replace(".ic ", ".nodeset "), loop.HELD.replace(".ic ", ".nodeset ")])
 
 
 def deck():
@@ -48,8 +70,16 @@ def deck():
     lines = ["vdd vdd 0 {vdd}", ".option method=gear"]
     lines += [f"{source(group)} {power.supply_net(group)} vdd 0" for group in GROUPS]
     lines += [split, core]
-    lines.append(".ic " + " ".join(f"v({node})={volts}" for node, volts in FORCED.items()))
+    lines += reference_pulse()
     return "\n".join(lines)
+
+
+def reference_pulse():
+    """The reference, high from REF_RISE to REF_FALL with 20 ps tanh edges. It is driven without the
+    other benches' 1 kohm and 10 fF, with which ngspice found no operating point at ff_slow_rc."""
+    edge = decks.EDGE / 2
+    return [f"bref ref 0 v={{vdd*0.5*(tanh((time-{REF_RISE:.4e})/{edge:.4e})"
+            f"-tanh((time-{REF_FALL:.4e})/{edge:.4e}))}}"]
 
 
 def vectors():
@@ -61,7 +91,7 @@ def main():
     spice.refuse_mismatch("standby")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
-    wave = spice.run_transient(deck(), folder, "standby", RELEASE, TMAX, 4 * RELEASE / TMAX, vectors(), uic=False)
+    wave = spice.run_transient(deck() + "\n" + guide(folder), folder, "standby", STOP, TMAX, 4 * STOP / TMAX, vectors(), uic=False)
     values = standby.last_values(wave, vectors())
     standby.check_steady(wave, "i(vdd)", STEADY, STEADY_UA * 1e-6)
 

@@ -88,4 +88,6 @@ def test_the_deck_feeds_every_block_through_its_own_source():
     words = instance.split()
     assert words[-1] == power.SPLIT_CELL
     # ref, bias_en, pump_en, ring_en, div_en, hold and preset as the sequencer holds them
-    assert words[1:8] == ["lo", "hi", "hi", "lo", "lo", "hi", "lo"]
+    assert words[1:8] == ["ref", "hi", "hi", "lo", "lo", "hi", "lo"]
+    # one reference pulse, low again well before the currents are read
+    assert bench.REF_FALL < bench.STOP - bench.STEADY - 1e-9

@@ -34,6 +34,8 @@ OPTIONAL = {
     "duty": RUNS / "ci-duty-codes.csv",
     "power": RUNS / "power-tt.csv",
     "power_run": RUNS / "power-tt.txt",
+    "standby": RUNS / "standby.csv",
+    "standby_run": RUNS / "standby.txt",
 }
 
 CORE_PINS = {
@@ -273,7 +275,37 @@ def power_section(figures, values, run):
     else:
         lines.append(f"| loop and logic | {datasheet.ABSENT} | needs both rows above |")
     lines += ["", "The specification's limit is 20 mW at 4 GHz at tt.", ""]
-    return lines
+    return lines + standby_section()
+
+
+def standby_section():
+    lines = ["### Standby", ""]
+    if not OPTIONAL["standby"].is_file():
+        return lines + ["The standby current is not in the records.", ""]
+    corners = datasheet.standby_currents(OPTIONAL["standby"].read_text())
+    source = ""
+    if OPTIONAL["standby_run"].is_file():
+        head = OPTIONAL["standby_run"].read_text()
+        commit = re.search(r"commit (\w+)", head)
+        date = re.search(r"\d{4}-\d{2}-\d{2}", head)
+        source = f", commit {commit.group(1) if commit else 'not recorded'}, {date.group(0) if date else 'date not recorded'}"
+    lines += ["In standby the ring and the dividers are stopped and gated, the hold switch isolates C1, and the bias "
+              "and the pump's keeper stay on. The supply current of each block in that state comes from "
+              f"`make standby` (schematic{source}, `doc/runs/standby.txt`), with ctrl held near 0.35 V and the "
+              "reference low after one pulse.", ""]
+    names = {"pump": "pump and filter", "dividers": "div2 and div678", "outbuf": "eight output buffers",
+             "logic_load": "logic gates on wide and dec", "total": "whole core"}
+    order = list(corners)
+    blocks = [block for block, _ in corners[order[0]]]
+    lines += ["| Part | " + " | ".join(f"{corner} (uA)" for corner in order) + " |",
+              "|---|" + "---|" * len(order)]
+    for block in blocks:
+        cells = []
+        for corner in order:
+            value = dict(corners[corner]).get(block)
+            cells.append(f"{value:.4g}" if value is not None else datasheet.ABSENT)
+        lines.append(f"| {names.get(block, block)} | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 
 def area_section(figures, run):

@@ -34,6 +34,7 @@ REF_RISE = 0.2e-9
 REF_FALL = REF_RISE + decks.REFERENCE_PERIOD / 2
 STOP = REF_FALL + 1.8e-9
 TMAX = 2e-12
+NO_SOLUTION = "The operating point could not be simulated successfully"
 # the currents are read at the end, where the supply current must have stopped moving
 STEADY = 0.5e-9
 STEADY_UA = 0.05
@@ -53,7 +54,7 @@ def source(group):
 
 def guide(folder):
     """.nodeset lines from the loop bench's operating point of bias, pump and filter at HELD and from the
-    held ring. At -40 C the whole core found no operating point without them (ss_cold, ff_slow_rc)."""
+    held ring."""
     ic, _, _ = loop.pump_state(folder, spice.corner_value("vdd"), HELD)
     return "\n".join([ic.replace(".ic ", ".nodeset "), loop.HELD.replace(".ic ", ".nodeset ")])
 
@@ -82,6 +83,24 @@ def reference_pulse():
             f"-tanh((time-{REF_FALL:.4e})/{edge:.4e}))}}"]
 
 
+def solve(folder):
+    """The run, first without a guide and then, if ngspice finds no operating point, with the guide.
+    Which one converges changes from corner to corner (the guide was needed at ss_cold and failed at ff),
+    and the checks that follow judge the state either way."""
+    attempts = [("standby", lambda: ""), ("standby_guided", lambda: guide(folder))]
+    for name, extra in attempts:
+        try:
+            wave = spice.run_transient(deck() + "\n" + extra(), folder, name, STOP, TMAX, 4 * STOP / TMAX,
+                                       vectors(), uic=False)
+        except spice.SimulationError:
+            log = folder / f"{name}.log"
+            if name == attempts[-1][0] or not log.is_file() or NO_SOLUTION not in log.read_text():
+                raise
+            continue
+        print(f"guided = {int(name != attempts[0][0])}")
+        return wave
+
+
 def vectors():
     return ["i(vdd)", *(f"i({source(group)})" for group in GROUPS), "v(ctrl)",
             *(f"v(xcore.p{phase})" for phase in range(8)), *(f"v({node})" for node in RAILS)]
@@ -91,7 +110,7 @@ def main():
     spice.refuse_mismatch("standby")
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     vdd = spice.corner_value("vdd")
-    wave = spice.run_transient(deck() + "\n" + guide(folder), folder, "standby", STOP, TMAX, 4 * STOP / TMAX, vectors(), uic=False)
+    wave = solve(folder)
     values = standby.last_values(wave, vectors())
     standby.check_steady(wave, "i(vdd)", STEADY, STEADY_UA * 1e-6)
 
@@ -105,6 +124,7 @@ def main():
     parts = standby.drawn_ua(values, {group: source(group) for group in GROUPS})
     total = -values["i(vdd)"] * 1e6
     standby.check_total(parts, total)
+    (folder / "standby.csv").write_text(standby.table(parts, total))
     for group, value in parts.items():
         print(f"{group}_ua = {value:.4f}")
     print(f"core_ua = {total:.4f}")

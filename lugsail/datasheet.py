@@ -415,6 +415,32 @@ def trim_spread(rows):
     return spread, summary
 
 
+def standby_currents(text):
+    """Standby currents from the CSV that make standby writes (lines starting with # left out, header
+    corner,block,current_ua), as {corner: [(block, microamperes), ...]} in the order given. Every corner
+    must end with its total."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].strip() != "corner,block,current_ua":
+        raise DatasheetError("the standby table has no corner, block and current_ua columns")
+    corners = {}
+    for line in lines[1:]:
+        fields = line.strip().split(",")
+        try:
+            corner, block, value = fields
+            current = float(value)
+        except ValueError:
+            raise DatasheetError(f"standby table: unreadable line {line!r}") from None
+        if not current == current or not corner or not block:
+            raise DatasheetError(f"standby table: unreadable line {line!r}")
+        corners.setdefault(corner, []).append((block, current))
+    if not corners:
+        raise DatasheetError("the standby table holds no corner")
+    for corner, blocks in corners.items():
+        if blocks[-1][0] != "total":
+            raise DatasheetError(f"the standby table has no total at {corner}")
+    return corners
+
+
 def table_run(path, ci_commit):
     """Run that a recorded table names on its first line, as words for a caption."""
     commit, date = records.read_source(path)

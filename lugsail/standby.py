@@ -81,3 +81,12 @@ def hold_node(text, top, net, volts, name="vstandby_held", ground="vss"):
     if not any(net.lower() in (word.lower() for word in line.split("$")[0].split()[1:]) for line in body):
         raise measure.MeasureError(f"{top} has no net {net}")
     return "\n".join([*lines[:ends[0]], f"{name} {net} {ground} {volts:g}", *lines[ends[0]:]])
+
+
+def table(parts, total):
+    """CSV text of each group's standby current in microamperes, with header block,current_ua and the
+    supply's total last."""
+    rows = ["block,current_ua"]
+    rows += [f"{group},{value:.4f}" for group, value in parts.items()]
+    rows.append(f"total,{total:.4f}")
+    return "\n".join(rows) + "\n"

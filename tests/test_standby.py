@@ -91,3 +91,8 @@ def test_the_deck_feeds_every_block_through_its_own_source():
     assert words[1:8] == ["ref", "hi", "hi", "lo", "lo", "hi", "lo"]
     # one reference pulse, low again well before the currents are read
     assert bench.REF_FALL < bench.STOP - bench.STEADY - 1e-9
+
+
+def test_the_table_lists_every_group_and_the_total():
+    text = standby.table({"ring": 0.0656, "bias": 83.044}, 83.1096)
+    assert text == "block,current_ua\nring,0.0656\nbias,83.0440\ntotal,83.1096\n"

@@ -8,7 +8,7 @@ The pump current is set by an ideal resistor of the same kind as the filter's, s
 
 ## Standby
 
-Standby opens the hold switch in series with C1 and stops the ring, while the band and trim codes are kept. It does not use the pump enable. The pump's replica amplifier then drives the pump output, on the control side of the hold switch, to the voltage held on C1, so the open switch sees almost no voltage and C1 loses only junction and gate leakage. Leaving standby is a short re-acquisition rather than a new calibration. The divider reset is held low while the ring is stopped.
+Standby opens the hold switch in series with C1 and stops the ring, while the band and trim codes are kept. With `ring_en` low each pair of ring stages is cut from vdd by its own header and from the tail by its own foot, the lift current is switched off, and holds that agree with the latches set p0 to p3 low and p4 to p7 high, so the stopped ring has no static path. It does not use the pump enable. The pump's replica amplifier then drives the pump output, on the control side of the hold switch, to the voltage held on C1, so the open switch sees almost no voltage and C1 loses only junction and gate leakage. Leaving standby is a short re-acquisition rather than a new calibration. The divider reset is held low while the ring is stopped.
 
 The pump enable only steers. With `en` low both currents flow into the dummy branch, and the bias, the replica amplifier and the keeper keep running, so the first pulses after the loop closes are balanced. The preset connects ctrl to vmid and, through a second switch, C1 directly, because the hold switch has little gate drive on a discharged filter. A follower of its own drives vmid, so the bias divider that sets the window ends is not loaded by the filter. The divide-by-6 and divide-by-8 counts correct themselves from any state within a few cycles.
 
@@ -21,7 +21,7 @@ The duty detector compares ctrl with the window ends in two comparators of its o
 | pfd | ref fb up upb dn dnb wide vdd vss | three-state detector on falling edges, reset delay 30 to 60 ps, `wide` high for one reference cycle after a pulse longer than about 100 ps |
 | cp | up upb dn dnb en hold ibias out held vdd vss | current-steering pump, replica amplifier holding the dummy node at `out`, keeper in standby |
 | lpf | ctrl held hold preset vmid vss | R and C1 with the hold switch, C2, preset switches from `vmid` to ctrl and to C1 |
-| ring | ctrl band0..band3 en p0..p7 tap vdd vss | four stages, crossed return, 4-bit band bank, `en` low holds stage 1 at P low and N high, identical tap buffers on all phases |
+| ring | ctrl band0..band3 en p0..p7 tap vdd vss | four stages, crossed return, 4-bit band bank, `en` low gates every stage and holds p0 to p3 low and p4 to p7 high, identical tap buffers on all phases |
 | div2 | clk en q qb vdd vss | true single-phase clock divide-by-2 |
 | div678 | clk nsel0 nsel1 rstb fb vdd vss | divide by 6, 7 or 8 for nsel = 00, 01, 10, self-correcting at 6 and 8 |
 | bias | en ibias vmid vlo vhi vdd vss | pump bias from one resistor with a start-up path, window ends, and the preset voltage through a follower |

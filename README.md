@@ -93,6 +93,33 @@ The power bench (`make power`, `benches/power.py`) repeats the loop bench's shor
 
 The ring ran at 4.0029 GHz over the window. The total agrees with the loop bench's 0.799 mW in the CI run of 077ebd4 within its last printed digit, and it still falls by 1.43 uW from the window's first period to its last while the duty detector's averaging capacitors charge. It has been run at tt only.
 
+### Standby
+
+In standby the ring is gated: each pair of stages has its own header from vdd and its own foot to the tail, the lift current is switched off, and every phase is held at the level its latch already holds (`doc/failures/ring-standby-fight.md`). The standby bench (`make standby`, `benches/standby.py`, rows standby_ring and standby_core) puts the whole core in the state that the sequencer holds in STANDBY. ring_en, div_en, rstb and preset are low, hold, bias_en and pump_en are high, band 11 and trim code 16 are held, sel is 1000 and dclk is low. C1's node is held at 0.35 V by a source that carries only its leakage, and each block has its own supply through a 0 V source, as in the power bench. An operating point alone leaves the detector's flip-flops at a metastable point (106 uA at tt), so the run starts from the operating point with the reference low, gives one reference pulse of 2 ns and reads the currents 1.8 ns after its fall. Where ngspice finds no operating point, the run goes once more with the loop bench's operating point of bias, pump and filter as a guide (ss_cold needed it). The bench fails when a phase is on the wrong side of half the supply, when a detector output or flip-flop sits between the rails, when ctrl is more than 50 mV from 0.35 V, when the supply current still moves by 0.05 uA over the last 0.5 ns, or when the blocks do not add up to the supply.
+
+| Block (uA) | tt | ss | ff |
+|---|---|---|---|
+| bias | 83.04 | 63.50 | 120.61 |
+| pump and filter | 60.64 | 48.10 | 79.54 |
+| dutydet | 4.38 | 3.65 | 5.75 |
+| ring (row standby_ring, 5 uA at most) | 0.0656 | 1.859 | 0.0214 |
+| the other blocks together | 0.0549 | 1.349 | 0.0439 |
+| whole core (row standby_core, 240 uA at most) | 148.19 | 118.47 | 205.96 |
+
+These come from `make standby` on the schematic at commit 74e3a6a (2026-12-22, 0.37 to 0.68 CPU minutes a corner, `doc/runs/standby.txt`, table `doc/runs/standby.csv`). The bias and the pump's keeper stay on by design, so that leaving standby is a short re-acquisition, and they draw almost all of it. The limit of 240 uA is 15 % of the 1.6 mA that the running core and logic draw at tt. The switching current of the reference's gates while the reference runs in standby is not counted. It is bounded by the detector's 2.72 uW in the power table above. At the four crossings the ring draws at most 3.352 uA (ff_hot_low) and the core at most 191.26 uA (ff_hot_low) (`make crossings-standby`, `doc/runs/crossings/standby-*.txt`). Doubled wire loads leave the ring's current as it is and move the core's by 0.01 uA at most (`make wireload-standby`, `doc/runs/wireload/standby.txt`). With the former hold (`tests/cases/ring-standby-fight.patch`, `make standby-fight CORNER=tt`) the ring draws 394.78 uA and the core 543.13 uA, and both rows miss (`doc/runs/standby-fight-tt.txt`).
+
+The gating moves the ring bench's figures by a few percent (`doc/runs/ring-gating.txt`, schematic, the gated ring of 4b86ab5). The first figure of each pair is the ungated ring, at tt from a run in the same session and at ss and ff from the CI run of 6887188.
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| range_low (`ring.fmin_ghz`) | 2.4207 to 2.3613 | 1.944 to 1.9005 | 2.818 to 2.7369 |
+| range_high (`ring.fmax_ghz`) | 5.5523 to 5.4643 | 4.171 to 4.1137 | 7.150 to 7.0004 |
+| band_overlap (`ring.overlap_pct`) | 39.01 to 36.95 | 38.63 to 36.73 | 35.85 to 34.08 |
+| kv_n_window (`ring.kv_n_mhz_per_v`) | 82.4..87.95 to 79.91..86.43 | 71.6..81.8 to 67.92..84.15 | 98.1..102.3 to 92.88..99.26 |
+| restart time (`ring.restart_ns`, judged by no row) | 0.033 to 0.059 ns | 0.076 ns, gated | 0.046 ns, gated |
+
+Every ring row is still met at tt, ss and ff. The restart bench at tt on the gated ring gives 0 failures of 40 with a worst start of 0.312 ns against 0.244 ns before, because the enable now passes two inverters that drive the headers and feet (`make restart CORNER=tt`, 47.58 CPU minutes, `doc/runs/restart-tt.txt`). ss and ff were not rerun.
+
 ### Recorded runs outside CI
 
 | Run | Figures | Record | Source |
@@ -114,7 +141,10 @@ The ring ran at 4.0029 GHz over the window. The total agrees with the loop bench
 | `make loop CORNER=tt` (commit a04d6f6, band 10 from the band search) | the whole transistor loop from the 100 ps shift: locked = 1, spe_ps 4.703, power 0.797 mW, 203124 time points, 83.45 CPU minutes on the merged netlist; no agreement_pct is printed in this mode, so make exits 2 | `doc/runs/loop-whole-tt.txt` | schematic |
 | `make crossings` (ring, bias, div678, pump, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V) and outbuf_step at ss_cold and ss_fast_rc; the detector with its own window comparators meets every detector row at all four (commit 97a7884); the pump bench meets every pump row at ff_hot_low and ss_fast_rc, and at ss_cold and ff_slow_rc printed its matching, enable and preset figures (all within their rows) before its 30-minute time-out stopped the spur's band search on a loaded machine | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
 | `make wireload` (every bench in CI) | the highest band reaches 4.0766 GHz at ss with cwire doubled; the loop locks at tt, ss and ff (spe up to 3.287 ps, agreement up to 6.77 %), the model meets bandwidth, phase margin, jitter and relock at every corner (relock 0.704 to 0.848 us), duty_cycle is met at tt (50.923 %) and ff (50.732 %); pfd_reset_max (68.91 ps at ss), pfd_wide (ss), outbuf_step (0.672 % at ss) and phase_spacing (4.801 ps) miss, and the duty bench stops at ss, where one seed's ring runs under its range in the bench's band | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
-| `make restart` at tt, ss and ff | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
+| `make restart CORNER=tt` on the gated ring (commit f8d9830) | restart_failures 0 of 40, worst start 0.312 ns | `doc/runs/restart-tt.txt` | schematic, 20 mismatch seeds |
+| `make standby-fight CORNER=tt` | standby_ring missed at 394.78 uA and standby_core at 543.13 uA with the former hold | `doc/runs/standby-fight-tt.txt` | schematic |
+| `signoff sim benches/design/ring_standby_entry.toml entry` at tt, ss and ff | en dropped at six instants while the ring runs: every run ends in the held state | `doc/runs/ring-standby-entry.txt` | schematic |
+| `make restart` at tt, ss and ff, ungated ring | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
 | `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |
 | logic fault `tests/cases/lock-without-wide.patch` | caught by logic_bench in `signoff run` (faults passed) | CI | model and logic |
 | `signoff sim signoff/lugsail.toml model` on a copy with `tests/cases/lpf-rzero-half.patch` (tt, ss, ff) | phase_margin missed at 37.55, 39.79, 33.79 deg (bandwidth 4.286 MHz at ss); 8.36, 6.38, 8.99 CPU minutes | `doc/runs/fault-lpf-rzero-half.txt` | model |
@@ -177,6 +207,8 @@ Other targets:
 | `make duty-trim` (`CYCLES=N` stops it after N reference cycles) | one whole transient trim at tt, seed 1, with the trim logic built by Verilator into ngspice's d_cosim; not run to its end (about 75 CPU hours at its 2 ps step); `CYCLES=28` ran 112 ns in 37.4 CPU minutes, before the first decision (`doc/runs/duty-trim-tt.txt`) |
 | `make crossings` | each block's bench at the four crossings of `benches/crossings.toml`, records in `doc/runs/crossings/` and the table `doc/crossings.md` |
 | `make restart-uncrossed CORNER=tt` | the restart bench at the first seed on a copy whose ring return is uncrossed, which must fail both starts (`doc/runs/`) |
+| `make standby` | the standby bench at tt, ss and ff, recorded in `doc/runs/standby.txt` with the table `doc/runs/standby.csv` that the datasheet reads |
+| `make standby-fight CORNER=tt` | the standby bench on a copy with the ring's gating taken out and the former hold put back, which must miss `standby_ring` (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make power CORNER=tt` | power by block at 4.0 GHz in the loop bench's short run, recorded in `doc/runs/power-tt.txt` with the table `doc/runs/power-tt.csv` (about 8 CPU minutes) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |

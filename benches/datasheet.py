@@ -362,7 +362,7 @@ def main():
              "or extracted, so every figure below comes from the schematic (transistors in ngspice), from the loop model "
              "with parameters measured on the schematic at the same corner, or from the logic's flow, as its row says.", "",
              "A three-state detector acting on falling edges drives a 50 uA current-steering pump into a series R "
-             "(7.2 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. The oscillator is a four-stage "
+             "(6.8 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. The oscillator is a four-stage "
              "pseudo-differential ring whose eight nodes are the eight phases, with a 4-bit band bank that places sixteen "
              "overlapping bands over the control window of 0.22 to 0.48 V. A divide-by-2 and a divide-by-6, 7 or 8 "
              "counter close the loop. Each phase has an output buffer whose duty cycle is trimmed by switched loads, "

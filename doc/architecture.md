@@ -2,7 +2,7 @@
 
 ## Loop
 
-The reference (250 MHz) and the divided oscillator output meet in a three-state phase-frequency detector that acts on falling edges. UP is asserted while the reference edge leads. UP and DN steer a 50 uA pump into the filter, a series R (7.2 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. A higher control voltage gives a higher frequency. The oscillator is a four-stage pseudo-differential ring with cross-coupled latches whose eight nodes are the eight phases. A tap buffer on p0 drives a divide-by-2 and a divide-by-6, 7 or 8 counter, so N is 12, 14 or 16 for 3.0, 3.5 or 4.0 GHz.
+The reference (250 MHz) and the divided oscillator output meet in a three-state phase-frequency detector that acts on falling edges. UP is asserted while the reference edge leads. UP and DN steer a 50 uA pump into the filter, a series R (6.8 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. A higher control voltage gives a higher frequency. The oscillator is a four-stage pseudo-differential ring with cross-coupled latches whose eight nodes are the eight phases. A tap buffer on p0 drives a divide-by-2 and a divide-by-6, 7 or 8 counter, so N is 12, 14 or 16 for 3.0, 3.5 or 4.0 GHz.
 
 The pump current is set by an ideal resistor of the same kind as the filter's, so the product Ip·R does not follow the passive spread. The loop gain is set by the band plan. Sixteen bands overlap by more than a third of a band's span over the control window of 0.22 to 0.48 V. The window is wide enough that a loop settled in the band nearest the target still holds a 20 C drift of the oscillator at every corner, because with bands this far apart the band search can leave the settled voltage about 60 mV from the middle. The oscillator gain referred to the divider output, Kv/N, is then 72 to 102 MHz/V over the corners, and it is held between 65 and 130 MHz/V at both window ends of every band in use. Inside the window the tuning curve is steeper, and at ff Kv/N peaks at 145 MHz/V near 0.35 V. R is sized for that peak. Over the corners, N = 12, 14 and 16 and the gain at the window ends and at 0.29, 0.35 and 0.41 V, the sampled loop's bandwidth runs from 5.88 MHz (ss) to 14.20 MHz (ff) with a phase margin of at least 56.5 degrees (model, model bench at tt, ss and ff, commit 56b31ee, 2026-12-21, the tt run stopped by its time-out after the loop figures).
 

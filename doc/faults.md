@@ -4,7 +4,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 
 | Fault | Slip | Part tested | Row |
 |---|---|---|---|
-| `lpf-rzero-half.patch` | filter zero resistor typed as 3.6 kohm instead of 7.2 kohm | loop filter, through the loop model | phase_margin |
+| `lpf-rzero-half.patch` | filter zero resistor typed as 3.4 kohm instead of 6.8 kohm | loop filter, through the loop model | phase_margin |
 | `cp-dn-switch-two-fins.patch` | DN steering switch to out given 2 fins, its twin to the dummy keeps 8 | charge pump | pump_matching |
 | `pfd-ref-long-wire.patch` | ref_n routed ten times as long as fb_n, its wire load 10 x cwire (1.5 fF) | detector, wire loads | pfd_skew |
 | `lock-without-wide.patch` | lock detector ignores wide, so equal counts alone raise lock | logic | logic_bench |

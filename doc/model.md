@@ -14,6 +14,7 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `ctrl_min`, `ctrl_max` | the control range, swept in 50 mV steps, in which both currents stay within 10 % of their value at `vmid` |
 | `pfd_delay`, `pfd_reset` | reference edge to UP, and the overlap of UP and DN at zero phase error, with the detector's outputs loaded by the pump |
 | `div_delay` | tap rise to feedback fall through div2 and div678 at N = 16 and 4 GHz |
+| `restart_rise_N`, `restart_fall_N` | time from `rstb` to the divider's first fb rise and fall at standby exit, for N = 12, 14 and 16, with `ring_en` and `rstb` as the logic's wake times them (the div678 bench's restart runs) |
 | `f_lo_b`, `f_mid_b`, `f_hi_b` | the ring with its buffers and divide-by-2 in each band at `vlo`, `vmid` and `vhi` (the ring bench's sweep, at a 2.5 ps step); the middle points run as a sweep of their own beside the ends |
 | `t_cold`, `t_near`, `t_hot` | temperatures of the three further band tables: both ends of the range (-40 C and 125 C), and 20 C from the corner's temperature toward the other end (down from 125 C, up from 25 C and -40 C) |
 | `f_lo_S_b`, `f_mid_S_b`, `f_hi_S_b` | the band sweeps of `f_lo_b`, `f_mid_b` and `f_hi_b` repeated at `t_S`, for S = `cold`, `near` and `hot`; a table at the corner's own temperature is the corner's sweep |
@@ -24,6 +25,8 @@ The model bench (`benches/model.py`, bench `model`) measures every block through
 | `comparator_offset` | the duty comparator with the control node ramped from 10 mV below `vlo` to 10 mV above and back over 50 reference cycles, the mean of the two trips, so the lag of the averaging sections cancels |
 | `keeper_lo`, `keeper_hi` | held voltage less ctrl while the keeper drives ctrl in standby, at `vlo` and `vhi` (the pump bench's held-point deck, whose larger magnitude it prints as `keeper_mv`) |
 | `rw`, `cw` | the series resistance and capacitance that the detector's window inputs hang on ctrl, from the detector's input admittance at 100 MHz with ctrl at `vmid` (an AC run of the detector alone, idle) |
+
+The model restarts the divider as the netlist does. While `rstb` is low, fb is low, because `rstb` clears every stage of div678. After the release the model counts oscillator periods from zero and gives the first fb rise and fall at `restart_rise_N` and `restart_fall_N`, taken as a number of periods at N times the reference (less `div_delay`, which every edge adds), so a ring away from its target frequency moves them as it would move the divider. The edges after the first fall come every N/2 periods.
 
 Between and beyond the four tables the model's oscillator is linear in temperature, segment by segment, for each band and table point. In control voltage it is piecewise linear through `vlo`, `vmid` and `vhi`, and the two end segments continue beyond the window. The near table gives the relock case its 20 C drift, and the end tables the drift across the range (`lugsail.loopmodel.band_frequency`, and `band_frequency` of `model/loop_model.sv`). The SystemVerilog model advances the oscillator phase by the frequency at the mean control voltage of each step, which is exact while ctrl stays on one segment. The bench prints the largest departure of a middle point from the straight line between its window ends (`table_bend_pct`).
 
@@ -119,6 +122,19 @@ The figures below come from the model (`lugsail/loopmodel.py` and the SystemVeri
 | relock with the preset to vmid on wake | none, stepped after 3.800 us | 3.384 us | 3.352 us |
 | jitter estimate (`jitter_ps`) | 2.214 ps | | |
 | CPU time of the bench | 26.69 min | 13.03 min | 19.48 min |
+
+### Relock with the divider's restart
+
+With the divider released on the reference falling edge and the model restarting from the cleared divider at the delays of the div678 bench's restart runs, the model bench gave these figures (`signoff sim --out build/model-CORNER signoff/lugsail.toml model --corner CORNER`, commit 8d50bdf at tt and ss and 9ec0534 at ff with the same code, 2026-12-22, `doc/runs/model-restart.txt`, model with parameters from the schematic). Bandwidth, phase margin and jitter are unchanged from the CI run of 6887188.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| first fb fall after `rstb` at N = 12, 14, 16 (`restart_fall_N_ns`) | 4.2630, 4.2392, 3.7227 ns | 4.2859, 4.2621, 3.7458 ns | 4.2480, 4.2242, 3.7075 ns |
+| relock with the band held (`relock_us`) | none, band 10 stepped to 11 after 1.232 us | 0.928 us | 0.784 us |
+| relock with the preset to vmid on wake | none, stepped after 3.712 us | 3.440 us | 3.256 us |
+| CPU time of the bench | 12.87 min | 10.17 min | 12.88 min |
+
+In the CI run of 6887188, with the model restarting in phase, relock was 0.832 us at ss and 0.704 us at ff, and tt stepped after 1.152 us. The first fb fall now comes 254 to 292 ps early at N = 16 (div678 bench), an offset that the loop must pull in after the hold switch closes, and relock takes 80 to 96 ns longer than with the model restarting in phase. The restart runs add 1.9 CPU minutes a corner. Relock at tt still misses because the 20 C drift carries ctrl past the window end.
 
 Bandwidth and phase margin are met at all three corners, with the bandwidth from 6.7 MHz (ss) to 11.8 MHz (ff) and the margin above 60 degrees. The wider window lowered the gain at the window ends, where the ring's tuning curve flattens, so the bandwidth fell by 1.0 to 2.0 MHz against the runs with the 0.25 to 0.45 V window. The map's only fixed point is (0, 0) at every N and window end. A 2 ns pulse clips at every corner, while the pulses of a locked loop (under 100 ps) stay inside the longest unclipped width (160 ps at ff, where the pump is strongest). The pump matching row is judged over 0.25 to 0.45 V by the pump bench, which has not been run with the wider window. The mismatch at the new window ends comes from the model bench's pump sweep.
 

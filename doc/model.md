@@ -76,24 +76,26 @@ The loop bench compares its settling run with an event-driven model that carries
 
 ## Results
 
-The figures below come from the model with parameters from the schematic blocks at each corner, with band tables at three points a band, the keeper's offset and the window load (`signoff sim signoff/lugsail.toml model --corner CORNER`, commit 3da7067, 2026-12-22, two ngspice runs side by side, last records in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`).
+The figures below come from the model with parameters from the schematic blocks at each corner: band tables at three points a band, the keeper's offset, the window load, the ring gated in standby, the divider's restart and the 6.8 kOhm zero resistor (`signoff sim signoff/lugsail.toml model --corner CORNER`, commit 0fcfdbc, 2026-12-22, two ngspice runs side by side, last records in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth, least margin over N and the five gain points (`bw_mhz`) | 7.655 MHz | 5.890 MHz | 14.216 MHz |
-| phase margin, least (`pm_deg`) | 59.70 deg | 61.35 deg | 56.26 deg |
-| bandwidth at N = 12, 14, 16 | 7.655, 7.778, 7.876 MHz | 6.078, 6.028, 5.890 MHz | 14.216, 14.113, 14.104 MHz |
-| phase margin at N = 12, 14, 16 | 59.70, 59.91, 60.07 deg | 61.69, 61.61, 61.35 deg | 56.28, 56.26, 56.31 deg |
-| Kv/N at N = 16: lower end, 0.35 V, upper end | 87.31, 129.36, 88.87 MHz/V | 79.44, 105.68, 71.56 MHz/V | 98.59, 144.06, 101.50 MHz/V |
+| bandwidth, least margin over N and the five gain points (`bw_mhz`) | 7.250 MHz | 5.406 MHz | 13.799 MHz |
+| phase margin, least (`pm_deg`) | 57.99 deg | 59.46 deg | 53.64 deg |
+| bandwidth at N = 12, 14, 16 | 7.354, 7.250, 7.326 MHz | 5.445, 5.406, 5.650 MHz | 13.799, 13.263, 13.080 MHz |
+| phase margin at N = 12, 14, 16 | 58.22, 57.99, 58.16 deg | 59.56, 59.46, 60.08 deg | 54.28, 53.89, 53.64 deg |
+| Kv/N at N = 16: lower end, 0.35 V, upper end | 83.82, 129.80, 86.21 MHz/V | 72.44, 106.51, 71.50 MHz/V | 92.29, 138.96, 95.67 MHz/V |
 | keeper offset at vlo and vhi (`keeper_lo_mv`, `keeper_hi_mv`) | 1.741, 0.352 mV | 2.454, 0.809 mV | 1.569, 0.209 mV |
 | window load (`window_load_kohm`, `window_load_ff`) | 19.78 kOhm, 25.60 fF | 23.79 kOhm, 30.59 fF | 15.77 kOhm, 20.63 fF |
-| middle points off the straight line, largest (`table_bend_pct`) | 0.271 % | 0.363 % | 0.040 % |
-| relock with the band held (`relock_us`) | none, band 10 stepped to 11 after 1.152 us | 0.832 us | 0.704 us |
-| longest relock after a band step of the running drift cases | 0.400 us | 0.516 us | 0.324 us |
-| jitter estimate (`jitter_ps`) | 2.444 ps | | |
-| CPU time of the bench, wall time | 11.15 min, 6.4 min | 9.31 min, 4.7 min | 13.08 min, 7.5 min |
+| middle points off the straight line, largest (`table_bend_pct`) | 0.262 % | 0.333 % | 0.101 % |
+| relock with the band held (`relock_us`) | 0.816 us (band 11) | 0.912 us | 0.784 us |
+| longest relock after a band step of the running drift cases | 0.388 us | 0.500 us | 0.408 us |
+| jitter estimate (`jitter_ps`) | 2.395 ps | | |
+| CPU time of the bench | 12.17 min | 8.26 min | 10.14 min |
 
-Against the CI run of 6887188 the window load lowers the least phase margin by 0.33 deg at tt, 0.36 deg at ss and 0.27 deg at ff, and raises the bandwidth by 0.1 to 0.3 % (the same parameter files with `rw` and `cw` at zero give the figures of that run). The middle points lie within 0.4 % of the straight line between the window ends, because the tuning curve is close to odd about the middle of the window (it is steepest there and flattens toward both ends). So the three-point tables move the relock and drift figures by no more than one 8 ns step of the logic. The middle tables cost 0.8 to 1.3 CPU minutes a corner (0.23 to 0.43 each, the corner's middle table at ff again at 2 ps after it stopped at 2.5 ps), and the keeper and window-load runs under 0.03. The bench's wall time stayed under 8 minutes, against the 60 minutes it is given in CI.
+Every model row is met at tt, ss and ff. The relock at tt is met because the bench now takes band 11 for N = 16 on the gated ring's tables, where the 20 C drift goes toward the lower window end and stays inside. The same parameter file with 7.2 kOhm gives 0.824 us, so the resistor does not decide it (model in Icarus, `lugsail.logicsim.relock`). The bandwidth spans 2.55 to 1 over the corners, N and the gain points, and 6.8 kOhm leaves 8.1 % above the lower limit at ss and 8.0 % below the upper limit at ff.
+
+On the ring as it was before its standby gating, with the 7.2 kOhm resistor (commit 3da7067), the window load lowered the least phase margin by 0.33 deg at tt, 0.36 deg at ss and 0.27 deg at ff and raised the bandwidth by 0.1 to 0.3 %, against the same parameter files with `rw` and `cw` at zero. The middle points lie within 0.4 % of the straight line between the window ends, because the tuning curve is close to odd about the middle of the window (steepest there, flatter toward both ends), so the three-point tables move the relock and drift figures by no more than one step of the logic. The middle tables cost 0.8 to 1.3 CPU minutes a corner (0.23 to 0.43 each, the corner's middle table at ff again at 2 ps after it stopped at 2.5 ps), and the keeper and window-load runs under 0.03. The bench's wall time stayed under 10 minutes at every corner, against the 60 minutes it is given in CI.
 
 ### Earlier runs
 

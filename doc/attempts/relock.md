@@ -7,5 +7,6 @@ Row relock: lock flag within 1 us of leaving standby after a 20 C drift during s
 | 1 | the design as built: band search with the nearer neighbour, window check after standby | tt: band 10 stepped to 11, lock after 1.20 us; ss 0.856 us and ff 0.712 us with the band held | model bench, 2026-12-21 (doc/runs/model-relock.txt) |
 | 2 | control window widened from 0.25 to 0.45 V to 0.22 to 0.48 V (bias divider 17.6k, 10.4k, 10.4k, 17.2k), with the oscillator's band tables measured at both range ends and 20 C from the corner | tt: band 10 settles at 0.4118 V and the 20 C drift takes it to 0.4803 V, 0.8 mV past the window end of 0.4795 V, so band 10 stepped to 11 and lock came after 1.208 us (`relock_stepped_us`); ss 0.864 us and ff 0.712 us with the band held | model bench, tt, ss and ff, 2026-12-21 (doc/runs/model-tt.txt, model-ss.txt, model-ff.txt) |
 | 3 | band choice: the other neighbour of 4.0 GHz (band 11) in place of band 10, evaluated on the model's band tables of attempt 2 without a change to the logic, because the search already keeps the band whose count at vmid is nearer the target | band 11 settles at 0.2868 V and 20 C toward the lower end takes it to 0.2126 V, 7 mV under the window end of 0.2197 V, so a band step follows as in attempt 2 | benches/design/band_placement.py on the tt parameter file of attempt 2 (doc/runs/relock-placement-tt.txt) |
+| 4 | no change of its own: the model bench on main after the ring's standby gating and the divider's restart, with band tables at vlo, vmid and vhi, the keeper's offset, the window load and the 6.8 kOhm zero resistor | tt: the bench now takes band 11 for N = 16, the 20 C drift goes toward the lower end and the band is held, relock 0.816 us (0.824 us on the same parameter file with 7.2 kOhm, model in Icarus) | model bench, tt, commit 0fcfdbc, 2026-12-22 (doc/runs/model-tt.txt) |
 
-The best figure is attempt 2 at tt, 1.208 us with the band stepped. The failure note on the band step after standby gives the cause and the next change.
+After attempt 4 the row is met at tt, ss and ff with the band held: 0.816, 0.912 and 0.784 us (model bench, commit 0fcfdbc). At tt it rests on the band that the search takes on the gated ring's tables, not on a change that keeps a drifted band inside the window, so the cause in the failure note on the band step after standby still holds for a band that settles within about 70 mV of a window end.

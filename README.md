@@ -212,7 +212,7 @@ The bench picks its band at each corner as the logic will. Transistor runs of th
 
 The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
-The model bench measures the blocks at its corner (band tables at both window ends and vmid, gain at both window ends and at three points inside, pump currents and compliance, detector and divider delays, hold leakage, the keeper's offset, the load of the detector's window inputs on ctrl, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run.
+The model bench measures the blocks at its corner (band tables at both window ends and vmid, gain at both window ends and at three points inside, pump currents and compliance, detector and divider delays, hold leakage, the keeper's offset, the load of the detector's window inputs on ctrl, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run. With the 6.8 kOhm zero resistor on the gated ring the model bench gives a bandwidth of 7.250, 5.406 and 13.799 MHz, a phase margin of 57.99, 59.46 and 53.64 deg and a relock of 0.816, 0.912 and 0.784 us with the band held at tt, ss and ff, and a jitter estimate of 2.395 ps at tt (`signoff sim signoff/lugsail.toml model`, one corner at a time, commit 0fcfdbc, 2026-12-22, model with schematic block parameters, `doc/runs/model-tt.txt` and the like).
 The pump bench measures the reference spur of the locked loop at 4.0 GHz. It runs the ring, loaded as in the ring bench, at 0.25, 0.35 and 0.45 V in the band that the search settles in for 4.0 GHz at that corner (11, 15 and 7 at tt, ss and ff, taken from the ring bench's band tables of the ring gated in standby), and a quadratic through the three gives the control voltage for 4.0 GHz and the oscillator's gain there. Detector, pump, filter and bias then run from that control voltage with the reference and the feedback driven through 1 kOhm. A run with the edges together gives the net charge that a period leaves on the filter, and the feedback is moved until the charge is within 0.1 ps of pump current (the locked state, one more step on the measured slope at most). The control voltage of the locked run is fitted over two reference periods with an offset, a ramp and 32 harmonics, and `spur_dbc` = 20 log10(Kvco·A1/(2·fref)) is the first sideband of narrow-band FM from the amplitude A1 at 250 MHz (`spur2_dbc` and `spur3_dbc` from the next two harmonics). The standby droop of the pump and model benches comes from one standby transient without shunts (`blocks.hold_leakage`, `doc/failures/hold-droop-shunt.md`).
 
 

@@ -20,7 +20,7 @@ The circuit and wire-load faults were each run as `signoff sim signoff/lugsail.t
 | pfd_skew | 2 ps at most | 11.920 | 16.294 | 8.661 | 0.287, 0.315, 0.264 | schematic | eae2b28 | `doc/runs/fault-pfd-ref-long-wire.txt` |
 | logic_bench | 0 failures | 6 | | | 0 | model and logic | | `doc/logic.md` |
 
-Every circuit and wire-load fault misses its row at tt, ss and ff. The logic fault is judged at tt only. In the CI run of 6887188 (`doc/runs/ci.txt`, 2026-12-22) the fault check of `signoff run` caught all four: logic_bench at 6 failures, pfd_skew at 8.661 to 16.294 ps, phase_margin at 33.79 to 39.79 deg and pump_matching at 17.472 to 29.58 %, each outside its limit at every corner it was run, the same figures as the runs on patched copies above.
+The table's phase_margin figures are of the 7.2 kOhm resistor and its 3.6 kOhm patch. With 6.8 kOhm and the patch regenerated at 3.4 kOhm the model bench on a patched copy misses phase_margin at 35.28 deg at tt, against 57.99 deg without the patch (commit 704efa0, 2026-12-22, `doc/runs/rzero-half-tt.txt`); ss and ff were not run on that copy. Every circuit and wire-load fault misses its row at tt, ss and ff. The logic fault is judged at tt only. In the CI run of 6887188 (`doc/runs/ci.txt`, 2026-12-22) the fault check of `signoff run` caught all four: logic_bench at 6 failures, pfd_skew at 8.661 to 16.294 ps, phase_margin at 33.79 to 39.79 deg and pump_matching at 17.472 to 29.58 %, each outside its limit at every corner it was run, the same figures as the runs on patched copies above.
 
 ## Choice of slips
 

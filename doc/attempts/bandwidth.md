@@ -30,3 +30,5 @@ The filter resistor was lowered rather than the pump current. The pump current a
 The model takes R from `rzero` alone. The hold switch in series adds 30 to 170 Ohm from 0.29 V to the upper window end, and at the lower end 0.52 kOhm at tt, 0.34 kOhm at ss and 0.96 kOhm at ff, where the gain is lowest (ngspice sweep of benches/design/pump_hold_switch.sp, schematic, tt, ss and ff, commit ebd8436, 2026-12-21, doc/runs/hold-switch.txt). With the switch added to R at each gain point the screen gives 5.92 to 14.34 MHz and at least 57.1 degrees, so the row still holds.
 
 The pump bench carries the filter, so it was run again with 7.2 kOhm at ff, ss and tt (schematic, commits 3b68061 to 3ef94cf with the circuit of 56b31ee, 2026-12-21, doc/runs/pump-rzero-7k2.txt). Its four rows stay met. The reference spur is -84.25, -84.68 and -88.45 dBc at tt, ss and ff, against -84.21, -84.66 and -88.33 dBc with 8.5 kOhm in the CI run of 943da96.
+
+With 6.8 kOhm the pump bench at tt meets its four rows: reference spur -87.90 dBc, matching 0.806 %, enable 0.5 ns, preset settling 292.9 ns (schematic, commit 704efa0, 2026-12-22, doc/runs/pump-rzero-6k8.txt). It was not run at ss and ff.

@@ -6,8 +6,9 @@ The row asks for a closed-loop bandwidth of 5 to 15 MHz and a phase margin of at
 |---|---|---|---|---|---|
 | 0 | None. The model bench judged the loop at the window ends only, where the tuning curve is flattest, and gave 8.46, 6.73 and 11.66 MHz. The review of the control-window change (RW-1) found the gain peaking inside the window at ff, and the bench now takes the interior slopes as well. | 13.078, 6.731, 16.386 MHz (16.386 MHz at the 0.35 V slope at ff, Kv/N 145 MHz/V) | 63.12, 64.32, 60.72 deg | band stepped after 1.208 us, 0.864 us, 0.712 us | stopped CI run of 8131d23 (doc/runs/ci-8131d23-stopped.txt) for the window ends; CI run of 943da96, 2026-12-21 (doc/runs/ci.txt) |
 | 1 | Zero resistor `rzero` from 8.5 to 7.2 kOhm, which lowers Ip·R by 15 % with the pump current, C1 and C2 unchanged | 7.502, 5.879, 14.201 MHz, the figure with the least margin at each corner (7.50 to 11.15, 5.88 to 8.82 and 10.07 to 14.20 MHz over N and the gain points) | 59.77, 61.72, 56.52 deg | band stepped after 1.152 us, 0.832 us, 0.704 us | model bench at tt, ss and ff, commit 56b31ee, 2026-12-21 (doc/runs/model-tt.txt, model-ss.txt, model-ff.txt, the last record in each) |
+| 2 | Zero resistor from 7.2 to 6.8 kOhm, screened on the loop model with the model bench's parameter files and gains of commit 3da7067 (5.65 to 13.62 MHz), to re-centre the bandwidth within the row (Design review, RM-7). The flatter tuning curve did not come: the ring was gated in standby and otherwise left as it was, so the peak at 0.35 V stays (138.96 MHz/V at ff). | 7.250, 5.406, 13.799 MHz (5.41 to 13.80 over N and the gain points) | 57.99, 59.46, 53.64 deg | 0.816 us (band 11 held), 0.912 us, 0.784 us | model bench at tt, ss and ff, commit 0fcfdbc, 2026-12-22 (doc/runs/model-tt.txt, model-ss.txt, model-ff.txt, the last record in each) |
 
-Attempt 1 is kept. It meets bandwidth and phase margin at ss and ff, and the figures it printed at tt lie inside both limits. The tt run was stopped by the bench's 60-minute time-out in the jitter estimate, after it had printed every loop figure, on a machine loaded about 13 processes deep on 8 cores, so signoff holds the tt rows as not measured and tt has to run again. Every figure comes from the model with parameters from the schematic blocks.
+Attempt 2 is kept. It meets bandwidth and phase margin at every corner with 8.1 % to the lower limit at ss and 8.0 % to the upper at ff, and it leaves 3.6 degrees of phase margin at ff. On the same parameter files the screen gives 4.955 MHz at ss with the pump current 10 % low and 15.081 MHz at ff with it 10 % high, so a pump current spread of 10 % (RM-2, RM-7) still leaves the row out of reach from either end, and 7.2 kOhm would miss the upper end by more (15.58 MHz before the gating). The spread of 2.55 to 1 comes from the ring's gain over the window, which Ip·R cannot narrow. Attempt 1 met both rows at ss and ff, and the figures it printed at tt lie inside both limits. The tt run was stopped by the bench's 60-minute time-out in the jitter estimate, after it had printed every loop figure, on a machine loaded about 13 processes deep on 8 cores, so signoff holds the tt rows as not measured and tt has to run again. Every figure comes from the model with parameters from the schematic blocks.
 
 ## Screening
 
@@ -29,3 +30,5 @@ The filter resistor was lowered rather than the pump current. The pump current a
 The model takes R from `rzero` alone. The hold switch in series adds 30 to 170 Ohm from 0.29 V to the upper window end, and at the lower end 0.52 kOhm at tt, 0.34 kOhm at ss and 0.96 kOhm at ff, where the gain is lowest (ngspice sweep of benches/design/pump_hold_switch.sp, schematic, tt, ss and ff, commit ebd8436, 2026-12-21, doc/runs/hold-switch.txt). With the switch added to R at each gain point the screen gives 5.92 to 14.34 MHz and at least 57.1 degrees, so the row still holds.
 
 The pump bench carries the filter, so it was run again with 7.2 kOhm at ff, ss and tt (schematic, commits 3b68061 to 3ef94cf with the circuit of 56b31ee, 2026-12-21, doc/runs/pump-rzero-7k2.txt). Its four rows stay met. The reference spur is -84.25, -84.68 and -88.45 dBc at tt, ss and ff, against -84.21, -84.66 and -88.33 dBc with 8.5 kOhm in the CI run of 943da96.
+
+With 6.8 kOhm the pump bench at tt meets its four rows: reference spur -87.90 dBc, matching 0.806 %, enable 0.5 ns, preset settling 292.9 ns (schematic, commit 704efa0, 2026-12-22, doc/runs/pump-rzero-6k8.txt). It was not run at ss and ff.

@@ -257,17 +257,17 @@ The corners' netlists, logic, model and records were read by one reviewer as a P
      - ``kv_n_window`` was judged at the window ends, where the tuning curve is flattest, and Kv/N reached 145 MHz/V inside the window at ff.
      - false pass of ``kv_n_window``
      - The ring bench now takes the least and the largest 20 mV slope at 0.22, 0.285, 0.35, 0.415 and 0.46 V in every band in use. The model bench judges bandwidth and phase margin at the window ends and at three inside points, and the zero resistor is 6.8 kOhm. The tuning curve is not yet flatter, so the row misses.
-     - ring bench ``kv_n_mhz_per_v``: 83.15 to 130.28, 70.33 to 110.54 and 92.30 to 146.93 MHz/V at tt, ss and ff on the gated ring (``doc/runs/ring-window-gated.txt``), missed at tt and ff and pending; model bench ``bw_mhz`` and ``pm_deg``.
+     - ring bench ``kv_n_mhz_per_v``: 83.15 to 130.28, 70.33 to 110.54 and 92.30 to 146.93 MHz/V at tt, ss and ff on the gated ring (``doc/runs/ring-window-gated.txt``), missed at tt and ff and pending; model bench with the 6.8 kOhm zero resistor: bandwidth 7.250 / 5.406 / 13.799 MHz and phase margin 57.99 / 59.46 / 53.64 deg at tt / ss / ff over N = 12, 14, 16 and the five gain points (commit 0fcfdbc, ``doc/runs/model-tt.txt`` and the like, model).
    * - RC-5
      - The ring drifts about 1500 ppm/C at tt while the bands step by about 5.5 %, so half a step and 20 C of drift fill the window, and relock misses at tt.
      - blocks relock at tt
      - The ring bench prints ``drift_ppm_per_c`` and ``window_use_pct``, judged by the row ``window_use`` (at most 80 %). Five attempts at the tail, the loads and the tuning curve left the drift between -1284 and -1519 ppm/C at tt, because it sits in the stage devices on the rails (``doc/failures/ring-window-drift.md``). The ring's tail and bands are unchanged, and both rows stay pending.
-     - ring bench: window use 107.85 / 99.07 / 95.18 % at tt / ss / ff and 87 to 117 % at the crossings (``doc/runs/ring-window-gated.txt``); planted case ``tests/cases/ring-tail-half.patch`` at 136.12 %; model relock at tt, still stepped.
+     - ring bench: window use 107.85 / 99.07 / 95.18 % at tt / ss / ff and 87 to 117 % at the crossings (``doc/runs/ring-window-gated.txt``); planted case ``tests/cases/ring-tail-half.patch`` at 136.12 %; model relock 0.816 / 0.912 / 0.784 us at tt / ss / ff with the band held (commit 0fcfdbc, model), met at tt because the search takes band 11 on the gated ring's tables, whose drift runs toward the lower end, not because the drift fits the window (Attempts at relock, attempt 4).
    * - RC-6
      - In standby the ring drew 405 uA at tt, because the holds fought a stage pull-up and a stage pull-down.
      - defeats standby
      - Every held state of a ring with powered latches leaves one stage pull-up and one stage pull-down fighting, so each stage pair now has its own pmos header and nmos foot, the lift pmos is switched off, and every phase is held at the level the latches agree with.
-     - standby bench, rows ``standby_ring`` (5 uA) and ``standby_core`` (240 uA) at tt, ss and ff; planted case ``tests/cases/ring-standby-fight.patch`` misses both at 394.77 and 543.06 uA (``make standby-fight``, ``doc/runs/standby-fight-tt.txt``).
+     - standby bench (the whole core on transistors in the sequencer's STANDBY state), rows ``standby_ring`` (5 uA) and ``standby_core`` (240 uA): the ring 0.066 / 1.86 / 0.021 uA and the core 148.2 / 118.5 / 206.0 uA at tt / ss / ff (``make standby``, commit 74e3a6a, ``doc/runs/standby.txt``, schematic), also run at the four crossings and with doubled wire loads; ``make restart CORNER=tt`` on the gated ring, 0 of 40 failures (worst start 0.312 ns); planted case ``tests/cases/ring-standby-fight.patch`` misses both at 394.77 and 543.06 uA (``make standby-fight``, ``doc/runs/standby-fight-tt.txt``).
 
 Lesser findings of the same review:
 

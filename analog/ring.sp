@@ -16,10 +16,10 @@ Non_p en_on en_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: gates of the four fee
 * stages k and k+4 share a header and a foot, so that every stage sees the same series devices. With en
 * low the pair's own stage devices pull its header and foot to the level of the held phases, and no path
 * joins a high node to a low one. Narrower headers and feet slow the ring by several percent.
-Nhead1 head1 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
-Nhead2 head2 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
-Nhead3 head3 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
-Nhead4 head4 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: ring within 2 % of its ungated frequency
+Nhead1 head1 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
+Nhead2 head2 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
+Nhead3 head3 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
+Nhead4 head4 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
 Nfoot1 foot1 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
 Nfoot2 foot2 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
 Nfoot3 foot3 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band

@@ -118,7 +118,7 @@ The gating moves the ring bench's figures by a few percent (`doc/runs/ring-gatin
 | kv_n_window (`ring.kv_n_mhz_per_v`) | 82.4..87.95 to 79.91..86.43 | 71.6..81.8 to 67.92..84.15 | 98.1..102.3 to 92.88..99.26 |
 | restart time (`ring.restart_ns`, judged by no row) | 0.033 to 0.059 ns | 0.076 ns, gated | 0.046 ns, gated |
 
-Every ring row is still met at tt, ss and ff. The restart bench at tt on the gated ring gives 0 failures of 40 with a worst start of 0.312 ns against 0.244 ns before, because the enable now passes two inverters that drive the headers and feet (`make restart CORNER=tt`, 47.58 CPU minutes, `doc/runs/restart-tt.txt`). ss and ff were not rerun.
+Every ring row is still met at tt, ss and ff. With doubled wire loads the top band reaches 4.0211 GHz at ss, 0.5 % above range_high, where the ungated ring reached 4.0766 GHz (`make wireload-ring`, `doc/runs/wireload/ring.txt`). The restart bench at tt on the gated ring gives 0 failures of 40 with a worst start of 0.312 ns against 0.244 ns before, because the enable now passes two inverters that drive the headers and feet (`make restart CORNER=tt`, 47.58 CPU minutes, `doc/runs/restart-tt.txt`). ss and ff were not rerun.
 
 ### Recorded runs outside CI
 

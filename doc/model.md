@@ -93,7 +93,7 @@ The figures below come from the model with parameters from the schematic blocks 
 | jitter estimate (`jitter_ps`) | 2.395 ps | | |
 | CPU time of the bench | 12.17 min | 8.26 min | 10.14 min |
 
-Every model row is met at tt, ss and ff. The relock at tt is met because the bench now takes band 11 for N = 16 on the gated ring's tables, where the 20 C drift goes toward the lower window end and stays inside. The same parameter file with 7.2 kOhm gives 0.824 us, so the resistor does not decide it (model in Icarus, `lugsail.logicsim.relock`). The bandwidth spans 2.55 to 1 over the corners, N and the gain points, and 6.8 kOhm leaves 8.1 % above the lower limit at ss and 8.0 % below the upper limit at ff.
+Every model row is met at tt, ss and ff. The relock at tt is met because the bench now takes band 11 for N = 16 on the gated ring's tables, where the 20 C drift goes toward the lower window end and stays inside. The same parameter file with 7.2 kOhm gives 0.824 us, so the resistor does not decide it (model in Icarus, `lugsail.logicsim.relock`). The bandwidth spans 2.55 to 1 over the corners, N and the gain points, and 6.8 kOhm leaves 8.1 % above the lower limit at ss and 8.0 % below the upper limit at ff. At the slow-cold crossing (ss models, 0.665 V, -40 C) the bench gives 6.090 MHz, 61.03 deg and a relock of 0.856 us with band 12 held (`signoff sim benches/crossings.toml model --corner ss_cold`, commit a5601ac, `doc/runs/crossings/model-ss_cold.txt`).
 
 On the ring as it was before its standby gating, with the 7.2 kOhm resistor (commit 3da7067), the window load lowered the least phase margin by 0.33 deg at tt, 0.36 deg at ss and 0.27 deg at ff and raised the bandwidth by 0.1 to 0.3 %, against the same parameter files with `rw` and `cw` at zero. The middle points lie within 0.4 % of the straight line between the window ends, because the tuning curve is close to odd about the middle of the window (steepest there, flatter toward both ends), so the three-point tables move the relock and drift figures by no more than one step of the logic. The middle tables cost 0.8 to 1.3 CPU minutes a corner (0.23 to 0.43 each, the corner's middle table at ff again at 2 ps after it stopped at 2.5 ps), and the keeper and window-load runs under 0.03. The bench's wall time stayed under 10 minutes at every corner, against the 60 minutes it is given in CI.
 

@@ -9,4 +9,4 @@ Row relock: lock flag within 1 us of leaving standby after a 20 C drift during s
 | 3 | band choice: the other neighbour of 4.0 GHz (band 11) in place of band 10, evaluated on the model's band tables of attempt 2 without a change to the logic, because the search already keeps the band whose count at vmid is nearer the target | band 11 settles at 0.2868 V and 20 C toward the lower end takes it to 0.2126 V, 7 mV under the window end of 0.2197 V, so a band step follows as in attempt 2 | benches/design/band_placement.py on the tt parameter file of attempt 2 (doc/runs/relock-placement-tt.txt) |
 | 4 | no change of its own: the model bench on main after the ring's standby gating and the divider's restart, with band tables at vlo, vmid and vhi, the keeper's offset, the window load and the 6.8 kOhm zero resistor | tt: the bench now takes band 11 for N = 16, the 20 C drift goes toward the lower end and the band is held, relock 0.816 us (0.824 us on the same parameter file with 7.2 kOhm, model in Icarus) | model bench, tt, commit 0fcfdbc, 2026-12-22 (doc/runs/model-tt.txt) |
 
-After attempt 4 the row is met at tt, ss and ff with the band held: 0.816, 0.912 and 0.784 us (model bench, commit 0fcfdbc). At tt it rests on the band that the search takes on the gated ring's tables, not on a change that keeps a drifted band inside the window, so the cause in the failure note on the band step after standby still holds for a band that settles within about 70 mV of a window end.
+After attempt 4 the row is met at tt, ss and ff with the band held: 0.816, 0.912 and 0.784 us (model bench, commit 0fcfdbc). At tt it rests on the band that the search takes on the gated ring's tables, not on a change that keeps a drifted band inside the window, so the cause in the failure note on the band step after standby still holds for a band that settles within about 70 mV of a window end. At the slow-cold crossing (ss models, 0.665 V, -40 C) the relock case drifts 20 C up from -40 C in band 12 and relocks in 0.856 us with the band held (`signoff sim benches/crossings.toml model --corner ss_cold`, commit a5601ac, 2026-12-22, model with schematic block parameters, `doc/runs/crossings/model-ss_cold.txt`), where bandwidth is 6.090 MHz and phase margin 61.03 deg. The other three crossings were not run for the model.

@@ -59,6 +59,11 @@ def guide(folder):
     return "\n".join([ic.replace(".ic ", ".nodeset "), loop.HELD.replace(".ic ", ".nodeset ")])
 
 
+def held_guide():
+    """.nodeset lines for the held ring and the detector's window inputs alone."""
+    return loop.HELD.replace(".ic ", ".nodeset ")
+
+
 def deck():
     """The whole core in standby, each group of blocks on its own supply through a 0 V source, with C1's
     node held at HELD by a source that carries only its leakage."""
@@ -84,10 +89,11 @@ def reference_pulse():
 
 
 def solve(folder):
-    """The run, first without a guide and then, if ngspice finds no operating point, with the guide.
-    Which one converges changes from corner to corner (the guide was needed at ss_cold and failed at ff),
-    and the checks that follow judge the state either way."""
-    attempts = [("standby", lambda: ""), ("standby_guided", lambda: guide(folder))]
+    """The run, first without a guide, then with the held ring alone as a guide, then with the bias and
+    pump as well, each only if ngspice found no operating point before it. Which one converges changes
+    from corner to corner (the whole guide was needed at ss_cold, and at ff with the transmission-gate
+    hold switch only the ring's guide converged), and the checks that follow judge the state either way."""
+    attempts = [("standby", lambda: ""), ("standby_held", held_guide), ("standby_guided", lambda: guide(folder))]
     for name, extra in attempts:
         try:
             wave = spice.run_transient(deck() + "\n" + extra(), folder, name, STOP, TMAX, 4 * STOP / TMAX,
@@ -97,7 +103,7 @@ def solve(folder):
             if name == attempts[-1][0] or not log.is_file() or NO_SOLUTION not in log.read_text():
                 raise
             continue
-        print(f"guided = {int(name != attempts[0][0])}")
+        print(f"guided = {[attempt for attempt, _ in attempts].index(name)}")
         return wave
 
 

@@ -8,15 +8,15 @@ doc/runs/wireload names the commit of its doubled run.
 
 | Row | Limit | Normal wire load | Margin | Doubled wire load | Margin | Margin change |
 |---|---|---|---|---|---|---|
-| range_low | at most 3 GHz | 2.8175 GHz at ff | 0.1825 | 2.7954 GHz at ff cwire=3e-16 | 0.2046 | +0.0221 |
-| range_high | at least 4 GHz | 4.1708 GHz at ss | 0.1708 | 4.0766 GHz at ss cwire=3e-16 | 0.0766 | -0.0942 |
-| band_overlap | at least 10 % | 35.85 % at ff | 25.85 | 37.02 % at ff cwire=3e-16 | 27.02 | +1.17 |
+| range_low | at most 3 GHz | 2.8175 GHz at ff | 0.1825 | 2.7152 GHz at ff cwire=3e-16 | 0.2848 | +0.1023 |
+| range_high | at least 4 GHz | 4.1708 GHz at ss | 0.1708 | 4.0211 GHz at ss cwire=3e-16 | 0.0211 | -0.1497 |
+| band_overlap | at least 10 % | 35.85 % at ff | 25.85 | 35.3 % at ff cwire=3e-16 | 25.3 | -0.55 |
 | phase_spacing | at most 2.5 ps | 4.545 ps at ss | -2.045 | 4.801 ps at ss cwire=3e-16 | -2.301 | -0.256 |
 | duty_cycle | 48 to 52 % | 51.064 % at ss | 0.936 | 50.923 % at tt cwire=3e-16 | 1.077 | +0.141 |
-| bandwidth | 5 to 15 MHz | 14.199 MHz at ff | 0.801 | 5.843 MHz at ss cwire=3e-16 | 0.843 | +0.042 |
-| phase_margin | at least 50 deg | 56.53 deg at ff | 6.53 | 56.33 deg at ff cwire=3e-16 | 6.33 | -0.2 |
-| jitter | at most 4 ps | 2.444 ps at tt | 1.556 | 2.384 ps at tt cwire=3e-16 | 1.616 | +0.06 |
-| relock | at most 1 us | not measured |  | 0.848 us at ss cwire=3e-16 | 0.152 |  |
+| bandwidth | 5 to 15 MHz | 14.199 MHz at ff | 0.801 | 13.658 MHz at ff cwire=3e-16 | 1.342 | +0.541 |
+| phase_margin | at least 50 deg | 56.53 deg at ff | 6.53 | 53.8 deg at ff cwire=3e-16 | 3.8 | -2.73 |
+| jitter | at most 4 ps | 2.444 ps at tt | 1.556 | 2.343 ps at tt cwire=3e-16 | 1.657 | +0.101 |
+| relock | at most 1 us | not measured |  | 0.832 us at tt cwire=3e-16 | 0.168 |  |
 | lock_typical | at least 1 | 1 at tt | 0 | 1 at tt cwire=3e-16 | 0 | +0 |
 | lock | at least 1 | 1 at tt | 0 | 1 at tt cwire=3e-16 | 0 | +0 |
 | static_phase_error | at most 15 ps | 1.414 ps at ff | 13.59 | 3.287 ps at ff cwire=3e-16 | 11.71 | -1.873 |
@@ -24,14 +24,16 @@ doc/runs/wireload names the commit of its doubled run.
 | model_agreement | at most 20 % | 6.43 % at ff | 13.57 | 6.77 % at tt cwire=3e-16 | 13.23 | -0.34 |
 | reference_spur (stretch) | at most -35 dBc | -84.37 dBc at tt | 49.37 | -81.46 dBc at tt cwire=3e-16 | 46.46 | -2.91 |
 | logic_bench | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
-| logic_cases | at least 7 | 40 at tt | 33 | 36 at tt cwire=3e-16 | 29 | -4 |
+| logic_cases | at least 7 | 40 at tt | 33 | 44 at tt cwire=3e-16 | 37 | +4 |
 | logic_reset | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
 | flow_setup | at least 0 ps | 1718.54 ps at tt | 1719 | not measured |  |  |
 | flow_hold | at least 0 ps | 19.03 ps at tt | 19.03 | not measured |  |  |
 | flow_routing | at most 0 | 0 at tt | 0 | not measured |  |  |
-| kv_n_window | 65 to 130 MHz/V | 71.56 MHz/V at ss | 6.56 | 70.61 MHz/V at ss cwire=3e-16 | 5.61 | -0.95 |
+| kv_n_window | 65 to 130 MHz/V | 71.56 MHz/V at ss | 6.56 | 146.73 MHz/V at ff cwire=3e-16 | -16.73 | -23.29 |
+| window_use | at most 80 % | not measured |  | 106.02 % at tt cwire=3e-16 | -26.02 |  |
 | bias_start | at most 20 ns | 8.394 ns at ss | 11.61 | 8.112 ns at ss cwire=3e-16 | 11.89 | +0.282 |
 | div678_starts | at most 0 starts | 0 starts at tt | 0 | 0 starts at tt cwire=3e-16 | 0 | +0 |
+| restart_error | -400 to 400 ps | not measured |  | 309.3 ps at ss cwire=3e-16 | 90.7 |  |
 | pump_matching | at most 5 % | 2.168 % at ff | 2.832 | 2.042 % at ff cwire=3e-16 | 2.958 | +0.126 |
 | pump_enable | at most 4 ns | 0.5 ns at tt | 3.5 | 0.5 ns at tt cwire=3e-16 | 3.5 | +0 |
 | preset_settling | at most 1000 ns | 513.9 ns at ss | 486.1 | 513.9 ns at ss cwire=3e-16 | 486.1 | +0 |
@@ -46,8 +48,11 @@ doc/runs/wireload names the commit of its doubled run.
 | outbuf_step | at most 0.6 % | 0.588 % at ss | 0.012 | 0.672 % at ss cwire=3e-16 | -0.072 | -0.084 |
 | outbuf_top | at least 52.6 % | 54.254 % at ff | 1.654 | 54.448 % at ff cwire=3e-16 | 1.848 | +0.194 |
 | outbuf_bottom | at most 47.4 % | 45.927 % at ff | 1.473 | 45.467 % at ff cwire=3e-16 | 1.933 | +0.46 |
-| dutydet_ripple | at most 1 mV | 0.059 mV at ff | 0.941 | 0.0516 mV at ff cwire=3e-16 | 0.9484 | +0.0074 |
+| dutydet_ripple | at most 1 mV | 0.059 mV at ff | 0.941 | 0.0579 mV at ff cwire=3e-16 | 0.9421 | +0.0011 |
 | dutydet_decisions | at most 0 decisions | 0 decisions at tt | 0 | 0 decisions at tt cwire=3e-16 | 0 | +0 |
 | dutydet_window | at most 0 decisions | 0 decisions at tt | 0 | 0 decisions at tt cwire=3e-16 | 0 | +0 |
 | dutydet_offset | at most 18 mV | 0 mV at tt | 18 | 0 mV at tt cwire=3e-16 | 18 | +0 |
 | dutydet_residual | at most 3.5 mV | 0.125 mV at tt | 3.375 | 0.125 mV at tt cwire=3e-16 | 3.375 | +0 |
+| ctrl_kick | at most 1 mV | not measured |  | 0.3566 mV at ff cwire=3e-16 | 0.6434 |  |
+| standby_ring | at most 5 uA | not measured |  | 1.8585 uA at ss cwire=3e-16 | 3.141 |  |
+| standby_core | at most 240 uA | not measured |  | 205.966 uA at ff cwire=3e-16 | 34.03 |  |

@@ -32,12 +32,17 @@ loop-pump-off: $(VENV)/ready
 	{ echo; echo "figures the bench printed:"; grep -E '^[a-z0-9_]+ = ' build/signoff/pumpoff.sim.loop/spec/loop/$(CORNER)/command.log; } >> doc/runs/loop-pump-off-$(CORNER).txt
 	grep -Eq '^locked = 0$$' build/signoff/pumpoff.sim.loop/spec/loop/$(CORNER)/command.log
 
+# a copy of HEAD in build/NAME with the planted patch tests/cases/PATCH applied: $(call planted_copy,NAME,PATCH)
+define planted_copy
+rm -rf build/$(1) && mkdir -p build/$(1)
+git archive HEAD | tar -x -C build/$(1)
+patch -d build/$(1) -p1 < tests/cases/$(2)
+ln -s $(CURDIR)/$(VENV) build/$(1)/$(VENV)
+endef
+
 # a copy with the bias start-up path removed, which must miss bias_start
 bias-no-start: $(VENV)/ready
-	rm -rf build/bias-no-start && mkdir -p build/bias-no-start
-	git archive HEAD | tar -x -C build/bias-no-start
-	patch -d build/bias-no-start -p1 < tests/cases/bias-no-start.patch
-	ln -s $(CURDIR)/$(VENV) build/bias-no-start/$(VENV)
+	$(call planted_copy,bias-no-start,bias-no-start.patch)
 	cd build/bias-no-start && signoff sim $(CONFIG) bias --corner $(CORNER) | tee $(CURDIR)/doc/runs/bias-no-start-$(CORNER).txt || true
 	grep -Eq '^row bias_start, (missed|not measured)' doc/runs/bias-no-start-$(CORNER).txt
 
@@ -90,20 +95,14 @@ model: $(VENV)/ready
 # a copy whose div678 has lost its self-correction, which must miss div678_starts
 .PHONY: div678-plain
 div678-plain: $(VENV)/ready
-	rm -rf build/div678-plain && mkdir -p build/div678-plain
-	git archive HEAD | tar -x -C build/div678-plain
-	patch -d build/div678-plain -p1 < tests/cases/div678-plain.patch
-	ln -s $(CURDIR)/$(VENV) build/div678-plain/$(VENV)
+	$(call planted_copy,div678-plain,div678-plain.patch)
 	cd build/div678-plain && signoff sim $(CONFIG) div678 --corner $(CORNER) | tee $(CURDIR)/doc/runs/div678-plain-$(CORNER).txt || true
 	grep -Eq '^row div678_starts, (missed|not measured)' doc/runs/div678-plain-$(CORNER).txt
 
 # a copy whose logic releases the divider on the reference rising edge, which must miss restart_error
 .PHONY: divider-release-rising
 divider-release-rising: $(VENV)/ready
-	rm -rf build/divider-release-rising && mkdir -p build/divider-release-rising
-	git archive HEAD | tar -x -C build/divider-release-rising
-	patch -d build/divider-release-rising -p1 < tests/cases/divider-release-rising.patch
-	ln -s $(CURDIR)/$(VENV) build/divider-release-rising/$(VENV)
+	$(call planted_copy,divider-release-rising,divider-release-rising.patch)
 	{ echo "$$ make divider-release-rising CORNER=$(CORNER) (signoff sim signoff/lugsail.toml div678 --corner $(CORNER) on a copy with tests/cases/divider-release-rising.patch)"; \
 	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  cd build/divider-release-rising && signoff sim $(CONFIG) div678 --corner $(CORNER); } \
@@ -113,10 +112,7 @@ divider-release-rising: $(VENV)/ready
 # a copy whose ring has half its tail resistor, which must miss window_use
 .PHONY: ring-tail-half
 ring-tail-half: $(VENV)/ready
-	rm -rf build/ring-tail-half && mkdir -p build/ring-tail-half
-	git archive HEAD | tar -x -C build/ring-tail-half
-	patch -d build/ring-tail-half -p1 < tests/cases/ring-tail-half.patch
-	ln -s $(CURDIR)/$(VENV) build/ring-tail-half/$(VENV)
+	$(call planted_copy,ring-tail-half,ring-tail-half.patch)
 	cd build/ring-tail-half && { echo "$$ signoff sim $(CONFIG) ring --corner $(CORNER) (copy with tests/cases/ring-tail-half.patch)"; \
 	  echo "schematic; commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  signoff sim $(CONFIG) ring --corner $(CORNER); } | tee $(CURDIR)/doc/runs/ring-tail-half-$(CORNER).txt || true
@@ -173,20 +169,14 @@ hold-compare: $(VENV)/ready
 # a copy whose ring return is uncrossed, run at the first seed, which must fail both of its restarts
 .PHONY: restart-uncrossed
 restart-uncrossed: $(VENV)/ready
-	rm -rf build/restart-uncrossed && mkdir -p build/restart-uncrossed
-	git archive HEAD | tar -x -C build/restart-uncrossed
-	patch -d build/restart-uncrossed -p1 < tests/cases/ring-uncrossed.patch
-	ln -s $(CURDIR)/$(VENV) build/restart-uncrossed/$(VENV)
+	$(call planted_copy,restart-uncrossed,ring-uncrossed.patch)
 	cd build/restart-uncrossed && signoff sim benches/restartplain.toml restart --corner $(CORNER) | tee $(CURDIR)/doc/runs/restart-uncrossed-$(CORNER).txt || true
 	grep -Eq 'restart_failures=2(,|$$)' doc/runs/restart-uncrossed-$(CORNER).txt
 
 # a copy with the ring's standby gating taken out and the former hold put back, which must miss standby_ring
 .PHONY: standby-fight
 standby-fight: $(VENV)/ready
-	rm -rf build/standby-fight && mkdir -p build/standby-fight
-	git archive HEAD | tar -x -C build/standby-fight
-	patch -d build/standby-fight -p1 < tests/cases/ring-standby-fight.patch
-	ln -s $(CURDIR)/$(VENV) build/standby-fight/$(VENV)
+	$(call planted_copy,standby-fight,ring-standby-fight.patch)
 	{ echo "$$ make standby-fight CORNER=$(CORNER) (signoff sim $(CONFIG) standby --corner $(CORNER) on a copy of $$(git rev-parse --short HEAD) with tests/cases/ring-standby-fight.patch)"; \
 	  echo "schematic; $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  cd build/standby-fight && signoff sim $(CONFIG) standby --corner $(CORNER); \
@@ -303,10 +293,7 @@ hold-switch: $(VENV)/ready
 # the model bench on a copy with the filter's zero resistor at half, which must miss phase_margin
 .PHONY: rzero-half
 rzero-half: $(VENV)/ready
-	rm -rf build/rzero-half && mkdir -p build/rzero-half
-	git archive HEAD | tar -x -C build/rzero-half
-	patch -d build/rzero-half -p1 < tests/cases/lpf-rzero-half.patch
-	ln -s $(CURDIR)/$(VENV) build/rzero-half/$(VENV)
+	$(call planted_copy,rzero-half,lpf-rzero-half.patch)
 	cd build/rzero-half && { echo "$$ signoff sim $(CONFIG) model --corner $(CORNER) (copy with tests/cases/lpf-rzero-half.patch)"; \
 	  echo "commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  signoff sim $(CONFIG) model --corner $(CORNER); } | tee $(CURDIR)/doc/runs/rzero-half-$(CORNER).txt || true
@@ -315,10 +302,7 @@ rzero-half: $(VENV)/ready
 # the dutydet bench on a copy whose window check hangs the shared section on ctrl, which must miss ctrl_kick
 .PHONY: window-on-section
 window-on-section: $(VENV)/ready
-	rm -rf build/window-on-section && mkdir -p build/window-on-section
-	git archive HEAD | tar -x -C build/window-on-section
-	patch -d build/window-on-section -p1 < tests/cases/window-on-section.patch
-	ln -s $(CURDIR)/$(VENV) build/window-on-section/$(VENV)
+	$(call planted_copy,window-on-section,window-on-section.patch)
 	cd build/window-on-section && { echo "$$ signoff sim $(CONFIG) dutydet --corner $(CORNER) (copy with tests/cases/window-on-section.patch)"; \
 	  echo "schematic; commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  signoff sim $(CONFIG) dutydet --corner $(CORNER); \

@@ -1,4 +1,23 @@
 #!/usr/bin/env python3
+"""Loop model of the PLL with every parameter measured on the corner's own block runs, its figures
+(bandwidth and phase margin over N and the window, the map's checks, relock and drift around the logic
+in Icarus, and at tt the jitter estimate), and the parameter file that the loop bench compares with.
+
+Each run is as long and as fine as its figure needs:
+
+- The band tables run at a 2.5 ps step, the slopes at 1 ps (TABLE_STEPS below). A table's cost is its
+  simulated time, about the same for every point of every deck, and most of it is the settling after
+  each band step. Halving the settling times moved the band frequencies at tt by up to 3.8 %, so they
+  stay. Merging a temperature's two tables into one deck would save only the start of the second one
+  (0.44 ns of 17.6 ns) and would change the order of the bands and with it their settling.
+- The comparator run keeps short steps only around the clock edges (lugsail.blocks.comparator_offset).
+- The divider's restart runs end a quarter of a reference period (1 ns) after the falling edge that the
+  first fb fall is due on, not three quarters. Only the first rise and fall after the release are read,
+  and up to its end the run is the same deck step for step, so both come out the same to every digit.
+  A fall more than 1 ns late, two and a half times the restart_error limit, stops the bench.
+- The bias enable run ends at 20 ns. The bias has settled by 8.4 ns at ss, and the start time read
+  from the first 20 ns of the 30 ns runs at tt, ss and ff was theirs to every digit.
+"""
 import importlib.util
 import os
 import re
@@ -36,7 +55,8 @@ DRIFT_CASES = (("cold_to_hot", True, False), ("hot_to_cold", False, False),
 # goes again at the next step, and the corner's other tables start at the step that its own table took.
 TABLE_STEPS = (2.5e-12, 2e-12, 1e-12)
 PRESET_STOP = 2e-6
-BIAS_STOP = 30e-9
+BIAS_STOP = 20e-9
+RESTART_END = 0.25
 
 
 def bench_module(name):
@@ -221,7 +241,7 @@ def main():
             ("detector", lambda: blocks.detector_run(folder, "detector", 0.0)),
             ("lead", lambda: blocks.detector_run(folder, "detector_lead", 100e-12)),
             ("divider", lambda: blocks.divider_delay(folder)),
-            *[(f"restart_{n}", lambda n=n: blocks.restart(folder, n, wake)) for n in DIVIDERS],
+            *[(f"restart_{n}", lambda n=n: blocks.restart(folder, n, wake, RESTART_END)) for n in DIVIDERS],
             ("pump", lambda: blocks.pump_sweep(folder, pump_volts)),
             ("preset", lambda: blocks.preset_time(folder, stop=PRESET_STOP)),
             ("hold", lambda: blocks.hold_leakage(folder, [vlo, vhi])),

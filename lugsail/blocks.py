@@ -332,13 +332,14 @@ RESTART_RING_EN = 0.2e-9
 RESTART_AFTER = 0.75
 
 
-def restart(folder, n, wake):
+def restart(folder, n, wake, after=RESTART_AFTER):
     """(first rise, first fall, error) of divider_restart at n, with ring_en and rstb placed as wake gives
-    them (logicsim.wake) and measured by divider.restart_timing."""
+    them (logicsim.wake) and measured by divider.restart_timing. The run ends the share after of a
+    reference period past the edge that the first fall is due on."""
     period, ring_en, rstb = wake
     origin = RESTART_RING_EN - ring_en
     release = origin + rstb
-    stop = divider.next_falling_edge(release, period, origin) + RESTART_AFTER * period
+    stop = divider.next_falling_edge(release, period, origin) + after * period
     rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop)
     return divider.restart_timing(release, rises, falls, period, origin)
 
@@ -494,16 +495,62 @@ def trip_points(sample_times, decisions, plus):
     return float(up), float(down)
 
 
-def comparator_offset(folder, vlo, span=10e-3, cycles=25, steps=(5e-12, 2e-12)):
+def breakpoints(name, windows, spacing):
+    """A source on a node of its own with a corner every spacing through each (start, end) of windows.
+
+    ngspice stops at every corner of a pwl source and starts again with a short first step, so the
+    corners keep the step short through the windows; the node drives nothing, so no node of the
+    circuit sees them."""
+    if not spacing > 0:
+        raise MeasureError("the spacing of the breakpoints must be positive")
+    times = set()
+    for start, end in windows:
+        if not 0 <= start <= end:
+            raise MeasureError(f"a breakpoint window from {start:.4g} to {end:.4g} s")
+        count = int(round((end - start) / spacing))
+        times.update(round(start + index * spacing, 15) for index in range(count + 1))
+    times = sorted(time for time in times if time > 0)
+    if not times:
+        raise MeasureError("no breakpoints")
+    corners = " ".join(f"{time:.6e} 0" for time in times)
+    return f"v{name} {name} 0 pwl(0 0 {corners})", len(times)
+
+
+COMPARATOR_STEP = 20e-12
+COMPARATOR_CORNERS = 5e-12
+# corners from 5 ps before each clock edge to past the latch's decision (rise) or its reset (fall)
+COMPARATOR_RISE = (-5e-12, 80e-12)
+COMPARATOR_FALL = (-5e-12, 60e-12)
+COMPARATOR_RETRY = 2e-12
+
+
+def comparator_offset(folder, vlo, span=10e-3, cycles=25):
     """Input-referred offset of the duty comparator, from ctrl ramped through vlo and back with sel3 high.
 
     The up and down trips are averaged, so the lag of the averaging sections cancels. A positive
     offset makes dec read high with ctrl below vlo. The clock starts high, because a clock at half
-    supply at the operating point stopped the run at ff within its first 20 ps. A run that stops with
-    a step too small on a clock edge is run again with the next shorter largest step."""
+    supply at the operating point stopped the run at ff within its first 20 ps.
+
+    With the clock high the operating point leaves the latch balanced between its two states, so the
+    latch starts resolved (xp low), and it has reset and decided three times before the first sample.
+    At ff a step of 4 ps or more through a decision or a reset stopped the run with a time step too
+    small, so corners every 5 ps around each clock edge keep the step short there, and the step is
+    20 ps between them. At tt, ss and ff this gave every decision of the runs at 5 ps (2 ps at ff) and
+    the offset within 13 nV, for less than half the time points. A run that stops all the same goes
+    again at COMPARATOR_RETRY throughout."""
     period = decks.REFERENCE_PERIOD
     settle = 4 * period
     stop = settle + 2 * cycles * period
+    vdd = spice.corner_value("vdd")
+    first_fall = period / 4
+    windows = []
+    for index in range(int(stop / period) + 2):
+        fall = first_fall + index * period
+        rise = fall + period / 2
+        windows += [(fall + COMPARATOR_FALL[0], fall + COMPARATOR_FALL[1]),
+                    (rise + COMPARATOR_RISE[0], rise + COMPARATOR_RISE[1])]
+    source, corners = breakpoints("breaks", [(max(start, 0.0), min(end, stop)) for start, end in windows
+                                             if start < stop], COMPARATOR_CORNERS)
     ramp = (f"{vlo - span:.6f} + {2 * span:.6e}*min(max(time-{settle:.4e},0),{cycles * period:.4e})/{cycles * period:.4e}"
             f" - {2 * span:.6e}*min(max(time-{settle + cycles * period:.4e},0),{cycles * period:.4e})/{cycles * period:.4e}")
     body = "\n".join(_rails() + [
@@ -512,18 +559,17 @@ def comparator_offset(folder, vlo, span=10e-3, cycles=25, steps=(5e-12, 2e-12)):
         f"bctrl ctrl_source 0 v={{{ramp}}}",
         "rctrl ctrl_source ctrl 1k",
         "vmid_phase half 0 {vdd/2}",
-        decks.reference(period / 4, "vclk", "clk"),
+        decks.reference(first_fall, "vclk", "clk"),
         "xduty half half half half half half half half ctrl vlo vhi lo lo lo hi lo clk dec vdd 0 dutydet",
+        f".ic v(xduty.xp)=0 v(xduty.xm)={vdd:g}",
     ])
-    for index, tmax in enumerate(steps):
-        try:
-            wave = spice.run_transient(body, folder, f"comparator_{tmax * 1e12:.0f}ps", stop, tmax, 4 * stop / tmax,
-                                       ["v(clk)", "v(dec)", "v(ctrl)"], uic=False)
-            break
-        except spice.SimulationError:
-            if index == len(steps) - 1:
-                raise
-    vdd = spice.corner_value("vdd")
+    vectors = ["v(clk)", "v(dec)", "v(ctrl)"]
+    try:
+        wave = spice.run_transient("\n".join([body, source]), folder, "comparator", stop, COMPARATOR_STEP,
+                                   4 * stop / COMPARATOR_STEP + 8 * corners, vectors, uic=False)
+    except spice.SimulationError:
+        wave = spice.run_transient(body, folder, f"comparator_{COMPARATOR_RETRY * 1e12:.0f}ps", stop, COMPARATOR_RETRY,
+                                   4 * stop / COMPARATOR_RETRY, vectors, uic=False)
     edges = crossings(wave["time"], wave["v(clk)"], vdd / 2, "rise")
     samples = edges[(edges > settle - period) & (edges + period / 2 < stop)] + period / 2
     decisions = np.interp(samples, wave["time"], wave["v(dec)"]) > vdd / 2

@@ -166,3 +166,33 @@ def test_window_load_refuses_a_missing_or_reversed_current(monkeypatch, current)
     _window_log(monkeypatch, current)
     with pytest.raises(MeasureError):
         blocks.window_load(None, 0.35)
+
+
+def test_breakpoints_of_known_windows():
+    line, count = blocks.breakpoints("breaks", [(1e-9, 1.01e-9), (0.0, 5e-12), (1.005e-9, 1.02e-9)], 5e-12)
+    assert count == 6
+    assert line == ("vbreaks breaks 0 pwl(0 0 5.000000e-12 0 1.000000e-09 0 1.005000e-09 0 1.010000e-09 0 "
+                    "1.015000e-09 0 1.020000e-09 0)")
+
+
+@pytest.mark.parametrize("windows, spacing", [([(1e-9, 2e-9)], 0.0), ([(2e-9, 1e-9)], 5e-12), ([(-1e-9, 1e-9)], 5e-12),
+                                              ([], 5e-12), ([(0.0, 0.0)], 5e-12)])
+def test_breakpoints_refuse_garbled_windows(windows, spacing):
+    with pytest.raises(MeasureError):
+        blocks.breakpoints("breaks", windows, spacing)
+
+
+def test_restart_ends_the_given_share_of_a_period_after_the_due_edge(monkeypatch):
+    stops = []
+
+    def run(folder, n, ring_en, release, stop):
+        stops.append(stop)
+        return np.array([release + 2e-9]), np.array([release + 4.25e-9])
+
+    monkeypatch.setattr(blocks, "divider_restart", run)
+    rise, fall, error = blocks.restart("unused", 16, (4e-9, 2e-9, 10e-9), 0.25)
+    assert stops == [pytest.approx(13.2e-9, abs=1e-15)]
+    assert (rise, fall, error) == (pytest.approx(2e-9), pytest.approx(4.25e-9), pytest.approx(0.25e-9))
+    with pytest.raises(MeasureError):
+        monkeypatch.setattr(blocks, "divider_restart", lambda *args: (np.array([]), np.array([])))
+        blocks.restart("unused", 16, (4e-9, 2e-9, 10e-9), 0.25)

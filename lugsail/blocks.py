@@ -332,15 +332,15 @@ RESTART_RING_EN = 0.2e-9
 RESTART_AFTER = 0.75
 
 
-def restart(folder, n, wake, after=RESTART_AFTER):
+def restart(folder, n, wake, after=RESTART_AFTER, tmax=2e-12):
     """(first rise, first fall, error) of divider_restart at n, with ring_en and rstb placed as wake gives
     them (logicsim.wake) and measured by divider.restart_timing. The run ends the share after of a
-    reference period past the edge that the first fall is due on."""
+    reference period past the edge that the first fall is due on, with a largest step of tmax."""
     period, ring_en, rstb = wake
     origin = RESTART_RING_EN - ring_en
     release = origin + rstb
     stop = divider.next_falling_edge(release, period, origin) + after * period
-    rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop)
+    rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop, tmax)
     return divider.restart_timing(release, rises, falls, period, origin)
 
 

@@ -185,7 +185,7 @@ def test_breakpoints_refuse_garbled_windows(windows, spacing):
 def test_restart_ends_the_given_share_of_a_period_after_the_due_edge(monkeypatch):
     stops = []
 
-    def run(folder, n, ring_en, release, stop):
+    def run(folder, n, ring_en, release, stop, tmax):
         stops.append(stop)
         return np.array([release + 2e-9]), np.array([release + 4.25e-9])
 

@@ -15,8 +15,10 @@ Each run is as long and as fine as its figure needs:
   first fb fall is due on, not three quarters, and step at 4 ps (62 points a period of the 4 GHz tap),
   where the div678 bench steps at 2 ps. Only the first rise and fall after the release are read, and
   the shorter run is the longer one step for step up to its end. At tt the 4 ps step moved every rise
-  and fall by 0.2 to 0.3 ps (restart_fall_16_ns 3.7227 to 3.7229) and no other printed figure. A fall
-  more than 1 ns late, two and a half times the restart_error limit, stops the bench.
+  and fall by 0.2 to 0.3 ps (restart_fall_16_ns 3.7227 to 3.7229) and no other printed figure. At ff
+  the run at N = 12 stopped at 4 ps with a time step too small on the tap, as the divider decks have
+  before at steps over 2 ps, so a run that stops goes again at 2 ps. A fall more than 1 ns late, two
+  and a half times the restart_error limit, stops the bench.
 - The bias enable run ends at 20 ns. The bias has settled by 8.4 ns at ss, and the start time read
   from the first 20 ns of the 30 ns runs at tt, ss and ff was theirs to every digit.
 """
@@ -59,7 +61,7 @@ TABLE_STEPS = (2.5e-12, 2e-12, 1e-12)
 PRESET_STOP = 2e-6
 BIAS_STOP = 20e-9
 RESTART_END = 0.25
-RESTART_STEP = 4e-12
+RESTART_STEPS = (4e-12, 2e-12)
 
 
 def bench_module(name):
@@ -244,7 +246,7 @@ def main():
             ("detector", lambda: blocks.detector_run(folder, "detector", 0.0)),
             ("lead", lambda: blocks.detector_run(folder, "detector_lead", 100e-12)),
             ("divider", lambda: blocks.divider_delay(folder)),
-            *[(f"restart_{n}", lambda n=n: blocks.restart(folder, n, wake, RESTART_END, RESTART_STEP)) for n in DIVIDERS],
+            *[(f"restart_{n}", lambda n=n: blocks.restart(folder, n, wake, RESTART_END, RESTART_STEPS)) for n in DIVIDERS],
             ("pump", lambda: blocks.pump_sweep(folder, pump_volts)),
             ("preset", lambda: blocks.preset_time(folder, stop=PRESET_STOP)),
             ("hold", lambda: blocks.hold_leakage(folder, [vlo, vhi])),

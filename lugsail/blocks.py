@@ -299,7 +299,7 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
 RING_START = 25e-12
 
 
-def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12):
+def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12, name=None):
     """div2 and div678 at standby exit: the tap, high while the ring is held, starts at ring_en at n times
     the reference, div2 is enabled at ring_en and rstb rises at release, with the tap through 500 ohm and
     the detector as load, as in divider_delay. Returns the times of fb rises and falls."""
@@ -319,7 +319,7 @@ def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12):
         "xpfd lo fb up upb dn dnb wide vdd 0 pfd",
         *decks.logic_input("wide"),
     ])
-    wave = spice.run_transient(body, folder, f"divider_restart_{n}", stop, tmax, 4 * stop / tmax,
+    wave = spice.run_transient(body, folder, name or f"divider_restart_{n}", stop, tmax, 4 * stop / tmax,
                                ["v(tap)", "v(half)", "v(rstb)", "v(fb)"])
     vdd = spice.corner_value("vdd")
     return (crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise"),
@@ -332,15 +332,23 @@ RESTART_RING_EN = 0.2e-9
 RESTART_AFTER = 0.75
 
 
-def restart(folder, n, wake, after=RESTART_AFTER, tmax=2e-12):
+def restart(folder, n, wake, after=RESTART_AFTER, steps=(2e-12,)):
     """(first rise, first fall, error) of divider_restart at n, with ring_en and rstb placed as wake gives
     them (logicsim.wake) and measured by divider.restart_timing. The run ends the share after of a
-    reference period past the edge that the first fall is due on, with a largest step of tmax."""
+    reference period past the edge that the first fall is due on, at the first of steps, and a run that
+    ngspice stops goes again at the next."""
     period, ring_en, rstb = wake
     origin = RESTART_RING_EN - ring_en
     release = origin + rstb
     stop = divider.next_falling_edge(release, period, origin) + after * period
-    rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop, tmax)
+    for index, tmax in enumerate(steps):
+        name = f"divider_restart_{n}" if index == 0 else f"divider_restart_{n}_{tmax * 1e12:g}ps"
+        try:
+            rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop, tmax, name)
+            break
+        except spice.SimulationError:
+            if index == len(steps) - 1:
+                raise
     return divider.restart_timing(release, rises, falls, period, origin)
 
 

@@ -185,7 +185,7 @@ def test_breakpoints_refuse_garbled_windows(windows, spacing):
 def test_restart_ends_the_given_share_of_a_period_after_the_due_edge(monkeypatch):
     stops = []
 
-    def run(folder, n, ring_en, release, stop, tmax):
+    def run(folder, n, ring_en, release, stop, tmax, name):
         stops.append(stop)
         return np.array([release + 2e-9]), np.array([release + 4.25e-9])
 
@@ -196,3 +196,20 @@ def test_restart_ends_the_given_share_of_a_period_after_the_due_edge(monkeypatch
     with pytest.raises(MeasureError):
         monkeypatch.setattr(blocks, "divider_restart", lambda *args: (np.array([]), np.array([])))
         blocks.restart("unused", 16, (4e-9, 2e-9, 10e-9), 0.25)
+
+
+def test_restart_goes_again_at_the_next_step(monkeypatch):
+    runs = []
+
+    def run(folder, n, ring_en, release, stop, tmax, name):
+        runs.append((tmax, name))
+        if tmax > 3e-12:
+            raise blocks.spice.SimulationError("time step too small")
+        return np.array([release + 2e-9]), np.array([release + 4.25e-9])
+
+    monkeypatch.setattr(blocks, "divider_restart", run)
+    assert blocks.restart("unused", 12, (4e-9, 2e-9, 10e-9), 0.25, (4e-12, 2e-12))[1] == pytest.approx(4.25e-9)
+    assert runs == [(4e-12, "divider_restart_12"), (2e-12, "divider_restart_12_2ps")]
+    runs.clear()
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.restart("unused", 12, (4e-9, 2e-9, 10e-9), 0.25, (4e-12,))

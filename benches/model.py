@@ -5,7 +5,7 @@ in Icarus, and at tt the jitter estimate), and the parameter file that the loop 
 
 Each run is as long and as fine as its figure needs:
 
-- The band tables run at a 2.5 ps step, the slopes at 1 ps (TABLE_STEPS below). A table's cost is its
+- The band tables run at a 2.5 ps step, the slopes at 1 ps (see TABLE_STEPS). A table's cost is its
   simulated time, about the same for every point of every deck, and most of it is the settling after
   each band step. Halving the settling times moved the band frequencies at tt by up to 3.8 %, so they
   stay. Merging a temperature's two tables into one deck would save only the start of the second one
@@ -14,11 +14,11 @@ Each run is as long and as fine as its figure needs:
 - The divider's restart runs end a quarter of a reference period (1 ns) after the falling edge that the
   first fb fall is due on, not three quarters, and step at 4 ps (62 points a period of the 4 GHz tap),
   where the div678 bench steps at 2 ps. Only the first rise and fall after the release are read, and
-  the shorter run is the longer one step for step up to its end. At tt the 4 ps step moved every rise
-  and fall by 0.2 to 0.3 ps (restart_fall_16_ns 3.7227 to 3.7229) and no other printed figure. At ff
-  the run at N = 12 stopped at 4 ps with a time step too small on the tap, as the divider decks have
-  before at steps over 2 ps, so a run that stops goes again at 2 ps. A fall more than 1 ns late, two
-  and a half times the restart_error limit, stops the bench.
+  an earlier end changes no point before it. At tt, ss and ff the 4 ps step moved the rises and falls
+  by 0.1 to 0.4 ps (restart_fall_16_ns 3.7227 to 3.7229 at tt) and no other printed figure. At ff
+  the runs at N = 12 and 14 stop at 4 ps with a time step too small on the tap, as the divider decks
+  have before at steps over 2 ps, so a run that stops goes again at 2 ps. A fall more than 1 ns late,
+  two and a half times the restart_error limit, stops the bench.
 - The bias enable run ends at 20 ns. The bias has settled by 8.4 ns at ss, and the start time read
   from the first 20 ns of the 30 ns runs at tt, ss and ff was theirs to every digit.
 """

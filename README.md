@@ -71,7 +71,7 @@ Every ngspice run of every bench takes one of the machine's core slots (`lugsail
 
 Every deck without threshold offsets reads the netlist with the parallel transistors of each subcircuit merged into one device with their fins summed (`lugsail.netlist.merge_parallel`). BSIM-CMG scales every current, charge and noise source by the fin count, so the circuit is the same, and the whole core falls from 1492 to 789 devices. At tt every figure of the loop, model, ring, pump, bias, div2, dutydet and outbuf benches agreed with the CI run of 022ab6e within its last printed digit, and the loop bench went from 53.7 to 29.0 CPU minutes (`doc/runs/merged-netlist-tt.txt`). Decks with offsets keep every transistor, because each draws its own.
 
-The run above took 2831 s of wall time on this machine (8 processors), within the 50 minutes that CI is held to and over the 30 it aims at, with no other work on the machine: 2201 s for the benches (272.2 CPU minutes) and 548 s for the four planted faults after them (51.6 CPU minutes). The duty bench set the benches' wall time: 24.0, 30.7 and 47.7 CPU minutes at tt, ss and ff, running from the start for 31 to 37 minutes. The loop bench took 19.6 to 23.5 CPU minutes a corner and 16 to 19 minutes of wall time, the model bench 7.4 to 10.6, the phases bench 13.4 (ss), the flow 12.2 CPU minutes on two threads and 9.9 minutes of wall time (it started 18 minutes in, when signoff gave it a core), div678 4.4 to 6.3, and every other bench under 4 a corner. The faults rerun the model bench at three corners (phase_margin, 28.9 CPU minutes), the pump bench (11.5), the pfd bench (6.8) and the logic bench (4.4). Each bench's `minutes` is at least twice its wall time in that run (loop and duty 110, model 60, phases and div678 50, flow 40, pump 35, the rest 30). The run of 077ebd4 took 3374 s and 367.5 CPU minutes in the benches with another ngspice run beside it for its first 15 minutes, and the CPU minutes of every bench were about a third higher there with the same figures (`doc/runs/duty-cost.txt` for the duty bench). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded.
+The run above took 2831 s of wall time on this machine (8 processors), within the 50 minutes that CI is held to and over the 30 it aims at, with no other work on the machine: 2201 s for the benches (272.2 CPU minutes) and 548 s for the four planted faults after them (51.6 CPU minutes). The duty bench set the benches' wall time: 24.0, 30.7 and 47.7 CPU minutes at tt, ss and ff, running from the start for 31 to 37 minutes. The loop bench took 19.6 to 23.5 CPU minutes a corner and 16 to 19 minutes of wall time, the model bench 7.4 to 10.6, the phases bench 13.4 (ss), the flow 12.2 CPU minutes on two threads and 9.9 minutes of wall time (it started 18 minutes in, when signoff gave it a core), div678 4.4 to 6.3, and every other bench under 4 a corner. The faults rerun the model bench at three corners (phase_margin, 28.9 CPU minutes), the pump bench (11.5), the pfd bench (6.8) and the logic bench (4.4). Each bench's `minutes` is at least twice its wall time in that run (loop and duty 110, phases and div678 50, flow 40, pump 35, the rest 30). The run of 077ebd4 took 3374 s and 367.5 CPU minutes in the benches with another ngspice run beside it for its first 15 minutes, and the CPU minutes of every bench were about a third higher there with the same figures (`doc/runs/duty-cost.txt` for the duty bench). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded.
 
 ### Detector and div2 benches
 

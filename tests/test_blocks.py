@@ -213,3 +213,37 @@ def test_restart_goes_again_at_the_next_step(monkeypatch):
     runs.clear()
     with pytest.raises(blocks.spice.SimulationError):
         blocks.restart("unused", 12, (4e-9, 2e-9, 10e-9), 0.25, (4e-12,))
+
+
+def _comparator_wave(vlo, offset, step=10e-12):
+    period, settle, cycles, span = 4e-9, 16e-9, 25, 10e-3
+    time = np.arange(0.0, settle + 2 * cycles * period + step / 2, step)
+    ramp = (np.clip(time - settle, 0, cycles * period) - np.clip(time - settle - cycles * period, 0, cycles * period))
+    ctrl = vlo - span + 2 * span * ramp / (cycles * period)
+    clk = 0.7 * (np.sin(2 * np.pi * (time + 1e-9) / period) > 0)
+    return {"time": time, "v(clk)": clk, "v(dec)": 0.7 * (ctrl > vlo - offset), "v(ctrl)": ctrl}
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1.5e-3])
+def test_comparator_offset_of_a_known_comparator_and_its_retry(monkeypatch, tmp_path, offset):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    runs = []
+
+    def run(body, folder, name, stop, tmax, steps, vectors, uic=True):
+        runs.append((name, tmax, "vbreaks breaks 0 pwl(" in body, ".ic v(xduty.xp)=0 v(xduty.xm)=0.7" in body))
+        if len(runs) == 1:
+            raise blocks.spice.SimulationError("time step too small")
+        return _comparator_wave(0.22, offset)
+
+    monkeypatch.setattr(blocks.spice, "run_transient", run)
+    assert blocks.comparator_offset(tmp_path, 0.22) == pytest.approx(offset, abs=0.25e-3)
+    assert runs == [("comparator", 20e-12, True, True), ("comparator_2ps", 2e-12, False, True)]
+
+
+def test_comparator_offset_refuses_a_stuck_decision(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    wave = _comparator_wave(0.22, 0.0)
+    wave["v(dec)"] = np.zeros_like(wave["time"])
+    monkeypatch.setattr(blocks.spice, "run_transient", lambda *args, **kwargs: wave)
+    with pytest.raises(MeasureError):
+        blocks.comparator_offset(tmp_path, 0.22)

@@ -166,3 +166,84 @@ def test_window_load_refuses_a_missing_or_reversed_current(monkeypatch, current)
     _window_log(monkeypatch, current)
     with pytest.raises(MeasureError):
         blocks.window_load(None, 0.35)
+
+
+def test_breakpoints_of_known_windows():
+    line, count = blocks.breakpoints("breaks", [(1e-9, 1.01e-9), (0.0, 5e-12), (1.005e-9, 1.02e-9)], 5e-12)
+    assert count == 6
+    assert line == ("vbreaks breaks 0 pwl(0 0 5.000000e-12 0 1.000000e-09 0 1.005000e-09 0 1.010000e-09 0 "
+                    "1.015000e-09 0 1.020000e-09 0)")
+
+
+@pytest.mark.parametrize("windows, spacing", [([(1e-9, 2e-9)], 0.0), ([(2e-9, 1e-9)], 5e-12), ([(-1e-9, 1e-9)], 5e-12),
+                                              ([], 5e-12), ([(0.0, 0.0)], 5e-12)])
+def test_breakpoints_refuse_garbled_windows(windows, spacing):
+    with pytest.raises(MeasureError):
+        blocks.breakpoints("breaks", windows, spacing)
+
+
+def test_restart_ends_the_given_share_of_a_period_after_the_due_edge(monkeypatch):
+    stops = []
+
+    def run(folder, n, ring_en, release, stop, tmax, name):
+        stops.append(stop)
+        return np.array([release + 2e-9]), np.array([release + 4.25e-9])
+
+    monkeypatch.setattr(blocks, "divider_restart", run)
+    rise, fall, error = blocks.restart("unused", 16, (4e-9, 2e-9, 10e-9), 0.25)
+    assert stops == [pytest.approx(13.2e-9, abs=1e-15)]
+    assert (rise, fall, error) == (pytest.approx(2e-9), pytest.approx(4.25e-9), pytest.approx(0.25e-9))
+    with pytest.raises(MeasureError):
+        monkeypatch.setattr(blocks, "divider_restart", lambda *args: (np.array([]), np.array([])))
+        blocks.restart("unused", 16, (4e-9, 2e-9, 10e-9), 0.25)
+
+
+def test_restart_goes_again_at_the_next_step(monkeypatch):
+    runs = []
+
+    def run(folder, n, ring_en, release, stop, tmax, name):
+        runs.append((tmax, name))
+        if tmax > 3e-12:
+            raise blocks.spice.SimulationError("time step too small")
+        return np.array([release + 2e-9]), np.array([release + 4.25e-9])
+
+    monkeypatch.setattr(blocks, "divider_restart", run)
+    assert blocks.restart("unused", 12, (4e-9, 2e-9, 10e-9), 0.25, (4e-12, 2e-12))[1] == pytest.approx(4.25e-9)
+    assert runs == [(4e-12, "divider_restart_12"), (2e-12, "divider_restart_12_2ps")]
+    runs.clear()
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.restart("unused", 12, (4e-9, 2e-9, 10e-9), 0.25, (4e-12,))
+
+
+def _comparator_wave(vlo, offset, step=10e-12):
+    period, settle, cycles, span = 4e-9, 16e-9, 25, 10e-3
+    time = np.arange(0.0, settle + 2 * cycles * period + step / 2, step)
+    ramp = (np.clip(time - settle, 0, cycles * period) - np.clip(time - settle - cycles * period, 0, cycles * period))
+    ctrl = vlo - span + 2 * span * ramp / (cycles * period)
+    clk = 0.7 * (np.sin(2 * np.pi * (time + 1e-9) / period) > 0)
+    return {"time": time, "v(clk)": clk, "v(dec)": 0.7 * (ctrl > vlo - offset), "v(ctrl)": ctrl}
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1.5e-3])
+def test_comparator_offset_of_a_known_comparator_and_its_retry(monkeypatch, tmp_path, offset):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    runs = []
+
+    def run(body, folder, name, stop, tmax, steps, vectors, uic=True):
+        runs.append((name, tmax, "vbreaks breaks 0 pwl(" in body, ".ic v(xduty.xp)=0 v(xduty.xm)=0.7" in body))
+        if len(runs) == 1:
+            raise blocks.spice.SimulationError("time step too small")
+        return _comparator_wave(0.22, offset)
+
+    monkeypatch.setattr(blocks.spice, "run_transient", run)
+    assert blocks.comparator_offset(tmp_path, 0.22) == pytest.approx(offset, abs=0.25e-3)
+    assert runs == [("comparator", 20e-12, True, True), ("comparator_2ps", 2e-12, False, True)]
+
+
+def test_comparator_offset_refuses_a_stuck_decision(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    wave = _comparator_wave(0.22, 0.0)
+    wave["v(dec)"] = np.zeros_like(wave["time"])
+    monkeypatch.setattr(blocks.spice, "run_transient", lambda *args, **kwargs: wave)
+    with pytest.raises(MeasureError):
+        blocks.comparator_offset(tmp_path, 0.22)

@@ -25,14 +25,15 @@ KICK_START = 2e-9
 # the kick is judged from five edge widths before the first select edge, where both copies still agree
 KICK_LEAD = 0.1e-9
 # a 10 ps largest step stopped every kick run at tt at the first comparator clock with a step too small
-# on the bias divider's top node; 5 ps and 3 ps ran and gave the same kick within 0.2 uV
-KICK_STEPS = (5e-12, 2e-12)
+# on the bias divider's top node; 5 ps and 3 ps ran and gave the same kick within 0.2 uV. At ff the check
+# copy stops at 5 and 4 ps on that clock and runs at 3 ps.
+KICK_STEPS = (5e-12, 3e-12, 2e-12)
+QUIET_STEP = 100e-12
 # compare_wait programmed to 4 cycles in place of its reset 32: the window inputs settle in 0.5 ns, and
 # the longer wait only adds idle time to the run
 KICK_WAIT = 4
 # the check starts from a duty select, as after the trim, so the window inputs leave a phase average
 KICK_BEFORE = 0
-KICK_COPIES = ("check", "quiet")
 
 
 def bench_module(name):
@@ -185,14 +186,13 @@ def kick_lines(copy, events, vdd):
     return lines
 
 
-def kick_deck(seed, netlist, vdd, level, name, events, stop, tmax):
+def kick_deck(seed, netlist, vdd, level, name, events, stop, tmax, copy):
     lines = [blocks.decks.SHUNT, "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", ".option method=trap"]
-    for copy in KICK_COPIES:
-        lines += kick_lines(copy, events, vdd)
-    nodes = [node for copy in KICK_COPIES for node in (f"ctrl_{copy}", f"held_{copy}", f"xlpf_{copy}.series")]
+    lines += kick_lines(copy, events, vdd)
+    nodes = (f"ctrl_{copy}", f"held_{copy}", f"xlpf_{copy}.series")
     lines.append(".ic " + " ".join(f"v({node})={level:.6f}" for node in nodes))
-    control = spice.transient(stop, tmax, 4 * stop / tmax,
-                              ["v(ctrl_check)", "v(ctrl_quiet)", "v(clk_check)"], f"{name}.txt", uic=False)
+    vectors = [f"v(ctrl_{copy})"] + (["v(clk_check)"] if copy == "check" else [])
+    control = spice.transient(stop, tmax, 4 * stop / tmax, vectors, f"{name}.txt", uic=False)
     if seed is None:
         environment = spice.environment()
         top = f'* {name}\n.include "{environment["SIGNOFF_HEADER"]}"\n.include "{spice.merged_netlist()}"'
@@ -203,12 +203,22 @@ def kick_deck(seed, netlist, vdd, level, name, events, stop, tmax):
 
 def ctrl_kick(folder, seed, netlist, vdd, level, name):
     """Largest change of ctrl that one window check causes with ctrl settled at level: ctrl with the
-    check less ctrl of a quiet copy in the same run. Returns the largest change and the change at the end."""
+    check less ctrl of a quiet copy. Returns the largest change and the change at the end.
+
+    The two copies run in decks of their own, and the quiet copy is interpolated onto the check's time
+    points. The copies share only ideal sources, so each deck holds exactly its half of the circuit, and
+    a point of the check costs half of what it did with both copies in one deck. The quiet copy's ctrl
+    only settles from the initial conditions, by about 1 uV over the run with nothing switching, so it
+    runs at a 100 ps largest step. The check needs its fine step on every comparator clock, where the
+    comparator at the window end starts from balance."""
     events, cycles = window.check_schedule(KICK_BEFORE, KICK_WAIT)
     stop = KICK_START + cycles * REFERENCE_PERIOD
+    quiet_name = f"{name}_quiet"
+    spice.run_deck(kick_deck(seed, netlist, vdd, level, quiet_name, events, stop, QUIET_STEP, "quiet"),
+                   folder, quiet_name, stop)
     for tmax in KICK_STEPS:
         try:
-            spice.run_deck(kick_deck(seed, netlist, vdd, level, name, events, stop, tmax), folder, name, stop)
+            spice.run_deck(kick_deck(seed, netlist, vdd, level, name, events, stop, tmax, "check"), folder, name, stop)
             break
         except spice.SimulationError:
             log = Path(folder) / f"{name}.log"
@@ -216,10 +226,12 @@ def ctrl_kick(folder, seed, netlist, vdd, level, name):
                 raise
     print(f"kick_{name.split('_')[-1]}_step_ps = {tmax * 1e12:g}")
     wave = measure.read_table(Path(folder) / f"{name}.txt")
+    quiet = measure.read_table(Path(folder) / f"{quiet_name}.txt")
     clocks = measure.crossings(wave["time"], wave["v(clk_check)"], vdd / 2, "rise")
     if len(clocks) != sum(1 for event in events if event[3]):
         raise measure.MeasureError(f"{name}: {len(clocks)} comparator clocks, not one for each decision")
-    return window.ctrl_kick(wave["time"], wave["v(ctrl_check)"], wave["v(ctrl_quiet)"], KICK_START - KICK_LEAD, stop)
+    return window.ctrl_kick(wave["time"], wave["v(ctrl_check)"], quiet["v(ctrl_quiet)"], KICK_START - KICK_LEAD, stop,
+                            quiet_time=quiet["time"])
 
 
 def kick_calls(folder, seed, netlist, vdd):

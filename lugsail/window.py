@@ -53,14 +53,17 @@ def levels(events, before, start, period, vdd):
     return lines
 
 
-def ctrl_kick(t, checked, quiet, start, stop=None):
+def ctrl_kick(t, checked, quiet, start, stop=None, quiet_time=None):
     """Largest change of ctrl that the window check causes: ctrl with the check less ctrl of the twin
-    without it in the same run, over start to stop, and the difference at stop.
+    without it, over start to stop, and the difference at stop.
 
-    The twin takes the same time points, so both share the run's numerical error and the pump's drift."""
+    quiet_time gives the twin's own time points when it ran in a deck of its own, and the twin is then
+    interpolated onto t. Without it the twin shares the time points t."""
     t = np.asarray(t, dtype=float)
     checked = np.asarray(checked, dtype=float)
     quiet = np.asarray(quiet, dtype=float)
+    if quiet_time is not None:
+        quiet = resample(t, quiet_time, quiet)
     if t.ndim != 1 or t.shape != checked.shape or t.shape != quiet.shape:
         raise MeasureError("ctrl kick needs equal time and voltage arrays")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(checked)) and np.all(np.isfinite(quiet))):
@@ -78,3 +81,19 @@ def ctrl_kick(t, checked, quiet, start, stop=None):
         raise MeasureError("the two copies differ before the check")
     worst = float(np.max(np.abs(difference[inside])))
     return worst, float(np.interp(stop, t, difference))
+
+
+def resample(t, source_time, values):
+    """values, sampled at source_time, linearly interpolated onto t, which source_time must span."""
+    t = np.asarray(t, dtype=float)
+    source_time = np.asarray(source_time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if source_time.ndim != 1 or source_time.shape != values.shape or source_time.size < 2:
+        raise MeasureError("a resampled wave needs equal time and voltage arrays of two points or more")
+    if not (np.all(np.isfinite(source_time)) and np.all(np.isfinite(values)) and np.all(np.isfinite(t))):
+        raise MeasureError("a resampled wave is not finite")
+    if np.any(np.diff(source_time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if t.size == 0 or t.min() < source_time[0] or t.max() > source_time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the wave from {source_time[0]:.4g} to {source_time[-1]:.4g} s does not span the run")
+    return np.interp(t, source_time, values)

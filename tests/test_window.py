@@ -73,3 +73,31 @@ def test_kick_refuses_garbled_runs(garble):
         checked = checked + 1e-3
     with pytest.raises(MeasureError):
         window.ctrl_kick(t, checked, quiet, start)
+
+
+def test_kick_against_a_quiet_copy_on_its_own_time_points():
+    t, checked, quiet = bump()
+    coarse = t[::40]
+    largest, end = window.ctrl_kick(t, checked, quiet[::40], 10e-9, quiet_time=coarse)
+    assert largest == pytest.approx(2e-3, rel=0.02)
+    assert end == pytest.approx(0.5e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["short", "unsorted", "ragged", "nan"])
+def test_kick_refuses_a_quiet_copy_that_does_not_span_the_run(garble):
+    t, checked, quiet = bump()
+    coarse, values = t[::40].copy(), quiet[::40].copy()
+    if garble == "short":
+        coarse, values = coarse[:-2], values[:-2]
+    elif garble == "unsorted":
+        coarse[3], coarse[4] = coarse[4], coarse[3]
+    elif garble == "ragged":
+        values = values[:-1]
+    else:
+        values[5] = np.nan
+    with pytest.raises(MeasureError):
+        window.ctrl_kick(t, checked, values, 10e-9, quiet_time=coarse)
+
+
+def test_resample_is_linear_between_points():
+    assert window.resample([0.5, 1.5], [0.0, 1.0, 2.0], [0.0, 2.0, 0.0]).tolist() == [1.0, 1.0]

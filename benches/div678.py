@@ -13,14 +13,20 @@ TAP_PERIOD = 250e-12
 RELEASE = 0.3e-9
 CYCLES = 4
 # 50 steps a tap clock cycle; at ff about one chain in five stops there with a time step too small on a
-# feedback edge, and a chain that stops runs again at 2 ps, then at 1 ps
+# feedback edge, and a chain that stops runs again at 4 ps, then at 2 and 1 ps. The stop does not come
+# from the step's size, because every smaller step fails at the same point, but from where the points
+# fall, so the first retry takes the nearest step and a different grid (failure note "div678 chains
+# stopped at ff on the tap input").
 TMAX = 5e-12
-RETRY_TMAX = (2e-12, 1e-12)
+RETRY_TMAX = (4e-12, 2e-12, 1e-12)
 STATE_BITS = ("q1", "q2", "q3", "fb")
 # under mismatch every seed runs once at divide by 8, seed k from start state k - 1 modulo 16, so the
 # 20 seeds cover all 16 states and cost about as much as a third of the plain sweep
 SEED_RATIO = 8
 RESTART_NS = (12, 14, 16)
+# a restart run ends just after the first fb fall that follows a rise after the release, the only edge
+# restart_timing reads, in place of three quarters of a reference period after the fall is due; the
+# pause at the rise moves the later time points, which moved the falls at tt by 0.016 ps at most
 
 
 def clock():
@@ -164,7 +170,7 @@ def main():
         return
     wake = logicsim.wake(folder / "wake")
     starts = [(ratio, state) for ratio in RATIOS for state in range(16)]
-    restarts = [lambda n=n: blocks.restart(folder, n, wake) for n in RESTART_NS]
+    restarts = [lambda n=n: blocks.restart(folder, n, wake, first_fall=True) for n in RESTART_NS]
     results = spice.side_by_side(restarts + [lambda ratio=ratio, state=state: run_or_retry(folder, ratio, state, vdd)
                                              for ratio, state in starts])
     restarted, waves = results[:len(RESTART_NS)], results[len(RESTART_NS):]

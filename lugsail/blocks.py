@@ -299,10 +299,13 @@ def divider_delay(folder, n=16, f_clock=4.0e9, stop=10e-9, tmax=2e-12):
 RING_START = 25e-12
 
 
-def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12):
+def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12, first_fall=False):
     """div2 and div678 at standby exit: the tap, high while the ring is held, starts at ring_en at n times
     the reference, div2 is enabled at ring_en and rstb rises at release, with the tap through 500 ohm and
-    the detector as load, as in divider_delay. Returns the times of fb rises and falls."""
+    the detector as load, as in divider_delay. Returns the times of fb rises and falls.
+
+    With first_fall the run ends at the first point past the first fb fall that follows an fb rise after
+    the release, or at stop if none comes (restart_stops)."""
     nsel = decks.NSEL[n]
     period = decks.REFERENCE_PERIOD / n
     sharp = period / (3.14159265 * decks.EDGE)
@@ -319,11 +322,53 @@ def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12):
         "xpfd lo fb up upb dn dnb wide vdd 0 pfd",
         *decks.logic_input("wide"),
     ])
-    wave = spice.run_transient(body, folder, f"divider_restart_{n}", stop, tmax, 4 * stop / tmax,
-                               ["v(tap)", "v(half)", "v(rstb)", "v(fb)"])
     vdd = spice.corner_value("vdd")
+    name = f"divider_restart_{n}"
+    vectors = ["v(tap)", "v(half)", "v(rstb)", "v(fb)"]
+    if first_fall:
+        control = restart_stops(stop, tmax, release, vdd / 2, vectors, f"{name}.txt")
+        text = "\n".join([f"* {name}", spice.includes(), body, control, ".end"])
+        spice.run_deck(text, folder, name)
+        wave = read_table(Path(folder) / f"{name}.txt")
+    else:
+        wave = spice.run_transient(body, folder, name, stop, tmax, 4 * stop / tmax, vectors)
     return (crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise"),
             crossings(wave["time"], wave["v(fb)"], vdd / 2, "fall"))
+
+
+def restart_stops(stop, tmax, release, threshold, vectors, data):
+    """Control block of a restart run capped at 4 * stop / tmax points that pauses at the first fb rise
+    after release and then ends at the next fb fall. A run that reaches stop or its cap first ends there,
+    and the points up to the end are those of the whole run."""
+    if not 0 < release < stop or not tmax > 0:
+        raise MeasureError(f"a release at {release:.4g} s must fall inside a run of {stop:.4g} s")
+    steps = int(4 * stop / tmax)
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"stop after {steps}",
+        f"stop when time > {release:.6e} when v(fb) > {threshold:.6f}",
+        f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g} uic",
+        "let lugsail_last = length(time) - 1",
+        "let lugsail_end = time[lugsail_last]",
+        "let lugsail_fb = v(fb)[lugsail_last]",
+        f"if lugsail_end < {stop * (1 - 1e-6):.6e}",
+        f"if lugsail_fb > {threshold:.6f}",
+        "delete all",
+        f"stop after {steps}",
+        f"stop when v(fb) < {threshold:.6f}",
+        "resume",
+        "end",
+        "end",
+        "let lugsail_last = length(time) - 1",
+        "let lugsail_end = time[lugsail_last]",
+        'echo "lugsail_end_time = $&lugsail_end"',
+        f"wrdata {data} " + " ".join(vectors),
+        "rusage all",
+        ".endc",
+    ])
 
 
 # ring_en this long after the start of a restart run, and its end this share of a reference period
@@ -332,14 +377,14 @@ RESTART_RING_EN = 0.2e-9
 RESTART_AFTER = 0.75
 
 
-def restart(folder, n, wake):
+def restart(folder, n, wake, first_fall=False):
     """(first rise, first fall, error) of divider_restart at n, with ring_en and rstb placed as wake gives
     them (logicsim.wake) and measured by divider.restart_timing."""
     period, ring_en, rstb = wake
     origin = RESTART_RING_EN - ring_en
     release = origin + rstb
     stop = divider.next_falling_edge(release, period, origin) + RESTART_AFTER * period
-    rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop)
+    rises, falls = divider_restart(folder, n, RESTART_RING_EN, release, stop, first_fall=first_fall)
     return divider.restart_timing(release, rises, falls, period, origin)
 
 

@@ -166,3 +166,18 @@ def test_window_load_refuses_a_missing_or_reversed_current(monkeypatch, current)
     _window_log(monkeypatch, current)
     with pytest.raises(MeasureError):
         blocks.window_load(None, 0.35)
+
+
+def test_restart_run_pauses_at_the_rise_and_ends_at_the_fall():
+    lines = blocks.restart_stops(15.2e-9, 2e-12, 8.2e-9, 0.35, ["v(fb)"], "run.txt").splitlines()
+    rise = lines.index("stop when time > 8.200000e-09 when v(fb) > 0.350000")
+    run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    fall = lines.index("stop when v(fb) < 0.350000")
+    assert rise < run < fall < lines.index("resume")
+    assert lines.count("stop after 30400") == 2
+    assert lines[run] == "tran 2e-12 1.52e-08 0 2e-12 uic"
+
+
+def test_restart_run_refuses_a_release_outside_it():
+    with pytest.raises(MeasureError):
+        blocks.restart_stops(8e-9, 2e-12, 8.2e-9, 0.35, ["v(fb)"], "run.txt")

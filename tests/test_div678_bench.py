@@ -94,21 +94,26 @@ def test_a_step_failure_runs_again_at_each_finer_step_in_turn(monkeypatch, tmp_p
             return {"time": None}, "fine"
         return fake
 
+    monkeypatch.setattr(bench, "run", stopping_above(4e-12))
+    assert bench.run_or_retry(tmp_path, 8, 3, 0.7) == {"time": None}
+    assert calls == [5e-12, 4e-12]
+
+    calls.clear()
     monkeypatch.setattr(bench, "run", stopping_above(2e-12))
     assert bench.run_or_retry(tmp_path, 8, 3, 0.7) == {"time": None}
-    assert calls == [5e-12, 2e-12]
+    assert calls == [5e-12, 4e-12, 2e-12]
 
     calls.clear()
     monkeypatch.setattr(bench, "run", stopping_above(1e-12))
     assert bench.run_or_retry(tmp_path, 8, 3, 0.7, seed=4) == {"time": None}
-    assert calls == [5e-12, 2e-12, 1e-12]
+    assert calls == [5e-12, 4e-12, 2e-12, 1e-12]
     assert (tmp_path / "div678_8_3_seed4_2ps.log").is_file()
 
     calls.clear()
     monkeypatch.setattr(bench, "run", stopping_above(0.5e-12))
     with pytest.raises(bench.spice.SimulationError):
         bench.run_or_retry(tmp_path, 8, 3, 0.7)
-    assert calls == [5e-12, 2e-12, 1e-12]
+    assert calls == [5e-12, 4e-12, 2e-12, 1e-12]
 
     def broken(folder, ratio, state, vdd, tmax=bench.TMAX, cells=None, seed=None):
         calls.append(tmax)

@@ -209,8 +209,10 @@ def ctrl_kick(folder, seed, netlist, vdd, level, name):
     points. The copies share only ideal sources, so each deck holds exactly its half of the circuit, and
     a point of the check costs half of what it did with both copies in one deck. The quiet copy's ctrl
     only settles from the initial conditions, by about 1 uV over the run with nothing switching, so it
-    runs at a 100 ps largest step. The check needs its fine step on every comparator clock, where the
-    comparator at the window end starts from balance."""
+    runs at a 100 ps largest step. At tt the lone copies gave the kick of the shared deck within 3 nV.
+    The check keeps its uniform fine step, because every comparator clock starts the comparator at the
+    window end from balance, and longer steps between the events stopped the run there. With offsets
+    both decks draw them in the same instance order, so the quiet copy carries the check's draws."""
     events, cycles = window.check_schedule(KICK_BEFORE, KICK_WAIT)
     stop = KICK_START + cycles * REFERENCE_PERIOD
     quiet_name = f"{name}_quiet"

@@ -338,8 +338,9 @@ def divider_restart(folder, n, ring_en, release, stop, tmax=2e-12, first_fall=Fa
 
 def restart_stops(stop, tmax, release, threshold, vectors, data):
     """Control block of a restart run capped at 4 * stop / tmax points that pauses at the first fb rise
-    after release and then ends at the next fb fall. A run that reaches stop or its cap first ends there,
-    and the points up to the end are those of the whole run."""
+    after release and then ends at the next fb fall. A run that reaches stop or its cap first ends there.
+    The points up to the pause are those of the whole run, and the resume starts a grid of its own, which
+    moved the falls at tt by 0.016 ps at most."""
     if not 0 < release < stop or not tmax > 0:
         raise MeasureError(f"a release at {release:.4g} s must fall inside a run of {stop:.4g} s")
     steps = int(4 * stop / tmax)

@@ -71,7 +71,7 @@ Every ngspice run of every bench takes one of the machine's core slots (`lugsail
 
 Every deck without threshold offsets reads the netlist with the parallel transistors of each subcircuit merged into one device with their fins summed (`lugsail.netlist.merge_parallel`). BSIM-CMG scales every current, charge and noise source by the fin count, so the circuit is the same, and the whole core falls from 1492 to 789 devices. At tt every figure of the loop, model, ring, pump, bias, div2, dutydet and outbuf benches agreed with the CI run of 022ab6e within its last printed digit, and the loop bench went from 53.7 to 29.0 CPU minutes (`doc/runs/merged-netlist-tt.txt`). Decks with offsets keep every transistor, because each draws its own.
 
-The run above took 2831 s of wall time on this machine (8 processors), within the 50 minutes that CI is held to and over the 30 it aims at, with no other work on the machine: 2201 s for the benches (272.2 CPU minutes) and 548 s for the four planted faults after them (51.6 CPU minutes). The duty bench set the benches' wall time: 24.0, 30.7 and 47.7 CPU minutes at tt, ss and ff, running from the start for 31 to 37 minutes. The loop bench took 19.6 to 23.5 CPU minutes a corner and 16 to 19 minutes of wall time, the model bench 7.4 to 10.6, the phases bench 13.4 (ss), the flow 12.2 CPU minutes on two threads and 9.9 minutes of wall time (it started 18 minutes in, when signoff gave it a core), div678 4.4 to 6.3, and every other bench under 4 a corner. The faults rerun the model bench at three corners (phase_margin, 28.9 CPU minutes), the pump bench (11.5), the pfd bench (6.8) and the logic bench (4.4). Each bench's `minutes` is at least twice its wall time in that run (loop and duty 110, model 60, phases and div678 50, flow 40, pump 35, the rest 30). The run of 077ebd4 took 3374 s and 367.5 CPU minutes in the benches with another ngspice run beside it for its first 15 minutes, and the CPU minutes of every bench were about a third higher there with the same figures (`doc/runs/duty-cost.txt` for the duty bench). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded.
+The run above took 2831 s of wall time on this machine (8 processors), within the 50 minutes that CI is held to and over the 30 it aims at, with no other work on the machine: 2201 s for the benches (272.2 CPU minutes) and 548 s for the four planted faults after them (51.6 CPU minutes). The duty bench set the benches' wall time: 24.0, 30.7 and 47.7 CPU minutes at tt, ss and ff, running from the start for 31 to 37 minutes. The loop bench took 19.6 to 23.5 CPU minutes a corner and 16 to 19 minutes of wall time, the model bench 7.4 to 10.6, the phases bench 13.4 (ss), the flow 12.2 CPU minutes on two threads and 9.9 minutes of wall time (it started 18 minutes in, when signoff gave it a core), div678 4.4 to 6.3, and every other bench under 4 a corner. The faults rerun the model bench at three corners (phase_margin, 28.9 CPU minutes), the pump bench (11.5), the pfd bench (6.8) and the logic bench (4.4). Each bench's `minutes` is at least twice its wall time in that run (loop and duty 110, model 60, phases 50, flow 40, pump 35, the rest 30), and the detector and div678 benches have 25 and 30 minutes, twice their wall time in the CI run of b3ee7e5 and over five times that of their cheaper runs of 342b838 (`doc/runs/dutydet-kick.txt`, `doc/runs/div678.txt`). The run of 077ebd4 took 3374 s and 367.5 CPU minutes in the benches with another ngspice run beside it for its first 15 minutes, and the CPU minutes of every bench were about a third higher there with the same figures (`doc/runs/duty-cost.txt` for the duty bench). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded.
 
 ### Detector and div2 benches
 
@@ -190,7 +190,7 @@ The window check compares ctrl with vlo and vhi in two small strongarm comparato
 
 What ctrl sees of the detector is therefore 25 fF behind 20 kOhm, both with the corner's passive scale, plus the wire on both nodes and the gates of eight pmos and eight nmos fins. An AC run of the detector alone at tt (1 MHz, clock low, a design deck on the schematic at commit 623b1f4, 2026-12-22, not recorded) read 25.62 fF in all at 0.22 V and at 0.48 V, so the gates and wires add about 0.6 fF, and the DC current into ctrl was 3.5 and 9.6 pA with the 1e11 ohm shunts of the deck included. The load is 5 % of C2, and its pole lies near 310 MHz, far above the loop bandwidth.
 
-The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`, row ctrl_kick, 1 mV at most). Pump, filter, bias and detector are joined as in `pll_core` twice in one run: the filter closed, the pump enabled with UP and DN off, every phase input at half supply through 1 kOhm into 20 fF, and dec into one logic gate. ctrl, C1 and the zero resistor's far end start at one window end of the corner's bias (0.2198 and 0.4796 V at tt), one run for each end. In the checked copy the detector leaves a duty select (sel 0000), as after the trim, and goes through the check as `rtl/sequencer.sv` and `rtl/duty_compare.sv` do: sel 1000 in chop 0 and then chop 1, then sel 1001 in both, the clock high for one reference cycle of the seven each decision takes. Where the select changes, compare_wait is programmed to 4 cycles in place of the 32 after reset, because the window inputs settle in 0.5 ns. The quiet copy keeps sel 0000 and its clock low. The kick is the largest difference of the two copies' ctrl from 0.1 ns before the first select edge to the end of the check (`lugsail/window.py`), so the pump's own drift and the run's numerical error cancel. The ring's load on ctrl is left out, which can only make the kick larger.
+The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`, row ctrl_kick, 1 mV at most). Pump, filter, bias and detector are joined as in `pll_core` in two copies, each in its own run: the filter closed, the pump enabled with UP and DN off, every phase input at half supply through 1 kOhm into 20 fF, and dec into one logic gate. ctrl, C1 and the zero resistor's far end start at one window end of the corner's bias (0.2198 and 0.4796 V at tt), one run for each end. In the checked copy the detector leaves a duty select (sel 0000), as after the trim, and goes through the check as `rtl/sequencer.sv` and `rtl/duty_compare.sv` do: sel 1000 in chop 0 and then chop 1, then sel 1001 in both, the clock high for one reference cycle of the seven each decision takes. Where the select changes, compare_wait is programmed to 4 cycles in place of the 32 after reset, because the window inputs settle in 0.5 ns. The quiet copy keeps sel 0000 and its clock low. The kick is the largest difference of the two copies' ctrl from 0.1 ns before the first select edge to the end of the check (`lugsail/window.py`), so the pump's own drift cancels. The quiet copy, whose ctrl only settles from its initial conditions, runs at a 100 ps step and is interpolated onto the checked copy's time points, and the checked copy runs at 5 ps. At tt the checked copy alone lay within 1 nV of the same copy in the former run with both copies at 5 ps, and the quiet copy alone at 200 ps within 2 nV, so every kick figure stayed the same. The ring's load on ctrl is left out, which can only make the kick larger.
 
 | Figure | Meaning |
 |---|---|
@@ -198,7 +198,7 @@ The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`,
 | `ctrl_kick_low_mv`, `ctrl_kick_high_mv` | largest change of ctrl with ctrl at vlo or at vhi |
 | `ctrl_kick_low_end_mv`, `ctrl_kick_high_end_mv` | change of ctrl left at the end of the check |
 | `kick_low_ctrl_v`, `kick_high_ctrl_v` | the window ends ctrl starts at |
-| `kick_low_step_ps`, `kick_high_step_ps` | largest step of each run (5 ps, or 2 ps after a step too small) |
+| `kick_low_step_ps`, `kick_high_step_ps` | largest step of each checked copy's run (5 ps, or 3 and then 2 ps after a step too small) |
 
 | Run (schematic, 2026-12-22) | ctrl_kick_mv | at vlo, left at the end | at vhi, left at the end | CPU minutes |
 |---|---|---|---|---|
@@ -212,8 +212,11 @@ The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`,
 | tt with doubled wire loads, `make wireload-dutydet`, 790ea82 | 0.2452 | 0.2452, 0.0013 | 0.2330, 0.0015 | 5.23 |
 | ss with doubled wire loads, same | 0.1866 | 0.1866, 0.0023 | 0.1661, 0.0030 | 4.83 |
 | ff with doubled wire loads, same (both runs at 2 ps) | 0.3566 | 0.3566, 0.0007 | 0.3502, 0.0008 | 14.01 |
+| tt, copies in decks of their own, commit 342b838 (2026-12-23) | 0.2427 | 0.2427, 0.0011 | 0.2306, 0.0012 | 3.60 |
+| ss, same | 0.1849 | 0.1849, 0.0019 | 0.1644, 0.0025 | 3.39 |
+| ff, same (checked copies at 3 ps) | 0.3540 | 0.3540, 0.0007 | 0.3469, 0.0007 | 6.60 |
 
-Every other detector row was met in each of these runs (`doc/runs/dutydet-kick.txt`, `doc/runs/crossings/dutydet-*.txt`, `doc/runs/wireload/dutydet.txt`), and at tt, ss and ff their figures equal those of the CI run of 6887188. The two kick runs go beside the decisions and the ripple run, and a run takes 2.5 to 3.5 CPU minutes at 5 ps. At ff and ff_slow_rc both stop at 5 ps with a step too small and go again at 2 ps (`doc/failures/dutydet-kick-timestep.md`), so the bench there takes about 15 CPU minutes and 11 minutes of wall time with two runs side by side, against 5.6 CPU minutes before the kick.
+Every other detector row was met in each of these runs (`doc/runs/dutydet-kick.txt`, `doc/runs/crossings/dutydet-*.txt`, `doc/runs/wireload/dutydet.txt`), and at tt, ss and ff their figures equal those of the CI run of 6887188. The two kick runs go beside the decisions and the ripple run. The checked copy alone takes 1.1 to 1.3 CPU minutes at 5 ps and its quiet copy about 4 CPU seconds. At ff the checked copies stop at 5 ps with a step too small and go again at 3 ps, then at 2 ps if needed (`doc/failures/dutydet-kick-timestep.md`, `doc/failures/dutydet-kick-variable-step.md`), so the bench there took 6.60 CPU minutes and 207 s of wall time with three runs side by side, against 17.73 CPU minutes in the CI run of b3ee7e5, where both copies shared one deck at 2 ps. The kicks of that CI run at tt and ss are printed the same to the last digit, and at ff the low end's moved by 0.1 uV (`doc/runs/dutydet-kick.txt`).
 
 `make window-on-section CORNER=tt` runs the same bench on a copy with `tests/cases/window-on-section.patch`, a deliberate test bug that joins ctrl to the shared second section (40 kOhm, 200 fF) while sel3 is high, as the former detector did. It missed ctrl_kick at 10.941 mV (0.2198 V) and 10.531 mV (0.4796 V), with 2.46 mV left on the filter, about the 26 fC that the design review estimated (commit 623b1f4, 2026-12-22, schematic, 5.39 CPU minutes, `doc/runs/window-on-section-tt.txt`).
 

@@ -218,7 +218,7 @@ The detector bench measures how far one window check moves ctrl (`ctrl_kick_mv`,
 
 Every other detector row was met in each of these runs (`doc/runs/dutydet-kick.txt`, `doc/runs/crossings/dutydet-*.txt`, `doc/runs/wireload/dutydet.txt`), and at tt, ss and ff their figures equal those of the CI run of 6887188. The two kick runs go beside the decisions and the ripple run. The checked copy alone takes 1.1 to 1.3 CPU minutes at 5 ps and its quiet copy about 4 CPU seconds. At ff the checked copies stop at 5 ps with a step too small and go again at 3 ps, then at 2 ps if needed (`doc/failures/dutydet-kick-timestep.md`, `doc/failures/dutydet-kick-variable-step.md`), so the bench there took 6.60 CPU minutes and 207 s of wall time with three runs side by side, against 17.73 CPU minutes in the CI run of b3ee7e5, where both copies shared one deck at 2 ps. The kicks of that CI run at tt and ss are printed the same to the last digit, and at ff the low end's moved by 0.1 uV (`doc/runs/dutydet-kick.txt`).
 
-`make window-on-section CORNER=tt` runs the same bench on a copy with `tests/cases/window-on-section.patch`, a deliberate test bug that joins ctrl to the shared second section (40 kOhm, 200 fF) while sel3 is high, as the former detector did. It missed ctrl_kick at 10.6007 mV (0.2198 V) and 10.1883 mV (0.4796 V), with 2.46 mV left on the filter, about the 26 fC that the design review estimated (commit 342b838, 2026-12-23, schematic, 4.52 CPU minutes, `doc/runs/window-on-section-tt.txt`). The bench of 7deadd6, with both copies in one deck, printed the same figures on the same case at 7.64 CPU minutes. At 623b1f4, before the filter and hold switch of the CI run of b3ee7e5, the case had missed at 10.941 and 10.531 mV.
+`make window-on-section CORNER=tt` runs the same bench on a copy with `tests/cases/window-on-section.patch`, a deliberate test bug that joins ctrl to the shared second section (40 kOhm, 200 fF) while sel3 is high, as the former detector did. It missed ctrl_kick at 10.6007 mV (0.2198 V) and 10.1883 mV (0.4796 V), with 2.46 mV left on the filter, about the 26 fC that the design review estimated (commit 342b838, 2026-12-23, schematic, 4.52 CPU minutes, `doc/runs/window-on-section-tt.txt`). The bench of 7deadd6, with both copies in one deck, printed the same figures on the same case at 7.64 CPU minutes. On the design of 623b1f4 the case had missed at 10.941 and 10.531 mV.
 
 ### Hold switch
 

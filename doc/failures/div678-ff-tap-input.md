@@ -6,7 +6,7 @@ In the CI run of b3ee7e5 (2026-12-22) 10 of the 48 chains of the div678 bench at
 
 ## Cause
 
-The stop does not come from the step being too long for the edge. Each stopped chain had 14 rejected points in a row before the stop, the step falling by eight each time from 5 ps to 6e-24 s, so no step, however short, converged from the last accepted point. Newton fails there, and it fails in the same place with the iteration limit raised to 100. The stop moves with anything that moves the time points: with reltol 1e-4, xmu 0.45, 10 fF or 50 fF on tapin, or cwire on the tap node, a different subset of chains stopped, and gear, gmin 1e-15, abstol 1e-10 and vntol 1e-5 or 1e-4 stopped as many or more (trials on the chain decks of that run, ngspice 45, 2026-12-22 and 23, not recorded). At 4 ps, 9 of the 10 decks ran to their end. Why Newton cannot settle tapin at the clock floor at ff was not traced further.
+The stop does not come from the step being too long for the edge. Each stopped chain had 14 rejected points in a row before the stop, the step falling by eight each time from 5 ps to 6e-24 s, so no step, however short, converged from the last accepted point. Newton fails there, and it fails in the same place with the iteration limit raised to 100. The stop moves with anything that moves the time points: with reltol 1e-4, xmu 0.45, 10 fF or 50 fF on tapin, or cwire on the tap node, a different subset of chains stopped, and gear, gmin 1e-15, abstol 1e-10 and vntol 1e-5 or 1e-4 stopped as many or more (trials on the chain decks of that run, ngspice 45, 2026-12-22 and 23, summarised in `doc/runs/div678.txt`). At 4 ps, 9 of the 10 decks ran to their end. Why Newton cannot settle tapin at the clock floor at ff was not traced further.
 
 ## Fix
 

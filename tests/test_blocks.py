@@ -185,7 +185,7 @@ def test_breakpoints_refuse_garbled_windows(windows, spacing):
 def test_restart_ends_the_given_share_of_a_period_after_the_due_edge(monkeypatch):
     stops = []
 
-    def run(folder, n, ring_en, release, stop, tmax, name):
+    def run(folder, n, ring_en, release, stop, tmax, name, first_fall=False):
         stops.append(stop)
         return np.array([release + 2e-9]), np.array([release + 4.25e-9])
 
@@ -194,14 +194,14 @@ def test_restart_ends_the_given_share_of_a_period_after_the_due_edge(monkeypatch
     assert stops == [pytest.approx(13.2e-9, abs=1e-15)]
     assert (rise, fall, error) == (pytest.approx(2e-9), pytest.approx(4.25e-9), pytest.approx(0.25e-9))
     with pytest.raises(MeasureError):
-        monkeypatch.setattr(blocks, "divider_restart", lambda *args: (np.array([]), np.array([])))
+        monkeypatch.setattr(blocks, "divider_restart", lambda *args, **kwargs: (np.array([]), np.array([])))
         blocks.restart("unused", 16, (4e-9, 2e-9, 10e-9), 0.25)
 
 
 def test_restart_goes_again_at_the_next_step(monkeypatch):
     runs = []
 
-    def run(folder, n, ring_en, release, stop, tmax, name):
+    def run(folder, n, ring_en, release, stop, tmax, name, first_fall=False):
         runs.append((tmax, name))
         if tmax > 3e-12:
             raise blocks.spice.SimulationError("time step too small")
@@ -247,3 +247,18 @@ def test_comparator_offset_refuses_a_stuck_decision(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.spice, "run_transient", lambda *args, **kwargs: wave)
     with pytest.raises(MeasureError):
         blocks.comparator_offset(tmp_path, 0.22)
+
+
+def test_restart_run_pauses_at_the_rise_and_ends_at_the_fall():
+    lines = blocks.restart_stops(15.2e-9, 2e-12, 8.2e-9, 0.35, ["v(fb)"], "run.txt").splitlines()
+    rise = lines.index("stop when time > 8.200000e-09 when v(fb) > 0.350000")
+    run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    fall = lines.index("stop when v(fb) < 0.350000")
+    assert rise < run < fall < lines.index("resume")
+    assert lines.count("stop after 30400") == 2
+    assert lines[run] == "tran 2e-12 1.52e-08 0 2e-12 uic"
+
+
+def test_restart_run_refuses_a_release_outside_it():
+    with pytest.raises(MeasureError):
+        blocks.restart_stops(8e-9, 2e-12, 8.2e-9, 0.35, ["v(fb)"], "run.txt")

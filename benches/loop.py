@@ -23,6 +23,10 @@ PRESET_STOP = 1.6e-9
 # the ring of a whole-core free run is measured from 1 ns, after its release
 RING_SETTLED = 1e-9
 RING_STEP = 2e-12
+# the free run measures the ring over its first 1.6 reference periods, and the one from the short run's
+# start goes on to three feedback edges, from which pump_off_offsets carries it on
+FREE_PERIODS = 1.6
+PUMP_OFF_PERIODS = 3.2
 SETTLING_CYCLES = 100
 SETTLING_STEPS = (5e-12, 4e-12, 2e-12)
 SHORT_CYCLES = 10
@@ -214,8 +218,17 @@ def pump_state(folder, vdd, v_start):
 
 
 def free_start(folder, vdd, v_start, band):
+    """free_start_run's start, bias line, first feedback edge and frequency, without the run."""
+    return free_start_run(folder, vdd, v_start, band)[:4]
+
+
+def free_start_run(folder, vdd, v_start, band, periods=FREE_PERIODS):
     """Initial conditions of the whole-loop runs, the pump's bias line, and a free run from them with the pump
-    disabled, which gives the first feedback edge and the ring's frequency on the whole core."""
+    disabled, which gives the first feedback edge and the ring's frequency on the whole core.
+
+    The frequency is taken over the first FREE_PERIODS reference periods however long the run is, so a
+    longer run gives the same figure. Returns the start, the bias line, the first feedback edge, the
+    frequency and the run."""
     pump_ic, ibias, _ = pump_state(folder, vdd, v_start)
     start = "\n".join([
         decks.include_core(),
@@ -229,14 +242,15 @@ def free_start(folder, vdd, v_start, band):
     ])
     free = whole_core_run({
         "body": start + "\n" + decks.core(band=band, nets={"pump_en": "lo", "ref": "lo", "dclk": "lo", **RELEASED}),
-        "folder": folder, "name": "free", "tstop": 1.6 * REFERENCE_PERIOD, "tmax": RING_STEP, "steps": 400000,
+        "folder": folder, "name": "free", "tstop": periods * REFERENCE_PERIOD, "tmax": RING_STEP, "steps": 400000,
         "vectors": ["v(fb)", "v(tap)", "v(xcore.ibias)", "v(ctrl)"]})
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
     if fb.size < 1:
         raise measure.MeasureError("the free-running loop gave no feedback edge after the release")
     tap = measure.crossings(free["time"], free["v(tap)"], vdd / 2, "rise")
-    return start, ibias, fb[0], measure.frequency(tap[tap > RING_SETTLED])
+    tap = tap[(tap > RING_SETTLED) & (tap < FREE_PERIODS * REFERENCE_PERIOD)]
+    return start, ibias, fb[0], measure.frequency(tap), free
 
 
 def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_run=False, gain=None, first_free=None):
@@ -245,18 +259,25 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
 
     With gain (Hz/V of the ring) the start is moved once by the ring's frequency error in that free run, to
     start the loop at the target frequency on the whole core, and the free run is repeated there.
-    With free_run the same start is also run with the pump disabled, side by side with the loop, and the
-    call returns (wave, ibias, free wave). With the pump already disabled the loop run is that free run.
-    first_free is free_start's result at v_start when that free run has already been made."""
-    start, ibias, first, frequency = first_free or free_start(folder, vdd, v_start, band)
+    With free_run the call returns (wave, ibias, free wave), where the free wave is that free run made
+    PUMP_OFF_PERIODS long for short_decision to carry on, or with the pump already disabled the loop run
+    itself. first_free is free_start's result at v_start when that free run has already been made."""
+    periods = PUMP_OFF_PERIODS if free_run and pump != "lo" else FREE_PERIODS
     if gain is not None:
         if not gain > 0:
             raise measure.MeasureError("the ring's gain at the start is not positive")
+        _, _, _, frequency = first_free or free_start(folder, vdd, v_start, band)
         print(f"short_ring_ghz_at_lock = {frequency / 1e9:.4f}")
         v_start += (TARGET - frequency) / gain
         if not 0 < v_start < vdd:
             raise measure.MeasureError(f"the corrected start of {v_start:.3f} V is outside the supply")
-        start, ibias, first, frequency = free_start(folder, vdd, v_start, band)
+        first_free = None
+    free = None
+    if first_free and periods == FREE_PERIODS:
+        start, ibias, first, frequency = first_free
+    else:
+        start, ibias, first, frequency, free = free_start_run(folder, vdd, v_start, band, periods)
+    if gain is not None:
         print(f"short_ctrl_start_v = {v_start:.4f}")
         print(f"short_ring_ghz_at_start = {frequency / 1e9:.4f}")
     # ngspice echoes the end time to five digits, so the stop time carries no more
@@ -266,18 +287,12 @@ def transistor_runs(folder, vdd, v_start, cycles, lead, band, pump="hi", free_ru
     name = "whole" if cycles > SHORT_CYCLES else "short"
     vectors = ["v(ref)", "v(fb)", "v(tap)", "v(ctrl)", "v(xcore.held)", "v(xcore.ibias)", "i(vdd)"]
     loop_core = decks.core(band=band, nets={"dclk": "ref", "pump_en": pump, **RELEASED})
-    runs = [{"body": "\n".join([start, decks.reference(first - lead), loop_core]),
-             "folder": folder, "name": name, "tstop": stop, "tmax": RING_STEP, "steps": 4000 * cycles, "vectors": vectors}]
+    wave = whole_core_run({"body": "\n".join([start, decks.reference(first - lead), loop_core]),
+                           "folder": folder, "name": name, "tstop": stop, "tmax": RING_STEP, "steps": 4000 * cycles,
+                           "vectors": vectors})
     if not free_run:
-        return whole_core_run(runs[0]), ibias
-    if pump == "lo":
-        wave = whole_core_run(runs[0])
-        return wave, ibias, wave
-    runs.append(dict(runs[0], name=name + "_free",
-                     body="\n".join([start, decks.reference(first - lead),
-                                      decks.core(band=band, nets={"dclk": "ref", "pump_en": "lo", **RELEASED})])))
-    wave, free = spice.side_by_side([lambda run=run: whole_core_run(run) for run in runs])
-    return wave, ibias, free
+        return wave, ibias
+    return wave, ibias, wave if pump == "lo" else free
 
 
 def bias_right(wave, ibias):
@@ -285,6 +300,27 @@ def bias_right(wave, ibias):
     live = wave["time"] > BIAS_START
     low, high = float(wave["v(xcore.ibias)"][live].min()), float(wave["v(xcore.ibias)"][live].max())
     return low, high, measure.within(low, high, ibias, BIAS_RANGE)
+
+
+def pump_off_offsets(ref, free, vdd):
+    """Reference edges and offsets of the pump-off run from the short run's start.
+
+    A run with its own reference (the short run itself with the pump disabled) is taken as it is. The free
+    run of free_start_run has none and stands for a pump-off run over the short run's reference edges,
+    because with the pump disabled neither the reference nor the detector clock reaches the ring: its tap
+    edges agree with those of a ten-cycle pump-off run from the same start within 3 fs over 6.4 ns at tt,
+    ss and ff. Its own feedback edges are kept and carried on to the last reference edge at its last
+    feedback period, taken over the last 16 tap periods of a run PUMP_OFF_PERIODS long. The period still
+    lengthens a little after that as ctrl settles from its start, so the last offset comes out 0.11, 0.34
+    and 0.17 ps short of the ten-cycle run's at tt, ss and ff (about 0.5 %). For a ring drifting away
+    from the reference, as at every corner, that makes the comparison stricter, not looser."""
+    fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
+    fb = fb[fb > FIRST_EDGE]
+    if "v(ref)" in free:
+        free_ref = measure.crossings(free["time"], free["v(ref)"], vdd / 2, "fall")
+        return free_ref, measure.phase_offsets(free_ref, fb)
+    tap = measure.crossings(free["time"], free["v(tap)"], vdd / 2, "rise")
+    return ref, measure.free_run_offsets(ref, fb, tap, N)
 
 
 def short_decision(short, free, ibias, vdd, capacitance):
@@ -301,9 +337,7 @@ def short_decision(short, free, ibias, vdd, capacitance):
     toward = measure.correction_right(offsets, ctrl)
     held = np.interp(ref - HELD_SAMPLE, short["time"], short["v(xcore.held)"])
     charged = measure.charge_right(offsets, held, PUMP_CURRENT, capacitance)
-    free_ref = measure.crossings(free["time"], free["v(ref)"], vdd / 2, "fall")
-    free_fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
-    free_offsets = measure.phase_offsets(free_ref, free_fb[free_fb > FIRST_EDGE])
+    free_ref, free_offsets = pump_off_offsets(ref, free, vdd)
     beaten = measure.below_free_run(ref, offsets, free_ref, free_offsets)
     bias_low, bias_high, bias_ok = bias_right(short, ibias)
     right = count_right and toward and charged and bias_ok and beaten
@@ -488,6 +522,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"locked = {int(settled and right)}")
+    spice.write_ledger(folder / "ledger.txt", spice.cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -283,6 +283,26 @@ def charge_right(offsets, held, current, capacitance, share=0.5):
     return bool(moved / expected >= share)
 
 
+def free_run_offsets(reference, feedback, tap, ratio):
+    """Offsets at every reference edge of a pump-off run that stopped after a few reference periods.
+
+    The run's own feedback edges are kept, and the edges after its last are placed one feedback period
+    apart, the period being the last ratio tap periods of the run, which hold each state of the divider once."""
+    reference = edge_train(reference, "reference")
+    feedback = edge_train(feedback, "feedback")
+    tap = edge_train(tap, "tap")
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("too few edges")
+    if tap.size < ratio + 1:
+        raise MeasureError(f"fewer than {ratio} tap periods in the free run")
+    if tap[-1 - ratio] < feedback[0]:
+        raise MeasureError("the free run's last feedback period starts before its first feedback edge")
+    period = tap[-1] - tap[-1 - ratio]
+    count = int(np.ceil((reference[-1] - feedback[-1]) / period)) + 1
+    later = feedback[-1] + period * np.arange(1, max(count, 0) + 1)
+    return phase_offsets(reference, np.concatenate((feedback, later)))
+
+
 def below_free_run(reference, offsets, free_reference, free_offsets, tolerance=1e-12):
     """True when the loop's last offset is smaller in size than that of a pump-off free run from the same
     start over the same reference edges, so a ring drifting toward the reference on its own is not

@@ -73,6 +73,27 @@ def test_a_live_pump_corrects_and_gives_power():
     assert float(figures["power_mw"]) == pytest.approx(0.91, abs=0.001)
 
 
+def free_start_wave(offsets, periods=loop.PUMP_OFF_PERIODS):
+    """A pump-off free run without a reference, stopped after periods reference periods."""
+    wave = run(offsets, pumped=False)
+    kept = wave["time"] < periods * PERIOD
+    return {name: values[kept] for name, values in wave.items() if name != "v(ref)"}
+
+
+def test_a_free_run_without_a_reference_is_carried_to_the_last_edge():
+    figures, right = decide(run(SHRINKING), free_start_wave(DRIFTING))
+    assert right
+    assert float(figures["short_free_offset_last_ps"]) == pytest.approx(70.0, abs=0.01)
+    figures, right = decide(run(SHRINKING), free_start_wave(np.linspace(41e-12, 10e-12, 11)))
+    assert not right
+    assert float(figures["short_free_offset_last_ps"]) == pytest.approx(10.0, abs=0.01)
+
+
+def test_a_free_run_too_short_for_its_period_fails():
+    with pytest.raises(loop.measure.MeasureError):
+        decide(run(SHRINKING), free_start_wave(DRIFTING, periods=1.6))
+
+
 def test_the_pump_off_run_is_its_own_free_run_and_fails():
     drift = run(DRIFTING, pumped=False)
     figures, right = decide(drift, drift)
@@ -224,3 +245,31 @@ def test_the_preset_offset_case_makes_no_free_run_and_measures_the_blocks_once(m
     calls, given = main_calls(monkeypatch, tmp_path, ["--preset-offset"])
     assert sorted(calls) == [("blocks", 0.3), ("settling", 0.3), ("settling", 0.3 + loop.PRESET_OFFSET)]
     assert given == {}
+
+
+def test_the_short_run_is_the_only_long_run_and_the_free_run_is_made_long_enough(monkeypatch, tmp_path, capsys):
+    made = []
+    free = free_start_wave(DRIFTING)
+
+    def free_start_run(folder, vdd, v_start, band, periods=loop.FREE_PERIODS):
+        made.append(("free", round(v_start, 6), periods))
+        return "start", IBIAS, 3.87e-9, 4.001e9, free
+
+    def whole_core_run(run):
+        made.append((run["name"], run["tstop"]))
+        return run
+
+    monkeypatch.setattr(loop, "free_start_run", free_start_run)
+    monkeypatch.setattr(loop, "whole_core_run", whole_core_run)
+    first_free = ("start", IBIAS, 3.87e-9, 4.002e9)
+    short, ibias, given = loop.transistor_runs(tmp_path, VDD, 0.35, loop.SHORT_CYCLES, loop.LEAD, 11, free_run=True,
+                                               gain=2e9, first_free=first_free)
+    assert made == [("free", 0.349, loop.PUMP_OFF_PERIODS), ("short", pytest.approx(3.87e-9 + 10.6 * PERIOD))]
+    assert given is free and ibias == IBIAS
+    printed = capsys.readouterr().out
+    assert "short_ring_ghz_at_lock = 4.0020" in printed and "short_ring_ghz_at_start = 4.0010" in printed
+    made.clear()
+    short, _, given = loop.transistor_runs(tmp_path, VDD, 0.35, loop.SHORT_CYCLES, loop.LEAD, 11, pump="lo",
+                                           free_run=True, gain=2e9, first_free=first_free)
+    assert made == [("free", 0.349, loop.FREE_PERIODS), ("short", pytest.approx(3.87e-9 + 10.6 * PERIOD))]
+    assert given is short

@@ -474,3 +474,45 @@ def test_below_free_run_garbled_fails():
         measure.below_free_run(reference, offsets, reference[:10], offsets[:10])
     with pytest.raises(MeasureError):
         measure.below_free_run(reference, np.r_[offsets[:-1], np.nan], reference, offsets)
+
+
+def free_edges(step, stop, ratio=16, period=4e-9, first=3.87e-9):
+    """Feedback and tap edges of a free run whose feedback falls step later every reference period."""
+    feedback = first + (period + step) * np.arange(11)
+    tap = first + (period + step) / ratio * np.arange(-15, 11 * ratio)
+    return feedback[feedback < stop], tap[tap < stop]
+
+
+def test_free_run_offsets_carry_the_last_period_on():
+    reference = 3.83e-9 + 4e-9 * np.arange(11)
+    feedback, tap = free_edges(1.5e-12, 12.8e-9)
+    offsets = measure.free_run_offsets(reference, feedback, tap, 16)
+    assert offsets.size == 11
+    assert offsets[0] == pytest.approx(40e-12, abs=1e-15)
+    assert offsets[-1] == pytest.approx(55e-12, abs=1e-15)
+    feedback, tap = free_edges(-2e-12, 12.8e-9)
+    assert measure.free_run_offsets(reference, feedback, tap, 16)[-1] == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_free_run_offsets_keep_the_run_own_edges():
+    reference = 3.83e-9 + 4e-9 * np.arange(11)
+    feedback, tap = free_edges(1.5e-12, 12.8e-9)
+    feedback[1] += 3e-12
+    offsets = measure.free_run_offsets(reference, feedback, tap, 16)
+    assert offsets[1] == pytest.approx(44.5e-12, abs=1e-15)
+    assert offsets[-1] == pytest.approx(55e-12, abs=1e-15)
+
+
+def test_free_run_offsets_refuse_a_short_or_garbled_run():
+    reference = 3.83e-9 + 4e-9 * np.arange(11)
+    feedback, tap = free_edges(1.5e-12, 12.8e-9)
+    with pytest.raises(MeasureError):
+        measure.free_run_offsets(reference, feedback, tap[:16], 16)
+    with pytest.raises(MeasureError):
+        measure.free_run_offsets(reference, feedback[1:], tap[tap < 4.5e-9], 16)
+    with pytest.raises(MeasureError):
+        measure.free_run_offsets(reference, feedback, tap[::-1], 16)
+    with pytest.raises(MeasureError):
+        measure.free_run_offsets(reference, [], tap, 16)
+    with pytest.raises(MeasureError):
+        measure.free_run_offsets(reference, np.r_[feedback[0], feedback[0] + 1e-12, feedback[1:]], tap, 16)

@@ -307,13 +307,14 @@ def pump_off_offsets(ref, free, vdd):
 
     A run with its own reference (the short run itself with the pump disabled) is taken as it is. The free
     run of free_start_run has none and stands for a pump-off run over the short run's reference edges,
-    because with the pump disabled neither the reference nor the detector clock reaches the ring: its tap
-    edges agree with those of a ten-cycle pump-off run from the same start within 3 fs over 6.4 ns at tt,
-    ss and ff. Its own feedback edges are kept and carried on to the last reference edge at its last
-    feedback period, taken over the last 16 tap periods of a run PUMP_OFF_PERIODS long. The period still
-    lengthens a little after that as ctrl settles from its start, so the last offset comes out 0.11, 0.34
-    and 0.17 ps short of the ten-cycle run's at tt, ss and ff (about 0.5 %). For a ring drifting away
-    from the reference, as at every corner, that makes the comparison stricter, not looser."""
+    because with the pump disabled neither the reference nor the detector clock reaches the ring. Its tap
+    edges agree with those of a ten-cycle pump-off run from the same start under the reference within
+    12 fs over its 12.8 ns at tt, ss and ff. Its own feedback edges are kept and carried on to the last
+    reference edge at its last feedback period, taken over the last 16 tap periods of a run
+    PUMP_OFF_PERIODS long. The period still lengthens a little after that as ctrl settles from its start,
+    so the last offset comes out 0.11, 0.34 and 0.12 ps short of the ten-cycle run's at tt, ss and ff
+    (about 0.5 %). For a ring drifting away from the reference, as at every corner, that makes the
+    comparison stricter, not looser."""
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]
     if "v(ref)" in free:

@@ -126,7 +126,7 @@ After the first loop closed at tt, its netlists, benches and sign-off configurat
    * - RV-2
      - The settling run counted as settled when the phase error was steady, whatever its size, so an open loop holding the 100 ps shift passed. The short run accepted any control movement of the right sign, so a dead pump on a slightly fast ring passed.
      - false pass of lock and lock_typical
-     - Settled only with equal counts, a mean offset within 15 ps and less than 2 ps peak to peak over the last 16 reference cycles. The short run's last offset must be smaller than that of a pump-off free run from the same start, run beside it over the same reference edges, the filter must move by at least half the charge of the nominal pump, and the bias line must stay in range. ``spe_ps`` is printed only for a settled loop, and a reference period with two feedback edges is an error.
+     - Settled only with equal counts, a mean offset within 15 ps and less than 2 ps peak to peak over the last 16 reference cycles. The short run's last offset must be smaller than that of a pump-off free run from the same start over the same reference edges, carried on at its last feedback period after its third feedback edge, the filter must move by at least half the charge of the nominal pump, and the bias line must stay in range. ``spe_ps`` is printed only for a settled loop, and a reference period with two feedback edges is an error.
      - ``make loop-pump-off``, which must print ``locked = 0``; lock thresholds, window, free-run comparison and extra feedback edges in ``tests/test_measure.py``; the short-run decision on synthetic runs (live pump, pump off, dead pump on a drifting ring) in ``tests/test_loop_bench.py``; loop bench at tt.
    * - RV-3
      - ``power_mw`` was averaged in the short run in which the bias had collapsed, and was shown as met.

@@ -67,11 +67,11 @@ The loop locks on transistors at every corner, and every block row is met at tt,
 
 ### Cost of CI
 
-Every ngspice run of every bench takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores, and within that bound a bench keeps up to four runs side by side (duty and phases seeds, div678 starts, the model bench's band tables and its relock, drift and jitter runs, the loop bench's settling run beside its pump, detector and first free run, and its short run beside the pump-off twin). The longest benches come first in `signoff/lugsail.toml`.
+Every ngspice run of every bench takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores, and within that bound a bench keeps up to four runs side by side (duty and phases seeds, div678 starts, the model bench's band tables and its relock, drift and jitter runs, and the loop bench's settling run beside its pump, detector and first free run). The longest benches come first in `signoff/lugsail.toml`.
 
 Every deck without threshold offsets reads the netlist with the parallel transistors of each subcircuit merged into one device with their fins summed (`lugsail.netlist.merge_parallel`). BSIM-CMG scales every current, charge and noise source by the fin count, so the circuit is the same, and the whole core falls from 1492 to 789 devices. At tt every figure of the loop, model, ring, pump, bias, div2, dutydet and outbuf benches agreed with the CI run of 022ab6e within its last printed digit, and the loop bench went from 53.7 to 29.0 CPU minutes (`doc/runs/merged-netlist-tt.txt`). Decks with offsets keep every transistor, because each draws its own.
 
-The run above took 2831 s of wall time on this machine (8 processors), within the 50 minutes that CI is held to and over the 30 it aims at, with no other work on the machine: 2201 s for the benches (272.2 CPU minutes) and 548 s for the four planted faults after them (51.6 CPU minutes). The duty bench set the benches' wall time: 24.0, 30.7 and 47.7 CPU minutes at tt, ss and ff, running from the start for 31 to 37 minutes. The loop bench took 19.6 to 23.5 CPU minutes a corner and 16 to 19 minutes of wall time, the model bench 7.4 to 10.6, the phases bench 13.4 (ss), the flow 12.2 CPU minutes on two threads and 9.9 minutes of wall time (it started 18 minutes in, when signoff gave it a core), div678 4.4 to 6.3, and every other bench under 4 a corner. The faults rerun the model bench at three corners (phase_margin, 28.9 CPU minutes), the pump bench (11.5), the pfd bench (6.8) and the logic bench (4.4). Each bench's `minutes` is at least twice its wall time in that run (loop and duty 110, model 60, phases and div678 50, flow 40, pump 35, the rest 30). The run of 077ebd4 took 3374 s and 367.5 CPU minutes in the benches with another ngspice run beside it for its first 15 minutes, and the CPU minutes of every bench were about a third higher there with the same figures (`doc/runs/duty-cost.txt` for the duty bench). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded.
+The run above took 2831 s of wall time on this machine (8 processors), within the 50 minutes that CI is held to and over the 30 it aims at, with no other work on the machine: 2201 s for the benches (272.2 CPU minutes) and 548 s for the four planted faults after them (51.6 CPU minutes). The duty bench set the benches' wall time: 24.0, 30.7 and 47.7 CPU minutes at tt, ss and ff, running from the start for 31 to 37 minutes. The loop bench took 19.6 to 23.5 CPU minutes a corner and 16 to 19 minutes of wall time, the model bench 7.4 to 10.6, the phases bench 13.4 (ss), the flow 12.2 CPU minutes on two threads and 9.9 minutes of wall time (it started 18 minutes in, when signoff gave it a core), div678 4.4 to 6.3, and every other bench under 4 a corner. The faults rerun the model bench at three corners (phase_margin, 28.9 CPU minutes), the pump bench (11.5), the pfd bench (6.8) and the logic bench (4.4). Each bench's `minutes` is at least twice its wall time in that run (duty 110, loop and model 60, phases and div678 50, flow 40, pump 35, the rest 30). The run of 077ebd4 took 3374 s and 367.5 CPU minutes in the benches with another ngspice run beside it for its first 15 minutes, and the CPU minutes of every bench were about a third higher there with the same figures (`doc/runs/duty-cost.txt` for the duty bench). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded.
 
 ### Detector and div2 benches
 
@@ -290,7 +290,7 @@ The whole transistor loop (1369 devices when the slice was run, before the bias'
 
 The bench picks its band at each corner as the logic will. Transistor runs of the whole core measure the ring with the preset switch holding ctrl at vmid, each frequency becomes the count of a 256-cycle reference window at N = 16 (256 at 4.0 GHz), and `rtl/band_search.sv` runs on those counts in Icarus (`tb/band_tb.sv`, `lugsail.logicsim.band_search`). A band is measured only when the search first asks for it, which is four to six bands, and the chosen band is printed as `preset_band`. The short run starts at the control voltage where the whole core runs at 4.0 GHz. A pump-off free run from the settled voltage of the settling run measures the ring on tap, and the start moves once by the frequency error over the fitted gain (`short_ring_ghz_at_lock`, `short_ctrl_start_v`, `short_ring_ghz_at_start`). The settling run uses a 5 ps step and is repeated whole at 2 ps when ngspice stops it for a time step too small, as the detector's reset edge does at ff (`settling_step_ps`).
 
-The short run is also judged against a free run with the pump disabled, started from the same state under the same reference and run beside it as a second ngspice process, and `locked` needs the short run's last offset to be smaller than the free run's. A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
+The short run is also judged against a free run with the pump disabled from the same start, and `locked` needs the short run's last offset to be smaller than the free run's at the same reference edge. That free run is the one that places the reference, made 3.2 reference periods long. Its feedback edges are measured against the short run's reference edges and carried on past the third at its last feedback period (`short_free_offset_last_ps`), because with the pump disabled the reference does not reach the ring. At tt, ss and ff this comes within 0.34 ps of a ten-cycle pump-off run under the reference, and adds 6.4 ns of whole-core run in place of its 46 ns (`doc/runs/loop-cost.txt`). A reference period that holds two feedback edges is an error, not an offset. With the pump disabled (`make loop-pump-off`) the short run is its own free run, and the bench gives `locked` = 0. Every bench prints `cpu_minutes`, the CPU time of the script and of its finished ngspice runs from the system's account.
 
 The model bench measures the blocks at its corner (band tables at both window ends and vmid, gain at both window ends and at three points inside, pump currents and compliance, detector and divider delays, the divider's restart delays at standby exit, hold leakage, the keeper's offset, the load of the detector's window inputs on ctrl, band tables at -40 C, 125 C and 20 C from the corner, preset and bias times, duty and comparator offset), writes them to a parameter file, and runs the Python loop model (`lugsail/loopmodel.py`, `doc/model.md`) and the relock and temperature-drift cases of the real logic around the SystemVerilog real-number model (`doc/logic.md`). The loop bench compares the same Python model with its settling run. With the 6.8 kOhm zero resistor on the gated ring the model bench gives a bandwidth of 7.250, 5.406 and 13.799 MHz, a phase margin of 57.99, 59.46 and 53.64 deg and a relock of 0.816, 0.912 and 0.784 us with the band held at tt, ss and ff, and a jitter estimate of 2.395 ps at tt (`signoff sim signoff/lugsail.toml model`, one corner at a time, commit 0fcfdbc, 2026-12-22, model with schematic block parameters, `doc/runs/model-tt.txt` and the like).
 The pump bench measures the reference spur of the locked loop at 4.0 GHz. It runs the ring, loaded as in the ring bench, at 0.25, 0.35 and 0.45 V in the band that the search settles in for 4.0 GHz at that corner (11, 15 and 7 at tt, ss and ff, taken from the ring bench's band tables of the ring gated in standby), and a quadratic through the three gives the control voltage for 4.0 GHz and the oscillator's gain there. Detector, pump, filter and bias then run from that control voltage with the reference and the feedback driven through 1 kOhm. A run with the edges together gives the net charge that a period leaves on the filter, and the feedback is moved until the charge is within 0.1 ps of pump current (the locked state, one more step on the measured slope at most). The control voltage of the locked run is fitted over two reference periods with an offset, a ramp and 32 harmonics, and `spur_dbc` = 20 log10(Kvco·A1/(2·fref)) is the first sideband of narrow-band FM from the amplitude A1 at 250 MHz (`spur2_dbc` and `spur3_dbc` from the next two harmonics). The standby droop of the pump and model benches comes from one standby transient without shunts (`blocks.hold_leakage`, `doc/failures/hold-droop-shunt.md`).

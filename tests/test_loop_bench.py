@@ -167,10 +167,10 @@ def test_whole_core_run_goes_again_at_half_the_step(tmp_path, monkeypatch, capsy
         return {"time": np.zeros(2)}
 
     monkeypatch.setattr(loop.spice, "run_transient", transient)
-    run = {"body": "", "folder": tmp_path, "name": "short_free", "tstop": 1e-9, "tmax": 2e-12, "steps": 100, "vectors": []}
+    run = {"body": "", "folder": tmp_path, "name": "free", "tstop": 1e-9, "tmax": 2e-12, "steps": 100, "vectors": []}
     loop.whole_core_run(run)
-    assert calls == [("short_free", 2e-12, 100), ("short_free_fine", 1e-12, 200)]
-    assert "short_free_step_ps = 1" in capsys.readouterr().out
+    assert calls == [("free", 2e-12, 100), ("free_fine", 1e-12, 200)]
+    assert "free_step_ps = 1" in capsys.readouterr().out
 
 
 def test_the_core_drives_one_logic_gate_from_wide_and_dec():

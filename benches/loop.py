@@ -313,7 +313,7 @@ def pump_off_offsets(ref, free, vdd):
     reference edge at its last feedback period, taken over the last 16 tap periods of a run
     PUMP_OFF_PERIODS long. The period still lengthens a little after that as ctrl settles from its start,
     so the last offset comes out 0.11, 0.34 and 0.12 ps short of the ten-cycle run's at tt, ss and ff
-    (about 0.5 %). For a ring drifting away from the reference, as at every corner, that makes the
+    (0.2 to 0.7 %). For a ring drifting away from the reference, as at every corner, that makes the
     comparison stricter, not looser."""
     fb = measure.crossings(free["time"], free["v(fb)"], vdd / 2, "fall")
     fb = fb[fb > FIRST_EDGE]

@@ -16,11 +16,17 @@ class MismatchError(ValueError):
 _DEVICE = re.compile(r"^\s*n\S*\s", re.I)
 
 
-def offsets(text, sigma=SIGMA):
+def offsets(text, sigma=SIGMA, merge=True):
     """The netlist with a threshold offset drawn for every transistor of every instance.
 
     ngspice expands a subcircuit once for each instance and evaluates the agauss on each
-    expansion, so every device of every instance gets its own draw from the deck's seed."""
+    expansion, so every device of every instance gets its own draw from the deck's seed.
+
+    With merge, a run of consecutive transistors that share terminals, model and every parameter but
+    nfin is written as one transistor with their fins summed, whose offset is the fin-weighted mean of
+    the run's own draws. ngspice evaluates the agauss terms of one expression left to right, so the
+    merged deck takes the same numbers from the seed as the deck of single devices, and the merged
+    device carries the same current and charge to first order in the offsets."""
     if sigma <= 0:
         raise MismatchError(f"sigma must be positive, not {sigma}")
     statements = []
@@ -31,23 +37,60 @@ def offsets(text, sigma=SIGMA):
             statements.append([raw])
     lines = []
     devices = 0
-    draw = f" delvtrand={{agauss(0,{sigma:g},1)}}"
-    for statement in statements:
-        if _DEVICE.match(statement[0]):
-            joined = " ".join(part.lstrip()[1:] if index else part for index, part in enumerate(statement))
-            body, comment = (joined.split("$", 1) + [None])[:2]
-            if "delvtrand" in body.lower():
-                raise MismatchError(f"device already has an offset: {body.split()[0]}")
-            line = body.rstrip() + draw
-            if comment is not None:
-                line += " $" + comment
-            lines.append(line)
-            devices += 1
+    draw = f"agauss(0,{sigma:g},1)"
+    run = []
+
+    def flush():
+        if not run:
+            return
+        words, comment = run[0][0], run[0][2]
+        fins = [entry[1] for entry in run]
+        total = sum(fins)
+        if len(run) == 1:
+            offset = draw
         else:
+            terms = "+".join(draw if count == 1 else f"{count:g}*{draw}" for count in fins)
+            offset = f"({terms})/{total:g}"
+        line = " ".join([*words, *([f"nfin={total:g}"] if len(run) > 1 or run[0][3] else []),
+                         f"delvtrand={{{offset}}}"])
+        if comment is not None:
+            line += " $" + comment
+        lines.append(line)
+        run.clear()
+
+    for statement in statements:
+        if not _DEVICE.match(statement[0]):
+            flush()
             lines.extend(statement)
+            continue
+        joined = " ".join(part.lstrip()[1:] if index else part for index, part in enumerate(statement))
+        body, comment = (joined.split("$", 1) + [None])[:2]
+        if "delvtrand" in body.lower():
+            raise MismatchError(f"device already has an offset: {body.split()[0]}")
+        devices += 1
+        words = body.split()
+        fins = [word for word in words[6:] if word.lower().startswith("nfin=")]
+        others = [word for word in words[6:] if not word.lower().startswith("nfin=")]
+        count = _fins(fins[0]) if len(fins) == 1 else 1.0 if not fins else None
+        if not merge or count is None or len(words) < 6:
+            flush()
+            lines.append(body.rstrip() + f" delvtrand={{{draw}}}" + (" $" + comment if comment is not None else ""))
+            continue
+        key = tuple(word.lower() for word in words[1:6]) + tuple(sorted(word.lower() for word in others))
+        if run and run[0][4] != key:
+            flush()
+        run.append((words[:6] + others, count, comment, bool(fins), key))
+    flush()
     if devices == 0:
         raise MismatchError("the netlist has no transistor")
     return "\n".join(lines) + "\n"
+
+
+def _fins(word):
+    try:
+        return float(word.split("=", 1)[1])
+    except ValueError:
+        return None
 
 
 def seed_option(seed):

@@ -67,3 +67,42 @@ def test_the_switch_takes_only_zero_or_one(monkeypatch):
     monkeypatch.setenv("MISMATCH", "yes")
     with pytest.raises(mismatch.MismatchError):
         mismatch.requested()
+
+
+RUN = (".subckt one d g\nNa d g 0 0 nmos_lvt l=20n nfin=1\nNb d g 0 0 nmos_lvt l=20n nfin=1\n"
+       "Nc d g 0 0 nmos_lvt l=20n nfin=2\nNd g d 0 0 nmos_lvt l=20n nfin=1\n.ends\n")
+
+
+def offsets_of(tmp_path, text, devices, name):
+    deck = "\n".join([
+        "* merge", mismatch.seed_option(7), f".include {MODELS}", text,
+        "vd d 0 0.7", "vg g 0 0.7", "x1 d g one", "x2 d g one",
+        ".control", f"pre_osdi {OSDI}", "op",
+        *[f"print @n.x{instance}.{device}[delvtrand]" for instance in (1, 2) for device in devices],
+        ".endc", ".end"])
+    path = tmp_path / f"{name}.sp"
+    path.write_text(deck)
+    output = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    values = [float(line.split("=")[1]) for line in output.splitlines() if "[delvtrand]" in line and "=" in line]
+    assert len(values) == 2 * len(devices)
+    return np.array(values).reshape(2, len(devices))
+
+
+def test_a_merged_run_takes_the_fin_weighted_mean_of_the_same_draws(tmp_path):
+    single = offsets_of(tmp_path, mismatch.offsets(RUN, merge=False), ["na", "nb", "nc", "nd"], "single")
+    merged_text = mismatch.offsets(RUN)
+    assert "nfin=4 delvtrand={(agauss(0,0.012,1)+agauss(0,0.012,1)+2*agauss(0,0.012,1))/4}" in merged_text
+    merged = offsets_of(tmp_path, merged_text, ["na", "nd"], "merged")
+    for instance in range(2):
+        assert merged[instance, 0] == pytest.approx(np.dot(single[instance, :3], [1, 1, 2]) / 4, abs=1e-7)
+        assert merged[instance, 1] == pytest.approx(single[instance, 3], abs=1e-8)
+    assert not np.allclose(merged[0], merged[1])
+
+
+def test_only_consecutive_alike_devices_merge():
+    text = ".subckt a x y\nNa x y 0 0 nmos_lvt nfin=1\nr1 x y 1k\nNb x y 0 0 nmos_lvt nfin=1\n" \
+           "Nc x y 0 0 nmos_lvt l=30n nfin=1\nNd x y 0 0 nmos_lvt l=30n nfin=3\n.ends\n"
+    result = mismatch.offsets(text)
+    assert result.count("delvtrand") == 3
+    assert "Nc x y 0 0 nmos_lvt l=30n nfin=4 delvtrand={(agauss(0,0.012,1)+3*agauss(0,0.012,1))/4}" in result
+    assert mismatch.offsets(text, merge=False).count("delvtrand") == 4

@@ -96,7 +96,7 @@ def merge_parallel(text):
 
     BSIM-CMG scales every current, charge and noise source of a device by its fin count, so the merged
     device is the same circuit; a deck without offsets then evaluates about half as many devices. A
-    deck with offsets must keep every device, because each draws its own."""
+    deck with offsets is merged by lugsail.mismatch.offsets, which keeps each device's own draw."""
     statements = []
     for raw in text.splitlines():
         if raw.lstrip().startswith("+") and statements:

@@ -69,7 +69,7 @@ The loop locks on transistors at every corner, and every block row is met at tt,
 
 Every ngspice run of every bench takes one of the machine's core slots (`lugsail.spice.machine_slot`), so the benches together never run more ngspice processes than there are cores, and within that bound a bench keeps up to four runs side by side (duty and phases seeds, div678 starts, the model bench's band tables and its relock, drift and jitter runs, and the loop bench's settling run beside its pump, detector and first free run). The longest benches come first in `signoff/lugsail.toml`.
 
-Every deck without threshold offsets reads the netlist with the parallel transistors of each subcircuit merged into one device with their fins summed (`lugsail.netlist.merge_parallel`). BSIM-CMG scales every current, charge and noise source by the fin count, so the circuit is the same, and the whole core falls from 1492 to 789 devices. At tt every figure of the loop, model, ring, pump, bias, div2, dutydet and outbuf benches agreed with the CI run of 022ab6e within its last printed digit, and the loop bench went from 53.7 to 29.0 CPU minutes (`doc/runs/merged-netlist-tt.txt`). Decks with offsets keep every transistor, because each draws its own.
+Every deck without threshold offsets reads the netlist with the parallel transistors of each subcircuit merged into one device with their fins summed (`lugsail.netlist.merge_parallel`). BSIM-CMG scales every current, charge and noise source by the fin count, so the circuit is the same, and the whole core falls from 1492 to 789 devices. At tt every figure of the loop, model, ring, pump, bias, div2, dutydet and outbuf benches agreed with the CI run of 022ab6e within its last printed digit, and the loop bench went from 53.7 to 29.0 CPU minutes (`doc/runs/merged-netlist-tt.txt`). A deck with offsets (`lugsail.mismatch.offsets`) merges only runs of consecutive parallel transistors, and gives the merged device the fin-weighted mean of the run's own draws. ngspice evaluates the agauss terms of one expression from left to right, so the merged deck takes the same numbers from the seed as a deck of single devices (tests/test_mismatch.py), and the merged device is exact to first order in the offsets. The ring falls from 397 to 189 transistors and each output buffer from 69 to 16. Against the CI run of b3ee7e5, whose decks kept every transistor, the phases bench at ss gave spacing_ps 5.191 against 5.168 ps (worst seed 17 in both, ring phases 1.793 against 1.792 ps) in 4.87 CPU minutes against 16.16, and the duty bench at ff gave duty_pct 50.604 against 50.579 % (worst seed, output and code the same) in 26.63 CPU minutes against 54.33 (`doc/runs/mismatch-merged.txt`).
 
 The run above took 2831 s of wall time on this machine (8 processors), within the 50 minutes that CI is held to and over the 30 it aims at, with no other work on the machine: 2201 s for the benches (272.2 CPU minutes) and 548 s for the four planted faults after them (51.6 CPU minutes). The duty bench set the benches' wall time: 24.0, 30.7 and 47.7 CPU minutes at tt, ss and ff, running from the start for 31 to 37 minutes. The loop bench took 19.6 to 23.5 CPU minutes a corner and 16 to 19 minutes of wall time, the model bench 7.4 to 10.6, the phases bench 13.4 (ss), the flow 12.2 CPU minutes on two threads and 9.9 minutes of wall time (it started 18 minutes in, when signoff gave it a core), div678 4.4 to 6.3, and every other bench under 4 a corner. The faults rerun the model bench at three corners (phase_margin, 28.9 CPU minutes), the pump bench (11.5), the pfd bench (6.8) and the logic bench (4.4). Each bench's `minutes` is at least twice its wall time in that run (duty 110, loop 60, phases 50, model 40, flow 40, pump 35, the rest 30), and the detector and div678 benches have 25 and 30 minutes, twice their wall time in the CI run of b3ee7e5 and over five times that of their cheaper runs of 342b838 (`doc/runs/dutydet-kick.txt`, `doc/runs/div678.txt`). The run of 077ebd4 took 3374 s and 367.5 CPU minutes in the benches with another ngspice run beside it for its first 15 minutes, and the CPU minutes of every bench were about a third higher there with the same figures (`doc/runs/duty-cost.txt` for the duty bench). No corner, seed or row of a CI bench was dropped. The restart bench (40 to 60 CPU minutes a corner) runs outside CI as `make restart`, with its results recorded.
 

@@ -38,6 +38,16 @@ shunts, clock the detector 30 ps in and stop at 140 ps with a 3 ps step (QUICK_D
 runs carry a stand-in for the detector, its input sections and one draw for each of its transistors
 (detector_load), because the outputs see nothing else of it while it is not clocked.
 
+A decision deck with a transient that stops short runs again whole at 2 ps, so every decision comes
+from a deck whose transients all ran through at one step. The settings after the one that stopped
+are skipped, since the rerun replaces their results. At ff dec switches within one 3 ps step and the
+step then collapses in about half the decks (97 of 200 in the CI run of b3ee7e5), where the skip
+takes about a quarter off the decision runs. A failed operating point also reports a step too small,
+and such a deck goes to the full solver without a quick run at 2 ps. The step a deck ends on must
+not change: at ff, 2 or 3 of the 1600 decisions turn when the decks that passed at 3 ps run at 2 ps,
+or when the settings that passed in a deck that stopped keep their 3 ps results, because those
+inputs lie within the comparator's numerical resolution of its trip point.
+
 The detector, or its stand-in, is the first instance in every deck, so ngspice draws its offsets
 first: the detector's are the same in every decision run of a seed and the ring's and buffers' in
 every output run, and the bench checks both on one device each.
@@ -240,8 +250,10 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12, timing=DECISI
     if seed is not None:
         top = header(seed, netlist, title).splitlines()
     deck = [*top, f"xduty {inputs} ctrl wlo whi sel0 sel1 sel2 sel3 chop clk dec vdd 0 dutydet", *lines,
-            ".control", "option numdgt=12"]
+            ".control", "option numdgt=12", "set lugsail_short = 0"]
     for index, setting in enumerate(settings):
+        # a transient that stops short skips the settings after it, because the whole deck runs again
+        deck.append("if $lugsail_short = 0")
         for phase, volts in enumerate(setting["inputs"]):
             deck.append(f"alter vin{phase} dc = {volts:.6f}")
         for bit in range(4):
@@ -250,11 +262,12 @@ def decision_deck(seed, netlist, settings, vdd, title, tmax=5e-12, timing=DECISI
         deck.append(f"alter vctrl dc = {setting.get('ctrl', 0.35):.6f}")
         deck += [f"stop after {int(20 * timing['stop'] / tmax)}", f"tran {tmax:.3g} {timing['stop']:.4g} 0 {tmax:.3g}",
                  "let lugsail_last = length(time) - 1",
-                 "let lugsail_end = time[lugsail_last]", 'echo "lugsail_end_time = $&lugsail_end"']
+                 "let lugsail_end = time[lugsail_last]", 'echo "lugsail_end_time = $&lugsail_end"',
+                 f"if lugsail_end lt {timing['stop'] - tmax / 2:.6g}", "set lugsail_short = 1", "end"]
         latch = latch_nodes(setting["select"])
         for node, name in (("dec", "dec"), (latch[0], "latchp"), (latch[1], "latchm")):
             deck += [f"let {name}_{index} = v({node})[lugsail_last]", f'echo "{name}_{index} = $&{name}_{index}"']
-        deck.append("destroy all")
+        deck += ["destroy all", "end"]
     if seed is not None:
         deck.append(f"print {PROBE}")
     deck += ["rusage all", ".endc", ".end"]
@@ -325,7 +338,10 @@ def decision_run(folder, seed, netlist, settings, vdd, name, timing):
         try:
             return spice.run_deck(decision_deck(seed, netlist, settings, vdd, name, tmax, timing), folder, name)
         except spice.SimulationError:
-            if tmax == timing["steps"][-1] or "Timestep too small" not in (Path(folder) / f"{name}.log").read_text():
+            # an operating point that fails also reports a step too small, at the first time point, and
+            # no smaller step finds it, so it goes to the solver fallback at once
+            log = (Path(folder) / f"{name}.log").read_text()
+            if tmax == timing["steps"][-1] or "Timestep too small" not in log or NO_OPERATING_POINT in log:
                 raise
 
 

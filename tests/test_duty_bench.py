@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -301,7 +303,9 @@ def test_quick_decisions_fall_back_to_the_full_solver(monkeypatch, tmp_path):
     def run_deck(text, folder, name, tstop=None):
         decks.append(text)
         if "noopiter" in text:
-            (tmp_path / f"{name}.log").write_text(duty_bench.NO_OPERATING_POINT)
+            # as ngspice reports it, with a step too small at the first time point
+            (tmp_path / f"{name}.log").write_text(duty_bench.NO_OPERATING_POINT + "\n"
+                                                  "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
             raise duty_bench.spice.SimulationError("no operating point")
         return decision_log([0.0, 0.7], 2e-10)
     monkeypatch.setattr(duty_bench.spice, "run_deck", run_deck)
@@ -309,8 +313,26 @@ def test_quick_decisions_fall_back_to_the_full_solver(monkeypatch, tmp_path):
     answers, probe = duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round",
                                                 duty_bench.QUICK_DECISION)
     assert answers == [False, True] and probe is None
+    # no quick deck at 2 ps, whose operating point would fail the same way
     assert len(decks) == 2 and "noopiter" not in decks[1] and "tran 3e-12 1.4e-10" in decks[1]
     assert duty_bench.DECISION_FALLBACKS == ["round"]
+
+
+def test_quick_decisions_step_down_to_2_ps_on_a_transient_that_stops(monkeypatch, tmp_path):
+    fake_environment(monkeypatch, tmp_path)
+    decks = []
+
+    def run_deck(text, folder, name, tstop=None):
+        decks.append(text)
+        if "tran 3e-12" in text:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 8.4584e-11\n")
+            raise duty_bench.spice.SimulationError("step too small")
+        return decision_log([0.0, 0.7], 1.4e-10)
+    monkeypatch.setattr(duty_bench.spice, "run_deck", run_deck)
+    answers, _ = duty_bench.decide_settings(tmp_path, None, None, decision_settings(), VDD, "round",
+                                            duty_bench.QUICK_DECISION)
+    assert answers == [False, True] and len(decks) == 2
+    assert "noopiter" in decks[1] and "tran 2e-12 1.4e-10" in decks[1]
 
 
 def test_quick_decisions_wait_for_a_late_dec(monkeypatch, tmp_path):
@@ -382,6 +404,34 @@ def drifting_chip(phase, size, tau):
         return wave, state, log
     chip.run_segment = drifting
     return chip
+
+
+# resistors in place of the detector, with the nodes that a decision deck reads
+RESISTIVE_DETECTOR = """.subckt dutydet in0 in1 in2 in3 in4 in5 in6 in7 ctrl vlo vhi sel0 sel1 sel2 sel3 chop clk dec vdd vss
+rp in0 xp 1k
+cp xp vss 1f
+rm in1 xm 1k
+cm xm vss 1f
+rdec clk dec 1k
+cdec dec vss 1f
+.ends
+"""
+
+
+def test_a_decision_transient_that_stops_short_skips_the_settings_after_it(monkeypatch, tmp_path):
+    fake_environment(monkeypatch, tmp_path)
+    (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+    (tmp_path / "netlist.spice").write_text(RESISTIVE_DETECTOR)
+    deck = duty_bench.decision_deck(None, None, decision_settings(), VDD, "guard", 3e-12, duty_bench.QUICK_DECISION)
+
+    def ends(text):
+        (tmp_path / "guard.sp").write_text(text)
+        output = subprocess.run(["ngspice", "-b", "guard.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+        return [float(value) for value in re.findall(r"^lugsail_end_time = (\S+)", output, re.M)]
+    assert ends(deck) == pytest.approx([1.4e-10, 1.4e-10])
+    # the first transient capped after five steps, so the second setting never runs
+    short = ends(deck.replace("stop after 933", "stop after 5", 1))
+    assert len(short) == 1 and short[0] < 1e-10
 
 
 def test_search_reads_an_output_only_once_it_has_settled(monkeypatch, tmp_path):

@@ -40,13 +40,13 @@ runs carry a stand-in for the detector, its input sections and one draw for each
 
 A decision deck with a transient that stops short runs again whole at 2 ps, so every decision comes
 from a deck whose transients all ran through at one step. The settings after the one that stopped
-are skipped, since the rerun replaces their results. At ff dec switches within one 3 ps step and the
-step then collapses in about half the decks (97 of 200 in the CI run of b3ee7e5), where the skip
-takes about a quarter off the decision runs. A failed operating point also reports a step too small,
-and such a deck goes to the full solver without a quick run at 2 ps. The step a deck ends on must
-not change: at ff, 2 or 3 of the 1600 decisions turn when the decks that passed at 3 ps run at 2 ps,
-or when the settings that passed in a deck that stopped keep their 3 ps results, because those
-inputs lie within the comparator's numerical resolution of its trip point.
+are skipped, since the rerun replaces their results. At ff dec switches within one 3 ps step and
+the step then collapses in about half the decks (97 of 200 ended at 2 ps in the CI run of b3ee7e5),
+where the skip takes about a quarter off the decision runs. A failed operating point also reports a
+step too small, and such a deck goes to the full solver without a quick run at 2 ps. The step a
+deck ends on must not change: at ff, 2 or 3 of the 1600 decisions turn when the decks that passed
+at 3 ps run at 2 ps, or when the settings that passed in a deck that stopped keep their 3 ps
+results, because those inputs lie within the comparator's numerical resolution of its trip point.
 
 The detector, or its stand-in, is the first instance in every deck, so ngspice draws its offsets
 first: the detector's are the same in every decision run of a seed and the ring's and buffers' in

@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the CI run of b3ee7e5 (clean clone, 2026-12-22, schematic) the duty bench at ff made 311 decision runs for its 200 decision decks, against 200 at tt and ss, and they took 20.4 CPU minutes against 7.7 and 8.1. 97 decks stopped with a time step too small at 3 ps and ran again whole at 2 ps, and 7 of them also ran again with the full solver (the failure note "Duty search: quick operating points that fail at ff"). The decks that ran more than once took 15.5 of the 20.4 minutes.
+In the CI run of b3ee7e5 (clean clone, 2026-12-22, schematic) the duty bench at ff made 311 decision runs for its 200 decision decks, against 200 at tt and ss, and they took 20.4 CPU minutes against 7.7 and 8.1. 98 decks ran more than once: 91 ran again whole at 2 ps after a transient stopped with a time step too small at 3 ps, and 7 found no quick operating point for a setting and went on to the full solver, 6 of them ending at 2 ps (the failure note "Duty search: quick operating points that fail at ff"). Those 98 decks took 15.5 of the 20.4 minutes.
 
 ## Cause
 

@@ -1,10 +1,17 @@
 .subckt ring ctrl band0 band1 band2 band3 en p0 p1 p2 p3 p4 p5 p6 p7 tap vdd vss
 
 * tail
-* the lift pmos injects a current that falls as ctrl rises, which holds the gain flat across the window
-rtail tail vss {2.8k*rscale}
-Nctrl tail ctrl vss vss nmos_lvt l=50n nfin=5 $ 5 fins at 50 nm: Kvco near 0.4 f per volt
-Nlift lift ctrl vdd vdd pmos_lvt l=60n nfin=3 $ 3 fins at 60 nm: offsets the rising gain of nctrl
+* the lift pmos injects a current that falls as ctrl rises and carries the gain at the low end of the window
+* nctrl reaches the tail through two mirrors. On the tail node itself (0.11 to 0.16 V) it would enter
+* triode above about 0.37 V, and the gain would fall by a third toward the top of the window.
+rtail tail vss {2.4k*rscale}
+Nlift lift ctrl vdd vdd pmos_lvt l=80n nfin=5 $ 5 fins at 80 nm: gain below the window middle
+Nctrl mirror ctrl ctrl_foot vss nmos_lvt l=150n nfin=2 $ 2 fins at 150 nm: gain rising to the top of the window
+Nctrl_on ctrl_foot en_on vss vss nmos_lvt l=20n nfin=4 $ 4 fins: no control current in standby
+Nmirror_diode mirror mirror vdd vdd pmos_lvt l=50n nfin=4 $ 4 fins: holds nctrl in saturation
+Nmirror sink_gate mirror vdd vdd pmos_lvt l=50n nfin=4 $ 4 fins: copies nctrl 1:1
+Nsink_diode sink_gate sink_gate vss vss nmos_lvt l=50n nfin=4 $ 4 fins: sets the sink overdrive
+Nsink tail sink_gate vss vss nmos_lvt l=50n nfin=15 $ 15 fins: 3.75 times nctrl, saturated on the tail
 
 * enable
 Nen_n en_b en vss vss nmos_lvt l=20n nfin=24 $ 24 fins: gates of the four headers
@@ -434,6 +441,9 @@ cw_tail tail vss {cwire}
 cw_en_b en_b vss {cwire}
 cw_en_on en_on vss {cwire}
 cw_lift lift vss {cwire}
+cw_mirror mirror vss {cwire}
+cw_ctrl_foot ctrl_foot vss {cwire}
+cw_sink_gate sink_gate vss {cwire}
 cw_head1 head1 vss {cwire}
 cw_head2 head2 vss {cwire}
 cw_head3 head3 vss {cwire}

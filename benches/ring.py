@@ -79,7 +79,7 @@ def settling(before, after):
 
     A band step kicks the phases through the varactors, and the ring takes a few periods to space
     them evenly again, longer for a higher bit and longer again when several bits change at once.
-    A control step settles with the tail node (2.8 kOhm against the sources of eighty stage devices)."""
+    A control step settles with the tail node (2.4 kOhm against the sources of eighty stage devices)."""
     if before is None:
         return RELEASE + 2 * SETTLE
     (band0, volts0), (band1, volts1) = before, after

@@ -79,17 +79,19 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 
 ### Ring window
 
-The ring bench sweeps all 16 bands at both window ends and picks the bands in use, the ones a search settles in for 3.0, 3.5 and 4.0 GHz. Each band in use then runs beside the others with 20 mV steps from 0.22, 0.285, 0.35, 0.415 and 0.46 V and its two neighbours at 0.35 V, and the same bands run at 0.35 V with the corner moved 20 C up and down where the move stays inside -40 to 125 C. `kv_n_mhz_per_v` prints the least and the largest of those slopes divided by N, `drift_ppm_per_c` the worse drift, and `window_use_pct` half the largest step to a neighbour plus the 20 C drift as a share of half the band's span over the window, in the worst band in use (`lugsail/ringwindow.py`). On the ring gated in standby (commit 2b39a2e, 2026-12-22, schematic, `doc/runs/ring-window-gated.txt`):
+The ring bench sweeps all 16 bands at both window ends and picks the bands in use, the ones a search settles in for 3.0, 3.5 and 4.0 GHz. Each band in use then runs beside the others with 20 mV steps from 0.22, 0.285, 0.35, 0.415 and 0.46 V and its two neighbours at 0.35 V, and the same bands run at 0.35 V with the corner moved 20 C up and down where the move stays inside -40 to 125 C. `kv_n_mhz_per_v` prints the least and the largest of those slopes divided by N, `drift_ppm_per_c` the worse drift, and `window_use_pct` half the largest step to a neighbour plus the 20 C drift as a share of half the band's span over the window, in the worst band in use (`lugsail/ringwindow.py`).
+
+The ring's control nmos drives a pmos diode and reaches the tail through a 1:1 pmos mirror and a 4:15 nmos mirror, beside a 2.4 kOhm tail resistor and a lift pmos that feeds the tail with a current falling as ctrl rises. On the tail node itself (0.11 to 0.16 V) the control device would enter triode near 0.37 V, and the curve peaked in the middle of the window at about 1.5 times its slope at the ends (`doc/failures/ring-gain-peak.md`). With the mirrors the slope within a band in use varies by at most 1.32 times. On commit e92cf91 (2026-12-23, schematic, `doc/runs/ring-window-mirror.txt`):
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| kv_n_mhz_per_v | 83.15 to 130.28 | 70.33 to 110.54 | 92.30 to 146.93 | 65 to 130 MHz/V |
-| drift_ppm_per_c | 1509.5 | 934.7 | 1643.7 | none |
-| window_use_pct | 107.85 | 99.07 | 95.18 | 80 % at most |
-| bands in use (3.0, 3.5, 4.0 GHz) | 5, 8, 11 | 10, 13, 15 | 1, 4, 7 | |
-| CPU minutes | 2.93 | 2.38 | 2.47 | |
+| kv_n_mhz_per_v | 90.99 to 108.83 | 76.50 to 102.96 | 102.61 to 122.75 | 65 to 130 MHz/V |
+| drift_ppm_per_c | 1532.4 | 953.8 | 1657.9 | none |
+| window_use_pct | 116.17 | 105.55 | 100.18 | 80 % at most |
+| bands in use (3.0, 3.5, 4.0 GHz) | 5, 8, 11 | 10, 13, 15 | 1, 5, 7 | |
+| CPU minutes | 2.33 | 2.05 | 2.26 | |
 
-Both rows miss and stand in the pending list with five attempts at the tail and the loads (`doc/attempts/window_use.md`). A copy with half the tail resistor misses window_use at 136.12 % at tt (`make ring-tail-half`).
+kv_n_window is met at tt, ss and ff, where the ring gated in standby had missed it at tt (130.28 MHz/V) and ff (146.93) (commit 2b39a2e, `doc/runs/ring-window-gated.txt`). window_use misses and stands in the pending list with six attempts (`doc/attempts/window_use.md`), higher than the 107.85, 99.07 and 95.18 % of the gated ring because the bands span 4 to 6 % less over the window. On the same ring the model bench gives bandwidth 7.889, 5.642 and 11.761 MHz and phase margin 59.25, 60.06 and 54.59 deg at tt, ss and ff, relock 0.816, 0.912 and 0.784 us, and jitter 2.517 ps at tt (`doc/runs/model-mirror.txt`). A copy with half the tail resistor misses window_use at 147.9 % at tt (`make ring-tail-half`, `doc/runs/ring-tail-half-tt.txt`).
 
 ### Power by block
 

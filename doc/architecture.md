@@ -4,7 +4,7 @@
 
 The reference (250 MHz) and the divided oscillator output meet in a three-state phase-frequency detector that acts on falling edges. UP is asserted while the reference edge leads. UP and DN steer a 50 uA pump into the filter, a series R (6.8 kOhm) and C1 (10 pF) with C2 (0.5 pF) in shunt at the control node ctrl. A higher control voltage gives a higher frequency. The oscillator is a four-stage pseudo-differential ring with cross-coupled latches whose eight nodes are the eight phases. A tap buffer on p0 drives a divide-by-2 and a divide-by-6, 7 or 8 counter, so N is 12, 14 or 16 for 3.0, 3.5 or 4.0 GHz.
 
-The pump current is set by an ideal resistor of the same kind as the filter's, so the product Ip·R does not follow the passive spread. The loop gain is set by the band plan. Sixteen bands overlap by more than a third of a band's span over the control window of 0.22 to 0.48 V. With bands this far apart the band search can leave the settled voltage about 60 mV from the middle, and a 20 C drift of the oscillator must still fit in the rest of the window. The ring bench judges this as the window use, half the largest band step plus the 20 C drift against half the band's span over the window, which must stay under 80 %. It is 107.85 % at tt, 99.07 % at ss and 95.18 % at ff on the gated ring, because the drift (-818 to -1644 ppm/C) sits in the stage devices and not in the tail (failure note "Ring drift and band step fill the control window"). The oscillator gain referred to the divider output, Kv/N, must lie between 65 and 130 MHz/V at every one of five 20 mV slopes across the window (0.22, 0.285, 0.35, 0.415 and 0.46 V) in every band in use. The tuning curve is steepest near 0.35 V, and Kv/N runs from 83.15 to 130.28 MHz/V at tt, 70.33 to 110.54 at ss and 92.30 to 146.93 at ff (schematic, ring bench at 2b39a2e, 2026-12-22). R is sized for that peak. Over the corners, N = 12, 14 and 16 and the gain at the window ends and at 0.29, 0.35 and 0.41 V, the sampled loop's bandwidth runs from 5.88 MHz (ss) to 14.20 MHz (ff) with a phase margin of at least 56.5 degrees (model, model bench at tt, ss and ff, commit 56b31ee, 2026-12-21, the tt run stopped by its time-out after the loop figures).
+The pump current is set by an ideal resistor of the same kind as the filter's, so the product Ip·R does not follow the passive spread. The loop gain is set by the band plan. Sixteen bands overlap by more than a third of a band's span over the control window of 0.22 to 0.48 V. With bands this far apart the band search can leave the settled voltage about 60 mV from the middle, and a 20 C drift of the oscillator must still fit in the rest of the window. The ring bench judges this as the window use, half the largest band step plus the 20 C drift against half the band's span over the window, which must stay under 80 %. It is 116.17 % at tt, 105.55 % at ss and 100.18 % at ff (ring bench at e92cf91, 2026-12-23), because the drift (-832 to -1658 ppm/C) sits in the stage devices and not in the tail (failure note "Ring drift and band step fill the control window"). The oscillator gain referred to the divider output, Kv/N, must lie between 65 and 130 MHz/V at every one of five 20 mV slopes across the window (0.22, 0.285, 0.35, 0.415 and 0.46 V) in every band in use. The ring's control device reaches the tail through two current mirrors, so that it stays in saturation up to the top of the window, and the slope within a band in use varies by at most 1.32 times. Kv/N runs from 90.99 to 108.83 MHz/V at tt, 76.50 to 102.96 at ss and 102.61 to 122.75 at ff (schematic, ring bench at e92cf91, 2026-12-23). Over the corners, N = 12, 14 and 16 and the gain at the window ends and at 0.29, 0.35 and 0.41 V, the sampled loop's bandwidth runs from 5.64 MHz (ss) to 11.76 MHz (ff), with a phase margin of at least 54.59 degrees (model, model bench at tt, ss and ff, commit e92cf91, 2026-12-23).
 
 ## Standby
 

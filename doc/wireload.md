@@ -8,9 +8,9 @@ doc/runs/wireload names the commit of its doubled run.
 
 | Row | Limit | Normal wire load | Margin | Doubled wire load | Margin | Margin change |
 |---|---|---|---|---|---|---|
-| range_low | at most 3 GHz | 2.8175 GHz at ff | 0.1825 | 2.7152 GHz at ff cwire=3e-16 | 0.2848 | +0.1023 |
-| range_high | at least 4 GHz | 4.1708 GHz at ss | 0.1708 | 4.0211 GHz at ss cwire=3e-16 | 0.0211 | -0.1497 |
-| band_overlap | at least 10 % | 35.85 % at ff | 25.85 | 35.3 % at ff cwire=3e-16 | 25.3 | -0.55 |
+| range_low | at most 3 GHz | 2.8175 GHz at ff | 0.1825 | 2.714 GHz at ff cwire=3e-16 | 0.286 | +0.1035 |
+| range_high | at least 4 GHz | 4.1708 GHz at ss | 0.1708 | 4.0244 GHz at ss cwire=3e-16 | 0.0244 | -0.1464 |
+| band_overlap | at least 10 % | 35.85 % at ff | 25.85 | 32.25 % at ff cwire=3e-16 | 22.25 | -3.6 |
 | phase_spacing | at most 2.5 ps | 4.545 ps at ss | -2.045 | 4.801 ps at ss cwire=3e-16 | -2.301 | -0.256 |
 | duty_cycle | 48 to 52 % | 51.064 % at ss | 0.936 | 50.923 % at tt cwire=3e-16 | 1.077 | +0.141 |
 | bandwidth | 5 to 15 MHz | 14.199 MHz at ff | 0.801 | 13.658 MHz at ff cwire=3e-16 | 1.342 | +0.541 |
@@ -29,8 +29,8 @@ doc/runs/wireload names the commit of its doubled run.
 | flow_setup | at least 0 ps | 1718.54 ps at tt | 1719 | not measured |  |  |
 | flow_hold | at least 0 ps | 19.03 ps at tt | 19.03 | not measured |  |  |
 | flow_routing | at most 0 | 0 at tt | 0 | not measured |  |  |
-| kv_n_window | 65 to 130 MHz/V | 71.56 MHz/V at ss | 6.56 | 146.73 MHz/V at ff cwire=3e-16 | -16.73 | -23.29 |
-| window_use | at most 80 % | not measured |  | 106.02 % at tt cwire=3e-16 | -26.02 |  |
+| kv_n_window | 65 to 130 MHz/V | 71.56 MHz/V at ss | 6.56 | 69.07 MHz/V at ss cwire=3e-16 | 4.07 | -2.49 |
+| window_use | at most 80 % | not measured |  | 114.66 % at tt cwire=3e-16 | -34.66 |  |
 | bias_start | at most 20 ns | 8.394 ns at ss | 11.61 | 8.112 ns at ss cwire=3e-16 | 11.89 | +0.282 |
 | div678_starts | at most 0 starts | 0 starts at tt | 0 | 0 starts at tt cwire=3e-16 | 0 | +0 |
 | restart_error | -400 to 400 ps | not measured |  | 309.3 ps at ss cwire=3e-16 | 90.7 |  |

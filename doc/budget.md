@@ -4,28 +4,28 @@ The random jitter of the locked loop is an estimate. ngspice has no periodic noi
 
 ## Result
 
-Run `make budget` at tt (`doc/runs/budget-tt.txt`), schematic, estimate. Jitter is rms, integrated from 1 to 125 MHz at 4.0 GHz, and a share is the source's part of the total variance.
+Run `make budget` at tt (commit 3b061ef, 2026-12-23, `doc/runs/budget-tt.txt`), schematic, estimate. Jitter is rms, integrated from 1 to 125 MHz at 4.0 GHz, and a share is the source's part of the total variance.
 
 | Source | How it is found | Jitter | Share |
 |---|---|---|---|
-| ring stages | impulse sensitivity and .noise at 16 bias points | 2.095 ps | 82.8 % |
-| ring tail and control | .noise of the tail devices, through Kvco | 0.470 ps | 4.2 % |
-| pump and bias | .noise of the idle pump, gated by the reset overlap | 0.629 ps | 7.5 % |
-| filter | .noise of the filter | 0.504 ps | 4.8 % |
-| dividers | budgeted edge jitter, not measured | 0.169 ps | 0.5 % |
-| reference | assumed phase noise | 0.108 ps | 0.2 % |
-| total | | 2.302 ps | |
+| ring stages | impulse sensitivity and .noise at 16 bias points | 2.115 ps | 79.2 % |
+| ring tail and control | .noise of the tail devices, through Kvco | 0.803 ps | 11.4 % |
+| pump and bias | .noise of the idle pump, gated by the reset overlap | 0.619 ps | 6.8 % |
+| filter | .noise of the filter | 0.335 ps | 2.0 % |
+| dividers | budgeted edge jitter, not measured | 0.159 ps | 0.4 % |
+| reference | assumed phase noise | 0.101 ps | 0.2 % |
+| total | | 2.376 ps | |
 
 Against the architecture's budget:
 
 | Part | Estimate | Budget |
 |---|---|---|
-| ring and tap buffers | 2.15 ps | 1.5 ps |
-| dividers | 0.17 ps (budgeted) | 0.5 ps |
-| detector, pump, filter, bias | 0.81 ps | 1.0 ps |
-| total | 2.30 ps | 1.9 ps, row 4.0 ps |
+| ring and tap buffers | 2.26 ps | 1.5 ps |
+| dividers | 0.16 ps (budgeted) | 0.5 ps |
+| detector, pump, filter, bias | 0.70 ps | 1.0 ps |
+| total | 2.38 ps | 1.9 ps, row 4.0 ps |
 
-The total meets the specification's 4.0 ps, but the ring takes 2.15 ps against its 1.5 ps share and the total is over the 1.9 ps budget. The free-running ring (stages and tail) is at -82.2 dBc/Hz at 1 MHz and -102.4 dBc/Hz at 10 MHz, falling 20 dB a decade, so folded white noise dominates over the whole band and flicker adds little. This noise sets the output near the loop bandwidth (11.2 MHz with these parameters), where the loop no longer suppresses it. A wider loop or a quieter ring would lower it. The run took 6.5 CPU minutes.
+The total meets the specification's 4.0 ps, but the ring takes 2.26 ps against its 1.5 ps share and the total is over the 1.9 ps budget. The tail's share grew from 0.47 to 0.80 ps when the control device was moved behind its two mirrors, whose four devices now add their noise to the tail's. The free-running ring (stages and tail) is at -82.4 dBc/Hz at 1 MHz and -102.5 dBc/Hz at 10 MHz, falling 20 dB a decade, so folded white noise dominates over the whole band and flicker adds little. This noise sets the output near the loop bandwidth (9.55 MHz with these parameters), where the loop no longer suppresses it. A wider loop or a quieter ring would lower it. The run took 2.12 CPU minutes.
 
 ## Loop parameters
 
@@ -60,7 +60,7 @@ Sixteen bias points are taken from one cycle of the reference run. At each, a .n
 
 where h is the sensitivity in rad/C and s the noise current density at each point of the cycle, and w is s at 1 GHz, the white level that the harmonics of the cycle fold down. The first term carries flicker through the mean of the sensitivity. The eight nodes are taken as equal, each with the sensitivity of p0 moved by its eighth of the cycle, and uncorrelated, so the ring's free-running phase density is 8 S(f) / (2 pi f)^2. Kicks into p3 in place of p0 give a sensitivity 11 % larger in rms (0.0514 against 0.0461 rad/fC) and a ring share of 2.19 ps against 2.15 ps (`doc/runs/budget-symmetry-tt.txt`), so the assumption moves the result by about 2 %. p0 alone carries the divider, while the other phases carry its copy as a dummy load.
 
-The tail devices (control nmos, lift pmos and the 2.8 kOhm tail resistor) modulate every stage together, so their noise is read separately, as the noise current into the held tail referred to ctrl through the gain from ctrl to that current, and it enters through Kvco as Kvco^2 S_v / f^2.
+The tail devices (the lift pmos, the 2.4 kOhm tail resistor and the control nmos with the four devices of its two mirrors) modulate every stage together, so their noise is read separately, as the noise current into the held tail referred to ctrl through the gain from ctrl to that current, and it enters through Kvco as Kvco^2 S_v / f^2.
 
 ### Pump, filter, dividers and reference
 

@@ -190,7 +190,7 @@ The drift cases (`lugsail.logicsim.drift`, described in the logic reference) cal
 | `drift_standby_relock_us` | the longest time from leaving standby to lock of the standby cases with a band step |
 | `drift_cold_ppm_per_c`, `drift_near_ppm_per_c`, `drift_hot_ppm_per_c` | the model's drift of the band used at N = 16 at vmid from the corner's temperature to each table's |
 
-The logic repeats its window check every 256 cycles while running, so a running loop follows the drift by single band steps. Over the whole range it stepped 3 or 4 bands each way at every corner, and the longest relock after a step was 0.400 us at tt, 0.508 us at ss and 0.332 us at ff, within the relock row's 1 us, with the lock flag high and ctrl inside the window at the end of every case (the model bench's drift cases with the sequencer of commit 2c7788a on the bench's parameter files of commits 9e4607f and 0597fd8, `doc/runs/drift-running.txt`, model). Before that check the running loop lost lock at every corner, both ways (`doc/failures/temperature-drift.md`). With the same 165 C during standby the steps after leaving it take 5.8 to 8.3 us, because each band that cannot reach the target is left only after the close's wait of 512 cycles; the relock row's 20 C case needs no more than one step.
+The logic repeats its window check every 256 cycles while running, so a running loop follows the drift by single band steps. Over the whole range it stepped 3 or 4 bands each way at every corner, and the longest relock after a step was 0.400 us at tt, 0.508 us at ss and 0.332 us at ff, within the relock row's 1 us, with the lock flag high and ctrl inside the window at the end of every case (the model bench's drift cases with the sequencer of commit 2c7788a on the bench's parameter files of commits 9e4607f and 0597fd8, `doc/runs/drift-running.txt`, model). Before that check the running loop lost lock at every corner, both ways (`doc/failures/temperature-drift.md`). With the same 165 C during standby the steps after leaving it take 5.8 to 8.3 us, because each band that cannot reach the target is left only after the close's wait of 512 cycles; the relock row's 20 C case needs no more than one step. On the ring whose control device reaches the tail through two mirrors (commit e92cf91, model bench at ss, `doc/runs/model-mirror.txt`) the standby case from cold to hot at ss ends in FAIL, because the window check after the step to band 15 ran while ctrl was still settling (failure note "Window check during the settling after a band step").
 
 ## Not done
 

@@ -11,7 +11,7 @@ Nctrl_on ctrl_foot en_on vss vss nmos_lvt l=20n nfin=4 $ 4 fins: no control curr
 Nmirror_diode mirror mirror vdd vdd pmos_lvt l=50n nfin=4 $ 4 fins: holds nctrl in saturation
 Nmirror sink_gate mirror vdd vdd pmos_lvt l=50n nfin=4 $ 4 fins: copies nctrl 1:1
 Nsink_diode sink_gate sink_gate vss vss nmos_lvt l=50n nfin=4 $ 4 fins: sets the sink overdrive
-Nsink tail sink_gate vss vss nmos_lvt l=50n nfin=15 $ 15 fins: 3.75 times nctrl, saturated on the tail
+Nsink tail sink_gate vss vss nmos_lvt l=50n nfin=15 $ 15 fins: 3.75 times nctrl at a small overdrive
 
 * enable
 Nen_n en_b en vss vss nmos_lvt l=20n nfin=24 $ 24 fins: gates of the four headers

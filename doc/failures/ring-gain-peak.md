@@ -12,6 +12,6 @@ The high end fell because the control nmos had only the tail node across it. The
 
 ## Fix
 
-The control nmos (2 fins at 150 nm) now drives a pmos diode, so its drain sits a threshold below vdd and it stays in saturation over the whole window, with a gain that keeps rising to the top. A 1:1 pmos mirror and a 4:15 nmos mirror bring its current to the tail, where the 15-fin sink has a small overdrive and stays saturated at 0.11 V. The lift, now 5 fins at 80 nm, carries the low end as before. The tail resistor went from 2.8 to 2.4 kOhm to keep the stages' current at the window ends, and so the bands in use, where they were. A switch on en_on at the control device's source removes the branch's current in standby.
+The control nmos (2 fins at 150 nm) now drives a pmos diode, so its drain sits at 0.34 to 0.53 V and it stays in saturation over the whole window, with a gain that keeps rising to the top. A 1:1 pmos mirror and a 4:15 nmos mirror bring its current to the tail. The 15-fin sink takes its 31 uA at 0.48 V from a gate of 0.33 V at tt, so it works at a small overdrive with 0.10 to 0.16 V across it over the corners (DC sweep against the stand-in, `doc/runs/ring-tail-design.txt`). The lift, now 5 fins at 80 nm, carries the low end as before. The tail resistor went from 2.8 to 2.4 kOhm to keep the stages' current at the window ends, and so the bands in use, where they were. A switch on en_on at the control device's source removes the branch's current in standby.
 
 The ring bench gives 90.99 to 108.83 MHz/V at tt, 76.50 to 102.96 at ss and 102.61 to 122.75 at ff, and the peak in a band is at most 1.32 times its least slope (band 13 at ss) (commit e92cf91, `doc/runs/ring-window-mirror.txt`). The bands now span 4 to 6 % less over the window, because the old curve took part of its span from the peak over 130 MHz/V at ff, so window_use rose to 116.17, 105.55 and 100.18 % (attempt 6 in the attempts record of window_use).

@@ -198,8 +198,10 @@ module sequencer (
               state <= CLOSE;
             end
 
+          // the lock flag of the band before a step is still high in the relock cycle, so it is
+          // not taken; the detector clears it on that edge and the new band must lock afresh
           CLOSE:
-            if (locked || timer == 12'd0) begin
+            if ((locked && !relock) || timer == 12'd0) begin
               check <= '0;
               upper_first <= (sel == 4'b1001);
               compare_start <= 1'b1;

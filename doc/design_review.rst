@@ -256,13 +256,13 @@ The corners' netlists, logic, model and records were read by one reviewer as a P
    * - RC-4
      - ``kv_n_window`` was judged at the window ends, where the tuning curve is flattest, and Kv/N reached 145 MHz/V inside the window at ff.
      - false pass of ``kv_n_window``
-     - The ring bench now takes the least and the largest 20 mV slope at 0.22, 0.285, 0.35, 0.415 and 0.46 V in every band in use. The model bench judges bandwidth and phase margin at the window ends and at three inside points, and the zero resistor is 6.8 kOhm. The tuning curve is not yet flatter, so the row misses.
-     - ring bench ``kv_n_mhz_per_v``: 83.15 to 130.28, 70.33 to 110.54 and 92.30 to 146.93 MHz/V at tt, ss and ff on the gated ring (``doc/runs/ring-window-gated.txt``), missed at tt and ff and pending; model bench with the 6.8 kOhm zero resistor: bandwidth 7.250 / 5.406 / 13.799 MHz and phase margin 57.99 / 59.46 / 53.64 deg at tt / ss / ff over N = 12, 14, 16 and the five gain points (commit 0fcfdbc, ``doc/runs/model-tt.txt`` and the like, model).
+     - The ring bench now takes the least and the largest 20 mV slope at 0.22, 0.285, 0.35, 0.415 and 0.46 V in every band in use. The curve peaked because the control nmos on the tail node lost its headroom above about 0.37 V while the lift's gain faded (``doc/failures/ring-gain-peak.md``). The control nmos now drives a pmos diode and reaches the tail through a 1:1 pmos mirror and a 4:15 nmos mirror, with a 5-fin lift and a 2.4 kOhm tail resistor, so the peak inside a band is at most 1.32 times its least slope. The model bench judges bandwidth and phase margin at the window ends and at three inside points, and the zero resistor is 6.8 kOhm.
+     - ring bench ``kv_n_mhz_per_v``: 90.99 to 108.83, 76.50 to 102.96 and 102.61 to 122.75 MHz/V at tt, ss and ff (commit e92cf91, ``doc/runs/ring-window-mirror.txt``, schematic), met; with doubled wire loads 69.07 to 125.39 MHz/V; missed at the crossings ff_slow_rc (140.59) and ss_fast_rc (59.20), where the tail resistor follows the passive spread (pending row corners); three attempts in Attempts at kv_n_window. Model bench on that ring: bandwidth 7.889 / 5.642 / 11.761 MHz and phase margin 59.25 / 60.06 / 54.59 deg at tt / ss / ff over N = 12, 14, 16 and the five gain points (``doc/runs/model-mirror.txt``, model).
    * - RC-5
      - The ring drifts about 1500 ppm/C at tt while the bands step by about 5.5 %, so half a step and 20 C of drift fill the window, and relock misses at tt.
      - blocks relock at tt
-     - The ring bench prints ``drift_ppm_per_c`` and ``window_use_pct``, judged by the row ``window_use`` (at most 80 %). Five attempts at the tail, the loads and the tuning curve left the drift between -1284 and -1519 ppm/C at tt, because it sits in the stage devices on the rails (``doc/failures/ring-window-drift.md``). The ring's tail and bands are unchanged, and both rows stay pending.
-     - ring bench: window use 107.85 / 99.07 / 95.18 % at tt / ss / ff and 87 to 117 % at the crossings (``doc/runs/ring-window-gated.txt``); planted case ``tests/cases/ring-tail-half.patch`` at 136.12 %; model relock 0.816 / 0.912 / 0.784 us at tt / ss / ff with the band held (commit 0fcfdbc, model), met at tt because the search takes band 11 on the gated ring's tables, whose drift runs toward the lower end, not because the drift fits the window (Attempts at relock, attempt 4).
+     - The ring bench prints ``drift_ppm_per_c`` and ``window_use_pct``, judged by the row ``window_use`` (at most 80 %). Five attempts at the tail, the loads and the tuning curve left the drift between -1284 and -1519 ppm/C at tt, because it sits in the stage devices on the rails (``doc/failures/ring-window-drift.md``). The flatter tuning curve of RC-4 gives the bands 4 to 6 % less span over the window, so window use rose, and the row stays pending.
+     - ring bench: window use 116.17 / 105.55 / 100.18 % at tt / ss / ff on the mirrored tail (commit e92cf91, ``doc/runs/ring-window-mirror.txt``), against 107.85 / 99.07 / 95.18 % before it; planted case ``tests/cases/ring-tail-half.patch`` at 147.9 %; model relock 0.816 / 0.912 / 0.784 us at tt / ss / ff with the band held (``doc/runs/model-mirror.txt``, model), met at tt because the search takes band 11, whose drift runs toward the lower end, not because the drift fits the window (Attempts at relock, attempt 4). After a band step the sequencer now waits in CLOSE for the new band's lock, not the flag left from the band before (``tb/step_tb.sv``, ``tests/test_step_bench.py`` with the planted ``tests/cases/close-stale-lock.patch``, ``doc/failures/drift-standby-window-check.md``).
    * - RC-6
      - In standby the ring drew 405 uA at tt, because the holds fought a stage pull-up and a stage pull-down.
      - defeats standby

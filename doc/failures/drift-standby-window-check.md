@@ -10,4 +10,4 @@ After the step from band 14 to band 15 the sequencer left CLOSE two cycles later
 
 ## Fix
 
-None in the ring. The window check after a band step needs the lock flag of the new band, for example a lock flag cleared on every step so that CLOSE waits for a fresh lock or its timer. That is a change to the sequencer and is not made here.
+The sequencer no longer takes the lock flag in the relock cycle after a step (rtl/sequencer.sv, state CLOSE), so it waits in CLOSE until the new band locks or its timer runs out. The step bench (tb/step_tb.sv, tests/test_step_bench.py) steps the band eight times with a lock detector that takes 20 cycles and finds CLOSE held for 23 cycles after each step, and 1 cycle with the planted tests/cases/close-stale-lock.patch. With the fix the model bench at ss ends the standby cold-to-hot case locked after 3 band steps, 6.192 us after standby is left, with relock 0.912 us and every other drift case locked (signoff sim of the model bench at ss, commit b4ea101, 2026-12-23, model, doc/runs/drift-standby-ss-fixed.txt), and the logic bench meets logic_bench, logic_cases (44) and logic_reset.

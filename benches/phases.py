@@ -73,7 +73,8 @@ def tune(bands, name):
 
 
 def operating_points():
-    """Band and control voltage inside the window for each target, from runs without mismatch."""
+    """Band, control voltage inside the window and the ring's gain there for each target, from runs
+    without mismatch."""
     wave, segments, stop = ring.run("phases_probe", [(band, MIDDLE) for band in PROBE_BANDS], True, ring.MEASURE_BANDS,
                                     tmax=TMAX)
     results, _ = ring.segment_frequencies(wave, segments, stop, spice.corner_value("vdd"))
@@ -89,8 +90,9 @@ def operating_points():
             band = guesses[target]
             frequencies = [table[(band, round(volts, 3))] for volts in FIT_VOLTS]
             try:
-                *_, volts = measure.tuning_fit(FIT_VOLTS, frequencies, target, MIDDLE, FIT_VOLTS[0], FIT_VOLTS[-1])
-                chosen[target] = (band, volts)
+                _, slope, curve, volts = measure.tuning_fit(FIT_VOLTS, frequencies, target, MIDDLE, FIT_VOLTS[0],
+                                                            FIT_VOLTS[-1])
+                chosen[target] = (band, volts, slope + 2 * curve * (volts - MIDDLE))
             except measure.MeasureError:
                 step = 1 if target > max(frequencies) else -1
                 if not 0 <= band + step <= 15:
@@ -103,7 +105,13 @@ def operating_points():
     return chosen
 
 
-def mismatch_run(seed, target, band, volts, vdd, group=None):
+class OffTarget(measure.MeasureError):
+    def __init__(self, name, frequency, target):
+        super().__init__(f"{name}: runs at {frequency / 1e9:.4f} GHz, not {target / 1e9:.2f} GHz")
+        self.frequency = frequency
+
+
+def mismatch_run(seed, target, band, volts, vdd, group=None, suffix=""):
     """Spacing errors at the ring phases and the buffer outputs, rising and falling, for one seed;
     with a group, only that group's devices carry offsets."""
     folder = spice.environment()["SIGNOFF_DIR"]
@@ -112,7 +120,7 @@ def mismatch_run(seed, target, band, volts, vdd, group=None):
     body = "\n".join(ring.stimulus([(0.0, 0.0, band, volts)], restart=False) + ring.loads()
                      + [ring.HELD, GATES, ".option method=trap"])
     vectors = [f"v({prefix}{phase})" for prefix in NODES.values() for phase in range(8)]
-    name = f"phases_s{seed}_{label(target)}"
+    name = f"phases_s{seed}_{label(target)}{suffix}"
     steps = 2 * stop / TMAX + 1000
     if group is None:
         wave = mismatch.run_transient(body, folder, name, stop, TMAX, steps, vectors, seed)
@@ -133,9 +141,25 @@ def mismatch_run(seed, target, band, volts, vdd, group=None):
                 raise measure.MeasureError(f"{name}: {node} {edge} intervals still moved {drift * 1e12:.3f} ps "
                                            f"over {PERIODS} periods after {SETTLE * 1e9:.2f} ns")
             if abs(1 / period - target) > FREQUENCY_TOLERANCE * target:
-                raise measure.MeasureError(f"{name}: runs at {1e-9 / period:.4f} GHz, not {target / 1e9:.2f} GHz")
+                raise OffTarget(name, 1 / period, target)
             results[(node, edge)] = (errors, period, drift)
     return results
+
+
+def seed_run(seed, target, band, volts, gain, vdd):
+    """mismatch_run at the control voltage that the loop would hold for this seed, with that voltage.
+
+    The offsets of the tail's mirrors move a seed's frequency by up to about 2 % at a fixed control
+    voltage. A seed whose ring runs outside FREQUENCY_TOLERANCE of target runs once more, with the
+    control voltage moved by its own frequency error over the nominal ring's gain, as the loop would
+    move it."""
+    try:
+        return mismatch_run(seed, target, band, volts, vdd), volts
+    except OffTarget as error:
+        moved = volts + (target - error.frequency) / gain
+        if not FIT_VOLTS[0] <= moved <= FIT_VOLTS[-1]:
+            raise
+        return mismatch_run(seed, target, band, moved, vdd, suffix="_tuned"), moved
 
 
 def group_netlist(folder, group):
@@ -162,7 +186,7 @@ def groups():
     """RMS spacing error at the ring phases and at the outputs with offsets on one device group at a time."""
     vdd = spice.corner_value("vdd")
     target = TARGETS[0]
-    band, volts = operating_points()[target]
+    band, volts, _ = operating_points()[target]
     for group in GROUPS:
         errors = {node: [] for node in NODES}
         for seed in GROUP_SEEDS:
@@ -183,13 +207,15 @@ def main():
     by_target = {target: [] for target in TARGETS}
     drifts = []
     frequency_errors = []
+    retuned = 0
     with open(folder / "phases.csv", "w") as table:
         table.write("seed,target_ghz,band,ctrl_v,node,edge,frequency_ghz," + ",".join(f"error{k}_ps" for k in range(8)) + "\n")
         runs = [(seed, target) for seed in mismatch.SEEDS for target in TARGETS]
-        outcomes = spice.side_by_side([lambda seed=seed, target=target: mismatch_run(seed, target, *chosen[target], vdd)
+        outcomes = spice.side_by_side([lambda seed=seed, target=target: seed_run(seed, target, *chosen[target], vdd)
                                        for seed, target in runs])
-        for (seed, target), results in zip(runs, outcomes):
-            band, volts = chosen[target]
+        for (seed, target), (results, volts) in zip(runs, outcomes):
+            band = chosen[target][0]
+            retuned += volts != chosen[target][1]
             for (node, edge), (errors, period, drift) in results.items():
                 interval, error = phases.worst(errors)
                 cases[node].append(((seed, target, edge, interval), error))
@@ -204,7 +230,7 @@ def main():
     out_worst = phases.worst_case(cases["out"])
     (seed, target, *_), error = phases.worst_case([ring_worst, out_worst])
     for target_value in TARGETS:
-        band, volts = chosen[target_value]
+        band, volts, _ = chosen[target_value]
         print(f"band_{label(target_value)} = {band}")
         print(f"ctrl_{label(target_value)}_v = {volts:.4f}")
     for target_value in TARGETS:
@@ -217,6 +243,7 @@ def main():
     print(f"worst_ghz = {target / 1e9:.1f}")
     print(f"drift_ps = {max(drifts) * 1e12:.3f}")
     print(f"frequency_error_pct = {max(frequency_errors) * 100:.3f}")
+    print(f"retuned_runs = {retuned}")
     print(f"spacing_ps = {abs(error) * 1e12:.3f}")
 
 

@@ -48,3 +48,28 @@ def test_seed_comes_before_the_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
     with pytest.raises(mismatch.MismatchError):
         mismatch.includes(tmp_path / "run", 7)
+
+
+def test_a_seed_off_its_frequency_runs_again_at_the_loop_s_voltage(monkeypatch):
+    calls = []
+
+    def run(seed, target, band, volts, vdd, group=None, suffix=""):
+        calls.append((volts, suffix))
+        if not suffix:
+            raise bench.OffTarget("phases_s8_4p0ghz", 4.085e9, target)
+        return {"ok": 1}
+
+    monkeypatch.setattr(bench, "mismatch_run", run)
+    results, volts = bench.seed_run(8, 4.0e9, 15, 0.40, 1.2e9, 0.7)
+    assert results == {"ok": 1}
+    assert volts == pytest.approx(0.40 - 0.085 / 1.2)
+    assert calls == [(0.40, ""), (pytest.approx(0.40 - 0.085 / 1.2), "_tuned")]
+
+
+def test_a_seed_that_would_leave_the_window_is_refused(monkeypatch):
+    def run(seed, target, band, volts, vdd, group=None, suffix=""):
+        raise bench.OffTarget("phases_s8_4p0ghz", 3.5e9, target)
+
+    monkeypatch.setattr(bench, "mismatch_run", run)
+    with pytest.raises(MeasureError):
+        bench.seed_run(8, 4.0e9, 15, 0.40, 1.2e9, 0.7)

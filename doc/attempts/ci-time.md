@@ -33,3 +33,6 @@ The output runs take 20.4, 23.6 and 33.4 CPU minutes at tt, ss and ff in the CI 
 |---|---|---|---|
 | 1 | every mismatch deck writes each run of consecutive parallel transistors as one device whose offset is the fin-weighted mean of the run's own draws, the same numbers from the seed (lugsail.mismatch.offsets) | duty at ff 26.63 CPU minutes against 54.33, duty_pct 50.604 against 50.579 %, 28 of 160 codes one step apart; phases at ss 4.87 against 16.16, spacing_ps 5.191 against 5.168 | `signoff sim` of the duty bench at ff and the phases bench at ss, commit 55056f3, 2026-12-23, against the CI run of b3ee7e5 (doc/runs/mismatch-merged.txt) |
 
+## Result
+
+With the four changes above merged, and the ring's mirrored tail, the CI run of dcb19b7 on a clean clone (2026-12-23) took 2061 s, exit 0, `SIGNOFF OPEN`: 1446 s and 182.4 CPU minutes for the benches and 514 s for the planted faults (doc/runs/ci.txt). The row is met, and every bench's `minutes` is at least twice its wall time in that run.

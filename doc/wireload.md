@@ -11,18 +11,18 @@ doc/runs/wireload names the commit of its doubled run.
 | range_low | at most 3 GHz | 2.7354 GHz at ff | 0.2646 | 2.714 GHz at ff cwire=3e-16 | 0.286 | +0.0214 |
 | range_high | at least 4 GHz | 4.1175 GHz at ss | 0.1175 | 4.0244 GHz at ss cwire=3e-16 | 0.0244 | -0.0931 |
 | band_overlap | at least 10 % | 30.8 % at ff | 20.8 | 32.25 % at ff cwire=3e-16 | 22.25 | +1.45 |
-| phase_spacing | at most 2.5 ps | 4.629 ps at ss | -2.129 | 4.801 ps at ss cwire=3e-16 | -2.301 | -0.172 |
+| phase_spacing | at most 2.5 ps | 4.629 ps at ss | -2.129 | not measured |  |  |
 | duty_cycle | 48 to 52 % | 51.162 % at ss | 0.838 | 50.923 % at tt cwire=3e-16 | 1.077 | +0.239 |
-| bandwidth | 5 to 15 MHz | 5.642 MHz at ss | 0.642 | 13.658 MHz at ff cwire=3e-16 | 1.342 | +0.7 |
-| phase_margin | at least 50 deg | 54.59 deg at ff | 4.59 | 53.8 deg at ff cwire=3e-16 | 3.8 | -0.79 |
-| jitter | at most 4 ps | 2.517 ps at tt | 1.483 | 2.343 ps at tt cwire=3e-16 | 1.657 | +0.174 |
-| relock | at most 1 us | 0.912 us at ss | 0.088 | 0.832 us at tt cwire=3e-16 | 0.168 | +0.08 |
+| bandwidth | 5 to 15 MHz | 5.642 MHz at ss | 0.642 | not measured |  |  |
+| phase_margin | at least 50 deg | 54.59 deg at ff | 4.59 | not measured |  |  |
+| jitter | at most 4 ps | 2.517 ps at tt | 1.483 | 2.54 ps at tt cwire=3e-16 | 1.46 | -0.023 |
+| relock | at most 1 us | 0.912 us at ss | 0.088 | not measured |  |  |
 | lock_typical | at least 1 | 1 at tt | 0 | 1 at tt cwire=3e-16 | 0 | +0 |
 | lock | at least 1 | 1 at tt | 0 | 1 at tt cwire=3e-16 | 0 | +0 |
-| static_phase_error | at most 15 ps | 2.914 ps at ff | 12.09 | 3.287 ps at ff cwire=3e-16 | 11.71 | -0.373 |
-| power | at most 20 mW | 0.797 mW at tt | 19.2 | 0.816 mW at tt cwire=3e-16 | 19.18 | -0.019 |
-| model_agreement | at most 20 % | 5.51 % at tt | 14.49 | 6.77 % at tt cwire=3e-16 | 13.23 | -1.26 |
-| reference_spur (stretch) | at most -35 dBc | -84.47 dBc at ss | 49.47 | -81.46 dBc at tt cwire=3e-16 | 46.46 | -3.01 |
+| static_phase_error | at most 15 ps | 2.914 ps at ff | 12.09 | 2.426 ps at tt cwire=3e-16 | 12.57 | +0.488 |
+| power | at most 20 mW | 0.797 mW at tt | 19.2 | 0.819 mW at tt cwire=3e-16 | 19.18 | -0.022 |
+| model_agreement | at most 20 % | 5.51 % at tt | 14.49 | 5.21 % at tt cwire=3e-16 | 14.79 | +0.3 |
+| reference_spur (stretch) | at most -35 dBc | -84.47 dBc at ss | 49.47 | -81.2 dBc at ss cwire=3e-16 | 46.2 | -3.27 |
 | logic_bench | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
 | logic_cases | at least 7 | 44 at tt | 37 | 44 at tt cwire=3e-16 | 37 | +0 |
 | logic_reset | at most 0 | 0 at tt | 0 | 0 at tt cwire=3e-16 | 0 | +0 |
@@ -36,7 +36,7 @@ doc/runs/wireload names the commit of its doubled run.
 | restart_error | -400 to 400 ps | -292.5 ps at ff | 107.5 | 309.3 ps at ss cwire=3e-16 | 90.7 | -16.8 |
 | pump_matching | at most 5 % | 2.168 % at ff | 2.832 | 2.042 % at ff cwire=3e-16 | 2.958 | +0.126 |
 | pump_enable | at most 4 ns | 0.5 ns at tt | 3.5 | 0.5 ns at tt cwire=3e-16 | 3.5 | +0 |
-| preset_settling | at most 1000 ns | 512.9 ns at ss | 487.1 | 513.9 ns at ss cwire=3e-16 | 486.1 | -1 |
+| preset_settling | at most 1000 ns | 512.9 ns at ss | 487.1 | 512.9 ns at ss cwire=3e-16 | 487.1 | +0 |
 | pfd_reset_min | at least 30 ps | 34.27 ps at ff | 4.27 | 39.61 ps at ff cwire=3e-16 | 9.61 | +5.34 |
 | pfd_reset_max | at most 60 ps | 56.8 ps at ss | 3.2 | 68.91 ps at ss cwire=3e-16 | -8.91 | -12.11 |
 | pfd_skew | at most 2 ps | 0.315 ps at ss | 1.685 | 0.27 ps at ss cwire=3e-16 | 1.73 | +0.045 |
@@ -54,5 +54,5 @@ doc/runs/wireload names the commit of its doubled run.
 | dutydet_offset | at most 18 mV | 0 mV at tt | 18 | 0 mV at tt cwire=3e-16 | 18 | +0 |
 | dutydet_residual | at most 3.5 mV | 0.125 mV at tt | 3.375 | 0.125 mV at tt cwire=3e-16 | 3.375 | +0 |
 | ctrl_kick | at most 1 mV | 0.354 mV at ff | 0.646 | 0.3566 mV at ff cwire=3e-16 | 0.6434 | -0.0026 |
-| standby_ring | at most 5 uA | 1.8804 uA at ss | 3.12 | 1.8585 uA at ss cwire=3e-16 | 3.141 | +0.0219 |
-| standby_core | at most 240 uA | 205.964 uA at ff | 34.04 | 205.966 uA at ff cwire=3e-16 | 34.03 | -0.0014 |
+| standby_ring | at most 5 uA | 1.8804 uA at ss | 3.12 | 1.8804 uA at ss cwire=3e-16 | 3.12 | +0 |
+| standby_core | at most 240 uA | 205.964 uA at ff | 34.04 | 205.967 uA at ff cwire=3e-16 | 34.03 | -0.0023 |

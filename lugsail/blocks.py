@@ -343,33 +343,24 @@ def restart_stops(stop, tmax, release, threshold, vectors, data):
     moved the falls at tt by 0.016 ps at most."""
     if not 0 < release < stop or not tmax > 0:
         raise MeasureError(f"a release at {release:.4g} s must fall inside a run of {stop:.4g} s")
-    steps = int(4 * stop / tmax)
-    return "\n".join([
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"stop after {steps}",
-        f"stop when time > {release:.6e} when v(fb) > {threshold:.6f}",
-        f"tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g} uic",
+    lines = spice.transient(stop, tmax, int(4 * stop / tmax), vectors, data).split("\n")
+    run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    cap = lines[run - 1]
+    pause = [
         "let lugsail_last = length(time) - 1",
         "let lugsail_end = time[lugsail_last]",
         "let lugsail_fb = v(fb)[lugsail_last]",
         f"if lugsail_end < {stop * (1 - 1e-6):.6e}",
         f"if lugsail_fb > {threshold:.6f}",
         "delete all",
-        f"stop after {steps}",
+        cap,
         f"stop when v(fb) < {threshold:.6f}",
         "resume",
         "end",
         "end",
-        "let lugsail_last = length(time) - 1",
-        "let lugsail_end = time[lugsail_last]",
-        'echo "lugsail_end_time = $&lugsail_end"',
-        f"wrdata {data} " + " ".join(vectors),
-        "rusage all",
-        ".endc",
-    ])
+    ]
+    return "\n".join(lines[:run] + [f"stop when time > {release:.6e} when v(fb) > {threshold:.6f}", lines[run]]
+                     + pause + lines[run + 1:])
 
 
 # ring_en this long after the start of a restart run, and its end this share of a reference period

@@ -126,18 +126,18 @@ The table gives every row of the specification, then the project's own rows, wit
 | range_low | `ring.fmin_ghz` | 2.37 | 1.911 | 2.735 | at most 3 GHz | 0.2646 at ff | 0.286 at ff, +0.0214 | met at all four | schematic | met |
 | range_high | `ring.fmax_ghz` | 5.447 | 4.117 | 6.96 | at least 4 GHz | 0.1175 at ss | 0.0244 at ss, -0.0931 | met at all four | schematic | met |
 | band_overlap | `ring.overlap_pct` | 32.44 | 33.06 | 30.8 | at least 10 % | 20.8 at ff | 22.25 at ff, +1.45 | met at all four | schematic | met |
-| phase_spacing | `phases.spacing_ps` | not judged | 4.629 | not judged | at most 2.5 ps | -2.129 at ss | -2.301 at ss, -0.172 | not run | schematic | missed at ss (pending: missed at ss after four recorded attempts) |
+| phase_spacing | `phases.spacing_ps` | not judged | 4.629 | not judged | at most 2.5 ps | -2.129 at ss | not in the records | not run | schematic | missed at ss (pending: missed at ss after four recorded attempts) |
 | duty_cycle | `duty.duty_pct` | 50.82 | 51.16 | 50.6 | 48 to 52 % | 0.838 at ss | 1.077 at tt, +0.239 | not run | schematic | met |
-| bandwidth | `model.bw_mhz` | 7.889 | 5.642 | 11.76 | 5 to 15 MHz | 0.642 at ss | 1.342 at ff, +0.7 | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
-| phase_margin | `model.pm_deg` | 59.25 | 60.06 | 54.59 | at least 50 deg | 4.59 at ff | 3.8 at ff, -0.79 | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
-| jitter | `model.jitter_ps` | 2.517 | not judged | not judged | at most 4 ps | 1.483 at tt | 1.657 at tt, +0.174 | not measured at ss_cold and no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model, estimate | met |
-| relock | `model.relock_us` | 0.816 | 0.912 | 0.784 | at most 1 us | 0.088 at ss | 0.168 at tt, +0.08 | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
+| bandwidth | `model.bw_mhz` | 7.889 | 5.642 | 11.76 | 5 to 15 MHz | 0.642 at ss | not in the records | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
+| phase_margin | `model.pm_deg` | 59.25 | 60.06 | 54.59 | at least 50 deg | 4.59 at ff | not in the records | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
+| jitter | `model.jitter_ps` | 2.517 | not judged | not judged | at most 4 ps | 1.483 at tt | 1.46 at tt, -0.023 | not measured at ss_cold and no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model, estimate | met |
+| relock | `model.relock_us` | 0.816 | 0.912 | 0.784 | at most 1 us | 0.088 at ss | not in the records | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
 | lock_typical | `loop.locked` | 1 | not judged | not judged | at least 1 | 0 at tt | 0 at tt, +0 | not run | schematic | met |
 | lock | `loop.locked` | 1 | 1 | 1 | at least 1 | 0 at tt | 0 at tt, +0 | not run | schematic | met |
-| static_phase_error | `loop.spe_ps` | 2.879 | 0.329 | 2.914 | at most 15 ps | 12.09 at ff | 11.71 at ff, -0.373 | not run | schematic | met |
-| power | `loop.power_mw` | 0.797 | not judged | not judged | at most 20 mW | 19.2 at tt | 19.18 at tt, -0.019 | not run | schematic | met |
-| model_agreement | `loop.agreement_pct` | 5.51 | 3.37 | 5.03 | at most 20 % | 14.49 at tt | 13.23 at tt, -1.26 | not run | schematic against model | met |
-| reference_spur | `pump.spur_dbc` | -88.63 | -84.47 | -86.84 | at most -35 dBc | 49.47 at ss | 46.46 at tt, -3.01 | met at all four | schematic | stretch, met |
+| static_phase_error | `loop.spe_ps` | 2.879 | 0.329 | 2.914 | at most 15 ps | 12.09 at ff | 12.57 at tt, +0.488 | not run | schematic | met |
+| power | `loop.power_mw` | 0.797 | not judged | not judged | at most 20 mW | 19.2 at tt | 19.18 at tt, -0.022 | not run | schematic | met |
+| model_agreement | `loop.agreement_pct` | 5.51 | 3.37 | 5.03 | at most 20 % | 14.49 at tt | 14.79 at tt, +0.3 | not run | schematic against model | met |
+| reference_spur | `pump.spur_dbc` | -88.63 | -84.47 | -86.84 | at most -35 dBc | 49.47 at ss | 46.2 at ss, -3.27 | met at all four | schematic | stretch, met |
 | logic_bench | `logic.failures` | 0 | not judged | not judged | at most 0 | 0 at tt | 0 at tt, +0 | not run | logic around the model | met |
 | logic_cases | `logic.cases` | 44 | not judged | not judged | at least 7 | 37 at tt | 37 at tt, +0 | not run | logic around the model | met |
 | logic_reset | `logic.unknown_outputs` | 0 | not judged | not judged | at most 0 | 0 at tt | 0 at tt, +0 | not run | logic around the model | met |
@@ -151,7 +151,7 @@ The table gives every row of the specification, then the project's own rows, wit
 | restart_error | `div678.restart_error_ps` | -277.3 | 285.9 | -292.5 | -400 to 400 ps | 107.5 at ff | 90.7 at ss, -16.8 | not run | schematic | met |
 | pump_matching | `pump.mismatch_pct` | 0.806 | 0.838 | 2.168 | at most 5 % | 2.832 at ff | 2.958 at ff, +0.126 | met at all four | schematic | met |
 | pump_enable | `pump.enable_ns` | 0.5 | 0.5 | 0.5 | at most 4 ns | 3.5 at tt | 3.5 at tt, +0 | met at all four | schematic | met |
-| preset_settling | `pump.preset_ns` | 292.9 | 512.9 | 149.8 | at most 1000 ns | 487.1 at ss | 486.1 at ss, -1 | met at all four | schematic | met |
+| preset_settling | `pump.preset_ns` | 292.9 | 512.9 | 149.8 | at most 1000 ns | 487.1 at ss | 487.1 at ss, +0 | met at all four | schematic | met |
 | pfd_reset_min | `pfd.reset_min_ps` | 42.97 | 56.8 | 34.27 | at least 30 ps | 4.27 at ff | 9.61 at ff, +5.34 | met at all four | schematic | met |
 | pfd_reset_max | `pfd.reset_max_ps` | 42.99 | 56.8 | 34.29 | at most 60 ps | 3.2 at ss | -8.91 at ss, -12.11 | met at all four | schematic | met |
 | pfd_skew | `pfd.skew_ps` | 0.287 | 0.315 | 0.264 | at most 2 ps | 1.685 at ss | 1.73 at ss, +0.045 | met at all four | schematic | met |
@@ -169,8 +169,8 @@ The table gives every row of the specification, then the project's own rows, wit
 | dutydet_offset | `dutydet.offset_mv` | 0 | 0 | 0 | at most 18 mV | 18 at tt | 18 at tt, +0 | met at all four | schematic | met |
 | dutydet_residual | `dutydet.residual_mv` | 0.125 | 0.125 | 0.125 | at most 3.5 mV | 3.375 at tt | 3.375 at tt, +0 | met at all four | schematic | met |
 | ctrl_kick | `dutydet.ctrl_kick_mv` | 0.2427 | 0.1849 | 0.354 | at most 1 mV | 0.646 at ff | 0.6434 at ff, -0.0026 | met at all four | schematic | met |
-| standby_ring | `standby.ring_ua` | 0.0666 | 1.88 | 0.0222 | at most 5 uA | 3.12 at ss | 3.141 at ss, +0.0219 | met at all four | schematic | met |
-| standby_core | `standby.core_ua` | 148.2 | 118.5 | 206 | at most 240 uA | 34.04 at ff | 34.03 at ff, -0.0014 | met at all four | schematic | met |
+| standby_ring | `standby.ring_ua` | 0.0666 | 1.88 | 0.0222 | at most 5 uA | 3.12 at ss | 3.12 at ss, +0 | met at all four | schematic | met |
+| standby_core | `standby.core_ua` | 148.2 | 118.5 | 206 | at most 240 uA | 34.04 at ff | 34.03 at ff, -0.0023 | met at all four | schematic | met |
 
 ## Power
 

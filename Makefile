@@ -309,3 +309,17 @@ window-on-section: $(VENV)/ready
 	  echo "printed by benches/dutydet.py:"; cat build/signoff/lugsail.sim.dutydet/spec/dutydet/$(CORNER)/command.log; } \
 	  | tee $(CURDIR)/doc/runs/window-on-section-$(CORNER).txt || true
 	grep -Eq '^row ctrl_kick, (missed|not measured)' doc/runs/window-on-section-$(CORNER).txt
+
+# the ring's supply pushing at the window middle at tt: the ring bench at 0.70 and 0.71 V, outside CI
+.PHONY: pushing
+pushing: $(VENV)/ready
+	mkdir -p build/pushing
+	{ echo "$$ signoff sim benches/pushing.toml ring --corner tt, then --corner tt_plus10mv"; \
+	  echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  for corner in tt tt_plus10mv; do \
+	    signoff sim benches/pushing.toml ring --corner $$corner && \
+	    cp build/signoff/pushing.sim.ring/spec/ring/$$corner/ring_window.csv build/pushing/$$corner.csv || exit 1; \
+	  done; \
+	  echo "bands in use at 0.35 V:"; cat build/pushing/tt.csv; \
+	  $(VENV)/bin/python benches/pushing.py build/pushing/tt.csv build/pushing/tt_plus10mv.csv 0.01; } \
+	  | tee doc/runs/pushing-tt.txt

@@ -73,3 +73,15 @@ def window_use_pct(f_middle, neighbours, f_low, f_high, drift, degrees=DRIFT):
     step = float(np.max(np.abs(neighbours - f_middle))) / f_middle
     half_span = 0.5 * (f_high - f_low) / f_middle
     return 100.0 * (0.5 * step + abs(drift) * degrees) / half_span
+
+
+def pushing(base, moved, supply_step):
+    """Frequency change (Hz/V) of each band for a supply step, from two mappings of band to Hz.
+
+    A band missing from either mapping, a non-positive frequency or a zero step is an error."""
+    if not supply_step or not np.isfinite(supply_step):
+        raise MeasureError("the supply step must be finite and nonzero")
+    if not base or set(base) != set(moved):
+        raise MeasureError("both supplies need the same bands")
+    return {band: (_positive([moved[band]], "frequencies")[0] - _positive([base[band]], "frequencies")[0])
+            / supply_step for band in base}

@@ -58,3 +58,21 @@ def test_window_use_refuses_a_bad_band():
         ringwindow.window_use_pct(4.0e9, (3.8e9,), 3.8e9, 4.2e9, float("nan"))
     with pytest.raises(MeasureError):
         ringwindow.window_use_pct(-4.0e9, (3.8e9,), 3.8e9, 4.2e9, 0.0)
+
+
+def test_pushing_of_known_bands_with_its_sign():
+    pushed = ringwindow.pushing({11: 4.00e9, 12: 4.20e9}, {11: 4.03e9, 12: 4.19e9}, 0.01)
+    assert pushed[11] == pytest.approx(3.0e9)
+    assert pushed[12] == pytest.approx(-1.0e9)
+    assert ringwindow.pushing({11: 4.03e9}, {11: 4.00e9}, -0.01)[11] == pytest.approx(3.0e9)
+
+
+def test_pushing_refuses_missing_bands_and_bad_values():
+    with pytest.raises(MeasureError):
+        ringwindow.pushing({11: 4.0e9}, {12: 4.0e9}, 0.01)
+    with pytest.raises(MeasureError):
+        ringwindow.pushing({}, {}, 0.01)
+    with pytest.raises(MeasureError):
+        ringwindow.pushing({11: 4.0e9}, {11: float("nan")}, 0.01)
+    with pytest.raises(MeasureError):
+        ringwindow.pushing({11: 4.0e9}, {11: 4.1e9}, 0.0)

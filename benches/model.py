@@ -62,6 +62,9 @@ PRESET_STOP = 2e-6
 BIAS_STOP = 20e-9
 RESTART_END = 0.25
 RESTART_STEPS = (4e-12, 2e-12)
+# a die between the corners: the ring's frequency at N = 16 in 1 % steps from the process toward tt
+RELOCK_SCALES = {"tt": (0.96, 1.04), "ss": (1.00, 1.04), "ff": (0.96, 1.00)}
+RELOCK_STEP = 0.01
 
 
 def bench_module(name):
@@ -180,6 +183,66 @@ def other_temperature(temperature):
     return temperature - DRIFT if temperature > 25 else temperature + DRIFT
 
 
+def relock_cases(process):
+    """(N, scale) of every relock run: N = 16 over the process's scales of the ring's frequency, then
+    N = 12 and 14 at scale 1."""
+    if process not in RELOCK_SCALES:
+        raise measure.MeasureError(f"no relock scales for process {process!r}")
+    low, high = RELOCK_SCALES[process]
+    steps = round((high - low) / RELOCK_STEP)
+    return ([(16, round(low + RELOCK_STEP * index, 2)) for index in range(steps + 1)]
+            + [(n, 1.0) for n in DIVIDERS if n != 16])
+
+
+def scale_label(scale):
+    return f"x{round(scale * 100):03d}"
+
+
+def relock_figures(outcomes):
+    """Printed lines of the relock runs, each (N, scale, outcome) with outcome the seconds to the lock flag
+    with the band held, a logicsim.BandStepped or a logicsim.NoRelock.
+
+    relock_us is the longest held relock, with the scale and N that gave it. A run that stepped the band or
+    found no lock gives no relock_us at all, because the row holds the codes of every die, and
+    relock_scale and relock_n then name the longest stepped run or the first without lock."""
+    if not outcomes:
+        raise measure.MeasureError("no relock runs")
+    seen, held, stepped, unlocked, lines = set(), [], [], [], []
+    for entry in outcomes:
+        try:
+            n, scale, outcome = entry
+        except (TypeError, ValueError):
+            raise measure.MeasureError(f"relock outcome {entry!r} is not (N, scale, outcome)") from None
+        if n not in DIVIDERS or isinstance(scale, bool) or not isinstance(scale, (int, float)) or not 0.5 < scale < 2:
+            raise measure.MeasureError(f"relock run at N = {n!r}, scale {scale!r}")
+        if (n, scale) in seen:
+            raise measure.MeasureError(f"two relock runs at N = {n}, scale {scale}")
+        seen.add((n, scale))
+        name = f"relock_n{n}_{scale_label(scale)}"
+        if isinstance(outcome, logicsim.BandStepped):
+            stepped.append((outcome.seconds, n, scale, outcome))
+            lines.append(f"{name}_stepped_us = {outcome.seconds * 1e6:.3f}")
+        elif isinstance(outcome, logicsim.NoRelock):
+            unlocked.append((n, scale))
+            lines.append(f"{name}_locked = 0")
+        elif isinstance(outcome, float) and np.isfinite(outcome) and outcome > 0:
+            held.append((outcome, n, scale))
+            lines.append(f"{name}_us = {outcome * 1e6:.3f}")
+        else:
+            raise measure.MeasureError(f"relock run at N = {n}, scale {scale} gave {outcome!r}")
+    lines += [f"relock_band_steps = {len(stepped)}", f"relock_unlocked = {len(unlocked)}"]
+    if unlocked:
+        n, scale = unlocked[0]
+    elif stepped:
+        seconds, n, scale, outcome = max(stepped, key=lambda run: run[0])
+        lines += [f"relock_stepped_us = {seconds * 1e6:.3f}", f"relock_band_from = {outcome.before}",
+                  f"relock_band_to = {outcome.after}"]
+    else:
+        seconds, n, scale = max(held, key=lambda run: run[0])
+        lines.append(f"relock_us = {seconds * 1e6:.3f}")
+    return lines + [f"relock_scale = {scale:.2f}", f"relock_n = {n}"]
+
+
 def least_margin_bandwidth(values):
     low, high = BANDWIDTH_LIMITS
     return min(values, key=lambda value: min(value - low, high - value))
@@ -192,6 +255,7 @@ def main():
     temperature = spice.corner_value("temp")
     rscale, cscale = spice.corner_value("rscale"), spice.corner_value("cscale")
     values = {"vdd": vdd, "temperature": temperature, "tref": decks.REFERENCE_PERIOD}
+    relocks = relock_cases(os.environ.get("SIGNOFF_PROCESS", ""))
 
     # bias and filter
     levels = blocks.bias_levels(folder)
@@ -384,44 +448,51 @@ def main():
     print(f"pm_deg = {min(margins):.2f}")
 
     # relock and drift around the logic, and the jitter estimate, side by side
-    for name in ("relock", "relock_vmid", "drift"):
-        (folder / name).mkdir(exist_ok=True)
+    def in_slot(call):
+        with spice.machine_slot():
+            return call()
 
-    def relock(name, vmid):
+    def relock(name, n=16, scale=1.0, vmid=False):
         try:
-            return logicsim.relock(parameters, folder / name, preset_vmid=vmid), None
-        except logicsim.BandStepped as stepped:
-            return None, stepped
+            return in_slot(lambda: logicsim.relock(parameters, folder / "relock" / name, preset_vmid=vmid,
+                                                   n=n, scale=scale))
+        except (logicsim.BandStepped, logicsim.NoRelock) as outcome:
+            return outcome
 
-    # the estimate is the longest, so it goes first
-    calls = [lambda: relock("relock", False), lambda: relock("relock_vmid", True),
-             lambda: logicsim.drift(parameters, folder / "drift", DRIFT_CASES)]
+    logic = [*[lambda n=n, scale=scale: relock(f"n{n}_{scale_label(scale)}", n, scale) for n, scale in relocks],
+             lambda: relock("vmid", vmid=True),
+             *[lambda case=case: in_slot(lambda: logicsim.drift(parameters, folder / "drift" / case[0], [case])[0])
+               for case in DRIFT_CASES]]
+    estimate = []
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         (folder / "jitter").mkdir(exist_ok=True)
-        calls.insert(0, lambda: jitter.estimate(folder / "jitter", values, n=16))
-    *estimate, relocked, relocked_vmid, drifted = spice.side_by_side(calls)
+        estimate.append(lambda: jitter.estimate(folder / "jitter", values, n=16))
+    # the estimate is the longest, so it goes first
+    outcomes = spice.side_by_side(estimate + logic)
+    estimate, outcomes = outcomes[:len(estimate)], outcomes[len(estimate):]
+    relocked, relocked_vmid, drifted = outcomes[:len(relocks)], outcomes[len(relocks)], outcomes[len(relocks) + 1:]
 
-    for name, (seconds, stepped) in (("relock", relocked), ("relock_vmid", relocked_vmid)):
-        if stepped is None:
-            print(f"{name}_us = {seconds * 1e6:.3f}")
-        else:
-            # the row holds the codes, so a relock that needed a band step gives no figure for it
-            print(f"{name}_stepped_us = {stepped.seconds * 1e6:.3f}")
-            print(f"{name}_band_from = {stepped.before}")
-            print(f"{name}_band_to = {stepped.after}")
+    for line in relock_figures([(n, scale, outcome) for (n, scale), outcome in zip(relocks, relocked)]):
+        print(line)
+    if isinstance(relocked_vmid, float):
+        print(f"relock_vmid_us = {relocked_vmid * 1e6:.3f}")
+    elif isinstance(relocked_vmid, logicsim.BandStepped):
+        print(f"relock_vmid_stepped_us = {relocked_vmid.seconds * 1e6:.3f}")
+    else:
+        print("relock_vmid_locked = 0")
 
     # calibrated at one end of the range, carried to the other running and in standby
-    relocks = {False: [], True: []}
+    stepped = {False: [], True: []}
     for (name, from_cold, standby), figures in zip(DRIFT_CASES, drifted):
         for line in drift_figures(name, figures, standby):
             print(line)
         if "drift_relock_s" in figures and figures.get("drift_band_steps", 0) > 0:
-            relocks[standby].append(figures["drift_relock_s"])
+            stepped[standby].append(figures["drift_relock_s"])
     # running: each band step of the running window check against the relock limit
-    if relocks[False]:
-        print(f"drift_relock_us = {max(relocks[False]) * 1e6:.3f}")
-    if relocks[True]:
-        print(f"drift_standby_relock_us = {max(relocks[True]) * 1e6:.3f}")
+    if stepped[False]:
+        print(f"drift_relock_us = {max(stepped[False]) * 1e6:.3f}")
+    if stepped[True]:
+        print(f"drift_standby_relock_us = {max(stepped[True]) * 1e6:.3f}")
     if estimate:
         print(f"jitter_ps = {estimate[0]['jitter_ps']:.3f}")
 

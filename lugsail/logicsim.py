@@ -28,6 +28,7 @@ RELOCK = re.compile(r"^relock_s = (\S+)$", re.MULTILINE)
 CODE = re.compile(r"^code_([0-7]) = (\d+)$", re.MULTILINE)
 FAILED = re.compile(r"^check failed at cycle \d+: (.*)$", re.MULTILINE)
 BAND_MOVED = re.compile(r"^band (\d+) after standby, expected (\d+)$")
+NO_RELOCK = "no lock within 20000 cycles of leaving standby"
 DRIFT = re.compile(r"^(drift_[a-z_]+) = (\S+)$", re.MULTILINE)
 KEEPER = re.compile(r"^(keeper_[a-z]+_v) = (\S+)$", re.MULTILINE)
 DRIFT_REQUIRED = ("drift_locked", "drift_losses", "drift_band_steps", "drift_end_lock", "drift_end_c")
@@ -49,6 +50,10 @@ class BandStepped(RuntimeError):
         self.seconds = seconds
         self.before = before
         self.after = after
+
+
+class NoRelock(RuntimeError):
+    """No lock flag within the case's 20000 cycles after leaving standby."""
 
 
 class MissingCount(RuntimeError):
@@ -118,15 +123,20 @@ def verdict(text, case):
     return found[0][1]
 
 
-def relock(params, folder, preset_vmid=False):
-    """Seconds from leaving standby to the lock flag, after a 1 ms standby with a 20 C drift."""
+def relock(params, folder, preset_vmid=False, n=16, scale=1.0):
+    """Seconds from leaving standby to the lock flag, after a 1 ms standby with a 20 C drift, at ratio n
+    with the model ring's frequency times scale."""
     params = Path(params)
     if not params.is_file():
         raise RuntimeError(f"no parameter file {params}")
+    if n not in (12, 14, 16):
+        raise RuntimeError(f"ratio {n!r} is not 12, 14 or 16")
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not 0.5 < scale < 2.0:
+        raise RuntimeError(f"scale {scale!r} is not a number from 0.5 to 2")
     folder = Path(folder).resolve()
     simulator = compile_icarus(folder)
     case = "relock_preset" if preset_vmid else "relock"
-    code, text = run(simulator, params, [f"+case={case}"], folder, f"{case}.log")
+    code, text = run(simulator, params, [f"+case={case}", f"+ratio={n}", f"+scale={scale:.6f}"], folder, f"{case}.log")
     if code != 0:
         raise RuntimeError(f"relock run failed (exit {code}), see {folder / (case + '.log')}")
     found = RELOCK.findall(text)
@@ -135,6 +145,8 @@ def relock(params, folder, preset_vmid=False):
         moved = BAND_MOVED.match(failures[0]) if len(failures) == 1 else None
         if moved and len(found) == 1:
             raise BandStepped(float(found[0]), int(moved.group(2)), int(moved.group(1)))
+        if failures == [NO_RELOCK] and not found:
+            raise NoRelock(f"no lock after standby, see {folder / (case + '.log')}")
         raise RuntimeError(f"relock run did not lock, see {folder / (case + '.log')}")
     if len(found) != 1:
         raise RuntimeError("relock run printed no relock_s")

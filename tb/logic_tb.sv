@@ -454,12 +454,12 @@ module logic_tb;
 
   // relock after a drifted standby, as the model bench measures it; with a drift large enough to
   // push ctrl out of the window, the band must step once and the search must not run
-  task automatic relock_case(bit preset_on_wake, real magnitude, bit expect_step);
+  task automatic relock_case(int ratio, bit preset_on_wake, real magnitude, bit expect_step);
     bit settled;
     real start_temperature, drift;
     longint left;
     logic [3:0] band_before;
-    start(16);
+    start(ratio);
     wait_settled(40000, settled);
     if (!settled || !dut.lock) begin
       fail("no lock before standby");
@@ -583,6 +583,7 @@ module logic_tb;
 
   initial begin
     int ratio, ramp;
+    real scale;
     errors = 0;
     cycles = 0;
     reset_n = 1'b0;
@@ -595,6 +596,11 @@ module logic_tb;
     repeat (4) @(posedge clock);
     reset_n = 1'b1;
     repeat (4) @(posedge clock);
+    // after the model's own initial block, which sets it to 1
+    if ($value$plusargs("scale=%f", scale)) begin
+      if (!(scale > 0.5 && scale < 2.0)) $fatal(1, "scale %f outside 0.5 to 2", scale);
+      model.loop.set_scale(scale);
+    end
 
     if (case_name == "startup") startup(ratio);
     else if (case_name == "band_06") band_fraction(0.6);
@@ -612,9 +618,9 @@ module logic_tb;
     else if (case_name == "restart") restart();
     else if (case_name == "registers") register_case();
     else if (case_name == "keeper") keeper_case();
-    else if (case_name == "relock") relock_case(1'b0, 20.0, 1'b0);
-    else if (case_name == "relock_preset") relock_case(1'b1, 20.0, 1'b0);
-    else if (case_name == "standby_step") relock_case(1'b0, 80.0, 1'b1);
+    else if (case_name == "relock") relock_case(ratio, 1'b0, 20.0, 1'b0);
+    else if (case_name == "relock_preset") relock_case(ratio, 1'b1, 20.0, 1'b0);
+    else if (case_name == "standby_step") relock_case(ratio, 1'b0, 80.0, 1'b1);
     else if (case_name == "drift_up") drift_case(1'b1, 1'b0, ramp);
     else if (case_name == "drift_down") drift_case(1'b0, 1'b0, ramp);
     else if (case_name == "drift_up_standby") drift_case(1'b1, 1'b1, ramp);

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,22 @@ def test_relock_at_nominal(tmp_path):
 def test_relock_in_a_relative_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert 0.24e-6 < logicsim.relock(NOMINAL, Path("run")) < 1.0e-6
+
+
+def test_relock_at_another_ratio_and_a_scaled_ring(tmp_path):
+    assert 0.24e-6 < logicsim.relock(NOMINAL, tmp_path / "n12", n=12) < 1.0e-6
+    assert 0.24e-6 < logicsim.relock(NOMINAL, tmp_path / "slow", scale=0.96) < 1.0e-6
+    bands = [re.search(r"^relock_band = (\d+)$", (tmp_path / name / "relock.log").read_text(), re.M).group(1)
+             for name in ("n12", "slow")]
+    # 3.0 GHz and 4.0 GHz from a ring 4 % slow
+    assert bands == ["4", "11"]
+
+
+def test_relock_refuses_a_ratio_or_scale_it_cannot_run(tmp_path):
+    for n, scale in ((13, 1.0), (16, "1.0"), (16, 0.0), (16, float("nan")), (16, True)):
+        with pytest.raises(RuntimeError):
+            logicsim.relock(NOMINAL, tmp_path / "run", n=n, scale=scale)
+    assert not (tmp_path / "run").exists()
 
 
 def test_relock_refuses_a_missing_key(tmp_path):

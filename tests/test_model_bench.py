@@ -135,3 +135,47 @@ def test_a_band_that_falls_inside_the_window_is_refused(monkeypatch):
     _fake_ring(monkeypatch, curve)
     with pytest.raises(model.measure.MeasureError):
         model.slope_gains(None, 25.0, 0.7, _spans(lambda band, volts: 2.4e9 * 1.04 ** band + 1e9 * volts))
+
+
+def test_relock_scales_go_from_the_process_toward_tt():
+    assert model.relock_cases("tt") == [(16, scale / 100) for scale in range(96, 105)] + [(12, 1.0), (14, 1.0)]
+    assert model.relock_cases("ss") == [(16, 1.0), (16, 1.01), (16, 1.02), (16, 1.03), (16, 1.04), (12, 1.0), (14, 1.0)]
+    assert model.relock_cases("ff") == [(16, 0.96), (16, 0.97), (16, 0.98), (16, 0.99), (16, 1.0), (12, 1.0), (14, 1.0)]
+    for process in ("", "ss_fast_rc", None):
+        with pytest.raises(model.measure.MeasureError):
+            model.relock_cases(process)
+
+
+def test_relock_is_the_longest_held_run_with_its_scale_and_n():
+    runs = [(16, 0.96, 0.816e-6), (16, 1.04, 0.912e-6), (12, 1.0, 0.688e-6)]
+    for ordered in (runs, runs[::-1]):
+        lines = model.relock_figures(ordered)
+        assert lines[-3:] == ["relock_us = 0.912", "relock_scale = 1.04", "relock_n = 16"]
+        assert "relock_n16_x096_us = 0.816" in lines and "relock_n12_x100_us = 0.688" in lines
+        assert "relock_band_steps = 0" in lines and "relock_unlocked = 0" in lines
+
+
+def test_a_band_step_at_any_scale_leaves_relock_unmeasured():
+    stepped = [model.logicsim.BandStepped(1.408e-6, 10, 11), model.logicsim.BandStepped(1.488e-6, 11, 10)]
+    runs = [(16, 0.96, stepped[0]), (16, 1.0, 0.816e-6), (16, 1.02, stepped[1])]
+    for ordered in (runs, runs[::-1]):
+        lines = model.relock_figures(ordered)
+        assert not any(line.startswith("relock_us") for line in lines)
+        assert lines[-7:] == ["relock_band_steps = 2", "relock_unlocked = 0", "relock_stepped_us = 1.488",
+                              "relock_band_from = 11", "relock_band_to = 10", "relock_scale = 1.02", "relock_n = 16"]
+        assert "relock_n16_x096_stepped_us = 1.408" in lines
+
+
+def test_a_run_without_lock_leaves_relock_unmeasured():
+    runs = [(16, 1.0, 0.816e-6), (14, 1.0, model.logicsim.NoRelock("no lock"))]
+    lines = model.relock_figures(runs)
+    assert not any(line.startswith("relock_us") for line in lines)
+    assert "relock_n14_x100_locked = 0" in lines and "relock_unlocked = 1" in lines
+    assert lines[-2:] == ["relock_scale = 1.00", "relock_n = 14"]
+
+
+def test_relock_figures_refuse_missing_or_garbled_runs():
+    for runs in ([], [(16, 1.0)], [(13, 1.0, 0.8e-6)], [(16, "1.0", 0.8e-6)], [(16, 1.0, None)],
+                 [(16, 1.0, float("nan"))], [(16, 1.0, -0.8e-6)], [(16, 1.0, 0.8e-6), (16, 1.0, 0.9e-6)]):
+        with pytest.raises(model.measure.MeasureError):
+            model.relock_figures(runs)

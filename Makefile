@@ -121,7 +121,9 @@ ring-tail-half: $(VENV)/ready
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a bench
 # that fails at a crossing is recorded and the target goes on, so every crossing gets its run
 CROSSINGS := ss_cold ff_hot_low ff_slow_rc ss_fast_rc
-CROSSING_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet standby
+CROSSING_BENCHES ?= ring bias div678 pump pfd div2 outbuf dutydet standby model
+# benches whose records also carry every figure they printed, because the tool's line shortens them
+CROSSING_FIGURES ?= model
 .PHONY: crossings $(addprefix crossings-,$(CROSSING_BENCHES))
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 	$(MAKE) crossings-table
@@ -131,7 +133,11 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%: $(VENV)/ready
 	for corner in $(CROSSINGS); do \
 	  { echo "$$ signoff sim benches/crossings.toml $* --corner $$corner"; \
 	    echo "schematic; commit $$(git rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	    signoff sim benches/crossings.toml $* --corner $$corner; } > doc/runs/crossings/$*-$$corner.txt 2>&1 || true; \
+	    signoff sim benches/crossings.toml $* --corner $$corner; status=$$?; \
+	    if echo " $(CROSSING_FIGURES) " | grep -q " $* "; then \
+	      echo "printed by benches/$*.py:"; \
+	      grep -E '^[a-z0-9_]+ = ' build/signoff/crossings.sim.$*/spec/$*/$$corner/command.log; \
+	    fi; exit $$status; } > doc/runs/crossings/$*-$$corner.txt 2>&1 || true; \
 	  rm -rf build/crossings/$*-$$corner; \
 	  cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*-$$corner 2>/dev/null || true; \
 	done

@@ -262,3 +262,19 @@ def test_restart_run_pauses_at_the_rise_and_ends_at_the_fall():
 def test_restart_run_refuses_a_release_outside_it():
     with pytest.raises(MeasureError):
         blocks.restart_stops(8e-9, 2e-12, 8.2e-9, 0.35, ["v(fb)"], "run.txt")
+
+
+def test_the_planted_zero_resistor_is_half_the_drawn_one(tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    (tmp_path / "analog").mkdir()
+    shutil.copy(root / "analog" / "lpf.sp", tmp_path / "analog" / "lpf.sp")
+    drawn = blocks.filter_values((tmp_path / "analog" / "lpf.sp").read_text(), 1.0, 1.0)
+    result = subprocess.run(["patch", "-p1", "-F", "0", "-d", str(tmp_path), "-i",
+                             str(root / "tests" / "cases" / "lpf-rzero-half.patch")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    planted = blocks.filter_values((tmp_path / "analog" / "lpf.sp").read_text(), 1.0, 1.0)
+    assert planted[0] == pytest.approx(drawn[0] / 2)
+    assert planted[1:] == drawn[1:]

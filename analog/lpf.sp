@@ -1,8 +1,9 @@
 .subckt lpf ctrl held hold preset vmid vdd vss
-* zero resistor, 7.8 kohm, with c1 at 13 pf. The pump current follows the bias resistor, so ip*r and the
-* crossover stay put while the zero moves with r*c1. At ss and 125 c with both passives 20 % low and the least
-* gain the crossover is still 1.6 times the zero, and at ff with both 20 % high the bandwidth stays under 15 mhz
-rzero ctrl series {7.8k*rscale}
+* zero resistor, 8.2 kohm. The pump current follows the bias resistor, so ip*r and the crossover stay put
+* while the zero moves with r*c1. At ss and 125 c with both passives 20 % low and the least gain the crossover
+* is 1.4 times the zero, and at ff with both 20 % high the bandwidth stays under 15 mhz. The zero goes no lower,
+* because the slowest closed-loop pole lies near it and sets the relock at ss
+rzero ctrl series {8.2k*rscale}
 
 * hold switch, a transmission gate, because the pmos alone has only v(held) of gate drive and added 3.5 kohm
 * to rzero at the low window end at ss and -40 c. pmos 240 fins for under 75 ohm at the high end; nmos 16 fins
@@ -12,8 +13,9 @@ Nhold series hold held held pmos_lvt l=20n nfin=240
 Nholdn series holdb held vss nmos_lvt l=20n nfin=16
 Nhold_inv_p holdb hold vdd vdd pmos_lvt l=20n nfin=1
 Nhold_inv_n holdb hold vss vss nmos_lvt l=20n nfin=1
-c1 held vss {13p*cscale}
-c2 ctrl vss {0.5p*cscale}
+c1 held vss {10p*cscale}
+* c2 at 0.25 pf moves the pole of r and c2 up, for about 2 degrees more margin where it is least
+c2 ctrl vss {0.25p*cscale}
 
 * preset switch, 16 fins: about 2 kohm with 0.35 v of drive
 Npreset ctrl preset vmid vss nmos_lvt l=20n nfin=16

@@ -173,7 +173,30 @@ At ss and ff the loop bench runs in the band that the logic's band search picks 
 
 ## Relock and jitter
 
-The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). The relock case drifts 20 C toward the nearer window end along the near table, or inward where that direction would leave the temperature range (at ss, 125 C, and ff, -40 C, `doc/failures/relock-drift-range.md`). In the CI run of c9df6bd (`doc/runs/ci.txt`, window 0.25 to 0.45 V) relock took 0.856 us at ss and 0.712 us at ff with the band held. At tt the drift moved the settled control voltage past the window end and the window check stepped band 10 to 11, so the lock flag rose after 1.20 us with the band changed. With the window widened to 0.22 to 0.48 V the tt case still needs the step, by 0.8 mV (1.208 us, `doc/runs/model-tt.txt`). The bench then prints `relock_stepped_us` and no `relock_us`, because the row holds the band. The jitter estimate at tt was 2.214 ps.
+The model bench runs the relock case of the logic around the SystemVerilog model with its own parameter file (`lugsail.logicsim.relock`, described in the logic reference, Logic) and, at tt, the jitter estimate (`lugsail.jitter.estimate`, described in Jitter budget). The relock case locks, enters standby, drifts 20 C toward the nearer window end along the near table, or inward where that direction would leave the temperature range (failure note "Relock case drifting outside the temperature range"), and leaves standby with the band and trim codes held.
+
+The relock row holds on every die, so the case runs on dies between the corner and tt as well as on the corner's own. A die is the model ring with its frequency multiplied by a scale in every band and at every temperature (`set_scale` of `model/loop_model.sv`, `+scale` of the logic bench). The crossings take the scales of their process.
+
+| Corner | N = 16 | N = 12 and 14 |
+|---|---|---|
+| tt | scale 0.96 to 1.04 in 1 % steps | scale 1 |
+| ss, and crossings on ss models | scale 1.00 to 1.04 in 1 % steps | scale 1 |
+| ff, and crossings on ff models | scale 0.96 to 1.00 in 1 % steps | scale 1 |
+
+Each run has its own folder, and the runs go side by side with the drift cases and the jitter estimate, each logic run holding one machine slot. The bench prints every run and then the row's figure:
+
+| Figure | Meaning |
+|---|---|
+| `relock_nN_xS_us` | lock flag after leaving standby at ratio N and scale S (in percent), band held |
+| `relock_nN_xS_stepped_us` | the same when the window check stepped the band before the lock flag rose |
+| `relock_nN_xS_locked` | 0 when no lock came within 20000 cycles |
+| `relock_band_steps`, `relock_unlocked` | runs that stepped the band, runs without lock |
+| `relock_us` | the longest relock, printed only when every run held its band and locked |
+| `relock_stepped_us`, `relock_band_from`, `relock_band_to` | the longest stepped run, printed when a run stepped the band |
+| `relock_scale`, `relock_n` | the run of `relock_us`, else the longest stepped run, else the first without lock |
+| `relock_vmid_us` | the case with the preset on wake, at N = 16 and scale 1 |
+
+A band step in any run leaves `relock_us` out, so the row reports not measured and fails. This keeps a stepped relock, which the row does not allow, from passing on a time that happens to be short.
 
 ## Temperature drift
 

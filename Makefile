@@ -137,7 +137,7 @@ $(addprefix crossings-,$(CROSSING_BENCHES)): crossings-%: $(VENV)/ready
 	    if echo " $(CROSSING_FIGURES) " | grep -q " $* "; then \
 	      echo "printed by benches/$*.py:"; \
 	      grep -E '^[a-z0-9_]+ = ' build/signoff/crossings.sim.$*/spec/$*/$$corner/command.log; \
-	    fi; exit $$status; } > doc/runs/crossings/$*-$$corner.txt 2>&1 || true; \
+	    fi; (exit $$status); } > doc/runs/crossings/$*-$$corner.txt 2>&1 || true; \
 	  rm -rf build/crossings/$*-$$corner; \
 	  cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*-$$corner 2>/dev/null || true; \
 	done

@@ -20,6 +20,8 @@ def crossings(folder, target):
         records[(bench, corner)] = (path.name, path.read_text())
     if not records:
         raise tables.TableError(f"no crossing record in {folder}")
+    elsewhere = {row for row, named in tables.named_corners(ROOT / "signoff" / "lugsail.toml").items()
+                 if not set(named) & set(CROSSINGS)}
     text = "\n".join([
         "# Crossings",
         "",
@@ -33,7 +35,10 @@ def crossings(folder, target):
         "| ff_slow_rc | ff | 0.735 V | -40 C | 1.2 |",
         "| ss_fast_rc | ss | 0.665 V | 125 C | 0.8 |",
         "",
-        tables.crossings_table(records, list(CROSSINGS)),
+        "Rows that the specification judges at named corners only, none of them a crossing, are left out. The model",
+        "rows come from the model with its parameters measured on the schematic blocks at the crossing.",
+        "",
+        tables.crossings_table(records, list(CROSSINGS), skip=elsewhere),
     ])
     Path(target).write_text(text)
 

@@ -27,6 +27,26 @@ def rows_of(config):
     return rows
 
 
+def named_corners(config):
+    """Rows of a configuration and its includes that are judged at named corners only: name to the corners."""
+    config = Path(config)
+    if not config.is_file():
+        raise TableError(f"no configuration {config}")
+    data = tomllib.loads(config.read_text())
+    rows = {}
+    if "include" in data:
+        root = config.parent
+        while not (root / data["include"]).is_file() and root != root.parent:
+            root = root.parent
+        rows.update(named_corners(root / data["include"]))
+    for spec in data.get("spec", []):
+        if "corners" in spec:
+            if not isinstance(spec["corners"], list) or not spec["corners"]:
+                raise TableError(f"row {spec['name']} names no corner")
+            rows[spec["name"]] = list(spec["corners"])
+    return rows
+
+
 def read_values(path):
     """(row, corner, value, unit) from a values.csv that the sign-off tool leaves."""
     path = Path(path)
@@ -127,8 +147,9 @@ def read_printed(text):
     return rows
 
 
-def crossings_table(records, corners):
-    """Markdown table of every row at every crossing from records[(bench, corner)] = (file name, printed text)."""
+def crossings_table(records, corners, skip=()):
+    """Markdown table of every row at every crossing from records[(bench, corner)] = (file name, printed text),
+    less the rows in skip."""
     benches = sorted({bench for bench, _ in records})
     missing = [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in records]
     if missing:
@@ -142,6 +163,8 @@ def crossings_table(records, corners):
             if not rows:
                 raise TableError(f"{name} has no row line")
             for row, status, value, rest in rows:
+                if row in skip:
+                    continue
                 if status == "not measured":
                     cell = f"not measured ({name})"
                 else:

@@ -83,3 +83,17 @@ def test_limits_are_read_through_the_include(tmp_path):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "a"\nfigure = "x.a"\nmax = 2\nunit = "ps"\n')
     (tmp_path / "own.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "b"\nfigure = "x.b"\nmin = 1\n')
     assert tables.rows_of(tmp_path / "own.toml") == {"a": (None, 2, "ps", False), "b": (1, None, "", False)}
+
+
+def test_rows_judged_at_named_corners_are_found_and_left_out(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "a"\nmax = 2\ncorners = ["tt"]\n')
+    (tmp_path / "own.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "b"\nmin = 1\n')
+    assert tables.named_corners(tmp_path / "own.toml") == {"a": ["tt"]}
+    text = "row a, not measured: no value\nrow b, met on the schematic: 3 ns (at least 1) at x\n"
+    table = tables.crossings_table({("bench", "x"): ("bench-x.txt", text)}, ["x"], skip={"a"})
+    assert "| bench | b | 3 ns, met (bench-x.txt) |" in table and "| a |" not in table
+    (tmp_path / "bad.toml").write_text('[[spec]]\nname = "a"\nmax = 2\ncorners = []\n')
+    with pytest.raises(tables.TableError):
+        tables.named_corners(tmp_path / "bad.toml")
+    with pytest.raises(tables.TableError):
+        tables.named_corners(tmp_path / "absent.toml")

@@ -10,6 +10,9 @@ writes; each cell names the record of its run (schematic, the commit and date ar
 | ff_slow_rc | ff | 0.735 V | -40 C | 1.2 |
 | ss_fast_rc | ss | 0.665 V | 125 C | 0.8 |
 
+Rows that the specification judges at named corners only, none of them a crossing, are left out. The model
+rows come from the model with its parameters measured on the schematic blocks at the crossing.
+
 | Bench | Row | ss_cold | ff_hot_low | ff_slow_rc | ss_fast_rc |
 |---|---|---|---|---|---|
 | bias | bias_start | 4.176 ns, met (bias-ss_cold.txt) | 3.094 ns, met (bias-ff_hot_low.txt) | 1.65 ns, met (bias-ff_slow_rc.txt) | 6.68 ns, met (bias-ss_fast_rc.txt) |
@@ -22,6 +25,9 @@ writes; each cell names the record of its run (schematic, the commit and date ar
 | dutydet | dutydet_offset | 0 mV, met (dutydet-ss_cold.txt) | 0 mV, met (dutydet-ff_hot_low.txt) | 0 mV, met (dutydet-ff_slow_rc.txt) | 0 mV, met (dutydet-ss_fast_rc.txt) |
 | dutydet | dutydet_residual | 0.125 mV, met (dutydet-ss_cold.txt) | 0.125 mV, met (dutydet-ff_hot_low.txt) | 0.125 mV, met (dutydet-ff_slow_rc.txt) | 0.125 mV, met (dutydet-ss_fast_rc.txt) |
 | dutydet | ctrl_kick | 0.1803 mV, met (dutydet-ss_cold.txt) | 0.3494 mV, met (dutydet-ff_hot_low.txt) | 0.2387 mV, met (dutydet-ff_slow_rc.txt) | 0.2808 mV, met (dutydet-ss_fast_rc.txt) |
+| model | bandwidth | 7.383 MHz, met (model-ss_cold.txt) | 8.158 MHz, met (model-ff_hot_low.txt) | 14.309 MHz, met (model-ff_slow_rc.txt) | 6.347 MHz, met (model-ss_fast_rc.txt) |
+| model | phase_margin | 69.08 deg, met (model-ss_cold.txt) | 57.49 deg, met (model-ff_hot_low.txt) | 69.65 deg, met (model-ff_slow_rc.txt) | 51.78 deg, met (model-ss_fast_rc.txt) |
+| model | relock | not measured (model-ss_cold.txt) | 0.864 us, met (model-ff_hot_low.txt) | 0.848 us, met (model-ff_slow_rc.txt) | not measured (model-ss_fast_rc.txt) |
 | outbuf | outbuf_step | 0.636 %, missed (outbuf-ss_cold.txt) | 0.32 %, met (outbuf-ff_hot_low.txt) | 0.416 %, met (outbuf-ff_slow_rc.txt) | 0.457 %, met (outbuf-ss_fast_rc.txt) |
 | outbuf | outbuf_top | 61.093 %, met (outbuf-ss_cold.txt) | 53.152 %, met (outbuf-ff_hot_low.txt) | 56.761 %, met (outbuf-ff_slow_rc.txt) | 54.584 %, met (outbuf-ss_fast_rc.txt) |
 | outbuf | outbuf_bottom | 44.11 %, met (outbuf-ss_cold.txt) | 44.691 %, met (outbuf-ff_hot_low.txt) | 45.912 %, met (outbuf-ff_slow_rc.txt) | 42.577 %, met (outbuf-ss_fast_rc.txt) |

@@ -10,4 +10,4 @@ The pump current is set by the bias resistor, which has the same spread as the f
 
 ## Fix
 
-The zero was moved down, R from 6.8 to 7.8 kOhm and C1 from 10 to 13 pF (C2 stays 0.5 pF), which puts the crossover 1.6 times above the zero at ss_fast_rc with the least gain. A larger C1 alone would have lowered the bandwidth at ss below 5 MHz, and a larger R alone would have raised it above 15 MHz at ff_slow_rc (ff models at -40 C with slow passives and the highest gain, 12.28 MHz before the change). The choice and its figures are in the phase_margin attempts.
+The zero was moved down by R alone, from 6.8 to 8.2 kOhm with C1 kept at 10 pF, and C2 was halved to 0.25 pF, which moves the pole of R and C2 up. With the least gain at ss_fast_rc the crossover now lies 1.42 times above the zero. The zero could not go lower. The relock at ss (slow passives, 125 C) is set by the slowest closed-loop pole, which lies near 1/(R·C1), and with 7.8 kOhm and 13 pF it took 1.056 us against the row's 1 us. A larger R with C1 at 10 pF raises the bandwidth, which reaches 14.31 MHz at ff_slow_rc (ff models at -40 C with slow passives and the highest gain) with 8.2 kOhm. The attempts and their figures are in the phase_margin attempts.

@@ -4,7 +4,7 @@ Each fault is a slip that a designer could make, kept as a patch in `tests/cases
 
 | Fault | Slip | Part tested | Row |
 |---|---|---|---|
-| `lpf-rzero-half.patch` | filter zero resistor typed as 3.4 kohm instead of 6.8 kohm | loop filter, through the loop model | phase_margin |
+| `lpf-rzero-half.patch` | filter zero resistor typed as 4.1 kohm instead of 8.2 kohm | loop filter, through the loop model | phase_margin |
 | `cp-dn-switch-two-fins.patch` | DN steering switch to out given 2 fins, its twin to the dummy keeps 8 | charge pump | pump_matching |
 | `pfd-ref-long-wire.patch` | ref_n routed ten times as long as fb_n, its wire load 10 x cwire (1.5 fF) | detector, wire loads | pfd_skew |
 | `lock-without-wide.patch` | lock detector ignores wide, so equal counts alone raise lock | logic | logic_bench |
@@ -20,7 +20,7 @@ The circuit and wire-load faults were each run as `signoff sim signoff/lugsail.t
 | pfd_skew | 2 ps at most | 11.920 | 16.294 | 8.661 | 0.287, 0.315, 0.264 | schematic | eae2b28 | `doc/runs/fault-pfd-ref-long-wire.txt` |
 | logic_bench | 0 failures | 6 | | | 0 | model and logic | | `doc/logic.md` |
 
-The table's phase_margin figures are of the 7.2 kOhm resistor and its 3.6 kOhm patch. With 6.8 kOhm and the patch regenerated at 3.4 kOhm the model bench on a patched copy misses phase_margin at 35.28 deg at tt, against 57.99 deg without the patch (commit 704efa0, 2026-12-22, `doc/runs/rzero-half-tt.txt`); ss and ff were not run on that copy. Every circuit and wire-load fault misses its row at tt, ss and ff. The logic fault is judged at tt only. In the CI run of 6887188 (`doc/runs/ci.txt`, 2026-12-22) the fault check of `signoff run` caught all four: logic_bench at 6 failures, pfd_skew at 8.661 to 16.294 ps, phase_margin at 33.79 to 39.79 deg and pump_matching at 17.472 to 29.58 %, each outside its limit at every corner it was run, the same figures as the runs on patched copies above.
+The table's phase_margin figures are of the 7.2 kOhm resistor and its 3.6 kOhm patch. With 6.8 kOhm and the patch at 3.4 kOhm the model bench on a patched copy missed phase_margin at 35.28 deg at tt, against 57.99 deg without the patch (commit 704efa0, 2026-12-22). With 8.2 kOhm, C2 at 0.25 pF and the patch at 4.1 kOhm it misses at 44.67 deg at tt, against 66.79 deg without the patch (make rzero-half, commit acb7606, 2026-12-23, `doc/runs/rzero-half-tt.txt`), and the loop model on the ss parameter file gives 45.76 deg; ss and ff were not run on a patched copy. Every circuit and wire-load fault misses its row at tt, ss and ff. The logic fault is judged at tt only. In the CI run of 6887188 (`doc/runs/ci.txt`, 2026-12-22) the fault check of `signoff run` caught all four: logic_bench at 6 failures, pfd_skew at 8.661 to 16.294 ps, phase_margin at 33.79 to 39.79 deg and pump_matching at 17.472 to 29.58 %, each outside its limit at every corner it was run, the same figures as the runs on patched copies above.
 
 ## Choice of slips
 

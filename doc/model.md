@@ -42,13 +42,13 @@ With C2 left out, the loop is the discrete-time nonlinear map of the second-orde
 
     alpha = Kvco·Ip·Tref·R        beta = Kvco·Ip·Tref²/(2·C1)
 
-where Kvco is referred to the divider output (Hz/V of the feedback clock). After an idle interval at 1 + u, the next pulse starts on whichever edge comes first. A DN pulse ends on the reference edge and lasts exactly the time by which the oscillator edge led. An UP pulse ends on the oscillator edge, which its own proportional kick brings forward, so its width solves beta·p² + (1 + u + alpha)·p = (1 + u)·lag. The pulse then moves u by 2·beta·p. The map is piecewise linear at zero with a slope that differs with the sign of p by the factor 1 + alpha, which is 1.14 to 1.23 over the corners.
+where Kvco is referred to the divider output (Hz/V of the feedback clock). After an idle interval at 1 + u, the next pulse starts on whichever edge comes first. A DN pulse ends on the reference edge and lasts exactly the time by which the oscillator edge led. An UP pulse ends on the oscillator edge, which its own proportional kick brings forward, so its width solves beta·p² + (1 + u + alpha)·p = (1 + u)·lag. The pulse then moves u by 2·beta·p. The map is piecewise linear at zero with a slope that differs with the sign of p by the factor 1 + alpha, which is 1.11 to 1.22 over the corners (1.26 at ff_slow_rc).
 
 The only fixed point is (0, 0). The bench searches for fixed points from a 9 by 9 grid of starts over p in (-0.9, 0.9) and u in (-0.5, 0.5) at both window ends for every N, and fails when it finds another. The map is overloaded when the oscillator's frequency reaches zero within a cycle, that is for p > 0 and u < 2·beta·p - 1, or for p < 0 and u < alpha - 1. The bench prints the least distance (`map_overload_margin`) of the slowest frequency of each band in use from these bounds for any pulse shorter than a period.
 
 ## Gardner's linear model
 
-Gardner's averaged model (Gardner, Charge-pump phase-lock loops, IEEE Transactions on Communications, 1980, as given in the encyclopedia article, section Continuous-time linear model of the second-order CP-PLL and Gardner's conjecture) gives the phase error after a step as theta_e/theta_ref = s/(s + Kvco·Ip·(R + 1/(C1·s))). The model compares it at the reference edges with the map's pulse widths after a step of 0.2 % of a period, of either sign, and prints the largest difference as a share of the step (`gardner_pct`). The map's UP pulses are shorter than Gardner's error by about the factor 1 + alpha, because the proportional kick acts within the pulse that causes it, so an UP step differs by 13 to 19 % over the corners and a DN step by about 5 %. The check passes (`gardner_agrees = 1`) within 20 %, the share the specification allows between model and transistors.
+Gardner's averaged model (Gardner, Charge-pump phase-lock loops, IEEE Transactions on Communications, 1980, as given in the encyclopedia article, section Continuous-time linear model of the second-order CP-PLL and Gardner's conjecture) gives the phase error after a step as theta_e/theta_ref = s/(s + Kvco·Ip·(R + 1/(C1·s))). The model compares it at the reference edges with the map's pulse widths after a step of 0.2 % of a period, of either sign, and prints the largest difference as a share of the step (`gardner_pct`). The map's UP pulses are shorter than Gardner's error by about the factor 1 + alpha, because the proportional kick acts within the pulse that causes it, so an UP step differs by 14 to 18 % at tt, ss and ff (20.4 % at ff_slow_rc) and a DN step by about 5 %. The check passes (`gardner_agrees = 1`) within 20 %, the share the specification allows between model and transistors, and fails at ff_slow_rc, which no row judges.
 
 ## Sampled loop with C2
 
@@ -66,7 +66,7 @@ A pump pulse of width w from a settled filter at v takes the control node to
 
     v + Ip·( w/(C1 + C2) + R·(C1/(C1 + C2))²·(1 - exp(-w/tau)) ),   tau = R·C1·C2/(C1 + C2)
 
-at its end, and with the window load the same sum of modes as in the loop gain, integrated over the pulse. The control node clips when a pulse from either window end, away from the middle, passes the pump's compliance range (`ctrl_min`, `ctrl_max`). The bench prints the longest pulse that stays inside from both ends (`unclipped_pulse_ps`) and whether a 2 ns pulse clips (`clip_2ns`), which it must. The series R-C map alone would put the whole Ip·R (about 0.37 V at tt, more than the 0.26 V of the window) on the node at once, and only C2 keeps the short pulses of a locked loop inside.
+at its end, and with the window load the same sum of modes as in the loop gain, integrated over the pulse. The control node clips when a pulse from either window end, away from the middle, passes the pump's compliance range (`ctrl_min`, `ctrl_max`). The bench prints the longest pulse that stays inside from both ends (`unclipped_pulse_ps`) and whether a 2 ns pulse clips (`clip_2ns`), which it must. The series R-C map alone would put the whole Ip·R (about 0.43 V at tt, more than the 0.26 V of the window) on the node at once, and only C2 keeps the short pulses of a locked loop inside.
 
 ## Phase-step response
 
@@ -76,7 +76,40 @@ The loop bench compares its settling run with an event-driven model that carries
 
 ## Results
 
-The figures below come from the model with parameters from the schematic blocks at each corner: band tables at three points a band, the keeper's offset, the window load, the ring gated in standby, the divider's restart and the 6.8 kOhm zero resistor (`signoff sim signoff/lugsail.toml model --corner CORNER`, commit 0fcfdbc, 2026-12-22, two ngspice runs side by side, last records in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`).
+The figures below come from the model with parameters from the schematic blocks at each corner: band tables at three points a band, the keeper's offset, the window load, the ring gated in standby with its control device behind two mirrors, the divider's restart and the filter at 8.2 kOhm, 10 pF and 0.25 pF (`signoff sim signoff/lugsail.toml model --corner CORNER`, commit acb7606, 2026-12-23, records in `doc/runs/model-zero-tt.txt`, `model-zero-ss.txt` and `model-zero-ff.txt`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth, least margin over N and the five gain points (`bw_mhz`) | 8.838 MHz | 6.290 MHz | 13.331 MHz |
+| phase margin, least (`pm_deg`) | 66.79 deg | 67.77 deg | 62.43 deg |
+| bandwidth at N = 12, 14, 16 | 8.838, 8.979, 8.897 MHz | 6.717, 6.453, 6.290 MHz | 13.331, 13.088, 12.533 MHz |
+| phase margin at N = 12, 14, 16 | 66.79, 66.94, 66.85 deg | 68.37, 68.02, 67.77 deg | 63.09, 62.43, 62.63 deg |
+| Kv/N at N = 16: lower end, 0.35 V, upper end | 93.25, 108.19, 92.21 MHz/V | 71.38, 93.64, 76.80 MHz/V | 112.25, 114.21, 100.15 MHz/V |
+| relock, N = 16 over the dies (`relock_nN_xS_us`) | band stepped at 0.96, 0.97 and 1.02 (up to 1.536 us), held 0.848 to 0.856 us | 0.976 us at every die | band stepped at 0.98 (1.328 us), held 0.784 us |
+| relock at N = 12 and 14, scale 1 | 0.800, 0.776 us | 0.880, 0.872 us | 0.712, 0.712 us |
+| relock row (`relock_us`) | not printed | 0.976 us (N = 16, scale 1.00) | not printed |
+| longest relock after a band step of the running drift cases | 0.676 us | 0.816 us | 0.584 us |
+| longest pulse that does not clip (`unclipped_pulse_ps`) | 186.0 ps | 119.8 ps | 130.1 ps |
+| Gardner against the map (`gardner_pct`) | 15.68 % | 13.66 % | 18.34 % |
+| jitter estimate (`jitter_ps`) | 2.233 ps | | |
+| CPU time of the bench | 11.27 min | 8.64 min | 12.19 min |
+
+Bandwidth and phase margin are met at every corner and at the four crossings. The relock row is met at ss, and at tt and ff it reports not measured, because the band steps after standby on some dies between the corner and tt (failure note "Band step after standby on dies between the corners"). At tt the bench took 5.5 minutes of wall time with two runs side by side and another model bench beside it, and 11.27 CPU minutes, of which the eleven relock runs and the preset case took 1.43. The bench is given 40 minutes in CI.
+
+The crossings run the same bench (`make crossings-model`, records in `doc/runs/crossings/`, commits acb7606 and 87ccaaf):
+
+| Figure | ss_cold | ff_hot_low | ff_slow_rc | ss_fast_rc |
+|---|---|---|---|---|
+| bandwidth (`bw_mhz`) | 7.383 MHz | 8.158 MHz | 14.309 MHz | 6.347 MHz |
+| phase margin (`pm_deg`) | 69.08 deg | 57.49 deg | 69.65 deg | 51.78 deg |
+| relock (`relock_us`, scale and N) | not printed: band stepped at 1.01 and 1.02 (up to 1.736 us) | 0.864 us (0.98, 16) | 0.848 us (1.00, 12) | not printed: band stepped at 1.00 (1.736 us) |
+| `gardner_pct` | | 14.60 % | 20.41 % | 10.72 % |
+
+The filter's zero sits low enough for the least gain with the passives 20 % low (ss_fast_rc, crossover 1.42 times the zero) and no lower, because the slowest closed-loop pole lies near 1/(R·C1) and sets the relock at ss, where both passives are 20 % high. The choice is in the phase_margin attempts. At ff_slow_rc alpha reaches 0.256, and Gardner's model differs from the map by 20.41 %, just over the 20 % of the check (`gardner_agrees = 0`), because the map's UP pulses are shorter by the factor 1 + alpha. No row judges it.
+
+### Earlier runs
+
+With the 6.8 kOhm zero resistor, 10 pF and 0.5 pF (commit 0fcfdbc, 2026-12-22, two ngspice runs side by side, last records in `doc/runs/model-tt.txt`, `model-ss.txt` and `model-ff.txt`) the bench gave the figures below, relock at N = 16 and scale 1 alone. At the crossings the same filter missed phase margin at ss_fast_rc (43.31 deg) and ff_hot_low (49.03 deg, `doc/runs/model-zero-before.txt`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -93,11 +126,9 @@ The figures below come from the model with parameters from the schematic blocks 
 | jitter estimate (`jitter_ps`) | 2.395 ps | | |
 | CPU time of the bench | 12.17 min | 8.26 min | 10.14 min |
 
-Every model row is met at tt, ss and ff. The relock at tt is met because the bench now takes band 11 for N = 16 on the gated ring's tables, where the 20 C drift goes toward the lower window end and stays inside. The same parameter file with 7.2 kOhm gives 0.824 us, so the resistor does not decide it (model in Icarus, `lugsail.logicsim.relock`). The bandwidth spans 2.55 to 1 over the corners, N and the gain points, and 6.8 kOhm leaves 8.1 % above the lower limit at ss and 8.0 % below the upper limit at ff. At the slow-cold crossing (ss models, 0.665 V, -40 C) the bench gives 6.090 MHz, 61.03 deg and a relock of 0.856 us with band 12 held (`signoff sim benches/crossings.toml model --corner ss_cold`, commit a5601ac, `doc/runs/crossings/model-ss_cold.txt`).
+Every model row was met at tt, ss and ff. The relock at tt was met because the bench now takes band 11 for N = 16 on the gated ring's tables, where the 20 C drift goes toward the lower window end and stays inside. The same parameter file with 7.2 kOhm gives 0.824 us, so the resistor does not decide it (model in Icarus, `lugsail.logicsim.relock`). The bandwidth spans 2.55 to 1 over the corners, N and the gain points, and 6.8 kOhm leaves 8.1 % above the lower limit at ss and 8.0 % below the upper limit at ff. At the slow-cold crossing (ss models, 0.665 V, -40 C) the bench gives 6.090 MHz, 61.03 deg and a relock of 0.856 us with band 12 held (`signoff sim benches/crossings.toml model --corner ss_cold`, commit a5601ac, `doc/runs/crossings/model-ss_cold.txt`).
 
 On the ring as it was before its standby gating, with the 7.2 kOhm resistor (commit 3da7067), the window load lowered the least phase margin by 0.33 deg at tt, 0.36 deg at ss and 0.27 deg at ff and raised the bandwidth by 0.1 to 0.3 %, against the same parameter files with `rw` and `cw` at zero. The middle points lie within 0.4 % of the straight line between the window ends, because the tuning curve is close to odd about the middle of the window (steepest there, flatter toward both ends), so the three-point tables move the relock and drift figures by no more than one step of the logic. The middle tables cost 0.8 to 1.3 CPU minutes a corner (0.23 to 0.43 each, the corner's middle table at ff again at 2 ps after it stopped at 2.5 ps), and the keeper and window-load runs under 0.03. The bench's wall time stayed under 10 minutes at every corner, against the 60 minutes it is given in CI.
-
-### Earlier runs
 
 The figures below come from the model (`lugsail/loopmodel.py` and the SystemVerilog model around the logic) with parameters from the schematic blocks at each corner, with two-point band tables and without the keeper's offset or the window load, in the model bench runs of 2026-12-21 with the control window at 0.22 to 0.48 V (0.208 to 0.455 V at ss and 0.231 to 0.504 V at ff, where the divider follows the supply), recorded in `doc/runs/model-tt.txt` (commit ec5a9ea), `model-ss.txt` (5833464) and `model-ff.txt` (e18f4ec). The model code and the blocks are the same in the three commits.
 

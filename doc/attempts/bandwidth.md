@@ -7,8 +7,10 @@ The row asks for a closed-loop bandwidth of 5 to 15 MHz and a phase margin of at
 | 0 | None. The model bench judged the loop at the window ends only, where the tuning curve is flattest, and gave 8.46, 6.73 and 11.66 MHz. The review of the control-window change (RW-1) found the gain peaking inside the window at ff, and the bench now takes the interior slopes as well. | 13.078, 6.731, 16.386 MHz (16.386 MHz at the 0.35 V slope at ff, Kv/N 145 MHz/V) | 63.12, 64.32, 60.72 deg | band stepped after 1.208 us, 0.864 us, 0.712 us | stopped CI run of 8131d23 (doc/runs/ci-8131d23-stopped.txt) for the window ends; CI run of 943da96, 2026-12-21 (doc/runs/ci.txt) |
 | 1 | Zero resistor `rzero` from 8.5 to 7.2 kOhm, which lowers Ip·R by 15 % with the pump current, C1 and C2 unchanged | 7.502, 5.879, 14.201 MHz, the figure with the least margin at each corner (7.50 to 11.15, 5.88 to 8.82 and 10.07 to 14.20 MHz over N and the gain points) | 59.77, 61.72, 56.52 deg | band stepped after 1.152 us, 0.832 us, 0.704 us | model bench at tt, ss and ff, commit 56b31ee, 2026-12-21 (doc/runs/model-tt.txt, model-ss.txt, model-ff.txt, the last record in each) |
 | 2 | Zero resistor from 7.2 to 6.8 kOhm, screened on the loop model with the model bench's parameter files and gains of commit 3da7067 (5.65 to 13.62 MHz), to re-centre the bandwidth within the row (Design review, RM-7). The flatter tuning curve did not come: the ring was gated in standby and otherwise left as it was, so the peak at 0.35 V stays (138.96 MHz/V at ff). | 7.250, 5.406, 13.799 MHz (5.41 to 13.80 over N and the gain points) | 57.99, 59.46, 53.64 deg | 0.816 us (band 11 held), 0.912 us, 0.784 us | model bench at tt, ss and ff, commit 0fcfdbc, 2026-12-22 (doc/runs/model-tt.txt, model-ss.txt, model-ff.txt, the last record in each) |
+| 3 | R 7.8 kOhm and C1 13 pF, to lower the zero for the phase margin at the fast-passive crossings (phase_margin attempt 2) | 8.380, 6.020 MHz, ff not run | 66.10, 66.65 deg | band stepped on three dies at tt, 1.056 us at ss | model bench at tt and ss, commit 5e71e8a (doc/runs/model-zero-13p.txt) |
+| 4 | R 8.2 kOhm, C1 10 pF, C2 0.25 pF (phase_margin attempt 3) | 8.838, 6.290, 13.331 MHz; 7.383, 8.158, 14.309 and 6.347 MHz at ss_cold, ff_hot_low, ff_slow_rc and ss_fast_rc | 66.79, 67.77, 62.43 deg | band stepped on three dies at tt and one at ff, 0.976 us at ss | model bench at tt, ss, ff and the crossings, commit acb7606 (doc/runs/model-zero-*.txt, doc/runs/crossings/model-*.txt) |
 
-Attempt 2 is kept. It meets bandwidth and phase margin at every corner with 8.1 % to the lower limit at ss and 8.0 % to the upper at ff, and it leaves 3.6 degrees of phase margin at ff. On the same parameter files the screen gives 4.955 MHz at ss with the pump current 10 % low and 15.081 MHz at ff with it 10 % high, so a pump current spread of 10 % (RM-2, RM-7) still leaves the row out of reach from either end, and 7.2 kOhm would miss the upper end by more (15.58 MHz before the gating). The spread of 2.55 to 1 comes from the ring's gain over the window, which Ip·R cannot narrow. Attempt 1 met both rows at ss and ff, and the figures it printed at tt lie inside both limits. The tt run was stopped by the bench's 60-minute time-out in the jitter estimate, after it had printed every loop figure, on a machine loaded about 13 processes deep on 8 cores, so signoff holds the tt rows as not measured and tt has to run again. Every figure comes from the model with parameters from the schematic blocks.
+Attempt 4 is kept, for the phase margin at the crossings (phase_margin attempts). It leaves 25.8 % above the lower limit at ss and 4.6 % below the upper limit at ff_slow_rc. Before it, attempt 2 was kept. It met bandwidth and phase margin at every corner with 8.1 % to the lower limit at ss and 8.0 % to the upper at ff, and it leaves 3.6 degrees of phase margin at ff. On the same parameter files the screen gives 4.955 MHz at ss with the pump current 10 % low and 15.081 MHz at ff with it 10 % high, so a pump current spread of 10 % (RM-2, RM-7) still leaves the row out of reach from either end, and 7.2 kOhm would miss the upper end by more (15.58 MHz before the gating). The spread of 2.55 to 1 comes from the ring's gain over the window, which Ip·R cannot narrow. Attempt 1 met both rows at ss and ff, and the figures it printed at tt lie inside both limits. The tt run was stopped by the bench's 60-minute time-out in the jitter estimate, after it had printed every loop figure, on a machine loaded about 13 processes deep on 8 cores, so signoff holds the tt rows as not measured and tt has to run again. Every figure comes from the model with parameters from the schematic blocks.
 
 ## Screening
 

@@ -6,9 +6,9 @@ Row phase_margin: open-loop phase margin of at least 50 deg at N = 12, 14 and 16
 |---|---|---|---|
 | 1 | the filter as it stood: R 6.8 kOhm, C1 10 pF, C2 0.5 pF (zero at 2.34 MHz before the passives' spread) | ss_fast_rc 43.31 deg (N = 12, upper window end, Kv/N 60.14 MHz/V, crossover 1.06 times the zero), ff_hot_low 49.03 deg; ff_slow_rc 63.99 deg with 12.285 MHz; tt, ss and ff 59.25, 60.06 and 54.59 deg in the CI run of dcb19b7 | model bench at three crossings and ss, 2026-12-23 (doc/runs/model-zero-before.txt) |
 | 2 | R 7.8 kOhm and C1 13 pF (zero at 1.57 MHz), chosen with the loop model on the parameter files of attempt 1 | screen: ss_fast_rc 53.71 deg, ff_hot_low 58.99 deg, bandwidth 5.72 to 14.09 MHz; bench: tt 66.10 deg and 8.380 MHz, ss 66.65 deg and 6.020 MHz, but relock 1.056 us at ss, over the relock row's 1 us | model bench at tt and ss, commit 5e71e8a (doc/runs/model-zero-13p.txt), screen (doc/runs/zero-placement.txt) |
-| 3 | R 8.2 kOhm, C1 back at 10 pF, C2 0.25 pF (zero at 1.94 MHz, the pole of R and C2 at 80 MHz) | tt 66.79, ss 67.77, ff 62.43 deg; ss_cold 69.08, ff_hot_low 57.49, ff_slow_rc FF_SLOW_RC_PM, ss_fast_rc SS_FAST_RC_PM deg | model bench at tt, ss and ff, commit acb7606 (doc/runs/model-zero-tt.txt, model-zero-ss.txt, model-zero-ff.txt), and at the crossings (doc/runs/crossings/model-*.txt) |
+| 3 | R 8.2 kOhm, C1 back at 10 pF, C2 0.25 pF (zero at 1.94 MHz, the pole of R and C2 at 80 MHz) | tt 66.79, ss 67.77, ff 62.43 deg; ss_cold 69.08, ff_hot_low 57.49, ff_slow_rc 69.65, ss_fast_rc 51.78 deg | model bench at tt, ss and ff, commit acb7606 (doc/runs/model-zero-tt.txt, model-zero-ss.txt, model-zero-ff.txt), and at the crossings (doc/runs/crossings/model-*.txt) |
 
-Attempt 3 is kept. The crossover at the least gain of ss_fast_rc now lies 1.42 times above the zero, and phase margin is met at every corner and crossing. The bandwidth stays inside 5 to 15 MHz, from 6.290 MHz at ss to FF_SLOW_RC_BW MHz at ff_slow_rc, and relock at ss takes 0.976 us with the band held.
+Attempt 3 is kept. The crossover at the least gain of ss_fast_rc now lies 1.42 times above the zero, and phase margin is met at every corner and crossing. The bandwidth stays inside 5 to 15 MHz, from 6.290 MHz at ss to 14.309 MHz at ff_slow_rc, and relock at ss takes 0.976 us with the band held.
 
 ## Choice
 

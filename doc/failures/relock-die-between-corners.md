@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the model ring's frequency scaled in 1 % steps from 0.96 to 1.04 at tt, the relock case at N = 16 held its band at six scales and stepped it at three: at 0.96 (band 12 to 11, lock flag after 1.520 us), 0.97 (11 to 12, 1.536 us) and 1.02 (10 to 11, 1.536 us). The held relocks took 0.848 to 0.856 us, and N = 12 and 14 at scale 1 took 0.800 and 0.776 us. The bench therefore prints no `relock_us` at tt, and the relock row is not measured there (model bench at tt, 8.2 kOhm filter, commit acb7606, `doc/runs/model-zero-tt.txt`). The same three scales stepped with the 7.8 kOhm and 13 pF filter, so the filter does not decide it.
+With the model ring's frequency scaled in 1 % steps from 0.96 to 1.04 at tt, the relock case at N = 16 held its band at six scales and stepped it at three: at 0.96 (band 12 to 11, lock flag after 1.520 us), 0.97 (11 to 12, 1.536 us) and 1.02 (10 to 11, 1.536 us). The held relocks took 0.848 to 0.856 us, and N = 12 and 14 at scale 1 took 0.800 and 0.776 us. The bench therefore prints no `relock_us` at tt, and the relock row is not measured there (model bench at tt, 8.2 kOhm filter, commit acb7606, `doc/runs/model-zero-tt.txt`). The same three scales stepped with the 7.8 kOhm and 13 pF filter and, on the same parameter file, with 6.8 kOhm and 10 pF (1.448 to 1.488 us), so the filter does not decide it. At ff the band stepped at scale 0.98 (band 7 to 8, 1.328 us), at the ss_cold crossing at 1.01 and 1.02 (1.736 and 1.704 us), and at the ss_fast_rc crossing on the corner's own die (scale 1.00, band 15 to 14, 1.736 us). ss, ff_hot_low and ff_slow_rc held the band on every die (model bench, commit acb7606, `doc/runs/model-zero-ff.txt` and `doc/runs/crossings/model-*.txt`).
 
 ## Cause
 

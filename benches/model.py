@@ -62,7 +62,7 @@ PRESET_STOP = 2e-6
 BIAS_STOP = 20e-9
 RESTART_END = 0.25
 RESTART_STEPS = (4e-12, 2e-12)
-# a die between the corners: the ring's frequency at N = 16 in 1 % steps from the process toward tt
+# ring frequency scales of the dies between each process and tt, relocked at N = 16
 RELOCK_SCALES = {"tt": (0.96, 1.04), "ss": (1.00, 1.04), "ff": (0.96, 1.00)}
 RELOCK_STEP = 0.01
 

@@ -35,6 +35,11 @@ def test_relock_refuses_a_ratio_or_scale_it_cannot_run(tmp_path):
     assert not (tmp_path / "run").exists()
 
 
+def test_a_relock_without_lock_is_told_by_the_bench_message():
+    bench = (Path(__file__).resolve().parent.parent / "tb" / "logic_tb.sv").read_text()
+    assert f'fail("{logicsim.NO_RELOCK}")' in bench
+
+
 def test_relock_refuses_a_missing_key(tmp_path):
     lines = [line for line in NOMINAL.read_text().splitlines() if not line.startswith("c1 ")]
     params = tmp_path / "short.params"

@@ -180,7 +180,7 @@ These checks run in every case: `rstb` low while the ring is stopped, `pump_en` 
 
 The reset test (`tb/reset_tb.sv`, Icarus) starts every flip-flop unknown, holds reset for four cycles, releases it and counts the output bits still unknown eight cycles later. All 75 output bits were known. A copy with the reset of one flip-flop removed gave one unknown output.
 
-`lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid)`, which runs the `relock` or `relock_preset` case in Icarus. At the nominal parameters the `relock` case gives 0.848 us. With the model restarting in phase, as it did before the divider's restart was modelled, it gave 0.704 us. The preset to vmid on wake adds the 2.56 us preset wait.
+`lugsail/logicsim.py` gives the model bench the relock time through `relock(params, folder, preset_vmid, n, scale)`, which runs the `relock` or `relock_preset` case in Icarus at ratio n (`+ratio`, 16 when not given) with the model ring's frequency times scale (`+scale`, set after reset, 1 when not given), so the bench can judge dies between the corners. At the nominal parameters the `relock` case gives 0.848 us, 0.688 us at N = 12, and 0.840 us with the ring 4 % slow, which settles in band 11 instead of 10. A run that steps the band raises `BandStepped`, and one without lock within 20000 cycles raises `NoRelock`, which the bench reports as a missed relock. With the model restarting in phase, as it did before the divider's restart was modelled, it gave 0.704 us. The preset to vmid on wake adds the 2.56 us preset wait.
 
 `wake(folder)` runs the sequencer alone through a start and a standby in Icarus (`tb/wake_tb.sv`) and returns when `ring_en` and `rstb` rise after the reference rising edge that takes the wake, 2 ns and 10 ns with the 4 ns reference. The div678 and model benches place their divider restart runs by it, so a change of the release in `rtl/` reaches the `restart_error` row. `restart_timing(params, folder, n)` runs the `restart_timing` case at ratio n and returns the model's first fb rise and fall after `rstb` and the fall's offset from the next reference falling edge.
 

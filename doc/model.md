@@ -94,7 +94,7 @@ The figures below come from the model with parameters from the schematic blocks 
 | jitter estimate (`jitter_ps`) | 2.233 ps | | |
 | CPU time of the bench | 11.27 min | 8.64 min | 12.19 min |
 
-Bandwidth and phase margin are met at every corner and at the four crossings. The relock row is met at ss, and at tt and ff it reports not measured, because the band steps after standby on some dies between the corner and tt (failure note "Band step after standby on dies between the corners"). At tt the bench took 5.5 minutes of wall time with two runs side by side and another model bench beside it, and 11.27 CPU minutes, of which the eleven relock runs and the preset case took 1.43. The bench is given 40 minutes in CI.
+Bandwidth and phase margin are met at every corner and at the four crossings. The relock row is met at ss, and at tt and ff it reports not measured, because the band steps after standby on some dies between the corner and tt (failure note "Band step after standby on dies between the corners"). At tt the bench took 11.27 CPU minutes and 5.5 minutes of wall time with two runs side by side and another model bench beside it, of which the eleven relock runs and the preset case took 1.43 CPU minutes, and 8.88 CPU minutes and 3.0 minutes of wall time with three runs side by side on a machine otherwise lightly loaded (commit a6dbc36, same figures). The bench is given 40 minutes in CI.
 
 The crossings run the same bench (`make crossings-model`, records in `doc/runs/crossings/`, commits acb7606 and 87ccaaf):
 
@@ -103,7 +103,7 @@ The crossings run the same bench (`make crossings-model`, records in `doc/runs/c
 | bandwidth (`bw_mhz`) | 7.383 MHz | 8.158 MHz | 14.309 MHz | 6.347 MHz |
 | phase margin (`pm_deg`) | 69.08 deg | 57.49 deg | 69.65 deg | 51.78 deg |
 | relock (`relock_us`, scale and N) | not printed: band stepped at 1.01 and 1.02 (up to 1.736 us) | 0.864 us (0.98, 16) | 0.848 us (1.00, 12) | not printed: band stepped at 1.00 (1.736 us) |
-| `gardner_pct` | | 14.60 % | 20.41 % | 10.72 % |
+| `gardner_pct` | 14.19 % | 14.60 % | 20.41 % | 10.72 % |
 
 The filter's zero sits low enough for the least gain with the passives 20 % low (ss_fast_rc, crossover 1.42 times the zero) and no lower, because the slowest closed-loop pole lies near 1/(R·C1) and sets the relock at ss, where both passives are 20 % high. The choice is in the phase_margin attempts. At ff_slow_rc alpha reaches 0.256, and Gardner's model differs from the map by 20.41 %, just over the 20 % of the check (`gardner_agrees = 0`), because the map's UP pulses are shorter by the factor 1 + alpha. No row judges it.
 

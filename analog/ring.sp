@@ -4,7 +4,7 @@
 * the lift pmos injects a current that falls as ctrl rises and carries the gain at the low end of the window
 * nctrl reaches the tail through two mirrors. On the tail node itself (0.11 to 0.16 V) it would enter
 * triode above about 0.37 V, and the gain would fall by a third toward the top of the window.
-rtail tail vss {2.4k*rscale}
+Ntail tail en_on vss vss nmos_lvt l=50n nfin=3 $ 3 fins at 50 nm: the former 2.4 kOhm, following the process and not the passives
 Nlift lift ctrl vdd vdd pmos_lvt l=80n nfin=5 $ 5 fins at 80 nm: gain below the window middle
 Nctrl mirror ctrl ctrl_foot vss nmos_lvt l=150n nfin=2 $ 2 fins at 150 nm: gain rising to the top of the window
 Nctrl_on ctrl_foot en_on vss vss nmos_lvt l=20n nfin=4 $ 4 fins: no control current in standby
@@ -13,20 +13,41 @@ Nmirror sink_gate mirror vdd vdd pmos_lvt l=50n nfin=4 $ 4 fins: copies nctrl 1:
 Nsink_diode sink_gate sink_gate vss vss nmos_lvt l=50n nfin=4 $ 4 fins: sets the sink overdrive
 Nsink tail sink_gate vss vss nmos_lvt l=50n nfin=15 $ 15 fins: 3.75 times nctrl at a small overdrive
 
+* header bias
+* The headers are pmos mirrors of nbias, so the rising edges run on a current that rises with
+* temperature, while the tail sets the falling edges and the gain. The stage devices lose drive as
+* they warm, and ntemp's gate (vref, 0.37 V) lies below its zero-temperature point near 0.45 V, so its
+* current rises enough to hold the frequency at the window middle. The long floor keeps the current up
+* where ntemp's falls away, at the slow process and -40 C.
+Nbias pbias pbias vdd vdd pmos_lvt l=40n nfin=32 $ 32 fins: 3.5 times under each header
+Npull pbias en_on vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: headers off in standby
+Nref_p vref vref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: vref near 0.37 V
+Nref_n vref vref bias_foot vss nmos_lvt l=50n nfin=2 $ 2 fins: vref near 0.37 V
+Ntemp pbias vref bias_foot vss nmos_lvt l=20n nfin=6 $ 6 fins at 20 nm: current rising with temperature
+* floor, six in series for one long device
+Nfloor0 pbias en_on floor1 vss nmos_lvt l=150n nfin=1
+Nfloor1 floor1 en_on floor2 vss nmos_lvt l=150n nfin=1
+Nfloor2 floor2 en_on floor3 vss nmos_lvt l=150n nfin=1
+Nfloor3 floor3 en_on floor4 vss nmos_lvt l=150n nfin=1
+Nfloor4 floor4 en_on floor5 vss nmos_lvt l=150n nfin=1
+Nfloor5 floor5 en_on bias_foot vss nmos_lvt l=150n nfin=1
+Nbias_on bias_foot en_on vss vss nmos_lvt l=20n nfin=8 $ 8 fins: no bias current in standby
+
 * enable
-Nen_n en_b en vss vss nmos_lvt l=20n nfin=24 $ 24 fins: gates of the four headers
-Nen_p en_b en vdd vdd pmos_lvt l=20n nfin=24 $ 24 fins: gates of the four headers
-Non_n en_on en_b vss vss nmos_lvt l=20n nfin=12 $ 12 fins: gates of the four feet
-Non_p en_on en_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: gates of the four feet
+Nen_n en_b en vss vss nmos_lvt l=20n nfin=8 $ 8 fins: the holds and the en_on inverter
+Nen_p en_b en vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: the holds and the en_on inverter
+Non_n en_on en_b vss vss nmos_lvt l=20n nfin=12 $ 12 fins: gates of the four feet and the bias
+Non_p en_on en_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: gates of the four feet and the bias
 
 * standby gating
 * stages k and k+4 share a header and a foot, so that every stage sees the same series devices. With en
 * low the pair's own stage devices pull its header and foot to the level of the held phases, and no path
-* joins a high node to a low one. Narrower headers and feet slow the ring by several percent.
-Nhead1 head1 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
-Nhead2 head2 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
-Nhead3 head3 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
-Nhead4 head4 en_b vdd vdd pmos_lvt l=20n nfin=200 $ 200 fins: costs the ring under 3 % of its frequency
+* joins a high node to a low one. The latches' pmos sit on the headers too, because on the rail they
+* would charge the phases past the header's current.
+Nhead1 head1 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
+Nhead2 head2 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
+Nhead3 head3 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
+Nhead4 head4 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
 Nfoot1 foot1 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
 Nfoot2 foot2 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
 Nfoot3 foot3 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
@@ -97,18 +118,18 @@ Nlatch0_n0 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite 
 Nlatch0_n1 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n2 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n3 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p0 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p1 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p2 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p3 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p0 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p1 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p2 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p3 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n0 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n1 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n2 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n3 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p0 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p1 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p2 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p3 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p0 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p1 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p2 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p3 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 
 * stage 2
 Nstage5_n0 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
@@ -155,18 +176,18 @@ Nlatch5_n0 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite 
 Nlatch5_n1 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n2 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n3 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p0 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p1 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p2 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p3 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p0 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p1 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p2 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p3 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n0 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n1 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n2 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n3 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p0 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p1 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p2 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p3 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p0 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p1 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p2 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p3 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 
 * stage 3
 Nstage2_n0 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
@@ -213,18 +234,18 @@ Nlatch2_n0 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite 
 Nlatch2_n1 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n2 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n3 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p0 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p1 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p2 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p3 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p0 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p1 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p2 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p3 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n0 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n1 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n2 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n3 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p0 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p1 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p2 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p3 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p0 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p1 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p2 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p3 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 
 * stage 4
 Nstage7_n0 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
@@ -271,18 +292,18 @@ Nlatch7_n0 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite 
 Nlatch7_n1 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n2 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n3 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p0 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p1 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p2 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p3 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p0 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p1 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p2 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p3 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n0 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n1 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n2 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n3 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p0 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p1 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p2 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p3 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p0 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p1 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p2 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p3 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 
 * hold on en low, with matching dummies on the other phases
 * the holds agree with the latches, so they only have to flip a latch when en falls
@@ -304,88 +325,88 @@ Nhold7_n p7 vss vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same load as p3
 Nhold7_p p7 en_on vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: beats a 4-fin latch nmos
 
 * band varactors
-Nvar0_n0 nbank0 p0 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar0_p0 pbank0 p0 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar0_n1 nbank1 p0 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar0_p1 pbank1 p0 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar0_n2 nbank2 p0 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar0_p2 pbank2 p0 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar0_n3 nbank3 p0 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar0_p3 pbank3 p0 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar1_n0 nbank0 p1 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar1_p0 pbank0 p1 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar1_n1 nbank1 p1 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar1_p1 pbank1 p1 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar1_n2 nbank2 p1 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar1_p2 pbank2 p1 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar1_n3 nbank3 p1 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar1_p3 pbank3 p1 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar2_n0 nbank0 p2 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar2_p0 pbank0 p2 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar2_n1 nbank1 p2 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar2_p1 pbank1 p2 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar2_n2 nbank2 p2 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar2_p2 pbank2 p2 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar2_n3 nbank3 p2 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar2_p3 pbank3 p2 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar3_n0 nbank0 p3 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar3_p0 pbank0 p3 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar3_n1 nbank1 p3 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar3_p1 pbank1 p3 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar3_n2 nbank2 p3 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar3_p2 pbank2 p3 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar3_n3 nbank3 p3 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar3_p3 pbank3 p3 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar4_n0 nbank0 p4 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar4_p0 pbank0 p4 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar4_n1 nbank1 p4 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar4_p1 pbank1 p4 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar4_n2 nbank2 p4 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar4_p2 pbank2 p4 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar4_n3 nbank3 p4 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar4_p3 pbank3 p4 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar5_n0 nbank0 p5 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar5_p0 pbank0 p5 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar5_n1 nbank1 p5 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar5_p1 pbank1 p5 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar5_n2 nbank2 p5 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar5_p2 pbank2 p5 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar5_n3 nbank3 p5 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar5_p3 pbank3 p5 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar6_n0 nbank0 p6 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar6_p0 pbank0 p6 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar6_n1 nbank1 p6 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar6_p1 pbank1 p6 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar6_n2 nbank2 p6 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar6_p2 pbank2 p6 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar6_n3 nbank3 p6 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar6_p3 pbank3 p6 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar7_n0 nbank0 p7 nbank0 vss nmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar7_p0 pbank0 p7 pbank0 vdd pmos_lvt l=69n nfin=3 $ 3 fins: band bit 0
-Nvar7_n1 nbank1 p7 nbank1 vss nmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar7_p1 pbank1 p7 pbank1 vdd pmos_lvt l=69n nfin=6 $ 6 fins: band bit 1
-Nvar7_n2 nbank2 p7 nbank2 vss nmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar7_p2 pbank2 p7 pbank2 vdd pmos_lvt l=69n nfin=12 $ 12 fins: band bit 2
-Nvar7_n3 nbank3 p7 nbank3 vss nmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
-Nvar7_p3 pbank3 p7 pbank3 vdd pmos_lvt l=69n nfin=24 $ 24 fins: band bit 3
+Nvar0_n0 nbank0 p0 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar0_p0 pbank0 p0 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar0_n1 nbank1 p0 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar0_p1 pbank1 p0 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar0_n2 nbank2 p0 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar0_p2 pbank2 p0 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar0_n3 nbank3 p0 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar0_p3 pbank3 p0 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar1_n0 nbank0 p1 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar1_p0 pbank0 p1 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar1_n1 nbank1 p1 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar1_p1 pbank1 p1 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar1_n2 nbank2 p1 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar1_p2 pbank2 p1 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar1_n3 nbank3 p1 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar1_p3 pbank3 p1 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar2_n0 nbank0 p2 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar2_p0 pbank0 p2 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar2_n1 nbank1 p2 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar2_p1 pbank1 p2 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar2_n2 nbank2 p2 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar2_p2 pbank2 p2 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar2_n3 nbank3 p2 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar2_p3 pbank3 p2 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar3_n0 nbank0 p3 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar3_p0 pbank0 p3 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar3_n1 nbank1 p3 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar3_p1 pbank1 p3 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar3_n2 nbank2 p3 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar3_p2 pbank2 p3 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar3_n3 nbank3 p3 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar3_p3 pbank3 p3 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar4_n0 nbank0 p4 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar4_p0 pbank0 p4 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar4_n1 nbank1 p4 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar4_p1 pbank1 p4 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar4_n2 nbank2 p4 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar4_p2 pbank2 p4 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar4_n3 nbank3 p4 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar4_p3 pbank3 p4 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar5_n0 nbank0 p5 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar5_p0 pbank0 p5 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar5_n1 nbank1 p5 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar5_p1 pbank1 p5 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar5_n2 nbank2 p5 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar5_p2 pbank2 p5 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar5_n3 nbank3 p5 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar5_p3 pbank3 p5 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar6_n0 nbank0 p6 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar6_p0 pbank0 p6 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar6_n1 nbank1 p6 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar6_p1 pbank1 p6 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar6_n2 nbank2 p6 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar6_p2 pbank2 p6 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar6_n3 nbank3 p6 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar6_p3 pbank3 p6 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar7_n0 nbank0 p7 nbank0 vss nmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar7_p0 pbank0 p7 pbank0 vdd pmos_lvt l=69n nfin=2 $ 2 fins: band bit 0
+Nvar7_n1 nbank1 p7 nbank1 vss nmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar7_p1 pbank1 p7 pbank1 vdd pmos_lvt l=69n nfin=4 $ 4 fins: band bit 1
+Nvar7_n2 nbank2 p7 nbank2 vss nmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar7_p2 pbank2 p7 pbank2 vdd pmos_lvt l=69n nfin=8 $ 8 fins: band bit 2
+Nvar7_n3 nbank3 p7 nbank3 vss nmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
+Nvar7_p3 pbank3 p7 pbank3 vdd pmos_lvt l=69n nfin=16 $ 16 fins: band bit 3
 
 * fixed varactors
-Nfix0_n vss p0 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix0_p vdd p0 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix1_n vss p1 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix1_p vdd p1 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix2_n vss p2 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix2_p vdd p2 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix3_n vss p3 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix3_p vdd p3 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix4_n vss p4 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix4_p vdd p4 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix5_n vss p5 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix5_p vdd p5 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix6_n vss p6 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix6_p vdd p6 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix7_n vss p7 vss vss nmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
-Nfix7_p vdd p7 vdd vdd pmos_lvt l=80n nfin=6 $ 6 fins: sets the fastest band
+Nfix0_n vss p0 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix0_p vdd p0 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix1_n vss p1 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix1_p vdd p1 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix2_n vss p2 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix2_p vdd p2 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix3_n vss p3 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix3_p vdd p3 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix4_n vss p4 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix4_p vdd p4 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix5_n vss p5 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix5_p vdd p5 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix6_n vss p6 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix6_p vdd p6 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix7_n vss p7 vss vss nmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
+Nfix7_p vdd p7 vdd vdd pmos_lvt l=80n nfin=1 $ 1 fin: sets the fastest band
 
 * tap buffers, only p0's leaves the block
 Ntap0_n0 tap p0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin of 2: drives 1 fF of divider
@@ -440,6 +461,14 @@ Ndummy7_p vdd tap7 vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: two pmos clock gates 
 cw_tail tail vss {cwire}
 cw_en_b en_b vss {cwire}
 cw_en_on en_on vss {cwire}
+cw_pbias pbias vss {cwire}
+cw_vref vref vss {cwire}
+cw_bias_foot bias_foot vss {cwire}
+cw_floor1 floor1 vss {cwire}
+cw_floor2 floor2 vss {cwire}
+cw_floor3 floor3 vss {cwire}
+cw_floor4 floor4 vss {cwire}
+cw_floor5 floor5 vss {cwire}
 cw_lift lift vss {cwire}
 cw_mirror mirror vss {cwire}
 cw_ctrl_foot ctrl_foot vss {cwire}

@@ -4,7 +4,7 @@
 * the lift pmos injects a current that falls as ctrl rises and carries the gain at the low end of the window
 * nctrl reaches the tail through two mirrors. On the tail node itself (0.11 to 0.16 V) it would enter
 * triode above about 0.37 V, and the gain would fall by a third toward the top of the window.
-Ntail tail en_on vss vss nmos_lvt l=50n nfin=3 $ 3 fins at 50 nm: the former 2.4 kOhm, following the process and not the passives
+Ntail tail en_on vss vss nmos_lvt l=50n nfin=3 $ 3 fins at 50 nm: about 2.4 kOhm, with the process and not the passives
 Nlift lift ctrl vdd vdd pmos_lvt l=80n nfin=5 $ 5 fins at 80 nm: gain below the window middle
 Nctrl mirror ctrl ctrl_foot vss nmos_lvt l=150n nfin=2 $ 2 fins at 150 nm: gain rising to the top of the window
 Nctrl_on ctrl_foot en_on vss vss nmos_lvt l=20n nfin=4 $ 4 fins: no control current in standby
@@ -14,17 +14,17 @@ Nsink_diode sink_gate sink_gate vss vss nmos_lvt l=50n nfin=4 $ 4 fins: sets the
 Nsink tail sink_gate vss vss nmos_lvt l=50n nfin=15 $ 15 fins: 3.75 times nctrl at a small overdrive
 
 * header bias
-* The headers are pmos mirrors of nbias, so the rising edges run on a current that rises with
-* temperature, while the tail sets the falling edges and the gain. The stage devices lose drive as
-* they warm, and ntemp's gate (vref, 0.37 V) lies below its zero-temperature point near 0.45 V, so its
-* current rises enough to hold the frequency at the window middle. The long floor keeps the current up
-* where ntemp's falls away, at the slow process and -40 C.
-Nbias pbias pbias vdd vdd pmos_lvt l=40n nfin=32 $ 32 fins: 3.5 times under each header
+* the headers mirror pbias, so the rising edges run on a current that rises with temperature while the
+* tail sets the falling edges and the gain. ntemp's gate sits below its zero-temperature point (about
+* 0.45 V), so its current grows as the stages lose drive and holds the window middle within about
+* 500 ppm/C at tt, ss and ff.
+Nbias pbias pbias vdd vdd pmos_lvt l=40n nfin=32 $ 32 fins: each header 3.5 times its current
 Npull pbias en_on vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: headers off in standby
 Nref_p vref vref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: vref near 0.37 V
 Nref_n vref vref bias_foot vss nmos_lvt l=50n nfin=2 $ 2 fins: vref near 0.37 V
 Ntemp pbias vref bias_foot vss nmos_lvt l=20n nfin=6 $ 6 fins at 20 nm: current rising with temperature
-* floor, six in series for one long device
+* floor, six in series as one long device: current falling with temperature, which keeps the stages
+* fed at ss and -40 C where ntemp's current falls away
 Nfloor0 pbias en_on floor1 vss nmos_lvt l=150n nfin=1
 Nfloor1 floor1 en_on floor2 vss nmos_lvt l=150n nfin=1
 Nfloor2 floor2 en_on floor3 vss nmos_lvt l=150n nfin=1
@@ -32,6 +32,17 @@ Nfloor3 floor3 en_on floor4 vss nmos_lvt l=150n nfin=1
 Nfloor4 floor4 en_on floor5 vss nmos_lvt l=150n nfin=1
 Nfloor5 floor5 en_on bias_foot vss nmos_lvt l=150n nfin=1
 Nbias_on bias_foot en_on vss vss nmos_lvt l=20n nfin=8 $ 8 fins: no bias current in standby
+
+* start-up kick
+* kick rests at 0 V in standby and joins pbias when en rises, so pbias drops from vdd to near its
+* operating point at once. Without it the ring started 0.26 ns after en at ss and -40 C.
+Nshare pbias en_on kick vss nmos_lvt l=20n nfin=8 $ 8 fins: joins kick to pbias
+Nkick_off kick en_b vss vss nmos_lvt l=20n nfin=4 $ 4 fins: empties kick in standby
+* kick capacitor, 72 fins in four: pbias near 0.36 V right after en at ss and -40 C
+Nkick0 vdd kick vdd vdd pmos_lvt l=80n nfin=18
+Nkick1 vdd kick vdd vdd pmos_lvt l=80n nfin=18
+Nkick2 vdd kick vdd vdd pmos_lvt l=80n nfin=18
+Nkick3 vdd kick vdd vdd pmos_lvt l=80n nfin=18
 
 * enable
 Nen_n en_b en vss vss nmos_lvt l=20n nfin=8 $ 8 fins: the holds and the en_on inverter
@@ -42,8 +53,8 @@ Non_p en_on en_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: gates of the four fee
 * standby gating
 * stages k and k+4 share a header and a foot, so that every stage sees the same series devices. With en
 * low the pair's own stage devices pull its header and foot to the level of the held phases, and no path
-* joins a high node to a low one. The latches' pmos sit on the headers too, because on the rail they
-* would charge the phases past the header's current.
+* joins a high node to a low one. The latch pmos sit on the headers, because from the rail they
+* would charge the phases past the headers' current.
 Nhead1 head1 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
 Nhead2 head2 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
 Nhead3 head3 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
@@ -464,6 +475,7 @@ cw_en_on en_on vss {cwire}
 cw_pbias pbias vss {cwire}
 cw_vref vref vss {cwire}
 cw_bias_foot bias_foot vss {cwire}
+cw_kick kick vss {cwire}
 cw_floor1 floor1 vss {cwire}
 cw_floor2 floor2 vss {cwire}
 cw_floor3 floor3 vss {cwire}

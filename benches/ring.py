@@ -18,6 +18,9 @@ RELEASE = 0.2e-9
 SETTLE = 0.12e-9
 SETTLE_PER_BIT = 0.05e-9
 SETTLE_JUMP = 0.12e-9
+# the headers' bias starts with the ring, and at ss and -40 C it takes about 0.5 ns to settle from a
+# run without an operating point, so the first segment waits that much longer
+BIAS_START = 0.4e-9
 MEASURE_BANDS = 0.15e-9
 MEASURE_SLOPES = 0.25e-9
 # under mismatch the phases are unevenly spaced, so a frequency needs whole periods, and the
@@ -79,9 +82,9 @@ def settling(before, after):
 
     A band step kicks the phases through the varactors, and the ring takes a few periods to space
     them evenly again, longer for a higher bit and longer again when several bits change at once.
-    A control step settles with the tail node (2.4 kOhm against the sources of eighty stage devices)."""
+    A control step settles with the tail node (the tail device against the sources of eighty stage devices)."""
     if before is None:
-        return RELEASE + 2 * SETTLE
+        return RELEASE + 2 * SETTLE + BIAS_START
     (band0, volts0), (band1, volts1) = before, after
     time = SETTLE
     changed = band0 ^ band1

@@ -390,12 +390,12 @@ def restart(folder, n, wake, after=RESTART_AFTER, steps=(2e-12,), first_fall=Fal
 
 
 def ring_load(ctrl="ctrl"):
-    """The ring's load on ctrl: its tail resistor, the lift and the control device with the diode of its
+    """The ring's load on ctrl: its tail device, the lift and the control device with the diode of its
     mirror, as in analog/ring.sp. The stages are left out, because the whole stopped ring made each step
     of the pump bench's preset run 90 ms and stopped it with a time step too small, and no stage device
     has a terminal on ctrl."""
     return [
-        "rring_tail ring_tail 0 {2.4k*rscale}",
+        "Nring_tail ring_tail vdd 0 0 nmos_lvt l=50n nfin=3",
         f"Nring_lift ring_tail {ctrl} vdd vdd pmos_lvt l=80n nfin=5",
         f"Nring_ctrl ring_mirror {ctrl} 0 0 nmos_lvt l=150n nfin=2",
         "Nring_mirror ring_mirror ring_mirror vdd vdd pmos_lvt l=50n nfin=4",

@@ -327,7 +327,7 @@ def ring_noise_deck(band, ctrl, points, tail_volts):
     control += [f"alter vforce{phase} = {first[phase]:.6f}" for phase in range(1, 8)]
     control += [f"alter vforcetail = {tail_volts:.6f}"]
     control += [f"noise v(sensetail) vctrl {NOISE_SWEEP}", f"setplot noise{plot}",
-                "let tail_devices = sqrt(onoise_n.xring.nctrl^2 + onoise_n.xring.nlift^2 + onoise_r.xring.rtail^2"
+                "let tail_devices = sqrt(onoise_n.xring.nctrl^2 + onoise_n.xring.nlift^2 + onoise_n.xring.ntail^2"
                 " + onoise_n.xring.nmirror_diode^2 + onoise_n.xring.nmirror^2 + onoise_n.xring.nsink_diode^2"
                 " + onoise_n.xring.nsink^2)",
                 "let tail_gain = onoise_spectrum / inoise_spectrum",

@@ -62,7 +62,7 @@ def test_band_in_use_takes_the_band_nearest_the_window_middle():
 
 def test_settling_grows_with_the_band_step():
     first = ring.settling(None, (0, 0.25))
-    assert first == pytest.approx(ring.RELEASE + 2 * ring.SETTLE)
+    assert first == pytest.approx(ring.RELEASE + 2 * ring.SETTLE + ring.BIAS_START)
     control = ring.settling((3, 0.25), (3, 0.27))
     low_bit = ring.settling((2, 0.25), (3, 0.25))
     high_bit = ring.settling((3, 0.25), (11, 0.25))

@@ -18,7 +18,7 @@ Nsink tail sink_gate vss vss nmos_lvt l=50n nfin=15 $ 15 fins: 3.75 times nctrl 
 * tail sets the falling edges and the gain. ntemp's gate sits below its zero-temperature point (about
 * 0.45 V), so its current grows as the stages lose drive and holds the window middle within about
 * 500 ppm/C at tt, ss and ff.
-Nbias pbias pbias vdd vdd pmos_lvt l=40n nfin=32 $ 32 fins: each header 3.5 times its current
+Nbias pbias pbias vdd vdd pmos_lvt l=40n nfin=32 $ 32 fins: each header 3.4 times its current
 Npull pbias en_on vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: headers off in standby
 Nref_p vref vref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: vref near 0.37 V
 Nref_n vref vref bias_foot vss nmos_lvt l=50n nfin=2 $ 2 fins: vref near 0.37 V
@@ -55,10 +55,10 @@ Non_p en_on en_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: gates of the four fee
 * low the pair's own stage devices pull its header and foot to the level of the held phases, and no path
 * joins a high node to a low one. The latch pmos sit on the headers, because from the rail they
 * would charge the phases past the headers' current.
-Nhead1 head1 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
-Nhead2 head2 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
-Nhead3 head3 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
-Nhead4 head4 pbias vdd vdd pmos_lvt l=40n nfin=112 $ 112 fins: 4.2 GHz at ss in the top band with doubled wires
+Nhead1 head1 pbias vdd vdd pmos_lvt l=40n nfin=108 $ 108 fins: above 4.2 GHz at ss with doubled wires, under 3.0 GHz at ff
+Nhead2 head2 pbias vdd vdd pmos_lvt l=40n nfin=108 $ 108 fins: above 4.2 GHz at ss with doubled wires, under 3.0 GHz at ff
+Nhead3 head3 pbias vdd vdd pmos_lvt l=40n nfin=108 $ 108 fins: above 4.2 GHz at ss with doubled wires, under 3.0 GHz at ff
+Nhead4 head4 pbias vdd vdd pmos_lvt l=40n nfin=108 $ 108 fins: above 4.2 GHz at ss with doubled wires, under 3.0 GHz at ff
 Nfoot1 foot1 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
 Nfoot2 foot2 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band
 Nfoot3 foot3 en_on tail vss nmos_lvt l=20n nfin=80 $ 80 fins: wider feet load the tail and slow the lowest band

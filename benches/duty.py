@@ -66,10 +66,10 @@ from lugsail import blocks, decks, duty, logicsim, measure, mismatch, netlist as
 
 BENCHES = Path(__file__).resolve().parent
 
-# band whose middle control voltage gives 4.0 GHz or a little more, from the ring bench's band table, so
-# that the seeds' spread keeps every ring inside FREQUENCY_RANGE (band 7 at ff, 3.94 GHz at the middle,
-# put seed 12 at 3.840 GHz on the ring with the mirrored tail)
-BAND = {"tt": 11, "ss": 15, "ff": 8}
+# band whose middle control voltage gives 4.1 GHz or a little more, from the ring bench's band table, so
+# that the seeds' spread keeps every ring inside FREQUENCY_RANGE (on the ring with the mirrored tail, band 7
+# at ff, 3.94 GHz at the middle, put seed 12 at 3.840 GHz)
+BAND = {"tt": 10, "ss": 15, "ff": 7}
 CONTROL = 0.35
 FREQUENCY_RANGE = (3.85e9, 4.5e9)
 TMAX = 3e-12

@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lugsail import decks, measure, mismatch, restart, spice  # noqa: E402
 
-# band nearest 4.0 GHz at ctrl = vdd/2 in the ring bench's band tables of the ring gated in standby,
-# at the corners and the crossings of benches/crossings.toml
-BAND = {"tt": 11, "ss": 15, "ff": 7, "ss_cold": 12, "ff_hot_low": 12, "ff_slow_rc": 8, "ss_fast_rc": 15}
+# band nearest 4.0 GHz at ctrl = vdd/2 in the ring bench's band tables of the current-fed ring, at the
+# corners and the crossings of benches/crossings.toml
+BAND = {"tt": 10, "ss": 14, "ff": 6, "ss_cold": 15, "ff_hot_low": 10, "ff_slow_rc": 6, "ss_fast_rc": 14}
 RATIOS = restart.RATIOS
 TMAX = 2e-12
 # a run that stops with a time step too small runs again at the finer step, as the div678 bench does

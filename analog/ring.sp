@@ -53,8 +53,8 @@ Non_p en_on en_b vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: gates of the four fee
 * standby gating
 * stages k and k+4 share a header and a foot, so that every stage sees the same series devices. With en
 * low the pair's own stage devices pull its header and foot to the level of the held phases, and no path
-* joins a high node to a low one. The latch pmos sit on the headers, because from the rail they
-* would charge the phases past the headers' current.
+* joins a high node to a low one. The latches stay on the rails, because a latch pmos on a header
+* would join the held-high phase to the held-low one through stage 1's pmos.
 Nhead1 head1 pbias vdd vdd pmos_lvt l=40n nfin=108 $ 108 fins: above 4.2 GHz at ss with doubled wires, under 3.0 GHz at ff
 Nhead2 head2 pbias vdd vdd pmos_lvt l=40n nfin=108 $ 108 fins: above 4.2 GHz at ss with doubled wires, under 3.0 GHz at ff
 Nhead3 head3 pbias vdd vdd pmos_lvt l=40n nfin=108 $ 108 fins: above 4.2 GHz at ss with doubled wires, under 3.0 GHz at ff
@@ -129,18 +129,18 @@ Nlatch0_n0 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite 
 Nlatch0_n1 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n2 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch0_n3 p0 p4 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p0 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p1 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p2 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch0_p3 p0 p4 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p0 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p1 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p2 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch0_p3 p0 p4 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n0 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n1 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n2 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 Nlatch4_n3 p4 p0 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p0 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p1 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p2 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
-Nlatch4_p3 p4 p0 head1 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p0 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p1 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p2 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
+Nlatch4_p3 p4 p0 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p0 opposite p4
 
 * stage 2
 Nstage5_n0 p5 p0 foot2 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
@@ -187,18 +187,18 @@ Nlatch5_n0 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite 
 Nlatch5_n1 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n2 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch5_n3 p5 p1 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p0 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p1 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p2 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch5_p3 p5 p1 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p0 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p1 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p2 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch5_p3 p5 p1 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n0 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n1 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n2 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 Nlatch1_n3 p1 p5 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p0 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p1 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p2 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
-Nlatch1_p3 p1 p5 head2 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p0 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p1 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p2 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
+Nlatch1_p3 p1 p5 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p5 opposite p1
 
 * stage 3
 Nstage2_n0 p2 p5 foot3 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
@@ -245,18 +245,18 @@ Nlatch2_n0 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite 
 Nlatch2_n1 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n2 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch2_n3 p2 p6 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p0 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p1 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p2 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch2_p3 p2 p6 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p0 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p1 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p2 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch2_p3 p2 p6 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n0 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n1 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n2 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 Nlatch6_n3 p6 p2 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p0 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p1 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p2 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
-Nlatch6_p3 p6 p2 head3 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p0 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p1 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p2 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
+Nlatch6_p3 p6 p2 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p2 opposite p6
 
 * stage 4
 Nstage7_n0 p7 p2 foot4 vss nmos_lvt l=40n nfin=1 $ 1 of 10 fins: phase spacing under mismatch
@@ -303,18 +303,18 @@ Nlatch7_n0 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite 
 Nlatch7_n1 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n2 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch7_n3 p7 p3 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p0 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p1 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p2 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch7_p3 p7 p3 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p0 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p1 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p2 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch7_p3 p7 p3 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n0 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n1 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n2 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 Nlatch3_n3 p3 p7 vss vss nmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p0 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p1 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p2 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
-Nlatch3_p3 p3 p7 head4 vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p0 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p1 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p2 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
+Nlatch3_p3 p3 p7 vdd vdd pmos_lvt l=40n nfin=1 $ 1 of 4 fins: holds p7 opposite p3
 
 * hold on en low, with matching dummies on the other phases
 * the holds agree with the latches, so they only have to flip a latch when en falls

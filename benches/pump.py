@@ -28,7 +28,7 @@ PRESET_TOLERANCE = 1e-3
 PRESET_STEP = 0.2e-9
 # band that the search would settle in for 4.0 GHz, the one whose control voltage for it lies nearest the
 # middle of the window in the ring bench's band tables; the bench fails if 4.0 GHz is not inside its window
-BAND_4GHZ = {"tt": 10, "ss": 14, "ff": 6}
+BAND_4GHZ = {"tt": 9, "ss": 14, "ff": 6}
 TARGET = 4.0e9
 TUNING = (WINDOW[0], MIDDLE, WINDOW[1])
 OFFSET_CYCLES = 3

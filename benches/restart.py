@@ -10,7 +10,7 @@ from lugsail import decks, measure, mismatch, restart, spice  # noqa: E402
 
 # band nearest 4.0 GHz at ctrl = vdd/2 in the ring bench's band tables of the current-fed ring, at the
 # corners and the crossings of benches/crossings.toml
-BAND = {"tt": 10, "ss": 14, "ff": 6, "ss_cold": 15, "ff_hot_low": 10, "ff_slow_rc": 6, "ss_fast_rc": 14}
+BAND = {"tt": 9, "ss": 14, "ff": 6, "ss_cold": 14, "ff_hot_low": 10, "ff_slow_rc": 6, "ss_fast_rc": 14}
 RATIOS = restart.RATIOS
 TMAX = 2e-12
 # a run that stops with a time step too small runs again at the finer step, as the div678 bench does

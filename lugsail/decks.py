@@ -7,7 +7,7 @@ REFERENCE_PERIOD = 4e-9
 EDGE = 20e-12
 NSEL = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 TRIM_MIDDLE = 16
-PRESET_BAND = 10
+PRESET_BAND = 9
 
 # control window that the bias divider sets (vlo, vhi at tt)
 WINDOW = (0.22, 0.48)

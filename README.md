@@ -104,17 +104,19 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 
 The ring bench sweeps all 16 bands at both window ends and picks the bands in use, the ones a search settles in for 3.0, 3.5 and 4.0 GHz. Each band in use then runs beside the others with 20 mV steps from 0.22, 0.285, 0.35, 0.415 and 0.46 V and its two neighbours at 0.35 V, and the same bands run at 0.35 V with the corner moved 20 C up and down where the move stays inside -40 to 125 C. `kv_n_mhz_per_v` prints the least and the largest of those slopes divided by N, `drift_ppm_per_c` the worse drift, and `window_use_pct` half the largest step to a neighbour plus the 20 C drift as a share of half the band's span over the window, in the worst band in use (`lugsail/ringwindow.py`).
 
-The ring's control nmos drives a pmos diode and reaches the tail through a 1:1 pmos mirror and a 4:15 nmos mirror, beside a 2.4 kOhm tail resistor and a lift pmos that feeds the tail with a current falling as ctrl rises. On the tail node itself (0.11 to 0.16 V) the control device would enter triode near 0.37 V, and the curve peaked in the middle of the window at about 1.5 times its slope at the ends (`doc/failures/ring-gain-peak.md`). With the mirrors the slope within a band in use varies by at most 1.32 times. On commit e92cf91 (2026-12-23, schematic, `doc/runs/ring-window-mirror.txt`):
+Both edges of every ring stage run on currents. The headers are pmos mirrors of a diode that carries a current rising with temperature (an nmos whose gate sits on a diode stack at about 0.37 V, below its zero-temperature point) beside a long device whose current falls with it, so the rising edges gain current as the stage devices lose drive. The control nmos still reaches the tail through a 1:1 pmos mirror and a 4:15 nmos mirror beside a lift pmos, and sets the falling edges and the gain. The former 2.4 kOhm tail resistor is a 3-fin nmos, so the passive spread no longer moves the gain. In standby the headers' gate is pulled to vdd and the bias is switched off. A kick capacitor, empty in standby, brings the headers' gate near its operating point as en rises (`doc/failures/ring-bias-start.md`). The design deck `benches/design/ring_temperature.py` runs one band of the ring over -40, 25 and 125 C, and its runs behind the choice are in `doc/runs/ring-drift-choice.txt`. On commit e2ffcc9 (2026-12-23, schematic, `doc/runs/ring-window-current-fed.txt`):
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| kv_n_mhz_per_v | 90.99 to 108.83 | 76.50 to 102.96 | 102.61 to 122.75 | 65 to 130 MHz/V |
-| drift_ppm_per_c | 1532.4 | 953.8 | 1657.9 | none |
-| window_use_pct | 116.17 | 105.55 | 100.18 | 80 % at most |
-| bands in use (3.0, 3.5, 4.0 GHz) | 5, 8, 11 | 10, 13, 15 | 1, 5, 7 | |
-| CPU minutes | 2.33 | 2.05 | 2.26 | |
+| fmin_ghz, fmax_ghz | 2.6054, 5.7701 | 2.1690, 4.5359 | 2.9004, 7.1108 | at most 3.0, at least 4.0 GHz |
+| overlap_pct | 37.93 | 47.30 | 30.56 | at least 10 % |
+| kv_n_mhz_per_v | 84.79 to 112.20 | 82.66 to 120.60 | 87.05 to 122.76 | 65 to 130 MHz/V |
+| drift_ppm_per_c | 461.2 | 417.2 | 414.2 | none |
+| window_use_pct | 63.99 | 67.91 | 57.64 | 80 % at most |
+| bands in use (3.0, 3.5, 4.0 GHz) | 3, 6, 9 | 8, 11, 14 | 0, 3, 6 | |
+| CPU minutes | 2.65 | 2.41 | 2.32 | |
 
-kv_n_window is met at tt, ss and ff, where the ring gated in standby had missed it at tt (130.28 MHz/V) and ff (146.93) (commit 2b39a2e, `doc/runs/ring-window-gated.txt`). window_use misses and stands in the pending list with six attempts (`doc/attempts/window_use.md`), higher than the 107.85, 99.07 and 95.18 % of the gated ring because the bands span 4 to 6 % less over the window. On the same ring the model bench gives bandwidth 7.889, 5.642 and 11.761 MHz and phase margin 59.25, 60.06 and 54.59 deg at tt, ss and ff, relock 0.816, 0.912 and 0.784 us, and jitter 2.517 ps at tt (`doc/runs/model-mirror.txt`). A copy with half the tail resistor misses window_use at 147.9 % at tt (`make ring-tail-half`, `doc/runs/ring-tail-half-tt.txt`).
+Every ring row is met at tt, ss and ff, where the ring with the tail alone had missed window_use at 116.17, 105.55 and 100.18 % with drifts of -1532, -954 and -1658 ppm/C (commit e92cf91, `doc/runs/ring-window-mirror.txt`). At the crossings every ring row is met at ff_hot_low, ff_slow_rc and ss_fast_rc, and at ss_cold window_use misses with 97.61 % (+712.8 ppm/C), where ntemp's current falls away (`doc/runs/crossings/ring-*.txt`, attempts in `doc/attempts/window_use.md`). With doubled wire loads the top band reaches 4.3909 GHz at ss and window use is 64.57, 68.11 and 60.05 % at tt, ss and ff (same record). The loop, model, duty, phases and restart benches have not run on this ring. A copy whose header bias carries a fixed current in place of ntemp's misses window_use at 94.9 % at tt, with drift_ppm_per_c at 1248 (`make ring-drift-fixed`, `doc/runs/ring-drift-fixed-tt.txt`), and a copy with half the tail device's resistance misses it at 80.73 % (`make ring-tail-half`, `doc/runs/ring-tail-half-tt.txt`).
 
 ### Power by block
 
@@ -187,7 +189,9 @@ Every ring row is still met at tt, ss and ff. With doubled wire loads the top ba
 | `make crossings` (ring, bias, div678, pump, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V) and outbuf_step at ss_cold and ss_fast_rc; the detector with its own window comparators meets every detector row at all four (commit 97a7884); the pump bench meets every pump row at ff_hot_low and ss_fast_rc, and at ss_cold and ff_slow_rc printed its matching, enable and preset figures (all within their rows) before its 30-minute time-out stopped the spur's band search on a loaded machine | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
 | `make wireload` (every bench in CI) | the highest band reaches 4.0766 GHz at ss with cwire doubled; the loop locks at tt, ss and ff (spe up to 3.287 ps, agreement up to 6.77 %), the model meets bandwidth, phase margin, jitter and relock at every corner (relock 0.704 to 0.848 us), duty_cycle is met at tt (50.923 %) and ff (50.732 %); pfd_reset_max (68.91 ps at ss), pfd_wide (ss), outbuf_step (0.672 % at ss) and phase_spacing (4.801 ps) miss, and the duty bench stops at ss, where one seed's ring runs under its range in the bench's band | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
 | `make restart CORNER=tt` on the gated ring (commit f8d9830) | restart_failures 0 of 40, worst start 0.312 ns | `doc/runs/restart-tt.txt` | schematic, 20 mismatch seeds |
-| `make standby-fight CORNER=tt` | standby_ring missed at 394.78 uA and standby_core at 543.13 uA with the former hold | `doc/runs/standby-fight-tt.txt` | schematic |
+| `make standby-fight CORNER=tt` (commit a3c8348, current-fed ring) | standby_ring missed at 359.97 uA and standby_core at 508.23 uA with the former hold | `doc/runs/standby-fight-tt.txt` | schematic |
+| `make ring-drift-fixed CORNER=tt` (commit a3c8348) | window_use missed at 94.9 % with a fixed header bias current, drift_ppm_per_c 1248 | `doc/runs/ring-drift-fixed-tt.txt` | schematic |
+| `make ring-tail-half CORNER=tt` (commit a3c8348) | window_use missed at 80.73 % and kv_n_window at 55.99 MHz/V with half the tail device's resistance | `doc/runs/ring-tail-half-tt.txt` | schematic |
 | `signoff sim benches/design/ring_standby_entry.toml entry` at tt, ss and ff | en dropped at six instants while the ring runs: every run ends in the held state | `doc/runs/ring-standby-entry.txt` | schematic |
 | `make restart` at tt, ss and ff, ungated ring | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
 | `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |
@@ -304,6 +308,7 @@ Other targets:
 | `make restart-uncrossed CORNER=tt` | the restart bench at the first seed on a copy whose ring return is uncrossed, which must fail both starts (`doc/runs/`) |
 | `make standby` | the standby bench at tt, ss and ff, recorded in `doc/runs/standby.txt` with the table `doc/runs/standby.csv` that the datasheet reads |
 | `make standby-fight CORNER=tt` | the standby bench on a copy with the ring's gating taken out and the former hold put back, which must miss `standby_ring` (`doc/runs/`) |
+| `make ring-drift-fixed CORNER=tt` | the ring bench on a copy whose header bias carries a fixed current in place of the one rising with temperature, which must miss `window_use` (`doc/runs/`) |
 | `make slice CORNER=tt` | the CPU rate of the whole transistor loop over 20 ns |
 | `make power CORNER=tt` | power by block at 4.0 GHz in the loop bench's short run, recorded in `doc/runs/power-tt.txt` with the table `doc/runs/power-tt.csv` (about 8 CPU minutes) |
 | `make budget-linearity` | the same estimate with kicks of half the charge |

@@ -35,10 +35,10 @@ writes; each cell names the record of its run (schematic, the commit and date ar
 | pump | pump_matching | 0.901 %, met (pump-ss_cold.txt) | 0.512 %, met (pump-ff_hot_low.txt) | 1.234 %, met (pump-ff_slow_rc.txt) | 1.734 %, met (pump-ss_fast_rc.txt) |
 | pump | pump_enable | 0.5 ns, met (pump-ss_cold.txt) | 0.5 ns, met (pump-ff_hot_low.txt) | 0.5 ns, met (pump-ff_slow_rc.txt) | 0.5 ns, met (pump-ss_fast_rc.txt) |
 | pump | preset_settling | 623.6 ns, met (pump-ss_cold.txt) | 202.6 ns, met (pump-ff_hot_low.txt) | 226.2 ns, met (pump-ff_slow_rc.txt) | 342.3 ns, met (pump-ss_fast_rc.txt) |
-| ring | range_low | 2.4176 GHz, met (ring-ss_cold.txt) | 2.0943 GHz, met (ring-ff_hot_low.txt) | 2.6213 GHz, met (ring-ff_slow_rc.txt) | 2.0144 GHz, met (ring-ss_fast_rc.txt) |
-| ring | range_high | 5.0566 GHz, met (ring-ss_cold.txt) | 5.174 GHz, met (ring-ff_hot_low.txt) | 6.7781 GHz, met (ring-ff_slow_rc.txt) | 4.266 GHz, met (ring-ss_fast_rc.txt) |
-| ring | band_overlap | 38.31 %, met (ring-ss_cold.txt) | 20.85 %, met (ring-ff_hot_low.txt) | 38.81 %, met (ring-ff_slow_rc.txt) | 18.01 %, met (ring-ss_fast_rc.txt) |
-| ring | kv_n_window | 93.99 MHz/V, met (ring-ss_cold.txt) | 77.91 MHz/V, met (ring-ff_hot_low.txt) | 140.59 MHz/V, missed (ring-ff_slow_rc.txt) | 59.2 MHz/V, missed (ring-ss_fast_rc.txt) |
-| ring | window_use | 131.07 %, missed (ring-ss_cold.txt) | 107.45 %, missed (ring-ff_hot_low.txt) | 92.09 %, missed (ring-ff_slow_rc.txt) | 122.92 %, missed (ring-ss_fast_rc.txt) |
+| ring | range_low | 2.199 GHz, met (ring-ss_cold.txt) | 2.3961 GHz, met (ring-ff_hot_low.txt) | 2.9004 GHz, met (ring-ff_slow_rc.txt) | 2.169 GHz, met (ring-ss_fast_rc.txt) |
+| ring | range_high | 4.4027 GHz, met (ring-ss_cold.txt) | 5.7833 GHz, met (ring-ff_hot_low.txt) | 7.1108 GHz, met (ring-ff_slow_rc.txt) | 4.5358 GHz, met (ring-ss_fast_rc.txt) |
+| ring | band_overlap | 38.54 %, met (ring-ss_cold.txt) | 35.68 %, met (ring-ff_hot_low.txt) | 30.56 %, met (ring-ff_slow_rc.txt) | 47.29 %, met (ring-ss_fast_rc.txt) |
+| ring | kv_n_window | 76.76 MHz/V, met (ring-ss_cold.txt) | 123.57 MHz/V, met (ring-ff_hot_low.txt) | 124.21 MHz/V, met (ring-ff_slow_rc.txt) | 119.22 MHz/V, met (ring-ss_fast_rc.txt) |
+| ring | window_use | 97.61 %, missed (ring-ss_cold.txt) | 65.96 %, met (ring-ff_hot_low.txt) | 57.58 %, met (ring-ff_slow_rc.txt) | 67.26 %, met (ring-ss_fast_rc.txt) |
 | standby | standby_ring | 0.0162 uA, met (standby-ss_cold.txt) | 3.352 uA, met (standby-ff_hot_low.txt) | 0.0214 uA, met (standby-ff_slow_rc.txt) | 1.859 uA, met (standby-ss_fast_rc.txt) |
 | standby | standby_core | 99.0358 uA, met (standby-ss_cold.txt) | 191.2626 uA, met (standby-ff_hot_low.txt) | 163.7763 uA, met (standby-ff_slow_rc.txt) | 152.4869 uA, met (standby-ss_fast_rc.txt) |

@@ -10,6 +10,6 @@ The drift belongs to the stage devices. The stage pull-ups and the latches sit o
 
 ## Fix
 
-None yet. The ring is unchanged, and window_use and kv_n_window at ff stand in the pending list. Closing both needs the drift to fall to about 900 ppm/C at tt, which needs a bias for the pull-ups as well as the tail (both rails starved from a current that rises with temperature), or a tuning element whose gain does not collapse as the tail nears ground. Neither is built.
+Both edges of every stage now run on currents, as the design deck over -40, 25 and 125 C chose (ring drift design record, `doc/runs/ring-drift-choice.txt`). The headers are pmos mirrors of a diode that carries the current of ntemp, an nmos whose gate sits on a diode stack at about 0.37 V, below its zero-temperature point near 0.45 V, so its current rises as the stage devices lose drive, beside a long floor device whose current falls with temperature. The tail keeps the control current and sets the falling edges, with its resistor replaced by a 3-fin nmos so that the passive spread no longer moves the gain. Feeding the whole stage current through the headers held the drift as well but made the gain at ff 2.1 to 2.5 times the gain at ss (failure note "Ring fed from its headers alone"). A tuning element whose gain holds to the window ends, the other choice, leaves the drift at -1300 to -1700 ppm/C, which no gain under 130 MHz/V can cover. The smaller drift let the varactors shrink (band bits 2, 4, 8 and 16 fins, fixed 1 fin), so the bands step by 3.7 to 5.9 %.
 
-With the stages gated in standby the tt ring also crosses the gain limit (130.28 MHz/V in band 5 at 0.35 V for N = 12), because the headers and feet slow the ring by about 2 %, so each target falls in a faster band, whose slope is larger (band 5 in place of band 4 for 3.0 GHz). Window use rose to 107.85 % at tt for the same reason (doc/runs/ring-window-gated.txt).
+The ring bench gives window use 63.99 % at tt, 67.91 % at ss and 57.64 % at ff, with drifts of -461, -417 and -414 ppm/C, and meets every ring row at tt, ss, ff and at the crossings ff_hot_low, ff_slow_rc and ss_fast_rc (commit e2ffcc9, `doc/runs/ring-window-current-fed.txt`). At ss_cold (slow models, 0.665 V, -40 C) window use is 97.61 % with +713 ppm/C, because ntemp's current falls away at the slow process and -40 C, and in the design deck a floor strong enough to hold it there pushed tt and ff over 80 %.

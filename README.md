@@ -109,7 +109,7 @@ Both create the local Python environment (`.venv`, from `requirements.txt`) on f
 | `make budget-linearity`, `make budget-symmetry` | the jitter estimate with kicks of half the charge, or into p3 | 6 CPU minutes each |
 | `make signoff`, `make pending` | the whole sign-off as CI runs it, and the open items | |
 
-Planted cases are patches in `tests/cases/` applied to a copy in `build/`, and each target passes only when its copy misses the row it guards: `make bias-no-start`, `loop-pump-off`, `div678-plain`, `divider-release-rising`, `ring-tail-half`, `restart-uncrossed`, `standby-fight`, `window-on-section`, `loop-preset-offset` and `rzero-half`. The four `[[fault]]` patches of `signoff/lugsail.toml` run in every sign-off (`doc/faults.md`).
+Planted cases are patches in `tests/cases/` applied to a copy in `build/`, and each target passes only when its copy misses the row it guards: `make bias-no-start`, `loop-pump-off`, `div678-plain`, `divider-release-rising`, `ring-tail-half`, `ring-drift-fixed`, `restart-uncrossed`, `standby-fight`, `window-on-section`, `loop-preset-offset` and `rzero-half`. The four `[[fault]]` patches of `signoff/lugsail.toml` run in every sign-off (`doc/faults.md`).
 
 ## Pending
 

@@ -28,7 +28,9 @@ Each row names the run that made it and whether its figures come from the schema
 | `make crossings` (ring, bias, div678, pump, pfd, div2, outbuf, dutydet) | every row met at the four crossings except kv_n_window at ss_fast_rc (56.66 MHz/V) and outbuf_step at ss_cold and ss_fast_rc; the detector with its own window comparators meets every detector row at all four (commit 97a7884); the pump bench meets every pump row at ff_hot_low and ss_fast_rc, and at ss_cold and ff_slow_rc printed its matching, enable and preset figures (all within their rows) before its 30-minute time-out stopped the spur's band search on a loaded machine | `doc/crossings.md`, `doc/runs/crossings/` | schematic |
 | `make wireload` (every bench in CI) | the highest band reaches 4.0766 GHz at ss with cwire doubled; the loop locks at tt, ss and ff (spe up to 3.287 ps, agreement up to 6.77 %), the model meets bandwidth, phase margin, jitter and relock at every corner (relock 0.704 to 0.848 us), duty_cycle is met at tt (50.923 %) and ff (50.732 %); pfd_reset_max (68.91 ps at ss), pfd_wide (ss), outbuf_step (0.672 % at ss) and phase_spacing (4.801 ps) miss, and the duty bench stops at ss, where one seed's ring runs under its range in the bench's band | `doc/wireload.md`, `doc/runs/wireload/` | schematic |
 | `make restart CORNER=tt` on the gated ring (commit f8d9830) | restart_failures 0 of 40, worst start 0.312 ns | `doc/runs/restart-tt.txt` | schematic, 20 mismatch seeds |
-| `make standby-fight CORNER=tt` | standby_ring missed at 394.78 uA and standby_core at 543.13 uA with the former hold | `doc/runs/standby-fight-tt.txt` | schematic |
+| `make standby-fight CORNER=tt` (commit a3c8348, current-fed ring) | standby_ring missed at 359.97 uA and standby_core at 508.23 uA with the former hold | `doc/runs/standby-fight-tt.txt` | schematic |
+| `make ring-drift-fixed CORNER=tt` (commit a3c8348) | window_use missed at 94.9 % with a fixed header bias current, drift_ppm_per_c 1248 | `doc/runs/ring-drift-fixed-tt.txt` | schematic |
+| `make ring-tail-half CORNER=tt` (commit a3c8348) | window_use missed at 80.73 % and kv_n_window at 55.99 MHz/V with half the tail device's resistance | `doc/runs/ring-tail-half-tt.txt` | schematic |
 | `signoff sim benches/design/ring_standby_entry.toml entry` at tt, ss and ff | en dropped at six instants while the ring runs: every run ends in the held state | `doc/runs/ring-standby-entry.txt` | schematic |
 | `make restart` at tt, ss and ff, ungated ring | restart_failures 0 of 40 at each (worst start 0.244, 0.239 and 0.256 ns; at ff 15 runs went again at a 1 ps step); not run at the crossings, for which the bench has no band chosen | `doc/runs/restart.txt`, `doc/runs/restart-ff.txt` | schematic, 20 mismatch seeds |
 | `make duty CORNER=tt` (the whole staircase) | seeds 1 to 17 of 20: trimmed duty 49.291 to 51.060 %; ss and ff not run | `doc/runs/duty-staircase-tt.txt` | schematic, 20 mismatch seeds |

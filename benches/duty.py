@@ -53,9 +53,11 @@ first: the detector's are the same in every decision run of a seed and the ring'
 every output run, and the bench checks both on one device each.
 """
 import importlib.util
+import math
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -72,6 +74,7 @@ BENCHES = Path(__file__).resolve().parent
 BAND = {"tt": 10, "ss": 15, "ff": 7}
 CONTROL = 0.35
 FREQUENCY_RANGE = (3.85e9, 4.5e9)
+BAND_MOVES = 2
 TMAX = 3e-12
 FIRST_SETTLE = 0.6e-9
 # two periods at the lowest frequency, so every output has one whole period in its window
@@ -416,6 +419,7 @@ def staircase_main():
     raw_low, raw_high, raw_worst = duty.farthest(untrimmed)
     print(f"freq_ghz = {min(frequencies) / 1e9:.4f}")
     print(f"freq_max_ghz = {max(frequencies) / 1e9:.4f}")
+    print(f"moved_seeds = {sum(result['band'] != BAND[corner] for result in results)}")
     print(f"untrimmed_pct = {100 * raw_worst:.3f}")
     print(f"untrimmed_pct_low = {100 * raw_low:.3f}")
     print(f"untrimmed_pct_high = {100 * raw_high:.3f}")
@@ -437,6 +441,8 @@ MIDDLE = 16
 GUARD = 2 * TMAX
 START_STOP = round(FIRST_SETTLE + 2.1 / FREQUENCY_RANGE[0], 12)
 FIRST_SETTLE_PERIODS = 1.0
+# a seed whose mismatch slows its ring by a tenth still shows two rises after the first period
+FIRST_READ_PERIODS = 3.1
 SETTLE_PERIODS = 0.3
 UNMATCHED_SETTLE_PERIODS = 1.5
 # a settled reading compares both edges across windows a quarter period apart, which takes up to two
@@ -547,7 +553,7 @@ def nominal_start(folder, band, vdd):
     """The ring started from its held state without offsets, every trim at the middle code: the saved
     state each seed goes on from, and the ring's period there."""
     start = held_start(detector=False)
-    wave, state, _ = run_segment(folder, None, None, band, [MIDDLE] * 8, start, START_STOP, "start")
+    wave, state, _ = run_segment(folder, None, None, band, [MIDDLE] * 8, start, START_STOP, f"start_band{band}")
     period = duty.ring_period(wave["time"], [wave[f"v({node})"] for node in ring.PHASES], vdd / 2, FIRST_SETTLE)
     return state, period
 
@@ -564,14 +570,14 @@ class Search:
         self.history = []
         self.extra_runs = 0
         # the first run settles the offsets from the state without them and times the ring
-        stop = round((FIRST_SETTLE_PERIODS + 2.1) * nominal_period + GUARD, 12)
+        stop = round((FIRST_SETTLE_PERIODS + FIRST_READ_PERIODS) * nominal_period + GUARD, 12)
         wave, log = self.run(self.codes, stop, nominal_period)
         period = duty.ring_period(wave["time"], [wave[f"v({node})"] for node in ring.PHASES], vdd / 2,
                                   FIRST_SETTLE_PERIODS * nominal_period)
         self.period = period
         frequency = 1 / period
         if not FREQUENCY_RANGE[0] <= frequency <= FREQUENCY_RANGE[1]:
-            raise measure.MeasureError(f"seed {seed}: the ring ran at {frequency / 1e9:.3f} GHz, outside the bench's range")
+            raise OffRange(seed, band, frequency)
         self.settled(self.codes, wave, FIRST_SETTLE_PERIODS * period, stop)
 
     def run(self, codes, stop, period, steps=SEGMENT_STEPS):
@@ -707,8 +713,54 @@ class Search:
                 if (phase, code, chop) not in self.decisions}
 
 
+class OffRange(measure.MeasureError):
+    def __init__(self, seed, band, frequency):
+        super().__init__(f"seed {seed}: the ring ran at {frequency / 1e9:.3f} GHz in band {band}, outside the bench's range")
+        self.frequency = frequency
+
+
+def next_band(band, frequency, limits=FREQUENCY_RANGE, bands=16):
+    """The neighbouring band a seed's ring moves to when it runs outside limits in band, as the
+    chip's band search would move it; a seed already in range, or at the end of the bank, is an error."""
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise measure.MeasureError(f"no band for a ring at {frequency} Hz")
+    if frequency < limits[0]:
+        moved = band + 1
+    elif frequency > limits[1]:
+        moved = band - 1
+    else:
+        raise measure.MeasureError(f"a ring at {frequency / 1e9:.3f} GHz is inside the bench's range")
+    if not 0 <= moved < bands:
+        raise measure.MeasureError(f"no band beyond band {band} for a ring at {frequency / 1e9:.3f} GHz")
+    return moved
+
+
+_STARTS = {}
+_STARTS_LOCK = threading.Lock()
+
+
+def band_start(folder, band, vdd):
+    """nominal_start for band, run once a bench and shared by the seeds."""
+    with _STARTS_LOCK:
+        if band not in _STARTS:
+            _STARTS[band] = nominal_start(folder, band, vdd)
+        return _STARTS[band]
+
+
 def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
-    search = Search(folder, seed, netlist, band, vdd, start, nominal_period)
+    """One seed's search. A seed whose ring runs outside the bench's range in band goes again in the
+    neighbouring band, at most BAND_MOVES times, because its mismatch moves its ring by more than the
+    margin of one band."""
+    for _ in range(BAND_MOVES + 1):
+        try:
+            search = Search(folder, seed, netlist, band, vdd, start, nominal_period)
+            break
+        except OffRange as error:
+            band = next_band(band, error.frequency)
+            start, nominal_period = band_start(folder, band, vdd)
+    else:
+        raise measure.MeasureError(f"seed {seed}: no band within {BAND_MOVES} moves holds the bench's range")
+    search.band = band
     try:
         codes = search.trim()
     finally:
@@ -716,7 +768,7 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
     trimmed = [share for share, _ in search.final]
     untrimmed = [search.duties[(phase, MIDDLE)] for phase in range(8)]
     repeat = max((abs(value) for value in search.repeats), default=0.0)
-    line = (f"seed {seed}: {1 / search.period / 1e9:.4f} GHz, codes {codes}, duty at code "
+    line = (f"seed {seed}: {1 / search.period / 1e9:.4f} GHz in band {band}, codes {codes}, duty at code "
             + " ".join(f"{100 * value:.3f}" for value in trimmed) + f" %, {search.segments} runs, "
             f"{search.simulated * 1e9:.3f} ns, {len(search.decisions)} decisions, largest repeat {1e3 * repeat:.3f} mV"
             + (f", {search.extra_runs} runs more to settle" if search.extra_runs else "")
@@ -725,7 +777,7 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
     return {"seed": seed, "codes": codes, "trimmed": trimmed, "untrimmed": untrimmed, "period": search.period,
             "segments": search.segments, "simulated": search.simulated, "decisions": len(search.decisions),
             "repeats": search.repeats, "unmatched": search.unmatched, "extra_runs": search.extra_runs,
-            "last_run": search.last_run, "line": line}
+            "last_run": search.last_run, "band": band, "line": line}
 
 
 def write_codes(path, results):
@@ -740,7 +792,7 @@ def search_main():
     folder, corner, vdd = corner_setup()
     netlist = mismatch.netlist(folder)
     print(f"sigma_mv = {mismatch.SIGMA * 1e3:g}")
-    start, nominal_period = nominal_start(folder, BAND[corner], vdd)
+    start, nominal_period = band_start(folder, BAND[corner], vdd)
     results = spice.side_by_side([lambda seed=seed: search_seed(folder, seed, netlist, BAND[corner], vdd, start,
                                                                nominal_period) for seed in mismatch.SEEDS])
     (folder / "duty_seeds.txt").write_text("".join(result["line"] + "\n" for result in results))
@@ -755,6 +807,7 @@ def search_main():
     repeats = [abs(value) for result in results for value in result["repeats"]]
     print(f"freq_ghz = {min(frequencies) / 1e9:.4f}")
     print(f"freq_max_ghz = {max(frequencies) / 1e9:.4f}")
+    print(f"moved_seeds = {sum(result['band'] != BAND[corner] for result in results)}")
     print(f"untrimmed_pct = {100 * raw_worst:.3f}")
     print(f"untrimmed_pct_low = {100 * raw_low:.3f}")
     print(f"untrimmed_pct_high = {100 * raw_high:.3f}")

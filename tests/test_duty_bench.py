@@ -518,3 +518,17 @@ def test_codes_table_holds_each_output_before_and_after_trim(tmp_path):
     assert lines[0] == "seed,output,code,untrimmed_pct,trimmed_pct"
     assert lines[1:3] == ["3,0,20,52.310,50.120", "3,1,11,48.120,49.910"]
     assert len(lines) == 9
+
+
+def test_a_seed_off_the_range_moves_one_band_toward_it():
+    bench = load("duty")
+    assert bench.next_band(10, 3.70e9, (3.85e9, 4.5e9)) == 11
+    assert bench.next_band(10, 4.60e9, (3.85e9, 4.5e9)) == 9
+    with pytest.raises(MeasureError):
+        bench.next_band(10, 4.0e9, (3.85e9, 4.5e9))
+    with pytest.raises(MeasureError):
+        bench.next_band(15, 3.70e9, (3.85e9, 4.5e9))
+    with pytest.raises(MeasureError):
+        bench.next_band(0, 4.60e9, (3.85e9, 4.5e9))
+    with pytest.raises(MeasureError):
+        bench.next_band(10, float("nan"), (3.85e9, 4.5e9))

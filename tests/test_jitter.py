@@ -256,12 +256,16 @@ def test_log_without_run_time_fails():
         jitter.run_seconds("Note: Simulation executed from .control section\n")
 
 
-def test_steady_current_check():
+def test_steady_current_sets_the_mean():
     # mean 1e13 rad/C and 2 uA give 2e7 / 2 pi Hz
     sensitivity = np.array([3e13, -1e13])
-    predicted = jitter.check_mean(sensitivity, 2e-6, 3.1e6)
+    moved, predicted = jitter.check_mean(sensitivity, 2e-6, 3.1e6)
     assert predicted == pytest.approx(2e7 / (2 * math.pi))
-    for shift in (-3.18e6, 6.37e6, float("nan")):
+    assert np.mean(moved) * 2e-6 / (2 * math.pi) == pytest.approx(3.1e6)
+    assert moved[0] - moved[1] == pytest.approx(4e13)
+    moved, _ = jitter.check_mean(sensitivity, 2e-6, 1.7e6)
+    assert np.mean(moved) * 2e-6 / (2 * math.pi) == pytest.approx(1.7e6)
+    for shift in (-3.18e6, 6.37e6, 1.5e6, 0.0, float("nan")):
         with pytest.raises(jitter.JitterError):
             jitter.check_mean(sensitivity, 2e-6, shift)
 

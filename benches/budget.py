@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PLOT = ROOT / "doc" / "plots" / "phase-noise.png"
 N = 16
 # the preset band of the loop bench at tt
-BAND = 11
+BAND = decks.PRESET_BAND
 WINDOW = decks.WINDOW
 TUNING_STOP = 1.4e-9
 TUNING_FROM = 0.45e-9

@@ -26,8 +26,8 @@ PRESET = 1e-9
 PRESET_STOP = 1.5e-6
 PRESET_TOLERANCE = 1e-3
 PRESET_STEP = 0.2e-9
-# band that the search would settle in for 4.0 GHz, the one whose control voltage for it lies nearest the
-# middle of the window in the ring bench's band tables; the bench fails if 4.0 GHz is not inside its window
+# band that the logic's search settles in for 4.0 GHz in the loop bench (preset_band); the bench fails
+# if 4.0 GHz is not inside its window
 BAND_4GHZ = {"tt": 9, "ss": 14, "ff": 6}
 TARGET = 4.0e9
 TUNING = (WINDOW[0], MIDDLE, WINDOW[1])

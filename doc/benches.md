@@ -21,19 +21,19 @@ The detector bench drives reference and feedback through 1 kohm with 20 ps edges
 
 The ring bench sweeps all 16 bands at both window ends and picks the bands in use, the ones a search settles in for 3.0, 3.5 and 4.0 GHz. Each band in use then runs beside the others with 20 mV steps from 0.22, 0.285, 0.35, 0.415 and 0.46 V and its two neighbours at 0.35 V, and the same bands run at 0.35 V with the corner moved 20 C up and down where the move stays inside -40 to 125 C. `kv_n_mhz_per_v` prints the least and the largest of those slopes divided by N, `drift_ppm_per_c` the worse drift, and `window_use_pct` half the largest step to a neighbour plus the 20 C drift as a share of half the band's span over the window, in the worst band in use (`lugsail/ringwindow.py`).
 
-Both edges of every ring stage run on currents. The headers are pmos mirrors of a diode that carries a current rising with temperature (an nmos whose gate sits on a diode stack at about 0.37 V, below its zero-temperature point) beside a long device whose current falls with it, so the rising edges gain current as the stage devices lose drive. The control nmos still reaches the tail through a 1:1 pmos mirror and a 4:15 nmos mirror beside a lift pmos, and sets the falling edges and the gain. The former 2.4 kOhm tail resistor is a 3-fin nmos, so the passive spread no longer moves the gain. In standby the headers' gate is pulled to vdd and the bias is switched off. A kick capacitor, empty in standby, brings the headers' gate near its operating point as en rises (`doc/failures/ring-bias-start.md`). The design deck `benches/design/ring_temperature.py` runs one band of the ring over -40, 25 and 125 C, and its runs behind the choice are in `doc/runs/ring-drift-choice.txt`. On commit e2ffcc9 (2026-12-23, schematic, `doc/runs/ring-window-current-fed.txt`):
+Both edges of every ring stage run on currents. The headers are pmos mirrors of a diode that carries a current rising with temperature (nmos devices whose gates sit on a diode stack at about 0.37 V, below their zero-temperature point) beside long devices whose current falls with it, so the rising edges gain current as the stage devices lose drive. The control nmos still reaches the tail through a 1:1 pmos mirror and a 4:15 nmos mirror beside a lift pmos, and sets the falling edges and the gain. The former 2.4 kOhm tail resistor is a 3-fin nmos, so the passive spread no longer moves the gain. The reference, its diode and each header are built of many separate devices, because each device carries its own 12 mV offset and a reference of single devices spread the ring's frequency by 6.5 % rms over the seeds (`doc/failures/ring-bias-seed-spread.md`). In standby the headers' gate is pulled to vdd and the bias is switched off. A kick capacitor, empty in standby, brings the headers' gate near its operating point as en rises (`doc/failures/ring-bias-start.md`). The design deck `benches/design/ring_temperature.py` runs one band of the ring over -40, 25 and 125 C, and its runs behind the choice are in `doc/runs/ring-drift-choice.txt`. The ring bench in the spec run of commit 8297a77 (2026-12-23, schematic) gave:
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| fmin_ghz, fmax_ghz | 2.6054, 5.7701 | 2.1690, 4.5359 | 2.9004, 7.1108 | at most 3.0, at least 4.0 GHz |
-| overlap_pct | 37.93 | 47.30 | 30.56 | at least 10 % |
-| kv_n_mhz_per_v | 84.79 to 112.20 | 82.66 to 120.60 | 87.05 to 122.76 | 65 to 130 MHz/V |
-| drift_ppm_per_c | 461.2 | 417.2 | 414.2 | none |
-| window_use_pct | 63.99 | 67.91 | 57.64 | 80 % at most |
-| bands in use (3.0, 3.5, 4.0 GHz) | 3, 6, 9 | 8, 11, 14 | 0, 3, 6 | |
-| CPU minutes | 2.65 | 2.41 | 2.32 | |
+| fmin_ghz, fmax_ghz | 2.5868, 5.7277 | 2.1599, 4.5164 | 2.8694, 7.0390 | at most 3.0, at least 4.0 GHz |
+| overlap_pct | 38.00 | 47.07 | 30.11 | at least 10 % |
+| kv_n_mhz_per_v | 87.38 to 114.13 | 80.09 to 119.95 | 91.29 to 122.26 | 65 to 130 MHz/V |
+| drift_ppm_per_c | 433.3 | 383.5 | 380.3 | none |
+| window_use_pct | 64.91 | 67.93 | 59.14 | 80 % at most |
+| bands in use (3.0, 3.5, 4.0 GHz) | 3, 7, 10 | 8, 11, 14 | 0, 4, 7 | |
+| CPU minutes | 2.40 | 2.19 | 2.30 | |
 
-Every ring row is met at tt, ss and ff, where the ring with the tail alone had missed window_use at 116.17, 105.55 and 100.18 % with drifts of -1532, -954 and -1658 ppm/C (commit e92cf91, `doc/runs/ring-window-mirror.txt`). At the crossings every ring row is met at ff_hot_low, ff_slow_rc and ss_fast_rc, and at ss_cold window_use misses with 97.61 % (+712.8 ppm/C), where ntemp's current falls away (`doc/runs/crossings/ring-*.txt`, attempts in `doc/attempts/window_use.md`). With doubled wire loads the top band reaches 4.3909 GHz at ss and window use is 64.57, 68.11 and 60.05 % at tt, ss and ff (same record). The loop, model, duty, phases and restart benches have not run on this ring. A copy whose header bias carries a fixed current in place of ntemp's misses window_use at 94.9 % at tt, with drift_ppm_per_c at 1248 (`make ring-drift-fixed`, `doc/runs/ring-drift-fixed-tt.txt`), and a copy with half the tail device's resistance misses it at 80.73 % (`make ring-tail-half`, `doc/runs/ring-tail-half-tt.txt`).
+The ring with the tail alone had missed window_use at 116.17, 105.55 and 100.18 % with drifts of -1532, -954 and -1658 ppm/C (commit e92cf91, `doc/runs/ring-window-mirror.txt`). On the ring before its bias was split (commit e2ffcc9, `doc/runs/ring-window-current-fed.txt`, `doc/runs/crossings/ring-*.txt`) every ring row was met at ff_hot_low, ff_slow_rc and ss_fast_rc, and window_use missed at ss_cold with 97.61 % (+712.8 ppm/C), where the current rising with temperature falls away. With doubled wire loads the top band reached 4.3909 GHz at ss on that ring. A copy whose header bias carries a fixed current in place of the one rising with temperature misses window_use at 94.45 % at tt, with drift_ppm_per_c at 1243.9 (`make ring-drift-fixed`, commit 8297a77, `doc/runs/ring-drift-fixed-tt.txt`).
 
 ## Power by block
 

@@ -50,7 +50,7 @@ The ring runs at band 11 and the control voltage for 4.0 GHz, with its real load
 
 The offset after each kick is the mean, over both crossings of all eight phases, of the kicked run's crossings from the reference train (the reference run's last crossing continued at its period), taken from 0.6 of a period after the kick to the next kick. The kick's phase shift is that offset less the one before it, so a slow drift of the period hardly enters. The two runs must agree within 0.05 ps before the first kick, or the estimate stops. Kicks of half the charge give the same ring share within 0.1 % (`doc/runs/budget-linearity-tt.txt`), so 0.5 fC is within the linear range.
 
-A third run drives a steady 2 uA into p0, which moves the frequency by mean(h) I / 2 pi if the sensitivity h (in rad/C) is right in sign and scale. The estimate stops when the two differ by more than 25 %. In the recorded run the ring moved by -4.65 MHz against -4.89 MHz from the sensitivity's mean of -0.0154 rad/fC (rms 0.0461 rad/fC).
+A third run drives a steady 2 uA into p0, which moves the frequency by mean(h) I / 2 pi. On the current-fed ring a kick's charge also moves the head nodes, and the ring carries part of the kick on for a nanosecond or more, past the window in which each kick is read. The kicks therefore give the shape of h and the steady run its mean: the sensitivity is moved by a constant until its mean gives the steady run's shift, which keeps the larger of the two for flicker. The estimate stops when the two differ in sign or by more than a factor of 2. At tt the steady run moved the ring by -2.311 MHz against -1.707 MHz from the kicks' mean (model bench at tt, commit 8297a77, estimate), so the mean is taken 35 % larger than the kicks give. On the ring with the tail alone the two agreed within 5 % (-4.65 against -4.89 MHz), and the estimate then stopped at a 25 % difference. The kicks start 2 ns after release, because the header bias settles for about a nanosecond and the reference run's period is carried over the whole kick train.
 
 ### Device noise of the ring
 

@@ -294,17 +294,17 @@ The design after the standby and relock work was read again as a PLL designer re
      - With the model ring's frequency scaled by 0.96 to 1.04 (a die between the corners), the relock case stepped the band after standby at tt at 0.96, 0.97 and 1.02 and at ff at 0.98, and the lock flag came 1.408 to 1.488 us after wake. The relock row was judged at the corner points alone. The cause was window_use at 100 to 116 %, the drift sitting in the stage pull-ups and latches on the rails.
      - relock missed on a share of dies
      - Both edges of every stage now run on currents. Each stage pair's header mirrors a bias whose current rises with temperature (an nmos below its zero-temperature point beside a long device whose current falls), so the drift at the window middle fell from -1532 / -954 / -1658 to 433 / 384 / 380 ppm/C at tt / ss / ff. The bias is built of many separate devices, because one device's 12 mV offset moved the whole ring by a fifth (``doc/failures/ring-bias-seed-spread.md``). The model bench runs the relock case over the scale sweep toward tt from each corner and at N = 12 and 14, and a band step in any run leaves the row unmeasured.
-     - ring bench ``window_use`` RR1_RING; model bench relock over the sweep RR1_MODEL; planted case ``tests/cases/ring-drift-fixed.patch`` misses window_use at 94.9 % at tt (``make ring-drift-fixed``)
+     - ring bench ``window_use`` 64.91 / 67.93 / 59.14 % at tt / ss / ff and 65.83, 59.12 and 67.69 % at ff_hot_low, ff_slow_rc and ss_fast_rc, missed at ss_cold with 97.65 % (pending row ``corners``) (spec run of commit 8297a77 and ``make crossings-ring``, schematic); model bench relock over the sweep 0.856 / 0.960 / 0.784 us at tt / ss / ff, band held on every die (spec run of commit 8297a77, model), 0.968 and 0.784 us at ss_cold and ff_hot_low (``make crossings-model``); planted case ``tests/cases/ring-drift-fixed.patch`` misses window_use at 94.45 % at tt (``make ring-drift-fixed``)
    * - RR-2
      - The model bench had not run at the crossings. At ss_fast_rc phase_margin was 43.31 deg and relock stepped the band, at ff_hot_low phase_margin was 49.03 deg. The bias current follows the ideal resistor, so Ip·R and the bandwidth stay while the zero 1/(R·C1) rises as R and C1 both fall 20 %. kv_n_window missed at ff_slow_rc (140.59 MHz/V) and ss_fast_rc (59.20), because the ideal tail resistor set part of the gain.
      - phase margin and relock missed at crossings the ranges allow
      - The filter is 8.2 kOhm, 10 pF and 0.25 pF, so R·C1 is 1.2 times its former value and the crossover stays above the zero at the fast passives (``doc/failures/loop-zero-passive-spread.md``). The ring's tail resistor is a 3-fin nmos. ``make crossings`` runs the model bench too.
-     - model bench at the four crossings on the former ring: phase margin at least 51.78 deg (ss_fast_rc), bandwidth 6.347 to 14.309 MHz (``doc/runs/crossings/model-*.txt``, model); ring bench kv_n_window 76.76 to 124.21 MHz/V at the four crossings (``doc/runs/crossings/ring-*.txt``, schematic)
+     - model bench at the four crossings on the current-fed ring: phase margin at least 56.04 deg (ss_fast_rc), bandwidth 6.761 to 12.569 MHz, relock 0.784 to 0.968 us (``make crossings-model``, ``doc/runs/crossings/model-*.txt``, model); ring bench kv_n_window 74.10 to 123.82 MHz/V at the four crossings (``doc/runs/crossings/ring-*.txt``, schematic); on the former ring the filter change alone gave 51.78 deg at ss_fast_rc
    * - RR-3
      - With doubled wire loads the top band reached 4.0244 GHz at ss only at 0.48 V, so the model and phases benches stopped at ss.
      - range margin 0.6 % at the slow corner
      - The current-fed ring has smaller fixed varactors and headers sized for 4.2 GHz at ss with doubled wires.
-     - ring bench with doubled wire loads: fmax 4.3909 GHz at ss (``doc/runs/ring-window-current-fed.txt``); RR3_WIRE
+     - ring bench with doubled wire loads: fmax 4.3909 GHz at ss (``doc/runs/ring-window-current-fed.txt``); on the ring with its split bias the model bench completes at ss with doubled wires (relock 0.984 us, bandwidth at least 7.265 MHz) and so does the phases bench (``doc/runs/wireload/``, schematic and model)
    * - RR-4
      - The README had grown to 56 KB of run history.
      - documents

@@ -25,9 +25,9 @@ rows come from the model with its parameters measured on the schematic blocks at
 | dutydet | dutydet_offset | 0 mV, met (dutydet-ss_cold.txt) | 0 mV, met (dutydet-ff_hot_low.txt) | 0 mV, met (dutydet-ff_slow_rc.txt) | 0 mV, met (dutydet-ss_fast_rc.txt) |
 | dutydet | dutydet_residual | 0.125 mV, met (dutydet-ss_cold.txt) | 0.125 mV, met (dutydet-ff_hot_low.txt) | 0.125 mV, met (dutydet-ff_slow_rc.txt) | 0.125 mV, met (dutydet-ss_fast_rc.txt) |
 | dutydet | ctrl_kick | 0.1803 mV, met (dutydet-ss_cold.txt) | 0.3494 mV, met (dutydet-ff_hot_low.txt) | 0.2387 mV, met (dutydet-ff_slow_rc.txt) | 0.2808 mV, met (dutydet-ss_fast_rc.txt) |
-| model | bandwidth | 7.383 MHz, met (model-ss_cold.txt) | 8.158 MHz, met (model-ff_hot_low.txt) | 14.309 MHz, met (model-ff_slow_rc.txt) | 6.347 MHz, met (model-ss_fast_rc.txt) |
-| model | phase_margin | 69.08 deg, met (model-ss_cold.txt) | 57.49 deg, met (model-ff_hot_low.txt) | 69.65 deg, met (model-ff_slow_rc.txt) | 51.78 deg, met (model-ss_fast_rc.txt) |
-| model | relock | not measured (model-ss_cold.txt) | 0.864 us, met (model-ff_hot_low.txt) | 0.848 us, met (model-ff_slow_rc.txt) | not measured (model-ss_fast_rc.txt) |
+| model | bandwidth | 6.761 MHz, met (model-ss_cold.txt) | 12.547 MHz, met (model-ff_hot_low.txt) | 12.569 MHz, met (model-ff_slow_rc.txt) | 7.615 MHz, met (model-ss_fast_rc.txt) |
+| model | phase_margin | 68.43 deg, met (model-ss_cold.txt) | 58.45 deg, met (model-ff_hot_low.txt) | 69.75 deg, met (model-ff_slow_rc.txt) | 56.04 deg, met (model-ss_fast_rc.txt) |
+| model | relock | 0.968 us, met (model-ss_cold.txt) | 0.784 us, met (model-ff_hot_low.txt) | 0.784 us, met (model-ff_slow_rc.txt) | 0.88 us, met (model-ss_fast_rc.txt) |
 | outbuf | outbuf_step | 0.636 %, missed (outbuf-ss_cold.txt) | 0.32 %, met (outbuf-ff_hot_low.txt) | 0.416 %, met (outbuf-ff_slow_rc.txt) | 0.457 %, met (outbuf-ss_fast_rc.txt) |
 | outbuf | outbuf_top | 61.093 %, met (outbuf-ss_cold.txt) | 53.152 %, met (outbuf-ff_hot_low.txt) | 56.761 %, met (outbuf-ff_slow_rc.txt) | 54.584 %, met (outbuf-ss_fast_rc.txt) |
 | outbuf | outbuf_bottom | 44.11 %, met (outbuf-ss_cold.txt) | 44.691 %, met (outbuf-ff_hot_low.txt) | 45.912 %, met (outbuf-ff_slow_rc.txt) | 42.577 %, met (outbuf-ss_fast_rc.txt) |
@@ -41,10 +41,10 @@ rows come from the model with its parameters measured on the schematic blocks at
 | pump | pump_matching | 0.901 %, met (pump-ss_cold.txt) | 0.512 %, met (pump-ff_hot_low.txt) | 1.234 %, met (pump-ff_slow_rc.txt) | 1.734 %, met (pump-ss_fast_rc.txt) |
 | pump | pump_enable | 0.5 ns, met (pump-ss_cold.txt) | 0.5 ns, met (pump-ff_hot_low.txt) | 0.5 ns, met (pump-ff_slow_rc.txt) | 0.5 ns, met (pump-ss_fast_rc.txt) |
 | pump | preset_settling | 623.6 ns, met (pump-ss_cold.txt) | 202.6 ns, met (pump-ff_hot_low.txt) | 226.2 ns, met (pump-ff_slow_rc.txt) | 342.3 ns, met (pump-ss_fast_rc.txt) |
-| ring | range_low | 2.199 GHz, met (ring-ss_cold.txt) | 2.3961 GHz, met (ring-ff_hot_low.txt) | 2.9004 GHz, met (ring-ff_slow_rc.txt) | 2.169 GHz, met (ring-ss_fast_rc.txt) |
-| ring | range_high | 4.4027 GHz, met (ring-ss_cold.txt) | 5.7833 GHz, met (ring-ff_hot_low.txt) | 7.1108 GHz, met (ring-ff_slow_rc.txt) | 4.5358 GHz, met (ring-ss_fast_rc.txt) |
-| ring | band_overlap | 38.54 %, met (ring-ss_cold.txt) | 35.68 %, met (ring-ff_hot_low.txt) | 30.56 %, met (ring-ff_slow_rc.txt) | 47.29 %, met (ring-ss_fast_rc.txt) |
-| ring | kv_n_window | 76.76 MHz/V, met (ring-ss_cold.txt) | 123.57 MHz/V, met (ring-ff_hot_low.txt) | 124.21 MHz/V, met (ring-ff_slow_rc.txt) | 119.22 MHz/V, met (ring-ss_fast_rc.txt) |
-| ring | window_use | 97.61 %, missed (ring-ss_cold.txt) | 65.96 %, met (ring-ff_hot_low.txt) | 57.58 %, met (ring-ff_slow_rc.txt) | 67.26 %, met (ring-ss_fast_rc.txt) |
+| ring | range_low | 2.1803 GHz, met (ring-ss_cold.txt) | 2.3842 GHz, met (ring-ff_hot_low.txt) | 2.8693 GHz, met (ring-ff_slow_rc.txt) | 2.16 GHz, met (ring-ss_fast_rc.txt) |
+| ring | range_high | 4.3675 GHz, met (ring-ss_cold.txt) | 5.7529 GHz, met (ring-ff_hot_low.txt) | 7.0387 GHz, met (ring-ff_slow_rc.txt) | 4.5163 GHz, met (ring-ss_fast_rc.txt) |
+| ring | band_overlap | 38.53 %, met (ring-ss_cold.txt) | 35.02 %, met (ring-ff_hot_low.txt) | 30.11 %, met (ring-ff_slow_rc.txt) | 47.07 %, met (ring-ss_fast_rc.txt) |
+| ring | kv_n_window | 74.1 MHz/V, met (ring-ss_cold.txt) | 123.47 MHz/V, met (ring-ff_hot_low.txt) | 123.82 MHz/V, met (ring-ff_slow_rc.txt) | 117.76 MHz/V, met (ring-ss_fast_rc.txt) |
+| ring | window_use | 97.65 %, missed (ring-ss_cold.txt) | 65.83 %, met (ring-ff_hot_low.txt) | 59.12 %, met (ring-ff_slow_rc.txt) | 67.69 %, met (ring-ss_fast_rc.txt) |
 | standby | standby_ring | 0.0162 uA, met (standby-ss_cold.txt) | 3.352 uA, met (standby-ff_hot_low.txt) | 0.0214 uA, met (standby-ff_slow_rc.txt) | 1.859 uA, met (standby-ss_fast_rc.txt) |
 | standby | standby_core | 99.0358 uA, met (standby-ss_cold.txt) | 191.2626 uA, met (standby-ff_hot_low.txt) | 163.7763 uA, met (standby-ff_slow_rc.txt) | 152.4869 uA, met (standby-ss_fast_rc.txt) |

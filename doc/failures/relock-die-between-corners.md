@@ -11,3 +11,5 @@ A die between the corners settles anywhere in its band, because the band search 
 ## Fix
 
 None in the model bench. The relock row cannot be met on every die until the ring's band step and drift fit the control window (window_use under 100 %), or until the logic may step the band after standby within the row's 1 us. The stepped relocks take 1.5 us.
+
+The current-fed ring closes it at the corners. Its drift at the window middle is 433, 384 and 380 ppm/C at tt, ss and ff and window use 64.91, 67.93 and 59.14 %, and the model bench's relock case holds the band on every die of the sweep and at N = 12 and 14: relock_us 0.856, 0.960 and 0.784 us at tt, ss and ff (spec run of commit 8297a77, 2026-12-23, model with schematic block parameters). The crossings are in `doc/crossings.md`.

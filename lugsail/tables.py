@@ -8,19 +8,25 @@ class TableError(ValueError):
     pass
 
 
-def rows_of(config):
-    """Each [[spec]] row of a configuration and of the files it includes: name to (min, max, unit, stretch)."""
+def _specs(config):
+    """The [[spec]] tables of a configuration and of the files it includes, the included first."""
     config = Path(config)
     if not config.is_file():
         raise TableError(f"no configuration {config}")
     data = tomllib.loads(config.read_text())
-    rows = {}
+    specs = []
     if "include" in data:
         root = config.parent
         while not (root / data["include"]).is_file() and root != root.parent:
             root = root.parent
-        rows.update(rows_of(root / data["include"]))
-    for spec in data.get("spec", []):
+        specs += _specs(root / data["include"])
+    return specs + list(data.get("spec", []))
+
+
+def rows_of(config):
+    """Each [[spec]] row of a configuration and of the files it includes: name to (min, max, unit, stretch)."""
+    rows = {}
+    for spec in _specs(config):
         if "min" not in spec and "max" not in spec:
             raise TableError(f"row {spec['name']} has no limit")
         rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), bool(spec.get("stretch")))
@@ -29,17 +35,8 @@ def rows_of(config):
 
 def named_corners(config):
     """Rows of a configuration and its includes that are judged at named corners only: name to the corners."""
-    config = Path(config)
-    if not config.is_file():
-        raise TableError(f"no configuration {config}")
-    data = tomllib.loads(config.read_text())
     rows = {}
-    if "include" in data:
-        root = config.parent
-        while not (root / data["include"]).is_file() and root != root.parent:
-            root = root.parent
-        rows.update(named_corners(root / data["include"]))
-    for spec in data.get("spec", []):
+    for spec in _specs(config):
         if "corners" in spec:
             if not isinstance(spec["corners"], list) or not spec["corners"]:
                 raise TableError(f"row {spec['name']} names no corner")

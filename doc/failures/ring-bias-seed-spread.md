@@ -2,7 +2,7 @@
 
 ## What failed
 
-On the first current-fed ring the duty bench stopped at tt, ss and ff, because a seed's ring ran so much slower than the nominal ring that its first run held only one period where the bench times two (`a phase rises 1 times after 2.426e-10 s`). Seed 3 at tt ran at 3.4 GHz in the band where the nominal ring runs at 4.1 GHz, and seed 15 at 4.50 GHz (`signoff run signoff/lugsail.toml --only spec` on commit f32df26, 2026-12-23, schematic). The phases bench stopped at ss on the same ring, where the outputs' falling intervals of seed 1 still moved by 0.403 ps over the three measured periods.
+On the first current-fed ring the duty bench stopped at tt, ss and ff, because a seed's ring ran so much slower than the nominal ring that its first run held only one period where the bench times two (`a phase rises 1 times after 2.426e-10 s`). Seed 3 at tt ran at 3.4 GHz in the band where the nominal ring runs at 4.1 GHz, and seed 15 at 4.50 GHz (`signoff run signoff/lugsail.toml --only spec` on commit f32df26, 2026-12-23, schematic; deck runs in `doc/runs/ring-seed-spread.txt`). The phases bench stopped at ss on the same ring, where the outputs' falling intervals of seed 1 still moved by 0.403 ps over the three measured periods.
 
 ## Cause
 

@@ -118,14 +118,18 @@ ring-tail-half: $(VENV)/ready
 	  signoff sim $(CONFIG) ring --corner $(CORNER); } | tee $(CURDIR)/doc/runs/ring-tail-half-$(CORNER).txt || true
 	grep -Eq '^row window_use, (missed|not measured)' doc/runs/ring-tail-half-$(CORNER).txt
 
-# a copy whose header bias carries a fixed current in place of one rising with temperature, which must miss window_use
+# a copy whose header bias carries a fixed current in place of one rising with temperature, which must miss
+# window_use in the ring bench and the relock sweep in the model bench
 .PHONY: ring-drift-fixed
 ring-drift-fixed: $(VENV)/ready
 	$(call planted_copy,ring-drift-fixed,ring-drift-fixed.patch)
-	cd build/ring-drift-fixed && { echo "$$ signoff sim $(CONFIG) ring --corner $(CORNER) (copy with tests/cases/ring-drift-fixed.patch)"; \
+	cd build/ring-drift-fixed && for bench in ring model; do \
+	  echo "$$ signoff sim $(CONFIG) $$bench --corner $(CORNER) (copy with tests/cases/ring-drift-fixed.patch)"; \
 	  echo "schematic; commit $$(git -C $(CURDIR) rev-parse --short HEAD); $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  signoff sim $(CONFIG) ring --corner $(CORNER); } | tee $(CURDIR)/doc/runs/ring-drift-fixed-$(CORNER).txt || true
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER); \
+	done | tee $(CURDIR)/doc/runs/ring-drift-fixed-$(CORNER).txt || true
 	grep -Eq '^row window_use, (missed|not measured)' doc/runs/ring-drift-fixed-$(CORNER).txt
+	grep -Eq '^row relock, (missed|not measured)' doc/runs/ring-drift-fixed-$(CORNER).txt
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI; a bench
 # that fails at a crossing is recorded and the target goes on, so every crossing gets its run

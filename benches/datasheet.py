@@ -357,7 +357,14 @@ def budget_section():
         lines.append(f"| {words} | {printed[f'{key}_ps']:.3f} ps | {printed[f'{key}_share_pct']:.1f} % |")
     if "jitter_ps" not in printed:
         raise datasheet.DatasheetError("the budget record lacks jitter_ps")
-    lines += [f"| total | {printed['jitter_ps']:.3f} ps | |", "",
+    lines += [f"| total | {printed['jitter_ps']:.3f} ps | |", ""]
+    stopped = RUNS / "budget-tt-current-fed.txt"
+    if stopped.exists():
+        lines += [f"This record is of the ring whose stages ran on the rails, in band {printed.get('ring_band', 0):.0f}. On the "
+                  "current-fed ring `make budget` stops at its check of the sensitivity's mean against a steady current "
+                  "(`doc/runs/budget-tt-current-fed.txt`, pending row jitter-ring-share), and the jitter row above is the model "
+                  "bench's estimate on that ring.", ""]
+    lines += [
               "The phase noise by source is drawn by the same run and has no committed table, so it is shown as drawn.", "",
               "![Phase noise by source, estimate at tt](plots/phase-noise.png)", ""]
     if not (PLOTS / "phase-noise.png").is_file():

@@ -18,39 +18,39 @@ lugsail-clock is an integer-N charge-pump PLL that multiplies a 250 MHz referenc
 
 ## Results
 
-Figures of the last `.ci/run` on a clean clone (commit dcb19b7, 2026-12-23, empty HOME, 2061 s, exit 0, `SIGNOFF OPEN`, recorded in `doc/runs/ci.txt`, every printed figure in `doc/runs/ci-figures.csv`). The ring, pump, bias, detector, divider, buffer, duty, phases, standby and loop rows come from the schematic (transistors in ngspice), the bandwidth, phase margin, jitter and relock rows from the model with parameters that its bench measured on the schematic at the same corner, the logic rows from the logic around the model in Verilator and Icarus, and the flow rows from the routed logic with the flow's own parasitics. Nothing analog is drawn or extracted. Where a row is judged over several points, the cell gives the least and the largest or the worst.
+Figures of the last `.ci/run` on a clean clone (commit 327ee52, 2026-12-23, empty HOME, 1823 s on this machine with 8 processors, exit 0, `SIGNOFF OPEN`, recorded in `doc/runs/ci.txt`, every printed figure in `doc/runs/ci-figures.csv`). The ring, pump, bias, detector, divider, buffer, duty, phases, standby and loop rows come from the schematic (transistors in ngspice), the bandwidth, phase margin, jitter and relock rows from the model with parameters that its bench measured on the schematic at the same corner, the logic rows from the logic around the model in Verilator and Icarus, and the flow rows from the routed logic with the flow's own parasitics. Nothing analog is drawn or extracted. Where a row is judged over several points, the cell gives the least and the largest or the worst.
 
 | Row | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| range_low | `ring.fmin_ghz` | 2.37 | 1.9109 | 2.7354 | at most 3 GHz |
-| range_high | `ring.fmax_ghz` | 5.4471 | 4.1175 | 6.9598 | at least 4 GHz |
-| band_overlap | `ring.overlap_pct` | 32.44 | 33.06 | 30.8 | at least 10 % |
-| phase_spacing | `phases.spacing_ps` |  | 4.629 |  | at most 2.5 ps |
-| duty_cycle | `duty.duty_pct` | 50.823 | 51.162 | 50.596 | 48 to 52 % |
-| bandwidth | `model.bw_mhz` | 7.889 | 5.642 | 11.761 | 5 to 15 MHz |
-| phase_margin | `model.pm_deg` | 59.25 | 60.06 | 54.59 | at least 50 deg |
-| jitter | `model.jitter_ps` | 2.517 |  |  | at most 4 ps |
-| relock | `model.relock_us` | 0.816 | 0.912 | 0.784 | at most 1 us |
+| range_low | `ring.fmin_ghz` | 2.5868 | 2.1599 | 2.8694 | at most 3 GHz |
+| range_high | `ring.fmax_ghz` | 5.7277 | 4.5164 | 7.039 | at least 4 GHz |
+| band_overlap | `ring.overlap_pct` | 38 | 47.07 | 30.11 | at least 10 % |
+| phase_spacing | `phases.spacing_ps` |  | 4.544 |  | at most 2.5 ps |
+| duty_cycle | `duty.duty_pct` | 50.841 | 51.266 | 49.154 | 48 to 52 % |
+| bandwidth | `model.bw_mhz` | 8.123 | 6.755 | 13.149 | 5 to 15 MHz |
+| phase_margin | `model.pm_deg` | 65.89 | 68.42 | 60.31 | at least 50 deg |
+| jitter | `model.jitter_ps` | 2.815 |  |  | at most 4 ps |
+| relock | `model.relock_us` | 0.856 | 0.96 | 0.784 | at most 1 us |
 | lock_typical | `loop.locked` | 1 |  |  | at least 1 |
 | lock | `loop.locked` | 1 | 1 | 1 | at least 1 |
-| static_phase_error | `loop.spe_ps` | 2.879 | 0.329 | 2.914 | at most 15 ps |
-| power | `loop.power_mw` | 0.797 |  |  | at most 20 mW |
-| model_agreement | `loop.agreement_pct` | 5.51 | 3.37 | 5.03 | at most 20 % |
-| reference_spur | `pump.spur_dbc` | -88.63 | -84.47 | -86.84 | at most -35 dBc |
+| static_phase_error | `loop.spe_ps` | 1.224 | 0.622 | 1.284 | at most 15 ps |
+| power | `loop.power_mw` | 0.907 |  |  | at most 20 mW |
+| model_agreement | `loop.agreement_pct` | 4.62 | 3.76 | 5.42 | at most 20 % |
+| reference_spur | `pump.spur_dbc` | -79.82 | -79.59 | -81.04 | at most -35 dBc |
 | logic_bench | `logic.failures` | 0 |  |  | at most 0 |
 | logic_cases | `logic.cases` | 44 |  |  | at least 7 |
 | logic_reset | `logic.unknown_outputs` | 0 |  |  | at most 0 |
 | flow_setup | `flow.setup_slack_ps` | 655.01 |  |  | at least 0 ps |
 | flow_hold | `flow.hold_slack_ps` | 18.21 |  |  | at least 0 ps |
 | flow_routing | `flow.route_violations` | 0 |  |  | at most 0 |
-| kv_n_window | `ring.kv_n_mhz_per_v` | 90.99 to 108.83 | 76.5 to 102.96 | 102.61 to 122.75 | 65 to 130 MHz/V |
-| window_use | `ring.window_use_pct` | 116.17 | 105.55 | 100.18 | at most 80 % |
+| kv_n_window | `ring.kv_n_mhz_per_v` | 87.38 to 114.13 | 80.09 to 119.95 | 91.29 to 122.26 | 65 to 130 MHz/V |
+| window_use | `ring.window_use_pct` | 64.91 | 67.93 | 59.14 | at most 80 % |
 | bias_start | `bias.start_ns` | 3.23 | 8.394 | 1.208 | at most 20 ns |
 | div678_starts | `div678.wrong_starts` | 0 | 0 | 0 | at most 0 starts |
 | restart_error | `div678.restart_error_ps` | -277.3 | 285.9 | -292.5 | -400 to 400 ps |
 | pump_matching | `pump.mismatch_pct` | 0.806 | 0.838 | 2.168 | at most 5 % |
 | pump_enable | `pump.enable_ns` | 0.5 | 0.5 | 0.5 | at most 4 ns |
-| preset_settling | `pump.preset_ns` | 292.9 | 512.9 | 149.8 | at most 1000 ns |
+| preset_settling | `pump.preset_ns` | 289.7 | 507.6 | 148.1 | at most 1000 ns |
 | pfd_reset_min | `pfd.reset_min_ps` | 42.97 | 56.8 | 34.27 | at least 30 ps |
 | pfd_reset_max | `pfd.reset_max_ps` | 42.99 | 56.8 | 34.29 | at most 60 ps |
 | pfd_skew | `pfd.skew_ps` | 0.287 | 0.315 | 0.264 | at most 2 ps |
@@ -67,11 +67,11 @@ Figures of the last `.ci/run` on a clean clone (commit dcb19b7, 2026-12-23, empt
 | dutydet_window | `dutydet.window_wrong` | 0 | 0 | 0 | at most 0 decisions |
 | dutydet_offset | `dutydet.offset_mv` | 0 | 0 | 0 | at most 18 mV |
 | dutydet_residual | `dutydet.residual_mv` | 0.125 | 0.125 | 0.125 | at most 3.5 mV |
-| ctrl_kick | `dutydet.ctrl_kick_mv` | 0.2427 | 0.1849 | 0.354 | at most 1 mV |
-| standby_ring | `standby.ring_ua` | 0.0666 | 1.8804 | 0.0222 | at most 5 uA |
-| standby_core | `standby.core_ua` | 148.189 | 118.495 | 205.964 | at most 240 uA |
+| ctrl_kick | `dutydet.ctrl_kick_mv` | 0.417 | 0.3179 | 0.6074 | at most 1 mV |
+| standby_ring | `standby.ring_ua` | 0.0568 | 1.0602 | 0.022 | at most 5 uA |
+| standby_core | `standby.core_ua` | 148.227 | 117.723 | 205.964 | at most 240 uA |
 
-Every row is met at tt, ss and ff except phase_spacing at ss and window_use at every corner, which stand in `signoff/pending` with their causes and attempts. The four planted faults of `signoff/lugsail.toml` were each caught. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row with its margin, its change with doubled wire loads and at the crossings, pins, registers, power by block, standby current, an area estimate and plots.
+Every row is met at tt, ss and ff except phase_spacing at ss, which stands in `signoff/pending` with its cause and attempts. The ring's stages run on a header current that rises with temperature, so its drift at the window middle is 380 to 433 ppm/C and the relock row holds on every die of the model bench's sweep between the corner and tt. The four planted faults of `signoff/lugsail.toml` were each caught. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row with its margin, its change with doubled wire loads and at the crossings, pins, registers, power by block, standby current, an area estimate and plots. The longest benches in that run took 15.7 (duty at ff), 14.6 (loop at ff) and 7.6 (flow) minutes of wall time, each under half its `minutes` in `signoff/lugsail.toml`.
 
 ## Sign-off
 

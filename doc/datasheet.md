@@ -8,7 +8,7 @@ A three-state detector acting on falling edges drives a 50 uA current-steering p
 
 The logic, clocked from the reference, starts the bias, presets ctrl, searches the band with 256-cycle counts, closes the loop, detects lock, checks ctrl against the window and trims the eight duty cycles. In standby the ring stops and the filter capacitor is held while the band and trim codes are kept, so leaving standby is a short relock without a new search.
 
-The figures are those of the CI run of commit dcb19b7, 2026-12-23 (`signoff run signoff/lugsail.toml`, verdict OPEN).
+The figures are those of the CI run of commit 327ee52, 2026-12-23 (`signoff run signoff/lugsail.toml`, verdict OPEN).
 
 ## Block diagram
 
@@ -119,39 +119,39 @@ Writes take effect on the reference edge that samples `write`, and reads return 
 
 ## Performance
 
-The table gives every row of the specification, then the project's own rows, with the figures of the CI run of commit dcb19b7, 2026-12-23. Where a bench prints several values at a corner the range is given. A figure that the bench printed but the run's values leave out, because another corner of its row gave no value, is taken as printed. The margin is the distance inside the limit, in the row's unit, at the corner where it is least, and a negative margin is a miss. The doubled wire-load column gives the same margin with every local net at 0.3 fF and its change (`make wireload`, records in `doc/runs/wireload/`, each naming its commit). The crossings column gives what each block's bench found at the four crossings of slow and cold, fast and hot at low supply, and passives against transistors (`make crossings`, records in `doc/runs/crossings/`). A row open in `signoff/pending` shows its reason.
+The table gives every row of the specification, then the project's own rows, with the figures of the CI run of commit 327ee52, 2026-12-23. Where a bench prints several values at a corner the range is given. A figure that the bench printed but the run's values leave out, because another corner of its row gave no value, is taken as printed. The margin is the distance inside the limit, in the row's unit, at the corner where it is least, and a negative margin is a miss. The doubled wire-load column gives the same margin with every local net at 0.3 fF and its change (`make wireload`, records in `doc/runs/wireload/`, each naming its commit). The crossings column gives what each block's bench found at the four crossings of slow and cold, fast and hot at low supply, and passives against transistors (`make crossings`, records in `doc/runs/crossings/`). A row open in `signoff/pending` shows its reason.
 
 | Row | Figure | tt | ss | ff | Limit | Margin | With doubled wire loads | Crossings | Source | State |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | `ring.fmin_ghz` | 2.37 | 1.911 | 2.735 | at most 3 GHz | 0.2646 at ff | 0.286 at ff, +0.0214 | met at all four | schematic | met |
-| range_high | `ring.fmax_ghz` | 5.447 | 4.117 | 6.96 | at least 4 GHz | 0.1175 at ss | 0.0244 at ss, -0.0931 | met at all four | schematic | met |
-| band_overlap | `ring.overlap_pct` | 32.44 | 33.06 | 30.8 | at least 10 % | 20.8 at ff | 22.25 at ff, +1.45 | met at all four | schematic | met |
-| phase_spacing | `phases.spacing_ps` | not judged | 4.629 | not judged | at most 2.5 ps | -2.129 at ss | not in the records | not run | schematic | missed at ss (pending: missed at ss after four recorded attempts) |
-| duty_cycle | `duty.duty_pct` | 50.82 | 51.16 | 50.6 | 48 to 52 % | 0.838 at ss | 1.077 at tt, +0.239 | not run | schematic | met |
-| bandwidth | `model.bw_mhz` | 7.889 | 5.642 | 11.76 | 5 to 15 MHz | 0.642 at ss | not in the records | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
-| phase_margin | `model.pm_deg` | 59.25 | 60.06 | 54.59 | at least 50 deg | 4.59 at ff | not in the records | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
-| jitter | `model.jitter_ps` | 2.517 | not judged | not judged | at most 4 ps | 1.483 at tt | 1.46 at tt, -0.023 | not measured at ss_cold and no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model, estimate | met |
-| relock | `model.relock_us` | 0.816 | 0.912 | 0.784 | at most 1 us | 0.088 at ss | not in the records | no record at ff_hot_low, ff_slow_rc, ss_fast_rc | model | met |
+| range_low | `ring.fmin_ghz` | 2.587 | 2.16 | 2.869 | at most 3 GHz | 0.1306 at ff | 0.286 at ff, +0.1554 | met at all four | schematic | met |
+| range_high | `ring.fmax_ghz` | 5.728 | 4.516 | 7.039 | at least 4 GHz | 0.5164 at ss | 0.0244 at ss, -0.492 | met at all four | schematic | met |
+| band_overlap | `ring.overlap_pct` | 38 | 47.07 | 30.11 | at least 10 % | 20.11 at ff | 22.25 at ff, +2.14 | met at all four | schematic | met |
+| phase_spacing | `phases.spacing_ps` | not judged | 4.544 | not judged | at most 2.5 ps | -2.044 at ss | not in the records | not run | schematic | missed at ss (pending: missed at ss after four recorded attempts) |
+| duty_cycle | `duty.duty_pct` | 50.84 | 51.27 | 49.15 | 48 to 52 % | 0.734 at ss | 1.077 at tt, +0.343 | not run | schematic | met |
+| bandwidth | `model.bw_mhz` | 8.123 | 6.755 | 13.15 | 5 to 15 MHz | 1.755 at ss | not in the records | met at all four | model | met |
+| phase_margin | `model.pm_deg` | 65.89 | 68.42 | 60.31 | at least 50 deg | 10.31 at ff | not in the records | met at all four | model | met |
+| jitter | `model.jitter_ps` | 2.815 | not judged | not judged | at most 4 ps | 1.185 at tt | 1.46 at tt, +0.275 | not measured at ff_hot_low, ff_slow_rc, ss_cold, ss_fast_rc | model, estimate | met |
+| relock | `model.relock_us` | 0.856 | 0.96 | 0.784 | at most 1 us | 0.04 at ss | not in the records | met at all four | model | met |
 | lock_typical | `loop.locked` | 1 | not judged | not judged | at least 1 | 0 at tt | 0 at tt, +0 | not run | schematic | met |
 | lock | `loop.locked` | 1 | 1 | 1 | at least 1 | 0 at tt | 0 at tt, +0 | not run | schematic | met |
-| static_phase_error | `loop.spe_ps` | 2.879 | 0.329 | 2.914 | at most 15 ps | 12.09 at ff | 12.57 at tt, +0.488 | not run | schematic | met |
-| power | `loop.power_mw` | 0.797 | not judged | not judged | at most 20 mW | 19.2 at tt | 19.18 at tt, -0.022 | not run | schematic | met |
-| model_agreement | `loop.agreement_pct` | 5.51 | 3.37 | 5.03 | at most 20 % | 14.49 at tt | 14.79 at tt, +0.3 | not run | schematic against model | met |
-| reference_spur | `pump.spur_dbc` | -88.63 | -84.47 | -86.84 | at most -35 dBc | 49.47 at ss | 46.2 at ss, -3.27 | met at all four | schematic | stretch, met |
+| static_phase_error | `loop.spe_ps` | 1.224 | 0.622 | 1.284 | at most 15 ps | 13.72 at ff | 12.57 at tt, -1.142 | not run | schematic | met |
+| power | `loop.power_mw` | 0.907 | not judged | not judged | at most 20 mW | 19.09 at tt | 19.18 at tt, +0.088 | not run | schematic | met |
+| model_agreement | `loop.agreement_pct` | 4.62 | 3.76 | 5.42 | at most 20 % | 14.58 at ff | 14.79 at tt, +0.21 | not run | schematic against model | met |
+| reference_spur | `pump.spur_dbc` | -79.82 | -79.59 | -81.04 | at most -35 dBc | 44.59 at ss | 46.2 at ss, +1.61 | met at all four | schematic | stretch, met |
 | logic_bench | `logic.failures` | 0 | not judged | not judged | at most 0 | 0 at tt | 0 at tt, +0 | not run | logic around the model | met |
 | logic_cases | `logic.cases` | 44 | not judged | not judged | at least 7 | 37 at tt | 37 at tt, +0 | not run | logic around the model | met |
 | logic_reset | `logic.unknown_outputs` | 0 | not judged | not judged | at most 0 | 0 at tt | 0 at tt, +0 | not run | logic around the model | met |
 | flow_setup | `flow.setup_slack_ps` | 655 | not judged | not judged | at least 0 ps | 655 at tt | not in the records | not run | flow | met |
 | flow_hold | `flow.hold_slack_ps` | 18.21 | not judged | not judged | at least 0 ps | 18.21 at tt | not in the records | not run | flow | met |
 | flow_routing | `flow.route_violations` | 0 | not judged | not judged | at most 0 | 0 at tt | not in the records | not run | flow | met |
-| kv_n_window | `ring.kv_n_mhz_per_v` | 90.99 to 108.8 | 76.5 to 103 | 102.6 to 122.8 | 65 to 130 MHz/V | 7.25 at ff | 4.07 at ss, -3.18 | missed at ff_slow_rc (140.59 MHz/V), ss_fast_rc (59.2 MHz/V) | schematic | met |
-| window_use | `ring.window_use_pct` | 116.2 | 105.5 | 100.2 | at most 80 % | -36.17 at tt | -34.66 at tt, +1.51 | missed at ff_hot_low (107.45 %), ff_slow_rc (92.09 %), ss_cold (131.07 %), ss_fast_rc (122.92 %) | schematic | missed at tt, ss, ff (pending: missed at every corner) |
+| kv_n_window | `ring.kv_n_mhz_per_v` | 87.38 to 114.1 | 80.09 to 120 | 91.29 to 122.3 | 65 to 130 MHz/V | 7.74 at ff | 4.07 at ss, -3.67 | met at all four | schematic | met |
+| window_use | `ring.window_use_pct` | 64.91 | 67.93 | 59.14 | at most 80 % | 12.07 at ss | -34.66 at tt, -46.73 | missed at ss_cold (97.65 %) | schematic | met |
 | bias_start | `bias.start_ns` | 3.23 | 8.394 | 1.208 | at most 20 ns | 11.61 at ss | 11.89 at ss, +0.282 | met at all four | schematic | met |
 | div678_starts | `div678.wrong_starts` | 0 | 0 | 0 | at most 0 starts | 0 at tt | 0 at tt, +0 | met at all four | schematic | met |
 | restart_error | `div678.restart_error_ps` | -277.3 | 285.9 | -292.5 | -400 to 400 ps | 107.5 at ff | 90.7 at ss, -16.8 | not run | schematic | met |
 | pump_matching | `pump.mismatch_pct` | 0.806 | 0.838 | 2.168 | at most 5 % | 2.832 at ff | 2.958 at ff, +0.126 | met at all four | schematic | met |
 | pump_enable | `pump.enable_ns` | 0.5 | 0.5 | 0.5 | at most 4 ns | 3.5 at tt | 3.5 at tt, +0 | met at all four | schematic | met |
-| preset_settling | `pump.preset_ns` | 292.9 | 512.9 | 149.8 | at most 1000 ns | 487.1 at ss | 487.1 at ss, +0 | met at all four | schematic | met |
+| preset_settling | `pump.preset_ns` | 289.7 | 507.6 | 148.1 | at most 1000 ns | 492.4 at ss | 487.1 at ss, -5.3 | met at all four | schematic | met |
 | pfd_reset_min | `pfd.reset_min_ps` | 42.97 | 56.8 | 34.27 | at least 30 ps | 4.27 at ff | 9.61 at ff, +5.34 | met at all four | schematic | met |
 | pfd_reset_max | `pfd.reset_max_ps` | 42.99 | 56.8 | 34.29 | at most 60 ps | 3.2 at ss | -8.91 at ss, -12.11 | met at all four | schematic | met |
 | pfd_skew | `pfd.skew_ps` | 0.287 | 0.315 | 0.264 | at most 2 ps | 1.685 at ss | 1.73 at ss, +0.045 | met at all four | schematic | met |
@@ -168,9 +168,9 @@ The table gives every row of the specification, then the project's own rows, wit
 | dutydet_window | `dutydet.window_wrong` | 0 | 0 | 0 | at most 0 decisions | 0 at tt | 0 at tt, +0 | met at all four | schematic | met |
 | dutydet_offset | `dutydet.offset_mv` | 0 | 0 | 0 | at most 18 mV | 18 at tt | 18 at tt, +0 | met at all four | schematic | met |
 | dutydet_residual | `dutydet.residual_mv` | 0.125 | 0.125 | 0.125 | at most 3.5 mV | 3.375 at tt | 3.375 at tt, +0 | met at all four | schematic | met |
-| ctrl_kick | `dutydet.ctrl_kick_mv` | 0.2427 | 0.1849 | 0.354 | at most 1 mV | 0.646 at ff | 0.6434 at ff, -0.0026 | met at all four | schematic | met |
-| standby_ring | `standby.ring_ua` | 0.0666 | 1.88 | 0.0222 | at most 5 uA | 3.12 at ss | 3.12 at ss, +0 | met at all four | schematic | met |
-| standby_core | `standby.core_ua` | 148.2 | 118.5 | 206 | at most 240 uA | 34.04 at ff | 34.03 at ff, -0.0023 | met at all four | schematic | met |
+| ctrl_kick | `dutydet.ctrl_kick_mv` | 0.417 | 0.3179 | 0.6074 | at most 1 mV | 0.3926 at ff | 0.6434 at ff, +0.2508 | met at all four | schematic | met |
+| standby_ring | `standby.ring_ua` | 0.0568 | 1.06 | 0.022 | at most 5 uA | 3.94 at ss | 3.12 at ss, -0.8202 | met at all four | schematic | met |
+| standby_core | `standby.core_ua` | 148.2 | 117.7 | 206 | at most 240 uA | 34.04 at ff | 34.03 at ff, -0.0025 | met at all four | schematic | met |
 
 ## Power
 
@@ -187,9 +187,9 @@ The power of each analog block at 4 GHz at tt comes from `make power CORNER=tt` 
 | dutydet | 3.75 uW | schematic, `make power` |
 | logic gates on wide and dec | 0.00 uW | schematic, `make power` |
 | analog blocks, sum | 0.7989 mW | sum of the rows above |
-| whole loop at 4 GHz, logic not included (`loop.power_mw`) | 0.797 mW | schematic, short run of the loop bench (CI run of commit dcb19b7, 2026-12-23) |
-| logic (`flow.power_mw`) | 0.3324 mW | flow (CI run of commit dcb19b7, 2026-12-23) |
-| loop and logic | 1.129 mW | sum of the two rows above |
+| whole loop at 4 GHz, logic not included (`loop.power_mw`) | 0.907 mW | schematic, short run of the loop bench (CI run of commit 327ee52, 2026-12-23) |
+| logic (`flow.power_mw`) | 0.3324 mW | flow (CI run of commit 327ee52, 2026-12-23) |
+| loop and logic | 1.239 mW | sum of the two rows above |
 
 The specification's limit is 20 mW at 4 GHz at tt.
 
@@ -211,7 +211,7 @@ In standby the ring and the dividers are stopped and gated, the hold switch isol
 
 ## Area
 
-The logic takes 349 um2 after routing in the ASAP7 flow, in 2272 cells (flow bench, CI run of commit dcb19b7, 2026-12-23).
+The logic takes 349 um2 after routing in the ASAP7 flow, in 2272 cells (flow bench, CI run of commit 327ee52, 2026-12-23).
 
 Nothing analog is drawn, so the area of the analog blocks is an estimate from their devices. Every fin counts 0.00729 um2, the area of the kit's INVx1_ASAP7_75t_L cell (0.162 um by 0.27 um, two 3-fin devices) shared among its six fins, and a device longer than 20 nm counts its fins times its length over 20 nm. The ideal capacitors count at an assumed 10 fF/um2. Resistors, wiring, guard rings and spacing between blocks are not included, so a drawn layout will be larger. The figures are read from the subcircuits in `analog/` when this file is generated.
 
@@ -220,24 +220,24 @@ Nothing analog is drawn, so the area of the analog blocks is an estimate from th
 | bias | 1 | 189 | 0.5 pF | 51.38 um2 |
 | pfd | 1 | 230 | 0 pF | 1.677 um2 |
 | cp | 1 | 288 | 9 pF | 902.1 um2 |
-| lpf | 1 | 282 | 10.5 pF | 1052 um2 |
-| ring | 1 | 4802 | 0 pF | 35.01 um2 |
+| lpf | 1 | 282 | 10.2 pF | 1027 um2 |
+| ring | 1 | 4610 | 0 pF | 33.61 um2 |
 | div2 | 1 | 36 | 0 pF | 0.2624 um2 |
 | div678 | 1 | 178 | 0 pF | 1.298 um2 |
 | outbuf | 8 | 856 | 0.378 pF | 44.08 um2 |
 | dutydet | 1 | 246 | 1.83 pF | 184.3 um2 |
-| analog, sum | | 7108 | 22.2 pF | 2272 um2 |
-| with the logic | | | | 2621 um2 |
+| analog, sum | | 6915 | 22 pF | 2246 um2 |
+| with the logic | | | | 2595 um2 |
 
 ## Tuning curves
 
-Every band at both ends of the control window, joined by a straight line (schematic, ring bench, CI run of commit dcb19b7, 2026-12-23, `doc/runs/ci-ring-bands.csv`). The dotted lines are 3.0, 3.5 and 4.0 GHz.
+Every band at both ends of the control window, joined by a straight line (schematic, ring bench, CI run of commit 327ee52, 2026-12-23, `doc/runs/ci-ring-bands.csv`). The dotted lines are 3.0, 3.5 and 4.0 GHz.
 
 ![Tuning curves](plots/tuning.png)
 
 ## Lock transient
 
-Phase error of the feedback against the reference at each reference cycle after the 100 ps phase step, in the loop bench's settling run (schematic detector, pump, filter and bias around the fitted oscillator and divider) and in the model started from the same state (CI run of commit dcb19b7, 2026-12-23, `doc/runs/ci-agreement.csv`).
+Phase error of the feedback against the reference at each reference cycle after the 100 ps phase step, in the loop bench's settling run (schematic detector, pump, filter and bias around the fitted oscillator and divider) and in the model started from the same state (CI run of commit 327ee52, 2026-12-23, `doc/runs/ci-agreement.csv`).
 
 ![Lock transient](plots/lock.png)
 
@@ -255,18 +255,20 @@ The random jitter is an estimate from .noise and impulse-sensitivity simulations
 | reference (assumed) | 0.101 ps | 0.2 % |
 | total | 2.376 ps | |
 
+This record is of the ring whose stages ran on the rails, in band 11. On the current-fed ring `make budget` stops at its check of the sensitivity's mean against a steady current (`doc/runs/budget-tt-current-fed.txt`, pending row jitter-ring-share), and the jitter row above is the model bench's estimate on that ring.
+
 The phase noise by source is drawn by the same run and has no committed table, so it is shown as drawn.
 
 ![Phase noise by source, estimate at tt](plots/phase-noise.png)
 
 ## Duty trim
 
-Duty of every output at the middle code 16 and at the code that the logic's search chose, over the 20 mismatch seeds (schematic, duty bench, CI run of commit dcb19b7, 2026-12-23, `doc/runs/ci-duty-codes.csv`).
+Duty of every output at the middle code 16 and at the code that the logic's search chose, over the 20 mismatch seeds (schematic, duty bench, CI run of commit 327ee52, 2026-12-23, `doc/runs/ci-duty-codes.csv`).
 
 | Corner | At code 16 | Trimmed | Farthest from 50 % |
 |---|---|---|---|
-| tt | 49.968 to 52.191 % | 49.989 to 50.823 % | 50.823 % |
-| ss | 49.449 to 52.066 % | 50.189 to 51.162 % | 51.162 % |
-| ff | 49.822 to 51.836 % | 49.727 to 50.596 % | 50.596 % |
+| tt | 46.849 to 50.440 % | 49.942 to 50.841 % | 50.841 % |
+| ss | 47.303 to 51.177 % | 50.220 to 51.266 % | 51.266 % |
+| ff | 46.031 to 49.438 % | 49.154 to 50.586 % | 49.154 % |
 
 ![Duty before and after trim](plots/trim.png)

@@ -760,7 +760,6 @@ def search_seed(folder, seed, netlist, band, vdd, start, nominal_period):
             start, nominal_period = band_start(folder, band, vdd)
     else:
         raise measure.MeasureError(f"seed {seed}: no band within {BAND_MOVES} moves holds the bench's range")
-    search.band = band
     try:
         codes = search.trim()
     finally:
